@@ -8,12 +8,15 @@ LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL := rtl/kevco_decimator.sv
 COSIM := build/cosim/kevco_decimator.so
 CELLS := build/netlist/kevco_decimator.spice
+LAYOUT := build/layout/kevco_osc_core.gds
+OSDI := build/osdi/psp103.osdi
+PSP_SOURCE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/verilog-a/psp103
 
-.PHONY: all build tables cosim cells channel test clean
+.PHONY: all build tables cosim cells osdi layout layout-png channel channel-check test clean
 
 all: build
 
-build: cosim cells
+build: cosim cells osdi
 
 tables:
 	$(PYTHON) -m kevco.tables --out tables
@@ -38,11 +41,36 @@ $(CELLS): $(RTL) kevco/netlist.py
 	    stat -liberty $(LIBERTY); write_json build/netlist/kevco_decimator.json"
 	$(PYTHON) -m kevco.netlist build/netlist/kevco_decimator.json $(STDCELL)/spice/sg13g2_stdcell.spice $(CELLS)
 
-channel: cosim
+# The kit's PSP 103.6 with Newton step limiting, loaded in place of the kit's
+# psp103.osdi by kevco.spice. openvaf-r targets the host CPU by default, so
+# --target_cpu generic keeps the build usable on other machines.
+osdi: $(OSDI)
+$(OSDI): patches/psp103_limit.patch
+	rm -rf build/osdi && mkdir -p build/osdi
+	cp -r $(PSP_SOURCE) build/osdi/src && chmod -R u+w build/osdi/src
+	patch -d build/osdi/src -p1 --no-backup-if-mismatch < patches/psp103_limit.patch
+	openvaf-r -D__NGSPICE__ --target_cpu generic -o $(OSDI) build/osdi/src/psp103.va > build/osdi/openvaf.log 2>&1 \
+	    || (tail -30 build/osdi/openvaf.log; rm -f $(OSDI); false)
+	test -s $(OSDI)
+	@echo "osdi: built $(OSDI)"
+
+layout: $(LAYOUT)
+$(LAYOUT): layout/kevco_osc_core.py
+	$(PYTHON) layout/kevco_osc_core.py $(LAYOUT)
+
+layout-png: $(LAYOUT)
+	$(PYTHON) layout/kevco_layout_png.py $(LAYOUT) doc/layout.png
+
+channel: cosim osdi
 	$(PYTHON) -m kevco.channel --corner $(CORNER) --vin $(VIN)
+
+# Stands in for the channel and power rows, which signoff can run only with the kit's
+# psp103.osdi, whose flip-flops stop ngspice within a window.
+channel-check: cosim cells osdi
+	$(PYTHON) -m kevco.check $(if $(JOBS),-j $(JOBS))
 
 test: build
 	$(PYTHON) -m pytest -q tests
 
 clean:
-	rm -rf build/cosim build/netlist build/signoff
+	rm -rf build/cosim build/netlist build/osdi build/signoff
