@@ -9,6 +9,7 @@ RTL := rtl/kevco_decimator.sv
 COSIM := build/cosim/kevco_decimator.so
 CELLS := build/netlist/kevco_decimator.spice
 LAYOUT := build/layout/kevco_osc_core.gds
+EXTRACTED := build/extracted/kevco_osc_core.spice
 OSDI := build/osdi/psp103.osdi
 PSP_SOURCE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/verilog-a/psp103
 
@@ -16,7 +17,7 @@ PSP_SOURCE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/verilog-a/psp103
 
 all: build
 
-build: cosim cells osdi
+build: cosim cells osdi layout
 
 tables:
 	$(PYTHON) -m kevco.tables --out tables
@@ -54,9 +55,13 @@ $(OSDI): patches/psp103_limit.patch
 	test -s $(OSDI)
 	@echo "osdi: built $(OSDI)"
 
-layout: $(LAYOUT)
+# The layout fault rebuilds only the GDS, because the extraction stops on a mismatch.
+layout: $(EXTRACTED)
 $(LAYOUT): layout/kevco_osc_core.py
 	$(PYTHON) layout/kevco_osc_core.py $(LAYOUT)
+$(EXTRACTED): $(LAYOUT) circuits/kevco_osc_core.spice circuits/kevco_mirror.spice circuits/kevco_ring.spice circuits/kevco_restorer.spice
+	signoff extract signoff/kevco_core.toml kevco_osc_core
+	test -s $(EXTRACTED)
 
 layout-png: $(LAYOUT)
 	$(PYTHON) layout/kevco_layout_png.py $(LAYOUT) doc/layout.png

@@ -32,43 +32,63 @@ Cw_fm FM 0 5f
 Ven ENS 0 pwl(0 0 {ten} 0 {ten+1n} {vdd+dvdd})
 Ren ENS EN 5k
 
-* load FM with the synchronizer, clocked at 1 MHz
-Vclock CLKS 0 pulse(0 {vdd+dvdd} 0.5u 1n 1n 499n 1u)
+* load FM with the sample flip-flop
+* Hold its clock high, so the master latch stays closed and D loads FM as it does in the
+* channel. A held-low clock leaves the master open, and a moving D then toggles its inner nodes.
+Vclock CLKS 0 {vdd+dvdd}
 Rclock CLKS CLK 1k
 Cw_clk CLK 0 20f
 Vreset RSTS 0 {vdd+dvdd}
 Rreset RSTS RESET_B 1k
 Cw_reset RESET_B 0 20f
-Xsync SYNC SYNC_N CLK FM RESET_B VDD 0 sg13g2_dfrbp_1
+Xsample SAMPLE SAMPLE_N CLK FM RESET_B VDD 0 sg13g2_dfrbp_1
 
 .save v(fm)
 
 .control
-* Each input starts from its own operating point with the ring held. Six periods are timed
-* from the first rising edge of FM. The stop time allows 1.45 times the tt period, so the
-* slowest corner still fits, and a ring that runs slower than that voids the run.
-foreach input 0.1 0.15 0.2 0.25 0.3 0.35 0.4
-  alterparam vin=$input
-  alterparam dvdd=0
-  reset
-  let stop = 1u + 15u / $input
-  tran 50n $&stop
-  meas tran edge1 when v(fm)=0.6 rise=1
-  meas tran edge7 when v(fm)=0.6 rise=7
-  let frequency = 6 / (edge7 - edge1)
-  echo "osc_point $input $&frequency"
+* Each input starts from its own operating point with the ring held, and six periods are timed
+* from the first rising edge of FM. The run pauses at the first two rising edges, and then
+* stops 6.3 periods after the first, so no corner simulates more periods than it needs. The
+* stop time of 1.45 times the tt period only bounds a ring that runs too slow, and voids it.
+* The last two cases step the supply at 0.25 V. They feed no row, so mismatch samples after
+* the first skip them to save time.
+set inputs = ( 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.25 0.25 )
+set steps = ( 0 0 0 0 0 0 0 -0.01 0.01 )
+set cases = ( 1 2 3 4 5 6 7 8 9 )
+if $rndseed > 1
+  set cases = ( 1 2 3 4 5 6 7 )
+  echo "osc_supply_skipped in mismatch sample $rndseed"
 end
-
-* step the supply at 0.25 V
-foreach step -0.01 0.01
-  alterparam vin=0.25
+foreach case $cases
+  set input = $inputs[$case]
+  set step = $steps[$case]
+  alterparam vin=$input
   alterparam dvdd=$step
   reset
-  tran 50n 61u
+  let longest = 1u + 15u / $input
+  stop when v(fm) > 0.6
+  tran 50n $&longest
+  delete all
+  stop when v(fm) < 0.6
+  resume
+  delete all
+  stop when v(fm) > 0.6
+  resume
+  delete all
+  meas tran rise1 when v(fm)=0.6 rise=1
+  meas tran rise2 when v(fm)=0.6 rise=2
+  let enough = rise1 + 6.3 * (rise2 - rise1)
+  stop when time > $&enough
+  resume
+  delete all
   meas tran edge1 when v(fm)=0.6 rise=1
   meas tran edge7 when v(fm)=0.6 rise=7
   let frequency = 6 / (edge7 - edge1)
-  echo "osc_supply $step $&frequency"
+  if $case > 7
+    echo "osc_supply $step $&frequency"
+  else
+    echo "osc_point $input $&frequency"
+  end
 end
 .endc
 

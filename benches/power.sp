@@ -4,17 +4,26 @@
 .include ../build/netlist/kevco_decimator.spice
 .param vin=0.4
 
-.save v(vdd) i(vsupply) v(sd)
+.save v(vdd) i(vsupply) v(xdut.clkb) v(sd) v(fm)
 
-* Average over the 40 clock periods from 5.5 us, once RUN has released the ring.
+* RUN releases the ring at 17.5 us. The average runs over five ring periods from the
+* first rising edge of FM, about 20 clock periods at tt, so it holds whole ring periods.
 .control
-tran 10n 45.6u 0 100n
+set wr_singlescale
+set wr_vecnames
+tran 10n 40.5u 0 100n
 let half = v(vdd) / 2
-meas tran sd_first when v(sd)=half rise=1 from=5.5u
-meas tran sd_last when v(sd)=half rise=2 from=5.5u
+meas tran fm_start when v(fm)=half rise=1
+meas tran fm_stop when v(fm)=half rise=6
 let power = -v(vdd) * i(vsupply)
-meas tran power_avg avg power from=5.5u to=45.5u
+meas tran power_avg avg power from=fm_start to=fm_stop
 let power_uw = power_avg * 1e6
-echo "SD rises at $&sd_first s and again at $&sd_last s"
+let clock_periods = (fm_stop - fm_start) / 1u
+echo "power: averaged from $&fm_start s to $&fm_stop s, $&clock_periods clock periods"
 print power_uw
+let clk = v(xdut.clkb)
+let sd = v(sd)
+let fm = v(fm)
+wrdata power.txt clk sd fm
+echo "power_window $&fm_start $&fm_stop"
 .endc

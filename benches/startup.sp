@@ -56,42 +56,20 @@ if ratio < 0.7 or ratio > 1.3
 end
 
 * ramp the supply from zero
-* Scalars are carried as variables because vectors stay behind in the op plot.
-set ibranch = $&iref
-set rampend = $&tramp
+* The reference and the stop time are carried as variables because vectors stay behind in the
+* op plot. The post reads them from the settle_run line and the current from startup.txt.
+set reference = $&iref
 let tstop = tramp + 150e-6
+set stop = $&tstop
+set rampend = $&tramp
 tran 0.1u $&tstop
-let dev = abs(i(vsense) / (2 * $ibranch) - 1)
-let count = length(time)
-let k = 0
-let last = -1
-let outside = 0
-while k < count
-  if time[k] >= $rampend
-    if dev[k] > 0.05
-      let outside = 1
-      let last = k
-    else
-      let outside = 0
-    end
-  end
-  let k = k + 1
-end
 
-* judge the last exit from the 5% band
-if outside = 1
-  echo "startup: the current ends outside the 5% band, no figure"
-  quit
-end
-if last < 0
-  let settle = 0
-else
-  let next = last + 1
-  let fraction = (dev[last] - 0.05) / (dev[last] - dev[next])
-  let texit = time[last] + fraction * (time[next] - time[last])
-  let settle = (texit - $rampend) * 1e6
-end
-echo "settle_us = $&settle"
+* hand the waveform to the post
+set wr_singlescale
+set wr_vecnames
+let isense = i(vsense) / 2
+wrdata startup.txt isense
+echo "settle_run reference $reference ramp_end $rampend stop $stop"
 .endc
 
 .end

@@ -16,10 +16,6 @@ XE1 e1 EN d1 VSS sg13_lv_nmos w=1u l=0.13u $ enable switch, no bias point; minim
 XH1 n1 EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ hold pull-up, no bias point; off while EN is high
 XN1 d1 NB VSS VSS sg13_lv_nmos w=4u l=4u $ gm/ID 15 at 2 uA; 1:1 copy of the mirror nMOS diode
 XC1 n1 VSS cap_cmim w=27.4u l=27.4u
-Cw1s s1 VSS 2f $ estimated wire load
-Cw1c c1 VSS 2f $ estimated wire load
-Cw1d d1 VSS 2f $ estimated wire load
-Cw1e e1 VSS 2f $ estimated wire load
 
 * stage 2
 XR2 VDD t2 VSS rppd w=1u l=10u b=0
@@ -29,9 +25,6 @@ XU2 n2 n1 c2 VDD sg13_lv_pmos w=1u l=0.5u $ switch, no bias point; small gate to
 XD2 n2 n1 d2 VSS sg13_lv_nmos w=1u l=0.5u $ switch, no bias point; small gate to load the previous stage lightly
 XN2 d2 NB VSS VSS sg13_lv_nmos w=4u l=4u $ gm/ID 15 at 2 uA; 1:1 copy of the mirror nMOS diode
 XC2 n2 VSS cap_cmim w=27.4u l=27.4u
-Cw2s s2 VSS 2f $ estimated wire load
-Cw2c c2 VSS 2f $ estimated wire load
-Cw2d d2 VSS 2f $ estimated wire load
 
 * stage 3
 XR3 VDD t3 VSS rppd w=1u l=10u b=0
@@ -41,9 +34,6 @@ XU3 n3 n2 c3 VDD sg13_lv_pmos w=1u l=0.5u $ switch, no bias point; small gate to
 XD3 n3 n2 d3 VSS sg13_lv_nmos w=1u l=0.5u $ switch, no bias point; small gate to load the previous stage lightly
 XN3 d3 NB VSS VSS sg13_lv_nmos w=4u l=4u $ gm/ID 15 at 2 uA; 1:1 copy of the mirror nMOS diode
 XC3 n3 VSS cap_cmim w=27.4u l=27.4u
-Cw3s s3 VSS 2f $ estimated wire load
-Cw3c c3 VSS 2f $ estimated wire load
-Cw3d d3 VSS 2f $ estimated wire load
 
 * stage 4, drives OUT
 XR4 VDD t4 VSS rppd w=1u l=10u b=0
@@ -53,9 +43,6 @@ XU4 OUT n3 c4 VDD sg13_lv_pmos w=1u l=0.5u $ switch, no bias point; small gate t
 XD4 OUT n3 d4 VSS sg13_lv_nmos w=1u l=0.5u $ switch, no bias point; small gate to load the previous stage lightly
 XN4 d4 NB VSS VSS sg13_lv_nmos w=4u l=4u $ gm/ID 15 at 2 uA; 1:1 copy of the mirror nMOS diode
 XC4 OUT VSS cap_cmim w=27.4u l=27.4u
-Cw4s s4 VSS 2f $ estimated wire load
-Cw4c c4 VSS 2f $ estimated wire load
-Cw4d d4 VSS 2f $ estimated wire load
 
 * stage 5
 XR5 VDD t5 VSS rppd w=1u l=10u b=0
@@ -65,7 +52,4 @@ XU5 n5 OUT c5 VDD sg13_lv_pmos w=1u l=0.5u $ switch, no bias point; small gate t
 XD5 n5 OUT d5 VSS sg13_lv_nmos w=1u l=0.5u $ switch, no bias point; small gate to load the previous stage lightly
 XN5 d5 NB VSS VSS sg13_lv_nmos w=4u l=4u $ gm/ID 15 at 2 uA; 1:1 copy of the mirror nMOS diode
 XC5 n5 VSS cap_cmim w=27.4u l=27.4u
-Cw5s s5 VSS 2f $ estimated wire load
-Cw5c c5 VSS 2f $ estimated wire load
-Cw5d d5 VSS 2f $ estimated wire load
 .ends kevco_ring

@@ -47,3 +47,47 @@ The plan of KEVCO was read by reviewers who had no part in it, and each finding 
      - Minor
      - The transfer is stated as proportional to VIN / (R C VDD), and osc_sweep prints the supply sensitivity.
      - The figure vdd_sens_pct_per_v of osc_sweep. The supply-noise budget of the datasheet waits for the datasheet (pending: ``make_datasheet``).
+   * - The mirror's cascode bias has a dead state: the current that biases PC flows only through cascodes gated by PC, so after a supply ramp PC stays near VDD, the follower carries nothing and the ring never starts. Every bench that starts from an operating point passes on such a chip.
+     - Critical
+     - The PC bias current comes from an uncascoded pMOS gated by PB, which conducts as soon as the follower pulls DRN down. The startup_core bench ramps the whole analog chain from zero supply with no operating point and no node set.
+     - core_startup at every corner, both ramps and both input ends, and the run of the earlier mirror through the same bench in the design note on the mirror's dead state.
+   * - Start-up time was measured at the last exit from the 5% band: a current that leaves the band upwards at 8 us and returns for good at 90 us gives 8 us, and a slow start that enters without overshoot gives no exit at all.
+     - Major
+     - settle_us is the last time after the ramp's end at which the current lies outside the band, and no figure is printed when the run ends outside it. The measurement is a Python post.
+     - ``tests/test_settle.py``: an overshooting waveform that returns late, a slow one that enters without overshoot, one that never settles, and a truncated file.
+   * - The kit's flip-flops do not simulate through a window: the kit's compiled PSP model has no Newton step limiting, the iterates inside a latch edge run to a NaN, and ngspice stops with "Timestep too small". Runs that finish can miss toggles at the default trtol.
+     - Critical
+     - A project build of the kit's PSP 103.6 source with step limiting (``make osdi``), trtol=1 in every deck with flip-flops, a channel post that checks SD against the FM edges, and 'tool:' rows with ``make channel-check`` as their stand-in.
+     - ``tests/test_psp_limited.py`` (I-V, C-V and transients against the kit's build), ``make channel-check`` at every corner in CI, and the smallest failing deck in the design note on the flip-flop NaN.
+   * - The first CI took 329 CPU-minutes and 74 minutes, and a machine with 2 cores would need 165 minutes against the 120-minute stop.
+     - Major
+     - osc_sweep holds its flip-flop's clock high and stops six periods after the first FM edge, the reset synchronizer moves into the logic block so that two flip-flops stay on transistors, and ``make channel-check`` runs beside signoff.
+     - The cost table in ``doc/costs.rst``, from ``signoff sim`` at tt and from the CI rehearsal's log.
+   * - Wrong latch behaviour went unseen: the post compared COUNT with the ones of SD, which the same flip-flops make, so a missed sample changes both alike.
+     - Major
+     - The post also counts the FM edges over the interval that the window's SD bits cover and refuses a window whose ones of SD differ from them.
+     - ``tests/test_counts.py`` (a window in which SD drops one FM edge is refused), and every window of ``make channel-check``.
+   * - startup_core could never print at 0.1 V, because three FM periods need 54.6 us at tt against the 50 us window.
+     - Critical
+     - The bench asks for two rising edges of FM within 50 us of EN rising.
+     - core_startup at 0.1 V at every corner.
+   * - startup_core's sensor capacitor started at 0 V, so the follower current settles 60 us after t = 0 from the sensor alone, and a reference checked against the nominal 200 kohm fails at ff_hot.
+     - Major
+     - The sensor source is on from t = 0, the supply ramp starts at 200 us, and the reference uses the resistor read at the corner.
+     - core_startup at the 10 us ramp at every corner.
+   * - The CI budget was short by about 80 CPU-minutes: a held clock divides osc_sweep's cost by about 2.7, the power deck holds 35 flip-flops on transistors, and agreement needs a clocked channel.
+     - Major
+     - The power deck averages 16 to 20 clock periods, the supply steps leave the later mismatch samples, ``make channel-check`` runs beside signoff, and the cost table holds measured figures.
+     - The cost table in ``doc/costs.rst``, which says whether CI fits 2 cores.
+   * - model_agreement had no stand-in, because its transistor run needs clocked flip-flops and stops with the kit's model.
+     - Major
+     - ``make channel-check`` times FM in its windows and compares it with the model's cubic at the same corner.
+     - Not built yet. It waits for the model and the agreement bench (pending: ``model``, ``agreement_bench``).
+   * - A short reset pulse restarted the ring at an unknown phase, because RUN fell for only 2 to 3 us while a ring at 0.1 V needs about 4.8 us to come to rest with FM low.
+     - Major
+     - RUN rises on the 18th clock edge after RST_N rises, at least 17 clock periods later, from a two-flop synchronizer and a 16-clock hold in kevco_decimator.
+     - The reset-pulse case of ``make channel-check`` at ss_cold and 0.1 V. The logic-bench case with a one-clock pulse waits for the logic bench (pending: ``logic_bench``).
+   * - The FM-edge check allowed the very error it was for: a difference of one let a single dropped edge through, and one count is the whole margin at ff_hot.
+     - Minor
+     - The post requires equality, except where an FM edge lies within 1 ns of a boundary clock edge.
+     - ``tests/test_counts.py``: a dropped edge is refused, an edge 0.7 ns after the boundary clock edge may differ by one, and an edge just outside the interval is not counted.

@@ -1,13 +1,15 @@
 """The whole channel at one corner and input."""
 
 import argparse
-import subprocess
 import sys
 import tomllib
-from pathlib import Path
 
-LIMITS = Path("signoff/kevco.limits.toml")
+from . import counts, posts, spice
+
+LIMITS = spice.ROOT / "signoff/kevco.limits.toml"
+DECK = spice.ROOT / "benches/channel.sp"
 LOWEST_INPUT, HIGHEST_INPUT = 0.0, 0.5
+CPU_MINUTES = 30
 
 
 def corner_names(limits=LIMITS):
@@ -31,11 +33,20 @@ def main(argv=None):
     except ValueError as error:
         print(f"channel: {error}", file=sys.stderr)
         return 2
-    out = Path("build/channel") / f"{args.corner}_{args.vin:g}"
-    print(f"channel: {args.corner}, VIN = {args.vin:g} V, runs in {out}", flush=True)
-    command = ["signoff", "sim", "signoff/kevco.toml", "channel_point", "--corner", args.corner,
-               "--at", f"vin={args.vin:g}", "--out", str(out), "-j", "1"]
-    return subprocess.run(command).returncode
+    folder = spice.ROOT / "build/channel" / f"{args.corner}_{args.vin:g}"
+    window = f"channel_{args.vin:g}.txt"
+    print(f"channel: {args.corner}, VIN = {args.vin:g} V, one 256-clock window in {folder}", flush=True)
+
+    # Run the deck with the step-limited PSP build
+    try:
+        spice.run(DECK, args.corner, folder, "limited", None, [window], CPU_MINUTES * 60,
+                  init=[f"set inputs = ( {args.vin:g} )"])
+        count = posts.channel_window(folder / window, spice.corner(args.corner)["vdd"], args.vin)
+    except (spice.SpiceError, counts.WaveformError, OSError) as error:
+        print(f"channel: {error}", file=sys.stderr)
+        return 1
+    print(f"count = {count}")
+    return 0
 
 
 if __name__ == "__main__":

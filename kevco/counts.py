@@ -6,6 +6,7 @@ import numpy as np
 
 WINDOW = 256
 COUNT_BITS = 9
+BOUNDARY = 1e-9
 
 
 class WaveformError(ValueError):
@@ -43,20 +44,54 @@ def read_wrdata(path, names):
     return {name: data[:, header.index(name)] for name in ("time", *names)}
 
 
-def rising_crossings(time, signal, level):
-    """Times at which signal rises through level, interpolated between samples."""
+def crossings(time, signal, level, rising=True):
+    """Times at which signal rises (or falls) through level, interpolated between samples."""
     above = signal >= level
-    starts = np.flatnonzero(~above[:-1] & above[1:])
+    starts = np.flatnonzero(~above[:-1] & above[1:]) if rising else np.flatnonzero(above[:-1] & ~above[1:])
     t0, t1 = time[starts], time[starts + 1]
     v0, v1 = signal[starts], signal[starts + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def rising_crossings(time, signal, level):
+    return crossings(time, signal, level)
+
+
+def sd_ones(waves, level, edges):
+    """The ones of SD read at the given clock edges, refused when SD never toggles."""
+    sd = np.interp(edges, waves["time"], waves["sd"]) > level
+    if sd.all() or not sd.any():
+        raise WaveformError("SD never toggles in the window")
+    return int(sd.sum())
+
+
+def fm_edges_checked(waves, level, edges, first, last, ones):
+    """Refuse SD bits read at edges[first:last + 1] whose ones differ from the FM edges they cover.
+
+    The bit read at one clock edge is the XOR of the samples taken one and two clock edges
+    earlier, so the bits cover FM from edges[first - 2] to edges[last - 1]. A difference of
+    one is allowed only where an FM edge lies within 1 ns of one of those two clock edges,
+    because the flip-flop's own threshold then decides."""
+    if first < 2:
+        raise WaveformError("fewer than two clock edges before the first SD bit, so its FM interval is unknown")
+    start, stop = edges[first - 2], edges[last - 1]
+    time, fm = waves["time"], waves["fm"]
+    fm_times = np.concatenate([crossings(time, fm, level), crossings(time, fm, level, rising=False)])
+    inside = int(np.count_nonzero((fm_times > start) & (fm_times <= stop)))
+    if inside == ones:
+        return inside
+    near = np.any(np.abs(fm_times - start) < BOUNDARY) or np.any(np.abs(fm_times - stop) < BOUNDARY)
+    if abs(inside - ones) == 1 and near:
+        return inside
+    raise WaveformError(f"SD holds {ones} ones but FM has {inside} edges over the interval its bits cover")
+
+
 def window_count(waves, vdd, bits=COUNT_BITS, window=WINDOW):
     """COUNT at the first VALID pulse and the ones of SD over the clocks of its window.
 
-    waves holds time, clk, sd, valid and count0 to count8 (volts). The counter samples
-    SD at each rising clock edge, so SD is read at those edges. Returns (count, ones)."""
+    waves holds time, clk, sd, valid and count0 to count8 (volts), and fm where the FM edges
+    are to be checked. The counter samples SD at each rising clock edge, so SD is read at
+    those edges. Returns (count, ones)."""
     if vdd <= 0:
         raise WaveformError(f"the supply {vdd} V is not positive")
     level = vdd / 2
@@ -64,14 +99,15 @@ def window_count(waves, vdd, bits=COUNT_BITS, window=WINDOW):
     valid = rising_crossings(time, waves["valid"], level)
     if len(valid) == 0:
         raise WaveformError("VALID never rises, so the window never closed")
-    edges = rising_crossings(time, waves["clk"], level)
-    edges = edges[edges < valid[0]]
-    if len(edges) < window:
-        raise WaveformError(f"only {len(edges)} clock edges before VALID, not {window}")
-    edges = edges[-window:]
-    sd = np.interp(edges, time, waves["sd"]) > level
-    if sd.all() or not sd.any():
-        raise WaveformError("SD never toggles in the window")
+    every_edge = rising_crossings(time, waves["clk"], level)
+    before = int(np.count_nonzero(every_edge < valid[0]))
+    if before < window:
+        raise WaveformError(f"only {before} clock edges before VALID, not {window}")
+    first, last = before - window, before - 1
+    edges = every_edge[first:before]
+    ones = sd_ones(waves, level, edges)
+    if "fm" in waves:
+        fm_edges_checked(waves, level, every_edge, first, last, ones)
     settled = valid[0] + 0.25 * float(np.median(np.diff(edges)))
     if settled > time[-1]:
         raise WaveformError("the file ends before COUNT settles")
@@ -79,7 +115,7 @@ def window_count(waves, vdd, bits=COUNT_BITS, window=WINDOW):
     for bit in range(bits):
         high = np.interp(settled, time, waves[f"count{bit}"]) > level
         count += int(high) << bit
-    return count, int(sd.sum())
+    return count, ones
 
 
 def checked_count(waves, vdd):

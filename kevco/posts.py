@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import counts, linefit
 
 SWEEP_INPUTS = (0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4)
@@ -62,47 +64,85 @@ def osc_sweep(folder):
         raise PostError(f"no oscillator frequency at {', '.join(f'{vin:g} V' for vin in missing)}")
     inputs = list(SWEEP_INPUTS)
     frequencies = [points[round(vin, 6)] for vin in inputs]
-    supplies = tagged_points(text, "osc_supply")
-    if len(supplies) < 2:
-        raise PostError("fewer than two supply points")
     figures = {
         "lin_pct": linefit.best_fit_deviation_pct(inputs, frequencies),
         "f_hi_khz": frequencies[-1] / 1e3,
         "span_khz": linefit.span(inputs, frequencies) / 1e3,
-        "vdd_sens_pct_per_v": linefit.relative_slope_pct_per_unit(list(supplies), list(supplies.values()),
-                                                                  points[round(0.25, 6)]),
     }
+    supplies = tagged_points(text, "osc_supply")
+    skipped = re.search(r"(?m)^osc_supply_skipped in mismatch sample \d+", text)
+    if skipped and supplies:
+        raise PostError("the log both skips and gives supply points")
+    if skipped:
+        print(f"osc_sweep: {skipped[0]}, so no supply sensitivity")
+    elif len(supplies) < 2:
+        raise PostError("fewer than two supply points")
+    else:
+        figures["vdd_sens_pct_per_v"] = linefit.relative_slope_pct_per_unit(
+            list(supplies), list(supplies.values()), points[round(0.25, 6)])
     print(f"osc_sweep: {len(inputs)} points, {frequencies[0]:.1f} Hz to {frequencies[-1]:.1f} Hz")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 
 
-WAVES = ["clk", "sd", "valid"] + [f"count{bit}" for bit in range(counts.COUNT_BITS)]
+WAVES = ["clk", "sd", "fm", "valid"] + [f"count{bit}" for bit in range(counts.COUNT_BITS)]
 
 
 def channel(folder, vdd):
+    channel_figures({vin: folder / f"channel_{vin:g}.txt" for vin in CHANNEL_INPUTS}, vdd)
+
+
+def channel_figures(files, vdd):
+    """Counts and midscale error from the window files of the three inputs, refused as the bench says."""
     found = {}
     for vin in CHANNEL_INPUTS:
-        found[vin] = counts.checked_count(counts.read_wrdata(folder / f"channel_{vin:g}.txt", WAVES), vdd)
-        print(f"channel: {vin:g} V gives {found[vin]} counts, equal to the ones of SD")
+        found[vin] = counts.checked_count(counts.read_wrdata(files[vin], WAVES), vdd)
+        print(f"channel: {vin:g} V gives {found[vin]} counts, equal to the ones of SD and to the FM edges")
     low, middle, high = (found[vin] for vin in CHANNEL_INPUTS)
     if high - low < LEAST_COUNT_SPAN:
         raise PostError(f"the count span {high - low} is under {LEAST_COUNT_SPAN} counts")
-    error = linefit.endpoint_error(list(found), list(found.values()), CHANNEL_INPUTS[1])
+    error = abs(linefit.endpoint_error(list(found), list(found.values()), CHANNEL_INPUTS[1]))
     print(f"count_lo = {low}")
     print(f"count_mid = {middle}")
     print(f"count_hi = {high}")
-    print(f"mid_error_counts = {abs(error):.4f}")
+    print(f"mid_error_counts = {error:.4f}")
+    return found, error
 
 
-def channel_point(folder, vdd):
-    count = counts.checked_count(counts.read_wrdata(folder / "channel_point.txt", WAVES), vdd)
-    print(f"count = {count}")
+def channel_window(path, vdd, vin):
+    count = counts.checked_count(counts.read_wrdata(path, WAVES), vdd)
+    print(f"channel: {vin:g} V gives {count} counts, equal to the ones of SD and to the FM edges")
+    return count
+
+
+POWER_WAVES = ["clk", "sd", "fm"]
+POWER_PERIODS = (16, 20)
+
+
+def power(folder, vdd):
+    text = (folder / "run.log").read_text(errors="replace")
+    found = re.findall(rf"(?m)^power_window ({NUMBER}) ({NUMBER})\s*$", text)
+    if len(found) != 1:
+        raise PostError("the log gives no single averaging window")
+    start, stop = map(float, found[0])
+    waves = counts.read_wrdata(folder / "power.txt", POWER_WAVES)
+    level = vdd / 2
+    edges = counts.rising_crossings(waves["time"], waves["clk"], level)
+    period = float(np.median(np.diff(edges)))
+    periods = (stop - start) / period
+    if not POWER_PERIODS[0] <= periods <= POWER_PERIODS[1]:
+        raise PostError(f"the average runs over {periods:.1f} clock periods, not {POWER_PERIODS[0]} to {POWER_PERIODS[1]}")
+    inside = np.flatnonzero((edges > start) & (edges <= stop))
+    if len(inside) == 0:
+        raise PostError("no clock edge lies in the averaging window")
+    ones = counts.sd_ones(waves, level, edges[inside])
+    fm_edges = counts.fm_edges_checked(waves, level, edges, int(inside[0]), int(inside[-1]), ones)
+    print(f"power: {ones} ones of SD over {periods:.1f} clock periods, equal to the FM edges they cover ({fm_edges})")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of a bench run from its files.")
-    parser.add_argument("bench", choices=("osc_sweep", "channel", "channel_point"))
+    parser.add_argument("bench", choices=("osc_sweep", "channel", "power"))
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--vdd", help="supply in volts (default $SIGNOFF_VDD)")
     args = parser.parse_args(argv)
@@ -113,7 +153,7 @@ def main(argv=None):
         elif args.bench == "channel":
             channel(folder, supply(args.vdd))
         else:
-            channel_point(folder, supply(args.vdd))
+            power(folder, supply(args.vdd))
     except (PostError, linefit.FitError, counts.WaveformError, OSError) as error:
         print(f"error: {args.bench} post: {error}", file=sys.stderr)
         return 1

@@ -159,7 +159,8 @@ def run(deck, name, folder, model="limited", params=None, outputs=(), cpu_second
     text = (folder / "run.log").read_text(errors="replace")
 
     # Check the exit, the log and the outputs
-    if process.returncode in (-signal.SIGXCPU, -signal.SIGKILL) and used >= cpu_seconds:
+    # Only the CPU limit sends SIGXCPU, and its hard limit sends SIGKILL.
+    if process.returncode == -signal.SIGXCPU or (process.returncode == -signal.SIGKILL and used >= cpu_seconds):
         raise SpiceError(f"{label}: stopped at its limit of {cpu_seconds:g} CPU-s; see {folder}/run.log")
     errors = [line.strip() for line in text.split("\n") if ERROR.search(line)]
     if errors or process.returncode:

@@ -26,6 +26,20 @@ def test_count_that_disagrees_with_sd_is_refused():
         counts.checked_count(waves("disagree"), 1.2)
 
 
+def test_sd_that_drops_an_fm_edge_is_refused():
+    # COUNT equals the ones of SD, because the same flip-flops make both, but FM has 129 edges.
+    with pytest.raises(counts.WaveformError, match="128 ones but FM has 129 edges"):
+        counts.checked_count(waves("dropped_edge"), 1.2)
+
+
+def test_fm_edge_within_1_ns_of_a_boundary_clock_edge_may_differ_by_one():
+    assert counts.checked_count(waves("boundary_edge"), 1.2) == 128
+
+
+def test_fm_edge_before_the_window_is_not_counted():
+    assert counts.checked_count(waves("outside_edge"), 1.2) == 128
+
+
 def test_flat_sd_is_refused():
     with pytest.raises(counts.WaveformError, match="never toggles"):
         counts.checked_count(waves("flat_sd"), 1.2)
@@ -51,7 +65,7 @@ def test_garbled_number_fails(tmp_path):
 
 def test_missing_vector_fails():
     with pytest.raises(counts.WaveformError, match="no vector"):
-        counts.read_wrdata(CASES / "channel_known.txt", ["clk", "fm"])
+        counts.read_wrdata(CASES / "channel_known.txt", ["clk", "vin"])
 
 
 def test_rising_crossings_are_interpolated():

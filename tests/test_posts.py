@@ -69,12 +69,62 @@ def test_channel_refuses_a_bad_window(tmp_path, capsys, middle):
     assert "mid_error_counts" not in capsys.readouterr().out
 
 
-def test_channel_point_count(tmp_path, capsys):
-    shutil.copy(CASES / "channel_known.txt", tmp_path / "channel_point.txt")
-    assert posts.main(["channel_point", "--dir", str(tmp_path), "--vdd", "1.2"]) == 0
-    assert figures(capsys.readouterr().out)["count"] == 128
+def test_channel_window_count(capsys):
+    assert posts.channel_window(CASES / "channel_known.txt", 1.2, 0.25) == 128
+    assert "0.25 V gives 128 counts" in capsys.readouterr().out
 
 
 def test_channel_needs_a_supply(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert posts.main(["channel", "--dir", str(channel_folder(tmp_path))]) == 1
+
+
+def test_osc_sweep_in_a_later_mismatch_sample_skips_the_supply_figure(tmp_path, capsys):
+    lines = [line for line in (CASES / "osc_sweep_run.log").read_text().splitlines() if not line.startswith("osc_supply")]
+    (tmp_path / "run.log").write_text("\n".join(lines + ["osc_supply_skipped in mismatch sample 4"]) + "\n")
+    assert posts.main(["osc_sweep", "--dir", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert "vdd_sens_pct_per_v" not in found
+    assert found["f_hi_khz"] == pytest.approx(250.0)
+
+
+def test_osc_sweep_refuses_a_log_that_skips_and_steps(tmp_path, capsys):
+    folder = sweep_folder(tmp_path)
+    with open(folder / "run.log", "a") as log:
+        log.write("osc_supply_skipped in mismatch sample 4\n")
+    assert posts.main(["osc_sweep", "--dir", str(folder)]) == 1
+    assert " = " not in capsys.readouterr().out
+
+
+def power_folder(tmp_path, waves="known", start=100.7e-6, stop=120.5e-6):
+    shutil.copy(CASES / f"channel_{waves}.txt", tmp_path / "power.txt")
+    (tmp_path / "run.log").write_text(f"power_uw = 15.0\npower_window {start:.6e} {stop:.6e}\n")
+    return tmp_path
+
+
+def test_power_window_agrees_with_fm(tmp_path, capsys):
+    # Rising edges 101 to 120 read 10 ones, and FM toggles 10 times from edge 99 to edge 119.
+    assert posts.main(["power", "--dir", str(power_folder(tmp_path)), "--vdd", "1.2"]) == 0
+    assert "10 ones of SD over 19.8 clock periods" in capsys.readouterr().out
+
+
+def test_power_refuses_sd_that_drops_an_fm_edge(tmp_path, capsys):
+    assert posts.main(["power", "--dir", str(power_folder(tmp_path, "dropped_edge")), "--vdd", "1.2"]) == 1
+    assert "10 ones but FM has 11 edges" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("stop", [115.0e-6, 121.5e-6])
+def test_power_refuses_an_average_outside_16_to_20_clock_periods(tmp_path, capsys, stop):
+    assert posts.main(["power", "--dir", str(power_folder(tmp_path, stop=stop)), "--vdd", "1.2"]) == 1
+    assert "clock periods, not 16 to 20" in capsys.readouterr().err
+
+
+def test_power_refuses_flat_sd(tmp_path, capsys):
+    assert posts.main(["power", "--dir", str(power_folder(tmp_path, "flat_sd")), "--vdd", "1.2"]) == 1
+    assert "never toggles" in capsys.readouterr().err
+
+
+def test_power_needs_its_window_line(tmp_path, capsys):
+    folder = power_folder(tmp_path)
+    (folder / "run.log").write_text("power_uw = 15.0\n")
+    assert posts.main(["power", "--dir", str(folder), "--vdd", "1.2"]) == 1

@@ -183,5 +183,8 @@ def test_deck_error_fails(tmp_path):
 
 
 def test_cpu_limit_stops_a_run(tmp_path):
+    # Stretch the toggle run to about 40 times its 1.6 us, so that it cannot end inside 1 CPU-s.
+    deck = tmp_path / "psp_toggle_long.sp"
+    deck.write_text((CASES / "psp_toggle.sp").read_text().replace("tran 1n 1.6u", "tran 1n 64u"))
     with pytest.raises(spice.SpiceError, match="limit of 1 CPU-s"):
-        spice.run(CASES / "psp_toggle.sp", "tt", tmp_path, cpu_seconds=1)
+        spice.run(deck, "tt", tmp_path / "run", cpu_seconds=1)

@@ -1,0 +1,565 @@
+# KEVCO oscillator core layout
+
+import json
+import os
+import re
+import sys
+
+import gdstk
+
+TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech")
+GRID = 0.005
+
+
+# Read layers and rules from the kit
+def kit_layers():
+    text = open(os.path.join(TECH, "sg13g2.lyp")).read()
+    pairs = re.findall(r"<name>([\w.]+)</name>\s*<source>(\d+)/(\d+)</source>", text)
+    return {name: (int(layer), int(datatype)) for name, layer, datatype in pairs}
+
+
+LAYER = kit_layers()
+RULE = json.load(open(os.path.join(TECH, "drc", "rule_decks", "sg13g2_tech_default.json")))["drc_rules"]
+METAL = ["GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+CUT = ["Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1"]
+
+CONT = RULE["Cnt_a"]
+CONT_PITCH = CONT + RULE["Cnt_b1"]
+CONT_ACTIV = RULE["Cnt_c"]
+CONT_GATE = RULE["Cnt_f"]
+END_COLUMN = CONT_ACTIV + CONT + CONT_GATE
+INNER_COLUMN = 2 * CONT_GATE + CONT
+COLUMN = CONT + 2 * 0.05
+BAR_GAP = 0.22
+BAR = CONT + 2 * RULE["Cnt_d"]
+VIA = RULE["V1_a"]
+TOPVIA = RULE["TV1_a"]
+WIRE = 0.22
+PAD_LENGTH = 0.72
+
+core = gdstk.Cell("kevco_osc_core")
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def rect(name, x0, y0, x1, y1):
+    layer, datatype = LAYER[name + ".drawing"]
+    core.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
+                             layer=layer, datatype=datatype))
+
+
+def wire(metal, x0, y0, x1, y1, width=WIRE):
+    half = width / 2
+    rect(METAL[metal], min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+
+def label(text, metal, x, y):
+    layer, datatype = LAYER[METAL[metal] + ".text"]
+    core.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer, texttype=datatype))
+
+
+def pad(metal, x, y, along):
+    if metal == 5:
+        half = 0.35
+        rect("Metal5", x - half, y - half, x + half, y + half)
+        return
+    width, length = (COLUMN, 0.4) if metal == 1 else (WIRE, PAD_LENGTH)
+    dx, dy = (length / 2, width / 2) if along == "h" else (width / 2, length / 2)
+    rect(METAL[metal], x - dx, y - dy, x + dx, y + dy)
+
+
+# Stack vias from metal low to metal high; along gives each metal's pad direction (h or v), Metal1 first
+def via(x, y, low, high, along="vvhvh"):
+    for metal in range(low, high):
+        size = TOPVIA if metal == 5 else VIA
+        rect(CUT[metal], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        for level in (metal, metal + 1):
+            if level <= 5:
+                pad(level, x, y, along[level - 1])
+
+
+def contact_row(x0, x1, y):
+    count = max(1, int((x1 - x0 - CONT) / CONT_PITCH + 1e-6) + 1)
+    start = (x0 + x1) / 2 - (count - 1) * CONT_PITCH / 2
+    for index in range(count):
+        x = start + index * CONT_PITCH
+        rect("Cont", x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
+
+
+def contact_column(x, y0, y1):
+    count = max(1, int((y1 - y0 - CONT) / CONT_PITCH + 1e-6) + 1)
+    start = (y0 + y1) / 2 - (count - 1) * CONT_PITCH / 2
+    for index in range(count):
+        y = start + index * CONT_PITCH
+        rect("Cont", x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
+
+
+# Draw a MOS with vertical fingers and one gate bar; returns its column x and bar geometry
+def mos(kind, x, top, w, l, fingers, bar="top"):
+    bottom = top - w
+    width = 2 * END_COLUMN + fingers * l + (fingers - 1) * INNER_COLUMN
+    rect("Activ", x, bottom, x + width, top)
+    if kind == "p":
+        rect("pSD", x - RULE["pSD_c"], bottom - RULE["pSD_i"], x + width + RULE["pSD_c"], top + RULE["pSD_i"])
+
+    columns, gates = [], []
+    left = x
+    for index in range(fingers + 1):
+        center = left + (CONT_ACTIV + CONT / 2 if index == 0 else CONT_GATE + CONT / 2)
+        columns.append(center)
+        contact_column(center, bottom + CONT_ACTIV, top - CONT_ACTIV)
+        rect("Metal1", center - COLUMN / 2, bottom, center + COLUMN / 2, top)
+        left = center + CONT / 2 + CONT_GATE
+        if index < fingers:
+            gates.append((left, left + l))
+            left += l
+
+    bar_x0, bar_x1 = gates[0][0], gates[-1][1]
+    if bar_x1 - bar_x0 < 0.46:
+        middle = (bar_x0 + bar_x1) / 2
+        bar_x0, bar_x1 = middle - 0.23, middle + 0.23
+    sign = 1 if bar == "top" else -1
+    edge = top if bar == "top" else bottom
+    near, far = edge + sign * BAR_GAP, edge + sign * (BAR_GAP + BAR)
+    for gate_x0, gate_x1 in gates:
+        rect("GatPoly", gate_x0, edge - sign * (w + RULE["Gat_c"]), gate_x1, near)
+    rect("GatPoly", bar_x0, near, bar_x1, far)
+    bar_y = (near + far) / 2
+    contact_row(bar_x0 + RULE["Cnt_d"], bar_x1 - RULE["Cnt_d"], bar_y)
+    rect("Metal1", bar_x0 + 0.02, bar_y - 0.13, bar_x1 - 0.02, bar_y + 0.13)
+    return {"columns": columns, "bar": (bar_x0 + 0.02, bar_x1 - 0.02, bar_y), "x": (x, x + width),
+            "top": top, "bottom": bottom}
+
+
+# Draw an rppd resistor with its body from (x, y) up; returns the head centres
+def rppd(x, y, w, l):
+    head = 0.43
+    rect("GatPoly", x, y - head, x + w, y + l + head)
+    rect("PolyRes", x, y, x + w, y + l)
+    rect("SalBlock", x - RULE["Sal_c"], y, x + w + RULE["Sal_c"], y + l)
+    implant = RULE["Rppd_b"]
+    rect("pSD", x - implant, y - head - implant, x + w + implant, y + l + head + implant)
+    rect("EXTBlock", x - implant, y - head - implant, x + w + implant, y + l + head + implant)
+    rect("EXTBlock", x - RULE["Sal_c"], y, x + w + RULE["Sal_c"], y + l)
+    spacing = RULE["Rppd_c"]
+    for centre in (y - spacing - CONT / 2, y + l + spacing + CONT / 2):
+        contact_row(x + RULE["Cnt_d"], x + w - RULE["Cnt_d"], centre)
+        rect("Metal1", x + 0.02, centre - 0.15, x + w - 0.02, centre + 0.15)
+    return x + w / 2, y - spacing - CONT / 2, y + l + spacing + CONT / 2
+
+
+# Draw a cap_cmim with its top plate on TopMetal1 and its own bottom plate
+def cmim(x, y, size):
+    rect("MIM", x, y, x + size, y + size)
+    margin = RULE["Mim_c"]
+    rect("Metal5", x - margin, y - margin, x + size + margin, y + size + margin)
+    # Inset the top plate and space the Vmim cuts as the kit's cmim PCell does
+    inset = 0.47
+    rect("TopMetal1", x + inset, y + inset, x + size - inset, y + size - inset)
+    pitch = 2 * TOPVIA + 0.42
+    count = int((size - 2 * (inset + TOPVIA) - TOPVIA) / pitch) + 1
+    start = x + size / 2 - (count - 1) * pitch / 2
+    for row in range(count):
+        for column in range(count):
+            cx, cy = start + column * pitch, y + (start - x) + row * pitch
+            rect("Vmim", cx - TOPVIA / 2, cy - TOPVIA / 2, cx + TOPVIA / 2, cy + TOPVIA / 2)
+
+
+# Draw a substrate (p) or well (n) tie strip
+def tap(kind, x0, y0, x1, y1):
+    rect("Activ", x0, y0, x1, y1)
+    if kind == "p":
+        grow = RULE["pSD_c1"] + 0.02
+        rect("pSD", x0 - grow, y0 - grow, x1 + grow, y1 + grow)
+    rect("Metal1", x0, y0, x1, y1)
+    if x1 - x0 > y1 - y0:
+        contact_row(x0 + 0.1, x1 - 0.1, (y0 + y1) / 2)
+    else:
+        contact_column((x0 + x1) / 2, y0 + 0.1, y1 - 0.1)
+
+
+# Floor plan
+ORIGIN = 23.0
+SLOT = 9.6
+SOURCE_TOP, CASCODE_TOP, CASCODE_SHIFT = 7.2, 21.3, 2.0
+CHANNEL_A = ["VDD", "t1", "t2", "t3", "t4", "t5", "t3m", "nc", "x1m", "x3m", "s1", "s2", "s3", "s4", "s5"]
+CHANNEL_B = ["PB", "NB", "c1", "c2", "c3", "c4", "c5"]
+TRACK_A = {net: 7.75 + 0.5 * index for index, net in enumerate(CHANNEL_A)}
+TRACK_B = {net: 22.35 + 0.5 * index for index, net in enumerate(CHANNEL_B)}
+WELL_TAP = 25.9
+STRIP_Y = 26.65
+DEVICE_TOP = 28.0
+TAP_B = 28.75
+SINK_BOTTOM = 29.9
+TAP_C = 34.3
+RING = {"R0": 35.2, "R1": 35.7, "R2": 36.2, "EN": 36.7}
+PLATE_TOP = 37.3
+ISLAND = 38.6
+STAGE_PITCH = 31.0
+CAP = 27.4
+ARRAY = ["P5", "P4", "P3", "P2", "P1", "M3", "M1", "M1", "M3", "P1", "P2", "P3", "P4", "P5"]
+
+spans = {}
+
+
+def reach(net, x):
+    spans.setdefault(net, []).append(x)
+
+
+def slot(index):
+    return ORIGIN + SLOT * index
+
+
+def nets_of(device):
+    if device == "M1":
+        return "VDD", "x1m", "PB"
+    if device == "M3":
+        return "t3m", "x3m", "NB"
+    stage = device[1]
+    return "t" + stage, "s" + stage, "c" + stage
+
+
+# Tie every column and the bar of a dummy together
+def short_dummy(device):
+    x0, x1 = device["x"]
+    bar_x0, bar_x1, bar_y = device["bar"]
+    rect("Metal1", x0 + 0.04, bar_y - 0.13, x1 - 0.04, bar_y + 0.13)
+    edge = device["top"] if bar_y > device["top"] else device["bottom"]
+    for column in device["columns"]:
+        wire(1, column, edge, column, bar_y, COLUMN)
+
+
+def stub_to_track(column, edge, net):
+    y = TRACK_A[net]
+    wire(1, column, edge, column, y, COLUMN)
+    via(column, y, 1, 2, "vh")
+    reach(net, column)
+
+
+def draw_array():
+    print("layout: mirror array, 14 matched units and 2 dummies")
+    source_bars, cascode_bars, stubs = [], [], []
+    for index in range(17):
+        x = slot(index)
+        if index in (0, 16):
+            lower = mos("p", x, SOURCE_TOP, 6, 4, 2, bar="bottom")
+            upper = mos("p", x + CASCODE_SHIFT, CASCODE_TOP, 6, 2, 2, bar="top")
+            short_dummy(lower)
+            short_dummy(upper)
+            stub_to_track(lower["columns"][0], SOURCE_TOP, "VDD")
+            stub_to_track(upper["columns"][0], CASCODE_TOP - 6, "VDD")
+            continue
+        if index == 15:
+            lower = mos("p", x, SOURCE_TOP, 6, 4, 1, bar="bottom")
+            upper = mos("p", x + CASCODE_SHIFT, CASCODE_TOP, 1, 4, 1, bar="top")
+            stub_to_track(lower["columns"][0], SOURCE_TOP, "VDD")
+            stub_to_track(lower["columns"][1], SOURCE_TOP, "nc")
+            stub_to_track(upper["columns"][0], CASCODE_TOP - 1, "VDD")
+            diode = upper["columns"][1]
+            wire(1, diode, CASCODE_TOP, diode, upper["bar"][2], COLUMN)
+            source_bars.append(lower["bar"])
+            cascode_bars.append((upper["bar"][0], diode + COLUMN / 2, upper["bar"][2]))
+            continue
+        source, drain, output = nets_of(ARRAY[index - 1])
+        lower = mos("p", x, SOURCE_TOP, 6, 4, 2, bar="bottom")
+        upper = mos("p", x + CASCODE_SHIFT, CASCODE_TOP, 6, 2, 2, bar="top")
+        left, middle, right = lower["columns"]
+        stub_to_track(left, SOURCE_TOP, source)
+        stub_to_track(right, SOURCE_TOP, source)
+        stub_to_track(middle, SOURCE_TOP, drain)
+        left, middle, right = upper["columns"]
+        stub_to_track(left, CASCODE_TOP - 6, drain)
+        stub_to_track(right, CASCODE_TOP - 6, drain)
+        via(middle, CASCODE_TOP - 0.3, 1, 2, "vv")
+        wire(2, middle, CASCODE_TOP - 0.3, middle, TRACK_B[output])
+        via(middle, TRACK_B[output], 2, 3)
+        reach(output, middle)
+        stubs.append(middle)
+        source_bars.append(lower["bar"])
+        cascode_bars.append(upper["bar"])
+
+    # Join the implant and the gate bars of each row
+    for top, w in ((SOURCE_TOP, 6), (CASCODE_TOP, 6)):
+        rect("pSD", slot(0) - RULE["pSD_c"], top - w - RULE["pSD_i"], slot(16) + 9.06 + RULE["pSD_c"], top + RULE["pSD_i"])
+    for bars in (source_bars, cascode_bars):
+        y = bars[0][2]
+        rect("Metal1", bars[0][0], y - 0.13, bars[-1][1], y + 0.13)
+
+    # Take PC out on Metal3 from the diode at the end of the row
+    pc_x = cascode_bars[-1][1] - COLUMN / 2
+    via(pc_x, cascode_bars[-1][2], 1, 3, "hhh")
+    return source_bars[0][2], pc_x, cascode_bars[-1][2], stubs
+
+
+def draw_well(right):
+    print("layout: n-well and its tie ring")
+    left = ORIGIN - 1.0
+    rect("NWell", left - 0.24, -0.24, right + 0.24, WELL_TAP + 0.6)
+    tap("n", left, 0, right, 0.36)
+    tap("n", left, WELL_TAP, right, WELL_TAP + 0.36)
+    tap("n", left, 0.36, left + 0.36, WELL_TAP)
+    tap("n", right - 0.36, 0.36, right, WELL_TAP)
+    for x in (left + 0.18, right - 0.18):
+        via(x, TRACK_A["VDD"], 1, 2, "vh")
+        reach("VDD", x)
+    label("VDD", 1, ORIGIN + 4, 0.18)
+    return left + 0.18
+
+
+def draw_resistors(well_x):
+    print("layout: rppd row, six matched and two dummies, and the input resistor")
+
+    # Ring the row with substrate ties, and run a tie up to the stage rows
+    rect("Metal1", 0, -5.0, 0.36, TAP_C + 0.36)
+    tap("p", 0, -5.0, 19.36, -4.64)
+    tap("p", 0, 7.5, 19.36, 7.86)
+    tap("p", 0, -4.64, 0.36, 7.5)
+    tap("p", 19.0, -4.64, 19.36, 7.5)
+
+    # Place the input resistor between PB and IIN
+    centre, bottom, top = rppd(1.5, 4.4, 0.5, 2)
+    via(centre, top, 1, 3, "hhv")
+    wire(3, centre, top, centre, TRACK_B["PB"])
+    reach("PB", centre)
+    via(centre, bottom, 1, 2, "hh")
+    wire(2, centre, bottom, -0.6, bottom)
+    label("IIN", 2, -0.4, bottom)
+
+    # Tie the dummies to the ring, and feed the others from a VDD rail on Metal2
+    feeds = []
+    for x, net in zip((3.0, 5.0, 7.0, 9.0, 11.0, 13.0, 15.0, 17.0), ("", "t1", "t2", "t3", "t4", "t5", "t3m", "")):
+        centre, bottom, top = rppd(x, -3.6, 1, 10)
+        if not net:
+            wire(1, centre, top, centre, 7.6, 0.3)
+            wire(1, centre, bottom, centre, -4.7, 0.3)
+            continue
+        via(centre, top, 1, 3, "hhv")
+        wire(3, centre, top, centre, TRACK_A[net])
+        via(centre, TRACK_A[net], 2, 3, "xhv")
+        reach(net, centre)
+        via(centre, bottom, 1, 2, "hh")
+        feeds.append((centre, bottom))
+    rail = feeds[0][1]
+    wire(2, feeds[0][0], rail, well_x, rail)
+    wire(2, well_x, rail, well_x, 0.6)
+    via(well_x, 0.6, 1, 2, "vv")
+
+
+# Draw a pMOS and nMOS side by side with a common gate bar and a drain strip below
+def inverter(x, pmos, nmos, gap=1.5):
+    p = mos("p", x, DEVICE_TOP, *pmos)
+    n_x = p["x"][1] + gap
+    n = mos("n", n_x, DEVICE_TOP, *nmos)
+    rect("NWell", x - 0.31, WELL_TAP + 0.4, p["x"][1] + 0.31, DEVICE_TOP + 0.31)
+    p_drain, n_drain = p["columns"][1], n["columns"][0]
+    for column, device in ((p_drain, p), (n_drain, n)):
+        wire(1, column, device["bottom"], column, STRIP_Y, COLUMN)
+    rect("Metal1", p_drain - 0.13, STRIP_Y - 0.13, n_drain + 0.13, STRIP_Y + 0.13)
+    bar_y = p["bar"][2]
+    rect("Metal1", p["bar"][0], bar_y - 0.13, n["bar"][1], bar_y + 0.13)
+    output, gate = p["x"][1] + 0.45, n_x - 0.45
+    via(output, STRIP_Y, 1, 2, "hv")
+    via(gate, bar_y, 1, 2, "hv")
+    return {"p": p, "n": n, "output": output, "gate": gate, "bar_y": bar_y,
+            "p_source": p["columns"][0], "n_source": n["columns"][1]}
+
+
+# Tie an inverter's sources to the rails
+def rails(cell):
+    source, bottom = cell["p_source"], cell["p"]["bottom"]
+    wire(1, source, bottom, source, WELL_TAP + 0.18, COLUMN)
+    source, n = cell["n_source"], cell["n"]
+    middle = (n["top"] + n["bottom"]) / 2
+    via(source, middle, 1, 2, "vv")
+    wire(2, source, middle, source, TAP_B + 0.18)
+    via(source, TAP_B + 0.18, 1, 2, "hv")
+
+
+# Draw a sink nMOS with its gate bar below and its source tied up to the top row of ties
+def sink(x, w):
+    device = mos("n", x, SINK_BOTTOM + w, w, 4, 1, bar="bottom")
+    source = device["columns"][0]
+    wire(1, source, SINK_BOTTOM + w, source, TAP_C + 0.18, COLUMN)
+    return device
+
+
+def draw_stages(stubs):
+    print("layout: five ring stages, their sinks and caps")
+    stages, drains = [], []
+    for stage in range(1, 6):
+        base = ORIGIN + STAGE_PITCH * (stage - 1)
+        x = base + 12.0 + (1.31 if stage == 1 else 0)
+        # Keep the stage's source riser clear of the cascode drain stubs in channel B
+        while any(abs(x + 0.15 - stub) < 0.6 for stub in stubs):
+            x += 0.1
+        cell = inverter(x, (1, 0.5, 1), (1, 0.5, 1))
+        cell["base"] = base
+
+        # Bring the cascode output up to the pMOS source
+        source, track = cell["p_source"], "c%d" % stage
+        via(source, DEVICE_TOP - 0.5, 1, 2, "vv")
+        wire(2, source, TRACK_B[track], source, DEVICE_TOP - 0.5)
+        via(source, TRACK_B[track], 2, 3, "xvh")
+        reach(track, source)
+        drain = cell["n_source"]
+
+        # Stage 1 holds its node high and opens its sink while EN is low
+        if stage == 1:
+            hold = mos("p", x - 1.31, DEVICE_TOP, 0.5, 0.13, 1)
+            rect("NWell", x - 1.62, WELL_TAP + 0.4, x, DEVICE_TOP + 0.31)
+            rect("pSD", x - 1.31, DEVICE_TOP - 1 - RULE["pSD_i"], x, DEVICE_TOP + RULE["pSD_i"])
+            hold_source, hold_drain = hold["columns"]
+            wire(1, hold_source, hold["bottom"], hold_source, WELL_TAP + 0.18, COLUMN)
+            wire(1, hold_drain, hold["bottom"], hold_drain, STRIP_Y, COLUMN)
+            rect("Metal1", hold_drain - 0.13, STRIP_Y - 0.13, cell["p"]["columns"][1], STRIP_Y + 0.13)
+            enable_x = cell["n"]["x"][1] + 0.6
+            enable = mos("n", enable_x, DEVICE_TOP, 1, 0.13, 1)
+            first, drain = enable["columns"]
+            for column in (cell["n_source"], first):
+                wire(1, column, DEVICE_TOP - 1, column, STRIP_Y, COLUMN)
+            rect("Metal1", cell["n_source"] - 0.13, STRIP_Y - 0.13, first + 0.13, STRIP_Y + 0.13)
+            bar_x0, bar_x1, bar_y = enable["bar"]
+            rect("Metal1", bar_x0, bar_y - 0.13, enable_x + 1.3, bar_y + 0.13)
+            for enable_via in (hold["bar"][0] + 0.21, enable_x + 1.15):
+                via(enable_via, bar_y, 1, 2, "hv")
+                wire(2, enable_via, bar_y, enable_via, RING["EN"])
+                via(enable_via, RING["EN"], 2, 3, "xvh")
+            wire(3, -0.6, RING["EN"], enable_x + 1.15, RING["EN"])
+            label("EN", 3, -0.4, RING["EN"])
+
+        # Place the sink above its switch
+        via(drain, DEVICE_TOP - 0.5, 1, 2, "vv")
+        device = sink(drain - 4.53, 4)
+        via(drain, SINK_BOTTOM + 2, 1, 2, "vv")
+        wire(2, drain, DEVICE_TOP - 0.5, drain, SINK_BOTTOM + 2)
+        drains.append(device)
+        stages.append(cell)
+        cmim(base + 1.0, PLATE_TOP - RULE["Mim_c"] - CAP, CAP)
+    return stages, drains
+
+
+# Draw the ring's node wiring and take each node up to its cap
+def draw_ring_wiring(stages, restorer_gate):
+    print("layout: ring nodes and cap top plates")
+    # Link each output to the next gate on one of three Metal3 tracks; OUT also feeds the restorer
+    links = [("R0", 0, 1), ("R1", 1, 2), ("R0", 2, 3), ("R1", 3, 4), ("R2", 4, 0)]
+    for track, source, target in links:
+        y = RING[track]
+        ends = [stages[source]["output"], stages[target]["gate"]] + ([restorer_gate] if source == 3 else [])
+        wire(3, min(ends), y, max(ends), y)
+        for x in ends:
+            via(x, y, 2, 3, "xvh")
+        for x in ends[1:]:
+            wire(2, x, stages[0]["bar_y"], x, y)
+
+    # Lift each node to an island beside the plate, where TopMetal1 comes down from the top plate
+    for cell in stages:
+        output = cell["output"]
+        wire(2, output, STRIP_Y, output, ISLAND)
+        via(output, ISLAND, 2, 6, "xvhvh")
+        rect("TopMetal1", output - 0.82, PLATE_TOP - 2.5, output + 0.82, ISLAND + 0.7)
+
+
+def draw_restorer(x):
+    print("layout: level restorer")
+    first = inverter(x, (0.5, 2, 1), (0.5, 4, 1))
+    second = inverter(first["n"]["x"][1] + 1.5, (1.12, 0.13, 1), (0.74, 0.13, 1))
+    for cell in (first, second):
+        rails(cell)
+    # Pass mid to the second gate on Metal3
+    hop = 27.4
+    wire(2, first["output"], STRIP_Y, first["output"], hop)
+    via(first["output"], hop, 2, 3, "xvh")
+    wire(3, first["output"], hop, second["gate"], hop)
+    via(second["gate"], hop, 2, 3, "xvh")
+    wire(2, second["gate"], hop, second["gate"], second["bar_y"])
+    label("FM", 1, second["output"], STRIP_Y)
+    return first["gate"], second["n"]["x"][1]
+
+
+def main():
+    output = sys.argv[1] if len(sys.argv) > 1 else "build/layout/kevco_osc_core.gds"
+    source_bar, pc_x, pc_y, stubs = draw_array()
+    right = slot(16) + 9.06 + 1.0
+    well_x = draw_well(right)
+
+    # Drop PB from its Metal3 track to the source gate bar between the two input units
+    pb_x = slot(8) - 0.27
+    via(pb_x, source_bar, 1, 3, "hhv")
+    wire(3, pb_x, source_bar, pb_x, TRACK_B["PB"])
+    reach("PB", pb_x)
+    draw_resistors(well_x)
+
+    stages, drains = draw_stages(stubs)
+    restorer_gate, restorer_end = draw_restorer(stages[-1]["n"]["x"][1] + 3.0)
+    draw_ring_wiring(stages, restorer_gate)
+
+    print("layout: nMOS bias devices and sink dummies")
+
+    # Put the NB diode at the end of the sink row and join every sink gate to it
+    nb_x = drains[-1]["x"][1] + 0.75
+    diode = sink(drains[-1]["x"][1] + 1.5, 4)
+    nb_column = diode["columns"][1]
+    wire(1, nb_column, SINK_BOTTOM, nb_column, diode["bar"][2], COLUMN)
+    bar_y = diode["bar"][2]
+    rect("Metal1", drains[0]["bar"][0], bar_y - 0.13, nb_column + 0.13, bar_y + 0.13)
+    via(nb_x, bar_y, 1, 2, "hv")
+    wire(2, nb_x, TRACK_B["NB"], nb_x, bar_y)
+    via(nb_x, TRACK_B["NB"], 2, 3, "xvh")
+    reach("NB", nb_x)
+
+
+    # Add the PC bias pair, fed nc from XM8 and returning PC to the cascode row
+    copy = sink(diode["x"][1] + 1.5, 1)
+    nc_column = copy["columns"][1]
+    wire(1, nc_column, SINK_BOTTOM, nc_column, bar_y, COLUMN)
+    bias = sink(copy["x"][1] + 1.5, 1)
+    pc_column = bias["columns"][1]
+    nc_x = max(right + 1.3, restorer_end + 1.0)
+    rect("Metal1", copy["bar"][0], bar_y - 0.13, nc_x + 0.2, bar_y + 0.13)
+    via(nc_x, bar_y, 1, 2, "hv")
+    wire(2, nc_x, TRACK_A["nc"], nc_x, bar_y)
+    reach("nc", nc_x)
+    via(pc_column, SINK_BOTTOM + 0.5, 1, 2, "vv")
+    wire(2, pc_column, pc_y, pc_column, SINK_BOTTOM + 0.5)
+    via(pc_column, pc_y, 2, 3, "xvh")
+    wire(3, pc_x, pc_y, pc_column, pc_y)
+
+    dummies = [sink(drains[0]["x"][0] - 1.5 - 4.68, 4), sink(nc_x + 1.0, 4)]
+    for device in dummies:
+        short_dummy(device)
+    end = dummies[-1]["x"][1] + 1.0
+
+    print("layout: tracks, ties, cap bottom plates")
+    # Draw each track over the span its vias reach
+    for net, xs in spans.items():
+        if net in TRACK_A:
+            wire(2, min(xs), TRACK_A[net], max(xs), TRACK_A[net])
+        else:
+            wire(3, min(xs), TRACK_B[net], max(xs), TRACK_B[net])
+    # Ring the stage rows with substrate ties
+    tap("p", 0, TAP_B, end, TAP_B + 0.36)
+    tap("p", 0, TAP_C, end, TAP_C + 0.36)
+    for x in (dummies[0]["x"][0] - 1.0, end - 0.36):
+        tap("p", x, TAP_B + 0.36, x + 0.36, TAP_C)
+    label("VSS", 1, ORIGIN + 4, TAP_C + 0.18)
+
+    # Join the bottom plates in one Metal5 sheet, tied down to VSS at two points a stage
+    last = ORIGIN + STAGE_PITCH * 4 + 1.0 + CAP
+    rect("Metal5", ORIGIN + 1.0 - RULE["Mim_c"], PLATE_TOP - 2 * RULE["Mim_c"] - CAP, last + RULE["Mim_c"], PLATE_TOP)
+    for cell in stages:
+        for x in (cell["base"] + 3.0, cell["base"] + 25.0):
+            via(x, TAP_C + 0.18, 1, 5, "hhhvh")
+
+    os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
+    library = gdstk.Library("kevco", unit=1e-6, precision=1e-9)
+    library.add(core)
+    library.write_gds(output)
+    (x0, y0), (x1, y1) = core.bounding_box()
+    print(f"layout: wrote {output}, {x1 - x0:.1f} um x {y1 - y0:.1f} um")
+
+
+if __name__ == "__main__":
+    main()

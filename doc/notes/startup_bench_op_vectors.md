@@ -11,3 +11,5 @@ Vectors made with let belong to the plot that is current when they are made. The
 ## Fix
 
 The reference current and the ramp end are copied into control variables with set before the transient, and the band test reads them as $ibranch and $rampend. The supply source carries both a dc value and the ramp, because a source that is only a PWL gives the .op a zero supply and so a zero reference.
+
+The band test has since moved into the Python post kevco.settle. The deck still carries the reference, the ramp end and the stop time across the transient as variables, and prints them on its settle_run line for the post.
