@@ -17,6 +17,13 @@ foreach input $inputs
   alterparam vin=$input
   reset
   tran 10n 274.5u 0 100n
+
+  * End the run at a window that ngspice aborted, because the error voids the run anyway.
+  let reached = time[length(time) - 1]
+  if reached < 274.4e-6
+    echo "channel_run $input stopped at $&reached s, so the run ends"
+    quit
+  end
   let clk = v(xdut.clkb)
   let sd = v(sd)
   let fm = v(fm)

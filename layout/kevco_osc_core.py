@@ -80,20 +80,21 @@ def via(x, y, low, high, along="vvhvh"):
                 pad(level, x, y, along[level - 1])
 
 
-def contact_row(x0, x1, y):
-    count = max(1, int((x1 - x0 - CONT) / CONT_PITCH + 1e-6) + 1)
-    start = (x0 + x1) / 2 - (count - 1) * CONT_PITCH / 2
+def contact_line(low, high, across, vertical):
+    count = max(1, int((high - low - CONT) / CONT_PITCH + 1e-6) + 1)
+    start = (low + high) / 2 - (count - 1) * CONT_PITCH / 2
     for index in range(count):
-        x = start + index * CONT_PITCH
+        along = start + index * CONT_PITCH
+        x, y = (across, along) if vertical else (along, across)
         rect("Cont", x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
+
+
+def contact_row(x0, x1, y):
+    contact_line(x0, x1, y, vertical=False)
 
 
 def contact_column(x, y0, y1):
-    count = max(1, int((y1 - y0 - CONT) / CONT_PITCH + 1e-6) + 1)
-    start = (y0 + y1) / 2 - (count - 1) * CONT_PITCH / 2
-    for index in range(count):
-        y = start + index * CONT_PITCH
-        rect("Cont", x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
+    contact_line(y0, y1, x, vertical=True)
 
 
 # Draw a MOS with vertical fingers and one gate bar; returns its column x and bar geometry

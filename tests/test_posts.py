@@ -42,10 +42,11 @@ def test_osc_sweep_with_a_missing_point_prints_no_figure(tmp_path, capsys):
     assert "0.3 V" in captured.err
 
 
-def test_osc_sweep_refuses_a_garbled_point(tmp_path, capsys):
+@pytest.mark.parametrize("line", ["osc_point 0.45 nan", "osc_supply_skipped in mismatch sample 4"])
+def test_osc_sweep_refuses_a_garbled_point_or_a_log_that_skips_and_steps(tmp_path, capsys, line):
     folder = sweep_folder(tmp_path)
     with open(folder / "run.log", "a") as log:
-        log.write("osc_point 0.45 nan\n")
+        log.write(line + "\n")
     assert posts.main(["osc_sweep", "--dir", str(folder)]) == 1
     assert " = " not in capsys.readouterr().out
 
@@ -86,14 +87,6 @@ def test_osc_sweep_in_a_later_mismatch_sample_skips_the_supply_figure(tmp_path, 
     found = figures(capsys.readouterr().out)
     assert "vdd_sens_pct_per_v" not in found
     assert found["f_hi_khz"] == pytest.approx(250.0)
-
-
-def test_osc_sweep_refuses_a_log_that_skips_and_steps(tmp_path, capsys):
-    folder = sweep_folder(tmp_path)
-    with open(folder / "run.log", "a") as log:
-        log.write("osc_supply_skipped in mismatch sample 4\n")
-    assert posts.main(["osc_sweep", "--dir", str(folder)]) == 1
-    assert " = " not in capsys.readouterr().out
 
 
 def power_folder(tmp_path, waves="known", start=100.7e-6, stop=120.5e-6):
