@@ -14,7 +14,7 @@ The plan of KEVCO was read by reviewers who had no part in it, and each finding 
    * - A dead ring passes the midscale rows: every node rests at the odd ring's trip point, COUNT is 0, 0 and 0, and the midscale error is 0 counts.
      - Critical
      - The ring has an EN input that holds one stage while the conversion is not running. The channel post prints no figure when SD never toggles, when COUNT disagrees with the ones of SD, or when the count span is under 61 counts. The osc_sweep deck prints nothing for an input with fewer than six periods.
-     - ``tests/test_counts.py`` (flat SD and disagreeing COUNT refused) and ``tests/test_posts.py`` (span under 61 counts refused). The channel bench, whose post states for each input that COUNT equals the ones counted in SD, does not yet finish a run (pending: ``channel_midscale``).
+     - ``tests/test_counts.py`` (flat SD and disagreeing COUNT refused) and ``tests/test_posts.py`` (span under 61 counts refused). Every window of ``make channel-check``, whose post states for each input that COUNT equals the ones of SD and the FM edges.
    * - The start-up bench compares the bias with itself: a .op from zero lands on the zero-current state, and a settle time of 0 us passes with a dead bias.
      - Critical
      - The reference current comes from a .op with a .nodeset into the running state and must lie within 30% of n UT ln(K) / R. The figure is the last exit from the 5% band after the ramp ends, and nothing is printed when the current never enters the band.
@@ -26,7 +26,7 @@ The plan of KEVCO was read by reviewers who had no part in it, and each finding 
    * - The first window counts an edge that never happened: with FM high at reset release, the second and third flip-flops differ for one clock.
      - Major
      - The ring is held with FM low, the flip-flops' reset value, and one synchronized RUN releases the ring, the flip-flops and the counter on the same clock edge.
-     - The channel bench, once its runs finish (pending: ``channel_midscale``). In the finished windows of the CI rehearsal, each first-window COUNT equalled the ones of SD. The logic bench case that starts the model's oscillator high at reset release waits for the model (pending: ``logic_bench``).
+     - Every window of ``make channel-check``, in which the FM edges that the first window's SD bits cover must equal its ones of SD, and the reset-pulse window, which must count as the window from rest does. The logic bench case that starts the model's oscillator high at reset release waits for the model (pending: ``logic_bench``).
    * - osc_sweep steps its input through the 20 us sensor pole, so the mean input lags by up to 22 mV and bends the fit.
      - Major
      - Each input is its own run from its own operating point (alterparam and reset), and only then is EN released.
@@ -38,10 +38,10 @@ The plan of KEVCO was read by reviewers who had no part in it, and each finding 
    * - The midscale budget had no margin at ff_hot: with 2 counts of quantization an oscillator that just meets 1% gives 3.9 counts.
      - Major
      - The conversion starts the ring and the window on one clock edge, which keeps the quantization part of the midscale error under 1 count.
-     - channel_midscale at every corner, which is open because ngspice stops the channel runs (pending: ``channel_midscale``).
+     - channel_midscale at every corner in ``make channel-check``, which stands in for the signoff row while the kit's model stops the channel deck.
    * - The plan's run costs exceeded its own CPU budget.
      - Major
-     - agreement times six periods, osc_sweep starts each input from its operating point, the power deck averages 40 clock periods, and each bench's cost is measured.
+     - agreement times six periods, osc_sweep starts each input from its operating point, the power deck averages 16 to 20 clock periods, and each bench's cost is measured.
      - The cost table in ``doc/costs.rst``, from ``signoff sim`` at tt.
    * - The supply sets the gain, not the clock alone, and supply noise in the band becomes frequency noise.
      - Minor
