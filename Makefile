@@ -66,12 +66,12 @@ $(EXTRACTED): $(LAYOUT) circuits/kevco_osc_core.spice circuits/kevco_mirror.spic
 layout-png: $(LAYOUT)
 	$(PYTHON) layout/kevco_layout_png.py $(LAYOUT) doc/layout.png
 
-channel: cosim osdi
+channel: cosim osdi layout
 	$(PYTHON) -m kevco.channel --corner $(CORNER) --vin $(VIN)
 
 # Stands in for the channel and power rows, which signoff can run only with the kit's
 # psp103.osdi, whose flip-flops stop ngspice within a window.
-channel-check: cosim cells osdi
+channel-check: cosim cells osdi layout
 	$(PYTHON) -m kevco.check $(if $(JOBS),-j $(JOBS))
 
 test: build

@@ -3,10 +3,10 @@
 .include ../circuits/kevco_channel.spice
 .param vin=0.25 pulse_at=1
 
-* Keep trtol at 1, because the kit's flip-flops miss toggles at the default of 7.
-* Use trap, which needs a quarter fewer time points at the clock edges than gear. Keep
-* reltol at 1e-4, because at 1e-3 the sample flip-flops made false transitions.
-.option trtol=1 method=trap
+* Keep trtol at 1, because the kit's flip-flops miss toggles at the default of 7. Keep
+* signoff's gear and reltol=1e-4, because trap, or reltol=1e-3, let a flip-flop change
+* state between clock edges.
+.option trtol=1
 
 * Sensor model
 vsensor sensor 0 {vin}

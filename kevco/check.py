@@ -16,6 +16,7 @@ CHANNEL = ROOT / "benches/channel.sp"
 POWER = ROOT / "benches/power.sp"
 RESET = ROOT / "benches/channel_reset.sp"
 RESET_CORNER, RESET_INPUT = "ss_cold", 0.1
+DRAWN = [ROOT / "build/extracted/kevco_osc_core.spice"]
 
 # CPU limits that catch a run that hangs; a window takes about 5 CPU-min
 WINDOW_CPU_MINUTES = 30
@@ -41,24 +42,27 @@ def corner_names(row):
 
 
 def jobs(table):
-    """(label, deck, corner, folder, params, init, outputs, CPU minutes) of every run."""
+    """(label, deck, corner, folder, params, init, outputs, CPU minutes) of every run, longest first.
+
+    The power deck takes about twice as long as a window, and the reset-pulse window and the
+    fast corner's windows come next, so starting them first shortens the wall time."""
     found = []
-    corners = list(dict.fromkeys(corner_names(table["channel_midscale"]) + corner_names(table["channel_midscale_tt"])))
-    for corner in corners:
-        for vin in posts.CHANNEL_INPUTS:
-            found.append((f"channel {corner} {vin:g} V", CHANNEL, corner, OUT / f"channel_{corner}_{vin:g}", {},
-                          [f"set inputs = ( {vin:g} )"], [f"channel_{vin:g}.txt"], WINDOW_CPU_MINUTES))
     for corner in corner_names(table["supply_power"]):
         found.append((f"power {corner}", POWER, corner, OUT / f"power_{corner}", {}, [], ["power.txt"], POWER_CPU_MINUTES))
     found.append((f"reset pulse {RESET_CORNER} {RESET_INPUT:g} V", RESET, RESET_CORNER, OUT / "channel_reset", {}, [],
                   ["channel_reset.txt"], WINDOW_CPU_MINUTES))
+    corners = list(dict.fromkeys(corner_names(table["channel_midscale"]) + corner_names(table["channel_midscale_tt"])))
+    for corner in sorted(corners, key=lambda name: -spice.corner(name)["vdd"]):
+        for vin in reversed(posts.CHANNEL_INPUTS):
+            found.append((f"channel {corner} {vin:g} V", CHANNEL, corner, OUT / f"channel_{corner}_{vin:g}", {},
+                          [f"set inputs = ( {vin:g} )"], [f"channel_{vin:g}.txt"], WINDOW_CPU_MINUTES))
     return found
 
 
 def simulate(job):
     label, deck, corner, folder, params, init, outputs, minutes = job
     print(f"channel-check: {label} starts in {folder.relative_to(ROOT)}", flush=True)
-    return spice.run(deck, corner, folder, "limited", params, outputs, minutes * 60, init=init)
+    return spice.run(deck, corner, folder, "limited", params, outputs, minutes * 60, init=init, cells=DRAWN)
 
 
 def judge(row, value, where):
@@ -132,12 +136,15 @@ def main(argv=None):
             continue
         if not judge(table["supply_power"], value, corner):
             missed.append(f"supply_power at {corner}")
-    if RESET_CORNER in rest:
-        try:
-            if not reset_pulse(rest[RESET_CORNER], spice.corner(RESET_CORNER)["vdd"]):
-                missed.append("reset pulse window")
-        except (posts.PostError, counts.WaveformError, OSError) as problem:
-            failures.append(f"reset pulse: {problem}")
+    try:
+        vdd = spice.corner(RESET_CORNER)["vdd"]
+        if RESET_CORNER not in rest:
+            window = OUT / f"channel_{RESET_CORNER}_{RESET_INPUT:g}" / f"channel_{RESET_INPUT:g}.txt"
+            rest[RESET_CORNER] = posts.channel_window(window, vdd, RESET_INPUT)
+        if not reset_pulse(rest[RESET_CORNER], vdd):
+            missed.append("reset pulse window")
+    except (posts.PostError, counts.WaveformError, OSError) as problem:
+        failures.append(f"reset pulse: {problem}")
 
     # Report
     for line in failures:

@@ -109,9 +109,11 @@ def inline(path, top=True):
     return kept
 
 
-def write(deck, name, folder, model="limited", params=None, init=()):
+def write(deck, name, folder, model="limited", params=None, init=(), cells=()):
     deck, folder, point = Path(deck), Path(folder), corner(name)
     folder.mkdir(parents=True, exist_ok=True)
+    if missing := [str(path) for path in cells if not Path(path).is_file()]:
+        raise SpiceError(f"missing {', '.join(missing)}; run make layout")
     (folder / ".spiceinit").write_text(spiceinit(model) + "".join(f"{line}\n" for line in init))
     others = ", ".join(f"{part} {point[part]}" for part in PARTS if point[part] != "typ")
     title = f"* {deck.stem} at {name}: {point['process']}, {point['vdd']:g} V, {point['temp']:g} C{', ' + others if others else ''}, {model} PSP build"
@@ -120,14 +122,17 @@ def write(deck, name, folder, model="limited", params=None, init=()):
     # ngspice then forgets one of the last parameters for each one defined
     # twice, so spare ones are written last.
     spares = ".param " + " ".join(f"kevco_spare{n}=0" for n in range(100))
-    body = [title, header(point, params).rstrip(), *inline(deck), *parameters(point, params), spares, ".end"]
+    # Read drawn cells in ahead of the deck. ngspice keeps the first .subckt of a name, so
+    # they take the place of the schematics that the deck includes.
+    drawn = [f".include {Path(path).resolve()}" for path in cells]
+    body = [title, header(point, params).rstrip(), *drawn, *inline(deck), *parameters(point, params), spares, ".end"]
     (folder / "run.sp").write_text("\n".join(body) + "\n")
     return folder / "run.sp"
 
 
-def run(deck, name, folder, model="limited", params=None, outputs=(), cpu_seconds=600, init=()):
+def run(deck, name, folder, model="limited", params=None, outputs=(), cpu_seconds=600, init=(), cells=()):
     folder = Path(folder)
-    write(deck, name, folder, model, params, init)
+    write(deck, name, folder, model, params, init, cells)
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
     label = f"{Path(deck).stem} at {name}, {model} build"

@@ -17,6 +17,14 @@ KEVCO is a referenceless pH readout channel for a wearable sweat-analysis chip o
 
 The frequency follows VIN / (R C VDD). On the extracted core at tt, 1.2 V and 27 C it runs from about 62 kHz at 0.1 V to 250.3 kHz at 0.4 V. One count is one oscillator edge. RST_N is asynchronous, and the logic block releases RUN on the 18th clock edge after it rises, which leaves a ring that was running at least 17 clock periods to come to rest with FM low. RUN then starts the ring, the two flip-flops and the counter on the same clock edge, and the phase quantizer's latency of one clock leaves 255 clock periods of ring edges in each window, so a window holds about 2 f (255 us) counts.
 
+## Results
+
+The table gives the worst case of each row of the specification over the corners, the supply and temperature ends and the mismatch samples, from the CI rehearsal: `.ci/run` on a clean clone of commit CI_COMMIT on 2026-12-19, with `signoff run` on signoff/kevco.toml and signoff/kevco_core.toml and `make channel-check` beside them. The oscillator rows, core_startup and the channel and power rows are judged with the extracted core, and the other blocks on their schematics with estimated wire loads. The channel and power rows come from `make channel-check`, because signoff's runs of those decks stop with the kit's compiled PSP model (see Set-up).
+
+RESULTS_TABLE
+
+The op-amp loop's unity-gain frequency and DC loop gain, and osc_sweep's supply sensitivity, are printed by their benches as well. Every open item and its reason is in `signoff/pending`.
+
 ## Ports
 
 | Port | Direction | Function |
@@ -49,7 +57,7 @@ make test                         # builds everything, runs pytest
 | `make osdi` | copies the kit's PSP 103.6 Verilog-A source to build/osdi, adds Newton step limiting from patches/psp103_limit.patch, and compiles it with openvaf-r |
 | `make layout` | draws kevco_osc_core with the gdstk script in layout/ and extracts it with `signoff extract` |
 | `make layout-png` | redraws doc/layout.png from the GDS |
-| `make channel-check` | the channel windows at every corner, the power deck at tt and a reset-pulse window at ss_cold, all with the step-limited model, held to the channel and power limits |
+| `make channel-check` | the channel windows at every corner, the power deck at tt and a reset-pulse window at ss_cold, all with the step-limited model and the extracted core, held to the channel and power limits |
 | `make tables` | the gm/ID tables in tables/, which every device in circuits/ is sized from |
 
 The kit's compiled PSP model, which signoff loads for every run, has no Newton step limiting, and with it the kit's flip-flops either stop ngspice with "Timestep too small" or change state with no clock edge. `make channel` and `make channel-check` therefore run the channel and power decks with the project's own build of the same PSP source, which `tests/test_psp_limited.py` compares with the kit's build over I-V and C-V grids and on transients. The design note on the flip-flop NaN holds the smallest deck that fails with the kit's build.

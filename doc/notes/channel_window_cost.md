@@ -8,9 +8,9 @@ One 256-clock window of the channel at tt and 0.25 V, with the step-limited PSP 
 
 The time points gather at the clock edges. Of the points of the first 60 us, 57% lie within 5 ns after a rising or a falling clock edge, about 80 points within the nanosecond in which the kit buffers and the flip-flops switch. Each point costs about 8 ms, because every PSP device of the analog chain is evaluated at every point, so the fast logic edges set the cost of the whole deck.
 
-## Fix
+## What was tried
 
-The channel fixture sets `method=trap` beside trtol=1 and keeps reltol at 1e-4. Each variant ran the first 60 us of the same window by hand, with the limited build.
+Each variant ran the first 60 us of the same window by hand, with the limited build.
 
 | Options | CPU-s for 60 us | Time points | Largest FM edge shift against the first row |
 |---|---|---|---|
@@ -22,6 +22,13 @@ The channel fixture sets `method=trap` beside trtol=1 and keeps reltol at 1e-4. 
 
 The shift is that of the 13th FM edge, 41 us after EN. Clock edges of 0.2 ns or 5 ns at the driver, in place of 2 ns, left the CPU time within the noise of the loaded machine (108 and 109 CPU-s against 117 for the same trap run repeated).
 
-## Failure with reltol=1e-3
+## False transitions
 
-The reset-pulse case (channel_reset.sp at ss_cold and 0.1 V) first ran with trap and reltol=1e-3. Its post refused the window: SD held 34 ones where FM had 32 edges. SD rose 97 ns after the clock edge at 245.5 us, before the FM edge at 245.62 us, so a flip-flop had changed state with no clock edge, and it did so again near 294.5 us. Gear with reltol=1e-3 gave the same 34 ones. Gear and trap with reltol=1e-4 both counted 32, equal to the FM edges. A looser reltol lets the latch nodes of the kit's flip-flops drift across their trip point, so the fixture keeps 1e-4, and a window at tt costs about 7.5 CPU-minutes, over the budget of 5.
+Every faster variant made the sample flip-flop change state with no clock edge, which the channel post caught each time as ones of SD that differ from the FM edges.
+
+- The reset-pulse case (channel_reset.sp at ss_cold and 0.1 V) with trap and reltol=1e-3 gave 34 ones of SD against 32 FM edges. SD rose 97 ns after the clock edge at 245.5 us, before the FM edge at 245.62 us. Gear with reltol=1e-3 gave the same 34 ones.
+- In the CI rehearsal with trap and reltol=1e-4, the ss_cold window at 0.25 V gave 80 ones against 82 FM edges. A rerun of its first 27 us that saved the flip-flop outputs showed the sample output rise from 0 to 1.054 V within one 2 ns step at 26.289 us, 289 ns after the falling clock edge, while FM was still at 0 V. The same 27 us with gear rose only at the clock edge at 26.502 us. A latch cannot change state with no input change, so this is the integration method: trap does not damp the latch's fast mode across a large step, and the Newton solution lands in the other stable state.
+
+## Fix
+
+The channel fixture keeps signoff's gear and reltol=1e-4 with trtol=1, so a window costs 9 to 14 CPU-minutes, over the budget of 5. The channel post checks the ones of SD against the FM edges in every window, which is what caught each false transition above.
