@@ -24,23 +24,23 @@ Each figure below is the CPU time of one ngspice run. The single runs were read 
    * - channel window, step-limited model
      - 9 in ``make channel-check``
      - 5 CPU-min
-     - 9.1 CPU-min at tt and at ss_cold, 0.1 V
-     - ``make channel CORNER=tt VIN=0.1`` and ``make channel CORNER=ss_cold VIN=0.1``
+     - 27.5 CPU-min at ff_hot, 0.4 V, with gear and the extracted core; 9.1 CPU-min at tt and ss_cold, 0.1 V, and 13.7 at ff_hot, 0.4 V, with trap and the schematic core
+     - the second CI rehearsal, and ``make channel`` before the fixture went back to gear
    * - channel, kit's model
      - 3 in signoff, each of three windows
      - 15 CPU-min
-     - 26.2 CPU-min at tt, where the 0.1 V and 0.4 V windows ran through and the 0.25 V window stopped at 107.2 us; a run now ends at the first window that ngspice aborts
+     - 26.2 CPU-min at tt with trap, where the 0.1 V and 0.4 V windows ran through and the 0.25 V window stopped at 107.2 us; a run now ends at the first window that ngspice aborts
      - ``signoff sim signoff/kevco.toml channel --corner tt -j 1``
    * - reset-pulse window, step-limited model
      - 1 in ``make channel-check``
      - 
-     - 10.0 CPU-min at ss_cold, 0.1 V, 304.5 us
-     - ``python3 -m kevco.spice benches/channel_reset.sp --corner ss_cold``
+     - 19.5 CPU-min at ss_cold, 0.1 V, 304.5 us
+     - the second CI rehearsal
    * - power, step-limited model
      - 1 in ``make channel-check``
      - 8 CPU-min
-     - 20.4 CPU-min, 40.5 us with 19.7 clock periods averaged
-     - ``python3 -m kevco.spice benches/power.sp --corner tt``
+     - 33.2 CPU-min, 40.5 us with 19.7 clock periods averaged
+     - the second CI rehearsal
    * - startup_core
      - 12
      - 1 CPU-min
@@ -57,4 +57,36 @@ Each figure below is the CPU time of one ngspice run. The single runs were read 
      - 2.5 CPU-s
      - ``signoff sim signoff/kevco.toml opamp_loop --corner tt --at vin=0.1,0.4``
 
-The channel window and the power deck are over budget. Their time points gather within a few nanoseconds after each clock edge, where the kit's cells switch, and every PSP device of the analog chain is evaluated at each of them (see the design note on the channel window's cost). The power deck also holds the counter's 30 flip-flops on transistors, and RUN rises only 17.5 us into the run, so half of its 40.5 us comes before the averaging starts. osc_sweep on the extracted core costs about 60% more than on the schematic.
+The channel window and the power deck are over budget. Their time points gather within a few nanoseconds after each clock edge, where the kit's cells switch, and every PSP device of the analog chain is evaluated at each of them (see the design note on the channel window's cost). The power deck also holds the counter's 30 flip-flops on transistors, and RUN rises only 17.5 us into the run, so half of its 40.5 us comes before the averaging starts. osc_sweep is over budget too, but only on the extracted core, where it and the channel window cost about 60% more than on the schematic. The channel fixture keeps gear and reltol=1e-4, because trap and reltol=1e-3, which cut the time points by a quarter and by a half, let the sample flip-flop change state between clock edges (see the design note on the channel window's cost).
+
+CI
+--
+
+The second CI rehearsal ran ``.ci/run`` on a clean clone of commit 0a2a7f0 beside a copy of shared/, with an empty HOME, on 8 cores, with 5 of them given to ``signoff run signoff/kevco.toml``, 1 to ``signoff run signoff/kevco_core.toml`` and 3 to ``make channel-check``. CI_WALL
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Runs
+     - CPU-min, measured or from the single runs above
+   * - osc_sweep, extracted core, kevco.toml
+     - 22
+     - about 75
+   * - channel and power with the kit's model, kevco.toml
+     - 3 and 1
+     - CI_KIT
+   * - startup_core, startup, opamp_loop and the two bias faults
+     - 36
+     - about 10
+   * - kevco_core.toml: DRC, LVS, 3 osc_sweep runs and the layout fault
+     - 3
+     - about 13
+   * - ``make channel-check``
+     - 11
+     - CI_CHECK
+   * - builds and pytest
+     -
+     - about 3
+
+CI does not fit 2 cores. The whole comes to CI_TOTAL CPU-minutes against the aim of about 200, so 2 cores would need CI_TWO minutes against CI's stop at 120. The final commit gives signoff's kevco.toml and ``make channel-check`` half of the cores each, because the check set the wall time of the rehearsal. The way down is the channel window, whose time points at the clock edges each evaluate every PSP device of the analog chain.

@@ -9,7 +9,7 @@ from . import counts, posts, spice
 LIMITS = spice.ROOT / "signoff/kevco.limits.toml"
 DECK = spice.ROOT / "benches/channel.sp"
 LOWEST_INPUT, HIGHEST_INPUT = 0.0, 0.5
-CPU_MINUTES = 30
+CPU_MINUTES = 90
 DRAWN = [spice.ROOT / "build/extracted/kevco_osc_core.spice"]
 
 

@@ -18,9 +18,9 @@ RESET = ROOT / "benches/channel_reset.sp"
 RESET_CORNER, RESET_INPUT = "ss_cold", 0.1
 DRAWN = [ROOT / "build/extracted/kevco_osc_core.spice"]
 
-# CPU limits that catch a run that hangs; a window takes about 5 CPU-min
-WINDOW_CPU_MINUTES = 30
-POWER_CPU_MINUTES = 40
+# CPU limits that only catch a run that hangs; a window takes 15 to 30 CPU-min and the power deck about 35
+WINDOW_CPU_MINUTES = 90
+POWER_CPU_MINUTES = 120
 
 
 class CheckError(RuntimeError):

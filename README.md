@@ -15,13 +15,30 @@ KEVCO is a referenceless pH readout channel for a wearable sweat-analysis chip o
                                                                  --> COUNT[8:0], VALID
 ```
 
-The frequency follows VIN / (R C VDD). On the extracted core at tt, 1.2 V and 27 C it runs from about 62 kHz at 0.1 V to 250.3 kHz at 0.4 V. One count is one oscillator edge. RST_N is asynchronous, and the logic block releases RUN on the 18th clock edge after it rises, which leaves a ring that was running at least 17 clock periods to come to rest with FM low. RUN then starts the ring, the two flip-flops and the counter on the same clock edge, and the phase quantizer's latency of one clock leaves 255 clock periods of ring edges in each window, so a window holds about 2 f (255 us) counts.
+The frequency follows VIN / (R C VDD). On the extracted core at tt, 1.2 V and 27 C it runs from 61.3 kHz at 0.1 V to 250.3 kHz at 0.4 V, with a supply sensitivity of -117 %/V at 0.25 V (osc_sweep of signoff/kevco_core.toml at tt, in the CI rehearsal named below). One count is one oscillator edge. RST_N is asynchronous, and the logic block releases RUN on the 18th clock edge after it rises, which leaves a ring that was running at least 17 clock periods to come to rest with FM low. RUN then starts the ring, the two flip-flops and the counter on the same clock edge, and the phase quantizer's latency of one clock leaves 255 clock periods of ring edges in each window, so a window holds about 2 f (255 us) counts.
 
 ## Results
 
 The table gives the worst case of each row of the specification over the corners, the supply and temperature ends and the mismatch samples, from the CI rehearsal: `.ci/run` on a clean clone of commit CI_COMMIT on 2026-12-19, with `signoff run` on signoff/kevco.toml and signoff/kevco_core.toml and `make channel-check` beside them. The oscillator rows, core_startup and the channel and power rows are judged with the extracted core, and the other blocks on their schematics with estimated wire loads. The channel and power rows come from `make channel-check`, because signoff's runs of those decks stop with the kit's compiled PSP model (see Set-up).
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| osc_linearity (deviation from the best-fit line) | at most 1.0% of span | 0.688% | ff_hot, 1.08 V, 70 C | met, extracted core |
+| osc_linearity_mismatch (10 fixed-seed samples) | at most 1.0% of span | 0.332% | tt, sample 8 | met, extracted core |
+| osc_linearity_stretch | at most 0.5% of span | 0.688% | ff_hot, 1.08 V, 70 C | stretch, missed at that end only |
+| osc_fmax (frequency at 0.4 V) | at most 400 kHz | 348.9 kHz | ff_hot, 1.08 V, 0 C | met, extracted core |
+| osc_span (0.1 to 0.4 V) | at least 120 kHz | 138.8 kHz | ss_cold, 1.32 V, 70 C | met, extracted core |
+| core_linearity (kevco_core.toml, DRC and LVS clean) | at most 1.0% of span | 0.413% | ss_cold | met, extracted core |
+| core_startup (whole analog chain from a supply ramp) | at most 50 us | 2.05 us | ss_cold, 10 us ramp, 0.4 V | met, extracted core |
+| bias_startup | at most 50 us | 0.0016 us | ss_cold, 10 us ramp | met, schematic |
+| opamp_phase_margin | at least 55 deg | 84.37 deg | ss_cold, 0.4 V | met, schematic |
+| channel_midscale_tt | at most 3 counts | CH_TT | tt | CH_TT_STATUS |
+| channel_midscale | at most 3 counts | CH_ALL | CH_ALL_WHERE | CH_ALL_STATUS |
+| supply_power (0.4 V input) | at most 40 uW | PW | tt | PW_STATUS |
+| model_snr, model_sndr_stretch, model_agreement | | | | not built: the model does not exist yet |
+| logic_bench, logic_reset, flow rows | | | | not built |
+
+CHANNEL_COUNTS
 
 The op-amp loop's unity-gain frequency and DC loop gain, and osc_sweep's supply sensitivity, are printed by their benches as well. Every open item and its reason is in `signoff/pending`.
 
