@@ -19,7 +19,7 @@ The frequency follows VIN / (R C VDD). On the extracted core at tt, 1.2 V and 27
 
 ## Results
 
-The table gives the worst case of each row of the specification over the corners, the supply and temperature ends and the mismatch samples, from the CI rehearsal: `.ci/run` on a clean clone of commit CI_COMMIT on 2026-12-19, with `signoff run` on signoff/kevco.toml and signoff/kevco_core.toml and `make channel-check` beside them. The oscillator rows, core_startup and the channel and power rows are judged with the extracted core, and the other blocks on their schematics with estimated wire loads. The channel and power rows come from `make channel-check`, because signoff's runs of those decks stop with the kit's compiled PSP model (see Set-up).
+The table gives the worst case of each row of the specification over the corners, the supply and temperature ends and the mismatch samples, from the CI rehearsal: `.ci/run` on a clean clone of commit 0a2a7f0 on 2026-12-19 (later commits change only the share of cores in `.ci/run`, the hang limits of `make channel-check`, pending reasons and documents), with `signoff run` on signoff/kevco.toml and signoff/kevco_core.toml and `make channel-check` beside them. The oscillator rows, core_startup and the channel and power rows are judged with the extracted core, and the other blocks on their schematics with estimated wire loads. signoff's own runs of the channel and power decks use the kit's compiled PSP model, which stopped the ss_cold channel run and the power run with "Timestep too small" (see Set-up), so those rows stay open in `signoff/pending` and `make channel-check` stands in for them.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -32,13 +32,20 @@ The table gives the worst case of each row of the specification over the corners
 | core_startup (whole analog chain from a supply ramp) | at most 50 us | 2.05 us | ss_cold, 10 us ramp, 0.4 V | met, extracted core |
 | bias_startup | at most 50 us | 0.0016 us | ss_cold, 10 us ramp | met, schematic |
 | opamp_phase_margin | at least 55 deg | 84.37 deg | ss_cold, 0.4 V | met, schematic |
-| channel_midscale_tt | at most 3 counts | CH_TT | tt | CH_TT_STATUS |
+| channel_midscale_tt | at most 3 counts | 0.0 counts | tt | met, extracted core, in signoff's own run (31, 79 and 127 counts) and in `make channel-check` |
 | channel_midscale | at most 3 counts | CH_ALL | CH_ALL_WHERE | CH_ALL_STATUS |
-| supply_power (0.4 V input) | at most 40 uW | PW | tt | PW_STATUS |
+| supply_power (0.4 V input) | at most 40 uW | 14.07 uW | tt | met in `make channel-check`, extracted core; signoff's own run stopped with "Timestep too small" at 27.5 us of its 40.5 us |
 | model_snr, model_sndr_stretch, model_agreement | | | | not built: the model does not exist yet |
 | logic_bench, logic_reset, flow rows | | | | not built |
 
-CHANNEL_COUNTS
+The window counts of `make channel-check` in the same rehearsal are below. Each COUNT equalled the ones of SD and the FM edges that those bits cover. The window after a 1 us reset pulse at ss_cold and 0.1 V counted RESET_COUNT, against RESET_REST for the window from rest.
+
+| Corner | 0.1 V | 0.25 V | 0.4 V | Midscale error |
+|---|---|---|---|---|
+| tt | 31 | 79 | 127 | 0.0 counts |
+| ss_cold | SS_ROW |
+| ff_hot | 32 | 80 | 130 | 1.0 counts |
+
 
 The op-amp loop's unity-gain frequency and DC loop gain, and osc_sweep's supply sensitivity, are printed by their benches as well. Every open item and its reason is in `signoff/pending`.
 
