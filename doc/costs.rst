@@ -62,7 +62,7 @@ The channel window and the power deck are over budget. Their time points gather 
 CI
 --
 
-The second CI rehearsal ran ``.ci/run`` on a clean clone of commit 0a2a7f0 beside a copy of shared/, with an empty HOME, on 8 cores, with 5 of them given to ``signoff run signoff/kevco.toml``, 1 to ``signoff run signoff/kevco_core.toml`` and 3 to ``make channel-check``. CI_WALL
+The second CI rehearsal ran ``.ci/run`` on a clean clone of commit 0a2a7f0 beside a copy of shared/, with an empty HOME, on 8 cores, with 5 of them given to ``signoff run signoff/kevco.toml``, 1 to ``signoff run signoff/kevco_core.toml`` and 3 to ``make channel-check``. It took 99 minutes of wall time: kevco_core.toml ended after 26 minutes, kevco.toml after 92 and ``make channel-check`` after 99.
 
 .. list-table::
    :header-rows: 1
@@ -75,7 +75,7 @@ The second CI rehearsal ran ``.ci/run`` on a clean clone of commit 0a2a7f0 besid
      - about 75
    * - channel and power with the kit's model, kevco.toml
      - 3 and 1
-     - CI_KIT
+     - about 150: the tt and ff_hot channel runs went through all three windows in about an hour each, the ss_cold run stopped in its first window, and the power run stopped at 27.5 us
    * - startup_core, startup, opamp_loop and the two bias faults
      - 36
      - about 10
@@ -84,9 +84,9 @@ The second CI rehearsal ran ``.ci/run`` on a clean clone of commit 0a2a7f0 besid
      - about 13
    * - ``make channel-check``
      - 11
-     - CI_CHECK
+     - about 230 (11 runs of 15.6 to 33.2 CPU-min each)
    * - builds and pytest
      -
      - about 3
 
-CI does not fit 2 cores. The whole comes to CI_TOTAL CPU-minutes against the aim of about 200, so 2 cores would need CI_TWO minutes against CI's stop at 120. The final commit gives signoff's kevco.toml and ``make channel-check`` half of the cores each, because the check set the wall time of the rehearsal. The way down is the channel window, whose time points at the clock edges each evaluate every PSP device of the analog chain.
+CI does not fit 2 cores. The whole comes to about 480 CPU-minutes against the aim of about 200, so 2 cores would need about 240 minutes against CI's stop at 120, and 8 cores need the 90 to 100 minutes of the rehearsal, over the aim of 45. The final commit gives signoff's kevco.toml and ``make channel-check`` half of the cores each, because the check set the wall time of the rehearsal. The way down is the channel window, whose time points at the clock edges each evaluate every PSP device of the analog chain.

@@ -25,6 +25,10 @@ class SettleError(ValueError):
     """The run's files cannot give a settling time."""
 
 
+class NoFigure(SettleError):
+    """The circuit did not do its job, so the bench prints no figure and the row fails."""
+
+
 def tagged_values(log_text, tag):
     """{key: value} from the one log line 'TAG KEY VALUE KEY VALUE ...'."""
     lines = [line.split() for line in log_text.splitlines() if line.split()[:1] == [tag]]
@@ -91,8 +95,8 @@ def settle_time(time, current, reference, start, band=BAND):
 
     outside = (current > high) | (current < low)
     if outside[-1]:
-        raise SettleError(f"the current ends at {current[-1] / reference:.4f} of its reference, "
-                          f"outside the {band:.0%} band")
+        raise NoFigure(f"the current ends at {current[-1] / reference:.4f} of its reference, "
+                       f"outside the {band:.0%} band")
     if not outside.any():
         return 0.0
 
@@ -115,6 +119,10 @@ def post(bench, folder):
         log = (folder / "run.log").read_text(errors="replace")
     except FileNotFoundError:
         raise SettleError(f"{folder / 'run.log'} is missing") from None
+    # Take the deck's own refusal, such as a reference that is off, as no figure
+    refusal = re.search(rf"(?m)^{bench}: (.*), no figure\s*$", log)
+    if refusal and "settle_run" not in log:
+        raise NoFigure(f"the deck found {refusal[1]}")
     run = tagged_values(log, "settle_run")
     reference, ramp_end, stop = needed(run, "settle_run", "reference", "ramp_end", "stop")
     waves = read_waves(folder / f"{bench}.txt", BENCHES[bench], stop)
@@ -126,8 +134,8 @@ def post(bench, folder):
         enable, level = needed(tagged_values(log, "settle_fm"), "settle_fm", "enable", "level")
         edges = fm_edges(waves["time"], waves["fm"], enable, level)
         if len(edges) < LEAST_FM_EDGES:
-            raise SettleError(f"FM gives {len(edges)} rising edges within {FM_WINDOW * 1e6:g} us of EN, "
-                              f"fewer than {LEAST_FM_EDGES}")
+            raise NoFigure(f"FM gives {len(edges)} rising edges within {FM_WINDOW * 1e6:g} us of EN, "
+                           f"fewer than {LEAST_FM_EDGES}")
         print(f"{bench}: FM rises at {', '.join(f'{edge * 1e6:.3f}' for edge in edges)} us, "
               f"EN at {enable * 1e6:.3f} us")
 
@@ -146,6 +154,9 @@ def main(argv=None):
         if not folder or not Path(folder).is_dir():
             raise SettleError("no run folder: set SIGNOFF_DIR or pass --dir")
         post(args.bench, folder)
+    except NoFigure as reason:
+        print(f"{args.bench}: no figure, because {reason}")
+        return 0
     except (SettleError, OSError) as error:
         print(f"error: {args.bench} settle post: {error}", file=sys.stderr)
         return 1

@@ -32,6 +32,15 @@ def refused(folder, capsys, bench="startup"):
     return captured.err
 
 
+def no_figure(folder, capsys, bench="startup"):
+    # The circuit did not do its job: the post exits 0 and prints no figure, so the row fails.
+    assert settle.main([bench, "--dir", str(folder)]) == 0
+    captured = capsys.readouterr()
+    assert " = " not in captured.out
+    assert f"{bench}: no figure, because" in captured.out
+    return captured.out
+
+
 def test_overshoot_gives_its_late_return(tmp_path, capsys):
     # The current leaves the band upwards 5 us after the ramp and returns for good at 70.8333 us.
     # The last exit would give 5 us, a return read at the lower edge about 80 us.
@@ -47,8 +56,8 @@ def test_slow_entry_without_overshoot(tmp_path, capsys):
 
 @pytest.mark.parametrize("case, level", [("settle_dead.txt", "0.1000"), ("settle_high.txt", "1.0600")])
 def test_current_that_never_settles_gives_no_figure(tmp_path, capsys, case, level):
-    error = refused(run_folder(tmp_path, case), capsys)
-    assert f"ends at {level} of its reference" in error
+    output = no_figure(run_folder(tmp_path, case), capsys)
+    assert f"ends at {level} of its reference" in output
 
 
 @pytest.mark.parametrize("case, reason", [("settle_truncated.txt", "whole line"), ("settle_short.txt", "before the run's stop")])
@@ -105,9 +114,14 @@ def test_core_running_ring_gives_the_figure(tmp_path, capsys):
 def test_core_ring_with_one_rise_in_50_us_gives_no_figure(tmp_path, capsys):
     # One rise at 40 us and one fall at 50 us lie within 50 us of EN, and the next rise is at 62 us.
     folder = run_folder(tmp_path, "settle_core_late.txt", "startup_core", "settle_core_run.log")
-    assert "FM gives 1 rising edges" in refused(folder, capsys, "startup_core")
+    assert "FM gives 1 rising edges" in no_figure(folder, capsys, "startup_core")
 
 
 def test_core_needs_its_fm_line(tmp_path, capsys):
     folder = run_folder(tmp_path, "settle_core_running.txt", "startup_core", "settle_run.log")
     assert "settle_fm" in refused(folder, capsys, "startup_core")
+
+
+def test_deck_that_refuses_its_reference_gives_no_figure(tmp_path, capsys):
+    (tmp_path / "run.log").write_text("startup: reference outside 30% of n UT ln(K) / R, no figure\n")
+    assert "reference outside 30%" in no_figure(tmp_path, capsys)

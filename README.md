@@ -33,17 +33,17 @@ The table gives the worst case of each row of the specification over the corners
 | bias_startup | at most 50 us | 0.0016 us | ss_cold, 10 us ramp | met, schematic |
 | opamp_phase_margin | at least 55 deg | 84.37 deg | ss_cold, 0.4 V | met, schematic |
 | channel_midscale_tt | at most 3 counts | 0.0 counts | tt | met, extracted core, in signoff's own run (31, 79 and 127 counts) and in `make channel-check` |
-| channel_midscale | at most 3 counts | CH_ALL | CH_ALL_WHERE | CH_ALL_STATUS |
+| channel_midscale | at most 3 counts | 1.0 counts | ss_cold and ff_hot | met in `make channel-check`, extracted core; open in signoff, whose ss_cold run stopped |
 | supply_power (0.4 V input) | at most 40 uW | 14.07 uW | tt | met in `make channel-check`, extracted core; signoff's own run stopped with "Timestep too small" at 27.5 us of its 40.5 us |
 | model_snr, model_sndr_stretch, model_agreement | | | | not built: the model does not exist yet |
 | logic_bench, logic_reset, flow rows | | | | not built |
 
-The window counts of `make channel-check` in the same rehearsal are below. Each COUNT equalled the ones of SD and the FM edges that those bits cover. The window after a 1 us reset pulse at ss_cold and 0.1 V counted RESET_COUNT, against RESET_REST for the window from rest.
+The window counts of `make channel-check` in the same rehearsal are below. Each COUNT equalled the ones of SD and the FM edges that those bits cover. The window after a 1 us reset pulse at ss_cold and 0.1 V counted 31, the same as the window from rest. signoff's own runs with the kit's model counted the same at tt and ff_hot, and stopped at 81.0 us of the 0.1 V window at ss_cold.
 
 | Corner | 0.1 V | 0.25 V | 0.4 V | Midscale error |
 |---|---|---|---|---|
 | tt | 31 | 79 | 127 | 0.0 counts |
-| ss_cold | SS_ROW |
+| ss_cold | 31 | 79 | 125 | 1.0 counts |
 | ff_hot | 32 | 80 | 130 | 1.0 counts |
 
 
