@@ -73,7 +73,7 @@ make channel CORNER=tt VIN=0.25   # the whole channel on transistors, one 256-cl
 make test                         # builds everything, runs pytest
 ```
 
-`make channel` takes one of the corners tt, ss_cold and ff_hot, and an input from 0 to 0.5 V. It prints the count, which its post checks against the ones of SD and against the FM edges that those SD bits cover. A window takes about 9 CPU-minutes. The other targets are listed below.
+`make channel` takes one of the corners tt, ss_cold and ff_hot, and an input from 0 to 0.5 V. It prints the count, which its post checks against the ones of SD and against the FM edges that those SD bits cover. A window takes 16 to 28 CPU-minutes. The other targets are listed below.
 
 | Target | What it does |
 |---|---|

@@ -31,4 +31,4 @@ Every faster variant made the sample flip-flop change state with no clock edge, 
 
 ## Fix
 
-The channel fixture keeps signoff's gear and reltol=1e-4 with trtol=1, so a window costs 9 to 14 CPU-minutes, over the budget of 5. The channel post checks the ones of SD against the FM edges in every window, which is what caught each false transition above.
+The channel fixture keeps signoff's gear and reltol=1e-4 with trtol=1, so a window with the extracted core costs 16 to 28 CPU-minutes in the second CI rehearsal, over the budget of 5. The channel post checks the ones of SD against the FM edges in every window, which is what caught each false transition above.
