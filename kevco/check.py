@@ -116,15 +116,13 @@ def main(argv=None):
 
     # Judge the rows
     missed = []
-    rest = {}
     for corner in corner_names(table["channel_midscale"]):
         vdd = spice.corner(corner)["vdd"]
         try:
-            found, error = channel_corner(corner, vdd)
+            _, error = channel_corner(corner, vdd)
         except (posts.PostError, counts.WaveformError, linefit.FitError, OSError) as problem:
             failures.append(f"channel at {corner}: {problem}")
             continue
-        rest[corner] = found[RESET_INPUT]
         for name in ("channel_midscale_tt", "channel_midscale"):
             if corner in corner_names(table[name]) and not judge(table[name], error, corner):
                 missed.append(f"{name} at {corner}")
@@ -138,10 +136,8 @@ def main(argv=None):
             missed.append(f"supply_power at {corner}")
     try:
         vdd = spice.corner(RESET_CORNER)["vdd"]
-        if RESET_CORNER not in rest:
-            window = OUT / f"channel_{RESET_CORNER}_{RESET_INPUT:g}" / f"channel_{RESET_INPUT:g}.txt"
-            rest[RESET_CORNER] = posts.channel_window(window, vdd, RESET_INPUT)
-        if not reset_pulse(rest[RESET_CORNER], vdd):
+        window = OUT / f"channel_{RESET_CORNER}_{RESET_INPUT:g}" / f"channel_{RESET_INPUT:g}.txt"
+        if not reset_pulse(posts.channel_window(window, vdd, RESET_INPUT), vdd):
             missed.append("reset pulse window")
     except (posts.PostError, counts.WaveformError, OSError) as problem:
         failures.append(f"reset pulse: {problem}")
