@@ -3,6 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 VIN ?= 0.25
+FIN ?= 100
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL := rtl/kevco_decimator.sv
@@ -13,7 +14,7 @@ EXTRACTED := build/extracted/kevco_osc_core.spice
 OSDI := build/osdi/psp103.osdi
 PSP_SOURCE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/verilog-a/psp103
 
-.PHONY: all build tables cosim cells osdi layout layout-png channel channel-check test clean
+.PHONY: all build tables cosim cells osdi layout layout-png channel channel-check sndr datasheet test clean
 
 all: build
 
@@ -74,8 +75,17 @@ channel: cosim osdi layout
 channel-check: cosim cells osdi layout
 	$(PYTHON) -m kevco.check $(if $(JOBS),-j $(JOBS))
 
+# The model's SD spectrum at tt, from block runs on the extracted core
+sndr: layout
+	$(PYTHON) -m kevco.snr sndr --fin $(FIN)
+
+# Reads signoff's last run of kevco.toml and the log of make channel-check; RUN names them
+datasheet:
+	$(PYTHON) -m kevco.datasheet $(if $(RUN),--label "$(RUN)")
+
+# -rx prints each listed miss with its reason
 test: build
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rx tests
 
 clean:
 	rm -rf build/cosim build/netlist build/osdi build/signoff

@@ -43,7 +43,7 @@ Rreset RSTS RESET_B 1k
 Cw_reset RESET_B 0 20f
 Xsample SAMPLE SAMPLE_N CLK FM RESET_B VDD 0 sg13g2_dfrbp_1
 
-.save v(fm)
+.save v(fm) v(en)
 
 .control
 * Each input starts from its own operating point with the ring held, and six periods are timed
@@ -51,13 +51,17 @@ Xsample SAMPLE SAMPLE_N CLK FM RESET_B VDD 0 sg13g2_dfrbp_1
 * stops 6.3 periods after the first, so no corner simulates more periods than it needs. The
 * stop time of 1.45 times the tt period only bounds a ring that runs too slow, and voids it.
 * The last two cases step the supply at 0.25 V. They feed no row, so mismatch samples after
-* the first skip them to save time.
+* the first, and the model's block runs (which set model_sweep), skip them to save time.
 set inputs = ( 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.25 0.25 )
 set steps = ( 0 0 0 0 0 0 0 -0.01 0.01 )
 set cases = ( 1 2 3 4 5 6 7 8 9 )
 if $rndseed > 1
   set cases = ( 1 2 3 4 5 6 7 )
   echo "osc_supply_skipped in mismatch sample $rndseed"
+end
+if $?model_sweep
+  set cases = ( 1 2 3 4 5 6 7 )
+  echo "osc_supply_skipped in the model's block run"
 end
 foreach case $cases
   set input = $inputs[$case]
@@ -82,12 +86,19 @@ foreach case $cases
   resume
   delete all
   meas tran edge1 when v(fm)=0.6 rise=1
+  meas tran edge6 when v(fm)=0.6 rise=6
   meas tran edge7 when v(fm)=0.6 rise=7
+  meas tran fall1 when v(fm)=0.6 fall=1
+  meas tran fall6 when v(fm)=0.6 fall=6
   let frequency = 6 / (edge7 - edge1)
+  let duty = (fall1 - edge1 + fall6 - edge6) * frequency / 2
+  meas tran enable when v(en)=0.6 rise=1
+  let first = (edge1 - enable) * frequency
   if $case > 7
     echo "osc_supply $step $&frequency"
   else
     echo "osc_point $input $&frequency"
+    echo "osc_shape $input $&duty $&first"
   end
 end
 .endc

@@ -41,6 +41,36 @@ Each figure below is the CPU time of one ngspice run. The single runs were read 
      - 8 CPU-min
      - 33.2 CPU-min, 40.5 us with 19.7 clock periods averaged
      - the second CI rehearsal
+   * - snr (command)
+     - 3, and 3 for the planted model fault
+     - 4 CPU-min
+     - 4.2 CPU-min at tt: the block sweep 3.8, the .noise run 1.5 CPU-s, and the model over 2^18 clocks in Icarus 8 s
+     - ``signoff sim signoff/kevco.toml snr --corner tt -j 1``
+   * - agreement (command), kit's model
+     - 3
+     - 6 CPU-min
+     - 16.6 CPU-min at tt: the block runs 4.0 and the whole channel at three inputs 12.4, which ran through
+     - ``signoff sim signoff/kevco.toml agreement --corner tt -j 1``
+   * - agreement deck, step-limited model
+     - none in CI
+     -
+     - 14.0 CPU-min at tt with the extracted core
+     - ``kevco.spice.run`` of benches/agreement.sp by hand
+   * - model block runs in ``make channel-check``
+     - 3
+     -
+     - about 4 CPU-min each, as the block runs of snr
+     - the block runs of ``signoff sim ... snr``
+   * - logic (command)
+     - 1, and 1 for the planted logic fault
+     - 5 CPU-min
+     - 3.2 CPU-s
+     - ``signoff sim signoff/kevco.toml logic --corner tt -j 1``
+   * - flow (command)
+     - 1
+     - 5 CPU-min
+     - 2.8 CPU-min (170 CPU-s, one thread)
+     - ``signoff sim signoff/kevco.toml flow --corner tt``, timed with ``/usr/bin/time -v``
    * - startup_core
      - 12
      - 1 CPU-min

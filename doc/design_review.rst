@@ -22,11 +22,11 @@ The plan of KEVCO was read by reviewers who had no part in it, and each finding 
    * - The 256-clock count cannot reach 50 dB: the window count is a first difference at 3.9 kHz and gives about 45.5 dB with the full-span sine.
      - Critical
      - model_snr is measured on the 1 MHz SD stream. The snr bench prints the SNR of the window count as a figure of its own, and the datasheet states that a sinc-squared decimator is needed.
-     - Not built yet. It waits for the model and its snr bench, with a pytest case on an ideal phase accumulator (pending: ``model``, ``snr_bench``).
+     - The snr bench at every corner, which prints snr_db on SD and count_snr_db on the window counts. ``tests/test_spectrum.py`` runs an ideal phase accumulator at the 1 MHz clock with the full-span sine at 625 kHz/V. Its count gives 44.7 dB, inside the test's 43 to 48 dB. Its SD gives 64.52 dB, under the 65 dB of this case, because the accumulator advances exactly 3125 half cycles in each period of the sine and its quantization pattern repeats. That case stays in as a listed miss (a strict xfail that ``make test`` prints).
    * - The first window counts an edge that never happened: with FM high at reset release, the second and third flip-flops differ for one clock.
      - Major
      - The ring is held with FM low, the flip-flops' reset value, and one synchronized RUN releases the ring, the flip-flops and the counter on the same clock edge.
-     - Every window of ``make channel-check``, in which the FM edges that the first window's SD bits cover must equal its ones of SD, and the reset-pulse window, which must count as the window from rest does. The logic bench case that starts the model's oscillator high at reset release waits for the model (pending: ``logic_bench``).
+     - Every window of ``make channel-check``, in which the FM edges that the first window's SD bits cover must equal its ones of SD, and the reset-pulse window, which must count as the window from rest does. The logic bench case ``fm_high_release``, in which FM is high both as RST_N falls and as it rises, for 8 releases at sub-clock times.
    * - osc_sweep steps its input through the 20 us sensor pole, so the mean input lags by up to 22 mV and bends the fit.
      - Major
      - Each input is its own run from its own operating point (alterparam and reset), and only then is EN released.
@@ -46,7 +46,7 @@ The plan of KEVCO was read by reviewers who had no part in it, and each finding 
    * - The supply sets the gain, not the clock alone, and supply noise in the band becomes frequency noise.
      - Minor
      - The transfer is stated as proportional to VIN / (R C VDD), and osc_sweep prints the supply sensitivity.
-     - The figure vdd_sens_pct_per_v of osc_sweep. The supply-noise budget of the datasheet waits for the datasheet (pending: ``make_datasheet``).
+     - The figure vdd_sens_pct_per_v of osc_sweep, and the supply-noise budget that ``make datasheet`` writes beside the SNR.
    * - The mirror's cascode bias has a dead state: the current that biases PC flows only through cascodes gated by PC, so after a supply ramp PC stays near VDD, the follower carries nothing and the ring never starts. Every bench that starts from an operating point passes on such a chip.
      - Critical
      - The PC bias current comes from an uncascoded pMOS gated by PB, which conducts as soon as the follower pulls DRN down. The startup_core bench ramps the whole analog chain from zero supply with no operating point and no node set.
@@ -81,12 +81,12 @@ The plan of KEVCO was read by reviewers who had no part in it, and each finding 
      - The cost table in ``doc/costs.rst``, which says whether CI fits 2 cores.
    * - model_agreement had no stand-in, because its transistor run needs clocked flip-flops and stops with the kit's model.
      - Major
-     - ``make channel-check`` times FM in its windows and compares it with the model's cubic at the same corner.
-     - Not built yet. It waits for the model and the agreement bench (pending: ``model``, ``agreement_bench``).
+     - ``make channel-check`` times FM over every whole period of its windows and compares it with the model's frequency from block runs at the same corner, through the agreement bench's own comparison.
+     - model_agreement at every corner in ``make channel-check``, and signoff's agreement bench wherever its run with the kit's model finishes.
    * - A short reset pulse restarted the ring at an unknown phase, because RUN fell for only 2 to 3 us while a ring at 0.1 V needs about 4.8 us to come to rest with FM low.
      - Major
      - RUN rises on the 18th clock edge after RST_N rises, at least 17 clock periods later, from a two-flop synchronizer and a 16-clock hold in kevco_decimator.
-     - The reset-pulse case of ``make channel-check`` at ss_cold and 0.1 V. The logic-bench case with a one-clock pulse waits for the logic bench (pending: ``logic_bench``).
+     - The reset-pulse case of ``make channel-check`` at ss_cold and 0.1 V, and the logic bench case ``one_clock_reset``, in which 10 pulses of one clock must each hold RUN low for at least 16 clocks and leave the next window's count equal to the FM edges.
    * - The FM-edge check allowed the very error it was for: a difference of one let a single dropped edge through, and one count is the whole margin at ff_hot.
      - Minor
      - The post requires equality, except where an FM edge lies within 1 ns of a boundary clock edge.

@@ -7,7 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import counts, linefit, posts, spice
+from . import agreement, counts, linefit, model, posts, spice
 
 ROOT = spice.ROOT
 LIMITS = ROOT / "signoff/kevco.limits.toml"
@@ -22,6 +22,9 @@ DRAWN = [ROOT / "build/extracted/kevco_osc_core.spice"]
 WINDOW_CPU_MINUTES = 90
 POWER_CPU_MINUTES = 120
 
+# A window holds about 15 whole FM periods at 0.1 V
+WINDOW_PERIODS = 12
+
 
 class CheckError(RuntimeError):
     """A run or a post of the check failed."""
@@ -30,7 +33,7 @@ class CheckError(RuntimeError):
 def rows():
     """{row name: row} of the locked rows that this check stands in for."""
     found = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
-    wanted = ("channel_midscale_tt", "channel_midscale", "supply_power")
+    wanted = ("channel_midscale_tt", "channel_midscale", "supply_power", "model_agreement")
     if missing := [name for name in wanted if name not in found]:
         raise CheckError(f"the locked limits have no row {', '.join(missing)}")
     return {name: found[name] for name in wanted}
@@ -56,12 +59,16 @@ def jobs(table):
         for vin in reversed(posts.CHANNEL_INPUTS):
             found.append((f"channel {corner} {vin:g} V", CHANNEL, corner, OUT / f"channel_{corner}_{vin:g}", {},
                           [f"set inputs = ( {vin:g} )"], [f"channel_{vin:g}.txt"], WINDOW_CPU_MINUTES))
+    for corner in corner_names(table["model_agreement"]):
+        found.append((f"model block runs {corner}", None, corner, OUT / f"blocks_{corner}", {}, [], [], None))
     return found
 
 
 def simulate(job):
     label, deck, corner, folder, params, init, outputs, minutes = job
     print(f"channel-check: {label} starts in {folder.relative_to(ROOT)}", flush=True)
+    if deck is None:
+        return model.block_runs(corner, folder, DRAWN, None, "limited")
     return spice.run(deck, corner, folder, "limited", params, outputs, minutes * 60, init=init, cells=DRAWN)
 
 
@@ -89,6 +96,15 @@ def power_corner(corner, vdd):
     return values["power_uw"]
 
 
+def agreement_corner(corner, parameters):
+    """The model's frequency against FM timed over each channel window at corner."""
+    files = {vin: OUT / f"channel_{corner}_{vin:g}" / f"channel_{vin:g}.txt" for vin in agreement.INPUTS}
+    transistors = {vin: model.fm_frequency(path, WINDOW_PERIODS) for vin, path in files.items()}
+    error = agreement.compare(parameters, transistors, OUT / f"blocks_{corner}" / "model")
+    print(f"freq_error_pct = {error:.4f}")
+    return error
+
+
 def reset_pulse(rest_count, vdd):
     """The window after a reset pulse must count as the window from rest does."""
     count = posts.channel_window(OUT / "channel_reset" / "channel_reset.txt", vdd, RESET_INPUT)
@@ -108,11 +124,14 @@ def main(argv=None):
 
     # Run every deck
     failures = []
+    fitted = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         for job, outcome in zip(every, pool.map(lambda job: _attempt(simulate, job), every)):
             if isinstance(outcome, Exception):
                 failures.append(f"{job[0]}: {outcome}")
                 print(f"channel-check: {job[0]} FAILED: {outcome}", file=sys.stderr, flush=True)
+            elif isinstance(outcome, model.Parameters):
+                fitted[job[2]] = outcome
 
     # Judge the rows
     missed = []
@@ -134,6 +153,16 @@ def main(argv=None):
             continue
         if not judge(table["supply_power"], value, corner):
             missed.append(f"supply_power at {corner}")
+    for corner in corner_names(table["model_agreement"]):
+        if corner not in fitted:
+            continue
+        try:
+            error = agreement_corner(corner, fitted[corner])
+        except (model.ModelError, counts.WaveformError, OSError) as problem:
+            failures.append(f"agreement at {corner}: {problem}")
+            continue
+        if not judge(table["model_agreement"], error, corner):
+            missed.append(f"model_agreement at {corner}")
     try:
         vdd = spice.corner(RESET_CORNER)["vdd"]
         window = OUT / f"channel_{RESET_CORNER}_{RESET_INPUT:g}" / f"channel_{RESET_INPUT:g}.txt"
@@ -153,7 +182,7 @@ def main(argv=None):
 def _attempt(function, job):
     try:
         return function(job)
-    except (spice.SpiceError, OSError) as error:
+    except (spice.SpiceError, model.ModelError, OSError) as error:
         return error
 
 

@@ -68,6 +68,10 @@ def spiceinit(model):
     return "\n".join(lines) + "\n"
 
 
+def stdcells():
+    return f".include {kit()}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
 def header(point, params=None):
     models = kit() / "libs.tech/ngspice/models"
     process = point["process"]
@@ -77,7 +81,7 @@ def header(point, params=None):
     lines.append(f".include {models}/sg13g2_bondpad.lib")
 
     # Include the kit's cells, which signoff adds by name
-    lines.append(f".include {kit()}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    lines.append(stdcells())
     options = tomllib.loads(CONFIG.read_text()).get("spice", {}).get("options", "")
     lines += [f".option seed=1 {options}".rstrip(), f".temp {point['temp']}"]
     lines += parameters(point, params)
@@ -109,7 +113,19 @@ def inline(path, top=True):
     return kept
 
 
-def write(deck, name, folder, model="limited", params=None, init=(), cells=()):
+def given_header(text, params=None):
+    """A header that signoff wrote for a command bench, with the kit's cells, and its parameters."""
+    lines = text.rstrip().split("\n")
+    extra = [f".param {key}={value}" for key, value in (params or {}).items()]
+    repeated = [line for line in lines if line.lower().startswith(".param")] + extra
+    return "\n".join([*lines, stdcells(), *extra]), repeated
+
+
+def write(deck, name, folder, model="limited", params=None, init=(), cells=(), given=None):
+    """Write run.sp and .spiceinit in folder.
+
+    given is the text of a header that signoff wrote, which then takes the place of the one
+    built from the locked corner, and cells then holds signoff's netlist."""
     deck, folder, point = Path(deck), Path(folder), corner(name)
     folder.mkdir(parents=True, exist_ok=True)
     if missing := [str(path) for path in cells if not Path(path).is_file()]:
@@ -125,14 +141,18 @@ def write(deck, name, folder, model="limited", params=None, init=(), cells=()):
     # Read drawn cells in ahead of the deck. ngspice keeps the first .subckt of a name, so
     # they take the place of the schematics that the deck includes.
     drawn = [f".include {Path(path).resolve()}" for path in cells]
-    body = [title, header(point, params).rstrip(), *drawn, *inline(deck), *parameters(point, params), spares, ".end"]
+    if given is None:
+        top, repeated = header(point, params).rstrip(), parameters(point, params)
+    else:
+        top, repeated = given_header(given, params)
+    body = [title, top, *drawn, *inline(deck), *repeated, spares, ".end"]
     (folder / "run.sp").write_text("\n".join(body) + "\n")
     return folder / "run.sp"
 
 
-def run(deck, name, folder, model="limited", params=None, outputs=(), cpu_seconds=600, init=(), cells=()):
+def run(deck, name, folder, model="limited", params=None, outputs=(), cpu_seconds=600, init=(), cells=(), given=None):
     folder = Path(folder)
-    write(deck, name, folder, model, params, init, cells)
+    write(deck, name, folder, model, params, init, cells, given)
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
     label = f"{Path(deck).stem} at {name}, {model} build"

@@ -1,0 +1,47 @@
+* KEVCO channel oscillator timing, three inputs
+
+.include channel_fixture.spice
+.include kevco_decimator_cosim.spice
+
+.save v(fm)
+
+* Each input starts from its own operating point with RST_N low, and RUN releases the ring
+* at 17.5 us. As in osc_sweep, the run pauses at the first two rising edges of FM and stops
+* 6.3 periods after the first, and the stop time only bounds a ring that runs too slow.
+.control
+set wr_singlescale
+set wr_vecnames
+if $?inputs = 0
+  set inputs = ( 0.1 0.25 0.4 )
+end
+foreach input $inputs
+  alterparam vin=$input
+  reset
+  let longest = 20u + 15u / $input
+  stop when v(fm) > 0.6
+  tran 10n $&longest 0 100n
+  delete all
+  stop when v(fm) < 0.6
+  resume
+  delete all
+  stop when v(fm) > 0.6
+  resume
+  delete all
+  meas tran rise1 when v(fm)=0.6 rise=1
+  meas tran rise2 when v(fm)=0.6 rise=2
+  let enough = rise1 + 6.3 * (rise2 - rise1)
+  stop when time > $&enough
+  resume
+  delete all
+
+  * End the run at an input that ngspice aborted, because the error voids the run anyway.
+  let reached = time[length(time) - 1]
+  if reached < enough
+    echo "agreement_run $input stopped at $&reached s, so the run ends"
+    quit
+  end
+  let fm = v(fm)
+  wrdata agreement_{$input}.txt fm
+  echo agreement_run $input done
+end
+.endc

@@ -1,0 +1,344 @@
+"""Datasheet from the last sign-off run."""
+
+import argparse
+import csv
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from . import linefit, model, posts, settle, spectrum, spice
+
+ROOT = spice.ROOT
+LIMITS = ROOT / "signoff/kevco.limits.toml"
+CORE_LIMITS = ROOT / "signoff/kevco_core.limits.toml"
+DOC = ROOT / "doc"
+SOURCES = {"layout": "extracted core", "schematic": "schematic", "configured": "extracted core and schematics"}
+STARTUP_FROM_US = 190
+MODEL_ROWS = ("model_snr", "model_sndr_stretch", "model_agreement")
+LOGIC_ROWS = ("logic_bench", "logic_reset", "flow_setup_slack", "flow_hold_slack", "flow_route_violations")
+STAND_IN = re.compile(r"^channel-check: (\w+) at (\w+): ([-+0-9.eE]+) (.+?) \((at (?:most|least) [-+0-9.eE]+)\), (met|MISSED)$")
+
+
+class DatasheetError(RuntimeError):
+    """The run's files cannot give the datasheet."""
+
+
+def read_values(run):
+    path = run / "spec/values.csv"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing; run signoff first")
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows or not {"row", "where", "value", "unit", "netlist"} <= set(rows[0]):
+        raise DatasheetError(f"{path} has no rows or lacks a column")
+    return rows
+
+
+def locked_rows():
+    return [row for path in (LIMITS, CORE_LIMITS) for row in tomllib.loads(path.read_text())["spec"]]
+
+
+def source(row, netlist):
+    if row == "model_agreement":
+        return "model against the whole channel on transistors, extracted core"
+    if row in MODEL_ROWS:
+        return "model, from block runs on the extracted core"
+    if row in LOGIC_ROWS:
+        return "RTL" if row.startswith("logic") else "routed counter"
+    return SOURCES.get(netlist, netlist)
+
+
+def bound(spec):
+    if "max" in spec:
+        return f"at most {spec['max']:g}"
+    return f"at least {spec['min']:g}"
+
+
+def worst(spec, entries):
+    """The entry nearest to the row's bound, or beyond it."""
+    pick = max if "max" in spec else min
+    return pick(entries, key=lambda entry: float(entry["value"]))
+
+
+def stand_in(check_log):
+    """{(row, corner): (value, unit, bound, met)} from the log of make channel-check."""
+    found = {}
+    if check_log and check_log.is_file():
+        for line in check_log.read_text(errors="replace").splitlines():
+            if match := STAND_IN.match(line.strip()):
+                found[(match[1], match[2])] = (float(match[3]), match[4], match[5], match[6] == "met")
+    return found
+
+
+def results_table(values, stand_ins, corners):
+    lines = ["| Row | Limit | Worst | Where | From | Status |", "|---|---|---|---|---|---|"]
+    for spec in locked_rows():
+        entries = [entry for entry in values if entry["row"] == spec["name"] and entry["value"] not in ("", None)]
+        expected = spec.get("corners", corners)
+        missing = [corner for corner in expected if not any(entry["where"].split()[0] == corner for entry in entries)]
+        mine = {corner: figure for (row, corner), figure in stand_ins.items() if row == spec["name"]}
+        limit = f"{bound(spec)} {spec['unit']}"
+        stretch = " (stretch, gates nothing)" if spec.get("stretch") else ""
+        if missing and mine:
+            corner, (value, _, _, _) = (max if "max" in spec else min)(mine.items(), key=lambda item: item[1][0])
+            met = all(figure[3] for figure in mine.values())
+            lines.append(f"| {spec['name']} | {limit} | {value:.4g} | {corner} | step-limited PSP build, extracted core | "
+                         f"{'met' if met else 'missed'} in make channel-check; signoff's run with the kit's model gave "
+                         f"no figure at {', '.join(missing)} |")
+        elif entries:
+            pick = worst(spec, entries)
+            value = float(pick["value"])
+            met = value <= spec["max"] if "max" in spec else value >= spec["min"]
+            gap = f"; no figure at {', '.join(missing)}" if missing else ""
+            lines.append(f"| {spec['name']} | {limit} | {value:.4g} | {pick['where']} | {source(spec['name'], pick['netlist'])} "
+                         f"| {'met' if met else 'missed'}{stretch}{gap} |")
+        else:
+            lines.append(f"| {spec['name']} | {limit} | | | | no figure in this run |")
+    return "\n".join(lines)
+
+
+def sweep_points(run, corner):
+    log = run / f"spec/snr/{corner}/blocks/sweep/run.log"
+    if not log.is_file():
+        raise DatasheetError(f"{log} is missing; the snr bench did not run at {corner}")
+    points = posts.tagged_points(log.read_text(errors="replace"), "osc_point")
+    inputs = sorted(points)
+    return np.array(inputs), np.array([points[vin] for vin in inputs])
+
+
+def figure_axes(size=(6, 3.5)):
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+
+    figure = Figure(figsize=size, dpi=100)
+    FigureCanvasAgg(figure)
+    return figure, figure.add_subplot()
+
+
+def save(figure, axes, path, title, xlabel, ylabel):
+    axes.set_title(title, fontsize=10)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, format="png")
+
+
+def plot_transfer(run, corners):
+    figure, axes = figure_axes()
+    residue_figure, residue_axes = figure_axes()
+    for corner in corners:
+        inputs, frequencies = sweep_points(run, corner)
+        axes.plot(inputs, frequencies / 1e3, marker="o", markersize=3, label=corner)
+        slope, offset = np.polyfit(inputs, frequencies, 1)
+        span = frequencies[-1] - frequencies[0]
+        residue_axes.plot(inputs, (frequencies - (slope * inputs + offset)) / span * 100, marker="o", markersize=3,
+                          label=f"{corner} ({linefit.best_fit_deviation_pct(inputs, frequencies):.3f}%)")
+    save(figure, axes, DOC / "transfer.png", "Oscillator frequency, extracted core", "VIN (V)", "f (kHz)")
+    residue_axes.axhline(1.0, color="tab:red", linestyle="--", linewidth=0.8)
+    residue_axes.axhline(-1.0, color="tab:red", linestyle="--", linewidth=0.8)
+    save(residue_figure, residue_axes, DOC / "linearity.png", "Deviation from the best-fit line", "VIN (V)",
+         "% of span")
+
+
+def plot_spectrum(run):
+    path = run / "spec/snr/tt/model/sd.txt"
+    bits = spectrum.read_bits(path, model.RECORD_CLOCKS)
+    spectrum.plot(DOC / "sd_spectrum.png", bits, model.CLOCK_HZ, 100.0, model.BAND_HZ[1],
+                  "Model SD at tt, 100 Hz full-span sine, estimated noise")
+
+
+def plot_startup(run):
+    path = run / "spec/startup_core/tt_tramp_1e-05_vin_0.4/startup_core.txt"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    waves = settle.counts.read_wrdata(path, ["isense", "fm"])
+    figure, axes = figure_axes()
+    time = waves["time"] * 1e6
+    shown = time >= STARTUP_FROM_US
+    axes.plot(time[shown], waves["isense"][shown] * 1e6, linewidth=0.8, label="V-I current (uA)")
+    axes.plot(time[shown], waves["fm"][shown], linewidth=0.5, label="FM (V)")
+    save(figure, axes, DOC / "startup.png", "Chain start-up at tt, 10 us supply ramp from 200 us, 0.4 V",
+         "time (us)", "")
+
+
+def value(values, row, corner="tt"):
+    for entry in values:
+        if entry["row"] == row and entry["where"].split()[0] == corner and entry["value"] not in ("", None):
+            return float(entry["value"])
+    return None
+
+
+def supply_budget(core_run, values):
+    """Supply noise in the band that alone gives 50 dB, and the one that takes 3 dB off the model's SNR at tt.
+
+    The supply steps come from kevco_core.toml's osc_sweep at tt, the one run at 1.2 V and 27 C."""
+    log = core_run / "spec/osc_sweep/tt/run.log"
+    if not log.is_file():
+        raise DatasheetError(f"{log} is missing")
+    text = log.read_text(errors="replace")
+    supplies = posts.tagged_points(text, "osc_supply")
+    points = posts.tagged_points(text, "osc_point")
+    if len(supplies) < 2 or any(round(vin, 6) not in points for vin in (0.1, 0.25, 0.4)):
+        raise DatasheetError(f"{log} gives no supply steps or lacks an input")
+    centre = points[0.25]
+    sensitivity = linefit.relative_slope_pct_per_unit(list(supplies), list(supplies.values()), centre) / 100
+    span = points[0.4] - points[0.1]
+    signal_rms = span / 2 / math.sqrt(2)
+    per_volt = abs(sensitivity) * centre
+    alone = signal_rms / 10 ** (50 / 20) / per_volt
+    snr = value(values, "model_snr")
+    equal = signal_rms / 10 ** (snr / 20) / per_volt if snr else None
+    return sensitivity * 100, alone, equal, snr
+
+
+def write(run, core_run, label, check_log):
+    values = read_values(run) + read_values(core_run)
+    corners = [corner["name"] for corner in tomllib.loads(LIMITS.read_text())["corner"]]
+    plot_transfer(run, corners)
+    plot_spectrum(run)
+    plot_startup(run)
+    sensitivity, alone, equal, snr = supply_budget(core_run, values)
+    sndr = value(values, "model_sndr_stretch")
+    counted = count_snr(run)
+    text = TEMPLATE.format(
+        label=label,
+        results=results_table(values, stand_in(check_log), corners),
+        sensitivity=sensitivity, alone=alone * 1e3, equal=(equal or float("nan")) * 1e3,
+        snr=snr if snr is not None else float("nan"), sndr=sndr if sndr is not None else float("nan"),
+        count_snr=counted, noise_table=noise_table(run, values, corners))
+    (DOC / "datasheet.md").write_text(text)
+    print(f"datasheet: wrote {(DOC / 'datasheet.md').relative_to(ROOT)} and its plots from {run}", flush=True)
+
+
+def noise_table(run, values, corners):
+    lines = ["| Corner | SNR on SD | SNDR on SD | SNR of the 256-clock count |", "|---|---|---|---|"]
+    for corner in corners:
+        snr, sndr = value(values, "model_snr", corner), value(values, "model_sndr_stretch", corner)
+        if snr is None or sndr is None:
+            raise DatasheetError(f"the run gives no model_snr or model_sndr_stretch at {corner}")
+        lines.append(f"| {corner} | {snr:.2f} dB | {sndr:.2f} dB | {count_snr(run, corner):.2f} dB |")
+    return "\n".join(lines)
+
+
+def count_snr(run, corner="tt"):
+    log = run / f"spec/snr/{corner}/command.log"
+    if not log.is_file():
+        raise DatasheetError(f"{log} is missing")
+    found = re.findall(r"(?m)^count_snr_db = ([-+0-9.eE]+)\s*$", log.read_text(errors="replace"))
+    if len(found) != 1:
+        raise DatasheetError(f"{log} gives no single count_snr_db")
+    return float(found[0])
+
+
+TEMPLATE = """# KEVCO datasheet
+
+This file is generated by `make datasheet` (kevco/datasheet.py) from {label}. Edit the generator, not this file.
+
+KEVCO is a referenceless pH readout channel for IHP SG13G2 (sg13_lv devices). An op-amp and an nMOS follower force the buffered electrode voltage across an rppd resistor, a wide-swing cascode pMOS mirror copies the follower current into a five-stage current-starved ring oscillator loaded by cap_cmim, and a level restorer squares the ring's output (FM). At each edge of the 1 MHz clock a flip-flop samples FM, and the XOR of two successive samples gives SD, which is 1 whenever the oscillator changed state. SD carries the oscillator frequency with first-order shaped quantization noise, and a counter sums it over 256 clocks. The frequency follows VIN / (R C VDD), so no voltage reference is needed, because the system's two-point buffer calibration removes gain and offset at its own supply. Offsets and gain in this datasheet are quoted before that calibration.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| VIN | input | buffered electrode voltage, 0.1 to 0.4 V |
+| CLK | input | 1 MHz system clock |
+| RST_N | input | asynchronous reset, low holds the ring and the counter |
+| SD | output | one bit a clock, 1 when the oscillator changed state |
+| FM | output | restored oscillator output |
+| COUNT[8:0] | output | ones of SD over the last 256-clock window |
+| VALID | output | high for one clock when COUNT is new |
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| Supply | 1.08 to 1.32 V |
+| Temperature | 0 to 70 C |
+| Input | 0.1 to 0.4 V, from a source of 1 Mohm and 20 pF |
+| Clock | 1 MHz |
+| Corners | tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs resistors and capacitors), ff_hot (ff, 1.32 V, 70 C, bcs) |
+
+A conversion starts on the 18th clock edge after RST_N rises. RUN then starts the ring, the two flip-flops and the counter on the same edge, and VALID pulses once every 256 clocks. One count is one oscillator edge.
+
+## Performance
+
+The table gives the worst figure of each row of the specification over the corners, the supply and temperature ends and the mismatch samples. The column From says whether the figure comes from the model, the schematic, the extracted core or the routed counter. Rows that signoff's own run with the kit's PSP model could not finish are taken from `make channel-check` of the same CI run, which uses the step-limited PSP build.
+
+{results}
+
+## Transfer
+
+![Oscillator frequency against input](transfer.png)
+
+![Deviation from the best-fit line](linearity.png)
+
+Both plots come from the block runs of the snr bench at each corner's own supply and temperature, in {label}. The oscillator rows above also cover both supply ends and both temperature ends at every corner.
+
+## Noise
+
+The model gives these figures in the 1 kHz band for a full-span 100 Hz sine, with harmonics 2 to 5 excluded from the SNR, over 2^18 clocks. The control-current noise of the model is an estimate from a .noise run with the ring held, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+{noise_table}
+
+![Model SD spectrum](sd_spectrum.png)
+
+The spectrum is that of the snr bench's model run at tt, in {label}.
+
+The plain 256-clock count is a first-order decimator, and its own SNR at tt is {count_snr:.1f} dB. The system therefore needs a sinc-squared decimator on SD to keep the modulator's SNR.
+
+The supply sets the gain, since the ring's switching threshold tracks VDD. At tt the frequency at 0.25 V moves by {sensitivity:.0f} %/V of supply. Supply noise of {alone:.2f} mV rms in the 1 kHz band alone limits the SNR to 50 dB, and {equal:.2f} mV rms equals the modulator's own noise and takes 3 dB off its SNR. You must keep the supply's noise in the band well below these figures.
+
+## Start-up
+
+![Start-up of the analog chain](startup.png)
+
+The plot is the startup_core run at tt with the 10 us ramp and 0.4 V, in {label}. The bench ramps the supply from zero with no operating point. EN is held low until the ramp ends, and FM starts within 50 us at every corner.
+
+## Layout
+
+![Drawn oscillator core](layout.png)
+
+The picture is drawn by `make layout-png` from the GDS that `make layout` writes. The oscillator core (mirror, ring and restorer) is drawn with gdstk. Its extracted netlist passes DRC and LVS and is simulated in every oscillator, channel and model row.
+
+## Comparison
+
+The table compares KEVCO with the referenceless first-order modulator of "An Integrated ISFETs Instrumentation System in Standard CMOS Technology" (Chan, Premanode and Toumazou), from its abstract, Section VI.C and Table II.
+
+| Quantity | Reference design | KEVCO |
+|---|---|---|
+| Process | 0.18 um CMOS | IHP SG13G2, sg13_lv |
+| Supply | 3.3 V analog, 1.8 V logic | 1.08 to 1.32 V |
+| Sampling clock | 500 kHz | 1 MHz |
+| Band | 1 kHz | 1 kHz |
+| Resolution | 8 bits, SQNR about 45 dB predicted | SNR {snr:.1f} dB at tt from the model |
+| Power | under 80 uW static | see supply_power above |
+| Oscillator | log-domain VCO | current-starved ring with an op-amp V-I converter |
+"""
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write doc/datasheet.md from the last sign-off run.")
+    parser.add_argument("--run", type=Path, default=ROOT / "build/signoff/kevco", help="signoff's out folder of kevco.toml")
+    parser.add_argument("--label", default=None, help="how the datasheet names the run")
+    parser.add_argument("--core-run", type=Path, default=ROOT / "build/signoff/kevco_core", help="signoff's out folder of kevco_core.toml")
+    parser.add_argument("--check-log", type=Path, default=ROOT / "build/channel-check.log")
+    args = parser.parse_args(argv)
+    label = args.label or f"the signoff run in {args.run}"
+    try:
+        write(args.run, args.core_run, label, args.check_log)
+    except (DatasheetError, posts.PostError, linefit.FitError, spectrum.SpectrumError, settle.counts.WaveformError,
+            OSError) as error:
+        print(f"error: datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

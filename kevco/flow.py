@@ -1,0 +1,215 @@
+"""Stock OpenROAD flow on the counter."""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "flow" / "config.mk"
+SDC = ROOT / "flow" / "constraint.sdc"
+DESIGN = "kevco_decimator"
+PLATFORM = "ihp-sg13g2"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+TAIL_LINES = 40
+
+STAGES = [
+    ("synthesis", "synth"),
+    ("floorplan", "floorplan"),
+    ("placement", "place"),
+    ("clock tree", "cts"),
+    ("routing", "route"),
+    ("finishing", "finish"),
+]
+
+CORNERS = {
+    "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
+    "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
+}
+
+# A slack this large means that no path was timed
+UNTIMED = 1e20
+
+TIMING_SCRIPT = """\
+# KEVCO counter timing at one corner
+
+read_liberty {liberty}
+read_db {odb}
+read_sdc {sdc}
+read_spef {spef}
+set_propagated_clock [all_clocks]
+
+# Derate cells and nets by 5%
+set_timing_derate -early 0.95 -cell_delay
+set_timing_derate -early 0.95 -net_delay
+set_timing_derate -late 1.05 -cell_delay
+set_timing_derate -late 1.05 -net_delay
+
+# Report paths and worst slacks
+report_checks -path_delay max -format full_clock_expanded -digits 4
+report_checks -path_delay min -format full_clock_expanded -digits 4
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+report_worst_slack -max -digits 4
+report_worst_slack -min -digits 4
+"""
+
+
+class FlowError(RuntimeError):
+    """The flow or one of its reports cannot give a figure."""
+
+
+def worst_slack(report, side):
+    """Worst slack in ns from the one 'worst slack max|min X' line of a timing report."""
+    lines = [line.split() for line in report.splitlines() if line.split()[:3] == ["worst", "slack", side]]
+    if not lines:
+        raise FlowError(f"the timing report has no 'worst slack {side}' line")
+    if len(lines) > 1:
+        raise FlowError(f"the timing report has {len(lines)} 'worst slack {side}' lines, not one")
+    words = lines[0]
+    if len(words) != 4 or not re.fullmatch(NUMBER, words[3]):
+        raise FlowError(f"unreadable slack line: {' '.join(words)!r}")
+    value = float(words[3])
+    if not math.isfinite(value) or abs(value) >= UNTIMED:
+        raise FlowError(f"the worst {side} slack is {words[3]}, so no path was timed")
+    return value
+
+
+def log_violations(log):
+    """Violations after the detailed router's last iteration, from its log."""
+    counts = []
+    for line in log.splitlines():
+        if "Number of violations" not in line:
+            continue
+        found = re.fullmatch(r"\s*\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?\s*", line)
+        if not found:
+            raise FlowError(f"unreadable violation line: {line.strip()!r}")
+        counts.append(int(found.group(1)))
+    if not counts:
+        raise FlowError("the detailed router's log has no violation count")
+    if "[INFO DRT-0198] Complete detail routing." not in log:
+        raise FlowError("the detailed router's log does not say that routing completed")
+    return counts[-1]
+
+
+def report_violations(report):
+    """Violations listed in the detailed router's DRC report."""
+    count = 0
+    for line in report.splitlines():
+        if line.startswith("violation type:"):
+            count += 1
+        elif line.strip() and not line[:1].isspace():
+            raise FlowError(f"unexpected line in the DRC report: {line.strip()!r}")
+    return count
+
+
+def route_violations(log, report):
+    counted = log_violations(log)
+    listed = report_violations(report)
+    if counted != listed:
+        raise FlowError(f"the router's log counts {counted} violations and its report lists {listed}")
+    return counted
+
+
+def read(path):
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError:
+        raise FlowError(f"{path} is missing") from None
+
+
+def tail(path, lines=TAIL_LINES):
+    try:
+        text = Path(path).read_text(errors="replace")
+    except FileNotFoundError:
+        return ""
+    return "\n".join(text.splitlines()[-lines:])
+
+
+def run_logged(command, log_path, cwd, env=None):
+    with open(log_path, "a") as log:
+        log.write(f"\n$ {' '.join(str(word) for word in command)}\n")
+        log.flush()
+        result = subprocess.run(command, cwd=cwd, env=env, stdout=log, stderr=subprocess.STDOUT)
+    return result.returncode
+
+
+def run_flow(work, log_path):
+    flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+    env = dict(os.environ, FLOW_HOME=flow_home)
+    for stage, target in STAGES:
+        print(f"flow: {stage}", flush=True)
+        command = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
+                   "NUM_CORES=1", target]
+        if run_logged(command, log_path, work, env):
+            raise FlowError(f"make {target} failed")
+
+
+def time_corner(work, results, corner, log_path):
+    liberty = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / PLATFORM / "lib" / CORNERS[corner]
+    inputs = {"liberty": liberty, "odb": results / "6_final.odb", "sdc": SDC, "spef": results / "6_final.spef"}
+    for path in inputs.values():
+        if not Path(path).is_file():
+            raise FlowError(f"{path} is missing")
+    script = work / f"timing_{corner}.tcl"
+    report = work / f"timing_{corner}.rpt"
+    script.write_text(TIMING_SCRIPT.format(**inputs))
+    report.unlink(missing_ok=True)
+    command = ["openroad", "-no_init", "-no_splash", "-exit", "-threads", "1", "-log", str(report), str(script)]
+    if run_logged(command, log_path, work):
+        raise FlowError(f"timing at the {corner} corner failed")
+    text = read(report)
+    return worst_slack(text, "max"), worst_slack(text, "min")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the stock ORFS flow on the counter and time the routed block.")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "build/flow"),
+                        help="work folder (default: $SIGNOFF_DIR, else build/flow)")
+    args = parser.parse_args(argv)
+
+    work = Path(args.dir).resolve()
+    log_path = work / "flow.log"
+    results = work / "results" / PLATFORM / DESIGN / "base"
+    reports = work / "reports" / PLATFORM / DESIGN / "base"
+    logs = work / "logs" / PLATFORM / DESIGN / "base"
+
+    # Start from an empty flow tree
+    # A rerun in the same folder would otherwise keep stages that make thinks are up to date,
+    # though config.mk or the SDC changed.
+    work.mkdir(parents=True, exist_ok=True)
+    for folder in ("logs", "objects", "reports", "results"):
+        shutil.rmtree(work / folder, ignore_errors=True)
+    log_path.unlink(missing_ok=True)
+    print(f"flow: {DESIGN} on {PLATFORM} in {work}, log in {log_path.name}", flush=True)
+
+    try:
+        run_flow(work, log_path)
+
+        print("flow: detailed route violations", flush=True)
+        violations = route_violations(read(logs / "5_2_route.log"), read(reports / "5_route_drc.rpt"))
+
+        slacks = {}
+        for corner in CORNERS:
+            print(f"flow: timing at the {corner} corner", flush=True)
+            slacks[corner] = time_corner(work, results, corner, log_path)
+            setup, hold = slacks[corner]
+            print(f"flow: {corner} corner, setup slack {setup:.4f} ns, hold slack {hold:.4f} ns", flush=True)
+    except FlowError as error:
+        print(f"flow: {error}", file=sys.stderr)
+        last = tail(log_path)
+        if last:
+            print(f"flow: last lines of {log_path}:\n{last}", file=sys.stderr)
+        return 1
+
+    print(f"setup_slack_ns = {min(setup for setup, _ in slacks.values()):.4f}")
+    print(f"hold_slack_ns = {min(hold for _, hold in slacks.values()):.4f}")
+    print(f"route_violations = {violations}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

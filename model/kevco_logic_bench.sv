@@ -1,0 +1,308 @@
+// KEVCO counter testbench
+
+`timescale 1ns / 1ps
+
+module kevco_logic_bench;
+
+    localparam real CLOCK_NS = 1000.0;
+    localparam real F1 = 625.0e3;
+    localparam real PI = 3.14159265358979323846;
+    localparam real LOWEST = 0.1;
+    localparam real HIGHEST = 0.4;
+    localparam int  WINDOW = 256;
+    localparam int  HOLD_CLOCKS = 16;
+    localparam int  RUN_EDGE = 18;
+    localparam int  RATE_TOLERANCE = 2;
+
+    // Keep reset events 2 ns clear of a rising edge. An event on the edge itself races the
+    // counter's flip-flops (a recovery violation in silicon), and the checker reads 1 ns after it.
+    localparam real EDGE_MARGIN = 2.0;
+
+    // Input modes
+    localparam int HELD = 0;
+    localparam int PER_WINDOW = 1;
+    localparam int PER_CLOCK = 2;
+    localparam int SINE = 3;
+
+    logic clk = 1'b0;
+    logic rst_n = 1'b1;
+    real  vin = 0.25;
+    logic fm, sd, run, valid;
+    logic [8:0] count;
+    real  phase;
+
+    string test_case = "start";
+    int    seed = 0;
+    int    failures = 0;
+    int    windows = 0;
+    int    mode = HELD;
+    logic  rate_check = 1'b0;
+    real   sine_hz = 500.0;
+
+    logic armed = 1'b0;
+    logic ran = 1'b0;
+    logic fm_last = 1'b0;
+    logic counting = 1'b0;
+    int   released = 0;
+    int   slot = 0;
+    int   ones = 0;
+    int   edges = 0;
+    logic [8:0] count_last = 9'd0;
+
+    kevco_channel_model #(
+        .F0(0.0), .F1(F1), .F2(0.0), .F3(0.0), .DUTY(0.5), .REST_PHASE(0.6),
+        .NOISE_DENSITY(2.0e-12), .TRANSCONDUCTANCE(5.0e-6), .SEED(1),
+        .CLOCK_PERIOD(CLOCK_NS * 1.0e-9)
+    ) dut (
+        .clk(clk), .rst_n(rst_n), .vin(vin), .fm(fm), .sd(sd), .run(run),
+        .count(count), .valid(valid), .phase(phase)
+    );
+
+    function automatic real between(input real low, input real high);
+        return low + (high - low) * real'($random(seed) & 32'h7fffffff) / 2147483648.0;
+    endfunction
+
+    function automatic int pick(input int low, input int high);
+        return low + int'($floor(between(0.0, 1.0) * (high - low + 1)));
+    endfunction
+
+    function automatic real offset();
+        return between(EDGE_MARGIN, CLOCK_NS - EDGE_MARGIN);
+    endfunction
+
+    task automatic fail(input string what);
+        failures = failures + 1;
+        $display("logic_fail %s %s", test_case, what);
+    endtask
+
+    always #(CLOCK_NS / 2.0) clk = ~clk;
+
+    // Close a window against the bench's own counts
+    task automatic close_window;
+        real expected;
+        windows = windows + 1;
+        if (valid !== 1'b1)
+            fail($sformatf("valid_missing at the end of window %0d", windows));
+        if (count !== ones)
+            fail($sformatf("count %0d against %0d ones of sd in window %0d", count, ones, windows));
+        if (count !== edges)
+            fail($sformatf("count %0d against %0d FM edges in window %0d", count, edges, windows));
+        if (rate_check) begin
+            expected = 2.0 * F1 * vin * WINDOW * CLOCK_NS * 1.0e-9;
+            if (real'(count) > expected + RATE_TOLERANCE || real'(count) < expected - RATE_TOLERANCE)
+                fail($sformatf("count %0d against %.1f from the FM frequency at %.3f V", count, expected, vin));
+        end
+        ones = 0;
+        edges = 0;
+    endtask
+
+    // Check the outputs after a clock edge
+    task automatic check_clock;
+        logic moved;
+        moved = ran && (fm !== fm_last);
+        fm_last = fm;
+
+        // Reduce the outputs with XOR, because Icarus 13 reports every concatenation unknown to $isunknown.
+        if ((^{run, valid, count, sd, fm}) === 1'bx)
+            fail($sformatf("unknown run %b valid %b count %b sd %b fm %b", run, valid, count, sd, fm));
+        if (!rst_n && (run !== 1'b0 || valid !== 1'b0))
+            fail($sformatf("run %b valid %b while rst_n is low", run, valid));
+
+        // Time the rise of RUN from the release of RST_N
+        if (rst_n && !ran) begin
+            released = released + 1;
+            if (run) begin
+                if (released < HOLD_CLOCKS)
+                    fail($sformatf("run_early rose %0d clocks after release, %0d at least", released, HOLD_CLOCKS));
+                if (released != RUN_EDGE)
+                    fail($sformatf("run_edge rose on edge %0d after release, %0d expected", released, RUN_EDGE));
+            end else if (released == RUN_EDGE + 1) begin
+                fail($sformatf("run_late still low %0d edges after release", released));
+            end
+        end
+        if (ran && !run && rst_n)
+            fail("run_fell with rst_n high");
+
+        // Follow the windows from the edge on which RUN rises
+        if (run && !ran) begin
+            counting = 1'b1;
+            slot = 0;
+            ones = 0;
+            edges = 0;
+        end else if (counting && run) begin
+            slot = slot + 1;
+            if (slot % WINDOW == 0)
+                close_window();
+            else if (valid)
+                fail($sformatf("valid_extra in slot %0d of window %0d", slot % WINDOW, windows + 1));
+        end else begin
+            counting = 1'b0;
+            if (valid)
+                fail("valid_extra while run is low");
+        end
+        if (!valid && count !== count_last)
+            fail($sformatf("count_moved from %0d to %0d without valid", count_last, count));
+        count_last = count;
+
+        // Add this clock's sample to the open window
+        if (counting) begin
+            ones = ones + sd;
+            edges = edges + moved;
+        end
+    endtask
+
+    // Sample RUN at the edge, where the model and the counter both see its old value
+    always @(posedge clk) begin
+        ran = run;
+        #1;
+        if (armed) check_clock();
+    end
+
+    // Check that RST_N clears the outputs at once
+    always @(negedge rst_n) begin
+        armed = 1'b1;
+        released = 0;
+        #0.1;
+        if (run !== 1'b0 || valid !== 1'b0 || count !== 9'd0)
+            fail($sformatf("reset_clear left run %b valid %b count %0d", run, valid, count));
+        count_last = 9'd0;
+    end
+
+    // Move the input between clock edges
+    always @(negedge clk) begin
+        case (mode)
+            PER_WINDOW: if (valid) vin = between(LOWEST, HIGHEST);
+            PER_CLOCK:  vin = between(LOWEST, HIGHEST);
+            SINE:       vin = 0.25 + 0.15 * $sin(2.0 * PI * sine_hz * $realtime * 1.0e-9);
+            default:    ;
+        endcase
+    end
+
+    // Pulse RST_N low, falling and rising at the given times after a rising edge
+    task automatic reset(input int clocks, input real fall_ns, input real rise_ns);
+        real low;
+        low = clocks * CLOCK_NS + rise_ns - fall_ns;
+        if (low < 50.0) low = low + CLOCK_NS;
+        @(posedge clk);
+        #(fall_ns);
+        rst_n = 1'b0;
+        #(low);
+        rst_n = 1'b1;
+    endtask
+
+    // Wait out the hold and the given number of windows after a release
+    task automatic run_windows(input int number);
+        repeat (RUN_EDGE + number * WINDOW) @(posedge clk);
+        #EDGE_MARGIN;
+    endtask
+
+    task automatic begin_case(input string name, input int number);
+        test_case = name;
+        seed = number;
+        windows = 0;
+        mode = HELD;
+        rate_check = 1'b0;
+    endtask
+
+    task automatic end_case(input int expected);
+        if (windows < expected)
+            fail($sformatf("windows %0d checked, %0d expected", windows, expected));
+        $display("logic_case %s windows %0d", test_case, windows);
+        $fflush();
+    endtask
+
+    // Run the cases
+    initial begin
+        real levels[3];
+        real fall;
+
+        levels[0] = 0.1;
+        levels[1] = 0.25;
+        levels[2] = 0.4;
+        #1 rst_n = 1'b0;
+
+        // Random inputs held for a window
+        begin_case("random_held", 1);
+        vin = between(LOWEST, HIGHEST);
+        mode = PER_WINDOW;
+        reset(2, offset(), offset());
+        run_windows(6);
+        end_case(6);
+
+        // Random inputs changing every clock
+        begin_case("random_clock", 2);
+        mode = PER_CLOCK;
+        reset(2, offset(), offset());
+        run_windows(6);
+        end_case(6);
+
+        // Directed inputs at both ends and the middle
+        for (int level = 0; level < 3; level++) begin
+            begin_case($sformatf("input_%0dmV", int'(levels[level] * 1000.0)), 3 + level);
+            vin = levels[level];
+            rate_check = 1'b1;
+            reset(2, offset(), offset());
+            run_windows(3);
+            end_case(3);
+        end
+
+        // Slow sine over the input span
+        begin_case("sine", 6);
+        mode = SINE;
+        reset(2, offset(), offset());
+        run_windows(8);
+        end_case(8);
+
+        // Short reset while FM is high, released before the ring has come to rest
+        // The slowest inputs give the longest rest, so FM is still high as RST_N rises.
+        begin_case("fm_high_release", 7);
+        vin = LOWEST;
+        reset(2, offset(), offset());
+        run_windows(1);
+        for (int pulse = 0; pulse < 8; pulse++) begin
+            vin = between(LOWEST, 0.2);
+            repeat (pick(20, 200)) @(posedge clk);
+            #1;
+            for (int tries = 0; tries < 64 && fm !== 1'b1; tries++) begin
+                @(posedge clk);
+                #1;
+            end
+            #(between(1.0, 400.0));
+            if (run !== 1'b1) fail("setup run low before the pulse");
+            if (fm !== 1'b1) fail("setup FM low as rst_n falls");
+            rst_n = 1'b0;
+            #(between(100.0, 500.0));
+            if (fm !== 1'b1) fail("setup FM low as rst_n rises");
+            rst_n = 1'b1;
+            run_windows(2);
+        end
+        end_case(17);
+
+        // Reset released at random phases of the clock, often within a window
+        begin_case("release_phases", 8);
+        for (int release_number = 0; release_number < 30; release_number++) begin
+            vin = between(LOWEST, HIGHEST);
+            reset(pick(0, 3), offset(), offset());
+            run_windows(1);
+            repeat (pick(0, WINDOW - 1)) @(posedge clk);
+        end
+        end_case(30);
+
+        // One-clock reset pulses while running
+        begin_case("one_clock_reset", 9);
+        vin = between(LOWEST, HIGHEST);
+        reset(2, offset(), offset());
+        run_windows(1);
+        for (int pulse = 0; pulse < 10; pulse++) begin
+            repeat (pick(1, WINDOW - 1)) @(posedge clk);
+            fall = offset();
+            reset(1, fall, fall);
+            run_windows(2);
+        end
+        end_case(21);
+
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

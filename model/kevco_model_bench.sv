@@ -1,0 +1,86 @@
+// KEVCO model bench
+
+`timescale 1ns / 1ps
+
+module kevco_model_bench #(
+    parameter real F0 = 0.0,
+    parameter real F1 = 625.0e3,
+    parameter real F2 = 0.0,
+    parameter real F3 = 0.0,
+    parameter real DUTY = 0.5,
+    parameter real REST_PHASE = 0.6,
+    parameter real NOISE_DENSITY = 0.0,
+    parameter real TRANSCONDUCTANCE = 5.0e-6,
+    parameter int  SEED = 1
+);
+
+    localparam real CLOCK_NS = 1000.0;
+    localparam real PI = 3.14159265358979323846;
+
+    logic clk = 1'b0;
+    logic rst_n = 1'b0;
+    real  vin = 0.25;
+    logic fm, sd, run, valid;
+    logic [8:0] count;
+    real  phase;
+
+    int   clocks, taken, sd_file, count_file;
+    real  fin, middle, amplitude, start_phase;
+    string sd_name, count_name;
+
+    kevco_channel_model #(
+        .F0(F0), .F1(F1), .F2(F2), .F3(F3), .DUTY(DUTY), .REST_PHASE(REST_PHASE),
+        .NOISE_DENSITY(NOISE_DENSITY), .TRANSCONDUCTANCE(TRANSCONDUCTANCE), .SEED(SEED),
+        .CLOCK_PERIOD(CLOCK_NS * 1.0e-9)
+    ) dut (
+        .clk(clk), .rst_n(rst_n), .vin(vin), .fm(fm), .sd(sd), .run(run),
+        .count(count), .valid(valid), .phase(phase)
+    );
+
+    // Read the run's settings
+    initial begin
+        if (!$value$plusargs("clocks=%d", clocks)) clocks = 1 << 18;
+        if (!$value$plusargs("fin=%f", fin)) fin = 0.0;
+        if (!$value$plusargs("middle=%f", middle)) middle = 0.25;
+        if (!$value$plusargs("amplitude=%f", amplitude)) amplitude = 0.0;
+        if (!$value$plusargs("sd=%s", sd_name)) sd_name = "sd.txt";
+        if (!$value$plusargs("counts=%s", count_name)) count_name = "counts.txt";
+        sd_file = $fopen(sd_name, "w");
+        count_file = $fopen(count_name, "w");
+        if (sd_file == 0 || count_file == 0) begin
+            $display("model_error cannot open %s or %s", sd_name, count_name);
+            $fatal(1);
+        end
+        $display("model_run clocks %0d fin %g middle %g amplitude %g seed %0d", clocks, fin, middle, amplitude, SEED);
+        vin = middle;
+        taken = 0;
+    end
+
+    // Drive the 1 MHz clock and release RST_N at 2.2 us
+    // RST_N is low from time zero, which gives no falling edge, so it is held across two
+    // clock edges to reset the counter.
+    always #(CLOCK_NS / 2.0) clk = ~clk;
+    initial #2200 rst_n = 1'b1;
+
+    // Move the input between clock edges
+    always @(negedge clk) vin = middle + amplitude * $sin(2.0 * PI * fin * $realtime * 1.0e-9);
+
+    // Record SD once RUN is high
+    // Read 1 ns after each edge, when the model's registers have settled.
+    always @(posedge clk) begin
+        #1;
+        if (run) begin
+            if (taken == 0) start_phase = phase;
+            $fdisplay(sd_file, "%0d", sd);
+            if (valid) $fdisplay(count_file, "%0d", count);
+            taken = taken + 1;
+            if (taken == clocks) begin
+                $display("model_frequency %.9g", (phase - start_phase) / ((clocks - 1) * CLOCK_NS * 1.0e-9));
+                $fclose(sd_file);
+                $fclose(count_file);
+                $finish;
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,66 @@
+"""Datasheet figure tests."""
+
+import math
+
+import pytest
+
+from kevco import datasheet
+
+SWEEP_LOG = """osc_point 0.1 60000
+osc_point 0.25 150000
+osc_point 0.4 240000
+osc_supply -0.01 151500
+osc_supply 0.01 148500
+"""
+
+
+def entries(*pairs):
+    return [{"row": "r", "where": where, "value": str(value), "unit": "u", "netlist": "layout"} for where, value in pairs]
+
+
+@pytest.mark.parametrize("pairs", [(("tt", 1.0), ("ff_hot", 3.0)), (("ff_hot", 3.0), ("tt", 1.0))])
+def test_worst_of_a_max_row_in_either_order(pairs):
+    assert datasheet.worst({"max": 5}, entries(*pairs))["where"] == "ff_hot"
+
+
+@pytest.mark.parametrize("pairs", [(("tt", 66.0), ("ss_cold", 72.5)), (("ss_cold", 72.5), ("tt", 66.0))])
+def test_worst_of_a_min_row_in_either_order(pairs):
+    assert datasheet.worst({"min": 50}, entries(*pairs))["where"] == "tt"
+
+
+def test_supply_budget_of_a_known_sweep(tmp_path):
+    log = tmp_path / "spec/osc_sweep/tt/run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text(SWEEP_LOG)
+    values = [{"row": "model_snr", "where": "tt", "value": "70", "unit": "dB", "netlist": "schematic"}]
+    sensitivity, alone, equal, snr = datasheet.supply_budget(tmp_path, values)
+
+    # -1 % per 10 mV is -100 %/V, so 1 V moves 150 kHz, against a signal of 90 kHz / sqrt(2) rms
+    assert sensitivity == pytest.approx(-100.0)
+    assert alone == pytest.approx(90e3 / math.sqrt(2) / 10 ** 2.5 / 150e3)
+    assert equal == pytest.approx(90e3 / math.sqrt(2) / 10 ** 3.5 / 150e3)
+    assert snr == 70
+
+
+def test_supply_budget_without_steps_fails(tmp_path):
+    log = tmp_path / "spec/osc_sweep/tt/run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text(SWEEP_LOG.split("osc_supply")[0])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.supply_budget(tmp_path, [])
+
+
+def test_stand_in_lines_of_the_check_log(tmp_path):
+    log = tmp_path / "check.log"
+    log.write_text("channel-check: channel_midscale at ss_cold: 1.0000 counts (at most 3), met\n"
+                   "channel-check: supply_power at tt: 14.0700 uW (at most 40), MISSED\n"
+                   "channel-check: channel_midscale at tt: garbled counts\n")
+    found = datasheet.stand_in(log)
+    assert found == {("channel_midscale", "ss_cold"): (1.0, "counts", "at most 3", True),
+                     ("supply_power", "tt"): (14.07, "uW", "at most 40", False)}
+
+
+def test_a_corner_without_a_figure_is_named(monkeypatch):
+    monkeypatch.setattr(datasheet, "locked_rows", lambda: [{"name": "r", "max": 3, "unit": "counts"}])
+    table = datasheet.results_table(entries(("tt", 1.0)), {}, ["tt", "ss_cold"])
+    assert "| r | at most 3 counts | 1 | tt | extracted core | met; no figure at ss_cold |" in table

@@ -1,0 +1,139 @@
+"""Channel model tests."""
+
+import math
+
+import numpy as np
+import pytest
+
+from kevco import model, posts
+
+CUBIC = (1.0e3, 600.0e3, 40.0e3, -20.0e3)
+NOISE_LOG = """control_band 4 1000
+control_current 1.26286E-06
+control_transconductance 5.05117E-06
+control_density 2.21665E-11 1.70673E-12
+control_band_rms 1.06139E-10
+"""
+
+
+def cubic(vin):
+    return sum(coefficient * vin ** power for power, coefficient in enumerate(CUBIC))
+
+
+def sweep_log(duty=0.52, first=0.37, skip=None, extra=""):
+    lines = []
+    for vin in posts.SWEEP_INPUTS:
+        if vin == skip:
+            continue
+        lines += [f"osc_point {vin:g} {cubic(vin):.6f}", f"osc_shape {vin:g} {duty} {first}"]
+    return "\n".join(lines) + "\n" + extra
+
+
+def parameters(**changes):
+    points, shapes = model.sweep_figures(sweep_log())
+    fitted = model.fit("tt", points, shapes, model.noise_figures(NOISE_LOG))
+    for name, value in changes.items():
+        setattr(fitted, name, value)
+    return fitted
+
+
+def write_fm(path, frequency, periods, duty=0.5, step=10e-9, start=20e-6):
+    time = np.arange(0, start + (periods + 0.7) / frequency, step)
+    phase = np.clip((time - start) * frequency, 0, None)
+    level = np.where((time >= start) & (phase % 1 < duty), 1.2, 0.0)
+    path.write_text("time fm\n" + "".join(f"{t:.12e} {v:.4e}\n" for t, v in zip(time, level)))
+    return path
+
+
+def test_fit_recovers_the_cubic():
+    fitted = parameters()
+    assert fitted.coefficients == pytest.approx(CUBIC, rel=1e-6)
+    assert fitted.frequency(0.25) == pytest.approx(cubic(0.25), rel=1e-9)
+    assert fitted.span() == pytest.approx(cubic(0.4) - cubic(0.1), rel=1e-9)
+
+
+def test_fit_takes_duty_and_rest_phase():
+    fitted = parameters()
+    assert fitted.duty == pytest.approx(0.52)
+    assert fitted.rest_phase == pytest.approx(0.63)
+
+
+def test_noise_density_spreads_the_band_power():
+    noise = model.noise_figures(NOISE_LOG)
+    fitted = parameters()
+    assert noise["band_rms"] == pytest.approx(1.06139e-10)
+    assert fitted.noise_density == pytest.approx(1.06139e-10 / math.sqrt(996), rel=1e-9)
+    assert fitted.transconductance == pytest.approx(5.05117e-6)
+
+
+def test_noise_over_another_band_fails():
+    with pytest.raises(model.ModelError, match="signal band"):
+        model.noise_figures(NOISE_LOG.replace("control_band 4 1000", "control_band 1 1000"))
+
+
+@pytest.mark.parametrize("line", ["control_band_rms", "control_current"])
+def test_missing_noise_line_fails(line):
+    text = "\n".join(row for row in NOISE_LOG.splitlines() if not row.startswith(line + " "))
+    with pytest.raises(model.ModelError):
+        model.noise_figures(text)
+
+
+def test_garbled_noise_line_fails():
+    with pytest.raises(model.ModelError, match="unreadable"):
+        model.noise_figures(NOISE_LOG.replace("1.26286E-06", "1.26286E-06x"))
+
+
+def test_missing_sweep_input_fails():
+    with pytest.raises(model.ModelError, match="0.2 V"):
+        model.sweep_figures(sweep_log(skip=0.2))
+
+
+def test_garbled_shape_line_fails():
+    with pytest.raises(model.ModelError, match="unreadable"):
+        model.sweep_figures(sweep_log(extra="osc_shape 0.25 0.5\n"))
+
+
+def test_a_rest_with_fm_high_fails():
+    points, shapes = model.sweep_figures(sweep_log(duty=0.52, first=0.6))
+    with pytest.raises(model.ModelError, match="FM is high"):
+        model.fit("tt", points, shapes, model.noise_figures(NOISE_LOG))
+
+
+def test_fm_frequency_of_a_known_square(tmp_path):
+    found = model.fm_frequency(write_fm(tmp_path / "fm.txt", 62.5e3, 8), 6)
+    assert found == pytest.approx(62.5e3, rel=1e-4)
+
+
+def test_fm_frequency_needs_enough_periods(tmp_path):
+    with pytest.raises(model.ModelError, match="fewer than 6"):
+        model.fm_frequency(write_fm(tmp_path / "fm.txt", 62.5e3, 4), 6)
+
+
+def test_fm_frequency_of_a_cut_file_fails(tmp_path):
+    path = write_fm(tmp_path / "fm.txt", 62.5e3, 8)
+    path.write_text(path.read_text()[:-15])
+    with pytest.raises(posts.counts.WaveformError):
+        model.fm_frequency(path, 6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_agreement_takes_the_largest_error_in_either_order(order):
+    transistors = {0.1: 60e3, 0.25: 150e3, 0.4: 240e3}
+    modelled = {0.1: 60e3, 0.25: 150e3 + 900 * order, 0.4: 240e3 - 300 * order}
+    ordered = dict(sorted(modelled.items(), reverse=order < 0))
+    assert model.agreement_pct(ordered, transistors) == pytest.approx(0.5)
+
+
+def test_agreement_at_other_inputs_fails():
+    with pytest.raises(model.ModelError, match="different inputs"):
+        model.agreement_pct({0.1: 1.0, 0.2: 2.0, 0.4: 3.0}, {0.1: 1.0, 0.25: 2.0, 0.4: 3.0})
+
+
+def test_model_counts_the_edges_of_its_phase(tmp_path):
+    linear = parameters(coefficients=(0.0, 625.0e3, 0.0, 0.0), noise_density=0.0)
+    sd, counts_file, frequency = model.simulate(linear, tmp_path, 1 << 14, 0.0, 0.25, 0.0)
+    bits = np.loadtxt(sd)
+    windows = np.loadtxt(counts_file)
+    assert frequency == pytest.approx(156.25e3, rel=1e-9)
+    assert abs(bits.sum() - 2 * 156.25e3 * len(bits) * 1e-6) <= 1
+    assert np.all(np.abs(windows - 80) <= 1)

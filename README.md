@@ -64,7 +64,7 @@ The op-amp loop's unity-gain frequency and DC loop gain, and osc_sweep's supply 
 
 ## Set-up
 
-You need the tools that this machine has on its PATH: ngspice 45 with XSPICE, OpenVAF-reloaded (openvaf-r), Verilator, Yosys with read_slang, Magic and Netgen, GNU make and patch, a C++ compiler, Python 3.11, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. You also need `signoff`, the sign-off command of this project's design flow, which judges every figure against the specification. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the tools that this machine has on its PATH: ngspice 45 with XSPICE, OpenVAF-reloaded (openvaf-r), Verilator, Icarus Verilog 13, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), Magic and Netgen, GNU make and patch, a C++ compiler, Python 3.11, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. You also need `signoff`, the sign-off command of this project's design flow, which judges every figure against the specification. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Two commands do the whole set-up on a fresh machine:
 
@@ -81,7 +81,9 @@ make test                         # builds everything, runs pytest
 | `make osdi` | copies the kit's PSP 103.6 Verilog-A source to build/osdi, adds Newton step limiting from patches/psp103_limit.patch, and compiles it with openvaf-r |
 | `make layout` | draws kevco_osc_core with the gdstk script in layout/ and extracts it with `signoff extract` |
 | `make layout-png` | redraws doc/layout.png from the GDS |
-| `make channel-check` | the channel windows at every corner, the power deck at tt and a reset-pulse window at ss_cold, all with the step-limited model and the extracted core, held to the channel and power limits |
+| `make channel-check` | the channel windows at every corner, the power deck at tt and a reset-pulse window at ss_cold, all with the step-limited model and the extracted core, held to the channel and power limits, and the model's frequency against FM timed in the windows, held to the agreement limit |
+| `make sndr FIN=100` | block runs at tt on the extracted core, then the real-number model with a full-span sine at FIN (under 1 kHz); prints snr_db and sndr_db and writes build/sndr/fin_FIN/sndr_FIN.png |
+| `make datasheet` | writes doc/datasheet.md and its plots from signoff's last run of kevco.toml (build/signoff/kevco) and the log of `make channel-check`; `RUN="..."` names the run in the text |
 | `make tables` | the gm/ID tables in tables/, which every device in circuits/ is sized from |
 
 The kit's compiled PSP model, which signoff loads for every run, has no Newton step limiting, and with it the kit's flip-flops either stop ngspice with "Timestep too small" or change state with no clock edge. `make channel` and `make channel-check` therefore run the channel and power decks with the project's own build of the same PSP source, which `tests/test_psp_limited.py` compares with the kit's build over I-V and C-V grids and on transients. The design note on the flip-flop NaN holds the smallest deck that fails with the kit's build.
@@ -95,10 +97,12 @@ CI runs `.ci/run`, which installs the Python packages in a virtual environment, 
 | circuits/ | one subcircuit a file, and kevco_channel |
 | benches/ | ngspice decks and their fixtures |
 | rtl/ | kevco_decimator and its d_cosim wrapper |
-| kevco/ | Python: tables, line fit, count extraction, settling time, bench posts, ngspice runs with the step-limited model, channel-check, netlist writer |
+| model/ | the real-number channel model, its bench, the counter's self-checking testbench and its Icarus reset test |
+| flow/ | the stock OpenROAD flow's configuration and constraints for kevco_decimator |
+| kevco/ | Python: tables, line fit, count extraction, settling time, spectrum, bench posts, ngspice runs with the step-limited model, the model's block runs, the snr, agreement, logic and flow benches, channel-check, datasheet, netlist writer |
 | layout/ | the gdstk script of kevco_osc_core and its picture script |
 | patches/ | the step-limiting patch of the kit's PSP source |
 | tables/ | gm/ID tables and their plots, written by `make tables` |
 | signoff/ | kevco.toml, kevco_core.toml, their locked limits, and pending |
 | tests/ | pytest, with tests/cases/ and tests/faults/ |
-| doc/ | design review table, design notes, cost table, layout picture |
+| doc/ | datasheet and its plots, design review table, design notes, cost table, layout picture |
