@@ -92,7 +92,7 @@ The channel window and the power deck are over budget. Their time points gather 
 CI
 --
 
-The second CI rehearsal ran ``.ci/run`` on a clean clone of commit 0a2a7f0 beside a copy of shared/, with an empty HOME, on 8 cores, with 5 of them given to ``signoff run signoff/kevco.toml``, 1 to ``signoff run signoff/kevco_core.toml`` and 3 to ``make channel-check``. It took 99 minutes of wall time: kevco_core.toml ended after 26 minutes, kevco.toml after 92 and ``make channel-check`` after 99.
+The third CI rehearsal ran ``.ci/run`` on a clean clone of commit 39cfee6 beside a copy of shared/, with an empty HOME, on 8 cores, with 5 of them given to ``signoff run signoff/kevco.toml``, 1 to ``signoff run signoff/kevco_core.toml`` and 3 to ``make channel-check``. It took 93 minutes of wall time and 585 CPU-minutes. kevco_core.toml ended 20 minutes after the builds and tests, kevco.toml after 89 and ``make channel-check`` after 91.
 
 .. list-table::
    :header-rows: 1
@@ -105,18 +105,21 @@ The second CI rehearsal ran ``.ci/run`` on a clean clone of commit 0a2a7f0 besid
      - about 75
    * - channel and power with the kit's model, kevco.toml
      - 3 and 1
-     - about 150: the tt and ff_hot channel runs went through all three windows in about an hour each, the ss_cold run stopped in its first window, and the power run stopped at 27.5 us
-   * - startup_core, startup, opamp_loop and the two bias faults
-     - 36
-     - about 10
+     - about 150: the tt and ff_hot channel runs went through all three windows in about an hour each, the ss_cold run stopped at 81.0 us of its first window, and the power run at 27.5 us
+   * - snr and agreement, kevco.toml
+     - 3 and 3
+     - about 60: 4 for each snr run, 16 for each agreement run that went through (tt and ff_hot), and less for the ss_cold run that stopped at 58.5 us
+   * - startup_core, startup, opamp_loop, logic, flow and the four planted faults of kevco.toml
+     - 
+     - about 35, of which the model fault's three snr runs take 12 and the flow 3
    * - kevco_core.toml: DRC, LVS, 3 osc_sweep runs and the layout fault
      - 3
      - about 13
    * - ``make channel-check``
-     - 11
-     - about 230 (11 runs of 15.6 to 33.2 CPU-min each)
+     - 14
+     - 250: 9 windows of 15.0 to 27.0 CPU-min, the reset-pulse window 19.0, the power deck 32.8 and 3 model block runs of 3.5 to 4.6
    * - builds and pytest
      -
      - about 3
 
-CI does not fit 2 cores. The whole comes to about 480 CPU-minutes against the aim of about 200, so 2 cores would need about 240 minutes against CI's stop at 120, and 8 cores need the 90 to 100 minutes of the rehearsal, over the aim of 45. The final commit gives signoff's kevco.toml and ``make channel-check`` half of the cores each, because the check set the wall time of the rehearsal. The way down is the channel window, whose time points at the clock edges each evaluate every PSP device of the analog chain.
+CI does not fit 2 cores. The whole comes to about 585 CPU-minutes against the aim of about 200, so 2 cores would need about 290 minutes against CI's stop at 120, and 8 cores need the 90 to 95 minutes of the rehearsal, over the aim of 45. The shares of the cores follow the parts' CPU time (about 320 CPU-min for kevco.toml against 250 for the check). The way down is the channel window, whose time points at the clock edges each evaluate every PSP device of the analog chain, and the kit-model channel runs, which are needed because signoff judges any of them that finishes.

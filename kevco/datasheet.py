@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import json
 import math
 import re
 import sys
@@ -16,7 +17,8 @@ ROOT = spice.ROOT
 LIMITS = ROOT / "signoff/kevco.limits.toml"
 CORE_LIMITS = ROOT / "signoff/kevco_core.limits.toml"
 DOC = ROOT / "doc"
-SOURCES = {"layout": "extracted core", "schematic": "schematic", "configured": "extracted core and schematics"}
+CORE_ROWS = ("osc_linearity", "osc_linearity_mismatch", "osc_linearity_stretch", "osc_fmax", "osc_span", "core_startup",
+             "channel_midscale_tt", "channel_midscale", "supply_power")
 STARTUP_FROM_US = 190
 MODEL_ROWS = ("model_snr", "model_sndr_stretch", "model_agreement")
 LOGIC_ROWS = ("logic_bench", "logic_reset", "flow_setup_slack", "flow_hold_slack", "flow_route_violations")
@@ -49,7 +51,11 @@ def source(row, netlist):
         return "model, from block runs on the extracted core"
     if row in LOGIC_ROWS:
         return "RTL" if row.startswith("logic") else "routed counter"
-    return SOURCES.get(netlist, netlist)
+    if netlist == "layout":
+        return "extracted core"
+    if row in CORE_ROWS:
+        return "extracted core, other blocks on their schematics"
+    return netlist
 
 
 def bound(spec):
@@ -74,11 +80,20 @@ def stand_in(check_log):
     return found
 
 
-def results_table(values, stand_ins, corners):
+def signoff_items(run):
+    """{row: text} of signoff's spec items that did not pass, from its report."""
+    path = run / "report.json"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    items = json.loads(path.read_text()).get("checks", {}).get("spec", {}).get("items", [])
+    return {item["name"]: item.get("text", "") for item in items if item.get("status") != "pass"}
+
+
+def results_table(values, stand_ins, corners, open_items=None):
     lines = ["| Row | Limit | Worst | Where | From | Status |", "|---|---|---|---|---|---|"]
     for spec in locked_rows():
         entries = [entry for entry in values if entry["row"] == spec["name"] and entry["value"] not in ("", None)]
-        expected = spec.get("corners", corners)
+        expected = spec.get("corners", corners[:1] if spec.get("samples") else corners)
         missing = [corner for corner in expected if not any(entry["where"].split()[0] == corner for entry in entries)]
         mine = {corner: figure for (row, corner), figure in stand_ins.items() if row == spec["name"]}
         limit = f"{bound(spec)} {spec['unit']}"
@@ -86,9 +101,9 @@ def results_table(values, stand_ins, corners):
         if missing and mine:
             corner, (value, _, _, _) = (max if "max" in spec else min)(mine.items(), key=lambda item: item[1][0])
             met = all(figure[3] for figure in mine.values())
+            why = (open_items or {}).get(spec["name"], "").split(",")[0] or f"no figure at {', '.join(missing)}"
             lines.append(f"| {spec['name']} | {limit} | {value:.4g} | {corner} | step-limited PSP build, extracted core | "
-                         f"{'met' if met else 'missed'} in make channel-check; signoff's run with the kit's model gave "
-                         f"no figure at {', '.join(missing)} |")
+                         f"{'met' if met else 'missed'} in make channel-check; signoff's row with the kit's model: {why} |")
         elif entries:
             pick = worst(spec, entries)
             value = float(pick["value"])
@@ -206,9 +221,14 @@ def write(run, core_run, label, check_log):
     sensitivity, alone, equal, snr = supply_budget(core_run, values)
     sndr = value(values, "model_sndr_stretch")
     counted = count_snr(run)
+    found = stand_in(check_log)
+    power = value(values, "supply_power")
+    if power is None and ("supply_power", "tt") in found:
+        power = found[("supply_power", "tt")][0]
+    power_text = f"{power:.1f} uW at tt and 0.4 V, logic included" if power is not None else "no figure in this run"
     text = TEMPLATE.format(
         label=label,
-        results=results_table(values, stand_in(check_log), corners),
+        results=results_table(values, found, corners, signoff_items(run)), power=power_text,
         sensitivity=sensitivity, alone=alone * 1e3, equal=(equal or float("nan")) * 1e3,
         snr=snr if snr is not None else float("nan"), sndr=sndr if sndr is not None else float("nan"),
         count_snr=counted, noise_table=noise_table(run, values, corners))
@@ -318,7 +338,7 @@ The table compares KEVCO with the referenceless first-order modulator of "An Int
 | Sampling clock | 500 kHz | 1 MHz |
 | Band | 1 kHz | 1 kHz |
 | Resolution | 8 bits, SQNR about 45 dB predicted | SNR {snr:.1f} dB at tt from the model |
-| Power | under 80 uW static | see supply_power above |
+| Power | under 80 uW static | {power} |
 | Oscillator | log-domain VCO | current-starved ring with an op-amp V-I converter |
 """
 

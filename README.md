@@ -19,7 +19,7 @@ The frequency follows VIN / (R C VDD). On the extracted core at tt, 1.2 V and 27
 
 ## Results
 
-The table gives the worst case of each row of the specification over the corners, the supply and temperature ends and the mismatch samples, from the CI rehearsal: `.ci/run` on a clean clone of commit 0a2a7f0 on 2026-12-19 (later commits change only the share of cores in `.ci/run`, the hang limits of `make channel-check`, pending reasons and documents), with `signoff run` on signoff/kevco.toml and signoff/kevco_core.toml and `make channel-check` beside them. The oscillator rows, core_startup and the channel and power rows are judged with the extracted core, and the other blocks on their schematics with estimated wire loads. signoff's own runs of the channel and power decks use the kit's compiled PSP model, which stopped the ss_cold channel run and the power run with "Timestep too small" (see Set-up), so those rows stay open in `signoff/pending` and `make channel-check` stands in for them.
+The table gives the worst case of each row of the specification over the corners, the supply and temperature ends and the mismatch samples, from the CI rehearsal of 2026-12-19: `.ci/run` on a clean clone of commit 39cfee6 with an empty HOME, which ran `signoff run` on signoff/kevco.toml and signoff/kevco_core.toml and `make channel-check` beside them. The oscillator rows, core_startup, the channel and power rows and the model's block runs use the extracted core, and the other blocks their schematics with estimated wire loads. signoff's own runs of the channel, power and agreement decks use the kit's compiled PSP model, which stopped some of them with "Timestep too small" (see Set-up), so those rows stay open in `signoff/pending` and `make channel-check` stands in for them. doc/datasheet.md has the same table with plots, written by `make datasheet` from this rehearsal.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -32,11 +32,19 @@ The table gives the worst case of each row of the specification over the corners
 | core_startup (whole analog chain from a supply ramp) | at most 50 us | 2.05 us | ss_cold, 10 us ramp, 0.4 V | met, extracted core |
 | bias_startup | at most 50 us | 0.0016 us | ss_cold, 10 us ramp | met, schematic |
 | opamp_phase_margin | at least 55 deg | 84.37 deg | ss_cold, 0.4 V | met, schematic |
-| channel_midscale_tt | at most 3 counts | 0.0 counts | tt | met, extracted core, in signoff's own run (31, 79 and 127 counts) and in `make channel-check` |
-| channel_midscale | at most 3 counts | 1.0 counts | ss_cold and ff_hot | met in `make channel-check`, extracted core; open in signoff, whose ss_cold run stopped |
-| supply_power (0.4 V input) | at most 40 uW | 14.07 uW | tt | met in `make channel-check`, extracted core; signoff's own run stopped with "Timestep too small" at 27.5 us of its 40.5 us |
-| model_snr, model_sndr_stretch, model_agreement | | | | not built: the model does not exist yet |
-| logic_bench, logic_reset, flow rows | | | | not built |
+| channel_midscale_tt | at most 3 counts | 0.0 counts | tt | met in signoff's own run (31, 79 and 127 counts) and in `make channel-check` |
+| channel_midscale | at most 3 counts | 1.0 counts | ss_cold and ff_hot | met in `make channel-check`; open in signoff, whose ss_cold run stopped at 81.0 us |
+| supply_power (0.4 V input) | at most 40 uW | 14.07 uW | tt | met in `make channel-check`; signoff's own run stopped at 27.5 us of its 40.5 us |
+| model_snr (SD, 1 kHz band, full-span 100 Hz sine) | at least 50 dB | 66.02 dB | tt | met, model |
+| model_sndr_stretch | at least 38 dB | 42.88 dB | ff_hot | stretch, met, model |
+| model_agreement (model against the whole channel) | at most 1.0% of span | 0.016% | ss_cold | met in `make channel-check`; signoff's own runs gave 0.0079% at tt and 0.0057% at ff_hot, and stopped at 58.5 us of the 0.1 V input at ss_cold |
+| logic_bench (failures of the counter testbench) | 0 | 0 | | met, RTL in Icarus |
+| logic_reset (unknown outputs after reset) | 0 | 0 | | met, RTL in Icarus |
+| flow_setup_slack (slow and fast, 5% derate) | at least 0 ns | 798.6 ns | | met, routed counter |
+| flow_hold_slack (slow and fast, 5% derate) | at least 0 ns | 0.1145 ns | fast corner, sync[0] to sync[1] | met, routed counter |
+| flow_route_violations | 0 | 0 | | met, routed counter |
+
+The model's SNR on SD was 66.02 dB at tt, 72.53 dB at ss_cold and 70.23 dB at ff_hot. The plain 256-clock count gave 45.5 to 46.7 dB, so a system that needs the modulator's SNR must decimate SD with a sinc-squared filter. The model's control-current noise is an estimate from .noise with the ring held (see the design note on the control-current noise estimate).
 
 The window counts of `make channel-check` in the same rehearsal are below. Each COUNT equalled the ones of SD and the FM edges that those bits cover. The window after a 1 us reset pulse at ss_cold and 0.1 V counted 31, the same as the window from rest. signoff's own runs with the kit's model counted the same at tt and ff_hot, and stopped at 81.0 us of the 0.1 V window at ss_cold.
 
@@ -45,7 +53,6 @@ The window counts of `make channel-check` in the same rehearsal are below. Each 
 | tt | 31 | 79 | 127 | 0.0 counts |
 | ss_cold | 31 | 79 | 125 | 1.0 counts |
 | ff_hot | 32 | 80 | 130 | 1.0 counts |
-
 
 The op-amp loop's unity-gain frequency and DC loop gain, and osc_sweep's supply sensitivity, are printed by their benches as well. Every open item and its reason is in `signoff/pending`.
 

@@ -66,3 +66,7 @@ One .op of a 1/0.13 um sg13_lv_nmos at VGS = 0.6 V and VDS = 0.8 V also gave the
 
 - .noise was not compared between the two builds.
 - The Tool notes (section "Flip-flops on transistors: the NaN behind Timestep too small") report that a limited build carried a 261 us deck of five flip-flops through at tt, ss and ff. That build had no `analysis("ic")` exception, and the deck was not run again with this build.
+
+## Seen again in the agreement bench
+
+The agreement bench runs the whole channel at 0.1, 0.25 and 0.4 V for about six FM periods each, with the kit's build because signoff loads it. `signoff sim signoff/kevco.toml agreement` on 2026-12-19 went through at tt and ff_hot, and at ss_cold ngspice stopped the 0.1 V input with "Timestep too small" at 58.5 us. The same deck with the step-limited build and the extracted core ran through at tt in 837 CPU-s and timed FM at 61.306, 154.828 and 250.325 kHz, within 18 Hz of the block sweep's 61.308, 154.816 and 250.307 kHz.
