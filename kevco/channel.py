@@ -10,7 +10,6 @@ LIMITS = spice.ROOT / "signoff/kevco.limits.toml"
 DECK = spice.ROOT / "benches/channel.sp"
 LOWEST_INPUT, HIGHEST_INPUT = 0.0, 0.5
 CPU_MINUTES = 90
-DRAWN = [spice.ROOT / "build/extracted/kevco_osc_core.spice"]
 
 
 def corner_names(limits=LIMITS):
@@ -41,7 +40,7 @@ def main(argv=None):
     # Run the deck with the step-limited PSP build
     try:
         spice.run(DECK, args.corner, folder, "limited", None, [window], CPU_MINUTES * 60,
-                  init=[f"set inputs = ( {args.vin:g} )"], cells=DRAWN)
+                  init=[f"set inputs = ( {args.vin:g} )"], cells=spice.DRAWN)
         count = posts.channel_window(folder / window, spice.corner(args.corner)["vdd"], args.vin)
     except (spice.SpiceError, counts.WaveformError, OSError) as error:
         print(f"channel: {error}", file=sys.stderr)

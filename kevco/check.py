@@ -16,7 +16,6 @@ CHANNEL = ROOT / "benches/channel.sp"
 POWER = ROOT / "benches/power.sp"
 RESET = ROOT / "benches/channel_reset.sp"
 RESET_CORNER, RESET_INPUT = "ss_cold", 0.1
-DRAWN = [ROOT / "build/extracted/kevco_osc_core.spice"]
 
 # CPU limits that only catch a run that hangs; a window takes 15 to 30 CPU-min and the power deck about 35
 WINDOW_CPU_MINUTES = 90
@@ -68,8 +67,8 @@ def simulate(job):
     label, deck, corner, folder, params, init, outputs, minutes = job
     print(f"channel-check: {label} starts in {folder.relative_to(ROOT)}", flush=True)
     if deck is None:
-        return model.block_runs(corner, folder, DRAWN, None, "limited")
-    return spice.run(deck, corner, folder, "limited", params, outputs, minutes * 60, init=init, cells=DRAWN)
+        return model.block_runs(corner, folder, spice.DRAWN, None, "limited")
+    return spice.run(deck, corner, folder, "limited", params, outputs, minutes * 60, init=init, cells=spice.DRAWN)
 
 
 def judge(row, value, where):

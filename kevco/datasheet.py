@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import linefit, model, posts, settle, spectrum, spice
+from . import counts, linefit, model, posts, spectrum, spice
 
 ROOT = spice.ROOT
 LIMITS = ROOT / "signoff/kevco.limits.toml"
@@ -172,7 +172,7 @@ def plot_startup(run):
     path = run / "spec/startup_core/tt_tramp_1e-05_vin_0.4/startup_core.txt"
     if not path.is_file():
         raise DatasheetError(f"{path} is missing")
-    waves = settle.counts.read_wrdata(path, ["isense", "fm"])
+    waves = counts.read_wrdata(path, ["isense", "fm"])
     figure, axes = figure_axes()
     time = waves["time"] * 1e6
     shown = time >= STARTUP_FROM_US
@@ -353,7 +353,7 @@ def main(argv=None):
     label = args.label or f"the signoff run in {args.run}"
     try:
         write(args.run, args.core_run, label, args.check_log)
-    except (DatasheetError, posts.PostError, linefit.FitError, spectrum.SpectrumError, settle.counts.WaveformError,
+    except (DatasheetError, posts.PostError, linefit.FitError, spectrum.SpectrumError, counts.WaveformError,
             OSError) as error:
         print(f"error: datasheet: {error}", file=sys.stderr)
         return 1

@@ -44,7 +44,6 @@ class Parameters:
     rest_phase: float
     noise_density: float
     transconductance: float
-    points: dict
     band_rms: float
 
     def frequency(self, vin):
@@ -123,8 +122,7 @@ def fit(corner, points, shapes, noise):
     if not duty <= rest_phase < 1.0:
         raise ModelError(f"a held ring would rest at phase {rest_phase:.3f}, where FM is high")
     density = noise["band_rms"] / math.sqrt(BAND_HZ[1] - BAND_HZ[0])
-    return Parameters(corner, coefficients, duty, rest_phase, density, noise["transconductance"],
-                      {float(vin): float(points[vin]) for vin in inputs}, noise["band_rms"])
+    return Parameters(corner, coefficients, duty, rest_phase, density, noise["transconductance"], noise["band_rms"])
 
 
 def block_runs(corner, folder, cells=(), given=None, model="kit"):

@@ -10,7 +10,6 @@ FIN_HZ = 100.0
 BAND_HZ = model.BAND_HZ[1]
 MIDDLE = (model.LOW_INPUT + model.HIGH_INPUT) / 2
 AMPLITUDE = (model.HIGH_INPUT - model.LOW_INPUT) / 2
-DRAWN = [spice.ROOT / "build/extracted/kevco_osc_core.spice"]
 SNDR_CORNER = "tt"
 
 
@@ -22,8 +21,7 @@ def figures(parameters, folder, fin=FIN_HZ):
     """SNR and SNDR of SD and the SNR of the window counts, for a full-span sine at fin."""
     sd_file, count_file, _ = model.simulate(parameters, folder, model.RECORD_CLOCKS, fin, MIDDLE, AMPLITUDE)
     bits = spectrum.read_bits(sd_file, model.RECORD_CLOCKS)
-    windows = model.RECORD_CLOCKS // spectrum.WINDOW
-    found = spectrum.read_counts(count_file, windows - 1)
+    found = spectrum.window_counts(count_file, len(bits))
     rate = model.CLOCK_HZ
     sd = spectrum.tone_figures(bits, rate, fin, BAND_HZ)
     count = spectrum.tone_figures(found, rate / spectrum.WINDOW, fin, BAND_HZ)
@@ -52,7 +50,7 @@ def sndr(fin):
     if not 0 < fin < BAND_HZ:
         raise FinError(f"FIN = {fin:g} Hz is outside the {BAND_HZ:g} Hz band")
     folder = spice.ROOT / "build/sndr" / f"fin_{fin:g}"
-    parameters = model.block_runs(SNDR_CORNER, folder / "blocks", DRAWN, None, "kit")
+    parameters = model.block_runs(SNDR_CORNER, folder / "blocks", spice.DRAWN, None, "kit")
     found, bits = figures(parameters, folder / "model", fin)
     picture = folder / f"sndr_{fin:g}.png"
     spectrum.plot(picture, bits, model.CLOCK_HZ, fin, BAND_HZ,

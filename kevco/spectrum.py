@@ -58,6 +58,16 @@ def read_counts(path, least=None):
     return np.array(values, dtype=float)
 
 
+def window_counts(path, clocks):
+    """The window counts of a model file, checked against the clocks of its SD file."""
+    # Allow one window fewer than the SD holds, because the last window may be cut
+    windows = clocks // WINDOW
+    counts = read_counts(path, windows - 1)
+    if len(counts) > windows:
+        raise SpectrumError(f"{path} holds {len(counts)} counts, more than the {windows} windows of SD")
+    return counts
+
+
 def _power_spectrum(samples, rate):
     x = np.asarray(samples, dtype=float)
     if x.ndim != 1 or len(x) < 2 * NOISE_BINS:
@@ -179,12 +189,8 @@ def main(argv=None):
         print(f"snr_db = {figures['snr_db']:.2f}")
         print(f"sndr_db = {figures['sndr_db']:.2f}")
 
-        # Check the counts against the SD length, because the last window may be cut
         if args.counts:
-            windows = len(bits) // WINDOW
-            counts = read_counts(args.counts, windows - 1)
-            if len(counts) > windows:
-                raise SpectrumError(f"{args.counts} holds {len(counts)} counts, more than the {windows} windows of SD")
+            counts = window_counts(args.counts, len(bits))
             count_figures = tone_figures(counts, args.rate / WINDOW, args.fin, args.band)
             print(f"count_snr_db = {count_figures['snr_db']:.2f}")
 
