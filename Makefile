@@ -1,6 +1,7 @@
 # KEVCO build and test
 
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(abspath $(VENV))/bin/python
 CORNER ?= tt
 VIN ?= 0.25
 FIN ?= 100
@@ -11,16 +12,27 @@ COSIM := build/cosim/kevco_decimator.so
 CELLS := build/netlist/kevco_decimator.spice
 LAYOUT := build/layout/kevco_osc_core.gds
 EXTRACTED := build/extracted/kevco_osc_core.spice
+MERGED := build/extracted/kevco_osc_core_merged.spice
 OSDI := build/osdi/psp103.osdi
 PSP_SOURCE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/verilog-a/psp103
 
-.PHONY: all build tables cosim cells osdi layout layout-png channel channel-check sndr datasheet test clean
+.PHONY: all build venv tables cosim cells osdi layout layout-png channel channel-check sndr datasheet test clean
+
+# Every recipe, and the posts that signoff starts from them, finds the venv's python3 first.
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 all: build
 
 build: cosim cells osdi layout
 
-tables:
+venv: $(VENV)/ready
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+	@echo "venv: installed requirements.txt in $(VENV)"
+
+tables: venv
 	$(PYTHON) -m kevco.tables --out tables
 
 # vlnggen builds the model but stops short of the shared library on this
@@ -35,7 +47,7 @@ $(COSIM): $(RTL) rtl/kevco_decimator_cosim.sv
 	@echo "cosim: built $(COSIM)"
 
 cells: $(CELLS)
-$(CELLS): $(RTL) kevco/netlist.py
+$(CELLS): $(RTL) kevco/netlist.py | $(VENV)/ready
 	mkdir -p build/netlist
 	TMPDIR=/tmp yosys -q -l build/netlist/yosys.log -p "read_slang $(RTL); synth -top kevco_decimator -flatten; \
 	    dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); \
@@ -57,14 +69,18 @@ $(OSDI): patches/psp103_limit.patch
 	@echo "osdi: built $(OSDI)"
 
 # The layout fault rebuilds only the GDS, because the extraction stops on a mismatch.
-layout: $(EXTRACTED)
-$(LAYOUT): layout/kevco_osc_core.py
+layout: $(EXTRACTED) $(MERGED)
+$(LAYOUT): layout/kevco_osc_core.py | $(VENV)/ready
 	$(PYTHON) layout/kevco_osc_core.py $(LAYOUT)
 $(EXTRACTED): $(LAYOUT) circuits/kevco_osc_core.spice circuits/kevco_mirror.spice circuits/kevco_ring.spice circuits/kevco_restorer.spice
 	signoff extract signoff/kevco_core.toml kevco_osc_core
 	test -s $(EXTRACTED)
 
-layout-png: $(LAYOUT)
+# Magic's netlist with each device's fingers merged, which kevco.toml and the step-limited runs simulate
+$(MERGED): $(EXTRACTED) kevco/merge.py
+	$(PYTHON) -m kevco.merge $(EXTRACTED) $(MERGED)
+
+layout-png: $(LAYOUT) venv
 	$(PYTHON) layout/kevco_layout_png.py $(LAYOUT) doc/layout.png
 
 channel: cosim osdi layout
@@ -76,11 +92,11 @@ channel-check: cosim cells osdi layout
 	$(PYTHON) -m kevco.check $(if $(JOBS),-j $(JOBS))
 
 # The model's SD spectrum at tt, from block runs on the extracted core
-sndr: layout
+sndr: venv layout
 	$(PYTHON) -m kevco.snr sndr --fin $(FIN)
 
 # Reads signoff's last run of kevco.toml and the log of make channel-check; RUN names them
-datasheet:
+datasheet: venv
 	$(PYTHON) -m kevco.datasheet $(if $(RUN),--label "$(RUN)")
 
 # -rx prints each listed miss with its reason

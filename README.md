@@ -73,20 +73,20 @@ The op-amp loop's unity-gain frequency and DC loop gain, and osc_sweep's supply 
 
 You need the tools that this machine has on its PATH: ngspice 45 with XSPICE, OpenVAF-reloaded (openvaf-r), Verilator, Icarus Verilog 13, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), Magic and Netgen, GNU make and patch, a C++ compiler, Python 3.11, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. You also need `signoff`, the sign-off command of this project's design flow, which judges every figure against the specification. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-Two commands do the whole set-up on a fresh machine:
+Two commands do the whole set-up on a fresh machine. The first target that needs Python makes a virtual environment in build/venv from requirements.txt (numpy, scipy, matplotlib, pytest and gdstk, from PyPI), and every Python step of the Makefile runs in it:
 
 ```
 make channel CORNER=tt VIN=0.25   # the whole channel on transistors, one 256-clock window
 make test                         # builds everything, runs pytest
 ```
 
-`make channel` takes one of the corners tt, ss_cold and ff_hot, and an input from 0 to 0.5 V. It prints the count, which its post checks against the ones of SD and against the FM edges that those SD bits cover. A window takes 16 to 28 CPU-minutes. The other targets are listed below.
+`make channel` takes one of the corners tt, ss_cold, ff_hot, ss_cold_bcs and ff_hot_wcs, and an input from 0 to 0.5 V. It prints the count, which its post checks against the ones of SD and against the FM edges that those SD bits cover. A window takes 16 to 28 CPU-minutes. The other targets are listed below.
 
 | Target | What it does |
 |---|---|
 | `make build` | builds the co-simulated counter (Verilator), its Yosys-mapped cell netlist, the step-limited PSP model and the drawn core |
 | `make osdi` | copies the kit's PSP 103.6 Verilog-A source to build/osdi, adds Newton step limiting from patches/psp103_limit.patch, and compiles it with openvaf-r |
-| `make layout` | draws kevco_osc_core with the gdstk script in layout/ and extracts it with `signoff extract` |
+| `make layout` | draws kevco_osc_core with the gdstk script in layout/, extracts it with `signoff extract`, and writes the merged netlist build/extracted/kevco_osc_core_merged.spice with kevco/merge.py |
 | `make layout-png` | redraws doc/layout.png from the GDS |
 | `make channel-check` | the channel windows at every corner, the power deck at tt and a reset-pulse window at ss_cold, all with the step-limited model and the extracted core, held to the channel and power limits, and the model's frequency against FM timed in the windows, held to the agreement limit |
 | `make sndr FIN=100` | block runs at tt on the extracted core, then the real-number model with a full-span sine at FIN (under 1 kHz); prints snr_db and sndr_db and writes build/sndr/fin_FIN/sndr_FIN.png |
@@ -95,7 +95,7 @@ make test                         # builds everything, runs pytest
 
 The kit's compiled PSP model, which signoff loads for every run, has no Newton step limiting, and with it the kit's flip-flops either stop ngspice with "Timestep too small" or change state with no clock edge. `make channel` and `make channel-check` therefore run the channel and power decks with the project's own build of the same PSP source, which `tests/test_psp_limited.py` compares with the kit's build over I-V and C-V grids and on transients. The design note on the flip-flop NaN holds the smallest deck that fails with the kit's build.
 
-CI runs `.ci/run`, which installs the Python packages in a virtual environment, builds everything, runs `make test`, then runs `signoff run` on every configuration in `signoff/` and `make channel-check` side by side, and prints `signoff/pending`. It fails when a configuration ends other than SIGNOFF PASS or SIGNOFF OPEN, or when `make channel-check` misses a limit or cannot judge one.
+CI runs `.ci/run`, which runs `make test`, then runs `signoff run` on every configuration in `signoff/` and `make channel-check` side by side, and prints `signoff/pending`. It fails when a configuration ends other than SIGNOFF PASS or SIGNOFF OPEN, or when `make channel-check` misses a limit or cannot judge one.
 
 ## Files
 
