@@ -49,7 +49,9 @@ Xsample SAMPLE SAMPLE_N CLK FM RESET_B VDD 0 sg13g2_dfrbp_1
 * Each input starts from its own operating point with the ring held, and six periods are timed
 * from the first rising edge of FM. The run pauses at the first two rising edges, and then
 * stops 6.3 periods after the first, so no corner simulates more periods than it needs. The
-* stop time of 1.45 times the tt period only bounds a ring that runs too slow, and voids it.
+* stop time only bounds a ring that runs too slow, and voids it. It is taken from the slowest
+* corner, ff_hot_wcs at 1.32 V and 70 C (41.9 kHz at 0.1 V), where 20 us / VIN allows 8.4
+* periods, against the 6.7 that the first edge and six periods need.
 * The last two cases step the supply at 0.25 V. They feed no row, so mismatch samples after
 * the first, and the model's block runs (which set model_sweep), skip them to save time.
 set inputs = ( 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.25 0.25 )
@@ -69,7 +71,7 @@ foreach case $cases
   alterparam vin=$input
   alterparam dvdd=$step
   reset
-  let longest = 1u + 15u / $input
+  let longest = 1u + 20u / $input
   stop when v(fm) > 0.6
   tran 50n $&longest
   delete all

@@ -499,13 +499,14 @@ def main():
 
     print("layout: nMOS bias devices and sink dummies")
 
-    # Put the NB diode at the end of the sink row and join every sink gate to it
+    # Put the NB diode beside the middle sink, at the centroid of the five, and join every sink gate to it
+    # The gate bar carries NB to the end of the row, where it rises to its track as before.
     nb_x = drains[-1]["x"][1] + 0.75
-    diode = sink(drains[-1]["x"][1] + 1.5, 4)
+    diode = sink(drains[2]["x"][1] + 1.5, 4)
     nb_column = diode["columns"][1]
     wire(1, nb_column, SINK_BOTTOM, nb_column, diode["bar"][2], COLUMN)
     bar_y = diode["bar"][2]
-    rect("Metal1", drains[0]["bar"][0], bar_y - 0.13, nb_column + 0.13, bar_y + 0.13)
+    rect("Metal1", drains[0]["bar"][0], bar_y - 0.13, nb_x + 0.25, bar_y + 0.13)
     via(nb_x, bar_y, 1, 2, "hv")
     wire(2, nb_x, TRACK_B["NB"], nb_x, bar_y)
     via(nb_x, TRACK_B["NB"], 2, 3, "xvh")
@@ -513,7 +514,7 @@ def main():
 
 
     # Add the PC bias pair, fed nc from XM8 and returning PC to the cascode row
-    copy = sink(diode["x"][1] + 1.5, 1)
+    copy = sink(drains[-1]["x"][1] + 1.5 + 4.68 + 1.5, 1)
     nc_column = copy["columns"][1]
     wire(1, nc_column, SINK_BOTTOM, nc_column, bar_y, COLUMN)
     bias = sink(copy["x"][1] + 1.5, 1)
