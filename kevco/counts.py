@@ -19,6 +19,10 @@ def read_wrdata(path, names):
     if not path.exists():
         raise WaveformError(f"{path} is missing")
     lines = path.read_text().splitlines()
+
+    # Skip a leading comment, such as the line that names a test case's generator
+    while lines and lines[0].startswith("*"):
+        lines = lines[1:]
     if not lines:
         raise WaveformError(f"{path} is empty")
     header = lines[0].split()
