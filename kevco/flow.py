@@ -27,9 +27,20 @@ STAGES = [
 ]
 
 CORNERS = {
-    "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
-    "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
+    "slow": ("sg13g2_stdcell_slow_1p08V_125C.lib", "maximum"),
+    "fast": ("sg13g2_stdcell_fast_1p32V_m40C.lib", "minimum"),
 }
+
+# Scale the capacitance of the flow's SPEF at the RC corners
+# The platform's extraction rules (IHP_rcx_patterns.rules) are nominal only. The kit's max and
+# min magic rule sets lie about 11% from nominal in capacitance, and signoff's timing scales
+# the nominal extraction's capacitance by these factors, leaving resistance nominal.
+CAPACITANCE_SCALE = {"maximum": 1.12, "minimum": 0.88}
+
+# Log line of each worst slack, read by the datasheet
+WORST_LINE = "flow: worst {side} slack {slack:.4f} ns at the {corner} corner ({liberty}, {rc} RC)"
+WORST_PATTERN = re.compile(r"flow: worst (setup|hold) slack (-?\d+\.\d{4}) ns at the (\w+) corner "
+                           r"\((\S+\.lib), (maximum|minimum) RC\)")
 
 # A slack this large means that no path was timed
 UNTIMED = 1e20
@@ -76,6 +87,52 @@ def worst_slack(report, side):
     if not math.isfinite(value) or abs(value) >= UNTIMED:
         raise FlowError(f"the worst {side} slack is {words[3]}, so no path was timed")
     return value
+
+
+def scale_capacitance(spef, factor):
+    """SPEF text with every capacitance scaled by factor, through its one C_UNIT line."""
+    if "*D_NET" not in spef:
+        raise FlowError("the SPEF holds no net")
+    header = spef[:spef.index("*D_NET")]
+    lines = re.findall(r"^\*C_UNIT\b.*$", header, re.M)
+    if len(lines) != 1:
+        raise FlowError(f"the SPEF header has {len(lines)} C_UNIT lines, not one")
+    found = re.fullmatch(rf"\*C_UNIT\s+({NUMBER})\s+(FF|PF)\s*", lines[0])
+    if not found or float(found[1]) <= 0:
+        raise FlowError(f"unreadable SPEF unit line: {lines[0]!r}")
+    unit = f"*C_UNIT {float(found[1]) * factor:g} {found[2]}"
+    return spef.replace(lines[0], unit, 1)
+
+
+def worst(slacks, index):
+    """(corner, slack) with the least slack at index of each corner's (setup, hold); the first corner on a tie."""
+    if not slacks:
+        raise FlowError("no corner was timed")
+    corner = min(slacks, key=lambda name: slacks[name][index])
+    return corner, slacks[corner][index]
+
+
+def worst_line(side, corner, slack):
+    liberty, rc = CORNERS[corner]
+    return WORST_LINE.format(side=side, slack=slack, corner=corner, liberty=liberty, rc=rc)
+
+
+def read_worst_lines(log):
+    """{side: (slack, corner, Liberty file, RC corner)} from the worst-slack lines of a flow log."""
+    found = {}
+    for line in log.splitlines():
+        if not line.startswith("flow: worst "):
+            continue
+        match = WORST_PATTERN.fullmatch(line.strip())
+        if not match:
+            raise FlowError(f"unreadable worst-slack line: {line.strip()!r}")
+        side, slack, corner, liberty, rc = match.groups()
+        if side in found:
+            raise FlowError(f"the log has two worst {side} slack lines")
+        found[side] = (float(slack), corner, liberty, rc)
+    if missing := [side for side in ("setup", "hold") if side not in found]:
+        raise FlowError(f"the log has no worst {missing[0]} slack line")
+    return found
 
 
 def log_violations(log):
@@ -149,11 +206,18 @@ def run_flow(work, log_path):
 
 
 def time_corner(work, results, corner, log_path):
-    liberty = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / PLATFORM / "lib" / CORNERS[corner]
-    inputs = {"liberty": liberty, "odb": results / "6_final.odb", "sdc": SDC, "spef": results / "6_final.spef"}
-    for path in inputs.values():
+    liberty_file, rc = CORNERS[corner]
+    liberty = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / PLATFORM / "lib" / liberty_file
+    nominal = results / "6_final.spef"
+    spef = work / f"timing_{corner}.spef"
+    inputs = {"liberty": liberty, "odb": results / "6_final.odb", "sdc": SDC, "spef": spef}
+    for path in (liberty, inputs["odb"], SDC, nominal):
         if not Path(path).is_file():
             raise FlowError(f"{path} is missing")
+
+    # Write the corner's parasitics
+    spef.write_text(scale_capacitance(read(nominal), CAPACITANCE_SCALE[rc]))
+
     script = work / f"timing_{corner}.tcl"
     report = work / f"timing_{corner}.rpt"
     script.write_text(TIMING_SCRIPT.format(**inputs))
@@ -197,7 +261,8 @@ def main(argv=None):
             print(f"flow: timing at the {corner} corner", flush=True)
             slacks[corner] = time_corner(work, results, corner, log_path)
             setup, hold = slacks[corner]
-            print(f"flow: {corner} corner, setup slack {setup:.4f} ns, hold slack {hold:.4f} ns", flush=True)
+            print(f"flow: {corner} corner with {CORNERS[corner][1]} RC, setup slack {setup:.4f} ns, "
+                  f"hold slack {hold:.4f} ns", flush=True)
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         last = tail(log_path)
@@ -205,8 +270,13 @@ def main(argv=None):
             print(f"flow: last lines of {log_path}:\n{last}", file=sys.stderr)
         return 1
 
-    print(f"setup_slack_ns = {min(setup for setup, _ in slacks.values()):.4f}")
-    print(f"hold_slack_ns = {min(hold for _, hold in slacks.values()):.4f}")
+    # Report the worst corner of each slack, then the figures
+    setup_corner, setup = worst(slacks, 0)
+    hold_corner, hold = worst(slacks, 1)
+    print(worst_line("setup", setup_corner, setup), flush=True)
+    print(worst_line("hold", hold_corner, hold), flush=True)
+    print(f"setup_slack_ns = {setup:.4f}")
+    print(f"hold_slack_ns = {hold:.4f}")
     print(f"route_violations = {violations}")
     return 0
 

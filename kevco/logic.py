@@ -12,6 +12,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl/kevco_decimator.sv"
+STDCELL = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell")
+LIBERTY = STDCELL / "lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+CELL_MODELS = (STDCELL / "verilog/sg13g2_stdcell.v", STDCELL / "verilog/sg13g2_udp.v")
 CPU_SECONDS = 120
 ERROR = re.compile(r"^\s*(error|fatal|vvp error|internal error)\b|segmentation fault|core dumped", re.I)
 NUMBER_LINE = re.compile(r"(?<![\w.])([A-Za-z_]\w*)\s*=\s*[-+.\d]")
@@ -25,17 +28,25 @@ class LogicError(RuntimeError):
 class Simulation:
     label: str
     top: str
-    sources: tuple
+    benches: tuple
     figure: str
     failure: str
+    rtl: Path = RTL
+    gates: bool = False
+
+
+def reset_tests(rtl=RTL):
+    """The reset test on the RTL and on its Yosys netlist in the kit's cells."""
+    bench = (ROOT / "model/kevco_reset_test.sv",)
+    return (Simulation("reset_test", "kevco_reset_test", bench, "unknown_outputs", "reset_unknown", rtl),
+            Simulation("reset_test_gates", "kevco_reset_test", bench, "unknown_outputs", "reset_unknown", rtl, True))
 
 
 SIMULATIONS = (
     Simulation("logic_bench", "kevco_logic_bench",
-               (ROOT / "model/kevco_logic_bench.sv", ROOT / "model/kevco_channel_model.sv", RTL),
+               (ROOT / "model/kevco_logic_bench.sv", ROOT / "model/kevco_channel_model.sv"),
                "failures", "logic_fail"),
-    Simulation("reset_test", "kevco_reset_test", (ROOT / "model/kevco_reset_test.sv", RTL),
-               "unknown_outputs", "reset_unknown"),
+    *reset_tests(),
 )
 
 
@@ -60,8 +71,22 @@ def figure(text, name, failure):
     return int(value[1])
 
 
-def run(command, folder, log, cpu_seconds, relay=False):
-    """Output of command, run under a CPU limit, as text."""
+def unknown_outputs(texts):
+    """Outputs that went unknown in any of the reset test's runs, from their reset_unknown lines."""
+    names = set()
+    for text in texts:
+        for line in text.splitlines():
+            words = line.split()
+            if words[:1] != ["reset_unknown"]:
+                continue
+            if len(words) < 3 or words[2] != "is":
+                raise LogicError(f"unreadable line {line.strip()!r}")
+            names.add(words[1])
+    return len(names)
+
+
+def run(command, folder, log, cpu_seconds, relay=False, env=None):
+    """(output, CPU seconds) of command, run under a CPU limit."""
 
     # Limit CPU time, not wall time, so that a loaded machine gives the same verdict. The
     # limit is set in the child before exec, so that iverilog's own children inherit it.
@@ -70,7 +95,7 @@ def run(command, folder, log, cpu_seconds, relay=False):
 
     label = Path(command[0]).name
     try:
-        process = subprocess.Popen(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+        process = subprocess.Popen(command, cwd=folder, env=env, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
                                    stderr=subprocess.STDOUT, text=True, errors="replace", preexec_fn=limit)
     except OSError as error:
         raise LogicError(f"{label} does not start: {error}") from error
@@ -100,20 +125,60 @@ def run(command, folder, log, cpu_seconds, relay=False):
     return text, used
 
 
+def kit():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise LogicError("PDK_ROOT is not set, so the kit's cells cannot be found")
+    return Path(root)
+
+
+def synthesize(rtl, folder, cpu_seconds=CPU_SECONDS):
+    """(Verilog netlist of rtl in the kit's cells, CPU seconds), written in folder."""
+    liberty = kit() / LIBERTY
+    if not liberty.is_file():
+        raise LogicError(f"missing {liberty}")
+    netlist = folder / f"{rtl.stem}_cells.v"
+    netlist.unlink(missing_ok=True)
+
+    # Map as the Makefile's cells target does, then write Verilog for Icarus
+    script = (f"read_slang {rtl}; synth -top kevco_decimator -flatten; "
+              f"dfflibmap -liberty {liberty}; abc -liberty {liberty}; "
+              "hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean -purge; "
+              f"write_verilog -noattr -noexpr {netlist}")
+    _, used = run(["yosys", "-q", "-p", script], folder, folder / f"{rtl.stem}_yosys.log", cpu_seconds,
+                  env=dict(os.environ, TMPDIR=str(folder)))
+    if not netlist.is_file() or "sg13g2_" not in netlist.read_text():
+        raise LogicError(f"yosys wrote no netlist in the kit's cells at {netlist}")
+    return netlist, used
+
+
 def simulate(simulation, folder, cpu_seconds=CPU_SECONDS):
-    """(figure, CPU seconds) of one simulation, compiled and run in folder."""
+    """(figure, output, CPU seconds) of one simulation, compiled and run in folder."""
     binary = folder / f"{simulation.label}.vvp"
     binary.unlink(missing_ok=True)
-    if missing := [str(path) for path in simulation.sources if not path.is_file()]:
+    sources = (*simulation.benches, simulation.rtl)
+    if missing := [str(path) for path in sources if not path.is_file()]:
         raise LogicError(f"missing {', '.join(missing)}")
 
+    # Replace the RTL by its netlist in the kit's cells
+    # The cells' own Verilog models are used, not Yosys's simlib. Icarus prints "sorry" for
+    # their edge-sensitive ifnone paths and ignores the specify blocks, which is harmless at
+    # zero delay.
+    used = 0.0
+    if simulation.gates:
+        netlist, used = synthesize(simulation.rtl, folder, cpu_seconds)
+        models = [kit() / path for path in CELL_MODELS]
+        if missing := [str(path) for path in models if not path.is_file()]:
+            raise LogicError(f"missing {', '.join(missing)}")
+        sources = (*simulation.benches, netlist, *models)
+
     # Compile and run
-    command = ["iverilog", "-g2012", "-s", simulation.top, "-o", str(binary), *map(str, simulation.sources)]
-    run(command, folder, folder / f"{simulation.label}_compile.log", cpu_seconds)
+    command = ["iverilog", "-g2012", "-s", simulation.top, "-o", str(binary), *map(str, sources)]
+    _, compiled = run(command, folder, folder / f"{simulation.label}_compile.log", cpu_seconds)
     if not binary.is_file():
         raise LogicError(f"iverilog wrote no {binary}")
-    text, used = run(["vvp", "-n", str(binary)], folder, folder / f"{simulation.label}.log", cpu_seconds, relay=True)
-    return figure(text, simulation.figure, simulation.failure), used
+    text, ran = run(["vvp", "-n", str(binary)], folder, folder / f"{simulation.label}.log", cpu_seconds, relay=True)
+    return figure(text, simulation.figure, simulation.failure), text, used + compiled + ran
 
 
 def main(argv=None):
@@ -125,18 +190,30 @@ def main(argv=None):
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    # Run both, so that one failure still leaves the other figure
-    failed = False
+    # Run all, so that one failure still leaves the other figure
+    outputs = {}
+    failed = set()
     for simulation in SIMULATIONS:
         print(f"logic: {simulation.label} in {folder}", flush=True)
         try:
-            value, used = simulate(simulation, folder, args.cpu_seconds)
+            value, text, used = simulate(simulation, folder, args.cpu_seconds)
         except (LogicError, OSError) as error:
             print(f"logic: {simulation.label}: {error}", file=sys.stderr, flush=True)
-            failed = True
+            failed.add(simulation.figure)
             continue
-        print(f"logic: {simulation.label} ran in {used:.1f} CPU-s", flush=True)
-        print(f"{simulation.figure} = {value}", flush=True)
+        print(f"logic: {simulation.label} ran in {used:.1f} CPU-s and listed {value} {simulation.failure} lines", flush=True)
+        outputs.setdefault(simulation.figure, []).append((value, text))
+
+    # Print each figure once
+    # The reset test's figure counts each output once, though the RTL and the gates both list it.
+    for name, results in outputs.items():
+        if name in failed:
+            continue
+        if name == "unknown_outputs":
+            value = unknown_outputs([text for _, text in results])
+        else:
+            value = results[0][0]
+        print(f"{name} = {value}", flush=True)
     return 1 if failed else 0
 
 

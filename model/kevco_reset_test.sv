@@ -7,6 +7,8 @@ module kevco_reset_test;
     localparam real CLOCK_NS = 1000.0;
     localparam int  CLOCKS = 600;
     localparam int  OUTPUTS = 11;
+    localparam int  RUN_EDGE = 18;
+    localparam int  LEAST_PULSES = 2;
 
     logic clk = 1'bx;
     logic rst_n = 1'bx;
@@ -17,9 +19,11 @@ module kevco_reset_test;
     int   seed = 1;
     logic asserted = 1'b0;
     logic [OUTPUTS - 1:0] unknown = '0;
-    int   windows = 0;
-    int   run_edge = 0;
     int   edges = 0;
+    int   run_edge = 0;
+    int   run_drops = 0;
+    int   pulses = 0;
+    logic valid_before = 1'b0;
 
     kevco_decimator dut (
         .clk(clk), .rst_n(rst_n), .sd(sd), .run(run), .count(count), .valid(valid)
@@ -67,20 +71,31 @@ module kevco_reset_test;
         end
     end
 
-    // Count the operation that the test has covered
+    // Follow RUN and count VALID pulses after the release
     always @(posedge clk) begin
         #1;
-        if (rst_n === 1'b1) edges = edges + 1;
-        if (run === 1'b1 && run_edge == 0) run_edge = edges;
-        if (valid === 1'b1) windows = windows + 1;
+        if (rst_n === 1'b1) begin
+            edges = edges + 1;
+            if (run_edge == 0 && run === 1'b1) run_edge = edges;
+            else if (run_edge != 0 && run !== 1'b1) run_drops = run_drops + 1;
+            if (run_edge != 0 && valid === 1'b1 && valid_before !== 1'b1) pulses = pulses + 1;
+            valid_before = valid;
+        end
     end
 
+    // Judge the release, then give the figure
+    // A counter that never ran shows no unknown output under x-optimism, so the test fails
+    // without a figure unless RUN rose on its edge and windows followed.
     initial begin
         wait (asserted);
         @(posedge rst_n);
         repeat (CLOCKS) @(posedge clk);
         #2;
-        $display("reset_test clocks %0d run on edge %0d windows %0d", CLOCKS, run_edge, windows);
+        $display("reset_test clocks %0d run on edge %0d valid pulses %0d", CLOCKS, run_edge, pulses);
+        if (run_edge != RUN_EDGE || run_drops != 0 || pulses < LEAST_PULSES) begin
+            $fatal(1, "reset_test failed: RUN rose on edge %0d (expected %0d) and fell %0d times after, and %0d VALID pulses followed (at least %0d expected), with %0d outputs unknown",
+                   run_edge, RUN_EDGE, run_drops, pulses, LEAST_PULSES, $countones(unknown));
+        end
         $display("unknown_outputs = %0d", $countones(unknown));
         $finish;
     end

@@ -86,3 +86,80 @@ def test_route_unfinished():
         flow.log_violations("[INFO DRT-0195] Start 0th optimization iteration.\n")
     with pytest.raises(flow.FlowError, match="routing completed"):
         flow.log_violations(ROUTE_LOG.replace("[INFO DRT-0198] Complete detail routing.\n", ""))
+
+
+SPEF = """\
+*SPEF "ieee 1481-1999"
+*DESIGN "kevco_decimator"
+*DIVIDER /
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*D_NET clk 0.00412
+*CONN
+*P clk I
+*END
+"""
+
+
+def test_capacitance_is_scaled_at_the_rc_corners():
+    slow = flow.scale_capacitance(SPEF, flow.CAPACITANCE_SCALE["maximum"])
+    fast = flow.scale_capacitance(SPEF, flow.CAPACITANCE_SCALE["minimum"])
+    assert "*C_UNIT 1.12 PF\n" in slow and "*R_UNIT 1 OHM\n" in slow
+    assert "*C_UNIT 0.88 PF\n" in fast
+    assert slow.replace("*C_UNIT 1.12 PF", "*C_UNIT 1 PF") == SPEF
+
+
+def test_capacitance_scale_keeps_the_unit():
+    assert "*C_UNIT 0.5 FF\n" in flow.scale_capacitance(SPEF.replace("1 PF", "1 FF"), 0.5)
+
+
+@pytest.mark.parametrize("spef, message", [
+    (SPEF.replace("*C_UNIT 1 PF\n", ""), "0 C_UNIT lines"),
+    (SPEF.replace("*C_UNIT 1 PF\n", "*C_UNIT 1 PF\n*C_UNIT 1 PF\n"), "2 C_UNIT lines"),
+    (SPEF.replace("*C_UNIT 1 PF", "*C_UNIT one PF"), "unreadable SPEF unit line"),
+    (SPEF.replace("*C_UNIT 1 PF", "*C_UNIT 1 OHM"), "unreadable SPEF unit line"),
+    (SPEF.split("*D_NET")[0], "holds no net"),
+])
+def test_garbled_spef_is_refused(spef, message):
+    with pytest.raises(flow.FlowError, match=message):
+        flow.scale_capacitance(spef, 1.12)
+
+
+@pytest.mark.parametrize("slacks", [
+    {"slow": (799.1, 0.31), "fast": (799.6, 0.12)},
+    {"fast": (799.6, 0.12), "slow": (799.1, 0.31)},
+])
+def test_worst_corner_in_either_order(slacks):
+    assert flow.worst(slacks, 0) == ("slow", 799.1)
+    assert flow.worst(slacks, 1) == ("fast", 0.12)
+
+
+def test_worst_of_nothing_is_refused():
+    with pytest.raises(flow.FlowError, match="no corner was timed"):
+        flow.worst({}, 0)
+
+
+def test_worst_lines_read_back():
+    log = "\n".join(["flow: timing at the fast corner", flow.worst_line("setup", "slow", -0.1),
+                     flow.worst_line("hold", "fast", 0.1234), "setup_slack_ns = -0.1000"])
+    assert flow.worst_line("setup", "slow", -0.1) == (
+        "flow: worst setup slack -0.1000 ns at the slow corner (sg13g2_stdcell_slow_1p08V_125C.lib, maximum RC)")
+    assert flow.read_worst_lines(log) == {
+        "setup": (-0.1, "slow", "sg13g2_stdcell_slow_1p08V_125C.lib", "maximum"),
+        "hold": (0.1234, "fast", "sg13g2_stdcell_fast_1p32V_m40C.lib", "minimum"),
+    }
+
+
+@pytest.mark.parametrize("log, message", [
+    (flow.worst_line("setup", "slow", 1.0), "no worst hold slack line"),
+    (flow.worst_line("setup", "slow", 1.0).replace("maximum RC", "max RC") + "\n"
+     + flow.worst_line("hold", "fast", 0.1), "unreadable worst-slack line"),
+    ("\n".join([flow.worst_line("setup", "slow", 1.0)] * 2 + [flow.worst_line("hold", "fast", 0.1)]),
+     "two worst setup slack lines"),
+])
+def test_garbled_worst_lines_are_refused(log, message):
+    with pytest.raises(flow.FlowError, match=message):
+        flow.read_worst_lines(log)

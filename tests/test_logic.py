@@ -1,8 +1,13 @@
-"""Counter testbench output tests."""
+"""Counter testbench and reset test tests."""
+
+import shutil
+import subprocess
 
 import pytest
 
 from kevco import logic
+
+FAULTS = logic.ROOT / "tests/faults"
 
 GOOD = """\
 logic_case random_held windows 6
@@ -19,7 +24,7 @@ def test_good_output_gives_its_count():
 
 
 def test_clean_reset_test_gives_zero():
-    text = "reset_test clocks 600 run on edge 18 windows 2\nunknown_outputs = 0\n"
+    text = "reset_test clocks 600 run on edge 18 valid pulses 2\nunknown_outputs = 0\n"
     assert logic.figure(text, "unknown_outputs", "reset_unknown") == 0
 
 
@@ -50,3 +55,89 @@ def test_other_figure_line_is_refused():
 def test_count_that_disagrees_with_the_listed_failures_is_refused():
     with pytest.raises(logic.LogicError, match="but 2 logic_fail lines"):
         logic.figure(GOOD.replace("failures = 2", "failures = 0"), "failures", "logic_fail")
+
+
+def unknown_lines(*names):
+    return "".join(f"reset_unknown {name} is x at 21201 ns\n" for name in names)
+
+
+@pytest.mark.parametrize("first, second", [
+    (unknown_lines("run", "count[7]"), unknown_lines()),
+    (unknown_lines(), unknown_lines("run", "count[7]")),
+])
+def test_unknown_outputs_from_either_run(first, second):
+    assert logic.unknown_outputs([first, second]) == 2
+
+
+def test_unknown_output_in_both_runs_counts_once():
+    both = [unknown_lines("run"), unknown_lines("run", "valid", "count[0]")]
+    assert logic.unknown_outputs(both) == 3
+    assert logic.unknown_outputs(both[::-1]) == 3
+
+
+def test_garbled_unknown_line_is_refused():
+    with pytest.raises(logic.LogicError, match="unreadable line"):
+        logic.unknown_outputs(["reset_unknown run\n"])
+
+
+def patched_rtl(folder, patch):
+    """A copy of the counter's RTL with patch applied, in folder."""
+    (folder / "rtl").mkdir(parents=True)
+    shutil.copy(logic.RTL, folder / "rtl")
+    with open(FAULTS / patch) as file:
+        subprocess.run(["patch", "-p1", "--batch", "--forward", "-d", str(folder)], stdin=file, check=True)
+    rtl = folder / "rtl" / logic.RTL.name
+    assert rtl.read_text() != logic.RTL.read_text()
+    return rtl
+
+
+@pytest.mark.parametrize("simulation", logic.reset_tests(), ids=lambda simulation: simulation.label)
+def test_reset_test_passes_the_counter(simulation, tmp_path):
+    print(f"running {simulation.label} on {logic.RTL}")
+    value, text, _ = logic.simulate(simulation, tmp_path, cpu_seconds=60)
+    assert value == 0
+    assert "run on edge 18 valid pulses 2" in text
+
+
+def test_reset_test_fails_a_phase_left_out_of_reset(tmp_path):
+    rtl = patched_rtl(tmp_path / "tree", "reset_phase_free.patch")
+    on_rtl, on_gates = logic.reset_tests(rtl)
+
+    # Icarus keeps RUN a known 0 on the RTL, so only the release check catches it there
+    print(f"running {on_rtl.label} on {rtl}")
+    with pytest.raises(logic.LogicError, match=r"reset_test failed: RUN rose on edge 0 .* with 0 outputs unknown"):
+        logic.simulate(on_rtl, tmp_path, cpu_seconds=60)
+
+    # The gates let the unknown phase reach every output
+    print(f"running {on_gates.label} on {rtl}")
+    with pytest.raises(logic.LogicError, match=r"reset_test failed: RUN rose on edge 0 .* with 11 outputs unknown"):
+        logic.simulate(on_gates, tmp_path, cpu_seconds=60)
+
+
+def test_bench_prints_each_figure_once(tmp_path, capsys):
+    assert logic.main(["--dir", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line for line in lines if " = " in line] == ["failures = 0", "unknown_outputs = 0"]
+
+
+def test_bench_gives_no_reset_figure_when_a_reset_run_fails(tmp_path, capsys, monkeypatch):
+    rtl = patched_rtl(tmp_path / "tree", "reset_phase_free.patch")
+    monkeypatch.setattr(logic, "SIMULATIONS", (logic.SIMULATIONS[0], *logic.reset_tests(rtl)))
+    assert logic.main(["--dir", str(tmp_path / "run")]) == 1
+    captured = capsys.readouterr()
+    assert "unknown_outputs" not in captured.out
+    assert "failures = 0" in captured.out
+    assert "reset_test failed" in captured.err
+
+
+def test_missing_rtl_is_refused(tmp_path):
+    simulation, _ = logic.reset_tests(tmp_path / "kevco_decimator.sv")
+    with pytest.raises(logic.LogicError, match="missing"):
+        logic.simulate(simulation, tmp_path)
+
+
+def test_gates_need_the_kit(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    _, gates = logic.reset_tests()
+    with pytest.raises(logic.LogicError, match="PDK_ROOT is not set"):
+        logic.simulate(gates, tmp_path)
