@@ -1,4 +1,4 @@
-* KEVCO channel oscillator timing, three inputs
+* KEVCO channel oscillator timing, five inputs
 
 .include channel_fixture.spice
 .include kevco_decimator_cosim.spice
@@ -7,17 +7,20 @@
 
 * Each input starts from its own operating point with RST_N low, and RUN releases the ring
 * at 17.5 us. As in osc_sweep, the run pauses at the first two rising edges of FM and stops
-* 6.3 periods after the first, and the stop time only bounds a ring that runs too slow.
+* 6.3 periods after the first, so six whole periods are timed. The stop time only bounds a
+* ring that runs too slow. It allows 6.7 periods after RUN down to a gain of 370 kHz/V,
+* below the slowest corner's 420 kHz/V. make channel-check sets the variable inputs in
+* .spiceinit to run one input.
 .control
 set wr_singlescale
 set wr_vecnames
 if $?inputs = 0
-  set inputs = ( 0.1 0.25 0.4 )
+  set inputs = ( 0.1 0.175 0.25 0.325 0.4 )
 end
 foreach input $inputs
   alterparam vin=$input
   reset
-  let longest = 20u + 15u / $input
+  let longest = 20u + 18u / $input
   stop when v(fm) > 0.6
   tran 10n $&longest 0 100n
   delete all

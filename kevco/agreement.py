@@ -1,37 +1,87 @@
 """Agreement of the channel model with the transistors."""
 
 import argparse
+import dataclasses
 import sys
 from pathlib import Path
 
 from . import counts, model, posts, spice
 
 DECK = spice.ROOT / "benches/agreement.sp"
-INPUTS = posts.CHANNEL_INPUTS
+INPUTS = (0.1, 0.175, 0.25, 0.325, 0.4)
+WINDOW_INPUTS = posts.CHANNEL_INPUTS
 MODEL_CLOCKS = 1 << 16
 BENCH_PERIODS = 6
+COUNT_TOLERANCE = 1
 CHANNEL_CPU_MINUTES = 80
 
 
-def model_frequencies(parameters, folder):
-    """{input: mean FM frequency} of the model held at each input."""
-    found = {}
-    for vin in INPUTS:
-        _, _, found[vin] = model.simulate(parameters, Path(folder) / f"model_{vin:g}", MODEL_CLOCKS, 0.0, vin, 0.0)
+class AgreementError(ValueError):
+    """The model's and the transistors' figures cannot be compared."""
+
+
+@dataclasses.dataclass
+class ModelRun:
+    frequency: float
+    first_count: int
+
+
+def keyed(values, inputs, what):
+    """values keyed by the inputs, refused unless it holds exactly those inputs."""
+    found = {round(float(vin), 6): value for vin, value in values.items()}
+    wanted = [round(vin, 6) for vin in inputs]
+    if sorted(found) != sorted(wanted):
+        raise AgreementError(f"{what} gives inputs {', '.join(f'{vin:g}' for vin in sorted(found)) or 'none'}, "
+                             f"not {', '.join(f'{vin:g}' for vin in wanted)} V")
     return found
 
 
-def compare(parameters, transistors, folder):
-    """Print the model's and the transistors' frequencies, and return the largest error in % of span."""
-    modelled = model_frequencies(parameters, folder)
+def model_runs(parameters, folder, inputs=INPUTS, clocks=MODEL_CLOCKS, sources=model.SOURCES):
+    """{input: ModelRun} of the model held at each input, timed from its own FM edges."""
+    found = {}
+    for vin in inputs:
+        _, record, frequency = model.simulate(parameters, Path(folder) / f"model_{vin:g}", clocks, 0.0, vin, 0.0,
+                                              sources=sources)
+        found[vin] = ModelRun(frequency, model.first_count(record))
+    return found
+
+
+def freq_error_pct(modelled, transistors, inputs=INPUTS):
+    """Largest |f_model - f_transistors| over the inputs, in % of the transistors' span over them."""
+    modelled = keyed(modelled, inputs, "the model")
+    transistors = keyed(transistors, inputs, "the transistor run")
+    for what, values in (("model", modelled), ("transistor", transistors)):
+        if bad := [vin for vin, value in values.items() if not value > 0]:
+            raise AgreementError(f"the {what} frequency at {', '.join(f'{vin:g}' for vin in bad)} V is not positive")
+    low, high = min(transistors), max(transistors)
+    span = transistors[high] - transistors[low]
+    if not span > 0:
+        raise AgreementError(f"the transistors' frequency span from {low:g} to {high:g} V is {span:g} Hz")
+    return max(abs(modelled[vin] - transistors[vin]) for vin in transistors) / span * 100.0
+
+
+def count_misses(modelled, channel, inputs=WINDOW_INPUTS, tolerance=COUNT_TOLERANCE):
+    """Inputs at which the model's first-window count differs from the channel's by more than tolerance."""
+    modelled = keyed(modelled, inputs, "the model's first windows")
+    channel = keyed(channel, inputs, "the channel's windows")
+    for what, values in (("model", modelled), ("channel", channel)):
+        if bad := [vin for vin, value in values.items() if not isinstance(value, int) or value < 0]:
+            raise AgreementError(f"the {what} count at {', '.join(f'{vin:g}' for vin in bad)} V is not a count")
+    return [vin for vin in sorted(channel) if abs(modelled[vin] - channel[vin]) > tolerance]
+
+
+def compare(parameters, transistors, folder, sources=model.SOURCES):
+    """Print the model's and the transistors' frequencies. Returns the error in % of span and the model runs."""
+    runs = model_runs(parameters, folder, sources=sources)
+    transistors = keyed(transistors, INPUTS, "the transistor run")
     for vin in INPUTS:
-        print(f"agreement: {vin:g} V, model {modelled[vin] / 1e3:.3f} kHz, transistors {transistors[vin] / 1e3:.3f} kHz",
-              flush=True)
-    return model.agreement_pct(modelled, transistors)
+        print(f"agreement: {vin:g} V, model {runs[vin].frequency / 1e3:.3f} kHz from its FM edges, "
+              f"transistors {transistors[round(vin, 6)] / 1e3:.3f} kHz", flush=True)
+    return freq_error_pct({vin: run.frequency for vin, run in runs.items()}, transistors), runs
 
 
 def bench():
-    """The agreement command bench of signoff: block runs, the model, and the channel at three inputs."""
+    """The agreement command bench of signoff: block runs, the model, and the channel at five inputs."""
     folder, corner, header, netlist = model.signoff_block_runs()
     parameters = model.block_runs(corner, folder / "blocks", netlist, header, "kit")
     outputs = [f"agreement_{vin:g}.txt" for vin in INPUTS]
@@ -39,7 +89,8 @@ def bench():
     run = spice.run(DECK, corner, folder / "channel", "kit", None, outputs, CHANNEL_CPU_MINUTES * 60,
                     cells=netlist, given=header)
     transistors = {vin: model.fm_frequency(run.folder / f"agreement_{vin:g}.txt", BENCH_PERIODS) for vin in INPUTS}
-    print(f"freq_error_pct = {compare(parameters, transistors, folder / 'model'):.4f}")
+    error, _ = compare(parameters, transistors, folder / "model")
+    print(f"freq_error_pct = {error:.4f}")
 
 
 def main(argv=None):
@@ -48,7 +99,7 @@ def main(argv=None):
     parser.parse_args(argv)
     try:
         bench()
-    except (model.ModelError, spice.SpiceError, counts.WaveformError, OSError) as error:
+    except (AgreementError, model.ModelError, spice.SpiceError, counts.WaveformError, OSError) as error:
         print(f"error: agreement: {error}", file=sys.stderr)
         return 1
     return 0

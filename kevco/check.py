@@ -5,7 +5,6 @@ import concurrent.futures
 import os
 import sys
 import tomllib
-from pathlib import Path
 
 from . import agreement, counts, linefit, model, posts, spice
 
@@ -15,11 +14,13 @@ OUT = ROOT / "build/channel-check"
 CHANNEL = ROOT / "benches/channel.sp"
 POWER = ROOT / "benches/power.sp"
 RESET = ROOT / "benches/channel_reset.sp"
+AGREEMENT = agreement.DECK
 RESET_CORNER, RESET_INPUT = "ss_cold", 0.1
 
 # CPU limits that only catch a run that hangs; a window takes 15 to 30 CPU-min and the power deck about 35
 WINDOW_CPU_MINUTES = 90
 POWER_CPU_MINUTES = 120
+AGREEMENT_CPU_MINUTES = 40
 
 # A window holds about 15 whole FM periods at 0.1 V
 WINDOW_PERIODS = 12
@@ -39,25 +40,46 @@ def rows():
 
 
 def corner_names(row):
-    every = [corner["name"] for corner in tomllib.loads(LIMITS.read_text())["corner"]]
-    return row.get("corners", every)
+    """The corners that the row itself lists.
+
+    The limits hold corners that some rows leave out, so a row without its own list is refused
+    rather than run at every corner."""
+    corners = row.get("corners")
+    if not corners or not all(isinstance(name, str) for name in corners):
+        raise CheckError(f"the locked row {row.get('name', '?')} lists no corners")
+    return list(corners)
+
+
+def between_inputs():
+    """The agreement inputs that no channel window runs."""
+    return [vin for vin in agreement.INPUTS if round(vin, 6) not in {round(other, 6) for other in agreement.WINDOW_INPUTS}]
+
+
+def by_supply(corners):
+    return sorted(corners, key=lambda name: -spice.corner(name)["vdd"])
 
 
 def jobs(table):
     """(label, deck, corner, folder, params, init, outputs, CPU minutes) of every run, longest first.
 
     The power deck takes about twice as long as a window, and the reset-pulse window and the
-    fast corner's windows come next, so starting them first shortens the wall time."""
+    fast corner's windows come next, so starting them first shortens the wall time. The
+    agreement runs stop after six FM periods, under half a window, and the block runs hold no
+    clocked flip-flop, so they go last."""
     found = []
     for corner in corner_names(table["supply_power"]):
         found.append((f"power {corner}", POWER, corner, OUT / f"power_{corner}", {}, [], ["power.txt"], POWER_CPU_MINUTES))
     found.append((f"reset pulse {RESET_CORNER} {RESET_INPUT:g} V", RESET, RESET_CORNER, OUT / "channel_reset", {}, [],
                   ["channel_reset.txt"], WINDOW_CPU_MINUTES))
     corners = list(dict.fromkeys(corner_names(table["channel_midscale"]) + corner_names(table["channel_midscale_tt"])))
-    for corner in sorted(corners, key=lambda name: -spice.corner(name)["vdd"]):
+    for corner in by_supply(corners):
         for vin in reversed(posts.CHANNEL_INPUTS):
             found.append((f"channel {corner} {vin:g} V", CHANNEL, corner, OUT / f"channel_{corner}_{vin:g}", {},
                           [f"set inputs = ( {vin:g} )"], [f"channel_{vin:g}.txt"], WINDOW_CPU_MINUTES))
+    for corner in by_supply(corner_names(table["model_agreement"])):
+        for vin in between_inputs():
+            found.append((f"agreement {corner} {vin:g} V", AGREEMENT, corner, agreement_folder(corner, vin), {},
+                          [f"set inputs = ( {vin:g} )"], [f"agreement_{vin:g}.txt"], AGREEMENT_CPU_MINUTES))
     for corner in corner_names(table["model_agreement"]):
         found.append((f"model block runs {corner}", None, corner, OUT / f"blocks_{corner}", {}, [], [], None))
     return found
@@ -95,13 +117,46 @@ def power_corner(corner, vdd):
     return values["power_uw"]
 
 
+def agreement_folder(corner, vin):
+    return OUT / f"agreement_{corner}_{vin:g}"
+
+
+def window_file(corner, vin):
+    return OUT / f"channel_{corner}_{vin:g}" / f"channel_{vin:g}.txt"
+
+
+def transistor_frequencies(corner):
+    """{input: FM frequency} over the whole periods of each channel window and agreement run at corner."""
+    found = {vin: model.fm_frequency(window_file(corner, vin), WINDOW_PERIODS) for vin in agreement.WINDOW_INPUTS}
+    for vin in between_inputs():
+        path = agreement_folder(corner, vin) / f"agreement_{vin:g}.txt"
+        found[vin] = model.fm_frequency(path, agreement.BENCH_PERIODS)
+    return found
+
+
+def window_counts(corner, vdd):
+    """{input: COUNT} of the channel's window at each window input, refused as the channel post refuses it."""
+    return {vin: counts.checked_count(counts.read_wrdata(window_file(corner, vin), posts.WAVES), vdd)
+            for vin in agreement.WINDOW_INPUTS}
+
+
 def agreement_corner(corner, parameters):
-    """The model's frequency against FM timed over each channel window at corner."""
-    files = {vin: OUT / f"channel_{corner}_{vin:g}" / f"channel_{vin:g}.txt" for vin in agreement.INPUTS}
-    transistors = {vin: model.fm_frequency(path, WINDOW_PERIODS) for vin, path in files.items()}
-    error = agreement.compare(parameters, transistors, OUT / f"blocks_{corner}" / "model")
+    """The model's FM-edge frequency against the transistors' at corner, and the model runs."""
+    error, runs = agreement.compare(parameters, transistor_frequencies(corner), OUT / f"blocks_{corner}" / "model")
     print(f"freq_error_pct = {error:.4f}")
-    return error
+    return error, runs
+
+
+def first_windows(corner, runs, vdd):
+    """Inputs at which the model's first-window count differs from the channel's COUNT by more than one."""
+    channel = window_counts(corner, vdd)
+    modelled = {vin: runs[vin].first_count for vin in agreement.WINDOW_INPUTS}
+    misses = agreement.count_misses(modelled, channel)
+    for vin in agreement.WINDOW_INPUTS:
+        verdict = "MISSED" if vin in misses else "met"
+        print(f"channel-check: first window at {corner}, {vin:g} V: model {modelled[vin]} counts, channel {channel[vin]} "
+              f"counts (at most {agreement.COUNT_TOLERANCE} apart), {verdict}", flush=True)
+    return misses
 
 
 def reset_pulse(rest_count, vdd):
@@ -117,8 +172,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the channel and power decks with the step-limited PSP build.")
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
     args = parser.parse_args(argv)
-    table = rows()
-    every = jobs(table)
+    try:
+        table = rows()
+        every = jobs(table)
+    except (CheckError, spice.SpiceError, OSError) as problem:
+        print(f"channel-check: could not plan the runs: {problem}", file=sys.stderr)
+        print("channel-check: 0 missed, 1 failed to run or read: CHANNEL-CHECK FAIL")
+        return 1
     print(f"channel-check: {len(every)} runs, {args.jobs} at a time", flush=True)
 
     # Run every deck
@@ -156,16 +216,17 @@ def main(argv=None):
         if corner not in fitted:
             continue
         try:
-            error = agreement_corner(corner, fitted[corner])
-        except (model.ModelError, counts.WaveformError, OSError) as problem:
+            error, runs = agreement_corner(corner, fitted[corner])
+            misses = first_windows(corner, runs, spice.corner(corner)["vdd"])
+        except (agreement.AgreementError, model.ModelError, counts.WaveformError, OSError) as problem:
             failures.append(f"agreement at {corner}: {problem}")
             continue
         if not judge(table["model_agreement"], error, corner):
             missed.append(f"model_agreement at {corner}")
+        missed += [f"first-window count at {corner}, {vin:g} V" for vin in misses]
     try:
         vdd = spice.corner(RESET_CORNER)["vdd"]
-        window = OUT / f"channel_{RESET_CORNER}_{RESET_INPUT:g}" / f"channel_{RESET_INPUT:g}.txt"
-        if not reset_pulse(posts.channel_window(window, vdd, RESET_INPUT), vdd):
+        if not reset_pulse(posts.channel_window(window_file(RESET_CORNER, RESET_INPUT), vdd, RESET_INPUT), vdd):
             missed.append("reset pulse window")
     except (posts.PostError, counts.WaveformError, OSError) as problem:
         failures.append(f"reset pulse: {problem}")

@@ -26,6 +26,7 @@ LOW_INPUT, HIGH_INPUT = 0.1, 0.4
 SWEEP_CPU_MINUTES = 20
 NOISE_CPU_MINUTES = 2
 MODEL_CPU_SECONDS = 300
+LEAST_MODEL_PERIODS = 6
 LEVEL = 0.6
 NUMBER = posts.NUMBER
 
@@ -154,16 +155,19 @@ def signoff_block_runs():
     return folder, corner, header.read_text(), [netlist]
 
 
-def simulate(parameters, folder, clocks=RECORD_CLOCKS, fin=0.0, middle=0.25, amplitude=0.0, seed=1):
-    """Run the model in Icarus. Returns the SD file, the count file and the model's mean frequency."""
+def simulate(parameters, folder, clocks=RECORD_CLOCKS, fin=0.0, middle=0.25, amplitude=0.0, seed=1, sources=SOURCES):
+    """Run the model in Icarus. Returns the SD file, the count file and FM's mean frequency.
+
+    The frequency is timed from the model's own FM edges over the whole periods of the run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for tool in ("iverilog", "vvp"):
         if not shutil.which(tool):
             raise ModelError(f"{tool} is not on PATH")
     binary = folder / "model.vvp"
+    binary.unlink(missing_ok=True)
     defines = [f"-P{TOP}.{name}={value!r}" for name, value in parameters.defines(seed).items()]
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", TOP, *defines, "-o", str(binary), *map(str, SOURCES)],
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", TOP, *defines, "-o", str(binary), *map(str, sources)],
                               capture_output=True, text=True)
     if compiled.returncode or not binary.is_file():
         raise ModelError(f"iverilog failed: {(compiled.stdout + compiled.stderr).strip()[-400:]}")
@@ -174,10 +178,33 @@ def simulate(parameters, folder, clocks=RECORD_CLOCKS, fin=0.0, middle=0.25, amp
         ran = subprocess.run(["vvp", "-n", str(binary), *arguments], stdout=log, stderr=subprocess.STDOUT,
                              preexec_fn=lambda: resource.setrlimit(resource.RLIMIT_CPU, (MODEL_CPU_SECONDS, MODEL_CPU_SECONDS + 5)))
     text = (folder / "model.log").read_text(errors="replace")
-    found = tagged(text, "model_frequency", 1)
-    if ran.returncode or len(found) != 1 or re.search(r"(?im)^(error|fatal)|model_error", text):
+    if ran.returncode or re.search(r"(?im)^(error|fatal)|model_error", text):
         raise ModelError(f"the model run failed (exit code {ran.returncode}); see {folder / 'model.log'}")
-    return sd, record, found[0][0]
+    return sd, record, fm_periods(text, folder / "model.log")
+
+
+def fm_periods(text, where, least_periods=LEAST_MODEL_PERIODS):
+    """Mean frequency over the whole FM periods that a model bench log gives."""
+    found = tagged(text, "model_fm_periods", 2)
+    if len(found) != 1:
+        raise ModelError(f"{where} gives {len(found)} lines model_fm_periods, not one")
+    periods, seconds = found[0]
+    if periods != int(periods) or periods < least_periods or not seconds > 0:
+        raise ModelError(f"{where}: {periods:g} whole FM periods in {seconds:g} s, fewer than {least_periods}")
+    return periods / seconds
+
+
+def first_count(path):
+    """COUNT of the first window in a model bench count file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path} is missing")
+    lines = path.read_text().split()
+    if not lines:
+        raise ModelError(f"{path} holds no window")
+    if not re.fullmatch(r"\d+", lines[0]) or int(lines[0]) >= 1 << counts.COUNT_BITS:
+        raise ModelError(f"{path}: the first window's count {lines[0]!r} is not a 9-bit count")
+    return int(lines[0])
 
 
 def fm_frequency(path, least_periods=6):
@@ -187,14 +214,3 @@ def fm_frequency(path, least_periods=6):
     if len(edges) - 1 < least_periods:
         raise ModelError(f"{path}: {max(len(edges) - 1, 0)} whole FM periods, fewer than {least_periods}")
     return (len(edges) - 1) / (edges[-1] - edges[0])
-
-
-def agreement_pct(model, transistors):
-    """Largest difference of the model's frequency from the transistors' at the same inputs, in % of their span."""
-    inputs = sorted(transistors)
-    if len(inputs) < 3 or sorted(model) != inputs:
-        raise ModelError(f"the model and the transistors are timed at different inputs: {sorted(model)} and {inputs}")
-    span = transistors[inputs[-1]] - transistors[inputs[0]]
-    if not span > 0:
-        raise ModelError(f"the transistors' frequency span is {span:g} Hz")
-    return max(abs(model[vin] - transistors[vin]) for vin in inputs) / span * 100.0

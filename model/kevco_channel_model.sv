@@ -32,6 +32,7 @@ module kevco_channel_model #(
     // A held ring comes to rest with FM low four stage delays after RUN falls.
     localparam real REST_PERIODS = 0.4;
     localparam real GAUSS_SCALE = 1.0e6;
+    localparam real NS_PER_SECOND = 1.0e9;
 
     int  seed = SEED;
     real noise_rms;
@@ -39,13 +40,21 @@ module kevco_channel_model #(
     real v;
     real frequency;
     real rest_left;
+    real ahead;
+    real period_start;
+    int  scheduled_edges;
+    logic [32:0] fm_edge;
     logic sample;
     logic previous;
 
     initial begin
         noise_rms = NOISE_DENSITY * $sqrt(0.5 / CLOCK_PERIOD);
         phase = REST_PHASE;
+        ahead = REST_PHASE;
+        frequency = 0.0;
+        period_start = 0.0;
         rest_left = 0.0;
+        scheduled_edges = 0;
         fm = 1'b0;
     end
 
@@ -53,28 +62,58 @@ module kevco_channel_model #(
         return F0 + x * (F1 + x * (F2 + x * F3));
     endfunction
 
+    // FM is high from phase n to n + DUTY
     function automatic logic square(input real cycles);
         return (cycles - $floor(cycles)) < DUTY;
     endfunction
 
-    // Advance the ring one clock period and sample it
-    // FM is sampled where the ring stands at the clock edge, so one block both advances
-    // the phase and samples it, which leaves no race between the two.
-    always @(posedge clk) begin
+    // Place an FM edge at the time within the period at which the phase reaches crossing
+    // An edge carries a serial number, so that two edges of the same level in a row still
+    // wake the process that drives FM.
+    task automatic place_edge(input real crossing, input logic level);
+        if (crossing > phase && crossing <= ahead) begin
+            scheduled_edges = scheduled_edges + 1;
+            fm_edge <= #((crossing - phase) / frequency * NS_PER_SECOND) {level, 32'(scheduled_edges)};
+        end
+    endtask
+
+    // Start one clock period of the ring
+    // The frequency is held over the period, so the phase is linear in time and FM changes
+    // where the phase crosses n or n + DUTY.
+    task automatic advance;
         current_noise = noise_rms * real'($dist_normal(seed, 0, int'(GAUSS_SCALE))) / GAUSS_SCALE;
         v = vin + current_noise / TRANSCONDUCTANCE;
         frequency = oscillator(v);
+        period_start = $realtime;
+        ahead = phase + frequency * CLOCK_PERIOD;
+        rest_left = REST_PERIODS / frequency;
+        for (int cycle = int'($floor(phase)); cycle <= int'($floor(ahead)); cycle++) begin
+            place_edge(real'(cycle), 1'b1);
+            place_edge(cycle + DUTY, 1'b0);
+        end
+    endtask
+
+    // Drive FM from the scheduled edges while the ring runs
+    // Edges still pending when RUN falls are dropped, which holds FM as the held ring does.
+    always @(fm_edge) begin
+        if (run) fm = fm_edge[32];
+    end
+
+    // Sample the ring and start the next period
+    // The sample is taken from the phase at the clock edge, not from FM, so that an FM edge
+    // on the clock edge itself leaves no race.
+    always @(posedge clk) begin
         if (run) begin
-            phase = phase + frequency * CLOCK_PERIOD;
-            fm = square(phase);
-            rest_left = REST_PERIODS / frequency;
-            sample <= fm;
+            phase = ahead;
+            sample <= square(phase);
             previous <= sample;
+            advance();
         end else begin
             if (rest_left > 0.0) begin
                 rest_left = rest_left - CLOCK_PERIOD;
             end else begin
                 phase = REST_PHASE;
+                ahead = REST_PHASE;
                 fm = 1'b0;
             end
             sample <= 1'b0;
@@ -82,8 +121,14 @@ module kevco_channel_model #(
         end
     end
 
-    // Clear the phase quantizer as RUN falls, as its reset does
+    // Release the ring on the clock edge on which RUN rises
+    // RUN rises in the counter's nonblocking update, after the block above has seen it low.
+    always @(posedge run) advance();
+
+    // Hold the ring and clear the phase quantizer as RUN falls, as its reset does
     always @(negedge run) begin
+        phase = phase + frequency * ($realtime - period_start) / NS_PER_SECOND;
+        ahead = phase;
         sample <= 1'b0;
         previous <= 1'b0;
     end

@@ -25,7 +25,8 @@ module kevco_model_bench #(
     real  phase;
 
     int   clocks, taken, sd_file, count_file;
-    real  fin, middle, amplitude, start_phase;
+    int   rises = 0;
+    real  fin, middle, amplitude, first_rise, last_rise;
     string sd_name, count_name;
 
     kevco_channel_model #(
@@ -65,17 +66,30 @@ module kevco_model_bench #(
     // Move the input between clock edges
     always @(negedge clk) vin = middle + amplitude * $sin(2.0 * PI * fin * $realtime * 1.0e-9);
 
+    // Time FM's rising edges while RUN is high
+    always @(posedge fm) begin
+        if (run) begin
+            if (rises == 0) first_rise = $realtime;
+            last_rise = $realtime;
+            rises = rises + 1;
+        end
+    end
+
     // Record SD once RUN is high
     // Read 1 ns after each edge, when the model's registers have settled.
     always @(posedge clk) begin
         #1;
         if (run) begin
-            if (taken == 0) start_phase = phase;
             $fdisplay(sd_file, "%0d", sd);
             if (valid) $fdisplay(count_file, "%0d", count);
             taken = taken + 1;
             if (taken == clocks) begin
-                $display("model_frequency %.9g", (phase - start_phase) / ((clocks - 1) * CLOCK_NS * 1.0e-9));
+                if (rises < 2) begin
+                    $display("model_fm_periods 0 0");
+                end else begin
+                    $display("model_fm_periods %0d %.12g", rises - 1, (last_rise - first_rise) * 1.0e-9);
+                    $display("model_frequency %.9g", (rises - 1) / ((last_rise - first_rise) * 1.0e-9));
+                end
                 $fclose(sd_file);
                 $fclose(count_file);
                 $finish;

@@ -116,24 +116,83 @@ def test_fm_frequency_of_a_cut_file_fails(tmp_path):
         model.fm_frequency(path, 6)
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_agreement_takes_the_largest_error_in_either_order(order):
-    transistors = {0.1: 60e3, 0.25: 150e3, 0.4: 240e3}
-    modelled = {0.1: 60e3, 0.25: 150e3 + 900 * order, 0.4: 240e3 - 300 * order}
-    ordered = dict(sorted(modelled.items(), reverse=order < 0))
-    assert model.agreement_pct(ordered, transistors) == pytest.approx(0.5)
+BENCH_LOG = """model_run clocks 16384 fin 0 middle 0.25 amplitude 0 seed 1
+model_fm_periods 2559 0.0163776
+model_frequency 156250
+"""
 
 
-def test_agreement_at_other_inputs_fails():
-    with pytest.raises(model.ModelError, match="different inputs"):
-        model.agreement_pct({0.1: 1.0, 0.2: 2.0, 0.4: 3.0}, {0.1: 1.0, 0.25: 2.0, 0.4: 3.0})
+def test_fm_periods_give_the_mean_frequency():
+    assert model.fm_periods(BENCH_LOG, "log") == pytest.approx(2559 / 0.0163776, rel=1e-12)
 
 
-def test_model_counts_the_edges_of_its_phase(tmp_path):
+@pytest.mark.parametrize("text, message", [
+    (BENCH_LOG.replace("model_fm_periods 2559 0.0163776\n", ""), "0 lines model_fm_periods"),
+    (BENCH_LOG.replace("2559 0.0163776", "0 0"), "fewer than 6"),
+    (BENCH_LOG.replace("2559 0.0163776", "5 0.0001"), "fewer than 6"),
+    (BENCH_LOG.replace("2559 0.0163776", "2559"), "unreadable"),
+    (BENCH_LOG.replace("2559 0.0163776", "2559 0.01637x"), "unreadable"),
+    (BENCH_LOG + "model_fm_periods 2559 0.0163776\n", "2 lines"),
+])
+def test_missing_or_garbled_fm_periods_fail(text, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.fm_periods(text, "log")
+
+
+def test_first_count_is_the_first_line(tmp_path):
+    path = tmp_path / "counts.txt"
+    path.write_text("79\n80\n80\n")
+    assert model.first_count(path) == 79
+
+
+@pytest.mark.parametrize("text", ["", "7x\n80\n", "512\n", "-3\n"])
+def test_garbled_or_empty_count_file_fails(tmp_path, text):
+    path = tmp_path / "counts.txt"
+    path.write_text(text)
+    with pytest.raises(model.ModelError):
+        model.first_count(path)
+
+
+def test_missing_count_file_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="missing"):
+        model.first_count(tmp_path / "counts.txt")
+
+
+def test_model_counts_the_edges_of_its_fm(tmp_path):
     linear = parameters(coefficients=(0.0, 625.0e3, 0.0, 0.0), noise_density=0.0)
+    print("running the model at 0.25 V for 16384 clocks")
     sd, counts_file, frequency = model.simulate(linear, tmp_path, 1 << 14, 0.0, 0.25, 0.0)
     bits = np.loadtxt(sd)
     windows = np.loadtxt(counts_file)
-    assert frequency == pytest.approx(156.25e3, rel=1e-9)
+    assert frequency == pytest.approx(156.25e3, rel=1e-6)
     assert abs(bits.sum() - 2 * 156.25e3 * len(bits) * 1e-6) <= 1
     assert np.all(np.abs(windows - 80) <= 1)
+
+
+def test_model_first_window_starts_from_the_rest_phase(tmp_path):
+    # The ring starts at phase 0.63 on the edge on which RUN rises, and the window covers FM
+    # over the next 255 clock periods: edges at phases 1, 1.52, ... up to 0.63 + 255 us f.
+    linear = parameters(coefficients=(0.0, 400.0e3, 0.0, 0.0), noise_density=0.0)
+    print("running the model at 0.1 V for 1024 clocks")
+    _, counts_file, frequency = model.simulate(linear, tmp_path, 1 << 10, 0.0, 0.1, 0.0)
+    end = 0.63 + 40.0e3 * 255e-6
+    expected = math.floor(end) + math.floor(end - 0.52)
+    assert frequency == pytest.approx(40.0e3, rel=1e-6)
+    assert model.first_count(counts_file) == expected == 20
+
+
+def test_model_places_fm_edges_between_clock_edges(tmp_path):
+    # 123 kHz gives a period of 8.13 us. FM that moved only at clock edges would put each rising
+    # edge up to 1 us late, which moves the frequency over this run's 24 periods by up to 0.5%.
+    linear = parameters(coefficients=(0.0, 123.0e3 / 0.25, 0.0, 0.0), noise_density=0.0)
+    print("running the model at 0.25 V for 200 clocks")
+    _, _, frequency = model.simulate(linear, tmp_path, 200, 0.0, 0.25, 0.0)
+    assert frequency == pytest.approx(123.0e3, rel=1e-6)
+
+
+def test_a_model_that_does_not_compile_fails(tmp_path):
+    broken = tmp_path / "broken.sv"
+    broken.write_text("module kevco_channel_model; endmodule\n")
+    with pytest.raises(model.ModelError, match="iverilog failed"):
+        model.simulate(parameters(), tmp_path, 100, 0.0, 0.25, 0.0,
+                       sources=[model.SOURCES[0], broken, model.SOURCES[2]])

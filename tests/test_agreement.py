@@ -1,0 +1,341 @@
+"""Model agreement and channel-check tests."""
+
+import math
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from kevco import agreement, check, counts, model
+
+CASES = model.ROOT / "tests/cases"
+FAULTS = model.ROOT / "tests/faults"
+RECORDED = CASES / "agreement_tt.txt"
+FAST_CLOCKS = 1 << 12
+
+
+def recorded():
+    """(Parameters, {input: transistor frequency}, {input: channel count}) of the recorded tt run."""
+    lines = [line.split() for line in RECORDED.read_text().splitlines()[1:] if line.strip()]
+    rows = {}
+    for tag, *values in lines:
+        rows.setdefault(tag, []).append([float(value) for value in values])
+    (cubic,), ((duty, rest),), ((density, transconductance),) = rows["model_cubic"], rows["model_shape"], rows["model_noise"]
+    parameters = model.Parameters("tt", tuple(cubic), duty, rest, density, transconductance,
+                                  density * math.sqrt(model.BAND_HZ[1] - model.BAND_HZ[0]))
+    transistors = {vin: frequency for vin, frequency in rows["transistor_frequency"]}
+    channel = {vin: int(count) for vin, count in rows["channel_count"]}
+    return parameters, transistors, channel
+
+
+def patched_sources(folder, patch):
+    """The model bench's sources with patch applied to a copy of the model, in folder."""
+    (folder / "model").mkdir(parents=True)
+    copied = folder / "model" / model.SOURCES[1].name
+    shutil.copy(model.SOURCES[1], copied)
+    with open(FAULTS / patch) as file:
+        subprocess.run(["patch", "-p1", "--batch", "--forward", "-d", str(folder)], stdin=file, check=True)
+    assert copied.read_text() != model.SOURCES[1].read_text()
+    return [model.SOURCES[0], copied, model.SOURCES[2]]
+
+
+# Frequency error
+
+FIVE = {0.1: 60e3, 0.175: 105e3, 0.25: 150e3, 0.325: 195e3, 0.4: 240e3}
+
+
+def test_error_is_the_largest_difference_in_percent_of_span():
+    modelled = {**FIVE, 0.175: 105e3 + 900, 0.325: 195e3 - 360}
+    assert agreement.freq_error_pct(modelled, FIVE) == pytest.approx(0.5)
+
+
+def test_a_model_at_twice_the_rate_is_far_off():
+    doubled = {vin: 2 * frequency for vin, frequency in FIVE.items()}
+    assert agreement.freq_error_pct(doubled, FIVE) == pytest.approx(240e3 / 180e3 * 100)
+
+
+@pytest.mark.parametrize("first, second", [(0.175, 0.325), (0.325, 0.175)])
+def test_error_picks_the_worst_input_in_either_order(first, second):
+    modelled = {**FIVE, first: FIVE[first] + 1800, second: FIVE[second] - 900}
+    assert agreement.freq_error_pct(dict(sorted(modelled.items(), reverse=first > second)), FIVE) == pytest.approx(1.0)
+
+
+def test_error_in_percent_of_the_transistors_span_not_the_models():
+    modelled = {**FIVE, 0.4: 240e3 + 18e3}
+    assert agreement.freq_error_pct(modelled, FIVE) == pytest.approx(10.0)
+    assert agreement.freq_error_pct(FIVE, modelled) == pytest.approx(18e3 / 198e3 * 100)
+
+
+@pytest.mark.parametrize("inputs", [(0.1, 0.25, 0.4), (0.1, 0.175, 0.25, 0.325), (0.1, 0.15, 0.25, 0.325, 0.4)])
+def test_error_needs_the_five_inputs(inputs):
+    partial = {vin: 1e3 * (1 + vin) for vin in inputs}
+    with pytest.raises(agreement.AgreementError, match="inputs"):
+        agreement.freq_error_pct(partial, FIVE)
+    with pytest.raises(agreement.AgreementError, match="inputs"):
+        agreement.freq_error_pct(FIVE, partial)
+
+
+@pytest.mark.parametrize("value", [0.0, -1.0, float("nan")])
+def test_error_refuses_a_frequency_that_is_not_positive(value):
+    with pytest.raises(agreement.AgreementError, match="not positive"):
+        agreement.freq_error_pct({**FIVE, 0.25: value}, FIVE)
+
+
+def test_error_refuses_a_flat_transistor_run():
+    flat = {vin: 100e3 for vin in FIVE}
+    with pytest.raises(agreement.AgreementError, match="span"):
+        agreement.freq_error_pct(FIVE, flat)
+
+
+# First-window counts
+
+CHANNEL = {0.1: 31, 0.25: 79, 0.4: 127}
+
+
+def test_counts_within_one_agree():
+    assert agreement.count_misses({0.1: 32, 0.25: 78, 0.4: 127}, CHANNEL) == []
+
+
+@pytest.mark.parametrize("step", [2, -2])
+def test_counts_two_apart_miss_in_either_direction(step):
+    assert agreement.count_misses({0.1: 31, 0.25: 79 + step, 0.4: 127}, CHANNEL) == [0.25]
+    assert agreement.count_misses(CHANNEL, {0.1: 31, 0.25: 79 + step, 0.4: 127}) == [0.25]
+
+
+def test_counts_of_a_model_at_twice_the_rate_miss_everywhere():
+    assert agreement.count_misses({vin: 2 * count for vin, count in CHANNEL.items()}, CHANNEL) == [0.1, 0.25, 0.4]
+
+
+@pytest.mark.parametrize("modelled", [{0.1: 31, 0.4: 127}, {0.1: 31, 0.25: 79, 0.4: 127, 0.175: 55},
+                                      {0.1: 31, 0.25: "79", 0.4: 127}, {0.1: 31, 0.25: -1, 0.4: 127}])
+def test_missing_or_garbled_counts_fail(modelled):
+    with pytest.raises(agreement.AgreementError):
+        agreement.count_misses(modelled, CHANNEL)
+
+
+# The model from a recorded block run against the recorded transistors
+
+def test_recorded_case_says_where_it_comes_from():
+    assert RECORDED.read_text().splitlines()[0].startswith("# Copied from the log of `signoff sim")
+
+
+def test_model_agrees_with_the_recorded_transistors(tmp_path):
+    parameters, transistors, channel = recorded()
+    print(f"running the model at {', '.join(f'{vin:g}' for vin in agreement.INPUTS)} V")
+    runs = agreement.model_runs(parameters, tmp_path, clocks=FAST_CLOCKS)
+    error = agreement.freq_error_pct({vin: run.frequency for vin, run in runs.items()}, transistors)
+    print(f"freq_error_pct {error:.4f}")
+    assert error < 0.1
+    assert agreement.count_misses({vin: runs[vin].first_count for vin in channel}, channel) == []
+
+
+def test_model_with_doubled_fm_fails_the_agreement(tmp_path):
+    parameters, transistors, channel = recorded()
+    sources = patched_sources(tmp_path / "tree", "model_fm_doubled.patch")
+    print("running the model with doubled FM")
+    runs = agreement.model_runs(parameters, tmp_path / "runs", clocks=FAST_CLOCKS, sources=sources)
+    for vin, run in runs.items():
+        assert run.frequency == pytest.approx(2 * transistors[vin], rel=1e-3)
+    error = agreement.freq_error_pct({vin: run.frequency for vin, run in runs.items()}, transistors)
+    print(f"freq_error_pct {error:.4f}")
+    assert error > 1.0
+    assert agreement.count_misses({vin: runs[vin].first_count for vin in channel}, channel) == [0.1, 0.25, 0.4]
+
+
+def test_model_without_its_xor_fails_only_the_count_comparison(tmp_path):
+    parameters, transistors, channel = recorded()
+    sources = patched_sources(tmp_path / "tree", "model_no_xor.patch")
+    print("running the model without its XOR")
+    runs = agreement.model_runs(parameters, tmp_path / "runs", clocks=FAST_CLOCKS, sources=sources)
+    error = agreement.freq_error_pct({vin: run.frequency for vin, run in runs.items()}, transistors)
+    print(f"freq_error_pct {error:.4f}")
+    assert error < 0.1
+
+    # Without the XOR the counter counts the clocks at which FM is high, about half of them. At
+    # 0.4 V the ring runs near a quarter of the clock rate, where that is also the number of
+    # edges, so only the lower inputs show the fault.
+    assert agreement.count_misses({vin: runs[vin].first_count for vin in channel}, channel) == [0.1, 0.25]
+
+
+# channel-check on files made here
+
+VDD = 1.2
+CLOCK = 1e-6
+FIRST_CLOCK = 0.5e-6
+RUN_EDGE = 17
+CLOCKS = 275
+RAMP = 1e-9
+CUBIC = (2.0e3, 600.0e3, 0.0, 0.0)
+DUTY, REST = 0.52, 0.63
+
+
+def steps(times, values, grid):
+    """Levels of a signal that steps to values[i] at times[i], with 1 ns ramps, on grid."""
+    order = np.searchsorted(np.asarray(times), grid, side="left")
+    levels = np.concatenate([[0.0], np.asarray(values, dtype=float)])[order]
+    return levels * VDD
+
+
+def ring_edges(frequency, start, stop):
+    """(times, levels) of FM from a ring released at start from the rest phase."""
+    times, levels = [], []
+    cycle = 1
+    while True:
+        for phase, level in ((cycle, 1), (cycle + DUTY, 0)):
+            time = start + (phase - REST) / frequency
+            if time > stop:
+                return times, levels
+            times.append(time)
+            levels.append(level)
+        cycle += 1
+
+
+def write_window(path, frequency):
+    """A channel window file of a ring at frequency, as the channel deck writes it. Returns COUNT."""
+    edges = FIRST_CLOCK + CLOCK * np.arange(CLOCKS)
+    fm_times, fm_levels = ring_edges(frequency, edges[RUN_EDGE], edges[-1] + CLOCK)
+    samples = np.zeros(CLOCKS, dtype=int)
+    for index in range(RUN_EDGE + 1, CLOCKS):
+        before = [level for time, level in zip(fm_times, fm_levels) if time < edges[index]]
+        samples[index] = before[-1] if before else 0
+    sd = np.zeros(CLOCKS, dtype=int)
+    sd[1:] = samples[1:] ^ samples[:-1]
+    last = RUN_EDGE + 256
+    count = int(sd[RUN_EDGE:last].sum())
+    grid = set()
+    for time in [*edges, *(edges + CLOCK / 2), *fm_times]:
+        grid.update((time - RAMP / 2, time + RAMP / 2))
+    grid = np.unique(np.round([0.0, *(time for time in grid if time > 0)], 15))
+    clock = steps(sorted([*edges, *(edges + CLOCK / 2)]), [1, 0] * CLOCKS, grid)
+    columns = {"clk": clock, "sd": steps(edges + 2e-9, sd, grid), "fm": steps(fm_times, fm_levels, grid),
+               "valid": steps([edges[last] + 2e-9, edges[last + 1] + 2e-9], [1, 0], grid)}
+    for bit in range(counts.COUNT_BITS):
+        columns[f"count{bit}"] = steps([edges[last] + 2e-9], [(count >> bit) & 1], grid)
+    names = ["clk", "sd", "fm", "valid", *(f"count{bit}" for bit in range(counts.COUNT_BITS))]
+    rows = np.column_stack([grid, *(columns[name] for name in names)])
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("time " + " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12g}" for value in row) for row in rows) + "\n")
+    return count
+
+
+def write_fm(path, frequency, periods=6.3):
+    start = FIRST_CLOCK + CLOCK * RUN_EDGE
+    fm_times, fm_levels = ring_edges(frequency, start, start + (periods + 0.4) / frequency)
+    grid = np.unique(np.round([0.0, *(np.array(fm_times) - RAMP / 2), *(np.array(fm_times) + RAMP / 2)], 15))
+    fm = steps(fm_times, fm_levels, grid)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("time fm\n" + "".join(f"{time:.12g} {value:.6g}\n" for time, value in zip(grid, fm)))
+
+
+def ring(vin):
+    return float(np.polyval(CUBIC[::-1], vin))
+
+
+@pytest.fixture
+def check_folder(tmp_path, monkeypatch):
+    """channel-check's files at tt for a ring that follows CUBIC, and the model fitted to it."""
+    monkeypatch.setattr(check, "OUT", tmp_path)
+    found = {}
+    for vin in agreement.WINDOW_INPUTS:
+        found[vin] = write_window(check.window_file("tt", vin), ring(vin))
+    for vin in check.between_inputs():
+        write_fm(check.agreement_folder("tt", vin) / f"agreement_{vin:g}.txt", ring(vin))
+    parameters = model.Parameters("tt", CUBIC, DUTY, REST, 0.0, 5e-6, 0.0)
+    return parameters, found
+
+
+def test_window_file_gives_its_count_and_frequency(check_folder):
+    _, found = check_folder
+    assert found == {0.1: 31, 0.25: 77, 0.4: 123}
+    assert check.window_counts("tt", VDD) == found
+    frequencies = check.transistor_frequencies("tt")
+    assert sorted(frequencies) == sorted(agreement.INPUTS)
+    for vin, frequency in frequencies.items():
+        assert frequency == pytest.approx(ring(vin), rel=1e-6)
+
+
+def test_check_agrees_with_a_matching_model(check_folder, capsys):
+    parameters, found = check_folder
+    error, runs = check.agreement_corner("tt", parameters)
+    assert error < 0.01
+    assert check.first_windows("tt", runs, VDD) == []
+    out = capsys.readouterr().out
+    assert "freq_error_pct = " in out
+    for vin in agreement.WINDOW_INPUTS:
+        assert f"first window at tt, {vin:g} V: model {found[vin]} counts, channel {found[vin]} counts" in out
+
+
+@pytest.mark.parametrize("step", [2, -2])
+def test_check_misses_a_first_window_two_counts_off(check_folder, capsys, step):
+    parameters, found = check_folder
+    runs = {vin: agreement.ModelRun(ring(vin), count + (step if vin == 0.4 else 0)) for vin, count in found.items()}
+    assert check.first_windows("tt", runs, VDD) == [0.4]
+    assert f"0.4 V: model {found[0.4] + step} counts, channel {found[0.4]} counts (at most 1 apart), MISSED" in capsys.readouterr().out
+
+
+def test_check_with_a_doubled_model_misses_frequency_and_counts(check_folder, monkeypatch, tmp_path):
+    parameters, _ = check_folder
+    sources = patched_sources(tmp_path / "tree", "model_fm_doubled.patch")
+    original = agreement.model_runs
+    monkeypatch.setattr(agreement, "model_runs", lambda *args, **kwargs: original(*args, **{**kwargs, "sources": sources}))
+    error, runs = check.agreement_corner("tt", parameters)
+    assert error > 1.0
+    assert check.first_windows("tt", runs, VDD) == [0.1, 0.25, 0.4]
+
+
+def test_check_without_an_agreement_run_fails(check_folder):
+    (check.agreement_folder("tt", 0.325) / "agreement_0.325.txt").unlink()
+    with pytest.raises(counts.WaveformError, match="missing"):
+        check.transistor_frequencies("tt")
+
+
+def test_check_with_a_cut_window_fails(check_folder):
+    path = check.window_file("tt", 0.25)
+    path.write_text(path.read_text()[: len(path.read_text()) // 2])
+    with pytest.raises(counts.WaveformError):
+        check.window_counts("tt", VDD)
+
+
+# channel-check's plan
+
+def test_plan_runs_the_between_inputs_at_the_agreement_corners_only():
+    table = check.rows()
+    labels = [job[0] for job in check.jobs(table)]
+    assert check.between_inputs() == [0.175, 0.325]
+    agreement_runs = [label for label in labels if label.startswith("agreement ")]
+    assert agreement_runs == [f"agreement {corner} {vin:g} V" for corner in ("ff_hot", "tt", "ss_cold") for vin in (0.175, 0.325)]
+    assert not [label for label in labels if "_bcs" in label or "_wcs" in label]
+
+
+def test_plan_starts_the_longest_runs_first():
+    labels = [job[0] for job in check.jobs(check.rows())]
+    kinds = [label.split()[0] for label in labels]
+    order = ["power", "reset", "channel", "agreement", "model"]
+    assert kinds == sorted(kinds, key=order.index)
+
+
+def test_agreement_runs_use_the_limited_build_on_the_drawn_core(monkeypatch):
+    seen = {}
+    monkeypatch.setattr(check.spice, "run", lambda *args, **kwargs: seen.update(args=args, kwargs=kwargs))
+    job = next(job for job in check.jobs(check.rows()) if job[0] == "agreement tt 0.175 V")
+    check.simulate(job)
+    assert seen["args"][:2] == (agreement.DECK, "tt") and seen["args"][3] == "limited"
+    assert seen["kwargs"]["init"] == ["set inputs = ( 0.175 )"]
+    assert seen["kwargs"]["cells"] == check.spice.DRAWN
+
+
+def test_row_without_its_own_corners_is_refused():
+    row = dict(check.rows()["model_agreement"])
+    del row["corners"]
+    with pytest.raises(check.CheckError, match="lists no corners"):
+        check.corner_names(row)
+
+
+def test_unreadable_plan_fails_with_the_verdict_line(monkeypatch, capsys):
+    def refused():
+        raise check.CheckError("the locked limits have no row model_agreement")
+
+    monkeypatch.setattr(check, "rows", refused)
+    assert check.main(["-j", "1"]) == 1
+    assert capsys.readouterr().out.strip().endswith("CHANNEL-CHECK FAIL")
