@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import counts, linefit, model, posts, spectrum, spice
+from . import counts, flow, linefit, model, posts, spectrum, spice
 
 ROOT = spice.ROOT
 LIMITS = ROOT / "signoff/kevco.limits.toml"
@@ -89,7 +89,19 @@ def signoff_items(run):
     return {item["name"]: item.get("text", "") for item in items if item.get("status") != "pass"}
 
 
-def results_table(values, stand_ins, corners, open_items=None):
+def slack_corners(run):
+    """{row: where} of the slack rows, naming the Liberty and RC corner that the flow found worst."""
+    log = run / "spec/flow/tt/command.log"
+    if not log.is_file():
+        raise DatasheetError(f"{log} is missing; the flow bench did not run")
+    try:
+        found = flow.read_worst_lines(log.read_text(errors="replace"))
+    except flow.FlowError as error:
+        raise DatasheetError(f"{log}: {error}") from None
+    return {f"flow_{side}_slack": f"{corner} corner, {liberty}, {rc} RC" for side, (_, corner, liberty, rc) in found.items()}
+
+
+def results_table(values, stand_ins, corners, open_items=None, places=None):
     lines = ["| Row | Limit | Worst | Where | From | Status |", "|---|---|---|---|---|---|"]
     for spec in locked_rows():
         entries = [entry for entry in values if entry["row"] == spec["name"] and entry["value"] not in ("", None)]
@@ -109,7 +121,8 @@ def results_table(values, stand_ins, corners, open_items=None):
             value = float(pick["value"])
             met = value <= spec["max"] if "max" in spec else value >= spec["min"]
             gap = f"; no figure at {', '.join(missing)}" if missing else ""
-            lines.append(f"| {spec['name']} | {limit} | {value:.4g} | {pick['where']} | {source(spec['name'], pick['netlist'])} "
+            where = (places or {}).get(spec["name"], pick["where"])
+            lines.append(f"| {spec['name']} | {limit} | {value:.4g} | {where} | {source(spec['name'], pick['netlist'])} "
                          f"| {'met' if met else 'missed'}{stretch}{gap} |")
         else:
             lines.append(f"| {spec['name']} | {limit} | | | | no figure in this run |")
@@ -215,7 +228,8 @@ def supply_budget(core_run, values):
 def write(run, core_run, label, check_log):
     values = read_values(run) + read_values(core_run)
     corners = [corner["name"] for corner in tomllib.loads(LIMITS.read_text())["corner"]]
-    plot_transfer(run, corners)
+    modelled = next(row for row in locked_rows() if row["name"] == "model_snr").get("corners", corners)
+    plot_transfer(run, modelled)
     plot_spectrum(run)
     plot_startup(run)
     sensitivity, alone, equal, snr = supply_budget(core_run, values)
@@ -228,10 +242,10 @@ def write(run, core_run, label, check_log):
     power_text = f"{power:.1f} uW at tt and 0.4 V, logic included" if power is not None else "no figure in this run"
     text = TEMPLATE.format(
         label=label,
-        results=results_table(values, found, corners, signoff_items(run)), power=power_text,
+        results=results_table(values, found, corners, signoff_items(run), slack_corners(run)), power=power_text,
         sensitivity=sensitivity, alone=alone * 1e3, equal=(equal or float("nan")) * 1e3,
         snr=snr if snr is not None else float("nan"), sndr=sndr if sndr is not None else float("nan"),
-        count_snr=counted, noise_table=noise_table(run, values, corners))
+        count_snr=counted, noise_table=noise_table(run, values, modelled))
     (DOC / "datasheet.md").write_text(text)
     print(f"datasheet: wrote {(DOC / 'datasheet.md').relative_to(ROOT)} and its plots from {run}", flush=True)
 
@@ -283,7 +297,7 @@ KEVCO is a referenceless pH readout channel for IHP SG13G2 (sg13_lv devices). An
 | Temperature | 0 to 70 C |
 | Input | 0.1 to 0.4 V, from a source of 1 Mohm and 20 pF |
 | Clock | 1 MHz |
-| Corners | tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs resistors and capacitors), ff_hot (ff, 1.32 V, 70 C, bcs) |
+| Corners | tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs resistors and capacitors), ff_hot (ff, 1.32 V, 70 C, bcs), and for the oscillator and start-up rows ss_cold_bcs (ss, 1.08 V, 0 C, bcs) and ff_hot_wcs (ff, 1.32 V, 70 C, wcs) |
 
 A conversion starts on the 18th clock edge after RST_N rises. RUN then starts the ring, the two flip-flops and the counter on the same edge, and VALID pulses once every 256 clocks. One count is one oscillator edge.
 

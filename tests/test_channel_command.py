@@ -4,15 +4,15 @@ import pytest
 
 from kevco import channel
 
-NAMES = ["tt", "ss_cold", "ff_hot"]
+NAMES = ["tt", "ss_cold", "ff_hot", "ss_cold_bcs", "ff_hot_wcs"]
 
 
 def test_corners_come_from_the_limits():
     assert channel.corner_names() == NAMES
 
 
-def test_unknown_corner_lists_the_three():
-    with pytest.raises(ValueError, match="tt, ss_cold, ff_hot"):
+def test_unknown_corner_lists_the_five():
+    with pytest.raises(ValueError, match="tt, ss_cold, ff_hot, ss_cold_bcs, ff_hot_wcs"):
         channel.check("nokit", 0.25, NAMES)
 
 
@@ -24,4 +24,4 @@ def test_input_outside_range_is_refused(vin):
 
 def test_command_refuses_before_simulating(capsys):
     assert channel.main(["--corner", "nokit"]) == 2
-    assert "tt, ss_cold, ff_hot" in capsys.readouterr().err
+    assert "tt, ss_cold, ff_hot, ss_cold_bcs, ff_hot_wcs" in capsys.readouterr().err

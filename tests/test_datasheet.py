@@ -64,3 +64,18 @@ def test_a_corner_without_a_figure_is_named(monkeypatch):
     monkeypatch.setattr(datasheet, "locked_rows", lambda: [{"name": "r", "max": 3, "unit": "counts"}])
     table = datasheet.results_table(entries(("tt", 1.0)), {}, ["tt", "ss_cold"])
     assert "| r | at most 3 counts | 1 | tt | extracted core | met; no figure at ss_cold |" in table
+
+
+def test_slack_rows_name_their_liberty_corner(tmp_path):
+    log = tmp_path / "spec/flow/tt/command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("flow: worst hold slack 0.1147 ns at the fast corner (sg13g2_stdcell_fast_1p32V_m40C.lib, minimum RC)\n"
+                   "flow: worst setup slack 798.5724 ns at the slow corner (sg13g2_stdcell_slow_1p08V_125C.lib, maximum RC)\n")
+    places = datasheet.slack_corners(tmp_path)
+    assert places["flow_setup_slack"] == "slow corner, sg13g2_stdcell_slow_1p08V_125C.lib, maximum RC"
+    assert places["flow_hold_slack"] == "fast corner, sg13g2_stdcell_fast_1p32V_m40C.lib, minimum RC"
+
+
+def test_slack_rows_without_the_flow_log_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="flow bench did not run"):
+        datasheet.slack_corners(tmp_path)
