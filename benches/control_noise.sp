@@ -25,7 +25,7 @@ Cw_gate GATE 0 5f
 Cw_iin IIN 0 10f
 Cw_fm FM 0 5f
 
-* sense the control current as a voltage, 1 V an ampere
+* sense the follower current as a voltage, 1 V an ampere
 Hcontrol ISENSE 0 Vcontrol 1
 
 .control
@@ -42,16 +42,34 @@ echo "control_band $band_low $band_high"
 op
 let current = abs(i(vcontrol))
 echo "control_current $&current"
+
+* take the V-I transconductance from the follower current
+* Each noise run leaves its totals as the current plot, and its spectra as the one before.
 noise v(isense) vsensor dec 20 $band_low $band_high
-setplot noise1
+let follower_rms = onoise_total
+echo "control_follower_rms $&follower_rms"
+setplot previous
 let gain = onoise_spectrum[0] / inoise_spectrum[0]
-let density_low = onoise_spectrum[0]
-let density_high = onoise_spectrum[length(onoise_spectrum) - 1]
+set transconductance = "$&gain"
 echo "control_transconductance $&gain"
-echo "control_density $&density_low $&density_high"
-setplot noise2
-let band_rms = onoise_total
+
+* refer the ring sources' gate line PB to the input
+noise v(xcore.pb) vsensor dec 20 $band_low $band_high
+let source_rms = inoise_total * $transconductance
+echo "control_source_rms $&source_rms"
+
+* refer the ring sinks' gate line NB to the input
+* NB holds the follower, the mirror input, the replica leg and the sink diode, so the sinks'
+* current is the noisier of the ring's two currents. The model takes it for the control current.
+noise v(xcore.nb) vsensor dec 20 $band_low $band_high
+let nb_rms = onoise_total
+let band_rms = inoise_total * $transconductance
+echo "control_nb_rms $&nb_rms"
 echo "control_band_rms $&band_rms"
+setplot previous
+let density_low = inoise_spectrum[0] * $transconductance
+let density_high = inoise_spectrum[length(inoise_spectrum) - 1] * $transconductance
+echo "control_density $&density_low $&density_high"
 .endc
 
 .end

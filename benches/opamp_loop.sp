@@ -25,7 +25,11 @@ Xvi OUT SRC DRN 0 kevco_vi
 * oscillator core
 * EN is held low so that the ring rests at the rails and the operating point is a stable one.
 Xcore VDD 0 DRN 0 FM kevco_osc_core
-Cfm FM 0 5f
+
+* estimated wire loads
+Cw_gate OUT 0 5f
+Cw_iin DRN 0 10f
+Cw_fm FM 0 5f
 
 * Tian probe at the feedback wire
 Vprobe INN SRC dc 0 ac 0

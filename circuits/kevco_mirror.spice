@@ -5,7 +5,7 @@
 * input diode, low-voltage cascode
 XM1 x1 PB VDD VDD sg13_lv_pmos w=24u l=4u ng=4 $ gm/ID 17 at 2 uA; W/L 6 keeps VSG at 0.47 V at ss_cold for the follower headroom
 XM2 PB PC x1 VDD sg13_lv_pmos w=24u l=2u ng=4 $ gm/ID 21; cascode as in the ring sources
-XR1 PB IIN VSS rppd w=0.5u l=2u b=0
+XR1 PB IIN VSS rppd w=0.5u l=2u b=0 $ keeps IIN and PB apart as ports, since ports join only through a device and LVS takes no ideal part; 1.5 mV at 1.26 uA (tt, 0.25 V), and no current noise in series with the follower drain
 
 * nMOS bias leg for the ring sinks
 * XR2 matches the degeneration of the ring sources, so the sinks follow the sources.

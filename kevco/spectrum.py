@@ -78,8 +78,10 @@ def _power_spectrum(samples, rate):
         raise SpectrumError(f"the sample rate {rate} is not a positive number")
 
     # Window the record without its mean
+    # Subtract the window-weighted mean, not the plain one. It zeroes the windowed DC bin, and
+    # with it the whole main lobe of the mean, which would otherwise leak into bins 1 to 3.
     window = blackmanharris(len(x), sym=False)
-    transform = np.fft.rfft((x - x.mean()) * window)
+    transform = np.fft.rfft((x - np.sum(x * window) / np.sum(window)) * window)
 
     # Scale to the power in each bin of a one-sided spectrum
     # The scale is the window energy, not its coherent gain, so a main lobe sums to the power
@@ -96,7 +98,7 @@ def _lobe(centre, size):
 
 
 def tone_figures(samples, rate, fin, band, harmonics=HARMONICS):
-    """SNR and SNDR in dB of a sine at fin over the band from DC to band Hz, and the sine's amplitude.
+    """SNR and SNDR in dB of a sine at fin over the band from the first bin to band Hz, and the sine's amplitude.
 
     The power of a tone is the sum over its window main lobe, so the figures hold for a fin
     that falls between two bins. Harmonics above the band are neither noise nor distortion."""
@@ -120,7 +122,7 @@ def tone_figures(samples, rate, fin, band, harmonics=HARMONICS):
             distortion[_lobe(int(round(order * fin / width)), len(power))] = True
     distortion &= ~signal
     noise = np.zeros(len(power), dtype=bool)
-    noise[LOBE_BINS + 1:top + 1] = True
+    noise[1:top + 1] = True
     noise &= ~(signal | distortion)
     if np.count_nonzero(noise) < NOISE_BINS:
         raise SpectrumError(f"the record is too short for a band of {band} Hz, with {np.count_nonzero(noise)} "

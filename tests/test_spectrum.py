@@ -18,6 +18,8 @@ HARMONIC_AMPLITUDES = {2: 0.004, 3: 0.003, 4: 0.002, 5: 0.001}
 CLOCK = 1e6
 CLOCKS = 2 ** 18
 GAIN_HZ_PER_V = 625e3
+LOW_HZ = 8.0
+LOW_SIGMA = 1.4e-3
 
 
 def tone(harmonics=None, seed=1):
@@ -158,6 +160,35 @@ def test_plot_is_a_small_png(tmp_path, sd):
     spectrum.plot(path, sd, CLOCK, 100.0, 1000.0, "SD, ideal accumulator")
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert path.stat().st_size < 100_000
+
+
+def clock_tone(offset=0.0, low_amplitude=0.0, seed=3):
+    """A 100 Hz sine of AMPLITUDE between bins at the clock rate, white noise of LOW_SIGMA, an
+    offset and a tone at LOW_HZ that stands for noise under the old 19 Hz start of the sum."""
+    time = np.arange(CLOCKS) / CLOCK
+    samples = offset + AMPLITUDE * np.sin(2 * np.pi * 100.0 * time + 0.3)
+    samples += low_amplitude * np.sin(2 * np.pi * LOW_HZ * time + 1.0)
+    return samples + np.random.default_rng(seed).normal(0.0, LOW_SIGMA, CLOCKS)
+
+
+def test_noise_from_4_to_19_hz_lowers_the_snr():
+    plain = spectrum.tone_figures(clock_tone(), CLOCK, 100.0, 1000.0)
+    low_power = plain["noise_power"]
+    figures = spectrum.tone_figures(clock_tone(low_amplitude=math.sqrt(2 * low_power)), CLOCK, 100.0, 1000.0)
+    drop = plain["snr_db"] - figures["snr_db"]
+    print(f"an {LOW_HZ:g} Hz tone of the band's noise power lowers the SNR by {drop:.2f} dB")
+    assert figures["noise_power"] - plain["noise_power"] == pytest.approx(low_power, rel=0.1)
+    assert drop == pytest.approx(10 * math.log10(2), abs=0.3)
+
+
+@pytest.mark.parametrize("offset", [0.4, 5.0, -5.0])
+def test_large_offset_leaves_the_snr(offset):
+    plain = spectrum.tone_figures(clock_tone(), CLOCK, 100.0, 1000.0)
+    figures = spectrum.tone_figures(clock_tone(offset), CLOCK, 100.0, 1000.0)
+    expected = 10 * math.log10(AMPLITUDE ** 2 / 2 / (LOW_SIGMA ** 2 * 1000.0 / (CLOCK / 2)))
+    print(f"offset {offset:g}: snr_db {figures['snr_db']:.2f}, {plain['snr_db']:.2f} without, {expected:.2f} expected")
+    assert figures["snr_db"] == pytest.approx(plain["snr_db"], abs=0.01)
+    assert figures["snr_db"] == pytest.approx(expected, abs=0.5)
 
 
 def test_density_of_white_noise():
