@@ -1,93 +1,77 @@
 Simulation cost
 ===============
 
-Each figure below is the CPU time of one ngspice run. The single runs were read with ``time`` from ``signoff sim`` at tt with ``-j 1``, or from the CPU time that ``kevco.spice`` prints for each run of the step-limited model, on the 8-core machine of this work with other runs sharing it, so they are high by an unknown share against an idle machine. The CI column comes from the CI rehearsal (``.ci/run`` on a clean clone, see below).
+Each figure below is the CPU time of one ngspice run. The single runs were read with ``/usr/bin/time -v`` from ``signoff sim`` with ``-j 1`` or ``-j 2``, or from the CPU time that ``kevco.spice`` prints for each run of the step-limited model, on the 8-core machine of this work with two to seven other runs sharing it. Load raises CPU time: the same tt window took 408.7 CPU-s with two other runs beside it and 465.5 CPU-s with four, so the single runs and the CI rehearsal (below) differ. The drawn core is the merged netlist of kevco/merge.py wherever the table says so (see the design note on the merged extraction).
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs in CI
-     - Budget a run
      - Measured a run
      - Run
-   * - osc_sweep, schematic core
-     - none since the core is drawn
-     - 2.5 CPU-min
-     - 2.0 CPU-min
-     - ``signoff sim signoff/kevco.toml osc_sweep --corner tt -j 1 --samples 0 --at vdd=1.2 --at temp=27``, before the core had its layout key
-   * - osc_sweep, extracted core
-     - 12 corner ends and 10 mismatch samples in kevco.toml, 3 in kevco_core.toml
-     - 2.5 CPU-min (4 on the drawn core)
-     - 3.2 CPU-min at tt, about 3.5 at ff_hot
-     - ``signoff sim signoff/kevco_core.toml osc_sweep --corner tt -j 1``, and ``signoff sim signoff/kevco.toml osc_sweep --corner ff_hot --samples 0 -j 2``
-   * - channel window, step-limited model
+   * - osc_sweep, merged core
+     - 20 corner ends and 10 mismatch samples in kevco.toml
+     - 91.8 CPU-s at tt, 1.2 V, 27 C; 103 to 112 CPU-s at the cross corners' ends with four runs sharing the machine
+     - ``signoff sim signoff/kevco.toml osc_sweep --corner tt -j 1 --samples 0 --at vdd=1.2 --at temp=27``, and ``--corner ss_cold_bcs`` and ``--corner ff_hot_wcs`` with ``-j 2 --samples 0``
+   * - osc_sweep, Magic's netlist
+     - 5 in kevco_core.toml
+     - 120.6 CPU-s at tt, 1.2 V, 27 C
+     - the same command on a copy of kevco.toml without the ``extracted`` key
+   * - channel window, step-limited model, merged core
      - 9 in ``make channel-check``
-     - 5 CPU-min
-     - 27.5 CPU-min at ff_hot, 0.4 V, with gear and the extracted core; 9.1 CPU-min at tt and ss_cold, 0.1 V, and 13.7 at ff_hot, 0.4 V, with trap and the schematic core
-     - the second CI rehearsal, and ``make channel`` before the fixture went back to gear
-   * - channel, kit's model
-     - 3 in signoff, each of three windows
-     - 15 CPU-min
-     - 26.2 CPU-min at tt with trap, where the 0.1 V and 0.4 V windows ran through and the 0.25 V window stopped at 107.2 us; a run now ends at the first window that ngspice aborts
-     - ``signoff sim signoff/kevco.toml channel --corner tt -j 1``
-   * - reset-pulse window, step-limited model
+     - 408.7 CPU-s at tt, 0.25 V, and 465.5 CPU-s in a clean clone
+     - ``make channel CORNER=tt VIN=0.25``
+   * - channel, kit's model, merged core, three windows in one run
+     - 3 in signoff
+     - 1135 CPU-s at tt, through all three windows (31, 79 and 127 counts); 538 CPU-s at ss_cold, stopped at 167.0 us of the 0.1 V window
+     - ``signoff sim signoff/kevco.toml channel --corner tt -j 1``, and ``--corner ss_cold``
+   * - power, step-limited model, merged core
      - 1 in ``make channel-check``
-     - 
-     - 19.5 CPU-min at ss_cold, 0.1 V, 304.5 us
-     - the second CI rehearsal
-   * - power, step-limited model
-     - 1 in ``make channel-check``
-     - 8 CPU-min
-     - 33.2 CPU-min, 40.5 us with 19.7 clock periods averaged
-     - the second CI rehearsal
-   * - snr (command)
-     - 3, and 3 for the planted model fault
-     - 4 CPU-min
-     - 4.2 CPU-min at tt: the block sweep 3.8, the .noise run 1.5 CPU-s, and the model over 2^18 clocks in Icarus 8 s
-     - ``signoff sim signoff/kevco.toml snr --corner tt -j 1``
+     - 1208 CPU-s for 40.5 us, of which the first 17.5 us, before RUN rises, took 416 CPU-s
+     - ``kevco.spice.run`` of benches/power.sp at tt, and of a copy that stops at 17.5 us, side by side
+   * - power, kit's model
+     - 1 in signoff
+     - 650 CPU-s, stopped at 27.5 us
+     - ``signoff sim signoff/kevco.toml power --corner tt -j 1``
    * - agreement (command), kit's model
      - 3
-     - 6 CPU-min
-     - 16.6 CPU-min at tt: the block runs 4.0 and the whole channel at three inputs 12.4, which ran through
-     - ``signoff sim signoff/kevco.toml agreement --corner tt -j 1``
-   * - agreement deck, step-limited model
-     - none in CI
-     -
-     - 14.0 CPU-min at tt with the extracted core
-     - ``kevco.spice.run`` of benches/agreement.sp by hand
+     - 586 CPU-s at tt: the block sweep 97, the .noise run 2, the whole channel at five inputs 476; 127 CPU-s at ss_cold, stopped at 40.5 us of the 0.1 V input
+     - ``signoff sim signoff/kevco.toml agreement --corner tt -j 1``, and ``--corner ss_cold``
+   * - agreement deck at one input between the windows, step-limited model
+     - 6 in ``make channel-check``
+     - 128.5 CPU-s at tt, 0.175 V
+     - the check's own job for that input
+   * - snr (command)
+     - 3, and 3 for the planted op-amp fault
+     - 98.9 CPU-s at tt: the block sweep, the .noise runs and the model over 2^18 clocks in Icarus
+     - ``signoff sim signoff/kevco.toml snr --corner tt -j 1``
    * - model block runs in ``make channel-check``
      - 3
-     -
-     - about 4 CPU-min each, as the block runs of snr
+     - about 100 CPU-s each, as the block runs of snr
      - the block runs of ``signoff sim ... snr``
    * - logic (command)
-     - 1, and 1 for the planted logic fault
-     - 5 CPU-min
-     - 3.2 CPU-s
+     - 1, and 1 for each of 2 planted logic faults
+     - about 1 CPU-s: the counter bench 0.5, the reset test on the RTL 0.0 and on the gate netlist 0.5
      - ``signoff sim signoff/kevco.toml logic --corner tt -j 1``
    * - flow (command)
      - 1
-     - 5 CPU-min
-     - 2.8 CPU-min (170 CPU-s, one thread)
-     - ``signoff sim signoff/kevco.toml flow --corner tt``, timed with ``/usr/bin/time -v``
+     - 1.8 CPU-min
+     - ``signoff sim signoff/kevco.toml flow --corner tt -j 1``
    * - startup_core
-     - 12
-     - 1 CPU-min
+     - 20
      - 0.2 to 0.7 CPU-min
-     - ``signoff sim signoff/kevco.toml startup_core --corner tt --at tramp=1e-5,1e-3 --at vin=0.1,0.4``
+     - ``signoff sim signoff/kevco.toml startup_core --corner tt --at tramp=1e-5,1e-3 --at vin=0.1,0.4``, before this change
    * - startup
      - 6, and 6 for each of 2 planted faults
-     - 0.2 CPU-min
      - 5.5 CPU-s
-     - ``signoff sim signoff/kevco.toml startup --corner tt --at tramp=1e-5,1e-3``
+     - ``signoff sim signoff/kevco.toml startup --corner tt --at tramp=1e-5,1e-3``, before this change
    * - opamp_loop
      - 6
-     - 0.2 CPU-min
      - 2.5 CPU-s
-     - ``signoff sim signoff/kevco.toml opamp_loop --corner tt --at vin=0.1,0.4``
+     - ``signoff sim signoff/kevco.toml opamp_loop --corner tt --at vin=0.1,0.4``, before this change
 
-The channel window and the power deck are over budget. Their time points gather within a few nanoseconds after each clock edge, where the kit's cells switch, and every PSP device of the analog chain is evaluated at each of them (see the design note on the channel window's cost). The power deck also holds the counter's 30 flip-flops on transistors, and RUN rises only 17.5 us into the run, so half of its 40.5 us comes before the averaging starts. osc_sweep is over budget too, but only on the extracted core, where it and the channel window cost about 60% more than on the schematic. The channel fixture keeps gear and reltol=1e-4, because trap and reltol=1e-3, which cut the time points by a quarter and by a half, let the sample flip-flop change state between clock edges (see the design note on the channel window's cost).
+The merged core cuts osc_sweep by 24% against Magic's netlist. The channel window fell from 15 to 27 CPU-min in the third CI rehearsal to 7 to 8 CPU-min in single runs, which is more than the merge's cut of about a quarter. The rest was not taken apart, and the CI rehearsal below gives the figures under CI's own load. The power deck is the longest single run of ``make channel-check``. A third of it comes before RUN rises, while the counter's 30 flip-flops and 87 gates on transistors clock through the reset synchronizer and the 16-clock hold. That part cannot be left out without a different counter, because RUN rises only on the 18th clock edge after RST_N, so the lever was measured and not taken. The kit's model stops the signoff power run at 27.5 us, the ss_cold channel run at 167.0 us and the ss_cold agreement run at 40.5 us, so those runs cost less than a whole run would.
 
 CI
 --

@@ -91,3 +91,59 @@ The plan of KEVCO was read by reviewers who had no part in it, and each finding 
      - Minor
      - The post requires equality, except where an FM edge lies within 1 ns of a boundary clock edge.
      - ``tests/test_counts.py``: a dropped edge is refused, an edge 0.7 ns after the boundary clock edge may differ by one, and an edge just outside the interval is not counted.
+   * - The ring's frequency extremes lay outside the corners: slow MOS with low R and C at 1.08 V and 0 C ran at 371.97 kHz at 0.4 V, and fast MOS with high R and C at 1.32 V and 70 C gave a span of 125.50 kHz, while osc_sweep's stop time of 1 us + 15 us / VIN timed no input at 41.9 kHz.
+     - Major
+     - Two cross corners, ss_cold_bcs and ff_hot_wcs, in the locked limits for the oscillator rows, core_startup and core_linearity. osc_sweep's stop time is 1 us + 20 us / VIN, which allows 8.4 periods at 0.1 V at the slowest corner against the 6.7 that it times.
+     - The oscillator rows and core_startup at all five corners in ``signoff run signoff/kevco.toml``, and core_linearity at all five in ``signoff run signoff/kevco_core.toml``.
+   * - The agreement row did not look at the model's output: the model bench timed its frequency from the integrated phase, at three of the cubic's own fit points, so a model whose FM ran at twice its rate, or that had no XOR, still agreed.
+     - Critical
+     - The model places FM's edges at the times within each clock period at which its phase crosses them, and its bench times the frequency from those edges over whole periods. The agreement compares it with the whole channel at 0.1, 0.175, 0.25, 0.325 and 0.4 V, and ``make channel-check`` also compares the model's first-window count with the channel's COUNT at 0.1, 0.25 and 0.4 V, within one count.
+     - ``tests/test_agreement.py``: a copy of the model with ``tests/faults/model_fm_doubled.patch`` fails the frequency comparison against the recorded tt channel, a copy with ``tests/faults/model_no_xor.patch`` fails the count comparison, and the real model passes both. model_agreement in signoff's agreement bench and in ``make channel-check`` at tt, ss_cold and ff_hot.
+   * - The README's set-up failed on a fresh machine: ``make build`` stopped with "No module named 'gdstk'", and only .ci/run made the virtual environment.
+     - Major
+     - The Makefile makes build/venv from requirements.txt and runs every Python step in it, and .ci/run calls ``make test``, the README's test command.
+     - CI on a clean clone with an empty HOME, and ``make channel CORNER=tt VIN=0.25`` on a clean clone with an empty HOME (see the cost table).
+   * - The reset test passed a counter that never ran: with the window phase left out of reset, Icarus kept RUN a known 0, and the test printed no unknown output and judged no window.
+     - Minor
+     - The reset test fails unless RUN rises on the 18th clock edge after RST_N and stays high, and at least two VALID pulses follow with no unknown output. It runs on the RTL and on the Yosys netlist with the kit's cell models, where x-optimism does not hide state.
+     - ``tests/test_logic.py`` (the reset test on a copy with ``tests/faults/reset_phase_free.patch`` fails on the RTL and on the gates), and the planted fault of the same patch on logic_reset in ``signoff/kevco.toml``.
+   * - The transfer was stated as VIN / (R C VDD), while the measured supply sensitivity is -98 to -117 %/V against -76 to -93 %/V from 1/VDD, and a slower MOS makes the ring run faster.
+     - Minor
+     - The README, the datasheet and the design note on the ring's supply sensitivity give the measured dependence. benches/ring_supply.sp shows that each node swings to within about 80 mV of the far rail before the next stage answers, and that the source current sags by 8 to 17% at that point as the cascode's VSD falls to 6.5 to 9.6 mV.
+     - osc_sweep's figure vdd_sens_pct_per_v at every corner, and the run of benches/ring_supply.sp in the design note.
+   * - CI took 94 minutes of its 120 and 585 CPU-minutes: the channel decks, about an hour each, started 31 minutes into the run, behind the 22 osc_sweep runs.
+     - Major
+     - kevco.toml lists the channel, power and agreement benches first, so signoff starts them first. kevco.toml and ``make channel-check`` simulate Magic's extraction with each device's fingers merged and the rail dummies dropped (kevco/merge.py), which LVS still matches.
+     - The cost table in ``doc/costs.rst``, from the CI rehearsal's log, with the time on 8 and on 2 cores.
+   * - The model's current noise left out the mirror: control_noise sensed the follower's drain, 105 pA rms in band at tt and 0.25 V, while a ring-source replica carried 195 pA rms, and scaling the model's noise by 2.1 moved its SNR at tt from 65.8 to 64.1 dB.
+     - Major
+     - The noise deck refers the sinks' gate line NB to the input, which holds the follower, the mirror input, the replica leg and the sink diode, and multiplies it by the V-I transconductance. It also prints the sources' gate line PB and the follower current. The design note on the control-current noise estimate says what the estimate leaves out.
+     - The control-noise run inside the snr bench, and model_snr at tt, ss_cold and ff_hot.
+   * - The restorer drew 16 uA peak at tt and 47 uA at ff_hot with 1.32 V and 70 C, against its comment of under 10 uA.
+     - Minor
+     - The comments give the measured peaks, which come from the minimum-size output inverter, and the average of 0.04 to 0.44 uA that the power budget carries.
+     - supply_power in ``make channel-check``, which includes the restorer.
+   * - The SNR's noise sum started at 19 Hz, not at the band's lowest bin.
+     - Minor
+     - The spectrum subtracts the window-weighted mean, which removes the mean's whole main lobe, and sums the noise from bin 1 (3.8 Hz).
+     - ``tests/test_spectrum.py``: an 8 Hz tone that carries the band's noise power lowers the SNR by 2.9 dB, and a large offset leaves it unchanged.
+   * - The flow timed both Liberty corners with the nominal SPEF, and the datasheet gave tt as the corner of the slack rows.
+     - Minor
+     - The flow times the slow corner with the capacitance scaled up by 1.12 and the fast one scaled down by 0.88, as signoff's own timing does, and prints the Liberty and RC corner of each worst slack, which the datasheet names.
+     - ``tests/test_flow.py`` (the scaled SPEF and the worst-slack lines), ``tests/test_datasheet.py`` (the slack rows' corners), and flow_setup_slack and flow_hold_slack.
+   * - The sink diode XM5 sat 130 um from the first sink, unmatched.
+     - Minor
+     - XM5 is drawn beside the middle sink, at the centroid of the five, in the same orientation and size, and its gate bar carries NB along the row.
+     - DRC and LVS of ``signoff run signoff/kevco_core.toml``.
+   * - opamp_loop lacked the channel's wire loads.
+     - Minor
+     - opamp_loop carries the same estimated wire loads on GATE, IIN and FM as the other benches.
+     - opamp_phase_margin at tt, ss_cold and ff_hot.
+   * - The mirror's XR1 dropped 1 to 2 mV with no stated purpose.
+     - Minor
+     - Its comment gives its purpose: it keeps IIN and PB apart as ports of the mirror, since two ports join only through a device and LVS takes no ideal part. It drops 1.5 mV at 1.26 uA and adds no current noise.
+     - LVS of the drawn core, and osc_sweep.
+   * - The generated files in tests/cases/ did not say so.
+     - Minor
+     - Each generated case names its generator in its first line, and the cases written for a test say so. The wrdata reader skips a leading comment line.
+     - ``tests/test_counts.py`` (a leading comment is skipped, and a file of only a comment is refused).

@@ -15,7 +15,7 @@ KEVCO is a referenceless pH readout channel for a wearable sweat-analysis chip o
                                                                  --> COUNT[8:0], VALID
 ```
 
-The frequency follows VIN / (R C VDD). On the extracted core at tt, 1.2 V and 27 C it runs from 61.3 kHz at 0.1 V to 250.3 kHz at 0.4 V, with a supply sensitivity of -117 %/V at 0.25 V (osc_sweep of signoff/kevco_core.toml at tt, in the CI rehearsal named below). One count is one oscillator edge. RST_N is asynchronous, and the logic block releases RUN on the 18th clock edge after it rises, which leaves a ring that was running at least 17 clock periods to come to rest with FM low. RUN then starts the ring, the two flip-flops and the counter on the same clock edge, and the phase quantizer's latency of one clock leaves 255 clock periods of ring edges in each window, so a window holds about 2 f (255 us) counts.
+To first order the frequency follows VIN / (R C VDD), but it falls faster with supply than 1/VDD, and a slow MOS corner runs faster than a fast one. Each ring node swings to within about 80 mV of the far rail before the next stage answers, and the ring sources' current sags near the end of each swing by 8% at 1.08 V and 17% at 1.32 V (tt, benches/ring_supply.sp on the schematic chain), so the supply sensitivity is -98 to -117 %/V over the corners against -76 to -93 %/V from 1/VDD. The design note on the ring's supply sensitivity has the figures. On the extracted core at tt, 1.2 V and 27 C it runs from 61.3 kHz at 0.1 V to 250.3 kHz at 0.4 V, with a supply sensitivity of -117 %/V at 0.25 V (osc_sweep of signoff/kevco_core.toml at tt, in the CI rehearsal named below). One count is one oscillator edge. RST_N is asynchronous, and the logic block releases RUN on the 18th clock edge after it rises, which leaves a ring that was running at least 17 clock periods to come to rest with FM low. RUN then starts the ring, the two flip-flops and the counter on the same clock edge, and the phase quantizer's latency of one clock leaves 255 clock periods of ring edges in each window, so a window holds about 2 f (255 us) counts.
 
 ## Results
 

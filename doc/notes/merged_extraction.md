@@ -1,0 +1,24 @@
+# Merged extraction of the drawn core
+
+## Symptom
+
+Magic extracts each ng=4 device of the core as four separate fingers, and it keeps the twelve dummies whose every terminal sits on one rail. Its netlist of kevco_osc_core holds 82 MOS fingers and 12 rail dummies where the schematic has 40 MOS devices. ngspice evaluates every device at every time point, so every deck that holds the extracted core paid for twice the devices. The channel windows, whose time points gather at the clock edges, and the 30 osc_sweep runs of kevco.toml set most of CI's time.
+
+## Cause
+
+The fingers are separate devices in Magic's netlist. LVS merges parallel devices and drops shorted dummies before it compares, so the match holds, but the simulation does not merge them.
+
+## Fix
+
+kevco/merge.py rewrites Magic's netlist. Fingers that share gate, bulk, model, length and finger width, and join the same two nets, become one device with w equal to the summed width, ng equal to the finger count, and the summed junction areas and perimeters of each net. A finger drawn with drain and source swapped adds its source area to the drain net and the other way round. Devices whose terminals all sit on one net are dropped, and every wiring capacitor is kept. `make layout` writes the result as build/extracted/kevco_osc_core_merged.spice, and kevco.toml names it as the core's `extracted` netlist, so signoff checks that it matches the schematic and holds at least half of Magic's capacitance before it simulates it. The steps limited by the kit's flip-flops (`make channel` and `make channel-check`) use the same file. kevco_core.toml still simulates Magic's own netlist, so the drawn core's configuration keeps a check on the extraction itself.
+
+| Run at tt, 1.2 V, 27 C | Magic's netlist | Merged netlist |
+|---|---|---|
+| osc_sweep, CPU time | 120.6 CPU-s | 91.8 CPU-s |
+| f at 0.4 V | 250.31 kHz | 250.14 kHz |
+| Span | 189.00 kHz | 188.86 kHz |
+| lin_pct | 0.295% | 0.289% |
+
+Both runs were `signoff sim ... osc_sweep --corner tt -j 1 --samples 0 --at vdd=1.2 --at temp=27`, one on signoff/kevco.toml and one on a copy of it without the `extracted` key, side by side on this machine. The frequency moves by 0.07%, against a row margin of 30% at 0.4 V and 36% on the span.
+
+The mismatch samples change too. The kit draws one threshold and one mobility offset for each device, with a sigma that scales as 1/sqrt(W L) of that device. Magic's netlist drew one for each finger, and the merged netlist draws one for the whole device. Both give the same sigma for the device's current, but the samples of a given seed are different, so the figures of osc_linearity_mismatch are new draws, not the old ones.
