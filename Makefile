@@ -73,7 +73,7 @@ layout: $(EXTRACTED) $(MERGED)
 $(LAYOUT): layout/kevco_osc_core.py | $(VENV)/ready
 	$(PYTHON) layout/kevco_osc_core.py $(LAYOUT)
 $(EXTRACTED): $(LAYOUT) circuits/kevco_osc_core.spice circuits/kevco_mirror.spice circuits/kevco_ring.spice circuits/kevco_restorer.spice
-	signoff extract signoff/kevco_core.toml kevco_osc_core
+	signoff extract -D merged= signoff/kevco_core.toml kevco_osc_core
 	test -s $(EXTRACTED)
 
 # Magic's netlist with each device's fingers merged, which kevco.toml and the step-limited runs simulate

@@ -86,7 +86,7 @@ make test                         # builds everything, runs pytest
 |---|---|
 | `make build` | builds the co-simulated counter (Verilator), its Yosys-mapped cell netlist, the step-limited PSP model and the drawn core |
 | `make osdi` | copies the kit's PSP 103.6 Verilog-A source to build/osdi, adds Newton step limiting from patches/psp103_limit.patch, and compiles it with openvaf-r |
-| `make layout` | draws kevco_osc_core with the gdstk script in layout/, extracts it with `signoff extract`, and writes the merged netlist build/extracted/kevco_osc_core_merged.spice with kevco/merge.py |
+| `make layout` | draws kevco_osc_core with the gdstk script in layout/, extracts it with `signoff extract`, and writes the merged netlist build/extracted/kevco_osc_core_merged.spice with kevco/merge.py, which both signoff configurations simulate |
 | `make layout-png` | redraws doc/layout.png from the GDS |
 | `make channel-check` | the channel windows at every corner, the power deck at tt and a reset-pulse window at ss_cold, all with the step-limited model and the extracted core, held to the channel and power limits, and the model's frequency against FM timed in the windows, held to the agreement limit |
 | `make sndr FIN=100` | block runs at tt on the extracted core, then the real-number model with a full-span sine at FIN (under 1 kHz); prints snr_db and sndr_db and writes build/sndr/fin_FIN/sndr_FIN.png |

@@ -10,7 +10,7 @@ The fingers are separate devices in Magic's netlist. LVS merges parallel devices
 
 ## Fix
 
-kevco/merge.py rewrites Magic's netlist. Fingers that share gate, bulk, model, length and finger width, and join the same two nets, become one device with w equal to the summed width, ng equal to the finger count, and the summed junction areas and perimeters of each net. A finger drawn with drain and source swapped adds its source area to the drain net and the other way round. Devices whose terminals all sit on one net are dropped, and every wiring capacitor is kept. `make layout` writes the result as build/extracted/kevco_osc_core_merged.spice, and kevco.toml names it as the core's `extracted` netlist, so signoff checks that it matches the schematic and holds at least half of Magic's capacitance before it simulates it. The steps limited by the kit's flip-flops (`make channel` and `make channel-check`) use the same file. kevco_core.toml still simulates Magic's own netlist, so the drawn core's configuration keeps a check on the extraction itself.
+kevco/merge.py rewrites Magic's netlist. Fingers that share gate, bulk, model, length and finger width, and join the same two nets, become one device with w equal to the summed width, ng equal to the finger count, and the summed junction areas and perimeters of each net. A finger drawn with drain and source swapped adds its source area to the drain net and the other way round. Devices whose terminals all sit on one net are dropped, and every wiring capacitor is kept. `make layout` writes the result as build/extracted/kevco_osc_core_merged.spice, and kevco.toml names it as the core's `extracted` netlist, so signoff checks that it matches the schematic and holds at least half of Magic's capacitance before it simulates it. kevco_core.toml names it too, through its [vars] entry merged, and `make layout` extracts with `-D merged=`, which leaves the key empty so that signoff writes Magic's own netlist. LVS in kevco_core.toml still compares Magic's extraction of the GDS with the schematic, so the layout fault is caught as before. The runs limited by the kit's flip-flops (`make channel` and `make channel-check`) use the same file.
 
 | Run at tt, 1.2 V, 27 C | Magic's netlist | Merged netlist |
 |---|---|---|

@@ -27,3 +27,7 @@ The same decks also showed that the time of the first FM edge moves by up to 4 n
 ## Fix
 
 The bench sets `.option trtol=1 vntol=1e-7`. The CLK and RESET_B wire loads of 20 fF stay in the bench because they are realistic. The cause inside the models was not found. If the failure comes back, read the failing run.log for the time, cut a one-input deck from its run.sp, and compare the options in the table above.
+
+## Recurrence on Magic's netlist
+
+In a CI rehearsal at commit ea3e335, kevco_core.toml still simulated Magic's own netlist of the drawn core, and its ss_cold run of osc_sweep stopped at the 0.3 V input with "Timestep too small" at 19.24 us ("trouble with node xamp.cz"). Every osc_sweep run of kevco.toml on the merged netlist went through in the same rehearsal. A one-input deck cut from the failing run.sp repeated the failure in 11 s, and each of abstol=1e-13, a maximum step of 20 ns, a print step of 20 ns and chgtol=1e-16 let it through, so the failure again sits on one netlist's step choices. kevco_core.toml now simulates the merged netlist, as kevco.toml does (see the design note on the merged extraction), and `signoff sim signoff/kevco_core.toml osc_sweep` then went through at all five corners. The deck's options were left as they were, because a change to them moves the step choices of all 35 osc_sweep runs and of the model's block runs.
