@@ -105,8 +105,8 @@ The plan of KEVCO was read by reviewers who had no part in it, and each finding 
      - CI on a clean clone with an empty HOME, and ``make channel CORNER=tt VIN=0.25`` on a clean clone with an empty HOME (see the cost table).
    * - The reset test passed a counter that never ran: with the window phase left out of reset, Icarus kept RUN a known 0, and the test printed no unknown output and judged no window.
      - Minor
-     - The reset test fails unless RUN rises on the 18th clock edge after RST_N and stays high, and at least two VALID pulses follow with no unknown output. It runs on the RTL and on the Yosys netlist with the kit's cell models, where x-optimism does not hide state.
-     - ``tests/test_logic.py`` (the reset test on a copy with ``tests/faults/reset_phase_free.patch`` fails on the RTL and on the gates), and the planted fault of the same patch on logic_reset in ``signoff/kevco.toml``.
+     - The reset test checks that RUN rises on the 18th clock edge after RST_N and stays high, and that at least two VALID pulses follow. It runs on the RTL and on the Yosys netlist with the kit's cell models, where x-optimism does not hide state. A wrong release gives no figure unless an output went unknown, and the count of unknown outputs otherwise.
+     - ``tests/test_logic.py`` (on a copy with ``tests/faults/reset_phase_free.patch`` the gates show 11 unknown outputs and the bench prints them, and the RTL alone gives no figure), and the planted fault of the same patch on logic_reset in ``signoff/kevco.toml``.
    * - The transfer was stated as VIN / (R C VDD), while the measured supply sensitivity is -98 to -117 %/V against -76 to -93 %/V from 1/VDD, and a slower MOS makes the ring run faster.
      - Minor
      - The README, the datasheet and the design note on the ring's supply sensitivity give the measured dependence. benches/ring_supply.sp shows that each node swings to within about 80 mV of the far rail before the next stage answers, and that the source current sags by 8 to 17% at that point as the cascode's VSD falls to 6.5 to 9.6 mV.

@@ -85,6 +85,11 @@ def unknown_outputs(texts):
     return len(names)
 
 
+def unjudged(texts):
+    """The reset_unjudged lines of the reset test's runs, each a release that went wrong."""
+    return [line.strip() for text in texts for line in text.splitlines() if line.split()[:1] == ["reset_unjudged"]]
+
+
 def run(command, folder, log, cpu_seconds, relay=False, env=None):
     """(output, CPU seconds) of command, run under a CPU limit."""
 
@@ -206,11 +211,20 @@ def main(argv=None):
 
     # Print each figure once
     # The reset test's figure counts each output once, though the RTL and the gates both list it.
+    # A release that went wrong leaves no figure unless an output went unknown, because a zero
+    # would pass a counter that was never judged, while a count above zero fails the row.
     for name, results in outputs.items():
         if name in failed:
             continue
         if name == "unknown_outputs":
-            value = unknown_outputs([text for _, text in results])
+            texts = [text for _, text in results]
+            value, wrong = unknown_outputs(texts), unjudged(texts)
+            for line in wrong:
+                print(f"logic: {line}", file=sys.stderr, flush=True)
+            if wrong and not value:
+                print("logic: the reset test could not judge the counter, so it gives no figure", file=sys.stderr, flush=True)
+                failed.add(name)
+                continue
         else:
             value = results[0][0]
         print(f"{name} = {value}", flush=True)

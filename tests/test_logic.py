@@ -105,13 +105,16 @@ def test_reset_test_fails_a_phase_left_out_of_reset(tmp_path):
 
     # Icarus keeps RUN a known 0 on the RTL, so only the release check catches it there
     print(f"running {on_rtl.label} on {rtl}")
-    with pytest.raises(logic.LogicError, match=r"reset_test failed: RUN rose on edge 0 .* with 0 outputs unknown"):
-        logic.simulate(on_rtl, tmp_path, cpu_seconds=60)
+    value, text, _ = logic.simulate(on_rtl, tmp_path, cpu_seconds=60)
+    assert value == 0
+    assert logic.unjudged([text]) == ["reset_unjudged RUN rose on edge 0 (expected 18) and fell 0 times after, and 0 VALID "
+                                      "pulses followed (at least 2 expected), with 0 outputs unknown"]
 
     # The gates let the unknown phase reach every output
     print(f"running {on_gates.label} on {rtl}")
-    with pytest.raises(logic.LogicError, match=r"reset_test failed: RUN rose on edge 0 .* with 11 outputs unknown"):
-        logic.simulate(on_gates, tmp_path, cpu_seconds=60)
+    value, text, _ = logic.simulate(on_gates, tmp_path, cpu_seconds=60)
+    assert value == 11
+    assert len(logic.unjudged([text])) == 1
 
 
 def test_bench_prints_each_figure_once(tmp_path, capsys):
@@ -120,14 +123,25 @@ def test_bench_prints_each_figure_once(tmp_path, capsys):
     assert [line for line in lines if " = " in line] == ["failures = 0", "unknown_outputs = 0"]
 
 
-def test_bench_gives_no_reset_figure_when_a_reset_run_fails(tmp_path, capsys, monkeypatch):
+def test_bench_fails_the_row_when_the_gates_show_the_fault(tmp_path, capsys, monkeypatch):
     rtl = patched_rtl(tmp_path / "tree", "reset_phase_free.patch")
     monkeypatch.setattr(logic, "SIMULATIONS", (logic.SIMULATIONS[0], *logic.reset_tests(rtl)))
+    assert logic.main(["--dir", str(tmp_path / "run")]) == 0
+    captured = capsys.readouterr()
+    assert "unknown_outputs = 11" in captured.out
+    assert "failures = 0" in captured.out
+    assert "reset_unjudged RUN rose on edge 0" in captured.err
+
+
+def test_bench_gives_no_reset_figure_when_no_run_could_judge(tmp_path, capsys, monkeypatch):
+    rtl = patched_rtl(tmp_path / "tree", "reset_phase_free.patch")
+    on_rtl, _ = logic.reset_tests(rtl)
+    monkeypatch.setattr(logic, "SIMULATIONS", (logic.SIMULATIONS[0], on_rtl))
     assert logic.main(["--dir", str(tmp_path / "run")]) == 1
     captured = capsys.readouterr()
     assert "unknown_outputs" not in captured.out
     assert "failures = 0" in captured.out
-    assert "reset_test failed" in captured.err
+    assert "could not judge the counter" in captured.err
 
 
 def test_missing_rtl_is_refused(tmp_path):
