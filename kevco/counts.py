@@ -43,8 +43,13 @@ def read_wrdata(path, names):
     if len(rows) < 2:
         raise WaveformError(f"{path} holds fewer than two time points")
     data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise WaveformError(f"{path}: time does not increase on every row")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise WaveformError(f"{path}: time falls between two rows")
+
+    # Keep the later of two rows that print the same time
+    # ngspice steps by a few attoseconds at a breakpoint, which wrdata's digits cannot tell apart.
+    later = np.append(np.diff(data[:, 0]) > 0, True)
+    data = data[later]
     return {name: data[:, header.index(name)] for name in ("time", *names)}
 
 
