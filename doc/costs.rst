@@ -11,11 +11,11 @@ Each figure below is the CPU time of one ngspice run. The single runs were read 
      - Measured a run
      - Run
    * - osc_sweep, merged core
-     - 20 corner ends and 10 mismatch samples in kevco.toml
+     - 20 corner ends and 10 mismatch samples in kevco.toml, 5 corners in kevco_core.toml
      - 91.8 CPU-s at tt, 1.2 V, 27 C; 103 to 112 CPU-s at the cross corners' ends with four runs sharing the machine
      - ``signoff sim signoff/kevco.toml osc_sweep --corner tt -j 1 --samples 0 --at vdd=1.2 --at temp=27``, and ``--corner ss_cold_bcs`` and ``--corner ff_hot_wcs`` with ``-j 2 --samples 0``
    * - osc_sweep, Magic's netlist
-     - 5 in kevco_core.toml
+     - none since both configurations simulate the merged netlist
      - 120.6 CPU-s at tt, 1.2 V, 27 C
      - the same command on a copy of kevco.toml without the ``extracted`` key
    * - channel window, step-limited model, merged core
@@ -24,7 +24,7 @@ Each figure below is the CPU time of one ngspice run. The single runs were read 
      - ``make channel CORNER=tt VIN=0.25``
    * - channel, kit's model, merged core, three windows in one run
      - 3 in signoff
-     - 1135 CPU-s at tt, through all three windows (31, 79 and 127 counts); 538 CPU-s at ss_cold, stopped at 167.0 us of the 0.1 V window
+     - 1135 CPU-s at tt, through all three windows (31, 79 and 127 counts); 538 CPU-s at ss_cold, stopped at 167.0 us of the 0.25 V window, after the 0.1 V window
      - ``signoff sim signoff/kevco.toml channel --corner tt -j 1``, and ``--corner ss_cold``
    * - power, step-limited model, merged core
      - 1 in ``make channel-check``
@@ -71,39 +71,34 @@ Each figure below is the CPU time of one ngspice run. The single runs were read 
      - 2.5 CPU-s
      - ``signoff sim signoff/kevco.toml opamp_loop --corner tt --at vin=0.1,0.4``, before this change
 
-The merged core cuts osc_sweep by 24% against Magic's netlist. The channel window fell from 15 to 27 CPU-min in the third CI rehearsal to 7 to 8 CPU-min in single runs, which is more than the merge's cut of about a quarter. The rest was not taken apart, and the CI rehearsal below gives the figures under CI's own load. The power deck is the longest single run of ``make channel-check``. A third of it comes before RUN rises, while the counter's 30 flip-flops and 87 gates on transistors clock through the reset synchronizer and the 16-clock hold. That part cannot be left out without a different counter, because RUN rises only on the 18th clock edge after RST_N, so the lever was measured and not taken. The kit's model stops the signoff power run at 27.5 us, the ss_cold channel run at 167.0 us and the ss_cold agreement run at 40.5 us, so those runs cost less than a whole run would.
+The merged core cuts osc_sweep by 24% against Magic's netlist. The channel window fell from 15 to 27 CPU-min in the third CI rehearsal to 7 to 8 CPU-min in single runs, which is more than the merge's cut of about a quarter. The rest was not taken apart, and the CI rehearsal below gives the figures under CI's own load. The power deck is the longest single run of ``make channel-check``. A third of it comes before RUN rises, while the counter's 30 flip-flops and 87 gates on transistors clock through the reset synchronizer and the 16-clock hold. That part cannot be left out without a different counter, because RUN rises only on the 18th clock edge after RST_N, so the lever was measured and not taken. The kit's model stops the signoff power run at 27.5 us, the ss_cold channel run at 167.0 us of its 0.25 V window and the ss_cold agreement run at 40.5 us, so those runs cost less than a whole run would.
 
 CI
 --
 
-The third CI rehearsal ran ``.ci/run`` on a clean clone of commit 39cfee6 beside a copy of shared/, with an empty HOME, on 8 cores, with 5 of them given to ``signoff run signoff/kevco.toml``, 1 to ``signoff run signoff/kevco_core.toml`` and 3 to ``make channel-check``. It took 93 minutes of wall time and 585 CPU-minutes. kevco_core.toml ended 20 minutes after the builds and tests, kevco.toml after 89 and ``make channel-check`` after 91.
+The final CI rehearsal ran ``.ci/run`` on a clean clone of commit 51be33c beside a copy of shared/, with an empty HOME and CI=true, on 8 cores, with 5 of them given to ``signoff run signoff/kevco.toml``, 1 to ``signoff run signoff/kevco_core.toml`` and 3 to ``make channel-check``. ``/usr/bin/time -v`` gave 37.2 minutes of wall time and 249.5 CPU-minutes (14,891 s user and 79 s system). The venv, the builds and ``make test`` took the first 1.5 minutes, kevco_core.toml ended 10.7 minutes later, kevco.toml after 33.0 and ``make channel-check`` after 35.7.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
      - Runs
-     - CPU-min, measured or from the single runs above
-   * - osc_sweep, extracted core, kevco.toml
-     - 22
-     - about 75
-   * - channel and power with the kit's model, kevco.toml
-     - 3 and 1
-     - about 150: the tt and ff_hot channel runs went through all three windows in about an hour each, the ss_cold run stopped at 81.0 us of its first window, and the power run at 27.5 us
-   * - snr and agreement, kevco.toml
-     - 3 and 3
-     - about 60: 4 for each snr run, 16 for each agreement run that went through (tt and ff_hot), and less for the ss_cold run that stopped at 58.5 us
-   * - startup_core, startup, opamp_loop, logic, flow and the four planted faults of kevco.toml
-     - 
-     - about 35, of which the model fault's three snr runs take 12 and the flow 3
-   * - kevco_core.toml: DRC, LVS, 3 osc_sweep runs and the layout fault
-     - 3
-     - about 13
+     - CPU-min
    * - ``make channel-check``
-     - 14
-     - 250: 9 windows of 15.0 to 27.0 CPU-min, the reset-pulse window 19.0, the power deck 32.8 and 3 model block runs of 3.5 to 4.6
+     - 23
+     - 100.1, from the CPU time of each run: 9 windows 61.8 (4.8 to 9.7 each), the reset-pulse window 6.7, the power deck 18.1, 6 agreement runs 8.7 and 3 model block runs 4.8
+   * - kevco_core.toml: DRC, LVS, 5 osc_sweep runs and the layout fault
+     - 5
+     - about 14, of which the KLayout DRC took 4.6 minutes on one thread
    * - builds and pytest
      -
-     - about 3
+     - about 2.5
+   * - kevco.toml: everything else
+     - 
+     - about 133, the rest of the total: 30 osc_sweep runs, the three kit-model channel runs (tt and ff_hot through all three windows, ss_cold stopped at 167.0 us of its 0.25 V window), the power run stopped at 27.5 us, three agreement runs (ss_cold stopped at 40.5 us), three snr runs, the start-up, op-amp, logic and flow runs, and the five planted faults
 
-CI does not fit 2 cores. The whole comes to about 585 CPU-minutes against the aim of about 200, so 2 cores would need about 290 minutes against CI's stop at 120, and 8 cores need the 90 to 95 minutes of the rehearsal, over the aim of 45. The shares of the cores follow the parts' CPU time (about 320 CPU-min for kevco.toml against 250 for the check). The way down is the channel window, whose time points at the clock edges each evaluate every PSP device of the analog chain, and the kit-model channel runs, which are needed because signoff judges any of them that finishes.
+signoff does not start a configuration's runs in the order of its [[bench]] entries, against what an earlier note said. In this rehearsal it started them in the order of the locked rows that use them: the 30 osc_sweep runs at once, and the channel decks 11 minutes later, then opamp_loop, startup, startup_core, power, snr, agreement, logic and flow. The planted faults run after the rows, and the op-amp fault's three snr runs on one core set the last 4 minutes of kevco.toml. The kit-model channel runs took 17 to 18 minutes each and no longer set the wall time, which ``make channel-check`` sets at 35.7 minutes, within CI's limit of 70 and its aim of 60.
+
+The first rehearsal of this work, on a clean clone of commit ea3e335, took 42.5 minutes and 272 CPU-minutes, and failed on three faults that were then mended (the design notes on the timestep collapse in osc_sweep, on the reset test and on the repeated time in a channel waveform).
+
+CI does not fit 2 cores. At 249.5 CPU-minutes 2 cores would need at least 125 minutes, over CI's stop at 120, and the three parts would share 2 cores among 3 jobs. The longest single runs are now the power deck (18 CPU-min) and the kit-model channel runs (17 to 18 minutes each), so 2 cores would be set by the total, not by one run.

@@ -113,7 +113,7 @@ The plan of KEVCO was read by reviewers who had no part in it, and each finding 
      - osc_sweep's figure vdd_sens_pct_per_v at every corner, and the run of benches/ring_supply.sp in the design note.
    * - CI took 94 minutes of its 120 and 585 CPU-minutes: the channel decks, about an hour each, started 31 minutes into the run, behind the 22 osc_sweep runs.
      - Major
-     - kevco.toml lists the channel, power and agreement benches first, so signoff starts them first. Both signoff configurations and ``make channel-check`` simulate Magic's extraction with each device's fingers merged and the rail dummies dropped (kevco/merge.py), which signoff matches with the schematic before it simulates it.
+     - Both signoff configurations and ``make channel-check`` simulate Magic's extraction with each device's fingers merged and the rail dummies dropped (kevco/merge.py), which signoff matches with the schematic before it simulates it. That cut the channel window to 4.8 to 9.7 CPU-min and the kit-model channel runs to 17 to 18 minutes. kevco.toml also lists the channel, power and agreement benches first, which did not move signoff's order of runs, because signoff starts them in the order of the locked rows.
      - The cost table in ``doc/costs.rst``, from the CI rehearsal's log, with the time on 8 and on 2 cores.
    * - The model's current noise left out the mirror: control_noise sensed the follower's drain, 105 pA rms in band at tt and 0.25 V, while a ring-source replica carried 195 pA rms, and scaling the model's noise by 2.1 moved its SNR at tt from 65.8 to 64.1 dB.
      - Major

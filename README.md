@@ -15,44 +15,46 @@ KEVCO is a referenceless pH readout channel for a wearable sweat-analysis chip o
                                                                  --> COUNT[8:0], VALID
 ```
 
-To first order the frequency follows VIN / (R C VDD), but it falls faster with supply than 1/VDD, and a slow MOS corner runs faster than a fast one. Each ring node swings to within about 80 mV of the far rail before the next stage answers, and the ring sources' current sags near the end of each swing by 8% at 1.08 V and 17% at 1.32 V (tt, benches/ring_supply.sp on the schematic chain), so the supply sensitivity is -98 to -117 %/V over the corners against -76 to -93 %/V from 1/VDD. The design note on the ring's supply sensitivity has the figures. On the extracted core at tt, 1.2 V and 27 C it runs from 61.3 kHz at 0.1 V to 250.3 kHz at 0.4 V, with a supply sensitivity of -117 %/V at 0.25 V (osc_sweep of signoff/kevco_core.toml at tt, in the CI rehearsal named below). One count is one oscillator edge. RST_N is asynchronous, and the logic block releases RUN on the 18th clock edge after it rises, which leaves a ring that was running at least 17 clock periods to come to rest with FM low. RUN then starts the ring, the two flip-flops and the counter on the same clock edge, and the phase quantizer's latency of one clock leaves 255 clock periods of ring edges in each window, so a window holds about 2 f (255 us) counts.
+To first order the frequency follows VIN / (R C VDD), but it falls faster with supply than 1/VDD, and a slow MOS corner runs faster than a fast one. Each ring node swings to within about 80 mV of the far rail before the next stage answers, and the ring sources' current sags near the end of each swing by 8% at 1.08 V and 17% at 1.32 V (tt, benches/ring_supply.sp on the schematic chain), so the supply sensitivity is -98 to -118 %/V at the corners' own supplies against -76 to -93 %/V from 1/VDD. The design note on the ring's supply sensitivity has the figures. On the extracted core at tt, 1.2 V and 27 C it runs from 61.3 kHz at 0.1 V to 250.1 kHz at 0.4 V, with a supply sensitivity of -117 %/V at 0.25 V (osc_sweep of signoff/kevco_core.toml at tt, in the CI rehearsal named below). One count is one oscillator edge. RST_N is asynchronous, and the logic block releases RUN on the 18th clock edge after it rises, which leaves a ring that was running at least 17 clock periods to come to rest with FM low. RUN then starts the ring, the two flip-flops and the counter on the same clock edge, and the phase quantizer's latency of one clock leaves 255 clock periods of ring edges in each window, so a window holds about 2 f (255 us) counts.
 
 ## Results
 
-The table gives the worst case of each row of the specification over the corners, the supply and temperature ends and the mismatch samples, from the CI rehearsal of 2026-12-19: `.ci/run` on a clean clone of commit 39cfee6 with an empty HOME, which ran `signoff run` on signoff/kevco.toml and signoff/kevco_core.toml and `make channel-check` beside them. The oscillator rows, core_startup, the channel and power rows and the model's block runs use the extracted core, and the other blocks their schematics with estimated wire loads. signoff's own runs of the channel, power and agreement decks use the kit's compiled PSP model, which stopped some of them with "Timestep too small" (see Set-up), so those rows stay open in `signoff/pending` and `make channel-check` stands in for them. doc/datasheet.md has the same table with plots, written by `make datasheet` from this rehearsal.
+The table gives the worst case of each row of the specification over the corners, the supply and temperature ends and the mismatch samples, from the CI rehearsal of 2026-12-20: `.ci/run` on a clean clone of commit 51be33c with an empty HOME, which ran `signoff run` on signoff/kevco.toml and signoff/kevco_core.toml and `make channel-check` beside them. The oscillator rows, core_startup, core_linearity, the channel and power rows and the model's block runs use the merged netlist of the extracted core, and the other blocks their schematics with estimated wire loads. The oscillator rows, core_startup and core_linearity run at all five corners, and the other rows at tt, ss_cold and ff_hot. signoff's own runs of the channel, power and agreement decks use the kit's compiled PSP model, which stopped some of them with "Timestep too small" (see Set-up), so those rows stay open in `signoff/pending` and `make channel-check` stands in for them. doc/datasheet.md has the same table with plots, written by `make datasheet` from this rehearsal.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| osc_linearity (deviation from the best-fit line) | at most 1.0% of span | 0.688% | ff_hot, 1.08 V, 70 C | met, extracted core |
-| osc_linearity_mismatch (10 fixed-seed samples) | at most 1.0% of span | 0.332% | tt, sample 8 | met, extracted core |
-| osc_linearity_stretch | at most 0.5% of span | 0.688% | ff_hot, 1.08 V, 70 C | stretch, missed at that end only |
-| osc_fmax (frequency at 0.4 V) | at most 400 kHz | 348.9 kHz | ff_hot, 1.08 V, 0 C | met, extracted core |
-| osc_span (0.1 to 0.4 V) | at least 120 kHz | 138.8 kHz | ss_cold, 1.32 V, 70 C | met, extracted core |
-| core_linearity (kevco_core.toml, DRC and LVS clean) | at most 1.0% of span | 0.413% | ss_cold | met, extracted core |
+| osc_linearity (deviation from the best-fit line) | at most 1.0% of span | 0.684% | ff_hot, 1.08 V, 70 C | met, extracted core |
+| osc_linearity_mismatch (10 fixed-seed samples) | at most 1.0% of span | 0.350% | tt, sample 2 | met, extracted core |
+| osc_linearity_stretch | at most 0.5% of span | 0.684% | ff_hot, 1.08 V, 70 C | stretch, missed at that end only |
+| osc_fmax (frequency at 0.4 V) | at most 400 kHz | 371.7 kHz | ss_cold_bcs, 1.08 V, 0 C | met, extracted core |
+| osc_span (0.1 to 0.4 V) | at least 120 kHz | 125.5 kHz | ff_hot_wcs, 1.32 V, 70 C | met, extracted core |
+| core_linearity (kevco_core.toml, DRC and LVS clean) | at most 1.0% of span | 0.471% | ss_cold_bcs | met, extracted core |
 | core_startup (whole analog chain from a supply ramp) | at most 50 us | 2.05 us | ss_cold, 10 us ramp, 0.4 V | met, extracted core |
 | bias_startup | at most 50 us | 0.0016 us | ss_cold, 10 us ramp | met, schematic |
-| opamp_phase_margin | at least 55 deg | 84.37 deg | ss_cold, 0.4 V | met, schematic |
+| opamp_phase_margin | at least 55 deg | 84.35 deg | ff_hot, 0.4 V | met, schematic |
 | channel_midscale_tt | at most 3 counts | 0.0 counts | tt | met in signoff's own run (31, 79 and 127 counts) and in `make channel-check` |
-| channel_midscale | at most 3 counts | 1.0 counts | ss_cold and ff_hot | met in `make channel-check`; open in signoff, whose ss_cold run stopped at 81.0 us |
-| supply_power (0.4 V input) | at most 40 uW | 14.07 uW | tt | met in `make channel-check`; signoff's own run stopped at 27.5 us of its 40.5 us |
-| model_snr (SD, 1 kHz band, full-span 100 Hz sine) | at least 50 dB | 66.02 dB | tt | met, model |
-| model_sndr_stretch | at least 38 dB | 42.88 dB | ff_hot | stretch, met, model |
-| model_agreement (model against the whole channel) | at most 1.0% of span | 0.016% | ss_cold | met in `make channel-check`; signoff's own runs gave 0.0079% at tt and 0.0057% at ff_hot, and stopped at 58.5 us of the 0.1 V input at ss_cold |
+| channel_midscale | at most 3 counts | 1.0 counts | ss_cold and ff_hot | met in `make channel-check`; open in signoff, whose ss_cold run stopped at 167.0 us of the 0.25 V window |
+| supply_power (0.4 V input) | at most 40 uW | 14.06 uW | tt | met in `make channel-check`; signoff's own run stopped at 27.5 us of its 40.5 us |
+| model_snr (SD, 1 kHz band, full-span 100 Hz sine) | at least 50 dB | 63.60 dB | tt | met, model |
+| model_sndr_stretch | at least 38 dB | 42.90 dB | ff_hot | stretch, met, model |
+| model_agreement (model's FM edges against the whole channel, five inputs) | at most 1.0% of span | 0.0166% | ss_cold | met in `make channel-check`; signoff's own runs gave 0.0137% at tt and 0.0052% at ff_hot, and stopped at 40.5 us of the 0.1 V input at ss_cold |
 | logic_bench (failures of the counter testbench) | 0 | 0 | | met, RTL in Icarus |
-| logic_reset (unknown outputs after reset) | 0 | 0 | | met, RTL in Icarus |
-| flow_setup_slack (slow and fast, 5% derate) | at least 0 ns | 798.6 ns | | met, routed counter |
-| flow_hold_slack (slow and fast, 5% derate) | at least 0 ns | 0.1145 ns | fast corner, sync[0] to sync[1] | met, routed counter |
+| logic_reset (unknown outputs after reset) | 0 | 0 | | met, RTL and gate netlist in Icarus |
+| flow_setup_slack (slow and fast, 5% derate) | at least 0 ns | 798.6 ns | slow corner, sg13g2_stdcell_slow_1p08V_125C.lib, maximum RC | met, routed counter |
+| flow_hold_slack (slow and fast, 5% derate) | at least 0 ns | 0.1147 ns | fast corner, sg13g2_stdcell_fast_1p32V_m40C.lib, minimum RC | met, routed counter |
 | flow_route_violations | 0 | 0 | | met, routed counter |
 
-The model's SNR on SD was 66.02 dB at tt, 72.53 dB at ss_cold and 70.23 dB at ff_hot. The plain 256-clock count gave 45.5 to 46.7 dB, so a system that needs the modulator's SNR must decimate SD with a sinc-squared filter. The model's control-current noise is an estimate from .noise with the ring held (see the design note on the control-current noise estimate).
+The model's SNR on SD was 63.60 dB at tt, 64.89 dB at ss_cold and 64.99 dB at ff_hot, with its control-current noise taken from the ring sinks' gate line NB (304 pA rms in band at tt, an estimate from .noise with the ring held, see the design note on the control-current noise estimate). The plain 256-clock count gave 45.0 to 46.4 dB, so a system that needs the modulator's SNR must decimate SD with a sinc-squared filter.
 
-The window counts of `make channel-check` in the same rehearsal are below. Each COUNT equalled the ones of SD and the FM edges that those bits cover. The window after a 1 us reset pulse at ss_cold and 0.1 V counted 31, the same as the window from rest. signoff's own runs with the kit's model counted the same at tt and ff_hot, and stopped at 81.0 us of the 0.1 V window at ss_cold.
+The supply sets the gain. osc_sweep's supply steps at 0.25 V give -98 to -118 %/V at the five corners' own supplies (kevco_core.toml) and -98 to -132 %/V over every supply and temperature end (kevco.toml), against -76 to -93 %/V from 1/VDD. At tt, supply noise of 1.17 mV rms in the 1 kHz band alone limits the SNR to 50 dB, and 0.24 mV rms equals the modulator's own noise and takes 3 dB off its SNR, so you must keep the supply's noise in the band well below these figures.
 
-| Corner | 0.1 V | 0.25 V | 0.4 V | Midscale error |
-|---|---|---|---|---|
-| tt | 31 | 79 | 127 | 0.0 counts |
-| ss_cold | 31 | 79 | 125 | 1.0 counts |
-| ff_hot | 32 | 80 | 130 | 1.0 counts |
+The window counts of `make channel-check` in the same rehearsal are below. Each COUNT equalled the ones of SD and the FM edges that those bits cover, and the model's first window counted the same at every input. The window after a 1 us reset pulse at ss_cold and 0.1 V counted 31, the same as the window from rest. signoff's own runs with the kit's model counted the same at tt and ff_hot, and stopped at 167.0 us of the 0.25 V window at ss_cold.
+
+| Corner | 0.1 V | 0.25 V | 0.4 V | Midscale error | Agreement, five inputs |
+|---|---|---|---|---|---|
+| tt | 31 | 79 | 127 | 0.0 counts | 0.0141% of span |
+| ss_cold | 31 | 79 | 125 | 1.0 counts | 0.0166% of span |
+| ff_hot | 32 | 80 | 130 | 1.0 counts | 0.0034% of span |
 
 The op-amp loop's unity-gain frequency and DC loop gain, and osc_sweep's supply sensitivity, are printed by their benches as well. Every open item and its reason is in `signoff/pending`.
 
