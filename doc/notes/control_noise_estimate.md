@@ -35,7 +35,7 @@ These come from the block runs of `signoff sim signoff/kevco.toml snr --corner C
 | ss_cold | 1.153 uA | 4.613 uA/V | 95.3 pA rms | 167.4 pA rms | 296.4 pA rms | 63.1 and 4.46 pA/rtHz |
 | ff_hot | 1.392 uA | 5.566 uA/V | 121.6 pA rms | 187.3 pA rms | 311.0 pA rms | 66.0 and 4.72 pA/rtHz |
 
-At tt, 304.1 pA rms is 60.2 uV rms at the input, and NB itself carries 12.7 uV rms. The same runs gave snr_db of 62.46 (tt), 65.18 (ss_cold) and 65.46 (ff_hot), against 50 dB.
+At tt, 304.1 pA rms is 60.2 uV rms at the input, and NB itself carries 12.7 uV rms. The same runs gave snr_db of 62.46 (tt), 65.18 (ss_cold) and 65.46 (ff_hot), against 50 dB, with the model of that commit. With the model that times its FM edges, the CI rehearsal at commit 51be33c gave the same noise figures and snr_db of 63.60 (tt), 64.89 (ss_cold) and 64.99 (ff_hot).
 
 Flicker noise dominates the band. A scratch run of the deck at tt on the schematic core, with the per-device totals of the NB analysis printed, split the 60.2 uV as follows (the terms add as powers):
 

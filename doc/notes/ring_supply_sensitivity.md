@@ -2,7 +2,7 @@
 
 ## Symptom
 
-The transfer was first stated as f proportional to VIN / (R C VDD). The ring's frequency falls faster with supply than that. osc_sweep's supply steps of ±10 mV at 0.25 V give -98 to -117 %/V over the corners, against -76 to -93 %/V for 1/VDD at 1.32 and 1.08 V. The ring also runs faster on slow MOS, so the MOS corner sets the gain as well as R, C and VDD.
+The transfer was first stated as f proportional to VIN / (R C VDD). The ring's frequency falls faster with supply than that. osc_sweep's supply steps of ±10 mV at 0.25 V gave -98 to -118 %/V at the five corners' own supplies, and -98 to -132 %/V over every supply and temperature end, in the CI rehearsal at commit 51be33c, against -76 to -93 %/V for 1/VDD at 1.32 and 1.08 V. The ring also runs faster on slow MOS, so the MOS corner sets the gain as well as R, C and VDD.
 
 ## Cause
 
@@ -21,7 +21,7 @@ Two effects add up.
 
 Together they give -118 %/V at tt, where osc_sweep on the extracted core gives -117 %/V. The same deck at ss_cold and ff_hot gives -115 %/V at both, with the sag growing from 9% to 14% and from 12% to 22% over the step.
 
-The MOS corner's own effect was not taken apart in this run. With bcs resistors and capacitors at 1.08 V and 0 C, osc_sweep gives 371.7 kHz at 0.4 V on ss MOS and 348.9 kHz on ff MOS.
+The MOS corner's own effect was not taken apart in this run. With bcs resistors and capacitors at 1.08 V and 0 C, osc_sweep of kevco.toml gave 371.7 kHz at 0.4 V on ss MOS and 348.6 kHz on ff MOS, in the CI rehearsal at commit 51be33c.
 
 ## Fix
 
