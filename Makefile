@@ -76,7 +76,7 @@ $(EXTRACTED): $(LAYOUT) circuits/kevco_osc_core.spice circuits/kevco_mirror.spic
 	signoff extract -D merged= signoff/kevco_core.toml kevco_osc_core
 	test -s $(EXTRACTED)
 
-# Magic's netlist with each device's fingers merged, which kevco.toml and the step-limited runs simulate
+# Magic's netlist with each device's fingers merged, which both signoff configurations and the step-limited runs simulate
 $(MERGED): $(EXTRACTED) kevco/merge.py
 	$(PYTHON) -m kevco.merge $(EXTRACTED) $(MERGED)
 
