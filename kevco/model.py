@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import counts, posts, spice
+from . import counts, posts, spectrum, spice
 
 ROOT = spice.ROOT
 SWEEP = ROOT / "benches/osc_sweep.sp"
@@ -195,16 +195,11 @@ def fm_periods(text, where, least_periods=LEAST_MODEL_PERIODS):
 
 
 def first_count(path):
-    """COUNT of the first window in a model bench count file."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path} is missing")
-    lines = path.read_text().split()
-    if not lines:
-        raise ModelError(f"{path} holds no window")
-    if not re.fullmatch(r"\d+", lines[0]) or int(lines[0]) >= 1 << counts.COUNT_BITS:
-        raise ModelError(f"{path}: the first window's count {lines[0]!r} is not a 9-bit count")
-    return int(lines[0])
+    """COUNT of the first window in a model bench count file, read as the snr bench reads it."""
+    try:
+        return int(spectrum.read_counts(path, 1)[0])
+    except spectrum.SpectrumError as error:
+        raise ModelError(str(error)) from None
 
 
 def fm_frequency(path, least_periods=6):
