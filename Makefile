@@ -16,6 +16,16 @@ MERGED := build/extracted/kevco_osc_core_merged.spice
 OSDI := build/osdi/psp103.osdi
 PSP_SOURCE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/verilog-a/psp103
 
+# $(call limited,CPU_SECONDS) runs the command after it under that CPU limit and a wall-time
+# limit of four times as much, which stops a tool that hangs without using CPU time.
+limited = timeout --kill-after=10 $$(( 4 * $(1) + 60 )) prlimit --cpu=$(1) --
+
+# $(call failed,TOOL,LOG) names the tool that failed or ran past a limit and shows its log
+failed = { code=$$?; echo "$(1) failed with exit code $$code$$(test $$code = 124 && echo ', at its wall-time limit'); last lines of $(2):"; tail -20 $(2); exit 1; }
+
+# A recipe that fails leaves no target behind, such as a half-written OSDI file
+.DELETE_ON_ERROR:
+
 .PHONY: all build venv tables cosim cells osdi layout layout-png channel channel-check sndr datasheet test clean
 
 # Every recipe, and the posts that signoff starts from them, finds the venv's python3 first.
@@ -40,19 +50,21 @@ tables: venv
 cosim: $(COSIM)
 $(COSIM): $(RTL) rtl/kevco_decimator_cosim.sv
 	rm -rf build/cosim && mkdir -p build/cosim
-	cd build/cosim && ngspice -b vlnggen ../../rtl/kevco_decimator_cosim.sv ../../$(RTL) > vlnggen.log 2>&1 || (tail -20 vlnggen.log; false)
+	cd build/cosim && $(call limited,600) ngspice -b vlnggen ../../rtl/kevco_decimator_cosim.sv ../../$(RTL) > vlnggen.log 2>&1 \
+	    || $(call failed,ngspice vlnggen with Verilator,build/cosim/vlnggen.log)
 	test -f build/cosim/_obj_dir/Vlng__ALL.a || (tail -20 build/cosim/vlnggen.log; false)
-	cd build/cosim && g++ --shared _obj_dir/verilator_shim.o _obj_dir/verilated.o _obj_dir/verilated_threads.o \
+	cd build/cosim && $(call limited,120) g++ --shared _obj_dir/verilator_shim.o _obj_dir/verilated.o _obj_dir/verilated_threads.o \
 	    _obj_dir/Vlng__ALL.a -pthread -lpthread -latomic -o kevco_decimator.so
 	@echo "cosim: built $(COSIM)"
 
 cells: $(CELLS)
 $(CELLS): $(RTL) kevco/netlist.py | $(VENV)/ready
 	mkdir -p build/netlist
-	TMPDIR=/tmp yosys -q -l build/netlist/yosys.log -p "read_slang $(RTL); synth -top kevco_decimator -flatten; \
+	TMPDIR=/tmp $(call limited,120) yosys -q -l build/netlist/yosys.log -p "read_slang $(RTL); synth -top kevco_decimator -flatten; \
 	    dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); \
 	    hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean -purge; \
-	    stat -liberty $(LIBERTY); write_json build/netlist/kevco_decimator.json"
+	    stat -liberty $(LIBERTY); write_json build/netlist/kevco_decimator.json" > build/netlist/yosys.out 2>&1 \
+	    || $(call failed,yosys,build/netlist/yosys.log)
 	$(PYTHON) -m kevco.netlist build/netlist/kevco_decimator.json $(STDCELL)/spice/sg13g2_stdcell.spice $(CELLS)
 
 # The kit's PSP 103.6 with Newton step limiting, loaded in place of the kit's
@@ -63,8 +75,8 @@ $(OSDI): patches/psp103_limit.patch
 	rm -rf build/osdi && mkdir -p build/osdi
 	cp -r $(PSP_SOURCE) build/osdi/src && chmod -R u+w build/osdi/src
 	patch -d build/osdi/src -p1 --no-backup-if-mismatch < patches/psp103_limit.patch
-	openvaf-r -D__NGSPICE__ --target_cpu generic -o $(OSDI) build/osdi/src/psp103.va > build/osdi/openvaf.log 2>&1 \
-	    || (tail -30 build/osdi/openvaf.log; rm -f $(OSDI); false)
+	$(call limited,900) openvaf-r -D__NGSPICE__ --target_cpu generic -o $(OSDI) build/osdi/src/psp103.va > build/osdi/openvaf.log 2>&1 \
+	    || $(call failed,openvaf-r,build/osdi/openvaf.log)
 	test -s $(OSDI)
 	@echo "osdi: built $(OSDI)"
 
@@ -73,7 +85,9 @@ layout: $(EXTRACTED) $(MERGED)
 $(LAYOUT): layout/kevco_osc_core.py | $(VENV)/ready
 	$(PYTHON) layout/kevco_osc_core.py $(LAYOUT)
 $(EXTRACTED): $(LAYOUT) circuits/kevco_osc_core.spice circuits/kevco_mirror.spice circuits/kevco_ring.spice circuits/kevco_restorer.spice
-	signoff extract -D merged= signoff/kevco_core.toml kevco_osc_core
+	mkdir -p build/extracted
+	$(call limited,600) signoff extract -D merged= signoff/kevco_core.toml kevco_osc_core > build/extracted/extract.log 2>&1 \
+	    || $(call failed,signoff extract with Magic and Netgen,build/extracted/extract.log)
 	test -s $(EXTRACTED)
 
 # Magic's netlist with each device's fingers merged, which both signoff configurations and the step-limited runs simulate
@@ -86,7 +100,7 @@ layout-png: $(LAYOUT) venv
 channel: cosim osdi layout
 	$(PYTHON) -m kevco.channel --corner $(CORNER) --vin $(VIN)
 
-# Stands in for the channel and power rows, which signoff can run only with the kit's
+# Stands in for the 'tool:' rows of signoff/pending, which signoff can run only with the kit's
 # psp103.osdi, whose flip-flops stop ngspice within a window.
 channel-check: cosim cells osdi layout
 	$(PYTHON) -m kevco.check $(if $(JOBS),-j $(JOBS))

@@ -10,6 +10,7 @@ from . import agreement, counts, linefit, model, posts, spice
 
 ROOT = spice.ROOT
 LIMITS = ROOT / "signoff/kevco.limits.toml"
+PENDING = ROOT / "signoff/pending"
 OUT = ROOT / "build/channel-check"
 CHANNEL = ROOT / "benches/channel.sp"
 POWER = ROOT / "benches/power.sp"
@@ -17,7 +18,10 @@ RESET = ROOT / "benches/channel_reset.sp"
 AGREEMENT = agreement.DECK
 RESET_CORNER, RESET_INPUT = "ss_cold", 0.1
 
-# CPU limits that only catch a run that hangs; a window takes 15 to 30 CPU-min and the power deck about 35
+# The bench that this check runs for each figure of a row that it can stand in for
+BENCHES = {"channel.mid_error_counts": "channel", "power.power_uw": "power", "agreement.freq_error_pct": "agreement"}
+
+# CPU limits that only catch a run that hangs; a window takes 5 to 20 CPU-min and the power deck up to 30
 WINDOW_CPU_MINUTES = 90
 POWER_CPU_MINUTES = 120
 AGREEMENT_CPU_MINUTES = 40
@@ -30,13 +34,28 @@ class CheckError(RuntimeError):
     """A run or a post of the check failed."""
 
 
-def rows():
-    """{row name: row} of the locked rows that this check stands in for."""
-    found = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
-    wanted = ("channel_midscale_tt", "channel_midscale", "supply_power", "model_agreement")
-    if missing := [name for name in wanted if name not in found]:
-        raise CheckError(f"the locked limits have no row {', '.join(missing)}")
-    return {name: found[name] for name in wanted}
+def tool_rows(pending=PENDING, limits=LIMITS):
+    """The locked rows of signoff/kevco.toml that the 'tool:' rows of the pending list name.
+
+    signoff cannot judge these rows, so this check stands in for each of them. A 'tool:' row that
+    names anything else has no stand-in here and is refused, so that it cannot pass unjudged."""
+    locked = {row["name"]: row for row in tomllib.loads(limits.read_text())["spec"]}
+    found = []
+    for number, line in enumerate(pending.read_text().splitlines(), 1):
+        words = line.split(None, 1)
+        if not words or words[0].startswith("#") or len(words) < 2 or not words[1].startswith("tool:"):
+            continue
+        key = words[0].split(":")
+        if len(key) != 3 or key[:2] != ["kevco", "spec"] or key[2] not in locked:
+            raise CheckError(f"{pending.name} line {number}: the 'tool:' row {words[0]} names no locked row of "
+                             f"signoff/kevco.toml, so no run of this check stands in for it")
+        row = locked[key[2]]
+        if row.get("figure") not in BENCHES:
+            raise CheckError(f"{pending.name} line {number}: the 'tool:' row {words[0]} has the figure "
+                             f"{row.get('figure')}, which no run of this check gives")
+        if row not in found:
+            found.append(row)
+    return found
 
 
 def corner_names(row):
@@ -50,6 +69,12 @@ def corner_names(row):
     return list(corners)
 
 
+def bench_corners(rows, bench):
+    """The corners of every row whose figure the bench gives, each once."""
+    found = [corner for row in rows if BENCHES[row["figure"]] == bench for corner in corner_names(row)]
+    return list(dict.fromkeys(found))
+
+
 def between_inputs():
     """The agreement inputs that no channel window runs."""
     return [vin for vin in agreement.INPUTS if round(vin, 6) not in {round(other, 6) for other in agreement.WINDOW_INPUTS}]
@@ -59,7 +84,17 @@ def by_supply(corners):
     return sorted(corners, key=lambda name: -spice.corner(name)["vdd"])
 
 
-def jobs(table):
+def windows(rows):
+    """(corner, input) of every channel window: all three inputs at each corner of a channel or
+    agreement row, and the reset-pulse window's reference at its own corner and input."""
+    corners = by_supply(dict.fromkeys(bench_corners(rows, "channel") + bench_corners(rows, "agreement")))
+    found = [(corner, vin) for corner in corners for vin in reversed(posts.CHANNEL_INPUTS)]
+    if (RESET_CORNER, RESET_INPUT) not in found:
+        found.append((RESET_CORNER, RESET_INPUT))
+    return found
+
+
+def jobs(rows):
     """(label, deck, corner, folder, params, init, outputs, CPU minutes) of every run, longest first.
 
     The power deck takes about twice as long as a window, and the reset-pulse window and the
@@ -67,20 +102,19 @@ def jobs(table):
     agreement runs stop after six FM periods, under half a window, and the block runs hold no
     clocked flip-flop, so they go last."""
     found = []
-    for corner in corner_names(table["supply_power"]):
+    for corner in bench_corners(rows, "power"):
         found.append((f"power {corner}", POWER, corner, OUT / f"power_{corner}", {}, [], ["power.txt"], POWER_CPU_MINUTES))
     found.append((f"reset pulse {RESET_CORNER} {RESET_INPUT:g} V", RESET, RESET_CORNER, OUT / "channel_reset", {}, [],
                   ["channel_reset.txt"], WINDOW_CPU_MINUTES))
-    corners = list(dict.fromkeys(corner_names(table["channel_midscale"]) + corner_names(table["channel_midscale_tt"])))
-    for corner in by_supply(corners):
-        for vin in reversed(posts.CHANNEL_INPUTS):
-            found.append((f"channel {corner} {vin:g} V", CHANNEL, corner, OUT / f"channel_{corner}_{vin:g}", {},
-                          [f"set inputs = ( {vin:g} )"], [f"channel_{vin:g}.txt"], WINDOW_CPU_MINUTES))
-    for corner in by_supply(corner_names(table["model_agreement"])):
+    for corner, vin in windows(rows):
+        found.append((f"channel {corner} {vin:g} V", CHANNEL, corner, OUT / f"channel_{corner}_{vin:g}", {},
+                      [f"set inputs = ( {vin:g} )"], [f"channel_{vin:g}.txt"], WINDOW_CPU_MINUTES))
+    agreement_corners = bench_corners(rows, "agreement")
+    for corner in by_supply(agreement_corners):
         for vin in between_inputs():
             found.append((f"agreement {corner} {vin:g} V", AGREEMENT, corner, agreement_folder(corner, vin), {},
                           [f"set inputs = ( {vin:g} )"], [f"agreement_{vin:g}.txt"], AGREEMENT_CPU_MINUTES))
-    for corner in corner_names(table["model_agreement"]):
+    for corner in agreement_corners:
         found.append((f"model block runs {corner}", None, corner, OUT / f"blocks_{corner}", {}, [], [], None))
     return found
 
@@ -168,17 +202,37 @@ def reset_pulse(rest_count, vdd):
     return same
 
 
+def judge_row(row, corner, fitted):
+    """Misses of one row at one corner, judged from this check's runs."""
+    vdd = spice.corner(corner)["vdd"]
+    bench = BENCHES[row["figure"]]
+    if bench == "channel":
+        _, value = channel_corner(corner, vdd)
+        return [] if judge(row, value, corner) else [f"{row['name']} at {corner}"]
+    if bench == "power":
+        return [] if judge(row, power_corner(corner, vdd), corner) else [f"{row['name']} at {corner}"]
+    if corner not in fitted:
+        raise CheckError(f"the model's block runs at {corner} gave no parameters")
+    value, runs = agreement_corner(corner, fitted[corner])
+    misses = [] if judge(row, value, corner) else [f"{row['name']} at {corner}"]
+    return misses + [f"first-window count at {corner}, {vin:g} V" for vin in first_windows(corner, runs, vdd)]
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Run the channel and power decks with the step-limited PSP build.")
+    parser = argparse.ArgumentParser(description="Run the channel and power decks with the step-limited PSP build "
+                                     "for every 'tool:' row of the pending list.")
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--pending", type=lambda text: ROOT / text, default=PENDING, help="the pending list")
     args = parser.parse_args(argv)
     try:
-        table = rows()
-        every = jobs(table)
-    except (CheckError, spice.SpiceError, OSError) as problem:
+        rows = tool_rows(args.pending)
+        every = jobs(rows)
+    except (CheckError, spice.SpiceError, OSError, tomllib.TOMLDecodeError) as problem:
         print(f"channel-check: could not plan the runs: {problem}", file=sys.stderr)
         print("channel-check: 0 missed, 1 failed to run or read: CHANNEL-CHECK FAIL")
         return 1
+    names = ", ".join(f"{row['name']} ({', '.join(corner_names(row))})" for row in rows) or "none"
+    print(f"channel-check: stands in for the 'tool:' rows {names}", flush=True)
     print(f"channel-check: {len(every)} runs, {args.jobs} at a time", flush=True)
 
     # Run every deck
@@ -194,36 +248,13 @@ def main(argv=None):
 
     # Judge the rows
     missed = []
-    for corner in corner_names(table["channel_midscale"]):
-        vdd = spice.corner(corner)["vdd"]
-        try:
-            _, error = channel_corner(corner, vdd)
-        except (posts.PostError, counts.WaveformError, linefit.FitError, OSError) as problem:
-            failures.append(f"channel at {corner}: {problem}")
-            continue
-        for name in ("channel_midscale_tt", "channel_midscale"):
-            if corner in corner_names(table[name]) and not judge(table[name], error, corner):
-                missed.append(f"{name} at {corner}")
-    for corner in corner_names(table["supply_power"]):
-        try:
-            value = power_corner(corner, spice.corner(corner)["vdd"])
-        except (posts.PostError, counts.WaveformError, CheckError, OSError) as problem:
-            failures.append(f"power at {corner}: {problem}")
-            continue
-        if not judge(table["supply_power"], value, corner):
-            missed.append(f"supply_power at {corner}")
-    for corner in corner_names(table["model_agreement"]):
-        if corner not in fitted:
-            continue
-        try:
-            error, runs = agreement_corner(corner, fitted[corner])
-            misses = first_windows(corner, runs, spice.corner(corner)["vdd"])
-        except (agreement.AgreementError, model.ModelError, counts.WaveformError, OSError) as problem:
-            failures.append(f"agreement at {corner}: {problem}")
-            continue
-        if not judge(table["model_agreement"], error, corner):
-            missed.append(f"model_agreement at {corner}")
-        missed += [f"first-window count at {corner}, {vin:g} V" for vin in misses]
+    for row in rows:
+        for corner in corner_names(row):
+            try:
+                missed += judge_row(row, corner, fitted)
+            except (CheckError, agreement.AgreementError, model.ModelError, posts.PostError, counts.WaveformError,
+                    linefit.FitError, OSError) as problem:
+                failures.append(f"{row['name']} at {corner}: {problem}")
     try:
         vdd = spice.corner(RESET_CORNER)["vdd"]
         if not reset_pulse(posts.channel_window(window_file(RESET_CORNER, RESET_INPUT), vdd, RESET_INPUT), vdd):

@@ -5,9 +5,10 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
+
+from . import tools
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
@@ -16,6 +17,10 @@ DESIGN = "kevco_decimator"
 PLATFORM = "ihp-sg13g2"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 TAIL_LINES = 40
+
+# Limits of each flow step and timing run; the whole flow takes about 2 CPU-min
+STEP_CPU_SECONDS = 1200
+STEP_WALL_SECONDS = 2400
 
 STAGES = [
     ("synthesis", "synth"),
@@ -187,16 +192,22 @@ def tail(path, lines=TAIL_LINES):
 
 
 def run_logged(command, log_path, cwd, env=None):
-    with open(log_path, "a") as log:
-        log.write(f"\n$ {' '.join(str(word) for word in command)}\n")
-        log.flush()
-        result = subprocess.run(command, cwd=cwd, env=env, stdout=log, stderr=subprocess.STDOUT)
+    """Run command under CPU and wall-time limits, and add its output to the log."""
+    step_log = Path(log_path).with_suffix(".step.log")
+    try:
+        result = tools.run(command, cwd, step_log, STEP_CPU_SECONDS, STEP_WALL_SECONDS, env=env)
+    except tools.ToolError as error:
+        raise FlowError(str(error)) from error
+    finally:
+        with open(log_path, "a") as log:
+            log.write(f"\n$ {' '.join(str(word) for word in command)}\n")
+            log.write(step_log.read_text(errors="replace") if step_log.is_file() else "")
     return result.returncode
 
 
 def run_flow(work, log_path):
     flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
-    env = dict(os.environ, FLOW_HOME=flow_home)
+    env = dict(tools.yosys_environment(), FLOW_HOME=flow_home)
     for stage, target in STAGES:
         print(f"flow: {stage}", flush=True)
         command = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",

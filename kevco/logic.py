@@ -4,11 +4,10 @@ import argparse
 import dataclasses
 import os
 import re
-import resource
-import signal
-import subprocess
 import sys
 from pathlib import Path
+
+from . import tools
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl/kevco_decimator.sv"
@@ -91,43 +90,26 @@ def unjudged(texts):
 
 
 def run(command, folder, log, cpu_seconds, relay=False, env=None):
-    """(output, CPU seconds) of command, run under a CPU limit."""
-
-    # Limit CPU time, not wall time, so that a loaded machine gives the same verdict. The
-    # limit is set in the child before exec, so that iverilog's own children inherit it.
-    def limit():
-        resource.setrlimit(resource.RLIMIT_CPU, (int(cpu_seconds), int(cpu_seconds) + 10))
-
+    """(output, CPU seconds) of command, run under CPU and wall-time limits."""
     label = Path(command[0]).name
     try:
-        process = subprocess.Popen(command, cwd=folder, env=env, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, text=True, errors="replace", preexec_fn=limit)
-    except OSError as error:
-        raise LogicError(f"{label} does not start: {error}") from error
-    lines = []
-    with open(log, "w") as file:
-        for line in process.stdout:
-            file.write(line)
-            lines.append(line)
-            if relay and not NUMBER_LINE.search(line):
-                print(line, end="", flush=True)
-    process.stdout.close()
-    _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    used = usage.ru_utime + usage.ru_stime
-    text = "".join(lines)
+        result = tools.run(command, folder, log, cpu_seconds, env=env)
+    except tools.ToolError as error:
+        raise LogicError(str(error)) from error
+    text = result.text
+    if relay:
+        for line in text.splitlines():
+            if not NUMBER_LINE.search(line):
+                print(line, flush=True)
 
     # Check the exit and the log
-    # Only the CPU limit sends SIGXCPU, and its hard limit sends SIGKILL.
-    if process.returncode == -signal.SIGXCPU or (process.returncode == -signal.SIGKILL and used >= cpu_seconds):
-        raise LogicError(f"{label} stopped at its limit of {cpu_seconds:g} CPU-s; see {log}")
     errors = [line.strip() for line in text.splitlines() if ERROR.search(line)]
     if errors:
         raise LogicError(f"{label}: {errors[0]}; see {log}")
-    if process.returncode:
+    if result.returncode:
         last = [line.strip() for line in text.splitlines() if line.strip()][-1:]
-        raise LogicError(f"{label}: exit code {process.returncode}{', ' + last[0] if last else ''}; see {log}")
-    return text, used
+        raise LogicError(f"{label}: exit code {result.returncode}{', ' + last[0] if last else ''}; see {log}")
+    return text, result.cpu_seconds
 
 
 def kit():
@@ -151,7 +133,7 @@ def synthesize(rtl, folder, cpu_seconds=CPU_SECONDS):
               "hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean -purge; "
               f"write_verilog -noattr -noexpr {netlist}")
     _, used = run(["yosys", "-q", "-p", script], folder, folder / f"{rtl.stem}_yosys.log", cpu_seconds,
-                  env=dict(os.environ, TMPDIR=str(folder)))
+                  env=tools.yosys_environment())
     if not netlist.is_file() or "sg13g2_" not in netlist.read_text():
         raise LogicError(f"yosys wrote no netlist in the kit's cells at {netlist}")
     return netlist, used

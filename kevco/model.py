@@ -4,14 +4,12 @@ import dataclasses
 import math
 import os
 import re
-import resource
 import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from . import counts, posts, spectrum, spice
+from . import counts, posts, spectrum, spice, tools
 
 ROOT = spice.ROOT
 SWEEP = ROOT / "benches/osc_sweep.sp"
@@ -26,6 +24,7 @@ LOW_INPUT, HIGH_INPUT = 0.1, 0.4
 SWEEP_CPU_MINUTES = 20
 NOISE_CPU_MINUTES = 2
 MODEL_CPU_SECONDS = 300
+COMPILE_CPU_SECONDS = 60
 LEAST_MODEL_PERIODS = 6
 LEVEL = 0.6
 NUMBER = posts.NUMBER
@@ -167,17 +166,21 @@ def simulate(parameters, folder, clocks=RECORD_CLOCKS, fin=0.0, middle=0.25, amp
     binary = folder / "model.vvp"
     binary.unlink(missing_ok=True)
     defines = [f"-P{TOP}.{name}={value!r}" for name, value in parameters.defines(seed).items()]
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", TOP, *defines, "-o", str(binary), *map(str, sources)],
-                              capture_output=True, text=True)
+    try:
+        compiled = tools.run(["iverilog", "-g2012", "-s", TOP, *defines, "-o", str(binary), *map(str, sources)], folder,
+                             folder / "compile.log", COMPILE_CPU_SECONDS)
+    except tools.ToolError as error:
+        raise ModelError(str(error)) from error
     if compiled.returncode or not binary.is_file():
-        raise ModelError(f"iverilog failed: {(compiled.stdout + compiled.stderr).strip()[-400:]}")
+        raise ModelError(f"iverilog failed: {compiled.text.strip()[-400:]}")
     sd, record = folder / "sd.txt", folder / "counts.txt"
     arguments = [f"+clocks={clocks}", f"+fin={fin!r}", f"+middle={middle!r}", f"+amplitude={amplitude!r}",
                  f"+sd={sd}", f"+counts={record}"]
-    with open(folder / "model.log", "w") as log:
-        ran = subprocess.run(["vvp", "-n", str(binary), *arguments], stdout=log, stderr=subprocess.STDOUT,
-                             preexec_fn=lambda: resource.setrlimit(resource.RLIMIT_CPU, (MODEL_CPU_SECONDS, MODEL_CPU_SECONDS + 5)))
-    text = (folder / "model.log").read_text(errors="replace")
+    try:
+        ran = tools.run(["vvp", "-n", str(binary), *arguments], folder, folder / "model.log", MODEL_CPU_SECONDS)
+    except tools.ToolError as error:
+        raise ModelError(str(error)) from error
+    text = ran.text
     if ran.returncode or re.search(r"(?im)^(error|fatal)|model_error", text):
         raise ModelError(f"the model run failed (exit code {ran.returncode}); see {folder / 'model.log'}")
     return sd, record, fm_periods(text, folder / "model.log")

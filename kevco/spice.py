@@ -2,17 +2,14 @@
 
 import argparse
 import dataclasses
-import math
 import os
 import re
-import resource
 import shutil
-import signal
-import subprocess
 import sys
-import time
 import tomllib
 from pathlib import Path
+
+from . import tools
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff/kevco.limits.toml"
@@ -158,43 +155,25 @@ def run(deck, name, folder, model="limited", params=None, outputs=(), cpu_second
         (folder / output).unlink(missing_ok=True)
     label = f"{Path(deck).stem} at {name}, {model} build"
 
-    # Limit CPU time, not wall time, so that a loaded machine gives the same
-    # verdict. The wall limit only catches a run that hangs. wait4 gives this
-    # run's own CPU time when several run in threads.
-    wall = 4 * cpu_seconds + 60
+    # Limit CPU time, so that a loaded machine gives the same verdict, and wall time, which
+    # catches a run that hangs
     if not shutil.which("ngspice") or not shutil.which("stdbuf"):
         raise SpiceError(f"{label}: ngspice or stdbuf is not on PATH")
-    with open(folder / "run.log", "w") as log:
-        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT, env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
     try:
-        resource.prlimit(process.pid, resource.RLIMIT_CPU, (math.ceil(cpu_seconds), math.ceil(cpu_seconds) + 10))
-    except ProcessLookupError:
-        pass
-    started = time.monotonic()
-    while not (finished := os.wait4(process.pid, os.WNOHANG))[0]:
-        if time.monotonic() - started > wall:
-            process.kill()
-            os.wait4(process.pid, 0)
-            process.returncode = -signal.SIGKILL
-            raise SpiceError(f"{label}: still running after {wall:g} s of wall time; see {folder}/run.log")
-        time.sleep(0.2)
-    _, status, usage = finished
-    process.returncode = os.waitstatus_to_exitcode(status)
-    used = usage.ru_utime + usage.ru_stime
-    text = (folder / "run.log").read_text(errors="replace")
+        result = tools.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], folder, folder / "run.log", cpu_seconds,
+                           env=os.environ | {"SPICE_USERINIT_DIR": str(folder)}, name=f"ngspice ({label})")
+    except tools.ToolError as error:
+        raise SpiceError(str(error)) from error
+    text = result.text
 
     # Check the exit, the log and the outputs
-    # Only the CPU limit sends SIGXCPU, and its hard limit sends SIGKILL.
-    if process.returncode == -signal.SIGXCPU or (process.returncode == -signal.SIGKILL and used >= cpu_seconds):
-        raise SpiceError(f"{label}: stopped at its limit of {cpu_seconds:g} CPU-s; see {folder}/run.log")
     errors = [line.strip() for line in text.split("\n") if ERROR.search(line)]
-    if errors or process.returncode:
-        raise SpiceError(f"{label}: {errors[0] if errors else f'exit code {process.returncode}'}; see {folder}/run.log")
+    if errors or result.returncode:
+        raise SpiceError(f"{label}: {errors[0] if errors else f'exit code {result.returncode}'}; see {folder}/run.log")
     if missing := [output for output in outputs if not (folder / output).is_file() or not (folder / output).stat().st_size]:
         raise SpiceError(f"{label}: wrote no {', '.join(missing)}; see {folder}/run.log")
-    print(f"spice: {label} ran through in {used:.1f} CPU-s ({folder})", flush=True)
-    return Run(folder, text, used)
+    print(f"spice: {label} ran through in {result.cpu_seconds:.1f} CPU-s ({folder})", flush=True)
+    return Run(folder, text, result.cpu_seconds)
 
 
 def values(log):

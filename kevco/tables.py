@@ -2,17 +2,19 @@
 
 import argparse
 import os
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 import numpy as np
 
+from . import tools
+
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 LENGTHS_UM = (0.13, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0)
 WIDTH_UM = 10.0
 VDS = 0.6
+SWEEP_CPU_SECONDS = 120
 
 # Process and temperature of the corners; the tables take no supply
 CORNERS = {"tt": ("tt", 27.0), "ss_cold": ("ss", 0.0), "ff_hot": ("ff", 70.0)}
@@ -56,10 +58,13 @@ def sweep(device, corner, length_um, folder):
     deck = folder / f"{device}_{corner}_{length_um:g}.sp"
     deck.write_text(DECK.format(process=process, temp=temp, vds=sign * VDS, device=device, width=WIDTH_UM,
                                 length=length_um, vmax=sign * 1.2, vstep=sign * 0.01, out=out.name))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=spice_environment(),
-                          capture_output=True, text=True)
+    try:
+        done = tools.run(["ngspice", "-b", deck.name], folder, deck.with_suffix(".log"), SWEEP_CPU_SECONDS,
+                         env=spice_environment())
+    except tools.ToolError as error:
+        raise SystemExit(f"tables: {error}") from error
     if done.returncode != 0 or not out.exists():
-        raise SystemExit(f"tables: ngspice failed on {deck.name}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+        raise SystemExit(f"tables: ngspice failed on {deck.name}:\n{done.text[-2000:]}")
     data = np.loadtxt(out, skiprows=1)
     if data.ndim != 2 or data.shape[1] != 5 or len(data) < 100:
         raise SystemExit(f"tables: {out.name} has {data.shape} values, not a whole sweep")

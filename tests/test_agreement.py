@@ -299,26 +299,73 @@ def test_check_with_a_cut_window_fails(check_folder):
 
 # channel-check's plan
 
-def test_plan_runs_the_between_inputs_at_the_agreement_corners_only():
-    table = check.rows()
-    labels = [job[0] for job in check.jobs(table)]
+def pending_file(tmp_path, *rows):
+    """A pending list with one row for each (key, reason)."""
+    path = tmp_path / "pending"
+    path.write_text("# test pending list, written by tests/test_agreement.py\n" +
+                    "".join(f"{key}  {reason}\n" for key, reason in rows))
+    return path
+
+
+def labels(pending):
+    return [job[0] for job in check.jobs(check.tool_rows(pending))]
+
+
+def test_plan_of_the_project_pending_list():
+    assert labels(check.PENDING) == [
+        "power tt", "reset pulse ss_cold 0.1 V",
+        "channel ss_cold 0.4 V", "channel ss_cold 0.25 V", "channel ss_cold 0.1 V",
+        "agreement ss_cold 0.175 V", "agreement ss_cold 0.325 V", "model block runs ss_cold"]
+
+
+def test_typical_window_row_plans_the_three_typical_windows(tmp_path):
+    pending = pending_file(tmp_path, ("kevco:spec:channel_midscale_tt", "tool: stopped at tt"),
+                           ("kevco:faults:bias_no_startup", "not caught"))
+    assert labels(pending) == ["reset pulse ss_cold 0.1 V", "channel tt 0.4 V", "channel tt 0.25 V", "channel tt 0.1 V",
+                               "channel ss_cold 0.1 V"]
+
+
+def test_plan_runs_the_between_inputs_at_the_agreement_corners_only(tmp_path):
+    pending = pending_file(tmp_path, ("kevco:spec:model_agreement_tt", "tool: stopped"),
+                           ("kevco:spec:model_agreement_ss_cold", "tool: stopped"))
+    found = labels(pending)
     assert check.between_inputs() == [0.175, 0.325]
-    agreement_runs = [label for label in labels if label.startswith("agreement ")]
-    assert agreement_runs == [f"agreement {corner} {vin:g} V" for corner in ("ff_hot", "tt", "ss_cold") for vin in (0.175, 0.325)]
-    assert not [label for label in labels if "_bcs" in label or "_wcs" in label]
+    assert [label for label in found if label.startswith("agreement ")] == [
+        f"agreement {corner} {vin:g} V" for corner in ("tt", "ss_cold") for vin in (0.175, 0.325)]
+    assert [label for label in found if label.startswith("model ")] == ["model block runs tt", "model block runs ss_cold"]
+    assert not [label for label in found if "ff_hot" in label]
 
 
-def test_plan_starts_the_longest_runs_first():
-    labels = [job[0] for job in check.jobs(check.rows())]
-    kinds = [label.split()[0] for label in labels]
+def test_plan_starts_the_longest_runs_first(tmp_path):
+    pending = pending_file(tmp_path, ("kevco:spec:model_agreement_ff_hot", "tool: stopped"),
+                           ("kevco:spec:supply_power", "tool: stopped"),
+                           ("kevco:spec:channel_midscale_tt", "tool: stopped"))
+    kinds = [label.split()[0] for label in labels(pending)]
     order = ["power", "reset", "channel", "agreement", "model"]
     assert kinds == sorted(kinds, key=order.index)
+    assert set(kinds) == set(order)
 
 
-def test_agreement_runs_use_the_limited_build_on_the_drawn_core(monkeypatch):
+@pytest.mark.parametrize("key", ["kevco:spec:osc_fmax", "kevco_core:spec:core_linearity", "kevco:spec:no_such_row",
+                                 "kevco:spec:*", "kevco:spec"])
+def test_tool_row_that_no_run_stands_in_for_fails(tmp_path, key, capsys):
+    pending = pending_file(tmp_path, ("kevco:spec:supply_power", "tool: stopped"), (key, "tool: stopped"))
+    with pytest.raises(check.CheckError, match="line 3"):
+        check.tool_rows(pending)
+    assert check.main(["-j", "1", "--pending", str(pending)]) == 1
+    assert capsys.readouterr().out.strip().endswith("CHANNEL-CHECK FAIL")
+
+
+def test_rows_that_are_not_tool_rows_plan_only_the_reset_windows(tmp_path):
+    pending = pending_file(tmp_path, ("kevco:spec:supply_power", "not met: 41 uW"), ("kevco:faults:x", "tool is wrong"))
+    assert labels(pending) == ["reset pulse ss_cold 0.1 V", "channel ss_cold 0.1 V"]
+
+
+def test_agreement_runs_use_the_limited_build_on_the_drawn_core(monkeypatch, tmp_path):
     seen = {}
     monkeypatch.setattr(check.spice, "run", lambda *args, **kwargs: seen.update(args=args, kwargs=kwargs))
-    job = next(job for job in check.jobs(check.rows()) if job[0] == "agreement tt 0.175 V")
+    pending = pending_file(tmp_path, ("kevco:spec:model_agreement_tt", "tool: stopped"))
+    job = next(job for job in check.jobs(check.tool_rows(pending)) if job[0] == "agreement tt 0.175 V")
     check.simulate(job)
     assert seen["args"][:2] == (agreement.DECK, "tt") and seen["args"][3] == "limited"
     assert seen["kwargs"]["init"] == ["set inputs = ( 0.175 )"]
@@ -326,16 +373,16 @@ def test_agreement_runs_use_the_limited_build_on_the_drawn_core(monkeypatch):
 
 
 def test_row_without_its_own_corners_is_refused():
-    row = dict(check.rows()["model_agreement"])
+    row = dict(next(row for row in check.tool_rows() if row["name"] == "model_agreement_ss_cold"))
     del row["corners"]
     with pytest.raises(check.CheckError, match="lists no corners"):
         check.corner_names(row)
 
 
 def test_unreadable_plan_fails_with_the_verdict_line(monkeypatch, capsys):
-    def refused():
-        raise check.CheckError("the locked limits have no row model_agreement")
+    def refused(pending):
+        raise check.CheckError("the locked limits have no row model_agreement_ss_cold")
 
-    monkeypatch.setattr(check, "rows", refused)
+    monkeypatch.setattr(check, "tool_rows", refused)
     assert check.main(["-j", "1"]) == 1
     assert capsys.readouterr().out.strip().endswith("CHANNEL-CHECK FAIL")

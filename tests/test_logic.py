@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from kevco import logic
+from kevco import logic, tools
 
 FAULTS = logic.ROOT / "tests/faults"
 
@@ -155,3 +155,19 @@ def test_gates_need_the_kit(tmp_path, monkeypatch):
     _, gates = logic.reset_tests()
     with pytest.raises(logic.LogicError, match="PDK_ROOT is not set"):
         logic.simulate(gates, tmp_path)
+
+
+def test_counter_maps_with_term_unset_under_a_long_tmpdir(tmp_path, monkeypatch):
+    # With TERM unset and a TMPDIR of 36 characters or more, Yosys waited on ABC for good.
+    long_folder = tmp_path / ("long_temporary_folder_" * 3)
+    long_folder.mkdir()
+    monkeypatch.delenv("TERM", raising=False)
+    monkeypatch.setenv("TMPDIR", str(long_folder))
+    print(f"mapping {logic.RTL} with TERM unset and TMPDIR of {len(str(long_folder))} characters")
+    netlist, _ = logic.synthesize(logic.RTL, tmp_path, cpu_seconds=60)
+    assert "sg13g2_dfrbpq_1" in netlist.read_text()
+
+
+def test_yosys_runs_get_a_short_tmpdir(monkeypatch):
+    monkeypatch.setenv("TMPDIR", "/tmp/" + "x" * 60)
+    assert tools.yosys_environment()["TMPDIR"] == "/tmp"
