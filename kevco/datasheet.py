@@ -18,9 +18,9 @@ LIMITS = ROOT / "signoff/kevco.limits.toml"
 CORE_LIMITS = ROOT / "signoff/kevco_core.limits.toml"
 DOC = ROOT / "doc"
 CORE_ROWS = ("osc_linearity", "osc_linearity_mismatch", "osc_linearity_stretch", "osc_fmax", "osc_span", "core_startup",
-             "channel_midscale_tt", "channel_midscale", "supply_power")
+             "channel_midscale_tt", "channel_midscale_ss_cold", "channel_midscale_ff_hot", "supply_power")
 STARTUP_FROM_US = 190
-MODEL_ROWS = ("model_snr", "model_sndr_stretch", "model_agreement")
+MODEL_ROWS = ("model_snr", "model_sndr_stretch", "model_agreement_tt", "model_agreement_ss_cold", "model_agreement_ff_hot")
 LOGIC_ROWS = ("logic_bench", "logic_reset", "flow_setup_slack", "flow_hold_slack", "flow_route_violations")
 STAND_IN = re.compile(r"^channel-check: (\w+) at (\w+): ([-+0-9.eE]+) (.+?) \((at (?:most|least) [-+0-9.eE]+)\), (met|MISSED)$")
 
@@ -45,10 +45,12 @@ def locked_rows():
 
 
 def source(row, netlist):
-    if row == "model_agreement":
+    if row.startswith("model_agreement"):
         return "model against the whole channel on transistors, extracted core"
     if row in MODEL_ROWS:
         return "model, from block runs on the extracted core"
+    if row == "logic_reset":
+        return "RTL and its gate netlist in the kit's cells"
     if row in LOGIC_ROWS:
         return "RTL" if row.startswith("logic") else "routed counter"
     if netlist == "layout":
@@ -114,7 +116,7 @@ def results_table(values, stand_ins, corners, open_items=None, places=None):
             corner, (value, _, _, _) = (max if "max" in spec else min)(mine.items(), key=lambda item: item[1][0])
             met = all(figure[3] for figure in mine.values())
             why = (open_items or {}).get(spec["name"], "").split(",")[0] or f"no figure at {', '.join(missing)}"
-            lines.append(f"| {spec['name']} | {limit} | {value:.4g} | {corner} | step-limited PSP build, extracted core | "
+            lines.append(f"| {spec['name']} | {limit} | {value:.4g} {spec['unit']} | {corner} | step-limited PSP build, extracted core | "
                          f"{'met' if met else 'missed'} in make channel-check; signoff's row with the kit's model: {why} |")
         elif entries:
             pick = worst(spec, entries)
@@ -122,7 +124,7 @@ def results_table(values, stand_ins, corners, open_items=None, places=None):
             met = value <= spec["max"] if "max" in spec else value >= spec["min"]
             gap = f"; no figure at {', '.join(missing)}" if missing else ""
             where = (places or {}).get(spec["name"], pick["where"])
-            lines.append(f"| {spec['name']} | {limit} | {value:.4g} | {where} | {source(spec['name'], pick['netlist'])} "
+            lines.append(f"| {spec['name']} | {limit} | {value:.4g} {spec['unit']} | {where} | {source(spec['name'], pick['netlist'])} "
                          f"| {'met' if met else 'missed'}{stretch}{gap} |")
         else:
             lines.append(f"| {spec['name']} | {limit} | | | | no figure in this run |")

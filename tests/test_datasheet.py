@@ -63,7 +63,7 @@ def test_stand_in_lines_of_the_check_log(tmp_path):
 def test_a_corner_without_a_figure_is_named(monkeypatch):
     monkeypatch.setattr(datasheet, "locked_rows", lambda: [{"name": "r", "max": 3, "unit": "counts"}])
     table = datasheet.results_table(entries(("tt", 1.0)), {}, ["tt", "ss_cold"])
-    assert "| r | at most 3 counts | 1 | tt | extracted core | met; no figure at ss_cold |" in table
+    assert "| r | at most 3 counts | 1 counts | tt | extracted core | met; no figure at ss_cold |" in table
 
 
 def test_slack_rows_name_their_liberty_corner(tmp_path):
