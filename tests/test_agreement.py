@@ -12,17 +12,18 @@ from kevco import agreement, check, counts, model
 CASES = model.ROOT / "tests/cases"
 FAULTS = model.ROOT / "tests/faults"
 RECORDED = CASES / "agreement_tt.txt"
+RECORDED_SS_COLD = CASES / "agreement_ss_cold.txt"
 FAST_CLOCKS = 1 << 12
 
 
-def recorded():
-    """(Parameters, {input: transistor frequency}, {input: channel count}) of the recorded tt run."""
-    lines = [line.split() for line in RECORDED.read_text().splitlines()[1:] if line.strip()]
+def recorded(path=RECORDED, corner="tt"):
+    """(Parameters, {input: transistor frequency}, {input: channel count}) of a recorded run."""
+    lines = [line.split() for line in path.read_text().splitlines()[1:] if line.strip()]
     rows = {}
     for tag, *values in lines:
         rows.setdefault(tag, []).append([float(value) for value in values])
     (cubic,), ((duty, rest),), ((density, transconductance),) = rows["model_cubic"], rows["model_shape"], rows["model_noise"]
-    parameters = model.Parameters("tt", tuple(cubic), duty, rest, density, transconductance,
+    parameters = model.Parameters(corner, tuple(cubic), duty, rest, density, transconductance,
                                   density * math.sqrt(model.BAND_HZ[1] - model.BAND_HZ[0]))
     transistors = {vin: frequency for vin, frequency in rows["transistor_frequency"]}
     channel = {vin: int(count) for vin, count in rows["channel_count"]}
@@ -116,8 +117,9 @@ def test_missing_or_garbled_counts_fail(modelled):
 
 # The model from a recorded block run against the recorded transistors
 
-def test_recorded_case_says_where_it_comes_from():
+def test_recorded_cases_say_where_they_come_from():
     assert RECORDED.read_text().splitlines()[0].startswith("# Copied from the log of `signoff sim")
+    assert RECORDED_SS_COLD.read_text().splitlines()[0].startswith("# Copied from the log of `make channel-check`")
 
 
 def test_model_agrees_with_the_recorded_transistors(tmp_path):
@@ -156,6 +158,22 @@ def test_model_without_its_xor_fails_only_the_count_comparison(tmp_path):
     # 0.4 V the ring runs near a quarter of the clock rate, where that is also the number of
     # edges, so only the lower inputs show the fault.
     assert agreement.count_misses({vin: runs[vin].first_count for vin in channel}, channel) == [0.1, 0.25]
+
+
+def test_count_comparison_at_ss_cold_alone_fails_a_model_without_its_xor(tmp_path):
+    # channel-check compares first-window counts only at the corners of its 'tool:' rows, today
+    # ss_cold alone, so a counting fault must show there.
+    parameters, transistors, channel = recorded(RECORDED_SS_COLD, "ss_cold")
+    runs = agreement.model_runs(parameters, tmp_path / "good", clocks=FAST_CLOCKS)
+    error = agreement.freq_error_pct({vin: run.frequency for vin, run in runs.items()}, transistors)
+    print(f"freq_error_pct at ss_cold {error:.4f}")
+    assert error < 0.1
+    assert agreement.count_misses({vin: runs[vin].first_count for vin in channel}, channel) == []
+    sources = patched_sources(tmp_path / "tree", "model_no_xor.patch")
+    print("running the ss_cold model without its XOR")
+    runs = agreement.model_runs(parameters, tmp_path / "runs", clocks=FAST_CLOCKS, sources=sources)
+    print("first windows without the XOR:", {vin: runs[vin].first_count for vin in channel}, "against", channel)
+    assert agreement.count_misses({vin: runs[vin].first_count for vin in channel}, channel) == [0.1, 0.25, 0.4]
 
 
 # channel-check on files made here
