@@ -17,12 +17,14 @@ csensor vin 0 20p
 vsupply vdd 0 {vdd}
 
 * Clock and reset drivers
-* Kit buffers drive CLK and RST_N, so the channel sees a transistor source
+* Kit cells drive CLK and RST_N, so the channel sees a transistor source
 * impedance and real edges. A 1 kohm resistor into the cell inputs stopped every
-* corner with "Timestep too small" at clock edges.
+* corner with "Timestep too small" at clock edges. CLK comes from an inverter, which
+* switches one stage at each clock edge where a buffer switches two, so its source
+* pulse is inverted.
 vdrivers vdd_drivers 0 {vdd}
-vclock clock_drive 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
-xclockdrive clk clock_drive vdd_drivers 0 sg13g2_buf_1
+vclock clock_drive 0 pulse({vdd} 0 0.5u 2n 2n 0.498u 1u)
+xclockdrive clk clock_drive vdd_drivers 0 sg13g2_inv_1
 * RST_N rises at 0.2 us. A deck that sets pulse_at inside its run gets a 1 us reset pulse there.
 vreset reset_drive 0 pwl(0 0 0.2u 0 0.202u {vdd} {pulse_at} {vdd} {pulse_at+2n} 0 {pulse_at+1u} 0 {pulse_at+1.002u} {vdd})
 xresetdrive rst_n reset_drive vdd_drivers 0 sg13g2_buf_1

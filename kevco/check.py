@@ -18,6 +18,11 @@ RESET = ROOT / "benches/channel_reset.sp"
 AGREEMENT = agreement.DECK
 RESET_CORNER, RESET_INPUT = "ss_cold", 0.1
 
+# The model's first-window counts are compared with the channel's here in every case, since
+# signoff's agreement bench times FM alone, and the reset-pulse window's corner already holds
+# one of the three windows.
+COUNT_CORNER = RESET_CORNER
+
 # The bench that this check runs for each figure of a row that it can stand in for
 BENCHES = {"channel.mid_error_counts": "channel", "power.power_uw": "power", "agreement.freq_error_pct": "agreement"}
 
@@ -86,12 +91,15 @@ def by_supply(corners):
 
 def windows(rows):
     """(corner, input) of every channel window: all three inputs at each corner of a channel or
-    agreement row, and the reset-pulse window's reference at its own corner and input."""
-    corners = by_supply(dict.fromkeys(bench_corners(rows, "channel") + bench_corners(rows, "agreement")))
-    found = [(corner, vin) for corner in corners for vin in reversed(posts.CHANNEL_INPUTS)]
-    if (RESET_CORNER, RESET_INPUT) not in found:
-        found.append((RESET_CORNER, RESET_INPUT))
-    return found
+    agreement row and at the count comparison's corner, which holds the reset-pulse window's
+    reference."""
+    corners = by_supply(dict.fromkeys(bench_corners(rows, "channel") + bench_corners(rows, "agreement") + [COUNT_CORNER]))
+    return [(corner, vin) for corner in corners for vin in reversed(posts.CHANNEL_INPUTS)]
+
+
+def model_corners(rows):
+    """The corners of the model's block runs: those of the agreement rows and the count comparison."""
+    return list(dict.fromkeys(bench_corners(rows, "agreement") + [COUNT_CORNER]))
 
 
 def jobs(rows):
@@ -109,12 +117,11 @@ def jobs(rows):
     for corner, vin in windows(rows):
         found.append((f"channel {corner} {vin:g} V", CHANNEL, corner, OUT / f"channel_{corner}_{vin:g}", {},
                       [f"set inputs = ( {vin:g} )"], [f"channel_{vin:g}.txt"], WINDOW_CPU_MINUTES))
-    agreement_corners = bench_corners(rows, "agreement")
-    for corner in by_supply(agreement_corners):
+    for corner in by_supply(bench_corners(rows, "agreement")):
         for vin in between_inputs():
             found.append((f"agreement {corner} {vin:g} V", AGREEMENT, corner, agreement_folder(corner, vin), {},
                           [f"set inputs = ( {vin:g} )"], [f"agreement_{vin:g}.txt"], AGREEMENT_CPU_MINUTES))
-    for corner in agreement_corners:
+    for corner in model_corners(rows):
         found.append((f"model block runs {corner}", None, corner, OUT / f"blocks_{corner}", {}, [], [], None))
     return found
 
@@ -202,20 +209,29 @@ def reset_pulse(rest_count, vdd):
     return same
 
 
-def judge_row(row, corner, fitted):
-    """Misses of one row at one corner, judged from this check's runs."""
+def judge_row(row, corner, fitted, modelled):
+    """Misses of one row at one corner, judged from this check's runs. An agreement row keeps
+    its model runs in modelled, for the first-window counts."""
     vdd = spice.corner(corner)["vdd"]
     bench = BENCHES[row["figure"]]
     if bench == "channel":
         _, value = channel_corner(corner, vdd)
-        return [] if judge(row, value, corner) else [f"{row['name']} at {corner}"]
-    if bench == "power":
-        return [] if judge(row, power_corner(corner, vdd), corner) else [f"{row['name']} at {corner}"]
+    elif bench == "power":
+        value = power_corner(corner, vdd)
+    else:
+        if corner not in fitted:
+            raise CheckError(f"the model's block runs at {corner} gave no parameters")
+        value, modelled[corner] = agreement_corner(corner, fitted[corner])
+    return [] if judge(row, value, corner) else [f"{row['name']} at {corner}"]
+
+
+def count_corner(corner, fitted, modelled):
+    """Inputs at which the model's first window misses the channel's at corner."""
     if corner not in fitted:
         raise CheckError(f"the model's block runs at {corner} gave no parameters")
-    value, runs = agreement_corner(corner, fitted[corner])
-    misses = [] if judge(row, value, corner) else [f"{row['name']} at {corner}"]
-    return misses + [f"first-window count at {corner}, {vin:g} V" for vin in first_windows(corner, runs, vdd)]
+    runs = modelled.get(corner) or agreement.model_runs(fitted[corner], OUT / f"blocks_{corner}" / "first_windows",
+                                                        inputs=agreement.WINDOW_INPUTS)
+    return first_windows(corner, runs, spice.corner(corner)["vdd"])
 
 
 def main(argv=None):
@@ -246,15 +262,22 @@ def main(argv=None):
             elif isinstance(outcome, model.Parameters):
                 fitted[job[2]] = outcome
 
-    # Judge the rows
+    # Judge the rows, then the first windows
     missed = []
+    modelled = {}
+    judged = (CheckError, agreement.AgreementError, model.ModelError, posts.PostError, counts.WaveformError,
+              linefit.FitError, OSError)
     for row in rows:
         for corner in corner_names(row):
             try:
-                missed += judge_row(row, corner, fitted)
-            except (CheckError, agreement.AgreementError, model.ModelError, posts.PostError, counts.WaveformError,
-                    linefit.FitError, OSError) as problem:
+                missed += judge_row(row, corner, fitted, modelled)
+            except judged as problem:
                 failures.append(f"{row['name']} at {corner}: {problem}")
+    for corner in model_corners(rows):
+        try:
+            missed += [f"first-window count at {corner}, {vin:g} V" for vin in count_corner(corner, fitted, modelled)]
+        except judged as problem:
+            failures.append(f"first windows at {corner}: {problem}")
     try:
         vdd = spice.corner(RESET_CORNER)["vdd"]
         if not reset_pulse(posts.channel_window(window_file(RESET_CORNER, RESET_INPUT), vdd, RESET_INPUT), vdd):

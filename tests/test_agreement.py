@@ -284,6 +284,19 @@ def test_check_agrees_with_a_matching_model(check_folder, capsys):
         assert f"first window at tt, {vin:g} V: model {found[vin]} counts, channel {found[vin]} counts" in out
 
 
+def test_count_comparison_runs_the_model_where_no_agreement_row_did(check_folder, capsys):
+    parameters, found = check_folder
+    assert check.count_corner("tt", {"tt": parameters}, {}) == []
+    assert sorted(path.name for path in (check.OUT / "blocks_tt" / "first_windows").iterdir()) == [
+        f"model_{vin:g}" for vin in agreement.WINDOW_INPUTS]
+    assert f"first window at tt, 0.25 V: model {found[0.25]} counts" in capsys.readouterr().out
+
+
+def test_count_comparison_without_block_runs_fails(check_folder):
+    with pytest.raises(check.CheckError, match="gave no parameters"):
+        check.count_corner("tt", {}, {})
+
+
 @pytest.mark.parametrize("step", [2, -2])
 def test_check_misses_a_first_window_two_counts_off(check_folder, capsys, step):
     parameters, found = check_folder
@@ -329,18 +342,26 @@ def labels(pending):
     return [job[0] for job in check.jobs(check.tool_rows(pending))]
 
 
+SS_COLD_RUNS = ["channel ss_cold 0.4 V", "channel ss_cold 0.25 V", "channel ss_cold 0.1 V"]
+
+
 def test_plan_of_the_project_pending_list():
-    assert labels(check.PENDING) == [
-        "power tt", "reset pulse ss_cold 0.1 V",
-        "channel ss_cold 0.4 V", "channel ss_cold 0.25 V", "channel ss_cold 0.1 V",
-        "agreement ss_cold 0.175 V", "agreement ss_cold 0.325 V", "model block runs ss_cold"]
+    assert check.tool_rows(check.PENDING) == []
+    assert labels(check.PENDING) == ["reset pulse ss_cold 0.1 V", *SS_COLD_RUNS, "model block runs ss_cold"]
+
+
+def test_plan_of_the_rows_that_the_last_landing_stood_in_for(tmp_path):
+    pending = pending_file(tmp_path, ("kevco:spec:channel_midscale_ss_cold", "tool: stopped"),
+                           ("kevco:spec:supply_power", "tool: stopped"), ("kevco:spec:model_agreement_ss_cold", "tool: stopped"))
+    assert labels(pending) == ["power tt", "reset pulse ss_cold 0.1 V", *SS_COLD_RUNS,
+                               "agreement ss_cold 0.175 V", "agreement ss_cold 0.325 V", "model block runs ss_cold"]
 
 
 def test_typical_window_row_plans_the_three_typical_windows(tmp_path):
     pending = pending_file(tmp_path, ("kevco:spec:channel_midscale_tt", "tool: stopped at tt"),
                            ("kevco:faults:bias_no_startup", "not caught"))
     assert labels(pending) == ["reset pulse ss_cold 0.1 V", "channel tt 0.4 V", "channel tt 0.25 V", "channel tt 0.1 V",
-                               "channel ss_cold 0.1 V"]
+                               *SS_COLD_RUNS, "model block runs ss_cold"]
 
 
 def test_plan_runs_the_between_inputs_at_the_agreement_corners_only(tmp_path):
@@ -351,6 +372,8 @@ def test_plan_runs_the_between_inputs_at_the_agreement_corners_only(tmp_path):
     assert [label for label in found if label.startswith("agreement ")] == [
         f"agreement {corner} {vin:g} V" for corner in ("tt", "ss_cold") for vin in (0.175, 0.325)]
     assert [label for label in found if label.startswith("model ")] == ["model block runs tt", "model block runs ss_cold"]
+    assert [label for label in found if label.startswith("channel ")] == [f"channel {corner} {vin} V" for corner in ("tt", "ss_cold")
+                                                                          for vin in ("0.4", "0.25", "0.1")]
     assert not [label for label in found if "ff_hot" in label]
 
 
@@ -374,9 +397,9 @@ def test_tool_row_that_no_run_stands_in_for_fails(tmp_path, key, capsys):
     assert capsys.readouterr().out.strip().endswith("CHANNEL-CHECK FAIL")
 
 
-def test_rows_that_are_not_tool_rows_plan_only_the_reset_windows(tmp_path):
+def test_rows_that_are_not_tool_rows_plan_only_the_runs_of_every_case(tmp_path):
     pending = pending_file(tmp_path, ("kevco:spec:supply_power", "not met: 41 uW"), ("kevco:faults:x", "tool is wrong"))
-    assert labels(pending) == ["reset pulse ss_cold 0.1 V", "channel ss_cold 0.1 V"]
+    assert labels(pending) == ["reset pulse ss_cold 0.1 V", *SS_COLD_RUNS, "model block runs ss_cold"]
 
 
 def test_agreement_runs_use_the_limited_build_on_the_drawn_core(monkeypatch, tmp_path):
@@ -390,8 +413,9 @@ def test_agreement_runs_use_the_limited_build_on_the_drawn_core(monkeypatch, tmp
     assert seen["kwargs"]["cells"] == check.spice.DRAWN
 
 
-def test_row_without_its_own_corners_is_refused():
-    row = dict(next(row for row in check.tool_rows() if row["name"] == "model_agreement_ss_cold"))
+def test_row_without_its_own_corners_is_refused(tmp_path):
+    pending = pending_file(tmp_path, ("kevco:spec:model_agreement_ss_cold", "tool: stopped"))
+    row = dict(check.tool_rows(pending)[0])
     del row["corners"]
     with pytest.raises(check.CheckError, match="lists no corners"):
         check.corner_names(row)

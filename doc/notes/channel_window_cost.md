@@ -32,3 +32,23 @@ Every faster variant made the sample flip-flop change state with no clock edge, 
 ## Fix
 
 The channel fixture keeps signoff's gear and reltol=1e-4 with trtol=1, so a window with the extracted core costs 16 to 28 CPU-minutes in the second CI rehearsal, over the budget of 5. The channel post checks the ones of SD against the FM edges in every window, which is what caught each false transition above.
+
+## Levers tried for the CI budget
+
+Each variant ran the first 30 us of the 0.25 V window at tt by hand with the step-limited build, beside the reference on the machine of the cost table. The reference took 9,401 time points (2,677 of them rejected) and 31,943 Newton iterations. Of its accepted points, 4,606 of 6,724 lie within 2 ns of a source edge of the clock, about 110 at each edge.
+
+| Change | Time points | Iterations | CPU-s against the reference's |
+|---|---|---|---|
+| chgtol=1e-13 | 5,156 | 20,829 | 37.8 against 54.9 |
+| chgtol=3e-13 | 4,106 | 18,714 | 34.5 against 54.9 |
+| chgtol=1e-12 | 2,694 | 14,123 | 26.5 against 54.9 |
+| reltol=3e-4 | 6,723 | 23,921 | 44.2 |
+| trtol=2 | 9,401 | 31,943 | no time point moved |
+| abstol=1e-10 | 9,354 | 31,535 | 55.4 |
+| itl4=30 | 9,401 | 31,943 | no time point moved |
+| clock source edges of 0.2 ns in place of 2 ns | 8,989 | 29,283 | 46.4 against 46.7 |
+| a kit inverter (sg13g2_inv_1) in place of the buffer that drives CLK | 8,924 | 29,774 | 52.1 against 57.9 |
+
+chgtol sets the smallest charge to which the step control scales its error, and the flip-flops' inner nodes hold a few fC, so raising it lets the step grow through an edge. It also lets the flip-flops fail. At chgtol=3e-13 the whole windows at tt, ss_cold and ff_hot gave ones of SD that differ from the FM edges that they cover in 7 of 8 windows (84 against 79 at tt and 0.25 V), which the channel post refuses, and signoff's run with the kit's model stopped at 97.1 us of the tt window with "Timestep too small". chgtol stays at ngspice's default.
+
+The clock driver is a bench part, so the fixture now drives CLK from a kit inverter, with its source pulse inverted. The channel sees the same transistor source impedance and real edges, and one stage fewer switches at each clock edge. With it, signoff's runs with the kit's model went through every window at tt, ss_cold and ff_hot, the power deck at tt (14.064 uW, 1121 CPU-s) and the agreement runs at ss_cold (0.0161% of span), where with the buffer they had stopped with "Timestep too small" at ss_cold and in the power deck. This does not remove the NaN of the design note on the flip-flop NaN, which any change of the netlist can bring back at another edge.

@@ -27,3 +27,19 @@ Each figure is the user time of `signoff sim signoff/kevco.toml osc_sweep --corn
 - A maximum step of 200 ns, 500 ns or 1 us made the 0.1 V input slower (29 to 36 CPU-s) and moved its frequency by 0.01%.
 
 Note that `signoff sim signoff/kevco.toml osc_sweep --corner tt` runs every row's supply and temperature ends and the ten mismatch samples on all cores. While you design, add `-j 1 --samples 0 --at vdd=1.2 --at temp=27` to get the single tt run.
+
+## Integration settings, tried for the CI budget
+
+osc_sweep runs about 45 times in a CI run (the 30 runs of kevco.toml, the 5 of kevco_core.toml and the block runs of the model), so its integration settings were priced again. Each figure below is one case of the deck (case 4, 0.25 V at tt, or case 7, 0.4 V at ss_cold_bcs) with the kit's PSP build, run by hand beside its reference on the machine of the cost table. The frequency that gear reaches as trtol falls to 0 is about 154.81 kHz at tt and 371.77 kHz at ss_cold_bcs, extrapolated from trtol = 1, 0.5 and 0.25.
+
+| Setting | Time points at tt | Frequency at tt | Time points at ss_cold_bcs | Frequency at ss_cold_bcs |
+|---|---|---|---|---|
+| gear, trtol=1 (the deck's) | 5,196 | 154.740 kHz | 4,415 | 371.727 kHz |
+| gear, trtol=2 | 4,284 | 154.682 kHz | 3,703 | 371.686 kHz |
+| gear, trtol=3 | 3,812 | 154.642 kHz | 3,253 | 371.669 kHz |
+| gear, trtol=7 | 2,917 | 154.496 kHz | | |
+| trap, trtol=1 | 3,933 | 154.784 kHz | 3,365 | 371.760 kHz |
+| trap, trtol=3 | 2,731 | 154.732 kHz | 2,373 | 371.730 kHz |
+| gear, trtol=1, chgtol=1e-12 | | 154.501 kHz, 56.6 against 134.0 CPU-s for the whole run | | |
+
+A looser setting times the single case as well as the deck's own, but the whole runs did not hold. With trap at trtol=3, signoff's osc_sweep of kevco_core.toml stopped with "Timestep too small" at 4 of its 5 corners (at tt at 43.1 us, "trouble with node xcore.xmirror_x1"). With gear at trtol=2, it stopped at ss_cold ("trouble with node inp" at 25.1 us). chgtol=1e-13 stopped the whole run at tt at 11.1 us, and chgtol=1e-12 lowered the frequency by 0.13% and raised the tt deviation from the best-fit line from 0.289% to 0.323% of span, more than a tenth of the row's margin. The kit's compiled PSP model has no step limiting, so each change of the step sequence moves where a Newton iterate runs away. The deck keeps gear, trtol=1 and vntol=1e-7. maxord=3, 4 or 6 changed no time point of the tt case.
