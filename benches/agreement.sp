@@ -3,14 +3,15 @@
 .include channel_fixture.spice
 .include kevco_decimator_cosim.spice
 
-.save v(fm)
+.save v(fm) v(xdut.clkb) v(sd) v(xdut.runb)
 
 * Each input starts from its own operating point with RST_N low, and RUN releases the ring
 * at 17.5 us. As in osc_sweep, the run pauses at the first two rising edges of FM and stops
 * 6.3 periods after the first, so six whole periods are timed. The stop time only bounds a
 * ring that runs too slow. It allows 6.7 periods after RUN down to a gain of 370 kHz/V,
 * below the slowest corner's 420 kHz/V. make channel-check sets the variable inputs in
-* .spiceinit to run one input.
+* .spiceinit to run one input. CLK, SD and RUN are written too, for the ones of SD that the
+* model must match over the clocks of each run.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -44,7 +45,10 @@ foreach input $inputs
     quit
   end
   let fm = v(fm)
-  wrdata agreement_{$input}.txt fm
+  let clk = v(xdut.clkb)
+  let sd = v(sd)
+  let run = v(xdut.runb)
+  wrdata agreement_{$input}.txt fm clk sd run
   echo agreement_run $input done
 end
 .endc

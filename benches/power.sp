@@ -6,6 +6,10 @@
 
 .save v(vdd) i(vsupply) v(xdut.clkb) v(sd) v(fm)
 
+* The mapped counter makes the matrix large enough that KLU factors it in a quarter of
+* Sparse's time. KLU is kept out of signoff's options, because it breaks .noise.
+.option klu
+
 * RUN releases the ring at 17.5 us. The average runs over five ring periods from the
 * first rising edge of FM, about 20 clock periods at tt, so it holds whole ring periods.
 .control

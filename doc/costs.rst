@@ -1,104 +1,135 @@
 Simulation cost
 ===============
 
-Each figure below is the CPU time of one ngspice run. The single runs were read with ``/usr/bin/time -v`` from ``signoff sim`` with ``-j 1`` or ``-j 2``, or from the CPU time that ``kevco.spice`` prints for each run of the step-limited model, on the 8-core machine of this work with two to seven other runs sharing it. Load raises CPU time: the same tt window took 408.7 CPU-s with two other runs beside it and 465.5 CPU-s with four, so the single runs and the CI rehearsal (below) differ. The drawn core is the merged netlist of kevco/merge.py wherever the table says so (see the design note on the merged extraction).
+Every figure below was measured on one machine, on 2026-12-20: a virtual machine whose CPU ``lscpu`` names "AMD EPYC", with 8 cores, one thread a core, 32 MiB of L3 cache and 23 GiB of memory. Machines of this workplace differ by about two times in CPU time for the same run, so compare the figures as ratios, each against its own reference on this machine. The CPU time of a part is the user and system time of its process tree, which .ci/run now records with ``/usr/bin/time`` and prints at the end of its log. Load raises CPU time, so a run measured beside others costs more than the same run alone.
 
-.. list-table::
-   :header-rows: 1
+CI before and after
+-------------------
 
-   * - Bench
-     - Runs in CI
-     - Measured a run
-     - Run
-   * - osc_sweep, merged core
-     - 20 corner ends and 10 mismatch samples in kevco.toml, 5 corners in kevco_core.toml
-     - 91.8 CPU-s at tt, 1.2 V, 27 C; 103 to 112 CPU-s at the cross corners' ends with four runs sharing the machine
-     - ``signoff sim signoff/kevco.toml osc_sweep --corner tt -j 1 --samples 0 --at vdd=1.2 --at temp=27``, and ``--corner ss_cold_bcs`` and ``--corner ff_hot_wcs`` with ``-j 2 --samples 0``
-   * - osc_sweep, Magic's netlist
-     - none since both configurations simulate the merged netlist
-     - 120.6 CPU-s at tt, 1.2 V, 27 C
-     - the same command on a copy of kevco.toml without the ``extracted`` key
-   * - channel window, step-limited model, merged core
-     - 9 in ``make channel-check``
-     - 408.7 CPU-s at tt, 0.25 V, and 465.5 CPU-s in a clean clone
-     - ``make channel CORNER=tt VIN=0.25``
-   * - channel, kit's model, merged core, three windows in one run
-     - 3 in signoff
-     - 1135 CPU-s at tt, through all three windows (31, 79 and 127 counts); 538 CPU-s at ss_cold, stopped at 167.0 us of the 0.25 V window, after the 0.1 V window
-     - ``signoff sim signoff/kevco.toml channel --corner tt -j 1``, and ``--corner ss_cold``
-   * - power, step-limited model, merged core
-     - 1 in ``make channel-check``
-     - 1208 CPU-s for 40.5 us, of which the first 17.5 us, before RUN rises, took 416 CPU-s
-     - ``kevco.spice.run`` of benches/power.sp at tt, and of a copy that stops at 17.5 us, side by side
-   * - power, kit's model
-     - 1 in signoff
-     - 650 CPU-s, stopped at 27.5 us
-     - ``signoff sim signoff/kevco.toml power --corner tt -j 1``
-   * - agreement (command), kit's model
-     - 3
-     - 586 CPU-s at tt: the block sweep 97, the .noise run 2, the whole channel at five inputs 476; 127 CPU-s at ss_cold, stopped at 40.5 us of the 0.1 V input
-     - ``signoff sim signoff/kevco.toml agreement --corner tt -j 1``, and ``--corner ss_cold``
-   * - agreement deck at one input between the windows, step-limited model
-     - 6 in ``make channel-check``
-     - 128.5 CPU-s at tt, 0.175 V
-     - the check's own job for that input
-   * - snr (command)
-     - 3, and 3 for the planted op-amp fault
-     - 98.9 CPU-s at tt: the block sweep, the .noise runs and the model over 2^18 clocks in Icarus
-     - ``signoff sim signoff/kevco.toml snr --corner tt -j 1``
-   * - model block runs in ``make channel-check``
-     - 3
-     - about 100 CPU-s each, as the block runs of snr
-     - the block runs of ``signoff sim ... snr``
-   * - logic (command)
-     - 1, and 1 for each of 2 planted logic faults
-     - about 1 CPU-s: the counter bench 0.5, the reset test on the RTL 0.0 and on the gate netlist 0.5
-     - ``signoff sim signoff/kevco.toml logic --corner tt -j 1``
-   * - flow (command)
-     - 1
-     - 1.8 CPU-min
-     - ``signoff sim signoff/kevco.toml flow --corner tt -j 1``
-   * - startup_core
-     - 20
-     - 0.2 to 0.7 CPU-min
-     - ``signoff sim signoff/kevco.toml startup_core --corner tt --at tramp=1e-5,1e-3 --at vin=0.1,0.4``, before this change
-   * - startup
-     - 6, and 6 for each of 2 planted faults
-     - 5.5 CPU-s
-     - ``signoff sim signoff/kevco.toml startup --corner tt --at tramp=1e-5,1e-3``, before this change
-   * - opamp_loop
-     - 6
-     - 2.5 CPU-s
-     - ``signoff sim signoff/kevco.toml opamp_loop --corner tt --at vin=0.1,0.4``, before this change
+Both runs are ``.ci/run`` on a clean clone beside a copy of shared/, with an empty HOME and CI=true, timed by ``/usr/bin/time -v``.
 
-The merged core cuts osc_sweep by 24% against Magic's netlist. The channel window fell from 15 to 27 CPU-min in the third CI rehearsal to 7 to 8 CPU-min in single runs, which is more than the merge's cut of about a quarter. The rest was not taken apart, and the CI rehearsal below gives the figures under CI's own load. The power deck is the longest single run of ``make channel-check``. A third of it comes before RUN rises, while the counter's 30 flip-flops and 87 gates on transistors clock through the reset synchronizer and the 16-clock hold. That part cannot be left out without a different counter, because RUN rises only on the 18th clock edge after RST_N, so the lever was measured and not taken. The kit's model stops the signoff power run at 27.5 us, the ss_cold channel run at 167.0 us of its 0.25 V window and the ss_cold agreement run at 40.5 us, so those runs cost less than a whole run would.
-
-CI
---
-
-The final CI rehearsal ran ``.ci/run`` on a clean clone of commit 51be33c beside a copy of shared/, with an empty HOME and CI=true, on 8 cores, with 5 of them given to ``signoff run signoff/kevco.toml``, 1 to ``signoff run signoff/kevco_core.toml`` and 3 to ``make channel-check``. ``/usr/bin/time -v`` gave 37.2 minutes of wall time and 249.5 CPU-minutes (14,891 s user and 79 s system). The venv, the builds and ``make test`` took the first 1.5 minutes, kevco_core.toml ended 10.7 minutes later, kevco.toml after 33.0 and ``make channel-check`` after 35.7.
+- Before: commit b20550f, the last landing, with the lock of that commit beside it, because its channel-check reads the rows of that lock. It ran with TERM=xterm, because with TERM unset its ``make test`` hangs for good (the design note on the Yosys hang). For about 25 of its 53 minutes up to four short runs of these measurements ran beside it, about 9 CPU-minutes in all, which is not in its figure but loaded the machine.
+- After: commit aed76e6, with TERM unset.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
-     - Runs
-     - CPU-min
+     - Before (b20550f)
+     - After (aed76e6)
+   * - Wall time
+     - 52.7 min
+     - 42.3 min
+   * - CPU time of the whole run
+     - 335.2 CPU-min (20,010.7 s user, 98.8 s system)
+     - 244.9 CPU-min (14,599.6 s user, 95.8 s system)
+   * - Against the run before
+     - 100%
+     - 73.1%
+   * - ``make test`` (builds and pytest)
+     - not recorded apart
+     - 1.9 CPU-min
    * - ``make channel-check``
-     - 23
-     - 100.1, from the CPU time of each run: 9 windows 61.8 (4.8 to 9.7 each), the reset-pulse window 6.7, the power deck 18.1, 6 agreement runs 8.7 and 3 model block runs 4.8
-   * - kevco_core.toml: DRC, LVS, 5 osc_sweep runs and the layout fault
-     - 5
-     - about 14, of which the KLayout DRC took 4.6 minutes on one thread
-   * - builds and pytest
-     -
-     - about 2.5
-   * - kevco.toml: everything else
-     - 
-     - about 133, the rest of the total: 30 osc_sweep runs, the three kit-model channel runs (tt and ff_hot through all three windows, ss_cold stopped at 167.0 us of its 0.25 V window), the power run stopped at 27.5 us, three agreement runs (ss_cold stopped at 40.5 us), three snr runs, the start-up, op-amp, logic and flow runs, and the five planted faults
+     - 142.3 CPU-min in its 23 ngspice runs (9 windows 91.7, the reset-pulse window 8.0, the power deck 23.0, 6 agreement runs 13.3, 3 model block runs 6.2)
+     - 32.4 CPU-min in its 6 ngspice runs (3 ss_cold windows 24.1, the reset-pulse window 6.3, the model block runs 1.8)
+   * - signoff/kevco.toml
+     - about 179, the rest of the total after the other parts, taking kevco_core.toml and ``make test`` at their figures after
+     - 198.1 CPU-min
+   * - signoff/kevco_core.toml
+     - not recorded apart
+     - 11.6 CPU-min
+   * - signoff/kevco_bias.toml, kevco_opamp.toml and kevco_vi.toml
+     - not in CI
+     - 0.9 CPU-min together
 
-signoff does not start a configuration's runs in the order of its [[bench]] entries, against what an earlier note said. In this rehearsal it started them in the order of the locked rows that use them: the 30 osc_sweep runs at once, and the channel decks 11 minutes later, then opamp_loop, startup, startup_core, power, snr, agreement, logic and flow. The planted faults run after the rows, and the op-amp fault's three snr runs on one core set the last 4 minutes of kevco.toml. The kit-model channel runs took 17 to 18 minutes each and no longer set the wall time, which ``make channel-check`` sets at 35.7 minutes, within CI's limit of 70 and its aim of 60.
+signoff/kevco.toml costs more after than before, because its own runs with the kit's PSP model now go through where they stopped before: the ss_cold channel run (stopped at 167.0 us of its second window), the power deck (stopped at 27.5 us of its 40.5 us) and the ss_cold agreement run (stopped at 40.5 us of its first input).
 
-The first rehearsal of this work, on a clean clone of commit ea3e335, took 42.5 minutes and 272 CPU-minutes, and failed on three faults that were then mended (the design notes on the timestep collapse in osc_sweep, on the reset test and on the repeated time in a channel waveform).
+Levers
+------
 
-CI does not fit 2 cores. At 249.5 CPU-minutes 2 cores would need at least 125 minutes, over CI's stop at 120, and the three parts would share 2 cores among 3 jobs. The longest single runs are now the power deck (18 CPU-min) and the kit-model channel runs (17 to 18 minutes each), so 2 cores would be set by the total, not by one run.
+Each lever was measured side by side with its reference on this machine, in runs started together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - What was measured
+     - Kept
+   * - ``make channel-check`` plans its runs from the 'tool:' rows of ``signoff/pending`` (the lock splits the midscale and agreement rows by corner)
+     - With the three 'tool:' rows that the lock left, the baseline's own runs give 68.4 of its 142.3 CPU-minutes: the power deck 23.0, the three ss_cold windows 30.8, the reset-pulse window 8.0, two agreement runs 4.6 and one model block run 2.0
+     - yes
+   * - CLK driven from a kit inverter (sg13g2_inv_1) in place of a buffer
+     - The first 30 us of the tt window at 0.25 V with the step-limited build: 29,774 against 31,943 Newton iterations and 52.1 against 57.9 CPU-s. With it, signoff's own runs of the channel, power and agreement decks went through at every corner, so no 'tool:' row is left and the stand-in runs only its ss_cold windows, the model's ss_cold block runs and the reset-pulse window
+     - yes
+   * - The step-limited PSP build for x86-64-v3 in place of generic x86-64
+     - The same 30 us: 41.0 against 46.7 CPU-s at the same iteration count; the kit's own build took 40.0
+     - yes, where the CPU has AVX2 and FMA
+   * - Clock source edges of 0.1, 0.2 or 0.5 ns, in place of 2 ns, into the inverter
+     - The first 30 us of the tt window with the kit's build: 26,247, 27,225 and 27,971 against 29,990 Newton iterations. With 0.1 or 0.2 ns edges signoff's ss_cold channel run stopped at 31.5 us of its first window, and with 0.5 ns edges its ss_cold agreement run stopped at 31.5 us, with "Timestep too small" each time
+     - no, the 2 ns edges stay
+   * - KLU in the power deck
+     - The first 10 us of the power deck with the kit's build: 188.4 against 238.1 CPU-s, at 10,696 against 10,700 iterations. In the channel deck KLU saved nothing (29.5 against 30.2 CPU-s)
+     - not yet, because it was measured after the rehearsal below: the whole power deck with KLU and the kit's build went through at tt with 0.5 ns clock edges (14.062 uW, 911.7 CPU-s against 1121.4 for the committed deck), and its run with the committed 2 ns edges had not ended when this table was written
+   * - chgtol of 1e-13 to 1e-12 in the channel decks
+     - 31% to 52% less CPU time on the first 30 us, but at 3e-13 the flip-flops missed edges in 7 of 8 windows and the kit's model stopped the tt window (the design note on the channel window cost)
+     - no
+   * - reltol of 3e-4, trtol of 2, abstol of 1e-10 or itl4=30 in the channel decks
+     - reltol cut iterations by a quarter but lets a flip-flop change state between edges; the others moved no time point or less than 2%
+     - no
+   * - trap, or trtol of 2 or 3, in osc_sweep
+     - 11% to 33% fewer time points in one input, but signoff's osc_sweep of kevco_core.toml then stopped with "Timestep too small" at one to four corners (the design note on osc_sweep's CPU time)
+     - no
+   * - Leaving out the power deck's time before RUN rises
+     - about a third of the deck, but RUN rises only on the 18th clock edge after RST_N, so the deck cannot start later without another counter
+     - no
+
+Single runs
+-----------
+
+The ngspice runs of ``make channel-check`` print their own CPU time, and these come from its log in the run after. The runs of signoff's clocked decks are ``signoff sim signoff/kevco.toml BENCH --corner CORNER -j 1`` under ``/usr/bin/time``, seven at a time on the machine, on the committed fixture.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before (b20550f, in its CI run)
+     - After (aed76e6, in its CI run or by hand)
+   * - Channel window, step-limited build, ss_cold, 0.1, 0.25 and 0.4 V
+     - 505.4, 618.2 and 723.5 CPU-s
+     - 376.6, 499.5 and 569.4 CPU-s
+   * - Channel windows at tt and ff_hot, step-limited build
+     - 492.5 to 766.5 CPU-s, six runs
+     - not run, since signoff judges these corners
+   * - Reset-pulse window, step-limited build, ss_cold, 0.1 V
+     - 481.4 CPU-s
+     - 379.2 CPU-s
+   * - Power deck, step-limited build, tt
+     - 1380.6 CPU-s
+     - not run, since signoff's own run goes through
+   * - Agreement runs between the windows, step-limited build
+     - 96.7 to 162.9 CPU-s, six runs
+     - not run
+   * - Model block runs (osc_sweep and .noise), step-limited build
+     - 118.0 to 131.6 CPU-s, three runs
+     - 110.1 CPU-s at ss_cold
+   * - signoff's channel deck, kit's build, three windows in one run
+     - stopped at 167.0 us of the second window at ss_cold
+     - 1270.2 at tt, 1277.6 at ff_hot, 1237.4 at ss_cold (by hand)
+   * - signoff's power deck, kit's build, tt
+     - stopped at 27.5 us of its 40.5 us
+     - 1121.4 CPU-s, through (by hand)
+   * - signoff's agreement bench, kit's build, block runs and five inputs
+     - stopped at 40.5 us of its first input at ss_cold
+     - 571.0 at tt, 565.5 at ff_hot, 569.1 at ss_cold (by hand)
+   * - signoff's osc_sweep, kit's build, tt at 1.2 V and 27 C
+     - 134.0 CPU-s, by hand beside the run before
+     - unchanged deck
+
+The step-limited windows fell by a fifth to a quarter, from the x86-64-v3 build, the inverter and a lighter load at the end of the run.
+
+On 2 cores
+----------
+
+On 2 cores .ci/run gives kevco.toml two jobs and ``make channel-check`` one, and the three small configurations and kevco_core.toml one each. The least wall time is the larger of the total CPU time over two cores and each part's CPU time over the jobs that it gets, plus the serial ``make test``. For the run after, that is 244.9 / 2 = 122.5 minutes, against 99.1 for kevco.toml's 198.1 CPU-minutes over its two jobs and 32.4 for ``make channel-check`` over its one, so about 124 minutes with ``make test``, over CI's limit of 120. Scaled by the two runs of b20550f on other machines (249.5 and 498.2 CPU-minutes against 335.2 here), a 2-core machine of the faster kind would need about 93 minutes and one of the slower kind about 184.
+
+The CI bar of 70% of the run before is not met: the run after took 73.1%. Two further steps are priced from the runs above but not built. The first compares the model's counts with the channel's over the clocks of the agreement bench's own runs, inside signoff at every corner, so that ``make channel-check`` would no longer need its 0.25 and 0.4 V windows and block runs at ss_cold (19.6 CPU-minutes in the run after), and the second takes KLU in the power deck (about 3.5 CPU-minutes). Together they would bring the run to about 66%.

@@ -5,7 +5,7 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from . import counts, model, posts, spice
+from . import counts, model, posts, spectrum, spice
 
 DECK = spice.ROOT / "benches/agreement.sp"
 INPUTS = (0.1, 0.175, 0.25, 0.325, 0.4)
@@ -20,10 +20,15 @@ class AgreementError(ValueError):
     """The model's and the transistors' figures cannot be compared."""
 
 
+# The last clock edge of a run must lie this far before its end, so that SD is written there
+END_MARGIN = 2e-9
+
+
 @dataclasses.dataclass
 class ModelRun:
     frequency: float
     first_count: int
+    sd: Path
 
 
 def keyed(values, inputs, what):
@@ -40,9 +45,9 @@ def model_runs(parameters, folder, inputs=INPUTS, clocks=MODEL_CLOCKS, sources=m
     """{input: ModelRun} of the model held at each input, timed from its own FM edges."""
     found = {}
     for vin in inputs:
-        _, record, frequency = model.simulate(parameters, Path(folder) / f"model_{vin:g}", clocks, 0.0, vin, 0.0,
-                                              sources=sources)
-        found[vin] = ModelRun(frequency, model.first_count(record))
+        sd, record, frequency = model.simulate(parameters, Path(folder) / f"model_{vin:g}", clocks, 0.0, vin, 0.0,
+                                               sources=sources)
+        found[vin] = ModelRun(frequency, model.first_count(record), sd)
     return found
 
 
@@ -70,6 +75,51 @@ def count_misses(modelled, channel, inputs=WINDOW_INPUTS, tolerance=COUNT_TOLERA
     return [vin for vin in sorted(channel) if abs(modelled[vin] - channel[vin]) > tolerance]
 
 
+def run_ones(path, vdd):
+    """(clocks, ones of SD) of a whole-channel run, from its first clock edge after RUN rises.
+
+    The counter reads its first SD bit on the clock edge after the one on which RUN rises, and
+    the model bench records its first bit on that edge too."""
+    waves = counts.read_wrdata(path, ["clk", "sd", "run"])
+    level = vdd / 2
+    run = counts.rising_crossings(waves["time"], waves["run"], level)
+    if len(run) == 0:
+        raise AgreementError(f"{path}: RUN never rises")
+    edges = counts.rising_crossings(waves["time"], waves["clk"], level)
+    edges = edges[(edges > run[0]) & (edges < waves["time"][-1] - END_MARGIN)]
+    if len(edges) < 2:
+        raise AgreementError(f"{path}: {len(edges)} clock edges after RUN rises")
+    return len(edges), counts.sd_ones(waves, level, edges)
+
+
+def model_ones(run, clocks):
+    """Ones of the model's SD over its first clocks after RUN rises."""
+    try:
+        bits = spectrum.read_bits(run.sd)
+    except spectrum.SpectrumError as error:
+        raise AgreementError(str(error)) from None
+    if len(bits) < clocks:
+        raise AgreementError(f"{run.sd} holds {len(bits)} bits, fewer than the {clocks} clocks of the transistor run")
+    return int(bits[:clocks].sum())
+
+
+def ones_misses(runs, channel, tolerance=COUNT_TOLERANCE):
+    """Inputs at which the model's ones of SD differ by more than tolerance from the channel's
+    over the same clocks, with channel as {input: (clocks, ones)}."""
+    channel = keyed(channel, INPUTS, "the channel's runs")
+    runs = keyed(runs, INPUTS, "the model")
+    misses = []
+    for vin in sorted(channel):
+        clocks, ones = channel[vin]
+        modelled = model_ones(runs[vin], clocks)
+        missed = abs(modelled - ones) > tolerance
+        print(f"agreement: {vin:g} V, first {clocks} clocks after RUN, model {modelled} ones of SD, channel {ones} "
+              f"(at most {tolerance} apart), {'MISSED' if missed else 'met'}", flush=True)
+        if missed:
+            misses.append(vin)
+    return misses
+
+
 def compare(parameters, transistors, folder, sources=model.SOURCES):
     """Print the model's and the transistors' frequencies. Returns the error in % of span and the model runs."""
     runs = model_runs(parameters, folder, sources=sources)
@@ -88,8 +138,14 @@ def bench():
     print(f"agreement: whole channel at {corner}, {', '.join(f'{vin:g}' for vin in INPUTS)} V, kit's PSP build", flush=True)
     run = spice.run(DECK, corner, folder / "channel", "kit", None, outputs, CHANNEL_CPU_MINUTES * 60,
                     cells=netlist, given=header)
-    transistors = {vin: model.fm_frequency(run.folder / f"agreement_{vin:g}.txt", BENCH_PERIODS) for vin in INPUTS}
-    error, _ = compare(parameters, transistors, folder / "model")
+    files = {vin: run.folder / f"agreement_{vin:g}.txt" for vin in INPUTS}
+    transistors = {vin: model.fm_frequency(path, BENCH_PERIODS) for vin, path in files.items()}
+    error, runs = compare(parameters, transistors, folder / "model")
+
+    # Compare the counting too, which FM's frequency cannot show
+    vdd = spice.corner(corner)["vdd"]
+    if misses := ones_misses(runs, {vin: run_ones(path, vdd) for vin, path in files.items()}):
+        raise AgreementError(f"the model's ones of SD miss the channel's at {', '.join(f'{vin:g}' for vin in misses)} V")
     print(f"freq_error_pct = {error:.4f}")
 
 

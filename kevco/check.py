@@ -18,11 +18,6 @@ RESET = ROOT / "benches/channel_reset.sp"
 AGREEMENT = agreement.DECK
 RESET_CORNER, RESET_INPUT = "ss_cold", 0.1
 
-# The model's first-window counts are compared with the channel's here in every case, since
-# signoff's agreement bench times FM alone, and the reset-pulse window's corner already holds
-# one of the three windows.
-COUNT_CORNER = RESET_CORNER
-
 # The bench that this check runs for each figure of a row that it can stand in for
 BENCHES = {"channel.mid_error_counts": "channel", "power.power_uw": "power", "agreement.freq_error_pct": "agreement"}
 
@@ -91,15 +86,12 @@ def by_supply(corners):
 
 def windows(rows):
     """(corner, input) of every channel window: all three inputs at each corner of a channel or
-    agreement row and at the count comparison's corner, which holds the reset-pulse window's
-    reference."""
-    corners = by_supply(dict.fromkeys(bench_corners(rows, "channel") + bench_corners(rows, "agreement") + [COUNT_CORNER]))
-    return [(corner, vin) for corner in corners for vin in reversed(posts.CHANNEL_INPUTS)]
-
-
-def model_corners(rows):
-    """The corners of the model's block runs: those of the agreement rows and the count comparison."""
-    return list(dict.fromkeys(bench_corners(rows, "agreement") + [COUNT_CORNER]))
+    agreement row, and the reset-pulse window's reference at its own corner and input."""
+    corners = by_supply(dict.fromkeys(bench_corners(rows, "channel") + bench_corners(rows, "agreement")))
+    found = [(corner, vin) for corner in corners for vin in reversed(posts.CHANNEL_INPUTS)]
+    if (RESET_CORNER, RESET_INPUT) not in found:
+        found.append((RESET_CORNER, RESET_INPUT))
+    return found
 
 
 def jobs(rows):
@@ -121,7 +113,7 @@ def jobs(rows):
         for vin in between_inputs():
             found.append((f"agreement {corner} {vin:g} V", AGREEMENT, corner, agreement_folder(corner, vin), {},
                           [f"set inputs = ( {vin:g} )"], [f"agreement_{vin:g}.txt"], AGREEMENT_CPU_MINUTES))
-    for corner in model_corners(rows):
+    for corner in bench_corners(rows, "agreement"):
         found.append((f"model block runs {corner}", None, corner, OUT / f"blocks_{corner}", {}, [], [], None))
     return found
 
@@ -225,13 +217,11 @@ def judge_row(row, corner, fitted, modelled):
     return [] if judge(row, value, corner) else [f"{row['name']} at {corner}"]
 
 
-def count_corner(corner, fitted, modelled):
-    """Inputs at which the model's first window misses the channel's at corner."""
-    if corner not in fitted:
-        raise CheckError(f"the model's block runs at {corner} gave no parameters")
-    runs = modelled.get(corner) or agreement.model_runs(fitted[corner], OUT / f"blocks_{corner}" / "first_windows",
-                                                        inputs=agreement.WINDOW_INPUTS)
-    return first_windows(corner, runs, spice.corner(corner)["vdd"])
+def count_corner(corner, modelled):
+    """Inputs at which the model's first window misses the channel's at an agreement row's corner."""
+    if corner not in modelled:
+        raise CheckError(f"the model did not run at {corner}")
+    return first_windows(corner, modelled[corner], spice.corner(corner)["vdd"])
 
 
 def main(argv=None):
@@ -273,9 +263,9 @@ def main(argv=None):
                 missed += judge_row(row, corner, fitted, modelled)
             except judged as problem:
                 failures.append(f"{row['name']} at {corner}: {problem}")
-    for corner in model_corners(rows):
+    for corner in bench_corners(rows, "agreement"):
         try:
-            missed += [f"first-window count at {corner}, {vin:g} V" for vin in count_corner(corner, fitted, modelled)]
+            missed += [f"first-window count at {corner}, {vin:g} V" for vin in count_corner(corner, modelled)]
         except judged as problem:
             failures.append(f"first windows at {corner}: {problem}")
     try:

@@ -305,7 +305,7 @@ A conversion starts on the 18th clock edge after RST_N rises. RUN then starts th
 
 ## Performance
 
-The table gives the worst figure of each row of the specification over the corners, the supply and temperature ends and the mismatch samples. The column From says whether the figure comes from the model, the schematic, the extracted core or the routed counter. Rows that signoff's own run with the kit's PSP model could not finish are taken from `make channel-check` of the same CI run, which uses the step-limited PSP build.
+The table gives the worst figure of each row of the specification over the corners, the supply and temperature ends and the mismatch samples. The column From says whether the figure comes from the model, the schematic, the extracted core or the routed counter. A row that signoff's own run with the kit's PSP model could not finish is taken from `make channel-check` of the same CI run, which uses the step-limited PSP build, and its From column says so.
 
 {results}
 

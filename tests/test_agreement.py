@@ -176,6 +176,65 @@ def test_count_comparison_at_ss_cold_alone_fails_a_model_without_its_xor(tmp_pat
     assert agreement.count_misses({vin: runs[vin].first_count for vin in channel}, channel) == [0.1, 0.25, 0.4]
 
 
+# Ones of SD over the clocks of a run
+
+def write_run(path, bits, run_edge=17, vdd=1.2):
+    """An agreement run file whose SD reads bits at the clock edges after RUN rises on run_edge."""
+    clocks = run_edge + 1 + len(bits)
+    edges = 0.5e-6 + 1e-6 * np.arange(clocks)
+    sd = np.zeros(clocks, dtype=int)
+    sd[run_edge + 1:] = bits
+    rows = [(0.0, 0.0, 0.0, 0.0)]
+    for index, edge in enumerate(edges):
+        # SD settles 0.2 us ahead of each edge, and the clock is high for half a period
+        level = sd[index] * vdd
+        run = vdd if edge > edges[run_edge] else 0.0
+        rows += [(edge - 0.2e-6, 0.0, rows[-1][2], rows[-1][3]), (edge - 0.2e-6 + 1e-9, 0.0, level, run),
+                 (edge - 0.5e-9, 0.0, level, run), (edge + 0.5e-9, vdd, level, run),
+                 (edge + 0.4995e-6, vdd, level, vdd if edge >= edges[run_edge] else 0.0),
+                 (edge + 0.5005e-6, 0.0, level, vdd if edge >= edges[run_edge] else 0.0)]
+    rows.append((edges[-1] + 0.6e-6, 0.0, rows[-1][2], rows[-1][3]))
+    path.write_text("time fm clk sd run\n" + "".join(f"{time:.12g} 0 {clk:.6g} {sd_level:.6g} {run:.6g}\n"
+                                                   for time, clk, sd_level, run in rows))
+
+
+def test_run_ones_counts_from_the_edge_after_run(tmp_path):
+    bits = [0, 1, 1, 0, 0, 1, 0, 1, 0, 0]
+    write_run(tmp_path / "run.txt", bits)
+    assert agreement.run_ones(tmp_path / "run.txt", 1.2) == (len(bits), sum(bits))
+
+
+def test_run_without_run_rising_is_refused(tmp_path):
+    write_run(tmp_path / "run.txt", [0, 1, 0, 1], run_edge=17)
+    text = (tmp_path / "run.txt").read_text().splitlines()
+    flat = [text[0]] + [" ".join(line.split()[:-1] + ["0"]) for line in text[1:]]
+    (tmp_path / "run.txt").write_text("\n".join(flat) + "\n")
+    with pytest.raises(agreement.AgreementError, match="RUN never rises"):
+        agreement.run_ones(tmp_path / "run.txt", 1.2)
+
+
+def test_ones_of_a_model_without_its_xor_miss_at_ss_cold(tmp_path, capsys):
+    # signoff's agreement bench compares the ones of SD over each run's clocks after RUN at every
+    # corner, so a counting fault fails there. Here the good model's own ones stand for the channel's.
+    parameters, _, _ = recorded(RECORDED_SS_COLD, "ss_cold")
+    good = agreement.model_runs(parameters, tmp_path / "good", clocks=FAST_CLOCKS)
+    clocks = {0.1: 107, 0.175: 64, 0.25: 47, 0.325: 37, 0.4: 27}
+    channel = {vin: (clocks[vin], agreement.model_ones(run, clocks[vin])) for vin, run in good.items()}
+    assert agreement.ones_misses(good, channel) == []
+    sources = patched_sources(tmp_path / "tree", "model_no_xor.patch")
+    faulty = agreement.model_runs(parameters, tmp_path / "faulty", clocks=FAST_CLOCKS, sources=sources)
+    assert agreement.ones_misses(faulty, channel) == [0.1, 0.175, 0.25, 0.325, 0.4]
+    assert "0.1 V, first 107 clocks after RUN" in capsys.readouterr().out
+
+
+def test_ones_of_a_model_two_apart_miss_in_either_direction(tmp_path):
+    parameters, _, _ = recorded(RECORDED_SS_COLD, "ss_cold")
+    good = agreement.model_runs(parameters, tmp_path / "good", clocks=FAST_CLOCKS)
+    for step in (2, -2):
+        channel = {vin: (40, agreement.model_ones(run, 40) + (step if vin == 0.25 else 0)) for vin, run in good.items()}
+        assert agreement.ones_misses(good, channel) == [0.25]
+
+
 # channel-check on files made here
 
 VDD = 1.2
@@ -284,23 +343,22 @@ def test_check_agrees_with_a_matching_model(check_folder, capsys):
         assert f"first window at tt, {vin:g} V: model {found[vin]} counts, channel {found[vin]} counts" in out
 
 
-def test_count_comparison_runs_the_model_where_no_agreement_row_did(check_folder, capsys):
+def test_count_comparison_reuses_the_agreement_runs(check_folder, capsys):
     parameters, found = check_folder
-    assert check.count_corner("tt", {"tt": parameters}, {}) == []
-    assert sorted(path.name for path in (check.OUT / "blocks_tt" / "first_windows").iterdir()) == [
-        f"model_{vin:g}" for vin in agreement.WINDOW_INPUTS]
+    _, runs = check.agreement_corner("tt", parameters)
+    assert check.count_corner("tt", {"tt": runs}) == []
     assert f"first window at tt, 0.25 V: model {found[0.25]} counts" in capsys.readouterr().out
 
 
-def test_count_comparison_without_block_runs_fails(check_folder):
-    with pytest.raises(check.CheckError, match="gave no parameters"):
-        check.count_corner("tt", {}, {})
+def test_count_comparison_without_model_runs_fails(check_folder):
+    with pytest.raises(check.CheckError, match="did not run"):
+        check.count_corner("tt", {})
 
 
 @pytest.mark.parametrize("step", [2, -2])
 def test_check_misses_a_first_window_two_counts_off(check_folder, capsys, step):
     parameters, found = check_folder
-    runs = {vin: agreement.ModelRun(ring(vin), count + (step if vin == 0.4 else 0)) for vin, count in found.items()}
+    runs = {vin: agreement.ModelRun(ring(vin), count + (step if vin == 0.4 else 0), None) for vin, count in found.items()}
     assert check.first_windows("tt", runs, VDD) == [0.4]
     assert f"0.4 V: model {found[0.4] + step} counts, channel {found[0.4]} counts (at most 1 apart), MISSED" in capsys.readouterr().out
 
@@ -347,7 +405,7 @@ SS_COLD_RUNS = ["channel ss_cold 0.4 V", "channel ss_cold 0.25 V", "channel ss_c
 
 def test_plan_of_the_project_pending_list():
     assert check.tool_rows(check.PENDING) == []
-    assert labels(check.PENDING) == ["reset pulse ss_cold 0.1 V", *SS_COLD_RUNS, "model block runs ss_cold"]
+    assert labels(check.PENDING) == ["reset pulse ss_cold 0.1 V", "channel ss_cold 0.1 V"]
 
 
 def test_plan_of_the_rows_that_the_last_landing_stood_in_for(tmp_path):
@@ -361,7 +419,7 @@ def test_typical_window_row_plans_the_three_typical_windows(tmp_path):
     pending = pending_file(tmp_path, ("kevco:spec:channel_midscale_tt", "tool: stopped at tt"),
                            ("kevco:faults:bias_no_startup", "not caught"))
     assert labels(pending) == ["reset pulse ss_cold 0.1 V", "channel tt 0.4 V", "channel tt 0.25 V", "channel tt 0.1 V",
-                               *SS_COLD_RUNS, "model block runs ss_cold"]
+                               "channel ss_cold 0.1 V"]
 
 
 def test_plan_runs_the_between_inputs_at_the_agreement_corners_only(tmp_path):
@@ -397,9 +455,9 @@ def test_tool_row_that_no_run_stands_in_for_fails(tmp_path, key, capsys):
     assert capsys.readouterr().out.strip().endswith("CHANNEL-CHECK FAIL")
 
 
-def test_rows_that_are_not_tool_rows_plan_only_the_runs_of_every_case(tmp_path):
+def test_rows_that_are_not_tool_rows_plan_only_the_reset_windows(tmp_path):
     pending = pending_file(tmp_path, ("kevco:spec:supply_power", "not met: 41 uW"), ("kevco:faults:x", "tool is wrong"))
-    assert labels(pending) == ["reset pulse ss_cold 0.1 V", *SS_COLD_RUNS, "model block runs ss_cold"]
+    assert labels(pending) == ["reset pulse ss_cold 0.1 V", "channel ss_cold 0.1 V"]
 
 
 def test_agreement_runs_use_the_limited_build_on_the_drawn_core(monkeypatch, tmp_path):

@@ -19,7 +19,7 @@ To first order the frequency follows VIN / (R C VDD), but it falls faster with s
 
 ## Results
 
-The table gives the worst case of each row of the specification over the corners, the supply and temperature ends and the mismatch samples, from the CI rehearsal of 2026-12-20: `.ci/run` on a clean clone of commit 51be33c with an empty HOME, which ran `signoff run` on signoff/kevco.toml and signoff/kevco_core.toml and `make channel-check` beside them. The oscillator rows, core_startup, core_linearity, the channel and power rows and the model's block runs use the merged netlist of the extracted core, and the other blocks their schematics with estimated wire loads. The oscillator rows, core_startup and core_linearity run at all five corners, and the other rows at tt, ss_cold and ff_hot. signoff's own runs of the channel, power and agreement decks use the kit's compiled PSP model, which stopped some of them with "Timestep too small" (see Set-up), so those rows stay open in `signoff/pending` and `make channel-check` stands in for them. doc/datasheet.md has the same table with plots, written by `make datasheet` from this rehearsal.
+The table gives the worst case of each row of the specification over the corners, the supply and temperature ends and the mismatch samples, from the CI rehearsal of 2026-12-20: `.ci/run` on a clean clone of commit aed76e6 with an empty HOME and TERM unset, on the machine of the cost table in doc/costs.rst. It ran `signoff run` on every configuration in signoff/ and `make channel-check` beside them. The oscillator rows, core_startup, core_linearity, the channel and power rows and the model's block runs use the merged netlist of the extracted core, and the other blocks their schematics with estimated wire loads. The oscillator rows, core_startup and core_linearity run at all five corners, and the other rows at tt, ss_cold and ff_hot. Every row was judged by signoff's own runs with the kit's compiled PSP model, which went through every channel, power and agreement run. doc/datasheet.md has the same table with plots, written by `make datasheet` from this rehearsal.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -30,14 +30,15 @@ The table gives the worst case of each row of the specification over the corners
 | osc_span (0.1 to 0.4 V) | at least 120 kHz | 125.5 kHz | ff_hot_wcs, 1.32 V, 70 C | met, extracted core |
 | core_linearity (kevco_core.toml, DRC and LVS clean) | at most 1.0% of span | 0.471% | ss_cold_bcs | met, extracted core |
 | core_startup (whole analog chain from a supply ramp) | at most 50 us | 2.05 us | ss_cold, 10 us ramp, 0.4 V | met, extracted core |
-| bias_startup | at most 50 us | 0.0016 us | ss_cold, 10 us ramp | met, schematic |
-| opamp_phase_margin | at least 55 deg | 84.35 deg | ff_hot, 0.4 V | met, schematic |
-| channel_midscale_tt | at most 3 counts | 0.0 counts | tt | met in signoff's own run (31, 79 and 127 counts) and in `make channel-check` |
-| channel_midscale | at most 3 counts | 1.0 counts | ss_cold and ff_hot | met in `make channel-check`; open in signoff, whose ss_cold run stopped at 167.0 us of the 0.25 V window |
-| supply_power (0.4 V input) | at most 40 uW | 14.06 uW | tt | met in `make channel-check`; signoff's own run stopped at 27.5 us of its 40.5 us |
+| bias_startup | at most 50 us | 0.0016 us | ss_cold, 10 us ramp | met, schematic (kevco.toml and kevco_bias.toml) |
+| opamp_phase_margin | at least 55 deg | 84.35 deg | ff_hot, 0.4 V | met, schematic (kevco.toml, kevco_opamp.toml and kevco_vi.toml) |
+| channel_midscale_tt | at most 3 counts | 0 counts | tt (31, 79 and 127 counts) | met, extracted core |
+| channel_midscale_ss_cold | at most 3 counts | 1 count | ss_cold (31, 79 and 125 counts) | met, extracted core |
+| channel_midscale_ff_hot | at most 3 counts | 1 count | ff_hot (32, 80 and 130 counts) | met, extracted core |
+| supply_power (0.4 V input) | at most 40 uW | 14.06 uW | tt | met, extracted core |
 | model_snr (SD, 1 kHz band, full-span 100 Hz sine) | at least 50 dB | 63.60 dB | tt | met, model |
 | model_sndr_stretch | at least 38 dB | 42.90 dB | ff_hot | stretch, met, model |
-| model_agreement (model's FM edges against the whole channel, five inputs) | at most 1.0% of span | 0.0166% | ss_cold | met in `make channel-check`; signoff's own runs gave 0.0137% at tt and 0.0052% at ff_hot, and stopped at 40.5 us of the 0.1 V input at ss_cold |
+| model_agreement_tt, _ss_cold, _ff_hot (model's FM edges against the whole channel, five inputs) | at most 1.0% of span | 0.0142%, 0.0161% and 0.0057% | tt, ss_cold, ff_hot | met, model against the extracted core |
 | logic_bench (failures of the counter testbench) | 0 | 0 | | met, RTL in Icarus |
 | logic_reset (unknown outputs after reset) | 0 | 0 | | met, RTL and gate netlist in Icarus |
 | flow_setup_slack (slow and fast, 5% derate) | at least 0 ns | 798.6 ns | slow corner, sg13g2_stdcell_slow_1p08V_125C.lib, maximum RC | met, routed counter |
@@ -48,13 +49,7 @@ The model's SNR on SD was 63.60 dB at tt, 64.89 dB at ss_cold and 64.99 dB at ff
 
 The supply sets the gain. osc_sweep's supply steps at 0.25 V give -98 to -118 %/V at the five corners' own supplies (kevco_core.toml) and -98 to -132 %/V over every supply and temperature end (kevco.toml), against -76 to -93 %/V from 1/VDD. At tt, supply noise of 1.17 mV rms in the 1 kHz band alone limits the SNR to 50 dB, and 0.24 mV rms equals the modulator's own noise and takes 3 dB off its SNR, so you must keep the supply's noise in the band well below these figures.
 
-The window counts of `make channel-check` in the same rehearsal are below. Each COUNT equalled the ones of SD and the FM edges that those bits cover, and the model's first window counted the same at every input. The window after a 1 us reset pulse at ss_cold and 0.1 V counted 31, the same as the window from rest. signoff's own runs with the kit's model counted the same at tt and ff_hot, and stopped at 167.0 us of the 0.25 V window at ss_cold.
-
-| Corner | 0.1 V | 0.25 V | 0.4 V | Midscale error | Agreement, five inputs |
-|---|---|---|---|---|---|
-| tt | 31 | 79 | 127 | 0.0 counts | 0.0141% of span |
-| ss_cold | 31 | 79 | 125 | 1.0 counts | 0.0166% of span |
-| ff_hot | 32 | 80 | 130 | 1.0 counts | 0.0034% of span |
+In the same rehearsal `make channel-check` ran the three ss_cold windows with the step-limited build. Each COUNT equalled the ones of SD and the FM edges that those bits cover (31, 79 and 125 counts), the model's first windows counted the same at each input, and the window after a 1 us reset pulse at 0.1 V counted 31, the same as the window from rest.
 
 The op-amp loop's unity-gain frequency and DC loop gain, and osc_sweep's supply sensitivity, are printed by their benches as well. Every open item and its reason is in `signoff/pending`.
 
@@ -73,7 +68,7 @@ The op-amp loop's unity-gain frequency and DC loop gain, and osc_sweep's supply 
 
 ## Set-up
 
-You need the tools that this machine has on its PATH: ngspice 45 with XSPICE, OpenVAF-reloaded (openvaf-r), Verilator, Icarus Verilog 13, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), Magic and Netgen, GNU make and patch, a C++ compiler, Python 3.11, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. You also need `signoff`, the sign-off command of this project's design flow, which judges every figure against the specification. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the tools that this machine has on its PATH: ngspice 45 with XSPICE, OpenVAF-reloaded (openvaf-r), Verilator, Icarus Verilog 13, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), Magic and Netgen, GNU make and patch, `timeout`, `stdbuf` and `prlimit` (coreutils and util-linux), a C++ compiler, Python 3.11, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. You also need `signoff`, the sign-off command of this project's design flow, which judges every figure against the specification. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Two commands do the whole set-up on a fresh machine. The first target that needs Python makes a virtual environment in build/venv from requirements.txt (numpy, scipy, matplotlib, pytest and gdstk, from PyPI), and every Python step of the Makefile runs in it:
 
@@ -82,22 +77,24 @@ make channel CORNER=tt VIN=0.25   # the whole channel on transistors, one 256-cl
 make test                         # builds everything, runs pytest
 ```
 
-`make channel` takes one of the corners tt, ss_cold, ff_hot, ss_cold_bcs and ff_hot_wcs, and an input from 0 to 0.5 V. It prints the count, which its post checks against the ones of SD and against the FM edges that those SD bits cover. A window takes 16 to 28 CPU-minutes. The other targets are listed below.
+`make channel` takes one of the corners tt, ss_cold, ff_hot, ss_cold_bcs and ff_hot_wcs, and an input from 0 to 0.5 V. It prints the count, which its post checks against the ones of SD and against the FM edges that those SD bits cover. A window takes 6 to 10 CPU-minutes on the machine of the cost table. The other targets are listed below.
 
 | Target | What it does |
 |---|---|
 | `make build` | builds the co-simulated counter (Verilator), its Yosys-mapped cell netlist, the step-limited PSP model and the drawn core |
-| `make osdi` | copies the kit's PSP 103.6 Verilog-A source to build/osdi, adds Newton step limiting from patches/psp103_limit.patch, and compiles it with openvaf-r |
+| `make osdi` | copies the kit's PSP 103.6 Verilog-A source to build/osdi, adds Newton step limiting from patches/psp103_limit.patch, and compiles it with openvaf-r, for x86-64-v3 where the CPU has AVX2 and FMA and for a generic x86-64 elsewhere |
 | `make layout` | draws kevco_osc_core with the gdstk script in layout/, extracts it with `signoff extract`, and writes the merged netlist build/extracted/kevco_osc_core_merged.spice with kevco/merge.py, which both signoff configurations simulate |
 | `make layout-png` | redraws doc/layout.png from the GDS |
-| `make channel-check` | the channel windows at every corner, the power deck at tt and a reset-pulse window at ss_cold, all with the step-limited model and the extracted core, held to the channel and power limits, and the model's frequency against FM timed in the windows, held to the agreement limit |
+| `make channel-check` | the runs of every 'tool:' row of `signoff/pending` at the corners of its locked row (channel windows, the power deck, or the agreement runs and the model's block runs), held to that row's limit, and in every case the three ss_cold windows with the model's ss_cold block runs, whose first-window counts must agree with the channel's within one count, and a window after a 1 us reset pulse at ss_cold and 0.1 V, which must count as the window from rest does. All runs use the step-limited model and the extracted core. It fails on a 'tool:' row that it has no runs for. |
 | `make sndr FIN=100` | block runs at tt on the extracted core, then the real-number model with a full-span sine at FIN (under 1 kHz); prints snr_db and sndr_db and writes build/sndr/fin_FIN/sndr_FIN.png |
 | `make datasheet` | writes doc/datasheet.md and its plots from signoff's last run of kevco.toml (build/signoff/kevco) and the log of `make channel-check`; `RUN="..."` names the run in the text |
 | `make tables` | the gm/ID tables in tables/, which every device in circuits/ is sized from |
 
-The kit's compiled PSP model, which signoff loads for every run, has no Newton step limiting, and with it the kit's flip-flops either stop ngspice with "Timestep too small" or change state with no clock edge. `make channel` and `make channel-check` therefore run the channel and power decks with the project's own build of the same PSP source, which `tests/test_psp_limited.py` compares with the kit's build over I-V and C-V grids and on transients. The design note on the flip-flop NaN holds the smallest deck that fails with the kit's build.
+The kit's compiled PSP model, which signoff loads for every run, has no Newton step limiting, and with it the kit's flip-flops can stop ngspice with "Timestep too small" or change state with no clock edge. Since the channel fixture drives CLK from a kit inverter, signoff's own runs of the channel, power and agreement decks have gone through at every corner, but any change of the netlist can move the failure to another edge. A row whose run stops then goes on `signoff/pending` with a reason that starts with 'tool:', and `make channel-check` stands in for it. `make channel` and `make channel-check` run with the project's own build of the same PSP source, which `tests/test_psp_limited.py` compares with the kit's build over I-V and C-V grids and on transients. The design note on the flip-flop NaN holds the smallest deck that fails with the kit's build.
 
-CI runs `.ci/run`, which runs `make test`, then runs `signoff run` on every configuration in `signoff/` and `make channel-check` side by side, and prints `signoff/pending`. It fails when a configuration ends other than SIGNOFF PASS or SIGNOFF OPEN, or when `make channel-check` misses a limit or cannot judge one.
+Every external tool run (ngspice, Yosys, Icarus, Verilator, OpenROAD, openvaf-r and `signoff extract` with Magic) has a CPU limit and a wall-time limit of four times as much plus a minute, and fails with the tool's name and the end of its log. Yosys always runs with TMPDIR=/tmp, because with TERM unset and a long TMPDIR its ABC process waits for good (see the design note on the Yosys hang).
+
+CI runs `.ci/run`, which installs the Debian packages of the plain commands that it uses where any is missing, runs `make test`, then runs `signoff run` on every configuration in `signoff/` and `make channel-check` side by side, and prints each part's CPU-minutes and `signoff/pending`. It gives kevco.toml three quarters of the cores and at least two jobs, and `make channel-check` a quarter and at least one. It fails when a configuration ends other than SIGNOFF PASS or SIGNOFF OPEN, or when `make channel-check` misses a limit or cannot judge one. doc/costs.rst gives the CPU time of every run and the time on 8 and 2 cores.
 
 ## Files
 
@@ -108,10 +105,10 @@ CI runs `.ci/run`, which runs `make test`, then runs `signoff run` on every conf
 | rtl/ | kevco_decimator and its d_cosim wrapper |
 | model/ | the real-number channel model, its bench, the counter's self-checking testbench and its Icarus reset test |
 | flow/ | the stock OpenROAD flow's configuration and constraints for kevco_decimator |
-| kevco/ | Python: tables, line fit, count extraction, settling time, spectrum, bench posts, ngspice runs with the step-limited model, the model's block runs, the snr, agreement, logic and flow benches, channel-check, datasheet, netlist writer |
+| kevco/ | Python: tables, line fit, count extraction, settling time, spectrum, bench posts, tool runs under CPU and wall-time limits, ngspice runs with the step-limited model, the model's block runs, the snr, agreement, logic and flow benches, channel-check, datasheet, netlist writer |
 | layout/ | the gdstk script of kevco_osc_core and its picture script |
 | patches/ | the step-limiting patch of the kit's PSP source |
 | tables/ | gm/ID tables and their plots, written by `make tables` |
-| signoff/ | kevco.toml, kevco_core.toml, their locked limits, and pending |
+| signoff/ | kevco.toml, kevco_core.toml, and kevco_bias.toml, kevco_opamp.toml and kevco_vi.toml for the blocks that are drawn next, their locked limits, and pending |
 | tests/ | pytest, with tests/cases/ and tests/faults/ |
 | doc/ | datasheet and its plots, design review table, design notes, cost table, layout picture |

@@ -52,3 +52,7 @@ Each variant ran the first 30 us of the 0.25 V window at tt by hand with the ste
 chgtol sets the smallest charge to which the step control scales its error, and the flip-flops' inner nodes hold a few fC, so raising it lets the step grow through an edge. It also lets the flip-flops fail. At chgtol=3e-13 the whole windows at tt, ss_cold and ff_hot gave ones of SD that differ from the FM edges that they cover in 7 of 8 windows (84 against 79 at tt and 0.25 V), which the channel post refuses, and signoff's run with the kit's model stopped at 97.1 us of the tt window with "Timestep too small". chgtol stays at ngspice's default.
 
 The clock driver is a bench part, so the fixture now drives CLK from a kit inverter, with its source pulse inverted. The channel sees the same transistor source impedance and real edges, and one stage fewer switches at each clock edge. With it, signoff's runs with the kit's model went through every window at tt, ss_cold and ff_hot, the power deck at tt (14.064 uW, 1121 CPU-s) and the agreement runs at ss_cold (0.0161% of span), where with the buffer they had stopped with "Timestep too small" at ss_cold and in the power deck. This does not remove the NaN of the design note on the flip-flop NaN, which any change of the netlist can bring back at another edge.
+
+Sharper source edges into the inverter cut the iterations further on the first 30 us at tt with the kit's build: 26,247 at 0.1 ns, 27,225 at 0.2 ns and 27,971 at 0.5 ns, against 29,990 at 2 ns. None held. With 0.1 or 0.2 ns edges signoff's ss_cold channel run stopped with "Timestep too small" at 31.5 us of its first window, and with 0.5 ns edges its ss_cold agreement run stopped at 31.5 us. The fixture keeps 2 ns edges.
+
+KLU cut the first 10 us of the power deck, whose mapped counter makes a large matrix, from 238.1 to 188.4 CPU-s with the kit's build, at 10,696 against 10,700 iterations, and the whole deck with KLU and 0.5 ns edges took 911.7 CPU-s (14.062 uW), against 1121.4 for the committed deck. It saved nothing in the channel deck (29.5 against 30.2 CPU-s). It is not yet in the power deck, because the whole deck with KLU and 2 ns edges was not run through before the rehearsal of the cost table.

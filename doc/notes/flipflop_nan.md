@@ -4,7 +4,7 @@ The kit's compiled PSP 103.6 model (psp103.osdi) has no Newton step limiting, an
 
 ## The build
 
-`make osdi` copies the kit's libs.tech/verilog-a/psp103 folder to build/osdi/src, applies patches/psp103_limit.patch there with `patch -p1`, and compiles build/osdi/psp103.osdi with `openvaf-r -D__NGSPICE__ --target_cpu generic`. It rebuilds only when the patch changes. The patch changes one place in PSP103_module.include, where Vgs, Vds, Vsb, Vjun_s and Vjun_d are assigned. Each of the following voltages goes through `$limit(V(...), "limitlog", 0.5)`, which ngspice serves with its limitlog function at a step of 0.5 V.
+`make osdi` copies the kit's libs.tech/verilog-a/psp103 folder to build/osdi/src, applies patches/psp103_limit.patch there with `patch -p1`, and compiles build/osdi/psp103.osdi with `openvaf-r -D__NGSPICE__`, for `--target_cpu x86-64-v3` where the CPU has AVX2 and FMA and `generic` elsewhere. It rebuilds when the patch or the Makefile changes. The patch changes one place in PSP103_module.include, where Vgs, Vds, Vsb, Vjun_s and Vjun_d are assigned. Each of the following voltages goes through `$limit(V(...), "limitlog", 0.5)`, which ngspice serves with its limitlog function at a step of 0.5 V.
 
 | Limited voltage | Gives |
 |---|---|
