@@ -6,43 +6,53 @@ Every figure below was measured on one machine, on 2026-12-20: a virtual machine
 CI before and after
 -------------------
 
-Both runs are ``.ci/run`` on a clean clone beside a copy of shared/, with an empty HOME and CI=true, timed by ``/usr/bin/time -v``.
+Each run is ``.ci/run`` on a clean clone beside a copy of shared/, with an empty HOME and CI=true, timed by ``/usr/bin/time -v``.
 
 - Before: commit b20550f, the last landing, with the lock of that commit beside it, because its channel-check reads the rows of that lock. It ran with TERM=xterm, because with TERM unset its ``make test`` hangs for good (the design note on the Yosys hang). For about 25 of its 53 minutes up to four short runs of these measurements ran beside it, about 9 CPU-minutes in all, which is not in its figure but loaded the machine.
-- After: commit aed76e6, with TERM unset.
+- Between: commit aed76e6, with TERM unset, after the stand-in's cut, the inverter that drives CLK and the x86-64-v3 build.
+- After: commit 4a3a8f4, with TERM unset, which also compares the model's ones of SD inside signoff's agreement bench, so that the stand-in runs only the reset-pulse window and its reference, and factors the power deck with KLU.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
      - Before (b20550f)
-     - After (aed76e6)
+     - Between (aed76e6)
+     - After (4a3a8f4)
    * - Wall time
      - 52.7 min
      - 42.3 min
+     - 35.9 min
    * - CPU time of the whole run
      - 335.2 CPU-min (20,010.7 s user, 98.8 s system)
      - 244.9 CPU-min (14,599.6 s user, 95.8 s system)
+     - 192.8 CPU-min (11,489.2 s user, 80.0 s system)
    * - Against the run before
      - 100%
      - 73.1%
+     - 57.5%
    * - ``make test`` (builds and pytest)
      - not recorded apart
      - 1.9 CPU-min
+     - 1.8 CPU-min
    * - ``make channel-check``
      - 142.3 CPU-min in its 23 ngspice runs (9 windows 91.7, the reset-pulse window 8.0, the power deck 23.0, 6 agreement runs 13.3, 3 model block runs 6.2)
      - 32.4 CPU-min in its 6 ngspice runs (3 ss_cold windows 24.1, the reset-pulse window 6.3, the model block runs 1.8)
+     - 12.3 CPU-min in its 2 ngspice runs (the ss_cold window at 0.1 V 5.8, the reset-pulse window 6.4)
    * - signoff/kevco.toml
      - about 179, the rest of the total after the other parts, taking kevco_core.toml and ``make test`` at their figures after
      - 198.1 CPU-min
+     - 166.8 CPU-min
    * - signoff/kevco_core.toml
      - not recorded apart
      - 11.6 CPU-min
+     - 11.0 CPU-min
    * - signoff/kevco_bias.toml, kevco_opamp.toml and kevco_vi.toml
      - not in CI
      - 0.9 CPU-min together
+     - 0.9 CPU-min together
 
-signoff/kevco.toml costs more after than before, because its own runs with the kit's PSP model now go through where they stopped before: the ss_cold channel run (stopped at 167.0 us of its second window), the power deck (stopped at 27.5 us of its 40.5 us) and the ss_cold agreement run (stopped at 40.5 us of its first input).
+signoff/kevco.toml costs more between than before, because its own runs with the kit's PSP model now go through where they stopped before: the ss_cold channel run (stopped at 167.0 us of its second window), the power deck (stopped at 27.5 us of its 40.5 us) and the ss_cold agreement run (stopped at 40.5 us of its first input). It cost 31 CPU-minutes less after than between, of which KLU in the power deck accounts for about 2.5 (its single runs below). The rest is load: after, ``make channel-check`` ended within 9 minutes, so kevco.toml ran its 6 jobs on a machine with cores to spare, where between, 9 to 12 jobs shared the 8 cores for its first 20 minutes. The figures of one part therefore move by up to a sixth with the load beside it, and the whole run's figure is the one to compare.
 
 Levers
 ------
@@ -67,9 +77,12 @@ Each lever was measured side by side with its reference on this machine, in runs
    * - Clock source edges of 0.1, 0.2 or 0.5 ns, in place of 2 ns, into the inverter
      - The first 30 us of the tt window with the kit's build: 26,247, 27,225 and 27,971 against 29,990 Newton iterations. With 0.1 or 0.2 ns edges signoff's ss_cold channel run stopped at 31.5 us of its first window, and with 0.5 ns edges its ss_cold agreement run stopped at 31.5 us, with "Timestep too small" each time
      - no, the 2 ns edges stay
+   * - The model's ones of SD compared with the channel's over the clocks of each run of signoff's agreement bench, in place of the stand-in's first-window comparison at ss_cold
+     - Frees the stand-in of its ss_cold windows at 0.25 and 0.4 V and its model block runs, 19.6 CPU-minutes in the run between, and adds no simulation to signoff. It compares every corner and all five inputs over 26 to 108 clocks, where the stand-in compared ss_cold alone over 256
+     - yes
    * - KLU in the power deck
-     - The first 10 us of the power deck with the kit's build: 188.4 against 238.1 CPU-s, at 10,696 against 10,700 iterations. In the channel deck KLU saved nothing (29.5 against 30.2 CPU-s)
-     - not yet, because it was measured after the rehearsal below: the whole power deck with KLU and the kit's build went through at tt with 0.5 ns clock edges (14.062 uW, 911.7 CPU-s against 1121.4 for the committed deck), and its run with the committed 2 ns edges had not ended when this table was written
+     - The first 10 us of the power deck with the kit's build: 188.4 against 238.1 CPU-s, at 10,696 against 10,700 iterations. The whole deck with the committed 2 ns edges: 970.5 against 1121.4 CPU-s, at 14.063 against 14.064 uW. In the channel deck KLU saved nothing (29.5 against 30.2 CPU-s)
+     - yes, in the power deck alone, since KLU breaks .noise
    * - chgtol of 1e-13 to 1e-12 in the channel decks
      - 31% to 52% less CPU time on the first 30 us, but at 3e-13 the flip-flops missed edges in 7 of 8 windows and the kit's model stopped the tt window (the design note on the channel window cost)
      - no
@@ -86,23 +99,23 @@ Each lever was measured side by side with its reference on this machine, in runs
 Single runs
 -----------
 
-The ngspice runs of ``make channel-check`` print their own CPU time, and these come from its log in the run after. The runs of signoff's clocked decks are ``signoff sim signoff/kevco.toml BENCH --corner CORNER -j 1`` under ``/usr/bin/time``, seven at a time on the machine, on the committed fixture.
+The ngspice runs of ``make channel-check`` print their own CPU time, and these come from its log in each CI run. The runs of signoff's clocked decks are ``signoff sim signoff/kevco.toml BENCH --corner CORNER -j 1`` under ``/usr/bin/time``, seven at a time on the machine, on the fixture that drives CLK from the inverter.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - Before (b20550f, in its CI run)
-     - After (aed76e6, in its CI run or by hand)
+     - After (in its CI run, or by hand)
    * - Channel window, step-limited build, ss_cold, 0.1, 0.25 and 0.4 V
      - 505.4, 618.2 and 723.5 CPU-s
-     - 376.6, 499.5 and 569.4 CPU-s
+     - 350.4 at 0.1 V (4a3a8f4); 376.6, 499.5 and 569.4 (aed76e6)
    * - Channel windows at tt and ff_hot, step-limited build
      - 492.5 to 766.5 CPU-s, six runs
      - not run, since signoff judges these corners
    * - Reset-pulse window, step-limited build, ss_cold, 0.1 V
      - 481.4 CPU-s
-     - 379.2 CPU-s
+     - 386.3 CPU-s (4a3a8f4), 379.2 (aed76e6)
    * - Power deck, step-limited build, tt
      - 1380.6 CPU-s
      - not run, since signoff's own run goes through
@@ -111,25 +124,23 @@ The ngspice runs of ``make channel-check`` print their own CPU time, and these c
      - not run
    * - Model block runs (osc_sweep and .noise), step-limited build
      - 118.0 to 131.6 CPU-s, three runs
-     - 110.1 CPU-s at ss_cold
+     - not run (110.1 CPU-s at ss_cold in aed76e6)
    * - signoff's channel deck, kit's build, three windows in one run
      - stopped at 167.0 us of the second window at ss_cold
      - 1270.2 at tt, 1277.6 at ff_hot, 1237.4 at ss_cold (by hand)
    * - signoff's power deck, kit's build, tt
      - stopped at 27.5 us of its 40.5 us
-     - 1121.4 CPU-s, through (by hand)
+     - 970.5 CPU-s with KLU, 1121.4 without (by hand)
    * - signoff's agreement bench, kit's build, block runs and five inputs
      - stopped at 40.5 us of its first input at ss_cold
-     - 571.0 at tt, 565.5 at ff_hot, 569.1 at ss_cold (by hand)
+     - 571.0 at tt, 565.5 at ff_hot, 569.1 at ss_cold (by hand, before the agreement deck wrote CLK, SD and RUN too, which changes no time point)
    * - signoff's osc_sweep, kit's build, tt at 1.2 V and 27 C
      - 134.0 CPU-s, by hand beside the run before
      - unchanged deck
 
-The step-limited windows fell by a fifth to a quarter, from the x86-64-v3 build, the inverter and a lighter load at the end of the run.
+The step-limited windows fell by a quarter to a third, from the x86-64-v3 build, the inverter and a lighter load.
 
 On 2 cores
 ----------
 
-On 2 cores .ci/run gives kevco.toml two jobs and ``make channel-check`` one, and the three small configurations and kevco_core.toml one each. The least wall time is the larger of the total CPU time over two cores and each part's CPU time over the jobs that it gets, plus the serial ``make test``. For the run after, that is 244.9 / 2 = 122.5 minutes, against 99.1 for kevco.toml's 198.1 CPU-minutes over its two jobs and 32.4 for ``make channel-check`` over its one, so about 124 minutes with ``make test``, over CI's limit of 120. Scaled by the two runs of b20550f on other machines (249.5 and 498.2 CPU-minutes against 335.2 here), a 2-core machine of the faster kind would need about 93 minutes and one of the slower kind about 184.
-
-The CI bar of 70% of the run before is not met: the run after took 73.1%. Two further steps are priced from the runs above but not built. The first compares the model's counts with the channel's over the clocks of the agreement bench's own runs, inside signoff at every corner, so that ``make channel-check`` would no longer need its 0.25 and 0.4 V windows and block runs at ss_cold (19.6 CPU-minutes in the run after), and the second takes KLU in the power deck (about 3.5 CPU-minutes). Together they would bring the run to about 66%.
+On 2 cores .ci/run gives kevco.toml two jobs and ``make channel-check`` one, and the three small configurations and kevco_core.toml one each. The least wall time is the larger of the total CPU time over two cores and each part's CPU time over the jobs that it gets, plus the serial ``make test``. For the run after, that is 192.8 / 2 = 96.4 minutes, against 83.4 for kevco.toml's 166.8 CPU-minutes over its two jobs, 12.3 for ``make channel-check`` and 11.0 for kevco_core.toml, so about 98 minutes with ``make test``, within CI's limit of 120. Scaled by the two runs of b20550f on other machines (249.5 and 498.2 CPU-minutes against 335.2 here), a 2-core machine of the faster kind would need about 73 minutes, within the aim of 110, and one of the slower kind about 145, over CI's limit.

@@ -153,17 +153,17 @@ The plan of KEVCO was read by reviewers who had no part in it, and each finding 
      - ``tests/test_logic.py`` maps the counter with TERM unset under a TMPDIR of over 100 characters. ``tests/test_tools.py`` stops a tool that sleeps at its wall-time limit, with its children, and a tool that spins at its CPU limit. The CI rehearsal of the cost table ran with TERM unset.
    * - CI fitted only a fast 8-core machine: the same design took 37.2 minutes and 249.5 CPU-minutes on one machine and 74.8 minutes and 498.2 CPU-minutes on another, and 2 cores would need over 120 minutes.
      - Major
-     - The lock splits the midscale and agreement rows by corner, and ``make channel-check`` stands in only for the 'tool:' rows of ``signoff/pending``. The channel fixture drives CLK from a kit inverter, with which signoff's own runs of every clocked deck went through, so no 'tool:' row is left and the stand-in runs only its ss_cold windows, the model's ss_cold block runs and the reset-pulse window. The step-limited PSP build targets x86-64-v3 where the CPU has AVX2 and FMA.
+     - The lock splits the midscale and agreement rows by corner, and ``make channel-check`` stands in only for the 'tool:' rows of ``signoff/pending``. The channel fixture drives CLK from a kit inverter, with which signoff's own runs of every clocked deck went through, so no 'tool:' row is left and the stand-in runs only the reset-pulse window and its reference. signoff's agreement bench compares the model's ones of SD with the channel's, the power deck is factored with KLU, and the step-limited PSP build targets x86-64-v3 where the CPU has AVX2 and FMA.
      - The cost table, with the CPU-minutes of a whole CI run before and after on one machine, side by side.
    * - A later 'tool:' row at tt or ff_hot would have had no judge: the stand-in ran a fixed list of rows, so a tt window that signoff could not finish would have passed CI unjudged.
      - Major
-     - ``make channel-check`` plans its runs from the 'tool:' rows of ``signoff/pending``, each at the corners of its own locked row, and fails on a 'tool:' row that names no row it can run. In every case it also runs the three ss_cold windows with the model's ss_cold block runs, for the reset-pulse window's reference and the first-window count comparison, since signoff's agreement bench times FM alone. A count comparison at ss_cold alone still fails a model whose counting is wrong at every corner.
-     - ``tests/test_agreement.py``: a 'tool:' row for channel_midscale_tt plans the three tt windows, a 'tool:' row for a row of no channel, power or agreement bench fails the plan with CHANNEL-CHECK FAIL, and the model without its XOR misses the first-window counts at ss_cold (133 against 31 counts at 0.1 V).
+     - ``make channel-check`` plans its runs from the 'tool:' rows of ``signoff/pending``, each at the corners of its own locked row, and fails on a 'tool:' row that names no row it can run. The reset-pulse window and its reference window at ss_cold run in every case. The count comparison that the stand-in made at its own corners now runs inside signoff's agreement bench at every corner: the ones of the model's SD over each run's clocks after RUN must equal the channel's within one, so a model whose counting is wrong fails at every corner.
+     - ``tests/test_agreement.py``: a 'tool:' row for channel_midscale_tt plans the three tt windows, a 'tool:' row for a row of no channel, power or agreement bench fails the plan with CHANNEL-CHECK FAIL, and the model without its XOR misses the first-window counts at ss_cold (133 against 31 counts at 0.1 V) and the ones of SD over the agreement runs' clocks at all five inputs. model_agreement_tt, _ss_cold and _ff_hot in the CI rehearsal of the cost table.
    * - A 2-core machine was priced by its total CPU time alone, while .ci/run gave kevco.toml one job there, so it took its own CPU time.
      - Major
-     - .ci/run gives kevco.toml five eighths of the cores and at least two jobs, and ``make channel-check`` a quarter and at least one. The cost table gives the 2-core time as the larger of the total over two and each part's CPU time over the jobs that it gets.
-     - The cost table, from the per-part CPU times that .ci/run now prints: about 124 minutes on 2 cores of the machine that measured it, and about 93 on the faster machine of this finding.
+     - .ci/run gives kevco.toml three quarters of the cores and at least two jobs, and ``make channel-check`` a quarter and at least one. The cost table gives the 2-core time as the larger of the total over two and each part's CPU time over the jobs that it gets.
+     - The cost table, from the per-part CPU times that .ci/run now prints: about 98 minutes on 2 cores of the machine that measured it, and about 73 on the faster machine of this finding.
    * - The priced levers did not reach the CPU bar: the stand-in's cut leaves about 78% of the CPU time, ordering saves wall time only, and the merged core was already counted.
      - Major
-     - Each lever was measured side by side on one machine and is listed in the cost table, kept or not. Kept: the stand-in's cut, the inverter that drives CLK (7% fewer Newton iterations a clock edge, and every kit-model run through), and the x86-64-v3 build (12% less CPU time a channel deck). Not kept: a larger chgtol, which lets the flip-flops miss and stopped the kit's model, sharper clock source edges and trap or a larger trtol in osc_sweep, which stopped the kit's model at some corners. The rehearsed CI run took 73.1% of the CPU time of the run before on one machine, so the bar of 70% is not met yet, and the cost table prices the next two steps.
+     - Each lever was measured side by side on one machine and is listed in the cost table, kept or not. Kept: the stand-in's cut, the inverter that drives CLK (7% fewer Newton iterations a clock edge, and every kit-model run through), and the x86-64-v3 build (12% less CPU time a channel deck). Not kept: a larger chgtol, which lets the flip-flops miss and stopped the kit's model, sharper clock source edges and trap or a larger trtol in osc_sweep, which stopped the kit's model at some corners. Also kept: the count comparison inside signoff's agreement bench, and KLU in the power deck (13% less CPU time there). The rehearsed CI run took 192.8 CPU-minutes, 57.5% of the 335.2 of the run before on the same machine.
      - The cost table and the design notes on the channel window cost and on osc_sweep's CPU time.

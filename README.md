@@ -19,7 +19,7 @@ To first order the frequency follows VIN / (R C VDD), but it falls faster with s
 
 ## Results
 
-The table gives the worst case of each row of the specification over the corners, the supply and temperature ends and the mismatch samples, from the CI rehearsal of 2026-12-20: `.ci/run` on a clean clone of commit aed76e6 with an empty HOME and TERM unset, on the machine of the cost table in doc/costs.rst. It ran `signoff run` on every configuration in signoff/ and `make channel-check` beside them. The oscillator rows, core_startup, core_linearity, the channel and power rows and the model's block runs use the merged netlist of the extracted core, and the other blocks their schematics with estimated wire loads. The oscillator rows, core_startup and core_linearity run at all five corners, and the other rows at tt, ss_cold and ff_hot. Every row was judged by signoff's own runs with the kit's compiled PSP model, which went through every channel, power and agreement run. doc/datasheet.md has the same table with plots, written by `make datasheet` from this rehearsal.
+The table gives the worst case of each row of the specification over the corners, the supply and temperature ends and the mismatch samples, from the CI rehearsal of 2026-12-20: `.ci/run` on a clean clone of commit 4a3a8f4 with an empty HOME and TERM unset, on the machine of the cost table (Simulation cost). It ran `signoff run` on every configuration in signoff/ and `make channel-check` beside them. The oscillator rows, core_startup, core_linearity, the channel and power rows and the model's block runs use the merged netlist of the extracted core, and the other blocks their schematics with estimated wire loads. The oscillator rows, core_startup and core_linearity run at all five corners, and the other rows at tt, ss_cold and ff_hot. Every row was judged by signoff's own runs with the kit's compiled PSP model, which went through every channel, power and agreement run. doc/datasheet.md has the same table with plots, written by `make datasheet` from this rehearsal.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -49,7 +49,7 @@ The model's SNR on SD was 63.60 dB at tt, 64.89 dB at ss_cold and 64.99 dB at ff
 
 The supply sets the gain. osc_sweep's supply steps at 0.25 V give -98 to -118 %/V at the five corners' own supplies (kevco_core.toml) and -98 to -132 %/V over every supply and temperature end (kevco.toml), against -76 to -93 %/V from 1/VDD. At tt, supply noise of 1.17 mV rms in the 1 kHz band alone limits the SNR to 50 dB, and 0.24 mV rms equals the modulator's own noise and takes 3 dB off its SNR, so you must keep the supply's noise in the band well below these figures.
 
-In the same rehearsal `make channel-check` ran the three ss_cold windows with the step-limited build. Each COUNT equalled the ones of SD and the FM edges that those bits cover (31, 79 and 125 counts), the model's first windows counted the same at each input, and the window after a 1 us reset pulse at 0.1 V counted 31, the same as the window from rest.
+In the same rehearsal signoff's agreement bench compared the ones of the model's SD with the channel's over the 26 to 108 clocks of each of its runs after RUN rises, at every corner and input, and they were equal. `make channel-check` ran the window after a 1 us reset pulse at ss_cold and 0.1 V with the step-limited build, and it counted 31, the same as the ss_cold window from rest.
 
 The op-amp loop's unity-gain frequency and DC loop gain, and osc_sweep's supply sensitivity, are printed by their benches as well. Every open item and its reason is in `signoff/pending`.
 
@@ -85,7 +85,7 @@ make test                         # builds everything, runs pytest
 | `make osdi` | copies the kit's PSP 103.6 Verilog-A source to build/osdi, adds Newton step limiting from patches/psp103_limit.patch, and compiles it with openvaf-r, for x86-64-v3 where the CPU has AVX2 and FMA and for a generic x86-64 elsewhere |
 | `make layout` | draws kevco_osc_core with the gdstk script in layout/, extracts it with `signoff extract`, and writes the merged netlist build/extracted/kevco_osc_core_merged.spice with kevco/merge.py, which both signoff configurations simulate |
 | `make layout-png` | redraws doc/layout.png from the GDS |
-| `make channel-check` | the runs of every 'tool:' row of `signoff/pending` at the corners of its locked row (channel windows, the power deck, or the agreement runs and the model's block runs), held to that row's limit, and in every case the three ss_cold windows with the model's ss_cold block runs, whose first-window counts must agree with the channel's within one count, and a window after a 1 us reset pulse at ss_cold and 0.1 V, which must count as the window from rest does. All runs use the step-limited model and the extracted core. It fails on a 'tool:' row that it has no runs for. |
+| `make channel-check` | the runs of every 'tool:' row of `signoff/pending` at the corners of its locked row (channel windows, the power deck, or the agreement runs and the model's block runs, whose first-window counts must then agree with the channel's within one count), held to that row's limit, and in every case a window after a 1 us reset pulse at ss_cold and 0.1 V, which must count as the ss_cold window from rest at 0.1 V does. All runs use the step-limited model and the extracted core. It fails on a 'tool:' row that it has no runs for. |
 | `make sndr FIN=100` | block runs at tt on the extracted core, then the real-number model with a full-span sine at FIN (under 1 kHz); prints snr_db and sndr_db and writes build/sndr/fin_FIN/sndr_FIN.png |
 | `make datasheet` | writes doc/datasheet.md and its plots from signoff's last run of kevco.toml (build/signoff/kevco) and the log of `make channel-check`; `RUN="..."` names the run in the text |
 | `make tables` | the gm/ID tables in tables/, which every device in circuits/ is sized from |
@@ -94,7 +94,7 @@ The kit's compiled PSP model, which signoff loads for every run, has no Newton s
 
 Every external tool run (ngspice, Yosys, Icarus, Verilator, OpenROAD, openvaf-r and `signoff extract` with Magic) has a CPU limit and a wall-time limit of four times as much plus a minute, and fails with the tool's name and the end of its log. Yosys always runs with TMPDIR=/tmp, because with TERM unset and a long TMPDIR its ABC process waits for good (see the design note on the Yosys hang).
 
-CI runs `.ci/run`, which installs the Debian packages of the plain commands that it uses where any is missing, runs `make test`, then runs `signoff run` on every configuration in `signoff/` and `make channel-check` side by side, and prints each part's CPU-minutes and `signoff/pending`. It gives kevco.toml three quarters of the cores and at least two jobs, and `make channel-check` a quarter and at least one. It fails when a configuration ends other than SIGNOFF PASS or SIGNOFF OPEN, or when `make channel-check` misses a limit or cannot judge one. doc/costs.rst gives the CPU time of every run and the time on 8 and 2 cores.
+CI runs `.ci/run`, which installs the Debian packages of the plain commands that it uses where any is missing, runs `make test`, then runs `signoff run` on every configuration in `signoff/` and `make channel-check` side by side, and prints each part's CPU-minutes and `signoff/pending`. It gives kevco.toml three quarters of the cores and at least two jobs, and `make channel-check` a quarter and at least one. It fails when a configuration ends other than SIGNOFF PASS or SIGNOFF OPEN, or when `make channel-check` misses a limit or cannot judge one. The cost table (Simulation cost) gives the CPU time of every part and the time on 8 and 2 cores.
 
 ## Files
 

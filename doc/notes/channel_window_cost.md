@@ -55,4 +55,4 @@ The clock driver is a bench part, so the fixture now drives CLK from a kit inver
 
 Sharper source edges into the inverter cut the iterations further on the first 30 us at tt with the kit's build: 26,247 at 0.1 ns, 27,225 at 0.2 ns and 27,971 at 0.5 ns, against 29,990 at 2 ns. None held. With 0.1 or 0.2 ns edges signoff's ss_cold channel run stopped with "Timestep too small" at 31.5 us of its first window, and with 0.5 ns edges its ss_cold agreement run stopped at 31.5 us. The fixture keeps 2 ns edges.
 
-KLU cut the first 10 us of the power deck, whose mapped counter makes a large matrix, from 238.1 to 188.4 CPU-s with the kit's build, at 10,696 against 10,700 iterations, and the whole deck with KLU and 0.5 ns edges took 911.7 CPU-s (14.062 uW), against 1121.4 for the committed deck. It saved nothing in the channel deck (29.5 against 30.2 CPU-s). It is not yet in the power deck, because the whole deck with KLU and 2 ns edges was not run through before the rehearsal of the cost table.
+KLU cut the first 10 us of the power deck, whose mapped counter makes a large matrix, from 238.1 to 188.4 CPU-s with the kit's build, at 10,696 against 10,700 iterations, and the whole deck with KLU and 0.5 ns edges took 911.7 CPU-s (14.062 uW), against 1121.4 for the committed deck. It saved nothing in the channel deck (29.5 against 30.2 CPU-s). With the committed 2 ns edges the whole power deck with KLU took 970.5 against 1121.4 CPU-s and gave 14.063 against 14.064 uW, so the power deck sets `.option klu` in its own deck. It stays out of signoff's options, because it breaks .noise.
