@@ -10,9 +10,12 @@ LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL := rtl/kevco_decimator.sv
 COSIM := build/cosim/kevco_decimator.so
 CELLS := build/netlist/kevco_decimator.spice
-LAYOUT := build/layout/kevco_osc_core.gds
-EXTRACTED := build/extracted/kevco_osc_core.spice
-MERGED := build/extracted/kevco_osc_core_merged.spice
+BLOCKS := kevco_bias kevco_opamp kevco_vi kevco_osc_core
+GDS := $(BLOCKS:%=build/layout/%.gds)
+EXTRACTED := $(BLOCKS:%=build/extracted/%.spice)
+MERGED := $(BLOCKS:%=build/extracted/%_merged.spice)
+LEF := $(BLOCKS:%=build/lef/%.lef)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 OSDI := build/osdi/psp103.osdi
 PSP_SOURCE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/verilog-a/psp103
 
@@ -83,22 +86,39 @@ $(OSDI): patches/psp103_limit.patch Makefile
 	test -s $(OSDI)
 	@echo "osdi: built $(OSDI) for $(OSDI_CPU)"
 
-# The layout fault rebuilds only the GDS, because the extraction stops on a mismatch.
-layout: $(EXTRACTED) $(MERGED)
-$(LAYOUT): layout/kevco_osc_core.py | $(VENV)/ready
-	$(PYTHON) layout/kevco_osc_core.py $(LAYOUT)
-$(EXTRACTED): $(LAYOUT) circuits/kevco_osc_core.spice circuits/kevco_mirror.spice circuits/kevco_ring.spice circuits/kevco_restorer.spice
+# Each block's signoff configuration, whose schematic the extraction is matched against
+config_kevco_bias := signoff/kevco_bias.toml
+config_kevco_opamp := signoff/kevco_opamp.toml
+config_kevco_vi := signoff/kevco_vi.toml
+config_kevco_osc_core := signoff/kevco_core.toml
+schematic_kevco_osc_core := circuits/kevco_mirror.spice circuits/kevco_ring.spice circuits/kevco_restorer.spice
+
+# A layout fault rebuilds only its GDS, because the extraction stops on a mismatch.
+layout: $(EXTRACTED) $(MERGED) $(LEF)
+build/layout/%.gds: layout/%.py layout/drawing.py | $(VENV)/ready
+	$(PYTHON) layout/$*.py $@
+
+# signoff extract writes build/extracted/CELL.spice, with -D merged= because each configuration simulates the merged one
+.SECONDEXPANSION:
+build/extracted/%.spice: build/layout/%.gds circuits/%.spice $$(schematic_$$*) $$(config_$$*)
 	mkdir -p build/extracted
-	$(call limited,600) signoff extract -D merged= signoff/kevco_core.toml kevco_osc_core > build/extracted/extract.log 2>&1 \
-	    || $(call failed,signoff extract with Magic and Netgen,build/extracted/extract.log)
-	test -s $(EXTRACTED)
+	$(call limited,600) signoff extract -D merged= $(config_$*) $* > build/extracted/$*.log 2>&1 \
+	    || $(call failed,signoff extract with Magic and Netgen,build/extracted/$*.log)
+	test -s $@
 
-# Magic's netlist with each device's fingers merged, which both signoff configurations and the step-limited runs simulate
-$(MERGED): $(EXTRACTED) kevco/merge.py
-	$(PYTHON) -m kevco.merge $(EXTRACTED) $(MERGED)
+# Magic's netlist with each device's fingers merged and the rail dummies dropped, which the channel's
+# decks, the loop configurations and the step-limited runs simulate
+build/extracted/%_merged.spice: build/extracted/%.spice kevco/merge.py | $(VENV)/ready
+	$(PYTHON) -m kevco.merge $< $@
 
-layout-png: $(LAYOUT) venv
-	$(PYTHON) layout/kevco_layout_png.py $(LAYOUT) doc/layout.png
+build/lef/%.lef: build/layout/%.gds layout/lef.tcl
+	mkdir -p build/lef
+	cd build/lef && CELL=$* GDS=$(abspath $<) $(call limited,120) magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/lef.tcl) \
+	    > $*.log 2>&1 < /dev/null || $(call failed,Magic lef write,build/lef/$*.log)
+	test -s $@
+
+layout-png: $(GDS) | $(VENV)/ready
+	for block in $(BLOCKS); do $(PYTHON) layout/layout_png.py build/layout/$$block.gds doc/layout_$$block.png || exit 1; done
 
 channel: cosim osdi layout
 	$(PYTHON) -m kevco.channel --corner $(CORNER) --vin $(VIN)
@@ -121,4 +141,4 @@ test: build
 	$(PYTHON) -m pytest -q -rx tests
 
 clean:
-	rm -rf build/cosim build/netlist build/osdi build/signoff
+	rm -rf build/cosim build/netlist build/osdi build/signoff build/layout build/extracted build/lef

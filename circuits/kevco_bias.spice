@@ -29,7 +29,4 @@ XMS1 NBIAS SU VDD VDD sg13_lv_pmos w=1u l=2u ng=1 $ gm/ID 3 to 15 while injectin
 XMS2 SU PBIAS VDD VDD sg13_lv_pmos w=1u l=4u ng=1 $ gm/ID 19 in saturation; one eighth of XM4 lifts SU within a few us
 XMS3 SU VSS VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 $ off; its leakage, 3 nA at ff_hot, is the only current of the leg once running
 XCS SU VSS cap_cmim w=8u l=8u
-
-Cw1 NBIAS VSS 10f $ estimated wire load
-Cw2 PBIAS VSS 5f $ estimated wire load
 .ends kevco_bias

@@ -23,9 +23,4 @@ XM7 OUT PB VDD VDD sg13_lv_pmos w=20u l=4u ng=4 $ gm/ID 19; two units of XMB2 gi
 * Miller compensation
 XRZ D2 CZ VSS rppd w=0.5u l=80u b=0
 XCC CZ OUT cap_cmim w=48u l=48u
-
-* Wire loads
-Cw1 D1 VSS 2f $ estimated wire load
-Cw2 D2 VSS 3f $ estimated wire load
-Cw3 TAIL VSS 2f $ estimated wire load
 .ends kevco_opamp

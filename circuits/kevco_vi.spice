@@ -10,5 +10,4 @@ XR5 r4 r5 VSS rppd w=1u l=96u b=0
 XR6 r5 r6 VSS rppd w=1u l=96u b=0
 XR7 r6 r7 VSS rppd w=1u l=96u b=0
 XR8 r7 VSS VSS rppd w=1u l=96u b=0
-Cw1 SRC VSS 5f $ estimated wire load
 .ends kevco_vi

@@ -9,6 +9,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+import gdstk
 import numpy as np
 
 from . import counts, flow, linefit, model, posts, spectrum, spice
@@ -17,8 +18,9 @@ ROOT = spice.ROOT
 LIMITS = ROOT / "signoff/kevco.limits.toml"
 CORE_LIMITS = ROOT / "signoff/kevco_core.limits.toml"
 DOC = ROOT / "doc"
-CORE_ROWS = ("osc_linearity", "osc_linearity_mismatch", "osc_linearity_stretch", "osc_fmax", "osc_span", "core_startup",
-             "channel_midscale_tt", "channel_midscale_ss_cold", "channel_midscale_ff_hot", "supply_power")
+# Each drawn block's own configuration, in the order of the chain
+DRAWN = (("kevco_bias", "kevco_bias"), ("kevco_opamp", "kevco_opamp"), ("kevco_vi", "kevco_vi"),
+         ("kevco_osc_core", "kevco_core"))
 STARTUP_FROM_US = 190
 MODEL_ROWS = ("model_snr", "model_sndr_stretch", "model_agreement_tt", "model_agreement_ss_cold", "model_agreement_ff_hot")
 LOGIC_ROWS = ("logic_bench", "logic_reset", "flow_setup_slack", "flow_hold_slack", "flow_route_violations")
@@ -46,17 +48,15 @@ def locked_rows():
 
 def source(row, netlist):
     if row.startswith("model_agreement"):
-        return "model against the whole channel on transistors, extracted core"
+        return "model against the whole channel on transistors, extracted chain"
     if row in MODEL_ROWS:
-        return "model, from block runs on the extracted core"
+        return "model, from block runs on the extracted chain"
     if row == "logic_reset":
         return "RTL and its gate netlist in the kit's cells"
     if row in LOGIC_ROWS:
         return "RTL" if row.startswith("logic") else "routed counter"
     if netlist == "layout":
-        return "extracted core"
-    if row in CORE_ROWS:
-        return "extracted core, other blocks on their schematics"
+        return "extracted chain"
     return netlist
 
 
@@ -116,7 +116,7 @@ def results_table(values, stand_ins, corners, open_items=None, places=None):
             corner, (value, _, _, _) = (max if "max" in spec else min)(mine.items(), key=lambda item: item[1][0])
             met = all(figure[3] for figure in mine.values())
             why = (open_items or {}).get(spec["name"], "").split(",")[0] or f"no figure at {', '.join(missing)}"
-            lines.append(f"| {spec['name']} | {limit} | {value:.4g} {spec['unit']} | {corner} | step-limited PSP build, extracted core | "
+            lines.append(f"| {spec['name']} | {limit} | {value:.4g} {spec['unit']} | {corner} | step-limited PSP build, extracted chain | "
                          f"{'met' if met else 'missed'} in make channel-check; signoff's row with the kit's model: {why} |")
         elif entries:
             pick = worst(spec, entries)
@@ -169,7 +169,7 @@ def plot_transfer(run, corners):
         span = frequencies[-1] - frequencies[0]
         residue_axes.plot(inputs, (frequencies - (slope * inputs + offset)) / span * 100, marker="o", markersize=3,
                           label=f"{corner} ({linefit.best_fit_deviation_pct(inputs, frequencies):.3f}%)")
-    save(figure, axes, DOC / "transfer.png", "Oscillator frequency, extracted core", "VIN (V)", "f (kHz)")
+    save(figure, axes, DOC / "transfer.png", "Oscillator frequency, extracted chain", "VIN (V)", "f (kHz)")
     residue_axes.axhline(1.0, color="tab:red", linestyle="--", linewidth=0.8)
     residue_axes.axhline(-1.0, color="tab:red", linestyle="--", linewidth=0.8)
     save(residue_figure, residue_axes, DOC / "linearity.png", "Deviation from the best-fit line", "VIN (V)",
@@ -227,7 +227,7 @@ def supply_budget(core_run, values):
     return sensitivity * 100, alone, equal, snr
 
 
-def write(run, core_run, label, check_log):
+def write(run, core_run, label, check_log, blocks_label=None):
     values = read_values(run) + read_values(core_run)
     corners = [corner["name"] for corner in tomllib.loads(LIMITS.read_text())["corner"]]
     modelled = next(row for row in locked_rows() if row["name"] == "model_snr").get("corners", corners)
@@ -247,9 +247,35 @@ def write(run, core_run, label, check_log):
         results=results_table(values, found, corners, signoff_items(run), slack_corners(run)), power=power_text,
         sensitivity=sensitivity, alone=alone * 1e3, equal=(equal or float("nan")) * 1e3,
         snr=snr if snr is not None else float("nan"), sndr=sndr if sndr is not None else float("nan"),
-        count_snr=counted, noise_table=noise_table(run, values, modelled))
+        count_snr=counted, noise_table=noise_table(run, values, modelled),
+        layout_table=layout_table(run.parent), blocks_label=blocks_label or label)
     (DOC / "datasheet.md").write_text(text)
     print(f"datasheet: wrote {(DOC / 'datasheet.md').relative_to(ROOT)} and its plots from {run}", flush=True)
+
+
+def layout_table(folder):
+    """One line for each drawn block, from the report of its own signoff run under folder."""
+    lines = ["| Block | Configuration | Size | Area | Wiring | Row on the block alone | Worst | Verdict |",
+             "|---|---|---|---|---|---|---|---|"]
+    for cell, config in DRAWN:
+        path = folder / config / "report.json"
+        if not path.is_file():
+            raise DatasheetError(f"{path} is missing; run signoff on signoff/{config}.toml")
+        report = json.loads(path.read_text())
+        figures = report.get("figures", {})
+        gds = ROOT / f"build/layout/{cell}.gds"
+        if not gds.is_file():
+            raise DatasheetError(f"{gds} is missing; run make layout")
+        (x0, y0), (x1, y1) = gdstk.read_gds(str(gds)).top_level()[0].bounding_box()
+        rows = tomllib.loads((ROOT / f"signoff/{config}.limits.toml").read_text())["spec"]
+        for spec in rows:
+            figure = figures.get(f"spec.{spec['name']}")
+            if figure is None or f"{cell}.area_um2" not in figures:
+                raise DatasheetError(f"{path} gives no figure of {spec['name']} or of the area of {cell}")
+            lines.append(f"| {cell} | signoff/{config}.toml | {x1 - x0:.1f} um x {y1 - y0:.1f} um | "
+                         f"{figures[f'{cell}.area_um2']:.0f} um2 | {figures.get(f'{cell}.wiring_fF', float('nan')):.0f} fF | "
+                         f"{spec['name']} ({bound(spec)} {spec['unit']}) | {figure:.4g} {spec['unit']} | SIGNOFF {report.get('verdict')} |")
+    return "\n".join(lines)
 
 
 def noise_table(run, values, corners):
@@ -305,7 +331,7 @@ A conversion starts on the 18th clock edge after RST_N rises. RUN then starts th
 
 ## Performance
 
-The table gives the worst figure of each row of the specification over the corners, the supply and temperature ends and the mismatch samples. The column From says whether the figure comes from the model, the schematic, the extracted core or the routed counter. A row that signoff's own run with the kit's PSP model could not finish is taken from `make channel-check` of the same CI run, which uses the step-limited PSP build, and its From column says so.
+The table gives the worst figure of each row of the specification over the corners, the supply and temperature ends and the mismatch samples. The column From says whether the figure comes from the model, the schematic, the extracted chain of all four drawn blocks or the routed counter. A row that signoff's own run with the kit's PSP model could not finish is taken from `make channel-check` of the same CI run, which uses the step-limited PSP build, and its From column says so.
 
 {results}
 
@@ -339,9 +365,19 @@ The plot is the startup_core run at tt with the 10 us ramp and 0.4 V, in {label}
 
 ## Layout
 
-![Drawn oscillator core](layout.png)
+Every analog block is drawn with gdstk, one script a block in layout/, and signed off alone in its own configuration: zero DRC errors in the kit's deck, an LVS match, a LEF view that Magic writes from the GDS, and the block's own row at all five corners. The chain's rows above run on the merged extraction of all four blocks. The figures of this table come from {blocks_label}.
 
-The picture is drawn by `make layout-png` from the GDS that `make layout` writes. The oscillator core (mirror, ring and restorer) is drawn with gdstk. Its extracted netlist passes DRC and LVS and is simulated in every oscillator, channel and model row.
+{layout_table}
+
+The pictures are drawn by `make layout-png` from the GDS that `make layout` writes.
+
+![Bias reference](layout_kevco_bias.png)
+
+![Op-amp](layout_kevco_opamp.png)
+
+![V-I converter](layout_kevco_vi.png)
+
+![Oscillator core](layout_kevco_osc_core.png)
 
 ## Comparison
 

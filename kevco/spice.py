@@ -15,7 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff/kevco.limits.toml"
 CONFIG = ROOT / "signoff/kevco.toml"
 LIMITED = ROOT / "build/osdi/psp103.osdi"
-DRAWN = [ROOT / "build/extracted/kevco_osc_core_merged.spice"]
+BLOCKS = ("kevco_bias", "kevco_opamp", "kevco_vi", "kevco_osc_core")
+DRAWN = [ROOT / f"build/extracted/{block}_merged.spice" for block in BLOCKS]
 MODELS = ("limited", "kit")
 PARTS = ("res", "cap", "hbt")
 ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|interrupted due to error|"

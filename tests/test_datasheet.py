@@ -1,6 +1,8 @@
 """Datasheet figure tests."""
 
+import json
 import math
+import tomllib
 
 import pytest
 
@@ -63,7 +65,7 @@ def test_stand_in_lines_of_the_check_log(tmp_path):
 def test_a_corner_without_a_figure_is_named(monkeypatch):
     monkeypatch.setattr(datasheet, "locked_rows", lambda: [{"name": "r", "max": 3, "unit": "counts"}])
     table = datasheet.results_table(entries(("tt", 1.0)), {}, ["tt", "ss_cold"])
-    assert "| r | at most 3 counts | 1 counts | tt | extracted core | met; no figure at ss_cold |" in table
+    assert "| r | at most 3 counts | 1 counts | tt | extracted chain | met; no figure at ss_cold |" in table
 
 
 def test_slack_rows_name_their_liberty_corner(tmp_path):
@@ -79,3 +81,26 @@ def test_slack_rows_name_their_liberty_corner(tmp_path):
 def test_slack_rows_without_the_flow_log_fail(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="flow bench did not run"):
         datasheet.slack_corners(tmp_path)
+
+
+def write_reports(folder, verdict="PASS"):
+    for cell, config in datasheet.DRAWN:
+        rows = tomllib.loads((datasheet.ROOT / f"signoff/{config}.limits.toml").read_text())["spec"]
+        figures = {f"{cell}.area_um2": 1000.0, f"{cell}.wiring_fF": 50.0} | {f"spec.{row['name']}": 1.0 for row in rows}
+        (folder / config).mkdir(parents=True)
+        (folder / config / "report.json").write_text(json.dumps({"verdict": verdict, "figures": figures}))
+
+
+def test_layout_table_gives_each_drawn_block(tmp_path):
+    write_reports(tmp_path)
+    table = datasheet.layout_table(tmp_path)
+    for cell, config in datasheet.DRAWN:
+        assert f"| {cell} | signoff/{config}.toml |" in table
+    assert table.count("SIGNOFF PASS") == len(datasheet.DRAWN)
+
+
+def test_layout_table_refuses_a_missing_report(tmp_path):
+    write_reports(tmp_path)
+    (tmp_path / "kevco_vi/report.json").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="kevco_vi"):
+        datasheet.layout_table(tmp_path)

@@ -1,4 +1,4 @@
-# KEVCO core layout picture
+# KEVCO block layout picture
 
 import sys
 
@@ -31,19 +31,26 @@ def main():
     for polygon in cell.polygons:
         shapes.setdefault((polygon.layer, polygon.datatype), []).append(polygon.points)
 
-    figure, axes = plt.subplots(figsize=(12, 3.6), dpi=110)
+    # Size the figure to the block's aspect, at most 12 inches wide and 8 high
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    scale = min(12 / (x1 - x0 + 4), 8 / (y1 - y0 + 4))
+    figure, axes = plt.subplots(figsize=((x1 - x0 + 4) * scale, (y1 - y0 + 4) * scale + 0.8), dpi=110)
     for key, colour, alpha, name in SHOWN:
         if key in shapes:
             axes.add_collection(PolyCollection(shapes[key], facecolors=colour, edgecolors="none", alpha=alpha, label=name))
     for text in cell.labels:
         axes.annotate(text.text, text.origin, fontsize=7, fontweight="bold")
-    (x0, y0), (x1, y1) = cell.bounding_box()
     axes.set_xlim(x0 - 2, x1 + 2)
     axes.set_ylim(y0 - 2, y1 + 2)
     axes.set_aspect("equal")
     axes.set_xlabel("um")
-    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.2), ncol=len(SHOWN), fontsize=7, frameon=False)
-    axes.set_title(f"kevco_osc_core, {x1 - x0:.1f} um x {y1 - y0:.1f} um", fontsize=9)
+    # Put the legend beside a tall block and below a wide one
+    if y1 - y0 > x1 - x0:
+        axes.legend(loc="upper left", bbox_to_anchor=(1.02, 1.0), fontsize=7, frameon=False)
+    else:
+        axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.2), ncol=min(len(SHOWN), max(3, int((x1 - x0) / 20))),
+                    fontsize=7, frameon=False)
+    axes.set_title(f"{cell.name}, {x1 - x0:.1f} um x {y1 - y0:.1f} um", fontsize=9)
     figure.savefig(target, bbox_inches="tight")
     print(f"layout-png: wrote {target}")
 

@@ -3,7 +3,7 @@
 KEVCO is a referenceless pH readout channel for a wearable sweat-analysis chip on IHP SG13G2. It turns a buffered electrode voltage of 0.1 to 0.4 V into a count, using sg13_lv devices from 1.08 to 1.32 V and 0 to 70 C. An op-amp and an nMOS follower force the input across an rppd resistor, a wide-swing cascode mirror copies that current into a five-stage current-starved ring oscillator, and a flip-flop, an XOR and a 256-clock counter turn the oscillator's edges into a count with first-order noise shaping. The only clock is the 1 MHz system clock, and no voltage reference is needed, because the system's two-point buffer calibration removes gain and offset at its own supply.
 
 ```
-          sensor model                     kevco_osc_core (drawn)
+          sensor model                     kevco_osc_core
  VIN --1 Mohm--+--INP+-------+  GATE  +------+ DRN  +--------+ PB,PC,NB +------+ RING +----------+ FM
                |     | opamp |------->|  vi  |----->| mirror |--------->| ring |----->| restorer |---+
              20 pF +-INN-----+<-------|      |      +--------+          +------+      +----------+   |
@@ -53,6 +53,21 @@ In the same rehearsal signoff's agreement bench compared the ones of the model's
 
 The op-amp loop's unity-gain frequency and DC loop gain, and osc_sweep's supply sensitivity, are printed by their benches as well. Every open item and its reason is in `signoff/pending`.
 
+## Layout
+
+Every analog block is drawn with gdstk, one script a block in layout/, on the primitives of layout/drawing.py. Each is signed off alone in its own configuration, with zero DRC errors in the kit's deck, an LVS match, a LEF view that Magic writes from the GDS and its own row at all five corners, and the rows of the whole channel run on the merged extraction of all four.
+
+| Block | Matching | Configuration |
+|---|---|---|
+| kevco_bias | XM1 and the four XM2 units in one row as 2A 2B 1 2C 2D with end dummies, XM3 and XM4 interdigitated with end dummies, the four rppd segments between two dummies, the start-up leg and its cap_cmim at the far end | signoff/kevco_bias.toml, bias_startup |
+| kevco_opamp | the input pair as ABBA with end dummies in an n-well of its own at TAIL, apart from the wells at VDD and at PB, the load mirror between two dummies, the 48 um Miller cap_cmim over the devices with its top plate at CZ | signoff/kevco_opamp.toml, opamp_phase_margin |
+| kevco_vi | the eight rppd segments between two dummies, the follower's four fingers between its source strip and the first segment | signoff/kevco_vi.toml, opamp_phase_margin |
+| kevco_osc_core | the mirror as an interdigitated array with dummies, the five stages in a row with their cap_cmim above | signoff/kevco_core.toml, core_linearity |
+
+![Bias reference](doc/layout_kevco_bias.png) ![Op-amp](doc/layout_kevco_opamp.png) ![V-I converter](doc/layout_kevco_vi.png)
+
+![Oscillator core](doc/layout_kevco_osc_core.png)
+
 ## Ports
 
 | Port | Direction | Function |
@@ -81,20 +96,20 @@ make test                         # builds everything, runs pytest
 
 | Target | What it does |
 |---|---|
-| `make build` | builds the co-simulated counter (Verilator), its Yosys-mapped cell netlist, the step-limited PSP model and the drawn core |
+| `make build` | builds the co-simulated counter (Verilator), its Yosys-mapped cell netlist, the step-limited PSP model and the drawn blocks |
 | `make osdi` | copies the kit's PSP 103.6 Verilog-A source to build/osdi, adds Newton step limiting from patches/psp103_limit.patch, and compiles it with openvaf-r, for x86-64-v3 where the CPU has AVX2 and FMA and for a generic x86-64 elsewhere |
-| `make layout` | draws kevco_osc_core with the gdstk script in layout/, extracts it with `signoff extract`, and writes the merged netlist build/extracted/kevco_osc_core_merged.spice with kevco/merge.py, which both signoff configurations simulate |
-| `make layout-png` | redraws doc/layout.png from the GDS |
-| `make channel-check` | the runs of every 'tool:' row of `signoff/pending` at the corners of its locked row (channel windows, the power deck, or the agreement runs and the model's block runs, whose first-window counts must then agree with the channel's within one count), held to that row's limit, and in every case a window after a 1 us reset pulse at ss_cold and 0.1 V, which must count as the ss_cold window from rest at 0.1 V does. All runs use the step-limited model and the extracted core. It fails on a 'tool:' row that it has no runs for. |
-| `make sndr FIN=100` | block runs at tt on the extracted core, then the real-number model with a full-span sine at FIN (under 1 kHz); prints snr_db and sndr_db and writes build/sndr/fin_FIN/sndr_FIN.png |
+| `make layout` | draws kevco_bias, kevco_opamp, kevco_vi and kevco_osc_core with their gdstk scripts in layout/ (build/layout/CELL.gds), extracts each with `signoff extract` against its own configuration, writes its merged netlist build/extracted/CELL_merged.spice with kevco/merge.py, which every configuration and every own run simulates, and writes its LEF view build/lef/CELL.lef with Magic |
+| `make layout-png` | redraws doc/layout_CELL.png of each block from its GDS |
+| `make channel-check` | the runs of every 'tool:' row of `signoff/pending` at the corners of its locked row (channel windows, the power deck, or the agreement runs and the model's block runs, whose first-window counts must then agree with the channel's within one count), held to that row's limit, and in every case a window after a 1 us reset pulse at ss_cold and 0.1 V, which must count as the ss_cold window from rest at 0.1 V does. All runs use the step-limited model and the extracted chain. It fails on a 'tool:' row that it has no runs for. |
+| `make sndr FIN=100` | block runs at tt on the extracted chain, then the real-number model with a full-span sine at FIN (under 1 kHz); prints snr_db and sndr_db and writes build/sndr/fin_FIN/sndr_FIN.png |
 | `make datasheet` | writes doc/datasheet.md and its plots from signoff's last run of kevco.toml (build/signoff/kevco) and the log of `make channel-check`; `RUN="..."` names the run in the text |
 | `make tables` | the gm/ID tables in tables/, which every device in circuits/ is sized from |
 
 The kit's compiled PSP model, which signoff loads for every run, has no Newton step limiting, and with it the kit's flip-flops can stop ngspice with "Timestep too small" or change state with no clock edge. Since the channel fixture drives CLK from a kit inverter, signoff's own runs of the channel, power and agreement decks have gone through at every corner, but any change of the netlist can move the failure to another edge. A row whose run stops then goes on `signoff/pending` with a reason that starts with 'tool:', and `make channel-check` stands in for it. `make channel` and `make channel-check` run with the project's own build of the same PSP source, which `tests/test_psp_limited.py` compares with the kit's build over I-V and C-V grids and on transients. The design note on the flip-flop NaN holds the smallest deck that fails with the kit's build.
 
-Every external tool run (ngspice, Yosys, Icarus, Verilator, OpenROAD, openvaf-r and `signoff extract` with Magic) has a CPU limit and a wall-time limit of four times as much plus a minute, and fails with the tool's name and the end of its log. Yosys always runs with TMPDIR=/tmp, because with TERM unset and a long TMPDIR its ABC process waits for good (see the design note on the Yosys hang).
+Every external tool run (ngspice, Yosys, Icarus, Verilator, OpenROAD, openvaf-r and `signoff extract` and the LEF views with Magic) has a CPU limit and a wall-time limit of four times as much plus a minute, and fails with the tool's name and the end of its log. Yosys always runs with TMPDIR=/tmp, because with TERM unset and a long TMPDIR its ABC process waits for good (see the design note on the Yosys hang).
 
-CI runs `.ci/run`, which installs the Debian packages of the plain commands that it uses where any is missing, runs `make test`, then runs `signoff run` on every configuration in `signoff/` and `make channel-check` side by side, and prints each part's CPU-minutes and `signoff/pending`. It gives kevco.toml three quarters of the cores and at least two jobs, and `make channel-check` a quarter and at least one. It fails when a configuration ends other than SIGNOFF PASS or SIGNOFF OPEN, or when `make channel-check` misses a limit or cannot judge one. The cost table (Simulation cost) gives the CPU time of every part and the time on 8 and 2 cores.
+CI runs `.ci/run`, which installs the Debian packages of the plain commands that it uses where any is missing, runs `make test`, then runs `signoff run` on every configuration in `signoff/` and `make channel-check` side by side, and prints each part's CPU-minutes and `signoff/pending`. It gives kevco.toml five eighths of the cores and at least two jobs, and `make channel-check` three eighths and at least one. It fails when a configuration ends other than SIGNOFF PASS or SIGNOFF OPEN, or when `make channel-check` misses a limit or cannot judge one. The cost table (Simulation cost) gives the CPU time of every part and the time on 8 and 2 cores.
 
 ## Files
 
@@ -106,9 +121,9 @@ CI runs `.ci/run`, which installs the Debian packages of the plain commands that
 | model/ | the real-number channel model, its bench, the counter's self-checking testbench and its Icarus reset test |
 | flow/ | the stock OpenROAD flow's configuration and constraints for kevco_decimator |
 | kevco/ | Python: tables, line fit, count extraction, settling time, spectrum, bench posts, tool runs under CPU and wall-time limits, ngspice runs with the step-limited model, the model's block runs, the snr, agreement, logic and flow benches, channel-check, datasheet, netlist writer |
-| layout/ | the gdstk script of kevco_osc_core and its picture script |
+| layout/ | the drawing primitives (drawing.py), one gdstk script for each drawn block, the Magic script of the LEF views and the picture script |
 | patches/ | the step-limiting patch of the kit's PSP source |
 | tables/ | gm/ID tables and their plots, written by `make tables` |
-| signoff/ | kevco.toml, kevco_core.toml, and kevco_bias.toml, kevco_opamp.toml and kevco_vi.toml for the blocks that are drawn next, their locked limits, and pending |
+| signoff/ | kevco.toml for the whole channel, kevco_bias.toml, kevco_opamp.toml, kevco_vi.toml and kevco_core.toml for each drawn block alone, their locked limits, and pending |
 | tests/ | pytest, with tests/cases/ and tests/faults/ |
-| doc/ | datasheet and its plots, design review table, design notes, cost table, layout picture |
+| doc/ | datasheet and its plots, design review table, design notes, cost table, layout pictures |

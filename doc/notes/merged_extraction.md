@@ -22,3 +22,9 @@ kevco/merge.py rewrites Magic's netlist. Fingers that share gate, bulk, model, l
 Both runs were `signoff sim ... osc_sweep --corner tt -j 1 --samples 0 --at vdd=1.2 --at temp=27`, one on signoff/kevco.toml and one on a copy of it without the `extracted` key, side by side on this machine. The frequency moves by 0.07%, against a row margin of 30% at 0.4 V and 36% on the span.
 
 The mismatch samples change too. The kit draws one threshold and one mobility offset for each device, with a sigma that scales as 1/sqrt(W L) of that device. Magic's netlist drew one for each finger, and the merged netlist draws one for the whole device. Both give the same sigma for the device's current, but the samples of a given seed are different, so the figures of osc_linearity_mismatch are new draws, not the old ones.
+
+## Resistor bodies
+
+Magic writes the body of every rppd segment as a net of its own, which no device and no port touches, with about 14 fF to the substrate for a 1 um by 96 um segment and an Rfloat of 1e15 ohm to ground. The kit's rppd model already holds the body's capacitance to its bulk terminal, half at each end: an AC run of one such segment with both ends at AC ground gave 6.79 fF from one end, so the segment holds about 13.6 fF in the model. The body nets therefore count that capacitance twice, on nets that load nothing else, and kevco/merge.py keeps them as Magic writes them.
+
+A merged netlist without them was tried while the stops of the drawn chain were chased (the design note on those stops), and kept out. The ten bodies of kevco_vi hold 158 of the 170 fF that Magic finds in the block, so signoff refused that netlist as an extraction, in kevco_vi.toml and in kevco.toml alike, because it held under half of Magic's capacitance. Dropping them also removed none of the stops for a reason that could be named (the design note on those stops).

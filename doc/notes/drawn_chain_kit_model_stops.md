@@ -1,0 +1,22 @@
+# Kit-model stops on the drawn chain
+
+## Symptom
+
+With the bias reference, the op-amp and the V-I converter drawn, and every deck of kevco.toml on the merged extraction of all four blocks, `signoff sim signoff/kevco.toml BENCH --corner CORNER -j 1` stopped with "Timestep too small" in four runs that had gone through on the schematic chain.
+
+| Run | Stop |
+|---|---|
+| channel, tt | 49.0 us, in the 0.1 V window |
+| channel, ss_cold | 205.0 us, in the 0.4 V window, after the 0.1 and 0.25 V windows |
+| power, tt | 16.5 us, before RUN rises ("trouble with node clk") |
+| agreement, ss_cold | 58.5 us, in the 0.1 V input |
+
+The agreement runs at tt and ff_hot went through and met their rows (0.014% and 0.006% of span).
+
+## Cause
+
+This is the NaN of the kit's psp103.osdi inside a flip-flop edge (the design note on the flip-flop NaN), which depends on the whole circuit's time steps and not on the drawn blocks alone. The tt channel window at 0.1 V and the power deck, run by kevco.spice with the kit's build on the same netlists, stopped at the same times. Variants of the extraction moved the stops without removing them. With Magic's rppd body nets dropped, the tt window at 0.1 V and the power deck went through, but with those nets replaced by the capacitors that they are equivalent to, the power deck stopped at 16.5 us again, with an Rfloat of 1 Gohm in place of 1e15 ohm at 22.0 us, and with the body nets dropped in all blocks but kevco_vi the tt channel run stopped at 121.5 us. No variant can be told from another by its physics, and signoff refuses the one without body nets (the design note on the merged extraction).
+
+## Fix
+
+The extraction stays as Magic writes it, merged by kevco/merge.py. Each row whose run stops is pending with a reason that starts with 'tool:', and `make channel-check` stands in for it with the step-limited build of the kit's PSP source on the same netlists, at that row's corners.
