@@ -1,10 +1,89 @@
 Simulation cost
 ===============
 
-Every figure below was measured on one machine, on 2026-12-20: a virtual machine whose CPU ``lscpu`` names "AMD EPYC", with 8 cores, one thread a core, 32 MiB of L3 cache and 23 GiB of memory. Machines of this workplace differ by about two times in CPU time for the same run, so compare the figures as ratios, each against its own reference on this machine. The CPU time of a part is the user and system time of its process tree, which .ci/run now records with ``/usr/bin/time`` and prints at the end of its log. Load raises CPU time, so a run measured beside others costs more than the same run alone.
+The drawn chain was measured on a virtual machine whose CPU ``lscpu`` names "Intel(R) Xeon(R) Processor @ 2.00GHz", with 8 cores, one thread a core, 35.8 MiB of L3 cache and 23 GiB of memory, on 2026-12-20. The sections after it were measured earlier that day on another machine, which they name. Machines of this workplace differ by about two times in CPU time for the same run, so compare the figures as ratios, each against its own reference on its own machine.
+
+Drawn chain
+-----------
+
+Each CI run is ``.ci/run`` on a clean clone beside a copy of shared/, with an empty HOME, CI=true and TERM unset, timed by ``/usr/bin/time -v``. Before is commit 6dd1b33, with the bias reference, the op-amp and the V-I converter on their schematics with estimated wire loads. After is commit 580fb1a, with all four blocks drawn. While the run before went on, the block layouts were drawn and checked beside it, with up to about five further single-threaded runs at a time, so its figures are somewhat high. The run after had the machine to itself, but it ended with SIGNOFF FAIL for kevco.toml, because three planted faults patch only the schematics of blocks that are now drawn, so signoff refused their runs (they stand in ``signoff/pending`` since). The faults stop within seconds, so this changes its CPU time by little.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Before (6dd1b33)
+     - After (580fb1a)
+     - After against before
+   * - Wall time
+     - 58.7 min
+     - 62.1 min
+     - 106%
+   * - CPU time of the whole run
+     - 296.5 CPU-min (17,674.8 s user, 113.8 s system)
+     - 426.7 CPU-min (25,430.7 s user, 168.3 s system)
+     - 143.9%
+   * - ``make test`` (builds and pytest)
+     - 2.1 CPU-min
+     - 3.5 CPU-min, with the four layouts, their extractions and LEF views
+     - 
+   * - ``make channel-check``
+     - 16.4 CPU-min in 2 runs (the ss_cold window at 0.1 V 447.5 CPU-s, the reset-pulse window 531.3)
+     - 142.1 CPU-min in 13 runs, standing in for four 'tool:' rows: the power deck 1660.1 CPU-s, three tt windows 670.9 to 1244.0, three ss_cold windows 664.9 to 1047.6, the reset-pulse window 853.0, two ss_cold agreement runs 166.2 and 221.8, and the model's ss_cold block runs 192.2
+     - 
+   * - signoff/kevco.toml
+     - 262.1 CPU-min
+     - 255.3 CPU-min, with its tt and ss_cold channel runs, its power deck and its ss_cold agreement run stopped by the kit's model (the design note on the kit-model stops on the drawn chain)
+     - 
+   * - signoff/kevco_core.toml
+     - 15.0 CPU-min
+     - 21.8 CPU-min
+     - 
+   * - signoff/kevco_bias.toml, kevco_opamp.toml and kevco_vi.toml
+     - 0.8 CPU-min together, schematic rows only
+     - 4.0 CPU-min together, with DRC, LVS, LEF and the rows at five corners on the extraction
+     - 
+
+The drawn chain misses the bound of a 10% rise by far. The drawn netlists cost no more a run than the schematic chain did (the single runs below). The rise comes from ``make channel-check``, which now runs with the step-limited build every run whose row the kit's model stopped, while signoff's own runs of those rows stop early and cost less. Dropping Magic's rppd body nets from the merged netlists let the tt window and the power deck through with the kit's model, and ran a window 5% faster, but signoff refuses such a netlist for kevco_vi (the design note on the merged extraction), and the other variants tried moved the stops without removing them.
+
+On 2 cores of this machine the run after would need at least 426.7 / 2 = 213 minutes, far over CI's limit of 120, and the run before at least 148. CI runs on the submitting session's machine, which had 8 cores here, where the run after took 62.1 minutes.
+
+Single runs, side by side
+-------------------------
+
+Each set ran at the same time on this machine, by kevco.spice with the netlists read ahead of the deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Schematic chain with estimated wire loads
+     - Drawn chain, merged
+     - Other
+   * - ss_cold channel window at 0.1 V, step-limited build, whole window
+     - 666.4 CPU-s
+     - 655.0 CPU-s
+     - 620.9 CPU-s with the rppd body nets dropped
+   * - tt channel deck at 0.25 V, kit's build, first 30 us, two pairs
+     - 59.7 and 50.6 CPU-s, 29,990 Newton iterations
+     - 51.4 and 50.2 CPU-s, 29,933 iterations
+     - 48.8 and 46.5 CPU-s, 29,956 iterations, with the body nets dropped
+   * - the same, once, beside Magic's own netlists of the three new blocks
+     - 51.7 CPU-s
+     - 54.6 CPU-s
+     - 64.1 CPU-s with Magic's unmerged netlists of kevco_bias, kevco_opamp and kevco_vi, so the merge pays
+   * - power deck, kit's build, first 10 us
+     - 223.1 CPU-s
+     - 223.9 CPU-s
+     - 
+
+Earlier work on another machine
+-------------------------------
+
+Every figure of the sections below was measured on one machine, on 2026-12-20: a virtual machine whose CPU ``lscpu`` names "AMD EPYC", with 8 cores, one thread a core, 32 MiB of L3 cache and 23 GiB of memory. Machines of this workplace differ by about two times in CPU time for the same run, so compare the figures as ratios, each against its own reference on this machine. The CPU time of a part is the user and system time of its process tree, which .ci/run now records with ``/usr/bin/time`` and prints at the end of its log. Load raises CPU time, so a run measured beside others costs more than the same run alone.
 
 CI before and after
--------------------
+~~~~~~~~~~~~~~~~~~~
 
 Each run is ``.ci/run`` on a clean clone beside a copy of shared/, with an empty HOME and CI=true, timed by ``/usr/bin/time -v``.
 
@@ -55,7 +134,7 @@ Each run is ``.ci/run`` on a clean clone beside a copy of shared/, with an empty
 signoff/kevco.toml costs more between than before, because its own runs with the kit's PSP model now go through where they stopped before: the ss_cold channel run (stopped at 167.0 us of its second window), the power deck (stopped at 27.5 us of its 40.5 us) and the ss_cold agreement run (stopped at 40.5 us of its first input). It cost 31 CPU-minutes less after than between, of which KLU in the power deck accounts for about 2.5 (its single runs below). The rest is load: after, ``make channel-check`` ended within 9 minutes, so kevco.toml ran its 6 jobs on a machine with cores to spare, where between, 9 to 12 jobs shared the 8 cores for its first 20 minutes. The figures of one part therefore move by up to a sixth with the load beside it, and the whole run's figure is the one to compare.
 
 Levers
-------
+~~~~~~
 
 Each lever was measured side by side with its reference on this machine, in runs started together.
 
@@ -97,7 +176,7 @@ Each lever was measured side by side with its reference on this machine, in runs
      - no
 
 Single runs
------------
+~~~~~~~~~~~
 
 The ngspice runs of ``make channel-check`` print their own CPU time, and these come from its log in each CI run. The runs of signoff's clocked decks are ``signoff sim signoff/kevco.toml BENCH --corner CORNER -j 1`` under ``/usr/bin/time``, seven at a time on the machine, on the fixture that drives CLK from the inverter.
 
@@ -141,6 +220,6 @@ The ngspice runs of ``make channel-check`` print their own CPU time, and these c
 The step-limited windows fell by a quarter to a third, from the x86-64-v3 build, the inverter and a lighter load.
 
 On 2 cores
-----------
+~~~~~~~~~~
 
 On 2 cores .ci/run gives kevco.toml two jobs and ``make channel-check`` one, and the three small configurations and kevco_core.toml one each. The least wall time is the larger of the total CPU time over two cores and each part's CPU time over the jobs that it gets, plus the serial ``make test``. For the run after, that is 192.8 / 2 = 96.4 minutes, against 83.4 for kevco.toml's 166.8 CPU-minutes over its two jobs, 12.3 for ``make channel-check`` and 11.0 for kevco_core.toml, so about 98 minutes with ``make test``, within CI's limit of 120. Scaled by the two runs of b20550f on other machines (249.5 and 498.2 CPU-minutes against 335.2 here), a 2-core machine of the faster kind would need about 73 minutes, within the aim of 110, and one of the slower kind about 145, over CI's limit.

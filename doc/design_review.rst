@@ -167,3 +167,7 @@ The plan of KEVCO was read by reviewers who had no part in it, and each finding 
      - Major
      - Each lever was measured side by side on one machine and is listed in the cost table, kept or not. Kept: the stand-in's cut, the inverter that drives CLK (7% fewer Newton iterations a clock edge, and every kit-model run through), and the x86-64-v3 build (12% less CPU time a channel deck). Not kept: a larger chgtol, which lets the flip-flops miss and stopped the kit's model, sharper clock source edges and trap or a larger trtol in osc_sweep, which stopped the kit's model at some corners. Also kept: the count comparison inside signoff's agreement bench, and KLU in the power deck (13% less CPU time there). The rehearsed CI run took 192.8 CPU-minutes, 57.5% of the 335.2 of the run before on the same machine.
      - The cost table and the design notes on the channel window cost and on osc_sweep's CPU time.
+   * - Each half of the op-amp loop would have run its partner with no load: a drawn block loses its estimated wire loads, and each loop configuration ran the other half as its schematic, so the loop's phase margin at the cross corners was never judged with real loads on GATE, SRC and DRN.
+     - Minor
+     - The bias reference, the op-amp and the V-I converter are drawn, and their schematics carry no estimated wire loads. kevco_opamp.toml and kevco_vi.toml read the other half of the loop, the bias reference and the core from the merged extractions that ``make layout`` writes, ahead of the deck, so ngspice keeps those in place of the deck's schematics. kevco.toml names the layouts of all four blocks, so every row of the channel runs on the extracted chain.
+     - opamp_phase_margin in kevco_opamp.toml and kevco_vi.toml at all five corners and both input ends, in the CI rehearsal of the cost table: 82.38 deg at worst (ss_cold_bcs, 0.4 V), against 55.

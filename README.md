@@ -19,7 +19,21 @@ To first order the frequency follows VIN / (R C VDD), but it falls faster with s
 
 ## Results
 
-The table gives the worst case of each row of the specification over the corners, the supply and temperature ends and the mismatch samples, from the CI rehearsal of 2026-12-20: `.ci/run` on a clean clone of commit 4a3a8f4 with an empty HOME and TERM unset, on the machine of the cost table (Simulation cost). It ran `signoff run` on every configuration in signoff/ and `make channel-check` beside them. The oscillator rows, core_startup, core_linearity, the channel and power rows and the model's block runs use the merged netlist of the extracted core, and the other blocks their schematics with estimated wire loads. The oscillator rows, core_startup and core_linearity run at all five corners, and the other rows at tt, ss_cold and ff_hot. Every row was judged by signoff's own runs with the kit's compiled PSP model, which went through every channel, power and agreement run. doc/datasheet.md has the same table with plots, written by `make datasheet` from this rehearsal.
+All four analog blocks are now drawn, and every row of the channel runs on their merged extraction. The CI rehearsal of the drawn chain on 2026-12-20 (`.ci/run` on a clean clone of commit 580fb1a with an empty HOME and TERM unset, on the machine of the cost table, section Drawn chain) gave these figures.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| bias_startup (kevco_bias.toml, DRC, LVS and LEF passed) | at most 50 us | 0.0004 us | over five corners and both ramps | met, extracted bias, SIGNOFF PASS |
+| opamp_phase_margin (kevco_opamp.toml and kevco_vi.toml, DRC, LVS and LEF passed) | at least 55 deg | 82.38 deg | ss_cold_bcs, 0.4 V | met, extracted loop, SIGNOFF PASS for both |
+| core_linearity (kevco_core.toml) | at most 1.0% of span | | five corners | met, SIGNOFF PASS |
+| channel_midscale_tt | at most 3 counts | 0 counts | tt (31, 79 and 127 counts) | met in `make channel-check`, step-limited build |
+| channel_midscale_ss_cold | at most 3 counts | 1 count | ss_cold (31, 79 and 125 counts) | met in `make channel-check`, step-limited build |
+| supply_power (0.4 V input) | at most 40 uW | 14.06 uW | tt | met in `make channel-check`, step-limited build |
+| model_agreement_ss_cold | at most 1.0% of span | 0.0160% | ss_cold | met in `make channel-check`, step-limited build |
+
+In kevco.toml signoff met 16 of its 20 rows on the drawn chain with the kit's model. The four rows above that `make channel-check` judged are pending with 'tool:' reasons, because the kit's model stopped their runs (the design note on the kit-model stops on the drawn chain). kevco.toml ended SIGNOFF FAIL in that rehearsal, because three planted faults patch only the schematics of the blocks that are now drawn, so signoff refused their runs. They are listed in `signoff/pending` as not caught until their patches draw the same change, and no whole CI run was made after that change. This rehearsal's figures for the other rows were not kept, and doc/datasheet.md is still the one written from the rehearsal below. The rehearsal printed no figure of core_linearity, only its verdict.
+
+The table below is the last whole set, from the CI rehearsal of 2026-12-20 at commit 4a3a8f4 on the schematic chain: `.ci/run` on a clean clone with an empty HOME and TERM unset, on the machine named in the cost table's section Earlier work on another machine. It ran `signoff run` on every configuration in signoff/ and `make channel-check` beside them. The oscillator rows, core_startup, core_linearity, the channel and power rows and the model's block runs used the merged netlist of the extracted core, and the other blocks their schematics with estimated wire loads. The oscillator rows, core_startup and core_linearity ran at all five corners, and the other rows at tt, ss_cold and ff_hot. doc/datasheet.md has the same table with plots, written by `make datasheet` from that rehearsal.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -92,7 +106,7 @@ make channel CORNER=tt VIN=0.25   # the whole channel on transistors, one 256-cl
 make test                         # builds everything, runs pytest
 ```
 
-`make channel` takes one of the corners tt, ss_cold, ff_hot, ss_cold_bcs and ff_hot_wcs, and an input from 0 to 0.5 V. It prints the count, which its post checks against the ones of SD and against the FM edges that those SD bits cover. A window takes 6 to 10 CPU-minutes on the machine of the cost table. The other targets are listed below.
+`make channel` takes one of the corners tt, ss_cold, ff_hot, ss_cold_bcs and ff_hot_wcs, and an input from 0 to 0.5 V. It prints the count, which its post checks against the ones of SD and against the FM edges that those SD bits cover. A window took 11 to 21 CPU-minutes in the rehearsal of the cost table's section Drawn chain, beside the other runs of CI. The other targets are listed below.
 
 | Target | What it does |
 |---|---|
@@ -105,7 +119,7 @@ make test                         # builds everything, runs pytest
 | `make datasheet` | writes doc/datasheet.md and its plots from signoff's last run of kevco.toml (build/signoff/kevco) and the log of `make channel-check`; `RUN="..."` names the run in the text |
 | `make tables` | the gm/ID tables in tables/, which every device in circuits/ is sized from |
 
-The kit's compiled PSP model, which signoff loads for every run, has no Newton step limiting, and with it the kit's flip-flops can stop ngspice with "Timestep too small" or change state with no clock edge. Since the channel fixture drives CLK from a kit inverter, signoff's own runs of the channel, power and agreement decks have gone through at every corner, but any change of the netlist can move the failure to another edge. A row whose run stops then goes on `signoff/pending` with a reason that starts with 'tool:', and `make channel-check` stands in for it. `make channel` and `make channel-check` run with the project's own build of the same PSP source, which `tests/test_psp_limited.py` compares with the kit's build over I-V and C-V grids and on transients. The design note on the flip-flop NaN holds the smallest deck that fails with the kit's build.
+The kit's compiled PSP model, which signoff loads for every run, has no Newton step limiting, and with it the kit's flip-flops can stop ngspice with "Timestep too small" or change state with no clock edge. With the schematic chain and CLK driven from a kit inverter, signoff's own runs of the channel, power and agreement decks went through at every corner, but on the drawn chain the kit's model stopped the tt and ss_cold channel runs, the power deck and the ss_cold agreement run, and any change of the netlist can move the failure to another edge. A row whose run stops goes on `signoff/pending` with a reason that starts with 'tool:', and `make channel-check` stands in for it. `make channel` and `make channel-check` run with the project's own build of the same PSP source, which `tests/test_psp_limited.py` compares with the kit's build over I-V and C-V grids and on transients. The design note on the flip-flop NaN holds the smallest deck that fails with the kit's build.
 
 Every external tool run (ngspice, Yosys, Icarus, Verilator, OpenROAD, openvaf-r and `signoff extract` and the LEF views with Magic) has a CPU limit and a wall-time limit of four times as much plus a minute, and fails with the tool's name and the end of its log. Yosys always runs with TMPDIR=/tmp, because with TERM unset and a long TMPDIR its ABC process waits for good (see the design note on the Yosys hang).
 
