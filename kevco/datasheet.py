@@ -18,9 +18,8 @@ ROOT = spice.ROOT
 LIMITS = ROOT / "signoff/kevco.limits.toml"
 CORE_LIMITS = ROOT / "signoff/kevco_core.limits.toml"
 DOC = ROOT / "doc"
-# Each drawn block's own configuration, in the order of the chain
-DRAWN = (("kevco_bias", "kevco_bias"), ("kevco_opamp", "kevco_opamp"), ("kevco_vi", "kevco_vi"),
-         ("kevco_osc_core", "kevco_core"))
+# Each drawn block with its own configuration, which is named after the block but for the core
+DRAWN = tuple((block, "kevco_core" if block == "kevco_osc_core" else block) for block in spice.BLOCKS)
 STARTUP_FROM_US = 190
 MODEL_ROWS = ("model_snr", "model_sndr_stretch", "model_agreement_tt", "model_agreement_ss_cold", "model_agreement_ff_hot")
 LOGIC_ROWS = ("logic_bench", "logic_reset", "flow_setup_slack", "flow_hold_slack", "flow_route_violations")

@@ -205,12 +205,13 @@ def short_dummy(device):
         wire(1, column, edge, column, bar_y, COLUMN)
 
 
-# Draw into a scratch cell, then add its shapes to the block a quarter turn counter-clockwise and moved by (dx, dy)
+# Draw into a scratch cell, then add its shapes to the block a quarter turn counter-clockwise and moved by (dx, dy);
+# yields the same map for single points, such as labels drawn afterwards
 @contextmanager
 def turned(dx, dy):
     global cell
     block, cell = cell, gdstk.Cell("turned")
-    yield
+    yield lambda x, y: (dx - y, dy + x)
     scratch, cell = cell, block
     for polygon in scratch.polygons:
         block.add(polygon.rotate(math.pi / 2).translate(dx, dy))

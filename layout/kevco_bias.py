@@ -31,11 +31,6 @@ END = 2 * RES_Y + RES_LENGTH
 CAP = 8.0
 
 
-# Map a point of the row frame into the block
-def place(x, y):
-    return WELL_TOP - y, x
-
-
 def draw_nmos_row():
     print("layout: nMOS row 2A 2B 1 2C 2D with end dummies")
 
@@ -166,9 +161,8 @@ def draw_rows():
     return row
 
 
-def draw_resistors(nr_end):
+def draw_resistors(nr_end, tie_x):
     print("layout: rppd string, four segments between two dummies")
-    tie_x = place(0, 0.18)[0]
     heads = []
     for index in range(6):
         heads.append(rppd(RES_X + index * RES_PITCH, RES_Y, 1, RES_LENGTH))
@@ -203,9 +197,9 @@ def draw_resistors(nr_end):
 def main():
     output = sys.argv[1] if len(sys.argv) > 1 else "build/layout/kevco_bias.gds"
     begin("kevco_bias")
-    with turned(WELL_TOP, 0):
+    with turned(WELL_TOP, 0) as place:
         row = draw_rows()
-    draw_resistors(place(row["nr"], NR_TRACK))
+    draw_resistors(place(row["nr"], NR_TRACK), place(0, 0.18)[0])
 
     print("layout: port labels")
     label("VSS", 1, *place(50, 0.18))
