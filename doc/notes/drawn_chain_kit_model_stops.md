@@ -17,6 +17,22 @@ The agreement runs at tt and ff_hot went through and met their rows (0.014% and 
 
 This is the NaN of the kit's psp103.osdi inside a flip-flop edge (the design note on the flip-flop NaN), which depends on the whole circuit's time steps and not on the drawn blocks alone. The tt channel window at 0.1 V and the power deck, run by kevco.spice with the kit's build on the same netlists, stopped at the same times. Variants of the extraction moved the stops without removing them. With Magic's rppd body nets dropped, the tt window at 0.1 V and the power deck went through, but with those nets replaced by the capacitors that they are equivalent to, the power deck stopped at 16.5 us again, with an Rfloat of 1 Gohm in place of 1e15 ohm at 22.0 us, and with the body nets dropped in all blocks but kevco_vi the tt channel run stopped at 121.5 us. No variant can be told from another by its physics, and signoff refuses the one without body nets (the design note on the merged extraction).
 
+## With the bodies moved
+
+kevco/merge.py now moves each rppd body's capacitance to the ends of its segment (the design note on the merged extraction), which keeps Magic's capacitance and leaves no floating net. The same seven runs, one thread each and four at a time on the machine of the cost table, gave these results.
+
+| Run | Result |
+|---|---|
+| channel, tt | stopped at 98.0 us of the 0.4 V window, after the 0.1 and 0.25 V windows |
+| channel, ss_cold | stopped at 234.6 us of the 0.1 V window |
+| channel, ff_hot | met, 1 count |
+| power, tt | stopped at 23.0 us ("trouble with node clk") |
+| agreement, tt | met, 0.0135% of span |
+| agreement, ss_cold | met, 0.0166% of span |
+| agreement, ff_hot | met, 0.0058% of span |
+
+The move is kept because it puts the capacitance where the resistor is. It moved the stops, as every variant before did. The ss_cold agreement run now goes through, while the tt and ss_cold channel runs and the power deck still stop, so the change comes from the time steps and not from a cause that can be named.
+
 ## Fix
 
-The extraction stays as Magic writes it, merged by kevco/merge.py. Each row whose run stops is pending with a reason that starts with 'tool:', and `make channel-check` stands in for it with the step-limited build of the kit's PSP source on the same netlists, at that row's corners.
+The extraction is Magic's, merged by kevco/merge.py with the bodies moved. Each row whose run stops is pending with a reason that starts with 'tool:', and `make channel-check` stands in for it with the step-limited build of the kit's PSP source on the same netlists, at that row's corners.
