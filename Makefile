@@ -106,9 +106,8 @@ build/extracted/%.spice: build/layout/%.gds circuits/%.spice $$(schematic_$$*) $
 	    || $(call failed,signoff extract with Magic and Netgen,build/extracted/$*.log)
 	test -s $@
 
-# Magic's netlist with each device's fingers merged, the rail dummies dropped and the rppd bodies
-# moved to their segments' ends, which the channel's decks, the loop configurations and the
-# step-limited runs simulate
+# Magic's netlist with each device's fingers merged and the rail dummies dropped, which the channel's
+# decks, the loop configurations and the step-limited runs simulate
 build/extracted/%_merged.spice: build/extracted/%.spice kevco/merge.py | $(VENV)/ready
 	$(PYTHON) -m kevco.merge $< $@
 

@@ -1,4 +1,4 @@
-"""Merged extraction of the drawn blocks."""
+"""Merged extraction of the drawn core."""
 
 import argparse
 import re
@@ -9,8 +9,6 @@ from pathlib import Path
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 UNIT = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)$")
-FLOAT = re.compile(r"Rfloat\S*\s+(\S+)\s+0\s+\S+$", re.IGNORECASE)
-CAPACITOR = re.compile(r"(C\S*)\s+(\S+)\s+(\S+)\s+(\S+)$")
 
 
 class MergeError(ValueError):
@@ -34,85 +32,6 @@ def device(line):
     if len(plain) < 2:
         raise MergeError(f"cannot read the device line {line.strip()!r}")
     return words[0], plain[:-1], plain[-1], dict(word.split("=", 1) for word in named)
-
-
-def bodies(lines):
-    """{body net: (end, end)} for each floating rppd body that Magic writes as a net of its own.
-
-    A live segment's body is the floating net coupled to both of its ends. Segments are matched
-    where only one body fits, and else where one body couples to both ends at least twice as
-    strongly as any other, until none is left. A body left over belongs to a rail dummy."""
-    floating = [match[1] for match in map(FLOAT.match, lines) if match]
-    coupled = defaultdict(lambda: defaultdict(float))
-    for match in map(CAPACITOR.match, lines):
-        if match:
-            coupled[match[2]][match[3]] += number(match[4])
-            coupled[match[3]][match[2]] += number(match[4])
-    live, rails = [], set()
-    for line in lines:
-        found = device(line)
-        if found and found[2] == "rppd":
-            ends = tuple(found[1][:2])
-            if ends[0] == ends[1]:
-                rails.add(ends[0])
-            else:
-                live.append(ends)
-
-    # Match each live segment to its body
-    owner, left = {}, set(floating)
-    while live:
-        fits = {ends: sorted((min(coupled[net][end] for end in ends), net) for net in left
-                             if set(ends) <= set(coupled[net]))[::-1] for ends in live}
-        ends = next((ends for ends, nets in fits.items() if len(nets) == 1), None)
-        if ends is None:
-            clear = [ends for ends, nets in fits.items() if len(nets) > 1 and nets[0][0] >= 2 * nets[1][0]]
-            if not clear:
-                raise MergeError(f"cannot tell the rppd body of the segment {' to '.join(live[0])}")
-            ends = max(clear, key=lambda ends: fits[ends][0][0] / fits[ends][1][0])
-        net = fits[ends][0][1]
-        owner[net] = ends
-        left.discard(net)
-        live.remove(ends)
-
-    # Give each leftover body to its rail dummy
-    for net in left:
-        rail = [name for name in rails if name in coupled[net]]
-        if len(rail) != 1:
-            raise MergeError(f"the floating net {net} belongs to no single rppd segment")
-        owner[net] = (rail[0], rail[0])
-    return owner
-
-
-def move_bodies(lines):
-    """Lines with each rppd body's capacitors moved half to each end of its segment.
-
-    The body is the resistor itself, so its capacitance belongs on the segment's ends. A part
-    that lands between a body and one of its own ends vanishes, and parallel parts add up."""
-    owner = bodies(lines)
-    if not owner:
-        return lines, 0, 0.0, 0.0
-    total, moved, lost = defaultdict(float), 0.0, 0.0
-    kept, first = [], None
-    for line in lines:
-        match = FLOAT.match(line)
-        if match and match[1] in owner:
-            continue
-        match = CAPACITOR.match(line)
-        if not match or not (match[2] in owner or match[3] in owner):
-            kept.append(line)
-            continue
-        first = len(kept) if first is None else first
-        value = number(match[4])
-        moved += value
-        shares = [{end: 0.5 for end in owner[net]} if net in owner else {net: 1.0} for net in (match[2], match[3])]
-        for one, weight in shares[0].items():
-            for other, share in shares[1].items():
-                if one == other:
-                    lost += value * weight * share
-                else:
-                    total[tuple(sorted((one, other)))] += value * weight * share
-    written = [f"Cb{index} {one} {other} {value:.6g}" for index, ((one, other), value) in enumerate(sorted(total.items()))]
-    return kept[:first] + written + kept[first:], len(owner), moved, lost
 
 
 def merge(text):
@@ -182,19 +101,16 @@ def main(argv=None):
     parser.add_argument("merged", type=Path)
     args = parser.parse_args(argv)
     try:
-        lines, count, moved, lost = move_bodies(args.extracted.read_text().splitlines())
-        lines, fingers, devices, dropped = merge("\n".join(lines))
+        lines, fingers, devices, dropped = merge(args.extracted.read_text())
     except (MergeError, OSError) as error:
         print(f"merge: {error}", file=sys.stderr)
         return 1
     title = lines[0].lstrip("* ").split(",")[0] if lines and lines[0].startswith("*") else "netlist"
     header = (f"* {title}, generated by kevco.merge from {args.extracted.name}: {fingers} MOS fingers merged into "
-              f"{devices} devices, {dropped} rail dummies dropped, {moved * 1e15:.2f} fF of {count} rppd bodies "
-              f"moved to their segments' ends, {lost * 1e15:.2f} fF of it between a body and its own end")
+              f"{devices} devices, {dropped} rail dummies dropped, wiring capacitance unchanged")
     body = lines[1:] if lines and lines[0].startswith("*") else lines
     args.merged.write_text("\n".join([header, *body]) + "\n")
-    print(f"merge: {fingers} MOS fingers into {devices} devices, {dropped} rail dummies dropped, "
-          f"{count} rppd bodies moved ({moved * 1e15:.2f} fF), wrote {args.merged}")
+    print(f"merge: {fingers} MOS fingers into {devices} devices, {dropped} rail dummies dropped, wrote {args.merged}")
     return 0
 
 

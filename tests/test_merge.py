@@ -49,39 +49,3 @@ def test_garbled_value_fails():
     text = CASE.read_text().replace("ad=2p", "ad=2q")
     with pytest.raises(merge.MergeError, match="cannot read"):
         merge.merge(text)
-
-
-BODIES = Path(__file__).parent / "cases" / "merge_bodies.spice"
-
-
-def capacitance(lines):
-    found = {}
-    for line in lines:
-        words = line.split()
-        if words and words[0][0] == "C":
-            key = tuple(sorted(words[1:3]))
-            found[key] = found.get(key, 0.0) + float(words[3])
-    return found
-
-
-def test_bodies_move_to_the_ends_of_their_segments():
-    lines, count, moved, lost = merge.move_bodies(BODIES.read_text().splitlines())
-    found = capacitance(lines)
-    assert count == 3
-    assert not any(line.startswith("Rfloat") for line in lines)
-    assert not any("body" in line for line in lines if not line.startswith("*"))
-
-    # Each body's 4 fF to VSS lands half on each end, and the shared middle gets both halves
-    assert found[("A", "VSS")] == pytest.approx(1e-15 + 2e-15)
-    assert found[("VSS", "mid")] == pytest.approx(4e-15)
-    assert found[("B", "VSS")] == pytest.approx(2e-15 + 3e-15 + 1e-17)
-    assert moved == pytest.approx(4e-15 * 2 + 2e-16 * 4 + 1e-16 + 3e-15 + 1e-17)
-
-    # The dummy body's part to its own rail, and each body's part to its own ends, vanish
-    assert lost == pytest.approx(3e-15 + 4 * 1e-16 + 0.25e-16)
-
-
-def test_a_body_of_no_segment_fails():
-    text = BODIES.read_text().replace("X2 VSS VSS VSS rppd l=10u w=1u\n", "")
-    with pytest.raises(merge.MergeError, match="belongs to no single rppd segment"):
-        merge.move_bodies(text.splitlines())

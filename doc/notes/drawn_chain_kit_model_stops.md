@@ -19,7 +19,7 @@ This is the NaN of the kit's psp103.osdi inside a flip-flop edge (the design not
 
 ## With the bodies moved
 
-kevco/merge.py now moves each rppd body's capacitance to the ends of its segment (the design note on the merged extraction), which keeps Magic's capacitance and leaves no floating net. The same seven runs, one thread each and four at a time on the machine of the cost table, gave these results.
+Commit 8da6982 moved each rppd body's capacitance to the ends of its segment in kevco/merge.py, which keeps Magic's capacitance and leaves no floating net. The seven runs of the three clocked benches, one thread each and four at a time on the machine of the cost table, gave these results.
 
 | Run | Result |
 |---|---|
@@ -31,8 +31,8 @@ kevco/merge.py now moves each rppd body's capacitance to the ends of its segment
 | agreement, ss_cold | met, 0.0166% of span |
 | agreement, ff_hot | met, 0.0058% of span |
 
-The move is kept because it puts the capacitance where the resistor is. It moved the stops, as every variant before did. The ss_cold agreement run now goes through, while the tt and ss_cold channel runs and the power deck still stop, so the change comes from the time steps and not from a cause that can be named.
+The CI rehearsal of that commit then found a new stop in a deck without flip-flops. signoff's core_startup run at ss_cold, with the 10 us ramp and 0.1 V, stopped with "Timestep too small" at 205.1 us, 5.1 us into the supply ramp ("trouble with node vdd"), so kevco.toml ended SIGNOFF FAIL. The move was taken back, and the merged netlists keep the bodies as Magic writes them. Like every variant before it, the move changed which runs stop and where, and removed no stop by a cause that can be named.
 
 ## Fix
 
-The extraction is Magic's, merged by kevco/merge.py with the bodies moved. Each row whose run stops is pending with a reason that starts with 'tool:', and `make channel-check` stands in for it with the step-limited build of the kit's PSP source on the same netlists, at that row's corners.
+The extraction stays as Magic writes it, merged by kevco/merge.py. Each row whose run stops is pending with a reason that starts with 'tool:', and `make channel-check` stands in for it with the step-limited build of the kit's PSP source on the same netlists, at that row's corners.

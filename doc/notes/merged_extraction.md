@@ -10,7 +10,7 @@ The fingers are separate devices in Magic's netlist. LVS merges parallel devices
 
 ## Fix
 
-kevco/merge.py rewrites Magic's netlist. Fingers that share gate, bulk, model, length and finger width, and join the same two nets, become one device with w equal to the summed width, ng equal to the finger count, and the summed junction areas and perimeters of each net. A finger drawn with drain and source swapped adds its source area to the drain net and the other way round. Devices whose terminals all sit on one net are dropped, and every wiring capacitor is kept, except that those of the rppd bodies move to the ends of their segments (below). `make layout` writes the result as build/extracted/kevco_osc_core_merged.spice, and kevco.toml names it as the core's `extracted` netlist, so signoff checks that it matches the schematic and holds at least half of Magic's capacitance before it simulates it. kevco_core.toml names it too, through its [vars] entry merged, and `make layout` extracts with `-D merged=`, which leaves the key empty so that signoff writes Magic's own netlist. LVS in kevco_core.toml still compares Magic's extraction of the GDS with the schematic, so the layout fault is caught as before. The runs limited by the kit's flip-flops (`make channel` and `make channel-check`) use the same file.
+kevco/merge.py rewrites Magic's netlist. Fingers that share gate, bulk, model, length and finger width, and join the same two nets, become one device with w equal to the summed width, ng equal to the finger count, and the summed junction areas and perimeters of each net. A finger drawn with drain and source swapped adds its source area to the drain net and the other way round. Devices whose terminals all sit on one net are dropped, and every wiring capacitor is kept. `make layout` writes the result as build/extracted/kevco_osc_core_merged.spice, and kevco.toml names it as the core's `extracted` netlist, so signoff checks that it matches the schematic and holds at least half of Magic's capacitance before it simulates it. kevco_core.toml names it too, through its [vars] entry merged, and `make layout` extracts with `-D merged=`, which leaves the key empty so that signoff writes Magic's own netlist. LVS in kevco_core.toml still compares Magic's extraction of the GDS with the schematic, so the layout fault is caught as before. The runs limited by the kit's flip-flops (`make channel` and `make channel-check`) use the same file.
 
 | Run at tt, 1.2 V, 27 C | Magic's netlist | Merged netlist |
 |---|---|---|
@@ -25,8 +25,6 @@ The mismatch samples change too. The kit draws one threshold and one mobility of
 
 ## Resistor bodies
 
-Magic writes the body of every rppd segment as a net of its own, which no device and no port touches, with about 14 fF to the substrate for a 1 um by 96 um segment and an Rfloat of 1e15 ohm to ground. The body is the resistor itself, so kevco/merge.py moves each body's capacitors to the two ends of its segment, half to each, and drops the body net with its Rfloat. A segment's body is the floating net that couples to both of its ends. Where two bodies fit, the one that couples to both ends at least twice as strongly as any other is taken, and a body that fits no live segment belongs to a rail dummy and goes to that rail. The merge fails when a body cannot be told. A part that would land between a body and one of its own ends vanishes. In `make layout` of kevco_vi that was 26.3 of the 157.6 fF moved, most of it the two rail dummies' bodies to VSS, so the merged netlist still holds far more than the half of Magic's capacitance that signoff asks of an extraction.
+Magic writes the body of every rppd segment as a net of its own, which no device and no port touches, with about 14 fF to the substrate for a 1 um by 96 um segment and an Rfloat of 1e15 ohm to ground. The kit's rppd model already holds the body's capacitance to its bulk terminal, half at each end: an AC run of one such segment with both ends at AC ground gave 6.79 fF from one end, so the segment holds about 13.6 fF in the model. The body nets therefore count that capacitance twice, on nets that load nothing else, and kevco/merge.py keeps them as Magic writes them.
 
-The kit's rppd model already holds the body's capacitance to its bulk terminal, half at each end: an AC run of one such segment with both ends at AC ground gave 6.79 fF from one end, so the segment holds about 13.6 fF in the model. The moved capacitance therefore counts it a second time, which loads the resistor ends with more than the wiring really adds.
-
-Until the move, the merged netlists kept the bodies as Magic writes them. A merged netlist without them was tried while the stops of the drawn chain were chased (the design note on those stops), and kept out. The ten bodies of kevco_vi hold 158 of the 170 fF that Magic finds in the block, so signoff refused that netlist as an extraction, in kevco_vi.toml and in kevco.toml alike, because it held under half of Magic's capacitance.
+A merged netlist without them was tried while the stops of the drawn chain were chased (the design note on those stops), and kept out. The ten bodies of kevco_vi hold 158 of the 170 fF that Magic finds in the block, so signoff refused that netlist as an extraction, in kevco_vi.toml and in kevco.toml alike, because it held under half of Magic's capacitance. Dropping them also removed none of the stops for a reason that could be named (the design note on those stops).
