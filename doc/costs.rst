@@ -6,47 +6,57 @@ The drawn chain was measured on a virtual machine whose CPU ``lscpu`` names "Int
 Drawn chain
 -----------
 
-Each CI run is ``.ci/run`` on a clean clone beside a copy of shared/, with an empty HOME, CI=true and TERM unset, timed by ``/usr/bin/time -v``. Before is commit 6dd1b33, with the bias reference, the op-amp and the V-I converter on their schematics with estimated wire loads. After is commit 580fb1a, with all four blocks drawn. While the run before went on, the block layouts were drawn and checked beside it, with up to about five further single-threaded runs at a time, so its figures are somewhat high. The run after had the machine to itself, but it ended with SIGNOFF FAIL for kevco.toml, because three planted faults patch only the schematics of blocks that are now drawn, so signoff refused their runs (they stand in ``signoff/pending`` since). The faults stop within seconds, so this changes its CPU time by little.
+Each CI run is ``.ci/run`` on a clean clone beside a copy of shared/, with an empty HOME, CI=true and TERM unset, timed by ``/usr/bin/time -v``, one after the other on this machine, each with the machine to itself. Before is commit 6dd1b33, with the bias reference, the op-amp and the V-I converter on their schematics with estimated wire loads. After is commit 730b638, with all four blocks drawn and the three planted faults of the bias reference and the op-amp drawn in their layouts as well. Between them, commit 8da6982 moved the rppd bodies' capacitance to the ends of their segments in the merged netlists. That commit ended with SIGNOFF FAIL for kevco.toml, because the kit's model stopped its core_startup run at ss_cold, and the move was taken back (the design note on the kit-model stops on the drawn chain).
 
 .. list-table::
    :header-rows: 1
 
    * - Part
      - Before (6dd1b33)
-     - After (580fb1a)
+     - Bodies moved (8da6982)
+     - After (730b638)
      - After against before
    * - Wall time
-     - 58.7 min
-     - 62.1 min
-     - 106%
+     - 58.3 min
+     - 54.3 min
+     - 55.1 min
+     - 95%
    * - CPU time of the whole run
-     - 296.5 CPU-min (17,674.8 s user, 113.8 s system)
-     - 426.7 CPU-min (25,430.7 s user, 168.3 s system)
-     - 143.9%
+     - 325.9 CPU-min (19,430.7 s user, 121.7 s system)
+     - 331.6 CPU-min (19,770.8 s user, 126.9 s system)
+     - 347.7 CPU-min (20,727.8 s user, 133.5 s system)
+     - 106.7%
    * - ``make test`` (builds and pytest)
-     - 2.1 CPU-min
-     - 3.5 CPU-min, with the four layouts, their extractions and LEF views
-     - 
+     - 3.4 CPU-min
+     - 2.7 CPU-min
+     - 3.0 CPU-min, with the four layouts, their extractions and LEF views
+     -
    * - ``make channel-check``
-     - 16.4 CPU-min in 2 runs (the ss_cold window at 0.1 V 447.5 CPU-s, the reset-pulse window 531.3)
-     - 142.1 CPU-min in 13 runs, standing in for four 'tool:' rows: the power deck 1660.1 CPU-s, three tt windows 670.9 to 1244.0, three ss_cold windows 664.9 to 1047.6, the reset-pulse window 853.0, two ss_cold agreement runs 166.2 and 221.8, and the model's ss_cold block runs 192.2
-     - 
+     - 24.2 CPU-min in 2 runs (the ss_cold window at 0.1 V 696.9 CPU-s, the reset-pulse window 751.2)
+     - 102.2 CPU-min in 8 runs, standing in for three 'tool:' rows: the power deck 1372.1 CPU-s, three tt windows 540.8 to 866.7, three ss_cold windows 527.8 to 823.3, the reset-pulse window 617.0
+     - 112.0 CPU-min in 11 runs, standing in for four 'tool:' rows: the power deck 1385.9 CPU-s, three tt windows 538.9 to 911.1, three ss_cold windows 528.6 to 825.6, the reset-pulse window 639.8, two ss_cold agreement runs 149.3 and 124.2, and the model's ss_cold block runs
+     -
    * - signoff/kevco.toml
-     - 262.1 CPU-min
-     - 255.3 CPU-min, with its tt and ss_cold channel runs, its power deck and its ss_cold agreement run stopped by the kit's model (the design note on the kit-model stops on the drawn chain)
-     - 
+     - 279.5 CPU-min, every run through
+     - 208.3 CPU-min, with its tt and ss_cold channel runs, its power deck and its ss_cold core_startup run stopped by the kit's model
+     - 212.1 CPU-min, with its tt and ss_cold channel runs, its power deck and its ss_cold agreement run stopped by the kit's model
+     -
    * - signoff/kevco_core.toml
+     - 17.4 CPU-min
      - 15.0 CPU-min
-     - 21.8 CPU-min
-     - 
+     - 17.2 CPU-min
+     -
    * - signoff/kevco_bias.toml, kevco_opamp.toml and kevco_vi.toml
-     - 0.8 CPU-min together, schematic rows only
-     - 4.0 CPU-min together, with DRC, LVS, LEF and the rows at five corners on the extraction
-     - 
+     - 1.3 CPU-min together, schematic rows only
+     - 3.4 CPU-min together, with DRC, LVS, LEF and the rows at five corners on the extraction
+     - 3.4 CPU-min together, with DRC, LVS, LEF and the rows at five corners on the extraction
+     -
 
-The drawn chain misses the bound of a 10% rise by far. The drawn netlists cost no more a run than the schematic chain did (the single runs below). The rise comes from ``make channel-check``, which now runs with the step-limited build every run whose row the kit's model stopped, while signoff's own runs of those rows stop early and cost less. Dropping Magic's rppd body nets from the merged netlists let the tt window and the power deck through with the kit's model, and ran a window 5% faster, but signoff refuses such a netlist for kevco_vi (the design note on the merged extraction), and the other variants tried moved the stops without removing them.
+The drawn chain stays within the bound of a 10% rise. The drawn netlists cost no more a run than the schematic chain did (the single runs below), and the layouts, their extractions and the three block configurations add about 3 CPU-minutes. The rest of the rise is ``make channel-check``, which now runs with the step-limited build every run whose row the kit's model stopped, while signoff's own runs of those rows stop early and cost less, so the two nearly balance. Each part's figure moves by up to a sixth with the load beside it, so compare the whole run's figure.
 
-On 2 cores of this machine the run after would need at least 426.7 / 2 = 213 minutes, far over CI's limit of 120, and the run before at least 148. CI runs on the submitting session's machine, which had 8 cores here, where the run after took 62.1 minutes.
+An earlier pair of rehearsals on this machine gave 296.5 CPU-minutes before (6dd1b33, with up to five single-threaded runs of the drawing work beside it) and 426.7 after (commit 580fb1a, which named the same four layouts but ended with SIGNOFF FAIL, because three planted faults then patched only the schematics). Its channel-check took 142.1 CPU-minutes for the same 11 runs, and kevco.toml 255.3. The rehearsals of this section were made one after the other, each alone on the machine, and they replace that pair.
+
+On 2 cores of this machine the run after would need at least 347.7 / 2 = 174 minutes, over CI's limit of 120, and the run before at least 163. CI runs on the submitting session's machine, which had 8 cores here, where the run after took 55.1 minutes.
 
 Single runs, side by side
 -------------------------

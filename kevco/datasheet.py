@@ -54,8 +54,13 @@ def source(row, netlist):
         return "RTL and its gate netlist in the kit's cells"
     if row in LOGIC_ROWS:
         return "RTL" if row.startswith("logic") else "routed counter"
-    if netlist == "layout":
+    # signoff names a run "schematic" when any cell in it has no layout, which with every block
+    # drawn leaves only the kit's standard cells, and "configured" when it simulates the netlists
+    # that [library] names, which are the merged extractions
+    if netlist in ("layout", "configured"):
         return "extracted chain"
+    if netlist == "schematic":
+        return "extracted chain, the kit's standard cells from their SPICE netlists"
     return netlist
 
 
@@ -330,7 +335,7 @@ A conversion starts on the 18th clock edge after RST_N rises. RUN then starts th
 
 ## Performance
 
-The table gives the worst figure of each row of the specification over the corners, the supply and temperature ends and the mismatch samples. The column From says whether the figure comes from the model, the schematic, the extracted chain of all four drawn blocks or the routed counter. A row that signoff's own run with the kit's PSP model could not finish is taken from `make channel-check` of the same CI run, which uses the step-limited PSP build, and its From column says so.
+The table gives the worst figure of each row of the specification over the corners, the supply and temperature ends and the mismatch samples. The column From says whether the figure comes from the model, the extracted chain of all four drawn blocks or the routed counter. The kit's standard cells (the flip-flops, the XOR, the buffers and the mapped counter) have no layout of their own, so they run from the kit's SPICE netlists wherever a row needs them. A row that signoff's own run with the kit's PSP model could not finish is taken from `make channel-check` of the same CI run, which uses the step-limited PSP build, and its From column says so.
 
 {results}
 

@@ -19,51 +19,41 @@ To first order the frequency follows VIN / (R C VDD), but it falls faster with s
 
 ## Results
 
-All four analog blocks are now drawn, and every row of the channel runs on their merged extraction. The CI rehearsal of the drawn chain on 2026-12-20 (`.ci/run` on a clean clone of commit 580fb1a with an empty HOME and TERM unset, on the machine of the cost table, section Drawn chain) gave these figures.
+All four analog blocks are drawn, and every row of the channel runs on their merged extraction. The table is from the CI rehearsal of 2026-12-20 at commit 730b638: `.ci/run` on a clean clone with an empty HOME and TERM unset, on the machine of the cost table, section Drawn chain. It ran `signoff run` on every configuration in signoff/ and `make channel-check` beside them, and it ended with exit code 0. kevco.toml ended SIGNOFF OPEN, and kevco_bias.toml, kevco_opamp.toml, kevco_vi.toml and kevco_core.toml ended SIGNOFF PASS, each with DRC, LVS and its LEF view passed and its own row met at all five corners. The oscillator rows, core_startup and core_linearity ran at all five corners, and the other rows at tt, ss_cold and ff_hot. doc/datasheet.md has the same table with plots, written by `make datasheet` from that rehearsal. The kit's standard cells (the flip-flops, the XOR, the buffers and the mapped counter) have no layout of their own and run from the kit's SPICE netlists.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| bias_startup (kevco_bias.toml, DRC, LVS and LEF passed) | at most 50 us | 0.0004 us | over five corners and both ramps | met, extracted bias, SIGNOFF PASS |
-| opamp_phase_margin (kevco_opamp.toml and kevco_vi.toml, DRC, LVS and LEF passed) | at least 55 deg | 82.38 deg | ss_cold_bcs, 0.4 V | met, extracted loop, SIGNOFF PASS for both |
-| core_linearity (kevco_core.toml) | at most 1.0% of span | | five corners | met, SIGNOFF PASS |
-| channel_midscale_tt | at most 3 counts | 0 counts | tt (31, 79 and 127 counts) | met in `make channel-check`, step-limited build |
-| channel_midscale_ss_cold | at most 3 counts | 1 count | ss_cold (31, 79 and 125 counts) | met in `make channel-check`, step-limited build |
-| supply_power (0.4 V input) | at most 40 uW | 14.06 uW | tt | met in `make channel-check`, step-limited build |
-| model_agreement_ss_cold | at most 1.0% of span | 0.0160% | ss_cold | met in `make channel-check`, step-limited build |
+| Row | Limit | Worst | Where | From | Status |
+|---|---|---|---|---|---|
+| channel_midscale_tt | at most 3 counts | 0 counts | tt | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at tt |
+| channel_midscale_ss_cold | at most 3 counts | 1 counts | ss_cold | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at ss_cold |
+| channel_midscale_ff_hot | at most 3 counts | 1 counts | ff_hot | extracted chain, the kit's standard cells from their SPICE netlists | met |
+| supply_power | at most 40 uW | 14.06 uW | tt | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at tt |
+| model_agreement_tt | at most 1 % of span | 0.014 % of span | tt | model against the whole channel on transistors, extracted chain | met |
+| model_agreement_ss_cold | at most 1 % of span | 0.016 % of span | ss_cold | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at ss_cold |
+| model_agreement_ff_hot | at most 1 % of span | 0.006 % of span | ff_hot | model against the whole channel on transistors, extracted chain | met |
+| osc_linearity | at most 1 % of span | 0.6834 % of span | ff_hot temp=70.0 vdd=1.08 | extracted chain, the kit's standard cells from their SPICE netlists | met |
+| osc_linearity_mismatch | at most 1 % of span | 0.3271 % of span | tt sample 7 | extracted chain, the kit's standard cells from their SPICE netlists | met |
+| osc_linearity_stretch | at most 0.5 % of span | 0.6834 % of span | ff_hot temp=70.0 vdd=1.08 | extracted chain, the kit's standard cells from their SPICE netlists | missed (stretch, gates nothing) |
+| osc_fmax | at most 400 kHz | 371.7 kHz | ss_cold_bcs temp=0.0 vdd=1.08 | extracted chain, the kit's standard cells from their SPICE netlists | met |
+| osc_span | at least 120 kHz | 125.5 kHz | ff_hot_wcs temp=70.0 vdd=1.32 | extracted chain, the kit's standard cells from their SPICE netlists | met |
+| opamp_phase_margin | at least 55 deg | 84.07 deg | ff_hot vin=0.4 | extracted chain | met |
+| bias_startup | at most 50 us | 0.0004 us | ss_cold tramp=1e-05 | extracted chain | met |
+| core_startup | at most 50 us | 2.051 us | ss_cold tramp=1e-05 vin=0.4 | extracted chain, the kit's standard cells from their SPICE netlists | met |
+| model_snr | at least 50 dB | 63.39 dB | tt | model, from block runs on the extracted chain | met |
+| model_sndr_stretch | at least 38 dB | 42.9 dB | ff_hot | model, from block runs on the extracted chain | met (stretch, gates nothing) |
+| logic_bench | at most 0 failures | 0 failures | tt | RTL | met |
+| logic_reset | at most 0 outputs | 0 outputs | tt | RTL and its gate netlist in the kit's cells | met |
+| flow_setup_slack | at least 0 ns | 798.6 ns | slow corner, sg13g2_stdcell_slow_1p08V_125C.lib, maximum RC | routed counter | met |
+| flow_hold_slack | at least 0 ns | 0.1147 ns | fast corner, sg13g2_stdcell_fast_1p32V_m40C.lib, minimum RC | routed counter | met |
+| flow_route_violations | at most 0 violations | 0 violations | tt | routed counter | met |
+| core_linearity | at most 1 % of span | 0.4701 % of span | ss_cold_bcs | extracted chain | met |
 
-In kevco.toml signoff met 16 of its 20 rows on the drawn chain with the kit's model. The four rows above that `make channel-check` judged are pending with 'tool:' reasons, because the kit's model stopped their runs (the design note on the kit-model stops on the drawn chain). kevco.toml ended SIGNOFF FAIL in that rehearsal, because three planted faults patch only the schematics of the blocks that are now drawn, so signoff refused their runs. They are listed in `signoff/pending` as not caught until their patches draw the same change, and no whole CI run was made after that change. This rehearsal's figures for the other rows were not kept, and doc/datasheet.md is still the one written from the rehearsal below. The rehearsal printed no figure of core_linearity, only its verdict.
+The kit's model stopped four of signoff's runs on the drawn chain with "Timestep too small": the tt channel at 49.0 us, the ss_cold channel at 205.0 us, the power deck at 16.5 us and the ss_cold agreement run in its 0.1 V input. These four rows are pending with 'tool:' reasons (the design note on the kit-model stops on the drawn chain), and `make channel-check` met each of them with the step-limited PSP build on the same netlists: 31, 79 and 127 counts at tt, 31, 79 and 125 counts at ss_cold, and the model's first-window counts at ss_cold equal to the channel's.
 
-The table below is the last whole set, from the CI rehearsal of 2026-12-20 at commit 4a3a8f4 on the schematic chain: `.ci/run` on a clean clone with an empty HOME and TERM unset, on the machine named in the cost table's section Earlier work on another machine. It ran `signoff run` on every configuration in signoff/ and `make channel-check` beside them. The oscillator rows, core_startup, core_linearity, the channel and power rows and the model's block runs used the merged netlist of the extracted core, and the other blocks their schematics with estimated wire loads. The oscillator rows, core_startup and core_linearity ran at all five corners, and the other rows at tt, ss_cold and ff_hot. doc/datasheet.md has the same table with plots, written by `make datasheet` from that rehearsal.
+The model's SNR on SD was 63.39 dB at tt, 65.04 dB at ss_cold and 65.62 dB at ff_hot, with its control-current noise taken from the ring sinks' gate line NB (an estimate from .noise with the ring held, see the design note on the control-current noise estimate). The plain 256-clock count gave 45.2 to 46.4 dB, so a system that needs the modulator's SNR must decimate SD with a sinc-squared filter.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| osc_linearity (deviation from the best-fit line) | at most 1.0% of span | 0.684% | ff_hot, 1.08 V, 70 C | met, extracted core |
-| osc_linearity_mismatch (10 fixed-seed samples) | at most 1.0% of span | 0.350% | tt, sample 2 | met, extracted core |
-| osc_linearity_stretch | at most 0.5% of span | 0.684% | ff_hot, 1.08 V, 70 C | stretch, missed at that end only |
-| osc_fmax (frequency at 0.4 V) | at most 400 kHz | 371.7 kHz | ss_cold_bcs, 1.08 V, 0 C | met, extracted core |
-| osc_span (0.1 to 0.4 V) | at least 120 kHz | 125.5 kHz | ff_hot_wcs, 1.32 V, 70 C | met, extracted core |
-| core_linearity (kevco_core.toml, DRC and LVS clean) | at most 1.0% of span | 0.471% | ss_cold_bcs | met, extracted core |
-| core_startup (whole analog chain from a supply ramp) | at most 50 us | 2.05 us | ss_cold, 10 us ramp, 0.4 V | met, extracted core |
-| bias_startup | at most 50 us | 0.0016 us | ss_cold, 10 us ramp | met, schematic (kevco.toml and kevco_bias.toml) |
-| opamp_phase_margin | at least 55 deg | 84.35 deg | ff_hot, 0.4 V | met, schematic (kevco.toml, kevco_opamp.toml and kevco_vi.toml) |
-| channel_midscale_tt | at most 3 counts | 0 counts | tt (31, 79 and 127 counts) | met, extracted core |
-| channel_midscale_ss_cold | at most 3 counts | 1 count | ss_cold (31, 79 and 125 counts) | met, extracted core |
-| channel_midscale_ff_hot | at most 3 counts | 1 count | ff_hot (32, 80 and 130 counts) | met, extracted core |
-| supply_power (0.4 V input) | at most 40 uW | 14.06 uW | tt | met, extracted core |
-| model_snr (SD, 1 kHz band, full-span 100 Hz sine) | at least 50 dB | 63.60 dB | tt | met, model |
-| model_sndr_stretch | at least 38 dB | 42.90 dB | ff_hot | stretch, met, model |
-| model_agreement_tt, _ss_cold, _ff_hot (model's FM edges against the whole channel, five inputs) | at most 1.0% of span | 0.0142%, 0.0161% and 0.0057% | tt, ss_cold, ff_hot | met, model against the extracted core |
-| logic_bench (failures of the counter testbench) | 0 | 0 | | met, RTL in Icarus |
-| logic_reset (unknown outputs after reset) | 0 | 0 | | met, RTL and gate netlist in Icarus |
-| flow_setup_slack (slow and fast, 5% derate) | at least 0 ns | 798.6 ns | slow corner, sg13g2_stdcell_slow_1p08V_125C.lib, maximum RC | met, routed counter |
-| flow_hold_slack (slow and fast, 5% derate) | at least 0 ns | 0.1147 ns | fast corner, sg13g2_stdcell_fast_1p32V_m40C.lib, minimum RC | met, routed counter |
-| flow_route_violations | 0 | 0 | | met, routed counter |
+The supply sets the gain. At tt the frequency at 0.25 V moves by -117 %/V of supply against -83 %/V from 1/VDD (osc_sweep of the same rehearsal). At tt, supply noise of 1.17 mV rms in the 1 kHz band alone limits the SNR to 50 dB, and 0.25 mV rms equals the modulator's own noise and takes 3 dB off its SNR, so you must keep the supply's noise in the band well below these figures.
 
-The model's SNR on SD was 63.60 dB at tt, 64.89 dB at ss_cold and 64.99 dB at ff_hot, with its control-current noise taken from the ring sinks' gate line NB (304 pA rms in band at tt, an estimate from .noise with the ring held, see the design note on the control-current noise estimate). The plain 256-clock count gave 45.0 to 46.4 dB, so a system that needs the modulator's SNR must decimate SD with a sinc-squared filter.
-
-The supply sets the gain. osc_sweep's supply steps at 0.25 V give -98 to -118 %/V at the five corners' own supplies (kevco_core.toml) and -98 to -132 %/V over every supply and temperature end (kevco.toml), against -76 to -93 %/V from 1/VDD. At tt, supply noise of 1.17 mV rms in the 1 kHz band alone limits the SNR to 50 dB, and 0.24 mV rms equals the modulator's own noise and takes 3 dB off its SNR, so you must keep the supply's noise in the band well below these figures.
-
-In the same rehearsal signoff's agreement bench compared the ones of the model's SD with the channel's over the 26 to 108 clocks of each of its runs after RUN rises, at every corner and input, and they were equal. `make channel-check` ran the window after a 1 us reset pulse at ss_cold and 0.1 V with the step-limited build, and it counted 31, the same as the ss_cold window from rest.
+In the same rehearsal `make channel-check` ran the window after a 1 us reset pulse at ss_cold and 0.1 V with the step-limited build, and it counted 31, the same as the ss_cold window from rest. In every channel window of the stand-in the count equalled the ones of SD and the FM edges.
 
 The op-amp loop's unity-gain frequency and DC loop gain, and osc_sweep's supply sensitivity, are printed by their benches as well. Every open item and its reason is in `signoff/pending`.
 
