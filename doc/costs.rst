@@ -52,9 +52,9 @@ Each CI run is ``.ci/run`` on a clean clone beside a copy of shared/, with an em
      - 3.4 CPU-min together, with DRC, LVS, LEF and the rows at five corners on the extraction
      -
 
-The drawn chain stays within the bound of a 10% rise. The drawn netlists cost no more a run than the schematic chain did (the single runs below), and the layouts, their extractions and the three block configurations add about 3 CPU-minutes. The rest of the rise is ``make channel-check``, which now runs with the step-limited build every run whose row the kit's model stopped, while signoff's own runs of those rows stop early and cost less, so the two nearly balance. Each part's figure moves by up to a sixth with the load beside it, so compare the whole run's figure.
+The drawn chain stays within the bound of a 10% rise. The drawn netlists cost no more a run than the schematic chain did (the single runs below), and the three block configurations add 2.1 CPU-minutes. The rest of the rise is ``make channel-check``, which now runs with the step-limited build every run whose row the kit's model stopped (87.8 CPU-minutes more), while signoff's own runs of those rows stop early and cost less (kevco.toml 67.4 CPU-minutes less). Each part's figure moves by up to a sixth with the load beside it, so compare the whole run's figure.
 
-An earlier pair of rehearsals on this machine gave 296.5 CPU-minutes before (6dd1b33, with up to five single-threaded runs of the drawing work beside it) and 426.7 after (commit 580fb1a, which named the same four layouts but ended with SIGNOFF FAIL, because three planted faults then patched only the schematics). Its channel-check took 142.1 CPU-minutes for the same 11 runs, and kevco.toml 255.3. The rehearsals of this section were made one after the other, each alone on the machine, and they replace that pair.
+An earlier pair of rehearsals on this machine gave 296.5 CPU-minutes before (6dd1b33, with up to five single-threaded runs of the drawing work beside it) and 426.7 after (commit 580fb1a, which named the same four layouts but ended with SIGNOFF FAIL, because three planted faults then patched only the schematics). Its channel-check took 142.1 CPU-minutes for the same four 'tool:' rows, and kevco.toml 255.3. The rehearsals of this section were made one after the other, each alone on the machine, and they replace that pair.
 
 On 2 cores of this machine the run after would need at least 347.7 / 2 = 174 minutes, over CI's limit of 120, and the run before at least 163. CI runs on the submitting session's machine, which had 8 cores here, where the run after took 55.1 minutes.
 
