@@ -170,4 +170,4 @@ The plan of KEVCO was read by reviewers who had no part in it, and each finding 
    * - Each half of the op-amp loop would have run its partner with no load: a drawn block loses its estimated wire loads, and each loop configuration ran the other half as its schematic, so the loop's phase margin at the cross corners was never judged with real loads on GATE, SRC and DRN.
      - Minor
      - The bias reference, the op-amp and the V-I converter are drawn, and their schematics carry no estimated wire loads. kevco_opamp.toml and kevco_vi.toml read the other half of the loop, the bias reference and the core from the merged extractions that ``make layout`` writes, ahead of the deck, so ngspice keeps those in place of the deck's schematics. kevco.toml names the layouts of all four blocks, so every row of the channel runs on the extracted chain.
-     - opamp_phase_margin in kevco_opamp.toml and kevco_vi.toml at all five corners and both input ends, in the CI rehearsal of the cost table: 82.38 deg at worst (ss_cold_bcs, 0.4 V), against 55.
+     - opamp_phase_margin in kevco_opamp.toml and kevco_vi.toml at all five corners and both input ends, in the CI rehearsal at commit 730b638 (the cost table, section Drawn chain): 82.38 deg at worst (ss_cold_bcs, 0.4 V), against 55.
