@@ -3,41 +3,46 @@
 .include channel_fixture.spice
 .include kevco_decimator_cosim.spice
 
-.save v(xdut.clkb) v(sd) v(fm) v(valid) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8)
+.save v(xdut.clkb) v(sd) v(fm) v(valid) v(length0) v(length1) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9) v(count10) v(count11) v(count12) v(count13) v(count14)
 
-* RUN rises on the 18th clock edge after RST_N, at 17.5 us, and the window closes at 273.5 us.
-* make channel sets the variable inputs in .spiceinit to run one input.
+* RUN rises on the 18th clock edge after RST_N, at 17.5 us, and a window of 256 clocks
+* closes at 273.5 us, one of 1024 at 1041.5 us. make channel sets the variables inputs and
+* window in .spiceinit to run one input in another mode.
 .control
 set wr_singlescale
 set wr_vecnames
 if $?inputs = 0
   set inputs = ( 0.1 0.25 0.4 )
 end
+if $?window = 0
+  set window = 0
+end
+let clocks = 256 * 4^$window
+let stop = 18.5u + clocks * 1u
 foreach input $inputs
   alterparam vin=$input
+  alterparam window=$window
   reset
-  tran 10n 274.5u 0 100n
+  tran 10n $&stop 0 100n
 
   * End the run at a window that ngspice aborted, because the error voids the run anyway.
   let reached = time[length(time) - 1]
-  if reached < 274.4e-6
+  if reached < stop - 0.1u
     echo "channel_run $input stopped at $&reached s, so the run ends"
     quit
   end
+  set names = ( clk sd fm valid length0 length1 )
   let clk = v(xdut.clkb)
   let sd = v(sd)
   let fm = v(fm)
   let valid = v(valid)
-  let count0 = v(count0)
-  let count1 = v(count1)
-  let count2 = v(count2)
-  let count3 = v(count3)
-  let count4 = v(count4)
-  let count5 = v(count5)
-  let count6 = v(count6)
-  let count7 = v(count7)
-  let count8 = v(count8)
-  wrdata channel_{$input}.txt clk sd fm valid count0 count1 count2 count3 count4 count5 count6 count7 count8
+  let length0 = v(length0)
+  let length1 = v(length1)
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+    let count{$bit} = v(count{$bit})
+    set names = ( $names count{$bit} )
+  end
+  wrdata channel_{$input}.txt $names
   echo channel_run $input done
 end
 .endc

@@ -1,7 +1,7 @@
 * KEVCO channel fixture
 
 .include ../circuits/kevco_channel.spice
-.param vin=0.25 pulse_at=1
+.param vin=0.25 pulse_at=1 window=0
 
 * Keep trtol at 1, because the kit's flip-flops miss toggles at the default of 7. Keep
 * signoff's gear and reltol=1e-4, because trap, or reltol=1e-3, let a flip-flop change
@@ -29,4 +29,9 @@ xclockdrive clk clock_drive vdd_drivers 0 sg13g2_inv_1
 vreset reset_drive 0 pwl(0 0 0.2u 0 0.202u {vdd} {pulse_at} {vdd} {pulse_at+2n} 0 {pulse_at+1u} 0 {pulse_at+1.002u} {vdd})
 xresetdrive rst_n reset_drive vdd_drivers 0 sg13g2_buf_1
 
-xdut vdd 0 vin clk rst_n sd fm count8 count7 count6 count5 count4 count3 count2 count1 count0 valid kevco_channel
+* WINDOW is a static setting from the system's registers, so DC sources hold its two bits.
+* Every bench holds it at 0 unless its deck sets the parameter window.
+vwindow1 window1 0 {vdd * floor(window / 2)}
+vwindow0 window0 0 {vdd * (window - 2 * floor(window / 2))}
+
+xdut vdd 0 vin clk rst_n window1 window0 sd fm count14 count13 count12 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 length1 length0 valid kevco_channel

@@ -5,7 +5,7 @@
 .include kevco_vi.spice
 .include kevco_osc_core.spice
 
-.subckt kevco_channel VDD VSS VIN CLK RST_N SD FM COUNT8 COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0 VALID
+.subckt kevco_channel VDD VSS VIN CLK RST_N WINDOW1 WINDOW0 SD FM COUNT14 COUNT13 COUNT12 COUNT11 COUNT10 COUNT9 COUNT8 COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0 LENGTH1 LENGTH0 VALID
 
 * Analog front end
 xbias VDD VSS nbias pbias kevco_bias
@@ -24,7 +24,7 @@ xprevious previous previous_n clkb sample runb VDD VSS sg13g2_dfrbp_1
 xdiff SD sample previous VDD VSS sg13g2_xor2_1
 
 * Decimation counter and reset synchronizer
-xcount clkb RST_N SD run COUNT8 COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0 VALID VDD VSS kevco_decimator
+xcount clkb RST_N SD WINDOW1 WINDOW0 run COUNT14 COUNT13 COUNT12 COUNT11 COUNT10 COUNT9 COUNT8 COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0 LENGTH1 LENGTH0 VALID VDD VSS kevco_decimator
 
 * Run buffer
 xrun runb run VDD VSS sg13g2_buf_2

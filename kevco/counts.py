@@ -5,7 +5,9 @@ from pathlib import Path
 import numpy as np
 
 WINDOW = 256
-COUNT_BITS = 9
+COUNT_BITS = 15
+LENGTH_BITS = 2
+SETTINGS = range(4)
 BOUNDARY = 1e-9
 
 
@@ -95,14 +97,32 @@ def fm_edges_checked(waves, level, edges, first, last, ones):
     raise WaveformError(f"SD holds {ones} ones but FM has {inside} edges over the interval its bits cover")
 
 
-def window_count(waves, vdd, bits=COUNT_BITS, window=WINDOW):
+def window_clocks(setting):
+    """Clocks in a window of the given WINDOW setting: 256, 1024, 4096 or 16384."""
+    if setting not in SETTINGS:
+        raise WaveformError(f"WINDOW = {setting!r} is not a setting from 0 to 3")
+    return WINDOW * 4 ** setting
+
+
+def bus(waves, name, bits, at, level):
+    """The value of the bus name0, name1, ... at time at."""
+    value = 0
+    for bit in range(bits):
+        high = np.interp(at, waves["time"], waves[f"{name}{bit}"]) > level
+        value += int(high) << bit
+    return value
+
+
+def window_count(waves, vdd, setting=0):
     """COUNT at the first VALID pulse and the ones of SD over the clocks of its window.
 
-    waves holds time, clk, sd, valid and count0 to count8 (volts), and fm where the FM edges
-    are to be checked. The counter samples SD at each rising clock edge, so SD is read at
-    those edges. Returns (count, ones)."""
+    waves holds time, clk, sd, valid, length0 and length1 and count0 to count14 (volts), and fm
+    where the FM edges are to be checked. The counter samples SD at each rising clock edge, so
+    SD is read at those edges. A window whose LENGTH is not the setting that it was run with is
+    refused. Returns (count, ones)."""
     if vdd <= 0:
         raise WaveformError(f"the supply {vdd} V is not positive")
+    window = window_clocks(setting)
     level = vdd / 2
     time = waves["time"]
     valid = rising_crossings(time, waves["valid"], level)
@@ -120,16 +140,15 @@ def window_count(waves, vdd, bits=COUNT_BITS, window=WINDOW):
     settled = valid[0] + 0.25 * float(np.median(np.diff(edges)))
     if settled > time[-1]:
         raise WaveformError("the file ends before COUNT settles")
-    count = 0
-    for bit in range(bits):
-        high = np.interp(settled, time, waves[f"count{bit}"]) > level
-        count += int(high) << bit
-    return count, ones
+    length = bus(waves, "length", LENGTH_BITS, settled, level)
+    if length != setting:
+        raise WaveformError(f"LENGTH is {length} but the window ran with WINDOW = {setting}")
+    return bus(waves, "count", COUNT_BITS, settled, level), ones
 
 
-def checked_count(waves, vdd):
+def checked_count(waves, vdd, setting=0):
     """The window count, refused when COUNT disagrees with the ones of SD."""
-    count, ones = window_count(waves, vdd)
+    count, ones = window_count(waves, vdd, setting)
     if count != ones:
         raise WaveformError(f"COUNT is {count} but SD holds {ones} ones in the window")
     return count

@@ -55,7 +55,7 @@ class Parameters:
     def defines(self, seed=1):
         f0, f1, f2, f3 = self.coefficients
         return {"F0": f0, "F1": f1, "F2": f2, "F3": f3, "DUTY": self.duty, "REST_PHASE": self.rest_phase,
-                "NOISE_DENSITY": self.noise_density, "TRANSCONDUCTANCE": self.transconductance, "SEED": seed}
+                "WHITE_DENSITY": self.noise_density, "FLICKER_K": 0.0, "TRANSCONDUCTANCE": self.transconductance, "SEED": seed}
 
     def describe(self):
         f0, f1, f2, f3 = self.coefficients

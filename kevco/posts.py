@@ -85,7 +85,8 @@ def osc_sweep(folder):
         print(f"{name} = {value:.4f}")
 
 
-WAVES = ["clk", "sd", "fm", "valid"] + [f"count{bit}" for bit in range(counts.COUNT_BITS)]
+WAVES = (["clk", "sd", "fm", "valid"] + [f"length{bit}" for bit in range(counts.LENGTH_BITS)]
+         + [f"count{bit}" for bit in range(counts.COUNT_BITS)])
 
 
 def channel(folder, vdd):
@@ -109,9 +110,10 @@ def channel_figures(files, vdd):
     return found, error
 
 
-def channel_window(path, vdd, vin):
-    count = counts.checked_count(counts.read_wrdata(path, WAVES), vdd)
-    print(f"channel: {vin:g} V gives {count} counts, equal to the ones of SD and to the FM edges")
+def channel_window(path, vdd, vin, setting=0):
+    count = counts.checked_count(counts.read_wrdata(path, WAVES), vdd, setting)
+    clocks = counts.window_clocks(setting)
+    print(f"channel: {vin:g} V gives {count} counts in {clocks} clocks, equal to the ones of SD and to the FM edges")
     return count
 
 

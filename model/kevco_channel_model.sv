@@ -11,22 +11,26 @@ module kevco_channel_model #(
     // Share of a period for which FM is high, and the phase at which a held ring rests
     parameter real DUTY = 0.5,
     parameter real REST_PHASE = 0.6,
-    // Control-current noise, an estimate from .noise: white density in A/rtHz with the same
-    // power in the signal band, and the V-I transconductance that refers it to the input
-    parameter real NOISE_DENSITY = 0.0,
+    // Control-current noise, an estimate from .noise: S(f) = WHITE_DENSITY^2 + FLICKER_K / f,
+    // with WHITE_DENSITY in A/rtHz and FLICKER_K in A^2, and the V-I transconductance that
+    // refers it to the input
+    parameter real WHITE_DENSITY = 0.0,
+    parameter real FLICKER_K = 0.0,
     parameter real TRANSCONDUCTANCE = 5.0e-6,
     parameter int  SEED = 1,
     parameter real CLOCK_PERIOD = 1.0e-6
 ) (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  real        vin,
-    output logic       fm,
-    output logic       sd,
-    output logic       run,
-    output logic [8:0] count,
-    output logic       valid,
-    output real        phase
+    input  logic        clk,
+    input  logic        rst_n,
+    input  real         vin,
+    input  logic [1:0]  window,
+    output logic        fm,
+    output logic        sd,
+    output logic        run,
+    output logic [14:0] count,
+    output logic [1:0]  length,
+    output logic        valid,
+    output real         phase
 );
 
     // A held ring comes to rest with FM low four stage delays after RUN falls.
@@ -48,7 +52,7 @@ module kevco_channel_model #(
     logic previous;
 
     initial begin
-        noise_rms = NOISE_DENSITY * $sqrt(0.5 / CLOCK_PERIOD);
+        noise_rms = WHITE_DENSITY * $sqrt(0.5 / CLOCK_PERIOD);
         phase = REST_PHASE;
         ahead = REST_PHASE;
         frequency = 0.0;
@@ -136,12 +140,14 @@ module kevco_channel_model #(
     assign sd = sample ^ previous;
 
     kevco_decimator counter (
-        .clk  (clk),
-        .rst_n(rst_n),
-        .sd   (sd),
-        .run  (run),
-        .count(count),
-        .valid(valid)
+        .clk   (clk),
+        .rst_n (rst_n),
+        .sd    (sd),
+        .window(window),
+        .run   (run),
+        .count (count),
+        .length(length),
+        .valid (valid)
     );
 
 endmodule

@@ -28,7 +28,9 @@ module kevco_logic_bench;
     logic rst_n = 1'b1;
     real  vin = 0.25;
     logic fm, sd, run, valid;
-    logic [8:0] count;
+    logic [14:0] count;
+    logic [1:0]  window = 2'd0;
+    logic [1:0]  length;
     real  phase;
 
     string test_case = "start";
@@ -47,15 +49,15 @@ module kevco_logic_bench;
     int   slot = 0;
     int   ones = 0;
     int   edges = 0;
-    logic [8:0] count_last = 9'd0;
+    logic [14:0] count_last = 15'd0;
 
     kevco_channel_model #(
         .F0(0.0), .F1(F1), .F2(0.0), .F3(0.0), .DUTY(0.5), .REST_PHASE(0.6),
-        .NOISE_DENSITY(2.0e-12), .TRANSCONDUCTANCE(5.0e-6), .SEED(1),
+        .WHITE_DENSITY(2.0e-12), .FLICKER_K(0.0), .TRANSCONDUCTANCE(5.0e-6), .SEED(1),
         .CLOCK_PERIOD(CLOCK_NS * 1.0e-9)
     ) dut (
-        .clk(clk), .rst_n(rst_n), .vin(vin), .fm(fm), .sd(sd), .run(run),
-        .count(count), .valid(valid), .phase(phase)
+        .clk(clk), .rst_n(rst_n), .vin(vin), .window(window), .fm(fm), .sd(sd), .run(run),
+        .count(count), .length(length), .valid(valid), .phase(phase)
     );
 
     function automatic real between(input real low, input real high);
@@ -163,9 +165,9 @@ module kevco_logic_bench;
         armed = 1'b1;
         released = 0;
         #0.1;
-        if (run !== 1'b0 || valid !== 1'b0 || count !== 9'd0)
+        if (run !== 1'b0 || valid !== 1'b0 || count !== 15'd0)
             fail($sformatf("reset_clear left run %b valid %b count %0d", run, valid, count));
-        count_last = 9'd0;
+        count_last = 15'd0;
     end
 
     // Move the input between clock edges

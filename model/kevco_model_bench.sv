@@ -9,7 +9,8 @@ module kevco_model_bench #(
     parameter real F3 = 0.0,
     parameter real DUTY = 0.5,
     parameter real REST_PHASE = 0.6,
-    parameter real NOISE_DENSITY = 0.0,
+    parameter real WHITE_DENSITY = 0.0,
+    parameter real FLICKER_K = 0.0,
     parameter real TRANSCONDUCTANCE = 5.0e-6,
     parameter int  SEED = 1
 );
@@ -21,7 +22,9 @@ module kevco_model_bench #(
     logic rst_n = 1'b0;
     real  vin = 0.25;
     logic fm, sd, run, valid;
-    logic [8:0] count;
+    logic [14:0] count;
+    logic [1:0]  window = 2'd0;
+    logic [1:0]  length;
     real  phase;
 
     int   clocks, taken, sd_file, count_file;
@@ -31,11 +34,11 @@ module kevco_model_bench #(
 
     kevco_channel_model #(
         .F0(F0), .F1(F1), .F2(F2), .F3(F3), .DUTY(DUTY), .REST_PHASE(REST_PHASE),
-        .NOISE_DENSITY(NOISE_DENSITY), .TRANSCONDUCTANCE(TRANSCONDUCTANCE), .SEED(SEED),
+        .WHITE_DENSITY(WHITE_DENSITY), .FLICKER_K(FLICKER_K), .TRANSCONDUCTANCE(TRANSCONDUCTANCE), .SEED(SEED),
         .CLOCK_PERIOD(CLOCK_NS * 1.0e-9)
     ) dut (
-        .clk(clk), .rst_n(rst_n), .vin(vin), .fm(fm), .sd(sd), .run(run),
-        .count(count), .valid(valid), .phase(phase)
+        .clk(clk), .rst_n(rst_n), .vin(vin), .window(window), .fm(fm), .sd(sd), .run(run),
+        .count(count), .length(length), .valid(valid), .phase(phase)
     );
 
     // Read the run's settings
@@ -46,13 +49,14 @@ module kevco_model_bench #(
         if (!$value$plusargs("amplitude=%f", amplitude)) amplitude = 0.0;
         if (!$value$plusargs("sd=%s", sd_name)) sd_name = "sd.txt";
         if (!$value$plusargs("counts=%s", count_name)) count_name = "counts.txt";
+        if (!$value$plusargs("window=%d", window)) window = 2'd0;
         sd_file = $fopen(sd_name, "w");
         count_file = $fopen(count_name, "w");
         if (sd_file == 0 || count_file == 0) begin
             $display("model_error cannot open %s or %s", sd_name, count_name);
             $fatal(1);
         end
-        $display("model_run clocks %0d fin %g middle %g amplitude %g seed %0d", clocks, fin, middle, amplitude, SEED);
+        $display("model_run clocks %0d fin %g middle %g amplitude %g window %0d seed %0d", clocks, fin, middle, amplitude, window, SEED);
         vin = middle;
         taken = 0;
     end

@@ -6,7 +6,7 @@ module kevco_reset_test;
 
     localparam real CLOCK_NS = 1000.0;
     localparam int  CLOCKS = 600;
-    localparam int  OUTPUTS = 11;
+    localparam int  OUTPUTS = 19;
     localparam int  RUN_EDGE = 18;
     localparam int  LEAST_PULSES = 2;
 
@@ -14,7 +14,9 @@ module kevco_reset_test;
     logic rst_n = 1'bx;
     logic sd = 1'bx;
     logic run, valid;
-    logic [8:0] count;
+    logic [14:0] count;
+    logic [1:0]  length;
+    logic [1:0]  window = 2'bxx;
 
     int   seed = 1;
     logic asserted = 1'b0;
@@ -26,19 +28,21 @@ module kevco_reset_test;
     logic valid_before = 1'b0;
 
     kevco_decimator dut (
-        .clk(clk), .rst_n(rst_n), .sd(sd), .run(run), .count(count), .valid(valid)
+        .clk(clk), .rst_n(rst_n), .sd(sd), .window(window), .run(run), .count(count), .length(length),
+        .valid(valid)
     );
 
     function automatic string output_name(input int index);
         if (index == OUTPUTS - 1) return "run";
         if (index == OUTPUTS - 2) return "valid";
+        if (index >= 15) return $sformatf("length[%0d]", index - 15);
         return $sformatf("count[%0d]", index);
     endfunction
 
     // Record every output bit that is x or z
     task automatic check;
         logic [OUTPUTS - 1:0] levels;
-        levels = {run, valid, count};
+        levels = {run, valid, length, count};
         for (int index = 0; index < OUTPUTS; index++) begin
             if (levels[index] !== 1'b0 && levels[index] !== 1'b1 && !unknown[index]) begin
                 unknown[index] = 1'b1;
@@ -56,6 +60,7 @@ module kevco_reset_test;
     // Assert RST_N from an unknown level for three clocks
     initial begin
         #2300 rst_n = 1'b0;
+        window = 2'd0;
         asserted = 1'b1;
         #1 check();
         #2999 rst_n = 1'b1;

@@ -7,7 +7,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from kevco import agreement, check, counts, model
+from kevco import agreement, check, counts, model, posts
 
 CASES = model.ROOT / "tests/cases"
 FAULTS = model.ROOT / "tests/faults"
@@ -289,7 +289,9 @@ def write_window(path, frequency):
                "valid": steps([edges[last] + 2e-9, edges[last + 1] + 2e-9], [1, 0], grid)}
     for bit in range(counts.COUNT_BITS):
         columns[f"count{bit}"] = steps([edges[last] + 2e-9], [(count >> bit) & 1], grid)
-    names = ["clk", "sd", "fm", "valid", *(f"count{bit}" for bit in range(counts.COUNT_BITS))]
+    for bit in range(counts.LENGTH_BITS):
+        columns[f"length{bit}"] = steps([0.0], [0], grid)
+    names = posts.WAVES
     rows = np.column_stack([grid, *(columns[name] for name in names)])
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("time " + " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12g}" for value in row) for row in rows) + "\n")

@@ -1,5 +1,6 @@
 """Count extraction tests."""
 
+import sys
 from pathlib import Path
 
 import pytest
@@ -102,3 +103,36 @@ def test_time_that_falls_fails(tmp_path):
     path.write_text("time fm\n0 0\n2e-6 0.2\n1e-6 0.4\n")
     with pytest.raises(counts.WaveformError, match="time falls"):
         counts.read_wrdata(path, ["fm"])
+
+
+def long_window(folder, **changes):
+    """A 1024-clock window written by the cases' generator, with SD high at every second edge."""
+    sys.path.insert(0, str(CASES))
+    try:
+        import make_waveforms
+    finally:
+        sys.path.remove(str(CASES))
+    path = folder / "channel_long.txt"
+    make_waveforms.write(path, **{"count": 512, "setting": 1, **changes})
+    return counts.read_wrdata(path, posts.WAVES)
+
+
+def test_long_window_reads_all_fifteen_bits(tmp_path):
+    # 512 needs COUNT[9], so a reader of nine bits would give 0.
+    assert counts.checked_count(long_window(tmp_path), 1.2, setting=1) == 512
+
+
+def test_long_window_read_as_the_short_one_is_refused(tmp_path):
+    with pytest.raises(counts.WaveformError, match="LENGTH is 1 but the window ran with WINDOW = 0"):
+        counts.checked_count(long_window(tmp_path), 1.2, setting=0)
+
+
+def test_length_that_disagrees_with_the_setting_is_refused(tmp_path):
+    with pytest.raises(counts.WaveformError, match="LENGTH is 2 but the window ran with WINDOW = 1"):
+        counts.checked_count(long_window(tmp_path, length=2), 1.2, setting=1)
+
+
+def test_window_lengths_of_each_setting():
+    assert [counts.window_clocks(setting) for setting in range(4)] == [256, 1024, 4096, 16384]
+    with pytest.raises(counts.WaveformError, match="not a setting"):
+        counts.window_clocks(4)
