@@ -4,6 +4,7 @@ VENV := build/venv
 PYTHON := $(abspath $(VENV))/bin/python
 CORNER ?= tt
 VIN ?= 0.25
+WINDOW ?= 0
 FIN ?= 100
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
@@ -121,7 +122,7 @@ layout-png: $(GDS) | $(VENV)/ready
 	for block in $(BLOCKS); do $(PYTHON) layout/layout_png.py build/layout/$$block.gds doc/layout_$$block.png || exit 1; done
 
 channel: cosim osdi layout
-	$(PYTHON) -m kevco.channel --corner $(CORNER) --vin $(VIN)
+	$(PYTHON) -m kevco.channel --corner $(CORNER) --vin $(VIN) --window $(WINDOW)
 
 # Stands in for the 'tool:' rows of signoff/pending, which signoff can run only with the kit's
 # psp103.osdi, whose flip-flops stop ngspice within a window.

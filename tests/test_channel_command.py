@@ -25,3 +25,14 @@ def test_input_outside_range_is_refused(vin):
 def test_command_refuses_before_simulating(capsys):
     assert channel.main(["--corner", "nokit"]) == 2
     assert "tt, ss_cold, ff_hot, ss_cold_bcs, ff_hot_wcs" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("setting", [-1, 4])
+def test_window_setting_outside_range_is_refused(setting):
+    with pytest.raises(ValueError, match="not a setting from 0 to 3"):
+        channel.check("tt", 0.25, NAMES, setting)
+
+
+def test_command_refuses_a_window_setting_before_simulating(capsys):
+    assert channel.main(["--window", "4"]) == 2
+    assert "WINDOW = 4" in capsys.readouterr().err

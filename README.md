@@ -10,9 +10,9 @@ KEVCO is a referenceless pH readout channel for a wearable sweat-analysis chip o
                |      ^       SRC     +------+                              ^ EN                      v
               VSS     | NBIAS                                               |                 [sample] [previous]
                   +------+                                                  |                       XOR --> SD
-                  | bias |   RST_N, CLK --> kevco_decimator: [reset sync, 16-clock hold] --> RUN --+--> EN, flip-flop resets
-                  +------+                                   [256-clock counter] <-- SD
-                                                                 --> COUNT[8:0], VALID
+                  | bias |   RST_N, CLK, WINDOW[1:0] --> kevco_decimator: [reset sync, 16-clock hold] --> RUN --+--> EN, flip-flop resets
+                  +------+                                [counter of 256 to 16384 clocks] <-- SD
+                                                              --> COUNT[14:0], LENGTH[1:0], VALID
 ```
 
 To first order the frequency follows VIN / (R C VDD), but it falls faster with supply than 1/VDD, and a slow MOS corner runs faster than a fast one. Each ring node swings to within about 80 mV of the far rail before the next stage answers, and the ring sources' current sags near the end of each swing by 8% at 1.08 V and 17% at 1.32 V (tt, benches/ring_supply.sp on the schematic chain), so the supply sensitivity is -98 to -118 %/V at the corners' own supplies against -76 to -93 %/V from 1/VDD. The design note on the ring's supply sensitivity has the figures. On the extracted core at tt, 1.2 V and 27 C it runs from 61.3 kHz at 0.1 V to 250.1 kHz at 0.4 V, with a supply sensitivity of -117 %/V at 0.25 V (osc_sweep of signoff/kevco_core.toml at tt, in the CI rehearsal named below). One count is one oscillator edge. RST_N is asynchronous, and the logic block releases RUN on the 18th clock edge after it rises, which leaves a ring that was running at least 17 clock periods to come to rest with FM low. RUN then starts the ring, the two flip-flops and the counter on the same clock edge, and the phase quantizer's latency of one clock leaves 255 clock periods of ring edges in each window, so a window holds about 2 f (255 us) counts.
@@ -80,9 +80,11 @@ Every analog block is drawn with gdstk, one script a block in layout/, on the pr
 | VIN | input | buffered electrode voltage, 0.1 to 0.4 V |
 | CLK | input | 1 MHz system clock |
 | RST_N | input | asynchronous reset, low holds the ring and the counter, and the conversion starts on the 18th clock edge after it rises |
+| WINDOW[1:0] | input | window of 256, 1024, 4096 or 16384 clocks (0 to 3), a static setting synchronous to CLK, taken as the conversion starts and at each window boundary |
 | SD | output | one bit a clock, 1 when the oscillator changed state |
 | FM | output | restored oscillator output |
-| COUNT[8:0] | output | ones of SD over the last 256-clock window |
+| COUNT[14:0] | output | ones of SD over the last window, at most the window's length |
+| LENGTH[1:0] | output | the WINDOW setting that COUNT was taken with |
 | VALID | output | high for one clock when COUNT is new |
 
 ## Set-up
