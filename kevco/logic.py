@@ -11,6 +11,7 @@ from . import tools
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl/kevco_decimator.sv"
+WRAPPER = ROOT / "rtl/kevco_decimator_cosim.sv"
 STDCELL = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell")
 LIBERTY = STDCELL / "lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 CELL_MODELS = (STDCELL / "verilog/sg13g2_stdcell.v", STDCELL / "verilog/sg13g2_udp.v")
@@ -41,10 +42,14 @@ def reset_tests(rtl=RTL):
             Simulation("reset_test_gates", "kevco_reset_test", bench, "unknown_outputs", "reset_unknown", rtl, True))
 
 
+def logic_bench(rtl=RTL, wrapper=WRAPPER):
+    """The counter bench around the model, with the d_cosim wrapper checked beside it."""
+    benches = (ROOT / "model/kevco_logic_bench.sv", ROOT / "model/kevco_channel_model.sv", wrapper)
+    return Simulation("logic_bench", "kevco_logic_bench", benches, "failures", "logic_fail", rtl)
+
+
 SIMULATIONS = (
-    Simulation("logic_bench", "kevco_logic_bench",
-               (ROOT / "model/kevco_logic_bench.sv", ROOT / "model/kevco_channel_model.sv"),
-               "failures", "logic_fail"),
+    logic_bench(),
     *reset_tests(),
 )
 

@@ -9,10 +9,11 @@ module kevco_logic_bench;
     localparam real PI = 3.14159265358979323846;
     localparam real LOWEST = 0.1;
     localparam real HIGHEST = 0.4;
-    localparam int  WINDOW = 256;
+    localparam int  SHORTEST = 256;
     localparam int  HOLD_CLOCKS = 16;
     localparam int  RUN_EDGE = 18;
     localparam int  RATE_TOLERANCE = 2;
+    localparam int  WAIT_CLOCKS = 20000;
 
     // Keep reset events 2 ns clear of a rising edge. An event on the edge itself races the
     // counter's flip-flops (a recovery violation in silicon), and the checker reads 1 ns after it.
@@ -31,6 +32,7 @@ module kevco_logic_bench;
     logic [14:0] count;
     logic [1:0]  window = 2'd0;
     logic [1:0]  length;
+    logic [18:0] dout;
     real  phase;
 
     string test_case = "start";
@@ -50,6 +52,13 @@ module kevco_logic_bench;
     int   ones = 0;
     int   edges = 0;
     logic [14:0] count_last = 15'd0;
+    logic [1:0]  length_last = 2'd0;
+    logic [1:0]  window_seen = 2'd0;
+    logic [1:0]  open_setting = 2'd0;
+    int   open_clocks = SHORTEST;
+    int   count_most = 0;
+    string settings = "";
+    logic wrapper_failed = 1'b0;
 
     kevco_channel_model #(
         .F0(0.0), .F1(F1), .F2(0.0), .F3(0.0), .DUTY(0.5), .REST_PHASE(0.6),
@@ -59,6 +68,15 @@ module kevco_logic_bench;
         .clk(clk), .rst_n(rst_n), .vin(vin), .window(window), .fm(fm), .sd(sd), .run(run),
         .count(count), .length(length), .valid(valid), .phase(phase)
     );
+
+    // The d_cosim wrapper beside the model, on the same inputs
+    kevco_decimator_cosim wrapped (
+        .din({window, sd, rst_n, clk}), .dout(dout)
+    );
+
+    function automatic int window_clocks(input logic [1:0] setting);
+        return SHORTEST << (2 * setting);
+    endfunction
 
     function automatic real between(input real low, input real high);
         return low + (high - low) * real'($random(seed) & 32'h7fffffff) / 2147483648.0;
@@ -79,23 +97,43 @@ module kevco_logic_bench;
 
     always #(CLOCK_NS / 2.0) clk = ~clk;
 
+    // Compare the wrapper's outputs bit for bit with the model's counter
+    // Only the first difference of a case is listed, since a swapped bit differs on most clocks.
+    task automatic check_wrapper;
+        if (dout !== {run, valid, length, count} && !wrapper_failed) begin
+            wrapper_failed = 1'b1;
+            fail($sformatf("cosim_dout %b against run, valid, length and count %b", dout, {run, valid, length, count}));
+        end
+    endtask
+
+    // Start a window with the setting that WINDOW had on its first edge
+    task automatic open_window;
+        slot = 0;
+        ones = 0;
+        edges = 0;
+        open_setting = window_seen;
+        open_clocks = window_clocks(window_seen);
+    endtask
+
     // Close a window against the bench's own counts
     task automatic close_window;
         real expected;
         windows = windows + 1;
+        settings = {settings, $sformatf(" %0d", open_setting)};
         if (valid !== 1'b1)
-            fail($sformatf("valid_missing at the end of window %0d", windows));
+            fail($sformatf("valid_missing at the end of window %0d of %0d clocks", windows, open_clocks));
+        if (length !== open_setting)
+            fail($sformatf("length %b against setting %0d of window %0d", length, open_setting, windows));
         if (count !== ones)
             fail($sformatf("count %0d against %0d ones of sd in window %0d", count, ones, windows));
         if (count !== edges)
             fail($sformatf("count %0d against %0d FM edges in window %0d", count, edges, windows));
+        if (count > count_most) count_most = count;
         if (rate_check) begin
-            expected = 2.0 * F1 * vin * WINDOW * CLOCK_NS * 1.0e-9;
+            expected = 2.0 * F1 * vin * open_clocks * CLOCK_NS * 1.0e-9;
             if (real'(count) > expected + RATE_TOLERANCE || real'(count) < expected - RATE_TOLERANCE)
                 fail($sformatf("count %0d against %.1f from the FM frequency at %.3f V", count, expected, vin));
         end
-        ones = 0;
-        edges = 0;
     endtask
 
     // Check the outputs after a clock edge
@@ -105,8 +143,10 @@ module kevco_logic_bench;
         fm_last = fm;
 
         // Reduce the outputs with XOR, because Icarus 13 reports every concatenation unknown to $isunknown.
-        if ((^{run, valid, count, sd, fm}) === 1'bx)
-            fail($sformatf("unknown run %b valid %b count %b sd %b fm %b", run, valid, count, sd, fm));
+        if ((^{run, valid, count, length, sd, fm, dout}) === 1'bx)
+            fail($sformatf("unknown run %b valid %b count %b length %b sd %b fm %b dout %b", run, valid, count, length,
+                           sd, fm, dout));
+        check_wrapper();
         if (!rst_n && (run !== 1'b0 || valid !== 1'b0))
             fail($sformatf("run %b valid %b while rst_n is low", run, valid));
 
@@ -128,15 +168,15 @@ module kevco_logic_bench;
         // Follow the windows from the edge on which RUN rises
         if (run && !ran) begin
             counting = 1'b1;
-            slot = 0;
-            ones = 0;
-            edges = 0;
+            open_window();
         end else if (counting && run) begin
             slot = slot + 1;
-            if (slot % WINDOW == 0)
+            if (slot == open_clocks) begin
                 close_window();
-            else if (valid)
-                fail($sformatf("valid_extra in slot %0d of window %0d", slot % WINDOW, windows + 1));
+                open_window();
+            end else if (valid) begin
+                fail($sformatf("valid_extra in slot %0d of window %0d of %0d clocks", slot, windows + 1, open_clocks));
+            end
         end else begin
             counting = 1'b0;
             if (valid)
@@ -144,7 +184,10 @@ module kevco_logic_bench;
         end
         if (!valid && count !== count_last)
             fail($sformatf("count_moved from %0d to %0d without valid", count_last, count));
+        if (!valid && length !== length_last)
+            fail($sformatf("length_moved from %0d to %0d without valid", length_last, length));
         count_last = count;
+        length_last = length;
 
         // Add this clock's sample to the open window
         if (counting) begin
@@ -153,9 +196,10 @@ module kevco_logic_bench;
         end
     endtask
 
-    // Sample RUN at the edge, where the model and the counter both see its old value
+    // Sample RUN and WINDOW at the edge, where the model and the counter both see their old values
     always @(posedge clk) begin
         ran = run;
+        window_seen = window;
         #1;
         if (armed) check_clock();
     end
@@ -165,9 +209,11 @@ module kevco_logic_bench;
         armed = 1'b1;
         released = 0;
         #0.1;
-        if (run !== 1'b0 || valid !== 1'b0 || count !== 15'd0)
-            fail($sformatf("reset_clear left run %b valid %b count %0d", run, valid, count));
+        if (run !== 1'b0 || valid !== 1'b0 || count !== 15'd0 || length !== 2'd0)
+            fail($sformatf("reset_clear left run %b valid %b count %0d length %b", run, valid, count, length));
+        check_wrapper();
         count_last = 15'd0;
+        length_last = 2'd0;
     end
 
     // Move the input between clock edges
@@ -192,10 +238,58 @@ module kevco_logic_bench;
         rst_n = 1'b1;
     endtask
 
-    // Wait out the hold and the given number of windows after a release
+    // Wait out the hold and the given number of windows of WINDOW's length after a release
     task automatic run_windows(input int number);
-        repeat (RUN_EDGE + number * WINDOW) @(posedge clk);
+        repeat (RUN_EDGE + number * window_clocks(window)) @(posedge clk);
         #EDGE_MARGIN;
+    endtask
+
+    // Write WINDOW on the next rising edge, as a register synchronous to CLK
+    task automatic write_window(input logic [1:0] setting);
+        @(posedge clk);
+        window <= setting;
+    endtask
+
+    // Wait for the check after the edge of the given slot of the open window
+    task automatic wait_slot(input int number);
+        int waited;
+        waited = 0;
+        do begin
+            @(posedge clk);
+            #EDGE_MARGIN;
+            waited = waited + 1;
+        end while (!(counting && slot == number) && waited < WAIT_CLOCKS);
+        if (waited >= WAIT_CLOCKS) fail($sformatf("setup slot %0d not reached", number));
+    endtask
+
+    // Wait for the check after the close of the given window of the case
+    task automatic wait_windows(input int number);
+        int waited;
+        waited = 0;
+        while (windows < number && waited < 2 * WAIT_CLOCKS) begin
+            @(posedge clk);
+            #EDGE_MARGIN;
+            waited = waited + 1;
+        end
+        if (windows < number) fail($sformatf("setup window %0d not closed", number));
+    endtask
+
+    // Wait for the check after the given edge from the release of RST_N
+    task automatic wait_released(input int number);
+        int waited;
+        waited = 0;
+        do begin
+            @(posedge clk);
+            #EDGE_MARGIN;
+            waited = waited + 1;
+        end while (!(rst_n && !run && released == number) && waited < WAIT_CLOCKS);
+        if (waited >= WAIT_CLOCKS) fail($sformatf("setup edge %0d after the release not reached", number));
+    endtask
+
+    // Compare the settings of the case's closed windows with the ones expected
+    task automatic expect_settings(input string expected);
+        if (settings != expected)
+            fail($sformatf("settings of the windows were%s, expected%s", settings, expected));
     endtask
 
     task automatic begin_case(input string name, input int number);
@@ -204,19 +298,25 @@ module kevco_logic_bench;
         windows = 0;
         mode = HELD;
         rate_check = 1'b0;
+        count_most = 0;
+        settings = "";
+        wrapper_failed = 1'b0;
     endtask
 
     task automatic end_case(input int expected);
         if (windows < expected)
             fail($sformatf("windows %0d checked, %0d expected", windows, expected));
-        $display("logic_case %s windows %0d", test_case, windows);
+        $display("logic_case %s windows %0d settings%s largest count %0d", test_case, windows, settings, count_most);
         $fflush();
     endtask
 
     // Run the cases
     initial begin
         real levels[3];
+        real held_inputs[4];
         real fall;
+        int number;
+        string expected;
 
         levels[0] = 0.1;
         levels[1] = 0.25;
@@ -286,7 +386,7 @@ module kevco_logic_bench;
             vin = between(LOWEST, HIGHEST);
             reset(pick(0, 3), offset(), offset());
             run_windows(1);
-            repeat (pick(0, WINDOW - 1)) @(posedge clk);
+            repeat (pick(0, SHORTEST - 1)) @(posedge clk);
         end
         end_case(30);
 
@@ -296,12 +396,86 @@ module kevco_logic_bench;
         reset(2, offset(), offset());
         run_windows(1);
         for (int pulse = 0; pulse < 10; pulse++) begin
-            repeat (pick(1, WINDOW - 1)) @(posedge clk);
+            repeat (pick(1, SHORTEST - 1)) @(posedge clk);
             fall = offset();
             reset(1, fall, fall);
             run_windows(2);
         end
         end_case(21);
+
+        // Every window length, with a held input checked against the FM frequency
+        // WINDOW = 1 and 3 run at the highest input, for counts above 511 and up to 8192, so
+        // that the high bits of COUNT pass the wrapper too. The longer windows run twice only.
+        held_inputs[0] = 0.33;
+        held_inputs[1] = HIGHEST;
+        held_inputs[2] = 0.37;
+        held_inputs[3] = HIGHEST;
+        for (int setting = 0; setting < 4; setting++) begin
+            begin_case($sformatf("window_%0d", window_clocks(setting)), 10 + setting);
+            write_window(setting);
+            vin = held_inputs[setting];
+            rate_check = 1'b1;
+            number = setting < 2 ? 3 : 2;
+            expected = "";
+            repeat (number) expected = {expected, $sformatf(" %0d", setting)};
+            reset(2, offset(), offset());
+            run_windows(number);
+            end_case(number);
+            expect_settings(expected);
+            if (setting == 1 && count_most <= 511)
+                fail($sformatf("setup count %0d at most, above 511 expected", count_most));
+        end
+
+        // WINDOW changed in mid-window, which takes effect from the next window only
+        begin_case("window_change_mid", 14);
+        mode = PER_WINDOW;
+        vin = between(LOWEST, HIGHEST);
+        write_window(0);
+        reset(2, offset(), offset());
+        wait_slot(100);
+        write_window(1);
+        wait_windows(1);
+        wait_slot(600);
+        write_window(0);
+        wait_windows(2);
+        wait_slot(10);
+        write_window(2);
+        wait_windows(3);
+        wait_slot(3000);
+        write_window(1);
+        wait_windows(4);
+        wait_slot(1);
+        write_window(0);
+        wait_windows(6);
+        end_case(6);
+        expect_settings(" 0 1 0 2 1 0");
+
+        // WINDOW changed on the edges around a boundary and around the rise of RUN
+        // A setting written on the edge before a boundary or before the RUN edge is taken on
+        // that boundary or RUN edge, and one written on the boundary or RUN edge itself only on
+        // the next boundary.
+        begin_case("window_change_edges", 15);
+        mode = PER_WINDOW;
+        vin = between(LOWEST, HIGHEST);
+        write_window(0);
+        reset(2, offset(), offset());
+        wait_released(RUN_EDGE - 2);
+        write_window(1);
+        wait_slot(window_clocks(1) - 2);
+        write_window(0);
+        wait_windows(1);
+        wait_slot(window_clocks(0) - 1);
+        write_window(1);
+        wait_windows(3);
+        wait_slot(window_clocks(1) - 1);
+        write_window(0);
+        wait_windows(6);
+        reset(2, offset(), offset());
+        wait_released(RUN_EDGE - 1);
+        write_window(1);
+        wait_windows(8);
+        end_case(8);
+        expect_settings(" 1 0 0 1 1 0 0 1");
 
         $display("failures = %0d", failures);
         $finish;
