@@ -24,7 +24,7 @@ def test_good_output_gives_its_count():
 
 
 def test_clean_reset_test_gives_zero():
-    text = "reset_test clocks 600 run on edge 18 valid pulses 2\nunknown_outputs = 0\n"
+    text = "reset_test clocks 2100 run on edge 18 valid pulses 2 on edges 1042 2066\nunknown_outputs = 0\n"
     assert logic.figure(text, "unknown_outputs", "reset_unknown") == 0
 
 
@@ -96,7 +96,8 @@ def test_reset_test_passes_the_counter(simulation, tmp_path):
     print(f"running {simulation.label} on {logic.RTL}")
     value, text, _ = logic.simulate(simulation, tmp_path, cpu_seconds=60)
     assert value == 0
-    assert "run on edge 18 valid pulses 2" in text
+    assert "run on edge 18 valid pulses 2 on edges 1042 2066" in text
+    assert not logic.unjudged([text])
 
 
 def test_reset_test_fails_a_phase_left_out_of_reset(tmp_path):
@@ -107,13 +108,17 @@ def test_reset_test_fails_a_phase_left_out_of_reset(tmp_path):
     print(f"running {on_rtl.label} on {rtl}")
     value, text, _ = logic.simulate(on_rtl, tmp_path, cpu_seconds=60)
     assert value == 0
-    assert logic.unjudged([text]) == ["reset_unjudged RUN rose on edge 0 (expected 18) and fell 0 times after, and 0 VALID "
-                                      "pulses followed (at least 2 expected), with 0 outputs unknown"]
+    assert logic.unjudged([text]) == ["reset_unjudged RUN rose on edge 0 (expected 18) and fell 0 times after, VALID rose "
+                                      "on edges none (expected 1042 2066) with LENGTH none (expected 1 1) and LENGTH was "
+                                      "not 0 on 0 edges before, with 0 outputs unknown"]
 
-    # The gates let the unknown phase reach every output
+    # The gates let the unknown phase reach 18 of the 19 outputs
+    # LENGTH[1] stays a known 0: the setting's bit 1 is 0 both in reset and as written (1), so
+    # the cells' multiplexers give 0 though RUN and each window's end are unknown.
     print(f"running {on_gates.label} on {rtl}")
     value, text, _ = logic.simulate(on_gates, tmp_path, cpu_seconds=60)
-    assert value == 11
+    assert value == 18
+    assert "reset_unknown length[0] is x" in text and "reset_unknown length[1]" not in text
     assert len(logic.unjudged([text])) == 1
 
 
@@ -128,7 +133,7 @@ def test_bench_fails_the_row_when_the_gates_show_the_fault(tmp_path, capsys, mon
     monkeypatch.setattr(logic, "SIMULATIONS", (logic.SIMULATIONS[0], *logic.reset_tests(rtl)))
     assert logic.main(["--dir", str(tmp_path / "run")]) == 0
     captured = capsys.readouterr()
-    assert "unknown_outputs = 11" in captured.out
+    assert "unknown_outputs = 18" in captured.out
     assert "failures = 0" in captured.out
     assert "reset_unjudged RUN rose on edge 0" in captured.err
 
@@ -142,6 +147,46 @@ def test_bench_gives_no_reset_figure_when_no_run_could_judge(tmp_path, capsys, m
     assert "unknown_outputs" not in captured.out
     assert "failures = 0" in captured.out
     assert "could not judge the counter" in captured.err
+
+
+def test_bench_compiles_the_wrapper():
+    assert logic.WRAPPER in logic.SIMULATIONS[0].benches
+    assert logic.logic_bench().benches == logic.SIMULATIONS[0].benches
+
+
+@pytest.mark.parametrize("patch, cases, line", [
+    ("logic_window_short.patch", None, "logic_fail window_256 valid_missing at the end of window 1 of 256 clocks"),
+    ("logic_window_every_clock.patch", {"window_change_mid", "window_change_edges"},
+     "logic_fail window_change_mid valid_missing at the end of window 1 of 256 clocks"),
+])
+def test_bench_fails_a_planted_logic_slip(patch, cases, line, tmp_path, capsys, monkeypatch):
+    # As signoff plants the fault: the bench's row fails, and the reset test still judges the
+    # counter and gives its figure, so the command exits 0.
+    rtl = patched_rtl(tmp_path / "tree", patch)
+    monkeypatch.setattr(logic, "SIMULATIONS", (logic.logic_bench(rtl), *logic.reset_tests(rtl)))
+    print(f"running the bench and the reset test on {rtl}")
+    assert logic.main(["--dir", str(tmp_path / "run")]) == 0
+    out = capsys.readouterr().out
+    failures = [text for text in out.splitlines() if text.startswith("logic_fail ")]
+    assert failures and f"failures = {len(failures)}" in out
+    assert "unknown_outputs = 0" in out
+    assert line in failures
+
+    # Taking WINDOW on every clock shows only where WINDOW changes while RUN is high
+    if cases:
+        assert {text.split()[1] for text in failures} == cases
+
+
+def test_bench_catches_two_count_bits_swapped_in_the_wrapper(tmp_path):
+    wrapper = tmp_path / logic.WRAPPER.name
+    text = logic.WRAPPER.read_text()
+    assert ".count (dout[14:0])" in text
+    wrapper.write_text(text.replace(".count (dout[14:0])", ".count ({dout[14:2], dout[0], dout[1]})"))
+    print(f"running the bench with {wrapper}")
+    value, output, _ = logic.simulate(logic.logic_bench(wrapper=wrapper), tmp_path, cpu_seconds=60)
+    failures = [line for line in output.splitlines() if line.startswith("logic_fail ")]
+    assert value > 0 and len(failures) == value
+    assert all(" cosim_dout " in line for line in failures)
 
 
 def test_missing_rtl_is_refused(tmp_path):
