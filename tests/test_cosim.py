@@ -1,0 +1,132 @@
+"""Co-simulated counter port order tests."""
+
+import os
+
+import numpy as np
+import pytest
+
+from kevco import counts, spice, tools
+
+ROOT = spice.ROOT
+SUBCKT = ROOT / "benches/kevco_decimator_cosim.spice"
+LIBRARY = ROOT / "build/cosim/kevco_decimator.so"
+VDD = 1.2
+CPU_SECONDS = 60
+
+# Clock edges at 0.5 us and every 1 us after, with RST_N released between two of them
+FIRST_EDGE_US = 0.5
+RELEASE_US = 2.25
+RUN_EDGE = 18
+
+# The bridges' own delays are 10 ps in and 200 ps out, so the outputs lead the next edge by far.
+EDGE_TOLERANCE_US = 0.01
+RAIL_SHARE = 0.1
+
+NAMES = ["run", "valid", "length0", "length1", *[f"count{bit}" for bit in range(counts.COUNT_BITS)]]
+
+DECK = """\
+* KEVCO co-simulated counter with SD high on every clock
+.param vdd={vdd}
+{subckt}
+vsupply vdd 0 {{vdd}}
+vclk clk 0 pulse(0 {{vdd}} {first}u 1n 1n 499n 1u)
+vrst rst_n 0 pwl(0 0 {release}u 0 {rise}u {{vdd}})
+vsd sd 0 {{vdd}}
+vwindow1 window1 0 {window1}
+vwindow0 window0 0 {window0}
+xcount clk rst_n sd window1 window0 run {outputs} length1 length0 valid vdd 0 kevco_decimator
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 20n {stop}u 0 20n
+wrdata cosim.txt {names}
+quit
+.endc
+.end
+"""
+
+
+def edge_us(number):
+    """Time of the given clock edge after the release of RST_N, in us."""
+    edges_before = int(np.ceil(RELEASE_US - FIRST_EDGE_US))
+    return FIRST_EDGE_US + edges_before + number - 1
+
+
+def run_counter(setting, folder, subckt=SUBCKT):
+    """Waveforms of the co-simulated counter alone with WINDOW = setting, run to just past its first window."""
+    if not LIBRARY.is_file():
+        raise AssertionError(f"missing {LIBRARY}; run make cosim")
+    stop = edge_us(RUN_EDGE + counts.window_clocks(setting)) + 5
+    deck = DECK.format(vdd=VDD, subckt="\n".join(spice.inline(subckt)), first=FIRST_EDGE_US, release=RELEASE_US,
+                       rise=RELEASE_US + 0.001, window1=VDD * (setting >> 1), window0=VDD * (setting & 1),
+                       outputs=" ".join(f"count{bit}" for bit in reversed(range(counts.COUNT_BITS))),
+                       stop=stop, names=" ".join(NAMES))
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    print(f"running the co-simulated counter with WINDOW = {setting} to {stop:g} us in {folder}", flush=True)
+    result = tools.run(["ngspice", "-b", "run.sp"], folder, folder / "run.log", CPU_SECONDS,
+                       env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
+    errors = [line.strip() for line in result.text.splitlines() if spice.ERROR.search(line)]
+    assert not errors and result.returncode == 0, f"ngspice: {errors[:1] or result.returncode}; see {folder}/run.log"
+    print(f"ngspice ran in {result.cpu_seconds:.1f} CPU-s", flush=True)
+    return counts.read_wrdata(folder / "cosim.txt", NAMES)
+
+
+def rail(waves, name, at):
+    """The logic level of one output at time at, refused unless it sits near a rail."""
+    volts = float(np.interp(at, waves["time"], waves[name]))
+    if volts < RAIL_SHARE * VDD:
+        return 0
+    if volts > (1 - RAIL_SHARE) * VDD:
+        return 1
+    raise AssertionError(f"{name} is {volts:.3f} V at {at * 1e6:.2f} us, at no rail")
+
+
+def word(waves, name, bits, at):
+    return sum(rail(waves, f"{name}{bit}", at) << bit for bit in range(bits))
+
+
+def first_window(waves, setting):
+    """(COUNT, LENGTH) at the first VALID, once RUN and VALID have risen on their edges."""
+    time = waves["time"] * 1e6
+    level = VDD / 2
+
+    # RUN rises on the 18th edge after the release
+    run = counts.rising_crossings(time, waves["run"], level)
+    assert len(run) == 1 and abs(run[0] - edge_us(RUN_EDGE)) < EDGE_TOLERANCE_US, f"RUN rose at {run} us"
+
+    # VALID rises on the window's last edge and falls on the next
+    closing = edge_us(RUN_EDGE + counts.window_clocks(setting))
+    valid = counts.rising_crossings(time, waves["valid"], level)
+    assert len(valid) == 1 and abs(valid[0] - closing) < EDGE_TOLERANCE_US, f"VALID rose at {valid} us, not {closing} us"
+    fell = counts.crossings(time, waves["valid"], level, rising=False)
+    assert len(fell) == 1 and abs(fell[0] - closing - 1) < EDGE_TOLERANCE_US, f"VALID fell at {fell} us"
+
+    # Read every bit in the middle of the VALID pulse
+    at = (closing + 0.5) * 1e-6
+    count = word(waves, "count", counts.COUNT_BITS, at)
+    length = word(waves, "length", counts.LENGTH_BITS, at)
+    print(f"WINDOW = {setting}: COUNT {count} and LENGTH {length} at the first VALID", flush=True)
+    assert rail(waves, "run", at) == 1
+    return count, length
+
+
+@pytest.mark.parametrize("setting", [1, 0])
+def test_cosim_counter_counts_its_window_in_port_order(setting, tmp_path):
+    # With SD high on every clock the count is the window's length, 1024 or 256.
+    waves = run_counter(setting, tmp_path)
+    assert first_window(waves, setting) == (counts.window_clocks(setting), setting)
+
+
+def test_cosim_check_catches_two_count_bits_swapped(tmp_path):
+    # COUNT10 and COUNT9 swapped in the d_cosim instance's output vector put 1024 on COUNT9.
+    lines = SUBCKT.read_text().splitlines()
+    index = next(number for number, line in enumerate(lines) if line.startswith("acount "))
+    assert lines[index].count(" count10_d count9_d ") == 1
+    lines[index] = lines[index].replace(" count10_d count9_d ", " count9_d count10_d ")
+    subckt = tmp_path / SUBCKT.name
+    subckt.write_text("\n".join(lines) + "\n")
+    waves = run_counter(1, tmp_path / "run", subckt)
+    assert first_window(waves, 1) == (512, 1)
