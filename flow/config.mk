@@ -13,6 +13,12 @@ export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.65
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 
+# Pins on the top and bottom edges only
+# The Metal1 rails meet the core ring's left and right sides through via stacks that reach
+# Metal3, the layer of the pins on those edges. With 24 pins the placer put clk within spacing
+# of one, and the router could not clear the Metal3 spacing violation to VDD.
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
+
 # Corners
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
