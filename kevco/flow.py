@@ -47,6 +47,10 @@ WORST_LINE = "flow: worst {side} slack {slack:.4f} ns at the {corner} corner ({l
 WORST_PATTERN = re.compile(r"flow: worst (setup|hold) slack (-?\d+\.\d{4}) ns at the (\w+) corner "
                            r"\((\S+\.lib), (maximum|minimum) RC\)")
 
+# Line of the routed cell area, which is no "name = number" line because signoff judges those
+AREA_LINE = "flow: design area {area:g} um2 ({utilization:g}% utilization)"
+AREA_PATTERN = re.compile(rf"Design area ({NUMBER}) um\^2 ({NUMBER})% utilization\.?")
+
 # A slack this large means that no path was timed
 UNTIMED = 1e20
 
@@ -176,6 +180,22 @@ def route_violations(log, report):
     return counted
 
 
+def design_area(log):
+    """(cell area in um2, utilization in %) from the one 'Design area' line of the final report's log."""
+    lines = [line.strip() for line in log.splitlines() if line.startswith("Design area")]
+    if not lines:
+        raise FlowError("the final report's log has no 'Design area' line")
+    if len(lines) > 1:
+        raise FlowError(f"the final report's log has {len(lines)} 'Design area' lines, not one")
+    found = AREA_PATTERN.fullmatch(lines[0])
+    if not found:
+        raise FlowError(f"unreadable design area line: {lines[0]!r}")
+    area, utilization = float(found[1]), float(found[2])
+    if area <= 0:
+        raise FlowError(f"the design area is {found[1]} um^2, so no cell was placed")
+    return area, utilization
+
+
 def read(path):
     try:
         return Path(path).read_text()
@@ -267,6 +287,9 @@ def main(argv=None):
         print("flow: detailed route violations", flush=True)
         violations = route_violations(read(logs / "5_2_route.log"), read(reports / "5_route_drc.rpt"))
 
+        # The finish stage reports the routed cells' area, fill cells left out
+        area, utilization = design_area(read(logs / "6_report.log"))
+
         slacks = {}
         for corner in CORNERS:
             print(f"flow: timing at the {corner} corner", flush=True)
@@ -286,6 +309,7 @@ def main(argv=None):
     hold_corner, hold = worst(slacks, 1)
     print(worst_line("setup", setup_corner, setup), flush=True)
     print(worst_line("hold", hold_corner, hold), flush=True)
+    print(AREA_LINE.format(area=area, utilization=utilization), flush=True)
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"route_violations = {violations}")

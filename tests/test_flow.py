@@ -163,3 +163,31 @@ def test_worst_lines_read_back():
 def test_garbled_worst_lines_are_refused(log, message):
     with pytest.raises(flow.FlowError, match=message):
         flow.read_worst_lines(log)
+
+
+FINAL_REPORT = """\
+==========================================================================
+finish report_design_area
+--------------------------------------------------------------------------
+Design area 4754 um^2 39% utilization.
+"""
+
+
+def test_design_area():
+    assert flow.design_area(FINAL_REPORT) == (4754.0, 39.0)
+    assert flow.design_area(FINAL_REPORT.replace("4754", "4754.25")) == (4754.25, 39.0)
+    line = flow.AREA_LINE.format(area=4754.0, utilization=39.0)
+    assert line == "flow: design area 4754 um2 (39% utilization)"
+    assert "=" not in line
+
+
+@pytest.mark.parametrize("report, message", [
+    (FINAL_REPORT.replace("Design area 4754 um^2 39% utilization.\n", ""), "no 'Design area' line"),
+    (FINAL_REPORT + "Design area 4754 um^2 39% utilization.\n", "2 'Design area' lines"),
+    (FINAL_REPORT.replace("4754 um^2", "4754 mm^2"), "unreadable design area line"),
+    (FINAL_REPORT.replace("39%", "many%"), "unreadable design area line"),
+    (FINAL_REPORT.replace("4754 um^2", "0 um^2"), "no cell was placed"),
+])
+def test_garbled_design_area_is_refused(report, message):
+    with pytest.raises(flow.FlowError, match=message):
+        flow.design_area(report)
