@@ -12,4 +12,6 @@ The shim that vlnggen compiles maps the first node of an XSPICE vector to the hi
 
 benches/kevco_decimator_cosim.spice lists the inputs as [SD RST_N CLK] for din[2:0] and the outputs as [VALID COUNT8 ... COUNT0] for dout[9:0], highest bit first. The same hand test then raised VALID at 258.5 us with the expected count, and again after a `reset`, which showed that the counter restarts with each run of a control loop.
 
+With the window modes the vectors are [WINDOW1 WINDOW0 SD RST_N CLK] for din[4:0] and [RUN VALID LENGTH1 LENGTH0 COUNT14 ... COUNT0] for dout[18:0], still highest bit first. The logic bench checks the wrapper's dout bit for bit against the model's counter in Icarus, which cannot see the subcircuit's order, so tests/test_cosim.py runs the subcircuit alone in ngspice with SD high on every clock and reads COUNT and LENGTH at the first VALID: 1024 and 1 at WINDOW = 1, 256 and 0 at WINDOW = 0.
+
 A second trap showed up in the same work. Verilator takes a `//` comment that begins with the word verilator as a pragma and stops with BADVLTPRAGMA, so the wrapper's comment names the vlnggen build instead.
