@@ -167,6 +167,18 @@ The plan of KEVCO was read by reviewers who had no part in it, and each finding 
      - Major
      - Each lever was measured side by side on one machine and is listed in the cost table, kept or not. Kept: the stand-in's cut, the inverter that drives CLK (7% fewer Newton iterations a clock edge, and every kit-model run through), and the x86-64-v3 build (12% less CPU time a channel deck). Not kept: a larger chgtol, which lets the flip-flops miss and stopped the kit's model, sharper clock source edges and trap or a larger trtol in osc_sweep, which stopped the kit's model at some corners. Also kept: the count comparison inside signoff's agreement bench, and KLU in the power deck (13% less CPU time there). The rehearsed CI run took 192.8 CPU-minutes, 57.5% of the 335.2 of the run before on the same machine.
      - The cost table and the design notes on the channel window cost and on osc_sweep's CPU time.
+   * - The channel's ports could not carry the window modes: with COUNT[8:0] and no WINDOW or LENGTH, a 1024-clock window at tt and 0.4 V counts about 512, which nine bits read as 0, and every transistor bench holds WINDOW at 0, so nothing would have caught it.
+     - Major
+     - kevco_channel has the ports VDD VSS VIN CLK RST_N WINDOW[1:0] SD FM COUNT[14:0] LENGTH[1:0] VALID, the d_cosim wrapper carries all of them, and the channel post reads all fifteen COUNT bits and refuses a window whose LENGTH differs from its setting. The logic bench drives the d_cosim wrapper beside the model and compares its outputs bit for bit, in a case whose count exceeds 511.
+     - The logic bench cases ``window_1024`` (counts of 512) and ``window_16384`` (8192), in which the wrapper must match the model's counter on every clock, and ``tests/test_logic.py``, in which a wrapper with two COUNT bits swapped fails the bench. ``tests/test_cosim.py`` runs the co-simulated counter alone in ngspice with SD high on every clock, where COUNT must read 1024 and LENGTH 1 at WINDOW = 1, and a subcircuit with COUNT10 and COUNT9 swapped reads 512. ``tests/test_counts.py`` reads a generated 1024-clock window of 512 counts and refuses it read as a 256-clock window. The 1024-clock window on transistors of ``make channel CORNER=tt VIN=0.25 WINDOW=1``, recorded in the datasheet.
+   * - The logic block's row described the reset without its 16-clock hold, so a counter built to it would raise RUN 2 to 3 us after a one-clock RST_N pulse, before a ring at 0.1 V has come to rest.
+     - Major
+     - The counter keeps the two-flop synchronizer and the 16-clock hold in every window mode, so RUN rises on the 18th clock edge after RST_N, and WINDOW is taken on that edge.
+     - The logic bench, which fails a RUN that rises on any other edge, in every case and mode, with the case ``one_clock_reset``. The reset test on the RTL and on the gates, which also requires the VALID pulses of a 1024-clock window with LENGTH 1. The reset-pulse window of ``make channel-check`` at ss_cold and 0.1 V.
+   * - The wider counter was not priced in the power deck, which runs the mapped logic on transistors: the counter grows from 30 to about 52 flip-flops.
+     - Major
+     - The mapped counter has 51 flip-flops and 203 cells, against 30 and 117. Its power deck was measured against the one before on the same machine, side by side, before the counter landed.
+     - The cost table, section Window modes: the power deck with the step-limited build took 2553.4 CPU-s against 1425.3 (1.79 times), and supply_power gave 14.67 uW against 14.06 uW.
    * - Each half of the op-amp loop would have run its partner with no load: a drawn block loses its estimated wire loads, and each loop configuration ran the other half as its schematic, so the loop's phase margin at the cross corners was never judged with real loads on GATE, SRC and DRN.
      - Minor
      - The bias reference, the op-amp and the V-I converter are drawn, and their schematics carry no estimated wire loads. kevco_opamp.toml and kevco_vi.toml read the other half of the loop, the bias reference and the core from the merged extractions that ``make layout`` writes, ahead of the deck, so ngspice keeps those in place of the deck's schematics. kevco.toml names the layouts of all four blocks, so every row of the channel runs on the extracted chain.

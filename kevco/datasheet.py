@@ -316,9 +316,11 @@ KEVCO is a referenceless pH readout channel for IHP SG13G2 (sg13_lv devices). An
 | VIN | input | buffered electrode voltage, 0.1 to 0.4 V |
 | CLK | input | 1 MHz system clock |
 | RST_N | input | asynchronous reset, low holds the ring and the counter |
+| WINDOW[1:0] | input | window of 256, 1024, 4096 or 16384 clocks (0 to 3), a static setting synchronous to CLK |
 | SD | output | one bit a clock, 1 when the oscillator changed state |
 | FM | output | restored oscillator output |
-| COUNT[8:0] | output | ones of SD over the last 256-clock window |
+| COUNT[14:0] | output | ones of SD over the last window, at most the window's length |
+| LENGTH[1:0] | output | the WINDOW setting that COUNT was taken with |
 | VALID | output | high for one clock when COUNT is new |
 
 ## Operating conditions
@@ -331,7 +333,7 @@ KEVCO is a referenceless pH readout channel for IHP SG13G2 (sg13_lv devices). An
 | Clock | 1 MHz |
 | Corners | tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs resistors and capacitors), ff_hot (ff, 1.32 V, 70 C, bcs), and for the oscillator and start-up rows ss_cold_bcs (ss, 1.08 V, 0 C, bcs) and ff_hot_wcs (ff, 1.32 V, 70 C, wcs) |
 
-A conversion starts on the 18th clock edge after RST_N rises. RUN then starts the ring, the two flip-flops and the counter on the same edge, and VALID pulses once every 256 clocks. One count is one oscillator edge.
+A conversion starts on the 18th clock edge after RST_N rises. RUN then starts the ring, the two flip-flops and the counter on the same edge, and VALID pulses once a window. One count is one oscillator edge. The counter takes WINDOW on the edge on which RUN rises and again at each window boundary, so a change takes effect from the next window, and LENGTH tells which setting the presented COUNT was taken with. Every row of the specification is judged at WINDOW = 0, the 256-clock window.
 
 ## Performance
 

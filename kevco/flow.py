@@ -50,6 +50,7 @@ WORST_PATTERN = re.compile(r"flow: worst (setup|hold) slack (-?\d+\.\d{4}) ns at
 # Line of the routed cell area, which is no "name = number" line because signoff judges those
 AREA_LINE = "flow: design area {area:g} um2 ({utilization:g}% utilization)"
 AREA_PATTERN = re.compile(rf"Design area ({NUMBER}) um\^2 ({NUMBER})% utilization\.?")
+PRINTED_AREA = re.compile(rf"flow: design area ({NUMBER}) um2 \(({NUMBER})% utilization\)")
 
 # A slack this large means that no path was timed
 UNTIMED = 1e20
@@ -142,6 +143,14 @@ def read_worst_lines(log):
     if missing := [side for side in ("setup", "hold") if side not in found]:
         raise FlowError(f"the log has no worst {missing[0]} slack line")
     return found
+
+
+def read_area_line(log):
+    """(cell area in um2, utilization in %) from the design area line of a flow log."""
+    found = [PRINTED_AREA.fullmatch(line.strip()) for line in log.splitlines() if line.startswith("flow: design area")]
+    if len(found) != 1 or not found[0]:
+        raise FlowError(f"the log has {len(found)} design area lines, or one that cannot be read, not one readable line")
+    return float(found[0][1]), float(found[0][2])
 
 
 def log_violations(log):

@@ -191,3 +191,15 @@ def test_design_area():
 def test_garbled_design_area_is_refused(report, message):
     with pytest.raises(flow.FlowError, match=message):
         flow.design_area(report)
+
+
+def test_printed_area_line_is_read_back():
+    line = flow.AREA_LINE.format(area=4754.0, utilization=39.0)
+    assert flow.read_area_line(f"flow: worst setup slack 1.0000 ns\n{line}\n") == (4754.0, 39.0)
+
+
+@pytest.mark.parametrize("log", ["flow: done\n", "flow: design area 4754 um2\n",
+                                 "flow: design area 1 um2 (2% utilization)\nflow: design area 1 um2 (2% utilization)\n"])
+def test_missing_garbled_or_repeated_area_line_is_refused(log):
+    with pytest.raises(flow.FlowError, match="design area lines"):
+        flow.read_area_line(log)

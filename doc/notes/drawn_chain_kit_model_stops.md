@@ -36,3 +36,19 @@ The CI rehearsal of that commit then found a new stop in a deck without flip-flo
 ## Fix
 
 The extraction stays as Magic writes it, merged by kevco/merge.py. Each row whose run stops is pending with a reason that starts with 'tool:', and `make channel-check` stands in for it with the step-limited build of the kit's PSP source on the same netlists, at that row's corners.
+
+## With the window modes
+
+The window modes changed both netlists that the clocked decks hold. The d_cosim counter has five inputs and nineteen outputs in place of three and eleven, and the power deck's mapped counter has 51 flip-flops and 203 cells in place of 30 and 117. The seven runs of the three clocked benches, run by `signoff sim signoff/kevco.toml BENCH --corner CORNER -j 1` on commit 9424224, whose counter later commits keep, one thread each beside other work on the machine of the cost table, gave these results.
+
+| Run | Result |
+|---|---|
+| channel, tt | stopped at 49.0 us, in the 0.1 V window, as before |
+| channel, ss_cold | stopped at 205.0 us, in the 0.4 V window, as before |
+| channel, ff_hot | went through |
+| power, tt | went through, 14.67 uW |
+| agreement, tt | went through |
+| agreement, ss_cold | stopped at 58.5 us, in the 0.1 V input, as before |
+| agreement, ff_hot | went through |
+
+The channel and agreement decks stop at the same times as before, since the counter's new bridges add digital nodes only, while the power deck, whose matrix holds the larger mapped counter, now runs through with the kit's build. supply_power therefore leaves the pending list, and `make channel-check` no longer runs the power deck. signoff judges it at every CI run, and a later change of the counter can stop it again.
