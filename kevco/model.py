@@ -27,6 +27,7 @@ MODEL_CPU_SECONDS = 300
 COMPILE_CPU_SECONDS = 60
 LEAST_MODEL_PERIODS = 6
 LEVEL = 0.6
+BAND_TOLERANCE_DB = 1.0
 NUMBER = posts.NUMBER
 
 
@@ -42,9 +43,10 @@ class Parameters:
     coefficients: tuple
     duty: float
     rest_phase: float
-    noise_density: float
+    white_density: float
     transconductance: float
     band_rms: float
+    flicker_k: float = 0.0
 
     def frequency(self, vin):
         return float(np.polyval(self.coefficients[::-1], vin))
@@ -52,17 +54,33 @@ class Parameters:
     def span(self):
         return self.frequency(HIGH_INPUT) - self.frequency(LOW_INPUT)
 
-    def defines(self, seed=1):
+    def derivative(self, vin):
+        return float(np.polyval(np.polyder(self.coefficients[::-1]), vin))
+
+    def flicker_corner(self):
+        """The frequency at which the flicker part equals the white part, in Hz."""
+        white = self.white_density ** 2
+        return self.flicker_k / white if white > 0 else math.inf
+
+    def band_miss_db(self):
+        """The fit's power over the band against the .noise total, in dB."""
+        return 10 * math.log10(band_power(self.white_density ** 2, self.flicker_k) / self.band_rms ** 2)
+
+    def defines(self, seed=1, noise=True):
         f0, f1, f2, f3 = self.coefficients
+        white, flicker = (self.white_density, self.flicker_k) if noise else (0.0, 0.0)
         return {"F0": f0, "F1": f1, "F2": f2, "F3": f3, "DUTY": self.duty, "REST_PHASE": self.rest_phase,
-                "WHITE_DENSITY": self.noise_density, "FLICKER_K": 0.0, "TRANSCONDUCTANCE": self.transconductance, "SEED": seed}
+                "WHITE_DENSITY": white, "FLICKER_K": flicker, "TRANSCONDUCTANCE": self.transconductance, "SEED": seed}
 
     def describe(self):
         f0, f1, f2, f3 = self.coefficients
         return (f"model at {self.corner}: f(v) = {f0:.6g} + {f1:.6g} v + {f2:.6g} v^2 + {f3:.6g} v^3 Hz, duty {self.duty:.4f}, "
-                f"rest phase {self.rest_phase:.4f}, control-current noise {self.noise_density * 1e12:.3f} pA/rtHz "
-                f"white in the band ({self.band_rms * 1e12:.1f} pA rms from {BAND_HZ[0]:g} Hz to {BAND_HZ[1]:g} Hz, "
-                f"an estimate from .noise with the ring held), transconductance {self.transconductance * 1e6:.4f} uA/V")
+                f"rest phase {self.rest_phase:.4f}, control-current noise S(f) = S_w + K / f with "
+                f"S_w = ({self.white_density * 1e12:.3f} pA/rtHz)^2 and K = {self.flicker_k:.4g} A^2, 1/f corner "
+                f"{self.flicker_corner():.4g} Hz, {self.band_miss_db():+.2f} dB against the .noise total of "
+                f"{self.band_rms * 1e12:.1f} pA rms from {BAND_HZ[0]:g} Hz to {BAND_HZ[1]:g} Hz (an estimate with the "
+                f"ring held, and below {BAND_HZ[0]:g} Hz an extrapolation of the fit), transconductance "
+                f"{self.transconductance * 1e6:.4f} uA/V")
 
 
 def tagged(text, tag, width):
@@ -92,10 +110,10 @@ def sweep_figures(text):
 
 
 def noise_figures(text):
-    """Control current, transconductance and in-band rms current from a control_noise log."""
+    """Control current, transconductance, in-band rms current and the densities at the band's ends from a control_noise log."""
     found = {}
     for tag, width in (("control_band", 2), ("control_current", 1), ("control_transconductance", 1),
-                       ("control_band_rms", 1)):
+                       ("control_band_rms", 1), ("control_density", 2)):
         rows = tagged(text, tag, width)
         if len(rows) != 1:
             raise ModelError(f"control_noise gives {len(rows)} lines {tag}, not one")
@@ -106,9 +124,33 @@ def noise_figures(text):
     current, = found["control_current"]
     transconductance, = found["control_transconductance"]
     band_rms, = found["control_band_rms"]
+    low, high = found["control_density"]
     if not (0.1e-6 < current < 10e-6 and 0.5e-6 < transconductance < 50e-6 and 0 < band_rms < 1e-6):
         raise ModelError(f"control_noise gives {current:g} A, {transconductance:g} A/V and {band_rms:g} A rms, out of range")
-    return {"current": current, "transconductance": transconductance, "band_rms": band_rms}
+    if not (0 < low < 1e-6 and 0 < high < 1e-6):
+        raise ModelError(f"control_noise gives densities of {low:g} and {high:g} A/rtHz, out of range")
+    return {"current": current, "transconductance": transconductance, "band_rms": band_rms, "density": (low, high)}
+
+
+def band_power(white, flicker, band=BAND_HZ):
+    """Power of S(f) = white + flicker / f over the band, in A^2."""
+    low, high = band
+    return white * (high - low) + flicker * math.log(high / low)
+
+
+def flicker_fit(density, band_rms, band=BAND_HZ, tolerance_db=BAND_TOLERANCE_DB):
+    """(S_w, K) of S(f) = S_w + K / f through the densities at the band's ends, held to the band's total."""
+    (low, high), (at_low, at_high) = band, density
+    flicker = (at_low ** 2 - at_high ** 2) / (1 / low - 1 / high)
+    white = at_high ** 2 - flicker / high
+    if flicker < 0 or white < 0:
+        raise ModelError(f"the densities of {at_low:g} A/rtHz at {low:g} Hz and {at_high:g} A/rtHz at {high:g} Hz "
+                         f"give S_w = {white:g} A^2/Hz and K = {flicker:g} A^2, and neither may be negative")
+    miss = 10 * math.log10(band_power(white, flicker, band) / band_rms ** 2)
+    if abs(miss) > tolerance_db:
+        raise ModelError(f"the fit S_w + K / f holds {miss:+.2f} dB against the .noise total of {band_rms:g} A rms "
+                         f"from {low:g} Hz to {high:g} Hz, more than {tolerance_db:g} dB")
+    return white, flicker
 
 
 def fit(corner, points, shapes, noise):
@@ -121,8 +163,9 @@ def fit(corner, points, shapes, noise):
         raise ModelError(f"the ring's duty of {duty:.3f} is out of range")
     if not duty <= rest_phase < 1.0:
         raise ModelError(f"a held ring would rest at phase {rest_phase:.3f}, where FM is high")
-    density = noise["band_rms"] / math.sqrt(BAND_HZ[1] - BAND_HZ[0])
-    return Parameters(corner, coefficients, duty, rest_phase, density, noise["transconductance"], noise["band_rms"])
+    white, flicker = flicker_fit(noise["density"], noise["band_rms"])
+    return Parameters(corner, coefficients, duty, rest_phase, math.sqrt(white), noise["transconductance"],
+                      noise["band_rms"], flicker)
 
 
 def block_runs(corner, folder, cells=(), given=None, model="kit"):
@@ -154,36 +197,53 @@ def signoff_block_runs():
     return folder, corner, header.read_text(), [netlist]
 
 
-def simulate(parameters, folder, clocks=RECORD_CLOCKS, fin=0.0, middle=0.25, amplitude=0.0, seed=1, sources=SOURCES):
-    """Run the model in Icarus. Returns the SD file, the count file and FM's mean frequency.
-
-    The frequency is timed from the model's own FM edges over the whole periods of the run."""
+def compile_bench(top, defines, folder, sources):
+    """Compile a bench in Icarus with its parameters set, and return the binary."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for tool in ("iverilog", "vvp"):
         if not shutil.which(tool):
             raise ModelError(f"{tool} is not on PATH")
-    binary = folder / "model.vvp"
+    binary = folder / f"{top}.vvp"
     binary.unlink(missing_ok=True)
-    defines = [f"-P{TOP}.{name}={value!r}" for name, value in parameters.defines(seed).items()]
+    settings = [f"-P{top}.{name}={value!r}" for name, value in defines.items()]
     try:
-        compiled = tools.run(["iverilog", "-g2012", "-s", TOP, *defines, "-o", str(binary), *map(str, sources)], folder,
+        compiled = tools.run(["iverilog", "-g2012", "-s", top, *settings, "-o", str(binary), *map(str, sources)], folder,
                              folder / "compile.log", COMPILE_CPU_SECONDS)
     except tools.ToolError as error:
         raise ModelError(str(error)) from error
     if compiled.returncode or not binary.is_file():
         raise ModelError(f"iverilog failed: {compiled.text.strip()[-400:]}")
-    sd, record = folder / "sd.txt", folder / "counts.txt"
-    arguments = [f"+clocks={clocks}", f"+fin={fin!r}", f"+middle={middle!r}", f"+amplitude={amplitude!r}",
-                 f"+sd={sd}", f"+counts={record}"]
+    return binary
+
+
+def run_bench(binary, arguments, folder, log, cpu_seconds, tag):
+    """Run a compiled bench, and return its log text unless it failed."""
     try:
-        ran = tools.run(["vvp", "-n", str(binary), *arguments], folder, folder / "model.log", MODEL_CPU_SECONDS)
+        ran = tools.run(["vvp", "-n", str(binary), *arguments], folder, log, cpu_seconds)
     except tools.ToolError as error:
         raise ModelError(str(error)) from error
-    text = ran.text
-    if ran.returncode or re.search(r"(?im)^(error|fatal)|model_error", text):
-        raise ModelError(f"the model run failed (exit code {ran.returncode}); see {folder / 'model.log'}")
-    return sd, record, fm_periods(text, folder / "model.log")
+    if ran.returncode or re.search(rf"(?im)^(error|fatal)|{tag}_error", ran.text):
+        raise ModelError(f"the {tag} run failed (exit code {ran.returncode}); see {log}")
+    return ran.text
+
+
+def simulate(parameters, folder, clocks=RECORD_CLOCKS, fin=0.0, middle=0.25, amplitude=0.0, seed=1, sources=SOURCES,
+             window=0, noise=True, sd=True, cpu_seconds=MODEL_CPU_SECONDS):
+    """Run the model in Icarus. Returns the SD file (None without sd), the count file and FM's mean frequency.
+
+    The frequency is timed from the model's own FM edges over the whole periods of the run."""
+    folder = Path(folder)
+    binary = compile_bench(TOP, parameters.defines(seed, noise), folder, sources)
+    sd_file, record = folder / "sd.txt", folder / "counts.txt"
+    arguments = [f"+clocks={clocks}", f"+fin={fin!r}", f"+middle={middle!r}", f"+amplitude={amplitude!r}",
+                 f"+sd={sd_file}", f"+counts={record}", f"+window={window}"]
+    if not sd:
+        sd_file.unlink(missing_ok=True)
+        sd_file = None
+        arguments.append("+no_sd")
+    text = run_bench(binary, arguments, folder, folder / "model.log", cpu_seconds, "model")
+    return sd_file, record, fm_periods(text, folder / "model.log")
 
 
 def fm_periods(text, where, least_periods=LEAST_MODEL_PERIODS):

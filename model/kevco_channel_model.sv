@@ -35,11 +35,8 @@ module kevco_channel_model #(
 
     // A held ring comes to rest with FM low four stage delays after RUN falls.
     localparam real REST_PERIODS = 0.4;
-    localparam real GAUSS_SCALE = 1.0e6;
     localparam real NS_PER_SECOND = 1.0e9;
 
-    int  seed = SEED;
-    real noise_rms;
     real current_noise;
     real v;
     real frequency;
@@ -52,7 +49,6 @@ module kevco_channel_model #(
     logic previous;
 
     initial begin
-        noise_rms = WHITE_DENSITY * $sqrt(0.5 / CLOCK_PERIOD);
         phase = REST_PHASE;
         ahead = REST_PHASE;
         frequency = 0.0;
@@ -75,26 +71,22 @@ module kevco_channel_model #(
     // An edge carries a serial number, so that two edges of the same level in a row still
     // wake the process that drives FM.
     task automatic place_edge(input real crossing, input logic level);
-        if (crossing > phase && crossing <= ahead) begin
-            scheduled_edges = scheduled_edges + 1;
-            fm_edge <= #((crossing - phase) / frequency * NS_PER_SECOND) {level, 32'(scheduled_edges)};
-        end
+        scheduled_edges = scheduled_edges + 1;
+        fm_edge <= #((crossing - phase) / frequency * NS_PER_SECOND) {level, 32'(scheduled_edges)};
     endtask
 
     // Start one clock period of the ring
     // The frequency is held over the period, so the phase is linear in time and FM changes
-    // where the phase crosses n or n + DUTY.
+    // where the phase crosses n or n + DUTY within (phase, ahead].
     task automatic advance;
-        current_noise = noise_rms * real'($dist_normal(seed, 0, int'(GAUSS_SCALE))) / GAUSS_SCALE;
+        noise.draw(current_noise);
         v = vin + current_noise / TRANSCONDUCTANCE;
         frequency = oscillator(v);
         period_start = $realtime;
         ahead = phase + frequency * CLOCK_PERIOD;
         rest_left = REST_PERIODS / frequency;
-        for (int cycle = int'($floor(phase)); cycle <= int'($floor(ahead)); cycle++) begin
-            place_edge(real'(cycle), 1'b1);
-            place_edge(cycle + DUTY, 1'b0);
-        end
+        for (real rise = $floor(phase) + 1.0; rise <= ahead; rise++) place_edge(rise, 1'b1);
+        for (real fall = $floor(phase - DUTY) + 1.0 + DUTY; fall <= ahead; fall++) place_edge(fall, 1'b0);
     endtask
 
     // Drive FM from the scheduled edges while the ring runs
@@ -139,6 +131,13 @@ module kevco_channel_model #(
 
     assign sd = sample ^ previous;
 
+    kevco_control_noise #(
+        .WHITE_DENSITY(WHITE_DENSITY),
+        .FLICKER_K    (FLICKER_K),
+        .STEP         (CLOCK_PERIOD),
+        .SEED         (SEED)
+    ) noise ();
+
     kevco_decimator counter (
         .clk   (clk),
         .rst_n (rst_n),
@@ -149,5 +148,81 @@ module kevco_channel_model #(
         .length(length),
         .valid (valid)
     );
+
+endmodule
+
+
+// Control-current noise source
+
+module kevco_control_noise #(
+    // S(f) = WHITE_DENSITY^2 + FLICKER_K / f, drawn once a STEP in seconds
+    parameter real WHITE_DENSITY = 0.0,
+    parameter real FLICKER_K = 0.0,
+    parameter real STEP = 1.0e-6,
+    // Flicker sections with corners half a decade apart from LOWEST up, and how many of
+    // the highest are left out, which only a bench at a coarse step does
+    parameter real LOWEST = 0.01,
+    parameter int  SECTIONS = 13,
+    parameter int  LEFT_OUT = 0,
+    parameter int  SEED = 1
+);
+
+    localparam real PI = 3.14159265358979323846;
+    localparam real RATIO = 3.16227766016837933200;
+    localparam real GAUSS_SCALE = 1.0e6;
+    localparam real NS_PER_SECOND = 1.0e9;
+
+    // A section steps at least twenty times in its corner's period, which holds the stepped
+    // section within 0.04 dB of a first-order low-pass up to ten times its corner and keeps
+    // the model to a fraction of a draw a clock for the slow sections.
+    localparam real CORNER_STEPS = 0.05;
+
+    int  seed = SEED;
+    real white_rms = WHITE_DENSITY * $sqrt(0.5 / STEP);
+    real flicker = 0.0;
+
+    function automatic real normal();
+        return real'($dist_normal(seed, 0, int'(GAUSS_SCALE))) / GAUSS_SCALE;
+    endfunction
+
+    // Give the white sample of this step with the flicker sections' sum as it stands
+    // The sections step in their own processes at multiples of STEP from time zero, so a
+    // draw must fall between those instants to avoid racing them. The model draws at its
+    // clock's rising edges, half a period off them.
+    task automatic draw(output real current);
+        current = flicker;
+        if (WHITE_DENSITY > 0.0) current = current + white_rms * normal();
+    endtask
+
+    // Run each flicker section as x = a x + sqrt(1 - a^2) sigma w, a = exp(-2 pi f T)
+    // Sections with corners in ratio r and variances K ln r sum to K / f between the outer
+    // corners. Each end section also stands in for those that would lie beyond it, which
+    // adds 1 / (r - 1) to its weight.
+    for (genvar k = 0; k < SECTIONS; k++) begin : section
+        localparam real CORNER = LOWEST * RATIO ** k;
+        localparam real WEIGHT = (k == 0 || k == SECTIONS - 1) ? RATIO / (RATIO - 1.0) : 1.0;
+        localparam real VARIANCE = FLICKER_K * $ln(RATIO) * WEIGHT;
+        localparam real STEPS = $floor(CORNER_STEPS / (CORNER * STEP)) > 1.0 ? $floor(CORNER_STEPS / (CORNER * STEP)) : 1.0;
+        localparam real INTERVAL = STEPS * STEP;
+        localparam real POLE = $exp(-2.0 * PI * CORNER * INTERVAL);
+        localparam real DRIVE = $sqrt((1.0 - POLE * POLE) * VARIANCE);
+
+        // Start from a draw of the section's stationary distribution
+        if (FLICKER_K > 0.0 && k < SECTIONS - LEFT_OUT) begin : running
+            real state;
+
+            initial begin
+                state = $sqrt(VARIANCE) * normal();
+                flicker = flicker + state;
+            end
+
+            always #(INTERVAL * NS_PER_SECOND) begin
+                real next;
+                next = POLE * state + DRIVE * normal();
+                flicker = flicker + (next - state);
+                state = next;
+            end
+        end
+    end
 
 endmodule

@@ -29,6 +29,7 @@ module kevco_model_bench #(
 
     int   clocks, taken, sd_file, count_file;
     int   rises = 0;
+    logic write_sd;
     real  fin, middle, amplitude, first_rise, last_rise;
     string sd_name, count_name;
 
@@ -50,7 +51,8 @@ module kevco_model_bench #(
         if (!$value$plusargs("sd=%s", sd_name)) sd_name = "sd.txt";
         if (!$value$plusargs("counts=%s", count_name)) count_name = "counts.txt";
         if (!$value$plusargs("window=%d", window)) window = 2'd0;
-        sd_file = $fopen(sd_name, "w");
+        write_sd = !$test$plusargs("no_sd");
+        sd_file = write_sd ? $fopen(sd_name, "w") : 1;
         count_file = $fopen(count_name, "w");
         if (sd_file == 0 || count_file == 0) begin
             $display("model_error cannot open %s or %s", sd_name, count_name);
@@ -68,7 +70,9 @@ module kevco_model_bench #(
     initial #2200 rst_n = 1'b1;
 
     // Move the input between clock edges
-    always @(negedge clk) vin = middle + amplitude * $sin(2.0 * PI * fin * $realtime * 1.0e-9);
+    always @(negedge clk) begin
+        if (amplitude != 0.0) vin = middle + amplitude * $sin(2.0 * PI * fin * $realtime * 1.0e-9);
+    end
 
     // Time FM's rising edges while RUN is high
     always @(posedge fm) begin
@@ -79,13 +83,19 @@ module kevco_model_bench #(
         end
     end
 
-    // Record SD once RUN is high
+    // Record SD and the counts once RUN is high
     // Read 1 ns after each edge, when the model's registers have settled.
     always @(posedge clk) begin
         #1;
         if (run) begin
-            $fdisplay(sd_file, "%0d", sd);
-            if (valid) $fdisplay(count_file, "%0d", count);
+            if (write_sd) $fdisplay(sd_file, "%0d", sd);
+            if (valid) begin
+                if (length != window) begin
+                    $display("model_error count with LENGTH %0d in window mode %0d", length, window);
+                    $fatal(1);
+                end
+                $fdisplay(count_file, "%0d", count);
+            end
             taken = taken + 1;
             if (taken == clocks) begin
                 if (rises < 2) begin
@@ -94,7 +104,7 @@ module kevco_model_bench #(
                     $display("model_fm_periods %0d %.12g", rises - 1, (last_rise - first_rise) * 1.0e-9);
                     $display("model_frequency %.9g", (rises - 1) / ((last_rise - first_rise) * 1.0e-9));
                 end
-                $fclose(sd_file);
+                if (write_sd) $fclose(sd_file);
                 $fclose(count_file);
                 $finish;
             end

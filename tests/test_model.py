@@ -33,6 +33,7 @@ def parameters(**changes):
     points, shapes = model.sweep_figures(sweep_log())
     fitted = model.fit("tt", points, shapes, model.noise_figures(NOISE_LOG))
     for name, value in changes.items():
+        assert hasattr(fitted, name)
         setattr(fitted, name, value)
     return fitted
 
@@ -58,12 +59,61 @@ def test_fit_takes_duty_and_rest_phase():
     assert fitted.rest_phase == pytest.approx(0.63)
 
 
-def test_noise_density_spreads_the_band_power():
-    noise = model.noise_figures(NOISE_LOG)
-    fitted = parameters()
-    assert noise["band_rms"] == pytest.approx(1.06139e-10)
-    assert fitted.noise_density == pytest.approx(1.06139e-10 / math.sqrt(996), rel=1e-9)
+WHITE = 2.1e-12 ** 2
+FLICKER = 1.7e-20
+
+
+def noise_log(white=WHITE, flicker=FLICKER, band_scale=1.0):
+    """A control_noise log whose densities at 4 Hz and 1 kHz follow white + flicker / f."""
+    low, high = (math.sqrt(white + flicker / frequency) for frequency in model.BAND_HZ)
+    band_rms = band_scale * math.sqrt(white * 996 + flicker * math.log(250))
+    return (f"control_band 4 1000\ncontrol_current 1.26286E-06\ncontrol_transconductance 5.05117E-06\n"
+            f"control_density {low:.6E} {high:.6E}\ncontrol_band_rms {band_rms:.6E}\n")
+
+
+def test_fit_gives_back_the_white_and_flicker_parts():
+    points, shapes = model.sweep_figures(sweep_log())
+    fitted = model.fit("tt", points, shapes, model.noise_figures(noise_log()))
+    print(fitted.describe())
+    assert fitted.white_density ** 2 == pytest.approx(WHITE, rel=1e-4)
+    assert fitted.flicker_k == pytest.approx(FLICKER, rel=1e-5)
+    assert fitted.flicker_corner() == pytest.approx(FLICKER / WHITE, rel=1e-4)
+    assert fitted.band_miss_db() == pytest.approx(0.0, abs=1e-4)
     assert fitted.transconductance == pytest.approx(5.05117e-6)
+    assert "K = 1.7e-20 A^2" in fitted.describe()
+
+
+def test_fit_of_the_recorded_log_is_within_the_band_total():
+    fitted = parameters()
+    assert fitted.band_rms == pytest.approx(1.06139e-10)
+    assert abs(fitted.band_miss_db()) <= model.BAND_TOLERANCE_DB
+
+
+@pytest.mark.parametrize("scale_db, fails", [(0.9, False), (-0.9, False), (1.1, True), (-1.1, True)])
+def test_fit_that_misses_the_band_total_by_more_than_1_db_fails(scale_db, fails):
+    # A band total scale_db above the fit's leaves the fit that far below it
+    text = noise_log(band_scale=10 ** (scale_db / 20))
+    if fails:
+        with pytest.raises(model.ModelError, match="more than 1 dB"):
+            model.flicker_fit(model.noise_figures(text)["density"], model.noise_figures(text)["band_rms"])
+    else:
+        found = model.noise_figures(text)
+        white, flicker = model.flicker_fit(found["density"], found["band_rms"])
+        assert flicker == pytest.approx(FLICKER, rel=1e-5)
+
+
+@pytest.mark.parametrize("white, flicker", [(WHITE, -1e-24), (-1e-24, FLICKER)])
+def test_fit_with_a_negative_part_fails(white, flicker):
+    found = model.noise_figures(noise_log(white, flicker))
+    with pytest.raises(model.ModelError, match="negative"):
+        model.flicker_fit(found["density"], found["band_rms"])
+
+
+@pytest.mark.parametrize("line", ["control_density 2.21665E-11", "control_density 2.21665E-11 1.7O673E-12",
+                                  "control_density 2.21665E-11 1.70673E-12 3.0E-12", "control_density -2.21665E-11 1.70673E-12"])
+def test_garbled_density_line_fails(line):
+    with pytest.raises(model.ModelError):
+        model.noise_figures(NOISE_LOG.replace("control_density 2.21665E-11 1.70673E-12", line))
 
 
 def test_noise_over_another_band_fails():
@@ -71,7 +121,7 @@ def test_noise_over_another_band_fails():
         model.noise_figures(NOISE_LOG.replace("control_band 4 1000", "control_band 1 1000"))
 
 
-@pytest.mark.parametrize("line", ["control_band_rms", "control_current"])
+@pytest.mark.parametrize("line", ["control_band_rms", "control_current", "control_density"])
 def test_missing_noise_line_fails(line):
     text = "\n".join(row for row in NOISE_LOG.splitlines() if not row.startswith(line + " "))
     with pytest.raises(model.ModelError):
@@ -159,7 +209,7 @@ def test_missing_count_file_fails(tmp_path):
 
 
 def test_model_counts_the_edges_of_its_fm(tmp_path):
-    linear = parameters(coefficients=(0.0, 625.0e3, 0.0, 0.0), noise_density=0.0)
+    linear = parameters(coefficients=(0.0, 625.0e3, 0.0, 0.0), white_density=0.0, flicker_k=0.0)
     print("running the model at 0.25 V for 16384 clocks")
     sd, counts_file, frequency = model.simulate(linear, tmp_path, 1 << 14, 0.0, 0.25, 0.0)
     bits = np.loadtxt(sd)
@@ -172,7 +222,7 @@ def test_model_counts_the_edges_of_its_fm(tmp_path):
 def test_model_first_window_starts_from_the_rest_phase(tmp_path):
     # The ring starts at phase 0.63 on the edge on which RUN rises, and the window covers FM
     # over the next 255 clock periods: edges at phases 1, 1.52, ... up to 0.63 + 255 us f.
-    linear = parameters(coefficients=(0.0, 400.0e3, 0.0, 0.0), noise_density=0.0)
+    linear = parameters(coefficients=(0.0, 400.0e3, 0.0, 0.0), white_density=0.0, flicker_k=0.0)
     print("running the model at 0.1 V for 1024 clocks")
     _, counts_file, frequency = model.simulate(linear, tmp_path, 1 << 10, 0.0, 0.1, 0.0)
     end = 0.63 + 40.0e3 * 255e-6
@@ -184,7 +234,7 @@ def test_model_first_window_starts_from_the_rest_phase(tmp_path):
 def test_model_places_fm_edges_between_clock_edges(tmp_path):
     # 123 kHz gives a period of 8.13 us. FM that moved only at clock edges would put each rising
     # edge up to 1 us late, which moves the frequency over this run's 24 periods by up to 0.5%.
-    linear = parameters(coefficients=(0.0, 123.0e3 / 0.25, 0.0, 0.0), noise_density=0.0)
+    linear = parameters(coefficients=(0.0, 123.0e3 / 0.25, 0.0, 0.0), white_density=0.0, flicker_k=0.0)
     print("running the model at 0.25 V for 200 clocks")
     _, _, frequency = model.simulate(linear, tmp_path, 200, 0.0, 0.25, 0.0)
     assert frequency == pytest.approx(123.0e3, rel=1e-6)
