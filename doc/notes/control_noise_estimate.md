@@ -8,9 +8,9 @@ The ring is charged by the mirror's five sources and discharged by its five sink
 | PB, the ring sources' gate line | The noise that every ring source receives from the mirror input |
 | NB, the ring sinks' gate line (v(xcore.nb)) | The noise that every ring sink receives |
 
-NB is set by the mirror's nMOS leg (XR2, XM3 and XM4 into the diode XM5), which is built as a ring source. Its input-referred noise therefore holds the sensor resistor, the op-amp, the follower and its resistor, the mirror input, the replica leg and the sink diode. It is the larger of the two gate lines, and the model takes it for the control current. Each output is referred to the input through its own gain from Vsensor, and the in-band rms of NB's input-referred noise, multiplied by the V-I transconductance, is printed as control_band_rms. The model adds that current divided by the same transconductance to its input (v = vin + current_noise / TRANSCONDUCTANCE), so it carries NB's input-referred noise. It spreads the in-band power as white noise over the clock's Nyquist band, which keeps the power in the band but not its flicker shape.
+NB is set by the mirror's nMOS leg (XR2, XM3 and XM4 into the diode XM5), which is built as a ring source. Its input-referred noise therefore holds the sensor resistor, the op-amp, the follower and its resistor, the mirror input, the replica leg and the sink diode. It is the larger of the two gate lines, and the model takes it for the control current. Each output is referred to the input through its own gain from Vsensor, and the in-band rms of NB's input-referred noise, multiplied by the V-I transconductance, is printed as control_band_rms. The model adds that current divided by the same transconductance to its input (v = vin + current_noise / TRANSCONDUCTANCE), so it carries NB's input-referred noise with its flicker shape. kevco.model fits S(f) = S_w + K / f through NB's densities at 4 Hz and 1 kHz (control_density), and it refuses a fit whose power from 4 Hz to 1 kHz misses control_band_rms by more than 1 dB or whose S_w or K is negative. The model's noise source, kevco_control_noise in model/kevco_channel_model.sv, draws the white part once a clock and makes the flicker part from 13 seeded first-order sections with corners half a decade apart from 0.01 Hz to 10 kHz, each started from its own stationary distribution. Below 4 Hz the shape is an extrapolation of the .noise fit, because the deck's analyses start at 4 Hz, and the resolution of the longer window modes depends on it.
 
-The deck prints these lines, and the model reads the first four:
+The deck prints these lines, and the model reads the first four and control_density:
 
 | Line | Content |
 |---|---|
@@ -36,6 +36,20 @@ These come from the block runs of `signoff sim signoff/kevco.toml snr --corner C
 | ff_hot | 1.392 uA | 5.566 uA/V | 121.6 pA rms | 187.3 pA rms | 311.0 pA rms | 66.0 and 4.72 pA/rtHz |
 
 At tt, 304.1 pA rms is 60.2 uV rms at the input, and NB itself carries 12.7 uV rms. The same runs gave snr_db of 62.46 (tt), 65.18 (ss_cold) and 65.46 (ff_hot), against 50 dB, with the model of that commit. With the model that times its FM edges, the CI rehearsal at commit 51be33c gave the same noise figures and snr_db of 63.60 (tt), 64.89 (ss_cold) and 64.99 (ff_hot).
+
+With the flicker fit, `signoff sim signoff/kevco.toml snr --corner tt -j 1` on commit fda37ee gave these figures at tt. Its block runs gave the same control-current figures as above.
+
+| Figure | Value |
+|---|---|
+| S_w | (2.089 pA/rtHz)^2 |
+| K | 1.671e-20 A^2 |
+| 1/f corner, K / S_w | 3.83 kHz |
+| Fit's power from 4 Hz to 1 kHz against control_band_rms | +0.19 dB |
+| snr_db | 60.34 |
+| sndr_db | 45.47 |
+| count_snr_db | 45.59 |
+
+The snr_db of 60.34 is 3.05 dB below the 63.39 dB that the white spread gave in the rehearsal at commit 730b638, although the fit holds the band's power within 0.19 dB.
 
 Flicker noise dominates the band. A scratch run of the deck at tt on the schematic core, with the per-device totals of the NB analysis printed, split the 60.2 uV as follows (the terms add as powers):
 
