@@ -29,7 +29,7 @@ failed = { code=$$?; echo "$(1) failed with exit code $$code$$(test $$code = 124
 # A recipe that fails leaves no target behind, such as a half-written OSDI file
 .DELETE_ON_ERROR:
 
-.PHONY: all build venv tables cosim cells osdi layout layout-png channel channel-check sndr datasheet test clean
+.PHONY: all build venv tables cosim cells osdi layout layout-png channel channel-check sndr resolution datasheet test clean
 
 # Every recipe, and the posts that signoff starts from them, finds the venv's python3 first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
@@ -131,6 +131,10 @@ channel-check: cosim cells osdi layout
 # The model's SD spectrum at tt, from block runs on the extracted core
 sndr: venv layout
 	$(PYTHON) -m kevco.snr sndr --fin $(FIN)
+
+# Each window mode's resolution at every corner, from block runs on the extracted chain; JOBS runs at a time
+resolution: venv layout
+	$(PYTHON) -m kevco.resolution $(if $(JOBS),-j $(JOBS))
 
 # Reads signoff's last run of kevco.toml and the log of make channel-check; RUN names them
 datasheet: venv

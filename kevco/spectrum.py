@@ -45,13 +45,13 @@ def read_bits(path, expected=None):
     return np.array([line == "1" for line in lines], dtype=float)
 
 
-def read_counts(path, least=None):
-    """The window counts of a model file, one count from 0 to 256 a line."""
+def read_counts(path, least=None, full=FULL_COUNT):
+    """The window counts of a model file, one count a line from 0 to full, the window's length in clocks."""
     path, lines = _lines(path)
     values = []
     for number, line in enumerate(lines, start=1):
-        if not DECIMAL.fullmatch(line) or int(line) > FULL_COUNT:
-            raise SpectrumError(f"{path}:{number}: {line!r} is not a count from 0 to {FULL_COUNT}")
+        if not DECIMAL.fullmatch(line) or int(line) > full:
+            raise SpectrumError(f"{path}:{number}: {line!r} is not a count from 0 to {full}")
         values.append(int(line))
     if least is not None and len(values) < least:
         raise SpectrumError(f"{path} is cut short, with {len(values)} counts, fewer than {least}")

@@ -108,6 +108,15 @@ def test_bad_count_line_fails(tmp_path, line):
         spectrum.read_counts(write_lines(tmp_path / "counts.txt", ["12", line, "40"]))
 
 
+@pytest.mark.parametrize("full", [1024, 4096, 16384])
+def test_counts_up_to_the_window_length_are_read(tmp_path, full):
+    path = write_lines(tmp_path / "counts.txt", [0, 257, full])
+    assert spectrum.read_counts(path, full=full).tolist() == [0.0, 257.0, float(full)]
+    write_lines(path, [0, 257, full + 1])
+    with pytest.raises(spectrum.SpectrumError, match=f"from 0 to {full}"):
+        spectrum.read_counts(path, full=full)
+
+
 def test_short_count_file_fails(tmp_path):
     with pytest.raises(spectrum.SpectrumError, match="fewer than"):
         spectrum.read_counts(write_lines(tmp_path / "counts.txt", [10] * 1000), least=1023)

@@ -1,0 +1,122 @@
+"""Window-mode resolution tests."""
+
+import math
+
+import numpy as np
+import pytest
+
+from kevco import model, resolution
+
+CUBIC = (1.0e3, 600.0e3, 40.0e3, -20.0e3)
+
+
+def parameters():
+    return model.Parameters("tt", CUBIC, 0.52, 0.63, 2.1e-12, 5.05e-6, 3.0e-10, 1.7e-20)
+
+
+def test_pooled_rms_of_two_inputs_in_either_order():
+    # About its mean of 11, the first input is 1 count off in every window, and the second,
+    # about 21, is 3 counts off in a quarter of its windows and 1 in the rest.
+    first = [10, 12] * 32
+    second = [20, 20, 20, 24] * 16
+    expected = math.sqrt((64 * 1 + 64 * 3) / 128)
+    assert resolution.pooled_rms([first, second]) == pytest.approx(expected, rel=1e-12)
+    assert resolution.pooled_rms([second, first]) == pytest.approx(expected, rel=1e-12)
+
+
+def test_pooled_rms_weighs_each_window_once():
+    first = [10, 12] * 8
+    second = [20, 20, 20, 24] * 16
+    expected = math.sqrt((16 * 1 + 64 * 3) / 80)
+    assert resolution.pooled_rms([first, second]) == pytest.approx(expected, rel=1e-12)
+    assert resolution.pooled_rms([second, first]) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("groups", [[], [[1.0, 2.0], [3.0]], [[[1.0, 2.0]]]])
+def test_pooled_rms_needs_two_values_in_each_group(groups):
+    with pytest.raises(resolution.ResolutionError):
+        resolution.pooled_rms(groups)
+
+
+def test_pooled_rms_of_two_valued_counts_is_that_of_their_share():
+    # A count that is 80 in three windows of four and 81 in the rest has an rms of sqrt(p (1 - p))
+    counts = [80, 80, 80, 81] * 16
+    assert resolution.pooled_rms([counts]) == pytest.approx(math.sqrt(0.25 * 0.75), rel=1e-12)
+
+
+@pytest.mark.parametrize("window", sorted(resolution.LENGTHS))
+def test_inputs_step_the_expected_count_by_a_sixteenth(window):
+    fitted = parameters()
+    length = resolution.LENGTHS[window]
+    inputs = resolution.stepped_inputs(fitted, length)
+    expected = np.array([resolution.expected_count(fitted, vin, length) for vin in inputs])
+    whole = math.floor(resolution.expected_count(fitted, resolution.MIDDLE, length))
+    print(f"window {window}: inputs from {inputs[0]:.7f} to {inputs[-1]:.7f} V, counts from {expected[0]:.5f}")
+    assert len(inputs) == 16
+    assert np.diff(expected) == pytest.approx(np.full(15, 1 / 16), abs=1e-9)
+    assert expected - whole == pytest.approx((np.arange(16) + 0.5) / 16, abs=1e-9)
+    assert all(abs(vin - resolution.MIDDLE) < 1 / resolution.gain(fitted, resolution.MIDDLE, length) for vin in inputs)
+
+
+def test_gain_is_the_window_times_the_cubic_slope():
+    fitted = parameters()
+    slope = CUBIC[1] + 2 * CUBIC[2] * 0.25 + 3 * CUBIC[3] * 0.25 ** 2
+    assert resolution.gain(fitted, 0.25, 4096) == pytest.approx(2 * 4096e-6 * slope, rel=1e-12)
+
+
+def test_window_counts_leave_out_the_first_window(tmp_path):
+    path = tmp_path / "counts.txt"
+    path.write_text("".join(f"{value}\n" for value in [5070] + [5079, 5080] * 32))
+    counts = resolution.window_counts(path, 16384)
+    assert len(counts) == 64 and counts[0] == 5079 and counts[-1] == 5080
+
+
+@pytest.mark.parametrize("values, message", [
+    ([5079] * 64, "fewer than 65"),
+    ([5079] * 30 + ["50x9"] + [5079] * 34, "not a count"),
+    ([5079] * 64 + [16385], "from 0 to 16384"),
+    ([], "empty"),
+])
+def test_garbled_or_short_count_file_fails(tmp_path, values, message):
+    path = tmp_path / "counts.txt"
+    path.write_text("".join(f"{value}\n" for value in values))
+    with pytest.raises(resolution.ResolutionError, match=message):
+        resolution.window_counts(path, 16384)
+
+
+def test_table_is_read_back_and_plotted(tmp_path):
+    rows = [{"corner": corner, "window": window, "clocks": length, "inputs": 16, "windows": 64, "low_input_v": 0.25,
+             "high_input_v": 0.2501, "gain_counts_per_v": 1.25 * length, "rms_counts": 0.5 * length ** 0.6,
+             "rms_uv": 400.0 / length ** 0.4, "quantization_counts": 0.41, "quantization_uv": 330.0 / length}
+            for corner in ("tt", "ss_cold") for window, length in resolution.LENGTHS.items()]
+    table = tmp_path / "resolution.csv"
+    resolution.write_table(rows, table)
+    found = resolution.read_table(table)
+    assert [row["corner"] for row in found] == [row["corner"] for row in rows]
+    assert found[5]["rms_uv"] == pytest.approx(rows[5]["rms_uv"], rel=1e-5)
+    picture = tmp_path / "resolution.png"
+    resolution.plot(picture, table)
+    assert picture.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_garbled_table_fails(tmp_path):
+    table = tmp_path / "resolution.csv"
+    table.write_text(",".join(resolution.COLUMNS) + "\ntt,3,16384,16,64,0.25,0.2501,20480,1.2,5x,0.41,20\n")
+    with pytest.raises(resolution.ResolutionError, match="not a number"):
+        resolution.read_table(table)
+    with pytest.raises(resolution.ResolutionError, match="missing"):
+        resolution.read_table(tmp_path / "none.csv")
+
+
+def test_quiet_model_counts_take_the_two_values_around_the_expected_count(tmp_path):
+    fitted = parameters()
+    length = resolution.LENGTHS[1]
+    vin = resolution.stepped_inputs(fitted, length)[4]
+    expected = resolution.expected_count(fitted, vin, length)
+    binary = model.compile_bench(model.TOP, fitted.defines(1, noise=False), tmp_path, model.SOURCES)
+    print(f"running the quiet model at {vin:.6f} V for 65 windows of {length} clocks")
+    counts = resolution.simulate(resolution.Job("tt", 1, 4, vin, False), binary, tmp_path / "run")
+    print(f"expected {expected:.4f} counts, mean {counts.mean():.4f}, values {sorted(set(counts))}")
+    assert len(counts) == 64
+    assert set(counts) == {math.floor(expected), math.ceil(expected)}
+    assert counts.mean() == pytest.approx(expected, abs=1 / 64)
