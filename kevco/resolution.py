@@ -29,6 +29,12 @@ COLUMNS = ("corner", "window", "clocks", "inputs", "windows", "low_input_v", "hi
            "rms_counts", "rms_uv", "quantization_counts", "quantization_uv")
 
 
+def report(text):
+    # Write each line at once, because the block runs print from the pool's threads too
+    sys.stdout.write(f"resolution: {text}\n")
+    sys.stdout.flush()
+
+
 class ResolutionError(ValueError):
     """The counts or the table cannot give a resolution."""
 
@@ -98,14 +104,18 @@ def pooled_rms(groups):
     return math.sqrt(squares / sum(len(group) for group in groups))
 
 
+def compile_models(parameters, folder, inputs=INPUTS):
+    """The model compiled without noise, and with noise once for each input with its own seed."""
+    quiet = model.compile_bench(model.TOP, parameters.defines(1, noise=False), folder / "quiet", model.SOURCES)
+    noisy = [model.compile_bench(model.TOP, parameters.defines(1 + index), folder / f"seed_{1 + index}", model.SOURCES)
+             for index in range(inputs)]
+    return quiet, noisy
+
+
 def prepare(corner, folder):
-    """Block runs at corner on the extracted chain, and the model compiled with and without noise."""
+    """Block runs at corner on the extracted chain, and the model compiled for its runs."""
     parameters = model.block_runs(corner, folder / "blocks", spice.DRAWN, None, "kit")
-    binaries = {False: model.compile_bench(model.TOP, parameters.defines(1, noise=False), folder / "quiet", model.SOURCES)}
-    for index in range(INPUTS):
-        binaries[index] = model.compile_bench(model.TOP, parameters.defines(1 + index), folder / f"seed_{1 + index}",
-                                              model.SOURCES)
-    return parameters, binaries
+    return parameters, *compile_models(parameters, folder)
 
 
 def simulate(job, binary, folder):
@@ -135,22 +145,21 @@ def figures(parameters, window, inputs, noisy, quiet):
 def run(jobs, only=None):
     """Every corner's block runs, then every model run, jobs at a time. Returns the table's rows."""
     names = only or corners()
-    print(f"resolution: corners {', '.join(names)}, window modes {', '.join(map(str, LENGTHS))}, {INPUTS} inputs "
-          f"a mode, {WINDOWS} windows an input after the first, {jobs} runs at a time", flush=True)
-    print("resolution: the first window after RUN starts from the ring's rest phase, so every run's first count is "
-          "left out", flush=True)
+    report(f"corners {', '.join(names)}, window modes {', '.join(map(str, LENGTHS))}, {INPUTS} inputs a mode, "
+           f"{WINDOWS} windows an input after the first, {jobs} runs at a time")
+    report("the first window after RUN starts from the ring's rest phase, so every run's first count is left out")
     fitted, inputs, results = {}, {}, {}
     lock = threading.Lock()
 
     def model_runs(corner):
-        parameters, binaries = fitted[corner]
+        parameters, quiet, noisy = fitted[corner]
         for window in sorted(LENGTHS, reverse=True):
             inputs[corner, window] = stepped_inputs(parameters, LENGTHS[window])
             for index, vin in enumerate(inputs[corner, window]):
                 for noise in (True, False):
                     job = Job(corner, window, index, vin, noise)
                     folder = OUT / corner / f"window_{window}" / f"{'noise' if noise else 'quiet'}_{index:02d}"
-                    yield job, binaries[index if noise else False], folder
+                    yield job, noisy[index] if noise else quiet, folder
 
     def finished(job, counts):
         with lock:
@@ -161,9 +170,8 @@ def run(jobs, only=None):
                 row = figures(parameters, job.window, inputs[job.corner, job.window],
                               [results[key] for key in sorted(done, key=lambda key: key.index) if key.noise],
                               [results[key] for key in sorted(done, key=lambda key: key.index) if not key.noise])
-                print(f"resolution: {job.corner} window {job.window} ({row['clocks']} clocks): {row['rms_counts']:.3f} "
-                      f"counts, {row['rms_uv']:.1f} uV rms; quantization alone {row['quantization_counts']:.3f} counts",
-                      flush=True)
+                report(f"{job.corner} window {job.window} ({row['clocks']} clocks): {row['rms_counts']:.3f} counts, "
+                       f"{row['rms_uv']:.1f} uV rms; quantization alone {row['quantization_counts']:.3f} counts")
 
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs))
     try:
@@ -172,7 +180,7 @@ def run(jobs, only=None):
         for future in concurrent.futures.as_completed(blocks):
             corner = blocks[future]
             fitted[corner] = future.result()
-            print(f"resolution: {corner} fitted and compiled; queueing its {2 * INPUTS * len(LENGTHS)} model runs", flush=True)
+            report(f"{corner} fitted and compiled; queueing its {2 * INPUTS * len(LENGTHS)} model runs")
             for job, binary, folder in model_runs(corner):
                 runs.append(pool.submit(lambda job, binary, folder: finished(job, simulate(job, binary, folder)),
                                         job, binary, folder))
@@ -279,7 +287,7 @@ def main(argv=None):
     try:
         if args.mode == "plot":
             plot()
-            print(f"resolution: plot in {PICTURE.relative_to(spice.ROOT)}")
+            report(f"plot in {PICTURE.relative_to(spice.ROOT)}")
             return 0
         if args.corner and (unknown := sorted(set(args.corner) - set(corners()))):
             raise ResolutionError(f"no corner {', '.join(unknown)} in {spice.LIMITS.relative_to(spice.ROOT)}")
@@ -289,7 +297,7 @@ def main(argv=None):
         text = format_table(rows, label)
         LISTING.write_text(text)
         print(text, end="")
-        print(f"resolution: table in {TABLE.relative_to(spice.ROOT)} and {LISTING.relative_to(spice.ROOT)}")
+        report(f"table in {TABLE.relative_to(spice.ROOT)} and {LISTING.relative_to(spice.ROOT)}")
     except (ResolutionError, model.ModelError, spice.SpiceError, OSError) as error:
         print(f"error: resolution: {error}", file=sys.stderr)
         return 1

@@ -120,3 +120,21 @@ def test_quiet_model_counts_take_the_two_values_around_the_expected_count(tmp_pa
     assert len(counts) == 64
     assert set(counts) == {math.floor(expected), math.ceil(expected)}
     assert counts.mean() == pytest.approx(expected, abs=1 / 64)
+
+
+def test_quiet_and_noisy_models_are_compiled_apart(tmp_path):
+    # With a flicker part 10^4 times the fit at tt, the noisy counts wander by several counts
+    fitted = parameters()
+    fitted.flicker_k = 1.7e-16
+    quiet, noisy = resolution.compile_models(fitted, tmp_path, inputs=2)
+    vin = resolution.stepped_inputs(fitted, 256)[8]
+    expected = resolution.expected_count(fitted, vin, 256)
+    print(f"running the quiet model and two noisy ones at {vin:.6f} V for 65 windows of 256 clocks")
+    calm = resolution.simulate(resolution.Job("tt", 0, 8, vin, False), quiet, tmp_path / "quiet_run")
+    first, second = (resolution.simulate(resolution.Job("tt", 0, 8, vin, True), binary, tmp_path / f"noisy_{index}")
+                     for index, binary in enumerate(noisy))
+    print(f"rms {resolution.pooled_rms([calm]):.3f}, {resolution.pooled_rms([first]):.3f} and "
+          f"{resolution.pooled_rms([second]):.3f} counts")
+    assert set(calm) == {math.floor(expected), math.ceil(expected)}
+    assert resolution.pooled_rms([first]) > 1 and resolution.pooled_rms([second]) > 1
+    assert not np.array_equal(first, second)
