@@ -12,7 +12,7 @@ from pathlib import Path
 import gdstk
 import numpy as np
 
-from . import counts, flow, linefit, model, posts, spectrum, spice
+from . import counts, flow, linefit, model, posts, resolution, spectrum, spice
 
 ROOT = spice.ROOT
 LIMITS = ROOT / "signoff/kevco.limits.toml"
@@ -21,6 +21,8 @@ DOC = ROOT / "doc"
 # Each drawn block with its own configuration, which is named after the block but for the core
 DRAWN = tuple((block, "kevco_core" if block == "kevco_osc_core" else block) for block in spice.BLOCKS)
 STARTUP_FROM_US = 190
+LONG_WINDOW = ROOT / "build/channel/tt_0.25_window1"
+LONG_SETTING, LONG_INPUT, LONG_CORNER = 1, 0.25, "tt"
 MODEL_ROWS = ("model_snr", "model_sndr_stretch", "model_agreement_tt", "model_agreement_ss_cold", "model_agreement_ff_hot")
 LOGIC_ROWS = ("logic_bench", "logic_reset", "flow_setup_slack", "flow_hold_slack", "flow_route_violations")
 STAND_IN = re.compile(r"^channel-check: (\w+) at (\w+): ([-+0-9.eE]+) (.+?) \((at (?:most|least) [-+0-9.eE]+)\), (met|MISSED)$")
@@ -231,7 +233,73 @@ def supply_budget(core_run, values):
     return sensitivity * 100, alone, equal, snr
 
 
-def write(run, core_run, label, check_log, blocks_label=None):
+def routed_area(run):
+    """(cell area in um2, utilization in %) of the routed counter, from the flow bench's log."""
+    log = run / "spec/flow/tt/command.log"
+    if not log.is_file():
+        raise DatasheetError(f"{log} is missing; the flow bench did not run")
+    try:
+        return flow.read_area_line(log.read_text(errors="replace"))
+    except flow.FlowError as error:
+        raise DatasheetError(f"{log}: {error}") from None
+
+
+def block_parameters(run, corner):
+    """The model's parameters at corner, fitted from the snr bench's block runs in run."""
+    blocks = run / f"spec/snr/{corner}/blocks"
+    logs = [blocks / "sweep/run.log", blocks / "noise/run.log"]
+    if missing := [str(path) for path in logs if not path.is_file()]:
+        raise DatasheetError(f"missing {', '.join(missing)}; the snr bench did not run at {corner}")
+    sweep, noise = (path.read_text(errors="replace") for path in logs)
+    try:
+        points, shapes = model.sweep_figures(sweep)
+        return model.fit(corner, points, shapes, model.noise_figures(noise))
+    except model.ModelError as error:
+        raise DatasheetError(f"{blocks}: {error}") from None
+
+
+def long_window(run, folder=LONG_WINDOW):
+    """(channel count, model count) of the 1024-clock window at tt and 0.25 V.
+
+    The channel's count comes from the run of make channel in folder, refused as its post
+    refuses it. The model's is its first window in the same mode, from the snr bench's block
+    runs at the same corner in run."""
+    path = folder / f"channel_{LONG_INPUT:g}.txt"
+    vdd = spice.corner(LONG_CORNER)["vdd"]
+    channel = counts.checked_count(counts.read_wrdata(path, posts.WAVES), vdd, LONG_SETTING)
+    clocks = counts.window_clocks(LONG_SETTING)
+    try:
+        _, record, _ = model.simulate(block_parameters(run, LONG_CORNER), run.parent / "datasheet_long_window",
+                                      clocks + 16, middle=LONG_INPUT, window=LONG_SETTING, sd=False)
+        modelled = int(spectrum.read_counts(record, 1, full=clocks)[0])
+    except (model.ModelError, spectrum.SpectrumError) as error:
+        raise DatasheetError(f"the model's long window: {error}") from None
+    return channel, modelled
+
+
+def resolution_tables(table=resolution.TABLE):
+    """The resolution table of each mode at every corner, the run that made it, and the plot."""
+    try:
+        rows = resolution.read_table(table)
+        resolution.plot(DOC / "resolution.png", table)
+    except resolution.ResolutionError as error:
+        raise DatasheetError(str(error)) from None
+    listing = table.with_suffix(".txt")
+    if not listing.is_file():
+        raise DatasheetError(f"{listing} is missing; run make resolution")
+    label = listing.read_text().splitlines()[0].removeprefix("Resolution of each window mode, ")
+    lines = ["| Corner | WINDOW | Clocks | Reading rate | Gain | Resolution | At the input | Quantization alone | At the input |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        rate = model.CLOCK_HZ / row["clocks"]
+        lines.append(f"| {row['corner']} | {row['window']:.0f} | {row['clocks']:.0f} | {rate:.4g} Hz | "
+                     f"{row['gain_counts_per_v']:.1f} counts/V | {row['rms_counts']:.3f} counts rms | {row['rms_uv']:.1f} uV rms | "
+                     f"{row['quantization_counts']:.3f} counts rms | {row['quantization_uv']:.1f} uV rms |")
+    return "\n".join(lines), label
+
+
+def write(run, core_run, label, check_log, blocks_label=None, long_folder=LONG_WINDOW,
+          long_label="a run of make channel CORNER=tt VIN=0.25 WINDOW=1", resolution_table=resolution.TABLE):
     values = read_values(run) + read_values(core_run)
     corners = [corner["name"] for corner in tomllib.loads(LIMITS.read_text())["corner"]]
     modelled = next(row for row in locked_rows() if row["name"] == "model_snr").get("corners", corners)
@@ -246,13 +314,17 @@ def write(run, core_run, label, check_log, blocks_label=None):
     if power is None and ("supply_power", "tt") in found:
         power = found[("supply_power", "tt")][0]
     power_text = f"{power:.1f} uW at tt and 0.4 V, logic included" if power is not None else "no figure in this run"
+    area, utilization = routed_area(run)
+    channel_count, model_count = long_window(run, long_folder)
+    modes, modes_label = resolution_tables(resolution_table)
     text = TEMPLATE.format(
         label=label,
         results=results_table(values, found, corners, signoff_items(run), slack_corners(run)), power=power_text,
         sensitivity=sensitivity, alone=alone * 1e3, equal=(equal or float("nan")) * 1e3,
         snr=snr if snr is not None else float("nan"), sndr=sndr if sndr is not None else float("nan"),
         count_snr=counted, noise_table=noise_table(run, values, modelled),
-        layout_table=layout_table(run.parent), blocks_label=blocks_label or label)
+        layout_table=layout_table(run.parent), blocks_label=blocks_label or label, area=area, utilization=utilization,
+        channel_count=channel_count, model_count=model_count, long_label=long_label, modes=modes, modes_label=modes_label)
     (DOC / "datasheet.md").write_text(text)
     print(f"datasheet: wrote {(DOC / 'datasheet.md').relative_to(ROOT)} and its plots from {run}", flush=True)
 
@@ -341,6 +413,22 @@ The table gives the worst figure of each row of the specification over the corne
 
 {results}
 
+## Window modes
+
+WINDOW sets the trade between reading rate and resolution. A pH reading changes over seconds, so the system can take a long window where it needs a fine reading and the 256-clock window where it needs a fast one. A count holds at most one SD bit a clock, so COUNT[14:0] never wraps, even for an input beyond 0.4 V.
+
+The table gives the model's resolution in each mode at every corner, from {modes_label}. Resolution is the rms of the window count about its own mean, pooled over 16 constant inputs near 0.25 V whose fractional counts step evenly across one count, with 64 windows at each after the first window, which starts with the ring at rest. It is given in counts and at the input, through the window's gain at those inputs. The quantization part alone comes from the same runs with the noise off. The control-current noise of the model is S(f) = S_w + K / f, fitted to the .noise densities of the ring-sink replica at 4 Hz and 1 kHz with the ring held. Below 4 Hz that shape is an extrapolation of the fit, and the longest windows depend on it most, so their figures are estimates.
+
+{modes}
+
+![Resolution against window length](resolution.png)
+
+`make channel CORNER=tt VIN=0.25 WINDOW=1` ran one 1024-clock window of the whole channel on transistors, with the step-limited PSP build on the extracted chain, in {long_label}. It counted {channel_count}, equal to the ones of SD and to the FM edges that those bits cover, with LENGTH 1. The model at tt, from the snr bench's block runs in {label}, counts {model_count} in its first 1024-clock window at the same input.
+
+## Logic
+
+The decimation counter is the only logic. It is mapped to the kit's standard cells and routed by the stock OpenROAD flow with no violation, and it takes {area:.0f} um2 of cells at {utilization:.0f}% utilization, in {label}. Its slack rows are in the performance table.
+
 ## Transfer
 
 ![Oscillator frequency against input](transfer.png)
@@ -407,12 +495,17 @@ def main(argv=None):
     parser.add_argument("--label", default=None, help="how the datasheet names the run")
     parser.add_argument("--core-run", type=Path, default=ROOT / "build/signoff/kevco_core", help="signoff's out folder of kevco_core.toml")
     parser.add_argument("--check-log", type=Path, default=ROOT / "build/channel-check.log")
+    parser.add_argument("--long-window", type=Path, default=LONG_WINDOW, help="run folder of make channel WINDOW=1 at tt, 0.25 V")
+    parser.add_argument("--long-label", default="a run of make channel CORNER=tt VIN=0.25 WINDOW=1",
+                        help="how the datasheet names the run of the 1024-clock window")
+    parser.add_argument("--resolution", type=Path, default=resolution.TABLE, help="table of make resolution")
     args = parser.parse_args(argv)
     label = args.label or f"the signoff run in {args.run}"
     try:
-        write(args.run, args.core_run, label, args.check_log)
+        write(args.run, args.core_run, label, args.check_log, long_folder=args.long_window,
+              long_label=args.long_label, resolution_table=args.resolution)
     except (DatasheetError, posts.PostError, linefit.FitError, spectrum.SpectrumError, counts.WaveformError,
-            OSError) as error:
+            spice.SpiceError, OSError) as error:
         print(f"error: datasheet: {error}", file=sys.stderr)
         return 1
     return 0

@@ -104,3 +104,33 @@ def test_layout_table_refuses_a_missing_report(tmp_path):
     (tmp_path / "kevco_vi/report.json").unlink()
     with pytest.raises(datasheet.DatasheetError, match="kevco_vi"):
         datasheet.layout_table(tmp_path)
+
+
+def test_routed_area_from_the_flow_log(tmp_path):
+    log = tmp_path / "spec/flow/tt/command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("flow: worst setup slack 798.1808 ns\nflow: design area 4754 um2 (39% utilization)\nsetup_slack_ns = 798.1808\n")
+    assert datasheet.routed_area(tmp_path) == (4754.0, 39.0)
+
+
+def test_routed_area_without_its_line_fails(tmp_path):
+    log = tmp_path / "spec/flow/tt/command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("flow: worst setup slack 798.1808 ns\n")
+    with pytest.raises(datasheet.DatasheetError, match="design area"):
+        datasheet.routed_area(tmp_path)
+
+
+def test_long_window_without_the_channel_run_fails(tmp_path):
+    with pytest.raises(datasheet.counts.WaveformError, match="missing"):
+        datasheet.long_window(tmp_path / "run", tmp_path / "channel")
+
+
+def test_block_parameters_without_the_snr_runs_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="snr bench did not run at tt"):
+        datasheet.block_parameters(tmp_path, "tt")
+
+
+def test_resolution_tables_without_the_table_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="make resolution"):
+        datasheet.resolution_tables(tmp_path / "resolution.csv")

@@ -98,7 +98,7 @@ make channel CORNER=tt VIN=0.25   # the whole channel on transistors, one 256-cl
 make test                         # builds everything, runs pytest
 ```
 
-`make channel` takes one of the corners tt, ss_cold, ff_hot, ss_cold_bcs and ff_hot_wcs, and an input from 0 to 0.5 V. It prints the count, which its post checks against the ones of SD and against the FM edges that those SD bits cover. A window took 8.8 to 15.2 CPU-minutes with the step-limited build in the CI rehearsal at commit 730b638 (the cost table, section Drawn chain), beside the other runs of CI. The other targets are listed below.
+`make channel` takes one of the corners tt, ss_cold, ff_hot, ss_cold_bcs and ff_hot_wcs, an input from 0 to 0.5 V, and a window setting WINDOW from 0 (256 clocks, the default) to 3 (16384 clocks). It prints the count, which its post checks against the ones of SD and against the FM edges that those SD bits cover. A window took 8.8 to 15.2 CPU-minutes with the step-limited build in the CI rehearsal at commit 730b638 (the cost table, section Drawn chain), beside the other runs of CI. The other targets are listed below.
 
 | Target | What it does |
 |---|---|
