@@ -286,7 +286,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.mode == "plot":
-            plot()
+            named = LISTING.read_text().splitlines()[0].split(", ", 1)[-1] if LISTING.is_file() else "run unnamed"
+            plot(title=f"Model resolution at the input, {named}")
             report(f"plot in {PICTURE.relative_to(spice.ROOT)}")
             return 0
         if args.corner and (unknown := sorted(set(args.corner) - set(corners()))):

@@ -10,14 +10,15 @@ from kevco import model, noise
 WHITE_DENSITY = 2.08e-12
 FLICKER_K = 1.67e-20
 EDGES = (0.03, 0.1, 0.3, 1.0, 3.0, 10.0, 30.0, 100.0, 300.0, 1000.0)
-STEPS = 1 << 18
 
-# Step, sections left out from the top and the bands that the run covers. A coarse run keeps
-# the sections whose corners lie below a twentieth of its sample rate.
+# Step, sections left out from the top, steps and the bands that the run covers. A coarse run
+# keeps the sections whose corners lie below a twentieth of its sample rate. The run at 1 us
+# is four times longer, because its only band is its lowest, whose estimate scatters by about
+# 0.4 dB rms over seeds at 2^18 steps.
 RUNS = (
-    (1e-2, 7, EDGES[0:5]),
-    (1e-4, 3, EDGES[4:9]),
-    (1e-6, 0, EDGES[8:10]),
+    (1e-2, 7, 1 << 18, EDGES[0:5]),
+    (1e-4, 3, 1 << 18, EDGES[4:9]),
+    (1e-6, 0, 1 << 20, EDGES[8:10]),
 )
 
 
@@ -25,21 +26,22 @@ def fit_density(frequency):
     return WHITE_DENSITY ** 2 + FLICKER_K / frequency
 
 
-@pytest.mark.parametrize("step, left_out, edges", RUNS)
-def test_source_follows_the_fit_from_0_03_hz_to_1_khz(tmp_path, step, left_out, edges):
+@pytest.mark.parametrize("step, left_out, steps, edges", RUNS)
+def test_source_follows_the_fit_from_0_03_hz_to_1_khz(tmp_path, step, left_out, steps, edges):
     """The SV source follows S_w + K / f within 1 dB in bands from 0.03 Hz to 1 kHz.
 
     kevco_control_noise, the module that the model instantiates, runs alone in kevco_noise_bench
-    for 2^18 steps at each of three steps, with S_w and K near the fit at tt: 10 ms for the bands
-    from 0.03 Hz to 3 Hz, 100 us from 3 Hz to 300 Hz, and the model's own 1 us from 300 Hz to
-    1 kHz. The 10 ms and 100 us runs leave out the 7 and 3 highest sections, and their share in
-    those bands is computed from the corners and variances that the bench lists, as continuous
-    first-order sections, and added to what was measured. So below 300 Hz those sections are
-    computed, not run. Each band's mean Welch density, with that share, must lie within 1 dB
-    of the fit's mean over the same bins. The model's own draws at its clock edges are not
-    part of this test."""
-    print(f"running the noise source at a step of {step:g} s for {STEPS} steps, {left_out} sections left out")
-    samples, sections = noise.record(tmp_path, WHITE_DENSITY, FLICKER_K, step, STEPS, left_out)
+    at three steps, with S_w and K near the fit at tt: 10 ms for 2^18 steps for the bands from
+    0.03 Hz to 3 Hz, 100 us for 2^18 steps from 3 Hz to 300 Hz, and the model's own 1 us for
+    2^20 steps from 300 Hz to 1 kHz, with all 13 sections. The 10 ms run leaves out the 7
+    sections from 10 Hz up and the 100 us run the 3 from 1 kHz up. Their share in those bands
+    is computed from the corners and variances that the bench lists, as continuous first-order
+    sections, and added to what was measured, so below 300 Hz those sections are computed,
+    not run. Each band's mean Welch density, with that share, must lie within 1 dB of the fit's
+    mean over the same bins. The model's own draws at its clock edges are not part of this
+    test."""
+    print(f"running the noise source at a step of {step:g} s for {steps} steps, {left_out} sections left out")
+    samples, sections = noise.record(tmp_path, WHITE_DENSITY, FLICKER_K, step, steps, left_out)
     assert len(sections) == 13 and [section.kept for section in sections].count(False) == left_out
     for frequency, measured in noise.band_densities(samples, step, edges):
         expected = float(np.mean(fit_density(frequency)))

@@ -106,6 +106,7 @@ make test                         # builds everything, runs pytest
 | `make layout-png` | redraws doc/layout_CELL.png of each block from its GDS |
 | `make channel-check` | the runs of every 'tool:' row of `signoff/pending` at the corners of its locked row (channel windows, the power deck, or the agreement runs and the model's block runs, whose first-window counts must then agree with the channel's within one count), held to that row's limit, and in every case a window after a 1 us reset pulse at ss_cold and 0.1 V, which must count as the ss_cold window from rest at 0.1 V does. All runs use the step-limited model and the extracted chain. It fails on a 'tool:' row that it has no runs for. |
 | `make sndr FIN=100` | block runs at tt on the extracted chain, then the real-number model with a full-span sine at FIN (under 1 kHz); prints snr_db and sndr_db and writes build/sndr/fin_FIN/sndr_FIN.png |
+| `make resolution` | block runs at the five corners on the extracted chain, then the real-number model at 16 constant inputs near 0.25 V in each window mode, 64 windows an input after the first; prints the rms count about each input's mean and the rms at the input beside the quantization part alone, and writes build/resolution/resolution.csv, from which `python -m kevco.resolution plot` draws doc/resolution.png; `JOBS` sets the runs at a time (default 3) |
 | `make datasheet` | writes doc/datasheet.md and its plots from signoff's last run of kevco.toml (build/signoff/kevco) and the log of `make channel-check`; `RUN="..."` names the run in the text |
 | `make tables` | the gm/ID tables in tables/, which every device in circuits/ is sized from |
 
