@@ -1,7 +1,56 @@
 Simulation cost
 ===============
 
-The drawn chain was measured on a virtual machine whose CPU ``lscpu`` names "Intel(R) Xeon(R) Processor @ 2.00GHz", with 8 cores, one thread a core, 35.8 MiB of L3 cache and 23 GiB of memory, on 2026-12-20. The sections after it were measured earlier that day on another machine, which they name. Machines of this workplace differ by about two times in CPU time for the same run, so compare the figures as ratios, each against its own reference on its own machine.
+The window modes and the drawn chain were measured on a virtual machine whose CPU ``lscpu`` names "Intel(R) Xeon(R) Processor @ 2.00GHz", with 8 cores, one thread a core, 35.8 MiB of L3 cache and 23 GiB of memory, the window modes on 2026-12-21 and the drawn chain on 2026-12-20. The sections after them were measured earlier on another machine, which they name. Machines of this workplace differ by about two times in CPU time for the same run, so compare the figures as ratios, each against its own reference on its own machine.
+
+Window modes
+------------
+
+Each CI run is ``.ci/run`` on a clean clone beside a copy of shared/, with an empty HOME, CI=true and TERM unset, timed by ``/usr/bin/time -v``, one after the other on this machine. Before is commit 72cd692, the last landing, with the 256-clock counter. After is commit af407b1, with the window modes, the model's flicker noise and the wider counter in the power deck. After ran first. Its last 4 minutes, while kevco.toml ran its planted faults, overlapped the first 4 minutes of before, and a few single-threaded runs of a few CPU-seconds each (the datasheet's model window and its plots) ran beside before. Otherwise each had the machine to itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Before (72cd692)
+     - After (af407b1)
+     - After against before
+   * - Wall time
+     - 62.2 min
+     - 70.6 min
+     - 113.5%
+   * - CPU time of the whole run
+     - 378.0 CPU-min (22,531.8 s user, 146.4 s system)
+     - 402.5 CPU-min (23,998.4 s user, 151.1 s system)
+     - 106.5%
+   * - ``make test`` (builds and pytest)
+     - 3.2 CPU-min
+     - 4.4 CPU-min, with the noise source's runs at three steps and the d_cosim port-order test
+     -
+   * - ``make channel-check``
+     - 121.5 CPU-min in 11 runs, standing in for four 'tool:' rows, with the power deck
+     - 103.9 CPU-min in 10 runs, standing in for three 'tool:' rows, without the power deck
+     -
+   * - signoff/kevco.toml
+     - 231.4 CPU-min, with its tt and ss_cold channel runs, its power deck and its ss_cold agreement run stopped by the kit's model
+     - 271.5 CPU-min, with its power deck through with the kit's model, and its tt and ss_cold channel runs and its ss_cold agreement run stopped
+     -
+   * - signoff/kevco_core.toml
+     - 17.9 CPU-min
+     - 19.6 CPU-min
+     -
+   * - signoff/kevco_bias.toml, kevco_opamp.toml and kevco_vi.toml
+     - 4.0 CPU-min together
+     - 3.0 CPU-min together
+     -
+
+The window modes stay within the bound of a 10% rise in CPU time. Both runs ended with exit code 0, with kevco.toml SIGNOFF OPEN and the four block configurations SIGNOFF PASS. The wall time rose more than the CPU time, because kevco.toml, the part that ends last, now holds the whole power deck with the kit's model, which ``make channel-check`` ran beside it before, and kevco.toml's 40 more CPU-minutes over its 5 jobs come to about 8 minutes. Each part's figure moves by up to a sixth with the load beside it, so compare the whole run's figure.
+
+The power deck holds the mapped counter on transistors, which grew from 30 flip-flops and 117 cells to 51 and 203. Run side by side with the step-limited build on the extracted chain, both decks started together beside other work, the deck of 72cd692 took 1425.3 CPU-s and gave 14.06 uW, and the deck of af407b1 took 2553.4 CPU-s (1.79 times) and gave 14.67 uW. The review of the plan expected about two thirds more. With the wider counter signoff's own power deck goes through with the kit's model, where it stopped at 16.5 us before, so the deck now runs once in CI at its whole cost, in kevco.toml, and ``make channel-check`` no longer runs it.
+
+The 1024-clock window of ``make channel CORNER=tt VIN=0.25 WINDOW=1`` took 3082.6 CPU-s with the step-limited build, about four times a 256-clock tt window (the tt windows of the rehearsal after took 668.5 to 1040.5 CPU-s). It is a make target and not part of CI. ``make resolution`` took 112 CPU-minutes and 38.1 minutes on 3 cores at commit 75cc31e, of which the block runs took 11.7.
+
+On 2 cores of this machine the run after would need at least 402.5 / 2 = 201 minutes, over CI's limit of 120, as the run before already did. CI runs on the submitting session's machine, which had 8 cores here.
 
 Drawn chain
 -----------

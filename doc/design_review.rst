@@ -178,7 +178,11 @@ The plan of KEVCO was read by reviewers who had no part in it, and each finding 
    * - The wider counter was not priced in the power deck, which runs the mapped logic on transistors: the counter grows from 30 to about 52 flip-flops.
      - Major
      - The mapped counter has 51 flip-flops and 203 cells, against 30 and 117. Its power deck was measured against the one before on the same machine, side by side, before the counter landed.
-     - The cost table, section Window modes: the power deck with the step-limited build took 2553.4 CPU-s against 1425.3 (1.79 times), and supply_power gave 14.67 uW against 14.06 uW.
+     - The cost table, section Window modes: the power deck with the step-limited build took 2553.4 CPU-s against 1425.3 (1.79 times), side by side, and supply_power gave 14.67 uW against 14.06 uW. signoff's own power deck now runs through with the kit's model, and the whole CI run took 402.5 CPU-minutes against 378.0 before (106.5%) on the same machine.
+   * - The resolution figure would have measured where the input falls: at a constant input the counts take only the two values next to 2 f T, with rms sqrt(p (1 - p)) for a fractional count p, 0.46 count at 0.25 V and about 0.05 count 1 mV higher at WINDOW = 0.
+     - Minor
+     - ``make resolution`` pools the rms of each mode over 16 constant inputs whose expected counts step by 1/16 count across one count, with 64 windows at each after the first, at every corner, and gives the quantization part of the same runs with the noise off beside it. The model's noise follows the flicker shape of the .noise fit, S(f) = S_w + K / f, so that the long windows see the low-frequency noise.
+     - ``tests/test_resolution.py`` (the pooled rms of two inputs in either order, counts of two values that give sqrt(p (1 - p)), the 16 inputs stepping the expected count by a sixteenth, a short or garbled count file failing), ``tests/test_model.py`` and ``tests/test_noise.py`` (a known fit gives back S_w and K, a fit that misses the band total by over 1 dB or a garbled density line fails, and the noise source follows the fit within 1 dB from 0.03 Hz to 1 kHz in runs at three steps). ``make resolution`` at commit 75cc31e, whose table is in the datasheet: 0.403 to 0.414 count at WINDOW = 0 and 1, against 0.409 to 0.411 for quantization alone, and 49 to 56 uV rms at the input at WINDOW = 3.
    * - Each half of the op-amp loop would have run its partner with no load: a drawn block loses its estimated wire loads, and each loop configuration ran the other half as its schematic, so the loop's phase margin at the cross corners was never judged with real loads on GATE, SRC and DRN.
      - Minor
      - The bias reference, the op-amp and the V-I converter are drawn, and their schematics carry no estimated wire loads. kevco_opamp.toml and kevco_vi.toml read the other half of the loop, the bias reference and the core from the merged extractions that ``make layout`` writes, ahead of the deck, so ngspice keeps those in place of the deck's schematics. kevco.toml names the layouts of all four blocks, so every row of the channel runs on the extracted chain.
