@@ -144,9 +144,9 @@ CI runs `.ci/run`, which installs the Debian packages of the plain commands that
 | circuits/ | one subcircuit a file, and kevco_channel |
 | benches/ | ngspice decks and their fixtures |
 | rtl/ | kevco_decimator and its d_cosim wrapper |
-| model/ | the real-number channel model, its bench, the counter's self-checking testbench and its Icarus reset test |
+| model/ | the real-number channel model with its control-noise source, its bench, the noise source's own bench, the counter's self-checking testbench and its Icarus reset test |
 | flow/ | the stock OpenROAD flow's configuration and constraints for kevco_decimator |
-| kevco/ | Python: tables, line fit, count extraction, settling time, spectrum, bench posts, tool runs under CPU and wall-time limits, ngspice runs with the step-limited model, the model's block runs, the snr, agreement, logic and flow benches, channel-check, datasheet, netlist writer |
+| kevco/ | Python: tables, line fit, count extraction, settling time, spectrum, bench posts, tool runs under CPU and wall-time limits, ngspice runs with the step-limited model, the model's block runs, the noise source's runs, the snr, agreement, logic and flow benches, the resolution of the window modes, channel-check, datasheet, netlist writer |
 | layout/ | the drawing primitives (drawing.py), one gdstk script for each drawn block, the Magic script of the LEF views and the picture script |
 | patches/ | the step-limiting patch of the kit's PSP source |
 | tables/ | gm/ID tables and their plots, written by `make tables` |
