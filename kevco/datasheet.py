@@ -252,8 +252,7 @@ def block_parameters(run, corner):
         raise DatasheetError(f"missing {', '.join(missing)}; the snr bench did not run at {corner}")
     sweep, noise = (path.read_text(errors="replace") for path in logs)
     try:
-        points, shapes = model.sweep_figures(sweep)
-        return model.fit(corner, points, shapes, model.noise_figures(noise))
+        return model.fit_logs(corner, sweep, noise)
     except model.ModelError as error:
         raise DatasheetError(f"{blocks}: {error}") from None
 
@@ -271,8 +270,8 @@ def long_window(run, folder=LONG_WINDOW):
     try:
         _, record, _ = model.simulate(block_parameters(run, LONG_CORNER), run.parent / "datasheet_long_window",
                                       clocks + 16, middle=LONG_INPUT, window=LONG_SETTING, sd=False)
-        modelled = int(spectrum.read_counts(record, 1, full=clocks)[0])
-    except (model.ModelError, spectrum.SpectrumError) as error:
+        modelled = model.first_count(record, clocks)
+    except model.ModelError as error:
         raise DatasheetError(f"the model's long window: {error}") from None
     return channel, modelled
 

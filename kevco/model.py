@@ -179,10 +179,15 @@ def block_runs(corner, folder, cells=(), given=None, model="kit"):
                       init=["set model_sweep"], cells=cells, given=given)
     noise = spice.run(NOISE, corner, folder / "noise", model, None, (), NOISE_CPU_MINUTES * 60,
                       init=init, cells=cells, given=given)
-    points, shapes = sweep_figures(sweep.log)
-    parameters = fit(corner, points, shapes, noise_figures(noise.log))
+    parameters = fit_logs(corner, sweep.log, noise.log)
     print(parameters.describe(), flush=True)
     return parameters
+
+
+def fit_logs(corner, sweep_log, noise_log):
+    """The model's parameters at corner from the texts of an osc_sweep and a control_noise log."""
+    points, shapes = sweep_figures(sweep_log)
+    return fit(corner, points, shapes, noise_figures(noise_log))
 
 
 def signoff_block_runs():
@@ -257,10 +262,12 @@ def fm_periods(text, where, least_periods=LEAST_MODEL_PERIODS):
     return periods / seconds
 
 
-def first_count(path):
-    """COUNT of the first window in a model bench count file, read as the snr bench reads it."""
+def first_count(path, full=spectrum.FULL_COUNT):
+    """COUNT of the first window in a model bench count file, read as the snr bench reads it.
+
+    full is the window's length in clocks, the largest count it can hold."""
     try:
-        return int(spectrum.read_counts(path, 1)[0])
+        return int(spectrum.read_counts(path, 1, full)[0])
     except spectrum.SpectrumError as error:
         raise ModelError(str(error)) from None
 
