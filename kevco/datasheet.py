@@ -25,6 +25,19 @@ LONG_WINDOW = ROOT / "build/channel/tt_0.25_window1"
 LONG_SETTING, LONG_INPUT, LONG_CORNER = 1, 0.25, "tt"
 MODEL_ROWS = ("model_snr", "model_sndr_stretch", "model_agreement_tt", "model_agreement_ss_cold", "model_agreement_ff_hot")
 LOGIC_ROWS = ("logic_bench", "logic_reset", "flow_setup_slack", "flow_hold_slack", "flow_route_violations")
+# One count is one oscillator edge, so the 256-clock count is 2 f (256 us)
+COUNT_SECONDS = 2 * 256 / model.CLOCK_HZ
+SPAN_VOLTS = posts.SWEEP_INPUTS[-1] - posts.SWEEP_INPUTS[0]
+PH_VOLTS = 0.059
+CALIBRATION_TEMP = 27.0
+SUPPLY_STEP = 0.01
+PLOT_SIZE = (6, 4)
+CORNER_COLOURS = ("tab:blue", "tab:green", "tab:red", "tab:purple", "tab:brown")
+SUPPLY_STYLES = ("-", "--")
+TEMP_MARKERS = ("v", "^")
+# The model's long window runs in this clone's build, because the run being read may belong to
+# another tree and must not be written to
+MODEL_SCRATCH = ROOT / "build/datasheet"
 STAND_IN = re.compile(r"^channel-check: (\w+) at (\w+): ([-+0-9.eE]+) (.+?) \((at (?:most|least) [-+0-9.eE]+)\), (met|MISSED)$")
 
 
@@ -137,13 +150,157 @@ def results_table(values, stand_ins, corners, open_items=None, places=None):
     return "\n".join(lines)
 
 
-def sweep_points(run, corner):
-    log = run / f"spec/snr/{corner}/blocks/sweep/run.log"
-    if not log.is_file():
-        raise DatasheetError(f"{log} is missing; the snr bench did not run at {corner}")
-    points = posts.tagged_points(log.read_text(errors="replace"), "osc_point")
-    inputs = sorted(points)
-    return np.array(inputs), np.array([points[vin] for vin in inputs])
+def locked(name):
+    return next(row for row in locked_rows() if row["name"] == name)
+
+
+def sweep_ends(run):
+    """{(corner, vdd, temp): (inputs, frequencies)} of osc_sweep at every corner and supply and temperature end."""
+    spec = locked("osc_linearity")
+    corners = spec.get("corners", [corner["name"] for corner in tomllib.loads(LIMITS.read_text())["corner"]])
+    inputs = np.array(posts.SWEEP_INPUTS)
+    ends = {}
+    for corner in corners:
+        for vdd in spec["at"]["vdd"]:
+            for temp in spec["at"]["temp"]:
+                log = run / f"spec/osc_sweep/{corner}_temp_{float(temp)}_vdd_{float(vdd)}/run.log"
+                if not log.is_file():
+                    raise DatasheetError(f"{log} is missing; osc_sweep did not run at {end_name(corner, vdd, temp)}")
+                try:
+                    points = posts.tagged_points(log.read_text(errors="replace"), "osc_point")
+                except posts.PostError as error:
+                    raise DatasheetError(f"{log}: {error}") from None
+                if missing := [vin for vin in inputs if round(vin, 6) not in points]:
+                    raise DatasheetError(f"{log} gives {len(points)} points, none at {', '.join(f'{vin:g} V' for vin in missing)}")
+                ends[corner, float(vdd), float(temp)] = (inputs, np.array([points[round(vin, 6)] for vin in inputs]))
+    return ends
+
+
+def end_name(corner, vdd=None, temp=None):
+    parts = [corner]
+    if vdd is not None:
+        parts.append(f"{vdd:g} V")
+    if temp is not None:
+        parts.append(f"{temp:g} C")
+    return ", ".join(parts)
+
+
+def transfer_figures(ends):
+    """{end: figures} of the 256-clock count: gain, count at the lowest input, span, and bow from either line."""
+    figures = {}
+    for end, (inputs, frequencies) in ends.items():
+        counted = COUNT_SECONDS * frequencies
+        endpoint_line = np.interp(inputs, inputs[[0, -1]], counted[[0, -1]])
+        figures[end] = {
+            "gain": float(np.polyfit(inputs, counted, 1)[0]),
+            "count_low": float(counted[0]),
+            "span": float(counted[-1] - counted[0]),
+            "lin_pct": linefit.best_fit_deviation_pct(inputs, frequencies),
+            "endpoint_bow": float(np.max(np.abs(counted - endpoint_line))),
+        }
+    return figures
+
+
+def worst_linearity(figures):
+    return max(figures, key=lambda end: figures[end]["lin_pct"])
+
+
+def end_values(figures, position):
+    """The lowest and highest supply (position 1) or temperature (position 2) of the ends."""
+    found = sorted({end[position] for end in figures})
+    return found[0], found[-1]
+
+
+def temperature_coefficients(figures):
+    """{(corner, vdd): ppm/K} of the gain between the temperature ends, on the mean of its two values."""
+    cold, hot = end_values(figures, 2)
+    found = {}
+    for corner, vdd, _ in figures:
+        low, high = figures[corner, vdd, cold]["gain"], figures[corner, vdd, hot]["gain"]
+        found[corner, vdd] = (high - low) / ((high + low) / 2 * (hot - cold)) * 1e6
+    return found
+
+
+def supply_sensitivities(figures):
+    """{(corner, temp): %/V} of the gain between the supply ends, on the mean of its two values."""
+    lowest, highest = end_values(figures, 1)
+    found = {}
+    for corner, _, temp in figures:
+        low, high = figures[corner, lowest, temp]["gain"], figures[corner, highest, temp]["gain"]
+        found[corner, temp] = (high - low) / ((high + low) / 2 * (highest - lowest)) * 100
+    return found
+
+
+def worst_residue(name, candidates):
+    """(name, where, counts, pH) of the candidate {where: (counts, gain)} that is largest in pH."""
+    where, (residue, gain) = max(candidates.items(), key=lambda item: abs(item[1][0] / item[1][1]))
+    return name, where, residue, residue / (gain * PH_VOLTS)
+
+
+def calibration_residues(figures):
+    """What a two-point calibration at 27 C and the channel's own supply leaves, at its worst end."""
+    coefficients, sensitivities = temperature_coefficients(figures), supply_sensitivities(figures)
+    cold, hot = end_values(figures, 2)
+    lowest, highest = end_values(figures, 1)
+    low_input = f"{posts.SWEEP_INPUTS[0]:g} V"
+    rows = []
+
+    # Take the bow of each end from either line
+    rows.append(worst_residue("Bow from the best-fit line", {
+        end_name(*end): (figure["lin_pct"] / 100 * figure["span"], figure["gain"]) for end, figure in figures.items()}))
+    rows.append(worst_residue(f"Bow from the line through {low_input} and {posts.SWEEP_INPUTS[-1]:g} V", {
+        end_name(*end): (figure["endpoint_bow"], figure["gain"]) for end, figure in figures.items()}))
+
+    # Move from 27 C to each temperature end, taking both as linear in temperature
+    for target in (hot, cold):
+        step = target - CALIBRATION_TEMP
+        gains, lows = {}, {}
+        for (corner, vdd), coefficient in coefficients.items():
+            colder, hotter = figures[corner, vdd, cold], figures[corner, vdd, hot]
+            gain = (colder["gain"] + hotter["gain"]) / 2
+            gains[end_name(corner, vdd)] = (coefficient * 1e-6 * step * gain * SPAN_VOLTS, gain)
+            lows[end_name(corner, vdd)] = ((hotter["count_low"] - colder["count_low"]) / (hot - cold) * step, gain)
+        rows.append(worst_residue(f"Gain across the span, {CALIBRATION_TEMP:g} to {target:g} C", gains))
+        rows.append(worst_residue(f"Count at {low_input}, {CALIBRATION_TEMP:g} to {target:g} C", lows))
+
+    # Step the supply at each temperature end
+    gains, lows = {}, {}
+    for (corner, temp), sensitivity in sensitivities.items():
+        low, high = figures[corner, lowest, temp], figures[corner, highest, temp]
+        gain = (low["gain"] + high["gain"]) / 2
+        gains[end_name(corner, temp=temp)] = (sensitivity / 100 * SUPPLY_STEP * gain * SPAN_VOLTS, gain)
+        lows[end_name(corner, temp=temp)] = ((high["count_low"] - low["count_low"]) / (highest - lowest) * SUPPLY_STEP, gain)
+    step = f"{SUPPLY_STEP * 1e3:g} mV more supply"
+    rows.append(worst_residue(f"Gain across the span, {step}", gains))
+    rows.append(worst_residue(f"Count at {low_input}, {step}", lows))
+    return rows
+
+
+def gain_table(figures):
+    lines = ["| Corner | Supply | Temperature | Gain | Count at 0.1 V | Span | Deviation from the best-fit line |",
+             "|---|---|---|---|---|---|---|"]
+    for (corner, vdd, temp), figure in figures.items():
+        lines.append(f"| {corner} | {vdd:g} V | {temp:g} C | {figure['gain']:.1f} counts/V | {figure['count_low']:.2f} | "
+                     f"{figure['span']:.2f} counts | {figure['lin_pct']:.3f}% |")
+    return "\n".join(lines)
+
+
+def drift_table(figures):
+    coefficients, sensitivities = temperature_coefficients(figures), supply_sensitivities(figures)
+    vdds, temps = end_values(figures, 1), end_values(figures, 2)
+    heads = [f"Temperature coefficient at {vdd:g} V" for vdd in vdds] + [f"Supply sensitivity at {temp:g} C" for temp in temps]
+    lines = ["| Corner | " + " | ".join(heads) + " |", "|---" * (len(heads) + 1) + "|"]
+    for corner in dict.fromkeys(corner for corner, _, _ in figures):
+        cells = [f"{coefficients[corner, vdd]:.0f} ppm/K" for vdd in vdds] + [f"{sensitivities[corner, temp]:.1f} %/V" for temp in temps]
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def calibration_table(rows):
+    lines = ["| Residue | Worst at | Counts | pH |", "|---|---|---|---|"]
+    for name, where, residue, ph in rows:
+        lines.append(f"| {name} | {where} | {residue:.2f} | {ph:.3f} |")
+    return "\n".join(lines)
 
 
 def figure_axes(size=(6, 3.5)):
@@ -155,31 +312,76 @@ def figure_axes(size=(6, 3.5)):
     return figure, figure.add_subplot()
 
 
-def save(figure, axes, path, title, xlabel, ylabel):
+def save(figure, axes, path, title, xlabel, ylabel, legend=True):
     axes.set_title(title, fontsize=10)
     axes.set_xlabel(xlabel)
     axes.set_ylabel(ylabel)
     axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8)
+    if legend:
+        axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(path, format="png")
 
 
-def plot_transfer(run, corners):
-    figure, axes = figure_axes()
-    residue_figure, residue_axes = figure_axes()
-    for corner in corners:
-        inputs, frequencies = sweep_points(run, corner)
-        axes.plot(inputs, frequencies / 1e3, marker="o", markersize=3, label=corner)
+def end_legends(axes, corners, vdds, temps, location=None, extra=()):
+    """One legend of the corners' colours and one of the ends' line styles and markers, with extra handles.
+
+    Without a location both go in rows below the axes."""
+    from matplotlib.lines import Line2D
+
+    colours = [Line2D([], [], color=CORNER_COLOURS[index], linewidth=2, label=corner) for index, corner in enumerate(corners)]
+    styles = [Line2D([], [], color="black", linewidth=0.8, linestyle=SUPPLY_STYLES[vdd_index], marker=TEMP_MARKERS[temp_index],
+                     markersize=4, label=f"{vdd:g} V, {temp:g} C")
+              for vdd_index, vdd in enumerate(vdds) for temp_index, temp in enumerate(temps)]
+    if location:
+        axes.add_artist(axes.legend(handles=colours, fontsize=7, loc=location[0]))
+        axes.legend(handles=styles + list(extra), fontsize=7, loc=location[1])
+        return
+    axes.add_artist(axes.legend(handles=colours, fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.14),
+                                ncol=len(colours), frameon=False, handlelength=1.5, columnspacing=1.2))
+    axes.legend(handles=styles + list(extra), fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.22),
+                ncol=3, frameon=False, columnspacing=1.2)
+
+
+def plot_transfer(ends, figures):
+    """doc/transfer.png and doc/linearity.png from osc_sweep at every corner and end."""
+    corners = list(dict.fromkeys(corner for corner, _, _ in ends))
+    vdds = sorted({vdd for _, vdd, _ in ends})
+    temps = sorted({temp for _, _, temp in ends})
+    figure, axes = figure_axes(PLOT_SIZE)
+    residue_figure, residue_axes = figure_axes(PLOT_SIZE)
+
+    # Draw each end, coloured by corner
+    for (corner, vdd, temp), (inputs, frequencies) in ends.items():
+        style = {"color": CORNER_COLOURS[corners.index(corner)], "linestyle": SUPPLY_STYLES[vdds.index(vdd)],
+                 "marker": TEMP_MARKERS[temps.index(temp)], "markersize": 4, "linewidth": 0.8}
+        axes.plot(inputs, frequencies / 1e3, **style)
         slope, offset = np.polyfit(inputs, frequencies, 1)
         span = frequencies[-1] - frequencies[0]
-        residue_axes.plot(inputs, (frequencies - (slope * inputs + offset)) / span * 100, marker="o", markersize=3,
-                          label=f"{corner} ({linefit.best_fit_deviation_pct(inputs, frequencies):.3f}%)")
-    save(figure, axes, DOC / "transfer.png", "Oscillator frequency, extracted chain", "VIN (V)", "f (kHz)")
-    residue_axes.axhline(1.0, color="tab:red", linestyle="--", linewidth=0.8)
-    residue_axes.axhline(-1.0, color="tab:red", linestyle="--", linewidth=0.8)
-    save(residue_figure, residue_axes, DOC / "linearity.png", "Deviation from the best-fit line", "VIN (V)",
-         "% of span")
+        residue_axes.plot(inputs, (frequencies - (slope * inputs + offset)) / span * 100, **style)
+
+    # Add the count's scale and the legends to the transfer
+    counted = axes.secondary_yaxis("right", functions=(lambda khz: khz * 1e3 * COUNT_SECONDS, lambda count: count / COUNT_SECONDS / 1e3))
+    counted.set_ylabel("256-clock count")
+    end_legends(axes, corners, vdds, temps, ("upper left", "lower right"))
+    save(figure, axes, DOC / "transfer.png", "Oscillator frequency at every corner and end, extracted chain", "VIN (V)",
+         "f (kHz)", legend=False)
+
+    # Mark both linearity limits and name the worst end
+    from matplotlib.lines import Line2D
+
+    limits = []
+    for name, colour in (("osc_linearity", "black"), ("osc_linearity_stretch", "tab:orange")):
+        spec = locked(name)
+        for sign in (1, -1):
+            residue_axes.axhline(sign * spec["max"], color=colour, linestyle=":", linewidth=1.5)
+        limits.append(Line2D([], [], color=colour, linestyle=":", linewidth=1.5, label=f"{name}, {bound(spec)}%"))
+    worst_end = worst_linearity(figures)
+    residue_axes.set_ylim(-1.25 * locked("osc_linearity")["max"], 1.25 * locked("osc_linearity")["max"])
+    end_legends(residue_axes, corners, vdds, temps, extra=limits)
+    save(residue_figure, residue_axes, DOC / "linearity.png",
+         f"Deviation from the best-fit line, worst {figures[worst_end]['lin_pct']:.2f}% at {end_name(*worst_end)}", "VIN (V)",
+         "% of span", legend=False)
 
 
 def plot_spectrum(run):
@@ -268,7 +470,7 @@ def long_window(run, folder=LONG_WINDOW):
     channel = counts.checked_count(counts.read_wrdata(path, posts.WAVES), vdd, LONG_SETTING)
     clocks = counts.window_clocks(LONG_SETTING)
     try:
-        _, record, _ = model.simulate(block_parameters(run, LONG_CORNER), run.parent / "datasheet_long_window",
+        _, record, _ = model.simulate(block_parameters(run, LONG_CORNER), MODEL_SCRATCH / "long_window",
                                       clocks + 16, middle=LONG_INPUT, window=LONG_SETTING, sd=False)
         modelled = model.first_count(record, clocks)
     except model.ModelError as error:
@@ -302,7 +504,10 @@ def write(run, core_run, label, check_log, blocks_label=None, long_folder=LONG_W
     values = read_values(run) + read_values(core_run)
     corners = [corner["name"] for corner in tomllib.loads(LIMITS.read_text())["corner"]]
     modelled = next(row for row in locked_rows() if row["name"] == "model_snr").get("corners", corners)
-    plot_transfer(run, modelled)
+    ends = sweep_ends(run)
+    figures = transfer_figures(ends)
+    plot_transfer(ends, figures)
+    worst_end = worst_linearity(figures)
     plot_spectrum(run)
     plot_startup(run)
     sensitivity, alone, equal, snr = supply_budget(core_run, values)
@@ -323,7 +528,13 @@ def write(run, core_run, label, check_log, blocks_label=None, long_folder=LONG_W
         snr=snr if snr is not None else float("nan"), sndr=sndr if sndr is not None else float("nan"),
         count_snr=counted, noise_table=noise_table(run, values, modelled),
         layout_table=layout_table(run.parent), blocks_label=blocks_label or label, area=area, utilization=utilization,
-        channel_count=channel_count, model_count=model_count, long_label=long_label, modes=modes, modes_label=modes_label)
+        channel_count=channel_count, model_count=model_count, long_label=long_label, modes=modes, modes_label=modes_label,
+        gain_table=gain_table(figures), drift_table=drift_table(figures),
+        calibration_table=calibration_table(calibration_residues(figures)), worst_end=end_name(*worst_end),
+        worst_deviation=figures[worst_end]["lin_pct"], linearity=bound(locked("osc_linearity")),
+        linearity_stretch=bound(locked("osc_linearity_stretch")), calibration_temp=CALIBRATION_TEMP,
+        ph_mv=PH_VOLTS * 1e3, ph_volts=PH_VOLTS, supply_step_mv=SUPPLY_STEP * 1e3, span_volts=SPAN_VOLTS,
+        count_us=COUNT_SECONDS * 1e6, window_us=COUNT_SECONDS / 2 * 1e6)
     (DOC / "datasheet.md").write_text(text)
     print(f"datasheet: wrote {(DOC / 'datasheet.md').relative_to(ROOT)} and its plots from {run}", flush=True)
 
@@ -434,7 +645,23 @@ The decimation counter is the only logic. It is mapped to the kit's standard cel
 
 ![Deviation from the best-fit line](linearity.png)
 
-Both plots come from the block runs of the snr bench at each corner's own supply and temperature, in {label}. The oscillator rows above also cover both supply ends and both temperature ends at every corner.
+Both plots come from osc_sweep at every corner, each at both supply ends and both temperature ends, in {label}. The colour gives the corner, the line style the supply and the marker the temperature. The dotted lines are the limits of osc_linearity ({linearity} % of span) and of its stretch row osc_linearity_stretch ({linearity_stretch} % of span). The worst end is {worst_end}, at {worst_deviation:.3f}% of span.
+
+The table gives the 256-clock count at each end, from the same runs. The count is 2 f ({window_us:.0f} us), so the gain is {count_us:.0f} us times the slope of the best-fit line of f against VIN, and the count at 0.1 V is {count_us:.0f} us times f there. The span is the count at 0.4 V less the count at 0.1 V.
+
+{gain_table}
+
+The gain's temperature coefficient at each supply end is the change of gain between the temperature ends, divided by the arithmetic mean of the two gains and by the temperature step. The supply sensitivity at each temperature end is the change between the supply ends, divided by the mean of the two gains and by the supply step.
+
+{drift_table}
+
+## Calibration
+
+The system's two-point buffer calibration at {calibration_temp:g} C and at the channel's own supply removes the gain and the offset of the count. The table gives what remains when the temperature or the supply moves after you calibrate, from the osc_sweep runs of {label}. Each residue is given at the end where it is largest in pH. One pH is {ph_mv:.0f} mV of VIN, so at a gain G it is {ph_volts:g} V times G in counts.
+
+The bow remains at any temperature and supply. From the best-fit line it is the deviation in % of span times the span in counts. A calibration with its two buffers at 0.1 V and 0.4 V leaves the bow from the line through those two points instead. The gain rows are the temperature coefficient times the step from {calibration_temp:g} C to each temperature end, or the supply sensitivity times {supply_step_mv:g} mV, times G times {span_volts:g} V. Both assume that the gain moves linearly between the ends. The count at 0.1 V drifts as well, and its rows scale the change between the ends to the same steps.
+
+{calibration_table}
 
 ## Noise
 

@@ -134,3 +134,146 @@ def test_block_parameters_without_the_snr_runs_fail(tmp_path):
 def test_resolution_tables_without_the_table_fail(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="make resolution"):
         datasheet.resolution_tables(tmp_path / "resolution.csv")
+
+
+CORNERS = ("tt", "ss_cold", "ff_hot", "ss_cold_bcs", "ff_hot_wcs")
+SLOPE_HZ_PER_V = 781250.0
+TEMP_COEFFICIENT = -200e-6
+SUPPLY_COEFFICIENT = -1.0
+INTERCEPT_HZ = -2000.0
+
+
+def sweep_folder(run, corner, vdd, temp):
+    return run / f"spec/osc_sweep/{corner}_temp_{temp}_vdd_{vdd}"
+
+
+def slope(corner, vdd, temp):
+    return (SLOPE_HZ_PER_V * (1 + 0.1 * CORNERS.index(corner)) * (1 + TEMP_COEFFICIENT * temp)
+            * (1 + SUPPLY_COEFFICIENT * (vdd - 1.08)))
+
+
+def write_sweeps(run, bow_hz=0.0):
+    """osc_sweep logs at every corner and end, linear in VIN with a bow symmetric about 0.25 V."""
+    for corner in CORNERS:
+        for vdd in (1.08, 1.32):
+            for temp in (0.0, 70.0):
+                folder = sweep_folder(run, corner, vdd, temp)
+                folder.mkdir(parents=True)
+                lines = [f"osc_point {vin:g} {slope(corner, vdd, temp) * vin + INTERCEPT_HZ + bow_hz * ((vin - 0.25) / 0.15) ** 2:.6f}\n"
+                         f"osc_shape {vin:g} 0.52 0.37" for vin in datasheet.posts.SWEEP_INPUTS]
+                (folder / "run.log").write_text("\n".join(lines) + "\nosc_supply -0.01 183617\nosc_supply 0.01 178876\n")
+    sample = run / "spec/osc_sweep/tt_sample_1"
+    sample.mkdir()
+    (sample / "run.log").write_text("osc_point 0.1 1000\n")
+
+
+def test_sweep_ends_read_every_corner_and_end(tmp_path):
+    write_sweeps(tmp_path)
+    ends = datasheet.sweep_ends(tmp_path)
+    assert len(ends) == 20
+    inputs, frequencies = ends["ff_hot", 1.32, 70.0]
+    assert inputs.tolist() == list(datasheet.posts.SWEEP_INPUTS)
+    assert frequencies[0] == pytest.approx(slope("ff_hot", 1.32, 70.0) * 0.1 + INTERCEPT_HZ)
+
+
+def test_gain_and_count_of_a_linear_sweep(tmp_path):
+    write_sweeps(tmp_path)
+    figures = datasheet.transfer_figures(datasheet.sweep_ends(tmp_path))
+
+    # The count over 256 clocks of 1 us is 2 f (256 us)
+    tt = figures["tt", 1.08, 0.0]
+    assert tt["gain"] == pytest.approx(400.0)
+    assert tt["count_low"] == pytest.approx(512e-6 * (SLOPE_HZ_PER_V * 0.1 + INTERCEPT_HZ))
+    assert tt["span"] == pytest.approx(400.0 * 0.3)
+    assert tt["lin_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["ff_hot_wcs", 1.32, 70.0]["gain"] == pytest.approx(512e-6 * slope("ff_hot_wcs", 1.32, 70.0))
+
+
+def test_coefficient_and_sensitivity_on_the_mean_gain(tmp_path):
+    write_sweeps(tmp_path)
+    figures = datasheet.transfer_figures(datasheet.sweep_ends(tmp_path))
+    coefficients = datasheet.temperature_coefficients(figures)
+    sensitivities = datasheet.supply_sensitivities(figures)
+
+    # A gain of g0 (1 + a T) gives (g70 - g0) / (mean x 70 K) = a / (1 + 35 K a)
+    assert set(coefficients) == {(corner, vdd) for corner in CORNERS for vdd in (1.08, 1.32)}
+    for value in coefficients.values():
+        assert value == pytest.approx(TEMP_COEFFICIENT / (1 + 35 * TEMP_COEFFICIENT) * 1e6)
+    assert set(sensitivities) == {(corner, temp) for corner in CORNERS for temp in (0.0, 70.0)}
+    for value in sensitivities.values():
+        assert value == pytest.approx(SUPPLY_COEFFICIENT / (1 + 0.12 * SUPPLY_COEFFICIENT) * 100)
+
+
+def test_bow_of_a_quadratic_sweep(tmp_path):
+    bow_hz = 4000.0
+    write_sweeps(tmp_path, bow_hz)
+    figures = datasheet.transfer_figures(datasheet.sweep_ends(tmp_path))
+    tt = figures["tt", 1.08, 0.0]
+
+    # A bow symmetric about the middle leaves the best-fit slope alone, and the squares' mean over
+    # the seven inputs is 4/9 of the bow, so the ends lie 5/9 of it above the best-fit line
+    assert tt["gain"] == pytest.approx(400.0)
+    assert tt["count_low"] == pytest.approx(512e-6 * (SLOPE_HZ_PER_V * 0.1 + INTERCEPT_HZ + bow_hz))
+    assert tt["lin_pct"] == pytest.approx(5 / 9 * bow_hz / (SLOPE_HZ_PER_V * 0.3) * 100)
+    assert tt["endpoint_bow"] == pytest.approx(512e-6 * bow_hz)
+
+    rows = {name: (where, residue, ph) for name, where, residue, ph in datasheet.calibration_residues(figures)}
+    where, residue, ph = rows["Bow from the line through 0.1 V and 0.4 V"]
+
+    # Every end bows by the same count, which is most pH where the gain is lowest
+    assert where == "tt, 1.32 V, 70 C"
+    assert residue == pytest.approx(512e-6 * bow_hz)
+    assert ph == pytest.approx(residue / (figures["tt", 1.32, 70.0]["gain"] * 0.059))
+    where, residue, _ = rows["Bow from the best-fit line"]
+    assert residue == pytest.approx(figures[where_end(where)]["lin_pct"] / 100 * figures[where_end(where)]["span"])
+
+
+def where_end(where):
+    corner, vdd, temp = where.split(", ")
+    return corner, float(vdd.removesuffix(" V")), float(temp.removesuffix(" C"))
+
+
+def test_calibration_drifts_of_a_linear_sweep(tmp_path):
+    write_sweeps(tmp_path)
+    figures = datasheet.transfer_figures(datasheet.sweep_ends(tmp_path))
+    rows = {name: (where, residue, ph) for name, where, residue, ph in datasheet.calibration_residues(figures)}
+    coefficient = TEMP_COEFFICIENT / (1 + 35 * TEMP_COEFFICIENT)
+    sensitivity = SUPPLY_COEFFICIENT / (1 + 0.12 * SUPPLY_COEFFICIENT)
+
+    # One pH is the gain times 59 mV, so a gain drift over the 0.3 V span is the same in pH at every corner
+    assert rows["Gain across the span, 27 to 70 C"][2] == pytest.approx(coefficient * 43 * 0.3 / 0.059)
+    assert rows["Gain across the span, 27 to 0 C"][2] == pytest.approx(coefficient * -27 * 0.3 / 0.059)
+    assert rows["Gain across the span, 10 mV more supply"][2] == pytest.approx(sensitivity * 0.01 * 0.3 / 0.059)
+
+    # With a fixed intercept the count at 0.1 V moves as 0.1 V times the gain does
+    where, residue, ph = rows["Count at 0.1 V, 27 to 70 C"]
+    corner, vdd = where.split(", ")
+    cold, hot = figures[corner, float(vdd.removesuffix(" V")), 0.0], figures[corner, float(vdd.removesuffix(" V")), 70.0]
+    assert residue == pytest.approx((hot["count_low"] - cold["count_low"]) / 70 * 43)
+    assert residue == pytest.approx(0.1 * (hot["gain"] - cold["gain"]) / 70 * 43)
+    assert ph == pytest.approx(0.1 * coefficient * 43 / 0.059)
+    assert rows["Bow from the best-fit line"][1] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_a_missing_end_is_named(tmp_path):
+    write_sweeps(tmp_path)
+    (sweep_folder(tmp_path, "ss_cold_bcs", 1.32, 0.0) / "run.log").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="ss_cold_bcs_temp_0.0_vdd_1.32/run.log is missing"):
+        datasheet.sweep_ends(tmp_path)
+
+
+def test_a_short_log_is_named(tmp_path):
+    write_sweeps(tmp_path)
+    log = sweep_folder(tmp_path, "ff_hot", 1.08, 70.0) / "run.log"
+    log.write_text("".join(line + "\n" for line in log.read_text().splitlines() if not line.startswith("osc_point 0.35 ")))
+    with pytest.raises(datasheet.DatasheetError, match=r"ff_hot_temp_70.0_vdd_1.08/run.log gives 6 points, none at 0.35 V"):
+        datasheet.sweep_ends(tmp_path)
+
+
+def test_plots_of_every_end(tmp_path, monkeypatch):
+    write_sweeps(tmp_path / "run", 4000.0)
+    monkeypatch.setattr(datasheet, "DOC", tmp_path)
+    ends = datasheet.sweep_ends(tmp_path / "run")
+    datasheet.plot_transfer(ends, datasheet.transfer_figures(ends))
+    for name in ("transfer.png", "linearity.png"):
+        assert (tmp_path / name).stat().st_size > 10000
