@@ -104,7 +104,59 @@ The decimation counter is the only logic. It is mapped to the kit's standard cel
 
 ![Deviation from the best-fit line](linearity.png)
 
-Both plots come from the block runs of the snr bench at each corner's own supply and temperature, in the CI rehearsal of 2026-12-21 at commit af407b1 (.ci/run on a clean clone with an empty HOME and TERM unset, on the machine of the cost table). The oscillator rows above also cover both supply ends and both temperature ends at every corner.
+Both plots come from osc_sweep at every corner, each at both supply ends and both temperature ends, in the CI rehearsal of 2026-12-21 at commit af407b1 (.ci/run on a clean clone with an empty HOME and TERM unset, on the machine of the cost table). The colour gives the corner, the line style the supply and the marker the temperature. The dotted lines are the limits of osc_linearity (at most 1 % of span) and of its stretch row osc_linearity_stretch (at most 0.5 % of span). The worst end is ff_hot, 1.08 V, 70 C, at 0.683% of span.
+
+The table gives the 256-clock count at each end, from the same runs. The count is 2 f (256 us), so the gain is 512 us times the slope of the best-fit line of f against VIN, and the count at 0.1 V is 512 us times f there. The span is the count at 0.4 V less the count at 0.1 V.
+
+| Corner | Supply | Temperature | Gain | Count at 0.1 V | Span | Deviation from the best-fit line |
+|---|---|---|---|---|---|---|
+| tt | 1.08 V | 0 C | 377.0 counts/V | 36.58 | 113.01 counts | 0.189% |
+| tt | 1.08 V | 70 C | 372.7 counts/V | 35.11 | 111.71 counts | 0.465% |
+| tt | 1.32 V | 0 C | 280.6 counts/V | 28.11 | 84.18 counts | 0.110% |
+| tt | 1.32 V | 70 C | 276.4 counts/V | 27.11 | 82.91 counts | 0.301% |
+| ss_cold | 1.08 V | 0 C | 313.6 counts/V | 31.55 | 93.98 counts | 0.415% |
+| ss_cold | 1.08 V | 70 C | 314.3 counts/V | 30.46 | 94.15 counts | 0.088% |
+| ss_cold | 1.32 V | 0 C | 239.5 counts/V | 24.18 | 71.87 counts | 0.029% |
+| ss_cold | 1.32 V | 70 C | 236.8 counts/V | 23.39 | 71.04 counts | 0.213% |
+| ff_hot | 1.08 V | 0 C | 451.8 counts/V | 42.98 | 135.52 counts | 0.442% |
+| ff_hot | 1.08 V | 70 C | 444.2 counts/V | 41.08 | 133.19 counts | 0.683% |
+| ff_hot | 1.32 V | 0 C | 334.1 counts/V | 33.25 | 100.25 counts | 0.200% |
+| ff_hot | 1.32 V | 70 C | 328.3 counts/V | 31.99 | 98.50 counts | 0.397% |
+| ss_cold_bcs | 1.08 V | 0 C | 476.9 counts/V | 47.44 | 142.89 counts | 0.470% |
+| ss_cold_bcs | 1.08 V | 70 C | 481.3 counts/V | 45.81 | 144.09 counts | 0.115% |
+| ss_cold_bcs | 1.32 V | 0 C | 368.0 counts/V | 36.19 | 110.40 counts | 0.234% |
+| ss_cold_bcs | 1.32 V | 70 C | 364.5 counts/V | 34.99 | 109.33 counts | 0.450% |
+| ff_hot_wcs | 1.08 V | 0 C | 292.4 counts/V | 28.65 | 87.72 counts | 0.197% |
+| ff_hot_wcs | 1.08 V | 70 C | 286.8 counts/V | 27.38 | 86.02 counts | 0.410% |
+| ff_hot_wcs | 1.32 V | 0 C | 218.1 counts/V | 22.29 | 65.46 counts | 0.039% |
+| ff_hot_wcs | 1.32 V | 70 C | 214.1 counts/V | 21.46 | 64.23 counts | 0.168% |
+
+The gain's temperature coefficient at each supply end is the change of gain between the temperature ends, divided by the arithmetic mean of the two gains and by the temperature step. The supply sensitivity at each temperature end is the change between the supply ends, divided by the mean of the two gains and by the supply step.
+
+| Corner | Temperature coefficient at 1.08 V | Temperature coefficient at 1.32 V | Supply sensitivity at 0 C | Supply sensitivity at 70 C |
+|---|---|---|---|---|
+| tt | -165 ppm/K | -216 ppm/K | -122.3 %/V | -123.7 %/V |
+| ss_cold | 30 ppm/K | -163 ppm/K | -111.7 %/V | -117.2 %/V |
+| ff_hot | -245 ppm/K | -251 ppm/K | -124.8 %/V | -125.0 %/V |
+| ss_cold_bcs | 129 ppm/K | -137 ppm/K | -107.5 %/V | -115.1 %/V |
+| ff_hot_wcs | -279 ppm/K | -268 ppm/K | -121.3 %/V | -121.0 %/V |
+
+## Calibration
+
+The system's two-point buffer calibration at 27 C and at the channel's own supply removes the gain and the offset of the count. The table gives what remains when the temperature or the supply moves after you calibrate, from the osc_sweep runs of the CI rehearsal of 2026-12-21 at commit af407b1 (.ci/run on a clean clone with an empty HOME and TERM unset, on the machine of the cost table). Each residue is given at the end where it is largest in pH. One pH is 59 mV of VIN, so at a gain G it is 0.059 V times G in counts.
+
+The bow remains at any temperature and supply. From the best-fit line it is the deviation in % of span times the span in counts. A calibration with its two buffers at 0.1 V and 0.4 V leaves the bow from the line through those two points instead. The gain rows are the temperature coefficient times the step from 27 C to each temperature end, or the supply sensitivity times 10 mV, times G times 0.3 V. Both assume that the gain moves linearly between the ends. The count at 0.1 V drifts as well, and its rows scale the change between the ends to the same steps.
+
+| Residue | Worst at | Counts | pH |
+|---|---|---|---|
+| Bow from the best-fit line | ff_hot, 1.08 V, 70 C | 0.91 | 0.035 |
+| Bow from the line through 0.1 V and 0.4 V | ff_hot, 1.08 V, 70 C | 1.59 | 0.061 |
+| Gain across the span, 27 to 70 C | ff_hot_wcs, 1.08 V | -1.04 | -0.061 |
+| Count at 0.1 V, 27 to 70 C | ff_hot_wcs, 1.08 V | -0.78 | -0.046 |
+| Gain across the span, 27 to 0 C | ff_hot_wcs, 1.08 V | 0.65 | 0.038 |
+| Count at 0.1 V, 27 to 0 C | ff_hot_wcs, 1.08 V | 0.49 | 0.029 |
+| Gain across the span, 10 mV more supply | ff_hot, 70 C | -1.45 | -0.064 |
+| Count at 0.1 V, 10 mV more supply | ss_cold_bcs, 0 C | -0.47 | -0.019 |
 
 ## Noise
 
