@@ -33,7 +33,7 @@ Ren ENS EN 5k
 
 .control
 * Stage 2 is read as its node n2 rises and stage 3 answers. The source current is the drop
-* across the stage's rppd degeneration (t2), taken where n2 has risen 0.2 V, on the flat part
+* across the stage's triode degeneration (t2), taken where n2 has risen 0.2 V, on the flat part
 * of its charge, and where n3 crosses mid-rail, which ends the stage's delay.
 foreach supply 1.08 1.2 1.32
   alterparam vdd=$supply

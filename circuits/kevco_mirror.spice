@@ -8,8 +8,8 @@ XM2 PB PC x1 VDD sg13_lv_pmos w=24u l=2u ng=4 $ gm/ID 21; cascode as in the ring
 XR1 PB IIN VSS rppd w=0.5u l=2u b=0 $ keeps IIN and PB apart as ports, since ports join only through a device and LVS takes no ideal part; 1.5 mV at 1.26 uA (tt, 0.25 V), and no current noise in series with the follower drain
 
 * nMOS bias leg for the ring sinks
-* XR2 matches the degeneration of the ring sources, so the sinks follow the sources.
-XR2 VDD t3 VSS rppd w=1u l=10u b=0
+* XT1 matches the degeneration of the ring sources, so the sinks follow the sources.
+XT1 t3 VSS VDD VDD sg13_lv_pmos w=4.3u l=1u $ same as the ring's triode degeneration
 XM3 x3 PB t3 VDD sg13_lv_pmos w=24u l=4u ng=4 $ gm/ID 17; same as the ring sources
 XM4 NB PC x3 VDD sg13_lv_pmos w=24u l=2u ng=4 $ gm/ID 21; same as the ring cascodes
 XM5 NB NB VSS VSS sg13_lv_nmos w=4u l=4u $ gm/ID 15 at 2 uA; same as the ring sinks

@@ -1,4 +1,4 @@
-"""Channel and power check with the step-limited PSP build."""
+"""Channel, power and start-up check with the step-limited PSP build."""
 
 import argparse
 import concurrent.futures
@@ -6,7 +6,7 @@ import os
 import sys
 import tomllib
 
-from . import agreement, counts, linefit, model, posts, spice
+from . import agreement, counts, linefit, model, posts, settle, spice
 
 ROOT = spice.ROOT
 LIMITS = ROOT / "signoff/kevco.limits.toml"
@@ -15,16 +15,19 @@ OUT = ROOT / "build/channel-check"
 CHANNEL = ROOT / "benches/channel.sp"
 POWER = ROOT / "benches/power.sp"
 RESET = ROOT / "benches/channel_reset.sp"
+STARTUP = ROOT / "benches/startup_core.sp"
 AGREEMENT = agreement.DECK
 RESET_CORNER, RESET_INPUT = "ss_cold", 0.1
 
 # The bench that this check runs for each figure of a row that it can stand in for
-BENCHES = {"channel.mid_error_counts": "channel", "power.power_uw": "power", "agreement.freq_error_pct": "agreement"}
+BENCHES = {"channel.mid_error_counts": "channel", "power.power_uw": "power", "agreement.freq_error_pct": "agreement",
+           "startup_core.settle_us": "startup_core"}
 
 # CPU limits that only catch a run that hangs; a window takes 5 to 20 CPU-min and the power deck up to 30
 WINDOW_CPU_MINUTES = 90
 POWER_CPU_MINUTES = 120
 AGREEMENT_CPU_MINUTES = 40
+STARTUP_CPU_MINUTES = 10
 
 # A window holds about 15 whole FM periods at 0.1 V
 WINDOW_PERIODS = 12
@@ -62,7 +65,10 @@ def corner_names(row):
     """The corners that the row itself lists.
 
     The limits hold corners that some rows leave out, so a row without its own list is refused
-    rather than run at every corner."""
+    rather than run at every corner. core_startup is the exception: it lists no corners because
+    signoff runs it at every corner of the limits, and so does this check."""
+    if BENCHES.get(row.get("figure")) == "startup_core":
+        return [corner["name"] for corner in tomllib.loads(LIMITS.read_text())["corner"]]
     corners = row.get("corners")
     if not corners or not all(isinstance(name, str) for name in corners):
         raise CheckError(f"the locked row {row.get('name', '?')} lists no corners")
@@ -100,7 +106,7 @@ def jobs(rows):
     The power deck takes about twice as long as a window, and the reset-pulse window and the
     fast corner's windows come next, so starting them first shortens the wall time. The
     agreement runs stop after six FM periods, under half a window, and the block runs hold no
-    clocked flip-flop, so they go last."""
+    clocked flip-flop, so they go last, but for the start-up runs, which take under a minute each."""
     found = []
     for corner in bench_corners(rows, "power"):
         found.append((f"power {corner}", POWER, corner, OUT / f"power_{corner}", {}, [], ["power.txt"], POWER_CPU_MINUTES))
@@ -115,7 +121,28 @@ def jobs(rows):
                           [f"set inputs = ( {vin:g} )"], [f"agreement_{vin:g}.txt"], AGREEMENT_CPU_MINUTES))
     for corner in bench_corners(rows, "agreement"):
         found.append((f"model block runs {corner}", None, corner, OUT / f"blocks_{corner}", {}, [], [], None))
+    for corner, tramp, vin in startup_runs(rows):
+        found.append((f"startup {corner} {tramp:g} s {vin:g} V", STARTUP, corner, startup_folder(corner, tramp, vin),
+                      {"tramp": tramp, "vin": vin}, [], ["startup_core.txt"], STARTUP_CPU_MINUTES))
     return found
+
+
+def startup_runs(rows):
+    """(corner, ramp, input) of every start-up run of a startup row, at each of its corners and points."""
+    found = []
+    for row in rows:
+        if BENCHES[row["figure"]] != "startup_core":
+            continue
+        points = row.get("at", {})
+        if not points.get("tramp") or not points.get("vin"):
+            raise CheckError(f"the locked row {row['name']} gives no ramps or inputs")
+        found += [(corner, float(tramp), float(vin)) for corner in corner_names(row) for tramp in points["tramp"]
+                  for vin in points["vin"]]
+    return list(dict.fromkeys(found))
+
+
+def startup_folder(corner, tramp, vin):
+    return OUT / f"startup_{corner}_{tramp:g}_{vin:g}"
 
 
 def simulate(job):
@@ -201,6 +228,21 @@ def reset_pulse(rest_count, vdd):
     return same
 
 
+def startup_corner(row, corner):
+    """The longest settling time of a startup row's runs at corner, in us, refused where a run gives no figure."""
+    found = []
+    for name, tramp, vin in startup_runs([row]):
+        if name != corner:
+            continue
+        try:
+            found.append(settle.post("startup_core", startup_folder(corner, tramp, vin)) * 1e6)
+        except settle.NoFigure as reason:
+            raise CheckError(f"startup at {corner}, {tramp:g} s ramp, {vin:g} V: no figure, because {reason}") from None
+        except settle.SettleError as error:
+            raise CheckError(f"startup at {corner}, {tramp:g} s ramp, {vin:g} V: {error}") from None
+    return max(found)
+
+
 def judge_row(row, corner, fitted, modelled):
     """Misses of one row at one corner, judged from this check's runs. An agreement row keeps
     its model runs in modelled, for the first-window counts."""
@@ -210,6 +252,8 @@ def judge_row(row, corner, fitted, modelled):
         _, value = channel_corner(corner, vdd)
     elif bench == "power":
         value = power_corner(corner, vdd)
+    elif bench == "startup_core":
+        value = startup_corner(row, corner)
     else:
         if corner not in fitted:
             raise CheckError(f"the model's block runs at {corner} gave no parameters")

@@ -142,6 +142,7 @@ def post(bench, folder):
     settle = settle_time(waves["time"], waves["isense"], reference, ramp_end)
     print(f"{bench}: the current ends at {waves['isense'][-1] / reference:.4f} of its reference")
     print(f"settle_us = {settle * 1e6:.4f}")
+    return settle
 
 
 def main(argv=None):

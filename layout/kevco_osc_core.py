@@ -22,7 +22,10 @@ RING = {"R0": 35.2, "R1": 35.7, "R2": 36.2, "EN": 36.7}
 PLATE_TOP = 37.3
 ISLAND = 38.6
 STAGE_PITCH = 31.0
-CAP = 27.4
+CAP = 26.4
+DEGENERATION_X, DEGENERATION_PITCH, DEGENERATION_TOP = 4.2, 2.6, 6.5
+DEGENERATION_W, DEGENERATION_L = 4.3, 1.0
+DEGENERATION_WELL, DEGENERATION_RAIL = 3.4, 3.6
 ARRAY = ["P5", "P4", "P3", "P2", "P1", "M3", "M1", "M1", "M3", "P1", "P2", "P3", "P4", "P5"]
 
 spans = {}
@@ -122,15 +125,13 @@ def draw_well(right):
     return left + 0.18
 
 
-def draw_resistors(well_x):
-    print("layout: rppd row, six matched and two dummies, and the input resistor")
+def draw_degeneration(well_x):
+    print("layout: six triode pMOS degeneration devices, and the input resistor")
 
-    # Ring the row with substrate ties, and run a tie up to the stage rows
+    # Run a substrate tie up to the stage rows, and cap it beside the input resistor
     rect("Metal1", 0, -5.0, 0.36, TAP_C + 0.36)
-    tap("p", 0, -5.0, 19.36, -4.64)
-    tap("p", 0, 7.5, 19.36, 7.86)
-    tap("p", 0, -4.64, 0.36, 7.5)
-    tap("p", 19.0, -4.64, 19.36, 7.5)
+    tap("p", 0, -5.0, 0.36, 7.86)
+    tap("p", 0.36, 7.5, 2.6, 7.86)
 
     # Place the input resistor between PB and IIN
     centre, bottom, top = rppd(1.5, 4.4, 0.5, 2)
@@ -141,24 +142,29 @@ def draw_resistors(well_x):
     wire(2, centre, bottom, -0.6, bottom)
     label("IIN", 2, -0.4, bottom)
 
-    # Tie the dummies to the ring, and feed the others from a VDD rail on Metal2
-    feeds = []
-    for x, net in zip((3.0, 5.0, 7.0, 9.0, 11.0, 13.0, 15.0, 17.0), ("", "t1", "t2", "t3", "t4", "t5", "t3m", "")):
-        centre, bottom, top = rppd(x, -3.6, 1, 10)
-        if not net:
-            wire(1, centre, top, centre, 7.6, 0.3)
-            wire(1, centre, bottom, centre, -4.7, 0.3)
-            continue
-        via(centre, top, 1, 3, "hhv")
-        wire(3, centre, top, centre, TRACK_A[net])
-        via(centre, TRACK_A[net], 2, 3, "xhv")
-        reach(net, centre)
-        via(centre, bottom, 1, 2, "hh")
-        feeds.append((centre, bottom))
-    rail = feeds[0][1]
-    wire(2, feeds[0][0], rail, well_x, rail)
-    wire(2, well_x, rail, well_x, 0.6)
-    via(well_x, 0.6, 1, 2, "vv")
+    # Widen the array's n-well to the left, with a tie strip joined to its left tie
+    rect("NWell", DEGENERATION_WELL, -5.24, ORIGIN - 1.0, DEGENERATION_TOP + 0.7)
+    tap("n", DEGENERATION_WELL + 0.5, -4.6, ORIGIN - 1.4, -4.24)
+    rect("Metal1", ORIGIN - 1.6, -4.6, ORIGIN - 0.64, -4.24)
+    rect("Metal1", ORIGIN - 1.0, -4.6, ORIGIN - 0.64, 0.36)
+
+    # Draw each device with its source on a VDD rail, its drain up to its track and its gate at VSS
+    bars, sources = [], []
+    for index, net in enumerate(("t1", "t2", "t3", "t4", "t5", "t3m")):
+        device = mos("p", DEGENERATION_X + DEGENERATION_PITCH * index, DEGENERATION_TOP, DEGENERATION_W, DEGENERATION_L, 1,
+                     bar="bottom")
+        source, drain = device["columns"]
+        via(source, DEGENERATION_RAIL, 1, 2, "vh")
+        via(drain, DEGENERATION_TOP - 0.3, 1, 3, "vhv")
+        wire(3, drain, DEGENERATION_TOP - 0.3, drain, TRACK_A[net])
+        via(drain, TRACK_A[net], 2, 3, "xhv")
+        reach(net, drain)
+        bars.append(device["bar"])
+        sources.append(source)
+    wire(2, sources[0], DEGENERATION_RAIL, well_x, DEGENERATION_RAIL)
+    via(well_x, DEGENERATION_RAIL, 1, 2, "vv")
+    bar_y = bars[0][2]
+    rect("Metal1", 0.36, bar_y - 0.13, bars[-1][1], bar_y + 0.13)
 
 
 # Draw a pMOS and nMOS side by side with a common gate bar and a drain strip below
@@ -167,10 +173,17 @@ def inverter(x, pmos, nmos, gap=1.5):
     n_x = p["x"][1] + gap
     n = mos("n", n_x, DEVICE_TOP, *nmos)
     rect("NWell", x - 0.31, WELL_TAP + 0.4, p["x"][1] + 0.31, DEVICE_TOP + 0.31)
-    p_drain, n_drain = p["columns"][1], n["columns"][0]
-    for column, device in ((p_drain, p), (n_drain, n)):
+    p_drain, n_drains = p["columns"][1], n["columns"][0::2]
+    for column, device in [(p_drain, p)] + [(drain, n) for drain in n_drains]:
         wire(1, column, device["bottom"], column, STRIP_Y, COLUMN)
-    rect("Metal1", p_drain - 0.13, STRIP_Y - 0.13, n_drain + 0.13, STRIP_Y + 0.13)
+    rect("Metal1", p_drain - 0.13, STRIP_Y - 0.13, n_drains[-1] + 0.13, STRIP_Y + 0.13)
+
+    # Join the outer sources of a two-finger pMOS on Metal2, above the drain strip
+    if len(p["columns"]) == 3:
+        first, _, last = p["columns"]
+        for column in (first, last):
+            via(column, DEVICE_TOP - 0.5, 1, 2, "vv")
+        wire(2, first, DEVICE_TOP - 0.5, last, DEVICE_TOP - 0.5)
     bar_y = p["bar"][2]
     rect("Metal1", p["bar"][0], bar_y - 0.13, n["bar"][1], bar_y + 0.13)
     output, gate = p["x"][1] + 0.45, n_x - 0.45
@@ -208,7 +221,7 @@ def draw_stages(stubs):
         # Keep the stage's source riser clear of the cascode drain stubs in channel B
         while any(abs(x + 0.15 - stub) < 0.6 for stub in stubs):
             x += 0.1
-        cell = inverter(x, (1, 0.5, 1), (1, 0.5, 1))
+        cell = inverter(x, (1, 0.5, 2), (1, 0.5, 2))
         cell["base"] = base
 
         # Bring the cascode output up to the pMOS source
@@ -231,9 +244,11 @@ def draw_stages(stubs):
             enable_x = cell["n"]["x"][1] + 0.6
             enable = mos("n", enable_x, DEVICE_TOP, 1, 0.13, 1)
             first, drain = enable["columns"]
+
+            # Link the switch source to the enable device on Metal2, over the switch's outer drain
             for column in (cell["n_source"], first):
-                wire(1, column, DEVICE_TOP - 1, column, STRIP_Y, COLUMN)
-            rect("Metal1", cell["n_source"] - 0.13, STRIP_Y - 0.13, first + 0.13, STRIP_Y + 0.13)
+                via(column, DEVICE_TOP - 0.5, 1, 2, "vv")
+            wire(2, cell["n_source"], DEVICE_TOP - 0.5, first, DEVICE_TOP - 0.5)
             bar_x0, bar_x1, bar_y = enable["bar"]
             rect("Metal1", bar_x0, bar_y - 0.13, enable_x + 1.3, bar_y + 0.13)
             for enable_via in (hold["bar"][0] + 0.21, enable_x + 1.15):
@@ -305,7 +320,7 @@ def main():
     via(pb_x, source_bar, 1, 3, "hhv")
     wire(3, pb_x, source_bar, pb_x, TRACK_B["PB"])
     reach("PB", pb_x)
-    draw_resistors(well_x)
+    draw_degeneration(well_x)
 
     stages, drains = draw_stages(stubs)
     restorer_gate, restorer_end = draw_restorer(stages[-1]["n"]["x"][1] + 3.0)
@@ -366,7 +381,7 @@ def main():
     last = ORIGIN + STAGE_PITCH * 4 + 1.0 + CAP
     rect("Metal5", ORIGIN + 1.0 - RULE["Mim_c"], PLATE_TOP - 2 * RULE["Mim_c"] - CAP, last + RULE["Mim_c"], PLATE_TOP)
     for cell in stages:
-        for x in (cell["base"] + 3.0, cell["base"] + 25.0):
+        for x in (cell["base"] + 3.0, cell["base"] + 26.0):
             via(x, TAP_C + 0.18, 1, 5, "hhhvh")
 
     write(output)

@@ -405,12 +405,46 @@ def labels(pending):
 SS_COLD_RUNS = ["channel ss_cold 0.4 V", "channel ss_cold 0.25 V", "channel ss_cold 0.1 V"]
 
 
+CORNERS = ["tt", "ss_cold", "ff_hot", "ss_cold_bcs", "ff_hot_wcs"]
+STARTUP_RUNS = [f"startup {corner} {tramp} s {vin} V" for corner in CORNERS for tramp in ("1e-05", "0.001")
+                for vin in ("0.1", "0.4")]
+
+
 def test_plan_of_the_project_pending_list():
     assert [row["name"] for row in check.tool_rows(check.PENDING)] == [
-        "channel_midscale_tt", "channel_midscale_ss_cold", "model_agreement_ss_cold"]
+        "channel_midscale_tt", "channel_midscale_ss_cold", "model_agreement_ss_cold", "core_startup"]
     assert labels(check.PENDING) == ["reset pulse ss_cold 0.1 V", "channel tt 0.4 V", "channel tt 0.25 V",
                                      "channel tt 0.1 V", *SS_COLD_RUNS, "agreement ss_cold 0.175 V",
-                                     "agreement ss_cold 0.325 V", "model block runs ss_cold"]
+                                     "agreement ss_cold 0.325 V", "model block runs ss_cold", *STARTUP_RUNS]
+
+
+def test_startup_row_runs_every_corner_ramp_and_input_on_the_drawn_chain(monkeypatch, tmp_path):
+    pending = pending_file(tmp_path, ("kevco:spec:core_startup", "tool: stopped"))
+    assert labels(pending) == ["reset pulse ss_cold 0.1 V", "channel ss_cold 0.1 V", *STARTUP_RUNS]
+    seen = {}
+    monkeypatch.setattr(check.spice, "run", lambda *args, **kwargs: seen.update(args=args, kwargs=kwargs))
+    job = next(job for job in check.jobs(check.tool_rows(pending)) if job[0] == "startup ss_cold_bcs 1e-05 s 0.4 V")
+    check.simulate(job)
+    assert seen["args"][:2] == (check.STARTUP, "ss_cold_bcs") and seen["args"][3] == "limited"
+    assert seen["args"][4] == {"tramp": 1e-05, "vin": 0.4}
+    assert seen["kwargs"]["cells"] == check.spice.DRAWN
+
+
+def test_startup_row_takes_the_longest_settling_and_refuses_a_run_without_figure(monkeypatch, tmp_path):
+    pending = pending_file(tmp_path, ("kevco:spec:core_startup", "tool: stopped"))
+    row = check.tool_rows(pending)[0]
+    times = {(1e-05, 0.1): 0.3e-6, (1e-05, 0.4): 2.1e-6, (1e-3, 0.1): 0.0, (1e-3, 0.4): 1.0e-6}
+
+    def post(bench, folder):
+        for (tramp, vin), settle in times.items():
+            if folder == check.startup_folder("tt", tramp, vin):
+                return settle
+        raise check.settle.NoFigure("FM gives 1 rising edge")
+
+    monkeypatch.setattr(check.settle, "post", post)
+    assert check.startup_corner(row, "tt") == pytest.approx(2.1)
+    with pytest.raises(check.CheckError, match="no figure, because FM gives 1 rising edge"):
+        check.startup_corner(row, "ss_cold")
 
 
 def test_plan_of_the_rows_that_the_last_landing_stood_in_for(tmp_path):

@@ -85,7 +85,7 @@ Every analog block is drawn with gdstk, one script a block in layout/, on the pr
 | kevco_bias | XM1 and the four XM2 units in one row as 2A 2B 1 2C 2D with end dummies, XM3 and XM4 interdigitated with end dummies, the four rppd segments between two dummies, the start-up leg and its cap_cmim at the far end | signoff/kevco_bias.toml, bias_startup |
 | kevco_opamp | the input pair as ABBA with end dummies in an n-well of its own at TAIL, apart from the wells at VDD and at PB, the load mirror between two dummies, the 48 um Miller cap_cmim over the devices with its top plate at CZ | signoff/kevco_opamp.toml, opamp_phase_margin |
 | kevco_vi | the eight rppd segments between two dummies, the follower's four fingers between its source strip and the first segment | signoff/kevco_vi.toml, opamp_phase_margin |
-| kevco_osc_core | the mirror as an interdigitated array with dummies, the five stages in a row with their cap_cmim above | signoff/kevco_core.toml, core_linearity |
+| kevco_osc_core | the mirror as an interdigitated array with dummies, the six triode degeneration devices in a row beside it, the five stages in a row with their cap_cmim above | signoff/kevco_core.toml, core_linearity |
 
 ![Bias reference](doc/layout_kevco_bias.png) ![Op-amp](doc/layout_kevco_opamp.png) ![V-I converter](doc/layout_kevco_vi.png)
 
@@ -125,7 +125,7 @@ make test                         # builds everything, runs pytest
 | `make osdi` | copies the kit's PSP 103.6 Verilog-A source to build/osdi, adds Newton step limiting from patches/psp103_limit.patch, and compiles it with openvaf-r, for x86-64-v3 where the CPU has AVX2 and FMA and for a generic x86-64 elsewhere |
 | `make layout` | draws kevco_bias, kevco_opamp, kevco_vi and kevco_osc_core with their gdstk scripts in layout/ (build/layout/CELL.gds), extracts each with `signoff extract` against its own configuration, writes its merged netlist build/extracted/CELL_merged.spice with kevco/merge.py, which every configuration and every own run simulates, and writes its LEF view build/lef/CELL.lef with Magic |
 | `make layout-png` | redraws doc/layout_CELL.png of each block from its GDS |
-| `make channel-check` | the runs of every 'tool:' row of `signoff/pending` at the corners of its locked row (channel windows, the power deck, or the agreement runs and the model's block runs, whose first-window counts must then agree with the channel's within one count), held to that row's limit, and in every case a window after a 1 us reset pulse at ss_cold and 0.1 V, which must count as the ss_cold window from rest at 0.1 V does. All runs use the step-limited model and the extracted chain. It fails on a 'tool:' row that it has no runs for. |
+| `make channel-check` | the runs of every 'tool:' row of `signoff/pending` at the corners of its locked row (channel windows, the power deck, the agreement runs and the model's block runs, whose first-window counts must then agree with the channel's within one count, or the start-up runs at every corner with both ramps and both inputs), held to that row's limit, and in every case a window after a 1 us reset pulse at ss_cold and 0.1 V, which must count as the ss_cold window from rest at 0.1 V does. All runs use the step-limited model and the extracted chain. It fails on a 'tool:' row that it has no runs for. |
 | `make sndr FIN=100` | block runs at tt on the extracted chain, then the real-number model with a full-span sine at FIN (under 1 kHz); prints snr_db and sndr_db and writes build/sndr/fin_FIN/sndr_FIN.png |
 | `make resolution` | block runs at the five corners on the extracted chain, then the real-number model at 16 constant inputs near 0.25 V in each window mode, 64 windows an input after the first; prints the rms count about each input's mean and the rms at the input beside the quantization part alone, and writes build/resolution/resolution.csv, from which `python -m kevco.resolution plot` draws doc/resolution.png; `JOBS` sets the runs at a time (default 3) |
 | `make datasheet` | writes doc/datasheet.md and its plots from signoff's last run of kevco.toml (build/signoff/kevco) and the log of `make channel-check`; `RUN="..."` names the run in the text |

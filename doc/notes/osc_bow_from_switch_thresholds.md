@@ -20,3 +20,5 @@ A stage output only starts to move once the switch on the other side starves bel
 Each ring source and the mirror leg that sets NB have a 2.6 kohm rppd (w = 1 um, l = 10 um) in the source, and the mirror input has none. The copy then falls by about 4% from 0.5 to 2 uA, which cancels the bow to first order. The cap_cmim was reduced from 28.8 um to 27.4 um square to bring f at 0.4 V back to 250 kHz at tt.
 
 With the real front end, `signoff sim signoff/kevco.toml osc_sweep --corner tt -j 1 --samples 0 --at vdd=1.2 --at temp=27` gives 0.19% of span at tt. The compensation tracks the switch slope only to first order, because the degeneration scales with gm/ID (about 1/T) while the threshold shift scales with T. The corner runs (`signoff sim signoff/kevco.toml osc_sweep --corner ss_cold -j 1 --samples 0`, and the same for ff_hot) confirm this. The residue ranges from 0.06% of span (ss_cold, 1.32 V, 0 C) to 0.57% (ff_hot, 1.08 V, 70 C). At 1.08 V and 0 C the transfer bends the other way (over-compensated), and at 1.08 V and 70 C it keeps part of the original bow.
+
+The 2.6 kohm rppd was later replaced by a pMOS in triode, and the switches were widened to 2 um, so that the compensation follows temperature and supply (the design note on stretch linearity over temperature and supply).
