@@ -412,9 +412,8 @@ STARTUP_RUNS = [f"startup {corner} {tramp} s {vin} V" for corner in CORNERS for 
 
 def test_plan_of_the_project_pending_list():
     assert [row["name"] for row in check.tool_rows(check.PENDING)] == [
-        "channel_midscale_tt", "channel_midscale_ss_cold", "model_agreement_ss_cold", "core_startup"]
-    assert labels(check.PENDING) == ["reset pulse ss_cold 0.1 V", "channel tt 0.4 V", "channel tt 0.25 V",
-                                     "channel tt 0.1 V", *SS_COLD_RUNS, "agreement ss_cold 0.175 V",
+        "channel_midscale_ss_cold", "supply_power", "model_agreement_ss_cold", "core_startup"]
+    assert labels(check.PENDING) == ["power tt", "reset pulse ss_cold 0.1 V", *SS_COLD_RUNS, "agreement ss_cold 0.175 V",
                                      "agreement ss_cold 0.325 V", "model block runs ss_cold", *STARTUP_RUNS]
 
 

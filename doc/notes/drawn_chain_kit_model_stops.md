@@ -52,3 +52,21 @@ The window modes changed both netlists that the clocked decks hold. The d_cosim 
 | agreement, ff_hot | went through |
 
 The channel and agreement decks stop at the same times as before, since the counter's new bridges add digital nodes only, while the power deck, whose matrix holds the larger mapped counter, now runs through with the kit's build. supply_power therefore leaves the pending list, and `make channel-check` no longer runs the power deck. signoff judges it at every CI run, and a later change of the counter can stop it again.
+
+## With the stretch compensation
+
+The ring's triode degeneration, its 2 um switches and its smaller caps changed the core's extraction, which every deck holds. `signoff sim signoff/kevco.toml channel power agreement snr startup opamp_loop --samples 0 -j 7`, then the same for agreement and snr with the venv's python3 first on PATH, and `signoff sim signoff/kevco.toml osc_sweep startup_core -j 5`, all on the netlists of commit 13dcf9b on the machine of the cost table, gave these results.
+
+| Run | Result |
+|---|---|
+| channel, tt | went through, 32, 79 and 127 counts, 0.5 count from the line |
+| channel, ss_cold | stopped at 64.0 us, in the 0.1 V window |
+| channel, ff_hot | went through, 32, 80 and 128 counts |
+| power, tt | stopped at 4.0 us ("trouble with node clk") |
+| agreement, tt | went through, 0.0185% of span |
+| agreement, ss_cold | stopped at 86.5 us, in the 0.1 V input |
+| agreement, ff_hot | went through, 0.0058% of span |
+| startup_core, ss_cold_bcs, 10 us ramp | stopped at 205.1 us with 0.4 V and at 235.0 us with 0.1 V ("trouble with node vdd") |
+| startup_core, the other 18 runs | went through |
+
+The two stopped start-up runs went through on the schematic chain with the kit's build, and on the same extraction with the step-limited build (kevco.spice, 18.6 and 52.0 CPU-s). channel_midscale_tt therefore leaves the pending list, and supply_power and core_startup join it. `make channel-check` now runs the power deck again, and the start-up deck at every corner with both ramps and both inputs, 20 runs of 4 to 53 CPU-s each. Its 20 start-up runs on the same extraction took 643 CPU-s together and settled within 2.05 us at worst (ss_cold).
