@@ -10,15 +10,22 @@
 * Sparse's time. KLU is kept out of signoff's options, because it breaks .noise.
 .option klu
 
-* RUN releases the ring at 17.5 us. The average runs over five ring periods from the
-* first rising edge of FM, about 20 clock periods at tt, so it holds whole ring periods.
+* RUN releases the ring at 17.5 us. The average runs over whole ring periods from the
+* first rising edge of FM, five of them where five fit in 20 clock periods and four where the
+* ring runs under 250 kHz, so that it holds 16 to 20 clock periods.
 .control
 set wr_singlescale
 set wr_vecnames
 tran 10n 40.5u 0 100n
 let half = v(vdd) / 2
 meas tran fm_start when v(fm)=half rise=1
-meas tran fm_stop when v(fm)=half rise=6
+meas tran fm_second when v(fm)=half rise=2
+let ring_period = fm_second - fm_start
+if ring_period > 4u
+  meas tran fm_stop when v(fm)=half rise=5
+else
+  meas tran fm_stop when v(fm)=half rise=6
+end
 let power = -v(vdd) * i(vsupply)
 meas tran power_avg avg power from=fm_start to=fm_stop
 let power_uw = power_avg * 1e6

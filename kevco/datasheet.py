@@ -211,24 +211,26 @@ def end_values(figures, position):
     return found[0], found[-1]
 
 
-def temperature_coefficients(figures):
-    """{(corner, vdd): ppm/K} of the gain between the temperature ends, on the mean of its two values."""
-    cold, hot = end_values(figures, 2)
+def relative_slopes(figures, position, scale):
+    """{end less the stepped part: change of gain between the lowest and highest supply (position 1)
+    or temperature (position 2), on the mean of its two values, per unit of that part, times scale}."""
+    lowest, highest = end_values(figures, position)
     found = {}
-    for corner, vdd, _ in figures:
-        low, high = figures[corner, vdd, cold]["gain"], figures[corner, vdd, hot]["gain"]
-        found[corner, vdd] = (high - low) / ((high + low) / 2 * (hot - cold)) * 1e6
+    for end in figures:
+        before, after = end[:position], end[position + 1:]
+        low, high = figures[before + (lowest,) + after]["gain"], figures[before + (highest,) + after]["gain"]
+        found[before + after] = (high - low) / ((high + low) / 2 * (highest - lowest)) * scale
     return found
+
+
+def temperature_coefficients(figures):
+    """{(corner, vdd): ppm/K} of the gain between the temperature ends."""
+    return relative_slopes(figures, 2, 1e6)
 
 
 def supply_sensitivities(figures):
-    """{(corner, temp): %/V} of the gain between the supply ends, on the mean of its two values."""
-    lowest, highest = end_values(figures, 1)
-    found = {}
-    for corner, _, temp in figures:
-        low, high = figures[corner, lowest, temp]["gain"], figures[corner, highest, temp]["gain"]
-        found[corner, temp] = (high - low) / ((high + low) / 2 * (highest - lowest)) * 100
-    return found
+    """{(corner, temp): %/V} of the gain between the supply ends."""
+    return relative_slopes(figures, 1, 100)
 
 
 def worst_residue(name, candidates):
