@@ -1,7 +1,56 @@
 Simulation cost
 ===============
 
-The window modes and the drawn chain were measured on a virtual machine whose CPU ``lscpu`` names "Intel(R) Xeon(R) Processor @ 2.00GHz", with 8 cores, one thread a core, 35.8 MiB of L3 cache and 23 GiB of memory, the window modes on 2026-12-21 and the drawn chain on 2026-12-20. The sections after them were measured earlier on another machine, which they name. Machines of this workplace differ by about two times in CPU time for the same run, so compare the figures as ratios, each against its own reference on its own machine.
+The window modes and the drawn chain were measured on a virtual machine whose CPU ``lscpu`` names "Intel(R) Xeon(R) Processor @ 2.00GHz", with 8 cores, one thread a core, 35.8 MiB of L3 cache and 23 GiB of memory, the stretch linearity and the window modes on 2026-12-21 and the drawn chain on 2026-12-20. The sections after them were measured earlier on another machine, which they name. Machines of this workplace differ by about two times in CPU time for the same run, so compare the figures as ratios, each against its own reference on its own machine.
+
+Stretch linearity
+-----------------
+
+Each CI run is ``.ci/run`` on a clean clone beside a copy of shared/, with an empty HOME, CI=true and TERM unset, timed by ``/usr/bin/time -v``, one after the other on this machine. Before is commit 4f70d07, the last landing. After is commit e5f04a2, with the ring's triode degeneration, its 2 um switches and its 26.4 um caps, the stand-in for core_startup and the power deck back in ``make channel-check``. Neither had the machine to itself. Beside before ran the design's scratch sweeps, three to five ngspice threads for most of its run, and beside after ran ``make resolution JOBS=2`` and one 1024-clock ``make channel`` window, three threads for its first 43 minutes, and then the rerun of the power deck given below, with two channel windows, three threads for its last 23 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Before (4f70d07)
+     - After (e5f04a2)
+     - After against before
+   * - Wall time
+     - 81.6 min
+     - 64.2 min
+     - 78.7%
+   * - CPU time of the whole run
+     - 386.9 CPU-min (23,058.6 s user, 155.1 s system)
+     - 278.1 CPU-min (16,571.0 s user, 112.9 s system)
+     - 71.9%
+   * - ``make test`` (builds and pytest)
+     - 4.2 CPU-min
+     - 3.9 CPU-min
+     -
+   * - ``make channel-check``
+     - 96.9 CPU-min, standing in for three 'tool:' rows, with the tt and ss_cold channel windows
+     - 87.5 CPU-min, standing in for four 'tool:' rows, with the power deck and 20 start-up runs and without the tt windows
+     -
+   * - signoff/kevco.toml
+     - 262.9 CPU-min, with its power deck and tt channel through the kit's model
+     - 170.9 CPU-min, with its tt channel through and its power deck stopped at 4.0 us by the kit's model
+     -
+   * - signoff/kevco_core.toml
+     - 19.5 CPU-min
+     - 13.1 CPU-min
+     -
+   * - signoff/kevco_bias.toml, kevco_opamp.toml and kevco_vi.toml
+     - 3.4 CPU-min together
+     - 2.7 CPU-min together
+     -
+
+The run after ended with exit code 1, for two reasons that later commits fix. ``make channel-check`` ran every run, but its post refused the power deck's average, which held 20.1 clock periods against the 16 to 20 that the power row needs, because five periods of the compensated ring at tt and 0.4 V (about 249 kHz) take just over 20 us. Commit 41c3158 averages over four ring periods where five exceed 20 clocks. And kevco.toml ended SIGNOFF FAIL, because the kit's model stopped the faulted snr run at ss_cold of the planted op-amp pair fault, which is now listed in signoff/pending. Neither change adds a simulation, so the whole run's CPU time stands. The CPU time fell most where the kit's model now stops signoff's power deck early, which ``make channel-check`` then runs with the step-limited build instead. Each part's figure moves by up to a sixth with the load beside it, so compare the whole run's figure.
+
+POWER_RERUN
+
+The 20 start-up runs of the stand-in took 643 CPU-s together. ``make resolution JOBS=2`` took 82.6 CPU-minutes and 42.9 minutes at commit c10fa0c, whose core e5f04a2 keeps, and the 1024-clock window of ``make channel CORNER=tt VIN=0.25 WINDOW=1`` took 2503.1 CPU-s.
+
+On 2 cores of this machine the run after would need at least 278.1 / 2 = 139 minutes, over CI's limit of 120. CI runs on the submitting session's machine, which had 8 cores here.
 
 Window modes
 ------------

@@ -70,3 +70,6 @@ The ring's triode degeneration, its 2 um switches and its smaller caps changed t
 | startup_core, the other 18 runs | went through |
 
 The two stopped start-up runs went through on the schematic chain with the kit's build, and on the same extraction with the step-limited build (kevco.spice, 18.6 and 52.0 CPU-s). channel_midscale_tt therefore leaves the pending list, and supply_power and core_startup join it. `make channel-check` now runs the power deck again, and the start-up deck at every corner with both ramps and both inputs, 20 runs of 4 to 53 CPU-s each. Its 20 start-up runs on the same extraction took 643 CPU-s together and settled within 2.05 us at worst (ss_cold).
+
+The CI rehearsal at commit e5f04a2 confirmed each of these runs. It also ran the planted fault of the op-amp pair at its default size on the compensated chain. Its snr runs gave 41.64 dB at tt and 41.13 dB at ff_hot, under model_snr's 50 dB, but the kit's model stopped its block run at ss_cold at 85.8 us of osc_sweep ("trouble with node xbias.net_18_2_0_61"). The row then gave no value at ss_cold, and signoff counts an error as no item going from pass to fail, so kevco.toml ended SIGNOFF FAIL. The fault is listed in signoff/pending with that reason. No own check stands in for a planted fault yet, so the fault is judged only by reading that run.
+
