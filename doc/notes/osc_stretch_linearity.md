@@ -86,3 +86,7 @@ With the caps at 26.4 um, the core was redrawn (layout/kevco_osc_core.py, with z
 The stretch row is met at every corner and end with the first attempt, within the aim of 0.35%, so its pending row is removed. ff_hot at 1.08 V and 70 C is still the worst end, since the triode's effect still falls a little hot, and ss_cold_bcs at 1.08 V and 0 C comes next. The supply sensitivity at 0.25 V moved toward that of 1/VDD, from -98 to -132 %/V over every end at af407b1 to -90 to -121 %/V in this run.
 
 signoff's own start-up runs at ss_cold_bcs with the 10 us ramp then stopped with the kit's model, which the schematic chain and the step-limited build had gone through. That row is pending with a 'tool:' reason, and `make channel-check` stands in for it (the design note on the kit-model stops on the drawn chain).
+
+## What the compensation costs
+
+The triode's resistance rises with temperature, so the copy falls further hot over the whole range, and the gain now falls with temperature faster than before. In the CI rehearsal at commit e5f04a2 the 256-clock gain's temperature coefficient was -610 ppm/K at tt and 1.08 V and -599 ppm/K at 1.32 V, against -165 and -216 ppm/K in the rehearsal at af407b1, and -437 to -666 ppm/K over every corner and supply end. After a two-point calibration at 27 C, a move to 70 C therefore leaves up to 2.46 counts across the span (0.146 pH at ff_hot_wcs, 1.08 V), against 1.04 counts before, while the bow's residue fell from 0.91 to 0.32 counts. No row of the specification bounds the gain's drift, and the datasheet's calibration table gives it, so that the system can calibrate near its working temperature or correct the drift from a temperature reading.
