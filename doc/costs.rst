@@ -46,7 +46,7 @@ Each CI run is ``.ci/run`` on a clean clone beside a copy of shared/, with an em
 
 The run after ended with exit code 1, for two reasons that later commits fix. ``make channel-check`` ran every run, but its post refused the power deck's average, which held 20.1 clock periods against the 16 to 20 that the power row needs, because five periods of the compensated ring at tt and 0.4 V (about 249 kHz) take just over 20 us. Commit 41c3158 averages over four ring periods where five exceed 20 clocks. And kevco.toml ended SIGNOFF FAIL, because the kit's model stopped the faulted snr run at ss_cold of the planted op-amp pair fault, which is now listed in signoff/pending. Neither change adds a simulation, so the whole run's CPU time stands. The CPU time fell most where the kit's model now stops signoff's power deck early, which ``make channel-check`` then runs with the step-limited build instead. Each part's figure moves by up to a sixth with the load beside it, so compare the whole run's figure.
 
-POWER_RERUN
+After the rehearsal, the power deck of ``make channel-check`` was run again at commit 41c3158, with the step-limited build on the same netlists, beside the stand-in's ss_cold window at 0.1 V and the reset-pulse window, which every stand-in run plans. It took 2107.3 CPU-s, averaged over 16.0 clock periods (four ring periods), gave 14.71 uW against 14.67 uW before the compensation, and met supply_power, and that run of ``make channel-check`` ended CHANNEL-CHECK PASS in 49.9 CPU-minutes.
 
 The 20 start-up runs of the stand-in took 643 CPU-s together. ``make resolution JOBS=2`` took 82.6 CPU-minutes and 42.9 minutes at commit c10fa0c, whose core e5f04a2 keeps, and the 1024-clock window of ``make channel CORNER=tt VIN=0.25 WINDOW=1`` took 2503.1 CPU-s.
 

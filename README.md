@@ -23,29 +23,29 @@ All four analog blocks are drawn, and every row of the channel runs on their mer
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
-| channel_midscale_tt | at most 3 counts | 0 counts | tt | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at tt |
-| channel_midscale_ss_cold | at most 3 counts | 1 counts | ss_cold | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at ss_cold |
-| channel_midscale_ff_hot | at most 3 counts | 1 counts | ff_hot | extracted chain, the kit's standard cells from their SPICE netlists | met |
-| supply_power | at most 40 uW | 14.67 uW | tt | extracted chain, the kit's standard cells from their SPICE netlists | met |
-| model_agreement_tt | at most 1 % of span | 0.0198 % of span | tt | model against the whole channel on transistors, extracted chain | met |
-| model_agreement_ss_cold | at most 1 % of span | 0.0201 % of span | ss_cold | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at ss_cold |
-| model_agreement_ff_hot | at most 1 % of span | 0.0074 % of span | ff_hot | model against the whole channel on transistors, extracted chain | met |
-| osc_linearity | at most 1 % of span | 0.6834 % of span | ff_hot temp=70.0 vdd=1.08 | extracted chain, the kit's standard cells from their SPICE netlists | met |
-| osc_linearity_mismatch | at most 1 % of span | 0.3271 % of span | tt sample 7 | extracted chain, the kit's standard cells from their SPICE netlists | met |
-| osc_linearity_stretch | at most 0.5 % of span | 0.6834 % of span | ff_hot temp=70.0 vdd=1.08 | extracted chain, the kit's standard cells from their SPICE netlists | missed (stretch, gates nothing) |
-| osc_fmax | at most 400 kHz | 371.7 kHz | ss_cold_bcs temp=0.0 vdd=1.08 | extracted chain, the kit's standard cells from their SPICE netlists | met |
-| osc_span | at least 120 kHz | 125.5 kHz | ff_hot_wcs temp=70.0 vdd=1.32 | extracted chain, the kit's standard cells from their SPICE netlists | met |
+| channel_midscale_tt | at most 3 counts | 0.5 counts | tt | extracted chain, the kit's standard cells from their SPICE netlists | met |
+| channel_midscale_ss_cold | at most 3 counts | 0 counts | ss_cold | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at ss_cold |
+| channel_midscale_ff_hot | at most 3 counts | 0 counts | ff_hot | extracted chain, the kit's standard cells from their SPICE netlists | met |
+| supply_power | at most 40 uW | 14.71 uW | tt | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at tt |
+| model_agreement_tt | at most 1 % of span | 0.0185 % of span | tt | model against the whole channel on transistors, extracted chain | met |
+| model_agreement_ss_cold | at most 1 % of span | 0.0171 % of span | ss_cold | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at ss_cold |
+| model_agreement_ff_hot | at most 1 % of span | 0.0058 % of span | ff_hot | model against the whole channel on transistors, extracted chain | met |
+| osc_linearity | at most 1 % of span | 0.2541 % of span | ff_hot temp=70.0 vdd=1.08 | extracted chain, the kit's standard cells from their SPICE netlists | met |
+| osc_linearity_mismatch | at most 1 % of span | 0.0884 % of span | tt sample 9 | extracted chain, the kit's standard cells from their SPICE netlists | met |
+| osc_linearity_stretch | at most 0.5 % of span | 0.2541 % of span | ff_hot temp=70.0 vdd=1.08 | extracted chain, the kit's standard cells from their SPICE netlists | met (stretch, gates nothing) |
+| osc_fmax | at most 400 kHz | 374 kHz | ss_cold_bcs temp=0.0 vdd=1.08 | extracted chain, the kit's standard cells from their SPICE netlists | met |
+| osc_span | at least 120 kHz | 125.8 kHz | ff_hot_wcs temp=70.0 vdd=1.32 | extracted chain, the kit's standard cells from their SPICE netlists | met |
 | opamp_phase_margin | at least 55 deg | 84.07 deg | ff_hot vin=0.4 | extracted chain | met |
 | bias_startup | at most 50 us | 0.0004 us | ss_cold tramp=1e-05 | extracted chain | met |
-| core_startup | at most 50 us | 2.051 us | ss_cold tramp=1e-05 vin=0.4 | extracted chain, the kit's standard cells from their SPICE netlists | met |
-| model_snr | at least 50 dB | 60.34 dB | tt | model, from block runs on the extracted chain | met |
-| model_sndr_stretch | at least 38 dB | 42.81 dB | ff_hot | model, from block runs on the extracted chain | met (stretch, gates nothing) |
+| core_startup | at most 50 us | 2.049 us | ss_cold | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 2 of 20 runs gave no value: at ss_cold_bcs tramp=1e-05 vin=0.1 |
+| model_snr | at least 50 dB | 61.11 dB | ss_cold | model, from block runs on the extracted chain | met |
+| model_sndr_stretch | at least 38 dB | 50.5 dB | ss_cold | model, from block runs on the extracted chain | met (stretch, gates nothing) |
 | logic_bench | at most 0 failures | 0 failures | tt | RTL | met |
 | logic_reset | at most 0 outputs | 0 outputs | tt | RTL and its gate netlist in the kit's cells | met |
 | flow_setup_slack | at least 0 ns | 798.2 ns | slow corner, sg13g2_stdcell_slow_1p08V_125C.lib, maximum RC | routed counter | met |
 | flow_hold_slack | at least 0 ns | 0.1263 ns | fast corner, sg13g2_stdcell_fast_1p32V_m40C.lib, minimum RC | routed counter | met |
 | flow_route_violations | at most 0 violations | 0 violations | tt | routed counter | met |
-| core_linearity | at most 1 % of span | 0.4701 % of span | ss_cold_bcs | extracted chain | met |
+| core_linearity | at most 1 % of span | 0.2187 % of span | ss_cold_bcs | extracted chain | met |
 
 The kit's model stopped four of signoff's rows on the drawn chain with "Timestep too small": the ss_cold channel at 64.0 us of its 0.1 V window, the power deck at 4.0 us, the ss_cold agreement run at 86.5 us of its 0.1 V input, and two of core_startup's 20 runs, at ss_cold_bcs with the 10 us ramp. These rows are pending with 'tool:' reasons (the design note on the kit-model stops on the drawn chain), and `make channel-check` met each of them with the step-limited PSP build on the same netlists: 32, 80 and 128 counts at ss_cold, the model's first-window counts at ss_cold equal to the channel's, every start-up run settled within 2.05 us, and the power figure in the table from the rerun named above. signoff's own tt channel, which the kit's model stopped at 49.0 us before the compensation, now runs through and meets its row with 0.5 count.
 

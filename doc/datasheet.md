@@ -40,7 +40,7 @@ The table gives the worst figure of each row of the specification over the corne
 | channel_midscale_tt | at most 3 counts | 0.5 counts | tt | extracted chain, the kit's standard cells from their SPICE netlists | met |
 | channel_midscale_ss_cold | at most 3 counts | 0 counts | ss_cold | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at ss_cold |
 | channel_midscale_ff_hot | at most 3 counts | 0 counts | ff_hot | extracted chain, the kit's standard cells from their SPICE netlists | met |
-| supply_power | at most 40 uW | | | | no figure in this run |
+| supply_power | at most 40 uW | 14.71 uW | tt | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at tt |
 | model_agreement_tt | at most 1 % of span | 0.0185 % of span | tt | model against the whole channel on transistors, extracted chain | met |
 | model_agreement_ss_cold | at most 1 % of span | 0.0171 % of span | ss_cold | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at ss_cold |
 | model_agreement_ff_hot | at most 1 % of span | 0.0058 % of span | ff_hot | model against the whole channel on transistors, extracted chain | met |
@@ -214,5 +214,5 @@ The table compares KEVCO with the referenceless first-order modulator of "An Int
 | Sampling clock | 500 kHz | 1 MHz |
 | Band | 1 kHz | 1 kHz |
 | Resolution | 8 bits, SQNR about 45 dB predicted | SNR 62.0 dB at tt from the model |
-| Power | under 80 uW static | no figure in this run |
+| Power | under 80 uW static | 14.7 uW at tt and 0.4 V, logic included |
 | Oscillator | log-domain VCO | current-starved ring with an op-amp V-I converter |
