@@ -138,14 +138,18 @@ module kevco_channel_model #(
         .SEED         (SEED)
     ) noise ();
 
+    // Counter held in the open mode, the only mode that the model has
     kevco_decimator counter (
         .clk   (clk),
         .rst_n (rst_n),
         .sd    (sd),
         .window(window),
+        .mode  (1'b0),
         .run   (run),
+        .loop  (),
         .count (count),
         .length(length),
+        .looped(),
         .valid (valid)
     );
 

@@ -10,8 +10,11 @@ module kevco_logic_bench;
     localparam real LOWEST = 0.1;
     localparam real HIGHEST = 0.4;
     localparam int  SHORTEST = 256;
-    localparam int  HOLD_CLOCKS = 16;
-    localparam int  RUN_EDGE = 18;
+    localparam int  OPEN_HOLD_CLOCKS = 16;
+    localparam int  LOOP_HOLD_CLOCKS = 64;
+    localparam int  SYNC_EDGES = 2;
+    localparam int  RUN_EDGE = SYNC_EDGES + OPEN_HOLD_CLOCKS;
+    localparam int  LOOP_RUN_EDGE = SYNC_EDGES + LOOP_HOLD_CLOCKS;
     localparam int  RATE_TOLERANCE = 2;
     localparam int  WAIT_CLOCKS = 20000;
 
@@ -19,7 +22,7 @@ module kevco_logic_bench;
     // counter's flip-flops (a recovery violation in silicon), and the checker reads 1 ns after it.
     localparam real EDGE_MARGIN = 2.0;
 
-    // Input modes
+    // Input drives
     localparam int HELD = 0;
     localparam int PER_WINDOW = 1;
     localparam int PER_CLOCK = 2;
@@ -28,23 +31,32 @@ module kevco_logic_bench;
     logic clk = 1'b0;
     logic rst_n = 1'b1;
     real  vin = 0.25;
-    logic fm, sd, run, valid;
+    logic fm, sd, run, loop, looped, valid;
+    logic mode = 1'b0;
     logic [14:0] count;
     logic [1:0]  window = 2'd0;
     logic [1:0]  length;
-    logic [18:0] dout;
+    logic [20:0] dout;
+    logic model_run, model_valid;
+    logic [14:0] model_count;
+    logic [1:0]  model_length;
     real  phase;
 
     string test_case = "start";
     int    seed = 0;
     int    failures = 0;
     int    windows = 0;
-    int    mode = HELD;
+    int    drive = HELD;
     logic  rate_check = 1'b0;
     real   sine_hz = 500.0;
 
     logic armed = 1'b0;
     logic ran = 1'b0;
+    logic ring_ran = 1'b0;
+    logic mode_seen = 1'b0;
+    logic expected_loop = 1'b0;
+    logic settling = 1'b0;
+    int   hold_start = SYNC_EDGES;
     logic fm_last = 1'b0;
     logic counting = 1'b0;
     int   released = 0;
@@ -53,25 +65,38 @@ module kevco_logic_bench;
     int   edges = 0;
     logic [14:0] count_last = 15'd0;
     logic [1:0]  length_last = 2'd0;
+    logic        looped_last = 1'b0;
     logic [1:0]  window_seen = 2'd0;
     logic [1:0]  open_setting = 2'd0;
     int   open_clocks = SHORTEST;
     int   count_most = 0;
+    int   pulses = 0;
     string settings = "";
     logic wrapper_failed = 1'b0;
+    logic twin = 1'b0;
+    logic twin_failed = 1'b0;
+    logic loop_failed = 1'b0;
 
     kevco_channel_model #(
         .F0(0.0), .F1(F1), .F2(0.0), .F3(0.0), .DUTY(0.5), .REST_PHASE(0.6),
         .WHITE_DENSITY(2.0e-12), .FLICKER_K(0.0), .TRANSCONDUCTANCE(5.0e-6), .SEED(1),
         .CLOCK_PERIOD(CLOCK_NS * 1.0e-9)
     ) dut (
-        .clk(clk), .rst_n(rst_n), .vin(vin), .window(window), .fm(fm), .sd(sd), .run(run),
-        .count(count), .length(length), .valid(valid), .phase(phase)
+        .clk(clk), .rst_n(rst_n), .vin(vin), .window(window), .fm(fm), .sd(sd), .run(model_run),
+        .count(model_count), .length(model_length), .valid(model_valid), .phase(phase)
     );
 
-    // The d_cosim wrapper beside the model, on the same inputs
+    // The counter under test, on the model's SD and the bench's MODE
+    // The model's own counter is held in the open mode, so its ring starts on the edge on
+    // which RUN of the open mode would rise, also in the loop mode's cases.
+    kevco_decimator counter (
+        .clk(clk), .rst_n(rst_n), .sd(sd), .window(window), .mode(mode), .run(run), .loop(loop),
+        .count(count), .length(length), .looped(looped), .valid(valid)
+    );
+
+    // The d_cosim wrapper beside it, on the same inputs
     kevco_decimator_cosim wrapped (
-        .din({window, sd, rst_n, clk}), .dout(dout)
+        .din({mode, window, sd, rst_n, clk}), .dout(dout)
     );
 
     function automatic int window_clocks(input logic [1:0] setting);
@@ -97,12 +122,25 @@ module kevco_logic_bench;
 
     always #(CLOCK_NS / 2.0) clk = ~clk;
 
-    // Compare the wrapper's outputs bit for bit with the model's counter
+    // Compare the wrapper's outputs bit for bit with the counter's
     // Only the first difference of a case is listed, since a swapped bit differs on most clocks.
     task automatic check_wrapper;
-        if (dout !== {run, valid, length, count} && !wrapper_failed) begin
+        if (dout !== {run, loop, valid, looped, length, count} && !wrapper_failed) begin
             wrapper_failed = 1'b1;
-            fail($sformatf("cosim_dout %b against run, valid, length and count %b", dout, {run, valid, length, count}));
+            fail($sformatf("cosim_dout %b against run, loop, valid, looped, length and count %b", dout,
+                           {run, loop, valid, looped, length, count}));
+        end
+    endtask
+
+    // Compare the counter with the model's own from each reset until LOOP first rises
+    // Up to then MODE has not reached the counter, which must behave as the open mode's.
+    task automatic check_model_counter;
+        if (loop === 1'b1) twin = 1'b0;
+        if (twin && {model_run, model_valid, model_length, model_count} !== {run, valid, length, count}
+                && !twin_failed) begin
+            twin_failed = 1'b1;
+            fail($sformatf("model_counter run, valid, length and count %b against the model's %b",
+                           {run, valid, length, count}, {model_run, model_valid, model_length, model_count}));
         end
     endtask
 
@@ -120,10 +158,16 @@ module kevco_logic_bench;
         real expected;
         windows = windows + 1;
         settings = {settings, $sformatf(" %0d", open_setting)};
-        if (valid !== 1'b1)
+        if (settling && valid !== 1'b0)
+            fail($sformatf("valid_settling %b at the end of the loop's first window of %0d clocks", valid, open_clocks));
+        if (!settling && valid !== 1'b1)
             fail($sformatf("valid_missing at the end of window %0d of %0d clocks", windows, open_clocks));
+        if (valid === 1'b1) pulses = pulses + 1;
+        settling = 1'b0;
         if (length !== open_setting)
             fail($sformatf("length %b against setting %0d of window %0d", length, open_setting, windows));
+        if (looped !== expected_loop)
+            fail($sformatf("looped %b against loop %b of window %0d", looped, expected_loop, windows));
         if (count !== ones)
             fail($sformatf("count %0d against %0d ones of sd in window %0d", count, ones, windows));
         if (count !== edges)
@@ -139,26 +183,43 @@ module kevco_logic_bench;
     // Check the outputs after a clock edge
     task automatic check_clock;
         logic moved;
-        moved = ran && (fm !== fm_last);
+        logic closing;
+        int   hold;
+        moved = ring_ran && (fm !== fm_last);
         fm_last = fm;
+        closing = 1'b0;
 
         // Reduce the outputs with XOR, because Icarus 13 reports every concatenation unknown to $isunknown.
-        if ((^{run, valid, count, length, sd, fm, dout}) === 1'bx)
-            fail($sformatf("unknown run %b valid %b count %b length %b sd %b fm %b dout %b", run, valid, count, length,
-                           sd, fm, dout));
+        if ((^{run, loop, valid, looped, count, length, sd, fm, dout, model_run, model_valid, model_count,
+               model_length}) === 1'bx)
+            fail($sformatf("unknown run %b loop %b valid %b looped %b count %b length %b sd %b fm %b dout %b", run, loop,
+                           valid, looped, count, length, sd, fm, dout));
         check_wrapper();
-        if (!rst_n && (run !== 1'b0 || valid !== 1'b0))
-            fail($sformatf("run %b valid %b while rst_n is low", run, valid));
+        check_model_counter();
+        if (!rst_n && (run !== 1'b0 || valid !== 1'b0 || loop !== 1'b0))
+            fail($sformatf("run %b valid %b loop %b while rst_n is low", run, valid, loop));
 
-        // Time the rise of RUN from the release of RST_N
+        // Take MODE into the expected LOOP on the edges on which RUN was low
+        // A change after the synchronizer restarts the hold.
         if (rst_n && !ran) begin
             released = released + 1;
+            if (released > SYNC_EDGES && mode_seen !== expected_loop) hold_start = released;
+            expected_loop = mode_seen;
+        end
+        if (loop !== expected_loop && !loop_failed) begin
+            loop_failed = 1'b1;
+            fail($sformatf("loop %b against mode %b as last taken while run was low", loop, expected_loop));
+        end
+
+        // Time the rise of RUN from the release of RST_N, or from the last change of MODE in the hold
+        if (rst_n && !ran) begin
+            hold = expected_loop ? LOOP_HOLD_CLOCKS : OPEN_HOLD_CLOCKS;
             if (run) begin
-                if (released < HOLD_CLOCKS)
-                    fail($sformatf("run_early rose %0d clocks after release, %0d at least", released, HOLD_CLOCKS));
-                if (released != RUN_EDGE)
-                    fail($sformatf("run_edge rose on edge %0d after release, %0d expected", released, RUN_EDGE));
-            end else if (released == RUN_EDGE + 1) begin
+                if (released < hold)
+                    fail($sformatf("run_early rose %0d clocks after release, %0d at least", released, hold));
+                if (released != hold_start + hold)
+                    fail($sformatf("run_edge rose on edge %0d after release, %0d expected", released, hold_start + hold));
+            end else if (released == hold_start + hold) begin
                 fail($sformatf("run_late still low %0d edges after release", released));
             end
         end
@@ -168,10 +229,12 @@ module kevco_logic_bench;
         // Follow the windows from the edge on which RUN rises
         if (run && !ran) begin
             counting = 1'b1;
+            settling = expected_loop;
             open_window();
         end else if (counting && run) begin
             slot = slot + 1;
             if (slot == open_clocks) begin
+                closing = 1'b1;
                 close_window();
                 open_window();
             end else if (valid) begin
@@ -182,12 +245,15 @@ module kevco_logic_bench;
             if (valid)
                 fail("valid_extra while run is low");
         end
-        if (!valid && count !== count_last)
-            fail($sformatf("count_moved from %0d to %0d without valid", count_last, count));
-        if (!valid && length !== length_last)
-            fail($sformatf("length_moved from %0d to %0d without valid", length_last, length));
+        if (!closing && count !== count_last)
+            fail($sformatf("count_moved from %0d to %0d outside the close of a window", count_last, count));
+        if (!closing && length !== length_last)
+            fail($sformatf("length_moved from %0d to %0d outside the close of a window", length_last, length));
+        if (!closing && looped !== looped_last)
+            fail($sformatf("looped_moved from %b to %b outside the close of a window", looped_last, looped));
         count_last = count;
         length_last = length;
+        looped_last = looped;
 
         // Add this clock's sample to the open window
         if (counting) begin
@@ -196,10 +262,12 @@ module kevco_logic_bench;
         end
     endtask
 
-    // Sample RUN and WINDOW at the edge, where the model and the counter both see their old values
+    // Sample RUN, WINDOW and MODE at the edge, where the model and the counter both see their old values
     always @(posedge clk) begin
         ran = run;
+        ring_ran = model_run;
         window_seen = window;
+        mode_seen = mode;
         #1;
         if (armed) check_clock();
     end
@@ -208,17 +276,23 @@ module kevco_logic_bench;
     always @(negedge rst_n) begin
         armed = 1'b1;
         released = 0;
+        hold_start = SYNC_EDGES;
+        expected_loop = 1'b0;
+        twin = 1'b1;
         #0.1;
-        if (run !== 1'b0 || valid !== 1'b0 || count !== 15'd0 || length !== 2'd0)
-            fail($sformatf("reset_clear left run %b valid %b count %0d length %b", run, valid, count, length));
+        if (run !== 1'b0 || valid !== 1'b0 || count !== 15'd0 || length !== 2'd0 || loop !== 1'b0 || looped !== 1'b0)
+            fail($sformatf("reset_clear left run %b valid %b count %0d length %b loop %b looped %b", run, valid, count,
+                           length, loop, looped));
         check_wrapper();
+        check_model_counter();
         count_last = 15'd0;
         length_last = 2'd0;
+        looped_last = 1'b0;
     end
 
     // Move the input between clock edges
     always @(negedge clk) begin
-        case (mode)
+        case (drive)
             PER_WINDOW: if (valid) vin = between(LOWEST, HIGHEST);
             PER_CLOCK:  vin = between(LOWEST, HIGHEST);
             SINE:       vin = 0.25 + 0.15 * $sin(2.0 * PI * sine_hz * $realtime * 1.0e-9);
@@ -238,9 +312,9 @@ module kevco_logic_bench;
         rst_n = 1'b1;
     endtask
 
-    // Wait out the hold and the given number of windows of WINDOW's length after a release
+    // Wait out the hold of MODE and the given number of windows of WINDOW's length after a release
     task automatic run_windows(input int number);
-        repeat (RUN_EDGE + number * window_clocks(window)) @(posedge clk);
+        repeat ((mode ? LOOP_RUN_EDGE : RUN_EDGE) + number * window_clocks(window)) @(posedge clk);
         #EDGE_MARGIN;
     endtask
 
@@ -248,6 +322,12 @@ module kevco_logic_bench;
     task automatic write_window(input logic [1:0] setting);
         @(posedge clk);
         window <= setting;
+    endtask
+
+    // Write MODE on the next rising edge, as a register synchronous to CLK
+    task automatic write_mode(input logic setting);
+        @(posedge clk);
+        mode <= setting;
     endtask
 
     // Wait for the check after the edge of the given slot of the open window
@@ -292,21 +372,31 @@ module kevco_logic_bench;
             fail($sformatf("settings of the windows were%s, expected%s", settings, expected));
     endtask
 
+    // Compare the case's VALID pulses at the close of a window with the number expected
+    task automatic expect_pulses(input int expected);
+        if (pulses != expected)
+            fail($sformatf("valid pulses %0d at the close of %0d windows, %0d expected", pulses, windows, expected));
+    endtask
+
     task automatic begin_case(input string name, input int number);
         test_case = name;
         seed = number;
         windows = 0;
-        mode = HELD;
+        drive = HELD;
         rate_check = 1'b0;
         count_most = 0;
+        pulses = 0;
         settings = "";
         wrapper_failed = 1'b0;
+        twin_failed = 1'b0;
+        loop_failed = 1'b0;
     endtask
 
     task automatic end_case(input int expected);
         if (windows < expected)
             fail($sformatf("windows %0d checked, %0d expected", windows, expected));
-        $display("logic_case %s windows %0d settings%s largest count %0d", test_case, windows, settings, count_most);
+        $display("logic_case %s windows %0d settings%s valid pulses %0d largest count %0d", test_case, windows, settings,
+                 pulses, count_most);
         $fflush();
     endtask
 
@@ -326,14 +416,14 @@ module kevco_logic_bench;
         // Random inputs held for a window
         begin_case("random_held", 1);
         vin = between(LOWEST, HIGHEST);
-        mode = PER_WINDOW;
+        drive = PER_WINDOW;
         reset(2, offset(), offset());
         run_windows(6);
         end_case(6);
 
         // Random inputs changing every clock
         begin_case("random_clock", 2);
-        mode = PER_CLOCK;
+        drive = PER_CLOCK;
         reset(2, offset(), offset());
         run_windows(6);
         end_case(6);
@@ -350,7 +440,7 @@ module kevco_logic_bench;
 
         // Slow sine over the input span
         begin_case("sine", 6);
-        mode = SINE;
+        drive = SINE;
         reset(2, offset(), offset());
         run_windows(8);
         end_case(8);
@@ -428,7 +518,7 @@ module kevco_logic_bench;
 
         // WINDOW changed in mid-window, which takes effect from the next window only
         begin_case("window_change_mid", 14);
-        mode = PER_WINDOW;
+        drive = PER_WINDOW;
         vin = between(LOWEST, HIGHEST);
         write_window(0);
         reset(2, offset(), offset());
@@ -455,7 +545,7 @@ module kevco_logic_bench;
         // that boundary or RUN edge, and one written on the boundary or RUN edge itself only on
         // the next boundary.
         begin_case("window_change_edges", 15);
-        mode = PER_WINDOW;
+        drive = PER_WINDOW;
         vin = between(LOWEST, HIGHEST);
         write_window(0);
         reset(2, offset(), offset());
@@ -476,6 +566,116 @@ module kevco_logic_bench;
         wait_windows(8);
         end_case(8);
         expect_settings(" 1 0 0 1 1 0 0 1");
+
+        // Loop mode released at random phases of the clock, each run to its first window
+        begin_case("loop_hold", 16);
+        write_window(0);
+        write_mode(1'b1);
+        for (int release_number = 0; release_number < 10; release_number++) begin
+            vin = between(LOWEST, HIGHEST);
+            reset(pick(0, 3), offset(), offset());
+            run_windows(1);
+            repeat (pick(0, SHORTEST - 1)) @(posedge clk);
+        end
+        end_case(10);
+        expect_pulses(0);
+
+        // Loop mode's first window, presented without VALID, then counted windows
+        begin_case("loop_first_window", 17);
+        vin = HIGHEST;
+        rate_check = 1'b1;
+        reset(2, offset(), offset());
+        run_windows(3);
+        end_case(3);
+        expect_pulses(2);
+
+        // One-clock reset pulses in the loop mode, each of which clears LOOP
+        begin_case("loop_one_clock_reset", 18);
+        vin = between(LOWEST, HIGHEST);
+        reset(2, offset(), offset());
+        run_windows(1);
+        for (int pulse = 0; pulse < 4; pulse++) begin
+            repeat (pick(1, SHORTEST - 1)) @(posedge clk);
+            fall = offset();
+            reset(1, fall, fall);
+            run_windows(2);
+        end
+        end_case(9);
+        expect_pulses(4);
+
+        // MODE changed while RUN is high, which reaches LOOP only after an RST_N pulse
+        begin_case("mode_change_running", 19);
+        drive = PER_WINDOW;
+        vin = between(LOWEST, HIGHEST);
+        write_mode(1'b0);
+        reset(2, offset(), offset());
+        wait_slot(100);
+        write_mode(1'b1);
+        wait_windows(2);
+        reset(2, offset(), offset());
+        wait_windows(4);
+        wait_slot(50);
+        write_mode(1'b0);
+        wait_windows(6);
+        reset(2, offset(), offset());
+        wait_windows(8);
+        end_case(8);
+        expect_pulses(7);
+
+        // MODE changed within the hold, on the last edge before RUN would rise, and on that edge
+        // A change in the hold restarts the hold in the new mode. One written on the edge on
+        // which RUN rises is not taken.
+        begin_case("mode_change_hold", 20);
+        vin = between(LOWEST, HIGHEST);
+        write_mode(1'b0);
+        reset(2, offset(), offset());
+        wait_released(RUN_EDGE - 2);
+        write_mode(1'b1);
+        wait_windows(1);
+        reset(2, offset(), offset());
+        wait_released(40);
+        write_mode(1'b0);
+        wait_windows(2);
+        reset(2, offset(), offset());
+        wait_released(RUN_EDGE - 1);
+        write_mode(1'b1);
+        wait_windows(3);
+        end_case(3);
+        expect_pulses(2);
+
+        // Every window length in the loop mode, with a held input checked against the FM frequency
+        for (int setting = 0; setting < 4; setting++) begin
+            begin_case($sformatf("loop_window_%0d", window_clocks(setting)), 21 + setting);
+            write_window(setting);
+            write_mode(1'b1);
+            vin = held_inputs[setting];
+            rate_check = 1'b1;
+            number = setting < 2 ? 3 : 2;
+            expected = "";
+            repeat (number) expected = {expected, $sformatf(" %0d", setting)};
+            reset(2, offset(), offset());
+            run_windows(number);
+            end_case(number);
+            expect_settings(expected);
+            expect_pulses(number - 1);
+        end
+
+        // WINDOW changed in the loop's first window, which takes effect from the next window only
+        begin_case("loop_window_change", 25);
+        drive = PER_WINDOW;
+        vin = between(LOWEST, HIGHEST);
+        write_window(0);
+        write_mode(1'b1);
+        reset(2, offset(), offset());
+        wait_slot(100);
+        write_window(1);
+        wait_windows(2);
+        wait_slot(5);
+        write_window(0);
+        wait_windows(4);
+        end_case(4);
+        expect_settings(" 0 1 1 0");
+        expect_pulses(3);
 
         $display("failures = %0d", failures);
         $finish;

@@ -5,19 +5,25 @@ module kevco_decimator (
     input  logic        rst_n,
     input  logic        sd,
     input  logic [1:0]  window,
+    input  logic        mode,
     output logic        run,
+    output logic        loop,
     output logic [14:0] count,
     output logic [1:0]  length,
+    output logic        looped,
     output logic        valid
 );
 
-    localparam int HOLD_CLOCKS = 16;
+    localparam int OPEN_HOLD_CLOCKS = 16;
+    localparam int LOOP_HOLD_CLOCKS = 64;
 
     logic [1:0]  sync;
     logic [13:0] phase;
     logic [13:0] ones;
     logic [1:0]  setting;
+    logic        settled;
     logic [13:0] last;
+    logic [13:0] hold_last;
     logic [14:0] total;
 
     // Ones of the window so far with this clock's bit, one adder for the count and the sum
@@ -33,42 +39,57 @@ module kevco_decimator (
         endcase
     end
 
+    // Last phase of the hold in the mode that LOOP gives
+    assign hold_last = loop ? 14'(LOOP_HOLD_CLOCKS - 1) : 14'(OPEN_HOLD_CLOCKS - 1);
+
     // Synchronize the reset release
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) sync <= 2'b00;
         else        sync <= {sync[0], 1'b1};
     end
 
-    // Hold RUN low for 16 clocks after the synchronizer, so that a ring that was running
-    // comes to rest, then count ones of sd over windows of the length that window selects.
-    // The phase counter times both. window is taken on the edge on which RUN rises and at
-    // each window boundary, so a change never splits a window.
+    // Hold RUN low for 16 clocks after the synchronizer, or 64 in the loop mode, so that a
+    // ring that was running comes to rest and the loop's op-amps start, then count ones of sd
+    // over windows of the length that window selects. The phase counter times both. window is
+    // taken on the edge on which RUN rises and at each window boundary, so a change never
+    // splits a window.
+    // LOOP takes MODE only while RUN is low, and a change of MODE within the hold restarts it,
+    // so the analog blocks get the whole hold of the mode that RUN starts in. The loop mode's
+    // first window holds the loop's settling, so its count is presented without VALID.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            run     <= 1'b0;
-            phase   <= 14'd0;
-            ones    <= 14'd0;
-            setting <= 2'd0;
-            count   <= 15'd0;
-            length  <= 2'd0;
-            valid   <= 1'b0;
+            run      <= 1'b0;
+            loop     <= 1'b0;
+            phase    <= 14'd0;
+            ones     <= 14'd0;
+            setting  <= 2'd0;
+            settled  <= 1'b0;
+            count    <= 15'd0;
+            length   <= 2'd0;
+            looped   <= 1'b0;
+            valid    <= 1'b0;
         end else if (!run) begin
+            loop <= mode;
             if (sync[1]) begin
-                if (phase == 14'(HOLD_CLOCKS - 1)) begin
-                    run     <= 1'b1;
-                    phase   <= 14'd0;
-                    setting <= window;
+                if (loop != mode) begin
+                    phase <= 14'd0;
+                end else if (phase == hold_last) begin
+                    run      <= 1'b1;
+                    phase    <= 14'd0;
+                    setting  <= window;
                 end else begin
                     phase <= phase + 14'd1;
                 end
             end
         end else if (phase == last) begin
-            phase   <= 14'd0;
-            count   <= total;
-            length  <= setting;
-            setting <= window;
-            ones    <= 14'd0;
-            valid   <= 1'b1;
+            phase    <= 14'd0;
+            count    <= total;
+            length   <= setting;
+            looped   <= loop;
+            setting  <= window;
+            settled  <= 1'b1;
+            ones     <= 14'd0;
+            valid    <= settled || !loop;
         end else begin
             phase <= phase + 14'd1;
             ones  <= total[13:0];

@@ -1,10 +1,10 @@
 // KEVCO decimation counter for d_cosim
 
 // The vlnggen build reorders ports, so the counter is seen through one input vector
-// {window, sd, rst_n, clk} and one output vector {run, valid, length, count}.
+// {mode, window, sd, rst_n, clk} and one output vector {run, loop, valid, looped, length, count}.
 module kevco_decimator_cosim (
-    input  logic [4:0]  din,
-    output logic [18:0] dout
+    input  logic [5:0]  din,
+    output logic [20:0] dout
 );
 
     kevco_decimator counter (
@@ -12,8 +12,11 @@ module kevco_decimator_cosim (
         .rst_n (din[1]),
         .sd    (din[2]),
         .window(din[4:3]),
-        .run   (dout[18]),
-        .valid (dout[17]),
+        .mode  (din[5]),
+        .run   (dout[20]),
+        .loop  (dout[19]),
+        .valid (dout[18]),
+        .looped(dout[17]),
         .length(dout[16:15]),
         .count (dout[14:0])
     );

@@ -17,12 +17,13 @@ CPU_SECONDS = 60
 FIRST_EDGE_US = 0.5
 RELEASE_US = 2.25
 RUN_EDGE = 18
+LOOP_RUN_EDGE = 66
 
 # The bridges' own delays are 10 ps in and 200 ps out, so the outputs lead the next edge by far.
 EDGE_TOLERANCE_US = 0.01
 RAIL_SHARE = 0.1
 
-NAMES = ["run", "valid", "length0", "length1", *[f"count{bit}" for bit in range(counts.COUNT_BITS)]]
+NAMES = ["run", "loop", "valid", "looped", "length0", "length1", *[f"count{bit}" for bit in range(counts.COUNT_BITS)]]
 
 DECK = """\
 * KEVCO co-simulated counter with SD high on every clock
@@ -34,7 +35,8 @@ vrst rst_n 0 pwl(0 0 {release}u 0 {rise}u {{vdd}})
 vsd sd 0 {{vdd}}
 vwindow1 window1 0 {window1}
 vwindow0 window0 0 {window0}
-xcount clk rst_n sd window1 window0 run {outputs} length1 length0 valid vdd 0 kevco_decimator
+vmode mode 0 {mode}
+xcount clk rst_n sd window1 window0 mode run loop {outputs} length1 length0 looped valid vdd 0 kevco_decimator
 .control
 set num_threads=1
 set wr_singlescale
@@ -53,19 +55,22 @@ def edge_us(number):
     return FIRST_EDGE_US + edges_before + number - 1
 
 
-def run_counter(setting, folder, subckt=SUBCKT):
-    """Waveforms of the co-simulated counter alone with WINDOW = setting, run to just past its first window."""
+def run_counter(setting, folder, subckt=SUBCKT, mode=0):
+    """Waveforms of the co-simulated counter alone with WINDOW = setting and MODE = mode, run to just past its
+    first counted window."""
     if not LIBRARY.is_file():
         raise AssertionError(f"missing {LIBRARY}; run make cosim")
-    stop = edge_us(RUN_EDGE + counts.window_clocks(setting)) + 5
+    windows = 2 if mode else 1
+    stop = edge_us((LOOP_RUN_EDGE if mode else RUN_EDGE) + windows * counts.window_clocks(setting)) + 5
     deck = DECK.format(vdd=VDD, subckt="\n".join(spice.inline(subckt)), first=FIRST_EDGE_US, release=RELEASE_US,
                        rise=RELEASE_US + 0.001, window1=VDD * (setting >> 1), window0=VDD * (setting & 1),
-                       outputs=" ".join(f"count{bit}" for bit in reversed(range(counts.COUNT_BITS))),
+                       mode=VDD * mode, outputs=" ".join(f"count{bit}" for bit in reversed(range(counts.COUNT_BITS))),
                        stop=stop, names=" ".join(NAMES))
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    print(f"running the co-simulated counter with WINDOW = {setting} to {stop:g} us in {folder}", flush=True)
+    print(f"running the co-simulated counter with WINDOW = {setting} and MODE = {mode} to {stop:g} us in {folder}",
+          flush=True)
     result = tools.run(["ngspice", "-b", "run.sp"], folder, folder / "run.log", CPU_SECONDS,
                        env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
     errors = [line.strip() for line in result.text.splitlines() if spice.ERROR.search(line)]
@@ -110,6 +115,7 @@ def first_window(waves, setting):
     length = word(waves, "length", counts.LENGTH_BITS, at)
     print(f"WINDOW = {setting}: COUNT {count} and LENGTH {length} at the first VALID", flush=True)
     assert rail(waves, "run", at) == 1
+    assert rail(waves, "loop", at) == 0 and rail(waves, "looped", at) == 0
     return count, length
 
 
@@ -130,3 +136,31 @@ def test_cosim_check_catches_two_count_bits_swapped(tmp_path):
     subckt.write_text("\n".join(lines) + "\n")
     waves = run_counter(1, tmp_path / "run", subckt)
     assert first_window(waves, 1) == (512, 1)
+
+
+def test_cosim_counter_holds_back_the_loop_modes_first_window(tmp_path):
+    # In the loop mode RUN rises on the 66th edge, and the first window's count comes with
+    # LOOPED high and VALID low. VALID rises at the close of the second window.
+    waves = run_counter(0, tmp_path, mode=1)
+    time = waves["time"] * 1e6
+    level = VDD / 2
+    clocks = counts.window_clocks(0)
+
+    run = counts.rising_crossings(time, waves["run"], level)
+    assert len(run) == 1 and abs(run[0] - edge_us(LOOP_RUN_EDGE)) < EDGE_TOLERANCE_US, f"RUN rose at {run} us"
+    loop = counts.rising_crossings(time, waves["loop"], level)
+    assert len(loop) == 1 and abs(loop[0] - edge_us(1)) < EDGE_TOLERANCE_US, f"LOOP rose at {loop} us"
+
+    # Read the first window's close between its edge and the next
+    first = (edge_us(LOOP_RUN_EDGE + clocks) + 0.5) * 1e-6
+    count = word(waves, "count", counts.COUNT_BITS, first)
+    print(f"MODE = 1: COUNT {count}, LOOPED {rail(waves, 'looped', first)} and VALID {rail(waves, 'valid', first)} "
+          "at the first window's close", flush=True)
+    assert (count, rail(waves, "looped", first), rail(waves, "valid", first)) == (clocks, 1, 0)
+
+    # VALID pulses once, at the second window's close
+    closing = edge_us(LOOP_RUN_EDGE + 2 * clocks)
+    valid = counts.rising_crossings(time, waves["valid"], level)
+    assert len(valid) == 1 and abs(valid[0] - closing) < EDGE_TOLERANCE_US, f"VALID rose at {valid} us, not {closing} us"
+    second = (closing + 0.5) * 1e-6
+    assert word(waves, "count", counts.COUNT_BITS, second) == clocks and rail(waves, "looped", second) == 1

@@ -96,6 +96,7 @@ def test_reset_test_passes_the_counter(simulation, tmp_path):
     print(f"running {simulation.label} on {logic.RTL}")
     value, text, _ = logic.simulate(simulation, tmp_path, cpu_seconds=60)
     assert value == 0
+    assert "loop mode clocks 3150 run on edge 66 valid pulses 2 on edges 2114 3138" in text
     assert "run on edge 18 valid pulses 2 on edges 1042 2066" in text
     assert not logic.unjudged([text])
 
@@ -105,21 +106,24 @@ def test_reset_test_fails_a_phase_left_out_of_reset(tmp_path):
     on_rtl, on_gates = logic.reset_tests(rtl)
 
     # Icarus keeps RUN a known 0 on the RTL, so only the release check catches it there
+    # The open mode's release then runs, because MODE written low in the hold restarts it from
+    # a known phase.
     print(f"running {on_rtl.label} on {rtl}")
     value, text, _ = logic.simulate(on_rtl, tmp_path, cpu_seconds=60)
     assert value == 0
-    assert logic.unjudged([text]) == ["reset_unjudged RUN rose on edge 0 (expected 18) and fell 0 times after, VALID rose "
-                                      "on edges none (expected 1042 2066) with LENGTH none (expected 1 1) and LENGTH was "
-                                      "not 0 on 0 edges before, with 0 outputs unknown"]
+    assert logic.unjudged([text]) == ["reset_unjudged loop mode RUN rose on edge 0 (expected 66) and fell 0 times after, "
+                                      "VALID rose on edges none (expected 2114 3138) with LENGTH none (expected 1 1) and "
+                                      "LOOPED none (expected 1 1), LENGTH left 0 on edge 0 (expected 1090), LOOP was wrong "
+                                      "on 0 edges and LOOPED rose on edge 0 (expected 1090), with 0 outputs unknown"]
 
-    # The gates let the unknown phase reach 18 of the 19 outputs
+    # The gates let the unknown phase reach 20 of the 21 outputs
     # LENGTH[1] stays a known 0: the setting's bit 1 is 0 both in reset and as written (1), so
     # the cells' multiplexers give 0 though RUN and each window's end are unknown.
     print(f"running {on_gates.label} on {rtl}")
     value, text, _ = logic.simulate(on_gates, tmp_path, cpu_seconds=60)
-    assert value == 18
+    assert value == 20
     assert "reset_unknown length[0] is x" in text and "reset_unknown length[1]" not in text
-    assert len(logic.unjudged([text])) == 1
+    assert len(logic.unjudged([text])) == 2
 
 
 def test_bench_prints_each_figure_once(tmp_path, capsys):
@@ -133,9 +137,9 @@ def test_bench_fails_the_row_when_the_gates_show_the_fault(tmp_path, capsys, mon
     monkeypatch.setattr(logic, "SIMULATIONS", (logic.SIMULATIONS[0], *logic.reset_tests(rtl)))
     assert logic.main(["--dir", str(tmp_path / "run")]) == 0
     captured = capsys.readouterr()
-    assert "unknown_outputs = 18" in captured.out
+    assert "unknown_outputs = 20" in captured.out
     assert "failures = 0" in captured.out
-    assert "reset_unjudged RUN rose on edge 0" in captured.err
+    assert "reset_unjudged loop mode RUN rose on edge 0" in captured.err
 
 
 def test_bench_gives_no_reset_figure_when_no_run_could_judge(tmp_path, capsys, monkeypatch):
@@ -156,8 +160,10 @@ def test_bench_compiles_the_wrapper():
 
 @pytest.mark.parametrize("patch, cases, line", [
     ("logic_window_short.patch", None, "logic_fail window_256 valid_missing at the end of window 1 of 256 clocks"),
-    ("logic_window_every_clock.patch", {"window_change_mid", "window_change_edges"},
+    ("logic_window_every_clock.patch", {"window_change_mid", "window_change_edges", "loop_window_change"},
      "logic_fail window_change_mid valid_missing at the end of window 1 of 256 clocks"),
+    ("logic_loop_follows_mode.patch", {"loop_hold", "mode_change_running", "mode_change_hold", "loop_window_256"},
+     "logic_fail mode_change_running loop 0 against mode 1 as last taken while run was low"),
 ])
 def test_bench_fails_a_planted_logic_slip(patch, cases, line, tmp_path, capsys, monkeypatch):
     # As signoff plants the fault: the bench's row fails, and the reset test still judges the
@@ -172,7 +178,8 @@ def test_bench_fails_a_planted_logic_slip(patch, cases, line, tmp_path, capsys, 
     assert "unknown_outputs = 0" in out
     assert line in failures
 
-    # Taking WINDOW on every clock shows only where WINDOW changes while RUN is high
+    # Taking WINDOW on every clock shows only where WINDOW changes while RUN is high, and LOOP
+    # that follows MODE only where MODE changes while RUN is high or a case ends on such a change
     if cases:
         assert {text.split()[1] for text in failures} == cases
 
