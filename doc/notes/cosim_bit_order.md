@@ -15,3 +15,5 @@ benches/kevco_decimator_cosim.spice lists the inputs as [SD RST_N CLK] for din[2
 With the window modes the vectors are [WINDOW1 WINDOW0 SD RST_N CLK] for din[4:0] and [RUN VALID LENGTH1 LENGTH0 COUNT14 ... COUNT0] for dout[18:0], still highest bit first. The logic bench checks the wrapper's dout bit for bit against the model's counter in Icarus, which cannot see the subcircuit's order, so tests/test_cosim.py runs the subcircuit alone in ngspice with SD high on every clock and reads COUNT and LENGTH at the first VALID: 1024 and 1 at WINDOW = 1, 256 and 0 at WINDOW = 0.
 
 A second trap showed up in the same work. Verilator takes a `//` comment that begins with the word verilator as a pragma and stops with BADVLTPRAGMA, so the wrapper's comment names the vlnggen build instead.
+
+With the loop mode the vectors are [MODE WINDOW1 WINDOW0 SD RST_N CLK] for din[5:0] and [RUN LOOP VALID LOOPED LENGTH1 LENGTH0 COUNT14 ... COUNT0] for dout[20:0]. The subcircuit's own ports follow the mapped netlist's order (CLK RST_N SD WINDOW1 WINDOW0 MODE RUN LOOP COUNT14 ... COUNT0 LENGTH1 LENGTH0 LOOPED VALID VDD VSS), so the two can stand in for each other. tests/test_cosim.py also runs the subcircuit with MODE high and reads COUNT 256, LOOPED 1 and VALID 0 at the first window's close, then VALID at the second's.
