@@ -14,8 +14,8 @@ The mirror's lower devices are 1/4 um and the cascodes 2/4 um, so NG sits at 0.1
 
 | Corner | 0.5 uA | 1.25 uA | 2 uA |
 |---|---|---|---|
-| tt | 0.365% | 0.185% | 0.103% |
-| ss_cold | 0.080% | -0.041% | -0.095% |
-| ff_hot | 0.579% | 0.367% | 0.264% |
+| tt | 0.371% | 0.188% | 0.105% |
+| ss_cold | 0.082% | -0.041% | -0.096% |
+| ff_hot | 0.590% | 0.374% | 0.269% |
 
-The remaining spread over the input is 0.26% at tt and 0.31% at ff_hot.
+The remaining spread over the input is 0.27% at tt and 0.32% at ff_hot.

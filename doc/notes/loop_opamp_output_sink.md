@@ -16,8 +16,10 @@ XA10 (0.5/4 um) and XA6 (10/4 um, ng = 2) are 4 um long, with a W ratio of 20, a
 
 | Corner | Sink, LF at REF | Source, LF at REF | Sink, LF at LFS for 0.4 uA | Sink, LF at LFS for 2.2 uA |
 |---|---|---|---|---|
-| tt | 3.05 | -1.25 | 13.4 | 2.98 |
-| ss_cold | 3.60 | -1.19 | 15.9 | 2.79 |
-| ff_hot | 2.45 | -1.30 | 4.22 | 2.65 |
+| tt | 3.22 | -1.26 | 14.9 | 3.13 |
+| ss_cold | 4.05 | -1.21 | 17.5 | 2.95 |
+| ff_hot | 2.53 | -1.31 | 4.63 | 2.74 |
 
-The block draws 3.66 uW at tt without the input diode (loop_power_without_diode_uw). The feedforward path through XA10 flattens the loop gain near its crossing, so the stability deck reports 113 to 122 degrees of phase margin.
+The block draws 3.61 uW at tt without the input diode (loop_power_without_diode_uw).
+
+These are DC figures. In a hand transient at tt with 2 uA of input, RUN rising at 5 us and a DAC stand-in of 1.125 uA for 442 ns of every 1 us, SUM swung between 0.7015 V and 0.7456 V within a clock (REF is 0.720 V), because LF ramps at about 60 mV/us and the op-amp needs an input error for that slope. The swing is linear and returns every clock, and both currents into SUM come from cascodes, so the charge of a bit does not depend on it as long as the DAC's cascode keeps its headroom at SUM = 0.75 V. The feedforward path through XA10 flattens the loop gain near its crossing, so the stability deck reports 113 to 122 degrees of phase margin.
