@@ -26,7 +26,7 @@ XB4 PC PC VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 $ gm/ID 8 at 0.16 uA; leaves 0.1
 
 * Sink mirror to SUM
 * A plain cascode, because the nMOS output conductance barely falls with L and SUM sits
-* 0.35 V above the diode.
+* about half a volt above the diode.
 XN1 NG NG VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ gm/ID 15 at 0.5 uA; narrow, so that NG keeps it saturated at ff_hot
 XN3 NC NC NG VSS sg13_lv_nmos w=2u l=4u ng=1 $ gm/ID 18; same VSB as XN4, so NX follows NG
 XN2 NX NG VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ 1:1 copy of XN1
@@ -52,17 +52,17 @@ XCC D2 LF cap_cmim w=26u l=26u $ 1.0 pF Miller capacitor
 * Push-pull output
 * XA6 takes its gate from the pair's diode side, so its current rises as SUM rises above REF
 * and the output can sink up to twice its current at rest.
-XA5 LF D2 VDD VDD sg13_lv_pmos w=24u l=2u ng=4 $ gm/ID 20; 24 times XA4, about the ratio of XA6 to XA10 at rest
+XA5 LF D2 VDD VDD sg13_lv_pmos w=24u l=2u ng=4 $ gm/ID 20 at 2.5 uA; sources 3.2 uA when the output gives 1.5 uA
 XA9 D3 D1 VDD VDD sg13_lv_pmos w=1u l=2u ng=1 $ copy of XA3
 XA10 D3 D3 VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ gm/ID 23 at 0.05 uA; 4 um long, because DIBL sets the ratio to XA6
 XA6 LF D3 VSS VSS sg13_lv_nmos w=10u l=4u ng=2 $ gm/ID 21; 20 times XA10 in W and 35 times in current from its larger VDS, 1.65 uA at rest at tt
 
 * Integrating capacitor and reset
-XC1 SUM LF cap_cmim w=82u l=82u $ 10 pF; bottom plate on LF, so that its substrate capacitance does not load SUM
+XC1 SUM LF cap_cmim w=82u l=82u $ 10.1 pF for a loop bandwidth of 18 kHz with 4 uS in kevco_gm; bottom plate on LF, so that its substrate capacitance does not load SUM
 XSH LF RUN SUM VDD sg13_lv_pmos w=1u l=0.13u $ switch, no bias point; shorts C1 while RUN is low
 XPD LF LOOPN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ switch, no bias point; holds LF at VSS in the open mode
 
 * Smoothing pole
-XRS LF LFS VSS rppd w=0.5u l=1420u b=0 $ 730 kohm
-XCS LFS VSS cap_cmim w=26u l=26u $ 1.0 pF, 200 kHz with XRS
+XRS LF LFS VSS rppd w=0.5u l=1420u b=0 $ 720 kohm at tt
+XCS LFS VSS cap_cmim w=26u l=26u $ 1.02 pF, 201 kHz with XRS at tt
 .ends kevco_loop
