@@ -1,7 +1,7 @@
 * KEVCO channel fixture
 
 .include ../circuits/kevco_channel.spice
-.param vin=0.25 pulse_at=1 window=0
+.param vin=0.25 pulse_at=1 window=0 mode=0 mode_after_pulse=0 step=0 step_at=1
 
 * Keep trtol at 1, because the kit's flip-flops miss toggles at the default of 7. Keep
 * signoff's gear and reltol=1e-4, because trap, or reltol=1e-3, let a flip-flop change
@@ -9,7 +9,12 @@
 .option trtol=1
 
 * Sensor model
+* A deck that sets step moves the electrode by that much at step_at.
+.if (step == 0)
 vsensor sensor 0 {vin}
+.else
+vsensor sensor 0 pwl(0 {vin} {step_at} {vin} {step_at+10n} {vin+step})
+.endif
 rsensor sensor vin 1meg
 csensor vin 0 20p
 
@@ -34,4 +39,7 @@ xresetdrive rst_n reset_drive vdd_drivers 0 sg13g2_buf_1
 vwindow1 window1 0 {vdd * floor(window / 2)}
 vwindow0 window0 0 {vdd * (window - 2 * floor(window / 2))}
 
-xdut vdd 0 vin clk rst_n window1 window0 sd fm count14 count13 count12 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 length1 length0 valid kevco_channel
+* MODE is static as well. A deck that sets mode_after_pulse changes it at the reset pulse.
+vmode mode 0 pwl(0 {vdd * mode} {pulse_at} {vdd * mode} {pulse_at+2n} {vdd * mode_after_pulse})
+
+xdut vdd 0 vin clk rst_n window1 window0 mode sd fm count14 count13 count12 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 length1 length0 looped valid kevco_channel

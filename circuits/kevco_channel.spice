@@ -4,14 +4,24 @@
 .include kevco_opamp.spice
 .include kevco_vi.spice
 .include kevco_osc_core.spice
+.include kevco_loop.spice
+.include kevco_dac.spice
+.include kevco_gm.spice
 
-.subckt kevco_channel VDD VSS VIN CLK RST_N WINDOW1 WINDOW0 SD FM COUNT14 COUNT13 COUNT12 COUNT11 COUNT10 COUNT9 COUNT8 COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0 LENGTH1 LENGTH0 VALID
+.subckt kevco_channel VDD VSS VIN CLK RST_N WINDOW1 WINDOW0 MODE SD FM COUNT14 COUNT13 COUNT12 COUNT11 COUNT10 COUNT9 COUNT8 COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0 LENGTH1 LENGTH0 LOOPED VALID
 
 * Analog front end
 xbias VDD VSS nbias pbias kevco_bias
 xamp VDD VSS VIN src gate nbias kevco_opamp
-xvi gate src iin VSS kevco_vi
+xvi gate src drn VSS kevco_vi
 xcore VDD VSS iin runb FM kevco_osc_core
+
+* Loop mode
+* In the open mode xloop passes the follower's drain current to the core, and every block
+* below is off. In the loop mode the ring's control current comes from xgm.
+xloop VDD VSS drn iin sum lfs runb loopb nbias kevco_loop
+xdac VDD VSS SD sum loopb nbias kevco_dac
+xgm lfs iin VSS loopb kevco_gm
 
 * Clock buffer
 xclock clkb CLK VDD VSS sg13g2_buf_2
@@ -24,14 +34,19 @@ xprevious previous previous_n clkb sample runb VDD VSS sg13g2_dfrbp_1
 xdiff SD sample previous VDD VSS sg13g2_xor2_1
 
 * Decimation counter and reset synchronizer
-xcount clkb RST_N SD WINDOW1 WINDOW0 run COUNT14 COUNT13 COUNT12 COUNT11 COUNT10 COUNT9 COUNT8 COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0 LENGTH1 LENGTH0 VALID VDD VSS kevco_decimator
+xcount clkb RST_N SD WINDOW1 WINDOW0 MODE run loop COUNT14 COUNT13 COUNT12 COUNT11 COUNT10 COUNT9 COUNT8 COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0 LENGTH1 LENGTH0 LOOPED VALID VDD VSS kevco_decimator
 
 * Run buffer
 xrun runb run VDD VSS sg13g2_buf_2
 
+* Loop buffer
+xloopbuffer loopb loop VDD VSS sg13g2_buf_2
+
 * Estimated wire loads
 cw_gate gate VSS 5f
+cw_drn drn VSS 5f
 cw_iin iin VSS 10f
+cw_loop loopb VSS 10f
 cw_run runb VSS 10f
 cw_clkb clkb VSS 20f
 cw_fm FM VSS 5f
