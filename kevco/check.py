@@ -6,28 +6,36 @@ import os
 import sys
 import tomllib
 
-from . import agreement, counts, linefit, model, posts, settle, spice
+from . import agreement, counts, linefit, loop, model, posts, settle, spice
 
 ROOT = spice.ROOT
 LIMITS = ROOT / "signoff/kevco.limits.toml"
+LOOP_LIMITS = ROOT / "signoff/kevco_loop.limits.toml"
 PENDING = ROOT / "signoff/pending"
 OUT = ROOT / "build/channel-check"
 CHANNEL = ROOT / "benches/channel.sp"
 POWER = ROOT / "benches/power.sp"
 RESET = ROOT / "benches/channel_reset.sp"
 STARTUP = ROOT / "benches/startup_core.sp"
+LOOP_WINDOW = ROOT / "benches/loop_window.sp"
+LOOP_STARTUP = ROOT / "benches/loop_startup.sp"
+LOOP_INPUT = 0.4
 AGREEMENT = agreement.DECK
 RESET_CORNER, RESET_INPUT = "ss_cold", 0.1
 
 # The bench that this check runs for each figure of a row that it can stand in for
 BENCHES = {"channel.mid_error_counts": "channel", "power.power_uw": "power", "agreement.freq_error_pct": "agreement",
-           "startup_core.settle_us": "startup_core"}
+           "startup_core.settle_us": "startup_core", "loop_window.count_error_counts": "loop_window",
+           "loop_window.power_uw": "loop_window", "loop_startup.id_error_pct": "loop_startup",
+           "loop_startup.copy_error_pct": "loop_startup"}
 
 # CPU limits that only catch a run that hangs; a window takes 5 to 20 CPU-min and the power deck up to 30
 WINDOW_CPU_MINUTES = 90
 POWER_CPU_MINUTES = 120
 AGREEMENT_CPU_MINUTES = 40
 STARTUP_CPU_MINUTES = 10
+LOOP_WINDOW_CPU_MINUTES = 180
+LOOP_STARTUP_CPU_MINUTES = 60
 
 # A window holds about 15 whole FM periods at 0.1 V
 WINDOW_PERIODS = 12
@@ -37,22 +45,25 @@ class CheckError(RuntimeError):
     """A run or a post of the check failed."""
 
 
-def tool_rows(pending=PENDING, limits=LIMITS):
-    """The locked rows of signoff/kevco.toml that the 'tool:' rows of the pending list name.
+def tool_rows(pending=PENDING, limits=LIMITS, loop_limits=LOOP_LIMITS):
+    """The rows of signoff/kevco.toml and signoff/kevco_loop.toml that the 'tool:' rows of the pending list name.
 
     signoff cannot judge these rows, so this check stands in for each of them. A 'tool:' row that
     names anything else has no stand-in here and is refused, so that it cannot pass unjudged."""
-    locked = {row["name"]: row for row in tomllib.loads(limits.read_text())["spec"]}
+    configurations = {"kevco": limits, "kevco_loop": loop_limits}
+    rows_of = {}
     found = []
     for number, line in enumerate(pending.read_text().splitlines(), 1):
         words = line.split(None, 1)
         if not words or words[0].startswith("#") or len(words) < 2 or not words[1].startswith("tool:"):
             continue
         key = words[0].split(":")
-        if len(key) != 3 or key[:2] != ["kevco", "spec"] or key[2] not in locked:
-            raise CheckError(f"{pending.name} line {number}: the 'tool:' row {words[0]} names no locked row of "
-                             f"signoff/kevco.toml, so no run of this check stands in for it")
-        row = locked[key[2]]
+        if len(key) == 3 and key[0] in configurations and key[0] not in rows_of:
+            rows_of[key[0]] = {row["name"]: row for row in tomllib.loads(configurations[key[0]].read_text())["spec"]}
+        if len(key) != 3 or key[1] != "spec" or key[2] not in rows_of.get(key[0], {}):
+            raise CheckError(f"{pending.name} line {number}: the 'tool:' row {words[0]} names no row of "
+                             f"signoff/kevco.toml or signoff/kevco_loop.toml, so no run of this check stands in for it")
+        row = rows_of[key[0]][key[2]]
         if row.get("figure") not in BENCHES:
             raise CheckError(f"{pending.name} line {number}: the 'tool:' row {words[0]} has the figure "
                              f"{row.get('figure')}, which no run of this check gives")
@@ -107,7 +118,7 @@ def jobs(rows):
     fast corner's windows come next, so starting them first shortens the wall time. The
     agreement runs stop after six FM periods, under half a window, and the block runs hold no
     clocked flip-flop, so they go last, but for the start-up runs, which take under a minute each."""
-    found = []
+    found = loop_jobs(rows)
     for corner in bench_corners(rows, "power"):
         found.append((f"power {corner}", POWER, corner, OUT / f"power_{corner}", {}, [], ["power.txt"], POWER_CPU_MINUTES))
     found.append((f"reset pulse {RESET_CORNER} {RESET_INPUT:g} V", RESET, RESET_CORNER, OUT / "channel_reset", {}, [],
@@ -124,6 +135,17 @@ def jobs(rows):
     for corner, tramp, vin in startup_runs(rows):
         found.append((f"startup {corner} {tramp:g} s {vin:g} V", STARTUP, corner, startup_folder(corner, tramp, vin),
                       {"tramp": tramp, "vin": vin}, [], ["startup_core.txt"], STARTUP_CPU_MINUTES))
+    return found
+
+
+def loop_jobs(rows):
+    """The loop mode's runs: its counted window and its start-up from the open mode, at their rows' corners.
+
+    The window is the longest run of all, so it goes first."""
+    found = [(f"loop window {corner} {LOOP_INPUT:g} V", LOOP_WINDOW, corner, OUT / f"loop_window_{corner}", {}, [],
+              ["loop_window.txt"], LOOP_WINDOW_CPU_MINUTES) for corner in bench_corners(rows, "loop_window")]
+    found += [(f"loop startup {corner}", LOOP_STARTUP, corner, OUT / f"loop_startup_{corner}", {}, [], [],
+               LOOP_STARTUP_CPU_MINUTES) for corner in bench_corners(rows, "loop_startup")]
     return found
 
 
@@ -254,6 +276,13 @@ def judge_row(row, corner, fitted, modelled):
         value = power_corner(corner, vdd)
     elif bench == "startup_core":
         value = startup_corner(row, corner)
+    elif bench == "loop_window":
+        folder = OUT / f"loop_window_{corner}"
+        waves = counts.read_wrdata(folder / "loop_window.txt", loop.WAVES)
+        value = loop.window_figures(waves, vdd, LOOP_INPUT)[row["figure"].split(".")[1]]
+    elif bench == "loop_startup":
+        figures = loop.startup_figures(loop.startup_line((OUT / f"loop_startup_{corner}" / "run.log").read_text()))
+        value = figures[row["figure"].split(".")[1]]
     else:
         if corner not in fitted:
             raise CheckError(f"the model's block runs at {corner} gave no parameters")
@@ -300,7 +329,7 @@ def main(argv=None):
     missed = []
     modelled = {}
     judged = (CheckError, agreement.AgreementError, model.ModelError, posts.PostError, counts.WaveformError,
-              linefit.FitError, OSError)
+              linefit.FitError, loop.LoopError, OSError)
     for row in rows:
         for corner in corner_names(row):
             try:

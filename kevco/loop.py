@@ -1,0 +1,161 @@
+"""Posts of the loop mode's benches."""
+
+import argparse
+import re
+import sys
+
+import numpy as np
+
+from . import counts, posts
+
+WAVES = (["clk", "sd", "fm", "valid", "looped", "supply"] + [f"length{bit}" for bit in range(counts.LENGTH_BITS)]
+         + [f"count{bit}" for bit in range(counts.COUNT_BITS)])
+
+# The loop balances at a density of VIN / (0.75 VDD)
+DAC_FRACTION = 0.75
+HOLD_CLOCKS = 64
+
+# The logic block's share of the loop mode's power. The window runs the counter through
+# d_cosim, which draws no current, so its share is taken from the power deck, whose counter
+# runs as mapped cells on transistors; see the datasheet's loop mode section for the run.
+LOGIC_UW = 1.8
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class LoopError(ValueError):
+    """The run's files cannot give a figure."""
+
+
+class NoFigure(LoopError):
+    """The circuit did not do its job, so the bench prints no figure and the row fails."""
+
+
+def expected_count(vin, vdd, clocks=counts.WINDOW):
+    return clocks * vin / (DAC_FRACTION * vdd)
+
+
+def window_figures(waves, vdd, vin):
+    """Count, its error against the balance and the power of the counted window.
+
+    VALID first rises after the second window in the loop mode, so the count that it
+    presents is the counted window's. The settling window before it must still give as many
+    ones of SD as FM edges, and LOOPED must be high with the count."""
+    level = vdd / 2
+    count, ones = counts.window_count(waves, vdd)
+    if count != ones:
+        raise LoopError(f"COUNT is {count} but SD holds {ones} ones in the counted window")
+    time = waves["time"]
+    edges = counts.rising_crossings(time, waves["clk"], level)
+    valid = counts.rising_crossings(time, waves["valid"], level)
+    before = int(np.count_nonzero(edges < valid[0]))
+    if before < 2 * counts.WINDOW + HOLD_CLOCKS:
+        raise LoopError(f"VALID first rises after {before} clock edges, before the second window of the loop mode closed")
+    first = before - counts.WINDOW
+    settling = first - counts.WINDOW
+    settling_ones = counts.sd_ones(waves, level, edges[settling:first])
+    counts.fm_edges_checked(waves, level, edges, settling, first - 1, settling_ones)
+    settled = valid[0] + 0.25 * float(np.median(np.diff(edges)))
+    if np.interp(settled, time, waves["looped"]) < level:
+        raise LoopError("LOOPED is low with the loop mode's count")
+
+    # Average the supply over the clocks whose SD bits the counted window holds
+    start, stop = edges[first - 2], edges[before - 2]
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise LoopError("the counted window holds fewer than two time points")
+    analog_uw = vdd * np.trapezoid(waves["supply"][inside], time[inside]) / (time[inside][-1] - time[inside][0]) * 1e6
+    return {
+        "count": count,
+        "settling_count": settling_ones,
+        "expected_count": expected_count(vin, vdd),
+        "count_error_counts": abs(count - expected_count(vin, vdd)),
+        "analog_power_uw": analog_uw,
+        "power_uw": analog_uw + LOGIC_UW,
+    }
+
+
+def window(folder, vdd, vin):
+    log = (folder / "run.log").read_text(errors="replace")
+    refusal = re.search(r"(?m)^loop_window: (.*), no figure\s*$", log)
+    if refusal:
+        raise NoFigure(f"the deck found {refusal[1]}")
+    path = folder / "loop_window.txt"
+    if not path.is_file():
+        raise LoopError(f"{path} is missing")
+    try:
+        figures = window_figures(counts.read_wrdata(path, WAVES), vdd, vin)
+    except (counts.WaveformError, LoopError) as reason:
+        raise NoFigure(str(reason)) from None
+    print(f"loop_window: settling window {figures['settling_count']} ones of SD, counted window {figures['count']}, "
+          f"both equal to the FM edges", flush=True)
+    print(f"count = {figures['count']}")
+    print(f"expected_count = {figures['expected_count']:.3f}")
+    print(f"count_error_counts = {figures['count_error_counts']:.3f}")
+    print(f"analog_power_uw = {figures['analog_power_uw']:.3f}")
+    print(f"logic_power_uw = {LOGIC_UW:.3f}")
+    print(f"power_uw = {figures['power_uw']:.3f}")
+
+
+def startup_line(text):
+    """{name: value} of the one log line 'loop_startup NAME VALUE ...'."""
+    lines = [line.split() for line in text.splitlines() if line.split()[:1] == ["loop_startup"]]
+    if len(lines) != 1:
+        raise LoopError(f"the log has {len(lines)} loop_startup lines, not one")
+    words = lines[0][1:]
+    if not words or len(words) % 2 or not all(re.fullmatch(NUMBER, word) for word in words[1::2]):
+        raise LoopError(f"unreadable line: {' '.join(lines[0])!r}")
+    return {key: float(value) for key, value in zip(words[::2], words[1::2])}
+
+
+def startup_figures(values):
+    """Errors of I_d and I_in / 4 at RUN's rise against their references, in percent."""
+    figures = {}
+    for name in ("id", "copy"):
+        try:
+            reference, found = values[f"{name}_ref"], values[f"{name}_run"]
+        except KeyError as missing:
+            raise LoopError(f"the loop_startup line gives no {missing}") from None
+        if not reference > 0:
+            raise NoFigure(f"the reference of {name} is {reference}, so the running state was not reached")
+        figures[f"{name}_error_pct"] = abs(found / reference - 1) * 100
+    return figures
+
+
+def startup(folder):
+    text = (folder / "run.log").read_text(errors="replace")
+    refusal = re.search(r"(?m)^loop_startup: (.*), no figure\s*$", text)
+    if refusal:
+        raise NoFigure(f"the deck found {refusal[1]}")
+    values = startup_line(text)
+    figures = startup_figures(values)
+    print(f"loop_startup: RUN rose at {values['run_at'] * 1e6:.2f} us" if "run_at" in values else "loop_startup: RUN rose",
+          flush=True)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of a loop-mode bench run from its files.")
+    parser.add_argument("bench", choices=("window", "startup"))
+    parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", help="supply in volts (default $SIGNOFF_VDD)")
+    parser.add_argument("--vin", type=float, default=0.4, help="input of the window run in volts")
+    args = parser.parse_args(argv)
+    try:
+        folder = posts.run_folder(args.dir)
+        if args.bench == "window":
+            window(folder, posts.supply(args.vdd), args.vin)
+        else:
+            startup(folder)
+    except NoFigure as reason:
+        print(f"loop_{args.bench}: no figure, because {reason}")
+        return 0
+    except (LoopError, posts.PostError, counts.WaveformError, OSError) as error:
+        print(f"error: loop {args.bench} post: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

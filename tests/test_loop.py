@@ -1,0 +1,164 @@
+"""Loop-mode posts."""
+
+import numpy as np
+import pytest
+
+from kevco import check, counts, loop, loop_record
+
+VDD = 1.2
+PERIOD = 1e-6
+FIRST_EDGE = 0.5e-6
+STEP = 20e-9
+
+
+def loop_waves(count_edges=578, looped=True, counted_ua=10.0, other_ua=50.0, drop_fm=None, count_offset=0):
+    """A loop-mode run whose SD is high at every edge k with k % 9 in (0, 4), from edge 66 on.
+
+    FM toggles half a clock after edge k - 2 for each one read at edge k, VALID rises 0.3 us after
+    the edge that closes the window ending at count_edges, and the supply draws counted_ua over
+    the counted window's bits and other_ua elsewhere."""
+    stop = FIRST_EDGE + (count_edges + 2) * PERIOD
+    time = np.arange(0.0, stop, STEP)
+    index = np.floor((time - FIRST_EDGE) / PERIOD + 0.5).astype(int)
+    phase = (time - FIRST_EDGE) % PERIOD
+    clk = np.where(phase < PERIOD / 2, VDD, 0.0)
+    ones_at = [k for k in range(66, count_edges + 1) if k % 9 in (0, 4)]
+    sd = np.where(np.isin(index, ones_at), VDD, 0.0)
+    toggles = sorted(FIRST_EDGE + (k - 2) * PERIOD + PERIOD / 2 + 5e-9 for k in ones_at if k != drop_fm)
+    fm = np.where(np.searchsorted(toggles, time) % 2 == 1, VDD, 0.0)
+    closes = FIRST_EDGE + (count_edges - 1) * PERIOD
+    valid = np.where(time > closes + 0.3e-6, VDD, 0.0)
+    window = [k for k in ones_at if count_edges - 256 <= k < count_edges]
+    count = len(window) + count_offset
+    waves = {"time": time, "clk": clk, "sd": sd, "fm": fm, "valid": valid,
+             "looped": np.full_like(time, VDD if looped else 0.0)}
+    for bit in range(counts.COUNT_BITS):
+        waves[f"count{bit}"] = np.where(time > closes + 0.3e-6, VDD * ((count >> bit) & 1), 0.0)
+    for bit in range(counts.LENGTH_BITS):
+        waves[f"length{bit}"] = np.zeros_like(time)
+    start, end = FIRST_EDGE + (count_edges - 258) * PERIOD, FIRST_EDGE + (count_edges - 2) * PERIOD
+    waves["supply"] = np.where((time >= start) & (time <= end), counted_ua, other_ua) * 1e-6
+    return waves, len(window)
+
+
+def test_window_gives_the_count_its_error_and_the_counted_windows_power():
+    waves, ones = loop_waves()
+    figures = loop.window_figures(waves, VDD, 0.25)
+    assert figures["count"] == ones
+    assert figures["expected_count"] == pytest.approx(256 * 0.25 / 0.9)
+    assert figures["count_error_counts"] == pytest.approx(abs(ones - 256 * 0.25 / 0.9))
+    assert figures["analog_power_uw"] == pytest.approx(12.0, rel=0.01)
+    assert figures["power_uw"] == pytest.approx(12.0 + loop.LOGIC_UW, rel=0.01)
+
+
+def test_error_is_a_distance_on_either_side():
+    waves, ones = loop_waves()
+    low = loop.window_figures(waves, VDD, (ones + 3) * 0.75 * VDD / 256)["count_error_counts"]
+    high = loop.window_figures(waves, VDD, (ones - 3) * 0.75 * VDD / 256)["count_error_counts"]
+    assert low == pytest.approx(3) and high == pytest.approx(3)
+
+
+def test_count_that_differs_from_sd_is_refused():
+    waves, _ = loop_waves(count_offset=1)
+    with pytest.raises(loop.LoopError, match="COUNT is"):
+        loop.window_figures(waves, VDD, 0.4)
+
+
+def test_valid_after_the_first_window_is_refused():
+    waves, _ = loop_waves(count_edges=322)
+    with pytest.raises(loop.LoopError, match="before the second window"):
+        loop.window_figures(waves, VDD, 0.4)
+
+
+def test_count_without_looped_is_refused():
+    waves, _ = loop_waves(looped=False)
+    with pytest.raises(loop.LoopError, match="LOOPED is low"):
+        loop.window_figures(waves, VDD, 0.4)
+
+
+@pytest.mark.parametrize("dropped", [103, 400])
+def test_missed_fm_edge_in_either_window_is_refused(dropped):
+    waves, _ = loop_waves(drop_fm=dropped)
+    with pytest.raises(counts.WaveformError, match="FM has"):
+        loop.window_figures(waves, VDD, 0.4)
+
+
+def test_startup_errors_in_percent_of_each_reference():
+    values = loop.startup_line("x\nloop_startup run_at 9.55e-05 id_ref 1.1e-06 id_run 1.045e-06 copy_ref 2e-07 copy_run 2.2e-07\n")
+    figures = loop.startup_figures(values)
+    assert figures["id_error_pct"] == pytest.approx(5.0)
+    assert figures["copy_error_pct"] == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("text", ["", "loop_startup id_ref 1e-6\n", "loop_startup id_ref x\n",
+                                  "loop_startup id_ref 1e-6 id_run 1e-6\nloop_startup id_ref 1e-6 id_run 1e-6\n"])
+def test_startup_line_that_cannot_be_read_is_refused(text):
+    with pytest.raises(loop.LoopError):
+        loop.startup_figures(loop.startup_line(text))
+
+
+def test_startup_without_a_running_reference_is_refused():
+    with pytest.raises(loop.LoopError, match="running state"):
+        loop.startup_figures({"id_ref": 0.0, "id_run": 1e-6, "copy_ref": 1e-7, "copy_run": 1e-7})
+
+
+def test_loop_tool_rows_plan_the_window_first_and_the_startup_runs(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# test pending list, written by tests/test_loop.py\n"
+                       "kevco_loop:spec:loop_count_tt  tool: stopped\n"
+                       "kevco_loop:spec:loop_power_tt  tool: stopped\n"
+                       "kevco_loop:spec:loop_startup_copy  tool: stopped\n")
+    rows = check.tool_rows(pending)
+    assert [row["name"] for row in rows] == ["loop_count_tt", "loop_power_tt", "loop_startup_copy"]
+    labels = [job[0] for job in check.jobs(rows)]
+    assert labels == ["loop window tt 0.4 V", "loop startup ss_cold", "loop startup ff_hot", "reset pulse ss_cold 0.1 V",
+                      "channel ss_cold 0.1 V"]
+
+
+def test_loop_row_without_a_stand_in_is_refused(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("kevco_loop:spec:loop_opamp_pm_shorted  tool: stopped\n")
+    with pytest.raises(check.CheckError, match="which no run of this check gives"):
+        check.tool_rows(pending)
+
+
+def square(time, frequency, start=0.0):
+    return np.where((time >= start) & (((time - start) * frequency) % 1 < 0.5), VDD, 0.0)
+
+
+def test_fastest_ring_is_the_shortest_period_not_half_of_it():
+    time = np.arange(0.0, 100e-6, 5e-9)
+    fm = np.where(time < 50e-6, square(time, 100e3), square(time, 250e3, 50e-6))
+    fastest = loop_record.ring_fmax({"time": time, "fm": fm}, VDD / 2, 0.0)
+    assert fastest == pytest.approx(250e3, rel=0.01)
+
+
+def test_fastest_ring_without_edges_is_refused():
+    time = np.arange(0.0, 10e-6, 5e-9)
+    with pytest.raises(loop.LoopError, match="fewer than two edges"):
+        loop_record.ring_fmax({"time": time, "fm": np.zeros_like(time)}, VDD / 2, 0.0)
+
+
+def step_waves(tau=10e-6, step_at=200e-6, stop=450e-6):
+    time = np.arange(0.0, stop, 10e-9)
+    clk = np.where(((time - FIRST_EDGE) % PERIOD) < PERIOD / 2, VDD, 0.0)
+    run = np.where(time > 65.6e-6, VDD, 0.0)
+    rise = np.where(time > step_at, 1 - np.exp(-(time - step_at) / tau), 0.0)
+    lfs = 0.5 + 0.2 * rise
+    index = np.floor((time - FIRST_EDGE) / PERIOD + 0.5).astype(int)
+    ones_at = [k for k in range(60, int(stop / PERIOD) + 2) if k % 3 == 0]
+    sd = np.where(np.isin(index, ones_at), VDD, 0.0)
+    toggles = sorted(FIRST_EDGE + (k - 2) * PERIOD + PERIOD / 2 + 5e-9 for k in ones_at)
+    fm = np.where(np.searchsorted(toggles, time) % 2 == 1, VDD, 0.0)
+    return {"time": time, "clk": clk, "sd": sd, "fm": fm, "lfs": lfs, "run": run}
+
+
+def test_step_settles_in_three_time_constants_to_five_percent():
+    figures = loop_record.step_figures(step_waves(), VDD)
+    assert figures["lfs_before_v"] == pytest.approx(0.5, abs=1e-4)
+    assert figures["lfs_after_v"] == pytest.approx(0.7, abs=1e-4)
+    assert figures["settle_us"] == pytest.approx(30.0, abs=1.5)
+
+
+def test_slower_step_settles_later():
+    assert loop_record.step_figures(step_waves(tau=20e-6), VDD)["settle_us"] == pytest.approx(60.0, abs=1.5)
