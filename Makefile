@@ -30,7 +30,7 @@ failed = { code=$$?; echo "$(1) failed with exit code $$code$$(test $$code = 124
 # A recipe that fails leaves no target behind, such as a half-written OSDI file
 .DELETE_ON_ERROR:
 
-.PHONY: all build venv tables cosim cells osdi layout layout-png channel channel-check sndr resolution datasheet test clean
+.PHONY: all build venv tables cosim cells osdi layout layout-png channel channel-check loop-counts loop-step loop-fastest sndr resolution datasheet test clean
 
 # Every recipe, and the posts that signoff starts from them, finds the venv's python3 first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
@@ -128,6 +128,17 @@ channel: cosim osdi layout
 # psp103.osdi, whose flip-flops stop ngspice within a window.
 channel-check: cosim cells osdi layout
 	$(PYTHON) -m kevco.check $(if $(JOBS),-j $(JOBS))
+
+# Recorded loop-mode runs, not in CI: counts at 0.1, 0.25 and 0.4 V at tt, an input step from
+# 0.1 to 0.4 V, and SD against the FM edges with the fastest ring, at ss_cold_bcs
+loop-counts: cosim osdi layout
+	$(PYTHON) -m kevco.loop_record counts $(if $(JOBS),-j $(JOBS))
+
+loop-step: cosim osdi layout
+	$(PYTHON) -m kevco.loop_record step
+
+loop-fastest: cosim osdi layout
+	$(PYTHON) -m kevco.loop_record fastest $(if $(JOBS),-j $(JOBS))
 
 # The model's SD spectrum at tt, from block runs on the extracted core
 sndr: venv layout
