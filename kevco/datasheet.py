@@ -17,6 +17,9 @@ from . import counts, flow, linefit, model, posts, resolution, spectrum, spice
 ROOT = spice.ROOT
 LIMITS = ROOT / "signoff/kevco.limits.toml"
 CORE_LIMITS = ROOT / "signoff/kevco_core.limits.toml"
+LOOP_LIMITS = ROOT / "signoff/kevco_loop.limits.toml"
+LOOP_RECORDS = ROOT / "build/loop"
+LOOP_RECORDED = (("counts", "make loop-counts"), ("step", "make loop-step"), ("fastest", "make loop-fastest"))
 DOC = ROOT / "doc"
 # Each drawn block with its own configuration, which is named after the block but for the core
 DRAWN = tuple((block, "kevco_core" if block == "kevco_osc_core" else block) for block in spice.BLOCKS)
@@ -61,6 +64,10 @@ def locked_rows():
 
 
 def source(row, netlist):
+    if row.startswith("loop_opamp"):
+        return "the loop block's schematic, with the drawn bias block's extraction"
+    if row.startswith("loop_"):
+        return "extracted chain, with the loop mode's blocks and the kit's standard cells from their schematics"
     if row.startswith("model_agreement"):
         return "model against the whole channel on transistors, extracted chain"
     if row in MODEL_ROWS:
@@ -122,9 +129,13 @@ def slack_corners(run):
     return {f"flow_{side}_slack": f"{corner} corner, {liberty}, {rc} RC" for side, (_, corner, liberty, rc) in found.items()}
 
 
-def results_table(values, stand_ins, corners, open_items=None, places=None):
+def loop_rows():
+    return tomllib.loads(LOOP_LIMITS.read_text())["spec"]
+
+
+def results_table(values, stand_ins, corners, open_items=None, places=None, rows=None):
     lines = ["| Row | Limit | Worst | Where | From | Status |", "|---|---|---|---|---|---|"]
-    for spec in locked_rows():
+    for spec in rows or locked_rows():
         entries = [entry for entry in values if entry["row"] == spec["name"] and entry["value"] not in ("", None)]
         expected = spec.get("corners", corners[:1] if spec.get("samples") else corners)
         missing = [corner for corner in expected if not any(entry["where"].split()[0] == corner for entry in entries)]
@@ -502,7 +513,9 @@ def resolution_tables(table=resolution.TABLE):
 
 
 def write(run, core_run, label, check_log, blocks_label=None, long_folder=LONG_WINDOW,
-          long_label="a run of make channel CORNER=tt VIN=0.25 WINDOW=1", resolution_table=resolution.TABLE):
+          long_label="a run of make channel CORNER=tt VIN=0.25 WINDOW=1", resolution_table=resolution.TABLE,
+          loop_run=ROOT / "build/signoff/kevco_loop", loop_label=None, loop_records=LOOP_RECORDS,
+          loop_records_label="runs of the make targets"):
     values = read_values(run) + read_values(core_run)
     corners = [corner["name"] for corner in tomllib.loads(LIMITS.read_text())["corner"]]
     modelled = next(row for row in locked_rows() if row["name"] == "model_snr").get("corners", corners)
@@ -523,7 +536,11 @@ def write(run, core_run, label, check_log, blocks_label=None, long_folder=LONG_W
     area, utilization = routed_area(run)
     channel_count, model_count = long_window(run, long_folder)
     modes, modes_label = resolution_tables(resolution_table)
+    loop_corners = [corner["name"] for corner in tomllib.loads(LOOP_LIMITS.read_text())["corner"]]
+    loop_results = results_table(read_values(loop_run), found, loop_corners, signoff_items(loop_run), rows=loop_rows())
     text = TEMPLATE.format(
+        loop_results=loop_results, loop_label=loop_label or label, loop_recorded=loop_recorded(loop_records),
+        loop_records_label=loop_records_label,
         label=label,
         results=results_table(values, found, corners, signoff_items(run), slack_corners(run)), power=power_text,
         sensitivity=sensitivity, alone=alone * 1e3, equal=(equal or float("nan")) * 1e3,
@@ -539,6 +556,20 @@ def write(run, core_run, label, check_log, blocks_label=None, long_folder=LONG_W
         count_us=COUNT_SECONDS * 1e6, window_us=COUNT_SECONDS / 2 * 1e6)
     (DOC / "datasheet.md").write_text(text)
     print(f"datasheet: wrote {(DOC / 'datasheet.md').relative_to(ROOT)} and its plots from {run}", flush=True)
+
+
+def loop_recorded(folder=LOOP_RECORDS):
+    """The figure lines of each recorded loop-mode run, from the log of its make target."""
+    lines = []
+    for name, target in LOOP_RECORDED:
+        log = folder / f"{name}.log"
+        found = [line.removeprefix("loop_record: ") for line in log.read_text(errors="replace").splitlines()
+                 if line.startswith("loop_record: ")] if log.is_file() else []
+        if not found:
+            lines.append(f"- `{target}`: no figure, because {log.relative_to(ROOT) if log.is_relative_to(ROOT) else log} "
+                         "holds none")
+        lines += [f"- `{target}`: {line}" for line in found]
+    return "\n".join(lines)
 
 
 def layout_table(folder):
@@ -601,10 +632,12 @@ KEVCO is a referenceless pH readout channel for IHP SG13G2 (sg13_lv devices). An
 | CLK | input | 1 MHz system clock |
 | RST_N | input | asynchronous reset, low holds the ring and the counter |
 | WINDOW[1:0] | input | window of 256, 1024, 4096 or 16384 clocks (0 to 3), a static setting synchronous to CLK |
+| MODE | input | 0 for the open mode, 1 for the loop mode, a static setting that takes effect at the next RST_N pulse |
 | SD | output | one bit a clock, 1 when the oscillator changed state |
 | FM | output | restored oscillator output |
 | COUNT[14:0] | output | ones of SD over the last window, at most the window's length |
 | LENGTH[1:0] | output | the WINDOW setting that COUNT was taken with |
+| LOOPED | output | the mode that COUNT was taken in |
 | VALID | output | high for one clock when COUNT is new |
 
 ## Operating conditions
@@ -636,6 +669,20 @@ The table gives the model's resolution in each mode at every corner, from {modes
 ![Resolution against window length](resolution.png)
 
 `make channel CORNER=tt VIN=0.25 WINDOW=1` ran one 1024-clock window of the whole channel on transistors, with the step-limited PSP build on the extracted chain, in {long_label}. It counted {channel_count}, equal to the ones of SD and to the FM edges that those bits cover, with LENGTH 1. The model at tt, from the snr bench's block runs in {label}, counts {model_count} in its first 1024-clock window at the same input.
+
+## Loop mode
+
+In the loop mode (MODE high) the ring no longer sets the gain. A 1-bit current DAC driven by SD feeds the count back, and a loop filter integrates the difference between a quarter of the input current and the DAC's current before a transconductor sets the ring's control current. Both currents come from the same kind of V-I converter with the same rppd resistor, and the DAC's input is 0.1875 VDD from a resistor divider, so the density of SD balances at VIN / (0.75 VDD). At 1.2 V a 256-clock window then counts about 28 to 114 for 0.1 to 0.4 V. The count follows VIN / VDD, so the system's two-point calibration at its own supply still applies. In the open mode (MODE low) every block of the loop mode is off, and every row of the specification above is judged there.
+
+The counter takes MODE while RUN is low, so you change the mode with an RST_N pulse. In the loop mode RUN rises on the 66th clock edge after RST_N, which gives the loop's op-amps 64 clocks to start while the ring is held. The first window holds the loop's settling, so VALID pulses from the second window on, and LOOPED is high with every count of the loop mode.
+
+The loop mode is a first cut at the typical corner. Its corners, mismatch, layout and model are not built yet, and `signoff/pending` lists each of them. Its rows are the project's own (signoff/kevco_loop.toml), not the specification's. The table is from {loop_label}.
+
+{loop_results}
+
+These runs are recorded, not run in CI, with the step-limited PSP build on the extracted chain, from {loop_records_label}:
+
+{loop_recorded}
 
 ## Logic
 
@@ -727,11 +774,18 @@ def main(argv=None):
     parser.add_argument("--long-label", default="a run of make channel CORNER=tt VIN=0.25 WINDOW=1",
                         help="how the datasheet names the run of the 1024-clock window")
     parser.add_argument("--resolution", type=Path, default=resolution.TABLE, help="table of make resolution")
+    parser.add_argument("--loop-run", type=Path, default=ROOT / "build/signoff/kevco_loop",
+                        help="signoff's out folder of kevco_loop.toml")
+    parser.add_argument("--loop-label", default=None, help="how the datasheet names the run of kevco_loop.toml")
+    parser.add_argument("--loop-records", type=Path, default=LOOP_RECORDS, help="folder of the recorded loop-mode logs")
+    parser.add_argument("--loop-records-label", default="runs of the make targets",
+                        help="how the datasheet names the recorded loop-mode runs")
     args = parser.parse_args(argv)
     label = args.label or f"the signoff run in {args.run}"
     try:
         write(args.run, args.core_run, label, args.check_log, long_folder=args.long_window,
-              long_label=args.long_label, resolution_table=args.resolution)
+              long_label=args.long_label, resolution_table=args.resolution, loop_run=args.loop_run,
+              loop_label=args.loop_label, loop_records=args.loop_records, loop_records_label=args.loop_records_label)
     except (DatasheetError, posts.PostError, linefit.FitError, spectrum.SpectrumError, counts.WaveformError,
             spice.SpiceError, OSError) as error:
         print(f"error: datasheet: {error}", file=sys.stderr)

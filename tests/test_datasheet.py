@@ -277,3 +277,18 @@ def test_plots_of_every_end(tmp_path, monkeypatch):
     datasheet.plot_transfer(ends, datasheet.transfer_figures(ends))
     for name in ("transfer.png", "linearity.png"):
         assert (tmp_path / name).stat().st_size > 10000
+
+
+def test_loop_records_give_each_figure_line_and_name_a_missing_log(tmp_path):
+    (tmp_path / "counts.log").write_text("make noise\nloop_record: tt, 0.4 V: count 114 against 113.78\nother\n"
+                                         "loop_record: midscale at tt 71 counts\n")
+    (tmp_path / "step.log").write_text("loop_record: tt, step from 0.1 to 0.4 V\n")
+    lines = datasheet.loop_recorded(tmp_path).splitlines()
+    assert lines[:3] == ["- `make loop-counts`: tt, 0.4 V: count 114 against 113.78",
+                         "- `make loop-counts`: midscale at tt 71 counts", "- `make loop-step`: tt, step from 0.1 to 0.4 V"]
+    assert lines[3].startswith("- `make loop-fastest`: no figure, because") and len(lines) == 4
+
+
+def test_loop_rows_come_from_the_loop_configuration():
+    names = [row["name"] for row in datasheet.loop_rows()]
+    assert names[:2] == ["loop_count_tt", "loop_power_tt"] and "osc_fmax" not in names

@@ -162,3 +162,22 @@ def test_step_settles_in_three_time_constants_to_five_percent():
 
 def test_slower_step_settles_later():
     assert loop_record.step_figures(step_waves(tau=20e-6), VDD)["settle_us"] == pytest.approx(60.0, abs=1.5)
+
+
+def test_deck_that_found_a_rail_gives_no_figure(tmp_path):
+    (tmp_path / "run.log").write_text("loop_window: LFS reached 0.02 V at 1.2e-04 s, no figure\n")
+    with pytest.raises(loop.NoFigure, match="LFS reached"):
+        loop.window(tmp_path, VDD, 0.4)
+    assert loop.main(["window", "--dir", str(tmp_path), "--vdd", "1.2"]) == 0
+
+
+def test_window_without_its_file_is_an_error_not_a_refusal(tmp_path, capsys):
+    (tmp_path / "run.log").write_text("loop_window done\n")
+    assert loop.main(["window", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+    assert "missing" in capsys.readouterr().err
+
+
+def test_startup_that_never_ran_gives_no_figure(tmp_path, capsys):
+    (tmp_path / "run.log").write_text("loop_startup: RUN never rose, no figure\n")
+    assert loop.main(["startup", "--dir", str(tmp_path)]) == 0
+    assert "no figure, because the deck found RUN never rose" in capsys.readouterr().out
