@@ -4,7 +4,7 @@
 .include kevco_decimator_cosim.spice
 .param vin=0.4 mode=1 mode_after_pulse=1
 
-.save v(xdut.clkb) v(sd) v(fm) v(valid) v(looped) v(length0) v(length1) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9) v(count10) v(count11) v(count12) v(count13) v(count14) i(vsupply) v(xdut.lfs)
+.save v(xdut.clkb) v(sd) v(fm) v(valid) v(looped) v(length0) v(length1) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9) v(count10) v(count11) v(count12) v(count13) v(count14) i(vsupply) v(xdut.lfs) v(xdut.runb)
 
 * In the loop mode RUN rises on the 66th clock edge after RST_N, at 65.5 us. The first
 * window holds the loop's settling and closes at 321.5 us, and the counted window closes at
