@@ -3,14 +3,18 @@
 import argparse
 import concurrent.futures
 import os
+import shutil
+import subprocess
 import sys
 import tomllib
+from pathlib import Path
 
 from . import agreement, counts, linefit, loop, model, posts, settle, spice
 
 ROOT = spice.ROOT
 LIMITS = ROOT / "signoff/kevco.limits.toml"
 LOOP_LIMITS = ROOT / "signoff/kevco_loop.limits.toml"
+LOOP_CONFIG = ROOT / "signoff/kevco_loop.toml"
 PENDING = ROOT / "signoff/pending"
 OUT = ROOT / "build/channel-check"
 CHANNEL = ROOT / "benches/channel.sp"
@@ -37,6 +41,9 @@ STARTUP_CPU_MINUTES = 10
 LOOP_WINDOW_CPU_MINUTES = 180
 LOOP_STARTUP_CPU_MINUTES = 60
 
+# A planted fault is applied to a copy of these folders, whose decks then run
+FAULT_FOLDERS = ("circuits", "benches")
+
 # A window holds about 15 whole FM periods at 0.1 V
 WINDOW_PERIODS = 12
 
@@ -58,6 +65,8 @@ def tool_rows(pending=PENDING, limits=LIMITS, loop_limits=LOOP_LIMITS):
         if not words or words[0].startswith("#") or len(words) < 2 or not words[1].startswith("tool:"):
             continue
         key = words[0].split(":")
+        if len(key) == 3 and key[1] == "faults":
+            continue
         if len(key) == 3 and key[0] in configurations and key[0] not in rows_of:
             rows_of[key[0]] = {row["name"]: row for row in tomllib.loads(configurations[key[0]].read_text())["spec"]}
         if len(key) != 3 or key[1] != "spec" or key[2] not in rows_of.get(key[0], {}):
@@ -70,6 +79,79 @@ def tool_rows(pending=PENDING, limits=LIMITS, loop_limits=LOOP_LIMITS):
         if row not in found:
             found.append(row)
     return found
+
+
+def tool_faults(pending=PENDING, config=LOOP_CONFIG, loop_limits=LOOP_LIMITS):
+    """(name, patch, row) of each 'tool:' row of a planted fault of signoff/kevco_loop.toml.
+
+    signoff cannot catch such a fault, because its own run of the fault's row stops in the kit's
+    model on the clean tree too, so this check applies the patch to a copy and runs the row's
+    bench there. Only the loop window's faults have such a stand-in; any other is refused."""
+    faults = {Path(fault["patch"]).stem: fault for fault in tomllib.loads(config.read_text()).get("fault", [])
+              if "patch" in fault}
+    rows = {row["name"]: row for row in tomllib.loads(loop_limits.read_text())["spec"]}
+    found = []
+    for number, line in enumerate(pending.read_text().splitlines(), 1):
+        words = line.split(None, 1)
+        if not words or words[0].startswith("#") or len(words) < 2 or not words[1].startswith("tool:"):
+            continue
+        key = words[0].split(":")
+        if len(key) != 3 or key[1] != "faults":
+            continue
+        fault = faults.get(key[2]) if key[0] == "kevco_loop" else None
+        fails = (fault or {}).get("fails", "").split(":")
+        row = rows.get(fails[1]) if len(fails) == 2 and fails[0] == "spec" else None
+        if row is None or BENCHES.get(row.get("figure")) != "loop_window":
+            raise CheckError(f"{pending.name} line {number}: the 'tool:' row {words[0]} names no planted fault of "
+                             f"signoff/kevco_loop.toml that fails a loop window row, so no run of this check stands in for it")
+        found.append((key[2], ROOT / fault["patch"], row))
+    return found
+
+
+def fault_folder(name, corner):
+    return OUT / f"fault_{name}_{corner}"
+
+
+def fault_jobs(faults):
+    return [(f"fault {name} {corner}", name, patch, corner, fault_folder(name, corner))
+            for name, patch, row in faults for corner in corner_names(row)]
+
+
+def simulate_fault(job):
+    """Apply the fault's patch to a copy of the circuits and decks, and run the loop window there."""
+    label, name, patch, corner, folder = job
+    print(f"channel-check: {label} starts in {folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder}", flush=True)
+    tree = folder / "tree"
+    shutil.rmtree(tree, ignore_errors=True)
+    for part in FAULT_FOLDERS:
+        shutil.copytree(ROOT / part, tree / part)
+    applied = subprocess.run(["patch", "-p1", "-d", str(tree), "-i", str(patch)], capture_output=True, text=True)
+    if applied.returncode:
+        raise spice.SpiceError(f"{label}: the patch did not apply: {(applied.stdout + applied.stderr).strip()}")
+    deck = tree / LOOP_WINDOW.relative_to(ROOT)
+    return spice.run(deck, corner, folder, "limited", {}, [], LOOP_WINDOW_CPU_MINUTES * 60, cells=spice.DRAWN)
+
+
+def fault_caught(name, row, corner):
+    """A fault is caught where its row's run gives no figure or misses the row's limit."""
+    vdd = spice.corner(corner)["vdd"]
+    try:
+        value = loop_window_value(fault_folder(name, corner), vdd, row["figure"])
+    except (loop.NoFigure, counts.WaveformError) as reason:
+        print(f"channel-check: fault {name} at {corner}: no figure, because {reason}: caught", flush=True)
+        return True
+    caught = not judge(row, value, f"{corner} with the fault {name}")
+    print(f"channel-check: fault {name} at {corner}: {'caught' if caught else 'NOT CAUGHT'}", flush=True)
+    return caught
+
+
+def loop_window_value(folder, vdd, figure):
+    loop.refuse((folder / "run.log").read_text(errors="replace"), "loop_window")
+    waves = counts.read_wrdata(folder / "loop_window.txt", loop.WAVES)
+    try:
+        return loop.window_figures(waves, vdd, LOOP_INPUT)[figure.split(".")[1]]
+    except loop.LoopError as reason:
+        raise loop.NoFigure(str(reason)) from None
 
 
 def corner_names(row):
@@ -277,9 +359,7 @@ def judge_row(row, corner, fitted, modelled):
     elif bench == "startup_core":
         value = startup_corner(row, corner)
     elif bench == "loop_window":
-        folder = OUT / f"loop_window_{corner}"
-        waves = counts.read_wrdata(folder / "loop_window.txt", loop.WAVES)
-        value = loop.window_figures(waves, vdd, LOOP_INPUT)[row["figure"].split(".")[1]]
+        value = loop_window_value(OUT / f"loop_window_{corner}", vdd, row["figure"])
     elif bench == "loop_startup":
         figures = loop.startup_figures(loop.startup_line((OUT / f"loop_startup_{corner}" / "run.log").read_text()))
         value = figures[row["figure"].split(".")[1]]
@@ -305,20 +385,25 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         rows = tool_rows(args.pending)
+        faults = tool_faults(args.pending)
         every = jobs(rows)
+        planted = fault_jobs(faults)
     except (CheckError, spice.SpiceError, OSError, tomllib.TOMLDecodeError) as problem:
         print(f"channel-check: could not plan the runs: {problem}", file=sys.stderr)
         print("channel-check: 0 missed, 1 failed to run or read: CHANNEL-CHECK FAIL")
         return 1
     names = ", ".join(f"{row['name']} ({', '.join(corner_names(row))})" for row in rows) or "none"
     print(f"channel-check: stands in for the 'tool:' rows {names}", flush=True)
-    print(f"channel-check: {len(every)} runs, {args.jobs} at a time", flush=True)
+    if faults:
+        print(f"channel-check: stands in for the planted faults {', '.join(name for name, _, _ in faults)}", flush=True)
+    print(f"channel-check: {len(every) + len(planted)} runs, {args.jobs} at a time", flush=True)
 
     # Run every deck
     failures = []
     fitted = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        for job, outcome in zip(every, pool.map(lambda job: _attempt(simulate, job), every)):
+        runs = [(simulate, job) for job in every] + [(simulate_fault, job) for job in planted]
+        for (_, job), outcome in zip(runs, pool.map(lambda run: _attempt(*run), runs)):
             if isinstance(outcome, Exception):
                 failures.append(f"{job[0]}: {outcome}")
                 print(f"channel-check: {job[0]} FAILED: {outcome}", file=sys.stderr, flush=True)
@@ -336,6 +421,13 @@ def main(argv=None):
                 missed += judge_row(row, corner, fitted, modelled)
             except judged as problem:
                 failures.append(f"{row['name']} at {corner}: {problem}")
+    for name, _, row in faults:
+        for corner in corner_names(row):
+            try:
+                if not fault_caught(name, row, corner):
+                    missed.append(f"the planted fault {name} at {corner}")
+            except judged as problem:
+                failures.append(f"the planted fault {name} at {corner}: {problem}")
     for corner in bench_corners(rows, "agreement"):
         try:
             missed += [f"first-window count at {corner}, {vin:g} V" for vin in count_corner(corner, modelled)]

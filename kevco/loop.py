@@ -75,11 +75,15 @@ def window_figures(waves, vdd, vin):
     }
 
 
-def window(folder, vdd, vin):
-    log = (folder / "run.log").read_text(errors="replace")
-    refusal = re.search(r"(?m)^loop_window: (.*), no figure\s*$", log)
+def refuse(log, bench):
+    """Raise NoFigure where the deck's log says that it found the circuit not doing its job."""
+    refusal = re.search(rf"(?m)^{bench}: (.*), no figure\s*$", log)
     if refusal:
         raise NoFigure(f"the deck found {refusal[1]}")
+
+
+def window(folder, vdd, vin):
+    refuse((folder / "run.log").read_text(errors="replace"), "loop_window")
     path = folder / "loop_window.txt"
     if not path.is_file():
         raise LoopError(f"{path} is missing")
@@ -124,9 +128,7 @@ def startup_figures(values):
 
 def startup(folder):
     text = (folder / "run.log").read_text(errors="replace")
-    refusal = re.search(r"(?m)^loop_startup: (.*), no figure\s*$", text)
-    if refusal:
-        raise NoFigure(f"the deck found {refusal[1]}")
+    refuse(text, "loop_startup")
     values = startup_line(text)
     figures = startup_figures(values)
     print(f"loop_startup: RUN rose at {values['run_at'] * 1e6:.2f} us" if "run_at" in values else "loop_startup: RUN rose",

@@ -181,3 +181,61 @@ def test_startup_that_never_ran_gives_no_figure(tmp_path, capsys):
     (tmp_path / "run.log").write_text("loop_startup: RUN never rose, no figure\n")
     assert loop.main(["startup", "--dir", str(tmp_path)]) == 0
     assert "no figure, because the deck found RUN never rose" in capsys.readouterr().out
+
+
+def write_waves(path, waves):
+    names = [name for name in waves if name != "time"]
+    lines = [" ".join(["time", *names])]
+    lines += [" ".join(f"{waves[name][index]:.9g}" for name in ["time", *names]) for index in range(len(waves["time"]))]
+    path.write_text("\n".join(lines) + "\n")
+
+
+FAULT_ROW = ("kevco_loop:faults:dac_steering_swapped", "tool: the clean row stops in the kit's model")
+
+
+def pending_with(tmp_path, *rows):
+    pending = tmp_path / "pending"
+    pending.write_text("# test pending list, written by tests/test_loop.py\n" + "".join(f"{key}  {reason}\n" for key, reason in rows))
+    return pending
+
+
+def test_fault_row_plans_the_faulted_window_at_its_rows_corner(tmp_path):
+    pending = pending_with(tmp_path, FAULT_ROW, ("kevco_loop:spec:loop_count_tt", "tool: stopped"))
+    faults = check.tool_faults(pending)
+    assert [(name, patch.name, row["name"]) for name, patch, row in faults] == [
+        ("dac_steering_swapped", "dac_steering_swapped.patch", "loop_count_tt")]
+    assert [job[0] for job in check.fault_jobs(faults)] == ["fault dac_steering_swapped tt"]
+    assert [row["name"] for row in check.tool_rows(pending)] == ["loop_count_tt"]
+
+
+@pytest.mark.parametrize("key", ["kevco_loop:faults:no_such_fault", "kevco:faults:opamp_pair_default_size"])
+def test_fault_row_without_a_stand_in_is_refused(tmp_path, key):
+    with pytest.raises(check.CheckError, match="names no planted fault"):
+        check.tool_faults(pending_with(tmp_path, (key, "tool: stopped")))
+
+
+def test_faulted_copy_holds_the_patch_and_the_product_does_not(monkeypatch, tmp_path):
+    seen = {}
+    monkeypatch.setattr(check, "OUT", tmp_path)
+    monkeypatch.setattr(check.spice, "run", lambda deck, *args, **kwargs: seen.update(deck=deck, args=args, kwargs=kwargs))
+    name, patch, row = check.tool_faults(pending_with(tmp_path, FAULT_ROW))[0]
+    check.simulate_fault(check.fault_jobs([(name, patch, row)])[0])
+    copy = seen["deck"].parent.parent
+    assert seen["deck"].name == "loop_window.sp" and copy.is_relative_to(tmp_path)
+    assert "XS1 SUM SD steer" in (copy / "circuits/kevco_dac.spice").read_text()
+    assert "XS1 SUM sd_n steer" in (check.ROOT / "circuits/kevco_dac.spice").read_text()
+    assert seen["args"][:2] == ("tt", tmp_path / "fault_dac_steering_swapped_tt") and seen["kwargs"]["cells"] == check.spice.DRAWN
+
+
+def test_fault_that_gives_no_figure_is_caught_and_one_that_counts_right_is_not(monkeypatch, tmp_path):
+    monkeypatch.setattr(check, "OUT", tmp_path)
+    row = check.tool_faults(pending_with(tmp_path, FAULT_ROW))[0][2]
+    folder = tmp_path / "fault_dac_steering_swapped_tt"
+    folder.mkdir()
+    (folder / "run.log").write_text("loop_window: LFS reached 0.03 V at 9.1e-05 s, no figure\n")
+    assert check.fault_caught("dac_steering_swapped", row, "tt")
+    waves, ones = loop_waves()
+    write_waves(folder / "loop_window.txt", waves)
+    (folder / "run.log").write_text("loop_window done\n")
+    monkeypatch.setattr(check, "LOOP_INPUT", ones * 0.75 * VDD / 256)
+    assert not check.fault_caught("dac_steering_swapped", row, "tt")
