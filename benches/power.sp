@@ -4,7 +4,7 @@
 .include ../build/netlist/kevco_decimator.spice
 .param vin=0.4
 
-.save v(vdd) i(vsupply) i(v.xdut.xcount.vlogic) v(xdut.clkb) v(sd) v(fm)
+.save v(vdd) i(vsupply) v(xdut.clkb) v(sd) v(fm)
 
 * The mapped counter makes the matrix large enough that KLU factors it in a quarter of
 * Sparse's time. KLU is kept out of signoff's options, because it breaks .noise.
@@ -29,15 +29,9 @@ end
 let power = -v(vdd) * i(vsupply)
 meas tran power_avg avg power from=fm_start to=fm_stop
 let power_uw = power_avg * 1e6
-
-* The logic's share, which the loop mode's power row adds to its own run
-let logic = v(vdd) * i(v.xdut.xcount.vlogic)
-meas tran logic_avg avg logic from=fm_start to=fm_stop
-let logic_uw = logic_avg * 1e6
 let clock_periods = (fm_stop - fm_start) / 1u
 echo "power: averaged from $&fm_start s to $&fm_stop s, $&clock_periods clock periods"
 print power_uw
-print logic_uw
 let clk = v(xdut.clkb)
 let sd = v(sd)
 let fm = v(fm)

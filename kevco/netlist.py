@@ -57,10 +57,7 @@ def to_spice(design, top, kit_ports):
             raise NetlistError(f"a cell input is tied to the constant {bit!r}; map constants to tie cells")
         return nodes.setdefault(bit, f"n{bit}")
 
-    # Feed the cells through a 0 V source, so that a deck can read the logic's own supply current
-    ports = spice_ports(module)
-    ports[ports.index("VDD")] = "VDD_PORT"
-    lines = [f"* {top} as kit cells", "", f".subckt {top} {' '.join(ports)}", "vlogic VDD_PORT VDD 0"]
+    lines = [f"* {top} as kit cells", "", f".subckt {top} {' '.join(spice_ports(module))}"]
     for index, (name, cell) in enumerate(sorted(module["cells"].items())):
         kind = cell["type"]
         if kind not in kit_ports:

@@ -24,8 +24,7 @@ def test_ports_follow_the_kit_order_by_name():
              "c": {"type": "sg13g2_inv_1", "connections": {"A": [3], "Y": [4]}}}
     text = netlist.to_spice(design(cells), "top", netlist.cell_ports(KIT))
     lines = text.splitlines()
-    assert ".subckt top CLK Q1 Q0 VDD_PORT VSS" in lines
-    assert "vlogic VDD_PORT VDD 0" in lines
+    assert ".subckt top CLK Q1 Q0 VDD VSS" in lines
     assert "x0_inv_1 n5 CLK VDD VSS sg13g2_inv_1" in lines
     assert "x1_dfrbpq_1 Q0 CLK n5 CLK VDD VSS sg13g2_dfrbpq_1" in lines
     assert "x2_inv_1 Q1 Q0 VDD VSS sg13g2_inv_1" in lines
