@@ -39,8 +39,9 @@ foreach input $inputs
   delete all
 
   * End the run at an input that ngspice aborted, because the error voids the run anyway.
+  * The pause can leave the last time point a hair before enough, so 1 ns is allowed.
   let reached = time[length(time) - 1]
-  if reached < enough
+  if reached < enough - 1n
     echo "agreement_run $input stopped at $&reached s, so the run ends"
     quit
   end

@@ -1,0 +1,13 @@
+# A 0 V source in the counter's supply slowed the power deck
+
+## Symptom
+
+The loop mode's power row needs the logic's share of the supply, which the loop window cannot give, because its counter runs through d_cosim and draws no current. The mapped counter was fed through a 0 V source inside its subcircuit, so that the power deck could print the counter's own supply current. The first 10 us of the power deck at tt with the step-limited build, run side by side on the same netlists, then took more than 745 CPU-s, against 522.0 CPU-s without the source and 410.1 CPU-s for the deck of commit 38c4999, before the loop mode. The run with the source was stopped there. A whole power deck with the source ran for more than 95 CPU-minutes, against 35 for the deck of 38c4999.
+
+## Cause
+
+The counter's 235 cells hang on the one node behind the source, and the source adds a branch row to the matrix that every one of them shares. Why a source of zero volts costs this much was not found here: the runs above give CPU time only.
+
+## Fix
+
+The committed power deck and the mapped counter have no such source, so that supply_power's deck keeps its cost. The logic's share in the loop mode's power row is taken from one run of the power deck with the source at tt, which the datasheet names. The share moves little between the modes, because the counter sees a similar density of SD at 0.4 V (about 0.44 in the loop mode against 0.50 in the open mode), so the one run serves until the counter changes.
