@@ -7,12 +7,18 @@
 
 * The reference forces the buffered LOOP line high through force ohms, so that its
 * .op holds the loop mode's blocks in their running state with the ring held. The
-* transient lifts the force to 1e15 ohms, which also drops the nodesets, so it sets no node.
+* transient lifts the force to 1e15 ohms, which also drops the nodesets of the loop mode's
+* blocks, so it sets none of their nodes.
 vforce forced 0 {vdd}
 rforce forced xdut.loopb {force}
 .if (force < 1e3)
 .nodeset v(xdut.sum)={0.6 * vdd} v(xdut.lfs)={0.6 * vdd}
 .endif
+
+* Both operating points start the open chain's solution near its running state, as
+* startup_core does. Without these the kit's model gave a NaN in the bias block at ss_cold.
+.nodeset v(xdut.nbias)=0.2 v(xdut.pbias)={vdd-0.4} v(xdut.xbias.su)={vdd}
+.nodeset v(xdut.src)={vin} v(xdut.gate)={vin+0.35} v(xdut.drn)={vdd-0.5} v(xdut.iin)={vdd-0.5}
 
 .save v(xdut.runb) v(xdut.loopb) @n.xdut.xdac.xm3.nsg13_lv_pmos[ids] @n.xdut.xloop.xn4.nsg13_lv_nmos[ids]
 

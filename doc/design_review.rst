@@ -209,5 +209,5 @@ The plan of KEVCO was read by reviewers who had no part in it, and each finding 
      - loop_startup_dac and loop_startup_copy of ``signoff/kevco_loop.toml`` at ss_cold and ff_hot: an RST_N pulse that changes MODE from the open mode, with no node of the new blocks set, and I_d and I_in / 4 within 5% of a .op with .nodeset into the running state when RUN rises. loop_opamp_pm_shorted and loop_opamp_pm_integrating at tt, ss_cold and ff_hot.
    * - The loop mode's benches would have broken CI's time limit: three inputs, an LF step and a second power deck would have added 200 to 300 CPU-minutes, and the new blocks add devices to every open-mode window.
      - Major
-     - CI keeps one loop-mode window, at tt and 0.4 V, and takes the loop mode's power from its supply current with the logic's share from the power deck. The other inputs, the step and the fastest ring are the make targets ``loop-counts``, ``loop-step`` and ``loop-fastest``. The loop window's deck ends a run that has lost its balance early, which keeps the planted DAC fault short.
+     - CI keeps one loop-mode window, at tt and 0.4 V, and takes the loop mode's power from its supply current. The logic's share is the power budget's estimate of 1.8 uW, because the power deck with an ammeter in the counter's supply did not finish (the design note on the power deck's ammeter), and the measured share stands in ``signoff/pending``. The other inputs, the step and the fastest ring are the make targets ``loop-counts``, ``loop-step`` and ``loop-fastest``. The loop window's deck ends a run that has lost its balance early, which keeps the planted DAC fault short.
      - The open-mode window at tt and 0.25 V, run side by side with and without the new blocks: 1057.4 CPU-s against 638.9 CPU-s, and the CI rehearsals of the cost table, section Loop mode.

@@ -16,8 +16,9 @@ DAC_FRACTION = 0.75
 HOLD_CLOCKS = 64
 
 # The logic block's share of the loop mode's power. The window runs the counter through
-# d_cosim, which draws no current, so its share is taken from the power deck, whose counter
-# runs as mapped cells on transistors; see the datasheet's loop mode section for the run.
+# d_cosim, which draws no current, so the share is added here. It is the power budget's
+# estimate for the logic, not a measurement: the power deck with an ammeter in the counter's
+# supply did not finish (see the design note on the power deck's ammeter).
 LOGIC_UW = 1.8
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

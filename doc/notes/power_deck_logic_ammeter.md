@@ -2,7 +2,7 @@
 
 ## Symptom
 
-The loop mode's power row needs the logic's share of the supply, which the loop window cannot give, because its counter runs through d_cosim and draws no current. The mapped counter was fed through a 0 V source inside its subcircuit, so that the power deck could print the counter's own supply current. The first 10 us of the power deck at tt with the step-limited build, run side by side on the same netlists, then took more than 745 CPU-s, against 522.0 CPU-s without the source and 410.1 CPU-s for the deck of commit 38c4999, before the loop mode. The run with the source was stopped there. A whole power deck with the source ran for more than 95 CPU-minutes, against 35 for the deck of 38c4999.
+The loop mode's power row needs the logic's share of the supply, which the loop window cannot give, because its counter runs through d_cosim and draws no current. The mapped counter was fed through a 0 V source inside its subcircuit, so that the power deck could print the counter's own supply current. The first 10 us of the power deck at tt with the step-limited build, run side by side on the same netlists, then took more than 745 CPU-s, against 522.0 CPU-s without the source and 410.1 CPU-s for the deck of commit 38c4999, before the loop mode. The run with the source was stopped there. A whole power deck with the source ran for more than 120 CPU-minutes without ending, against 35 for the deck of 38c4999.
 
 ## Cause
 
@@ -10,4 +10,4 @@ The counter's 235 cells hang on the one node behind the source, and the source a
 
 ## Fix
 
-The committed power deck and the mapped counter have no such source, so that supply_power's deck keeps its cost. The logic's share in the loop mode's power row is taken from one run of the power deck with the source at tt, which the datasheet names. The share moves little between the modes, because the counter sees a similar density of SD at 0.4 V (about 0.44 in the loop mode against 0.50 in the open mode), so the one run serves until the counter changes.
+The committed power deck and the mapped counter have no such source, so that supply_power's deck keeps its cost. The loop mode's power row adds the power budget's estimate of 1.8 uW for the logic to the analog supply power of its own window, which is not the measured share that the plan asks for. The row stays met with 4 uW to spare in the run of the cost table, section Loop mode, so a share of up to about twice the estimate would not change its verdict. signoff/pending lists the measured share as not built.
