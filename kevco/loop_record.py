@@ -20,6 +20,7 @@ CPU_MINUTES = 180
 # No clock may hold two ring transitions, which a ring over 400 kHz would give
 FASTEST_RING = 400e3
 SETTLE_BAND = 0.05
+SMOOTHING = 10e-6
 STEP_WAVES = ["clk", "sd", "fm", "lfs", "run"]
 
 
@@ -37,9 +38,11 @@ def ring_fmax(waves, level, start):
     return fastest
 
 
-def window_run(corner, vin):
+def window_run(corner, vin, simulate=True):
     folder = OUT / f"window_{corner}_{vin:g}"
-    spice.run(WINDOW_DECK, corner, folder, "limited", {"vin": vin}, ["loop_window.txt"], CPU_MINUTES * 60, cells=spice.DRAWN)
+    if simulate:
+        spice.run(WINDOW_DECK, corner, folder, "limited", {"vin": vin}, ["loop_window.txt"], CPU_MINUTES * 60,
+                  cells=spice.DRAWN)
     vdd = spice.corner(corner)["vdd"]
     waves = counts.read_wrdata(folder / "loop_window.txt", loop.WAVES)
     figures = loop.window_figures(waves, vdd, vin)
@@ -60,23 +63,24 @@ def step_figures(waves, vdd, step_at=STEP_AT):
     ones = counts.sd_ones(waves, level, edges[first:last + 1])
     counts.fm_edges_checked(waves, level, edges, first, last, ones)
 
-    # Average LFS over whole clocks, so that the ripple of each bit cancels
+    # Average LFS over ten whole clocks, so that the pattern of SD in its ripple cancels
     def mean(start, stop):
         inside = (time >= start) & (time <= stop)
         return float(np.trapezoid(lfs[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
     before, after = mean(step_at - 50e-6, step_at), mean(time[-1] - 50e-6, time[-1])
-    centres = edges[(edges > step_at) & (edges < time[-1] - 2e-6)]
-    smoothed = np.array([mean(centre - 1e-6, centre + 1e-6) for centre in centres])
+    centres = edges[(edges > step_at) & (edges < time[-1] - SMOOTHING)]
+    smoothed = np.array([mean(centre - SMOOTHING / 2, centre + SMOOTHING / 2) for centre in centres])
     outside = np.flatnonzero(np.abs(smoothed - after) > SETTLE_BAND * abs(after - before))
     settle = float(centres[outside[-1]] - step_at) if len(outside) else 0.0
     return {"lfs_before_v": before, "lfs_after_v": after, "settle_us": settle * 1e6, "ones": ones,
             "ring_fmax_khz": ring_fmax(waves, level, risen[0]) / 1e3}
 
 
-def step_run(corner="tt"):
+def step_run(corner="tt", simulate=True):
     folder = OUT / f"step_{corner}"
-    spice.run(STEP_DECK, corner, folder, "limited", None, ["loop_step.txt"], CPU_MINUTES * 60, cells=spice.DRAWN)
+    if simulate:
+        spice.run(STEP_DECK, corner, folder, "limited", None, ["loop_step.txt"], CPU_MINUTES * 60, cells=spice.DRAWN)
     waves = counts.read_wrdata(folder / "loop_step.txt", STEP_WAVES)
     return step_figures(waves, spice.corner(corner)["vdd"])
 
@@ -88,9 +92,9 @@ def report_window(corner, vin, figures):
           f"analog power {figures['analog_power_uw']:.2f} uW", flush=True)
 
 
-def counts_over_range(jobs):
+def counts_over_range(jobs, simulate=True):
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        found = dict(zip(COUNT_INPUTS, pool.map(lambda vin: window_run("tt", vin), COUNT_INPUTS)))
+        found = dict(zip(COUNT_INPUTS, pool.map(lambda vin: window_run("tt", vin, simulate), COUNT_INPUTS)))
     for vin, figures in found.items():
         report_window("tt", vin, figures)
     values = [found[vin]["count"] for vin in COUNT_INPUTS]
@@ -99,19 +103,20 @@ def counts_over_range(jobs):
           f"{values[0]} and {values[2]}")
 
 
-def fastest(jobs):
+def fastest(jobs, simulate=True):
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        found = dict(zip(FASTEST_INPUTS, pool.map(lambda vin: window_run(FASTEST_CORNER, vin), FASTEST_INPUTS)))
+        found = dict(zip(FASTEST_INPUTS, pool.map(lambda vin: window_run(FASTEST_CORNER, vin, simulate), FASTEST_INPUTS)))
     for vin, figures in found.items():
         report_window(FASTEST_CORNER, vin, figures)
         verdict = "under" if figures["ring_fmax_khz"] * 1e3 < FASTEST_RING else "NOT under"
         print(f"loop_record: the fastest ring at {FASTEST_CORNER}, {vin:g} V is {verdict} {FASTEST_RING / 1e3:g} kHz")
 
 
-def step(jobs):
-    figures = step_run()
+def step(jobs, simulate=True):
+    figures = step_run(simulate=simulate)
     print(f"loop_record: tt, step from {STEP_FROM:g} to {STEP_TO:g} V at {STEP_AT * 1e6:g} us: LFS from "
-          f"{figures['lfs_before_v']:.4f} V to {figures['lfs_after_v']:.4f} V, within {SETTLE_BAND:.0%} of the step "
+          f"{figures['lfs_before_v']:.4f} V to {figures['lfs_after_v']:.4f} V, averaged over {SMOOTHING * 1e6:g} us within "
+          f"{SETTLE_BAND:.0%} of the step "
           f"{figures['settle_us']:.1f} us after it, fastest ring {figures['ring_fmax_khz']:.1f} kHz, "
           f"{figures['ones']} ones of SD equal to the FM edges")
 
@@ -120,9 +125,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Recorded loop-mode runs on the drawn chain with the step-limited PSP build.")
     parser.add_argument("run", choices=("counts", "step", "fastest"))
     parser.add_argument("-j", "--jobs", type=int, default=min(3, os.cpu_count() or 1))
+    parser.add_argument("--posts-only", action="store_true", help="read the runs already in build/loop, and simulate nothing")
     args = parser.parse_args(argv)
     try:
-        {"counts": counts_over_range, "step": step, "fastest": fastest}[args.run](max(1, args.jobs))
+        {"counts": counts_over_range, "step": step, "fastest": fastest}[args.run](max(1, args.jobs), not args.posts_only)
     except (spice.SpiceError, loop.LoopError, counts.WaveformError, linefit.FitError, OSError) as error:
         print(f"loop_record: {error}", file=sys.stderr)
         return 1
