@@ -1,7 +1,58 @@
 Simulation cost
 ===============
 
-The window modes and the drawn chain were measured on a virtual machine whose CPU ``lscpu`` names "Intel(R) Xeon(R) Processor @ 2.00GHz", with 8 cores, one thread a core, 35.8 MiB of L3 cache and 23 GiB of memory, the stretch linearity and the window modes on 2026-12-21 and the drawn chain on 2026-12-20. The sections after them were measured earlier on another machine, which they name. Machines of this workplace differ by about two times in CPU time for the same run, so compare the figures as ratios, each against its own reference on its own machine.
+The window modes and the drawn chain were measured on a virtual machine whose CPU ``lscpu`` names "Intel(R) Xeon(R) Processor @ 2.00GHz", with 8 cores, one thread a core, 35.8 MiB of L3 cache and 23 GiB of memory, the loop mode, the stretch linearity and the window modes on 2026-12-21 and the drawn chain on 2026-12-20. The sections after them were measured earlier on another machine, which they name. Machines of this workplace differ by about two times in CPU time for the same run, so compare the figures as ratios, each against its own reference on its own machine.
+
+Loop mode
+---------
+
+Each CI run is ``.ci/run`` on a clean clone beside a copy of shared/, with an empty HOME, CI=true and TERM unset, timed by ``/usr/bin/time -v``, one after the other on this machine. Before is commit 38c4999, the last landing. After is commit b03668e, with the loop mode's blocks in the channel, kevco_loop.toml and its stand-ins in ``make channel-check``. Neither had the machine to itself. Beside before ran the design's runs: the three helpers' block benches, then one to six ngspice threads of the loop mode and of the cost comparisons below for most of its run. Each of these ran in a session of its own, which the kernel's scheduler weighs as one group beside the whole of CI, so before had about half of the machine for much of its run. Beside after ran the 0.4 V runs of ``make loop-counts`` and ``make loop-fastest``, two ngspice threads at the lowest priority of the scheduler's groups, which took under a tenth of a core between them, and this session's editing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Before (38c4999)
+     - After (b03668e)
+     - After against before
+   * - Wall time
+     - 76.7 min
+     - over 112 min, unfinished
+     - over 146%
+   * - CPU time of the whole run
+     - 335.6 CPU-min (19,997.9 s user, 138.5 s system)
+     - not recorded, because the run had not ended
+     -
+   * - ``make test`` (builds and pytest)
+     - 4.2 CPU-min
+     - 5.2 CPU-min
+     -
+   * - ``make channel-check``
+     - 101.4 CPU-min, standing in for four 'tool:' rows
+     - 241.8 CPU-min, standing in for six 'tool:' rows and the planted DAC fault, with the loop window and the power deck
+     -
+   * - signoff/kevco.toml
+     - 210.4 CPU-min
+     - still running when this session ended, 112 minutes after the run began, in its block runs of the snr bench
+     -
+   * - signoff/kevco_loop.toml
+     - none
+     - 25.9 CPU-min, with its counted window stopped at 140.0 us by the kit's model
+     -
+   * - signoff/kevco_core.toml
+     - 16.6 CPU-min
+     - 22.2 CPU-min, on an unchanged netlist
+     -
+   * - signoff/kevco_bias.toml, kevco_opamp.toml and kevco_vi.toml
+     - 3.0 CPU-min together
+     - 3.8 CPU-min together
+     -
+
+The open-mode window was measured side by side before the blocks landed: ``make channel CORNER=tt VIN=0.25`` at commit 38c4999 and on the channel with the loop mode's blocks, at the same time on this machine with the step-limited build, beside the run before. Both counted 79. The window took 638.9 CPU-s before and 1057.4 CPU-s with the new blocks, 1.65 times, against the 1.4 times that the plan expected from the device count. The first 30 us of the same deck, with ``rusage all``, gave 9,005 and 9,068 time points, 29,853 and 30,198 iterations, and 721 and 1,065 circuit equations, and the matrix load time rose from 61.2 to 97.6 s. So the new blocks cost their device evaluations at every iteration, on or off, and add almost no time points. Variants of the first 80 us, each with one new block taken out, put about a fifth of the rise in kevco_dac and two fifths in kevco_loop.
+
+The loop mode's one counted window at tt and 0.4 V took 2707.4 CPU-s beside the run before and 3656.1 CPU-s in ``make channel-check`` of the run after, where the kit's model stops signoff's own run at 140.0 us. The planted DAC fault's stand-in ends at 86.2 us, when LFS reaches its rail, and took 249.9 CPU-s beside the run before. The power deck took 3422.7 CPU-s in the run after against 2107.3 CPU-s in its rerun at commit 41c3158, and its first 10 us took 522.0 CPU-s against 410.1 CPU-s side by side, with 10,984 against 9,754 circuit equations, most of them the mapped counter's 235 cells against 203.
+
+The run after did not end within this session, so its whole CPU time is not known. What did end already breaks the issue's bounds. ``make channel-check`` alone took 241.8 CPU-minutes, 2.4 times its figure before, and the run had taken over 112 minutes of wall time, over the issue's 90, when kevco.toml was still in its rows. ``make channel-check`` also ended with exit code 2, because its stand-in missed model_agreement_ss_cold (the design note on the open mode's operating point), so this commit would fail CI. The contention of the run after, with 11 jobs on 8 cores by the shares of ``.ci/run``, moved CPU time too: kevco_core.toml, whose netlist did not change, took 22.2 CPU-minutes after against 16.6 before. The levers that the next attempt needs are fewer devices in the loop mode's blocks, which every open-mode window evaluates, and shares in ``.ci/run`` that do not oversubscribe the cores.
 
 Stretch linearity
 -----------------

@@ -88,6 +88,48 @@ Quantization sets the resolution of the two short windows, and the flicker noise
 
 `make channel CORNER=tt VIN=0.25 WINDOW=1` ran one 1024-clock window of the whole channel on transistors, with the step-limited build on the extracted chain, from the channel netlist, counter and make target of commit c10fa0c, whose core later commits keep. It counted 319, equal to the ones of SD and to the FM edges, with LENGTH 1, in 2503.1 CPU-s beside other runs. The model at tt counts 319 in its first 1024-clock window at 0.25 V, from the block runs of the CI rehearsal at e5f04a2.
 
+## Loop mode
+
+In the loop mode (MODE high) the ring no longer sets the gain. A 1-bit current DAC driven by SD feeds the count back, and a loop filter integrates the difference between a quarter of the input current and the DAC's current before kevco_gm sets the ring's control current. Both currents come from the same kind of V-I converter with the same rppd resistor, and the DAC's input is 0.1875 VDD from a resistor divider, so the density of SD balances at VIN / (0.75 VDD), and a 256-clock window counts about 28 to 114 for 0.1 to 0.4 V at 1.2 V. The count follows VIN / VDD, so your two-point calibration at the channel's own supply still applies. In the open mode (MODE low) every block of the loop mode is off, and every row of the specification is judged there.
+
+You change the mode with an RST_N pulse, because the counter takes MODE only while RUN is low. In the loop mode RUN rises on the 66th clock edge after RST_N, which gives the loop's op-amps 64 clocks to start while the ring is held, and C1 is shorted until then, so LF starts from 0.6 VDD. The first window holds the loop's settling, so VALID pulses from the second window on, and LOOPED is high with every count of the loop mode.
+
+| Block | Subcircuit | Ports | Function |
+|---|---|---|---|
+| Loop filter and mode switch | kevco_loop | VDD VSS DRN IIN SUM LFS RUN LOOP NBIAS | switches the follower's drain from the core to a pMOS diode, sinks I_in / 4 from SUM through a 4:1 cascoded copy and an nMOS mirror, holds SUM at 0.6 VDD with an nMOS-input op-amp and a 10.1 pF C1 from LF to SUM, and smooths LF into LFS with 721 kohm and 1.02 pF |
+| Feedback DAC | kevco_dac | VDD VSS SD SUM LOOP NBIAS | makes I_d = 0.1875 VDD / R with a second kevco_opamp and kevco_vi, and steers its cascoded pMOS copy to SUM while SD is high and to a clamped dump node while it is low |
+| Transconductor | kevco_gm | LFS IIN VSS LOOP | an nMOS with 168 kohm of rppd, about 4 uS, that sinks the ring's control current from IIN |
+
+The loop mode is a first cut at the typical corner. Its corners, mismatch, layout and model are not built yet, and `signoff/pending` lists each of them. Its rows are the project's own, in signoff/kevco_loop.toml, not the specification's. The table is from the CI rehearsal at commit b03668e (the cost table, section Loop mode).
+
+| Row | Limit | Figure | Where | From | Status |
+|---|---|---|---|---|---|
+| loop_count_tt | at most 3.1 counts from 256 VIN / (0.75 VDD) | 114 counts against 113.78, 0.22 counts apart | tt, 0.4 V | step-limited PSP build in make channel-check; signoff's own run stops at 140.0 us in the kit's model | met in make channel-check; signoff's row with the kit's model: no value |
+| loop_power_tt | at most 30 uW | 25.90 uW (24.10 uW analog) | tt, 0.4 V | the same run, with the power budget's 1.8 uW for the logic | met in make channel-check; signoff's row with the kit's model: no value |
+| loop_startup_dac | at most 5 % | 0.0007 % | ff_hot (0.0001 % at ss_cold) | signoff, kit's PSP model | met |
+| loop_startup_copy | at most 5 % | 0.1724 % | ss_cold (0.1378 % at ff_hot) | signoff, kit's PSP model | met |
+| loop_opamp_pm_shorted | at least 45 deg | 113.1 deg | ff_hot (119.5 at tt, 122.3 at ss_cold) | signoff, the loop block's schematic | met |
+| loop_opamp_pm_integrating | at least 45 deg | 113.4 deg | ff_hot (119.7 at tt, 122.4 at ss_cold) | signoff, the loop block's schematic | met |
+
+The loop window's count bound is 2 counts of quantization, which a window of a second-order loop keeps, and 1% of gain from the mirror ratios. The logic's share of the loop mode's power is the power budget's estimate of 1.8 uW, not a measurement (the design note on the power deck's ammeter).
+
+These runs are recorded, not run in CI. Each uses the step-limited PSP build on the extracted chain, with the loop mode's blocks from their schematics.
+
+| Run | Corner, input | Count against 256 VIN / (0.75 VDD) | Settling window | Fastest ring | Analog power |
+|---|---|---|---|---|---|
+| `make loop-counts` | tt, 0.1 V | 29 against 28.44 | 32 | 249.4 kHz | 15.26 uW |
+| `make loop-counts` | tt, 0.25 V | 72 against 71.11 | 73 | 270.0 kHz | 19.78 uW |
+| `make loop-counts` | tt, 0.4 V | 114 against 113.78 | 115 | 287.9 kHz | 24.10 uW |
+| `make loop-fastest` | ss_cold_bcs, 0.1 V | 32 against 31.60 | 34 | 268.1 kHz | 12.60 uW |
+
+In each of these windows SD equalled the FM edges in both the settling and the counted window, and the fastest ring frequency is taken over the whole run after RUN, whose highest value comes as LF starts from 0.6 VDD. Through 29, 72 and 114 counts the midscale at 0.25 V lies 0.5 count above the line through the ends. `make loop-counts` ran on the circuits and the window deck of commit 0c21b6d, which the later commits keep, from the working tree just before that commit, and took 2118.0, 2663.3 and 3212.3 CPU-s beside other runs. The 0.4 V run of `make loop-fastest` was still running, at a low priority beside the CI rehearsal, when this session ended, so the table gives its finished 0.1 V run, read from its run folder by the same post of kevco/loop_record.py without simulating, and no figure at ss_cold_bcs and 0.4 V.
+
+`make loop-step` at tt, with the electrode stepping from 0.1 to 0.4 V at 200 us, took LFS from 0.3168 V to 0.6560 V. Averaged over 10 us, LFS was within 5% of the step 65.5 us after it, which is mostly the sensor's own pole of 1 Mohm and 20 pF (5% after 60 us). The fastest ring was 249.4 kHz, and the 120 ones of SD after RUN equalled the FM edges.
+
+With the loop mode's blocks in the channel, the open mode is not yet clean at ss_cold. In the CI rehearsal at commit b03668e the operating point of the open mode failed at 0.175 and 0.25 V at ss_cold, ngspice took a transient one with the sensor node unsettled, and `make channel-check` missed model_agreement_ss_cold with 3.5677% of span (the design note on the open mode's operating point). The Results table above is from commit e5f04a2, before the loop mode, so it does not show this miss.
+
+In the open mode the new blocks still cost simulation time, because ngspice evaluates every device at every time point. The open-mode window at tt and 0.25 V took 1057.4 CPU-s with them against 638.9 CPU-s at commit 38c4999, run side by side with `make channel` (1.65 times), and the counts were both 79.
+
 ## Layout
 
 Every analog block is drawn with gdstk, one script a block in layout/, on the primitives of layout/drawing.py. Each is signed off alone in its own configuration, with zero DRC errors in the kit's deck, an LVS match, a LEF view that Magic writes from the GDS and its own row at all five corners, and the rows of the whole channel run on the merged extraction of all four.
