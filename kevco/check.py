@@ -52,6 +52,14 @@ class CheckError(RuntimeError):
     """A run or a post of the check failed."""
 
 
+def tool_lines(pending):
+    """(line number, key, key split at its colons) of every 'tool:' row of the pending list."""
+    for number, line in enumerate(pending.read_text().splitlines(), 1):
+        words = line.split(None, 1)
+        if words and not words[0].startswith("#") and len(words) == 2 and words[1].startswith("tool:"):
+            yield number, words[0], words[0].split(":")
+
+
 def tool_rows(pending=PENDING, limits=LIMITS, loop_limits=LOOP_LIMITS):
     """The rows of signoff/kevco.toml and signoff/kevco_loop.toml that the 'tool:' rows of the pending list name.
 
@@ -60,21 +68,17 @@ def tool_rows(pending=PENDING, limits=LIMITS, loop_limits=LOOP_LIMITS):
     configurations = {"kevco": limits, "kevco_loop": loop_limits}
     rows_of = {}
     found = []
-    for number, line in enumerate(pending.read_text().splitlines(), 1):
-        words = line.split(None, 1)
-        if not words or words[0].startswith("#") or len(words) < 2 or not words[1].startswith("tool:"):
-            continue
-        key = words[0].split(":")
+    for number, name, key in tool_lines(pending):
         if len(key) == 3 and key[1] == "faults":
             continue
         if len(key) == 3 and key[0] in configurations and key[0] not in rows_of:
             rows_of[key[0]] = {row["name"]: row for row in tomllib.loads(configurations[key[0]].read_text())["spec"]}
         if len(key) != 3 or key[1] != "spec" or key[2] not in rows_of.get(key[0], {}):
-            raise CheckError(f"{pending.name} line {number}: the 'tool:' row {words[0]} names no row of "
+            raise CheckError(f"{pending.name} line {number}: the 'tool:' row {name} names no row of "
                              f"signoff/kevco.toml or signoff/kevco_loop.toml, so no run of this check stands in for it")
         row = rows_of[key[0]][key[2]]
         if row.get("figure") not in BENCHES:
-            raise CheckError(f"{pending.name} line {number}: the 'tool:' row {words[0]} has the figure "
+            raise CheckError(f"{pending.name} line {number}: the 'tool:' row {name} has the figure "
                              f"{row.get('figure')}, which no run of this check gives")
         if row not in found:
             found.append(row)
@@ -91,18 +95,14 @@ def tool_faults(pending=PENDING, config=LOOP_CONFIG, loop_limits=LOOP_LIMITS):
               if "patch" in fault}
     rows = {row["name"]: row for row in tomllib.loads(loop_limits.read_text())["spec"]}
     found = []
-    for number, line in enumerate(pending.read_text().splitlines(), 1):
-        words = line.split(None, 1)
-        if not words or words[0].startswith("#") or len(words) < 2 or not words[1].startswith("tool:"):
-            continue
-        key = words[0].split(":")
+    for number, name, key in tool_lines(pending):
         if len(key) != 3 or key[1] != "faults":
             continue
         fault = faults.get(key[2]) if key[0] == "kevco_loop" else None
         fails = (fault or {}).get("fails", "").split(":")
         row = rows.get(fails[1]) if len(fails) == 2 and fails[0] == "spec" else None
         if row is None or BENCHES.get(row.get("figure")) != "loop_window":
-            raise CheckError(f"{pending.name} line {number}: the 'tool:' row {words[0]} names no planted fault of "
+            raise CheckError(f"{pending.name} line {number}: the 'tool:' row {name} names no planted fault of "
                              f"signoff/kevco_loop.toml that fails a loop window row, so no run of this check stands in for it")
         found.append((key[2], ROOT / fault["patch"], row))
     return found
@@ -136,22 +136,13 @@ def fault_caught(name, row, corner):
     """A fault is caught where its row's run gives no figure or misses the row's limit."""
     vdd = spice.corner(corner)["vdd"]
     try:
-        value = loop_window_value(fault_folder(name, corner), vdd, row["figure"])
-    except (loop.NoFigure, counts.WaveformError) as reason:
+        value = loop.window_result(fault_folder(name, corner), vdd, LOOP_INPUT)[row["figure"].split(".")[1]]
+    except loop.NoFigure as reason:
         print(f"channel-check: fault {name} at {corner}: no figure, because {reason}: caught", flush=True)
         return True
     caught = not judge(row, value, f"{corner} with the fault {name}")
     print(f"channel-check: fault {name} at {corner}: {'caught' if caught else 'NOT CAUGHT'}", flush=True)
     return caught
-
-
-def loop_window_value(folder, vdd, figure):
-    loop.refuse((folder / "run.log").read_text(errors="replace"), "loop_window")
-    waves = counts.read_wrdata(folder / "loop_window.txt", loop.WAVES)
-    try:
-        return loop.window_figures(waves, vdd, LOOP_INPUT)[figure.split(".")[1]]
-    except loop.LoopError as reason:
-        raise loop.NoFigure(str(reason)) from None
 
 
 def corner_names(row):
@@ -359,10 +350,9 @@ def judge_row(row, corner, fitted, modelled):
     elif bench == "startup_core":
         value = startup_corner(row, corner)
     elif bench == "loop_window":
-        value = loop_window_value(OUT / f"loop_window_{corner}", vdd, row["figure"])
+        value = loop.window_result(OUT / f"loop_window_{corner}", vdd, LOOP_INPUT)[row["figure"].split(".")[1]]
     elif bench == "loop_startup":
-        figures = loop.startup_figures(loop.startup_line((OUT / f"loop_startup_{corner}" / "run.log").read_text()))
-        value = figures[row["figure"].split(".")[1]]
+        value = loop.startup_result(OUT / f"loop_startup_{corner}")[1][row["figure"].split(".")[1]]
     else:
         if corner not in fitted:
             raise CheckError(f"the model's block runs at {corner} gave no parameters")

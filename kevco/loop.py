@@ -83,15 +83,21 @@ def refuse(log, bench):
         raise NoFigure(f"the deck found {refusal[1]}")
 
 
-def window(folder, vdd, vin):
+def window_result(folder, vdd, vin):
+    """The window's figures from a run folder: NoFigure where the deck or the waveform shows the
+    loop not doing its job, LoopError where the run left no waveform."""
     refuse((folder / "run.log").read_text(errors="replace"), "loop_window")
     path = folder / "loop_window.txt"
     if not path.is_file():
         raise LoopError(f"{path} is missing")
     try:
-        figures = window_figures(counts.read_wrdata(path, WAVES), vdd, vin)
+        return window_figures(counts.read_wrdata(path, WAVES), vdd, vin)
     except (counts.WaveformError, LoopError) as reason:
         raise NoFigure(str(reason)) from None
+
+
+def window(folder, vdd, vin):
+    figures = window_result(folder, vdd, vin)
     print(f"loop_window: settling window {figures['settling_count']} ones of SD, counted window {figures['count']}, "
           f"both equal to the FM edges", flush=True)
     print(f"count = {figures['count']}")
@@ -127,11 +133,16 @@ def startup_figures(values):
     return figures
 
 
-def startup(folder):
+def startup_result(folder):
+    """The start-up line's values and the two errors from a run folder."""
     text = (folder / "run.log").read_text(errors="replace")
     refuse(text, "loop_startup")
     values = startup_line(text)
-    figures = startup_figures(values)
+    return values, startup_figures(values)
+
+
+def startup(folder):
+    values, figures = startup_result(folder)
     print(f"loop_startup: RUN rose at {values['run_at'] * 1e6:.2f} us" if "run_at" in values else "loop_startup: RUN rose",
           flush=True)
     for name, value in figures.items():

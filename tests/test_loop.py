@@ -239,3 +239,13 @@ def test_fault_that_gives_no_figure_is_caught_and_one_that_counts_right_is_not(m
     (folder / "run.log").write_text("loop_window done\n")
     monkeypatch.setattr(check, "LOOP_INPUT", ones * 0.75 * VDD / 256)
     assert not check.fault_caught("dac_steering_swapped", row, "tt")
+
+
+def test_fault_run_that_left_no_waveform_is_not_counted_as_caught(monkeypatch, tmp_path):
+    monkeypatch.setattr(check, "OUT", tmp_path)
+    row = check.tool_faults(pending_with(tmp_path, FAULT_ROW))[0][2]
+    folder = tmp_path / "fault_dac_steering_swapped_tt"
+    folder.mkdir()
+    (folder / "run.log").write_text("loop_window done\n")
+    with pytest.raises(loop.LoopError, match="missing"):
+        check.fault_caught("dac_steering_swapped", row, "tt")
