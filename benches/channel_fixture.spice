@@ -42,4 +42,11 @@ vwindow0 window0 0 {vdd * (window - 2 * floor(window / 2))}
 * MODE is static as well. A deck that sets mode_after_pulse changes it at the reset pulse.
 vmode mode 0 pwl(0 {vdd * mode} {pulse_at} {vdd * mode} {pulse_at+2n} {vdd * mode_after_pulse})
 
+* Open chain's operating point
+* These start the bias, the follower and the ring's supply near their running state. Without
+* them the operating point at ss_cold failed at 0.175 and 0.25 V once the loop mode's blocks
+* were in the channel, and ngspice's transient operating point left VIN unsettled.
+.nodeset v(xdut.nbias)=0.2 v(xdut.pbias)={vdd-0.4} v(xdut.xbias.su)={vdd}
+.nodeset v(xdut.src)={vin} v(xdut.gate)={vin+0.35} v(xdut.drn)={vdd-0.5} v(xdut.iin)={vdd-0.5}
+
 xdut vdd 0 vin clk rst_n window1 window0 mode sd fm count14 count13 count12 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 length1 length0 looped valid kevco_channel

@@ -15,10 +15,8 @@ rforce forced xdut.loopb {force}
 .nodeset v(xdut.sum)={0.6 * vdd} v(xdut.lfs)={0.6 * vdd}
 .endif
 
-* Both operating points start the open chain's solution near its running state, as
-* startup_core does. Without these the kit's model gave a NaN in the bias block at ss_cold.
-.nodeset v(xdut.nbias)=0.2 v(xdut.pbias)={vdd-0.4} v(xdut.xbias.su)={vdd}
-.nodeset v(xdut.src)={vin} v(xdut.gate)={vin+0.35} v(xdut.drn)={vdd-0.5} v(xdut.iin)={vdd-0.5}
+* The fixture's nodesets start the open chain near its running state in both operating
+* points. Without them the kit's model gave a NaN in the bias block at ss_cold.
 
 .save v(xdut.runb) v(xdut.loopb) @n.xdut.xdac.xm3.nsg13_lv_pmos[ids] @n.xdut.xloop.xn4.nsg13_lv_nmos[ids]
 

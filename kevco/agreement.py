@@ -138,6 +138,7 @@ def bench():
     print(f"agreement: whole channel at {corner}, {', '.join(f'{vin:g}' for vin in INPUTS)} V, kit's PSP build", flush=True)
     run = spice.run(DECK, corner, folder / "channel", "kit", None, outputs, CHANNEL_CPU_MINUTES * 60,
                     cells=netlist, given=header)
+    counts.steady_start(run.folder / "run.log")
     files = {vin: run.folder / f"agreement_{vin:g}.txt" for vin in INPUTS}
     transistors = {vin: model.fm_frequency(path, BENCH_PERIODS) for vin, path in files.items()}
     error, runs = compare(parameters, transistors, folder / "model")

@@ -258,7 +258,9 @@ def judge(row, value, where):
 
 
 def channel_corner(corner, vdd):
-    files = {vin: OUT / f"channel_{corner}_{vin:g}" / f"channel_{vin:g}.txt" for vin in posts.CHANNEL_INPUTS}
+    files = {vin: window_file(corner, vin) for vin in posts.CHANNEL_INPUTS}
+    for path in files.values():
+        counts.steady_start(path.parent / "run.log")
     return posts.channel_figures(files, vdd)
 
 
@@ -282,8 +284,11 @@ def window_file(corner, vin):
 
 def transistor_frequencies(corner):
     """{input: FM frequency} over the whole periods of each channel window and agreement run at corner."""
+    for vin in agreement.WINDOW_INPUTS:
+        counts.steady_start(window_file(corner, vin).parent / "run.log")
     found = {vin: model.fm_frequency(window_file(corner, vin), WINDOW_PERIODS) for vin in agreement.WINDOW_INPUTS}
     for vin in between_inputs():
+        counts.steady_start(agreement_folder(corner, vin) / "run.log")
         path = agreement_folder(corner, vin) / f"agreement_{vin:g}.txt"
         found[vin] = model.fm_frequency(path, agreement.BENCH_PERIODS)
     return found
@@ -316,6 +321,7 @@ def first_windows(corner, runs, vdd):
 
 def reset_pulse(rest_count, vdd):
     """The window after a reset pulse must count as the window from rest does."""
+    counts.steady_start(OUT / "channel_reset" / "run.log")
     count = posts.channel_window(OUT / "channel_reset" / "channel_reset.txt", vdd, RESET_INPUT)
     same = count == rest_count
     print(f"channel-check: the window after a 1 us reset pulse at {RESET_CORNER}, {RESET_INPUT:g} V counts {count}, "

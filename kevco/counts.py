@@ -15,6 +15,19 @@ class WaveformError(ValueError):
     """A waveform file or its contents cannot give a count."""
 
 
+def steady_start(log_path):
+    """Refuse a run whose operating point failed, so that ngspice started it from a transient one.
+
+    A transient operating point leaves the sensor's capacitor and the ring's supply unsettled, so
+    the first window counts low without any other sign in the waveform."""
+    path = Path(log_path)
+    if not path.is_file():
+        raise WaveformError(f"{path} is missing")
+    if "transient op started" in path.read_text(errors="replace").lower():
+        raise WaveformError(f"{path}: the operating point failed and ngspice took a transient one, so the run "
+                            "did not start from rest")
+
+
 def read_wrdata(path, names):
     """The named vectors of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)

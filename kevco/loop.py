@@ -85,7 +85,9 @@ def refuse(log, bench):
 
 def window_result(folder, vdd, vin):
     """The window's figures from a run folder: NoFigure where the deck or the waveform shows the
-    loop not doing its job, LoopError where the run left no waveform."""
+    loop not doing its job, LoopError where the run left no waveform, and WaveformError where its
+    operating point failed."""
+    counts.steady_start(folder / "run.log")
     refuse((folder / "run.log").read_text(errors="replace"), "loop_window")
     path = folder / "loop_window.txt"
     if not path.is_file():

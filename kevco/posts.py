@@ -90,6 +90,7 @@ WAVES = (["clk", "sd", "fm", "valid"] + [f"length{bit}" for bit in range(counts.
 
 
 def channel(folder, vdd):
+    counts.steady_start(folder / "run.log")
     channel_figures({vin: folder / f"channel_{vin:g}.txt" for vin in CHANNEL_INPUTS}, vdd)
 
 
@@ -122,6 +123,7 @@ POWER_PERIODS = (16, 20)
 
 
 def power(folder, vdd):
+    counts.steady_start(folder / "run.log")
     text = (folder / "run.log").read_text(errors="replace")
     found = re.findall(rf"(?m)^power_window ({NUMBER}) ({NUMBER})\s*$", text)
     if len(found) != 1:

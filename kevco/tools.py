@@ -48,8 +48,11 @@ def tail(text, lines=TAIL_LINES):
 def run(command, cwd, log, cpu_seconds, wall_seconds=None, env=None, name=None):
     """Run command with its output in log, under both limits, and return its Result.
 
-    The tool runs in a session of its own, so that a wall-time stop ends its children too (yosys
-    and yosys-abc, make and openroad). The CPU limit is set on the started process, not in a
+    The tool runs in a process group of its own, so that a wall-time stop ends its children too
+    (yosys and yosys-abc, make and openroad). It stays in the caller's session, because the
+    kernel's autogroup scheduler gives each session an equal share of a busy machine. With a
+    session for each run, channel-check's runs took a whole share each and starved signoff's
+    runs, which share signoff's session. The CPU limit is set on the started process, not in a
     preexec function, which is unsafe where other threads run (channel-check runs its decks
     from threads), and every child that the tool starts later inherits it. A non-zero exit is
     returned, not raised, for the caller's own message."""
@@ -62,7 +65,7 @@ def run(command, cwd, log, cpu_seconds, wall_seconds=None, env=None, name=None):
     with open(log, "w") as output:
         try:
             process = subprocess.Popen(command, cwd=cwd, env=env, stdin=subprocess.DEVNULL, stdout=output,
-                                       stderr=subprocess.STDOUT, start_new_session=True)
+                                       stderr=subprocess.STDOUT, process_group=0)
         except OSError as error:
             raise ToolError(f"{name} does not start: {error}") from error
     try:
@@ -90,7 +93,7 @@ def run(command, cwd, log, cpu_seconds, wall_seconds=None, env=None, name=None):
 
 
 def stop(process, reaped=False):
-    """End the tool's whole session, and reap the tool unless that was done."""
+    """End the tool's whole process group, and reap the tool unless that was done."""
     try:
         os.killpg(process.pid, signal.SIGKILL)
     except (ProcessLookupError, PermissionError):

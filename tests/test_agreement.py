@@ -311,6 +311,9 @@ def ring(vin):
     return float(np.polyval(CUBIC[::-1], vin))
 
 
+STEADY_LOG = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+
+
 @pytest.fixture
 def check_folder(tmp_path, monkeypatch):
     """channel-check's files at tt for a ring that follows CUBIC, and the model fitted to it."""
@@ -318,8 +321,10 @@ def check_folder(tmp_path, monkeypatch):
     found = {}
     for vin in agreement.WINDOW_INPUTS:
         found[vin] = write_window(check.window_file("tt", vin), ring(vin))
+        (check.window_file("tt", vin).parent / "run.log").write_text(STEADY_LOG)
     for vin in check.between_inputs():
         write_fm(check.agreement_folder("tt", vin) / f"agreement_{vin:g}.txt", ring(vin))
+        (check.agreement_folder("tt", vin) / "run.log").write_text(STEADY_LOG)
     parameters = model.Parameters("tt", CUBIC, DUTY, REST, 0.0, 5e-6, 0.0)
     return parameters, found
 
@@ -378,6 +383,15 @@ def test_check_with_a_doubled_model_misses_frequency_and_counts(check_folder, mo
 def test_check_without_an_agreement_run_fails(check_folder):
     (check.agreement_folder("tt", 0.325) / "agreement_0.325.txt").unlink()
     with pytest.raises(counts.WaveformError, match="missing"):
+        check.transistor_frequencies("tt")
+
+
+@pytest.mark.parametrize("which", ["window", "agreement"])
+def test_check_refuses_a_run_from_a_transient_operating_point(check_folder, which):
+    folder = check.window_file("tt", 0.25).parent if which == "window" else check.agreement_folder("tt", 0.325)
+    with open(folder / "run.log", "a") as log:
+        log.write("Note: Transient op started\nNote: Transient op finished successfully\n")
+    with pytest.raises(counts.WaveformError, match="took a transient one"):
         check.transistor_frequencies("tt")
 
 

@@ -136,3 +136,24 @@ def test_window_lengths_of_each_setting():
     assert [counts.window_clocks(setting) for setting in range(4)] == [256, 1024, 4096, 16384]
     with pytest.raises(counts.WaveformError, match="not a setting"):
         counts.window_clocks(4)
+
+
+TRANSIENT_OP = ("Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n"
+                "Note: Transient op finished successfully\n")
+
+
+def test_run_from_its_operating_point_is_taken(tmp_path):
+    (tmp_path / "run.log").write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    counts.steady_start(tmp_path / "run.log")
+
+
+def test_run_from_a_transient_operating_point_is_refused(tmp_path):
+    (tmp_path / "run.log").write_text(TRANSIENT_OP)
+    with pytest.raises(counts.WaveformError, match="took a transient one"):
+        counts.steady_start(tmp_path / "run.log")
+
+
+def test_run_without_its_log_is_refused(tmp_path):
+    with pytest.raises(counts.WaveformError, match="missing"):
+        counts.steady_start(tmp_path / "run.log")
+

@@ -54,6 +54,7 @@ def test_osc_sweep_refuses_a_garbled_point_or_a_log_that_skips_and_steps(tmp_pat
 def channel_folder(tmp_path, middle="known"):
     for vin in posts.CHANNEL_INPUTS:
         shutil.copy(CASES / f"channel_{middle if vin == 0.25 else 'known'}.txt", tmp_path / f"channel_{vin:g}.txt")
+    (tmp_path / "run.log").write_text("Note: Dynamic gmin stepping completed\n")
     return tmp_path
 
 
@@ -62,6 +63,13 @@ def test_channel_refuses_a_span_under_61_counts(tmp_path, capsys):
     captured = capsys.readouterr()
     assert "span 0" in captured.err
     assert "mid_error_counts" not in captured.out
+
+
+def test_channel_refuses_a_transient_operating_point(tmp_path, capsys):
+    folder = channel_folder(tmp_path)
+    (folder / "run.log").write_text("Note: Transient op started\nNote: Transient op finished successfully\n")
+    assert posts.main(["channel", "--dir", str(folder), "--vdd", "1.2"]) == 1
+    assert "took a transient one" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("middle", ["disagree", "flat_sd", "truncated"])
@@ -115,6 +123,14 @@ def test_power_refuses_an_average_outside_16_to_20_clock_periods(tmp_path, capsy
 def test_power_refuses_flat_sd(tmp_path, capsys):
     assert posts.main(["power", "--dir", str(power_folder(tmp_path, "flat_sd")), "--vdd", "1.2"]) == 1
     assert "never toggles" in capsys.readouterr().err
+
+
+def test_power_refuses_a_transient_operating_point(tmp_path, capsys):
+    folder = power_folder(tmp_path)
+    with open(folder / "run.log", "a") as log:
+        log.write("Note: Transient op started\nNote: Transient op finished successfully\n")
+    assert posts.main(["power", "--dir", str(folder), "--vdd", "1.2"]) == 1
+    assert "took a transient one" in capsys.readouterr().err
 
 
 def test_power_needs_its_window_line(tmp_path, capsys):

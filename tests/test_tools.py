@@ -1,5 +1,6 @@
 """Tool run limit tests."""
 
+import os
 import sys
 import time
 
@@ -22,6 +23,14 @@ def test_wall_stop_ends_the_tool_children_too(tmp_path):
                   wall_seconds=1)
     time.sleep(3.5)
     assert not marker.exists()
+
+
+def test_tool_shares_the_callers_session_in_a_group_of_its_own(tmp_path):
+    probe = "import os; print(os.getsid(0), os.getpgid(0), os.getpid())"
+    session, group, pid = map(int, tools.run([sys.executable, "-c", probe], tmp_path, tmp_path / "ids.log",
+                                             cpu_seconds=5).text.split())
+    assert session == os.getsid(0)
+    assert group == pid != os.getpgid(0)
 
 
 def test_tool_that_spins_stops_at_its_cpu_limit(tmp_path):
