@@ -177,6 +177,14 @@ def test_window_without_its_file_is_an_error_not_a_refusal(tmp_path, capsys):
     assert "missing" in capsys.readouterr().err
 
 
+def test_window_from_a_transient_operating_point_is_an_error_not_a_refusal(tmp_path, capsys):
+    waves, _ = loop_waves()
+    write_waves(tmp_path / "loop_window.txt", waves)
+    (tmp_path / "run.log").write_text("Note: Transient op started\nNote: Transient op finished successfully\n")
+    assert loop.main(["window", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+    assert "took a transient one" in capsys.readouterr().err
+
+
 def test_startup_that_never_ran_gives_no_figure(tmp_path, capsys):
     (tmp_path / "run.log").write_text("loop_startup: RUN never rose, no figure\n")
     assert loop.main(["startup", "--dir", str(tmp_path)]) == 0

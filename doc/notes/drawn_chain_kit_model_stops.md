@@ -73,3 +73,21 @@ The two stopped start-up runs went through on the schematic chain with the kit's
 
 The CI rehearsal at commit e5f04a2 confirmed each of these runs. It also ran the planted fault of the op-amp pair at its default size on the compensated chain. Its snr runs gave 41.64 dB at tt and 41.13 dB at ff_hot, under model_snr's 50 dB, but the kit's model stopped its block run at ss_cold at 85.8 us of osc_sweep ("trouble with node xbias.net_18_2_0_61"). The row then gave no value at ss_cold, and signoff counts an error as no item going from pass to fail, so kevco.toml ended SIGNOFF FAIL. The fault is listed in signoff/pending with that reason. No own check stands in for a planted fault yet, so the fault is judged only by reading that run.
 
+
+## With the loop mode's blocks
+
+The loop mode's blocks in the channel, and then the open chain's nodesets in the channel fixture, changed the netlist of every channel deck again. `signoff sim` of the channel, power and agreement benches at their corners, with `--samples 0`, and of kevco_loop.toml's loop_window and loop_startup, gave these results on the machine of the cost table. The rows marked "nodesets" ran on commit b3b8329, the others on commit b03668e, without the nodesets. At tt and ff_hot the operating points had converged without them, and with them every operating point of the three corners converged, with VIN within 8 uV of its input (the design note on the open mode's operating point).
+
+| Run | Result |
+|---|---|
+| channel, tt | went through, 0.5 count from the line |
+| channel, ss_cold, nodesets | stopped at 61.5 us, in the 0.1 V window |
+| channel, ff_hot | went through, 0 counts from the line |
+| power, tt, nodesets | stopped at 17.5 us ("trouble with node clk"), on the clock edge on which RUN rises |
+| agreement, tt | went through, 0.0223% of span |
+| agreement, ss_cold, nodesets | went through, 0.0185% of span |
+| agreement, ff_hot | went through, 0.0228% of span |
+| loop_window, tt | stopped at 140.0 us, in the settling window |
+| loop_startup, ss_cold and ff_hot | went through |
+
+model_agreement_ss_cold therefore leaves the pending list, and `make channel-check` no longer runs the agreement inputs between the windows at ss_cold. channel_midscale_ss_cold, supply_power, loop_count_tt and loop_power_tt stay on it with these stops.

@@ -12,4 +12,6 @@ A check at the end of the session ran only the operating point of the channel fi
 
 ## Fix
 
-Not done in this session. The start-up deck was fixed with nodesets on the open chain's nodes (NBIAS, PBIAS, the bias block's SU, SRC, GATE, DRN and IIN), with which its operating point converged at ss_cold and ff_hot with the kit's model. The same nodesets belong in the channel fixture, or the floating nodes of the new blocks need a DC path in the open mode, and the channel and agreement posts should refuse a run whose log shows a transient operating point, so that such a run gives no figure instead of a wrong one. Any of these changes the netlist of every deck, so the kit-model stops must be read again before a rehearsal.
+The channel fixture now sets nodesets on the open chain's nodes (NBIAS, PBIAS, the bias block's SU, SRC, GATE, DRN and IIN), the same ones that had fixed the loop mode's start-up deck, so every deck that holds the channel starts its operating point near the running state. The operating point alone of the fixture then converged at tt, ss_cold and ff_hot, at 0.1, 0.175, 0.25, 0.325 and 0.4 V, with both the kit's psp103.osdi and the step-limited build: 30 runs of 1.0 to 4.2 CPU-s, none with a transient operating point, and VIN within 8 uV of its input in each. signoff's own agreement run at ss_cold with the kit's model then went through and met its row with 0.0185% of span, against 0.0171% before the loop mode (the design note on the kit-model stops on the drawn chain).
+
+The channel, power and agreement posts, the loop window's post and every stand-in of `make channel-check` now refuse a run whose log shows "Transient op started", because such a run starts with the sensor's capacitor and the ring's supply unsettled and gives a wrong figure with no other sign. The floating nodes of the new blocks were left as they are. Tests cover the refusal in the channel, power and loop window posts and in the stand-in's channel and agreement runs.
