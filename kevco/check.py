@@ -88,9 +88,9 @@ def tool_rows(pending=PENDING, limits=LIMITS, loop_limits=LOOP_LIMITS):
 def tool_faults(pending=PENDING, config=LOOP_CONFIG, loop_limits=LOOP_LIMITS):
     """(name, patch, row) of each 'tool:' row of a planted fault of signoff/kevco_loop.toml.
 
-    signoff cannot catch such a fault, because its own run of the fault's row stops in the kit's
-    model on the clean tree too, so this check applies the patch to a copy and runs the row's
-    bench there. Only the loop window's faults have such a stand-in; any other is refused."""
+    signoff cannot catch such a fault where its row stops in the kit's model on the clean tree, or
+    where the faulted run gives no value, so this check applies the patch to a copy and runs the
+    row's bench there. Only the loop window's faults have such a stand-in; any other is refused."""
     faults = {Path(fault["patch"]).stem: fault for fault in tomllib.loads(config.read_text()).get("fault", [])
               if "patch" in fault}
     rows = {row["name"]: row for row in tomllib.loads(loop_limits.read_text())["spec"]}

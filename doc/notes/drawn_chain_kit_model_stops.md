@@ -87,7 +87,7 @@ The loop mode's blocks in the channel, and then the open chain's nodesets in the
 | agreement, tt | went through, 0.0223% of span |
 | agreement, ss_cold, nodesets | went through, 0.0185% of span |
 | agreement, ff_hot | went through, 0.0228% of span |
-| loop_window, tt | stopped at 140.0 us, in the settling window |
+| loop_window, tt, nodesets | went through, 114 counts against 113.78, 25.904 uW, where it had stopped at 140.0 us without the nodesets |
 | loop_startup, ss_cold and ff_hot | went through |
 
-model_agreement_ss_cold therefore leaves the pending list, and `make channel-check` no longer runs the agreement inputs between the windows at ss_cold. channel_midscale_ss_cold, supply_power, loop_count_tt and loop_power_tt stay on it with these stops.
+model_agreement_ss_cold, loop_count_tt and loop_power_tt therefore leave the pending list, and `make channel-check` no longer runs the agreement inputs between the windows at ss_cold or the loop window. channel_midscale_ss_cold and supply_power stay on it with these stops.
