@@ -194,7 +194,7 @@ The plan of KEVCO was read by reviewers who had no part in it, and each finding 
    * - The loop's feedback was positive: the 4:1 copy sourced I_in / 4 into SUM and the DAC sank SD I_d from it, so more ones raised LF, sped the ring and gave still more ones, and at tt and 0.25 V LF ran to a rail within tens of microseconds, with counts that did not follow VIN.
      - Major
      - The input copy sinks I_in / 4 from SUM through an nMOS 1:1 mirror, and the DAC sources SD I_d into SUM through its pMOS cascoded copy, so dLF/dt = (I_in / 4 - SD I_d) / C1. The loop window's deck ends the run with no figure when LFS reaches 0.1 V or 0.95 V after RUN, as a loop that has lost its balance does.
-     - loop_count_tt of ``signoff/kevco_loop.toml``, and the planted fault ``tests/faults/dac_steering_swapped.patch``, which swaps the DAC's steering and must fail loop_count_tt. signoff's own run of loop_count_tt stops in the kit's model, so ``make channel-check`` stands in for the row and for the fault. In the CI rehearsal at commit b03668e (the cost table, section Loop mode) its loop window at tt and 0.4 V counted 114 against 113.78, with SD equal to the FM edges in both windows, and with the fault applied to a copy, a run at the same commit's netlist ended with no figure when LFS reached 0.098 V at 86.2 us.
+     - loop_count_tt of ``signoff/kevco_loop.toml``, and the planted fault ``tests/faults/dac_steering_swapped.patch``, which swaps the DAC's steering and must fail loop_count_tt. In the CI rehearsal at commit 1271b6b (the cost table, section Loop mode) signoff's own loop window at tt and 0.4 V, with the kit's model, counted 114 against 113.78, with SD equal to the FM edges in both windows. signoff's run with the fault applied stopped when LFS reached 0.096 V at 86.2 us, so loop_count_tt failed with no value there and the fault was caught.
    * - The loop's op-amp could not carry a clock's net current: it leaves SUM only through C1 into LF, up to 1.23 uA at ff_hot, and a class-A side cannot exceed its quiescent current.
      - Major
      - The loop's op-amp has a push-pull output whose nMOS side takes its gate from the pair's diode side, so it sinks up to twice its current at rest, and its pMOS side sources 1.5 uA. The DAC's dump node is held near 0.6 VDD by a diode in strong inversion.
@@ -202,11 +202,11 @@ The plan of KEVCO was read by reviewers who had no part in it, and each finding 
    * - The ripple budget divided a clock's charge by C1 + C2, where it sits on the capacitance nearest the gate, and the ring could reach 480 kHz, so a clock could hold two ring transitions.
      - Major
      - C1 alone sets the loop's bandwidth, with no series resistor, and the smoothing pole is an rppd and cap_cmim ahead of kevco_gm's gate near 200 kHz (721 kohm and 1.02 pF at tt).
-     - ``make loop-fastest``, a recorded run that is not in CI, at ss_cold_bcs and 0.1 and 0.4 V, which gives the fastest ring frequency of each run and needs SD equal to the FM edges in both windows. Its 0.1 V run gave 268.1 kHz at most. Its 0.4 V run had not finished when the session ended, so this finding is covered at ss_cold_bcs and 0.4 V by no run yet. The loop window in CI needs SD equal to the FM edges at tt, where ``make loop-counts`` found 287.9 kHz at most, at 0.4 V.
+     - ``make loop-fastest``, a recorded run that is not in CI, at ss_cold_bcs and 0.1 and 0.4 V, which gives the fastest ring frequency of each run and needs SD equal to the FM edges in both windows. On the circuits and decks of commit b3b8329 its 0.1 V run gave 268.1 kHz at most and its 0.4 V run 331.9 kHz, with SD equal to the FM edges in both windows of each. The loop window in CI needs SD equal to the FM edges at tt, where ``make loop-counts`` found 287.9 kHz at most, at 0.4 V.
    * - The loop's blocks could start dead, and the filter could not be reset: a cascode biased only through cascodes gated by that bias stays dead for longer than the 64-clock hold, and kevco_loop had no RUN port, so 64 us of I_in / 4 would have left LF at a rail.
      - Major
      - Every new cascode takes its bias through a path that conducts in the zero state: the DAC's from NBIAS, which the bias block starts on its own, and the loop copy's from an uncascoded pMOS gated by the input diode. kevco_loop takes RUN, and a pMOS switch shorts C1 while RUN is low.
-     - loop_startup_dac and loop_startup_copy of ``signoff/kevco_loop.toml`` at ss_cold and ff_hot: an RST_N pulse that changes MODE from the open mode, with no node of the new blocks set, and I_d and I_in / 4 within 5% of a .op with .nodeset into the running state when RUN rises. loop_opamp_pm_shorted and loop_opamp_pm_integrating at tt, ss_cold and ff_hot. In the CI rehearsal at commit b03668e, with the kit's model, I_d lay within 0.0007% and I_in / 4 within 0.17% of their references, and the phase margins were 113.1 to 122.4 deg.
+     - loop_startup_dac and loop_startup_copy of ``signoff/kevco_loop.toml`` at ss_cold and ff_hot: an RST_N pulse that changes MODE from the open mode, with no node of the new blocks set, and I_d and I_in / 4 within 5% of a .op with .nodeset into the running state when RUN rises. loop_opamp_pm_shorted and loop_opamp_pm_integrating at tt, ss_cold and ff_hot. In the CI rehearsal at commit 1271b6b, with the kit's model, I_d lay within 0.0007% and I_in / 4 within 0.17% of their references, and the phase margins were 113.1 to 122.4 deg.
    * - The loop mode's benches would have broken CI's time limit: three inputs, an LF step and a second power deck would have added 200 to 300 CPU-minutes, and the new blocks add devices to every open-mode window.
      - Major
      - CI keeps one loop-mode window, at tt and 0.4 V, and takes the loop mode's power from its supply current. The logic's share is the power budget's estimate of 1.8 uW, because the power deck with an ammeter in the counter's supply did not finish (the design note on the power deck's ammeter), and the measured share stands in ``signoff/pending``. The other inputs, the step and the fastest ring are the make targets ``loop-counts``, ``loop-step`` and ``loop-fastest``. The loop window's deck ends a run that has lost its balance early, which keeps the planted DAC fault short.

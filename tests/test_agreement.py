@@ -429,7 +429,7 @@ def test_plan_of_the_project_pending_list():
         "channel_midscale_ss_cold", "supply_power", "core_startup"]
     assert labels(check.PENDING) == ["power tt", "reset pulse ss_cold 0.1 V", *SS_COLD_RUNS,
                                      *STARTUP_RUNS]
-    assert [name for name, _, _ in check.tool_faults(check.PENDING)] == ["dac_steering_swapped"]
+    assert check.tool_faults(check.PENDING) == []
 
 
 def test_startup_row_runs_every_corner_ramp_and_input_on_the_drawn_chain(monkeypatch, tmp_path):

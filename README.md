@@ -31,17 +31,17 @@ To first order the frequency follows VIN / (R C VDD), but it falls faster with s
 
 ## Results
 
-All four analog blocks are drawn, and every row of the channel runs on their merged extraction. The table is from the CI rehearsal of 2026-12-21 at commit e5f04a2: `.ci/run` on a clean clone with an empty HOME and TERM unset, on the machine of the cost table, section Stretch linearity. It ran `signoff run` on every configuration in signoff/ and `make channel-check` beside them, and it ended with exit code 1, for two reasons that commit 41c3158 addresses and that no later full rehearsal has tested. `make channel-check` could not judge supply_power, because its post refused the power deck's averaging window of 20.1 clock periods (the design note on the power average), so that row's figure comes from a rerun of the same power deck with the window of 41c3158 on the same netlists. kevco.toml ended SIGNOFF FAIL, because the kit's model stopped the ss_cold run of the planted op-amp pair fault, which is now listed in `signoff/pending`, so that kevco.toml should end SIGNOFF OPEN. kevco_bias.toml, kevco_opamp.toml, kevco_vi.toml and kevco_core.toml ended SIGNOFF PASS, each with DRC, LVS and its LEF view passed and its own row met at all five corners. The oscillator rows, core_startup and core_linearity ran at all five corners, and the other rows at tt, ss_cold and ff_hot. doc/datasheet.md has the same table with plots, written by `make datasheet` from that rehearsal. The kit's standard cells (the flip-flops, the XOR, the buffers and the mapped counter) have no layout of their own and run from the kit's SPICE netlists. Every row runs at WINDOW = 0, the 256-clock window.
+All four analog blocks are drawn, and every row of the channel runs on their merged extraction. The table is from the CI rehearsal of 2026-12-21 at commit 1271b6b: `.ci/run` on a clean clone with an empty HOME and TERM unset, on the machine of the cost table, section Loop mode. It ran `signoff run` on every configuration in signoff/ and `make channel-check` beside them, and it ended with exit code 0. kevco.toml ended SIGNOFF OPEN, with every open item on `signoff/pending`, and kevco_bias.toml, kevco_opamp.toml, kevco_vi.toml, kevco_core.toml and kevco_loop.toml ended SIGNOFF PASS, each block with DRC, LVS and its LEF view passed and its own row met at all five corners. The oscillator rows, core_startup and core_linearity ran at all five corners, and the other rows at tt, ss_cold and ff_hot. doc/datasheet.md has the same table with plots, written by `make datasheet` from that rehearsal. The kit's standard cells (the flip-flops, the XOR, the buffers and the mapped counter) have no layout of their own and run from the kit's SPICE netlists. Every row runs at WINDOW = 0, the 256-clock window, with MODE low.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
 | channel_midscale_tt | at most 3 counts | 0.5 counts | tt | extracted chain, the kit's standard cells from their SPICE netlists | met |
 | channel_midscale_ss_cold | at most 3 counts | 0 counts | ss_cold | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at ss_cold |
 | channel_midscale_ff_hot | at most 3 counts | 0 counts | ff_hot | extracted chain, the kit's standard cells from their SPICE netlists | met |
-| supply_power | at most 40 uW | 14.71 uW | tt | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at tt |
-| model_agreement_tt | at most 1 % of span | 0.0185 % of span | tt | model against the whole channel on transistors, extracted chain | met |
-| model_agreement_ss_cold | at most 1 % of span | 0.0171 % of span | ss_cold | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at ss_cold |
-| model_agreement_ff_hot | at most 1 % of span | 0.0058 % of span | ff_hot | model against the whole channel on transistors, extracted chain | met |
+| supply_power | at most 40 uW | 14.82 uW | tt | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at tt |
+| model_agreement_tt | at most 1 % of span | 0.0222 % of span | tt | model against the whole channel on transistors, extracted chain | met |
+| model_agreement_ss_cold | at most 1 % of span | 0.0185 % of span | ss_cold | model against the whole channel on transistors, extracted chain | met |
+| model_agreement_ff_hot | at most 1 % of span | 0.0229 % of span | ff_hot | model against the whole channel on transistors, extracted chain | met |
 | osc_linearity | at most 1 % of span | 0.2541 % of span | ff_hot temp=70.0 vdd=1.08 | extracted chain, the kit's standard cells from their SPICE netlists | met |
 | osc_linearity_mismatch | at most 1 % of span | 0.0884 % of span | tt sample 9 | extracted chain, the kit's standard cells from their SPICE netlists | met |
 | osc_linearity_stretch | at most 0.5 % of span | 0.2541 % of span | ff_hot temp=70.0 vdd=1.08 | extracted chain, the kit's standard cells from their SPICE netlists | met (stretch, gates nothing) |
@@ -54,12 +54,12 @@ All four analog blocks are drawn, and every row of the channel runs on their mer
 | model_sndr_stretch | at least 38 dB | 50.5 dB | ss_cold | model, from block runs on the extracted chain | met (stretch, gates nothing) |
 | logic_bench | at most 0 failures | 0 failures | tt | RTL | met |
 | logic_reset | at most 0 outputs | 0 outputs | tt | RTL and its gate netlist in the kit's cells | met |
-| flow_setup_slack | at least 0 ns | 798.2 ns | slow corner, sg13g2_stdcell_slow_1p08V_125C.lib, maximum RC | routed counter | met |
-| flow_hold_slack | at least 0 ns | 0.1263 ns | fast corner, sg13g2_stdcell_fast_1p32V_m40C.lib, minimum RC | routed counter | met |
+| flow_setup_slack | at least 0 ns | 798 ns | slow corner, sg13g2_stdcell_slow_1p08V_125C.lib, maximum RC | routed counter | met |
+| flow_hold_slack | at least 0 ns | 0.1258 ns | fast corner, sg13g2_stdcell_fast_1p32V_m40C.lib, minimum RC | routed counter | met |
 | flow_route_violations | at most 0 violations | 0 violations | tt | routed counter | met |
 | core_linearity | at most 1 % of span | 0.2187 % of span | ss_cold_bcs | extracted chain | met |
 
-The kit's model stopped four of signoff's rows on the drawn chain with "Timestep too small": the ss_cold channel at 64.0 us of its 0.1 V window, the power deck at 4.0 us, the ss_cold agreement run at 86.5 us of its 0.1 V input, and two of core_startup's 20 runs, at ss_cold_bcs with the 10 us ramp. These rows are pending with 'tool:' reasons (the design note on the kit-model stops on the drawn chain), and `make channel-check` met each of them with the step-limited PSP build on the same netlists: 32, 80 and 128 counts at ss_cold, the model's first-window counts at ss_cold equal to the channel's, every start-up run settled within 2.05 us, and the power figure in the table from the rerun named above. signoff's own tt channel, which the kit's model stopped at 49.0 us before the compensation, now runs through and meets its row with 0.5 count.
+The kit's model stopped three of signoff's rows on the drawn chain with "Timestep too small": the ss_cold channel at 61.5 us of its 0.1 V window, the power deck at 17.5 us, and two of core_startup's 20 runs, at ss_cold_bcs with the 10 us ramp. These rows are pending with 'tool:' reasons (the design note on the kit-model stops on the drawn chain), and `make channel-check` met each of them with the step-limited PSP build on the same netlists: 32, 80 and 128 counts at ss_cold, 0 counts from the line, every start-up run settled within 2.05 us, and 14.82 uW at tt. signoff's own agreement run at ss_cold now goes through, since the channel fixture starts the open chain near its running state (the design note on the open mode's operating point).
 
 The model's SNR on SD was 62.01 dB at tt, 61.11 dB at ss_cold and 61.43 dB at ff_hot. Its control-current noise is taken from the ring sinks' gate line NB, with the flicker shape S(f) = S_w + K / f fitted to the .noise densities at 4 Hz and 1 kHz (an estimate with the ring held, see the design note on the control-current noise estimate). With white noise of the same in-band power the model gave 63.39 dB at tt in the CI rehearsal at commit 730b638. The plain 256-clock count gave 44.3 to 46.1 dB, so a system that needs the modulator's SNR must decimate SD with a sinc-squared filter.
 
@@ -100,18 +100,18 @@ You change the mode with an RST_N pulse, because the counter takes MODE only whi
 | Feedback DAC | kevco_dac | VDD VSS SD SUM LOOP NBIAS | makes I_d = 0.1875 VDD / R with a second kevco_opamp and kevco_vi, and steers its cascoded pMOS copy to SUM while SD is high and to a clamped dump node while it is low |
 | Transconductor | kevco_gm | LFS IIN VSS LOOP | an nMOS with 168 kohm of rppd, about 4 uS, that sinks the ring's control current from IIN |
 
-The loop mode is a first cut at the typical corner. Its corners, mismatch, layout and model are not built yet, and `signoff/pending` lists each of them. Its rows are the project's own, in signoff/kevco_loop.toml, not the specification's. The table is from the CI rehearsal at commit b03668e (the cost table, section Loop mode).
+The loop mode is a first cut at the typical corner. Its corners, mismatch, layout and model are not built yet, and `signoff/pending` lists each of them. Its rows are the project's own, in signoff/kevco_loop.toml, not the specification's. The table is from signoff's own run of kevco_loop.toml, with the kit's PSP model, in the CI rehearsal at commit 1271b6b (the cost table, section Loop mode), which ended SIGNOFF PASS.
 
 | Row | Limit | Figure | Where | From | Status |
 |---|---|---|---|---|---|
-| loop_count_tt | at most 3.1 counts from 256 VIN / (0.75 VDD) | 114 counts against 113.78, 0.22 counts apart | tt, 0.4 V | step-limited PSP build in make channel-check; signoff's own run stops at 140.0 us in the kit's model | met in make channel-check; signoff's row with the kit's model: no value |
-| loop_power_tt | at most 30 uW | 25.90 uW (24.10 uW analog) | tt, 0.4 V | the same run, with the power budget's 1.8 uW for the logic | met in make channel-check; signoff's row with the kit's model: no value |
-| loop_startup_dac | at most 5 % | 0.0007 % | ff_hot (0.0001 % at ss_cold) | signoff, kit's PSP model | met |
-| loop_startup_copy | at most 5 % | 0.1724 % | ss_cold (0.1378 % at ff_hot) | signoff, kit's PSP model | met |
-| loop_opamp_pm_shorted | at least 45 deg | 113.1 deg | ff_hot (119.5 at tt, 122.3 at ss_cold) | signoff, the loop block's schematic | met |
-| loop_opamp_pm_integrating | at least 45 deg | 113.4 deg | ff_hot (119.7 at tt, 122.4 at ss_cold) | signoff, the loop block's schematic | met |
+| loop_count_tt | at most 3.1 counts from 256 VIN / (0.75 VDD) | 114 counts against 113.78, 0.222 counts apart | tt, 0.4 V | extracted chain, the loop mode's blocks from their schematics | met |
+| loop_power_tt | at most 30 uW | 25.90 uW (24.10 uW analog) | tt, 0.4 V | the same run, with the power budget's 1.8 uW for the logic | met |
+| loop_startup_dac | at most 5 % | 0.0007 % | ff_hot | extracted chain, the loop mode's blocks from their schematics | met |
+| loop_startup_copy | at most 5 % | 0.1724 % | ss_cold | extracted chain, the loop mode's blocks from their schematics | met |
+| loop_opamp_pm_shorted | at least 45 deg | 113.1 deg | ff_hot | the loop block's schematic | met |
+| loop_opamp_pm_integrating | at least 45 deg | 113.4 deg | ff_hot | the loop block's schematic | met |
 
-The loop window's count bound is 2 counts of quantization, which a window of a second-order loop keeps, and 1% of gain from the mirror ratios. The logic's share of the loop mode's power is the power budget's estimate of 1.8 uW, not a measurement (the design note on the power deck's ammeter).
+The loop window's count bound is 2 counts of quantization, which a window of a second-order loop keeps, and 1% of gain from the mirror ratios. In the same run SD equalled the FM edges in both the settling and the counted window. The logic's share of the loop mode's power is the power budget's estimate of 1.8 uW, not a measurement (the design note on the power deck's ammeter). signoff also ran the planted fault that swaps the DAC's steering, which makes the feedback positive. The deck stopped that run when LFS fell to 0.096 V at 86.2 us, so loop_count_tt failed with no value and the fault was caught.
 
 These runs are recorded, not run in CI. Each uses the step-limited PSP build on the extracted chain, with the loop mode's blocks from their schematics.
 
@@ -121,12 +121,11 @@ These runs are recorded, not run in CI. Each uses the step-limited PSP build on 
 | `make loop-counts` | tt, 0.25 V | 72 against 71.11 | 73 | 270.0 kHz | 19.78 uW |
 | `make loop-counts` | tt, 0.4 V | 114 against 113.78 | 115 | 287.9 kHz | 24.10 uW |
 | `make loop-fastest` | ss_cold_bcs, 0.1 V | 32 against 31.60 | 34 | 268.1 kHz | 12.60 uW |
+| `make loop-fastest` | ss_cold_bcs, 0.4 V | 126 against 126.42 | 127 | 331.9 kHz | 19.60 uW |
 
-In each of these windows SD equalled the FM edges in both the settling and the counted window, and the fastest ring frequency is taken over the whole run after RUN, whose highest value comes as LF starts from 0.6 VDD. Through 29, 72 and 114 counts the midscale at 0.25 V lies 0.5 count above the line through the ends. `make loop-counts` ran on the circuits and the window deck of commit 0c21b6d, which the later commits keep, from the working tree just before that commit, and took 2118.0, 2663.3 and 3212.3 CPU-s beside other runs. The 0.4 V run of `make loop-fastest` was still running, at a low priority beside the CI rehearsal, when this session ended, so the table gives its finished 0.1 V run, read from its run folder by the same post of kevco/loop_record.py without simulating, and no figure at ss_cold_bcs and 0.4 V.
+In each of these windows SD equalled the FM edges in both the settling and the counted window, and the fastest ring frequency is taken over the whole run after RUN, whose highest value comes as LF starts from 0.6 VDD. Through 29, 72 and 114 counts the midscale at 0.25 V lies 0.5 count above the line through the ends. `make loop-counts` ran on the circuits and the window deck of commit 0c21b6d, before the channel fixture's nodesets, and took 2118.0, 2663.3 and 3212.3 CPU-s beside other runs. `make loop-fastest` ran on the circuits and decks of commit b3b8329, and took 1971.2 and 3003.5 CPU-s. Its 0.4 V run holds the fastest ring of the loop mode, 331.9 kHz, under the 400 kHz of osc_fmax.
 
-`make loop-step` at tt, with the electrode stepping from 0.1 to 0.4 V at 200 us, took LFS from 0.3168 V to 0.6560 V. Averaged over 10 us, LFS was within 5% of the step 65.5 us after it, which is mostly the sensor's own pole of 1 Mohm and 20 pF (5% after 60 us). The fastest ring was 249.4 kHz, and the 120 ones of SD after RUN equalled the FM edges.
-
-With the loop mode's blocks in the channel, the open mode is not yet clean at ss_cold. In the CI rehearsal at commit b03668e the operating point of the open mode failed at 0.175 and 0.25 V at ss_cold, ngspice took a transient one with the sensor node unsettled, and `make channel-check` missed model_agreement_ss_cold with 3.5677% of span (the design note on the open mode's operating point). The Results table above is from commit e5f04a2, before the loop mode, so it does not show this miss.
+`make loop-step` at tt, on the circuits and decks of commit b03668e, with the electrode stepping from 0.1 to 0.4 V at 200 us, took LFS from 0.3168 V to 0.6560 V. Averaged over 10 us, LFS was within 5% of the step 65.5 us after it, which is mostly the sensor's own pole of 1 Mohm and 20 pF (5% after 60 us). The fastest ring was 249.4 kHz, and the 120 ones of SD after RUN equalled the FM edges.
 
 In the open mode the new blocks still cost simulation time, because ngspice evaluates every device at every time point. The open-mode window at tt and 0.25 V took 1057.4 CPU-s with them against 638.9 CPU-s at commit 38c4999, run side by side with `make channel` (1.65 times), and the counts were both 79.
 

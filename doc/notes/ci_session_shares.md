@@ -11,3 +11,5 @@ The kernel's autogroup scheduler (on in this machine's kernel) gives each sessio
 ## Fix
 
 The tool runner starts each run in a process group of its own, so that a wall-time stop still ends its children, but keeps it in the caller's session. Every part of `.ci/run` then runs in the session of the CI script, and the scheduler shares the cores by thread. A test checks that a run shares the caller's session and leads its own group.
+
+In the CI rehearsal at commit 1271b6b, with every run in the CI script's session and 7 to 11 ngspice threads on the 8 cores, signoff's tt channel run wrote its three windows 18.8, 19.7 and 22.0 minutes apart and ended 60.6 minutes after it started, and the ff_hot run 62.1 minutes after. kevco.toml ended SIGNOFF OPEN with no run timed out, and the whole CI run took 83.5 minutes.

@@ -91,3 +91,5 @@ The loop mode's blocks in the channel, and then the open chain's nodesets in the
 | loop_startup, ss_cold and ff_hot | went through |
 
 model_agreement_ss_cold, loop_count_tt and loop_power_tt therefore leave the pending list, and `make channel-check` no longer runs the agreement inputs between the windows at ss_cold or the loop window. channel_midscale_ss_cold and supply_power stay on it with these stops.
+
+The CI rehearsal at commit 1271b6b confirmed each of these runs: signoff's own runs stopped the ss_cold channel at 61.5 us, the power deck at 17.5 us and the same two core_startup runs as before, and every other run of kevco.toml and kevco_loop.toml went through. The planted DAC fault is now judged by signoff itself, because loop_count_tt passes on the clean tree, and its row left the pending list.
