@@ -6,53 +6,53 @@ The window modes and the drawn chain were measured on a virtual machine whose CP
 Loop mode
 ---------
 
-Each CI run is ``.ci/run`` on a clean clone beside a copy of shared/, with an empty HOME, CI=true and TERM unset, timed by ``/usr/bin/time -v``, one after the other on this machine. Before is commit 38c4999, the last landing. After is commit b03668e, with the loop mode's blocks in the channel, kevco_loop.toml and its stand-ins in ``make channel-check``. Neither had the machine to itself. Beside before ran the design's runs: the three helpers' block benches, then one to six ngspice threads of the loop mode and of the cost comparisons below for most of its run. Each of these ran in a session of its own, which the kernel's scheduler weighs as one group beside the whole of CI, so before had about half of the machine for much of its run. Beside after ran the 0.4 V runs of ``make loop-counts`` and ``make loop-fastest``, two ngspice threads at the lowest priority of the scheduler's groups, which took under a tenth of a core between them, and this session's editing.
+Each CI run is ``.ci/run`` on a clean clone beside a copy of shared/, with an empty HOME, CI=true and TERM unset, timed by ``/usr/bin/time -v``, one after the other on this machine with nothing else running but this session's editing. Before is commit 38c4999, the last landing. After is commit 1271b6b, with the loop mode's blocks in the channel, the channel fixture's nodesets, kevco_loop.toml, and every tool run kept in the CI script's session. After ran first, from 18:10, and before from 19:36.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
      - Before (38c4999)
-     - After (b03668e)
+     - After (1271b6b)
      - After against before
    * - Wall time
-     - 76.7 min
-     - over 112 min, unfinished
-     - over 146%
+     - 61.1 min
+     - 83.5 min
+     - 136.7%
    * - CPU time of the whole run
-     - 335.6 CPU-min (19,997.9 s user, 138.5 s system)
-     - not recorded, because the run had not ended
-     -
+     - 363.1 CPU-min (21,646.3 s user, 142.1 s system)
+     - 526.3 CPU-min (31,406.4 s user, 169.6 s system)
+     - 144.9%
    * - ``make test`` (builds and pytest)
-     - 4.2 CPU-min
-     - 5.2 CPU-min
+     - 4.4 CPU-min
+     - 5.1 CPU-min
      -
    * - ``make channel-check``
-     - 101.4 CPU-min, standing in for four 'tool:' rows
-     - 241.8 CPU-min, standing in for six 'tool:' rows and the planted DAC fault, with the loop window and the power deck
+     - 110.2 CPU-min, standing in for four 'tool:' rows
+     - 142.4 CPU-min, standing in for three 'tool:' rows and the planted DAC fault
      -
    * - signoff/kevco.toml
-     - 210.4 CPU-min
-     - still running when this session ended, 112 minutes after the run began, in its block runs of the snr bench
+     - 229.1 CPU-min
+     - 302.4 CPU-min
      -
    * - signoff/kevco_loop.toml
      - none
-     - 25.9 CPU-min, with its counted window stopped at 140.0 us by the kit's model
+     - 55.2 CPU-min, with its counted window through the kit's model and the planted DAC fault
      -
    * - signoff/kevco_core.toml
      - 16.6 CPU-min
-     - 22.2 CPU-min, on an unchanged netlist
+     - 18.0 CPU-min, on an unchanged netlist
      -
    * - signoff/kevco_bias.toml, kevco_opamp.toml and kevco_vi.toml
-     - 3.0 CPU-min together
-     - 3.8 CPU-min together
+     - 2.7 CPU-min together
+     - 3.1 CPU-min together
      -
 
-The open-mode window was measured side by side before the blocks landed: ``make channel CORNER=tt VIN=0.25`` at commit 38c4999 and on the channel with the loop mode's blocks, at the same time on this machine with the step-limited build, beside the run before. Both counted 79. The window took 638.9 CPU-s before and 1057.4 CPU-s with the new blocks, 1.65 times, against the 1.4 times that the plan expected from the device count. The first 30 us of the same deck, with ``rusage all``, gave 9,005 and 9,068 time points, 29,853 and 30,198 iterations, and 721 and 1,065 circuit equations, and the matrix load time rose from 61.2 to 97.6 s. So the new blocks cost their device evaluations at every iteration, on or off, and add almost no time points. Variants of the first 80 us, each with one new block taken out, put about a fifth of the rise in kevco_dac and two fifths in kevco_loop.
+Both bounds of the loop mode's issue hold on this pair: the CPU time rose by 44.9%, under half, and the wall time of 83.5 minutes is under 90. Both runs ended with exit code 0. The commits after 1271b6b take the DAC fault's and model_agreement_ss_cold's rows off the pending list and change documents and tests, so their ``make channel-check`` runs without the fault's stand-in, which took 222.9 CPU-s here.
 
-The loop mode's one counted window at tt and 0.4 V took 2707.4 CPU-s beside the run before and 3656.1 CPU-s in ``make channel-check`` of the run after, where the kit's model stops signoff's own run at 140.0 us. The planted DAC fault's stand-in ends at 86.2 us, when LFS reaches its rail, and took 249.9 CPU-s beside the run before. The power deck took 3422.7 CPU-s in the run after against 2107.3 CPU-s in its rerun at commit 41c3158, and its first 10 us took 522.0 CPU-s against 410.1 CPU-s side by side, with 10,984 against 9,754 circuit equations, most of them the mapped counter's 235 cells against 203.
+The open-mode window was measured side by side before the blocks landed: ``make channel CORNER=tt VIN=0.25`` at commit 38c4999 and on the channel with the loop mode's blocks, at the same time on this machine with the step-limited build. Both counted 79. The window took 638.9 CPU-s before and 1057.4 CPU-s with the new blocks, 1.65 times, against the 1.4 times that the plan expected from the device count. The first 30 us of the same deck, with ``rusage all``, gave 9,005 and 9,068 time points, 29,853 and 30,198 iterations, and 721 and 1,065 circuit equations, and the matrix load time rose from 61.2 to 97.6 s. So the new blocks cost their device evaluations at every iteration, on or off, and add almost no time points. Variants of the first 80 us, each with one new block taken out, put about a fifth of the rise in kevco_dac and two fifths in kevco_loop.
 
-The run after did not end within this session, so its whole CPU time is not known. What did end already breaks the issue's bounds. ``make channel-check`` alone took 241.8 CPU-minutes, 2.4 times its figure before, and the run had taken over 112 minutes of wall time, over the issue's 90, when kevco.toml was still in its rows. ``make channel-check`` also ended with exit code 2, because its stand-in missed model_agreement_ss_cold (the design note on the open mode's operating point), so this commit would fail CI. The contention of the run after, with 11 jobs on 8 cores by the shares of ``.ci/run``, moved CPU time too: kevco_core.toml, whose netlist did not change, took 22.2 CPU-minutes after against 16.6 before. The levers that the next attempt needs are fewer devices in the loop mode's blocks, which every open-mode window evaluates, and shares in ``.ci/run`` that do not oversubscribe the cores.
+In the run after, the longest single runs were signoff's tt and ff_hot channel runs through the kit's model, 60.6 and 62.1 minutes of wall time, the power deck of ``make channel-check`` (2894.5 CPU-s) and signoff's own loop window at tt and 0.4 V, which now goes through. The stand-in's three ss_cold windows took 1468.9, 1191.0 and 939.2 CPU-s and its reset-pulse window 1054.5 CPU-s. The whole run is shorter than the first rehearsal of the loop mode, at commit b03668e, which was still running after 112 minutes for two reasons that 1271b6b fixes. The tool runner then started each of ``make channel-check``'s runs in a session of its own, which the kernel's autogroup scheduler weighs as much as all of signoff's runs together, so signoff's channel runs got about half a core and timed out at 90 minutes (the design note on the CI's session shares). And with the open mode's operating point failing at ss_cold, more rows stood on the pending list, so ``make channel-check`` ran the loop window, the agreement inputs and their block runs again with the step-limited build.
 
 Stretch linearity
 -----------------

@@ -210,4 +210,4 @@ The plan of KEVCO was read by reviewers who had no part in it, and each finding 
    * - The loop mode's benches would have broken CI's time limit: three inputs, an LF step and a second power deck would have added 200 to 300 CPU-minutes, and the new blocks add devices to every open-mode window.
      - Major
      - CI keeps one loop-mode window, at tt and 0.4 V, and takes the loop mode's power from its supply current. The logic's share is the power budget's estimate of 1.8 uW, because the power deck with an ammeter in the counter's supply did not finish (the design note on the power deck's ammeter), and the measured share stands in ``signoff/pending``. The other inputs, the step and the fastest ring are the make targets ``loop-counts``, ``loop-step`` and ``loop-fastest``. The loop window's deck ends a run that has lost its balance early, which keeps the planted DAC fault short.
-     - The open-mode window at tt and 0.25 V, run side by side with and without the new blocks: 1057.4 CPU-s against 638.9 CPU-s, and the CI rehearsals of the cost table, section Loop mode.
+     - The open-mode window at tt and 0.25 V, run side by side with and without the new blocks: 1057.4 CPU-s against 638.9 CPU-s. The CI rehearsals of the cost table, section Loop mode, at commits 1271b6b and 38c4999: 526.3 against 363.1 CPU-minutes (144.9%) and 83.5 against 61.1 minutes of wall time.

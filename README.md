@@ -127,7 +127,7 @@ In each of these windows SD equalled the FM edges in both the settling and the c
 
 `make loop-step` at tt, on the circuits and decks of commit b03668e, with the electrode stepping from 0.1 to 0.4 V at 200 us, took LFS from 0.3168 V to 0.6560 V. Averaged over 10 us, LFS was within 5% of the step 65.5 us after it, which is mostly the sensor's own pole of 1 Mohm and 20 pF (5% after 60 us). The fastest ring was 249.4 kHz, and the 120 ones of SD after RUN equalled the FM edges.
 
-In the open mode the new blocks still cost simulation time, because ngspice evaluates every device at every time point. The open-mode window at tt and 0.25 V took 1057.4 CPU-s with them against 638.9 CPU-s at commit 38c4999, run side by side with `make channel` (1.65 times), and the counts were both 79.
+In the open mode the new blocks still cost simulation time, because ngspice evaluates every device at every time point. The open-mode window at tt and 0.25 V took 1057.4 CPU-s with them against 638.9 CPU-s at commit 38c4999, run side by side with `make channel` (1.65 times), and the counts were both 79. The whole CI rehearsal took 526.3 CPU-minutes and 83.5 minutes at commit 1271b6b, against 363.1 CPU-minutes and 61.1 minutes at commit 38c4999, run one after the other on the machine of the cost table.
 
 ## Layout
 
