@@ -48,7 +48,7 @@ Each CI run is ``.ci/run`` on a clean clone beside a copy of shared/, with an em
      - 3.1 CPU-min together
      -
 
-Both bounds of the loop mode's issue hold on this pair: the CPU time rose by 44.9%, under half, and the wall time of 83.5 minutes is under 90. Both runs ended with exit code 0. The commits after 1271b6b take the DAC fault's row off the pending list and change documents and tests, so their ``make channel-check`` runs without the fault's stand-in, which took 222.9 CPU-s here.
+Both bounds of the loop mode's issue hold on this pair: the CPU time rose by 44.9%, under half, and the wall time of 83.5 minutes is under 90. Both runs ended with exit code 0. The commits after 1271b6b take the DAC fault's row off the pending list and change documents and tests, so their ``make channel-check`` runs without the fault's stand-in, which took 222.9 CPU-s here. A third rehearsal, of commit 0241bf7 from 20:42, ended with exit code 0 in 83.9 minutes and 516.5 CPU-minutes (30,827.6 s user, 165.1 s system), 142.3% of before.
 
 The open-mode window was measured side by side before the blocks landed: ``make channel CORNER=tt VIN=0.25`` at commit 38c4999 and on the channel with the loop mode's blocks, at the same time on this machine with the step-limited build. Both counted 79. The window took 638.9 CPU-s before and 1057.4 CPU-s with the new blocks, 1.65 times, against the 1.4 times that the plan expected from the device count. The first 30 us of the same deck, with ``rusage all``, gave 9,005 and 9,068 time points, 29,853 and 30,198 iterations, and 721 and 1,065 circuit equations, and the matrix load time rose from 61.2 to 97.6 s. So the new blocks cost their device evaluations at every iteration, on or off, and add almost no time points. Variants of the first 80 us, each with one new block taken out, put about a fifth of the rise in kevco_dac and two fifths in kevco_loop.
 
