@@ -30,7 +30,7 @@ failed = { code=$$?; echo "$(1) failed with exit code $$code$$(test $$code = 124
 # A recipe that fails leaves no target behind, such as a half-written OSDI file
 .DELETE_ON_ERROR:
 
-.PHONY: all build venv tables cosim cells osdi layout layout-png channel channel-check loop-counts loop-step loop-fastest sndr resolution datasheet test clean
+.PHONY: all build venv tables cosim cells osdi layout layout-png channel channel-check loop-counts loop-step loop-fastest loop-to-open sndr resolution datasheet test clean
 
 # Every recipe, and the posts that signoff starts from them, finds the venv's python3 first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
@@ -129,16 +129,23 @@ channel: cosim osdi layout
 channel-check: cosim cells osdi layout
 	$(PYTHON) -m kevco.check $(if $(JOBS),-j $(JOBS))
 
-# Recorded loop-mode runs, not in CI: counts at 0.1, 0.25 and 0.4 V at tt, an input step from
-# 0.1 to 0.4 V, and SD against the FM edges with the fastest ring, at ss_cold_bcs
+# Recorded loop-mode runs, not in CI, each writing its log to build/loop for the datasheet:
+# counts at 0.1, 0.25 and 0.4 V at ss_cold and ff_hot, an input step from 0.3 to 0.4 V at
+# ss_cold_bcs, SD against the FM edges with the fastest ring at ss_cold_bcs, and the open mode's
+# window after a loop-mode window at tt
+recorded = mkdir -p build/loop && bash -o pipefail -c '$(PYTHON) -m kevco.loop_record $(1) $(if $(JOBS),-j $(JOBS)) 2>&1 | tee build/loop/$(2).log'
+
 loop-counts: cosim osdi layout
-	$(PYTHON) -m kevco.loop_record counts $(if $(JOBS),-j $(JOBS))
+	$(call recorded,counts,counts)
 
 loop-step: cosim osdi layout
-	$(PYTHON) -m kevco.loop_record step
+	$(call recorded,step,step)
 
 loop-fastest: cosim osdi layout
-	$(PYTHON) -m kevco.loop_record fastest $(if $(JOBS),-j $(JOBS))
+	$(call recorded,fastest,fastest)
+
+loop-to-open: cosim osdi layout
+	$(call recorded,to-open,to_open)
 
 # The model's SD spectrum at tt, from block runs on the extracted core
 sndr: venv layout

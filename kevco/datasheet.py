@@ -19,7 +19,8 @@ LIMITS = ROOT / "signoff/kevco.limits.toml"
 CORE_LIMITS = ROOT / "signoff/kevco_core.limits.toml"
 LOOP_LIMITS = ROOT / "signoff/kevco_loop.limits.toml"
 LOOP_RECORDS = ROOT / "build/loop"
-LOOP_RECORDED = (("counts", "make loop-counts"), ("step", "make loop-step"), ("fastest", "make loop-fastest"))
+LOOP_RECORDED = (("counts", "make loop-counts"), ("step", "make loop-step"), ("fastest", "make loop-fastest"),
+                 ("to_open", "make loop-to-open"))
 DOC = ROOT / "doc"
 # Each drawn block with its own configuration, which is named after the block but for the core
 DRAWN = tuple((block, "kevco_core" if block == "kevco_osc_core" else block) for block in spice.BLOCKS)

@@ -1,4 +1,4 @@
-"""Recorded loop-mode runs: counts over the input range, an input step, and the fastest ring."""
+"""Recorded loop-mode runs: counts over the input range, an input step, the fastest ring and the change back to the open mode."""
 
 import argparse
 import concurrent.futures
@@ -7,20 +7,30 @@ import sys
 
 import numpy as np
 
-from . import counts, linefit, loop, spice
+from . import counts, linefit, loop, posts, spice
 
 WINDOW_DECK = spice.ROOT / "benches/loop_window.sp"
 STEP_DECK = spice.ROOT / "benches/loop_step.sp"
+TO_OPEN_DECK = spice.ROOT / "benches/loop_to_open.sp"
+CHANNEL_DECK = spice.ROOT / "benches/channel.sp"
 OUT = spice.ROOT / "build/loop"
+COUNT_CORNERS = ("ss_cold", "ff_hot")
 COUNT_INPUTS = (0.1, 0.25, 0.4)
 FASTEST_CORNER, FASTEST_INPUTS = "ss_cold_bcs", (0.1, 0.4)
-STEP_AT, STEP_FROM, STEP_TO = 200e-6, 0.1, 0.4
+STEP_CORNER, STEP_AT, STEP_FROM, STEP_TO = "ss_cold_bcs", 200e-6, 0.3, 0.4
+TO_OPEN_CORNER, TO_OPEN_INPUT = "tt", 0.25
 CPU_MINUTES = 180
+TO_OPEN_WAVES = posts.WAVES + ["looped"]
 
 # No clock may hold two ring transitions, which a ring over 400 kHz would give
 FASTEST_RING = 400e3
 SETTLE_BAND = 0.05
 SMOOTHING = 10e-6
+PERIOD = 1e-6
+
+# The ripple's pattern repeats within two clocks near the balance of 0.4 V, so four clocks
+# cancel it and barely smooth a loop of 30 kHz
+OVERSHOOT_CLOCKS = 4
 STEP_WAVES = ["clk", "sd", "fm", "lfs", "run"]
 
 
@@ -51,7 +61,7 @@ def window_run(corner, vin, simulate=True):
 
 
 def step_figures(waves, vdd, step_at=STEP_AT):
-    """LFS before and after the step, its settling time from the step, the fastest ring and SD against FM."""
+    """LFS before and after the step, its settling time and overshoot from the step, the fastest ring and SD against FM."""
     level = vdd / 2
     time, lfs = waves["time"], waves["lfs"]
     risen = counts.rising_crossings(time, waves["run"], level)
@@ -63,26 +73,63 @@ def step_figures(waves, vdd, step_at=STEP_AT):
     ones = counts.sd_ones(waves, level, edges[first:last + 1])
     counts.fm_edges_checked(waves, level, edges, first, last, ones)
 
-    # Average LFS over ten whole clocks, so that the pattern of SD in its ripple cancels
+    # Average LFS over whole clocks, so that the pattern of SD in its ripple cancels
     def mean(start, stop):
         inside = (time >= start) & (time <= stop)
         return float(np.trapezoid(lfs[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
+    def smoothed(width):
+        centres = edges[(edges > step_at) & (edges < time[-1] - width)]
+        return centres, np.array([mean(centre - width / 2, centre + width / 2) for centre in centres])
+
     before, after = mean(step_at - 50e-6, step_at), mean(time[-1] - 50e-6, time[-1])
-    centres = edges[(edges > step_at) & (edges < time[-1] - SMOOTHING)]
-    smoothed = np.array([mean(centre - SMOOTHING / 2, centre + SMOOTHING / 2) for centre in centres])
-    outside = np.flatnonzero(np.abs(smoothed - after) > SETTLE_BAND * abs(after - before))
+    if after == before:
+        raise loop.LoopError("LFS did not move with the step")
+    centres, settling = smoothed(SMOOTHING)
+    outside = np.flatnonzero(np.abs(settling - after) > SETTLE_BAND * abs(after - before))
     settle = float(centres[outside[-1]] - step_at) if len(outside) else 0.0
-    return {"lfs_before_v": before, "lfs_after_v": after, "settle_us": settle * 1e6, "ones": ones,
-            "ring_fmax_khz": ring_fmax(waves, level, risen[0]) / 1e3}
+
+    # Overshoot beyond the final value, in the step's own direction
+    _, close = smoothed(OVERSHOOT_CLOCKS * PERIOD)
+    peak = float(np.max((close - after) / (after - before)))
+    return {"lfs_before_v": before, "lfs_after_v": after, "settle_us": settle * 1e6, "overshoot_pct": max(peak, 0.0) * 100,
+            "ones": ones, "ring_fmax_khz": ring_fmax(waves, level, risen[0]) / 1e3}
 
 
-def step_run(corner="tt", simulate=True):
+def step_run(corner=STEP_CORNER, simulate=True):
     folder = OUT / f"step_{corner}"
     if simulate:
-        spice.run(STEP_DECK, corner, folder, "limited", None, ["loop_step.txt"], CPU_MINUTES * 60, cells=spice.DRAWN)
+        spice.run(STEP_DECK, corner, folder, "limited", {"vin": STEP_FROM, "step": STEP_TO - STEP_FROM},
+                  ["loop_step.txt"], CPU_MINUTES * 60, cells=spice.DRAWN)
     waves = counts.read_wrdata(folder / "loop_step.txt", STEP_WAVES)
     return step_figures(waves, spice.corner(corner)["vdd"])
+
+
+def to_open_figures(waves, vdd):
+    """The open mode's count after a reset pulse that ends the loop mode, refused where LOOPED stays high."""
+    count = counts.checked_count(waves, vdd)
+    level = vdd / 2
+    valid = counts.rising_crossings(waves["time"], waves["valid"], level)
+    if np.interp(valid[0] + 0.25 * PERIOD, waves["time"], waves["looped"]) > level:
+        raise loop.LoopError("LOOPED is high with the open mode's count")
+    return count
+
+
+def to_open_runs(jobs, simulate=True):
+    """The open-mode window after the loop mode, and the same window from rest."""
+    after, rest = OUT / "to_open", OUT / f"open_{TO_OPEN_CORNER}_{TO_OPEN_INPUT:g}"
+    window = f"channel_{TO_OPEN_INPUT:g}.txt"
+    runs = [(TO_OPEN_DECK, after, {"vin": TO_OPEN_INPUT}, [], ["loop_to_open.txt"]),
+            (CHANNEL_DECK, rest, None, [f"set inputs = ( {TO_OPEN_INPUT:g} )"], [window])]
+    if simulate:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+            list(pool.map(lambda run: spice.run(run[0], TO_OPEN_CORNER, run[1], "limited", run[2], run[4],
+                                                CPU_MINUTES * 60, init=run[3], cells=spice.DRAWN), runs))
+    vdd = spice.corner(TO_OPEN_CORNER)["vdd"]
+    for folder in (after, rest):
+        counts.steady_start(folder / "run.log")
+    found = to_open_figures(counts.read_wrdata(after / "loop_to_open.txt", TO_OPEN_WAVES), vdd)
+    return found, posts.channel_window(rest / window, vdd, TO_OPEN_INPUT)
 
 
 def report_window(corner, vin, figures):
@@ -92,15 +139,17 @@ def report_window(corner, vin, figures):
           f"analog power {figures['analog_power_uw']:.2f} uW", flush=True)
 
 
-def counts_over_range(jobs, simulate=True):
+def counts_over_range(jobs, simulate=True, corners=COUNT_CORNERS):
+    points = [(corner, vin) for corner in corners for vin in COUNT_INPUTS]
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        found = dict(zip(COUNT_INPUTS, pool.map(lambda vin: window_run("tt", vin, simulate), COUNT_INPUTS)))
-    for vin, figures in found.items():
-        report_window("tt", vin, figures)
-    values = [found[vin]["count"] for vin in COUNT_INPUTS]
-    error = linefit.endpoint_error(list(COUNT_INPUTS), values, COUNT_INPUTS[1])
-    print(f"loop_record: midscale at tt {values[1]} counts, {error:+.2f} counts from the line through "
-          f"{values[0]} and {values[2]}")
+        found = dict(zip(points, pool.map(lambda point: window_run(*point, simulate), points)))
+    for (corner, vin), figures in found.items():
+        report_window(corner, vin, figures)
+    for corner in corners:
+        values = [found[corner, vin]["count"] for vin in COUNT_INPUTS]
+        error = linefit.endpoint_error(list(COUNT_INPUTS), values, COUNT_INPUTS[1])
+        print(f"loop_record: midscale at {corner} {values[1]} counts, {error:+.2f} counts from the line through "
+              f"{values[0]} and {values[2]}")
 
 
 def fastest(jobs, simulate=True):
@@ -114,21 +163,31 @@ def fastest(jobs, simulate=True):
 
 def step(jobs, simulate=True):
     figures = step_run(simulate=simulate)
-    print(f"loop_record: tt, step from {STEP_FROM:g} to {STEP_TO:g} V at {STEP_AT * 1e6:g} us: LFS from "
+    print(f"loop_record: {STEP_CORNER}, step from {STEP_FROM:g} to {STEP_TO:g} V at {STEP_AT * 1e6:g} us: LFS from "
           f"{figures['lfs_before_v']:.4f} V to {figures['lfs_after_v']:.4f} V, averaged over {SMOOTHING * 1e6:g} us within "
-          f"{SETTLE_BAND:.0%} of the step "
-          f"{figures['settle_us']:.1f} us after it, fastest ring {figures['ring_fmax_khz']:.1f} kHz, "
-          f"{figures['ones']} ones of SD equal to the FM edges")
+          f"{SETTLE_BAND:.0%} of the step {figures['settle_us']:.1f} us after it, overshoot "
+          f"{figures['overshoot_pct']:.1f}% averaged over {OVERSHOOT_CLOCKS} clocks, fastest ring "
+          f"{figures['ring_fmax_khz']:.1f} kHz, {figures['ones']} ones of SD equal to the FM edges")
+
+
+def to_open(jobs, simulate=True):
+    after, rest = to_open_runs(jobs, simulate)
+    verdict = "the same as" if after == rest else "NOT the same as"
+    print(f"loop_record: {TO_OPEN_CORNER}, {TO_OPEN_INPUT:g} V: the open mode's window after a loop-mode window and a "
+          f"reset pulse with MODE falling counts {after}, {verdict} the window from rest, {rest}, with LOOPED low")
+    if after != rest:
+        raise loop.LoopError("the open mode's window after the loop mode does not count as from rest")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Recorded loop-mode runs on the drawn chain with the step-limited PSP build.")
-    parser.add_argument("run", choices=("counts", "step", "fastest"))
+    parser.add_argument("run", choices=("counts", "step", "fastest", "to-open"))
     parser.add_argument("-j", "--jobs", type=int, default=min(3, os.cpu_count() or 1))
     parser.add_argument("--posts-only", action="store_true", help="read the runs already in build/loop, and simulate nothing")
     args = parser.parse_args(argv)
     try:
-        {"counts": counts_over_range, "step": step, "fastest": fastest}[args.run](max(1, args.jobs), not args.posts_only)
+        runs = {"counts": counts_over_range, "step": step, "fastest": fastest, "to-open": to_open}
+        runs[args.run](max(1, args.jobs), not args.posts_only)
     except (spice.SpiceError, loop.LoopError, counts.WaveformError, linefit.FitError, OSError) as error:
         print(f"loop_record: {error}", file=sys.stderr)
         return 1

@@ -286,9 +286,11 @@ def test_loop_records_give_each_figure_line_and_name_a_missing_log(tmp_path):
     lines = datasheet.loop_recorded(tmp_path).splitlines()
     assert lines[:3] == ["- `make loop-counts`: tt, 0.4 V: count 114 against 113.78",
                          "- `make loop-counts`: midscale at tt 71 counts", "- `make loop-step`: tt, step from 0.1 to 0.4 V"]
-    assert lines[3].startswith("- `make loop-fastest`: no figure, because") and len(lines) == 4
+    assert lines[3].startswith("- `make loop-fastest`: no figure, because")
+    assert lines[4].startswith("- `make loop-to-open`: no figure, because") and len(lines) == 5
 
 
 def test_loop_rows_come_from_the_loop_configuration():
     names = [row["name"] for row in datasheet.loop_rows()]
-    assert names[:2] == ["loop_count_tt", "loop_power_tt"] and "osc_fmax" not in names
+    assert names[:4] == ["loop_count_tt", "loop_count_ss_cold", "loop_count_ff_hot", "loop_power_tt"]
+    assert "osc_fmax" not in names

@@ -139,12 +139,21 @@ def test_fastest_ring_without_edges_is_refused():
         loop_record.ring_fmax({"time": time, "fm": np.zeros_like(time)}, VDD / 2, 0.0)
 
 
-def step_waves(tau=10e-6, step_at=200e-6, stop=450e-6):
+def step_waves(tau=10e-6, step_at=200e-6, stop=450e-6, ringing=None, height=0.2):
+    """LFS stepping by height at step_at, as a single pole of tau, or as a second-order step of
+    the damping and natural frequency in ringing."""
     time = np.arange(0.0, stop, 10e-9)
     clk = np.where(((time - FIRST_EDGE) % PERIOD) < PERIOD / 2, VDD, 0.0)
     run = np.where(time > 65.6e-6, VDD, 0.0)
-    rise = np.where(time > step_at, 1 - np.exp(-(time - step_at) / tau), 0.0)
-    lfs = 0.5 + 0.2 * rise
+    since = np.maximum(time - step_at, 0.0)
+    if ringing is None:
+        rise = 1 - np.exp(-since / tau)
+    else:
+        damping, natural = ringing
+        damped = natural * np.sqrt(1 - damping ** 2)
+        rise = 1 - np.exp(-damping * natural * since) * (np.cos(damped * since)
+                                                          + damping / np.sqrt(1 - damping ** 2) * np.sin(damped * since))
+    lfs = 0.5 + height * np.where(time > step_at, rise, 0.0)
     index = np.floor((time - FIRST_EDGE) / PERIOD + 0.5).astype(int)
     ones_at = [k for k in range(60, int(stop / PERIOD) + 2) if k % 3 == 0]
     sd = np.where(np.isin(index, ones_at), VDD, 0.0)
@@ -162,6 +171,40 @@ def test_step_settles_in_three_time_constants_to_five_percent():
 
 def test_slower_step_settles_later():
     assert loop_record.step_figures(step_waves(tau=20e-6), VDD)["settle_us"] == pytest.approx(60.0, abs=1.5)
+
+
+def test_single_pole_step_has_no_overshoot():
+    assert loop_record.step_figures(step_waves(), VDD)["overshoot_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("height", [0.2, -0.1])
+def test_overshoot_of_a_second_order_step_in_either_direction(height):
+    damping = 0.5
+    expected = 100 * np.exp(-damping * np.pi / np.sqrt(1 - damping ** 2))
+    waves = step_waves(ringing=(damping, 2 * np.pi * 20e3), height=height)
+    assert loop_record.step_figures(waves, VDD)["overshoot_pct"] == pytest.approx(expected, abs=0.5)
+
+
+def test_less_damped_step_overshoots_more():
+    light = loop_record.step_figures(step_waves(ringing=(0.3, 2 * np.pi * 20e3)), VDD)["overshoot_pct"]
+    heavy = loop_record.step_figures(step_waves(ringing=(0.7, 2 * np.pi * 20e3)), VDD)["overshoot_pct"]
+    assert light == pytest.approx(37.2, abs=0.7) and heavy == pytest.approx(4.6, abs=0.5)
+
+
+def test_step_that_never_moved_is_refused():
+    with pytest.raises(loop.LoopError, match="did not move"):
+        loop_record.step_figures(step_waves(height=0.0), VDD)
+
+
+@pytest.mark.parametrize("looped, refused", [(False, False), (True, True)])
+def test_open_window_after_the_loop_mode_needs_looped_low(looped, refused):
+    waves, ones = loop_waves(count_edges=274, looped=looped)
+    waves["valid"] = np.where(waves["time"] > FIRST_EDGE + 273 * PERIOD + 0.3e-6, VDD, 0.0)
+    if refused:
+        with pytest.raises(loop.LoopError, match="LOOPED is high"):
+            loop_record.to_open_figures(waves, VDD)
+    else:
+        assert loop_record.to_open_figures(waves, VDD) == ones
 
 
 def test_deck_that_found_a_rail_gives_no_figure(tmp_path):
