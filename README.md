@@ -193,7 +193,7 @@ The kit's compiled PSP model, which signoff loads for every run, has no Newton s
 
 Every external tool run (ngspice, Yosys, Icarus, Verilator, OpenROAD, openvaf-r and `signoff extract` and the LEF views with Magic) has a CPU limit and a wall-time limit of four times as much plus a minute, and fails with the tool's name and the end of its log. Yosys always runs with TMPDIR=/tmp, because with TERM unset and a long TMPDIR its ABC process waits for good (see the design note on the Yosys hang).
 
-CI runs `.ci/run`, which installs the Debian packages of the plain commands that it uses where any is missing, runs `make test`, then runs `signoff run` on every configuration in `signoff/` and `make channel-check` side by side, and prints each part's CPU-minutes and `signoff/pending`. It gives kevco.toml five eighths of the cores and at least two jobs, `make channel-check` three eighths and at least one, and kevco_loop.toml two eighths and at least one. It fails when a configuration ends other than SIGNOFF PASS or SIGNOFF OPEN, or when `make channel-check` misses a limit or cannot judge one. The cost table (Simulation cost) gives the CPU time of every part and the time on 8 and 2 cores.
+CI runs `.ci/run`, which installs the Debian packages of the plain commands that it uses where any is missing, runs `make test`, then runs `signoff run` on every configuration in `signoff/` and `make channel-check` side by side, and prints each part's CPU-minutes and `signoff/pending`. It gives kevco.toml five eighths of the cores and at least two jobs, `make channel-check` three eighths and at least one, and kevco_loop.toml three eighths and at least one, so that its three counted windows run at once. It fails when a configuration ends other than SIGNOFF PASS or SIGNOFF OPEN, or when `make channel-check` misses a limit or cannot judge one. The cost table (Simulation cost) gives the CPU time of every part and the time on 8 and 2 cores.
 
 ## Files
 
