@@ -1,0 +1,241 @@
+"""Loop-mode dynamics bench."""
+
+import math
+
+import numpy as np
+import pytest
+
+from kevco import dynamics
+
+T = 1e-6
+C1 = 10e-12
+K_RING = 1.25e11
+ID = 1.14e-6
+
+
+def transconductance_for(unity_hz):
+    """G_m that puts f_u = K_ring G_m I_d T / (pi C1) at unity_hz."""
+    return unity_hz * math.pi * C1 / (K_RING * ID * T)
+
+
+def sweep(per_decade=100, top_decade=8):
+    return np.logspace(1, top_decade, (top_decade - 1) * per_decade + 1)
+
+
+def below_nyquist(frequencies):
+    return frequencies[frequencies < 0.5 / T]
+
+
+def integrator(frequencies, smoothing_seconds=0.0):
+    frequencies = np.asarray(frequencies)
+    return 1 / (2j * np.pi * frequencies * C1 * (1 + 2j * np.pi * frequencies * smoothing_seconds))
+
+
+def by_hand(unity_hz):
+    """Crossing and margin of a * z^-1 (1 + z^-1) / (2 (1 - z^-1)), whose phase is -90 deg - omega T."""
+    crossing = math.atan(math.pi * unity_hz * T) / (math.pi * T)
+    return 90 - 360 * crossing * T, crossing
+
+
+def gain_of(table, impedance, unity_hz):
+    return dynamics.loop_gain(below_nyquist(table), table, impedance, K_RING, transconductance_for(unity_hz), ID, T)
+
+
+def test_clocked_integrator_sees_the_quantizer_delay():
+    print("test: C1 alone against 2 pi f_u T D(z) / (1 - z^-1)")
+    table = sweep()
+    frequencies = below_nyquist(table)
+    gain = gain_of(table, integrator(table), 30e3)
+    inverse = np.exp(-2j * np.pi * frequencies * T)
+    expected = 2 * math.pi * 30e3 * T * dynamics.delay(frequencies, T) / (1 - inverse)
+    assert np.max(np.abs(gain / expected - 1)) < 1e-3
+    at = np.argmin(np.abs(frequencies - 40e3))
+    assert np.degrees(np.angle(gain[at])) == pytest.approx(-90 - 360 * frequencies[at] * T, abs=0.05)
+
+
+@pytest.mark.parametrize("unity_hz", [12e3, 30e3])
+def test_margin_of_an_ideal_integrator_with_the_quantizer_delay(unity_hz):
+    print(f"test: integrator margin at {unity_hz:g} Hz")
+    table = sweep()
+    pm, unity = dynamics.margin(below_nyquist(table), gain_of(table, integrator(table), unity_hz))
+    expected_pm, expected_unity = by_hand(unity_hz)
+    assert pm == pytest.approx(expected_pm, abs=0.02)
+    assert unity == pytest.approx(expected_unity, rel=2e-3)
+
+
+def test_smoothing_pole_costs_its_phase_at_the_crossing():
+    print("test: smoothing pole at 200 kHz")
+    table = sweep()
+    smoothing = 1 / (2 * math.pi * 200e3)
+    pm, unity = dynamics.margin(below_nyquist(table), gain_of(table, integrator(table, smoothing), 30e3))
+    plain, _ = by_hand(unity)
+    assert pm == pytest.approx(plain - math.degrees(math.atan(unity / 200e3)), abs=0.05)
+
+
+def test_positive_feedback_gives_no_margin():
+    print("test: swapped sign")
+    table = sweep()
+    with pytest.raises(dynamics.DynamicsError, match="negative feedback"):
+        dynamics.margin(below_nyquist(table), -gain_of(table, integrator(table), 30e3))
+
+
+def test_a_loop_gain_under_0_db_gives_no_margin():
+    print("test: no crossing")
+    table = sweep()
+    gain = gain_of(table, integrator(table), 30e3)
+    high = below_nyquist(table) > 1e5
+    with pytest.raises(dynamics.DynamicsError, match="never crosses"):
+        dynamics.margin(below_nyquist(table)[high], gain[high])
+
+
+def three_crossings(first_phase, last_phase):
+    """A loop gain that crosses 0 dB at 10, 20 and 40 kHz, with the given phases at the first and last."""
+    frequencies = np.logspace(3, 5.5, 2000)
+    level = np.interp(np.log10(frequencies), [3, 4, math.log10(2e4), math.log10(4e4), 5.5], [1, 0, 0, 0, -1])
+    level = level + 0.3 * np.interp(np.log10(frequencies), [4, math.log10(1.4e4), math.log10(2e4), math.log10(2.8e4),
+                                                            math.log10(4e4)], [0, -1, 0, 1, 0])
+    phase = np.interp(np.log10(frequencies), [3, 4, math.log10(4e4), 5.5], [-90, first_phase, last_phase, -200])
+    return frequencies, 10 ** level * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("first_phase, last_phase, worst", [(-100, -150, 30), (-150, -100, 30)])
+def test_margin_is_the_worst_crossing_in_either_order(first_phase, last_phase, worst):
+    print(f"test: crossings at {first_phase} and {last_phase} deg")
+    frequencies, gain = three_crossings(first_phase, last_phase)
+    assert len(dynamics.crossings(frequencies, gain)) == 3
+    pm, unity = dynamics.margin(frequencies, gain)
+    assert pm == pytest.approx(worst, abs=0.5)
+    assert unity == pytest.approx(1e4, rel=0.01)
+
+
+def recursion(unity_hz, clocks):
+    """LFS at each clock edge for a 1 A step, from the loop's difference equations."""
+    gm = transconductance_for(unity_hz)
+    lfs, sd = np.zeros(clocks), np.zeros(clocks)
+    for n in range(1, clocks):
+        lfs[n] = lfs[n - 1] + T / C1 * (1 - ID * sd[n - 1])
+        sd[n] = 2 * K_RING * gm * T * (lfs[n - 1] + lfs[n]) / 2
+    return lfs
+
+
+def test_step_matches_the_difference_equations_of_an_ideal_integrator():
+    print("test: step against the difference equations")
+    frequencies = sweep()
+    gm = transconductance_for(100e3)
+    lfs, final = dynamics.step_response(frequencies, integrator(frequencies), K_RING, gm, ID, clocks=4096, clock=T)
+    expected = recursion(100e3, 4096)
+    assert final == pytest.approx(1 / (2 * T * K_RING * gm * ID))
+    assert np.max(np.abs(lfs[:400] - expected[:400])) < 1e-3 * final
+    assert dynamics.overshoot_pct(expected, final) > 1
+    assert dynamics.overshoot_pct(lfs, final) == pytest.approx(dynamics.overshoot_pct(expected, final), abs=0.01)
+
+
+def test_second_order_step_has_its_known_overshoot():
+    print("test: second-order overshoot")
+    frequencies = sweep()
+    unity = 1e3
+    smoothing = 1 / (2 * math.pi * unity)
+    damping = 1 / (2 * math.sqrt(2 * math.pi * unity * smoothing))
+    expected = 100 * math.exp(-math.pi * damping / math.sqrt(1 - damping ** 2))
+    lfs, final = dynamics.step_response(frequencies, integrator(frequencies, smoothing), K_RING,
+                                        transconductance_for(unity), ID, clocks=16384, clock=T)
+    assert expected == pytest.approx(16.3, abs=0.05)
+    assert dynamics.overshoot_pct(lfs, final) == pytest.approx(expected, abs=0.3)
+
+
+def test_input_pole_slows_the_step_and_keeps_its_final_value():
+    print("test: sensor pole")
+    frequencies = sweep()
+    gm = transconductance_for(100e3)
+    plain, final = dynamics.step_response(frequencies, integrator(frequencies), K_RING, gm, ID, clock=T)
+    slowed, slowed_final = dynamics.step_response(frequencies, integrator(frequencies), K_RING, gm, ID, 20e-6, clock=T)
+    assert slowed_final == final
+    assert dynamics.overshoot_pct(slowed, final) < dynamics.overshoot_pct(plain, final)
+    current = dynamics.input_current(200, 20e-6, T)
+    assert current[0] == pytest.approx(1 - 20 * (1 - math.exp(-1 / 20)))
+    assert current[-1] == pytest.approx(1, abs=1e-4)
+
+
+def test_unstable_step_is_refused():
+    print("test: unstable step")
+    frequencies = sweep()
+    with pytest.raises(dynamics.DynamicsError, match="unstable"):
+        dynamics.step_response(frequencies, integrator(frequencies), K_RING, transconductance_for(400e3), ID, clock=T)
+
+
+def test_sensitivity_and_balance_current_from_two_points_in_either_order():
+    print("test: K_ring and balance current")
+    line = {0.48e-6: 1.25e11 * 0.48e-6 + 500.0, 0.52e-6: 1.25e11 * 0.52e-6 + 500.0}
+    for points in (line, dict(reversed(list(line.items())))):
+        k_ring, current = dynamics.sensitivity(points, 62500.0)
+        assert k_ring == pytest.approx(1.25e11)
+        assert current == pytest.approx((62500.0 - 500.0) / 1.25e11)
+
+
+def test_sensitivity_refuses_a_falling_ring_and_a_far_balance():
+    print("test: bad core points")
+    with pytest.raises(dynamics.DynamicsError, match="falls"):
+        dynamics.sensitivity({0.48e-6: 61000.0, 0.52e-6: 60000.0}, 60500.0)
+    with pytest.raises(dynamics.DynamicsError, match="outside"):
+        dynamics.sensitivity({0.48e-6: 60000.0, 0.52e-6: 65000.0}, 120000.0)
+    with pytest.raises(dynamics.DynamicsError, match="no slope"):
+        dynamics.sensitivity({0.48e-6: 60000.0}, 60000.0)
+
+
+CORE_LOG = "spice: run\ncore_point 4.800000e-07 6.000000e+04 3\ncore_point 5.200000e-07 6.500000e+04 3\n"
+
+
+def test_core_log_gives_its_points():
+    print("test: core log")
+    assert dynamics.core_points(CORE_LOG, 3) == {4.8e-7: 6.0e4, 5.2e-7: 6.5e4}
+
+
+@pytest.mark.parametrize("text, match", [
+    ("", "no core_point"),
+    (CORE_LOG + "core_stalled 5.6e-07\n", "fewer than 3 periods"),
+    (CORE_LOG.replace("6.500000e+04", "6.5e+04x"), "unreadable"),
+    (CORE_LOG.replace("6.500000e+04 3", "6.500000e+04"), "unreadable"),
+    (CORE_LOG.replace(" 3\n", " 2\n"), "fewer than 3"),
+    (CORE_LOG + "core_point 4.800000e-07 6.000000e+04 3\n", "twice"),
+])
+def test_core_log_missing_or_garbled_fails(text, match):
+    print(f"test: core log refused ({match})")
+    with pytest.raises(dynamics.DynamicsError, match=match):
+        dynamics.core_points(text, 3)
+
+
+def response_log(frequencies=None, rest=0.6012):
+    frequencies = sweep(20, 8) if frequencies is None else frequencies
+    lines = ["loop_gm 4.1e-06", "loop_lfs_balance 0.6010", "loop_id 1.14e-06", "loop_copy 3.1e-07", f"loop_lfs_rest {rest}"]
+    lines += [f"loop_z {f:.6e} {z.real:.6e} {z.imag:.6e}" for f, z in zip(frequencies, -integrator(frequencies))]
+    return "\n".join(lines) + "\n"
+
+
+def test_response_log_gives_z_from_the_current_drawn_out_of_sum():
+    print("test: response log")
+    found = dynamics.response(response_log())
+    assert found.transconductance == pytest.approx(4.1e-6)
+    assert found.dac_current == pytest.approx(1.14e-6)
+    assert np.allclose(found.impedance, integrator(found.frequencies), rtol=1e-5)
+
+
+@pytest.mark.parametrize("text, match", [
+    (response_log().replace("loop_gm 4.1e-06\n", ""), "0 lines loop_gm"),
+    (response_log().replace("loop_gm 4.1e-06", "loop_gm_missing: kevco_gm does not reach 1e-6 A"), "does not reach"),
+    (response_log().replace("loop_id 1.14e-06", "loop_id 1.14e-06 3"), "unreadable"),
+    (response_log(rest=0.65), "not at the balance"),
+    (response_log(sweep(20, 8)[:10]), "too few"),
+    ("\n".join(sorted(response_log().splitlines(), key=lambda line: line.startswith("loop_z 1.0"))), "rise"),
+])
+def test_response_log_missing_or_garbled_fails(text, match):
+    print(f"test: response log refused ({match})")
+    with pytest.raises(dynamics.DynamicsError, match=match):
+        dynamics.response(text)
+
+
+def test_parameters_come_from_signoff_and_must_be_numbers():
+    print("test: parameters")
+    assert dynamics.parameter("vin", {"SIGNOFF_VIN": "0.4", "SIGNOFF_VDD": "1.2"}) == 0.4
+    for environment in ({}, {"SIGNOFF_VIN": ""}, {"SIGNOFF_VIN": "0.4 V"}):
+        with pytest.raises(dynamics.DynamicsError, match="SIGNOFF_VIN"):
+            dynamics.parameter("vin", environment)
