@@ -13,7 +13,11 @@ Vsupply VDD 0 {vdd}
 * control current, as kevco_gm sinks it from IIN
 Icore IIN 0 {icore}
 Xcore VDD 0 IIN EN FM kevco_osc_core
-Cw_iin IIN 0 10f
+* IIN's load in the loop mode: the 10 fF wire estimate of the channel, and about 20 fF of
+* kevco_loop's mode switch XS1, whose n-well sits at IIN, and of kevco_gm's drain. With the
+* wire alone the kit's model stopped the 0.1 V runs at ss_cold and ss_cold_bcs with "Timestep
+* too small" at node iin, 6.2 us after EN rose.
+Cw_iin IIN 0 30f
 Cw_fm FM 0 5f
 
 * release EN at ten through a gate-like source
