@@ -28,11 +28,11 @@ Xamp amp_supply VSS reference source gate NBIAS kevco_opamp
 Xvi gate source diode VSS kevco_vi
 
 * Input diode, low-voltage cascode
-XM1 diode_source diode amp_supply VDD sg13_lv_pmos w=12u l=4u ng=2 $ gm/ID 16 at 1.1 uA; half of the core mirror's input, VSG 0.47 V at ss_cold
+XM1 diode_source diode amp_supply VDD sg13_lv_pmos w=18u l=6u ng=3 $ gm/ID 16.0 at 1.14 uA; W/L 3 keeps VSG at 0.47 V at ss_cold, and 108 um2 holds the ratio's sigma to 0.48%
 XM2 diode cascode diode_source VDD sg13_lv_pmos w=12u l=2u ng=2 $ gm/ID 20; cascode as in the core mirror
 
 * Cascoded copy
-XM3 copy_source diode amp_supply VDD sg13_lv_pmos w=12u l=4u ng=2 $ gm/ID 16; 1:1 copy of XM1
+XM3 copy_source diode amp_supply VDD sg13_lv_pmos w=18u l=6u ng=3 $ gm/ID 16; 1:1 copy of XM1
 XM4 steer cascode copy_source VDD sg13_lv_pmos w=12u l=2u ng=2 $ gm/ID 20; 1:1 copy of XM2, keeps the copy flat as the steered node moves
 
 * Cascode bias
