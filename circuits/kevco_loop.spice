@@ -58,7 +58,7 @@ XA10 D3 D3 VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ gm/ID 23 at 0.05 uA; 4 um lon
 XA6 LF D3 VSS VSS sg13_lv_nmos w=10u l=4u ng=2 $ gm/ID 21; 20 times XA10 in W and 35 times in current from its larger VDS, 1.65 uA at rest at tt
 
 * Integrating capacitor and reset
-XC1 SUM LF cap_cmim w=82u l=82u $ 10.1 pF for a loop bandwidth of 18 kHz with 4 uS in kevco_gm; bottom plate on LF, so that its substrate capacitance does not load SUM
+XC1 SUM LF cap_cmim w=78u l=78u $ 9.1 pF puts the loop's unity-gain frequency at 10 kHz or more at ff_hot_wcs and 0.1 V, where K_ring and G_m are least; bottom plate on LF, so that its substrate capacitance does not load SUM
 XSH LF RUN SUM VDD sg13_lv_pmos w=1u l=0.13u $ switch, no bias point; shorts C1 while RUN is low
 XPD LF LOOPN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ switch, no bias point; holds LF at VSS in the open mode
 
