@@ -317,9 +317,10 @@ def figures(corner, folder, vin, vdd, cells=(), given=None, clock=CLOCK_SECONDS)
                                clock=clock)
     sensor_lfs, sensor_final = step_response(found.frequencies, found.impedance, k_ring, found.transconductance,
                                              found.dac_current, SENSOR_POLE_SECONDS, clock=clock)
-    print(f"dynamics: through the sensor's 20 us pole the step overshoots by {overshoot_pct(sensor_lfs, sensor_final):.3f} %",
-          flush=True)
+    sensor_overshoot = overshoot_pct(sensor_lfs, sensor_final)
+    print(f"dynamics: through the sensor's 20 us pole the step overshoots by {sensor_overshoot:.3f} %", flush=True)
     return {"loop_phase_margin_deg": pm, "loop_unity_khz": unity / 1e3, "loop_overshoot_pct": overshoot_pct(lfs, final),
+            "sensor_overshoot_pct": sensor_overshoot,
             "k_ring_khz_per_ua": k_ring * 1e-9, "gm_us": found.transconductance * 1e6,
             "id_ua": found.dac_current * 1e6, "balance_current_ua": current * 1e6,
             "balance_frequency_khz": target / 1e3}

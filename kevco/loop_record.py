@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from . import counts, linefit, loop, posts, spice
+from . import counts, dynamics, linefit, loop, posts, spice
 
 WINDOW_DECK = spice.ROOT / "benches/loop_window.sp"
 STEP_DECK = spice.ROOT / "benches/loop_step.sp"
@@ -163,11 +163,19 @@ def fastest(jobs, simulate=True):
 
 def step(jobs, simulate=True):
     figures = step_run(simulate=simulate)
+
+    # Predict the step from the loop's block runs at its end, with the kit's model
+    vdd = spice.corner(STEP_CORNER)["vdd"]
+    predicted = dynamics.figures(STEP_CORNER, OUT / f"step_prediction_{STEP_CORNER}", STEP_TO, vdd, spice.DRAWN)
     print(f"loop_record: {STEP_CORNER}, step from {STEP_FROM:g} to {STEP_TO:g} V at {STEP_AT * 1e6:g} us: LFS from "
           f"{figures['lfs_before_v']:.4f} V to {figures['lfs_after_v']:.4f} V, averaged over {SMOOTHING * 1e6:g} us within "
           f"{SETTLE_BAND:.0%} of the step {figures['settle_us']:.1f} us after it, overshoot "
           f"{figures['overshoot_pct']:.1f}% averaged over {OVERSHOOT_CLOCKS} clocks, fastest ring "
           f"{figures['ring_fmax_khz']:.1f} kHz, {figures['ones']} ones of SD equal to the FM edges")
+    print(f"loop_record: {STEP_CORNER}, {STEP_TO:g} V: the loop's transfer predicts an overshoot of "
+          f"{predicted['sensor_overshoot_pct']:.2f}% through the sensor's 20 us pole and {predicted['loop_overshoot_pct']:.2f}% "
+          f"for a bare step of I_in / 4, with a phase margin of {predicted['loop_phase_margin_deg']:.1f} deg at "
+          f"{predicted['loop_unity_khz']:.2f} kHz")
 
 
 def to_open(jobs, simulate=True):
@@ -188,7 +196,8 @@ def main(argv=None):
     try:
         runs = {"counts": counts_over_range, "step": step, "fastest": fastest, "to-open": to_open}
         runs[args.run](max(1, args.jobs), not args.posts_only)
-    except (spice.SpiceError, loop.LoopError, counts.WaveformError, linefit.FitError, OSError) as error:
+    except (spice.SpiceError, loop.LoopError, counts.WaveformError, linefit.FitError, dynamics.DynamicsError,
+            OSError) as error:
         print(f"loop_record: {error}", file=sys.stderr)
         return 1
     return 0
