@@ -35,9 +35,22 @@ Every figure below is from `signoff sim signoff/kevco_loop.toml loop_dynamics --
 | ff_hot_wcs | 0.1 V | 80.84 deg | 9.53 kHz | 0.0103 % | 92.65 kHz/uA | 3.196 uS | 1.128 uA | 0.537 uA |
 | ff_hot_wcs | 0.4 V | 78.72 deg | 11.80 kHz | 0.0012 % | 92.28 kHz/uA | 3.979 uS | 1.128 uA | 2.183 uA |
 
-The margin holds 45 degrees everywhere, with 64.55 degrees at ss_cold_bcs and 0.4 V the least. The unity-gain frequency misses its band at ff_hot_wcs and 0.1 V only, with 9.53 kHz against 10 kHz. There K_ring is lowest (the ring is slowest with fast MOS and high R and C), G_m is lowest at the low control current, and C1 is at the high end of cap_cmim. The loop's span over the corners and ends is 9.53 to 29.99 kHz, 3.15 to 1, which fits the band of 4 to 1. A C1 of about 9.1 pF (78 um square of cap_cmim, against 82 um today) would move every f_u up by 11%, to about 10.5 kHz at ff_hot_wcs and 0.1 V and 33 kHz at ss_cold_bcs and 0.4 V. This is a hand scaling, not a run, and it would also raise the step of LF within a clock by 11%, which the ripple budget must then allow.
+The margin holds 45 degrees everywhere, with 64.55 degrees at ss_cold_bcs and 0.4 V the least. With C1 of 82 um square the unity-gain frequency missed its band at ff_hot_wcs and 0.1 V only, with 9.53 kHz against 10 kHz. There K_ring is lowest (the ring is slowest with fast MOS and high R and C), G_m is lowest at the low control current, and C1 is at the high end of cap_cmim. The loop's span over the corners and ends was 9.53 to 29.99 kHz, 3.15 to 1, which fits the band of 4 to 1.
 
-Through the sensor's 20 us pole the predicted overshoot is 0.000% at ss_cold_bcs and 0.4 V, where the electrode's step is slower than the loop. Without the pole the step overshoots by 2.48% there. The recorded LF step of the channel should be compared with the first figure.
+## C1 of 9.1 pF
+
+C1 is now 78 um square, 9.1 pF at the typical cap_cmim, which moves every f_u up by about 11%. The same bench at commit d05bdff, at the two corners that bound the band, gave these figures.
+
+| Corner | VIN | Margin | f_u | Overshoot |
+|---|---|---|---|---|
+| ss_cold_bcs | 0.1 V | 68.22 deg | 25.57 kHz | 0.41 % |
+| ss_cold_bcs | 0.4 V | 62.09 deg | 32.97 kHz | 4.58 % |
+| ff_hot_wcs | 0.1 V | 79.90 deg | 10.52 kHz | 0.011 % |
+| ff_hot_wcs | 0.4 V | 77.56 deg | 13.03 kHz | 0.0014 % |
+
+The band now holds at every corner and end, and the least margin is 62.09 degrees. The smaller C1 raises the step of LF within one clock by the same 11%, so the fastest ring of the recorded runs at ss_cold_bcs must stay under 400 kHz with it.
+
+Through the sensor's 20 us pole the predicted overshoot is 0.000% at ss_cold_bcs and 0.4 V, where the electrode's step is slower than the loop. Without the pole the step overshoots by 2.48% there with C1 of 82 um, and by 4.58% with 78 um. The recorded LF step of the channel should be compared with the first figure.
 
 With Z(f) D(f) and C1 left continuous the margin would read 59.19 degrees at ss_cold_bcs and 0.4 V, 5.4 degrees low, because that form counts half a clock of delay that the loop does not have. The bench prints that figure in its log beside the true one.
 
