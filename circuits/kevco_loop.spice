@@ -9,12 +9,12 @@ XI2 LOOPN LOOP VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ logic, no bias point; mini
 
 * Input diode and 4:1 copy
 * In the open mode PB sits at VDD and XD1 is open, so that DRN sees no leakage from the
-* diode's 75 um of gate width, which would be taken from the core's input current.
+* diode's 60 um of gate width, which would be taken from the core's input current.
 XD1 PB LOOP DRN VSS sg13_lv_nmos w=1u l=0.13u $ switch, no bias point; closes the diode, carries gate current only
 XD2 PB LOOP VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ switch, no bias point
-XL1 X1 PB VDD VDD sg13_lv_pmos w=60u l=10u ng=12 $ gm/ID 16.7 at 2.02 uA; W/L 6 as XM1 of kevco_mirror, so DRN sits where the core input does, and four units of XL3
+XL1 X1 PB VDD VDD sg13_lv_pmos w=48u l=8u ng=8 $ gm/ID 16.7 at 2.02 uA; W/L 6 as XM1 of kevco_mirror, so DRN sits where the core input does, and four units of XL3
 XL2 DRN PC X1 VDD sg13_lv_pmos w=24u l=2u ng=4 $ gm/ID 21; same as XM2 of kevco_mirror
-XL3 X3 PB VDD VDD sg13_lv_pmos w=15u l=10u ng=3 $ one unit of XL1 for I_in / 4; 150 um2 holds the ratio's sigma to 0.48% at gm/ID 24, the 0.1 V end
+XL3 X3 PB VDD VDD sg13_lv_pmos w=12u l=8u ng=2 $ one unit of XL1 for I_in / 4; 96 um2 holds the ratio's sigma to 0.42% at gm/ID 16.7
 XL4 NC PC X3 VDD sg13_lv_pmos w=6u l=2u ng=1 $ one finger of XL2, so X3 follows X1
 
 * Cascode bias from a sixteenth of the current
