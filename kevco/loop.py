@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from . import counts, posts
+from . import counts, linefit, posts
 
 WAVES = (["clk", "sd", "fm", "valid", "looped", "supply"] + [f"length{bit}" for bit in range(counts.LENGTH_BITS)]
          + [f"count{bit}" for bit in range(counts.COUNT_BITS)])
@@ -14,6 +14,10 @@ WAVES = (["clk", "sd", "fm", "valid", "looped", "supply"] + [f"length{bit}" for 
 # The loop balances at a density of VIN / (0.75 VDD)
 DAC_FRACTION = 0.75
 HOLD_CLOCKS = 64
+
+# The balance bench holds each point at both ends of the temperature range
+BALANCE_INPUTS = posts.SWEEP_INPUTS
+BALANCE_TEMPS = (0.0, 70.0)
 
 # The logic block's share of the loop mode's power. The window runs the counter through
 # d_cosim, which draws no current, so the share is added here. It is the power budget's
@@ -151,9 +155,92 @@ def startup(folder):
         print(f"{name} = {value:.4f}")
 
 
+def balance_points(text):
+    """{temperature: [(vin, I_d, I_in / 4, follower VDS), ...] in input order} from the lines
+    'balance_point TEMP VIN I_D I_COPY FOLLOWER_VDS LF' of a balance run's log."""
+    points = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] != ["balance_point"]:
+            continue
+        if len(words) != 7 or not all(re.fullmatch(NUMBER, word) for word in words[1:]):
+            raise LoopError(f"unreadable line: {line.strip()!r}")
+        temperature, vin, current, copy, drain = (float(word) for word in words[1:6])
+        key = (temperature, round(vin, 6))
+        if key in points:
+            raise LoopError(f"the point at {vin:g} V and {temperature:g} C is given twice")
+        points[key] = (current, copy, drain)
+    result = {}
+    for temperature in BALANCE_TEMPS:
+        rows = []
+        for vin in BALANCE_INPUTS:
+            key = (temperature, round(vin, 6))
+            if key not in points:
+                raise LoopError(f"no balance point at {vin:g} V and {temperature:g} C")
+            rows.append((vin, *points.pop(key)))
+        result[temperature] = rows
+    if points:
+        extra = ", ".join(f"{vin:g} V at {temperature:g} C" for temperature, vin in sorted(points))
+        raise LoopError(f"points outside the sweep: {extra}")
+    return result
+
+
+def density_figures(rows, vdd):
+    """Gain, gain error, offset and linearity of the density d = (I_in / 4) / I_d against VIN.
+
+    The gain is the slope of d times 0.75 VDD, so 1 is the balance of the architecture. The
+    offset is the input at which the fitted line reaches d = 0, in mV."""
+    inputs = np.array([row[0] for row in rows])
+    currents = np.array([row[1] for row in rows])
+    copies = np.array([row[2] for row in rows])
+    if not (np.all(currents > 0) and np.all(copies > 0)):
+        raise NoFigure("the DAC or the input copy carried no current at some input")
+    density = copies / currents
+    if not np.all(density < 1):
+        raise NoFigure(f"the density reached {float(np.max(density)):.4g}, so the DAC cannot balance the copy")
+    slope, intercept = np.polyfit(inputs, density, 1)
+    gain = slope * DAC_FRACTION * vdd
+    return {
+        "gain": float(gain),
+        "gain_error": float((gain - 1) * 100),
+        "offset": float(-intercept / slope * 1e3),
+        "lin": linefit.best_fit_deviation_pct(inputs, density),
+        "id_mid": float(np.interp(0.25, inputs, currents) * 1e6),
+    }
+
+
+BALANCE_UNITS = {"gain": "", "gain_error": "_pct", "offset": "_mv", "lin": "_pct", "id_mid": "_ua"}
+
+
+def balance_figures(points, vdd):
+    """Figures of both temperatures, the worst of each pair and the gain drift in ppm/K."""
+    cold, hot = (density_figures(points[temperature], vdd) for temperature in BALANCE_TEMPS)
+    span = BALANCE_TEMPS[1] - BALANCE_TEMPS[0]
+    drift = (hot["gain"] / cold["gain"] - 1) / span * 1e6
+    figures = {f"{name}_{label}{BALANCE_UNITS[name]}": value
+               for label, values in (("0c", cold), ("70c", hot)) for name, value in values.items()}
+    figures["gain_error_pct"] = max(abs(cold["gain_error"]), abs(hot["gain_error"]))
+    figures["lin_pct"] = max(cold["lin"], hot["lin"])
+    figures["gain_drift_signed_ppm_per_k"] = drift
+    figures["gain_drift_ppm_per_k"] = abs(drift)
+    figures["follower_vds_min_mv"] = min(row[3] for rows in points.values() for row in rows) * 1e3
+    return figures
+
+
+def balance(folder, vdd):
+    text = (folder / "run.log").read_text(errors="replace")
+    refuse(text, "loop_balance")
+    figures = balance_figures(balance_points(text), vdd)
+    for temperature, label in zip(BALANCE_TEMPS, ("0c", "70c")):
+        print(f"loop_balance: {temperature:g} C, gain {figures[f'gain_{label}']:.6f}, "
+              f"I_d {figures[f'id_mid_{label}_ua']:.4f} uA at 0.25 V", flush=True)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of a loop-mode bench run from its files.")
-    parser.add_argument("bench", choices=("window", "startup"))
+    parser.add_argument("bench", choices=("window", "startup", "balance"))
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--vdd", help="supply in volts (default $SIGNOFF_VDD)")
     parser.add_argument("--vin", type=float, default=0.4, help="input of the window run in volts")
@@ -162,12 +249,14 @@ def main(argv=None):
         folder = posts.run_folder(args.dir)
         if args.bench == "window":
             window(folder, posts.supply(args.vdd), args.vin)
+        elif args.bench == "balance":
+            balance(folder, posts.supply(args.vdd))
         else:
             startup(folder)
     except NoFigure as reason:
         print(f"loop_{args.bench}: no figure, because {reason}")
         return 0
-    except (LoopError, posts.PostError, counts.WaveformError, OSError) as error:
+    except (LoopError, posts.PostError, counts.WaveformError, linefit.FitError, OSError) as error:
         print(f"error: loop {args.bench} post: {error}", file=sys.stderr)
         return 1
     return 0

@@ -257,3 +257,97 @@ def test_fault_run_that_left_no_waveform_is_not_counted_as_caught(monkeypatch, t
     (folder / "run.log").write_text("loop_window done\n")
     with pytest.raises(loop.LoopError, match="missing"):
         check.fault_caught("dac_steering_swapped", row, "tt")
+
+
+BALANCE_INPUTS = (0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4)
+
+
+def balance_log(gains=(1.0, 1.0), offsets_mv=(0.0, 0.0), bow=0.0, order=None, drop=None, extra=""):
+    """A balance run's log with I_d of 1 uA, whose density at each temperature has the given gain,
+    offset and a bump of bow in density at 0.25 V alone."""
+    lines = []
+    for temperature, gain, offset in zip((0, 70), gains, offsets_mv):
+        for vin in BALANCE_INPUTS:
+            density = gain * (vin - offset / 1e3) / (0.75 * VDD) + (bow if vin == 0.25 else 0.0)
+            lines.append(f"balance_point {temperature} {vin} 1e-06 {density * 1e-6:.12e} {0.5 - vin + temperature / 1e3:.4f} 0.4")
+    if order is not None:
+        lines = [lines[index] for index in order]
+    if drop is not None:
+        del lines[drop]
+    return "ngspice run\n" + "\n".join(lines) + "\n" + extra
+
+
+def balance_of(text):
+    return loop.balance_figures(loop.balance_points(text), VDD)
+
+
+def test_balance_gives_gain_offset_and_bow_of_a_known_density():
+    bow = 0.002
+    figures = balance_of(balance_log(gains=(1.004, 1.004), offsets_mv=(3.0, 3.0), bow=bow))
+    assert figures["gain_0c"] == pytest.approx(1.004, abs=1e-9)
+    assert figures["gain_error_0c_pct"] == pytest.approx(0.4, abs=1e-6)
+    assert figures["offset_70c_mv"] == pytest.approx(3.0 - bow / 7 / (1.004 / 0.9) * 1e3, rel=1e-6)
+    span = 1.004 * 0.3 / 0.9
+    assert figures["lin_pct"] == pytest.approx(6 / 7 * bow / span * 100, rel=1e-6)
+    assert figures["id_mid_0c_ua"] == pytest.approx(1.0)
+    assert figures["follower_vds_min_mv"] == pytest.approx(100.0)
+
+
+def test_balance_drift_is_the_gain_change_a_kelvin_in_ppm():
+    figures = balance_of(balance_log(gains=(1.0, 1.0 + 70 * 30e-6)))
+    assert figures["gain_drift_signed_ppm_per_k"] == pytest.approx(30.0, rel=1e-6)
+    assert figures["gain_drift_ppm_per_k"] == pytest.approx(30.0, rel=1e-6)
+    falling = balance_of(balance_log(gains=(1.0, 1.0 - 70 * 30e-6)))
+    assert falling["gain_drift_signed_ppm_per_k"] == pytest.approx(-30.0, rel=1e-6)
+    assert falling["gain_drift_ppm_per_k"] == pytest.approx(30.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("gains, worst", [((1.006, 0.997), 0.6), ((0.997, 1.006), 0.6), ((0.992, 1.003), 0.8)])
+def test_balance_gain_error_is_the_larger_magnitude_of_either_temperature(gains, worst):
+    assert balance_of(balance_log(gains=gains))["gain_error_pct"] == pytest.approx(worst, abs=1e-6)
+
+
+@pytest.mark.parametrize("bows", [(0.003, 0.0), (0.0, 0.003)])
+def test_balance_linearity_is_the_worse_of_either_temperature(bows):
+    cold = balance_log(bow=bows[0]).splitlines()[1:8]
+    hot = balance_log(bow=bows[1]).splitlines()[8:15]
+    figures = balance_of("\n".join(cold + hot) + "\n")
+    assert figures["lin_pct"] == pytest.approx(6 / 7 * 0.003 / (0.3 / 0.9) * 100, rel=1e-6)
+
+
+def test_balance_points_in_any_order_give_the_same_figures():
+    plain = balance_of(balance_log(gains=(1.01, 0.99), bow=0.001))
+    shuffled = balance_of(balance_log(gains=(1.01, 0.99), bow=0.001, order=[13, 2, 7, 0, 11, 5, 9, 1, 12, 3, 8, 6, 10, 4]))
+    assert shuffled == pytest.approx(plain)
+
+
+@pytest.mark.parametrize("text, message", [
+    (balance_log(drop=3), "no balance point at 0.25 V and 0 C"),
+    (balance_log(drop=13), "no balance point at 0.4 V and 70 C"),
+    (balance_log(extra="balance_point 70 0.4 1e-06 x 0.2 0.4\n"), "unreadable"),
+    (balance_log(extra="balance_point 70 0.4 1e-06\n"), "unreadable"),
+    (balance_log(extra="balance_point 70 0.4 1e-06 4e-07 0.2 0.4\n"), "given twice"),
+    (balance_log(extra="balance_point 27 0.25 1e-06 4e-07 0.2 0.4\n"), "outside the sweep"),
+    ("ngspice stopped\n", "no balance point"),
+])
+def test_balance_log_that_cannot_be_read_is_refused(text, message):
+    with pytest.raises(loop.LoopError, match=message):
+        balance_of(text)
+
+
+def test_balance_without_dac_current_gives_no_figure():
+    text = balance_log().replace("balance_point 70 0.1 1e-06", "balance_point 70 0.1 -2e-09")
+    with pytest.raises(loop.NoFigure, match="no current"):
+        balance_of(text)
+
+
+def test_balance_run_prints_every_figure_and_a_broken_log_fails(tmp_path, capsys):
+    (tmp_path / "run.log").write_text(balance_log(gains=(1.002, 1.003)))
+    assert loop.main(["balance", "--dir", str(tmp_path), "--vdd", "1.2"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["gain_error_pct"]) == pytest.approx(0.3, abs=1e-4)
+    assert float(printed["gain_drift_ppm_per_k"]) == pytest.approx(0.001 / 1.002 / 70 * 1e6, rel=1e-4)
+    assert set(printed) >= {"gain_0c", "gain_70c", "lin_pct", "offset_0c_mv", "offset_70c_mv"}
+    (tmp_path / "run.log").write_text(balance_log(drop=0))
+    assert loop.main(["balance", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+    assert "no balance point" in capsys.readouterr().err
