@@ -54,6 +54,9 @@ Xsample SAMPLE SAMPLE_N CLK FM RESET_B VDD 0 sg13g2_dfrbp_1
 * periods, against the 6.7 that the first edge and six periods need.
 * The last two cases step the supply at 0.25 V. They feed no row, so mismatch samples after
 * the first, and the model's block runs (which set model_sweep), skip them to save time.
+* The model's block runs cap the step at 10 ns. With the default 50 ns the kit's PSP model
+* returned NaN on an FM edge of the op-amp pair fault's ss_cold run, and caps of 25 and 40 ns
+* only moved the stop to other inputs (the design note on the op-amp pair fault's stop).
 set inputs = ( 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.25 0.25 )
 set steps = ( 0 0 0 0 0 0 0 -0.01 0.01 )
 set cases = ( 1 2 3 4 5 6 7 8 9 )
@@ -73,7 +76,11 @@ foreach case $cases
   reset
   let longest = 1u + 20u / $input
   stop when v(fm) > 0.6
-  tran 50n $&longest
+  if $?model_sweep
+    tran 50n $&longest 0 10n
+  else
+    tran 50n $&longest
+  end
   delete all
   stop when v(fm) < 0.6
   resume
