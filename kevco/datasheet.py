@@ -12,7 +12,7 @@ from pathlib import Path
 import gdstk
 import numpy as np
 
-from . import counts, flow, linefit, model, posts, resolution, spectrum, spice
+from . import counts, flow, linefit, loop, model, posts, resolution, spectrum, spice
 
 ROOT = spice.ROOT
 LIMITS = ROOT / "signoff/kevco.limits.toml"
@@ -310,6 +310,43 @@ def drift_table(figures):
     return "\n".join(lines)
 
 
+def loop_drifts(loop_run):
+    """{(corner, vdd): signed ppm/K} of the loop mode's gain between 0 C and 70 C, from the
+    balance runs at each corner and supply end (not the mismatch samples)."""
+    found = {}
+    for log in sorted((loop_run / "spec/loop_balance").glob("*_vdd_*/post.log")):
+        corner, vdd = log.parent.name.rsplit("_vdd_", 1)
+        if "_sample_" in corner:
+            continue
+        match = re.search(rf"^gain_drift_signed_ppm_per_k = ({posts.NUMBER})\s*$", log.read_text(errors="replace"), re.M)
+        if not match:
+            raise DatasheetError(f"{log} gives no gain_drift_signed_ppm_per_k")
+        found[corner, float(vdd)] = float(match[1])
+    if not found:
+        raise DatasheetError(f"{loop_run} holds no balance run; run signoff on kevco_loop.toml first")
+    return found
+
+
+def drift_comparison_table(figures, drifts):
+    """The open mode's gain drift and the loop mode's at each corner and supply end, and what each
+    leaves across the span at 70 C after a calibration at 27 C, in counts and pH."""
+    coefficients = temperature_coefficients(figures)
+    cold, hot = end_values(figures, 2)
+    step = hot - CALIBRATION_TEMP
+    lines = ["| Corner | Supply | Open mode's drift | Left at 70 C | Loop mode's drift | Left at 70 C |", "|---|---|---|---|---|---|"]
+    for (corner, vdd), loop_drift in drifts.items():
+        if (corner, vdd) not in coefficients:
+            raise DatasheetError(f"osc_sweep gives no temperature ends at {end_name(corner, vdd)}")
+        open_gain = (figures[corner, vdd, cold]["gain"] + figures[corner, vdd, hot]["gain"]) / 2
+        loop_gain = loop.expected_count(1.0, vdd)
+        cells = []
+        for drift, gain, places in ((coefficients[corner, vdd], open_gain, 0), (loop_drift, loop_gain, 1)):
+            residue = drift * 1e-6 * step * gain * SPAN_VOLTS
+            cells += [f"{drift:.{places}f} ppm/K", f"{residue:.2f} counts, {residue / (gain * PH_VOLTS):.3f} pH"]
+        lines.append(f"| {corner} | {vdd:g} V | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 def calibration_table(rows):
     lines = ["| Residue | Worst at | Counts | pH |", "|---|---|---|---|"]
     for name, where, residue, ph in rows:
@@ -539,7 +576,9 @@ def write(run, core_run, label, check_log, blocks_label=None, long_folder=LONG_W
     modes, modes_label = resolution_tables(resolution_table)
     loop_corners = [corner["name"] for corner in tomllib.loads(LOOP_LIMITS.read_text())["corner"]]
     loop_results = results_table(read_values(loop_run), found, loop_corners, signoff_items(loop_run), rows=loop_rows())
+    loop_drift_table = drift_comparison_table(figures, loop_drifts(loop_run))
     text = TEMPLATE.format(
+        loop_drift_table=loop_drift_table,
         loop_results=loop_results, loop_label=loop_label or label, loop_recorded=loop_recorded(loop_records),
         loop_records_label=loop_records_label,
         label=label,
@@ -677,9 +716,13 @@ In the loop mode (MODE high) the ring no longer sets the gain. A 1-bit current D
 
 The counter takes MODE while RUN is low, so you change the mode with an RST_N pulse. In the loop mode RUN rises on the 66th clock edge after RST_N, which gives the loop's op-amps 64 clocks to start while the ring is held. The first window holds the loop's settling, so VALID pulses from the second window on, and LOOPED is high with every count of the loop mode.
 
-The loop mode is a first cut at the typical corner. Its corners, mismatch, layout and model are not built yet, and `signoff/pending` lists each of them. Its rows are the project's own (signoff/kevco_loop.toml), not the specification's. The table is from {loop_label}.
+The loop mode's rows are the project's own (signoff/kevco_loop.toml), not the specification's. They run at every corner, both supply ends and both temperature ends, and over ten mismatch samples, and the table is from {loop_label}. Its layout and its model are not built yet, and `signoff/pending` lists both. The loop mode's own blocks run from their schematics.
 
 {loop_results}
+
+The table sets the open mode's gain drift, from the osc_sweep runs of {label}, beside the loop mode's, from the balance runs of {loop_label}, which hold each corner and supply end at 0 C and at 70 C in one run. Each residue is what a calibration at {calibration_temp:g} C leaves across the span at 70 C: the drift times the step from {calibration_temp:g} C, times the mode's gain and the {span_volts:g} V span. The loop mode's gain is 256 / (0.75 VDD) counts/V.
+
+{loop_drift_table}
 
 These runs are recorded, not run in CI, with the step-limited PSP build on the extracted chain, from {loop_records_label}:
 

@@ -294,3 +294,38 @@ def test_loop_rows_come_from_the_loop_configuration():
     names = [row["name"] for row in datasheet.loop_rows()]
     assert names[:4] == ["loop_count_tt", "loop_count_ss_cold", "loop_count_ff_hot", "loop_power_tt"]
     assert "osc_fmax" not in names
+
+
+def balance_log(folder, name, text):
+    (folder / name).mkdir(parents=True)
+    (folder / name / "post.log").write_text(text)
+
+
+def test_loop_drifts_take_each_corner_and_supply_but_no_sample(tmp_path):
+    runs = tmp_path / "spec/loop_balance"
+    balance_log(runs, "tt_vdd_1.08", "gain_drift_ppm_per_k = 3\ngain_drift_signed_ppm_per_k = -3\n")
+    balance_log(runs, "ff_hot_wcs_vdd_1.32", "gain_drift_signed_ppm_per_k = 12.5\n")
+    balance_log(runs, "tt_sample_3_vdd_1.2", "gain_drift_signed_ppm_per_k = 40\n")
+    assert datasheet.loop_drifts(tmp_path) == {("ff_hot_wcs", 1.32): 12.5, ("tt", 1.08): -3.0}
+
+
+def test_loop_drift_without_its_signed_line_fails(tmp_path):
+    balance_log(tmp_path / "spec/loop_balance", "tt_vdd_1.08", "gain_drift_ppm_per_k = 3\n")
+    with pytest.raises(datasheet.DatasheetError, match="gives no gain_drift_signed"):
+        datasheet.loop_drifts(tmp_path)
+    with pytest.raises(datasheet.DatasheetError, match="holds no balance run"):
+        datasheet.loop_drifts(tmp_path / "empty")
+
+
+def test_drift_comparison_gives_each_modes_residue_at_70_c():
+    # The open mode's gain falls from 330 to 310 counts/V between 0 and 70 C, -904.8 ppm/K on their mean
+    figures = {("tt", 1.2, 0.0): {"gain": 330.0}, ("tt", 1.2, 70.0): {"gain": 310.0}}
+    table = datasheet.drift_comparison_table(figures, {("tt", 1.2): 20.0}).splitlines()
+    open_drift = -20 / (320 * 70) * 1e6
+    open_counts = open_drift * 1e-6 * 43 * 320 * 0.3
+    loop_gain = 256 / 0.9
+    loop_counts = 20e-6 * 43 * loop_gain * 0.3
+    assert table[2] == (f"| tt | 1.2 V | {open_drift:.0f} ppm/K | {open_counts:.2f} counts, {open_counts / (320 * 0.059):.3f} pH "
+                        f"| 20.0 ppm/K | {loop_counts:.2f} counts, {loop_counts / (loop_gain * 0.059):.3f} pH |")
+    with pytest.raises(datasheet.DatasheetError, match="no temperature ends"):
+        datasheet.drift_comparison_table(figures, {("ff_hot", 1.32): 1.0})
