@@ -211,3 +211,27 @@ The plan of KEVCO was read by reviewers who had no part in it, and each finding 
      - Major
      - CI keeps one loop-mode window, at tt and 0.4 V, and takes the loop mode's power from its supply current. The logic's share is the power budget's estimate of 1.8 uW, because the power deck with an ammeter in the counter's supply did not finish (the design note on the power deck's ammeter), and the measured share stands in ``signoff/pending``. The other inputs, the step and the fastest ring are the make targets ``loop-counts``, ``loop-step`` and ``loop-fastest``. The loop window's deck ends a run that has lost its balance early, which keeps the planted DAC fault short.
      - The open-mode window at tt and 0.25 V, run side by side with and without the new blocks: 1057.4 CPU-s against 638.9 CPU-s. The CI rehearsals of the cost table, section Loop mode, at commits 1271b6b and 38c4999: 526.3 against 363.1 CPU-minutes (144.9%) and 83.5 against 61.1 minutes of wall time.
+   * - The drift row could pass where most chips drift: it ran on the nominal netlist and the mismatch run only at 27 C, while XN1 and XN2 of 1 um by 4 um give I_in / 4 a sigma of about 4% at gm/ID 15, which drifts by about 130 ppm/K at one sigma as gm/ID falls with temperature.
+     - Critical
+     - Every copy pair is sized for a sigma of its current ratio under 0.5%: XN1 and XN2 6 um by 48 um (288 um2), XL1 and XL3 60 um by 10 um and 15 um by 10 um, and the DAC's XM1 and XM3 18 um by 6 um. Each mismatch sample runs at 0 C and at 70 C on one draw and must hold the drift and the DC linearity on its own.
+     - The balance bench ``benches/loop_balance.sp``, which holds SUM at 0.6 VDD and reads I_d and I_in / 4 at seven inputs at 0 C and at 70 C in one run, and its rows in ``signoff/kevco_loop.toml``: loop_gain_error, loop_dc_linearity and loop_gain_drift at all five corners and both supply ends, and loop_drift_mismatch and loop_dc_linearity_mismatch over ten fixed-seed samples at tt and 1.2 V. On the circuits of commit 4542cbf the ten samples drifted by -103.2 to +103.6 ppm/K, and five missed 50 ppm/K. On the resized copies they drift by -13.1 to +17.8 ppm/K (the design note on the loop copies' mismatch).
+   * - The resolution target was below the op-amps' own floor: the loop mode keeps the input op-amp and adds the DAC's, whose noise reaches the input scaled by VIN / (0.1875 VDD), so the two alone give about 24.5 uV at tt and 0.25 V and 36 uV at 0.4 V and 1.08 V in a 16384-clock window, against a target of 10 uV.
+     - Major
+     - The budget expects about 25 uV at tt, prints each device's share of the noise, and names a lower-noise input pair or a chopped op-amp as the step after it.
+     - Not built yet. The model's loop mode, with its noise from a .noise of the two current paths into SUM and each device's share printed, and ``make resolution`` in both modes, come with the later work on the model, which ``signoff/pending`` lists as loop_mode_model.
+   * - A sinc-cubed filter in the channel would break CI's limit and the loop mode's power: the power deck runs the mapped logic on transistors, and about 300 more flip-flops would take that one single-threaded run past 120 minutes and add 5 to 9 uW.
+     - Critical
+     - The filter is a logic block of its own, kevco_sinc3, beside the channel, with its power from the flow's report at 1 MHz with SD's activity, and it never enters a transistor deck.
+     - Not built yet. kevco_sinc3, its bench, its reset test and its flow come with the later work on the model and the decimated word (loop_mode_model in ``signoff/pending``).
+   * - The word was wrong after a change of window length, and still flagged valid: with lengths a, a and b the third difference keeps a term in (b - a) t0 squared, so going from 16384 clocks back to 256 the first word reads about -3.7 million times the right value.
+     - Major
+     - The filter restarts whenever RUN rises or the length changes, and flags no word valid until three windows of one length have passed.
+     - Not built yet. kevco_sinc3's self-checking bench, which drives WINDOW from 0 to 3 and back against a reference filter, comes with the later work on the decimated word (loop_mode_model in ``signoff/pending``).
+   * - The loop has about one clock of delay, not two: an FM edge in one clock sets SD for the next and the DAC's charge for that bit flows through the whole of it, so the integrator sees z^-1 (1 + z^-1) / 2, whose excess phase is omega T, and a bench with two clocks would have read about 14 degrees low at 40 kHz.
+     - Major
+     - The loop_dynamics bench takes K_ring from the core's own f(I), G_m and the integrator's response from block runs of kevco_loop at the corner and input end, forms the clocked loop with the quantizer's delay and the smoothing pole, and predicts the step's overshoot from the same transfer. C1 is 9.1 pF, so that the unity-gain frequency is 10 kHz or more at ff_hot_wcs and 0.1 V.
+     - loop_phase_margin and loop_unity_frequency of ``signoff/kevco_loop.toml`` at all five corners and both input ends, and ``tests/test_dynamics.py``, which checks the clocked loop against its difference equations and a margin computed by hand. With C1 of 10.1 pF the bench found 9.53 kHz at ff_hot_wcs and 0.1 V, under the 10 kHz floor, and with 9.1 pF 10.52 kHz there and 32.97 kHz at ss_cold_bcs and 0.4 V, with 62.09 degrees at least (the design note on the loop dynamics at the corners). ``make loop-step`` compares a recorded LF step at ss_cold_bcs and 0.4 V with the overshoot that the same transfer predicts.
+   * - The planted fault that moves a figure of the model was no longer caught: with the op-amp's pair at the kit's default size, signoff's snr runs at tt and ff_hot gave 41.64 and 41.13 dB against 50, but the faulted copy's ss_cold block run stopped in the kit's model at 85.8 us of its osc_sweep, so signoff counted no catch.
+     - Major
+     - The stop is a NaN of the kit's model on an edge of FM, not a fault of the faulted op-amp: the front end stays quiet, and the same deck runs through with the step-limited build. osc_sweep's block runs for the model (with model_sweep set) cap the time step at 10 ns, which the kit's model follows on the clean and the faulted netlists, and the 30 ordinary osc_sweep runs keep their step. The design is unchanged.
+     - The planted fault ``tests/faults/opamp_pair_default_size.patch``, which must fail model_snr at tt, ss_cold and ff_hot. With the cap, ``signoff sim`` of the snr bench gave 41.64, 41.94 and 41.10 dB on the faulted copy and 62.02, 61.06 and 61.10 dB on the clean tree (the design note on the op-amp pair fault's stop).
