@@ -96,7 +96,7 @@ You change the mode with an RST_N pulse, because the counter takes MODE only whi
 
 | Block | Subcircuit | Ports | Function |
 |---|---|---|---|
-| Loop filter and mode switch | kevco_loop | VDD VSS DRN IIN SUM LFS RUN LOOP NBIAS | switches the follower's drain from the core to a pMOS diode, sinks I_in / 4 from SUM through a 4:1 cascoded copy and an nMOS mirror, holds SUM at 0.6 VDD with an nMOS-input op-amp and a 10.1 pF C1 from LF to SUM, and smooths LF into LFS with 721 kohm and 1.02 pF |
+| Loop filter and mode switch | kevco_loop | VDD VSS DRN IIN SUM LFS RUN LOOP NBIAS | switches the follower's drain from the core to a pMOS diode, sinks I_in / 4 from SUM through a 4:1 cascoded copy and an nMOS mirror, holds SUM at 0.6 VDD with an nMOS-input op-amp and a 9.1 pF C1 from LF to SUM, and smooths LF into LFS with 721 kohm and 1.02 pF |
 | Feedback DAC | kevco_dac | VDD VSS SD SUM LOOP NBIAS | makes I_d = 0.1875 VDD / R with a second kevco_opamp and kevco_vi, and steers its cascoded pMOS copy to SUM while SD is high and to a clamped dump node while it is low |
 | Transconductor | kevco_gm | LFS IIN VSS LOOP | an nMOS with 168 kohm of rppd, about 4 uS, that sinks the ring's control current from IIN |
 
@@ -185,9 +185,10 @@ make test                         # builds everything, runs pytest
 | `make resolution` | block runs at the five corners on the extracted chain, then the real-number model at 16 constant inputs near 0.25 V in each window mode, 64 windows an input after the first; prints the rms count about each input's mean and the rms at the input beside the quantization part alone, and writes build/resolution/resolution.csv, from which `python -m kevco.resolution plot` draws doc/resolution.png; `JOBS` sets the runs at a time (default 3) |
 | `make datasheet` | writes doc/datasheet.md and its plots from signoff's last run of kevco.toml (build/signoff/kevco) and the log of `make channel-check`; `RUN="..."` names the run in the text |
 | `make tables` | the gm/ID tables in tables/, which every device in circuits/ is sized from |
-| `make loop-counts` | the loop mode's counted window at tt at 0.1, 0.25 and 0.4 V, with each count against 256 VIN / (0.75 VDD) and the midscale against the line through the ends; `JOBS` sets the runs at a time (default 3). Recorded, not run in CI |
-| `make loop-step` | the loop mode at tt with the electrode stepping from 0.1 to 0.4 V at 200 us; prints LFS before and after the step, its settling to 5% of the step and the fastest ring. Recorded, not run in CI |
-| `make loop-fastest` | the loop mode's counted window at ss_cold_bcs, where the ring runs fastest, at 0.1 and 0.4 V, with SD equal to the FM edges in both windows and the fastest ring frequency. Recorded, not run in CI |
+| `make loop-counts` | the loop mode's counted window at ss_cold and ff_hot at 0.1, 0.25 and 0.4 V, with each count against 256 VIN / (0.75 VDD) at the corner's supply and the midscale against the line through the ends; `JOBS` sets the runs at a time (default 3). Writes build/loop/counts.log. Recorded, not run in CI |
+| `make loop-step` | the loop mode at ss_cold_bcs, where the loop is fastest, with the electrode stepping from 0.3 to 0.4 V at 200 us; prints LFS before and after the step, its settling to 5% of the step, its overshoot, the fastest ring, and the overshoot that the loop's transfer predicts from the loop_dynamics block runs at 0.4 V. Writes build/loop/step.log. Recorded, not run in CI |
+| `make loop-fastest` | the loop mode's counted window at ss_cold_bcs, where the ring runs fastest, at 0.1 and 0.4 V, with SD equal to the FM edges in both windows and the fastest ring frequency. Writes build/loop/fastest.log. Recorded, not run in CI |
+| `make loop-to-open` | a loop-mode window at tt and 0.25 V, then an RST_N pulse with MODE falling and an open-mode window, which must count as the open-mode window from rest does (run beside it); `JOBS` sets the runs at a time. Writes build/loop/to_open.log. Recorded, not run in CI |
 
 The kit's compiled PSP model, which signoff loads for every run, has no Newton step limiting, and with it the kit's flip-flops can stop ngspice with "Timestep too small" or change state with no clock edge. With the schematic chain and CLK driven from a kit inverter, signoff's own runs of the channel, power and agreement decks went through at every corner, but on the drawn chain the kit's model stops the tt and ss_cold channel runs and the ss_cold agreement run. The power deck stopped too until the counter gained its window modes, and now goes through. Any change of the netlist can move the failure to another edge. A row whose run stops goes on `signoff/pending` with a reason that starts with 'tool:', and `make channel-check` stands in for it. `make channel` and `make channel-check` run with the project's own build of the same PSP source, which `tests/test_psp_limited.py` compares with the kit's build over I-V and C-V grids and on transients. The design note on the flip-flop NaN holds the smallest deck that fails with the kit's build.
 
