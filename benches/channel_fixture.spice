@@ -42,6 +42,14 @@ vwindow0 window0 0 {vdd * (window - 2 * floor(window / 2))}
 * MODE is static as well. A deck that sets mode_after_pulse changes it at the reset pulse.
 vmode mode 0 pwl(0 {vdd * mode} {pulse_at} {vdd * mode} {pulse_at+2n} {vdd * mode_after_pulse})
 
+* Shunt every node
+* In the open mode the loop mode's blocks leave nodes held only by leakage (the DAC's op-amp
+* supply behind its header, the input copy's cascode nodes). With the copies sized for matching,
+* the operating point at ss_cold failed at three of five inputs with the kit's build and at
+* 0.4 V with the step-limited one. A 1 Tohm shunt from every node gives those nodes a DC path
+* and draws at most 1.3 pA from each.
+.option rshunt=1e12
+
 * Open chain's operating point
 * These start the bias, the follower and the ring's supply near their running state. Without
 * them the operating point at ss_cold failed at 0.175 and 0.25 V once the loop mode's blocks
