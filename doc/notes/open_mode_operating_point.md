@@ -15,3 +15,11 @@ A check at the end of the session ran only the operating point of the channel fi
 The channel fixture now sets nodesets on the open chain's nodes (NBIAS, PBIAS, the bias block's SU, SRC, GATE, DRN and IIN), the same ones that had fixed the loop mode's start-up deck, so every deck that holds the channel starts its operating point near the running state. The operating point alone of the fixture then converged at tt, ss_cold and ff_hot, at 0.1, 0.175, 0.25, 0.325 and 0.4 V, with both the kit's psp103.osdi and the step-limited build: 30 runs of 1.0 to 4.2 CPU-s, none with a transient operating point, and VIN within 8 uV of its input in each. signoff's own agreement run at ss_cold with the kit's model then went through and met its row with 0.0185% of span, against 0.0171% before the loop mode (the design note on the kit-model stops on the drawn chain).
 
 The channel, power and agreement posts, the loop window's post and every stand-in of `make channel-check` now refuse a run whose log shows "Transient op started", because such a run starts with the sensor's capacitor and the ring's supply unsettled and gives a wrong figure with no other sign. The floating nodes of the new blocks were left as they are. Tests cover the refusal in the channel, power and loop window posts and in the stand-in's channel and agreement runs.
+
+## With the copies sized for matching
+
+The loop mode's copies grew for matching (XL1 48 um by 8 um, XN1 and XN2 6 um by 48 um, the DAC's XM1 and XM3 18 um by 6 um), and C1 shrank to 9.1 pF. On that netlist the operating point failed again at ss_cold. `signoff sim signoff/kevco.toml channel --corner ss_cold` counted its 0.1 V window and then gave no value, because the operating point of the 0.25 V window failed and the transient one stopped with "Timestep too small". The recorded loop windows at ss_cold and 0.4 V and the step at ss_cold_bcs, with the step-limited build, fell back to transient operating points as well.
+
+The operating point alone of the channel fixture, with the nodesets above, at ss_cold and 0.1, 0.175, 0.25, 0.325 and 0.4 V, failed with the kit's build at 0.175, 0.25 and 0.4 V. Nodesets on the off blocks' nodes, or on the core mirror's PB, PC and NB, moved the failures to other inputs and removed none. The nodes that the open mode holds only by leakage (the DAC's op-amp supply at 83 mV behind its header, the copy's cascode nodes X1 and X3 at 0.92 V, the cascode leg at 0.34 V, in the step-limited build's solution at 0.25 V) leave the Jacobian with conductances of femtosiemens, and Newton's path then depends on every device's size.
+
+The channel fixture now sets `.option rshunt=1e12`, a 1 Tohm shunt from every node to ground, which gives those nodes a DC path and draws at most 1.3 pA a node, under 1e-5 of the least copy current. With it the operating point alone converged in all 50 runs at the five corners and five inputs with both builds, and in all 32 runs with MODE high at ss_cold, ss_cold_bcs, tt and ff_hot at 0.1, 0.25, 0.3 and 0.4 V, none with a transient operating point. VIN then lies within 0.6 uV of its input, against 8 uV before, since the shunt at VIN draws through the sensor's 1 Mohm. These runs were made on commit 381e806 with kevco.spice and the merged extraction, 4.1 CPU-s each at most.
