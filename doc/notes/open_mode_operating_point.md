@@ -22,4 +22,4 @@ The loop mode's copies grew for matching (XL1 48 um by 8 um, XN1 and XN2 6 um by
 
 The operating point alone of the channel fixture, with the nodesets above, at ss_cold and 0.1, 0.175, 0.25, 0.325 and 0.4 V, failed with the kit's build at 0.175, 0.25 and 0.4 V. Nodesets on the off blocks' nodes, or on the core mirror's PB, PC and NB, moved the failures to other inputs and removed none. The nodes that the open mode holds only by leakage (the DAC's op-amp supply at 83 mV behind its header, the copy's cascode nodes X1 and X3 at 0.92 V, the cascode leg at 0.34 V, in the step-limited build's solution at 0.25 V) leave the Jacobian with conductances of femtosiemens, and Newton's path then depends on every device's size.
 
-The channel fixture now sets `.option rshunt=1e12`, a 1 Tohm shunt from every node to ground, which gives those nodes a DC path and draws at most 1.3 pA a node, under 1e-5 of the least copy current. With it the operating point alone converged in all 50 runs at the five corners and five inputs with both builds, and in all 32 runs with MODE high at ss_cold, ss_cold_bcs, tt and ff_hot at 0.1, 0.25, 0.3 and 0.4 V, none with a transient operating point. VIN then lies within 0.6 uV of its input, against 8 uV before, since the shunt at VIN draws through the sensor's 1 Mohm. These runs were made on commit 381e806 with kevco.spice and the merged extraction, 4.1 CPU-s each at most.
+The channel fixture now sets `.option rshunt=1e12`, a 1 Tohm shunt from every node to ground, which gives those nodes a DC path and draws at most 1.3 pA a node, under 1e-5 of the least copy current. With it the operating point alone converged in all 50 runs at the five corners and five inputs with both builds, and in all 32 runs with MODE high at ss_cold, ss_cold_bcs, tt and ff_hot at 0.1, 0.25, 0.3 and 0.4 V, none with a transient operating point. VIN then lies within 7.7 uV of its input (ff_hot, 0.1 V), as before. These runs were made on commit 381e806 with kevco.spice and the merged extraction, 4.1 CPU-s each at most.
