@@ -31,6 +31,7 @@ PERIOD = 1e-6
 # The ripple's pattern repeats within two clocks near the balance of 0.4 V, so four clocks
 # cancel it and barely smooth a loop of 30 kHz
 OVERSHOOT_CLOCKS = 4
+WANDER_SPAN = 100e-6
 STEP_WAVES = ["clk", "sd", "fm", "lfs", "run"]
 
 
@@ -90,9 +91,21 @@ def step_figures(waves, vdd, step_at=STEP_AT):
     settle = float(centres[outside[-1]] - step_at) if len(outside) else 0.0
 
     # Overshoot beyond the final value, in the step's own direction
-    _, close = smoothed(OVERSHOOT_CLOCKS * PERIOD)
+    width = OVERSHOOT_CLOCKS * PERIOD
+    _, close = smoothed(width)
     peak = float(np.max((close - after) / (after - before)))
+
+    # Wander of the same mean about each level, which SD's pattern leaves and no overshoot can be read below
+    def wander(start, stop, level):
+        inside = edges[(edges > start + width / 2) & (edges < stop - width / 2)]
+        if len(inside) == 0:
+            raise loop.LoopError(f"no clock edge lies between {start * 1e6:g} and {stop * 1e6:g} us")
+        found = [abs(mean(centre - width / 2, centre + width / 2) - level) for centre in inside]
+        return float(max(found) / abs(after - before) * 100)
+
     return {"lfs_before_v": before, "lfs_after_v": after, "settle_us": settle * 1e6, "overshoot_pct": max(peak, 0.0) * 100,
+            "wander_before_pct": wander(step_at - WANDER_SPAN, step_at, before),
+            "wander_after_pct": wander(time[-1] - WANDER_SPAN, time[-1], after),
             "ones": ones, "ring_fmax_khz": ring_fmax(waves, level, risen[0]) / 1e3}
 
 
@@ -170,7 +183,9 @@ def step(jobs, simulate=True):
     print(f"loop_record: {STEP_CORNER}, step from {STEP_FROM:g} to {STEP_TO:g} V at {STEP_AT * 1e6:g} us: LFS from "
           f"{figures['lfs_before_v']:.4f} V to {figures['lfs_after_v']:.4f} V, averaged over {SMOOTHING * 1e6:g} us within "
           f"{SETTLE_BAND:.0%} of the step {figures['settle_us']:.1f} us after it, overshoot "
-          f"{figures['overshoot_pct']:.1f}% averaged over {OVERSHOOT_CLOCKS} clocks, fastest ring "
+          f"{figures['overshoot_pct']:.1f}% averaged over {OVERSHOOT_CLOCKS} clocks, against a wander of that mean of "
+          f"{figures['wander_before_pct']:.1f}% before the step and {figures['wander_after_pct']:.1f}% in the last "
+          f"{WANDER_SPAN * 1e6:g} us, fastest ring "
           f"{figures['ring_fmax_khz']:.1f} kHz, {figures['ones']} ones of SD equal to the FM edges")
     print(f"loop_record: {STEP_CORNER}, {STEP_TO:g} V: the loop's transfer predicts an overshoot of "
           f"{predicted['sensor_overshoot_pct']:.2f}% through the sensor's 20 us pole and {predicted['loop_overshoot_pct']:.2f}% "

@@ -394,3 +394,14 @@ def test_balance_run_prints_every_figure_and_a_broken_log_fails(tmp_path, capsys
     (tmp_path / "run.log").write_text(balance_log(drop=0))
     assert loop.main(["balance", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
     assert "no balance point" in capsys.readouterr().err
+
+
+def test_wander_of_a_ripple_is_its_peak_in_percent_of_the_step():
+    waves = step_waves()
+    # a period of 25 us averages out of the 50 us means of each level, and four clocks keep 0.958 of it
+    ripple = 0.02 * np.sin(2 * np.pi * waves["time"] / 25e-6)
+    waves["lfs"] = waves["lfs"] + ripple
+    figures = loop_record.step_figures(waves, VDD)
+    assert figures["wander_before_pct"] == pytest.approx(9.58, abs=0.2)
+    assert figures["wander_after_pct"] == pytest.approx(9.58, abs=0.2)
+    assert loop_record.step_figures(step_waves(), VDD)["wander_before_pct"] == pytest.approx(0.0, abs=1e-3)
