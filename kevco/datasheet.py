@@ -529,6 +529,19 @@ def long_window(run, folder=LONG_WINDOW):
     return channel, modelled
 
 
+def long_window_text(run, folder, long_label, label):
+    """The paragraph on the 1024-clock transistor window, which says so where that run was not made."""
+    command = f"`make channel CORNER={LONG_CORNER} VIN={LONG_INPUT:g} WINDOW={LONG_SETTING}`"
+    if not folder.is_dir():
+        return (f"{command}, one 1024-clock window of the whole channel on transistors, was not run for this datasheet, "
+                f"so it gives no count here.")
+    channel_count, model_count = long_window(run, folder)
+    return (f"{command} ran one 1024-clock window of the whole channel on transistors, with the step-limited PSP build on "
+            f"the extracted chain, in {long_label}. It counted {channel_count}, equal to the ones of SD and to the FM edges "
+            f"that those bits cover, with LENGTH 1. The model at tt, from the snr bench's block runs in {label}, counts "
+            f"{model_count} in its first 1024-clock window at the same input.")
+
+
 def resolution_tables(table=resolution.TABLE):
     """The resolution table of each mode at every corner, the run that made it, and the plot."""
     try:
@@ -572,7 +585,7 @@ def write(run, core_run, label, check_log, blocks_label=None, long_folder=LONG_W
         power = found[("supply_power", "tt")][0]
     power_text = f"{power:.1f} uW at tt and 0.4 V, logic included" if power is not None else "no figure in this run"
     area, utilization = routed_area(run)
-    channel_count, model_count = long_window(run, long_folder)
+    long_text = long_window_text(run, long_folder, long_label, label)
     modes, modes_label = resolution_tables(resolution_table)
     loop_corners = [corner["name"] for corner in tomllib.loads(LOOP_LIMITS.read_text())["corner"]]
     loop_results = results_table(read_values(loop_run), found, loop_corners, signoff_items(loop_run), rows=loop_rows())
@@ -587,7 +600,7 @@ def write(run, core_run, label, check_log, blocks_label=None, long_folder=LONG_W
         snr=snr if snr is not None else float("nan"), sndr=sndr if sndr is not None else float("nan"),
         count_snr=counted, noise_table=noise_table(run, values, modelled),
         layout_table=layout_table(run.parent), blocks_label=blocks_label or label, area=area, utilization=utilization,
-        channel_count=channel_count, model_count=model_count, long_label=long_label, modes=modes, modes_label=modes_label,
+        long_text=long_text, modes=modes, modes_label=modes_label,
         gain_table=gain_table(figures), drift_table=drift_table(figures),
         calibration_table=calibration_table(calibration_residues(figures)), worst_end=end_name(*worst_end),
         worst_deviation=figures[worst_end]["lin_pct"], linearity=bound(locked("osc_linearity")),
@@ -708,7 +721,7 @@ The table gives the model's resolution in each mode at every corner, from {modes
 
 ![Resolution against window length](resolution.png)
 
-`make channel CORNER=tt VIN=0.25 WINDOW=1` ran one 1024-clock window of the whole channel on transistors, with the step-limited PSP build on the extracted chain, in {long_label}. It counted {channel_count}, equal to the ones of SD and to the FM edges that those bits cover, with LENGTH 1. The model at tt, from the snr bench's block runs in {label}, counts {model_count} in its first 1024-clock window at the same input.
+{long_text}
 
 ## Loop mode
 

@@ -126,6 +126,14 @@ def test_long_window_without_the_channel_run_fails(tmp_path):
         datasheet.long_window(tmp_path / "run", tmp_path / "channel")
 
 
+def test_long_window_that_was_not_run_is_said_so_and_a_folder_without_its_file_fails(tmp_path):
+    text = datasheet.long_window_text(tmp_path / "run", tmp_path / "channel", "a run", "the rehearsal")
+    assert "was not run for this datasheet" in text and "counted" not in text
+    (tmp_path / "channel").mkdir()
+    with pytest.raises(datasheet.counts.WaveformError, match="missing"):
+        datasheet.long_window_text(tmp_path / "run", tmp_path / "channel", "a run", "the rehearsal")
+
+
 def test_block_parameters_without_the_snr_runs_fail(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="snr bench did not run at tt"):
         datasheet.block_parameters(tmp_path, "tt")
