@@ -529,6 +529,17 @@ def long_window(run, folder=LONG_WINDOW):
     return channel, modelled
 
 
+RESOLUTION_TEXT = """The table gives the model's resolution in each mode at every corner, from {label}. Resolution is the rms of the window count about its own mean, pooled over 16 constant inputs near 0.25 V whose fractional counts step evenly across one count, with 64 windows at each after the first window, which starts with the ring at rest. It is given in counts and at the input, through the window's gain at those inputs. The quantization part alone comes from the same runs with the noise off. The control-current noise of the model is S(f) = S_w + K / f, fitted to the .noise densities of the ring-sink replica at 4 Hz and 1 kHz with the ring held. Below 4 Hz that shape is an extrapolation of the fit, and the longest windows depend on it most, so their figures are estimates."""
+
+
+def resolution_text(table):
+    """The resolution paragraph, table and plot, which say so where make resolution was not run."""
+    if not table.is_file() and not table.with_suffix(".txt").is_file():
+        return "`make resolution` was not run for this datasheet, so it gives no resolution table here."
+    modes, label = resolution_tables(table)
+    return f"{RESOLUTION_TEXT.format(label=label)}\n\n{modes}\n\n![Resolution against window length](resolution.png)"
+
+
 def long_window_text(run, folder, long_label, label):
     """The paragraph on the 1024-clock transistor window, which says so where that run was not made."""
     command = f"`make channel CORNER={LONG_CORNER} VIN={LONG_INPUT:g} WINDOW={LONG_SETTING}`"
@@ -586,7 +597,7 @@ def write(run, core_run, label, check_log, blocks_label=None, long_folder=LONG_W
     power_text = f"{power:.1f} uW at tt and 0.4 V, logic included" if power is not None else "no figure in this run"
     area, utilization = routed_area(run)
     long_text = long_window_text(run, long_folder, long_label, label)
-    modes, modes_label = resolution_tables(resolution_table)
+    modes = resolution_text(resolution_table)
     loop_corners = [corner["name"] for corner in tomllib.loads(LOOP_LIMITS.read_text())["corner"]]
     loop_results = results_table(read_values(loop_run), found, loop_corners, signoff_items(loop_run), rows=loop_rows())
     loop_drift_table = drift_comparison_table(figures, loop_drifts(loop_run))
@@ -600,7 +611,7 @@ def write(run, core_run, label, check_log, blocks_label=None, long_folder=LONG_W
         snr=snr if snr is not None else float("nan"), sndr=sndr if sndr is not None else float("nan"),
         count_snr=counted, noise_table=noise_table(run, values, modelled),
         layout_table=layout_table(run.parent), blocks_label=blocks_label or label, area=area, utilization=utilization,
-        long_text=long_text, modes=modes, modes_label=modes_label,
+        long_text=long_text, modes=modes,
         gain_table=gain_table(figures), drift_table=drift_table(figures),
         calibration_table=calibration_table(calibration_residues(figures)), worst_end=end_name(*worst_end),
         worst_deviation=figures[worst_end]["lin_pct"], linearity=bound(locked("osc_linearity")),
@@ -715,11 +726,7 @@ The table gives the worst figure of each row of the specification over the corne
 
 WINDOW sets the trade between reading rate and resolution. A pH reading changes over seconds, so the system can take a long window where it needs a fine reading and the 256-clock window where it needs a fast one. A count holds at most one SD bit a clock, so COUNT[14:0] never wraps, even for an input beyond 0.4 V.
 
-The table gives the model's resolution in each mode at every corner, from {modes_label}. Resolution is the rms of the window count about its own mean, pooled over 16 constant inputs near 0.25 V whose fractional counts step evenly across one count, with 64 windows at each after the first window, which starts with the ring at rest. It is given in counts and at the input, through the window's gain at those inputs. The quantization part alone comes from the same runs with the noise off. The control-current noise of the model is S(f) = S_w + K / f, fitted to the .noise densities of the ring-sink replica at 4 Hz and 1 kHz with the ring held. Below 4 Hz that shape is an extrapolation of the fit, and the longest windows depend on it most, so their figures are estimates.
-
 {modes}
-
-![Resolution against window length](resolution.png)
 
 {long_text}
 

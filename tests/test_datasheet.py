@@ -134,6 +134,13 @@ def test_long_window_that_was_not_run_is_said_so_and_a_folder_without_its_file_f
         datasheet.long_window_text(tmp_path / "run", tmp_path / "channel", "a run", "the rehearsal")
 
 
+def test_resolution_that_was_not_run_is_said_so_and_a_table_without_its_listing_fails(tmp_path):
+    assert "was not run for this datasheet" in datasheet.resolution_text(tmp_path / "resolution.csv")
+    (tmp_path / "resolution.csv").write_text("corner,window\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.resolution_text(tmp_path / "resolution.csv")
+
+
 def test_block_parameters_without_the_snr_runs_fail(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="snr bench did not run at tt"):
         datasheet.block_parameters(tmp_path, "tt")

@@ -100,32 +100,48 @@ You change the mode with an RST_N pulse, because the counter takes MODE only whi
 | Feedback DAC | kevco_dac | VDD VSS SD SUM LOOP NBIAS | makes I_d = 0.1875 VDD / R with a second kevco_opamp and kevco_vi, and steers its cascoded pMOS copy to SUM while SD is high and to a clamped dump node while it is low |
 | Transconductor | kevco_gm | LFS IIN VSS LOOP | an nMOS with 168 kohm of rppd, about 4 uS, that sinks the ring's control current from IIN |
 
-The loop mode is a first cut at the typical corner. Its corners, mismatch, layout and model are not built yet, and `signoff/pending` lists each of them. Its rows are the project's own, in signoff/kevco_loop.toml, not the specification's. The table is from signoff's own run of kevco_loop.toml, with the kit's PSP model, in the CI rehearsal at commit 1271b6b (the cost table, section Loop mode), which ended SIGNOFF PASS.
+The loop mode's rows are the project's own, in signoff/kevco_loop.toml, not the specification's. The table is from signoff's own run of kevco_loop.toml, with the kit's PSP model, in the CI rehearsal at commit a603751 (the cost table, section Loop mode over corners), which ended SIGNOFF OPEN with loop_count_ss_cold as its only open item. The loop mode's own blocks run from their schematics, and the four drawn blocks from their merged extractions. The balance rows hold SUM at 0.6 VDD with a bench source and read I_d and I_in / 4 at seven inputs at 0 C and at 70 C in one run, so the gain error and the linearity are the worse of the two temperatures and the drift is one run's.
 
-| Row | Limit | Figure | Where | From | Status |
-|---|---|---|---|---|---|
-| loop_count_tt | at most 3.1 counts from 256 VIN / (0.75 VDD) | 114 counts against 113.78, 0.222 counts apart | tt, 0.4 V | extracted chain, the loop mode's blocks from their schematics | met |
-| loop_power_tt | at most 30 uW | 25.90 uW (24.10 uW analog) | tt, 0.4 V | the same run, with the power budget's 1.8 uW for the logic | met |
-| loop_startup_dac | at most 5 % | 0.0007 % | ff_hot | extracted chain, the loop mode's blocks from their schematics | met |
-| loop_startup_copy | at most 5 % | 0.1724 % | ss_cold | extracted chain, the loop mode's blocks from their schematics | met |
-| loop_opamp_pm_shorted | at least 45 deg | 113.1 deg | ff_hot | the loop block's schematic | met |
-| loop_opamp_pm_integrating | at least 45 deg | 113.4 deg | ff_hot | the loop block's schematic | met |
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| loop_count_tt | at most 3.1 counts from 256 VIN / (0.75 VDD) | 114 counts against 113.78, 0.222 counts apart | tt, 0.4 V | met |
+| loop_count_ss_cold | at most 3.1 counts | 127 counts against 126.42, 0.58 counts apart, in `make channel-check` | ss_cold, 0.4 V | met in `make channel-check`; the kit's model stopped signoff's run at 160.5 us |
+| loop_count_ff_hot | at most 3.1 counts | 103 counts against 103.43, 0.434 counts apart | ff_hot, 0.4 V | met |
+| loop_power_tt | at most 30 uW | 25.88 uW (24.08 uW analog) | tt, 0.4 V | met, with the power budget's 1.8 uW for the logic |
+| loop_startup_dac | at most 5 % | 0.0001 % | ss_cold | met |
+| loop_startup_copy | at most 5 % | 0.1984 % | ss_cold | met |
+| loop_opamp_pm_shorted | at least 45 deg | 113.12 deg | ff_hot | met at all five corners |
+| loop_opamp_pm_integrating | at least 45 deg | 113.44 deg | ff_hot | met at all five corners |
+| loop_phase_margin | at least 45 deg | 62.09 deg | ss_cold_bcs, 0.4 V | met at all five corners and both input ends |
+| loop_unity_frequency | 10 to 40 kHz | 10.52 to 32.97 kHz | ff_hot_wcs, 0.1 V, and ss_cold_bcs, 0.4 V | met |
+| loop_gain_error | at most 1 % | 0.139 % | ff_hot, 1.08 V | met at all five corners and both supply ends |
+| loop_dc_linearity | at most 0.1 % of span | 0.0066 % of span | ff_hot_wcs, 1.32 V | met |
+| loop_gain_drift | at most 50 ppm/K | 10.1 ppm/K | ff_hot_wcs, 1.08 V | met |
+| loop_drift_mismatch | at most 50 ppm/K in each of 10 samples | 17.8 ppm/K | tt, sample 3 | met |
+| loop_dc_linearity_mismatch | at most 0.1 % of span in each of 10 samples | 0.040 % of span | tt, sample 10 | met |
 
-The loop window's count bound is 2 counts of quantization, which a window of a second-order loop keeps, and 1% of gain from the mirror ratios. In the same run SD equalled the FM edges in both the settling and the counted window. The logic's share of the loop mode's power is the power budget's estimate of 1.8 uW, not a measurement (the design note on the power deck's ammeter). signoff also ran the planted fault that swaps the DAC's steering, which makes the feedback positive. The deck stopped that run when LFS fell to 0.096 V at 86.2 us, so loop_count_tt failed with no value and the fault was caught.
+The loop window's count bound is 2 counts of quantization, which a window of a second-order loop keeps, and 1% of gain from the mirror ratios. In each counted window SD equalled the FM edges in both the settling and the counted window. The logic's share of the loop mode's power is the power budget's estimate of 1.8 uW, not a measurement (the design note on the power deck's ammeter). signoff also ran the planted fault that swaps the DAC's steering, which makes the feedback positive, and loop_count_tt failed with no value, so the fault was caught.
 
-These runs are recorded, not run in CI. Each uses the step-limited PSP build on the extracted chain, with the loop mode's blocks from their schematics.
+Every copy pair is sized for a sigma of its current ratio under 0.5% by the kit's mismatch constants: XN1 and XN2 6 um by 48 um, XL1 and XL3 48 um by 8 um and 12 um by 8 um, the DAC's XM1 and XM3 18 um by 6 um. On the circuits before the resizing the ten samples drifted by -103.2 to +103.6 ppm/K, and the spread of their gain was 3.08% at 0 C. Now they drift by -13.1 to +17.8 ppm/K with a spread of 0.80%, and the loop mode's gain drifts by at most 10.1 ppm/K at any corner and supply end, against -437 to -666 ppm/K in the open mode (the design note on the loop copies' mismatch). A calibration at 27 C then leaves under 0.1 count across the span at 70 C, against 2.46 counts (0.146 pH) in the open mode, and the datasheet gives both modes at every corner.
+
+C1 is 9.1 pF. With the 10.1 pF of the first cut the loop's unity-gain frequency was 9.53 kHz at ff_hot_wcs and 0.1 V, under its 10 kHz floor (the design note on the loop dynamics at the corners).
+
+These runs are recorded, not run in CI. Each uses the step-limited PSP build on the extracted chain, with the loop mode's blocks from their schematics, on the circuits and decks of commit 381e806, which later commits keep.
 
 | Run | Corner, input | Count against 256 VIN / (0.75 VDD) | Settling window | Fastest ring | Analog power |
 |---|---|---|---|---|---|
-| `make loop-counts` | tt, 0.1 V | 29 against 28.44 | 32 | 249.4 kHz | 15.26 uW |
-| `make loop-counts` | tt, 0.25 V | 72 against 71.11 | 73 | 270.0 kHz | 19.78 uW |
-| `make loop-counts` | tt, 0.4 V | 114 against 113.78 | 115 | 287.9 kHz | 24.10 uW |
-| `make loop-fastest` | ss_cold_bcs, 0.1 V | 32 against 31.60 | 34 | 268.1 kHz | 12.60 uW |
-| `make loop-fastest` | ss_cold_bcs, 0.4 V | 126 against 126.42 | 127 | 331.9 kHz | 19.60 uW |
+| `make loop-counts` | ss_cold, 0.1 V | 32 against 31.60 | 34 | 178.8 kHz | 11.02 uW |
+| `make loop-counts` | ss_cold, 0.25 V | 79 against 79.01 | 80 | 205.9 kHz | 14.79 uW |
+| `make loop-counts` | ss_cold, 0.4 V | 127 against 126.42 | 125 | 258.8 kHz | 18.45 uW |
+| `make loop-counts` | ff_hot, 0.1 V | 26 against 25.86 | 29 | 326.3 kHz | 22.13 uW |
+| `make loop-counts` | ff_hot, 0.25 V | 65 against 64.65 | 67 | 348.3 kHz | 27.56 uW |
+| `make loop-counts` | ff_hot, 0.4 V | 103 against 103.43 | 105 | 367.9 kHz | 32.71 uW |
 
-In each of these windows SD equalled the FM edges in both the settling and the counted window, and the fastest ring frequency is taken over the whole run after RUN, whose highest value comes as LF starts from 0.6 VDD. Through 29, 72 and 114 counts the midscale at 0.25 V lies 0.5 count above the line through the ends. `make loop-counts` ran on the circuits and the window deck of commit 0c21b6d, before the channel fixture's nodesets, and took 2118.0, 2663.3 and 3212.3 CPU-s beside other runs. `make loop-fastest` ran on the circuits and decks of commit b3b8329, and took 1971.2 and 3003.5 CPU-s. Its 0.4 V run holds the fastest ring of the loop mode, 331.9 kHz, under the 400 kHz of osc_fmax.
+In each of these windows SD equalled the FM edges in both the settling and the counted window, and the fastest ring frequency is taken over the whole run after RUN. The midscale at 0.25 V lies 0.5 count below the line through the ends at ss_cold (32, 79 and 127) and 0.5 count above it at ff_hot (26, 65 and 103). The fastest ring of the loop mode is 367.9 kHz at ff_hot and 0.4 V, under the 400 kHz of osc_fmax.
 
-`make loop-step` at tt, on the circuits and decks of commit b03668e, with the electrode stepping from 0.1 to 0.4 V at 200 us, took LFS from 0.3168 V to 0.6560 V. Averaged over 10 us, LFS was within 5% of the step 65.5 us after it, which is mostly the sensor's own pole of 1 Mohm and 20 pF (5% after 60 us). The fastest ring was 249.4 kHz, and the 120 ones of SD after RUN equalled the FM edges.
+`make loop-step` at ss_cold_bcs, where the loop is fastest, with the electrode stepping from 0.3 to 0.4 V at 200 us, took LFS from 0.5312 V to 0.6096 V, with the fastest ring at 317.9 kHz and the 171 ones of SD after RUN equal to the FM edges. The loop's transfer from the loop_dynamics block runs at 0.4 V predicts no overshoot through the sensor's 20 us pole (4.58% for a bare step of I_in / 4). LFS averaged over four clocks peaked 58.0% of the step above its final level, but the same mean wanders by 33.5% of the step before it and 45.3% at the end, because SD's pattern near a density of one half beats at about 6 kHz, so no overshoot can be read from this run (the design note on the loop step hidden in SD's pattern). Averaged over 20 us the step rises with the sensor's pole and shows none.
+
+`make loop-to-open` at tt and 0.25 V ran a loop-mode window, then an RST_N pulse at 330 us with MODE falling. The open-mode window that followed counted 79 with LOOPED low, as the open-mode window from rest did in the run beside it.
 
 In the open mode the new blocks still cost simulation time, because ngspice evaluates every device at every time point. The open-mode window at tt and 0.25 V took 1057.4 CPU-s with them against 638.9 CPU-s at commit 38c4999, run side by side with `make channel` (1.65 times), and the counts were both 79. The whole CI rehearsal took 526.3 CPU-minutes and 83.5 minutes at commit 1271b6b, against 363.1 CPU-minutes and 61.1 minutes at commit 38c4999, run one after the other on the machine of the cost table.
 
@@ -190,7 +206,7 @@ make test                         # builds everything, runs pytest
 | `make loop-fastest` | the loop mode's counted window at ss_cold_bcs, where the ring runs fastest, at 0.1 and 0.4 V, with SD equal to the FM edges in both windows and the fastest ring frequency. Writes build/loop/fastest.log. Recorded, not run in CI |
 | `make loop-to-open` | a loop-mode window at tt and 0.25 V, then an RST_N pulse with MODE falling and an open-mode window, which must count as the open-mode window from rest does (run beside it); `JOBS` sets the runs at a time. Writes build/loop/to_open.log. Recorded, not run in CI |
 
-The kit's compiled PSP model, which signoff loads for every run, has no Newton step limiting, and with it the kit's flip-flops can stop ngspice with "Timestep too small" or change state with no clock edge. With the schematic chain and CLK driven from a kit inverter, signoff's own runs of the channel, power and agreement decks went through at every corner, but on the drawn chain the kit's model stops the tt and ss_cold channel runs and the ss_cold agreement run. The power deck stopped too until the counter gained its window modes, and now goes through. Any change of the netlist can move the failure to another edge. A row whose run stops goes on `signoff/pending` with a reason that starts with 'tool:', and `make channel-check` stands in for it. `make channel` and `make channel-check` run with the project's own build of the same PSP source, which `tests/test_psp_limited.py` compares with the kit's build over I-V and C-V grids and on transients. The design note on the flip-flop NaN holds the smallest deck that fails with the kit's build.
+The kit's compiled PSP model, which signoff loads for every run, has no Newton step limiting, and with it the kit's flip-flops can stop ngspice with "Timestep too small" or change state with no clock edge. With the schematic chain and CLK driven from a kit inverter, signoff's own runs of the channel, power and agreement decks went through at every corner. On the drawn chain with the loop mode's resized copies and the channel fixture's 1 Tohm shunt, the kit's model stops the tt channel run at 133.0 us of its 0.25 V window, the ss_cold channel run at 260.2 us of its 0.1 V window, the power deck at 17.5 us, two of core_startup's 20 runs at ss_cold_bcs and the loop mode's ss_cold window at 160.5 us (the CI rehearsal at commit a603751). The agreement runs and the ff_hot channel run go through. Any change of the netlist can move the failure to another edge. A row whose run stops goes on `signoff/pending` with a reason that starts with 'tool:', and `make channel-check` stands in for it. `make channel` and `make channel-check` run with the project's own build of the same PSP source, which `tests/test_psp_limited.py` compares with the kit's build over I-V and C-V grids and on transients. The design note on the flip-flop NaN holds the smallest deck that fails with the kit's build.
 
 Every external tool run (ngspice, Yosys, Icarus, Verilator, OpenROAD, openvaf-r and `signoff extract` and the LEF views with Magic) has a CPU limit and a wall-time limit of four times as much plus a minute, and fails with the tool's name and the end of its log. Yosys always runs with TMPDIR=/tmp, because with TERM unset and a long TMPDIR its ABC process waits for good (see the design note on the Yosys hang).
 
@@ -205,7 +221,7 @@ CI runs `.ci/run`, which installs the Debian packages of the plain commands that
 | rtl/ | kevco_decimator and its d_cosim wrapper |
 | model/ | the real-number channel model with its control-noise source, its bench, the noise source's own bench, the counter's self-checking testbench and its Icarus reset test |
 | flow/ | the stock OpenROAD flow's configuration and constraints for kevco_decimator |
-| kevco/ | Python: tables, line fit, count extraction, settling time, spectrum, bench posts, tool runs under CPU and wall-time limits, ngspice runs with the step-limited model, the model's block runs, the noise source's runs, the snr, agreement, logic and flow benches, the resolution of the window modes, channel-check, datasheet, netlist writer |
+| kevco/ | Python: tables, line fit, count extraction, settling time, spectrum, bench posts, tool runs under CPU and wall-time limits, ngspice runs with the step-limited model, the model's block runs, the noise source's runs, the snr, agreement, logic and flow benches, the loop mode's posts (its window, start-up and balance), its dynamics bench and its recorded runs, the resolution of the window modes, channel-check, datasheet, netlist writer |
 | layout/ | the drawing primitives (drawing.py), one gdstk script for each drawn block, the Magic script of the LEF views and the picture script |
 | patches/ | the step-limiting patch of the kit's PSP source |
 | tables/ | gm/ID tables and their plots, written by `make tables` |

@@ -93,3 +93,20 @@ The loop mode's blocks in the channel, and then the open chain's nodesets in the
 model_agreement_ss_cold, loop_count_tt and loop_power_tt therefore leave the pending list, and `make channel-check` no longer runs the agreement inputs between the windows at ss_cold or the loop window. channel_midscale_ss_cold and supply_power stay on it with these stops.
 
 The CI rehearsal at commit 1271b6b confirmed each of these runs: signoff's own runs stopped the ss_cold channel at 61.5 us, the power deck at 17.5 us and the same two core_startup runs as before, and every other run of kevco.toml and kevco_loop.toml went through. The planted DAC fault is now judged by signoff itself, because loop_count_tt passes on the clean tree, and its row left the pending list.
+
+## With the loop mode over corners
+
+The loop mode's copies grew for matching, C1 shrank to 9.1 pF, and the channel fixture gained a 1 Tohm shunt from every node so that the open mode's operating point converges at ss_cold (the design note on the open mode's operating point). Every channel deck's netlist changed again. The CI rehearsal at commit ed8308e, whose netlists later commits keep, gave these results for signoff's own runs with the kit's model.
+
+| Run | Result |
+|---|---|
+| channel, tt | counted its 0.1 V window and stopped at 133.0 us of the 0.25 V window, where it had gone through before |
+| channel, ss_cold | stopped at 260.2 us, in the 0.1 V window |
+| channel, ff_hot | went through |
+| power, tt | stopped at 17.5 us ("trouble with node clk"), as before |
+| agreement, tt, ss_cold and ff_hot | went through, 0.0338%, 0.0456% and 0.0469% of span |
+| startup_core, ss_cold_bcs, 10 us ramp | stopped at 205.1 us with 0.4 V and at 235.0 us with 0.1 V, as before |
+| loop_window, tt and ff_hot | went through, 114 against 113.78 and 103 against 103.43 counts |
+| loop_window, ss_cold | stopped at 160.5 us, in the settling window |
+
+Before the shunt, on the resized copies, the ss_cold loop window had stopped at 410.5 us and the ss_cold channel run had lost its operating point at 0.25 V. channel_midscale_tt and loop_count_ss_cold therefore join the pending list with 'tool:' reasons, and `make channel-check` runs the three tt windows and the ss_cold loop window with the step-limited build.
