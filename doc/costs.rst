@@ -1,7 +1,66 @@
 Simulation cost
 ===============
 
-The window modes and the drawn chain were measured on a virtual machine whose CPU ``lscpu`` names "Intel(R) Xeon(R) Processor @ 2.00GHz", with 8 cores, one thread a core, 35.8 MiB of L3 cache and 23 GiB of memory, the loop mode, the stretch linearity and the window modes on 2026-12-21 and the drawn chain on 2026-12-20. The sections after them were measured earlier on another machine, which they name. Machines of this workplace differ by about two times in CPU time for the same run, so compare the figures as ratios, each against its own reference on its own machine.
+The loop mode over corners was measured on 2026-12-22 on a virtual machine whose CPU ``lscpu`` names "AMD EPYC", with 8 cores, one thread a core, 16 MiB of L3 cache and 23 GiB of memory. The loop mode, the stretch linearity, the window modes and the drawn chain were measured on a virtual machine whose CPU ``lscpu`` names "Intel(R) Xeon(R) Processor @ 2.00GHz", with 8 cores, one thread a core, 35.8 MiB of L3 cache and 23 GiB of memory, the loop mode, the stretch linearity and the window modes on 2026-12-21 and the drawn chain on 2026-12-20. The sections after them were measured earlier on other machines, which they name. Machines of this workplace differ by about two times in CPU time for the same run, so compare the figures as ratios, each against its own reference on its own machine.
+
+Loop mode over corners
+----------------------
+
+Each CI run is ``.ci/run`` on a clean clone beside a copy of shared/, with an empty HOME, CI=true and TERM unset, timed by ``/usr/bin/time -v``, one after the other on the AMD EPYC machine. Before is commit 4542cbf, the last landing, from 01:20. After is commit a603751, from 04:47, with the loop mode's rows at every corner, the resized copies, C1 of 9.1 pF, the 1 Tohm shunt in the channel fixture and the 10 ns step of the model's block runs. Between them, a first rehearsal of commit ed8308e, from 03:50, ended with exit code 1, because the kit's model stopped signoff's own tt channel run, whose row was not yet on the pending list. Nothing else ran beside before. Beside each after run ran this session's editing and a few pytest runs of the datasheet's and the stand-in's tests, under 90 CPU-s in all, and one datasheet write of 4 CPU-s beside a603751.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Before (4542cbf)
+     - First after (ed8308e)
+     - After (a603751)
+     - After against before
+   * - Wall time
+     - 41.9 min
+     - 55.2 min
+     - 53.0 min
+     - 126.5%
+   * - CPU time of the whole run
+     - 259.8 CPU-min (15,525.1 s user, 63.0 s system)
+     - 373.5 CPU-min (22,311.6 s user, 95.9 s system)
+     - 353.3 CPU-min (21,113.5 s user, 83.3 s system)
+     - 136.0%
+   * - ``make test`` (builds and pytest)
+     - 2.7 CPU-min
+     - 3.5 CPU-min
+     - 2.6 CPU-min
+     -
+   * - ``make channel-check``
+     - 68.3 CPU-min, standing in for three 'tool:' rows
+     - 104.4 CPU-min, standing in for four, with the ss_cold loop window
+     - 123.5 CPU-min, standing in for five 'tool:' rows, with the tt windows and the ss_cold loop window
+     -
+   * - signoff/kevco.toml
+     - 152.4 CPU-min
+     - 182.1 CPU-min
+     - 159.7 CPU-min, with its tt channel run stopped at 133.0 us of the 0.25 V window
+     -
+   * - signoff/kevco_loop.toml
+     - 26.2 CPU-min, one counted window
+     - 70.2 CPU-min, three counted windows (the ss_cold one stopped at 160.5 us), the balance, dynamics and margin runs at five corners
+     - 56.8 CPU-min
+     -
+   * - signoff/kevco_core.toml
+     - 8.6 CPU-min
+     - 11.3 CPU-min, on an unchanged netlist
+     - 9.1 CPU-min, on an unchanged netlist
+     -
+   * - signoff/kevco_bias.toml, kevco_opamp.toml and kevco_vi.toml
+     - 1.6 CPU-min together
+     - 2.0 CPU-min together
+     - 1.6 CPU-min together
+     -
+
+The loop mode's corners were to raise CI's CPU time by at most a quarter, and they raised it to 136.0% of the run before. Two causes add up. The new counted windows at ss_cold and ff_hot cost a window each, about 20 CPU-min, and the kit's model stops signoff's ss_cold window at 160.5 us, so ``make channel-check`` runs it again with the step-limited build (1434.3 CPU-s in the run after). The resized copies and the shunt changed every channel deck's netlist, and the kit's model now stops signoff's tt channel run at 133.0 us of its 0.25 V window, so ``make channel-check`` also runs the three tt windows. The parts whose netlists and decks did not change cost about as much as before (kevco_core.toml 9.1 against 8.6 CPU-min on the same netlist), while the first rehearsal after, at ed8308e, had given them about a third more beside the same load, so each part's figure moves with the load beside it. The balance, dynamics and margin runs cost about 4 CPU-min together, and the 10 ns step of the model's block runs about 4 CPU-min. The wall time of 53.0 min is under 100 minutes.
+
+On 2 cores of this machine the run after would need at least 353.3 / 2 = 177 minutes, over CI's limit of 120, as the run before (130 minutes) already did.
+
 
 Loop mode
 ---------

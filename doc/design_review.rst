@@ -234,4 +234,4 @@ The plan of KEVCO was read by reviewers who had no part in it, and each finding 
    * - The planted fault that moves a figure of the model was no longer caught: with the op-amp's pair at the kit's default size, signoff's snr runs at tt and ff_hot gave 41.64 and 41.13 dB against 50, but the faulted copy's ss_cold block run stopped in the kit's model at 85.8 us of its osc_sweep, so signoff counted no catch.
      - Major
      - The stop is a NaN of the kit's model on an edge of FM, not a fault of the faulted op-amp: the front end stays quiet, and the same deck runs through with the step-limited build. osc_sweep's block runs for the model (with model_sweep set) cap the time step at 10 ns, which the kit's model follows on the clean and the faulted netlists, and the 30 ordinary osc_sweep runs keep their step. The design is unchanged.
-     - The planted fault ``tests/faults/opamp_pair_default_size.patch``, which must fail model_snr at tt, ss_cold and ff_hot. With the cap, ``signoff sim`` of the snr bench gave 41.64, 41.94 and 41.10 dB on the faulted copy and 62.02, 61.06 and 61.10 dB on the clean tree (the design note on the op-amp pair fault's stop).
+     - The planted fault ``tests/faults/opamp_pair_default_size.patch``, which must fail model_snr at tt, ss_cold and ff_hot. With the cap, ``signoff sim`` of the snr bench gave 41.64, 41.94 and 41.10 dB on the faulted copy and 62.02, 61.06 and 61.10 dB on the clean tree (the design note on the op-amp pair fault's stop). In the CI rehearsal at commit a603751 signoff counted the fault as caught.

@@ -31,17 +31,17 @@ To first order the frequency follows VIN / (R C VDD), but it falls faster with s
 
 ## Results
 
-All four analog blocks are drawn, and every row of the channel runs on their merged extraction. The table is from the CI rehearsal of 2026-12-21 at commit 1271b6b: `.ci/run` on a clean clone with an empty HOME and TERM unset, on the machine of the cost table, section Loop mode. It ran `signoff run` on every configuration in signoff/ and `make channel-check` beside them, and it ended with exit code 0. kevco.toml ended SIGNOFF OPEN, with every open item on `signoff/pending`, and kevco_bias.toml, kevco_opamp.toml, kevco_vi.toml, kevco_core.toml and kevco_loop.toml ended SIGNOFF PASS, each block with DRC, LVS and its LEF view passed and its own row met at all five corners. The oscillator rows, core_startup and core_linearity ran at all five corners, and the other rows at tt, ss_cold and ff_hot. doc/datasheet.md has the same table with plots, written by `make datasheet` from that rehearsal. The kit's standard cells (the flip-flops, the XOR, the buffers and the mapped counter) have no layout of their own and run from the kit's SPICE netlists. Every row runs at WINDOW = 0, the 256-clock window, with MODE low.
+All four analog blocks are drawn, and every row of the channel runs on their merged extraction. The table is from the CI rehearsal of 2026-12-22 at commit a603751: `.ci/run` on a clean clone with an empty HOME and TERM unset, on the AMD EPYC machine of the cost table, section Loop mode over corners. It ran `signoff run` on every configuration in signoff/ and `make channel-check` beside them, and it ended with exit code 0. kevco.toml and kevco_loop.toml ended SIGNOFF OPEN, with every open item on `signoff/pending`, and kevco_bias.toml, kevco_opamp.toml, kevco_vi.toml and kevco_core.toml ended SIGNOFF PASS, each block with DRC, LVS and its LEF view passed and its own row met at all five corners. The oscillator rows, core_startup and core_linearity ran at all five corners, and the other rows at tt, ss_cold and ff_hot. doc/datasheet.md has the same table with plots, written by `make datasheet` from that rehearsal. The kit's standard cells (the flip-flops, the XOR, the buffers and the mapped counter) have no layout of their own and run from the kit's SPICE netlists. Every row runs at WINDOW = 0, the 256-clock window, with MODE low.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
-| channel_midscale_tt | at most 3 counts | 0.5 counts | tt | extracted chain, the kit's standard cells from their SPICE netlists | met |
+| channel_midscale_tt | at most 3 counts | 0.5 counts | tt | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at tt |
 | channel_midscale_ss_cold | at most 3 counts | 0 counts | ss_cold | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at ss_cold |
 | channel_midscale_ff_hot | at most 3 counts | 0 counts | ff_hot | extracted chain, the kit's standard cells from their SPICE netlists | met |
 | supply_power | at most 40 uW | 14.82 uW | tt | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at tt |
-| model_agreement_tt | at most 1 % of span | 0.0222 % of span | tt | model against the whole channel on transistors, extracted chain | met |
-| model_agreement_ss_cold | at most 1 % of span | 0.0185 % of span | ss_cold | model against the whole channel on transistors, extracted chain | met |
-| model_agreement_ff_hot | at most 1 % of span | 0.0229 % of span | ff_hot | model against the whole channel on transistors, extracted chain | met |
+| model_agreement_tt | at most 1 % of span | 0.0338 % of span | tt | model against the whole channel on transistors, extracted chain | met |
+| model_agreement_ss_cold | at most 1 % of span | 0.0456 % of span | ss_cold | model against the whole channel on transistors, extracted chain | met |
+| model_agreement_ff_hot | at most 1 % of span | 0.0469 % of span | ff_hot | model against the whole channel on transistors, extracted chain | met |
 | osc_linearity | at most 1 % of span | 0.2541 % of span | ff_hot temp=70.0 vdd=1.08 | extracted chain, the kit's standard cells from their SPICE netlists | met |
 | osc_linearity_mismatch | at most 1 % of span | 0.0884 % of span | tt sample 9 | extracted chain, the kit's standard cells from their SPICE netlists | met |
 | osc_linearity_stretch | at most 0.5 % of span | 0.2541 % of span | ff_hot temp=70.0 vdd=1.08 | extracted chain, the kit's standard cells from their SPICE netlists | met (stretch, gates nothing) |
@@ -50,8 +50,8 @@ All four analog blocks are drawn, and every row of the channel runs on their mer
 | opamp_phase_margin | at least 55 deg | 84.07 deg | ff_hot vin=0.4 | extracted chain | met |
 | bias_startup | at most 50 us | 0.0004 us | ss_cold tramp=1e-05 | extracted chain | met |
 | core_startup | at most 50 us | 2.049 us | ss_cold | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 2 of 20 runs gave no value: at ss_cold_bcs tramp=1e-05 vin=0.1 |
-| model_snr | at least 50 dB | 61.11 dB | ss_cold | model, from block runs on the extracted chain | met |
-| model_sndr_stretch | at least 38 dB | 50.5 dB | ss_cold | model, from block runs on the extracted chain | met (stretch, gates nothing) |
+| model_snr | at least 50 dB | 61.06 dB | ss_cold | model, from block runs on the extracted chain | met |
+| model_sndr_stretch | at least 38 dB | 49.42 dB | ss_cold | model, from block runs on the extracted chain | met (stretch, gates nothing) |
 | logic_bench | at most 0 failures | 0 failures | tt | RTL | met |
 | logic_reset | at most 0 outputs | 0 outputs | tt | RTL and its gate netlist in the kit's cells | met |
 | flow_setup_slack | at least 0 ns | 798 ns | slow corner, sg13g2_stdcell_slow_1p08V_125C.lib, maximum RC | routed counter | met |
@@ -59,9 +59,9 @@ All four analog blocks are drawn, and every row of the channel runs on their mer
 | flow_route_violations | at most 0 violations | 0 violations | tt | routed counter | met |
 | core_linearity | at most 1 % of span | 0.2187 % of span | ss_cold_bcs | extracted chain | met |
 
-The kit's model stopped three of signoff's rows on the drawn chain with "Timestep too small": the ss_cold channel at 61.5 us of its 0.1 V window, the power deck at 17.5 us, and two of core_startup's 20 runs, at ss_cold_bcs with the 10 us ramp. These rows are pending with 'tool:' reasons (the design note on the kit-model stops on the drawn chain), and `make channel-check` met each of them with the step-limited PSP build on the same netlists: 32, 80 and 128 counts at ss_cold, 0 counts from the line, every start-up run settled within 2.05 us, and 14.82 uW at tt. signoff's own agreement run at ss_cold now goes through, since the channel fixture starts the open chain near its running state (the design note on the open mode's operating point).
+The kit's model stopped four of signoff's rows on the drawn chain with "Timestep too small": the tt channel at 133.0 us of its 0.25 V window, the ss_cold channel at 260.2 us of its 0.1 V window, the power deck at 17.5 us, and two of core_startup's 20 runs, at ss_cold_bcs with the 10 us ramp. These rows are pending with 'tool:' reasons (the design note on the kit-model stops on the drawn chain), and `make channel-check` met each of them with the step-limited PSP build on the same netlists: 0.5 count from the line at tt, 0 counts at ss_cold, every start-up run settled within 2.05 us, and 14.82 uW at tt. The channel decks shunt every node with 1 Tohm, so that the open mode's operating point converges at ss_cold with the loop mode's resized copies (the design note on the open mode's operating point).
 
-The model's SNR on SD was 62.01 dB at tt, 61.11 dB at ss_cold and 61.43 dB at ff_hot. Its control-current noise is taken from the ring sinks' gate line NB, with the flicker shape S(f) = S_w + K / f fitted to the .noise densities at 4 Hz and 1 kHz (an estimate with the ring held, see the design note on the control-current noise estimate). With white noise of the same in-band power the model gave 63.39 dB at tt in the CI rehearsal at commit 730b638. The plain 256-clock count gave 44.3 to 46.1 dB, so a system that needs the modulator's SNR must decimate SD with a sinc-squared filter.
+The model's SNR on SD was 62.02 dB at tt, 61.06 dB at ss_cold and 61.10 dB at ff_hot (the same rehearsal; its block runs now cap their time step at 10 ns, see the design note on the op-amp pair fault's stop). Its control-current noise is taken from the ring sinks' gate line NB, with the flicker shape S(f) = S_w + K / f fitted to the .noise densities at 4 Hz and 1 kHz (an estimate with the ring held, see the design note on the control-current noise estimate). With white noise of the same in-band power the model gave 63.39 dB at tt in the CI rehearsal at commit 730b638. The plain 256-clock count gave 44.3 to 46.1 dB, so a system that needs the modulator's SNR must decimate SD with a sinc-squared filter.
 
 The supply sets the gain. At tt the frequency at 0.25 V moves by -108 %/V of supply against -83 %/V from 1/VDD (osc_sweep of the same rehearsal). At tt, supply noise of 1.24 mV rms in the 1 kHz band alone limits the SNR to 50 dB, and 0.31 mV rms equals the modulator's own noise and takes 3 dB off its SNR, so you must keep the supply's noise in the band well below these figures.
 
@@ -143,7 +143,7 @@ In each of these windows SD equalled the FM edges in both the settling and the c
 
 `make loop-to-open` at tt and 0.25 V ran a loop-mode window, then an RST_N pulse at 330 us with MODE falling. The open-mode window that followed counted 79 with LOOPED low, as the open-mode window from rest did in the run beside it.
 
-In the open mode the new blocks still cost simulation time, because ngspice evaluates every device at every time point. The open-mode window at tt and 0.25 V took 1057.4 CPU-s with them against 638.9 CPU-s at commit 38c4999, run side by side with `make channel` (1.65 times), and the counts were both 79. The whole CI rehearsal took 526.3 CPU-minutes and 83.5 minutes at commit 1271b6b, against 363.1 CPU-minutes and 61.1 minutes at commit 38c4999, run one after the other on the machine of the cost table.
+In the open mode the new blocks still cost simulation time, because ngspice evaluates every device at every time point. The open-mode window at tt and 0.25 V took 1057.4 CPU-s with them against 638.9 CPU-s at commit 38c4999, run side by side with `make channel` (1.65 times), and the counts were both 79. The whole CI rehearsal took 353.3 CPU-minutes and 53.0 minutes at commit a603751, against 259.8 CPU-minutes and 41.9 minutes at commit 4542cbf, run one after the other on the AMD EPYC machine of the cost table (136.0%), over the quarter that the loop mode's corners were to add, because the kit's model stops the new ss_cold loop window and now the tt channel run, whose stand-ins run again with the step-limited build (the cost table, section Loop mode over corners).
 
 ## Layout
 
