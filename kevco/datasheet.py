@@ -318,10 +318,10 @@ def loop_drifts(loop_run):
         corner, vdd = log.parent.name.rsplit("_vdd_", 1)
         if "_sample_" in corner:
             continue
-        match = re.search(rf"^gain_drift_signed_ppm_per_k = ({posts.NUMBER})\s*$", log.read_text(errors="replace"), re.M)
-        if not match:
+        drift = spice.values(log).get("gain_drift_signed_ppm_per_k")
+        if drift is None:
             raise DatasheetError(f"{log} gives no gain_drift_signed_ppm_per_k")
-        found[corner, float(vdd)] = float(match[1])
+        found[corner, float(vdd)] = drift
     if not found:
         raise DatasheetError(f"{loop_run} holds no balance run; run signoff on kevco_loop.toml first")
     return found

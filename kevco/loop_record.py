@@ -28,8 +28,8 @@ SETTLE_BAND = 0.05
 SMOOTHING = 10e-6
 PERIOD = 1e-6
 
-# The ripple's pattern repeats within two clocks near the balance of 0.4 V, so four clocks
-# cancel it and barely smooth a loop of 30 kHz
+# Four clocks cancel SD's pattern of alternate ones and barely smooth a loop of 30 kHz, but not
+# the slow beat of that pattern against one half, which the wander beside the overshoot shows
 OVERSHOOT_CLOCKS = 4
 WANDER_SPAN = 100e-6
 STEP_WAVES = ["clk", "sd", "fm", "lfs", "run"]
@@ -79,9 +79,12 @@ def step_figures(waves, vdd, step_at=STEP_AT):
         inside = (time >= start) & (time <= stop)
         return float(np.trapezoid(lfs[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
+    def averaged(centres, width):
+        return np.array([mean(centre - width / 2, centre + width / 2) for centre in centres])
+
     def smoothed(width):
         centres = edges[(edges > step_at) & (edges < time[-1] - width)]
-        return centres, np.array([mean(centre - width / 2, centre + width / 2) for centre in centres])
+        return centres, averaged(centres, width)
 
     before, after = mean(step_at - 50e-6, step_at), mean(time[-1] - 50e-6, time[-1])
     if after == before:
@@ -100,8 +103,7 @@ def step_figures(waves, vdd, step_at=STEP_AT):
         inside = edges[(edges > start + width / 2) & (edges < stop - width / 2)]
         if len(inside) == 0:
             raise loop.LoopError(f"no clock edge lies between {start * 1e6:g} and {stop * 1e6:g} us")
-        found = [abs(mean(centre - width / 2, centre + width / 2) - level) for centre in inside]
-        return float(max(found) / abs(after - before) * 100)
+        return float(np.max(np.abs(averaged(inside, width) - level)) / abs(after - before) * 100)
 
     return {"lfs_before_v": before, "lfs_after_v": after, "settle_us": settle * 1e6, "overshoot_pct": max(peak, 0.0) * 100,
             "wander_before_pct": wander(step_at - WANDER_SPAN, step_at, before),
