@@ -61,6 +61,13 @@ The loop mode's corners were to raise CI's CPU time by at most a quarter, and th
 
 On 2 cores of this machine the run after would need at least 353.3 / 2 = 177 minutes, over CI's limit of 120, as the run before (130 minutes) already did.
 
+The bound stays missed, and ``signoff/pending`` lists it as loop_corners_ci_cost. The two new counted windows cost what the plan expected. The overrun is the stand-ins for the two runs that the kit's model stops, the three tt channel windows (29.4 CPU-min in the run after) and the ss_cold loop window (23.9 CPU-min), less what signoff's own stopped runs no longer cost. The plan's budget holds only where the kit's model finishes these runs, and no option of ngspice removes its NaN (the design note on the flip-flop NaN). These levers were measured on the same machine and came to nothing:
+
+- The 1 Tohm shunt costs no CPU time. The first 40 us of the tt window at 0.25 V, cut from the rehearsal's own run and run with the step-limited build, took 59.3 CPU-s with the shunt and 61.5 CPU-s without it, over the same 9,406 and 9,409 time points.
+- Running eight ngspice jobs at once, as CI does, costs each about 5% more than running one alone. The tt osc_sweep run of kevco_core.toml, cut from the rehearsal, took 91.6 CPU-s alone and 93.7 to 99.8 CPU-s as one of eight copies started together.
+
+A later rehearsal of commit ed0f1a7, whose CI runs are those of a603751, took 50.0 minutes and 333.6 CPU-minutes (19,939.3 s user, 78.3 s system) from 06:50, with nothing else running, and ended with exit code 0. That is 5.6% under the run of a603751 for the same work, and 128.4% of the run of 4542cbf from 01:20, so the figures of one machine move by about a twentieth between runs of the same work.
+
 
 Loop mode
 ---------
