@@ -66,7 +66,7 @@ The bound stays missed, and ``signoff/pending`` lists it as loop_corners_ci_cost
 - The 1 Tohm shunt costs no CPU time. The first 40 us of the tt window at 0.25 V, cut from the rehearsal's own run and run with the step-limited build, took 59.3 CPU-s with the shunt and 61.5 CPU-s without it, over the same 9,406 and 9,409 time points.
 - Running eight ngspice jobs at once, as CI does, costs each about 5% more than running one alone. The tt osc_sweep run of kevco_core.toml, cut from the rehearsal, took 91.6 CPU-s alone and 93.7 to 99.8 CPU-s as one of eight copies started together.
 
-A later rehearsal of commit ed0f1a7, whose CI runs are those of a603751, took 50.0 minutes and 333.6 CPU-minutes (19,939.3 s user, 78.3 s system) from 06:50, with nothing else running, and ended with exit code 0. That is 5.6% under the run of a603751 for the same work, and 128.4% of the run of 4542cbf from 01:20, so the figures of one machine move by about a twentieth between runs of the same work.
+A later rehearsal of commit ed0f1a7, whose CI runs are those of a603751, took 50.0 minutes and 333.6 CPU-minutes (19,939.3 s user, 78.3 s system) from 06:50, with nothing else running but file editing, and ended with exit code 0. That is 5.6% under the run of a603751 for the same work, and 128.4% of the run of 4542cbf from 01:20, so the figures of one machine move by about a twentieth between runs of the same work.
 
 
 Loop mode
