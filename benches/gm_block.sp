@@ -16,8 +16,8 @@ Vhigh HIGH 0 {vdd}
 Xloopbuffer LOOP HIGH VDD 0 sg13g2_buf_1
 
 * hold IIN where the core mirror's input sits
-* The source stands for the mirror's diode, about one VSG and a cascode below VDD, and senses
-* the current that kevco_gm sinks from it.
+* The source stands for the mirror's diode, about one VSG below VDD, and senses the current
+* that kevco_gm sinks from it.
 Vmirror IIN 0 {vdd - 0.5}
 
 Xgm LFS IIN 0 LOOP kevco_gm
