@@ -7,6 +7,11 @@ from collections import defaultdict
 from pathlib import Path
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+RESISTOR = "rppd"
+# The kit's rppd adds rzspec / w at each end of a segment, so a chain of N segments holds
+# 2 (N - 1) more ends than one device of the summed length. At the typical sheet resistance each
+# end is worth rzspec / rsh of length.
+END_LENGTH = 35e-6 / 260.0
 UNIT = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)$")
 
@@ -92,7 +97,103 @@ def merge(text):
         written.append(f"{name} {drain} {gate} {source} {bulk} {model} w={total:.6g} l={length} ng={len(members)} "
                        f"ad={area[drain]:.6g} pd={perimeter[drain]:.6g} as={area[source]:.6g} ps={perimeter[source]:.6g} "
                        f"pre_layout=0")
-    return written, fingers, len(groups), dropped
+    written, segments, chains = join_segments(written)
+    return written, fingers, len(groups), dropped, segments, chains
+
+
+def ports(lines):
+    for line in lines:
+        if line.lower().startswith(".subckt"):
+            return set(line.split()[2:])
+    raise MergeError("the netlist holds no .subckt")
+
+
+def join_segments(lines):
+    """lines with each chain of rppd segments joined into one device.
+
+    A strap net joins two segments when it touches the ends of exactly those two, of one width and
+    bulk, and nothing else but wiring capacitors. The joined device's length holds the summed
+    lengths and the ends that the straps removed, and each strap's capacitors move to the nearer
+    end of its chain."""
+    outer = ports(lines)
+    ends, other = defaultdict(list), set()
+    segments = {}
+    for index, line in enumerate(lines):
+        found = device(line)
+        if found is None:
+            words = line.split()
+            if words and words[0][0] in "Cc":
+                continue
+            if words and words[0][0] in "RrLlVvIiEeGgFfHhBbDdQqMm":
+                other.update(words[1:3])
+            continue
+        name, nodes, model, values = found
+        if model != RESISTOR:
+            other.update(nodes)
+            continue
+        if len(nodes) != 3:
+            raise MergeError(f"{name} has {len(nodes)} terminals, not 3")
+        segments[index] = found
+        ends[nodes[0]].append(index)
+        ends[nodes[1]].append(index)
+        other.add(nodes[2])
+
+    def strap(net):
+        members = ends[net]
+        if net in outer or net in other or len(members) != 2 or members[0] == members[1]:
+            return False
+        first, second = (segments[member] for member in members)
+        return first[1][2] == second[1][2] and first[3]["w"] == second[3]["w"]
+
+    # Walk each chain from an end that is not a strap
+    seen, chains = set(), []
+    for index, (name, nodes, _, _) in segments.items():
+        outside = [net for net in nodes[:2] if not strap(net)]
+        if index in seen or not outside:
+            continue
+        chain, straps, net, current = [], [], outside[0], index
+        start = net
+        while True:
+            seen.add(current)
+            chain.append(current)
+            a, b = segments[current][1][:2]
+            net = b if a == net else a
+            if not strap(net):
+                break
+            straps.append(net)
+            current = next(member for member in ends[net] if member != current)
+        chains.append((chain, straps, start, net))
+    for index, (name, *_) in segments.items():
+        if index not in seen:
+            raise MergeError(f"{name} lies on a closed loop of rppd segments")
+
+    # Write one device for each chain and move the straps' capacitors
+    moved, joined, count = {}, {}, 0
+    for chain, straps, start, finish in chains:
+        if len(chain) == 1:
+            continue
+        count += 1
+        for position, net in enumerate(straps):
+            moved[net] = start if position < len(straps) / 2 else finish
+        name, nodes, model, values = segments[chain[0]]
+        length = sum(number(segments[member][3]["l"]) for member in chain) + 2 * (len(chain) - 1) * END_LENGTH
+        joined[chain[0]] = f"{name} {start} {finish} {nodes[2]} {model} l={length:.9g} w={values['w']}"
+        for member in chain[1:]:
+            joined[member] = None
+    written = []
+    for index, line in enumerate(lines):
+        if index in joined:
+            if joined[index] is not None:
+                written.append(joined[index])
+            continue
+        words = line.split()
+        if moved and words and words[0][0] in "Cc" and len(words) >= 4:
+            first, second = (moved.get(node, node) for node in words[1:3])
+            if first == second:
+                continue
+            line = " ".join([words[0], first, second, *words[3:]])
+        written.append(line)
+    return written, sum(len(chain) for chain, *_ in chains if len(chain) > 1), count
 
 
 def main(argv=None):
@@ -101,16 +202,18 @@ def main(argv=None):
     parser.add_argument("merged", type=Path)
     args = parser.parse_args(argv)
     try:
-        lines, fingers, devices, dropped = merge(args.extracted.read_text())
+        lines, fingers, devices, dropped, segments, chains = merge(args.extracted.read_text())
     except (MergeError, OSError) as error:
         print(f"merge: {error}", file=sys.stderr)
         return 1
     title = lines[0].lstrip("* ").split(",")[0] if lines and lines[0].startswith("*") else "netlist"
     header = (f"* {title}, generated by kevco.merge from {args.extracted.name}: {fingers} MOS fingers merged into "
-              f"{devices} devices, {dropped} rail dummies dropped, wiring capacitance unchanged")
+              f"{devices} devices, {dropped} rail dummies dropped, {segments} rppd segments joined into {chains} "
+              "devices, wiring capacitance kept")
     body = lines[1:] if lines and lines[0].startswith("*") else lines
     args.merged.write_text("\n".join([header, *body]) + "\n")
-    print(f"merge: {fingers} MOS fingers into {devices} devices, {dropped} rail dummies dropped, wrote {args.merged}")
+    print(f"merge: {fingers} MOS fingers into {devices} devices, {dropped} rail dummies dropped, "
+          f"{segments} rppd segments into {chains} devices, wrote {args.merged}")
     return 0
 
 

@@ -14,9 +14,9 @@ def devices(lines):
 
 
 def test_fingers_merge_with_areas_on_their_own_nets():
-    lines, fingers, count, dropped = merge.merge(CASE.read_text())
+    lines, fingers, count, dropped, segments, chains = merge.merge(CASE.read_text())
     found = devices(lines)
-    assert (fingers, count, dropped) == (3, 2, 1)
+    assert (fingers, count, dropped, segments, chains) == (3, 2, 1, 0, 0)
     words = found["X1"]
     values = dict(word.split("=") for word in words if "=" in word)
     assert words[1:5] == ["a", "g", "VDD", "VDD"]
@@ -48,4 +48,52 @@ def test_cut_netlist_fails():
 def test_garbled_value_fails():
     text = CASE.read_text().replace("ad=2p", "ad=2q")
     with pytest.raises(merge.MergeError, match="cannot read"):
+        merge.merge(text)
+
+
+SEGMENTS = Path(__file__).parent / "cases" / "merge_segments.spice"
+
+
+def test_segment_chain_joins_with_its_ends_and_wiring_moved():
+    lines, _, _, dropped, segments, chains = merge.merge(SEGMENTS.read_text())
+    found = devices(lines)
+    assert (dropped, segments, chains) == (1, 3, 1)
+    words = found["X1"]
+    assert words[1:5] == ["A", "B", "VSS", "rppd"]
+    values = dict(word.split("=") for word in words if "=" in word)
+
+    # Two straps remove four ends of rzspec / rsh each
+    assert float(values["l"]) == pytest.approx(250e-6 + 4 * 35e-6 / 260.0)
+    assert values["w"] == "0.5u"
+    assert "X2" not in found and "X3" not in found
+
+    # s1 lies nearer A and s2 nearer B
+    assert "Cw0 A VSS 2e-15" in lines and "Cw1 B VSS 3e-15" in lines
+    assert "Cw2 A B 1e-16" in lines and "Cw4 body VSS 5e-15" in lines
+
+    # A capacitor from a strap to the end that it moves to goes
+    assert "Cw3 A B 4e-16" in lines
+    assert not any(line.startswith("Cw5") for line in lines)
+
+
+def test_strap_touched_by_another_device_or_width_stays():
+    lines, *_ = merge.merge(SEGMENTS.read_text())
+    found = devices(lines)
+    assert found["X4"][1:3] == ["B", "t1"] and found["X5"][1:3] == ["t1", "VSS"]
+    assert found["X7"][1:3] == ["G", "A"]
+    assert "X8" not in found
+
+
+def test_chain_of_other_widths_stays_apart():
+    text = SEGMENTS.read_text().replace("X2 s2 s1 VSS rppd l=100u w=0.5u", "X2 s2 s1 VSS rppd l=100u w=1u")
+    lines, _, _, _, segments, chains = merge.merge(text)
+    assert (segments, chains) == (0, 0)
+    assert "Cw0 s1 VSS 2e-15" in lines
+
+
+def test_closed_loop_of_segments_fails():
+    text = SEGMENTS.read_text().replace("X3 s2 B VSS", "X3 s2 s3 VSS").replace(
+        "X4 B t1", "X9 s3 s1 VSS rppd l=1u w=0.5u\nX4 B t1")
+    text = text.replace("X1 A s1 VSS rppd l=100u w=0.5u\n", "")
+    with pytest.raises(merge.MergeError, match="closed loop"):
         merge.merge(text)
