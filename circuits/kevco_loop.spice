@@ -33,8 +33,88 @@ XN2 NX NG VSS VSS sg13_lv_nmos w=6u l=48u ng=1 $ 1:1 copy of XN1
 XN4 SUM NC NX VSS sg13_lv_nmos w=2u l=4u ng=1 $ cascode, matched to XN3
 
 * 0.6 VDD reference
-XRD1 VDD REF VSS rppd w=0.5u l=2300u b=0 $ 1.2 Mohm; with XRD2 0.4 uA at tt
-XRD2 REF LOW VSS rppd w=0.5u l=3450u b=0 $ 1.8 Mohm
+* XRD1 and XRD2 are drawn as 32 and 48 side-by-side segments of 71.875 um, written here as
+* drawn, so that LVS compares like with like.
+XRD1_01 VDD ra1 VSS rppd w=0.5u l=71.875u b=0 $ 1.2 Mohm; with XRD2 0.4 uA at tt
+XRD1_02 ra1 ra2 VSS rppd w=0.5u l=71.875u b=0
+XRD1_03 ra2 ra3 VSS rppd w=0.5u l=71.875u b=0
+XRD1_04 ra3 ra4 VSS rppd w=0.5u l=71.875u b=0
+XRD1_05 ra4 ra5 VSS rppd w=0.5u l=71.875u b=0
+XRD1_06 ra5 ra6 VSS rppd w=0.5u l=71.875u b=0
+XRD1_07 ra6 ra7 VSS rppd w=0.5u l=71.875u b=0
+XRD1_08 ra7 ra8 VSS rppd w=0.5u l=71.875u b=0
+XRD1_09 ra8 ra9 VSS rppd w=0.5u l=71.875u b=0
+XRD1_10 ra9 ra10 VSS rppd w=0.5u l=71.875u b=0
+XRD1_11 ra10 ra11 VSS rppd w=0.5u l=71.875u b=0
+XRD1_12 ra11 ra12 VSS rppd w=0.5u l=71.875u b=0
+XRD1_13 ra12 ra13 VSS rppd w=0.5u l=71.875u b=0
+XRD1_14 ra13 ra14 VSS rppd w=0.5u l=71.875u b=0
+XRD1_15 ra14 ra15 VSS rppd w=0.5u l=71.875u b=0
+XRD1_16 ra15 ra16 VSS rppd w=0.5u l=71.875u b=0
+XRD1_17 ra16 ra17 VSS rppd w=0.5u l=71.875u b=0
+XRD1_18 ra17 ra18 VSS rppd w=0.5u l=71.875u b=0
+XRD1_19 ra18 ra19 VSS rppd w=0.5u l=71.875u b=0
+XRD1_20 ra19 ra20 VSS rppd w=0.5u l=71.875u b=0
+XRD1_21 ra20 ra21 VSS rppd w=0.5u l=71.875u b=0
+XRD1_22 ra21 ra22 VSS rppd w=0.5u l=71.875u b=0
+XRD1_23 ra22 ra23 VSS rppd w=0.5u l=71.875u b=0
+XRD1_24 ra23 ra24 VSS rppd w=0.5u l=71.875u b=0
+XRD1_25 ra24 ra25 VSS rppd w=0.5u l=71.875u b=0
+XRD1_26 ra25 ra26 VSS rppd w=0.5u l=71.875u b=0
+XRD1_27 ra26 ra27 VSS rppd w=0.5u l=71.875u b=0
+XRD1_28 ra27 ra28 VSS rppd w=0.5u l=71.875u b=0
+XRD1_29 ra28 ra29 VSS rppd w=0.5u l=71.875u b=0
+XRD1_30 ra29 ra30 VSS rppd w=0.5u l=71.875u b=0
+XRD1_31 ra30 ra31 VSS rppd w=0.5u l=71.875u b=0
+XRD1_32 ra31 REF VSS rppd w=0.5u l=71.875u b=0
+XRD2_01 REF rb1 VSS rppd w=0.5u l=71.875u b=0 $ 1.8 Mohm
+XRD2_02 rb1 rb2 VSS rppd w=0.5u l=71.875u b=0
+XRD2_03 rb2 rb3 VSS rppd w=0.5u l=71.875u b=0
+XRD2_04 rb3 rb4 VSS rppd w=0.5u l=71.875u b=0
+XRD2_05 rb4 rb5 VSS rppd w=0.5u l=71.875u b=0
+XRD2_06 rb5 rb6 VSS rppd w=0.5u l=71.875u b=0
+XRD2_07 rb6 rb7 VSS rppd w=0.5u l=71.875u b=0
+XRD2_08 rb7 rb8 VSS rppd w=0.5u l=71.875u b=0
+XRD2_09 rb8 rb9 VSS rppd w=0.5u l=71.875u b=0
+XRD2_10 rb9 rb10 VSS rppd w=0.5u l=71.875u b=0
+XRD2_11 rb10 rb11 VSS rppd w=0.5u l=71.875u b=0
+XRD2_12 rb11 rb12 VSS rppd w=0.5u l=71.875u b=0
+XRD2_13 rb12 rb13 VSS rppd w=0.5u l=71.875u b=0
+XRD2_14 rb13 rb14 VSS rppd w=0.5u l=71.875u b=0
+XRD2_15 rb14 rb15 VSS rppd w=0.5u l=71.875u b=0
+XRD2_16 rb15 rb16 VSS rppd w=0.5u l=71.875u b=0
+XRD2_17 rb16 rb17 VSS rppd w=0.5u l=71.875u b=0
+XRD2_18 rb17 rb18 VSS rppd w=0.5u l=71.875u b=0
+XRD2_19 rb18 rb19 VSS rppd w=0.5u l=71.875u b=0
+XRD2_20 rb19 rb20 VSS rppd w=0.5u l=71.875u b=0
+XRD2_21 rb20 rb21 VSS rppd w=0.5u l=71.875u b=0
+XRD2_22 rb21 rb22 VSS rppd w=0.5u l=71.875u b=0
+XRD2_23 rb22 rb23 VSS rppd w=0.5u l=71.875u b=0
+XRD2_24 rb23 rb24 VSS rppd w=0.5u l=71.875u b=0
+XRD2_25 rb24 rb25 VSS rppd w=0.5u l=71.875u b=0
+XRD2_26 rb25 rb26 VSS rppd w=0.5u l=71.875u b=0
+XRD2_27 rb26 rb27 VSS rppd w=0.5u l=71.875u b=0
+XRD2_28 rb27 rb28 VSS rppd w=0.5u l=71.875u b=0
+XRD2_29 rb28 rb29 VSS rppd w=0.5u l=71.875u b=0
+XRD2_30 rb29 rb30 VSS rppd w=0.5u l=71.875u b=0
+XRD2_31 rb30 rb31 VSS rppd w=0.5u l=71.875u b=0
+XRD2_32 rb31 rb32 VSS rppd w=0.5u l=71.875u b=0
+XRD2_33 rb32 rb33 VSS rppd w=0.5u l=71.875u b=0
+XRD2_34 rb33 rb34 VSS rppd w=0.5u l=71.875u b=0
+XRD2_35 rb34 rb35 VSS rppd w=0.5u l=71.875u b=0
+XRD2_36 rb35 rb36 VSS rppd w=0.5u l=71.875u b=0
+XRD2_37 rb36 rb37 VSS rppd w=0.5u l=71.875u b=0
+XRD2_38 rb37 rb38 VSS rppd w=0.5u l=71.875u b=0
+XRD2_39 rb38 rb39 VSS rppd w=0.5u l=71.875u b=0
+XRD2_40 rb39 rb40 VSS rppd w=0.5u l=71.875u b=0
+XRD2_41 rb40 rb41 VSS rppd w=0.5u l=71.875u b=0
+XRD2_42 rb41 rb42 VSS rppd w=0.5u l=71.875u b=0
+XRD2_43 rb42 rb43 VSS rppd w=0.5u l=71.875u b=0
+XRD2_44 rb43 rb44 VSS rppd w=0.5u l=71.875u b=0
+XRD2_45 rb44 rb45 VSS rppd w=0.5u l=71.875u b=0
+XRD2_46 rb45 rb46 VSS rppd w=0.5u l=71.875u b=0
+XRD2_47 rb46 rb47 VSS rppd w=0.5u l=71.875u b=0
+XRD2_48 rb47 LOW VSS rppd w=0.5u l=71.875u b=0
 XLS LOW LOOP VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ switch, no bias point; under 1 mV for the divider and the tail, narrow for its off current
 
 * Integrator op-amp
@@ -58,11 +138,34 @@ XA10 D3 D3 VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ gm/ID 23 at 0.05 uA; 4 um lon
 XA6 LF D3 VSS VSS sg13_lv_nmos w=10u l=4u ng=2 $ gm/ID 21; 20 times XA10 in W and 35 times in current from its larger VDS, 1.65 uA at rest at tt
 
 * Integrating capacitor and reset
-XC1 SUM LF cap_cmim w=78u l=78u $ 9.1 pF puts the loop's unity-gain frequency at 10 kHz or more at ff_hot_wcs and 0.1 V, where K_ring and G_m are least; bottom plate on LF, so that its substrate capacitance does not load SUM
+* C1 is drawn as two halves of 78 um by 39 um, because the kit's deck allows at most 5625 um2
+* of MIM in one device (MIM.g).
+XC1A SUM LF cap_cmim w=78u l=39u $ 9.1 pF in both halves puts the loop's unity-gain frequency at 10 kHz or more at ff_hot_wcs and 0.1 V, where K_ring and G_m are least; bottom plate on LF, so that its substrate capacitance does not load SUM
+XC1B SUM LF cap_cmim w=78u l=39u $ second half of C1
 XSH LF RUN SUM VDD sg13_lv_pmos w=1u l=0.13u $ switch, no bias point; shorts C1 while RUN is low
 XPD LF LOOPN VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ switch, no bias point; holds LF at VSS in the open mode
 
 * Smoothing pole
-XRS LF LFS VSS rppd w=0.5u l=1420u b=0 $ 720 kohm at tt
+* XRS is drawn as 20 side-by-side segments of 71 um.
+XRS_01 LF rs1 VSS rppd w=0.5u l=71u b=0 $ 720 kohm at tt
+XRS_02 rs1 rs2 VSS rppd w=0.5u l=71u b=0
+XRS_03 rs2 rs3 VSS rppd w=0.5u l=71u b=0
+XRS_04 rs3 rs4 VSS rppd w=0.5u l=71u b=0
+XRS_05 rs4 rs5 VSS rppd w=0.5u l=71u b=0
+XRS_06 rs5 rs6 VSS rppd w=0.5u l=71u b=0
+XRS_07 rs6 rs7 VSS rppd w=0.5u l=71u b=0
+XRS_08 rs7 rs8 VSS rppd w=0.5u l=71u b=0
+XRS_09 rs8 rs9 VSS rppd w=0.5u l=71u b=0
+XRS_10 rs9 rs10 VSS rppd w=0.5u l=71u b=0
+XRS_11 rs10 rs11 VSS rppd w=0.5u l=71u b=0
+XRS_12 rs11 rs12 VSS rppd w=0.5u l=71u b=0
+XRS_13 rs12 rs13 VSS rppd w=0.5u l=71u b=0
+XRS_14 rs13 rs14 VSS rppd w=0.5u l=71u b=0
+XRS_15 rs14 rs15 VSS rppd w=0.5u l=71u b=0
+XRS_16 rs15 rs16 VSS rppd w=0.5u l=71u b=0
+XRS_17 rs16 rs17 VSS rppd w=0.5u l=71u b=0
+XRS_18 rs17 rs18 VSS rppd w=0.5u l=71u b=0
+XRS_19 rs18 rs19 VSS rppd w=0.5u l=71u b=0
+XRS_20 rs19 LFS VSS rppd w=0.5u l=71u b=0
 XCS LFS VSS cap_cmim w=26u l=26u $ 1.02 pF, 201 kHz with XRS at tt
 .ends kevco_loop

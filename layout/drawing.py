@@ -238,6 +238,51 @@ def narrow_mos(x, y, w, l):
     return {"drain": x, "source": right, "bar_y": bar_y, "gate_x1": gate_x1}
 
 
+
+# Draw a cap_cmim of width by height, as cmim draws a square one
+def cmim_rect(x, y, width, height):
+    rect("MIM", x, y, x + width, y + height)
+    margin = RULE["Mim_c"]
+    rect("Metal5", x - margin, y - margin, x + width + margin, y + height + margin)
+    inset = 0.47
+    rect("TopMetal1", x + inset, y + inset, x + width - inset, y + height - inset)
+    pitch = 2 * TOPVIA + 0.42
+    starts = []
+    for size, origin in ((width, x), (height, y)):
+        count = int((size - 2 * (inset + TOPVIA) - TOPVIA) / pitch) + 1
+        starts.append([origin + size / 2 + (index - (count - 1) / 2) * pitch for index in range(count)])
+    for cx in starts[0]:
+        for cy in starts[1]:
+            rect("Vmim", cx - TOPVIA / 2, cy - TOPVIA / 2, cx + TOPVIA / 2, cy + TOPVIA / 2)
+
+
+# Draw a short nMOS narrower than a contacted Activ, with square heads centred on y and a gate pad below them
+def dogbone(x, y, w, l):
+    head = CONT + 2 * RULE["Cnt_c"]
+    gate_x0 = x + head + RULE["Gat_d"]
+    gate_x1 = gate_x0 + l
+    right = gate_x1 + RULE["Gat_d"]
+    columns = []
+    for left in (x, right):
+        centre = left + head / 2
+        columns.append(centre)
+        rect("Activ", left, y - head / 2, left + head, y + head / 2)
+        rect("Cont", centre - CONT / 2, y - CONT / 2, centre + CONT / 2, y + CONT / 2)
+        rect("Metal1", centre - COLUMN / 2, y - 0.2, centre + COLUMN / 2, y + 0.2)
+    rect("Activ", x, y - w / 2, right + head, y + w / 2)
+
+    # Widen the gate into a contacted pad below the heads
+    middle = (gate_x0 + gate_x1) / 2
+    near = y - head / 2 - BAR_GAP
+    far = near - BAR
+    rect("GatPoly", gate_x0, near, gate_x1, y + w / 2 + RULE["Gat_c"])
+    rect("GatPoly", middle - 0.23, far, middle + 0.23, near)
+    bar_y = (near + far) / 2
+    rect("Cont", middle - CONT / 2, bar_y - CONT / 2, middle + CONT / 2, bar_y + CONT / 2)
+    rect("Metal1", middle - 0.21, bar_y - 0.13, middle + 0.21, bar_y + 0.13)
+    return {"columns": columns, "bar": (middle - 0.21, middle + 0.21, bar_y), "x": (x, right + head),
+            "top": y + head / 2, "bottom": y - head / 2}
+
 # Write the cell to its own GDS and print its size
 def write(path):
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
