@@ -34,9 +34,8 @@ CAP_Y = 49.6
 SMALL_CAP = 26.0
 
 
+# Metal3 tracks in one channel, each reached by Metal2 stubs that run straight across it
 class Channel:
-    """Metal3 tracks in one channel, each reached by Metal2 stubs that run straight across it."""
-
     def __init__(self):
         self.stubs = []
         self.reach = {net: [] for net in ORDER}
@@ -261,7 +260,7 @@ def draw_n_rows():
     join_bars(cascode3, cascode4)
     x = last["x"][1] + GAP
 
-    # Draw the rest of the row, each as (w, l, fingers, column nets, gate, gate place), moving a device on
+    # Draw the rest of the row, each as (name, w, l, fingers, column nets, gate, gate place), moving a device on
     # where one of its stubs would meet a stub of the pair above
     row = [("XB2", 0.5, 4, 1, ["VSS", "NP"], "NP", "centre"),
            ("XB3", 0.5, 4, 1, ["VSS", "PC"], "NP", "centre"),
