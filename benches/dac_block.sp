@@ -52,8 +52,8 @@ Bvdd VDDSET 0 v={vdd}
 
 .control
 set num_threads=1
-save i(vsum) i(vdac) i(vcopy) i(vdivider) v(sd) v(vddset) v(xdac.reference) v(xdac.source) v(xdac.cascode) v(xdac.steer)
-+ v(xdac.dump) v(xdac.diode) v(xdac.gate) v(xdac.amp_supply) v(xdac.diode_source)
+save i(vsum) i(vdac) i(vcopy) i(vdivider) v(sd) v(vddset) v(xdac.reference) v(xdac.source) v(xdac.xsteer.cascode) v(xdac.xsteer.steer)
++ v(xdac.xsteer.dump) v(xdac.diode) v(xdac.gate) v(xdac.amp_supply) v(xdac.xsteer.diode_source)
 
 * loop mode with the bit pattern
 echo "dac_block: loop mode"
@@ -118,16 +118,16 @@ print bits charge
 * loop-mode power and bias points
 meas tran iloop avg i(vdac) from=2u to=26u
 meas tran idivider avg i(vdivider) from=2u to=26u
-meas tran steer_one find v(xdac.steer) at=10.5u
-meas tran steer_zero find v(xdac.steer) at=17.5u
-meas tran dump_one find v(xdac.dump) at=10.9u
-meas tran dump_zero find v(xdac.dump) at=17.5u
-meas tran cascode_v find v(xdac.cascode) at=17.5u
+meas tran steer_one find v(xdac.xsteer.steer) at=10.5u
+meas tran steer_zero find v(xdac.xsteer.steer) at=17.5u
+meas tran dump_one find v(xdac.xsteer.dump) at=10.9u
+meas tran dump_zero find v(xdac.xsteer.dump) at=17.5u
+meas tran cascode_v find v(xdac.xsteer.cascode) at=17.5u
 meas tran diode_v find v(xdac.diode) at=17.5u
 meas tran source_v find v(xdac.source) at=17.5u
 meas tran reference_v find v(xdac.reference) at=17.5u
 meas tran header_v find v(xdac.amp_supply) at=17.5u
-meas tran diode_source_v find v(xdac.diode_source) at=17.5u
+meas tran diode_source_v find v(xdac.xsteer.diode_source) at=17.5u
 
 if ones gt 3 and count_after_zero gt 1 and count_after_one gt 1
   let id = total / ones / 1e-6
@@ -173,7 +173,7 @@ let off_current_na = ioff * 1e9
 let off_sum_na = isumoff * 1e9
 echo "off_current_na = $&off_current_na"
 echo "off_sum_na = $&off_sum_na"
-meas tran cascode_off find v(xdac.cascode) at=26u
+meas tran cascode_off find v(xdac.xsteer.cascode) at=26u
 meas tran diode_off find v(xdac.diode) at=26u
 meas tran gate_off find v(xdac.gate) at=26u
 meas tran amp_off find v(xdac.amp_supply) at=26u

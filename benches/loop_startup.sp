@@ -18,7 +18,7 @@ rforce forced xdut.loopb {force}
 * The fixture's nodesets start the open chain near its running state in both operating
 * points. Without them the kit's model gave a NaN in the bias block at ss_cold.
 
-.save v(xdut.runb) v(xdut.loopb) @n.xdut.xdac.xm3.nsg13_lv_pmos[ids] @n.xdut.xloop.xn4.nsg13_lv_nmos[ids]
+.save v(xdut.runb) v(xdut.loopb) @n.xdut.xdac.xsteer.xm3.nsg13_lv_pmos[ids] @n.xdut.xloop.xn4.nsg13_lv_nmos[ids]
 
 * The ring runs in the open mode from 17.5 us until RST_N falls at 29 us, with MODE rising
 * beside it. RUN rises again on the 66th clock edge after RST_N returns at 30 us, at 95.5
@@ -28,7 +28,7 @@ alterparam force=1
 reset
 op
 * Keep the references as text, because the transient's plot does not see the .op's vectors
-let id_op = abs(@n.xdut.xdac.xm3.nsg13_lv_pmos[ids])
+let id_op = abs(@n.xdut.xdac.xsteer.xm3.nsg13_lv_pmos[ids])
 let copy_op = abs(@n.xdut.xloop.xn4.nsg13_lv_nmos[ids])
 set id_ref = "$&id_op"
 set copy_ref = "$&copy_op"
@@ -42,7 +42,7 @@ if run_at gt 109u
   echo "loop_startup: RUN never rose, no figure"
   quit
 end
-let id_run = abs(@n.xdut.xdac.xm3.nsg13_lv_pmos[ids][last])
+let id_run = abs(@n.xdut.xdac.xsteer.xm3.nsg13_lv_pmos[ids][last])
 let copy_run = abs(@n.xdut.xloop.xn4.nsg13_lv_nmos[ids][last])
 echo "loop_startup run_at $&run_at id_ref $id_ref id_run $&id_run copy_ref $copy_ref copy_run $&copy_run"
 .endc

@@ -2,54 +2,14 @@
 
 .include kevco_opamp.spice
 .include kevco_vi.spice
+.include kevco_steer.spice
 
 .subckt kevco_dac VDD VSS SD SUM LOOP NBIAS
 
-* Mode and bit complements
-XIL1 loop_n LOOP VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum inverter; static input
-XIL2 loop_n LOOP VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum inverter; static input
-XIS1 sd_n SD VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum inverter; drives only the gate of XS1
-XIS2 sd_n SD VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum inverter; drives only the gate of XS1
+* Divider, copy and steering
+Xsteer VDD VSS SD SUM LOOP NBIAS amp_supply reference diode kevco_steer
 
-* Reference divider, 3/16 of VDD
-* Two long segments hold the ratio to about 1e-4, since each end adds only 70 ohm against the
-* 200 kohm that each sixteenth carries.
-XHD divider_top loop_n VDD VDD sg13_lv_pmos w=4u l=0.25u $ opens the divider in the open mode; on, it leaves the tap 0.02% low
-XRT divider_top reference VSS rppd w=0.5u l=5057u b=0 $ thirteen sixteenths, 2.6 Mohm; 3.2 Mohm in all keeps the divider at 0.45 uW at tt
-XRB reference VSS VSS rppd w=0.5u l=1167u b=0 $ three sixteenths, 0.6 Mohm
-
-* Op-amp and V-I converter
-* The op-amp, the copy and the cascode bias run from a header. With its NBIAS pin at VSS the op-amp
-* would still draw about 20 nA at tt, four copies of its NBIAS copy's leakage by the gm/ID table. The
-* copy's gates rest near VSS in the open mode, where gate tunneling drew 16 nA into each of XM1 and
-* XM3 at ff_hot while their sources sat at VDD.
-XHA amp_supply loop_n VDD VDD sg13_lv_pmos w=4u l=0.25u $ header for 4.6 uA at tt, 4.4 mV on; l = 0.25 um leaks a quarter of the minimum length at ff_hot
+* Op-amp and V-I converter, run from the header's output
 Xamp amp_supply VSS reference source gate NBIAS kevco_opamp
 Xvi gate source diode VSS kevco_vi
-
-* Input diode, low-voltage cascode
-XM1 diode_source diode amp_supply VDD sg13_lv_pmos w=18u l=6u ng=3 $ gm/ID 16.0 at 1.14 uA; W/L 3 keeps VSG at 0.47 V at ss_cold, and 108 um2 holds the ratio's sigma to 0.48%
-XM2 diode cascode diode_source VDD sg13_lv_pmos w=12u l=2u ng=2 $ gm/ID 20; cascode as in the core mirror
-
-* Cascoded copy
-XM3 copy_source diode amp_supply VDD sg13_lv_pmos w=18u l=6u ng=3 $ gm/ID 16; 1:1 copy of XM1
-XM4 steer cascode copy_source VDD sg13_lv_pmos w=12u l=2u ng=2 $ gm/ID 20; 1:1 copy of XM2, keeps the copy flat as the steered node moves
-
-* Cascode bias
-* XMC takes its gate from NBIAS, which the bias reference starts on its own, so the cascode gate is
-* pulled down while the follower carries no current yet. In the open mode XMS cuts the leg and XMU
-* ties the cascode gate to VDD, so that SUM cannot feed the header's side through XM4 and XM3.
-XMP cascode cascode amp_supply VDD sg13_lv_pmos w=0.25u l=8u ng=1 $ strong inversion at 0.1 uA; leaves 0.14 V across XM1 and XM3 at ss_cold, 0.17 V at tt
-XMC cascode NBIAS cascode_leg VSS sg13_lv_nmos w=5u l=8u ng=1 $ a quarter of the NBIAS diode of kevco_bias, 0.1 uA at tt
-XMS cascode_leg LOOP VSS VSS sg13_lv_nmos w=1u l=0.13u $ cuts the leg in the open mode; drop under 0.1 mV
-XMU cascode LOOP VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ open-mode pull-up; its leakage in the loop mode is under 1 nA
-
-* Steering
-XS1 SUM sd_n steer VDD sg13_lv_pmos w=1u l=0.13u $ on while SD is high; minimum length for little channel charge, triode at 0.6 VDD at ss_cold
-XS2 dump SD steer VDD sg13_lv_pmos w=1u l=0.13u $ on while SD is low; matched to XS1
-
-* Dump clamp
-* A narrow long diode in strong inversion stays between 0.67 and 0.77 V over the five corners, so the
-* steered node steps by at most 0.12 V between SUM and the dump.
-XMD dump dump VSS VSS sg13_lv_nmos w=0.2u l=8u $ strong inversion, gm/ID about 5; leaves XM4 0.2 V of VSD at ss_cold
 .ends kevco_dac

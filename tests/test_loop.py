@@ -273,8 +273,8 @@ def test_faulted_copy_holds_the_patch_and_the_product_does_not(monkeypatch, tmp_
     check.simulate_fault(check.fault_jobs([(name, patch, row)])[0])
     copy = seen["deck"].parent.parent
     assert seen["deck"].name == "loop_window.sp" and copy.is_relative_to(tmp_path)
-    assert "XS1 SUM SD steer" in (copy / "circuits/kevco_dac.spice").read_text()
-    assert "XS1 SUM sd_n steer" in (check.ROOT / "circuits/kevco_dac.spice").read_text()
+    assert "XS1 SUM SD steer" in (copy / "circuits/kevco_steer.spice").read_text()
+    assert "XS1 SUM sd_n steer" in (check.ROOT / "circuits/kevco_steer.spice").read_text()
     assert seen["args"][:2] == ("tt", tmp_path / "fault_dac_steering_swapped_tt") and seen["kwargs"]["cells"] == check.spice.DRAWN
 
 
