@@ -9,11 +9,25 @@ XIS1 sd_n SD VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum inverter; drives onl
 XIS2 sd_n SD VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum inverter; drives only the gate of XS1
 
 * Reference divider, 3/16 of VDD
-* Two long segments hold the ratio to about 1e-4, since each end adds only 70 ohm against the
-* 200 kohm that each sixteenth carries.
+* Sixteen equal segments of 389 um, thirteen above the tap and three below, as they are drawn. Each
+* end's 70 ohm then scales with its segment, so the ends do not move the ratio.
 XHD divider_top loop_n VDD VDD sg13_lv_pmos w=4u l=0.25u $ opens the divider in the open mode; on, it leaves the tap 0.02% low
-XRT divider_top REFERENCE VSS rppd w=0.5u l=5057u b=0 $ thirteen sixteenths, 2.6 Mohm; 3.2 Mohm in all keeps the divider at 0.45 uW at tt
-XRB REFERENCE VSS VSS rppd w=0.5u l=1167u b=0 $ three sixteenths, 0.6 Mohm
+XRU1 divider_top upper1 VSS rppd w=0.5u l=389u b=0 $ thirteen sixteenths above the tap, 2.6 Mohm; 3.2 Mohm in all keeps the divider at 0.45 uW at tt
+XRU2 upper1 upper2 VSS rppd w=0.5u l=389u b=0
+XRU3 upper2 upper3 VSS rppd w=0.5u l=389u b=0
+XRU4 upper3 upper4 VSS rppd w=0.5u l=389u b=0
+XRU5 upper4 upper5 VSS rppd w=0.5u l=389u b=0
+XRU6 upper5 upper6 VSS rppd w=0.5u l=389u b=0
+XRU7 upper6 upper7 VSS rppd w=0.5u l=389u b=0
+XRU8 upper7 upper8 VSS rppd w=0.5u l=389u b=0
+XRU9 upper8 upper9 VSS rppd w=0.5u l=389u b=0
+XRU10 upper9 upper10 VSS rppd w=0.5u l=389u b=0
+XRU11 upper10 upper11 VSS rppd w=0.5u l=389u b=0
+XRU12 upper11 upper12 VSS rppd w=0.5u l=389u b=0
+XRU13 upper12 REFERENCE VSS rppd w=0.5u l=389u b=0
+XRL1 REFERENCE lower1 VSS rppd w=0.5u l=389u b=0 $ three sixteenths below the tap, 0.6 Mohm
+XRL2 lower1 lower2 VSS rppd w=0.5u l=389u b=0
+XRL3 lower2 VSS VSS rppd w=0.5u l=389u b=0
 
 * Header
 * The op-amp, the copy and the cascode bias run from a header. With its NBIAS pin at VSS the op-amp
