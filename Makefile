@@ -11,7 +11,7 @@ LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL := rtl/kevco_decimator.sv
 COSIM := build/cosim/kevco_decimator.so
 CELLS := build/netlist/kevco_decimator.spice
-BLOCKS := kevco_bias kevco_opamp kevco_vi kevco_osc_core
+BLOCKS := kevco_bias kevco_opamp kevco_vi kevco_osc_core kevco_steer
 GDS := $(BLOCKS:%=build/layout/%.gds)
 EXTRACTED := $(BLOCKS:%=build/extracted/%.spice)
 MERGED := $(BLOCKS:%=build/extracted/%_merged.spice)
@@ -92,6 +92,7 @@ config_kevco_bias := signoff/kevco_bias.toml
 config_kevco_opamp := signoff/kevco_opamp.toml
 config_kevco_vi := signoff/kevco_vi.toml
 config_kevco_osc_core := signoff/kevco_core.toml
+config_kevco_steer := signoff/kevco_steer.toml
 schematic_kevco_osc_core := circuits/kevco_mirror.spice circuits/kevco_ring.spice circuits/kevco_restorer.spice
 
 # A layout fault rebuilds only its GDS, because the extraction stops on a mismatch.

@@ -238,6 +238,33 @@ def narrow_mos(x, y, w, l):
     return {"drain": x, "source": right, "bar_y": bar_y, "gate_x1": gate_x1}
 
 
+# Draw a minimum-length MOS narrower than a contacted Activ, with square heads and its gate contacted on a pad above
+# the channel; the pad's Metal1 reaches 0.2 um to each side
+def short_mos(kind, x, y, w, l):
+    head = CONT + 2 * RULE["Cnt_c"]
+    gate_x0 = x + head / 2 + RULE["Gat_d"]
+    gate_x1 = gate_x0 + l
+    right = gate_x1 + RULE["Gat_d"] + head / 2
+    for centre in (x, right):
+        rect("Activ", centre - head / 2, y - head / 2, centre + head / 2, y + head / 2)
+        rect("Cont", centre - CONT / 2, y - CONT / 2, centre + CONT / 2, y + CONT / 2)
+        rect("Metal1", centre - COLUMN / 2, y - 0.2, centre + COLUMN / 2, y + 0.2)
+    rect("Activ", x, y - w / 2, right, y + w / 2)
+    if kind == "p":
+        rect("pSD", x - head / 2 - RULE["pSD_c"], y - head / 2 - RULE["pSD_i"], right + head / 2 + RULE["pSD_c"],
+             y + head / 2 + RULE["pSD_i"])
+
+    # Widen the gate into a contact pad above the heads
+    gate_x = (gate_x0 + gate_x1) / 2
+    near = y + head / 2 + BAR_GAP
+    rect("GatPoly", gate_x0, y - w / 2 - RULE["Gat_c"], gate_x1, near)
+    rect("GatPoly", gate_x - BAR / 2, near, gate_x + BAR / 2, near + BAR)
+    pad_y = near + BAR / 2
+    rect("Cont", gate_x - CONT / 2, pad_y - CONT / 2, gate_x + CONT / 2, pad_y + CONT / 2)
+    rect("Metal1", gate_x - 0.2, pad_y - 0.13, gate_x + 0.2, pad_y + 0.13)
+    return {"drain": x, "source": right, "gate": (gate_x, pad_y)}
+
+
 # Write the cell to its own GDS and print its size
 def write(path):
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
