@@ -98,6 +98,7 @@ You change the mode with an RST_N pulse, because the counter takes MODE only whi
 |---|---|---|---|
 | Loop filter and mode switch | kevco_loop | VDD VSS DRN IIN SUM LFS RUN LOOP NBIAS | switches the follower's drain from the core to a pMOS diode, sinks I_in / 4 from SUM through a 4:1 cascoded copy and an nMOS mirror, holds SUM at 0.6 VDD with an nMOS-input op-amp and a 9.1 pF C1 from LF to SUM, and smooths LF into LFS with 721 kohm and 1.02 pF |
 | Feedback DAC | kevco_dac | VDD VSS SD SUM LOOP NBIAS | makes I_d = 0.1875 VDD / R with a second kevco_opamp and kevco_vi, and steers its cascoded pMOS copy to SUM while SD is high and to a clamped dump node while it is low |
+| DAC divider, copy and steering | kevco_steer | VDD VSS SD SUM LOOP NBIAS SUPPLY REFERENCE DIODE | kevco_dac's own devices: the 0.1875 VDD divider at REFERENCE, the header that feeds the DAC's op-amp at SUPPLY, the input diode at DIODE with its cascoded 1:1 copy, the steering switches and the dump clamp |
 | Transconductor | kevco_gm | LFS IIN VSS LOOP | an nMOS with 168 kohm of rppd, about 4 uS, that sinks the ring's control current from IIN |
 
 The loop mode's rows are the project's own, in signoff/kevco_loop.toml, not the specification's. The table is from signoff's own run of kevco_loop.toml, with the kit's PSP model, in the CI rehearsal at commit a603751 (the cost table, section Loop mode over corners), which ended SIGNOFF OPEN with loop_count_ss_cold as its only open item. The loop mode's own blocks run from their schematics, and the four drawn blocks from their merged extractions. The balance rows hold SUM at 0.6 VDD with a bench source and read I_d and I_in / 4 at seven inputs at 0 C and at 70 C in one run, so the gain error and the linearity are the worse of the two temperatures and the drift is one run's.
@@ -155,10 +156,23 @@ Every analog block is drawn with gdstk, one script a block in layout/, on the pr
 | kevco_opamp | the input pair as ABBA with end dummies in an n-well of its own at TAIL, apart from the wells at VDD and at PB, the load mirror between two dummies, the 48 um Miller cap_cmim over the devices with its top plate at CZ | signoff/kevco_opamp.toml, opamp_phase_margin |
 | kevco_vi | the eight rppd segments between two dummies, the follower's four fingers between its source strip and the first segment | signoff/kevco_vi.toml, opamp_phase_margin |
 | kevco_osc_core | the mirror as an interdigitated array with dummies, the six triode degeneration devices in a row beside it, the five stages in a row with their cap_cmim above | signoff/kevco_core.toml, core_linearity |
+| kevco_steer | the divider as 16 rppd segments of 389 um, 13 above the tap and 3 below, placed so that both parts have their centroid at the middle slot, with three dummies; XM1 and XM3 as ABABAB with end dummies and the cascodes XM2 and XM4 above them as ABAB; XS1 and XS2 side by side, mirrored about their shared steered node | signoff/kevco_steer.toml, steer_copy_ratio |
+
+kevco_steer holds kevco_dac's own devices, so that the DAC's op-amp and V-I converter run from the same drawn cells as the input's. It is 462.0 um by 34.3 um (15,846 um2), and the divider's 6.2 mm of rppd at 0.5 um sets most of that. The loop mode's rows still run its schematic, because kevco_loop.toml does not name its layout yet. Its row steer_copy_ratio holds the DAC's copy into SUM against the V-I current I_d with SD high within 0.5% at every corner, half of the loop's 1% gain budget. The drawn figures are from `signoff run -j 2 signoff/kevco_steer.toml` at commit 25825d7, which ended SIGNOFF PASS, and the schematic ones from `signoff sim -j 2 signoff/kevco_steer.toml steer_block --schematic` at the five corners at the same commit.
+
+| Corner | Schematic | Drawn |
+|---|---|---|
+| tt | -0.0033% | -0.0029% |
+| ss_cold | -0.0117% | -0.0116% |
+| ff_hot | -0.0029% | -0.0016% |
+| ss_cold_bcs | -0.0131% | -0.0130% |
+| ff_hot_wcs | -0.0032% | -0.0018% |
 
 ![Bias reference](doc/layout_kevco_bias.png) ![Op-amp](doc/layout_kevco_opamp.png) ![V-I converter](doc/layout_kevco_vi.png)
 
 ![Oscillator core](doc/layout_kevco_osc_core.png)
+
+![DAC steering block](doc/layout_kevco_steer.png)
 
 ## Ports
 
@@ -225,6 +239,6 @@ CI runs `.ci/run`, which installs the Debian packages of the plain commands that
 | layout/ | the drawing primitives (drawing.py), one gdstk script for each drawn block, the Magic script of the LEF views and the picture script |
 | patches/ | the step-limiting patch of the kit's PSP source |
 | tables/ | gm/ID tables and their plots, written by `make tables` |
-| signoff/ | kevco.toml for the whole channel, kevco_bias.toml, kevco_opamp.toml, kevco_vi.toml and kevco_core.toml for each drawn block alone, their locked limits, kevco_loop.toml with the loop mode's own limits, and pending |
+| signoff/ | kevco.toml for the whole channel, kevco_bias.toml, kevco_opamp.toml, kevco_vi.toml, kevco_core.toml and kevco_steer.toml for each drawn block alone, their limits (kevco_steer's is the project's own, the others locked), kevco_loop.toml with the loop mode's own limits, and pending |
 | tests/ | pytest, with tests/cases/ and tests/faults/ |
 | doc/ | datasheet and its plots, design review table, design notes, cost table, layout pictures |
