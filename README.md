@@ -208,7 +208,7 @@ make test                         # builds everything, runs pytest
 |---|---|
 | `make build` | builds the co-simulated counter (Verilator), its Yosys-mapped cell netlist, the step-limited PSP model and the drawn blocks |
 | `make osdi` | copies the kit's PSP 103.6 Verilog-A source to build/osdi, adds Newton step limiting from patches/psp103_limit.patch, and compiles it with openvaf-r, for x86-64-v3 where the CPU has AVX2 and FMA and for a generic x86-64 elsewhere |
-| `make layout` | draws kevco_bias, kevco_opamp, kevco_vi and kevco_osc_core with their gdstk scripts in layout/ (build/layout/CELL.gds), extracts each with `signoff extract` against its own configuration, writes its merged netlist build/extracted/CELL_merged.spice with kevco/merge.py, which every configuration and every own run simulates, and writes its LEF view build/lef/CELL.lef with Magic |
+| `make layout` | draws kevco_bias, kevco_opamp, kevco_vi, kevco_osc_core and kevco_steer with their gdstk scripts in layout/ (build/layout/CELL.gds), extracts each with `signoff extract` against its own configuration, writes its merged netlist build/extracted/CELL_merged.spice with kevco/merge.py, which every configuration and every own run simulates, and writes its LEF view build/lef/CELL.lef with Magic |
 | `make layout-png` | redraws doc/layout_CELL.png of each block from its GDS |
 | `make channel-check` | the runs of every 'tool:' row of `signoff/pending` at the corners of its locked row (channel windows, the power deck, the agreement runs and the model's block runs, whose first-window counts must then agree with the channel's within one count, or the start-up runs at every corner with both ramps and both inputs), held to that row's limit, and in every case a window after a 1 us reset pulse at ss_cold and 0.1 V, which must count as the ss_cold window from rest at 0.1 V does. All runs use the step-limited model and the extracted chain. It fails on a 'tool:' row that it has no runs for. |
 | `make sndr FIN=100` | block runs at tt on the extracted chain, then the real-number model with a full-span sine at FIN (under 1 kHz); prints snr_db and sndr_db and writes build/sndr/fin_FIN/sndr_FIN.png |
