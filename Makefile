@@ -112,8 +112,8 @@ build/extracted/%.spice: build/layout/%.gds circuits/%.spice $$(schematic_$$*) $
 
 # Magic's netlist with each device's fingers merged and the rail dummies dropped, which the channel's
 # decks, the loop configurations and the step-limited runs simulate
-build/extracted/%_merged.spice: build/extracted/%.spice kevco/merge.py | $(VENV)/ready
-	$(PYTHON) -m kevco.merge $< $@
+build/extracted/%_merged.spice: build/extracted/%.spice circuits/%.spice kevco/merge.py | $(VENV)/ready
+	$(PYTHON) -m kevco.merge $< $@ --schematic circuits/$*.spice
 
 build/lef/%.lef: build/layout/%.gds layout/lef.tcl
 	mkdir -p build/lef

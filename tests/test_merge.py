@@ -97,3 +97,35 @@ def test_closed_loop_of_segments_fails():
     text = text.replace("X1 A s1 VSS rppd l=100u w=0.5u\n", "")
     with pytest.raises(merge.MergeError, match="closed loop"):
         merge.merge(text)
+
+
+SCHEMATIC = """* cell
+.subckt cell VDD VSS A B G
+XM1 a g VDD VDD sg13_lv_pmos w=12u l=2u ng=2 $ pair
+XM2 B g a VDD sg13_lv_pmos w=6u l=1u ng=1 $ other length
+XM3 b2 g a VDD sg13_lv_pmos w=6u l=1u ng=1 $ same size and gate as XM2, another drain
+.ends cell
+"""
+
+
+def test_merged_devices_take_the_names_of_the_schematic_devices_with_their_nets():
+    lines, *_ = merge.merge(CASE.read_text())
+    named, count = merge.rename(lines, merge.schematic_devices(SCHEMATIC, "cell"))
+    found = devices(named)
+    assert count == 2
+    assert found["XM1"][1:5] == ["a", "g", "VDD", "VDD"]
+    assert found["XM2"][1:5] == ["B", "g", "a", "VDD"]
+    assert "X1" not in found and "X3" not in found
+
+
+def test_schematic_of_another_cell_names_nothing():
+    lines, *_ = merge.merge(CASE.read_text())
+    named, count = merge.rename(lines, merge.schematic_devices(SCHEMATIC, "other"))
+    assert count == 0 and named == lines
+
+
+def test_two_schematic_devices_of_one_signature_name_neither():
+    twin = SCHEMATIC.replace("XM3 b2 g a VDD", "XM3 B g a VDD")
+    lines, *_ = merge.merge(CASE.read_text())
+    named, count = merge.rename(lines, merge.schematic_devices(twin, "cell"))
+    assert count == 1 and "X3" in devices(named)
