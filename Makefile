@@ -110,7 +110,7 @@ build/extracted/%.spice: build/layout/%.gds circuits/%.spice $$(schematic_$$*) $
 	    || $(call failed,signoff extract with Magic and Netgen,build/extracted/$*.log)
 	test -s $@
 
-# Magic's netlist with each device's fingers merged and the rail dummies dropped, which the channel's
+# Magic's netlist with fingers merged, rail dummies dropped, rppd chains joined and devices named, which the channel's
 # decks, the loop configurations and the step-limited runs simulate
 build/extracted/%_merged.spice: build/extracted/%.spice circuits/%.spice kevco/merge.py | $(VENV)/ready
 	$(PYTHON) -m kevco.merge $< $@ --schematic circuits/$*.spice

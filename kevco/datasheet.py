@@ -23,7 +23,8 @@ LOOP_RECORDED = (("counts", "make loop-counts"), ("step", "make loop-step"), ("f
                  ("to_open", "make loop-to-open"))
 DOC = ROOT / "doc"
 # Each drawn block with its own configuration, which is named after the block but for the core
-DRAWN = tuple((block, "kevco_core" if block == "kevco_osc_core" else block) for block in spice.BLOCKS)
+CONFIGS = {"kevco_osc_core": "kevco_core", "kevco_loop": "kevco_filter"}
+DRAWN = tuple((block, CONFIGS.get(block, block)) for block in spice.BLOCKS)
 STARTUP_FROM_US = 190
 LONG_WINDOW = ROOT / "build/channel/tt_0.25_window1"
 LONG_SETTING, LONG_INPUT, LONG_CORNER = 1, 0.25, "tt"

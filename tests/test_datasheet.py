@@ -94,9 +94,11 @@ def write_reports(folder, verdict="PASS"):
 def test_layout_table_gives_each_drawn_block(tmp_path):
     write_reports(tmp_path)
     table = datasheet.layout_table(tmp_path)
+    rows = 0
     for cell, config in datasheet.DRAWN:
         assert f"| {cell} | signoff/{config}.toml |" in table
-    assert table.count("SIGNOFF PASS") == len(datasheet.DRAWN)
+        rows += len(tomllib.loads((datasheet.ROOT / f"signoff/{config}.limits.toml").read_text())["spec"])
+    assert table.count("SIGNOFF PASS") == rows > len(datasheet.DRAWN)
 
 
 def test_layout_table_refuses_a_missing_report(tmp_path):
