@@ -112,8 +112,12 @@ build/extracted/%.spice: build/layout/%.gds circuits/%.spice $$(schematic_$$*) $
 
 # Magic's netlist with fingers merged, rail dummies dropped, rppd chains joined and devices named, which the channel's
 # decks, the loop configurations and the step-limited runs simulate
+# The loop mode's blocks draw their long rppd strings as up to 80 segments, so their chains are
+# joined. The open chain's four blocks keep the netlists that their rows were signed off on,
+# because any change of them moves where the kit's model stops.
+JOINED := kevco_loop kevco_steer kevco_gm
 build/extracted/%_merged.spice: build/extracted/%.spice circuits/%.spice kevco/merge.py | $(VENV)/ready
-	$(PYTHON) -m kevco.merge $< $@ --schematic circuits/$*.spice
+	$(PYTHON) -m kevco.merge $< $@ --schematic circuits/$*.spice $(if $(filter $*,$(JOINED)),--join)
 
 build/lef/%.lef: build/layout/%.gds layout/lef.tcl
 	mkdir -p build/lef

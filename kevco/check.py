@@ -41,8 +41,10 @@ STARTUP_CPU_MINUTES = 10
 LOOP_WINDOW_CPU_MINUTES = 180
 LOOP_STARTUP_CPU_MINUTES = 60
 
-# A planted fault is applied to a copy of these folders, whose decks then run
-FAULT_FOLDERS = ("circuits", "benches")
+# A planted fault is applied to a copy of these folders, whose decks then run. A fault that
+# redraws a block is extracted in the copy, with the project's venv.
+FAULT_FOLDERS = ("circuits", "benches", "layout", "kevco", "signoff")
+FAULT_FILES = ("Makefile", "requirements.txt")
 
 # A window holds about 15 whole FM periods at 0.1 V
 WINDOW_PERIODS = 12
@@ -125,11 +127,31 @@ def simulate_fault(job):
     shutil.rmtree(tree, ignore_errors=True)
     for part in FAULT_FOLDERS:
         shutil.copytree(ROOT / part, tree / part)
+    for part in FAULT_FILES:
+        shutil.copy2(ROOT / part, tree / part)
     applied = subprocess.run(["patch", "-p1", "-d", str(tree), "-i", str(patch)], capture_output=True, text=True)
     if applied.returncode:
         raise spice.SpiceError(f"{label}: the patch did not apply: {(applied.stdout + applied.stderr).strip()}")
+    cells = [redrawn(tree, block, label) if (tree / f"layout/{block}.py").read_bytes() != (ROOT / f"layout/{block}.py").read_bytes()
+             else drawn for block, drawn in zip(spice.BLOCKS, spice.DRAWN)]
     deck = tree / LOOP_WINDOW.relative_to(ROOT)
-    return spice.run(deck, corner, folder, "limited", {}, [], LOOP_WINDOW_CPU_MINUTES * 60, cells=spice.DRAWN)
+    return spice.run(deck, corner, folder, "limited", {}, [], LOOP_WINDOW_CPU_MINUTES * 60, cells=cells)
+
+
+def redrawn(tree, block, label):
+    """The merged extraction of a block that the fault redraws, made in the faulted copy."""
+    venv = tree / "build/venv"
+    venv.parent.mkdir(parents=True, exist_ok=True)
+    if not venv.exists():
+        venv.symlink_to(ROOT / "build/venv")
+    target = f"build/extracted/{block}_merged.spice"
+    print(f"channel-check: {label} redraws {block}, so make {target} runs in the copy", flush=True)
+
+    # The copied requirements are newer than the venv's mark, which make must not rebuild
+    made = subprocess.run(["make", "-C", str(tree), "-o", "build/venv/ready", target], capture_output=True, text=True)
+    if made.returncode or not (tree / target).is_file():
+        raise spice.SpiceError(f"{label}: make {target} failed in the copy: {(made.stdout + made.stderr).strip()[-600:]}")
+    return tree / target
 
 
 def fault_caught(name, row, corner):

@@ -83,8 +83,9 @@ def rename(lines, schematic):
     return written, count
 
 
-def merge(text):
-    """Magic's netlist with each MOS device's fingers merged into one, and rail dummies dropped.
+def merge(text, join=True):
+    """Magic's netlist with each MOS device's fingers merged into one, rail dummies dropped and, with
+    join, each chain of rppd segments joined.
 
     Fingers share gate, bulk, model, length and width, and join the same two nets. The merged
     device keeps its width per finger times the count as w, the count as ng, and the summed
@@ -141,7 +142,9 @@ def merge(text):
         written.append(f"{name} {drain} {gate} {source} {bulk} {model} w={total:.6g} l={length} ng={len(members)} "
                        f"ad={area[drain]:.6g} pd={perimeter[drain]:.6g} as={area[source]:.6g} ps={perimeter[source]:.6g} "
                        f"pre_layout=0")
-    written, segments, chains = join_segments(written)
+    segments = chains = 0
+    if join:
+        written, segments, chains = join_segments(written)
     return written, fingers, len(groups), dropped, segments, chains
 
 
@@ -252,9 +255,10 @@ def main(argv=None):
     parser.add_argument("extracted", type=Path, help="Magic's netlist, from signoff extract")
     parser.add_argument("merged", type=Path)
     parser.add_argument("--schematic", type=Path, help="the block's schematic, whose device names the merged devices take")
+    parser.add_argument("--join", action="store_true", help="join each chain of rppd segments into one device")
     args = parser.parse_args(argv)
     try:
-        lines, fingers, devices, dropped, segments, chains = merge(args.extracted.read_text())
+        lines, fingers, devices, dropped, segments, chains = merge(args.extracted.read_text(), args.join)
         named = 0
         if args.schematic:
             lines, named = rename(lines, schematic_devices(args.schematic.read_text(), ports_cell(lines)))

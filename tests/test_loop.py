@@ -269,13 +269,19 @@ def test_faulted_copy_holds_the_patch_and_the_product_does_not(monkeypatch, tmp_
     seen = {}
     monkeypatch.setattr(check, "OUT", tmp_path)
     monkeypatch.setattr(check.spice, "run", lambda deck, *args, **kwargs: seen.update(deck=deck, args=args, kwargs=kwargs))
+    monkeypatch.setattr(check, "redrawn", lambda tree, block, label: tree / f"build/extracted/{block}_merged.spice")
     name, patch, row = check.tool_faults(pending_with(tmp_path, FAULT_ROW))[0]
     check.simulate_fault(check.fault_jobs([(name, patch, row)])[0])
     copy = seen["deck"].parent.parent
     assert seen["deck"].name == "loop_window.sp" and copy.is_relative_to(tmp_path)
-    assert "XS1 SUM SD steer" in (copy / "circuits/kevco_steer.spice").read_text()
+    assert "XS1 dump sd_n steer" in (copy / "circuits/kevco_steer.spice").read_text()
     assert "XS1 SUM sd_n steer" in (check.ROOT / "circuits/kevco_steer.spice").read_text()
-    assert seen["args"][:2] == ("tt", tmp_path / "fault_dac_steering_swapped_tt") and seen["kwargs"]["cells"] == check.spice.DRAWN
+    assert seen["args"][:2] == ("tt", tmp_path / "fault_dac_steering_swapped_tt")
+
+    # The redrawn block runs from the copy's extraction, every other one from the product's
+    cells = dict(zip(check.spice.BLOCKS, seen["kwargs"]["cells"]))
+    assert cells["kevco_steer"] == copy / "build/extracted/kevco_steer_merged.spice"
+    assert all(cells[block] == drawn for block, drawn in zip(check.spice.BLOCKS, check.spice.DRAWN) if block != "kevco_steer")
 
 
 def test_fault_that_gives_no_figure_is_caught_and_one_that_counts_right_is_not(monkeypatch, tmp_path):
