@@ -67,9 +67,9 @@ def locked_rows():
 
 def source(row, netlist):
     if row.startswith("loop_opamp"):
-        return "the loop block's schematic, with the drawn bias block's extraction"
+        return "the loop block's extraction, with the drawn bias block's"
     if row.startswith("loop_"):
-        return "extracted chain, with the loop mode's blocks and the kit's standard cells from their schematics"
+        return "extracted chain of all seven blocks, with the kit's standard cells from their SPICE netlists"
     if row.startswith("model_agreement"):
         return "model against the whole channel on transistors, extracted chain"
     if row in MODEL_ROWS:
@@ -737,7 +737,7 @@ In the loop mode (MODE high) the ring no longer sets the gain. A 1-bit current D
 
 The counter takes MODE while RUN is low, so you change the mode with an RST_N pulse. In the loop mode RUN rises on the 66th clock edge after RST_N, which gives the loop's op-amps 64 clocks to start while the ring is held. The first window holds the loop's settling, so VALID pulses from the second window on, and LOOPED is high with every count of the loop mode.
 
-The loop mode's rows are the project's own (signoff/kevco_loop.toml), not the specification's. They run at every corner, both supply ends and both temperature ends, and over ten mismatch samples, and the table is from {loop_label}. Its layout and its model are not built yet, and `signoff/pending` lists both. The loop mode's own blocks run from their schematics.
+The loop mode's rows are the project's own (signoff/kevco_loop.toml), not the specification's. They run at every corner, both supply ends and both temperature ends, and over ten mismatch samples, and the table is from {loop_label}. Every row runs on the merged extraction of all seven drawn blocks. The loop mode's model is not built yet, and `signoff/pending` lists it.
 
 {loop_results}
 

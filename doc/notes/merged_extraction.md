@@ -28,3 +28,15 @@ The mismatch samples change too. The kit draws one threshold and one mobility of
 Magic writes the body of every rppd segment as a net of its own, which no device and no port touches, with about 14 fF to the substrate for a 1 um by 96 um segment and an Rfloat of 1e15 ohm to ground. The kit's rppd model already holds the body's capacitance to its bulk terminal, half at each end: an AC run of one such segment with both ends at AC ground gave 6.79 fF from one end, so the segment holds about 13.6 fF in the model. The body nets therefore count that capacitance twice, on nets that load nothing else, and kevco/merge.py keeps them as Magic writes them.
 
 A merged netlist without them was tried while the stops of the drawn chain were chased (the design note on those stops), and kept out. The ten bodies of kevco_vi hold 158 of the 170 fF that Magic finds in the block, so signoff refused that netlist as an extraction, in kevco_vi.toml and in kevco.toml alike, because it held under half of Magic's capacitance. Dropping them also removed none of the stops for a reason that could be named (the design note on those stops).
+
+## Chains of rppd segments in the loop mode's blocks
+
+kevco_loop draws its 0.6 VDD divider as 32 and 48 segments of 71.9 um and Rs as 20 segments of 71 um, kevco_steer its DAC divider as 16 segments of 389 um and kevco_gm its degeneration as six of 109 um, so that each string fits beside the devices. Each segment is one r3_cmc device of the kit's rppd with a thermal node of its own. The first 40 us of the tt channel window at 0.25 V, cut from a CI rehearsal's run and run with the step-limited build, took 67.3 CPU-s with kevco_loop's 101 segments against 59.3 CPU-s with its four long resistors, 13.5% more, on the same 9,394 against 9,406 time points. Every channel deck would have paid that.
+
+kevco/merge.py therefore joins, with `--join`, each chain of segments of one width and bulk whose strap nets touch the ends of exactly two segments and nothing but wiring capacitors. The joined device has the summed length plus the length of the two segment ends that each strap removes (rzspec / rsh, 0.135 um at the typical 260 ohm a square), so it has the chain's resistance at the typical sheet resistance. Each strap's capacitors move to the nearer end of its chain, and a capacitor that then joins a net to itself is dropped. The Makefile joins only kevco_loop, kevco_steer and kevco_gm. The open chain's four blocks keep the netlists that their rows were signed off on, because any change of those netlists moves where the kit's model stops.
+
+An .op of a 32-segment chain of 0.5 um by 71.875 um against the joined device of 2308.35 um, at res_typ, res_wcs and res_bcs and at 0 C and 70 C, gave currents that differ by -0.041% to +0.062%, because the ends follow the corner and the temperature apart from the sheet. Both halves of each divider are made of segments of one length, so the error is the same fraction in both and the divider's ratio holds. Rs sets only the smoothing pole, which moves by as much.
+
+## Device names
+
+signoff's extraction keeps the schematic's net names, and kevco/merge.py, with `--schematic`, names each merged MOS device as the one device of the block's schematic that has its model, width, length, gate, bulk and pair of drain and source nets. Where two schematic devices share all of these, neither name is used. The names change no number of the simulation, since ngspice orders devices and nodes as the netlist lists them, and the open chain's four merged netlists differ from those of commit ed0f1a7 only in the names and the title line. With the names, the loop mode's start-up deck reads the currents of the DAC's copy XM3 and of the sink mirror's XN4 on the extraction as on the schematic.
