@@ -426,11 +426,12 @@ STARTUP_RUNS = [f"startup {corner} {tramp} s {vin} V" for corner in CORNERS for 
 
 def test_plan_of_the_project_pending_list():
     assert [row["name"] for row in check.tool_rows(check.PENDING)] == [
-        "channel_midscale_tt", "channel_midscale_ss_cold", "supply_power", "core_startup", "loop_count_ss_cold"]
-    assert labels(check.PENDING) == ["loop window ss_cold 0.4 V", "power tt", "reset pulse ss_cold 0.1 V",
-                                     "channel tt 0.4 V", "channel tt 0.25 V", "channel tt 0.1 V", *SS_COLD_RUNS,
+        "channel_midscale_ss_cold", "supply_power", "core_startup", "model_agreement_ss_cold", "loop_count_tt",
+        "loop_power_tt"]
+    assert labels(check.PENDING) == ["loop window tt 0.4 V", "power tt", "reset pulse ss_cold 0.1 V", *SS_COLD_RUNS,
+                                     "agreement ss_cold 0.175 V", "agreement ss_cold 0.325 V", "model block runs ss_cold",
                                      *STARTUP_RUNS]
-    assert check.tool_faults(check.PENDING) == []
+    assert [name for name, _, _ in check.tool_faults(check.PENDING)] == ["dac_steering_swapped"]
 
 
 def test_startup_row_runs_every_corner_ramp_and_input_on_the_drawn_chain(monkeypatch, tmp_path):

@@ -208,7 +208,7 @@ make test                         # builds everything, runs pytest
 |---|---|
 | `make build` | builds the co-simulated counter (Verilator), its Yosys-mapped cell netlist, the step-limited PSP model and the drawn blocks |
 | `make osdi` | copies the kit's PSP 103.6 Verilog-A source to build/osdi, adds Newton step limiting from patches/psp103_limit.patch, and compiles it with openvaf-r, for x86-64-v3 where the CPU has AVX2 and FMA and for a generic x86-64 elsewhere |
-| `make layout` | draws kevco_bias, kevco_opamp, kevco_vi, kevco_osc_core and kevco_steer with their gdstk scripts in layout/ (build/layout/CELL.gds), extracts each with `signoff extract` against its own configuration, writes its merged netlist build/extracted/CELL_merged.spice with kevco/merge.py, which every configuration and every own run simulates, and writes its LEF view build/lef/CELL.lef with Magic |
+| `make layout` | draws kevco_bias, kevco_opamp, kevco_vi, kevco_osc_core, kevco_loop, kevco_steer and kevco_gm with their gdstk scripts in layout/ (build/layout/CELL.gds), extracts each with `signoff extract` against its own configuration, writes its merged netlist build/extracted/CELL_merged.spice with kevco/merge.py, which every configuration and every own run simulates, and writes its LEF view build/lef/CELL.lef with Magic |
 | `make layout-png` | redraws doc/layout_CELL.png of each block from its GDS |
 | `make channel-check` | the runs of every 'tool:' row of `signoff/pending` at the corners of its locked row (channel windows, the power deck, the agreement runs and the model's block runs, whose first-window counts must then agree with the channel's within one count, or the start-up runs at every corner with both ramps and both inputs), held to that row's limit, and in every case a window after a 1 us reset pulse at ss_cold and 0.1 V, which must count as the ss_cold window from rest at 0.1 V does. All runs use the step-limited model and the extracted chain. It fails on a 'tool:' row that it has no runs for. |
 | `make sndr FIN=100` | block runs at tt on the extracted chain, then the real-number model with a full-span sine at FIN (under 1 kHz); prints snr_db and sndr_db and writes build/sndr/fin_FIN/sndr_FIN.png |
@@ -239,6 +239,6 @@ CI runs `.ci/run`, which installs the Debian packages of the plain commands that
 | layout/ | the drawing primitives (drawing.py), one gdstk script for each drawn block, the Magic script of the LEF views and the picture script |
 | patches/ | the step-limiting patch of the kit's PSP source |
 | tables/ | gm/ID tables and their plots, written by `make tables` |
-| signoff/ | kevco.toml for the whole channel, kevco_bias.toml, kevco_opamp.toml, kevco_vi.toml, kevco_core.toml and kevco_steer.toml for each drawn block alone, their limits (kevco_steer's is the project's own, the others locked), kevco_loop.toml with the loop mode's own limits, and pending |
+| signoff/ | kevco.toml for the whole channel, kevco_bias.toml, kevco_opamp.toml, kevco_vi.toml, kevco_core.toml, kevco_filter.toml (kevco_loop), kevco_steer.toml and kevco_gm.toml for each drawn block alone, their limits (those of the loop mode's three blocks are the project's own, the others locked), kevco_loop.toml with the loop mode's own limits, and pending |
 | tests/ | pytest, with tests/cases/ and tests/faults/ |
 | doc/ | datasheet and its plots, design review table, design notes, cost table, layout pictures |
