@@ -110,3 +110,22 @@ The loop mode's copies grew for matching, C1 shrank to 9.1 pF, and the channel f
 | loop_window, ss_cold | stopped at 160.5 us, in the settling window |
 
 Before the shunt, on the resized copies, the ss_cold loop window had stopped at 410.5 us and the ss_cold channel run had lost its operating point at 0.25 V. channel_midscale_tt and loop_count_ss_cold therefore join the pending list with 'tool:' reasons, and `make channel-check` runs the three tt windows and the ss_cold loop window with the step-limited build.
+
+## With the loop mode's blocks drawn
+
+kevco_loop, kevco_steer and kevco_gm were drawn, and every channel deck of kevco.toml and kevco_loop.toml now holds the merged extraction of all seven drawn blocks, with the loop mode's rppd chains joined (the design note on the merged extraction). The open chain's four merged netlists are those of commit ed0f1a7 but for the names of their devices. `signoff sim signoff/kevco.toml channel power agreement -j 4` and `signoff sim signoff/kevco_loop.toml loop_window loop_startup loop_balance loop_opamp_ac loop_dynamics -j 4`, both at commit ec94f41 with the venv's python3 first on PATH for the command benches, gave these results with the kit's model.
+
+| Run | Result |
+|---|---|
+| channel, tt | went through, 32, 79 and 127 counts, 0.5 count from the line, where it had stopped at 133.0 us of the 0.25 V window |
+| channel, ss_cold | counted its 0.1 V window and stopped at 64.5 us of the 0.25 V window |
+| channel, ff_hot | went through, 0 counts from the line |
+| power, tt | stopped at 17.5 us ("trouble with node clk"), as before |
+| agreement, tt and ff_hot | went through, 0.0321% and 0.0404% of span |
+| agreement, ss_cold | stopped at 44.5 us of the 0.1 V input, where it had gone through |
+| loop_window, tt | stopped at 215.0 us, in the settling window, where it had gone through |
+| loop_window, ss_cold | went through, 127 counts against 126.42, where it had stopped at 160.5 us |
+| loop_window, ff_hot | went through, 104 counts against 103.43 |
+| loop_startup, ss_cold and ff_hot | went through |
+
+channel_midscale_tt and loop_count_ss_cold therefore leave the pending list, and model_agreement_ss_cold, loop_count_tt and loop_power_tt join it with 'tool:' reasons. The planted steering fault fails loop_count_tt, so while signoff's clean tt window stops, signoff cannot count it as caught, and its row stands in the list too. `make channel-check` now runs the tt loop window, the agreement inputs between the ss_cold windows with the model's block runs at ss_cold, and the faulted tt window, for which it applies the patch to a copy and draws and extracts the patched kevco_steer there.
