@@ -89,6 +89,8 @@ def source(row, netlist):
 
 
 def bound(spec):
+    if "max" in spec and "min" in spec:
+        return f"from {spec['min']:g} to {spec['max']:g}"
     if "max" in spec:
         return f"at most {spec['max']:g}"
     return f"at least {spec['min']:g}"
@@ -799,7 +801,7 @@ The plot is the startup_core run at tt with the 10 us ramp and 0.4 V, in {label}
 
 ## Layout
 
-Every analog block is drawn with gdstk, one script a block in layout/, and signed off alone in its own configuration: zero DRC errors in the kit's deck, an LVS match, a LEF view that Magic writes from the GDS, and the block's own row at all five corners. The chain's rows above run on the merged extraction of all four blocks. The figures of this table come from {blocks_label}.
+Every analog block is drawn with gdstk, one script a block in layout/, and checked alone in its own configuration: zero DRC errors in the kit's deck, an LVS match, a LEF view that Magic writes from the GDS, and the block's own row at all five corners. A block whose verdict is SIGNOFF OPEN misses its own row, and `signoff/pending` gives the reason. The chain's rows above run on the merged extraction of all seven blocks. The figures of this table come from {blocks_label}.
 
 {layout_table}
 
@@ -812,6 +814,12 @@ The pictures are drawn by `make layout-png` from the GDS that `make layout` writ
 ![V-I converter](layout_kevco_vi.png)
 
 ![Oscillator core](layout_kevco_osc_core.png)
+
+![Loop filter and mode switch](layout_kevco_loop.png)
+
+![DAC steering block](layout_kevco_steer.png)
+
+![Transconductor](layout_kevco_gm.png)
 
 ## Comparison
 

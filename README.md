@@ -31,17 +31,17 @@ To first order the frequency follows VIN / (R C VDD), but it falls faster with s
 
 ## Results
 
-All four analog blocks are drawn, and every row of the channel runs on their merged extraction. The table is from the CI rehearsal of 2026-12-22 at commit a603751: `.ci/run` on a clean clone with an empty HOME and TERM unset, on the AMD EPYC machine of the cost table, section Loop mode over corners. It ran `signoff run` on every configuration in signoff/ and `make channel-check` beside them, and it ended with exit code 0. kevco.toml and kevco_loop.toml ended SIGNOFF OPEN, with every open item on `signoff/pending`, and kevco_bias.toml, kevco_opamp.toml, kevco_vi.toml and kevco_core.toml ended SIGNOFF PASS, each block with DRC, LVS and its LEF view passed and its own row met at all five corners. The oscillator rows, core_startup and core_linearity ran at all five corners, and the other rows at tt, ss_cold and ff_hot. doc/datasheet.md has the same table with plots, written by `make datasheet` from that rehearsal. The kit's standard cells (the flip-flops, the XOR, the buffers and the mapped counter) have no layout of their own and run from the kit's SPICE netlists. Every row runs at WINDOW = 0, the 256-clock window, with MODE low.
+All seven analog blocks are drawn, and every row of the channel and of the loop mode runs on their merged extraction. The table is from the CI rehearsal of 2026-12-22 at commit 763fd32: `.ci/run` on a clean clone with an empty HOME and TERM unset, on the AMD EPYC machine of the cost table, section Loop mode's blocks drawn. It ran `signoff run` on every configuration in signoff/ and `make channel-check` beside them, and it ended with exit code 0. kevco.toml and kevco_loop.toml ended SIGNOFF OPEN, with every open item on `signoff/pending`. kevco_bias.toml, kevco_opamp.toml, kevco_vi.toml, kevco_core.toml, kevco_filter.toml and kevco_steer.toml ended SIGNOFF PASS, each block with DRC, LVS and its LEF view passed and its own row met at all five corners, and kevco_gm.toml ended SIGNOFF OPEN, because its gm_low misses at ff_hot_wcs (section Layout). The oscillator rows, core_startup and core_linearity ran at all five corners, and the other rows at tt, ss_cold and ff_hot. doc/datasheet.md has the same table with plots, written by `make datasheet` from that rehearsal. The kit's standard cells (the flip-flops, the XOR, the buffers and the mapped counter) have no layout of their own and run from the kit's SPICE netlists. Every row runs at WINDOW = 0, the 256-clock window, with MODE low.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
-| channel_midscale_tt | at most 3 counts | 0.5 counts | tt | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at tt |
+| channel_midscale_tt | at most 3 counts | 0.5 counts | tt | extracted chain, the kit's standard cells from their SPICE netlists | met |
 | channel_midscale_ss_cold | at most 3 counts | 0 counts | ss_cold | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at ss_cold |
 | channel_midscale_ff_hot | at most 3 counts | 0 counts | ff_hot | extracted chain, the kit's standard cells from their SPICE netlists | met |
-| supply_power | at most 40 uW | 14.82 uW | tt | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at tt |
-| model_agreement_tt | at most 1 % of span | 0.0338 % of span | tt | model against the whole channel on transistors, extracted chain | met |
-| model_agreement_ss_cold | at most 1 % of span | 0.0456 % of span | ss_cold | model against the whole channel on transistors, extracted chain | met |
-| model_agreement_ff_hot | at most 1 % of span | 0.0469 % of span | ff_hot | model against the whole channel on transistors, extracted chain | met |
+| supply_power | at most 40 uW | 14.84 uW | tt | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at tt |
+| model_agreement_tt | at most 1 % of span | 0.0321 % of span | tt | model against the whole channel on transistors, extracted chain | met |
+| model_agreement_ss_cold | at most 1 % of span | 0.0426 % of span | ss_cold | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at ss_cold |
+| model_agreement_ff_hot | at most 1 % of span | 0.0404 % of span | ff_hot | model against the whole channel on transistors, extracted chain | met |
 | osc_linearity | at most 1 % of span | 0.2541 % of span | ff_hot temp=70.0 vdd=1.08 | extracted chain, the kit's standard cells from their SPICE netlists | met |
 | osc_linearity_mismatch | at most 1 % of span | 0.0884 % of span | tt sample 9 | extracted chain, the kit's standard cells from their SPICE netlists | met |
 | osc_linearity_stretch | at most 0.5 % of span | 0.2541 % of span | ff_hot temp=70.0 vdd=1.08 | extracted chain, the kit's standard cells from their SPICE netlists | met (stretch, gates nothing) |
@@ -59,7 +59,7 @@ All four analog blocks are drawn, and every row of the channel runs on their mer
 | flow_route_violations | at most 0 violations | 0 violations | tt | routed counter | met |
 | core_linearity | at most 1 % of span | 0.2187 % of span | ss_cold_bcs | extracted chain | met |
 
-The kit's model stopped four of signoff's rows on the drawn chain with "Timestep too small": the tt channel at 133.0 us of its 0.25 V window, the ss_cold channel at 260.2 us of its 0.1 V window, the power deck at 17.5 us, and two of core_startup's 20 runs, at ss_cold_bcs with the 10 us ramp. These rows are pending with 'tool:' reasons (the design note on the kit-model stops on the drawn chain), and `make channel-check` met each of them with the step-limited PSP build on the same netlists: 0.5 count from the line at tt, 0 counts at ss_cold, every start-up run settled within 2.05 us, and 14.82 uW at tt. The channel decks shunt every node with 1 Tohm, so that the open mode's operating point converges at ss_cold with the loop mode's resized copies (the design note on the open mode's operating point).
+The kit's model stopped four of signoff's rows of kevco.toml on the drawn chain with "Timestep too small": the ss_cold channel at 64.5 us of its 0.25 V window, the ss_cold agreement run at 44.5 us of its 0.1 V input, the power deck at 17.5 us, and two of core_startup's 20 runs, at ss_cold_bcs with the 10 us ramp. These rows are pending with 'tool:' reasons (the design note on the kit-model stops on the drawn chain), and `make channel-check` met each of them with the step-limited PSP build on the same netlists: 0 counts from the line at ss_cold, 0.0426% of span, every start-up run settled within 2.05 us, and 14.84 uW at tt. The channel decks shunt every node with 1 Tohm, so that the open mode's operating point converges at ss_cold with the loop mode's resized copies (the design note on the open mode's operating point).
 
 The model's SNR on SD was 62.02 dB at tt, 61.06 dB at ss_cold and 61.10 dB at ff_hot (the same rehearsal; its block runs now cap their time step at 10 ns, see the design note on the op-amp pair fault's stop). Its control-current noise is taken from the ring sinks' gate line NB, with the flicker shape S(f) = S_w + K / f fitted to the .noise densities at 4 Hz and 1 kHz (an estimate with the ring held, see the design note on the control-current noise estimate). With white noise of the same in-band power the model gave 63.39 dB at tt in the CI rehearsal at commit 730b638. The plain 256-clock count gave 44.3 to 46.1 dB, so a system that needs the modulator's SNR must decimate SD with a sinc-squared filter.
 
@@ -101,29 +101,29 @@ You change the mode with an RST_N pulse, because the counter takes MODE only whi
 | DAC divider, copy and steering | kevco_steer | VDD VSS SD SUM LOOP NBIAS SUPPLY REFERENCE DIODE | kevco_dac's own devices: the 0.1875 VDD divider at REFERENCE, the header that feeds the DAC's op-amp at SUPPLY, the input diode at DIODE with its cascoded 1:1 copy, the steering switches and the dump clamp |
 | Transconductor | kevco_gm | LFS IIN VSS LOOP | an nMOS with 168 kohm of rppd, about 4 uS, that sinks the ring's control current from IIN |
 
-The loop mode's rows are the project's own, in signoff/kevco_loop.toml, not the specification's. The table is from signoff's own run of kevco_loop.toml, with the kit's PSP model, in the CI rehearsal at commit a603751 (the cost table, section Loop mode over corners), which ended SIGNOFF OPEN with loop_count_ss_cold as its only open item. The loop mode's own blocks run from their schematics, and the four drawn blocks from their merged extractions. The balance rows hold SUM at 0.6 VDD with a bench source and read I_d and I_in / 4 at seven inputs at 0 C and at 70 C in one run, so the gain error and the linearity are the worse of the two temperatures and the drift is one run's.
+The loop mode's rows are the project's own, in signoff/kevco_loop.toml, not the specification's. The table is from signoff's own run of kevco_loop.toml, with the kit's PSP model, in the CI rehearsal at commit 763fd32 (the cost table, section Loop mode's blocks drawn), which ended SIGNOFF OPEN with loop_count_tt, loop_power_tt and the steering fault as its open items, because the kit's model stopped its tt window at 215.0 us. `make channel-check` met both rows at tt and caught the fault. Every block runs from its merged extraction. The balance rows hold SUM at 0.6 VDD with a bench source and read I_d and I_in / 4 at seven inputs at 0 C and at 70 C in one run, so the gain error and the linearity are the worse of the two temperatures and the drift is one run's.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| loop_count_tt | at most 3.1 counts from 256 VIN / (0.75 VDD) | 114 counts against 113.78, 0.222 counts apart | tt, 0.4 V | met |
-| loop_count_ss_cold | at most 3.1 counts | 127 counts against 126.42, 0.58 counts apart, in `make channel-check` | ss_cold, 0.4 V | met in `make channel-check`; the kit's model stopped signoff's run at 160.5 us |
-| loop_count_ff_hot | at most 3.1 counts | 103 counts against 103.43, 0.434 counts apart | ff_hot, 0.4 V | met |
-| loop_power_tt | at most 30 uW | 25.88 uW (24.08 uW analog) | tt, 0.4 V | met, with the power budget's 1.8 uW for the logic |
-| loop_startup_dac | at most 5 % | 0.0001 % | ss_cold | met |
-| loop_startup_copy | at most 5 % | 0.1984 % | ss_cold | met |
-| loop_opamp_pm_shorted | at least 45 deg | 113.12 deg | ff_hot | met at all five corners |
-| loop_opamp_pm_integrating | at least 45 deg | 113.44 deg | ff_hot | met at all five corners |
-| loop_phase_margin | at least 45 deg | 62.09 deg | ss_cold_bcs, 0.4 V | met at all five corners and both input ends |
-| loop_unity_frequency | 10 to 40 kHz | 10.52 to 32.97 kHz | ff_hot_wcs, 0.1 V, and ss_cold_bcs, 0.4 V | met |
-| loop_gain_error | at most 1 % | 0.139 % | ff_hot, 1.08 V | met at all five corners and both supply ends |
-| loop_dc_linearity | at most 0.1 % of span | 0.0066 % of span | ff_hot_wcs, 1.32 V | met |
-| loop_gain_drift | at most 50 ppm/K | 10.1 ppm/K | ff_hot_wcs, 1.08 V | met |
-| loop_drift_mismatch | at most 50 ppm/K in each of 10 samples | 17.8 ppm/K | tt, sample 3 | met |
-| loop_dc_linearity_mismatch | at most 0.1 % of span in each of 10 samples | 0.040 % of span | tt, sample 10 | met |
+| loop_count_tt | at most 3.1 counts from 256 VIN / (0.75 VDD) | 114 counts against 113.78, 0.222 counts apart, in `make channel-check` | tt, 0.4 V | met in `make channel-check`; the kit's model stopped signoff's run at 215.0 us |
+| loop_count_ss_cold | at most 3.1 counts | 127 counts against 126.42, 0.58 counts apart | ss_cold, 0.4 V | met |
+| loop_count_ff_hot | at most 3.1 counts | 104 counts against 103.43, 0.566 counts apart | ff_hot, 0.4 V | met |
+| loop_power_tt | at most 30 uW | 25.92 uW, in `make channel-check` | tt, 0.4 V | met in `make channel-check`, with the power budget's 1.8 uW for the logic |
+| loop_startup_dac | at most 5 % | 0.0864 % | ff_hot | met |
+| loop_startup_copy | at most 5 % | 1.916 % | ss_cold | met |
+| loop_opamp_pm_shorted | at least 45 deg | 101.41 deg | ff_hot | met at all five corners |
+| loop_opamp_pm_integrating | at least 45 deg | 102.56 deg | ff_hot | met at all five corners |
+| loop_phase_margin | at least 45 deg | 61.71 deg | ss_cold_bcs, 0.4 V | met at all five corners and both input ends |
+| loop_unity_frequency | 10 to 40 kHz | 10.49 to 32.82 kHz | ff_hot_wcs, 0.1 V, and ss_cold_bcs, 0.4 V | met |
+| loop_gain_error | at most 1 % | 0.125 % | ff_hot, 1.08 V | met at all five corners and both supply ends |
+| loop_dc_linearity | at most 0.1 % of span | 0.0067 % of span | ff_hot_wcs, 1.32 V | met |
+| loop_gain_drift | at most 50 ppm/K | 10.15 ppm/K | ff_hot_wcs, 1.08 V | met |
+| loop_drift_mismatch | at most 50 ppm/K in each of 10 samples | 24.8 ppm/K | tt, sample 6 | met |
+| loop_dc_linearity_mismatch | at most 0.1 % of span in each of 10 samples | 0.027 % of span | tt, sample 3 | met |
 
 The loop window's count bound is 2 counts of quantization, which a window of a second-order loop keeps, and 1% of gain from the mirror ratios. In each counted window SD equalled the FM edges in both the settling and the counted window. The logic's share of the loop mode's power is the power budget's estimate of 1.8 uW, not a measurement (the design note on the power deck's ammeter). signoff also ran the planted fault that swaps the DAC's steering, which makes the feedback positive, and loop_count_tt failed with no value, so the fault was caught.
 
-Every copy pair is sized for a sigma of its current ratio under 0.5% by the kit's mismatch constants: XN1 and XN2 6 um by 48 um, XL1 and XL3 48 um by 8 um and 12 um by 8 um, the DAC's XM1 and XM3 18 um by 6 um. On the circuits before the resizing the ten samples drifted by -103.2 to +103.6 ppm/K, and the spread of their gain was 3.08% at 0 C. Now they drift by -13.1 to +17.8 ppm/K with a spread of 0.80%, and the loop mode's gain drifts by at most 10.1 ppm/K at any corner and supply end, against -437 to -666 ppm/K in the open mode (the design note on the loop copies' mismatch). A calibration at 27 C then leaves under 0.1 count across the span at 70 C, against 2.46 counts (0.146 pH) in the open mode, and the datasheet gives both modes at every corner.
+Every copy pair is sized for a sigma of its current ratio under 0.5% by the kit's mismatch constants: XN1 and XN2 6 um by 48 um, XL1 and XL3 48 um by 8 um and 12 um by 8 um, the DAC's XM1 and XM3 18 um by 6 um. On the circuits before the resizing the ten samples drifted by -103.2 to +103.6 ppm/K, and the spread of their gain was 3.08% at 0 C. On the extracted chain they drift by -24.8 to +9.6 ppm/K with a spread of 0.72% (the rehearsal at commit 763fd32, whose mismatch draws differ from those of the schematic, because the kit draws mismatch in the order of the flattened netlist), and the loop mode's gain drifts by at most 10.2 ppm/K at any corner and supply end, against -437 to -666 ppm/K in the open mode (the design note on the loop copies' mismatch). A calibration at 27 C then leaves under 0.1 count across the span at 70 C, against 2.46 counts (0.146 pH) in the open mode, and the datasheet gives both modes at every corner.
 
 C1 is 9.1 pF. With the 10.1 pF of the first cut the loop's unity-gain frequency was 9.53 kHz at ff_hot_wcs and 0.1 V, under its 10 kHz floor (the design note on the loop dynamics at the corners).
 
@@ -148,31 +148,37 @@ In the open mode the new blocks still cost simulation time, because ngspice eval
 
 ## Layout
 
-Every analog block is drawn with gdstk, one script a block in layout/, on the primitives of layout/drawing.py. Each is signed off alone in its own configuration, with zero DRC errors in the kit's deck, an LVS match, a LEF view that Magic writes from the GDS and its own row at all five corners, and the rows of the whole channel run on the merged extraction of all four.
+Every analog block is drawn with gdstk, one script a block in layout/, on the primitives of layout/drawing.py. Each is checked alone in its own configuration, with zero DRC errors in the kit's decks, an LVS match, a LEF view that Magic writes from the GDS and its own row at all five corners, and the rows of the whole channel and of the loop mode run on the merged extraction of all seven. The loop mode's three blocks have limits files of the project's own, since the specification gives the loop mode no rows. Every figure of this section is from the CI rehearsal at commit 763fd32.
 
-| Block | Matching | Configuration |
-|---|---|---|
-| kevco_bias | XM1 and the four XM2 units in one row as 2A 2B 1 2C 2D with end dummies, XM3 and XM4 interdigitated with end dummies, the four rppd segments between two dummies, the start-up leg and its cap_cmim at the far end | signoff/kevco_bias.toml, bias_startup |
-| kevco_opamp | the input pair as ABBA with end dummies in an n-well of its own at TAIL, apart from the wells at VDD and at PB, the load mirror between two dummies, the 48 um Miller cap_cmim over the devices with its top plate at CZ | signoff/kevco_opamp.toml, opamp_phase_margin |
-| kevco_vi | the eight rppd segments between two dummies, the follower's four fingers between its source strip and the first segment | signoff/kevco_vi.toml, opamp_phase_margin |
-| kevco_osc_core | the mirror as an interdigitated array with dummies, the six triode degeneration devices in a row beside it, the five stages in a row with their cap_cmim above | signoff/kevco_core.toml, core_linearity |
-| kevco_steer | the divider as 16 rppd segments of 389 um, 13 above the tap and 3 below, placed so that both parts have their centroid at the middle slot, with three dummies; XM1 and XM3 as ABABAB with end dummies and the cascodes XM2 and XM4 above them as ABAB; XS1 and XS2 side by side, mirrored about their shared steered node | signoff/kevco_steer.toml, steer_copy_ratio |
+| Block | Matching | Configuration, row | Size | Verdict |
+|---|---|---|---|---|
+| kevco_bias | XM1 and the four XM2 units in one row as 2A 2B 1 2C 2D with end dummies, XM3 and XM4 interdigitated with end dummies, the four rppd segments between two dummies, the start-up leg and its cap_cmim at the far end | signoff/kevco_bias.toml, bias_startup | 26.4 um x 111.2 um | SIGNOFF PASS |
+| kevco_opamp | the input pair as ABBA with end dummies in an n-well of its own at TAIL, apart from the wells at VDD and at PB, the load mirror between two dummies, the 48 um Miller cap_cmim over the devices with its top plate at CZ | signoff/kevco_opamp.toml, opamp_phase_margin | 56.5 um x 82.0 um | SIGNOFF PASS |
+| kevco_vi | the eight rppd segments between two dummies, the follower's four fingers between its source strip and the first segment | signoff/kevco_vi.toml, opamp_phase_margin | 22.9 um x 106.1 um | SIGNOFF PASS |
+| kevco_osc_core | the mirror as an interdigitated array with dummies, the six triode degeneration devices in a row beside it, the five stages in a row with their cap_cmim above | signoff/kevco_core.toml, core_linearity | 195.4 um x 44.5 um | SIGNOFF PASS |
+| kevco_loop | XL1's eight fingers and XL3's two as five finger pairs in one row, XL1 XL1 XL3 XL1 XL1, so that both centroids lie on the middle pair, with end dummies, XL2 and XL4 above them in the same order and XB1 beside them; XN1 and XN2 as one two-finger row on a shared VSS between dummies, with XN3 and XN4 below them; the integrator's pair XA1 and XA2 side by side with end dummies; the 0.6 VDD divider's 80 segments and Rs's 20 in two serpentines with dummies; C1 as two 78 um by 39 um halves on one bottom plate at LF, apart from the devices | signoff/kevco_filter.toml, loop_opamp_pm_shorted and loop_opamp_pm_integrating | 348.3 um x 81.1 um | SIGNOFF PASS |
+| kevco_steer | the divider as 16 rppd segments of 389 um, 13 above the tap and 3 below, placed so that both parts have their centroid at the middle slot, with three dummies; XM1 and XM3 as ABABAB with end dummies and the cascodes XM2 and XM4 above them as ABAB; XS1 and XS2 side by side, mirrored about their shared steered node | signoff/kevco_steer.toml, steer_copy_ratio | 462.0 um x 34.3 um | SIGNOFF PASS |
+| kevco_gm | XG1 below the first of six rppd segments of 109 um, the switch XG2 below the last, in a substrate tie ring; no matching | signoff/kevco_gm.toml, gm_low and gm_high | 17.8 um x 116.3 um | SIGNOFF OPEN, gm_low missed at ff_hot_wcs |
 
-kevco_steer holds kevco_dac's own devices, so that the DAC's op-amp and V-I converter run from the same drawn cells as the input's. It is 462.0 um by 34.3 um (15,846 um2), and the divider's 6.2 mm of rppd at 0.5 um sets most of that. The loop mode's rows still run its schematic, because kevco_loop.toml does not name its layout yet. Its row steer_copy_ratio holds the DAC's copy into SUM against the V-I current I_d with SD high within 0.5% at every corner, half of the loop's 1% gain budget. The drawn figures are from `signoff run -j 2 signoff/kevco_steer.toml` at commit 25825d7, which ended SIGNOFF PASS, and the schematic ones from `signoff sim -j 2 signoff/kevco_steer.toml steer_block --schematic` at the five corners at the same commit.
+Two parts of kevco_loop differ from the plan. The kit's second DRC deck allows at most 5625 um2 in one MIM device, so C1's 78 um square is drawn and written in the schematic as two halves in parallel (the design note on the MIM area). The integrator's pair is drawn AB, not ABBA, since each of its devices has one finger, and the 0.6 VDD level that it holds needs no accuracy. kevco_steer holds kevco_dac's own devices, so that the DAC's op-amp and V-I converter run from the same drawn cells as the input's, and kevco_dac itself is only a parent of drawn blocks. The long rppd strings are kept in rppd and drawn as side-by-side segments, and the merged extraction joins each of the loop mode's chains into one device (the design note on the merged extraction).
 
-| Corner | Schematic | Drawn |
-|---|---|---|
-| tt | -0.0033% | -0.0029% |
-| ss_cold | -0.0117% | -0.0116% |
-| ff_hot | -0.0029% | -0.0016% |
-| ss_cold_bcs | -0.0131% | -0.0130% |
-| ff_hot_wcs | -0.0032% | -0.0018% |
+| Row of the block alone | Limit | tt | ss_cold | ff_hot | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|---|
+| loop_opamp_pm_shorted | at least 45 deg | 110.95 deg | 116.77 deg | 101.41 deg | 108.87 deg | 111.16 deg |
+| loop_opamp_pm_integrating | at least 45 deg | 111.79 deg | 117.31 deg | 102.56 deg | 109.96 deg | 111.89 deg |
+| steer_copy_ratio | within 0.5 % | -0.0029 % | -0.0116 % | -0.0016 % | -0.0130 % | -0.0018 % |
+| gm_low, G_m at 0.4 uA | at least 3.0 uS | 3.300 uS | 3.183 uS | 3.343 uS | 3.629 uS | 2.957 uS (missed) |
+| gm_high, G_m at 2.2 uA | at most 5.6 uS | 4.399 uS | 4.068 uS | 4.698 uS | 4.851 uS | 3.973 uS |
+
+gm_low's limit was taken from the loop's unity-gain floor at ff_hot_wcs, where the loop balances at 0.537 uA and the same curve gives 3.19 uS, but the row reads G_m at 0.4 uA, which the loop does not reach at that corner. The row stands in `signoff/pending` as missed (the design note on G_m at the low end). The loop's own unity-gain frequency, from the same drawn block, is 10.49 kHz there, over its 10 kHz floor.
 
 ![Bias reference](doc/layout_kevco_bias.png) ![Op-amp](doc/layout_kevco_opamp.png) ![V-I converter](doc/layout_kevco_vi.png)
 
 ![Oscillator core](doc/layout_kevco_osc_core.png)
 
-![DAC steering block](doc/layout_kevco_steer.png)
+![Loop filter and mode switch](doc/layout_kevco_loop.png)
+
+![DAC steering block](doc/layout_kevco_steer.png) ![Transconductor](doc/layout_kevco_gm.png)
 
 ## Ports
 
@@ -220,7 +226,7 @@ make test                         # builds everything, runs pytest
 | `make loop-fastest` | the loop mode's counted window at ss_cold_bcs, where the ring runs fastest, at 0.1 and 0.4 V, with SD equal to the FM edges in both windows and the fastest ring frequency. Writes build/loop/fastest.log. Recorded, not run in CI |
 | `make loop-to-open` | a loop-mode window at tt and 0.25 V, then an RST_N pulse with MODE falling and an open-mode window, which must count as the open-mode window from rest does (run beside it); `JOBS` sets the runs at a time. Writes build/loop/to_open.log. Recorded, not run in CI |
 
-The kit's compiled PSP model, which signoff loads for every run, has no Newton step limiting, and with it the kit's flip-flops can stop ngspice with "Timestep too small" or change state with no clock edge. With the schematic chain and CLK driven from a kit inverter, signoff's own runs of the channel, power and agreement decks went through at every corner. On the drawn chain with the loop mode's resized copies and the channel fixture's 1 Tohm shunt, the kit's model stops the tt channel run at 133.0 us of its 0.25 V window, the ss_cold channel run at 260.2 us of its 0.1 V window, the power deck at 17.5 us, two of core_startup's 20 runs at ss_cold_bcs and the loop mode's ss_cold window at 160.5 us (the CI rehearsal at commit a603751). The agreement runs and the ff_hot channel run go through. Any change of the netlist can move the failure to another edge. A row whose run stops goes on `signoff/pending` with a reason that starts with 'tool:', and `make channel-check` stands in for it. `make channel` and `make channel-check` run with the project's own build of the same PSP source, which `tests/test_psp_limited.py` compares with the kit's build over I-V and C-V grids and on transients. The design note on the flip-flop NaN holds the smallest deck that fails with the kit's build.
+The kit's compiled PSP model, which signoff loads for every run, has no Newton step limiting, and with it the kit's flip-flops can stop ngspice with "Timestep too small" or change state with no clock edge. With the schematic chain and CLK driven from a kit inverter, signoff's own runs of the channel, power and agreement decks went through at every corner. With all seven blocks drawn, the kit's model stops the ss_cold channel run at 64.5 us of its 0.25 V window, the ss_cold agreement run at 44.5 us of its 0.1 V input, the power deck at 17.5 us, two of core_startup's 20 runs at ss_cold_bcs and the loop mode's tt window at 215.0 us (the CI rehearsal at commit 763fd32). The tt and ff_hot channel runs, the other agreement runs and the loop windows at ss_cold and ff_hot go through. Any change of the netlist can move the failure to another edge. A row whose run stops goes on `signoff/pending` with a reason that starts with 'tool:', and `make channel-check` stands in for it. `make channel` and `make channel-check` run with the project's own build of the same PSP source, which `tests/test_psp_limited.py` compares with the kit's build over I-V and C-V grids and on transients. The design note on the flip-flop NaN holds the smallest deck that fails with the kit's build.
 
 Every external tool run (ngspice, Yosys, Icarus, Verilator, OpenROAD, openvaf-r and `signoff extract` and the LEF views with Magic) has a CPU limit and a wall-time limit of four times as much plus a minute, and fails with the tool's name and the end of its log. Yosys always runs with TMPDIR=/tmp, because with TERM unset and a long TMPDIR its ABC process waits for good (see the design note on the Yosys hang).
 
