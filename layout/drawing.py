@@ -218,7 +218,9 @@ def turned(dx, dy):
 
 
 # Draw an nMOS narrower than a contacted Activ, with square heads and the gate contacted above the channel
-def narrow_mos(x, y, w, l):
+def narrow_channel(x, y, w, l):
+    """(head, gate_x0, gate_x1, right) of a channel narrower than a contacted Activ, whose square
+    heads are drawn centred at x and at right."""
     head = CONT + 2 * RULE["Cnt_c"]
     gate_x0 = x + head / 2 + RULE["Gat_d"]
     gate_x1 = gate_x0 + l
@@ -228,6 +230,11 @@ def narrow_mos(x, y, w, l):
         rect("Cont", centre - CONT / 2, y - CONT / 2, centre + CONT / 2, y + CONT / 2)
         rect("Metal1", centre - COLUMN / 2, y - 0.2, centre + COLUMN / 2, y + 0.2)
     rect("Activ", x, y - w / 2, right, y + w / 2)
+    return head, gate_x0, gate_x1, right
+
+
+def narrow_mos(x, y, w, l):
+    head, gate_x0, gate_x1, right = narrow_channel(x, y, w, l)
 
     # Contact the gate on a bar above the heads, near the source end
     near = y + head / 2 + BAR_GAP
@@ -286,15 +293,7 @@ def dogbone(x, y, w, l):
 # Draw a minimum-length MOS narrower than a contacted Activ, with square heads and its gate contacted on a pad above
 # the channel; the pad's Metal1 reaches 0.2 um to each side
 def short_mos(kind, x, y, w, l):
-    head = CONT + 2 * RULE["Cnt_c"]
-    gate_x0 = x + head / 2 + RULE["Gat_d"]
-    gate_x1 = gate_x0 + l
-    right = gate_x1 + RULE["Gat_d"] + head / 2
-    for centre in (x, right):
-        rect("Activ", centre - head / 2, y - head / 2, centre + head / 2, y + head / 2)
-        rect("Cont", centre - CONT / 2, y - CONT / 2, centre + CONT / 2, y + CONT / 2)
-        rect("Metal1", centre - COLUMN / 2, y - 0.2, centre + COLUMN / 2, y + 0.2)
-    rect("Activ", x, y - w / 2, right, y + w / 2)
+    head, gate_x0, gate_x1, right = narrow_channel(x, y, w, l)
     if kind == "p":
         rect("pSD", x - head / 2 - RULE["pSD_c"], y - head / 2 - RULE["pSD_i"], right + head / 2 + RULE["pSD_c"],
              y + head / 2 + RULE["pSD_i"])
@@ -311,6 +310,16 @@ def short_mos(kind, x, y, w, l):
 
 
 # Write the cell to its own GDS and print its size
+# Draw a substrate tie ring from the origin to right and top, labelled VSS at its bottom
+def tie_ring(right, top):
+    print("layout: substrate tie ring")
+    tap("p", 0, 0, right + 0.36, 0.36)
+    tap("p", 0, top, right + 0.36, top + 0.36)
+    tap("p", 0, 0.36, 0.36, top)
+    tap("p", right, 0.36, right + 0.36, top)
+    label("VSS", 1, right / 2, 0.18)
+
+
 def write(path):
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     library = gdstk.Library("kevco", unit=1e-6, precision=1e-9)

@@ -2,7 +2,7 @@
 
 import sys
 
-from drawing import begin, COLUMN, label, mos, rect, rppd, tap, via, wire, write
+from drawing import begin, COLUMN, label, mos, rect, rppd, tie_ring, via, wire, write
 
 # Floor plan
 SEGMENTS = 6
@@ -74,22 +74,13 @@ def draw_switch(end_x, end_y):
     return gate_x, bar_y
 
 
-def draw_ring():
-    print("layout: substrate tie ring")
-    tap("p", 0, 0, RING_RIGHT + 0.36, 0.36)
-    tap("p", 0, RING_TOP, RING_RIGHT + 0.36, RING_TOP + 0.36)
-    tap("p", 0, 0.36, 0.36, RING_TOP)
-    tap("p", RING_RIGHT, 0.36, RING_RIGHT + 0.36, RING_TOP)
-    label("VSS", 1, RING_RIGHT / 2, 0.18)
-
-
 def main():
     output = sys.argv[1] if len(sys.argv) > 1 else "build/layout/kevco_gm.gds"
     begin("kevco_gm")
     source = draw_input()
     end_x, end_y = draw_resistor(source)
     gate_x, gate_y = draw_switch(end_x, end_y)
-    draw_ring()
+    tie_ring(RING_RIGHT, RING_TOP)
 
     # Label LOOP last, so that the ports keep the subcircuit's order
     port_x = RING_RIGHT + 1.36

@@ -2,7 +2,7 @@
 
 import sys
 
-from drawing import begin, COLUMN, label, mos, rect, rppd, tap, via, wire, write
+from drawing import begin, COLUMN, label, mos, rect, rppd, tap, tie_ring, via, wire, write
 
 # Floor plan
 ROW_X = 1.36
@@ -16,15 +16,6 @@ DRAIN_Y = 0.8
 ROW_Y = 7.2
 RING_TOP = ROW_Y + SEGMENT_L + 1.4
 PORT_X = -1.0
-
-
-def draw_ring():
-    print("layout: substrate tie ring")
-    tap("p", 0, 0, RING_RIGHT + 0.36, 0.36)
-    tap("p", 0, RING_TOP, RING_RIGHT + 0.36, RING_TOP + 0.36)
-    tap("p", 0, 0.36, 0.36, RING_TOP)
-    tap("p", RING_RIGHT, 0.36, RING_RIGHT + 0.36, RING_TOP)
-    label("VSS", 1, RING_RIGHT / 2, 0.18)
 
 
 def draw_follower():
@@ -90,7 +81,7 @@ def main():
     begin("kevco_vi")
     draw_follower()
     draw_resistor()
-    draw_ring()
+    tie_ring(RING_RIGHT, RING_TOP)
     write(output)
 
 
