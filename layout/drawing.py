@@ -165,21 +165,9 @@ def rppd(x, y, w, l):
     return x + w / 2, y - spacing - CONT / 2, y + l + spacing + CONT / 2
 
 
-# Draw a cap_cmim with its top plate on TopMetal1 and its own bottom plate
+# Draw a square cap_cmim with its top plate on TopMetal1 and its own bottom plate
 def cmim(x, y, size):
-    rect("MIM", x, y, x + size, y + size)
-    margin = RULE["Mim_c"]
-    rect("Metal5", x - margin, y - margin, x + size + margin, y + size + margin)
-    # Inset the top plate and space the Vmim cuts as the kit's cmim PCell does
-    inset = 0.47
-    rect("TopMetal1", x + inset, y + inset, x + size - inset, y + size - inset)
-    pitch = 2 * TOPVIA + 0.42
-    count = int((size - 2 * (inset + TOPVIA) - TOPVIA) / pitch) + 1
-    start = x + size / 2 - (count - 1) * pitch / 2
-    for row in range(count):
-        for column in range(count):
-            cx, cy = start + column * pitch, y + (start - x) + row * pitch
-            rect("Vmim", cx - TOPVIA / 2, cy - TOPVIA / 2, cx + TOPVIA / 2, cy + TOPVIA / 2)
+    cmim_rect(x, y, size, size)
 
 
 # Draw a substrate (p) or well (n) tie strip
@@ -246,11 +234,13 @@ def narrow_mos(x, y, w, l):
 
 
 
-# Draw a cap_cmim of width by height, as cmim draws a square one
+# Draw a cap_cmim of width by height with its top plate on TopMetal1 and its own bottom plate
 def cmim_rect(x, y, width, height):
     rect("MIM", x, y, x + width, y + height)
     margin = RULE["Mim_c"]
     rect("Metal5", x - margin, y - margin, x + width + margin, y + height + margin)
+
+    # Inset the top plate and space the Vmim cuts as the kit's cmim PCell does
     inset = 0.47
     rect("TopMetal1", x + inset, y + inset, x + width - inset, y + height - inset)
     pitch = 2 * TOPVIA + 0.42
