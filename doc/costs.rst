@@ -1,7 +1,47 @@
 Simulation cost
 ===============
 
-The loop mode over corners was measured on 2026-12-22 on a virtual machine whose CPU ``lscpu`` names "AMD EPYC", with 8 cores, one thread a core, 16 MiB of L3 cache and 23 GiB of memory. The loop mode, the stretch linearity, the window modes and the drawn chain were measured on a virtual machine whose CPU ``lscpu`` names "Intel(R) Xeon(R) Processor @ 2.00GHz", with 8 cores, one thread a core, 35.8 MiB of L3 cache and 23 GiB of memory, the loop mode, the stretch linearity and the window modes on 2026-12-21 and the drawn chain on 2026-12-20. The sections after them were measured earlier on other machines, which they name. Machines of this workplace differ by about two times in CPU time for the same run, so compare the figures as ratios, each against its own reference on its own machine.
+The loop mode's drawn blocks and the loop mode over corners were measured on 2026-12-22 on a virtual machine whose CPU ``lscpu`` names "AMD EPYC", with 8 cores, one thread a core, 16 MiB of L3 cache and 23 GiB of memory. The loop mode, the stretch linearity, the window modes and the drawn chain were measured on a virtual machine whose CPU ``lscpu`` names "Intel(R) Xeon(R) Processor @ 2.00GHz", with 8 cores, one thread a core, 35.8 MiB of L3 cache and 23 GiB of memory, the loop mode, the stretch linearity and the window modes on 2026-12-21 and the drawn chain on 2026-12-20. The sections after them were measured earlier on other machines, which they name. Machines of this workplace differ by about two times in CPU time for the same run, so compare the figures as ratios, each against its own reference on its own machine.
+
+Loop mode's blocks drawn
+------------------------
+
+Each CI run is ``.ci/run`` on a clean clone beside a copy of shared/, with an empty HOME, CI=true and TERM unset, timed by ``/usr/bin/time -v``, one after the other on the AMD EPYC machine. After is commit 763fd32, from 08:37, with kevco_loop, kevco_steer and kevco_gm drawn, their three block configurations, every channel deck on the merged extraction of all seven blocks, the loop mode's rppd chains joined and the pending list of those netlists. Before is commit ed0f1a7, the last landing, from 09:18. Both ended with exit code 0. Beside after ran only this session's editing. Beside before ran the editing, one datasheet write, a few short pytest runs and redraws of the seven GDS files, under a CPU-minute in all. The commits after 763fd32 change documents, the datasheet's generator and the drawing primitives, whose GDS keeps the same shapes in every block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Before (ed0f1a7)
+     - After (763fd32)
+   * - Wall time
+     - 40.3 min
+     - 39.3 min
+   * - CPU time of the whole run
+     - 266.3 CPU-min (15,928.6 s user, 52.1 s system)
+     - 270.3 CPU-min (16,162.5 s user, 52.5 s system), 101.5%
+   * - ``make test`` (builds and pytest)
+     - 2.2 CPU-min
+     - 2.3 CPU-min
+   * - ``make channel-check``
+     - 94.6 CPU-min, with the three tt windows and the ss_cold loop window
+     - 80.2 CPU-min, with the tt loop window, the ss_cold agreement inputs and the faulted tt loop window
+   * - signoff/kevco.toml
+     - 119.7 CPU-min, with its tt channel run stopped at 133.0 us of the 0.25 V window
+     - 125.7 CPU-min, with its tt channel run through and its ss_cold agreement run stopped at 44.5 us
+   * - signoff/kevco_loop.toml
+     - 41.9 CPU-min, with its ss_cold window stopped at 160.5 us
+     - 53.0 CPU-min, with its ss_cold window through and its tt window stopped at 215.0 us
+   * - signoff/kevco_core.toml
+     - 6.9 CPU-min
+     - 6.7 CPU-min, on the same netlist
+   * - The block configurations
+     - 1.1 CPU-min, three blocks
+     - 2.4 CPU-min, six blocks (kevco_filter.toml 0.8, kevco_steer.toml 0.3, kevco_gm.toml 0.2)
+
+The drawn blocks stay within the bound of a 10% rise. The extraction makes each channel deck cost a little more, since its wiring adds nodes: the stand-in's ss_cold windows took 551.0, 449.5 and 338.1 CPU-s after against 510.3, 415.1 and 311.9 before, and its reset-pulse window 383.7 against 345.6 CPU-s. The kit's model now finishes the tt channel and the ss_cold loop window, and stops the tt loop window and the ss_cold agreement run instead, so the stand-in runs one loop window and two short agreement inputs where it ran three windows and a loop window. Without the joined chains every channel deck would have cost about 13% more (the design note on the merged extraction).
+
+The same commit ed0f1a7 took 333.6 CPU-minutes at 06:50 (the section below) and 266.3 at 09:18, with the same runs and exit code, and kevco_core.toml, whose netlist did not change, took 8.6 and 6.9 CPU-minutes. The machine's speed therefore moves by a fifth over a few hours, and only runs made one after the other can be compared.
 
 Loop mode over corners
 ----------------------
