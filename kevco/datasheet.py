@@ -721,7 +721,7 @@ A conversion starts on the 18th clock edge after RST_N rises. RUN then starts th
 
 ## Performance
 
-The table gives the worst figure of each row of the specification over the corners, the supply and temperature ends and the mismatch samples. The column From says whether the figure comes from the model, the extracted chain of all four drawn blocks or the routed counter. The kit's standard cells (the flip-flops, the XOR, the buffers and the mapped counter) have no layout of their own, so they run from the kit's SPICE netlists wherever a row needs them. A row that signoff's own run with the kit's PSP model could not finish is taken from `make channel-check` of the same CI run, which uses the step-limited PSP build, and its From column says so.
+The table gives the worst figure of each row of the specification over the corners, the supply and temperature ends and the mismatch samples. The column From says whether the figure comes from the model, the extracted chain of all seven drawn blocks or the routed counter. The kit's standard cells (the flip-flops, the XOR, the buffers and the mapped counter) have no layout of their own, so they run from the kit's SPICE netlists wherever a row needs them. A row that signoff's own run with the kit's PSP model could not finish is taken from `make channel-check` of the same CI run, which uses the step-limited PSP build, and its From column says so.
 
 {results}
 
