@@ -43,6 +43,8 @@ The drawn blocks stay within the bound of a 10% rise. The extraction makes each 
 
 The same commit ed0f1a7 took 333.6 CPU-minutes at 06:50 (the section below) and 266.3 at 09:18, with the same runs and exit code, and kevco_core.toml, whose netlist did not change, took 8.6 and 6.9 CPU-minutes. The machine's speed therefore moves by a fifth over a few hours, and only runs made one after the other can be compared.
 
+Commit 4542cbf, the base of the loop mode's corners, ran once more at 10:01, right after before, and took 33.6 minutes and 207.1 CPU-minutes (12,384.4 s user, 41.4 s system), with exit code 0: ``make test`` 2.2, ``make channel-check`` 54.8, kevco.toml 121.1, kevco_loop.toml 20.6, kevco_core.toml 7.0 and the three block configurations 1.3 CPU-minutes. Against it, ed0f1a7 took 128.6% and 763fd32 130.5%, so the loop mode's corners still miss their bound of a quarter, which ``signoff/pending`` lists as loop_corners_ci_cost. Of ed0f1a7's 59.2 more CPU-minutes, 39.8 are in ``make channel-check`` and 21.3 in kevco_loop.toml, while kevco.toml took 1.4 less.
+
 Loop mode over corners
 ----------------------
 
@@ -101,7 +103,7 @@ The loop mode's corners were to raise CI's CPU time by at most a quarter, and th
 
 On 2 cores of this machine the run after would need at least 353.3 / 2 = 177 minutes, over CI's limit of 120, as the run before (130 minutes) already did.
 
-The bound stays missed, and ``signoff/pending`` lists it as loop_corners_ci_cost. The two new counted windows cost what the plan expected. The overrun is the stand-ins for the two runs that the kit's model stops, the three tt channel windows (29.4 CPU-min in the run after) and the ss_cold loop window (23.9 CPU-min), less what signoff's own stopped runs no longer cost. The plan's budget holds only where the kit's model finishes these runs, and no option of ngspice removes its NaN (the design note on the flip-flop NaN). These levers were measured on the same machine and came to nothing:
+The bound stays missed, and ``signoff/pending`` lists it as loop_corners_ci_cost. A third pair, ed0f1a7 and 4542cbf run one after the other at 09:18 and 10:01, gave 128.6% (the section above). The two new counted windows cost what the plan expected. The overrun is the stand-ins for the two runs that the kit's model stops, the three tt channel windows (29.4 CPU-min in the run after) and the ss_cold loop window (23.9 CPU-min), less what signoff's own stopped runs no longer cost. The plan's budget holds only where the kit's model finishes these runs, and no option of ngspice removes its NaN (the design note on the flip-flop NaN). These levers were measured on the same machine and came to nothing:
 
 - The 1 Tohm shunt costs no CPU time. The first 40 us of the tt window at 0.25 V, cut from the rehearsal's own run and run with the step-limited build, took 59.3 CPU-s with the shunt and 61.5 CPU-s without it, over the same 9,406 and 9,409 time points.
 - Running eight ngspice jobs at once, as CI does, costs each about 5% more than running one alone. The tt osc_sweep run of kevco_core.toml, cut from the rehearsal, took 91.6 CPU-s alone and 93.7 to 99.8 CPU-s as one of eight copies started together.
