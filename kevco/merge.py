@@ -148,17 +148,12 @@ def merge(text, join=True):
     return written, fingers, len(groups), dropped, segments, chains
 
 
-def ports_cell(lines):
+def subckt(lines):
+    """(name, ports) of the netlist's .subckt."""
     for line in lines:
         if line.lower().startswith(".subckt"):
-            return line.split()[1]
-    raise MergeError("the netlist holds no .subckt")
-
-
-def ports(lines):
-    for line in lines:
-        if line.lower().startswith(".subckt"):
-            return set(line.split()[2:])
+            words = line.split()
+            return words[1], set(words[2:])
     raise MergeError("the netlist holds no .subckt")
 
 
@@ -169,7 +164,7 @@ def join_segments(lines):
     bulk, and nothing else but wiring capacitors. The joined device's length holds the summed
     lengths and the ends that the straps removed, and each strap's capacitors move to the nearer
     end of its chain."""
-    outer = ports(lines)
+    _, outer = subckt(lines)
     ends, other = defaultdict(list), set()
     segments = {}
     for index, line in enumerate(lines):
@@ -251,7 +246,7 @@ def join_segments(lines):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Merge the fingers of Magic's extraction of the drawn core.")
+    parser = argparse.ArgumentParser(description="Merge the fingers of Magic's extraction of a drawn block.")
     parser.add_argument("extracted", type=Path, help="Magic's netlist, from signoff extract")
     parser.add_argument("merged", type=Path)
     parser.add_argument("--schematic", type=Path, help="the block's schematic, whose device names the merged devices take")
@@ -261,7 +256,7 @@ def main(argv=None):
         lines, fingers, devices, dropped, segments, chains = merge(args.extracted.read_text(), args.join)
         named = 0
         if args.schematic:
-            lines, named = rename(lines, schematic_devices(args.schematic.read_text(), ports_cell(lines)))
+            lines, named = rename(lines, schematic_devices(args.schematic.read_text(), subckt(lines)[0]))
     except (MergeError, OSError, KeyError) as error:
         print(f"merge: {error}", file=sys.stderr)
         return 1
