@@ -132,10 +132,17 @@ def simulate_fault(job):
     applied = subprocess.run(["patch", "-p1", "-d", str(tree), "-i", str(patch)], capture_output=True, text=True)
     if applied.returncode:
         raise spice.SpiceError(f"{label}: the patch did not apply: {(applied.stdout + applied.stderr).strip()}")
-    cells = [redrawn(tree, block, label) if (tree / f"layout/{block}.py").read_bytes() != (ROOT / f"layout/{block}.py").read_bytes()
+    touched = patched_files(patch)
+    cells = [redrawn(tree, block, label) if touched & {f"layout/{block}.py", f"circuits/{block}.spice", "layout/drawing.py"}
              else drawn for block, drawn in zip(spice.BLOCKS, spice.DRAWN)]
     deck = tree / LOOP_WINDOW.relative_to(ROOT)
     return spice.run(deck, corner, folder, "limited", {}, [], LOOP_WINDOW_CPU_MINUTES * 60, cells=cells)
+
+
+def patched_files(patch):
+    """The paths of the project that a patch changes, from its '+++ b/PATH' lines."""
+    return {line.split()[1].removeprefix("b/") for line in Path(patch).read_text().splitlines()
+            if line.startswith("+++ ") and len(line.split()) > 1}
 
 
 def redrawn(tree, block, label):

@@ -265,6 +265,11 @@ def test_fault_row_without_a_stand_in_is_refused(tmp_path, key):
         check.tool_faults(pending_with(tmp_path, (key, "tool: stopped")))
 
 
+def test_patched_files_are_read_from_the_patch():
+    assert check.patched_files(check.ROOT / "tests/faults/dac_steering_swapped.patch") == {
+        "circuits/kevco_steer.spice", "layout/kevco_steer.py"}
+
+
 def test_faulted_copy_holds_the_patch_and_the_product_does_not(monkeypatch, tmp_path):
     seen = {}
     monkeypatch.setattr(check, "OUT", tmp_path)
