@@ -189,6 +189,13 @@ def draw_lower_pmos():
         gate_out({"bar": (local(bar[0]), local(bar[1]), bar[2])}, gate, x)
 
 
+# Join the gate bars of a row's units between its end dummies on Metal1, and drop them to net at tap's bar
+def join_gates(units, net, tap):
+    bar_y = units[1]["bar"][2]
+    rect("Metal1", units[1]["bar"][0], bar_y - 0.13, units[-2]["bar"][1], bar_y + 0.13)
+    drop(net, "upper", (tap["bar"][0] + tap["bar"][1]) / 2 - BLOCK_X, bar_y, "hv")
+
+
 def draw_row_a():
     print("layout: XM1 and XM3 interdigitated ABABAB with end dummies")
     top = ROW_A_BOTTOM + UNIT_W
@@ -204,10 +211,7 @@ def draw_row_a():
         drop("diode_source" if role == "A" else "copy_source", "upper", drain, middle)
 
     # Join the six gate bars on Metal1 into DIODE
-    bar_y = units[1]["bar"][2]
-    rect("Metal1", units[1]["bar"][0], bar_y - 0.13, units[-2]["bar"][1], bar_y + 0.13)
-    second = units[2]
-    drop("DIODE", "upper", (second["bar"][0] + second["bar"][1]) / 2 - BLOCK_X, bar_y, "hv")
+    join_gates(units, "DIODE", units[2])
 
 
 def draw_row_b():
@@ -225,10 +229,7 @@ def draw_row_b():
         drop("DIODE" if role == "A" else "steer", "upper", drain, middle)
 
     # Join the four gate bars on Metal1 into cascode
-    bar_y = units[1]["bar"][2]
-    rect("Metal1", units[1]["bar"][0], bar_y - 0.13, units[-2]["bar"][1], bar_y + 0.13)
-    first = units[1]
-    drop("cascode", "upper", (first["bar"][0] + first["bar"][1]) / 2 - BLOCK_X, bar_y, "hv")
+    join_gates(units, "cascode", units[1])
 
 
 def draw_risers():
