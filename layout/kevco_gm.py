@@ -6,7 +6,7 @@ from drawing import begin, COLUMN, label, mos, rect, rppd, tie_ring, via, wire, 
 
 # Floor plan
 SEGMENTS = 6
-SEGMENT_W, SEGMENT_L = 1, 109
+SEGMENT_W, SEGMENT_L = 1, 102
 PITCH = 2.0
 INPUT_X = 1.2
 ROW_X = INPUT_X + 2.53 - SEGMENT_W / 2
