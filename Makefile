@@ -11,6 +11,7 @@ LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL := rtl/kevco_decimator.sv
 COSIM := build/cosim/kevco_decimator.so
 CELLS := build/netlist/kevco_decimator.spice
+FLOW_POWER := build/flow/power.rpt
 BLOCKS := kevco_bias kevco_opamp kevco_vi kevco_osc_core kevco_loop kevco_steer kevco_gm
 GDS := $(BLOCKS:%=build/layout/%.gds)
 EXTRACTED := $(BLOCKS:%=build/extracted/%.spice)
@@ -30,14 +31,14 @@ failed = { code=$$?; echo "$(1) failed with exit code $$code$$(test $$code = 124
 # A recipe that fails leaves no target behind, such as a half-written OSDI file
 .DELETE_ON_ERROR:
 
-.PHONY: all build venv tables cosim cells osdi layout layout-png channel channel-check loop-counts loop-step loop-fastest loop-to-open sndr resolution datasheet test clean
+.PHONY: all build venv tables cosim cells flow osdi layout layout-png channel channel-check loop-counts loop-step loop-fastest loop-to-open sndr resolution datasheet test clean
 
 # Every recipe, and the posts that signoff starts from them, finds the venv's python3 first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 all: build
 
-build: cosim cells osdi layout
+build: cosim cells flow osdi layout
 
 venv: $(VENV)/ready
 $(VENV)/ready: requirements.txt
@@ -76,6 +77,14 @@ $(CELLS): $(RTL) kevco/netlist.py | $(VENV)/ready
 # names a baseline that other machines share: x86-64-v3 where the CPU has AVX2 and FMA,
 # which runs a channel deck about 12% faster than generic, and generic elsewhere.
 OSDI_CPU := $(shell grep -qw avx2 /proc/cpuinfo && grep -qw fma /proc/cpuinfo && echo x86-64-v3 || echo generic)
+
+# The routed counter's power in the loop mode, which the loop window adds to its analog supply
+flow: $(FLOW_POWER)
+$(FLOW_POWER): $(RTL) flow/config.mk flow/constraint.sdc flow/fastroute.tcl flow/make_tracks.tcl model/kevco_power_activity.sv kevco/flow.py | $(VENV)/ready
+	mkdir -p build/flow
+	$(PYTHON) -m kevco.flow --dir build/flow > build/flow/run.log 2>&1 || $(call failed,the counter's flow,build/flow/run.log)
+	test -s $@
+	@grep "^flow: logic power" build/flow/run.log
 
 osdi: $(OSDI)
 $(OSDI): patches/psp103_limit.patch Makefile
@@ -133,7 +142,7 @@ channel: cosim osdi layout
 
 # Stands in for the 'tool:' rows of signoff/pending, which signoff can run only with the kit's
 # psp103.osdi, whose flip-flops stop ngspice within a window.
-channel-check: cosim cells osdi layout
+channel-check: cosim cells flow osdi layout
 	$(PYTHON) -m kevco.check $(if $(JOBS),-j $(JOBS))
 
 # Recorded loop-mode runs, not in CI, each writing its log to build/loop for the datasheet:
@@ -142,16 +151,16 @@ channel-check: cosim cells osdi layout
 # window after a loop-mode window at tt
 recorded = mkdir -p build/loop && bash -o pipefail -c '$(PYTHON) -m kevco.loop_record $(1) $(if $(JOBS),-j $(JOBS)) 2>&1 | tee build/loop/$(2).log'
 
-loop-counts: cosim osdi layout
+loop-counts: cosim flow osdi layout
 	$(call recorded,counts,counts)
 
-loop-step: cosim osdi layout
+loop-step: cosim flow osdi layout
 	$(call recorded,step,step)
 
-loop-fastest: cosim osdi layout
+loop-fastest: cosim flow osdi layout
 	$(call recorded,fastest,fastest)
 
-loop-to-open: cosim osdi layout
+loop-to-open: cosim flow osdi layout
 	$(call recorded,to-open,to_open)
 
 # The model's SD spectrum at tt, from block runs on the extracted core
@@ -171,4 +180,4 @@ test: build
 	$(PYTHON) -m pytest -q -rx tests
 
 clean:
-	rm -rf build/cosim build/netlist build/osdi build/signoff build/layout build/extracted build/lef
+	rm -rf build/cosim build/netlist build/flow build/osdi build/signoff build/layout build/extracted build/lef

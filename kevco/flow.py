@@ -55,6 +55,15 @@ PRINTED_AREA = re.compile(rf"flow: design area ({NUMBER}) um2 \(({NUMBER})% util
 # A slack this large means that no path was timed
 UNTIMED = 1e20
 
+# Power at the typical corner, from a gate-level run of the routed netlist in the loop mode
+ACTIVITY_BENCH = ROOT / "model" / "kevco_power_activity.sv"
+ACTIVITY_TOP = "kevco_power_activity"
+TYPICAL_LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
+CELL_MODELS = ("sg13g2_stdcell.v", "sg13g2_udp.v")
+POWER_REPORT = "power.rpt"
+POWER_LINE = "flow: logic power {power:.3f} uW at 1 MHz in the loop mode at 0.4 V ({liberty}, nominal RC, {source})"
+POWER_PATTERN = re.compile(rf"flow: logic power ({NUMBER}) uW at 1 MHz in the loop mode")
+
 TIMING_SCRIPT = """\
 # KEVCO counter timing at one corner
 
@@ -76,6 +85,19 @@ report_checks -path_delay min -format full_clock_expanded -digits 4
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
+"""
+
+
+POWER_SCRIPT = """\
+# KEVCO counter power in the loop mode
+
+read_liberty {liberty}
+read_db {odb}
+read_sdc {sdc}
+read_spef {spef}
+read_vcd -scope {scope} {vcd}
+report_activity_annotation
+report_power -digits 6
 """
 
 
@@ -205,6 +227,44 @@ def design_area(log):
     return area, utilization
 
 
+def total_power(report):
+    """Total power in W from the one 'Total' row of an OpenSTA power report."""
+    rows = [line.split() for line in report.splitlines() if line.split()[:1] == ["Total"]]
+    if len(rows) != 1:
+        raise FlowError(f"the power report has {len(rows)} 'Total' rows, not one")
+    words = rows[0]
+    if len(words) != 6 or not all(re.fullmatch(NUMBER, word) for word in words[1:5]) or words[5] != "100.0%":
+        raise FlowError(f"unreadable power row: {' '.join(words)!r}")
+    internal, switching, leakage, total = (float(word) for word in words[1:5])
+    if total <= 0 or not math.isclose(internal + switching + leakage, total, rel_tol=1e-3):
+        raise FlowError(f"the power row's parts do not add up to its total: {' '.join(words)!r}")
+    return total
+
+
+def unannotated_pins(report):
+    """Pins that the VCD left without activity, from report_activity_annotation."""
+    rows = [line.split() for line in report.splitlines() if line.split()[:1] == ["unannotated"]]
+    if len(rows) != 1 or len(rows[0]) != 2 or not rows[0][1].isdigit():
+        raise FlowError("the power report has no readable 'unannotated' line")
+    return int(rows[0][1])
+
+
+def read_power_line(log):
+    """Logic power in uW from the one logic power line of a flow log."""
+    found = [POWER_PATTERN.match(line.strip()) for line in log.splitlines() if line.startswith("flow: logic power")]
+    if len(found) != 1 or not found[0]:
+        raise FlowError(f"the log has {len(found)} logic power lines, or one that cannot be read, not one readable line")
+    return float(found[0][1])
+
+
+def logic_power_uw(path):
+    """Logic power in uW from a power report that the flow wrote, every pin annotated."""
+    text = read(path)
+    if missing := unannotated_pins(text):
+        raise FlowError(f"{path} leaves {missing} pins without activity")
+    return total_power(text) * 1e6
+
+
 def read(path):
     try:
         return Path(path).read_text()
@@ -269,6 +329,40 @@ def time_corner(work, results, corner, log_path):
     return worst_slack(text, "max"), worst_slack(text, "min")
 
 
+def power(work, results, log_path):
+    """Logic power in W at the typical corner, with the activity of a gate-level run in the loop mode."""
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise FlowError("PDK_ROOT is not set, so the kit's cell models cannot be found")
+    models = [Path(kit) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog" / name for name in CELL_MODELS]
+    liberty = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / PLATFORM / "lib" / TYPICAL_LIBERTY
+    netlist, odb, spef = results / "6_final.v", results / "6_final.odb", results / "6_final.spef"
+    for path in (*models, liberty, netlist, odb, spef, ACTIVITY_BENCH):
+        if not Path(path).is_file():
+            raise FlowError(f"{path} is missing")
+
+    # Record the routed netlist's activity
+    vcd = work / "activity.vcd"
+    vcd.unlink(missing_ok=True)
+    binary = work / "activity.vvp"
+    command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-o", str(binary), str(ACTIVITY_BENCH), str(netlist), *map(str, models)]
+    if run_logged(command, log_path, work) or run_logged(["vvp", "-n", str(binary)], log_path, work):
+        raise FlowError("the gate-level activity run failed")
+    if not vcd.is_file():
+        raise FlowError(f"the activity run wrote no {vcd.name}")
+
+    # Report power from it
+    script = work / "power.tcl"
+    report = work / POWER_REPORT
+    script.write_text(POWER_SCRIPT.format(liberty=liberty, odb=odb, sdc=SDC, spef=spef,
+                                          scope=f"{ACTIVITY_TOP}/dut", vcd=vcd))
+    report.unlink(missing_ok=True)
+    command = ["openroad", "-no_init", "-no_splash", "-exit", "-threads", "1", "-log", str(report), str(script)]
+    if run_logged(command, log_path, work):
+        raise FlowError("the power report failed")
+    return logic_power_uw(report) * 1e-6
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the stock ORFS flow on the counter and time the routed block.")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "build/flow"),
@@ -306,6 +400,9 @@ def main(argv=None):
             setup, hold = slacks[corner]
             print(f"flow: {corner} corner with {CORNERS[corner][1]} RC, setup slack {setup:.4f} ns, "
                   f"hold slack {hold:.4f} ns", flush=True)
+
+        print("flow: power in the loop mode", flush=True)
+        logic_w = power(work, results, log_path)
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         last = tail(log_path)
@@ -319,9 +416,11 @@ def main(argv=None):
     print(worst_line("setup", setup_corner, setup), flush=True)
     print(worst_line("hold", hold_corner, hold), flush=True)
     print(AREA_LINE.format(area=area, utilization=utilization), flush=True)
+    print(POWER_LINE.format(power=logic_w * 1e6, liberty=TYPICAL_LIBERTY, source=f"{work / POWER_REPORT}"), flush=True)
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"route_violations = {violations}")
+    print(f"loop_logic_power_uw = {logic_w * 1e6:.3f}")
     return 0
 
 

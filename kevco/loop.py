@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from . import counts, linefit, posts
+from . import counts, flow, linefit, posts
 
 WAVES = (["clk", "sd", "fm", "valid", "looped", "supply"] + [f"length{bit}" for bit in range(counts.LENGTH_BITS)]
          + [f"count{bit}" for bit in range(counts.COUNT_BITS)])
@@ -19,11 +19,11 @@ HOLD_CLOCKS = 64
 BALANCE_INPUTS = posts.SWEEP_INPUTS
 BALANCE_TEMPS = (0.0, 70.0)
 
-# The logic block's share of the loop mode's power. The window runs the counter through
-# d_cosim, which draws no current, so the share is added here. It is the power budget's
-# estimate for the logic, not a measurement: the power deck with an ammeter in the counter's
-# supply did not finish (see the design note on the power deck's ammeter).
-LOGIC_UW = 1.8
+# The logic block's share of the loop mode's power
+# The window runs the counter through d_cosim, which draws no current, so the share is added
+# here from the power report that make flow writes: the routed counter at the typical corner,
+# with the activity of a gate-level run in the loop mode at 0.4 V.
+POWER_REPORT = flow.ROOT / "build/flow" / flow.POWER_REPORT
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -40,7 +40,7 @@ def expected_count(vin, vdd, clocks=counts.WINDOW):
     return clocks * vin / (DAC_FRACTION * vdd)
 
 
-def window_figures(waves, vdd, vin):
+def window_figures(waves, vdd, vin, logic_uw):
     """Count, its error against the balance and the power of the counted window.
 
     VALID first rises after the second window in the loop mode, so the count that it
@@ -76,7 +76,8 @@ def window_figures(waves, vdd, vin):
         "expected_count": expected_count(vin, vdd),
         "count_error_counts": abs(count - expected_count(vin, vdd)),
         "analog_power_uw": analog_uw,
-        "power_uw": analog_uw + LOGIC_UW,
+        "logic_power_uw": logic_uw,
+        "power_uw": analog_uw + logic_uw,
     }
 
 
@@ -87,7 +88,15 @@ def refuse(log, bench):
         raise NoFigure(f"the deck found {refusal[1]}")
 
 
-def window_result(folder, vdd, vin):
+def logic_power(report=None):
+    """The logic block's share in uW, from the flow's power report."""
+    try:
+        return flow.logic_power_uw(report or POWER_REPORT)
+    except flow.FlowError as error:
+        raise LoopError(f"no logic power: {error}; make flow writes it") from None
+
+
+def window_result(folder, vdd, vin, report=None):
     """The window's figures from a run folder: NoFigure where the deck or the waveform shows the
     loop not doing its job, LoopError where the run left no waveform, and WaveformError where its
     operating point failed."""
@@ -97,7 +106,12 @@ def window_result(folder, vdd, vin):
     if not path.is_file():
         raise LoopError(f"{path} is missing")
     try:
-        return window_figures(counts.read_wrdata(path, WAVES), vdd, vin)
+        waves = counts.read_wrdata(path, WAVES)
+    except counts.WaveformError as reason:
+        raise NoFigure(str(reason)) from None
+    logic_uw = logic_power(report)
+    try:
+        return window_figures(waves, vdd, vin, logic_uw)
     except (counts.WaveformError, LoopError) as reason:
         raise NoFigure(str(reason)) from None
 
@@ -110,7 +124,8 @@ def window(folder, vdd, vin):
     print(f"expected_count = {figures['expected_count']:.3f}")
     print(f"count_error_counts = {figures['count_error_counts']:.3f}")
     print(f"analog_power_uw = {figures['analog_power_uw']:.3f}")
-    print(f"logic_power_uw = {LOGIC_UW:.3f}")
+    print(f"loop_window: the logic's share is the flow's power report {POWER_REPORT}", flush=True)
+    print(f"logic_power_uw = {figures['logic_power_uw']:.3f}")
     print(f"power_uw = {figures['power_uw']:.3f}")
 
 

@@ -56,7 +56,7 @@ def window_run(corner, vin, simulate=True):
                   cells=spice.DRAWN)
     vdd = spice.corner(corner)["vdd"]
     waves = counts.read_wrdata(folder / "loop_window.txt", loop.WAVES)
-    figures = loop.window_figures(waves, vdd, vin)
+    figures = loop.window_figures(waves, vdd, vin, loop.logic_power())
     figures["ring_fmax_khz"] = ring_fmax(waves, vdd / 2, 0.0) / 1e3
     return figures
 

@@ -203,3 +203,53 @@ def test_printed_area_line_is_read_back():
 def test_missing_garbled_or_repeated_area_line_is_refused(log):
     with pytest.raises(flow.FlowError, match="design area lines"):
         flow.read_area_line(log)
+
+
+POWER = """\
+Annotated 1054 pin activities.
+Group                    Internal    Switching      Leakage        Total
+                            Power        Power        Power        Power (Watts)
+------------------------------------------------------------------------
+Sequential           3.179480e-06 3.253201e-08 2.755384e-08 3.239566e-06  76.6%
+Combinational        7.664713e-08 9.298206e-08 3.250291e-08 2.021321e-07   4.8%
+Clock                3.433680e-07 4.383463e-07 3.162195e-09 7.848765e-07  18.6%
+------------------------------------------------------------------------
+Total                3.599496e-06 5.638603e-07 6.321894e-08 4.226575e-06 100.0%
+                            85.2%        13.3%         1.5%
+vcd          1054
+unannotated     0
+"""
+
+
+def test_power_is_the_total_row():
+    assert flow.total_power(POWER) == pytest.approx(4.226575e-06)
+    assert flow.unannotated_pins(POWER) == 0
+
+
+def test_power_report_read_in_microwatts(tmp_path):
+    (tmp_path / "power.rpt").write_text(POWER)
+    assert flow.logic_power_uw(tmp_path / "power.rpt") == pytest.approx(4.226575)
+
+
+def test_power_with_unannotated_pins_fails(tmp_path):
+    (tmp_path / "power.rpt").write_text(POWER.replace("unannotated     0", "unannotated     12"))
+    with pytest.raises(flow.FlowError, match="12 pins without activity"):
+        flow.logic_power_uw(tmp_path / "power.rpt")
+
+
+def test_power_row_whose_parts_miss_its_total_fails():
+    with pytest.raises(flow.FlowError, match="do not add up"):
+        flow.total_power(POWER.replace("4.226575e-06 100.0%", "8.453150e-06 100.0%"))
+
+
+@pytest.mark.parametrize("text", ["", POWER + "Total 1 2 3 6 100.0%\n", POWER.replace("6.321894e-08", "n/a")])
+def test_power_report_without_one_readable_total_fails(text):
+    with pytest.raises(flow.FlowError):
+        flow.total_power(text)
+
+
+def test_power_line_read_back():
+    line = flow.POWER_LINE.format(power=4.2266, liberty=flow.TYPICAL_LIBERTY, source="build/flow/power.rpt")
+    assert flow.read_power_line(f"flow: timing\n{line}\n") == pytest.approx(4.227)
+    with pytest.raises(flow.FlowError):
+        flow.read_power_line("flow: timing\n")

@@ -5,7 +5,10 @@ import pytest
 
 from kevco import check, counts, loop, loop_record
 
+import test_flow
+
 VDD = 1.2
+LOGIC_UW = 3.0
 PERIOD = 1e-6
 FIRST_EDGE = 0.5e-6
 STEP = 20e-9
@@ -43,44 +46,45 @@ def loop_waves(count_edges=578, looped=True, counted_ua=10.0, other_ua=50.0, dro
 
 def test_window_gives_the_count_its_error_and_the_counted_windows_power():
     waves, ones = loop_waves()
-    figures = loop.window_figures(waves, VDD, 0.25)
+    figures = loop.window_figures(waves, VDD, 0.25, LOGIC_UW)
     assert figures["count"] == ones
     assert figures["expected_count"] == pytest.approx(256 * 0.25 / 0.9)
     assert figures["count_error_counts"] == pytest.approx(abs(ones - 256 * 0.25 / 0.9))
     assert figures["analog_power_uw"] == pytest.approx(12.0, rel=0.01)
-    assert figures["power_uw"] == pytest.approx(12.0 + loop.LOGIC_UW, rel=0.01)
+    assert figures["logic_power_uw"] == LOGIC_UW
+    assert figures["power_uw"] == pytest.approx(12.0 + LOGIC_UW, rel=0.01)
 
 
 def test_error_is_a_distance_on_either_side():
     waves, ones = loop_waves()
-    low = loop.window_figures(waves, VDD, (ones + 3) * 0.75 * VDD / 256)["count_error_counts"]
-    high = loop.window_figures(waves, VDD, (ones - 3) * 0.75 * VDD / 256)["count_error_counts"]
+    low = loop.window_figures(waves, VDD, (ones + 3) * 0.75 * VDD / 256, LOGIC_UW)["count_error_counts"]
+    high = loop.window_figures(waves, VDD, (ones - 3) * 0.75 * VDD / 256, LOGIC_UW)["count_error_counts"]
     assert low == pytest.approx(3) and high == pytest.approx(3)
 
 
 def test_count_that_differs_from_sd_is_refused():
     waves, _ = loop_waves(count_offset=1)
     with pytest.raises(loop.LoopError, match="COUNT is"):
-        loop.window_figures(waves, VDD, 0.4)
+        loop.window_figures(waves, VDD, 0.4, LOGIC_UW)
 
 
 def test_valid_after_the_first_window_is_refused():
     waves, _ = loop_waves(count_edges=322)
     with pytest.raises(loop.LoopError, match="before the second window"):
-        loop.window_figures(waves, VDD, 0.4)
+        loop.window_figures(waves, VDD, 0.4, LOGIC_UW)
 
 
 def test_count_without_looped_is_refused():
     waves, _ = loop_waves(looped=False)
     with pytest.raises(loop.LoopError, match="LOOPED is low"):
-        loop.window_figures(waves, VDD, 0.4)
+        loop.window_figures(waves, VDD, 0.4, LOGIC_UW)
 
 
 @pytest.mark.parametrize("dropped", [103, 400])
 def test_missed_fm_edge_in_either_window_is_refused(dropped):
     waves, _ = loop_waves(drop_fm=dropped)
     with pytest.raises(counts.WaveformError, match="FM has"):
-        loop.window_figures(waves, VDD, 0.4)
+        loop.window_figures(waves, VDD, 0.4, LOGIC_UW)
 
 
 def test_startup_errors_in_percent_of_each_reference():
@@ -300,6 +304,8 @@ def test_fault_that_gives_no_figure_is_caught_and_one_that_counts_right_is_not(m
     write_waves(folder / "loop_window.txt", waves)
     (folder / "run.log").write_text("loop_window done\n")
     monkeypatch.setattr(check, "LOOP_INPUT", ones * 0.75 * VDD / 256)
+    monkeypatch.setattr(loop, "POWER_REPORT", tmp_path / "power.rpt")
+    (tmp_path / "power.rpt").write_text(test_flow.POWER)
     assert not check.fault_caught("dac_steering_swapped", row, "tt")
 
 
@@ -416,3 +422,8 @@ def test_wander_of_a_ripple_is_its_peak_in_percent_of_the_step():
     assert figures["wander_before_pct"] == pytest.approx(9.58, abs=0.2)
     assert figures["wander_after_pct"] == pytest.approx(9.58, abs=0.2)
     assert loop_record.step_figures(step_waves(), VDD)["wander_before_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_missing_power_report_leaves_no_logic_share(tmp_path):
+    with pytest.raises(loop.LoopError, match="no logic power"):
+        loop.logic_power(tmp_path / "power.rpt")
