@@ -209,7 +209,7 @@ The plan of KEVCO was read by reviewers who had no part in it, and each finding 
      - loop_startup_dac and loop_startup_copy of ``signoff/kevco_loop.toml`` at ss_cold and ff_hot: an RST_N pulse that changes MODE from the open mode, with no node of the new blocks set, and I_d and I_in / 4 within 5% of a .op with .nodeset into the running state when RUN rises. loop_opamp_pm_shorted and loop_opamp_pm_integrating at tt, ss_cold and ff_hot. In the CI rehearsal at commit 1271b6b, with the kit's model, I_d lay within 0.0007% and I_in / 4 within 0.17% of their references, and the phase margins were 113.1 to 122.4 deg.
    * - The loop mode's benches would have broken CI's time limit: three inputs, an LF step and a second power deck would have added 200 to 300 CPU-minutes, and the new blocks add devices to every open-mode window.
      - Major
-     - CI keeps one loop-mode window, at tt and 0.4 V, and takes the loop mode's power from its supply current. The logic's share is the power budget's estimate of 1.8 uW, because the power deck with an ammeter in the counter's supply did not finish (the design note on the power deck's ammeter), and the measured share stands in ``signoff/pending``. The other inputs, the step and the fastest ring are the make targets ``loop-counts``, ``loop-step`` and ``loop-fastest``. The loop window's deck ends a run that has lost its balance early, which keeps the planted DAC fault short.
+     - CI keeps one loop-mode window, at tt and 0.4 V, and takes the loop mode's power from its supply current. The logic's share was first the power budget's estimate of 1.8 uW, because the power deck with an ammeter in the counter's supply did not finish (the design note on the power deck's ammeter). It is now the routed counter's power from the flow's report, with the activity of a gate-level run in the loop mode. The other inputs, the step and the fastest ring are the make targets ``loop-counts``, ``loop-step`` and ``loop-fastest``. The loop window's deck ends a run that has lost its balance early, which keeps the planted DAC fault short.
      - The open-mode window at tt and 0.25 V, run side by side with and without the new blocks: 1057.4 CPU-s against 638.9 CPU-s. The CI rehearsals of the cost table, section Loop mode, at commits 1271b6b and 38c4999: 526.3 against 363.1 CPU-minutes (144.9%) and 83.5 against 61.1 minutes of wall time.
    * - The drift row could pass where most chips drift: it ran on the nominal netlist and the mismatch run only at 27 C, while XN1 and XN2 of 1 um by 4 um give I_in / 4 a sigma of about 4% at gm/ID 15, which drifts by about 130 ppm/K at one sigma as gm/ID falls with temperature.
      - Critical
