@@ -489,15 +489,25 @@ def supply_budget(core_run, values):
     return sensitivity * 100, alone, equal, snr
 
 
-def routed_area(run):
-    """(cell area in um2, utilization in %) of the routed counter, from the flow bench's log."""
+def flow_figure(run, reader):
+    """A figure of the routed counter, read from the flow bench's log by reader."""
     log = run / "spec/flow/tt/command.log"
     if not log.is_file():
         raise DatasheetError(f"{log} is missing; the flow bench did not run")
     try:
-        return flow.read_area_line(log.read_text(errors="replace"))
+        return reader(log.read_text(errors="replace"))
     except flow.FlowError as error:
         raise DatasheetError(f"{log}: {error}") from None
+
+
+def routed_area(run):
+    """(cell area in um2, utilization in %) of the routed counter, from the flow bench's log."""
+    return flow_figure(run, flow.read_area_line)
+
+
+def routed_power(run):
+    """Logic power in uW of the routed counter in the loop mode, from the flow bench's log."""
+    return flow_figure(run, flow.read_power_line)
 
 
 def block_parameters(run, corner):
@@ -599,6 +609,7 @@ def write(run, core_run, label, check_log, blocks_label=None, long_folder=LONG_W
         power = found[("supply_power", "tt")][0]
     power_text = f"{power:.1f} uW at tt and 0.4 V, logic included" if power is not None else "no figure in this run"
     area, utilization = routed_area(run)
+    logic_power = routed_power(run)
     long_text = long_window_text(run, long_folder, long_label, label)
     modes = resolution_text(resolution_table)
     loop_corners = [corner["name"] for corner in tomllib.loads(LOOP_LIMITS.read_text())["corner"]]
@@ -614,6 +625,7 @@ def write(run, core_run, label, check_log, blocks_label=None, long_folder=LONG_W
         snr=snr if snr is not None else float("nan"), sndr=sndr if sndr is not None else float("nan"),
         count_snr=counted, noise_table=noise_table(run, values, modelled),
         layout_table=layout_table(run.parent), blocks_label=blocks_label or label, area=area, utilization=utilization,
+        logic_power=logic_power,
         long_text=long_text, modes=modes,
         gain_table=gain_table(figures), drift_table=drift_table(figures),
         calibration_table=calibration_table(calibration_residues(figures)), worst_end=end_name(*worst_end),
@@ -753,7 +765,7 @@ These runs are recorded, not run in CI, with the step-limited PSP build on the e
 
 ## Logic
 
-The decimation counter is the only logic. It is mapped to the kit's standard cells and routed by the stock OpenROAD flow with no violation, and it takes {area:.0f} um2 of cells at {utilization:.0f}% utilization, in {label}. Its slack rows are in the performance table.
+The decimation counter is the only logic. It is mapped to the kit's standard cells and routed by the stock OpenROAD flow with no violation, and it takes {area:.0f} um2 of cells at {utilization:.0f}% utilization, in {label}. Its slack rows are in the performance table. In the loop mode at 0.4 V it draws {logic_power:.2f} uW at 1 MHz, from OpenROAD's power report at the typical Liberty corner with the activity of a gate-level run of the routed netlist, and loop_power_tt adds that figure to the loop window's analog supply.
 
 ## Transfer
 

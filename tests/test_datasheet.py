@@ -115,6 +115,17 @@ def test_routed_area_from_the_flow_log(tmp_path):
     assert datasheet.routed_area(tmp_path) == (4754.0, 39.0)
 
 
+def test_routed_power_from_the_flow_log(tmp_path):
+    log = tmp_path / "spec/flow/tt/command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("flow: design area 4754 um2 (39% utilization)\nflow: logic power 4.227 uW at 1 MHz in the loop mode at "
+                   "0.4 V (sg13g2_stdcell_typ_1p20V_25C.lib, nominal RC, build/flow/power.rpt)\n")
+    assert datasheet.routed_power(tmp_path) == pytest.approx(4.227)
+    log.write_text("flow: design area 4754 um2 (39% utilization)\n")
+    with pytest.raises(datasheet.DatasheetError, match="logic power"):
+        datasheet.routed_power(tmp_path)
+
+
 def test_routed_area_without_its_line_fails(tmp_path):
     log = tmp_path / "spec/flow/tt/command.log"
     log.parent.mkdir(parents=True)
