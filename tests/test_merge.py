@@ -24,8 +24,8 @@ def test_fingers_merge_with_areas_on_their_own_nets():
     assert values["ng"] == "2"
 
     # X2 is drawn with drain and source swapped, so its as lands on the drain net a
-    assert float(values["ad"]) == pytest.approx(2.5e-12)
-    assert float(values["as"]) == pytest.approx(4e-12)
+    assert float(values["ad"]) == pytest.approx(2.5e-12, rel=1e-9, abs=0)
+    assert float(values["as"]) == pytest.approx(4e-12, rel=1e-9, abs=0)
     assert float(values["pd"]) == pytest.approx(16e-6)
     assert float(values["ps"]) == pytest.approx(20e-6)
 

@@ -75,8 +75,8 @@ def test_fit_gives_back_the_white_and_flicker_parts():
     points, shapes = model.sweep_figures(sweep_log())
     fitted = model.fit("tt", points, shapes, model.noise_figures(noise_log()))
     print(fitted.describe())
-    assert fitted.white_density ** 2 == pytest.approx(WHITE, rel=1e-4)
-    assert fitted.flicker_k == pytest.approx(FLICKER, rel=1e-5)
+    assert fitted.white_density ** 2 == pytest.approx(WHITE, rel=1e-4, abs=0)
+    assert fitted.flicker_k == pytest.approx(FLICKER, rel=1e-5, abs=0)
     assert fitted.flicker_corner() == pytest.approx(FLICKER / WHITE, rel=1e-4)
     assert fitted.band_miss_db() == pytest.approx(0.0, abs=1e-4)
     assert fitted.transconductance == pytest.approx(5.05117e-6)
@@ -85,7 +85,7 @@ def test_fit_gives_back_the_white_and_flicker_parts():
 
 def test_fit_of_the_recorded_log_is_within_the_band_total():
     fitted = parameters()
-    assert fitted.band_rms == pytest.approx(1.06139e-10)
+    assert fitted.band_rms == pytest.approx(1.06139e-10, rel=1e-5, abs=0)
     assert abs(fitted.band_miss_db()) <= model.BAND_TOLERANCE_DB
 
 

@@ -63,7 +63,7 @@ def test_sections_start_from_their_stationary_spread(tmp_path):
     total = sum(row[2] for row in model.tagged(text, "noise_section", 4))
     print(f"first draws spread {first.var() / total:.3f} times the sections' variance")
     assert len(first) == 256
-    assert total == pytest.approx(FLICKER_K * math.log(math.sqrt(10)) * (11 + 2 * math.sqrt(10) / (math.sqrt(10) - 1)))
+    assert total == pytest.approx(FLICKER_K * math.log(math.sqrt(10)) * (11 + 2 * math.sqrt(10) / (math.sqrt(10) - 1)), rel=1e-6, abs=0)
     assert first.var() == pytest.approx(total, rel=0.3)
 
 
