@@ -17,6 +17,7 @@ BAND_HZ = model.BAND_HZ
 DAC_FRACTION = 0.75
 CPU_MINUTES = 5
 LARGEST = 5
+OPAMPS = ("xamp", "xdac.xamp")
 BLOCK_FLOOR = 1e-4
 NUMBER = model.NUMBER
 
@@ -98,6 +99,9 @@ class Estimate:
             f"d(I_in / 4)/dVIN = {self.slope * 1e6:.4f} uA/V, S_w = ({self.white_density * 1e12:.4f} pA/rtHz)^2, "
             f"K = {self.flicker_k:.4g} A^2",
         ]
+        opamps = sum(power for block, power in self.blocks() if block in OPAMPS)
+        lines.append(f"loop_noise: {self.corner}, {self.vin:g} V, estimate: the two op-amps alone "
+                     f"{self.referred(opamps) * 1e6:.2f} uV rms at the input")
         for name, (white, flicker) in (("input path", self.input_fit), ("DAC path with SD high", self.dac_fit)):
             lines.append(f"loop_noise: {self.corner}, {self.vin:g} V, estimate: {name} S_w = "
                          f"({math.sqrt(white) * 1e12:.4f} pA/rtHz)^2, K = {flicker:.4g} A^2")

@@ -40,9 +40,9 @@ def device_lines(powers, total=None):
     return lines
 
 
-def noise_log(inputs=(0.1, 0.25, 0.4), swap=False, skip=None, extra=()):
-    """A loop_noise log with the two paths above, the input path held by xloop.xl3 and the DAC
-    path by xdac.xsteer.xm3."""
+def noise_log(inputs=(0.1, 0.25, 0.4), swap=False, skip=None, extra=(), input_device="n.xloop.xl3.nsg13_lv_pmos",
+              dac_device="n.xdac.xsteer.xm3.nsg13_lv_pmos"):
+    """A loop_noise log with the two paths above, each held by one device."""
     lines = [f"loop_noise_band {BAND[0]:g} {BAND[1]:g}", f"loop_noise_supply {VDD}"]
     for vin in inputs:
         duty = vin / (0.75 * VDD)
@@ -52,9 +52,9 @@ def noise_log(inputs=(0.1, 0.25, 0.4), swap=False, skip=None, extra=()):
             if (vin, level) == skip:
                 continue
             paths = [INPUT_PATH, DAC_PATH] if (level == 1) != swap else [INPUT_PATH]
-            powers = {"n.xloop.xl3.nsg13_lv_pmos": power(INPUT_PATH)}
+            powers = {input_device: power(INPUT_PATH)}
             if len(paths) == 2:
-                powers["n.xdac.xsteer.xm3.nsg13_lv_pmos"] = power(DAC_PATH)
+                powers[dac_device] = power(DAC_PATH)
             total = math.sqrt(sum(powers.values()))
             low, high = (math.sqrt(sum(density(path, frequency) ** 2 for path in paths)) for frequency in BAND)
             lines.append(f"loop_noise_devices {vin:g} {level}")
@@ -88,6 +88,19 @@ def test_dac_path_is_weighted_by_the_square_of_the_density():
     assert found.referred(found.sum_power) == pytest.approx(expected, rel=1e-6, abs=0)
     assert found.devices["xdac.xsteer.xm3"] == pytest.approx(duty ** 2 * power(DAC_PATH), rel=1e-6, abs=0)
     assert found.devices["xloop.xl3"] == pytest.approx(power(INPUT_PATH), rel=1e-6, abs=0)
+
+
+def test_op_amps_alone_are_summed_from_both_op_amps():
+    found = loop_noise.estimates("tt", noise_log(input_device="n.xamp.xm1.nsg13_lv_pmos"))[1]
+    duty = 0.25 / 0.9
+    text = found.describe()
+    print(text)
+    alone = math.sqrt(power(INPUT_PATH)) / SLOPE * 1e6
+    assert f"the two op-amps alone {alone:.2f} uV" in text
+    both = loop_noise.estimates("tt", noise_log(input_device="n.xamp.xm1.nsg13_lv_pmos",
+                                                dac_device="n.xdac.xamp.xm2.nsg13_lv_pmos"))[1]
+    alone = math.sqrt(power(INPUT_PATH) + duty ** 2 * power(DAC_PATH)) / SLOPE * 1e6
+    assert f"the two op-amps alone {alone:.2f} uV" in both.describe()
 
 
 def test_swapped_levels_fail():
