@@ -98,7 +98,6 @@ foreach input $inputs
   set dac = "$&dac"
   set sd_high = "$&sd_high"
   echo "loop_noise_balance $input $copy $dac $slope $sd_high $sd_low"
-  alter vsensor dc = $input
   if $sd_high lt 0.9 * $&supply or $sd_low gt 0.1 * $&supply
     echo "loop_noise: SD did not reach its levels at $input V, no figure"
     quit
@@ -106,6 +105,7 @@ foreach input $inputs
 
   * noise at SUM with SD high, then low
   * Each noise run leaves its totals as the current plot, and its spectra as the one before.
+  * The summary argument 1 makes ngspice keep every device's sources in both plots.
   foreach level 1 0
     alter vsample dc = $level * $&supply
     noise v(isum) vsensor dec 20 $band_low $band_high 1

@@ -7,14 +7,14 @@ import re
 import sys
 from pathlib import Path
 
-from . import model, spice
+from . import loop, model, spice
 
 DECK = spice.ROOT / "benches/loop_noise.sp"
 OUT = spice.ROOT / "build/loop_noise"
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_cold_bcs", "ff_hot_wcs")
 INPUTS = (0.1, 0.25, 0.4)
 BAND_HZ = model.BAND_HZ
-DAC_FRACTION = 0.75
+DAC_FRACTION = loop.DAC_FRACTION
 CPU_MINUTES = 5
 LARGEST = 5
 OPAMPS = ("xamp", "xdac.xamp")
