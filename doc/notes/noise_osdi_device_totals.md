@@ -2,7 +2,7 @@
 
 ## Symptom
 
-The integrated noise plot of benches/loop_noise.sp at tt gave onoise_total_n.xdac.xsteer.xm3.nsg13_lv_pmos = 1.33e-5 A rms, while the run's whole onoise_total was 2.34e-10 A and that device's own flicker source 9.94e-11 A. In a deck of the front end alone, xvi.xm1 gave 475 pA against 0.03 pA from its sources. Every MOS device of both runs was wrong in the same way, while their input-referred totals (inoise_total_...) of the front-end deck matched their sources.
+The integrated noise plot of benches/loop_noise.sp at tt, 0.25 V and SD high (`python -m kevco.loop_noise --corner tt` at commit d3cfeef, extracted blocks) gave onoise_total_n.xdac.xsteer.xm3.nsg13_lv_pmos = 1.33e-5 A rms, while the run's whole onoise_total was 1.85e-10 A and that device's own flicker source 9.94e-11 A. In a scratch deck of the front end alone on the schematics (sensor, bias, op-amp and V-I converter, with .noise of the follower's drain current), xvi.xm1 gave 475 pA against 0.03 pA from its sources. Every MOS device of both runs was wrong in the same way, while their input-referred totals (inoise_total_...) of the front-end deck matched their sources.
 
 ## Cause
 
