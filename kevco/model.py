@@ -211,7 +211,8 @@ def compile_bench(top, defines, folder, sources):
             raise ModelError(f"{tool} is not on PATH")
     binary = folder / f"{top}.vvp"
     binary.unlink(missing_ok=True)
-    settings = [f"-P{top}.{name}={value!r}" for name, value in defines.items()]
+    settings = [f'-P{top}.{name}="{value}"' if isinstance(value, str) else f"-P{top}.{name}={value!r}"
+                for name, value in defines.items()]
     try:
         compiled = tools.run(["iverilog", "-g2012", "-s", top, *settings, "-o", str(binary), *map(str, sources)], folder,
                              folder / "compile.log", COMPILE_CPU_SECONDS)

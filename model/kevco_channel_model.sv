@@ -18,19 +18,49 @@ module kevco_channel_model #(
     parameter real FLICKER_K = 0.0,
     parameter real TRANSCONDUCTANCE = 5.0e-6,
     parameter int  SEED = 1,
-    parameter real CLOCK_PERIOD = 1.0e-6
+    parameter real CLOCK_PERIOD = 1.0e-6,
+    // Loop mode: I_in / 4 = COPY0 + COPY1 v + COPY2 v^2 + COPY3 v^3 and I_d likewise, in A
+    // with v in volts, and the steering's charge into SUM at each rise and fall of SD
+    parameter real COPY0 = 0.0,
+    parameter real COPY1 = 1.25e-6 / 1.2,
+    parameter real COPY2 = 0.0,
+    parameter real COPY3 = 0.0,
+    parameter real DAC0 = 1.125e-6,
+    parameter real DAC1 = 0.0,
+    parameter real DAC2 = 0.0,
+    parameter real DAC3 = 0.0,
+    parameter real RISE_CHARGE = 0.0,
+    parameter real FALL_CHARGE = 0.0,
+    parameter real C1 = 10.0e-12,
+    parameter real RS = 720.0e3,
+    parameter real CS = 1.0e-12,
+    parameter real SUM_LEVEL = 0.72,
+    // Files of lines "LFS CURRENT" for the current that kevco_gm sinks, and "CURRENT FREQUENCY"
+    // for the ring, each in rising order
+    parameter GM_TABLE = "",
+    parameter RING_TABLE = "",
+    // Current noise into SUM, S(f) = SUM_WHITE_DENSITY^2 + SUM_FLICKER_K / f
+    parameter real SUM_WHITE_DENSITY = 0.0,
+    parameter real SUM_FLICKER_K = 0.0,
+    parameter int  SUBSTEPS = 20
 ) (
     input  logic        clk,
     input  logic        rst_n,
     input  real         vin,
     input  logic [1:0]  window,
+    input  logic        mode,
     output logic        fm,
     output logic        sd,
     output logic        run,
+    output logic        loop,
     output logic [14:0] count,
     output logic [1:0]  length,
+    output logic        looped,
     output logic        valid,
-    output real         phase
+    output real         phase,
+    output real         lf,
+    output real         lfs,
+    output real         lf_mean
 );
 
     // A held ring comes to rest with FM low four stage delays after RUN falls.
@@ -48,7 +78,14 @@ module kevco_channel_model #(
     logic sample;
     logic previous;
 
+    // Loop-mode state
+    real sum_noise;
+    logic dac_on = 1'b0;
+
     initial begin
+        lf = 0.0;
+        lfs = 0.0;
+        lf_mean = 0.0;
         phase = REST_PHASE;
         ahead = REST_PHASE;
         frequency = 0.0;
@@ -79,6 +116,10 @@ module kevco_channel_model #(
     // The frequency is held over the period, so the phase is linear in time and FM changes
     // where the phase crosses n or n + DUTY within (phase, ahead].
     task automatic advance;
+        if (loop) begin
+            close_loop(square(phase) ^ sample);
+            return;
+        end
         noise.draw(current_noise);
         v = vin + current_noise / TRANSCONDUCTANCE;
         frequency = oscillator(v);
@@ -114,12 +155,16 @@ module kevco_channel_model #(
             end
             sample <= 1'b0;
             previous <= 1'b0;
+            hold_filter();
         end
     end
 
     // Release the ring on the clock edge on which RUN rises
     // RUN rises in the counter's nonblocking update, after the block above has seen it low.
-    always @(posedge run) advance();
+    always @(posedge run) begin
+        dac_on = 1'b0;
+        advance();
+    end
 
     // Hold the ring and clear the phase quantizer as RUN falls, as its reset does
     always @(negedge run) begin
@@ -138,20 +183,107 @@ module kevco_channel_model #(
         .SEED         (SEED)
     ) noise ();
 
-    // Counter held in the open mode, the only mode that the model has
+    kevco_control_noise #(
+        .WHITE_DENSITY(SUM_WHITE_DENSITY),
+        .FLICKER_K    (SUM_FLICKER_K),
+        .STEP         (CLOCK_PERIOD),
+        .SEED         (SEED + 1)
+    ) sum_noise_source ();
+
     kevco_decimator counter (
         .clk   (clk),
         .rst_n (rst_n),
         .sd    (sd),
         .window(window),
-        .mode  (1'b0),
+        .mode  (mode),
         .run   (run),
-        .loop  (),
+        .loop  (loop),
         .count (count),
         .length(length),
-        .looped(),
+        .looped(looped),
         .valid (valid)
     );
+
+    kevco_table #(.FILE(GM_TABLE)) gm ();
+    kevco_table #(.FILE(RING_TABLE)) ring ();
+
+    // Refuse the loop mode without its tables
+    always @(posedge loop) begin
+        if (gm.points < 2 || ring.points < 2) begin
+            $display("model_error the loop mode needs GM_TABLE and RING_TABLE");
+            $fatal(1);
+        end
+    end
+
+    function automatic real control_current(input real gate);
+        real current;
+        current = gm.at(gate);
+        return current > 0.0 ? current : 0.0;
+    endfunction
+
+    function automatic real ring_frequency(input real current);
+        real found;
+        found = ring.at(current);
+        return found > 0.0 ? found : 0.0;
+    endfunction
+
+    function automatic real copy_current(input real x);
+        return COPY0 + x * (COPY1 + x * (COPY2 + x * COPY3));
+    endfunction
+
+    function automatic real dac_current(input real x);
+        return DAC0 + x * (DAC1 + x * (DAC2 + x * DAC3));
+    endfunction
+
+    // Hold LF while RUN is low, at SUM with C1 shorted in the loop mode and at VSS otherwise
+    task automatic hold_filter;
+        lf = loop ? SUM_LEVEL : 0.0;
+        lfs = lf + (lfs - lf) * $exp(-CLOCK_PERIOD / (RS * CS));
+        lf_mean = lf;
+        dac_on = 1'b0;
+    endtask
+
+    // Run the loop over one clock period in which SD holds on
+    // With SD and the currents held, dLF/dt = (I_in / 4 - SD I_d - i_n) / C1 is a ramp, and
+    // LFS follows it through Rs Cs exactly. The ring's frequency is taken at the middle of each
+    // substep, and FM changes where the phase crosses n or n + DUTY.
+    task automatic close_loop(input logic on);
+        real step, tau, slope, start, next_lf, next_lfs, crossing, area;
+
+        // Add the steering's charge as SD changes
+        if (on && !dac_on) lf = lf - RISE_CHARGE / C1;
+        if (!on && dac_on) lf = lf - FALL_CHARGE / C1;
+        dac_on = on;
+
+        sum_noise_source.draw(sum_noise);
+        slope = (copy_current(vin) - (on ? dac_current(vin) : 0.0) - sum_noise) / C1;
+        step = CLOCK_PERIOD / SUBSTEPS;
+        tau = RS * CS;
+        period_start = $realtime;
+        ahead = phase;
+        area = 0.0;
+        for (int k = 0; k < SUBSTEPS; k++) begin
+            next_lf = lf + slope * step;
+            next_lfs = next_lf - slope * tau + (lfs - lf + slope * tau) * $exp(-step / tau);
+            frequency = ring_frequency(control_current(0.5 * (lfs + next_lfs)));
+            start = ahead;
+            ahead = ahead + frequency * step;
+            for (crossing = $floor(start) + 1.0; crossing <= ahead; crossing++)
+                place_loop_edge(k * step + (crossing - start) / frequency, 1'b1);
+            for (crossing = $floor(start - DUTY) + 1.0 + DUTY; crossing <= ahead; crossing++)
+                place_loop_edge(k * step + (crossing - start) / frequency, 1'b0);
+            area = area + 0.5 * (lf + next_lf) * step;
+            lf = next_lf;
+            lfs = next_lfs;
+        end
+        lf_mean = area / CLOCK_PERIOD;
+        rest_left = frequency > 0.0 ? REST_PERIODS / frequency : 0.0;
+    endtask
+
+    task automatic place_loop_edge(input real delay, input logic level);
+        scheduled_edges = scheduled_edges + 1;
+        fm_edge <= #(delay * NS_PER_SECOND) {level, 32'(scheduled_edges)};
+    endtask
 
 endmodule
 
@@ -228,5 +360,58 @@ module kevco_control_noise #(
             end
         end
     end
+
+endmodule
+
+
+// Table of a block run's curve
+
+module kevco_table #(
+    // A file of lines "X Y" with X rising; an empty name leaves the table empty
+    parameter FILE = "",
+    parameter int SIZE = 1024
+);
+
+    real xs [0:SIZE-1];
+    real ys [0:SIZE-1];
+    int  points = 0;
+    int  segment = 0;
+
+    // Read the file
+    initial begin
+        int file;
+        real x, y;
+        string error;
+        if (FILE != "") begin
+            error = "";
+            file = $fopen(FILE, "r");
+            if (file == 0) begin
+                error = $sformatf("cannot open %s", FILE);
+            end else begin
+                while (points < SIZE && $fscanf(file, "%f %f\n", x, y) == 2) begin
+                    if (points > 0 && x <= xs[points - 1] && error == "")
+                        error = $sformatf("%s does not rise at line %0d", FILE, points + 1);
+                    xs[points] = x;
+                    ys[points] = y;
+                    points++;
+                end
+                if (!$feof(file)) error = $sformatf("%s holds an unreadable line or more than %0d lines", FILE, SIZE);
+                else if (points < 2) error = $sformatf("%s holds %0d points, fewer than two", FILE, points);
+                $fclose(file);
+            end
+            if (error != "") begin
+                $display("model_error %s", error);
+                $fatal(1);
+            end
+        end
+    end
+
+    // Interpolate, walking from the last segment used
+    // Beyond either end the end segment's line is carried on.
+    function automatic real at(input real x);
+        while (segment > 0 && x < xs[segment]) segment--;
+        while (segment < points - 2 && x > xs[segment + 1]) segment++;
+        return ys[segment] + (ys[segment + 1] - ys[segment]) * (x - xs[segment]) / (xs[segment + 1] - xs[segment]);
+    endfunction
 
 endmodule

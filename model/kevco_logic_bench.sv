@@ -82,7 +82,7 @@ module kevco_logic_bench;
         .WHITE_DENSITY(2.0e-12), .FLICKER_K(0.0), .TRANSCONDUCTANCE(5.0e-6), .SEED(1),
         .CLOCK_PERIOD(CLOCK_NS * 1.0e-9)
     ) dut (
-        .clk(clk), .rst_n(rst_n), .vin(vin), .window(window), .fm(fm), .sd(sd), .run(model_run),
+        .clk(clk), .rst_n(rst_n), .vin(vin), .window(window), .mode(1'b0), .fm(fm), .sd(sd), .run(model_run),
         .count(model_count), .length(model_length), .valid(model_valid), .phase(phase)
     );
 

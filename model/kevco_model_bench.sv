@@ -12,7 +12,25 @@ module kevco_model_bench #(
     parameter real WHITE_DENSITY = 0.0,
     parameter real FLICKER_K = 0.0,
     parameter real TRANSCONDUCTANCE = 5.0e-6,
-    parameter int  SEED = 1
+    parameter int  SEED = 1,
+    parameter real COPY0 = 0.0,
+    parameter real COPY1 = 1.25e-6 / 1.2,
+    parameter real COPY2 = 0.0,
+    parameter real COPY3 = 0.0,
+    parameter real DAC0 = 1.125e-6,
+    parameter real DAC1 = 0.0,
+    parameter real DAC2 = 0.0,
+    parameter real DAC3 = 0.0,
+    parameter real RISE_CHARGE = 0.0,
+    parameter real FALL_CHARGE = 0.0,
+    parameter real C1 = 10.0e-12,
+    parameter real RS = 720.0e3,
+    parameter real CS = 1.0e-12,
+    parameter real SUM_LEVEL = 0.72,
+    parameter GM_TABLE = "",
+    parameter RING_TABLE = "",
+    parameter real SUM_WHITE_DENSITY = 0.0,
+    parameter real SUM_FLICKER_K = 0.0
 );
 
     localparam real CLOCK_NS = 1000.0;
@@ -21,14 +39,17 @@ module kevco_model_bench #(
     logic clk = 1'b0;
     logic rst_n = 1'b0;
     real  vin = 0.25;
-    logic fm, sd, run, valid;
+    logic mode = 1'b0;
+    logic fm, sd, run, loop, looped, valid;
     logic [14:0] count;
     logic [1:0]  window = 2'd0;
     logic [1:0]  length;
-    real  phase;
+    real  phase, lf, lfs, lf_mean;
 
-    int   clocks, taken, sd_file, count_file;
+    int   clocks, settle, taken, sd_file, count_file;
     int   rises = 0;
+    int   lf_clocks = 0;
+    real  lf_sum = 0.0;
     logic write_sd;
     real  fin, middle, amplitude, first_rise, last_rise;
     string sd_name, count_name;
@@ -36,10 +57,14 @@ module kevco_model_bench #(
     kevco_channel_model #(
         .F0(F0), .F1(F1), .F2(F2), .F3(F3), .DUTY(DUTY), .REST_PHASE(REST_PHASE),
         .WHITE_DENSITY(WHITE_DENSITY), .FLICKER_K(FLICKER_K), .TRANSCONDUCTANCE(TRANSCONDUCTANCE), .SEED(SEED),
-        .CLOCK_PERIOD(CLOCK_NS * 1.0e-9)
+        .CLOCK_PERIOD(CLOCK_NS * 1.0e-9),
+        .COPY0(COPY0), .COPY1(COPY1), .COPY2(COPY2), .COPY3(COPY3), .DAC0(DAC0), .DAC1(DAC1), .DAC2(DAC2), .DAC3(DAC3),
+        .RISE_CHARGE(RISE_CHARGE), .FALL_CHARGE(FALL_CHARGE), .C1(C1), .RS(RS), .CS(CS), .SUM_LEVEL(SUM_LEVEL),
+        .GM_TABLE(GM_TABLE), .RING_TABLE(RING_TABLE), .SUM_WHITE_DENSITY(SUM_WHITE_DENSITY), .SUM_FLICKER_K(SUM_FLICKER_K)
     ) dut (
-        .clk(clk), .rst_n(rst_n), .vin(vin), .window(window), .fm(fm), .sd(sd), .run(run),
-        .count(count), .length(length), .valid(valid), .phase(phase)
+        .clk(clk), .rst_n(rst_n), .vin(vin), .window(window), .mode(mode), .fm(fm), .sd(sd), .run(run), .loop(loop),
+        .count(count), .length(length), .looped(looped), .valid(valid), .phase(phase), .lf(lf), .lfs(lfs),
+        .lf_mean(lf_mean)
     );
 
     // Read the run's settings
@@ -51,6 +76,8 @@ module kevco_model_bench #(
         if (!$value$plusargs("sd=%s", sd_name)) sd_name = "sd.txt";
         if (!$value$plusargs("counts=%s", count_name)) count_name = "counts.txt";
         if (!$value$plusargs("window=%d", window)) window = 2'd0;
+        if (!$value$plusargs("mode=%d", mode)) mode = 1'b0;
+        if (!$value$plusargs("settle=%d", settle)) settle = 0;
         write_sd = !$test$plusargs("no_sd");
         sd_file = write_sd ? $fopen(sd_name, "w") : 1;
         count_file = $fopen(count_name, "w");
@@ -59,6 +86,7 @@ module kevco_model_bench #(
             $fatal(1);
         end
         $display("model_run clocks %0d fin %g middle %g amplitude %g window %0d seed %0d", clocks, fin, middle, amplitude, window, SEED);
+        if (mode) $display("model_loop settle %0d clocks", settle);
         vin = middle;
         taken = 0;
     end
@@ -74,9 +102,9 @@ module kevco_model_bench #(
         if (amplitude != 0.0) vin = middle + amplitude * $sin(2.0 * PI * fin * $realtime * 1.0e-9);
     end
 
-    // Time FM's rising edges while RUN is high
+    // Time FM's rising edges while RUN is high, from the end of the settling clocks
     always @(posedge fm) begin
-        if (run) begin
+        if (run && taken >= settle) begin
             if (rises == 0) first_rise = $realtime;
             last_rise = $realtime;
             rises = rises + 1;
@@ -89,6 +117,10 @@ module kevco_model_bench #(
         #1;
         if (run) begin
             if (write_sd) $fdisplay(sd_file, "%0d", sd);
+            if (taken >= settle) begin
+                lf_sum = lf_sum + lf_mean;
+                lf_clocks = lf_clocks + 1;
+            end
             if (valid) begin
                 if (length != window) begin
                     $display("model_error count with LENGTH %0d in window mode %0d", length, window);
@@ -103,6 +135,13 @@ module kevco_model_bench #(
                 end else begin
                     $display("model_fm_periods %0d %.12g", rises - 1, (last_rise - first_rise) * 1.0e-9);
                     $display("model_frequency %.9g", (rises - 1) / ((last_rise - first_rise) * 1.0e-9));
+                end
+                if (mode) begin
+                    if (!loop || !looped) begin
+                        $display("model_error the loop mode ran with LOOP %b and LOOPED %b", loop, looped);
+                        $fatal(1);
+                    end
+                    $display("model_lf_mean %.9g %0d", lf_sum / lf_clocks, lf_clocks);
                 end
                 if (write_sd) $fclose(sd_file);
                 $fclose(count_file);
