@@ -30,7 +30,7 @@ failed = { code=$$?; echo "$(1) failed with exit code $$code$$(test $$code = 124
 # A recipe that fails leaves no target behind, such as a half-written OSDI file
 .DELETE_ON_ERROR:
 
-.PHONY: all build venv tables cosim cells osdi layout layout-png channel channel-check loop-counts loop-step loop-fastest loop-to-open sndr resolution datasheet test clean
+.PHONY: all build venv tables cosim cells osdi layout layout-png channel channel-check loop-counts loop-step loop-fastest loop-to-open loop-model sndr resolution datasheet test clean
 
 # Every recipe, and the posts that signoff starts from them, finds the venv's python3 first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
@@ -153,6 +153,10 @@ loop-fastest: cosim osdi layout
 
 loop-to-open: cosim osdi layout
 	$(call recorded,to-open,to_open)
+
+# The model's loop mode at CORNER, from block runs on the extracted blocks
+loop-model: venv layout
+	$(PYTHON) -m kevco.loop_model --corner $(CORNER)
 
 # The model's SD spectrum at tt, from block runs on the extracted core
 sndr: venv layout

@@ -61,6 +61,8 @@ class LoopParameters:
     rise_charge: float
     fall_charge: float
     one_charge: float
+    sum_white_density: float = 0.0
+    sum_flicker_k: float = 0.0
 
     def copy_current(self, vin):
         return float(np.polyval(fitted(self.inputs, self.copy)[::-1], vin))
@@ -87,7 +89,8 @@ class LoopParameters:
             path.write_text("".join(f"{x:.9e} {y:.9e}\n" for x, y in rows))
         copy, dac = fitted(self.inputs, self.copy), fitted(self.inputs, self.dac)
         found = {"SEED": seed, "C1": self.c1, "RS": self.rs, "CS": self.cs, "SUM_LEVEL": SUM_FRACTION * self.vdd,
-                 "RISE_CHARGE": self.rise_charge, "FALL_CHARGE": self.fall_charge}
+                 "RISE_CHARGE": self.rise_charge, "FALL_CHARGE": self.fall_charge,
+                 "SUM_WHITE_DENSITY": self.sum_white_density, "SUM_FLICKER_K": self.sum_flicker_k}
         found |= {f"COPY{power}": value for power, value in enumerate(copy)}
         found |= {f"DAC{power}": value for power, value in enumerate(dac)}
         found |= {name: str(path) for name, (path, _) in tables.items()}
@@ -296,8 +299,18 @@ def describe(parameters):
 
 # Model runs
 
+@dataclasses.dataclass
+class Result:
+    """A model run after the settling window: the mean ring frequency and the fastest period's, in Hz, the mean LF in V, and the window counts."""
+
+    frequency: float
+    fastest: float
+    lf: float
+    counts: list
+
+
 def simulate(parameters, folder, vin, windows=COUNTED_WINDOWS, seed=1, cpu_seconds=MODEL_CPU_SECONDS):
-    """(mean ring frequency after the settling window, mean LF there, counts of the windows after it)."""
+    """The Result of a run of the model bench in the loop mode, timed from the model's own FM edges."""
     folder = Path(folder)
     defines = model.Parameters(parameters.corner, (0.0, 0.0, 0.0, 0.0), 0.5, 0.6, 0.0, 5e-6, 0.0).defines(seed, False)
     defines |= parameters.defines(folder, seed)
@@ -311,13 +324,14 @@ def simulate(parameters, folder, vin, windows=COUNTED_WINDOWS, seed=1, cpu_secon
         frequency = model.fm_periods(text, folder / "model.log")
     except model.ModelError as error:
         raise LoopModelError(str(error)) from None
-    found = tagged(text, "model_lf_mean", 2)
-    if len(found) != 1:
-        raise LoopModelError(f"{folder / 'model.log'} gives {len(found)} lines model_lf_mean, not one")
+    lf, fastest = tagged(text, "model_lf_mean", 2), tagged(text, "model_fastest_ring", 1)
+    if len(lf) != 1 or len(fastest) != 1:
+        raise LoopModelError(f"{folder / 'model.log'} gives {len(lf)} lines model_lf_mean and {len(fastest)} lines "
+                             f"model_fastest_ring, not one of each")
     window_counts = [int(line) for line in record.read_text().split()]
     if len(window_counts) != windows:
         raise LoopModelError(f"{record} holds {len(window_counts)} counts, not the {windows} windows after settling")
-    return frequency, found[0][0], window_counts
+    return Result(frequency, fastest[0][0], lf[0][0], window_counts)
 
 
 def run_corner(corner, windows=COUNTED_WINDOWS, folder=None, parameters=None):
@@ -327,13 +341,14 @@ def run_corner(corner, windows=COUNTED_WINDOWS, folder=None, parameters=None):
     print(describe(parameters), flush=True)
     results = {}
     for vin in INPUTS:
-        frequency, lf, window_counts = simulate(parameters, folder / f"model_{vin:g}", vin, windows)
+        found = simulate(parameters, folder / f"model_{vin:g}", vin, windows)
         expected = loop.expected_count(vin, parameters.vdd)
-        worst = max(abs(count - expected) for count in window_counts)
-        results[vin] = (frequency, lf, window_counts)
-        print(f"loop_model: {corner}, {vin:g} V, ring {frequency / 1e3:.4f} kHz against "
-              f"{dynamics.balance_frequency(vin, parameters.vdd) / 1e3:.4f} kHz at the balance, mean LF {lf:.4f} V, "
-              f"counts {' '.join(map(str, window_counts))} against {expected:.3f}, worst {worst:.3f} off", flush=True)
+        worst = max(abs(count - expected) for count in found.counts)
+        results[vin] = found
+        print(f"loop_model: {corner}, {vin:g} V, ring {found.frequency / 1e3:.4f} kHz against "
+              f"{dynamics.balance_frequency(vin, parameters.vdd) / 1e3:.4f} kHz at the balance, fastest period "
+              f"{found.fastest / 1e3:.1f} kHz, mean LF {found.lf:.4f} V, counts {' '.join(map(str, found.counts))} "
+              f"against {expected:.3f}, worst {worst:.3f} off", flush=True)
     return parameters, results
 
 
