@@ -301,10 +301,12 @@ def describe(parameters):
 
 @dataclasses.dataclass
 class Result:
-    """A model run after the settling window: the mean ring frequency and the fastest period's, in Hz, the mean LF in V, and the window counts."""
+    """A model run: after the settling window the mean ring frequency and the fastest period's, in Hz, the mean LF
+    in V and the window counts, and the fastest period's frequency from RUN, in Hz."""
 
     frequency: float
     fastest: float
+    fastest_from_run: float
     lf: float
     counts: list
 
@@ -324,14 +326,14 @@ def simulate(parameters, folder, vin, windows=COUNTED_WINDOWS, seed=1, cpu_secon
         frequency = model.fm_periods(text, folder / "model.log")
     except model.ModelError as error:
         raise LoopModelError(str(error)) from None
-    lf, fastest = tagged(text, "model_lf_mean", 2), tagged(text, "model_fastest_ring", 1)
+    lf, fastest = tagged(text, "model_lf_mean", 2), tagged(text, "model_fastest_ring", 2)
     if len(lf) != 1 or len(fastest) != 1:
         raise LoopModelError(f"{folder / 'model.log'} gives {len(lf)} lines model_lf_mean and {len(fastest)} lines "
                              f"model_fastest_ring, not one of each")
     window_counts = [int(line) for line in record.read_text().split()]
     if len(window_counts) != windows:
         raise LoopModelError(f"{record} holds {len(window_counts)} counts, not the {windows} windows after settling")
-    return Result(frequency, fastest[0][0], lf[0][0], window_counts)
+    return Result(frequency, fastest[0][0], fastest[0][1], lf[0][0], window_counts)
 
 
 def run_corner(corner, windows=COUNTED_WINDOWS, folder=None, parameters=None):
@@ -347,7 +349,7 @@ def run_corner(corner, windows=COUNTED_WINDOWS, folder=None, parameters=None):
         results[vin] = found
         print(f"loop_model: {corner}, {vin:g} V, ring {found.frequency / 1e3:.4f} kHz against "
               f"{dynamics.balance_frequency(vin, parameters.vdd) / 1e3:.4f} kHz at the balance, fastest period "
-              f"{found.fastest / 1e3:.1f} kHz, mean LF {found.lf:.4f} V, counts {' '.join(map(str, found.counts))} "
+              f"{found.fastest / 1e3:.1f} kHz ({found.fastest_from_run / 1e3:.1f} kHz from RUN), mean LF {found.lf:.4f} V, counts {' '.join(map(str, found.counts))} "
               f"against {expected:.3f}, worst {worst:.3f} off", flush=True)
     return parameters, results
 

@@ -48,12 +48,15 @@ module kevco_model_bench #(
 
     int   clocks, settle, taken, sd_file, count_file;
     int   rises = 0;
-    int   falls = 0;
     int   lf_clocks = 0;
     real  lf_sum = 0.0;
     logic write_sd;
-    real  fin, middle, amplitude, first_rise, last_rise, last_fall;
+    real  fin, middle, amplitude, first_rise, last_rise;
+    real  last_edge [0:1];
     real  shortest = 0.0;
+    real  shortest_from_run = 0.0;
+    int   edges [0:1] = '{0, 0};
+    int   settled_edges [0:1] = '{0, 0};
     string sd_name, count_name;
 
     kevco_channel_model #(
@@ -105,22 +108,24 @@ module kevco_model_bench #(
     end
 
     // Time FM's rising edges while RUN is high, from the end of the settling clocks
-    // The shortest period between edges of one direction gives the fastest ring.
     always @(posedge fm) begin
         if (run && taken >= settle) begin
             if (rises == 0) first_rise = $realtime;
-            else if (shortest == 0.0 || $realtime - last_rise < shortest) shortest = $realtime - last_rise;
             last_rise = $realtime;
             rises = rises + 1;
         end
     end
 
-    // Time FM's falling edges for the fastest period
-    always @(negedge fm) begin
-        if (run && taken >= settle) begin
-            if (falls > 0 && (shortest == 0.0 || $realtime - last_fall < shortest)) shortest = $realtime - last_fall;
-            last_fall = $realtime;
-            falls = falls + 1;
+    // Find the shortest period between FM edges of one direction, from RUN and after settling
+    always @(fm) begin
+        if (run) begin
+            if (edges[fm] > 0 && (shortest_from_run == 0.0 || $realtime - last_edge[fm] < shortest_from_run))
+                shortest_from_run = $realtime - last_edge[fm];
+            if (settled_edges[fm] > 0 && (shortest == 0.0 || $realtime - last_edge[fm] < shortest))
+                shortest = $realtime - last_edge[fm];
+            last_edge[fm] = $realtime;
+            edges[fm] = edges[fm] + 1;
+            if (taken >= settle) settled_edges[fm] = settled_edges[fm] + 1;
         end
     end
 
@@ -155,7 +160,7 @@ module kevco_model_bench #(
                         $fatal(1);
                     end
                     $display("model_lf_mean %.9g %0d", lf_sum / lf_clocks, lf_clocks);
-                    if (shortest > 0.0) $display("model_fastest_ring %.9g", 1.0e9 / shortest);
+                    if (shortest > 0.0) $display("model_fastest_ring %.9g %.9g", 1.0e9 / shortest, 1.0e9 / shortest_from_run);
                 end
                 if (write_sd) $fclose(sd_file);
                 $fclose(count_file);

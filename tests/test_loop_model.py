@@ -156,7 +156,7 @@ def test_model_balances_at_the_current_ratio(tmp_path):
     assert all(abs(count - 0.2 * 256) <= 2 for count in found.counts)
     assert found.frequency == pytest.approx(0.2 / 2e-6, rel=0.01)
     assert found.lf == pytest.approx(0.3 + 0.1e6 / 1.25e11 / 4e-6, abs=0.01)
-    assert found.frequency * (1 - 1e-6) < found.fastest < 400e3
+    assert found.frequency * (1 - 1e-6) < found.fastest <= found.fastest_from_run < 400e3
 
 
 def test_model_adds_the_steering_charge_with_its_sign(tmp_path):
