@@ -243,12 +243,16 @@ def steering_charges(text):
 
 # Block runs
 
-def block_runs(corner, folder, cells=None, given=None, build="kit"):
-    """Run the loop's block runs at corner in folder and return its LoopParameters."""
+def block_runs(corner, folder, cells=None, given=None, build="kit", vdd=None, temperature=None):
+    """Run the loop's block runs at corner in folder and return its LoopParameters.
+
+    given is the text of signoff's header, whose supply and temperature vdd and temperature
+    then give, and cells the netlists read ahead of the decks."""
     cells = spice.DRAWN if cells is None else cells
     folder = Path(folder)
     point = spice.corner(corner)
-    vdd, temperature = point["vdd"], point["temp"]
+    vdd = point["vdd"] if vdd is None else vdd
+    temperature = point["temp"] if temperature is None else temperature
     seconds = BLOCK_CPU_MINUTES * 60
     print(f"loop_model: block runs at {corner} ({vdd:g} V, {temperature:g} C) in {folder}", flush=True)
 
@@ -354,18 +358,42 @@ def run_corner(corner, windows=COUNTED_WINDOWS, folder=None, parameters=None):
     return parameters, results
 
 
+def bench():
+    """The loop_model command bench of signoff, at its corner and input."""
+    folder, corner, header, netlist = model.signoff_block_runs()
+    try:
+        vin, vdd, temperature = (dynamics.parameter(name) for name in ("vin", "vdd", "temp"))
+    except dynamics.DynamicsError as error:
+        raise LoopModelError(str(error)) from None
+    parameters = block_runs(corner, folder / "blocks", netlist, header, vdd=vdd, temperature=temperature)
+    print(describe(parameters), flush=True)
+    found = simulate(parameters, folder / "model", vin)
+    expected = loop.expected_count(vin, vdd)
+    print(f"loop_model: counts {' '.join(map(str, found.counts))} against {expected:.3f}", flush=True)
+    print(f"model_count_error_counts = {max(abs(count - expected) for count in found.counts):.4f}")
+    print(f"model_ring_error_pct = {(found.frequency / dynamics.balance_frequency(vin, vdd) - 1) * 100:.4f}")
+    print(f"model_lf_v = {found.lf:.5f}")
+    print(f"model_fastest_khz = {found.fastest_from_run / 1e3:.3f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Block runs and runs of the model's loop mode at a corner.")
+    parser.add_argument("mode", nargs="?", choices=("run", "bench"), default="run",
+                        help="run: block runs and the model at 0.1, 0.25 and 0.4 V; bench: signoff's command bench")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--windows", type=int, default=COUNTED_WINDOWS, help="counted windows after the settling one")
     parser.add_argument("--parameters", type=Path, help="loop parameters saved by an earlier block run")
     parser.add_argument("--out", type=Path, help="run folder (default build/loop_model/CORNER)")
     args = parser.parse_args(argv)
     try:
-        given = LoopParameters.load(args.parameters) if args.parameters else None
-        run_corner(args.corner, args.windows, args.out, given)
-    except (LoopModelError, spice.SpiceError, OSError) as error:
+        if args.mode == "bench":
+            bench()
+        else:
+            given = LoopParameters.load(args.parameters) if args.parameters else None
+            run_corner(args.corner, args.windows, args.out, given)
+    except (LoopModelError, model.ModelError, spice.SpiceError, OSError) as error:
         print(f"error: loop_model: {error}", file=sys.stderr)
+        print("loop_model: no figure", flush=True)
         return 1
     return 0
 

@@ -197,3 +197,22 @@ def test_current_noise_at_sum_moves_the_counts_and_repeats_with_its_seed(tmp_pat
     assert noisy.counts != quiet.counts
     assert noisy == again
     assert np.mean(noisy.counts) == pytest.approx(0.2 * 256, abs=2)
+
+
+def test_bench_fails_without_signoff_settings(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VIN"):
+        monkeypatch.delenv(name, raising=False)
+    assert loop_model.main(["bench"]) == 1
+    assert "no figure" in capsys.readouterr().out
+
+
+def test_bench_fails_without_its_input(monkeypatch, tmp_path, capsys):
+    for name in ("header", "netlist"):
+        (tmp_path / name).write_text("* empty\n")
+        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(tmp_path / name))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.delenv("SIGNOFF_VIN", raising=False)
+    assert loop_model.main(["bench"]) == 1
+    captured = capsys.readouterr()
+    assert "SIGNOFF_VIN" in captured.err and "no figure" in captured.out
