@@ -256,11 +256,11 @@ def block_runs(corner, folder, cells=None, given=None, build="kit", vdd=None, te
     seconds = BLOCK_CPU_MINUTES * 60
     print(f"loop_model: block runs at {corner} ({vdd:g} V, {temperature:g} C) in {folder}", flush=True)
 
-    # Balance currents
+    # Read I_in / 4 and I_d from the balance
     ran = spice.run(BALANCE, corner, folder / "balance", build, None, (), seconds, cells=cells, given=given)
     inputs, copy, dac = balance_currents(ran.log, temperature)
 
-    # Transconductor and ring
+    # Read kevco_gm's curve, then time the ring across the loop's swing
     ran = spice.run(GM_TABLE, corner, folder / "gm", build, None, (), seconds, cells=cells, given=given)
     gm = gm_curve(ran.log)
     currents = ring_currents(gm, vdd)
@@ -272,14 +272,14 @@ def block_runs(corner, folder, cells=None, given=None, build="kit", vdd=None, te
     if np.any(np.diff(np.array(ring)[:, 1]) <= 0):
         raise LoopModelError("the ring's frequency does not rise with its current")
 
-    # Passives from kevco_loop's own lines
+    # Measure C1, Rs and Cs from kevco_loop's own lines
     deck = folder / "passives" / "loop_passives.sp"
     deck.parent.mkdir(parents=True, exist_ok=True)
     deck.write_text(passive_deck(LOOP_CIRCUIT.read_text()))
     ran = spice.run(deck, corner, deck.parent, build, None, (), seconds, given=given)
     found = passives(ran.log)
 
-    # Steering charge
+    # Fit the steering's charge
     ran = spice.run(CHARGE, corner, folder / "charge", build, None, (), seconds, cells=cells, given=given)
     one, _, rise, fall = steering_charges(ran.log)
 

@@ -161,9 +161,10 @@ module kevco_channel_model #(
 
     // Release the ring on the clock edge on which RUN rises
     // RUN rises in the counter's nonblocking update, after the block above has seen it low.
+    // The loop's first clock carries no DAC current, because the quantizer starts cleared.
     always @(posedge run) begin
-        dac_on = 1'b0;
-        advance();
+        if (loop) close_loop(1'b0);
+        else advance();
     end
 
     // Hold the ring and clear the phase quantizer as RUN falls, as its reset does
