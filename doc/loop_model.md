@@ -13,7 +13,7 @@ Within a clock SD, I_in / 4, I_d and i_n are held, so LF is a ramp and LFS follo
 
 ## Running the model
 
-You run the block runs and the model at one corner with `make loop-model CORNER=tt` (the command `python3 -m kevco.loop_model --corner tt`). It needs the drawn blocks' extractions from `make layout`, and each corner takes about 45 CPU-s. The command prints each block run's figures, then runs the model at 0.1, 0.25 and 0.4 V for a settling window and 16 counted windows of 256 clocks. For each input it prints the mean ring frequency after the settling window, timed from the model's own FM edges, the fastest period after settling and from RUN, the mean LF after settling, and each counted window's count against 256 VIN / (0.75 VDD) at the corner's supply. The parameters are saved in build/loop_model/CORNER/blocks/loop_parameters.json, and `--parameters FILE` runs the model again from them without the block runs.
+You run the block runs and the model at one corner with `make loop-model CORNER=tt` (the command `python3 -m kevco.loop_model --corner tt`). It needs the drawn blocks' extractions from `make layout`, and each corner takes about 40 CPU-s, most of it in the ring's seven timed currents. The command prints each block run's figures, then runs the model at 0.1, 0.25 and 0.4 V for a settling window and 16 counted windows of 256 clocks. For each input it prints the mean ring frequency after the settling window, timed from the model's own FM edges, the fastest period after settling and from RUN, the mean LF after settling, and each counted window's count against 256 VIN / (0.75 VDD) at the corner's supply. The parameters are saved in build/loop_model/CORNER/blocks/loop_parameters.json, and `--parameters FILE` runs the model again from them without the block runs.
 
 `python3 -m kevco.loop_model bench` is the same run as a command bench of signoff, at the corner, supply, temperature and input (`--at vin=...`) that signoff gives it, through signoff's header and netlist. It lists all seven drawn blocks in its cells and prints these figures:
 
