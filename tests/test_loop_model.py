@@ -9,6 +9,7 @@ import pytest
 from kevco import dynamics, loop, loop_model
 
 CASES = Path(__file__).parent / "cases"
+# The block runs of `make loop-model CORNER=tt` at commit df6c766, on the extracted blocks
 TT = CASES / "loop_model_tt.json"
 INPUTS = (0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4)
 
@@ -148,7 +149,7 @@ def test_parameters_survive_a_save_and_refuse_a_garbled_file(tmp_path):
         loop_model.LoopParameters.load(tmp_path / "garbled.json")
 
 
-# Model runs, four counted windows after the settling window: 1282 clocks each
+# Model runs: a settling window and four counted windows, 1282 clocks and under a second each
 
 def test_model_balances_at_the_current_ratio(tmp_path):
     found = loop_model.simulate(linear_parameters(), tmp_path, 0.25, windows=4)
