@@ -9,7 +9,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import agreement, counts, linefit, loop, model, posts, settle, spice
+from . import agreement, counts, linefit, loop, loop_agreement, loop_model, model, posts, settle, spice
 
 ROOT = spice.ROOT
 LIMITS = ROOT / "signoff/kevco.limits.toml"
@@ -31,7 +31,8 @@ RESET_CORNER, RESET_INPUT = "ss_cold", 0.1
 BENCHES = {"channel.mid_error_counts": "channel", "power.power_uw": "power", "agreement.freq_error_pct": "agreement",
            "startup_core.settle_us": "startup_core", "loop_window.count_error_counts": "loop_window",
            "loop_window.power_uw": "loop_window", "loop_startup.id_error_pct": "loop_startup",
-           "loop_startup.copy_error_pct": "loop_startup"}
+           "loop_startup.copy_error_pct": "loop_startup", "loop_agreement.freq_error_pct": "loop_agreement",
+           "loop_agreement.lf_error_pct": "loop_agreement"}
 
 # CPU limits that only catch a run that hangs; a window takes 5 to 20 CPU-min and the power deck up to 30
 WINDOW_CPU_MINUTES = 90
@@ -40,6 +41,10 @@ AGREEMENT_CPU_MINUTES = 40
 STARTUP_CPU_MINUTES = 10
 LOOP_WINDOW_CPU_MINUTES = 180
 LOOP_STARTUP_CPU_MINUTES = 60
+LOOP_AGREEMENT_CPU_MINUTES = 60
+
+# The job that runs the loop model's block runs in place of a deck
+LOOP_BLOCKS = "loop model block runs"
 
 # A planted fault is applied to a copy of these folders, whose decks then run. A fault that
 # redraws a block is extracted in the copy, with the project's venv.
@@ -248,7 +253,15 @@ def loop_jobs(rows):
               ["loop_window.txt"], LOOP_WINDOW_CPU_MINUTES) for corner in bench_corners(rows, "loop_window")]
     found += [(f"loop startup {corner}", LOOP_STARTUP, corner, OUT / f"loop_startup_{corner}", {}, [], [],
                LOOP_STARTUP_CPU_MINUTES) for corner in bench_corners(rows, "loop_startup")]
+    for corner in bench_corners(rows, "loop_agreement"):
+        found += [(f"loop agreement {corner} {vin:g} V", loop_agreement.DECK, corner, loop_agreement_folder(corner, vin),
+                   {"vin": vin}, [], ["loop_agreement.txt"], LOOP_AGREEMENT_CPU_MINUTES) for vin in loop_agreement.INPUTS]
+        found.append((f"{LOOP_BLOCKS} {corner}", LOOP_BLOCKS, corner, OUT / f"loop_blocks_{corner}", {}, [], [], None))
     return found
+
+
+def loop_agreement_folder(corner, vin):
+    return OUT / f"loop_agreement_{corner}_{vin:g}"
 
 
 def startup_runs(rows):
@@ -274,6 +287,8 @@ def simulate(job):
     print(f"channel-check: {label} starts in {folder.relative_to(ROOT)}", flush=True)
     if deck is None:
         return model.block_runs(corner, folder, spice.DRAWN, None, "limited")
+    if deck == LOOP_BLOCKS:
+        return loop_model.block_runs(corner, folder, spice.DRAWN, None, "limited")
     return spice.run(deck, corner, folder, "limited", params, outputs, minutes * 60, init=init, cells=spice.DRAWN)
 
 
@@ -388,11 +403,27 @@ def judge_row(row, corner, fitted, modelled):
         value = loop.window_result(OUT / f"loop_window_{corner}", vdd, LOOP_INPUT)[row["figure"].split(".")[1]]
     elif bench == "loop_startup":
         value = loop.startup_result(OUT / f"loop_startup_{corner}")[1][row["figure"].split(".")[1]]
+    elif bench == "loop_agreement":
+        value = loop_agreement_corner(corner, fitted)[row["figure"].split(".")[1]]
     else:
         if corner not in fitted:
             raise CheckError(f"the model's block runs at {corner} gave no parameters")
         value, modelled[corner] = agreement_corner(corner, fitted[corner])
     return [] if judge(row, value, corner) else [f"{row['name']} at {corner}"]
+
+
+def loop_agreement_corner(corner, fitted):
+    """The loop model's two agreement errors at corner, from this check's runs, kept for the other row."""
+    if ("loop errors", corner) not in fitted:
+        if ("loop", corner) not in fitted:
+            raise CheckError(f"the loop model's block runs at {corner} gave no parameters")
+        vdd = spice.corner(corner)["vdd"]
+        transistors = {vin: loop_agreement.transistor_figures(loop_agreement_folder(corner, vin), vdd)
+                       for vin in loop_agreement.INPUTS}
+        frequency, lf = loop_agreement.compare(fitted[("loop", corner)], transistors, OUT / f"loop_blocks_{corner}" / "model")
+        loop_agreement.report(frequency, lf)
+        fitted[("loop errors", corner)] = {"freq_error_pct": frequency, "lf_error_pct": lf}
+    return fitted[("loop errors", corner)]
 
 
 def count_corner(corner, modelled):
@@ -434,12 +465,14 @@ def main(argv=None):
                 print(f"channel-check: {job[0]} FAILED: {outcome}", file=sys.stderr, flush=True)
             elif isinstance(outcome, model.Parameters):
                 fitted[job[2]] = outcome
+            elif isinstance(outcome, loop_model.LoopParameters):
+                fitted[("loop", job[2])] = outcome
 
     # Judge the rows, then the first windows
     missed = []
     modelled = {}
-    judged = (CheckError, agreement.AgreementError, model.ModelError, posts.PostError, counts.WaveformError,
-              linefit.FitError, loop.LoopError, OSError)
+    judged = (CheckError, agreement.AgreementError, loop_agreement.AgreementError, loop_model.LoopModelError,
+              model.ModelError, posts.PostError, counts.WaveformError, linefit.FitError, loop.LoopError, OSError)
     for row in rows:
         for corner in corner_names(row):
             try:
@@ -476,7 +509,7 @@ def main(argv=None):
 def _attempt(function, job):
     try:
         return function(job)
-    except (spice.SpiceError, model.ModelError, OSError) as error:
+    except (spice.SpiceError, model.ModelError, loop_model.LoopModelError, OSError) as error:
         return error
 
 

@@ -315,18 +315,28 @@ class Result:
     counts: list
 
 
-def simulate(parameters, folder, vin, windows=COUNTED_WINDOWS, seed=1, cpu_seconds=MODEL_CPU_SECONDS):
-    """The Result of a run of the model bench in the loop mode, timed from the model's own FM edges."""
+def run_bench(parameters, folder, arguments, seed=1, cpu_seconds=MODEL_CPU_SECONDS):
+    """The log of a model bench run in the loop mode with the given arguments."""
     folder = Path(folder)
     defines = model.Parameters(parameters.corner, (0.0, 0.0, 0.0, 0.0), 0.5, 0.6, 0.0, 5e-6, 0.0).defines(seed, False)
     defines |= parameters.defines(folder, seed)
     try:
         binary = model.compile_bench(model.TOP, defines, folder, model.SOURCES)
-        record = folder / "counts.txt"
-        clocks = SETTLING_CLOCKS * (windows + 1) + 2
-        arguments = [f"+clocks={clocks}", f"+middle={vin!r}", f"+counts={record}", "+no_sd", "+mode=1",
-                     f"+settle={SETTLING_CLOCKS}"]
-        text = model.run_bench(binary, arguments, folder, folder / "model.log", cpu_seconds, "model")
+        return model.run_bench(binary, [*arguments, "+mode=1"], folder, folder / "model.log", cpu_seconds, "model")
+    except model.ModelError as error:
+        raise LoopModelError(str(error)) from None
+
+
+def simulate(parameters, folder, vin, windows=COUNTED_WINDOWS, seed=1, cpu_seconds=MODEL_CPU_SECONDS, window=0):
+    """The Result of a run of the model bench in the loop mode, timed from the model's own FM edges."""
+    folder = Path(folder)
+    record = folder / "counts.txt"
+    # The first window of the loop mode holds its settling and gives no count
+    clocks = counts.window_clocks(window) * (windows + 1) + 2
+    arguments = [f"+clocks={clocks}", f"+middle={float(vin)!r}", f"+counts={record}", "+no_sd", f"+settle={SETTLING_CLOCKS}",
+                 f"+window={window}"]
+    text = run_bench(parameters, folder, arguments, seed, cpu_seconds)
+    try:
         frequency = model.fm_periods(text, folder / "model.log")
     except model.ModelError as error:
         raise LoopModelError(str(error)) from None

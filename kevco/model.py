@@ -231,6 +231,10 @@ def run_bench(binary, arguments, folder, log, cpu_seconds, tag):
         raise ModelError(str(error)) from error
     if ran.returncode or re.search(rf"(?im)^(error|fatal)|{tag}_error", ran.text):
         raise ModelError(f"the {tag} run failed (exit code {ran.returncode}); see {log}")
+
+    # Icarus only warns of an argument that it cannot read, and runs on with the default
+    if re.search(r"(?i)invalid \w+ value passed to \$value\$plusargs", ran.text):
+        raise ModelError(f"the {tag} bench could not read one of its arguments; see {log}")
     return ran.text
 
 

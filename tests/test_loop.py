@@ -427,3 +427,36 @@ def test_wander_of_a_ripple_is_its_peak_in_percent_of_the_step():
 def test_missing_power_report_leaves_no_logic_share(tmp_path):
     with pytest.raises(loop.LoopError, match="no logic power"):
         loop.logic_power(tmp_path / "power.rpt")
+
+
+def settled_waves(ring_hz=150e3, lf=0.62, drift=0.0, end=165.5e-6):
+    time = np.arange(0, end, 10e-9)
+    run = np.where(time > 65.5e-6, VDD, 0.0)
+    fm = np.where((time > 65.5e-6) & (((time - 65.5e-6) * ring_hz) % 1 < 0.5), VDD, 0.0)
+    ripple = 0.012 * np.sin(2 * np.pi * time * 1e6)
+    return {"time": time, "run": run, "fm": fm, "lf": lf + ripple + drift * (time - 65.5e-6) / 100e-6}
+
+
+def test_settled_part_gives_the_ring_frequency_and_mean_lf():
+    figures = loop.settled_figures(settled_waves(), VDD)
+    assert figures["ring_khz"] == pytest.approx(150.0, rel=1e-3)
+    assert figures["lf_v"] == pytest.approx(0.62, abs=5e-4)
+    assert figures["settled_from_us"] == pytest.approx(105.5, abs=0.01)
+    assert loop.settled_figures(settled_waves(ring_hz=55e3, lf=0.31), VDD)["ring_khz"] == pytest.approx(55.0, rel=1e-3)
+
+
+def test_lf_still_moving_is_not_settled():
+    with pytest.raises(loop.NoFigure, match="LF's mean moved"):
+        loop.settled_figures(settled_waves(drift=0.2), VDD)
+
+
+def test_run_that_ends_early_gives_no_settled_part():
+    with pytest.raises(loop.LoopError, match="short of the settled part"):
+        loop.settled_figures(settled_waves(end=150e-6), VDD)
+
+
+def test_held_ring_gives_no_settled_frequency():
+    waves = settled_waves()
+    waves["fm"] = np.zeros_like(waves["time"])
+    with pytest.raises(loop.NoFigure, match="FM rises 0 times"):
+        loop.settled_figures(waves, VDD)

@@ -1,6 +1,7 @@
 """Channel model tests."""
 
 import math
+import subprocess
 
 import numpy as np
 import pytest
@@ -246,3 +247,15 @@ def test_a_model_that_does_not_compile_fails(tmp_path):
     with pytest.raises(model.ModelError, match="iverilog failed"):
         model.simulate(parameters(), tmp_path, 100, 0.0, 0.25, 0.0,
                        sources=[model.SOURCES[0], broken, model.SOURCES[2]])
+
+
+def test_bench_argument_that_icarus_cannot_read_fails(tmp_path):
+    source = tmp_path / "argument.sv"
+    source.write_text("module argument;\n    real x;\n    initial begin\n"
+                      "        if (!$value$plusargs(\"x=%f\", x)) x = 0.0;\n        $display(\"x %g\", x);\n"
+                      "        $finish;\n    end\nendmodule\n")
+    binary = tmp_path / "argument.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(source)], check=True)
+    assert "x 0.1" in model.run_bench(binary, ["+x=0.1"], tmp_path, tmp_path / "good.log", 10, "argument")
+    with pytest.raises(model.ModelError, match="could not read"):
+        model.run_bench(binary, ["+x=np.float64(0.1)"], tmp_path, tmp_path / "bad.log", 10, "argument")
