@@ -58,9 +58,9 @@ def test_stopped_transistor_run_gives_no_figure(tmp_path):
 
 
 def test_tool_row_plans_both_inputs_and_the_block_runs_at_its_corners(tmp_path):
-    pending = test_loop.pending_with(tmp_path, ("kevco_loop:spec:loop_agreement_frequency", "tool: stopped"),
+    pending = test_loop.pending_with(tmp_path, ("kevco_loop:spec:loop_agreement_frequency_tt", "tool: stopped"),
                                      ("kevco_loop:spec:loop_agreement_lf", "tool: stopped"))
     labels = [job[0] for job in check.jobs(check.tool_rows(pending))]
     assert labels[:9] == [f"{what} {corner}{suffix}" for corner in ("tt", "ss_cold", "ff_hot")
-                      for what, suffix in (("loop agreement", " 0.1 V"), ("loop agreement", " 0.4 V"),
-                                           (check.LOOP_BLOCKS, ""))]
+                          for what, suffix in (("loop agreement", " 0.1 V"), ("loop agreement", " 0.4 V"),
+                                               (check.LOOP_BLOCKS, ""))]
