@@ -1,4 +1,4 @@
-"""Counter testbench and reset test in Icarus."""
+"""Counter testbench and reset tests in Icarus."""
 
 import argparse
 import dataclasses
@@ -12,6 +12,7 @@ from . import tools
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl/kevco_decimator.sv"
 WRAPPER = ROOT / "rtl/kevco_decimator_cosim.sv"
+SINC3_RTL = ROOT / "rtl/kevco_sinc3.sv"
 STDCELL = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell")
 LIBERTY = STDCELL / "lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 CELL_MODELS = (STDCELL / "verilog/sg13g2_stdcell.v", STDCELL / "verilog/sg13g2_udp.v")
@@ -42,6 +43,14 @@ def reset_tests(rtl=RTL):
             Simulation("reset_test_gates", "kevco_reset_test", bench, "unknown_outputs", "reset_unknown", rtl, True))
 
 
+def sinc3_reset_tests(rtl=SINC3_RTL, counter=RTL):
+    """The sinc-cubed decimator's reset test behind the counter, on its RTL and on its Yosys netlist."""
+    bench = (ROOT / "model/kevco_sinc3_reset_test.sv", counter)
+    return (Simulation("sinc3_reset_test", "kevco_sinc3_reset_test", bench, "unknown_outputs", "reset_unknown", rtl),
+            Simulation("sinc3_reset_test_gates", "kevco_sinc3_reset_test", bench, "unknown_outputs", "reset_unknown", rtl,
+                       True))
+
+
 def logic_bench(rtl=RTL, wrapper=WRAPPER):
     """The counter bench around the model, with the d_cosim wrapper checked beside it."""
     benches = (ROOT / "model/kevco_logic_bench.sv", ROOT / "model/kevco_channel_model.sv", wrapper)
@@ -51,6 +60,7 @@ def logic_bench(rtl=RTL, wrapper=WRAPPER):
 SIMULATIONS = (
     logic_bench(),
     *reset_tests(),
+    *sinc3_reset_tests(),
 )
 
 
@@ -125,7 +135,7 @@ def kit():
 
 
 def synthesize(rtl, folder, cpu_seconds=CPU_SECONDS):
-    """(Verilog netlist of rtl in the kit's cells, CPU seconds), written in folder."""
+    """(Verilog netlist of rtl in the kit's cells, CPU seconds), written in folder; the top is named as the file."""
     liberty = kit() / LIBERTY
     if not liberty.is_file():
         raise LogicError(f"missing {liberty}")
@@ -133,7 +143,7 @@ def synthesize(rtl, folder, cpu_seconds=CPU_SECONDS):
     netlist.unlink(missing_ok=True)
 
     # Map as the Makefile's cells target does, then write Verilog for Icarus
-    script = (f"read_slang {rtl}; synth -top kevco_decimator -flatten; "
+    script = (f"read_slang {rtl}; synth -top {rtl.stem} -flatten; "
               f"dfflibmap -liberty {liberty}; abc -liberty {liberty}; "
               "hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean -purge; "
               f"write_verilog -noattr -noexpr {netlist}")
