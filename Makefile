@@ -30,14 +30,14 @@ failed = { code=$$?; echo "$(1) failed with exit code $$code$$(test $$code = 124
 # A recipe that fails leaves no target behind, such as a half-written OSDI file
 .DELETE_ON_ERROR:
 
-.PHONY: all build venv tables cosim cells osdi layout layout-png channel channel-check loop-counts loop-step loop-fastest loop-to-open sndr resolution datasheet test clean
+.PHONY: all build venv tables cosim cells osdi layout sinc3 layout-png channel channel-check loop-counts loop-step loop-fastest loop-to-open sndr resolution datasheet test clean
 
 # Every recipe, and the posts that signoff starts from them, finds the venv's python3 first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 all: build
 
-build: cosim cells osdi layout
+build: cosim cells osdi layout sinc3
 
 venv: $(VENV)/ready
 $(VENV)/ready: requirements.txt
@@ -70,6 +70,20 @@ $(CELLS): $(RTL) kevco/netlist.py | $(VENV)/ready
 	    stat -liberty $(LIBERTY); write_json build/netlist/kevco_decimator.json" > build/netlist/yosys.out 2>&1 \
 	    || $(call failed,yosys,build/netlist/yosys.log)
 	$(PYTHON) -m kevco.netlist build/netlist/kevco_decimator.json $(STDCELL)/spice/sg13g2_stdcell.spice $(CELLS)
+
+# The sinc-cubed decimator on the stock ORFS flow, which signoff/kevco_sinc3.toml judges
+FLOW_HOME ?= /opt/orfs/flow
+SINC3 := build/sinc3
+SINC3_GDS := $(SINC3)/results/ihp-sg13g2/kevco_sinc3/base/6_final.gds
+SINC3_FLOW := flow/kevco_sinc3.mk flow/kevco_sinc3.sdc flow/kevco_sinc3_cts.tcl flow/make_tracks.tcl flow/fastroute.tcl
+
+sinc3: $(SINC3_GDS)
+$(SINC3_GDS): rtl/kevco_sinc3.sv $(SINC3_FLOW)
+	rm -rf $(SINC3) && mkdir -p $(SINC3)
+	TMPDIR=/tmp $(call limited,1800) $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/kevco_sinc3.mk) \
+	    WORK_HOME=$(abspath $(SINC3)) NUM_CORES=1 finish > $(SINC3)/flow.log 2>&1 || $(call failed,the ORFS flow,$(SINC3)/flow.log)
+	test -s $@
+	@echo "sinc3: routed kevco_sinc3 into $(SINC3_GDS)"
 
 # The kit's PSP 103.6 with Newton step limiting, loaded in place of the kit's
 # psp103.osdi by kevco.spice. openvaf-r targets the host CPU by default, so the build
@@ -171,4 +185,4 @@ test: build
 	$(PYTHON) -m pytest -q -rx tests
 
 clean:
-	rm -rf build/cosim build/netlist build/osdi build/signoff build/layout build/extracted build/lef
+	rm -rf build/sinc3 build/cosim build/netlist build/osdi build/signoff build/layout build/extracted build/lef

@@ -223,3 +223,42 @@ def test_counter_maps_with_term_unset_under_a_long_tmpdir(tmp_path, monkeypatch)
 def test_yosys_runs_get_a_short_tmpdir(monkeypatch):
     monkeypatch.setenv("TMPDIR", "/tmp/" + "x" * 60)
     assert tools.yosys_environment()["TMPDIR"] == "/tmp"
+
+
+@pytest.mark.parametrize("simulation", logic.sinc3_reset_tests(), ids=lambda simulation: simulation.label)
+def test_sinc3_reset_test_passes_the_filter(simulation, tmp_path):
+    print(f"running {simulation.label} on {logic.SINC3_RTL}")
+    value, text, _ = logic.simulate(simulation, tmp_path, cpu_seconds=60)
+    assert value == 0
+    for release in (1, 2):
+        assert (f"reset_test sinc3 release {release} clocks 1400 valid pulses on edges 786 1042 1298, "
+                "counter's on edges 274 530 786 1042 1298") in text
+    assert not logic.unjudged([text])
+
+
+def test_sinc3_reset_test_fails_a_word_left_out_of_reset(tmp_path):
+    rtl = tmp_path / logic.SINC3_RTL.name
+    text = logic.SINC3_RTL.read_text()
+    cleared = "            word    <= 43'd0;\n"
+    assert text.count(cleared) == 1
+    rtl.write_text(text.replace(cleared, ""))
+
+    # Every bit of WORD stays unknown until the first window closes, on the RTL and on the gates
+    for simulation in logic.sinc3_reset_tests(rtl):
+        print(f"running {simulation.label} on {rtl}")
+        value, output, _ = logic.simulate(simulation, tmp_path, cpu_seconds=60)
+        assert value == 43
+        assert "reset_unknown sinc3.word[42] is x" in output and "reset_unknown sinc3.valid" not in output
+
+
+def test_sinc3_reset_test_judges_the_filter_against_the_counter(tmp_path):
+    rtl = tmp_path / logic.SINC3_RTL.name
+    text = logic.SINC3_RTL.read_text()
+    flagged = "valid   <= filled == 2'd2;"
+    assert text.count(flagged) == 1
+    rtl.write_text(text.replace(flagged, "valid   <= filled != 2'd0;"))
+    simulation, _ = logic.sinc3_reset_tests(rtl)
+    value, output, _ = logic.simulate(simulation, tmp_path, cpu_seconds=60)
+    assert value == 0
+    assert logic.unjudged([output])[0].startswith("reset_unjudged sinc3 release 1 VALID rose on edges 530 786 1042 1298 "
+                                                  "(expected 786 1042 1298)")
