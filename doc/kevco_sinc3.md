@@ -1,0 +1,37 @@
+# Sinc-cubed decimator
+
+kevco_sinc3 filters the channel's SD bit stream with a sinc-cubed kernel over the same windows as the counter, so that you keep the noise shaping of the second-order loop mode, which a plain count of ones wastes. It holds three accumulators that run at the clock and three differences that run once a window. It is a logic block of its own, placed beside the channel, and it never enters a transistor deck.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | 1 MHz clock, the channel's CLK |
+| run | input | RUN from kevco_decimator, low clears the filter and holds it, and the filter restarts on the first clock with RUN high |
+| sd | input | the channel's SD bit, sampled at clk |
+| window[1:0] | input | window of 256, 1024, 4096 or 16384 clocks (0 to 3), taken as kevco_decimator takes it |
+| word[42:0] | output | the sinc-cubed word of the last three windows, 3 log2(N) + 1 bits at N clocks a window |
+| length[1:0] | output | the window setting that WORD was taken over |
+| valid | output | high for one clock when WORD is new and covers three whole windows of one length |
+
+## Function
+
+The windows are the counter's. They start on the edge on which RUN rises, and WINDOW is taken on that edge and again at each window boundary, so a change takes effect from the next window. WORD, LENGTH and VALID change on the same clock edge as the counter's COUNT, LENGTH and VALID.
+
+At the end of window m of N clocks, WORD is
+
+    WORD = sum over k = 0 to 3N - 3 of h(k) SD(mN - k)
+
+where SD(i) is the bit of the i-th clock since the restart, counted as 0 before it, and h is the kernel of three boxes of N clocks, convolved. The taps sum to N^3, so a stream of all ones reads N^3 (2^42 at 16384 clocks), and every word fits in 3 log2(N) + 1 bits. A word spans three windows, so consecutive words overlap by two windows, and the kernel's nulls fall on multiples of the window rate.
+
+## Restart
+
+The filter restarts when RUN rises and when the window length changes, because a third difference across windows of unequal length keeps a term in the square of the time since the restart. Going from 16384 clocks back to 256 without a restart, the first word would read millions of times the right value. After a restart, VALID stays low until three whole windows of one length have passed. The first two windows still present their partial words on WORD, without VALID, as the counter presents the loop mode's first count.
+
+A change of WINDOW that is written back before the boundary takes no effect, so it does not restart the filter. While RUN is low, WORD and LENGTH read 0 and VALID is low.
+
+## Verification
+
+The testbench (model/kevco_sinc3_bench.sv) compares WORD, LENGTH and VALID on every clock with a reference filter, a direct convolution of SD with the kernel written plainly in the bench. Its five runs cover WINDOW going from 0 to 3 and back, RUN falling and rising within windows, all zeros, all ones, and fixed-seed random SD at densities from 0.1 to 0.5. The workload run feeds SD from a second-order modulator at a density of 0.27, which toggles SD on about half the clocks, as the loop mode does. A run prints BENCH PASS only when every output matched and the expected number of words came.
+
+The Icarus reset test (model/kevco_sinc3_reset_test.sv) places the filter behind the counter, as in the system, and runs on the RTL and on its netlist in the kit's cells. It checks that no output is unknown from the first clock edge after RST_N falls, because the filter has no reset of its own and is cleared by RUN on that edge. It also checks that the filter's words come with the counter's from its third window on, with the same LENGTH, after each of two releases.
