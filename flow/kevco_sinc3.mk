@@ -8,6 +8,9 @@ export VERILOG_FILES = $(FLOW_DIR)/../rtl/kevco_sinc3.sv
 export SDC_FILE = $(FLOW_DIR)/kevco_sinc3.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# Map for area, because every path has about 800 ns of slack at the slow corner
+export ABC_AREA = 1
+
 # Floorplan
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.65

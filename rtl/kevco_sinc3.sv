@@ -12,10 +12,12 @@ module kevco_sinc3 (
 
     logic [13:0] phase;
     logic [13:0] last;
+    logic        closing;
     logic [1:0]  setting;
     logic [1:0]  filled;
     logic [42:0] first, second, third;
     logic [42:0] first_next, second_next, third_next;
+    logic [42:0] closed;
     logic [42:0] delay1, delay2, delay3;
     logic [42:0] difference1, difference2, difference3;
 
@@ -38,7 +40,11 @@ module kevco_sinc3 (
     assign third_next  = third + second_next;
 
     // Difference once a window
-    assign difference1 = third_next - delay1;
+    // The comb's input is held at 0 except on the last clock of a window, so that its subtractors
+    // stay still between boundaries instead of following the third accumulator on every clock.
+    assign closing = phase == last;
+    assign closed = closing ? third_next : 43'd0;
+    assign difference1 = closed - delay1;
     assign difference2 = difference1 - delay2;
     assign difference3 = difference2 - delay3;
 
@@ -61,7 +67,7 @@ module kevco_sinc3 (
             word    <= 43'd0;
             length  <= 2'd0;
             valid   <= 1'b0;
-        end else if (phase == last) begin
+        end else if (closing) begin
             phase   <= 14'd0;
             setting <= window;
             word    <= difference3;
