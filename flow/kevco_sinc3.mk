@@ -28,8 +28,11 @@ export TNS_END_PERCENT = 100
 
 # Clock tree
 # Keep clusters at 8 sinks or fewer, because the Liberty's fanout limit of 8 binds the tree too.
+# The tree's buffers are sg13g2_buf_4, because with the flow's own choice of sg13g2_buf_16 its 87
+# buffers drew 19.7 uW at 1 MHz, more than the 322 flip-flops' own clock pins.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_BUF_LIST = sg13g2_buf_4
 
 # Repair timing after the tree against the port budgets that the tree gives
 # SDC_FILE is unset by the time POST_CTS_TCL runs, so the script reads the path from a name of
