@@ -35,3 +35,28 @@ A change of WINDOW that is written back before the boundary takes no effect, so 
 The testbench (model/kevco_sinc3_bench.sv) compares WORD, LENGTH and VALID on every clock with a reference filter, a direct convolution of SD with the kernel written plainly in the bench. Its five runs cover WINDOW going from 0 to 3 and back, RUN falling and rising within windows, all zeros, all ones, and fixed-seed random SD at densities from 0.1 to 0.5. The workload run feeds SD from a second-order modulator at a density of 0.27, which toggles SD on about half the clocks, as the loop mode does. A run prints BENCH PASS only when every output matched and the expected number of words came.
 
 The Icarus reset test (model/kevco_sinc3_reset_test.sv) places the filter behind the counter, as in the system, and runs on the RTL and on its netlist in the kit's cells. It checks that no output is unknown from the first clock edge after RST_N falls, because the filter has no reset of its own and is cleared by RUN on that edge. It also checks that the filter's words come with the counter's from its third window on, with the same LENGTH, after each of two releases.
+
+## Results
+
+`make sinc3` (reached from `make build`) runs the stock ORFS flow on flow/kevco_sinc3.mk and writes under build/sinc3, and `signoff run -j 2 signoff/kevco_sinc3.toml` judges the block. The figures below come from that run with `--record` at commit 8bb1771, on the routed layout with parasitics extracted by signoff. Power is at the typical corner (1.2 V, 25 C) on the workload run, whose SD has a density of 0.270 and toggles on 51.8% of the clocks.
+
+| Figure | Value |
+|---|---|
+| Cells after synthesis | 3210, of which 322 flip-flops |
+| Cell area | 44052 um2, 44.5% of a 315.8 um by 313.7 um core |
+| Router violations, DRC markers, LVS faults | 0, 0, 0 |
+| Setup slack, slow (1.08 V, 125 C, maximum RC) | 788.77 ns |
+| Hold slack, slow | 0.335 ns |
+| Setup slack, typical (1.2 V, 25 C) | 793.01 ns |
+| Hold slack, typical | 0.189 ns |
+| Setup slack, fast (1.32 V, -40 C, minimum RC) | 795.34 ns |
+| Hold slack, fast | 0.110 ns |
+| Clock slew at the flip-flops, typical | 54.2 ps |
+| Power at 1 MHz | 29.4 uW |
+| of which the flip-flops, the clock tree, other cells | 19.5 uW, 7.1 uW, 2.8 uW |
+| Coverage of lines and branches | 100%, 100% |
+| Mutants caught | 28 of 30, and 20 of 20 in control logic |
+
+Every timing run applies 5% derates, early and late, on cells and nets. The flip-flops' own clock pins set two thirds of the power. The 172 flip-flops of the differences and of WORD change only once a window, so a clock gate on them would save most of their share, but the platform lists its gate cell, sg13g2_lgcp_1, as one not to use.
+
+The flow took 303 CPU-s (5.1 minutes) and the signoff run 467 CPU-s (3.7 minutes on two cores), measured with `/usr/bin/time -v` on this machine at commit 8bb1771. The two mutants that survive change no word that any input can reach. One inverts bit 4 of the phase counter, which reorders the phases within each block of 32 clocks and still ends every window on its last clock. The other sets bit 42 of the first accumulator after a change of length, which moves every word by an even multiple of 2^42 and so by nothing at 43 bits.
