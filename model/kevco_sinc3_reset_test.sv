@@ -7,7 +7,6 @@ module kevco_sinc3_reset_test;
     localparam real CLOCK_NS = 1000.0;
     localparam int  OUTPUTS = 46;
     localparam int  CLOCKS = 1400;
-    localparam int  RUN_EDGE = 18;
     localparam int  WINDOW_CLOCKS = 256;
     localparam int  RELEASES = 2;
 
@@ -27,8 +26,8 @@ module kevco_sinc3_reset_test;
     logic asserted = 1'b0;
     logic [OUTPUTS - 1:0] unknown = '0;
     int   edges = 0;
+    int   run_edge[RELEASES] = '{0, 0};
     string valid_edges[RELEASES] = '{"", ""};
-    string counted_edges[RELEASES] = '{"", ""};
     int   length_wrong[RELEASES] = '{0, 0};
     int   words_zero[RELEASES] = '{0, 0};
 
@@ -97,38 +96,38 @@ module kevco_sinc3_reset_test;
         end
     end
 
-    // Follow the VALID pulses of the counter and the filter after each release
+    // Follow RUN and the filter's VALID pulses after each release
     always @(posedge clk) begin
         #1;
         if (rst_n === 1'b1) begin
             edges = edges + 1;
-            if (counted === 1'b1) counted_edges[releases] = {counted_edges[releases], $sformatf(" %0d", edges)};
+            if (run_edge[releases] == 0 && run === 1'b1) run_edge[releases] = edges;
             if (valid === 1'b1) begin
                 valid_edges[releases] = {valid_edges[releases], $sformatf(" %0d", edges)};
-                if (length !== counted_length) length_wrong[releases] = length_wrong[releases] + 1;
+                if (length !== window) length_wrong[releases] = length_wrong[releases] + 1;
                 if (word === 43'd0) words_zero[releases] = words_zero[releases] + 1;
             end
         end
     end
 
     // Judge one release
-    // The filter's words must come with the counter's from its third window on, with the same
-    // LENGTH, and none may read zero at a density near one half.
+    // The filter's words must come at the ends of the counter's windows, which start on the edge
+    // on which RUN rises, from the third window on, with LENGTH 0, and none may read zero at a
+    // density near one half. The windows are timed from RUN as seen here, not from the counter's
+    // VALID, so that a planted slip in the counter's windows leaves this test its figure.
     task automatic judge(input int number);
-        string expected_edges, expected_counted;
+        string expected_edges;
         expected_edges = "";
-        expected_counted = "";
-        for (int pulse = 1; RUN_EDGE + pulse * WINDOW_CLOCKS <= CLOCKS; pulse++) begin
-            expected_counted = {expected_counted, $sformatf(" %0d", RUN_EDGE + pulse * WINDOW_CLOCKS)};
-            if (pulse >= 3) expected_edges = {expected_edges, $sformatf(" %0d", RUN_EDGE + pulse * WINDOW_CLOCKS)};
+        for (int pulse = 3; run_edge[number] + pulse * WINDOW_CLOCKS <= CLOCKS; pulse++) begin
+            expected_edges = {expected_edges, $sformatf(" %0d", run_edge[number] + pulse * WINDOW_CLOCKS)};
         end
-        $display("reset_test sinc3 release %0d clocks %0d valid pulses on edges%s, counter's on edges%s", number + 1,
-                 CLOCKS, listed(valid_edges[number]), listed(counted_edges[number]));
-        if (valid_edges[number] != expected_edges || counted_edges[number] != expected_counted
-                || length_wrong[number] != 0 || words_zero[number] != 0) begin
-            $display("reset_unjudged sinc3 release %0d VALID rose on edges%s (expected%s), the counter's on edges%s (expected%s), LENGTH differed from the counter's %0d times and WORD read 0 %0d times, with %0d outputs unknown",
-                     number + 1, listed(valid_edges[number]), expected_edges, listed(counted_edges[number]),
-                     expected_counted, length_wrong[number], words_zero[number], $countones(unknown));
+        $display("reset_test sinc3 release %0d clocks %0d run on edge %0d valid pulses on edges%s", number + 1, CLOCKS,
+                 run_edge[number], listed(valid_edges[number]));
+        if (run_edge[number] == 0 || valid_edges[number] != expected_edges || length_wrong[number] != 0
+                || words_zero[number] != 0) begin
+            $display("reset_unjudged sinc3 release %0d RUN rose on edge %0d, VALID rose on edges%s (expected%s), LENGTH differed from WINDOW %0d times and WORD read 0 %0d times, with %0d outputs unknown",
+                     number + 1, run_edge[number], listed(valid_edges[number]), expected_edges, length_wrong[number],
+                     words_zero[number], $countones(unknown));
         end
     endtask
 

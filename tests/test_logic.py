@@ -134,7 +134,8 @@ def test_bench_prints_each_figure_once(tmp_path, capsys):
 
 def test_bench_fails_the_row_when_the_gates_show_the_fault(tmp_path, capsys, monkeypatch):
     rtl = patched_rtl(tmp_path / "tree", "reset_phase_free.patch")
-    monkeypatch.setattr(logic, "SIMULATIONS", (logic.SIMULATIONS[0], *logic.reset_tests(rtl)))
+    monkeypatch.setattr(logic, "SIMULATIONS", (logic.SIMULATIONS[0], *logic.reset_tests(rtl),
+                                               *logic.sinc3_reset_tests(counter=rtl)))
     assert logic.main(["--dir", str(tmp_path / "run")]) == 0
     captured = capsys.readouterr()
     assert "unknown_outputs = 20" in captured.out
@@ -169,7 +170,8 @@ def test_bench_fails_a_planted_logic_slip(patch, cases, line, tmp_path, capsys, 
     # As signoff plants the fault: the bench's row fails, and the reset test still judges the
     # counter and gives its figure, so the command exits 0.
     rtl = patched_rtl(tmp_path / "tree", patch)
-    monkeypatch.setattr(logic, "SIMULATIONS", (logic.logic_bench(rtl), *logic.reset_tests(rtl)))
+    monkeypatch.setattr(logic, "SIMULATIONS", (logic.logic_bench(rtl), *logic.reset_tests(rtl),
+                                               *logic.sinc3_reset_tests(counter=rtl)))
     print(f"running the bench and the reset test on {rtl}")
     assert logic.main(["--dir", str(tmp_path / "run")]) == 0
     out = capsys.readouterr().out
@@ -231,8 +233,7 @@ def test_sinc3_reset_test_passes_the_filter(simulation, tmp_path):
     value, text, _ = logic.simulate(simulation, tmp_path, cpu_seconds=60)
     assert value == 0
     for release in (1, 2):
-        assert (f"reset_test sinc3 release {release} clocks 1400 valid pulses on edges 786 1042 1298, "
-                "counter's on edges 274 530 786 1042 1298") in text
+        assert f"reset_test sinc3 release {release} clocks 1400 run on edge 18 valid pulses on edges 786 1042 1298" in text
     assert not logic.unjudged([text])
 
 
@@ -260,5 +261,18 @@ def test_sinc3_reset_test_judges_the_filter_against_the_counter(tmp_path):
     simulation, _ = logic.sinc3_reset_tests(rtl)
     value, output, _ = logic.simulate(simulation, tmp_path, cpu_seconds=60)
     assert value == 0
-    assert logic.unjudged([output])[0].startswith("reset_unjudged sinc3 release 1 VALID rose on edges 530 786 1042 1298 "
-                                                  "(expected 786 1042 1298)")
+    assert logic.unjudged([output])[0].startswith("reset_unjudged sinc3 release 1 RUN rose on edge 18, VALID rose on edges "
+                                                  "530 786 1042 1298 (expected 786 1042 1298)")
+
+
+@pytest.mark.parametrize("patch", ["logic_window_short.patch", "logic_window_every_clock.patch",
+                                   "logic_loop_follows_mode.patch"])
+def test_sinc3_reset_test_keeps_its_figure_under_a_counter_slip(patch, tmp_path):
+    # The counter's planted slips fail its own bench, and must leave the reset test's figure,
+    # which signoff needs to count the row as failed rather than in error.
+    counter = patched_rtl(tmp_path / "tree", patch)
+    for simulation in logic.sinc3_reset_tests(counter=counter):
+        print(f"running {simulation.label} behind {counter}")
+        value, output, _ = logic.simulate(simulation, tmp_path, cpu_seconds=60)
+        assert value == 0
+        assert not logic.unjudged([output])
