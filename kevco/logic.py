@@ -34,6 +34,7 @@ class Simulation:
     failure: str
     rtl: Path = RTL
     gates: bool = False
+    cells: bool = False
 
 
 def reset_tests(rtl=RTL):
@@ -46,7 +47,8 @@ def reset_tests(rtl=RTL):
 def sinc3_reset_tests(rtl=SINC3_RTL, counter=RTL):
     """The sinc-cubed decimator's reset test behind the counter, on its RTL and on its Yosys netlist."""
     bench = (ROOT / "model/kevco_sinc3_reset_test.sv", counter)
-    return (Simulation("sinc3_reset_test", "kevco_sinc3_reset_test", bench, "unknown_outputs", "reset_unknown", rtl),
+    return (Simulation("sinc3_reset_test", "kevco_sinc3_reset_test", bench, "unknown_outputs", "reset_unknown", rtl,
+                       cells=True),
             Simulation("sinc3_reset_test_gates", "kevco_sinc3_reset_test", bench, "unknown_outputs", "reset_unknown", rtl,
                        True))
 
@@ -143,7 +145,8 @@ def synthesize(rtl, folder, cpu_seconds=CPU_SECONDS):
     netlist.unlink(missing_ok=True)
 
     # Map as the Makefile's cells target does, then write Verilog for Icarus
-    script = (f"read_slang {rtl}; synth -top {rtl.stem} -flatten; "
+    # The kit's cells are read first, so that an RTL that instantiates one (a clock gate) elaborates.
+    script = (f"read_liberty -lib {liberty}; read_slang {rtl}; synth -top {rtl.stem} -flatten; "
               f"dfflibmap -liberty {liberty}; abc -liberty {liberty}; "
               "hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean -purge; "
               f"write_verilog -noattr -noexpr {netlist}")
@@ -162,16 +165,18 @@ def simulate(simulation, folder, cpu_seconds=CPU_SECONDS):
     if missing := [str(path) for path in sources if not path.is_file()]:
         raise LogicError(f"missing {', '.join(missing)}")
 
-    # Replace the RTL by its netlist in the kit's cells
+    # Replace the RTL by its netlist in the kit's cells, or add the cells that the RTL holds
     # The cells' own Verilog models are used, not Yosys's simlib. Icarus prints "sorry" for
     # their edge-sensitive ifnone paths and ignores the specify blocks, which is harmless at
     # zero delay.
     used = 0.0
-    if simulation.gates:
-        netlist, used = synthesize(simulation.rtl, folder, cpu_seconds)
+    if simulation.gates or simulation.cells:
         models = [kit() / path for path in CELL_MODELS]
         if missing := [str(path) for path in models if not path.is_file()]:
             raise LogicError(f"missing {', '.join(missing)}")
+        sources = (*sources, *models)
+    if simulation.gates:
+        netlist, used = synthesize(simulation.rtl, folder, cpu_seconds)
         sources = (*simulation.benches, netlist, *models)
 
     # Compile and run

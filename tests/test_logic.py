@@ -240,7 +240,7 @@ def test_sinc3_reset_test_passes_the_filter(simulation, tmp_path):
 def test_sinc3_reset_test_fails_a_word_left_out_of_reset(tmp_path):
     rtl = tmp_path / logic.SINC3_RTL.name
     text = logic.SINC3_RTL.read_text()
-    cleared = "            word    <= 43'd0;\n"
+    cleared = "            word   <= 43'd0;\n"
     assert text.count(cleared) == 1
     rtl.write_text(text.replace(cleared, ""))
 

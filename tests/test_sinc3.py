@@ -1,5 +1,6 @@
 """Sinc-cubed decimator testbench tests."""
 
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -14,6 +15,16 @@ BENCH = ROOT / "model/kevco_sinc3_bench.sv"
 FAULT = ROOT / "tests/faults/sinc3_no_restart.patch"
 TESTS = ("windows", "run", "extremes", "densities", "workload")
 CPU_SECONDS = 300
+CELLS = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog")
+
+
+def cell_models():
+    """The kit's Verilog models, for the clock gate that the RTL holds."""
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set, so the kit's cells cannot be found"
+    models = [Path(root) / CELLS / name for name in ("sg13g2_stdcell.v", "sg13g2_udp.v")]
+    assert all(path.is_file() for path in models), models
+    return [str(path) for path in models]
 
 
 def build(rtl, folder):
@@ -21,7 +32,7 @@ def build(rtl, folder):
     folder.mkdir(parents=True, exist_ok=True)
     print(f"building the bench around {rtl}")
     command = ["verilator", "--binary", "--timing", "-Wno-fatal", "--build-jobs", "1", "--top-module", "kevco_sinc3_bench",
-               "--Mdir", str(folder / "obj"), "-o", "bench", str(BENCH), str(rtl)]
+               "--Mdir", str(folder / "obj"), "-o", "bench", str(BENCH), str(rtl), *cell_models()]
     result = tools.run(command, folder, folder / "verilator.log", CPU_SECONDS)
     assert result.returncode == 0, tools.tail(result.text)
     return folder / "obj" / "bench"

@@ -1,6 +1,6 @@
 # Sinc-cubed decimator
 
-kevco_sinc3 filters the channel's SD bit stream with a sinc-cubed kernel over the same windows as the counter, so that you keep the noise shaping of the second-order loop mode, which a plain count of ones wastes. It holds three accumulators that run at the clock and three differences that run once a window. It is a logic block of its own, placed beside the channel, and it never enters a transistor deck.
+kevco_sinc3 filters the channel's SD bit stream with a sinc-cubed kernel over the same windows as the counter, so that you keep the noise shaping of the second-order loop mode, which a plain count of ones wastes. It holds three accumulators that run at the clock and three differences that run once a window. The differences, WORD and LENGTH are clocked through the kit's clock gate (sg13g2_lgcp_1), which passes the clock only while RUN is low and on the last clock of each window. It is a logic block of its own, placed beside the channel, and it never enters a transistor deck.
 
 ## Ports
 
