@@ -90,8 +90,8 @@ module kevco_sinc3 (
 
     // Clock the differences, WORD and LENGTH only where they take a value
     // Their 174 flip-flops change only while RUN is low and on the last clock of a window, so the
-    // kit's clock gate stops their clock between. Their clock pins drew about a third of the
-    // block's power at 1 MHz when they were clocked on every edge.
+    // kit's clock gate stops their clock between. Clocked on every edge, they and their part of the
+    // clock tree drew almost half of the block's power at 1 MHz.
     assign comb_enable = closing || !run;
     sg13g2_lgcp_1 comb_gate (.CLK(clk), .GATE(comb_enable), .GCLK(comb_clock));
 

@@ -38,25 +38,25 @@ The Icarus reset test (model/kevco_sinc3_reset_test.sv) places the filter behind
 
 ## Results
 
-`make sinc3` (reached from `make build`) runs the stock ORFS flow on flow/kevco_sinc3.mk and writes under build/sinc3, and `signoff run -j 2 signoff/kevco_sinc3.toml` judges the block. The figures below come from that run with `--record` at commit 8bb1771, on the routed layout with parasitics extracted by signoff. Power is at the typical corner (1.2 V, 25 C) on the workload run, whose SD has a density of 0.270 and toggles on 51.8% of the clocks.
+`make sinc3` (reached from `make build`) runs the stock ORFS flow on flow/kevco_sinc3.mk and writes under build/sinc3, and `signoff run -j 2 signoff/kevco_sinc3.toml` judges the block. The figures below come from that run with `--record` at commit ef02e23, on the routed layout with parasitics extracted by signoff. Power is at the typical corner (1.2 V, 25 C) on the workload run, whose SD has a density of 0.270 and toggles on 51.8% of the clocks.
 
 | Figure | Value |
 |---|---|
-| Cells after synthesis | 3210, of which 322 flip-flops |
-| Cell area | 44052 um2, 44.5% of a 315.8 um by 313.7 um core |
+| Cells after synthesis | 2905, of which 322 flip-flops and one clock gate |
+| Cell area | 41742 um2, 44.2% of a 308.2 um by 306.2 um core |
 | Router violations, DRC markers, LVS faults | 0, 0, 0 |
-| Setup slack, slow (1.08 V, 125 C, maximum RC) | 788.77 ns |
-| Hold slack, slow | 0.335 ns |
-| Setup slack, typical (1.2 V, 25 C) | 793.01 ns |
-| Hold slack, typical | 0.189 ns |
-| Setup slack, fast (1.32 V, -40 C, minimum RC) | 795.34 ns |
-| Hold slack, fast | 0.110 ns |
-| Clock slew at the flip-flops, typical | 54.2 ps |
-| Power at 1 MHz | 29.4 uW |
-| of which the flip-flops, the clock tree, other cells | 19.5 uW, 7.1 uW, 2.8 uW |
+| Setup slack, slow (1.08 V, 125 C, maximum RC) | 789.85 ns |
+| Hold slack, slow | 0.328 ns |
+| Setup slack, typical (1.2 V, 25 C) | 793.65 ns |
+| Hold slack, typical | 0.185 ns |
+| Setup slack, fast (1.32 V, -40 C, minimum RC) | 795.73 ns |
+| Hold slack, fast | 0.107 ns |
+| Clock slew at the flip-flops, typical | 49.8 ps |
+| Power at 1 MHz | 15.7 uW |
+| of which the flip-flops, the clock tree, other cells | 9.8 uW, 3.2 uW, 2.7 uW |
 | Coverage of lines and branches | 100%, 100% |
 | Mutants caught | 28 of 30, and 20 of 20 in control logic |
 
-Every timing run applies 5% derates, early and late, on cells and nets. The flip-flops' own clock pins set two thirds of the power. The 172 flip-flops of the differences and of WORD change only once a window, so a clock gate on them would save most of their share, but the platform lists its gate cell, sg13g2_lgcp_1, as one not to use.
+Every timing run applies 5% derates, early and late, on cells and nets. The clock gate's enable is timed at every corner like a register's input. The platform lists sg13g2_lgcp_1 among the cells that the flow must not insert, but it keeps an instance that the RTL holds, and the clock tree is built on both sides of it.
 
-The flow took 303 CPU-s (5.1 minutes) and the signoff run 467 CPU-s (3.7 minutes on two cores), measured with `/usr/bin/time -v` on this machine at commit 8bb1771. The two mutants that survive change no word that any input can reach. One inverts bit 4 of the phase counter, which reorders the phases within each block of 32 clocks and still ends every window on its last clock. The other sets bit 42 of the first accumulator after a change of length, which moves every word by an even multiple of 2^42 and so by nothing at 43 bits.
+The flow took 314 CPU-s (5.3 minutes) and the signoff run 442 CPU-s (3.4 minutes on two cores), measured with `/usr/bin/time -v` on this machine at commit ef02e23. The two mutants that survive change no word that any input can reach. One inverts bit 4 of the phase counter, which reorders the phases within each block of 32 clocks and still ends every window on its last clock. The other sets bit 42 of the first accumulator after a change of length, which moves every word by an even multiple of 2^42 and so by nothing at 43 bits.

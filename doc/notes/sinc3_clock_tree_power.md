@@ -10,4 +10,6 @@ With no CTS_BUF_LIST, the flow built the whole tree from sg13g2_buf_16, its root
 
 ## Fix
 
-flow/kevco_sinc3.mk sets CTS_BUF_LIST = sg13g2_buf_4 and ABC_AREA = 1, and the RTL holds the comb's input at 0 except on the last clock of a window. The run at commit 8bb1771 then gave 29.4 uW, with 7.1 uW in the clock tree, 19.5 uW in the flip-flops and 2.8 uW in the other cells. The clock slew at the flip-flops is 54.2 ps at the typical corner, and the worst hold slack is 0.110 ns at the fast corner. The flow's detailed routing also fell from 511 s to about 240 s.
+flow/kevco_sinc3.mk sets CTS_BUF_LIST = sg13g2_buf_4 and ABC_AREA = 1, and the RTL holds the comb's input at 0 except on the last clock of a window. The run at commit 8bb1771 then gave 29.4 uW, with 7.1 uW in the clock tree, 19.5 uW in the flip-flops and 2.8 uW in the other cells. The flow's detailed routing also fell from 511 s to about 240 s.
+
+The flip-flops' own clock pins then set two thirds of the power, about 60 nW each. The 174 flip-flops of the differences, WORD and LENGTH change only on the last clock of a window and while RUN is low, so the RTL clocks them through the kit's clock gate, sg13g2_lgcp_1, with that condition as its enable. The run at commit ef02e23 gave 15.7 uW, with 9.8 uW in the flip-flops, 3.2 uW in the clock tree and 2.7 uW in the other cells, and a clock slew of 49.8 ps at the typical corner.
