@@ -38,7 +38,7 @@ The Icarus reset test (model/kevco_sinc3_reset_test.sv) places the filter behind
 
 ## Results
 
-`make sinc3` (reached from `make build`) runs the stock ORFS flow on flow/kevco_sinc3.mk and writes under build/sinc3, and `signoff run -j 2 signoff/kevco_sinc3.toml` judges the block. The figures below come from that run with `--record` at commit ef02e23, on the routed layout with parasitics extracted by signoff. Power is at the typical corner (1.2 V, 25 C) on the workload run, whose SD has a density of 0.270 and toggles on 51.8% of the clocks.
+`make sinc3` (reached from `make build`) runs the stock ORFS flow on flow/kevco_sinc3.mk and writes under build/sinc3, and `signoff run -j 2 signoff/kevco_sinc3.toml` judges the block. The figures below come from that run at commit ce85eb9, which gave the figures that its run with `--record` at ef02e23 wrote to runs/signoff.csv, on the routed layout with parasitics extracted by signoff. Power is at the typical corner (1.2 V, 25 C) on the workload run, whose SD has a density of 0.270 and toggles on 51.8% of the clocks.
 
 | Figure | Value |
 |---|---|
@@ -59,4 +59,4 @@ The Icarus reset test (model/kevco_sinc3_reset_test.sv) places the filter behind
 
 Every timing run applies 5% derates, early and late, on cells and nets. The clock gate's enable is timed at every corner like a register's input. The platform lists sg13g2_lgcp_1 among the cells that the flow must not insert, but it keeps an instance that the RTL holds, and the clock tree is built on both sides of it.
 
-The flow took 314 CPU-s (5.3 minutes) and the signoff run 442 CPU-s (3.4 minutes on two cores), measured with `/usr/bin/time -v` on this machine at commit ef02e23. The two mutants that survive change no word that any input can reach. One inverts bit 4 of the phase counter, which reorders the phases within each block of 32 clocks and still ends every window on its last clock. The other sets bit 42 of the first accumulator after a change of length, which moves every word by an even multiple of 2^42 and so by nothing at 43 bits.
+The flow took 326 CPU-s (5.4 minutes) and the signoff run 455 CPU-s (3.5 minutes on two cores), measured with `/usr/bin/time -v` on this machine at commit ce85eb9. The two mutants that survive change no word that any input can reach. One inverts bit 4 of the phase counter, which reorders the phases within each block of 32 clocks and still ends every window on its last clock. The other sets bit 42 of the first accumulator after a change of length, which moves every word by an even multiple of 2^42 and so by nothing at 43 bits.
