@@ -445,6 +445,15 @@ def plot_spectrum(run):
                   "Model SD at tt, 100 Hz full-span sine, estimated noise")
 
 
+def plot_loop_spectrum(loop_run):
+    path = loop_run / "spec/loop_figures/tt/sine/sd.txt"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing; run signoff on kevco_loop.toml first")
+    bits = spectrum.read_bits(path, model.RECORD_CLOCKS)
+    spectrum.plot(DOC / "loop_sd_spectrum.png", bits, model.CLOCK_HZ, 100.0, model.BAND_HZ[1],
+                  "Model SD in the loop mode at tt, 100 Hz full-span sine, estimated noise")
+
+
 def plot_startup(run):
     path = run / "spec/startup_core/tt_tramp_1e-05_vin_0.4/startup_core.txt"
     if not path.is_file():
@@ -599,6 +608,7 @@ def write(run, core_run, label, check_log, blocks_label=None, long_folder=LONG_W
     plot_transfer(ends, figures)
     worst_end = worst_linearity(figures)
     plot_spectrum(run)
+    plot_loop_spectrum(loop_run)
     plot_startup(run)
     sensitivity, alone, equal, snr = supply_budget(core_run, values)
     sndr = value(values, "model_sndr_stretch")
@@ -758,6 +768,10 @@ The loop mode's rows are the project's own (signoff/kevco_loop.toml), not the sp
 The table sets the open mode's gain drift, from the osc_sweep runs of {label}, beside the loop mode's, from the balance runs of {loop_label}, which hold each corner and supply end at 0 C and at 70 C in one run. Each residue is what a calibration at {calibration_temp:g} C leaves across the span at 70 C: the drift times the step from {calibration_temp:g} C, times the mode's gain and the {span_volts:g} V span. The loop mode's gain is 256 / (0.75 VDD) counts/V.
 
 {loop_drift_table}
+
+The model's SD in the loop mode, from the loop_figures run at tt of {loop_label}, beside the open mode's spectrum under Noise. Above the band the second-order shaping rises at 40 dB a decade. In the band the floor rises towards low frequencies with the flicker of the two current paths into SUM, which is an estimate from .noise.
+
+![Loop-mode SD spectrum](loop_sd_spectrum.png)
 
 These runs are recorded, not run in CI, with the step-limited PSP build on the extracted chain, from {loop_records_label}:
 
