@@ -635,7 +635,7 @@ def write(run, core_run, label, check_log, blocks_label=None, long_folder=LONG_W
         snr=snr if snr is not None else float("nan"), sndr=sndr if sndr is not None else float("nan"),
         count_snr=counted, noise_table=noise_table(run, values, modelled),
         layout_table=layout_table(run.parent), blocks_label=blocks_label or label, area=area, utilization=utilization,
-        logic_power=logic_power,
+        logic_power=logic_power, sinc3=sinc3_text(run.parent),
         long_text=long_text, modes=modes,
         gain_table=gain_table(figures), drift_table=drift_table(figures),
         calibration_table=calibration_table(calibration_residues(figures)), worst_end=end_name(*worst_end),
@@ -684,6 +684,28 @@ def layout_table(folder):
                          f"{figures[f'{cell}.area_um2']:.0f} um2 | {figures.get(f'{cell}.wiring_fF', float('nan')):.0f} fF | "
                          f"{spec['name']} ({bound(spec)} {spec['unit']}) | {figure:.4g} {spec['unit']} | SIGNOFF {report.get('verdict')} |")
     return "\n".join(lines)
+
+
+def sinc3_text(folder):
+    """The sinc-cubed decimator's paragraph, from the report of its own signoff run under folder."""
+    path = folder / "kevco_sinc3" / "report.json"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing; run signoff on signoff/kevco_sinc3.toml")
+    report = json.loads(path.read_text())
+    figures = report.get("figures", {})
+    names = ("synth_cells", "registers", "cell_area_um2", "setup_slack_ns", "hold_slack_ns", "power_mw", "router_violations")
+    if missing := [name for name in names if name not in figures]:
+        raise DatasheetError(f"{path} gives no {', '.join(missing)}")
+    return (f"kevco_sinc3 sits beside the channel, never inside it. It filters SD with a sinc-cubed kernel over the window "
+            f"that WINDOW selects and gives WORD with 3 log2(N) + 1 bits, 43 bits at 16384 clocks, with LENGTH and a VALID "
+            f"pulse. It restarts whenever RUN rises or the window length changes, and flags no word valid until three "
+            f"windows of one length have passed. The stock OpenROAD flow routes its {figures['synth_cells']:.0f} cells "
+            f"({figures['registers']:.0f} flip-flops, {figures['cell_area_um2']:.0f} um2) with "
+            f"{figures['router_violations']:.0f} violations, and signoff's own timing with 5% derates gives "
+            f"{figures['setup_slack_ns']:.2f} ns of setup slack and {figures['hold_slack_ns']:.3f} ns of hold slack at "
+            f"worst over the slow, typical and fast corners. It draws {figures['power_mw'] * 1e3:.1f} uW at 1 MHz at the "
+            f"typical corner with the activity of a second-order modulator's SD, in signoff's power report of its "
+            f"workload run. That is not in loop_power_tt. signoff/kevco_sinc3.toml ended SIGNOFF {report.get('verdict')}.")
 
 
 def noise_table(run, values, corners):
@@ -779,7 +801,9 @@ These runs are recorded, not run in CI, with the step-limited PSP build on the e
 
 ## Logic
 
-The decimation counter is the only logic. It is mapped to the kit's standard cells and routed by the stock OpenROAD flow with no violation, and it takes {area:.0f} um2 of cells at {utilization:.0f}% utilization, in {label}. Its slack rows are in the performance table. In the loop mode at 0.4 V it draws {logic_power:.2f} uW at 1 MHz, from OpenROAD's power report at the typical Liberty corner with the activity of a gate-level run of the routed netlist, and loop_power_tt adds that figure to the loop window's analog supply.
+The decimation counter is the channel's only logic. It is mapped to the kit's standard cells and routed by the stock OpenROAD flow with no violation, and it takes {area:.0f} um2 of cells at {utilization:.0f}% utilization, in {label}. Its slack rows are in the performance table. In the loop mode at 0.4 V it draws {logic_power:.2f} uW at 1 MHz, from OpenROAD's power report at the typical Liberty corner with the activity of a gate-level run of the routed netlist, and loop_power_tt adds that figure to the loop window's analog supply.
+
+{sinc3}
 
 ## Transfer
 

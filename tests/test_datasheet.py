@@ -357,3 +357,16 @@ def test_drift_comparison_gives_each_modes_residue_at_70_c():
                         f"| 20.0 ppm/K | {loop_counts:.2f} counts, {loop_counts / (loop_gain * 0.059):.3f} pH |")
     with pytest.raises(datasheet.DatasheetError, match="no temperature ends"):
         datasheet.drift_comparison_table(figures, {("ff_hot", 1.32): 1.0})
+
+
+def test_sinc3_paragraph_from_its_report(tmp_path):
+    figures = {"synth_cells": 2905, "registers": 322, "cell_area_um2": 41742.1, "setup_slack_ns": 789.848,
+               "hold_slack_ns": 0.107433, "power_mw": 0.0157017, "router_violations": 0}
+    (tmp_path / "kevco_sinc3").mkdir()
+    (tmp_path / "kevco_sinc3/report.json").write_text(json.dumps({"verdict": "PASS", "figures": figures}))
+    text = datasheet.sinc3_text(tmp_path)
+    assert "2905 cells (322 flip-flops, 41742 um2)" in text and "15.7 uW" in text and "0.107 ns" in text
+    del figures["power_mw"]
+    (tmp_path / "kevco_sinc3/report.json").write_text(json.dumps({"verdict": "PASS", "figures": figures}))
+    with pytest.raises(datasheet.DatasheetError, match="power_mw"):
+        datasheet.sinc3_text(tmp_path)
