@@ -218,15 +218,15 @@ The plan of KEVCO was read by reviewers who had no part in it, and each finding 
    * - The resolution target was below the op-amps' own floor: the loop mode keeps the input op-amp and adds the DAC's, whose noise reaches the input scaled by VIN / (0.1875 VDD), so the two alone give about 24.5 uV at tt and 0.25 V and 36 uV at 0.4 V and 1.08 V in a 16384-clock window, against a target of 10 uV.
      - Major
      - The budget expects about 25 uV at tt, prints each device's share of the noise, and names a lower-noise input pair or a chopped op-amp as the step after it.
-     - Not built yet. The model's loop mode, with its noise from a .noise of the two current paths into SUM and each device's share printed, and ``make resolution`` in both modes, come with the later work on the model, which ``signoff/pending`` lists as loop_mode_model.
+     - Partly built. ``python -m kevco.loop_noise`` runs a .noise of the two current paths into SUM at each corner and prints each device's share. At tt and 0.25 V it gave 56.2 uV rms in the band at the input, of which the two op-amps alone give 30.8 uV, as the finding expected, but the flicker of the current copies nearly doubles it (the design note on the copies' noise). The model's loop mode takes that noise at SUM, and loop_model_snr of ``signoff/kevco_loop.toml`` misses its 70 dB with 63.22 dB at tt (the design note on the loop mode's SNR). ``make resolution`` in both modes is not built yet (loop_mode_resolution in ``signoff/pending``).
    * - A sinc-cubed filter in the channel would break CI's limit and the loop mode's power: the power deck runs the mapped logic on transistors, and about 300 more flip-flops would take that one single-threaded run past 120 minutes and add 5 to 9 uW.
      - Critical
      - The filter is a logic block of its own, kevco_sinc3, beside the channel, with its power from the flow's report at 1 MHz with SD's activity, and it never enters a transistor deck.
-     - Not built yet. kevco_sinc3, its bench, its reset test and its flow come with the later work on the model and the decimated word (loop_mode_model in ``signoff/pending``).
+     - ``signoff/kevco_sinc3.toml``, a block configuration of the project's own, in which signoff runs kevco_sinc3's bench, gate simulation, timing, routing, DRC, LVS and the power of its workload. Its power is not in loop_power_tt, and the channel's decks never include it. loop_power_tt takes the counter's share from the flow's report at 1 MHz with the activity of a gate-level run in the loop mode (``make flow``).
    * - The word was wrong after a change of window length, and still flagged valid: with lengths a, a and b the third difference keeps a term in (b - a) t0 squared, so going from 16384 clocks back to 256 the first word reads about -3.7 million times the right value.
      - Major
      - The filter restarts whenever RUN rises or the length changes, and flags no word valid until three windows of one length have passed.
-     - Not built yet. kevco_sinc3's self-checking bench, which drives WINDOW from 0 to 3 and back against a reference filter, comes with the later work on the decimated word (loop_mode_model in ``signoff/pending``).
+     - kevco_sinc3's self-checking bench (model/kevco_sinc3_bench.sv), which drives WINDOW from 0 to 3 and back among its five runs and compares WORD, LENGTH and VALID on every clock with a direct convolution, and the planted slip tests/faults/sinc3_no_restart.patch, which drops the restart on a change of length and fails the bench in signoff's fault run and in pytest.
    * - The loop has about one clock of delay, not two: an FM edge in one clock sets SD for the next and the DAC's charge for that bit flows through the whole of it, so the integrator sees z^-1 (1 + z^-1) / 2, whose excess phase is omega T, and a bench with two clocks would have read about 14 degrees low at 40 kHz.
      - Major
      - The loop_dynamics bench takes K_ring from the core's own f(I), G_m and the integrator's response from block runs of kevco_loop at the corner and input end, forms the clocked loop with the quantizer's delay and the smoothing pole, and predicts the step's overshoot from the same transfer. C1 is 9.1 pF, so that the unity-gain frequency is 10 kHz or more at ff_hot_wcs and 0.1 V.

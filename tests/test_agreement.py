@@ -426,12 +426,13 @@ STARTUP_RUNS = [f"startup {corner} {tramp} s {vin} V" for corner in CORNERS for 
 
 def test_plan_of_the_project_pending_list():
     assert [row["name"] for row in check.tool_rows(check.PENDING)] == [
-        "channel_midscale_ss_cold", "supply_power", "core_startup", "model_agreement_ss_cold", "loop_count_tt",
-        "loop_power_tt", "loop_agreement_frequency_tt", "loop_agreement_lf_tt"]
-    assert labels(check.PENDING) == ["loop window tt 0.4 V", "loop agreement tt 0.1 V", "loop agreement tt 0.4 V",
-                                     f"{check.LOOP_BLOCKS} tt", "power tt", "reset pulse ss_cold 0.1 V", *SS_COLD_RUNS,
-                                     "agreement ss_cold 0.175 V", "agreement ss_cold 0.325 V", "model block runs ss_cold",
-                                     *STARTUP_RUNS]
+        "channel_midscale_tt", "supply_power", "core_startup", "model_agreement_ss_cold", "loop_count_tt",
+        "loop_count_ss_cold", "loop_power_tt", "loop_agreement_frequency_tt", "loop_agreement_lf_tt"]
+    assert labels(check.PENDING) == ["loop window tt 0.4 V", "loop window ss_cold 0.4 V", "loop agreement tt 0.1 V",
+                                     "loop agreement tt 0.4 V", f"{check.LOOP_BLOCKS} tt", "power tt",
+                                     "reset pulse ss_cold 0.1 V", "channel tt 0.4 V", "channel tt 0.25 V",
+                                     "channel tt 0.1 V", *SS_COLD_RUNS, "agreement ss_cold 0.175 V",
+                                     "agreement ss_cold 0.325 V", "model block runs ss_cold", *STARTUP_RUNS]
     assert [name for name, _, _ in check.tool_faults(check.PENDING)] == ["dac_steering_swapped"]
 
 

@@ -121,7 +121,7 @@ The loop mode's rows are the project's own, in signoff/kevco_loop.toml, not the 
 | loop_drift_mismatch | at most 50 ppm/K in each of 10 samples | 24.8 ppm/K | tt, sample 6 | met |
 | loop_dc_linearity_mismatch | at most 0.1 % of span in each of 10 samples | 0.027 % of span | tt, sample 3 | met |
 
-The loop window's count bound is 2 counts of quantization, which a window of a second-order loop keeps, and 1% of gain from the mirror ratios. In each counted window SD equalled the FM edges in both the settling and the counted window. The logic's share of the loop mode's power is the power budget's estimate of 1.8 uW, not a measurement (the design note on the power deck's ammeter). signoff also ran the planted fault that swaps the DAC's steering, which makes the feedback positive, and loop_count_tt failed with no value, so the fault was caught.
+The loop window's count bound is 2 counts of quantization, which a window of a second-order loop keeps, and 1% of gain from the mirror ratios. In each counted window SD equalled the FM edges in both the settling and the counted window. The logic's share of the loop mode's power is the routed counter's power from `make flow`: OpenROAD's power report at the typical corner with the activity of a gate-level run in the loop mode at 0.4 V, 4.227 uW at commit c0b9fe1, which replaces the power budget's estimate of 1.8 uW (the design note on the power deck's ammeter). signoff also ran the planted fault that swaps the DAC's steering, which makes the feedback positive, and loop_count_tt failed with no value, so the fault was caught.
 
 Every copy pair is sized for a sigma of its current ratio under 0.5% by the kit's mismatch constants: XN1 and XN2 6 um by 48 um, XL1 and XL3 48 um by 8 um and 12 um by 8 um, the DAC's XM1 and XM3 18 um by 6 um. On the circuits before the resizing the ten samples drifted by -103.2 to +103.6 ppm/K, and the spread of their gain was 3.08% at 0 C. On the extracted chain they drift by -24.8 to +9.6 ppm/K with a spread of 0.72% (the rehearsal at commit 763fd32, whose mismatch draws differ from those of the schematic, because the kit draws mismatch in the order of the flattened netlist), and the loop mode's gain drifts by at most 10.2 ppm/K at any corner and supply end, against -437 to -666 ppm/K in the open mode (the design note on the loop copies' mismatch). A calibration at 27 C then leaves under 0.1 count across the span at 70 C, against 2.46 counts (0.146 pH) in the open mode, and the datasheet gives both modes at every corner.
 
@@ -145,6 +145,24 @@ In each of these windows SD equalled the FM edges in both the settling and the c
 `make loop-to-open` at tt and 0.25 V ran a loop-mode window, then an RST_N pulse at 330 us with MODE falling. The open-mode window that followed counted 79 with LOOPED low, as the open-mode window from rest did in the run beside it.
 
 In the open mode the new blocks still cost simulation time, because ngspice evaluates every device at every time point. The open-mode window at tt and 0.25 V took 1057.4 CPU-s with them against 638.9 CPU-s at commit 38c4999, run side by side with `make channel` (1.65 times), and the counts were both 79. The whole CI rehearsal took 353.3 CPU-minutes and 53.0 minutes at commit a603751, against 259.8 CPU-minutes and 41.9 minutes at commit 4542cbf, run one after the other on the AMD EPYC machine of the cost table (136.0%), over the quarter that the loop mode's corners were to add, because the kit's model stops the new ss_cold loop window and now the tt channel run, whose stand-ins run again with the step-limited build (the cost table, section Loop mode over corners).
+
+## Sinc-cubed decimator
+
+A count of the loop mode keeps about one count of quantization, so it wastes the loop's second-order shaping. kevco_sinc3 keeps it. It filters SD with a sinc-cubed kernel over the window that WINDOW selects, with three accumulators at the clock and three differences once a window, and gives WORD with 3 log2(N) + 1 bits at N clocks (43 bits at 16384 clocks), where all ones read N^3. It is a logic block of its own that you place beside the channel, and it never enters a transistor deck, because its 322 flip-flops would make the channel's power deck run for hours. The guide Sinc-cubed decimator has its function in full.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | 1 MHz clock, the channel's CLK |
+| run | input | RUN from kevco_decimator; low clears and holds the filter |
+| sd | input | the channel's SD bit |
+| window[1:0] | input | window of 256, 1024, 4096 or 16384 clocks (0 to 3), taken as kevco_decimator takes it |
+| word[42:0] | output | the sinc-cubed word of the last three windows |
+| length[1:0] | output | the window setting that WORD was taken over |
+| valid | output | high for one clock when WORD is new and covers three whole windows of one length |
+
+The filter restarts whenever RUN rises or the window length changes, because a third difference across windows of unequal length keeps a term in the square of the time since RUN, and it flags no word valid until three windows of one length have passed. Its testbench compares WORD, LENGTH and VALID on every clock with a direct convolution of SD with the kernel, over WINDOW going from 0 to 3 and back, RUN falling and rising within windows, all zeros, all ones, random SD at densities from 0.1 to 0.5 and a second-order modulator's SD. The Icarus reset test places it behind the counter, on the RTL and on its mapped cells. A planted slip that drops the restart on a change of length (tests/faults/sinc3_no_restart.patch) fails the bench.
+
+signoff/kevco_sinc3.toml is a block configuration of the project's own, and signoff itself runs the bench on the RTL and on both netlists, the coverage and mutants, the equivalence, the timing with 5% derates at the slow, typical and fast corners, the routing, DRC, LVS and the power of the bench's workload. In the CI rehearsal at commit 7403335 it ended SIGNOFF PASS: the flow routed 2905 cells (322 flip-flops, 41,742 um2 of cells at 44% utilization) with no violation, the worst slacks were 789.85 ns of setup at the slow corner and 0.107 ns of hold at the fast corner, and it drew 15.7 uW at 1 MHz at the typical corner with the activity of a second-order modulator's SD, of which 3.2 uW is its clock tree. The clock of its differences and WORD passes the kit's clock gate only on a window's last clock, which took it from 29.4 uW (the design note on its clock tree's power). That power is not in loop_power_tt.
 
 ## Layout
 
@@ -170,7 +188,7 @@ Two parts of kevco_loop differ from the plan. The kit's second DRC deck allows a
 | gm_low, G_m at 0.4 uA | at least 3.0 uS | 3.300 uS | 3.183 uS | 3.343 uS | 3.629 uS | 2.957 uS (missed) |
 | gm_high, G_m at 2.2 uA | at most 5.6 uS | 4.399 uS | 4.068 uS | 4.698 uS | 4.851 uS | 3.973 uS |
 
-gm_low's limit was taken from the loop's unity-gain floor at ff_hot_wcs, where the loop balances at 0.537 uA and the same curve gives 3.19 uS, but the row reads G_m at 0.4 uA, which the loop does not reach at that corner. The row stands in `signoff/pending` as missed (the design note on G_m at the low end). The loop's own unity-gain frequency, from the same drawn block, is 10.49 kHz there, over its 10 kHz floor.
+gm_low's limit comes from the loop's unity-gain floor at ff_hot_wcs. With six segments of 109 um the drawn block gave 2.957 uS there and missed it, so XR1 is now six segments of 102 um, which raise G_m by 3 to 6% over the control range (the design note on G_m at the low end). The loop's unity-gain frequency rises with it, and loop_phase_margin and loop_unity_frequency stay met.
 
 ![Bias reference](doc/layout_kevco_bias.png) ![Op-amp](doc/layout_kevco_opamp.png) ![V-I converter](doc/layout_kevco_vi.png)
 
@@ -212,7 +230,9 @@ make test                         # builds everything, runs pytest
 
 | Target | What it does |
 |---|---|
-| `make build` | builds the co-simulated counter (Verilator), its Yosys-mapped cell netlist, the step-limited PSP model and the drawn blocks |
+| `make build` | builds the co-simulated counter (Verilator), its Yosys-mapped cell netlist, the routed counter's power report, the step-limited PSP model, the drawn blocks and the routed kevco_sinc3 |
+| `make flow` | routes the counter with the stock OpenROAD flow into build/flow, times it at the slow and fast corners, runs the routed netlist in Icarus in the loop mode at 0.4 V (model/kevco_power_activity.sv) and writes OpenROAD's power report of that activity at the typical corner to build/flow/power.rpt, which the loop window adds to its analog supply |
+| `make sinc3` | routes kevco_sinc3 with the stock OpenROAD flow into build/sinc3, which signoff/kevco_sinc3.toml judges |
 | `make osdi` | copies the kit's PSP 103.6 Verilog-A source to build/osdi, adds Newton step limiting from patches/psp103_limit.patch, and compiles it with openvaf-r, for x86-64-v3 where the CPU has AVX2 and FMA and for a generic x86-64 elsewhere |
 | `make layout` | draws kevco_bias, kevco_opamp, kevco_vi, kevco_osc_core, kevco_loop, kevco_steer and kevco_gm with their gdstk scripts in layout/ (build/layout/CELL.gds), extracts each with `signoff extract` against its own configuration, writes its merged netlist build/extracted/CELL_merged.spice with kevco/merge.py, which every configuration and every own run simulates, and writes its LEF view build/lef/CELL.lef with Magic |
 | `make layout-png` | redraws doc/layout_CELL.png of each block from its GDS |
@@ -224,6 +244,7 @@ make test                         # builds everything, runs pytest
 | `make loop-counts` | the loop mode's counted window at ss_cold and ff_hot at 0.1, 0.25 and 0.4 V, with each count against 256 VIN / (0.75 VDD) at the corner's supply and the midscale against the line through the ends; `JOBS` sets the runs at a time (default 3). Writes build/loop/counts.log. Recorded, not run in CI |
 | `make loop-step` | the loop mode at ss_cold_bcs, where the loop is fastest, with the electrode stepping from 0.3 to 0.4 V at 200 us; prints LFS before and after the step, its settling to 5% of the step, its overshoot, the fastest ring, and the overshoot that the loop's transfer predicts from the loop_dynamics block runs at 0.4 V. Writes build/loop/step.log. Recorded, not run in CI |
 | `make loop-fastest` | the loop mode's counted window at ss_cold_bcs, where the ring runs fastest, at 0.1 and 0.4 V, with SD equal to the FM edges in both windows and the fastest ring frequency. Writes build/loop/fastest.log. Recorded, not run in CI |
+| `make loop-model CORNER=tt` | the loop model's block runs at the corner on the extracted chain (the balance, kevco_gm's curve, the core's f(I), kevco_loop's passives and the DAC's steering charge), then the model in the loop mode at 0.1, 0.25 and 0.4 V, with its mean ring frequency, mean LF and 16 window counts each |
 | `make loop-to-open` | a loop-mode window at tt and 0.25 V, then an RST_N pulse with MODE falling and an open-mode window, which must count as the open-mode window from rest does (run beside it); `JOBS` sets the runs at a time. Writes build/loop/to_open.log. Recorded, not run in CI |
 
 The kit's compiled PSP model, which signoff loads for every run, has no Newton step limiting, and with it the kit's flip-flops can stop ngspice with "Timestep too small" or change state with no clock edge. With the schematic chain and CLK driven from a kit inverter, signoff's own runs of the channel, power and agreement decks went through at every corner. With all seven blocks drawn, the kit's model stops the ss_cold channel run at 64.5 us of its 0.25 V window, the ss_cold agreement run at 44.5 us of its 0.1 V input, the power deck at 17.5 us, two of core_startup's 20 runs at ss_cold_bcs and the loop mode's tt window at 215.0 us (the CI rehearsal at commit 763fd32). The tt and ff_hot channel runs, the other agreement runs and the loop windows at ss_cold and ff_hot go through. Any change of the netlist can move the failure to another edge. A row whose run stops goes on `signoff/pending` with a reason that starts with 'tool:', and `make channel-check` stands in for it. `make channel` and `make channel-check` run with the project's own build of the same PSP source, which `tests/test_psp_limited.py` compares with the kit's build over I-V and C-V grids and on transients. The design note on the flip-flop NaN holds the smallest deck that fails with the kit's build.
@@ -238,13 +259,15 @@ CI runs `.ci/run`, which installs the Debian packages of the plain commands that
 |---|---|
 | circuits/ | one subcircuit a file, and kevco_channel |
 | benches/ | ngspice decks and their fixtures |
-| rtl/ | kevco_decimator and its d_cosim wrapper |
-| model/ | the real-number channel model with its control-noise source, its bench, the noise source's own bench, the counter's self-checking testbench and its Icarus reset test |
-| flow/ | the stock OpenROAD flow's configuration and constraints for kevco_decimator |
-| kevco/ | Python: tables, line fit, count extraction, settling time, spectrum, bench posts, tool runs under CPU and wall-time limits, ngspice runs with the step-limited model, the model's block runs, the noise source's runs, the snr, agreement, logic and flow benches, the loop mode's posts (its window, start-up and balance), its dynamics bench and its recorded runs, the resolution of the window modes, channel-check, datasheet, netlist writer |
+| rtl/ | kevco_decimator and its d_cosim wrapper, and kevco_sinc3 |
+| model/ | the real-number channel model with its control-noise source and its loop mode, its bench, the noise source's own bench, the counter's self-checking testbench and its Icarus reset test, kevco_sinc3's testbench and reset test, and the counter's activity bench for the flow's power report |
+| flow/ | the stock OpenROAD flow's configurations and constraints for kevco_decimator and kevco_sinc3 |
+| designs/ | kevco_sinc3's design description, which signoff/kevco_sinc3.toml reads |
+| runs/ | signoff.csv, the figures that signoff records for kevco_sinc3 and compares each run with |
+| kevco/ | Python: tables, line fit, count extraction, settling time, spectrum, bench posts, tool runs under CPU and wall-time limits, ngspice runs with the step-limited model, the model's block runs, the noise source's runs, the snr, agreement, logic and flow benches, the loop mode's posts (its window, start-up and balance), its dynamics bench and its recorded runs, the loop model's block runs, its agreement and figures benches and the loop mode's noise estimate, the resolution of the window modes, channel-check, datasheet, netlist writer |
 | layout/ | the drawing primitives (drawing.py), one gdstk script for each drawn block, the Magic script of the LEF views and the picture script |
 | patches/ | the step-limiting patch of the kit's PSP source |
 | tables/ | gm/ID tables and their plots, written by `make tables` |
-| signoff/ | kevco.toml for the whole channel, kevco_bias.toml, kevco_opamp.toml, kevco_vi.toml, kevco_core.toml, kevco_filter.toml (kevco_loop), kevco_steer.toml and kevco_gm.toml for each drawn block alone, their limits (those of the loop mode's three blocks are the project's own, the others locked), kevco_loop.toml with the loop mode's own limits, and pending |
+| signoff/ | kevco.toml for the whole channel, kevco_bias.toml, kevco_opamp.toml, kevco_vi.toml, kevco_core.toml, kevco_filter.toml (kevco_loop), kevco_steer.toml and kevco_gm.toml for each drawn block alone, their limits (those of the loop mode's three blocks are the project's own, the others locked), kevco_loop.toml with the loop mode's own limits, kevco_sinc3.toml for the decimator with its own limits, and pending |
 | tests/ | pytest, with tests/cases/ and tests/faults/ |
 | doc/ | datasheet and its plots, design review table, design notes, cost table, layout pictures |
