@@ -68,6 +68,10 @@ def locked_rows():
 def source(row, netlist):
     if row.startswith("loop_opamp"):
         return "the loop block's extraction, with the drawn bias block's"
+    if row.startswith("loop_model"):
+        return "model, from block runs on the extracted chain, with the estimated noise at SUM"
+    if row.startswith("loop_agreement"):
+        return "model against the channel in the loop mode on transistors, extracted chain"
     if row.startswith("loop_"):
         return "extracted chain of all seven blocks, with the kit's standard cells from their SPICE netlists"
     if row.startswith("model_agreement"):
