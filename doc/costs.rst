@@ -1,7 +1,58 @@
 Simulation cost
 ===============
 
-The loop mode's drawn blocks and the loop mode over corners were measured on 2026-12-22 on a virtual machine whose CPU ``lscpu`` names "AMD EPYC", with 8 cores, one thread a core, 16 MiB of L3 cache and 23 GiB of memory. The loop mode, the stretch linearity, the window modes and the drawn chain were measured on a virtual machine whose CPU ``lscpu`` names "Intel(R) Xeon(R) Processor @ 2.00GHz", with 8 cores, one thread a core, 35.8 MiB of L3 cache and 23 GiB of memory, the loop mode, the stretch linearity and the window modes on 2026-12-21 and the drawn chain on 2026-12-20. The sections after them were measured earlier on other machines, which they name. Machines of this workplace differ by about two times in CPU time for the same run, so compare the figures as ratios, each against its own reference on its own machine.
+The loop mode's model, kevco_sinc3, the loop mode's drawn blocks and the loop mode over corners were measured on 2026-12-22 on a virtual machine whose CPU ``lscpu`` names "AMD EPYC", with 8 cores, one thread a core, 16 MiB of L3 cache and 23 GiB of memory. The loop mode, the stretch linearity, the window modes and the drawn chain were measured on a virtual machine whose CPU ``lscpu`` names "Intel(R) Xeon(R) Processor @ 2.00GHz", with 8 cores, one thread a core, 35.8 MiB of L3 cache and 23 GiB of memory, the loop mode, the stretch linearity and the window modes on 2026-12-21 and the drawn chain on 2026-12-20. The sections after them were measured earlier on other machines, which they name. Machines of this workplace differ by about two times in CPU time for the same run, so compare the figures as ratios, each against its own reference on its own machine.
+
+Loop mode's model and the sinc-cubed decimator
+-----------------------------------------------
+
+Each CI run is ``.ci/run`` on a clean clone beside a copy of shared/, with an empty HOME, CI=true and TERM unset, timed by ``/usr/bin/time -v``, one after the other on the AMD EPYC machine, with nothing else running beside them but this session's editing. Before is commit 3e62c99, the last landing, from 13:46. After is commit 7403335, from 14:26, right after it, with the loop_agreement and loop_figures benches of the model's loop mode, kevco_sinc3 and its block configuration, the counter's routed power in ``make flow``, and kevco_gm's shorter segments. It ended with exit code 1, because the kit's model now stops signoff's tt channel run and its ss_cold loop window, whose rows were not on the pending list. Commit d86a0d3 lists them and ran next, from 15:24, so its figures follow after's and not before's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Before (3e62c99)
+     - After (7403335)
+     - Listed (d86a0d3)
+   * - Wall time
+     - 39.7 min
+     - 55.1 min
+     - 87.1 min
+   * - CPU time of the whole run
+     - 272.5 CPU-min (16,294.5 s user, 55.1 s system)
+     - 341.9 CPU-min (20,427.0 s user, 90.0 s system), 125.5%
+     - 489.1 CPU-min (29,212.6 s user, 134.5 s system), 179.5% of before
+   * - ``make test`` (builds and pytest)
+     - 2.3 CPU-min
+     - 10.2 CPU-min, with the counter's flow and kevco_sinc3's flow
+     - 11.4 CPU-min
+   * - ``make channel-check``
+     - 81.5 CPU-min
+     - 93.3 CPU-min, with the tt loop agreement runs and their block runs
+     - 177.4 CPU-min, with the tt channel windows and the ss_cold loop window as well
+   * - signoff/kevco.toml
+     - 126.8 CPU-min
+     - 143.7 CPU-min, with its tt channel run stopped at 61.5 us and its ss_cold channel run through
+     - 180.6 CPU-min
+   * - signoff/kevco_loop.toml
+     - 52.8 CPU-min
+     - 77.9 CPU-min, with loop_agreement at three corners and loop_figures at three, and its ss_cold window stopped at 543.0 us
+     - 98.9 CPU-min
+   * - signoff/kevco_sinc3.toml
+     - none
+     - 7.5 CPU-min
+     - 9.3 CPU-min
+   * - signoff/kevco_core.toml
+     - 6.6 CPU-min
+     - 6.7 CPU-min, on the same netlist
+     - 8.4 CPU-min
+   * - The block configurations
+     - 2.3 CPU-min, six blocks
+     - 2.4 CPU-min, six blocks
+     - 3.1 CPU-min, six blocks
+
+The bound of a fifth is missed, and ``signoff/pending`` lists it as loop_model_ci_cost. The new benches cost what their runs by hand did: loop_agreement about 7.7 CPU-min at a corner where the kit's model lets both short runs finish, and loop_figures 3.5 CPU-min at a corner. The two routed logic blocks add 13 CPU-min. The rest comes from where the kit's model stops: kevco_gm's shorter segments moved the stops, so that signoff's ss_cold channel run now goes through, which costs its three windows, while the tt channel run and the ss_cold loop window stop and need their stand-ins in ``make channel-check``.
 
 Loop mode's blocks drawn
 ------------------------

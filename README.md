@@ -31,17 +31,17 @@ To first order the frequency follows VIN / (R C VDD), but it falls faster with s
 
 ## Results
 
-All seven analog blocks are drawn, and every row of the channel and of the loop mode runs on their merged extraction. The table is from the CI rehearsal of 2026-12-22 at commit 763fd32: `.ci/run` on a clean clone with an empty HOME and TERM unset, on the AMD EPYC machine of the cost table, section Loop mode's blocks drawn. It ran `signoff run` on every configuration in signoff/ and `make channel-check` beside them, and it ended with exit code 0. kevco.toml and kevco_loop.toml ended SIGNOFF OPEN, with every open item on `signoff/pending`. kevco_bias.toml, kevco_opamp.toml, kevco_vi.toml, kevco_core.toml, kevco_filter.toml and kevco_steer.toml ended SIGNOFF PASS, each block with DRC, LVS and its LEF view passed and its own row met at all five corners, and kevco_gm.toml ended SIGNOFF OPEN, because its gm_low misses at ff_hot_wcs (section Layout). The oscillator rows, core_startup and core_linearity ran at all five corners, and the other rows at tt, ss_cold and ff_hot. doc/datasheet.md has the same table with plots, written by `make datasheet` from that rehearsal. The kit's standard cells (the flip-flops, the XOR, the buffers and the mapped counter) have no layout of their own and run from the kit's SPICE netlists. Every row runs at WINDOW = 0, the 256-clock window, with MODE low.
+All seven analog blocks are drawn, and every row of the channel and of the loop mode runs on their merged extraction. The table is from the CI rehearsal of 2026-12-22 at commit d86a0d3: `.ci/run` on a clean clone with an empty HOME and TERM unset, on the AMD EPYC machine of the cost table, section Loop mode's model and the sinc-cubed decimator. It ran `signoff run` on every configuration in signoff/ and `make channel-check` beside them, and it ended with exit code 0. kevco.toml and kevco_loop.toml ended SIGNOFF OPEN, with every open item on `signoff/pending`. kevco_bias.toml, kevco_opamp.toml, kevco_vi.toml, kevco_core.toml, kevco_filter.toml, kevco_steer.toml and kevco_gm.toml ended SIGNOFF PASS, each block with DRC, LVS and its LEF view passed and its own rows met at all five corners, and so did kevco_sinc3.toml (section Sinc-cubed decimator). The oscillator rows, core_startup and core_linearity ran at all five corners, and the other rows at tt, ss_cold and ff_hot. doc/datasheet.md has the same table with plots, written by `make datasheet` from that rehearsal. The kit's standard cells (the flip-flops, the XOR, the buffers and the mapped counter) have no layout of their own and run from the kit's SPICE netlists. Every row runs at WINDOW = 0, the 256-clock window, with MODE low.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
-| channel_midscale_tt | at most 3 counts | 0.5 counts | tt | extracted chain, the kit's standard cells from their SPICE netlists | met |
-| channel_midscale_ss_cold | at most 3 counts | 0 counts | ss_cold | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at ss_cold |
+| channel_midscale_tt | at most 3 counts | 0.5 counts | tt | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at tt |
+| channel_midscale_ss_cold | at most 3 counts | 0 counts | ss_cold | extracted chain, the kit's standard cells from their SPICE netlists | met |
 | channel_midscale_ff_hot | at most 3 counts | 0 counts | ff_hot | extracted chain, the kit's standard cells from their SPICE netlists | met |
 | supply_power | at most 40 uW | 14.84 uW | tt | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at tt |
-| model_agreement_tt | at most 1 % of span | 0.0321 % of span | tt | model against the whole channel on transistors, extracted chain | met |
+| model_agreement_tt | at most 1 % of span | 0.0327 % of span | tt | model against the whole channel on transistors, extracted chain | met |
 | model_agreement_ss_cold | at most 1 % of span | 0.0426 % of span | ss_cold | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at ss_cold |
-| model_agreement_ff_hot | at most 1 % of span | 0.0404 % of span | ff_hot | model against the whole channel on transistors, extracted chain | met |
+| model_agreement_ff_hot | at most 1 % of span | 0.041 % of span | ff_hot | model against the whole channel on transistors, extracted chain | met |
 | osc_linearity | at most 1 % of span | 0.2541 % of span | ff_hot temp=70.0 vdd=1.08 | extracted chain, the kit's standard cells from their SPICE netlists | met |
 | osc_linearity_mismatch | at most 1 % of span | 0.0884 % of span | tt sample 9 | extracted chain, the kit's standard cells from their SPICE netlists | met |
 | osc_linearity_stretch | at most 0.5 % of span | 0.2541 % of span | ff_hot temp=70.0 vdd=1.08 | extracted chain, the kit's standard cells from their SPICE netlists | met (stretch, gates nothing) |
@@ -101,27 +101,35 @@ You change the mode with an RST_N pulse, because the counter takes MODE only whi
 | DAC divider, copy and steering | kevco_steer | VDD VSS SD SUM LOOP NBIAS SUPPLY REFERENCE DIODE | kevco_dac's own devices: the 0.1875 VDD divider at REFERENCE, the header that feeds the DAC's op-amp at SUPPLY, the input diode at DIODE with its cascoded 1:1 copy, the steering switches and the dump clamp |
 | Transconductor | kevco_gm | LFS IIN VSS LOOP | an nMOS with 160 kohm of rppd, 3.1 to 5.1 uS, that sinks the ring's control current from IIN |
 
-The loop mode's rows are the project's own, in signoff/kevco_loop.toml, not the specification's. The table is from signoff's own run of kevco_loop.toml, with the kit's PSP model, in the CI rehearsal at commit 763fd32 (the cost table, section Loop mode's blocks drawn), which ended SIGNOFF OPEN with loop_count_tt, loop_power_tt and the steering fault as its open items, because the kit's model stopped its tt window at 215.0 us. `make channel-check` met both rows at tt and caught the fault. Every block runs from its merged extraction. The balance rows hold SUM at 0.6 VDD with a bench source and read I_d and I_in / 4 at seven inputs at 0 C and at 70 C in one run, so the gain error and the linearity are the worse of the two temperatures and the drift is one run's.
+The loop mode's rows are the project's own, in signoff/kevco_loop.toml, not the specification's. The table is from signoff's own run of kevco_loop.toml, with the kit's PSP model, in the CI rehearsal at commit d86a0d3 (the cost table, section Loop mode's model and the sinc-cubed decimator), which ended SIGNOFF OPEN. Its open items are the rows whose runs the kit's model stopped (loop_count_tt and loop_power_tt at 75.0 us, loop_count_ss_cold at 543.0 us, and the tt loop agreement at 93.5 us), for which `make channel-check` stands in, the steering fault, and loop_model_snr, which misses its 70 dB. Every block runs from its merged extraction. The balance rows hold SUM at 0.6 VDD with a bench source and read I_d and I_in / 4 at seven inputs at 0 C and at 70 C in one run, so the gain error and the linearity are the worse of the two temperatures and the drift is one run's.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| loop_count_tt | at most 3.1 counts from 256 VIN / (0.75 VDD) | 114 counts against 113.78, 0.222 counts apart, in `make channel-check` | tt, 0.4 V | met in `make channel-check`; the kit's model stopped signoff's run at 215.0 us |
-| loop_count_ss_cold | at most 3.1 counts | 127 counts against 126.42, 0.58 counts apart | ss_cold, 0.4 V | met |
-| loop_count_ff_hot | at most 3.1 counts | 104 counts against 103.43, 0.566 counts apart | ff_hot, 0.4 V | met |
-| loop_power_tt | at most 30 uW | 25.92 uW, in `make channel-check` | tt, 0.4 V | met in `make channel-check`, with the power budget's 1.8 uW for the logic |
-| loop_startup_dac | at most 5 % | 0.0864 % | ff_hot | met |
-| loop_startup_copy | at most 5 % | 1.916 % | ss_cold | met |
-| loop_opamp_pm_shorted | at least 45 deg | 101.41 deg | ff_hot | met at all five corners |
-| loop_opamp_pm_integrating | at least 45 deg | 102.56 deg | ff_hot | met at all five corners |
-| loop_phase_margin | at least 45 deg | 61.71 deg | ss_cold_bcs, 0.4 V | met at all five corners and both input ends |
-| loop_unity_frequency | 10 to 40 kHz | 10.49 to 32.82 kHz | ff_hot_wcs, 0.1 V, and ss_cold_bcs, 0.4 V | met |
-| loop_gain_error | at most 1 % | 0.125 % | ff_hot, 1.08 V | met at all five corners and both supply ends |
-| loop_dc_linearity | at most 0.1 % of span | 0.0067 % of span | ff_hot_wcs, 1.32 V | met |
-| loop_gain_drift | at most 50 ppm/K | 10.15 ppm/K | ff_hot_wcs, 1.08 V | met |
-| loop_drift_mismatch | at most 50 ppm/K in each of 10 samples | 24.8 ppm/K | tt, sample 6 | met |
-| loop_dc_linearity_mismatch | at most 0.1 % of span in each of 10 samples | 0.027 % of span | tt, sample 3 | met |
+| Row | Limit | Worst | Where | From | Status |
+|---|---|---|---|---|---|
+| loop_count_tt | at most 3.1 counts | 0.2222 counts | tt | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at tt |
+| loop_count_ss_cold | at most 3.1 counts | 0.4198 counts | ss_cold | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at ss_cold |
+| loop_count_ff_hot | at most 3.1 counts | 0.566 counts | ff_hot | extracted chain of all seven blocks, with the kit's standard cells from their SPICE netlists | met |
+| loop_power_tt | at most 30 uW | 28.33 uW | tt | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at tt |
+| loop_startup_dac | at most 5 % | 0.0864 % | ff_hot | extracted chain of all seven blocks, with the kit's standard cells from their SPICE netlists | met |
+| loop_startup_copy | at most 5 % | 1.915 % | ss_cold | extracted chain of all seven blocks, with the kit's standard cells from their SPICE netlists | met |
+| loop_opamp_pm_shorted | at least 45 deg | 101.4 deg | ff_hot | the loop block's extraction, with the drawn bias block's | met |
+| loop_opamp_pm_integrating | at least 45 deg | 102.6 deg | ff_hot | the loop block's extraction, with the drawn bias block's | met |
+| loop_phase_margin | at least 45 deg | 60.29 deg | ss_cold_bcs vin=0.4 | extracted chain of all seven blocks, with the kit's standard cells from their SPICE netlists | met |
+| loop_unity_frequency | from 10 to 40 kHz | 34.51 kHz | ss_cold_bcs vin=0.4 | extracted chain of all seven blocks, with the kit's standard cells from their SPICE netlists | met |
+| loop_agreement_frequency_tt | at most 1 % of span | 0.2007 % of span | tt | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at tt |
+| loop_agreement_frequency | at most 1 % of span | 0.7684 % of span | ff_hot | model against the channel in the loop mode on transistors, extracted chain | met |
+| loop_agreement_lf_tt | at most 2 % of LF's range | 0.9784 % of LF's range | tt | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at tt |
+| loop_agreement_lf | at most 2 % of LF's range | 1.73 % of LF's range | ff_hot | model against the channel in the loop mode on transistors, extracted chain | met |
+| loop_model_snr | at least 70 dB | 62.63 dB | ss_cold | model, from block runs on the extracted chain, with the estimated noise at SUM | missed |
+| loop_model_linearity | at most 0.1 % of span | 0.017 % of span | tt | model, from block runs on the extracted chain, with the estimated noise at SUM | met |
+| loop_gain_error | at most 1 % | 0.1252 % | ff_hot vdd=1.08 | extracted chain of all seven blocks, with the kit's standard cells from their SPICE netlists | met |
+| loop_dc_linearity | at most 0.1 % of span | 0.006721 % of span | ff_hot_wcs vdd=1.32 | extracted chain of all seven blocks, with the kit's standard cells from their SPICE netlists | met |
+| loop_gain_drift | at most 50 ppm/K | 10.15 ppm/K | ff_hot_wcs vdd=1.08 | extracted chain of all seven blocks, with the kit's standard cells from their SPICE netlists | met |
+| loop_drift_mismatch | at most 50 ppm/K | 24.77 ppm/K | tt sample 6 | extracted chain of all seven blocks, with the kit's standard cells from their SPICE netlists | met |
+| loop_dc_linearity_mismatch | at most 0.1 % of span | 0.02707 % of span | tt sample 3 | extracted chain of all seven blocks, with the kit's standard cells from their SPICE netlists | met |
 
-The loop window's count bound is 2 counts of quantization, which a window of a second-order loop keeps, and 1% of gain from the mirror ratios. In each counted window SD equalled the FM edges in both the settling and the counted window. The logic's share of the loop mode's power is the routed counter's power from `make flow`: OpenROAD's power report at the typical corner with the activity of a gate-level run in the loop mode at 0.4 V, 4.227 uW at commit c0b9fe1, which replaces the power budget's estimate of 1.8 uW (the design note on the power deck's ammeter). signoff also ran the planted fault that swaps the DAC's steering, which makes the feedback positive, and loop_count_tt failed with no value, so the fault was caught.
+The loop window's count bound is 2 counts of quantization, which a window of a second-order loop keeps, and 1% of gain from the mirror ratios. In each counted window SD equalled the FM edges in both the settling and the counted window. The logic's share of the loop mode's power is the routed counter's power from `make flow`: OpenROAD's power report at the typical corner with the activity of a gate-level run in the loop mode at 0.4 V, 4.227 uW at commit c0b9fe1, which replaces the power budget's estimate of 1.8 uW (the design note on the power deck's ammeter). `make channel-check` also runs the planted fault that swaps the DAC's steering, which makes the feedback positive, on a copy with the patched kevco_steer redrawn, and catches it.
+
+The real-number model runs the loop mode from block runs at each corner: the balance, kevco_gm's curve, the core's f(I), kevco_loop's C1, Rs and Cs, and the DAC's steering charge (the guide Model of the loop mode, and `make loop-model`). The loop_agreement rows run the channel in the loop mode for 100 us after RUN at 0.1 and 0.4 V and the model beside it, and compare their mean ring frequency and mean LF over the last 60 us. loop_model_snr and loop_model_linearity come from the model alone, with the current noise at SUM from a .noise of the two current paths into it (the guide Loop-mode noise estimate). That estimate gives 56.2 uV rms in the band at the input at tt and 0.25 V, of which the two op-amps alone give 30.8 uV, because the flicker of the current copies in weak inversion comes first (the design note on the copies' noise). So the SNR on SD is 62.6 to 63.8 dB against its target of 70 dB, while the shaping alone would give 90.2 dB at tt (the design note on the loop mode's SNR). The next step is four times the gate area of the copies, and then a chopped op-amp or a lower-noise input pair for the op-amps' own flicker. The loop mode's resolution in each window mode, with the count and with kevco_sinc3's word, is not built yet.
 
 Every copy pair is sized for a sigma of its current ratio under 0.5% by the kit's mismatch constants: XN1 and XN2 6 um by 48 um, XL1 and XL3 48 um by 8 um and 12 um by 8 um, the DAC's XM1 and XM3 18 um by 6 um. On the circuits before the resizing the ten samples drifted by -103.2 to +103.6 ppm/K, and the spread of their gain was 3.08% at 0 C. On the extracted chain they drift by -24.8 to +9.6 ppm/K with a spread of 0.72% (the rehearsal at commit 763fd32, whose mismatch draws differ from those of the schematic, because the kit draws mismatch in the order of the flattened netlist), and the loop mode's gain drifts by at most 10.2 ppm/K at any corner and supply end, against -437 to -666 ppm/K in the open mode (the design note on the loop copies' mismatch). A calibration at 27 C then leaves under 0.1 count across the span at 70 C, against 2.46 counts (0.146 pH) in the open mode, and the datasheet gives both modes at every corner.
 
@@ -247,7 +255,7 @@ make test                         # builds everything, runs pytest
 | `make loop-model CORNER=tt` | the loop model's block runs at the corner on the extracted chain (the balance, kevco_gm's curve, the core's f(I), kevco_loop's passives and the DAC's steering charge), then the model in the loop mode at 0.1, 0.25 and 0.4 V, with its mean ring frequency, mean LF and 16 window counts each |
 | `make loop-to-open` | a loop-mode window at tt and 0.25 V, then an RST_N pulse with MODE falling and an open-mode window, which must count as the open-mode window from rest does (run beside it); `JOBS` sets the runs at a time. Writes build/loop/to_open.log. Recorded, not run in CI |
 
-The kit's compiled PSP model, which signoff loads for every run, has no Newton step limiting, and with it the kit's flip-flops can stop ngspice with "Timestep too small" or change state with no clock edge. With the schematic chain and CLK driven from a kit inverter, signoff's own runs of the channel, power and agreement decks went through at every corner. With all seven blocks drawn, the kit's model stops the ss_cold channel run at 64.5 us of its 0.25 V window, the ss_cold agreement run at 44.5 us of its 0.1 V input, the power deck at 17.5 us, two of core_startup's 20 runs at ss_cold_bcs and the loop mode's tt window at 215.0 us (the CI rehearsal at commit 763fd32). The tt and ff_hot channel runs, the other agreement runs and the loop windows at ss_cold and ff_hot go through. Any change of the netlist can move the failure to another edge. A row whose run stops goes on `signoff/pending` with a reason that starts with 'tool:', and `make channel-check` stands in for it. `make channel` and `make channel-check` run with the project's own build of the same PSP source, which `tests/test_psp_limited.py` compares with the kit's build over I-V and C-V grids and on transients. The design note on the flip-flop NaN holds the smallest deck that fails with the kit's build.
+The kit's compiled PSP model, which signoff loads for every run, has no Newton step limiting, and with it the kit's flip-flops can stop ngspice with "Timestep too small" or change state with no clock edge. With the schematic chain and CLK driven from a kit inverter, signoff's own runs of the channel, power and agreement decks went through at every corner. With all seven blocks drawn and kevco_gm's shorter segments, the kit's model stops the tt channel run at 61.5 us of its 0.1 V window, the ss_cold agreement run at its transient operating point, the power deck at 17.5 us, two of core_startup's 20 runs at ss_cold_bcs, the loop mode's tt window at 75.0 us and its ss_cold window at 543.0 us, and the tt loop agreement run at 93.5 us of its 0.1 V input (the CI rehearsal at commit 7403335). The ss_cold and ff_hot channel runs, the other agreement runs, the ff_hot loop window and the loop agreement runs at ss_cold and ff_hot go through. Any change of the netlist can move the failure to another edge. A row whose run stops goes on `signoff/pending` with a reason that starts with 'tool:', and `make channel-check` stands in for it. `make channel` and `make channel-check` run with the project's own build of the same PSP source, which `tests/test_psp_limited.py` compares with the kit's build over I-V and C-V grids and on transients. The design note on the flip-flop NaN holds the smallest deck that fails with the kit's build.
 
 Every external tool run (ngspice, Yosys, Icarus, Verilator, OpenROAD, openvaf-r and `signoff extract` and the LEF views with Magic) has a CPU limit and a wall-time limit of four times as much plus a minute, and fails with the tool's name and the end of its log. Yosys always runs with TMPDIR=/tmp, because with TERM unset and a long TMPDIR its ABC process waits for good (see the design note on the Yosys hang).
 
