@@ -330,7 +330,7 @@ def time_corner(work, results, corner, log_path):
 
 
 def power(work, results, log_path):
-    """Logic power in W at the typical corner, with the activity of a gate-level run in the loop mode."""
+    """Logic power in uW at the typical corner, with the activity of a gate-level run in the loop mode."""
     kit = os.environ.get("PDK_ROOT")
     if not kit:
         raise FlowError("PDK_ROOT is not set, so the kit's cell models cannot be found")
@@ -360,7 +360,7 @@ def power(work, results, log_path):
     command = ["openroad", "-no_init", "-no_splash", "-exit", "-threads", "1", "-log", str(report), str(script)]
     if run_logged(command, log_path, work):
         raise FlowError("the power report failed")
-    return logic_power_uw(report) * 1e-6
+    return logic_power_uw(report)
 
 
 def main(argv=None):
@@ -402,7 +402,7 @@ def main(argv=None):
                   f"hold slack {hold:.4f} ns", flush=True)
 
         print("flow: power in the loop mode", flush=True)
-        logic_w = power(work, results, log_path)
+        logic_uw = power(work, results, log_path)
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         last = tail(log_path)
@@ -416,11 +416,11 @@ def main(argv=None):
     print(worst_line("setup", setup_corner, setup), flush=True)
     print(worst_line("hold", hold_corner, hold), flush=True)
     print(AREA_LINE.format(area=area, utilization=utilization), flush=True)
-    print(POWER_LINE.format(power=logic_w * 1e6, liberty=TYPICAL_LIBERTY, source=f"{work / POWER_REPORT}"), flush=True)
+    print(POWER_LINE.format(power=logic_uw, liberty=TYPICAL_LIBERTY, source=f"{work / POWER_REPORT}"), flush=True)
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"route_violations = {violations}")
-    print(f"loop_logic_power_uw = {logic_w * 1e6:.3f}")
+    print(f"loop_logic_power_uw = {logic_uw:.3f}")
     return 0
 
 

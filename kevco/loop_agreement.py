@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import counts, dynamics, loop, loop_model, model, spice
+from . import counts, loop, loop_model, model, spice
 
 DECK = spice.ROOT / "benches/loop_agreement.sp"
 INPUTS = (0.1, 0.4)
@@ -69,11 +69,7 @@ def report(frequency, lf):
 
 def bench():
     """The loop_agreement command bench of signoff: block runs, the model, and the channel at both input ends."""
-    folder, corner, header, netlist = model.signoff_block_runs()
-    try:
-        vdd, temperature = (dynamics.parameter(name) for name in ("vdd", "temp"))
-    except dynamics.DynamicsError as error:
-        raise AgreementError(str(error)) from None
+    folder, corner, header, netlist, (vdd, temperature) = loop_model.signoff_bench(("vdd", "temp"))
     parameters = loop_model.block_runs(corner, folder / "blocks", netlist, header, vdd=vdd, temperature=temperature)
     transistors = {}
     for vin in INPUTS:

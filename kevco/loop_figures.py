@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import counts, dynamics, linefit, loop_model, loop_noise, model, snr, spectrum, spice
+from . import counts, linefit, loop_model, loop_noise, model, snr, spectrum, spice
 
 SINE_CLOCKS = model.RECORD_CLOCKS
 LINEARITY_INPUTS = (0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4)
@@ -77,11 +77,7 @@ def figures(corner, folder, cells, header, vdd=None, temperature=None):
 
 def bench():
     """The loop_figures command bench of signoff, at its corner."""
-    folder, corner, header, netlist = model.signoff_block_runs()
-    try:
-        vdd, temperature = (dynamics.parameter(name) for name in ("vdd", "temp"))
-    except dynamics.DynamicsError as error:
-        raise FiguresError(str(error)) from None
+    folder, corner, header, netlist, (vdd, temperature) = loop_model.signoff_bench(("vdd", "temp"))
     report(figures(corner, folder, netlist, header, vdd, temperature))
 
 

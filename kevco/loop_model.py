@@ -368,13 +368,19 @@ def run_corner(corner, windows=COUNTED_WINDOWS, folder=None, parameters=None):
     return parameters, results
 
 
-def bench():
-    """The loop_model command bench of signoff, at its corner and input."""
+def signoff_bench(names):
+    """signoff's folder, corner, header and netlist for a command bench, and the named parameters' values."""
     folder, corner, header, netlist = model.signoff_block_runs()
     try:
-        vin, vdd, temperature = (dynamics.parameter(name) for name in ("vin", "vdd", "temp"))
+        values = [dynamics.parameter(name) for name in names]
     except dynamics.DynamicsError as error:
         raise LoopModelError(str(error)) from None
+    return folder, corner, header, netlist, values
+
+
+def bench():
+    """The loop_model command bench of signoff, at its corner and input."""
+    folder, corner, header, netlist, (vin, vdd, temperature) = signoff_bench(("vin", "vdd", "temp"))
     parameters = block_runs(corner, folder / "blocks", netlist, header, vdd=vdd, temperature=temperature)
     print(describe(parameters), flush=True)
     found = simulate(parameters, folder / "model", vin)
