@@ -3,9 +3,9 @@
 import argparse
 import concurrent.futures
 import os
-import shutil
-import subprocess
 import sys
+import threading
+import time
 import tomllib
 from pathlib import Path
 
@@ -14,7 +14,6 @@ from . import agreement, counts, linefit, loop, loop_agreement, loop_model, mode
 ROOT = spice.ROOT
 LIMITS = ROOT / "signoff/kevco.limits.toml"
 LOOP_LIMITS = ROOT / "signoff/kevco_loop.limits.toml"
-LOOP_CONFIG = ROOT / "signoff/kevco_loop.toml"
 PENDING = ROOT / "signoff/pending"
 OUT = ROOT / "build/channel-check"
 CHANNEL = ROOT / "benches/channel.sp"
@@ -34,7 +33,7 @@ BENCHES = {"channel.mid_error_counts": "channel", "power.power_uw": "power", "ag
            "loop_startup.copy_error_pct": "loop_startup", "loop_agreement.freq_error_pct": "loop_agreement",
            "loop_agreement.lf_error_pct": "loop_agreement"}
 
-# CPU limits that only catch a run that hangs; a window takes 5 to 20 CPU-min and the power deck up to 30
+# CPU limits that only catch a run that hangs; a window takes 5 to 10 CPU-min and a loop window up to 25
 WINDOW_CPU_MINUTES = 90
 POWER_CPU_MINUTES = 120
 AGREEMENT_CPU_MINUTES = 40
@@ -45,14 +44,6 @@ LOOP_AGREEMENT_CPU_MINUTES = 60
 
 # The job that runs the loop model's block runs in place of a deck
 LOOP_BLOCKS = "loop model block runs"
-
-# A planted fault is applied to a copy of these folders, whose decks then run. A fault that
-# redraws a block is extracted in the copy, with the project's venv.
-FAULT_FOLDERS = ("circuits", "benches", "layout", "kevco", "signoff")
-FAULT_FILES = ("Makefile", "requirements.txt")
-
-# A window holds about 15 whole FM periods at 0.1 V
-WINDOW_PERIODS = 12
 
 
 class CheckError(RuntimeError):
@@ -76,8 +67,6 @@ def tool_rows(pending=PENDING, limits=LIMITS, loop_limits=LOOP_LIMITS):
     rows_of = {}
     found = []
     for number, name, key in tool_lines(pending):
-        if len(key) == 3 and key[1] == "faults":
-            continue
         if len(key) == 3 and key[0] in configurations and key[0] not in rows_of:
             rows_of[key[0]] = {row["name"]: row for row in tomllib.loads(configurations[key[0]].read_text())["spec"]}
         if len(key) != 3 or key[1] != "spec" or key[2] not in rows_of.get(key[0], {}):
@@ -90,93 +79,6 @@ def tool_rows(pending=PENDING, limits=LIMITS, loop_limits=LOOP_LIMITS):
         if row not in found:
             found.append(row)
     return found
-
-
-def tool_faults(pending=PENDING, config=LOOP_CONFIG, loop_limits=LOOP_LIMITS):
-    """(name, patch, row) of each 'tool:' row of a planted fault of signoff/kevco_loop.toml.
-
-    signoff cannot catch such a fault where its row stops in the kit's model on the clean tree, or
-    where the faulted run gives no value, so this check applies the patch to a copy and runs the
-    row's bench there. Only the loop window's faults have such a stand-in; any other is refused."""
-    faults = {Path(fault["patch"]).stem: fault for fault in tomllib.loads(config.read_text()).get("fault", [])
-              if "patch" in fault}
-    rows = {row["name"]: row for row in tomllib.loads(loop_limits.read_text())["spec"]}
-    found = []
-    for number, name, key in tool_lines(pending):
-        if len(key) != 3 or key[1] != "faults":
-            continue
-        fault = faults.get(key[2]) if key[0] == "kevco_loop" else None
-        fails = (fault or {}).get("fails", "").split(":")
-        row = rows.get(fails[1]) if len(fails) == 2 and fails[0] == "spec" else None
-        if row is None or BENCHES.get(row.get("figure")) != "loop_window":
-            raise CheckError(f"{pending.name} line {number}: the 'tool:' row {name} names no planted fault of "
-                             f"signoff/kevco_loop.toml that fails a loop window row, so no run of this check stands in for it")
-        found.append((key[2], ROOT / fault["patch"], row))
-    return found
-
-
-def fault_folder(name, corner):
-    return OUT / f"fault_{name}_{corner}"
-
-
-def fault_jobs(faults):
-    return [(f"fault {name} {corner}", name, patch, corner, fault_folder(name, corner))
-            for name, patch, row in faults for corner in corner_names(row)]
-
-
-def simulate_fault(job):
-    """Apply the fault's patch to a copy of the circuits and decks, and run the loop window there."""
-    label, name, patch, corner, folder = job
-    print(f"channel-check: {label} starts in {folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder}", flush=True)
-    tree = folder / "tree"
-    shutil.rmtree(tree, ignore_errors=True)
-    for part in FAULT_FOLDERS:
-        shutil.copytree(ROOT / part, tree / part)
-    for part in FAULT_FILES:
-        shutil.copy2(ROOT / part, tree / part)
-    applied = subprocess.run(["patch", "-p1", "-d", str(tree), "-i", str(patch)], capture_output=True, text=True)
-    if applied.returncode:
-        raise spice.SpiceError(f"{label}: the patch did not apply: {(applied.stdout + applied.stderr).strip()}")
-    touched = patched_files(patch)
-    cells = [redrawn(tree, block, label) if touched & {f"layout/{block}.py", f"circuits/{block}.spice", "layout/drawing.py"}
-             else drawn for block, drawn in zip(spice.BLOCKS, spice.DRAWN)]
-    deck = tree / LOOP_WINDOW.relative_to(ROOT)
-    return spice.run(deck, corner, folder, "limited", {}, [], LOOP_WINDOW_CPU_MINUTES * 60, cells=cells)
-
-
-def patched_files(patch):
-    """The paths of the project that a patch changes, from its '+++ b/PATH' lines."""
-    return {line.split()[1].removeprefix("b/") for line in Path(patch).read_text().splitlines()
-            if line.startswith("+++ ") and len(line.split()) > 1}
-
-
-def redrawn(tree, block, label):
-    """The merged extraction of a block that the fault redraws, made in the faulted copy."""
-    venv = tree / "build/venv"
-    venv.parent.mkdir(parents=True, exist_ok=True)
-    if not venv.exists():
-        venv.symlink_to(ROOT / "build/venv")
-    target = f"build/extracted/{block}_merged.spice"
-    print(f"channel-check: {label} redraws {block}, so make {target} runs in the copy", flush=True)
-
-    # The copied requirements are newer than the venv's mark, which make must not rebuild
-    made = subprocess.run(["make", "-C", str(tree), "-o", "build/venv/ready", target], capture_output=True, text=True)
-    if made.returncode or not (tree / target).is_file():
-        raise spice.SpiceError(f"{label}: make {target} failed in the copy: {(made.stdout + made.stderr).strip()[-600:]}")
-    return tree / target
-
-
-def fault_caught(name, row, corner):
-    """A fault is caught where its row's run gives no figure or misses the row's limit."""
-    vdd = spice.corner(corner)["vdd"]
-    try:
-        value = loop.window_result(fault_folder(name, corner), vdd, LOOP_INPUT)[row["figure"].split(".")[1]]
-    except loop.NoFigure as reason:
-        print(f"channel-check: fault {name} at {corner}: no figure, because {reason}: caught", flush=True)
-        return True
-    caught = not judge(row, value, f"{corner} with the fault {name}")
-    print(f"channel-check: fault {name} at {corner}: {'caught' if caught else 'NOT CAUGHT'}", flush=True)
-    return caught
 
 
 def corner_names(row):
@@ -193,15 +95,11 @@ def corner_names(row):
     return list(corners)
 
 
+
 def bench_corners(rows, bench):
     """The corners of every row whose figure the bench gives, each once."""
     found = [corner for row in rows if BENCHES[row["figure"]] == bench for corner in corner_names(row)]
     return list(dict.fromkeys(found))
-
-
-def between_inputs():
-    """The agreement inputs that no channel window runs."""
-    return [vin for vin in agreement.INPUTS if round(vin, 6) not in {round(other, 6) for other in agreement.WINDOW_INPUTS}]
 
 
 def by_supply(corners):
@@ -209,22 +107,33 @@ def by_supply(corners):
 
 
 def windows(rows):
-    """(corner, input) of every channel window: all three inputs at each corner of a channel or
-    agreement row, and the reset-pulse window's reference at its own corner and input."""
-    corners = by_supply(dict.fromkeys(bench_corners(rows, "channel") + bench_corners(rows, "agreement")))
-    found = [(corner, vin) for corner in corners for vin in reversed(posts.CHANNEL_INPUTS)]
+    """(corner, input) of every channel window: all three inputs at each corner of a channel row,
+    and the reset-pulse window's reference from rest at its own corner and input."""
+    found = [(corner, vin) for corner in by_supply(bench_corners(rows, "channel")) for vin in reversed(posts.CHANNEL_INPUTS)]
     if (RESET_CORNER, RESET_INPUT) not in found:
         found.append((RESET_CORNER, RESET_INPUT))
     return found
 
 
+# CPU-s of each kind of run with the step-limited build, the largest of its corners in the CI
+# rehearsal of the commit before this plan, used only to start the longest runs first
+EXPECTED_CPU_SECONDS = {"loop window": 1250, "channel": 620, "reset pulse": 430, "power": 400, "loop agreement": 300,
+                        "agreement": 250, LOOP_BLOCKS: 200, "model block runs": 150, "loop startup": 120,
+                        "startup": 60}
+
+
+def expected_cost(job):
+    kind = max((name for name in EXPECTED_CPU_SECONDS if job[0].startswith(name)), key=len, default=None)
+    if kind is None:
+        raise CheckError(f"no expected cost for the run {job[0]}")
+    return EXPECTED_CPU_SECONDS[kind]
+
+
 def jobs(rows):
     """(label, deck, corner, folder, params, init, outputs, CPU minutes) of every run, longest first.
 
-    The power deck takes about twice as long as a window, and the reset-pulse window and the
-    fast corner's windows come next, so starting them first shortens the wall time. The
-    agreement runs stop after six FM periods, under half a window, and the block runs hold no
-    clocked flip-flop, so they go last, but for the start-up runs, which take under a minute each."""
+    Each 'tool:' row gets the runs of signoff's own bench at its corners and nothing more. The
+    reset-pulse window and its window from rest are the one check beside them."""
     found = loop_jobs(rows)
     for corner in bench_corners(rows, "power"):
         found.append((f"power {corner}", POWER, corner, OUT / f"power_{corner}", {}, [], ["power.txt"], POWER_CPU_MINUTES))
@@ -234,21 +143,18 @@ def jobs(rows):
         found.append((f"channel {corner} {vin:g} V", CHANNEL, corner, OUT / f"channel_{corner}_{vin:g}", {},
                       [f"set inputs = ( {vin:g} )"], [f"channel_{vin:g}.txt"], WINDOW_CPU_MINUTES))
     for corner in by_supply(bench_corners(rows, "agreement")):
-        for vin in between_inputs():
+        for vin in agreement.INPUTS:
             found.append((f"agreement {corner} {vin:g} V", AGREEMENT, corner, agreement_folder(corner, vin), {},
                           [f"set inputs = ( {vin:g} )"], [f"agreement_{vin:g}.txt"], AGREEMENT_CPU_MINUTES))
-    for corner in bench_corners(rows, "agreement"):
         found.append((f"model block runs {corner}", None, corner, OUT / f"blocks_{corner}", {}, [], [], None))
     for corner, tramp, vin in startup_runs(rows):
         found.append((f"startup {corner} {tramp:g} s {vin:g} V", STARTUP, corner, startup_folder(corner, tramp, vin),
                       {"tramp": tramp, "vin": vin}, [], ["startup_core.txt"], STARTUP_CPU_MINUTES))
-    return found
+    return sorted(found, key=lambda job: -expected_cost(job))
 
 
 def loop_jobs(rows):
-    """The loop mode's runs: its counted window and its start-up from the open mode, at their rows' corners.
-
-    The window is the longest run of all, so it goes first."""
+    """The loop mode's runs: its counted window, its start-up from the open mode and its agreement, at their rows' corners."""
     found = [(f"loop window {corner} {LOOP_INPUT:g} V", LOOP_WINDOW, corner, OUT / f"loop_window_{corner}", {}, [],
               ["loop_window.txt"], LOOP_WINDOW_CPU_MINUTES) for corner in bench_corners(rows, "loop_window")]
     found += [(f"loop startup {corner}", LOOP_STARTUP, corner, OUT / f"loop_startup_{corner}", {}, [], [],
@@ -322,45 +228,32 @@ def agreement_folder(corner, vin):
     return OUT / f"agreement_{corner}_{vin:g}"
 
 
+def agreement_file(corner, vin):
+    return agreement_folder(corner, vin) / f"agreement_{vin:g}.txt"
+
+
 def window_file(corner, vin):
     return OUT / f"channel_{corner}_{vin:g}" / f"channel_{vin:g}.txt"
 
 
 def transistor_frequencies(corner):
-    """{input: FM frequency} over the whole periods of each channel window and agreement run at corner."""
-    for vin in agreement.WINDOW_INPUTS:
-        counts.steady_start(window_file(corner, vin).parent / "run.log")
-    found = {vin: model.fm_frequency(window_file(corner, vin), WINDOW_PERIODS) for vin in agreement.WINDOW_INPUTS}
-    for vin in between_inputs():
+    """{input: FM frequency} over the whole periods of each agreement run at corner, as signoff's bench times them."""
+    found = {}
+    for vin in agreement.INPUTS:
         counts.steady_start(agreement_folder(corner, vin) / "run.log")
-        path = agreement_folder(corner, vin) / f"agreement_{vin:g}.txt"
-        found[vin] = model.fm_frequency(path, agreement.BENCH_PERIODS)
+        found[vin] = model.fm_frequency(agreement_file(corner, vin), agreement.BENCH_PERIODS)
     return found
 
 
-def window_counts(corner, vdd):
-    """{input: COUNT} of the channel's window at each window input, refused as the channel post refuses it."""
-    return {vin: counts.checked_count(counts.read_wrdata(window_file(corner, vin), posts.WAVES), vdd)
-            for vin in agreement.WINDOW_INPUTS}
-
-
 def agreement_corner(corner, parameters):
-    """The model's FM-edge frequency against the transistors' at corner, and the model runs."""
+    """The model's FM-edge frequency against the transistors' at corner, and the inputs at which
+    the model's ones of SD miss the channel's over the same clocks, as signoff's bench compares them."""
     error, runs = agreement.compare(parameters, transistor_frequencies(corner), OUT / f"blocks_{corner}" / "model")
+    vdd = spice.corner(corner)["vdd"]
+    misses = agreement.ones_misses(runs, {vin: agreement.run_ones(agreement_file(corner, vin), vdd)
+                                          for vin in agreement.INPUTS})
     print(f"freq_error_pct = {error:.4f}")
-    return error, runs
-
-
-def first_windows(corner, runs, vdd):
-    """Inputs at which the model's first-window count differs from the channel's COUNT by more than one."""
-    channel = window_counts(corner, vdd)
-    modelled = {vin: runs[vin].first_count for vin in agreement.WINDOW_INPUTS}
-    misses = agreement.count_misses(modelled, channel)
-    for vin in agreement.WINDOW_INPUTS:
-        verdict = "MISSED" if vin in misses else "met"
-        print(f"channel-check: first window at {corner}, {vin:g} V: model {modelled[vin]} counts, channel {channel[vin]} "
-              f"counts (at most {agreement.COUNT_TOLERANCE} apart), {verdict}", flush=True)
-    return misses
+    return error, misses
 
 
 def reset_pulse(rest_count, vdd):
@@ -388,11 +281,11 @@ def startup_corner(row, corner):
     return max(found)
 
 
-def judge_row(row, corner, fitted, modelled):
-    """Misses of one row at one corner, judged from this check's runs. An agreement row keeps
-    its model runs in modelled, for the first-window counts."""
+def judge_row(row, corner, fitted):
+    """Misses of one row at one corner, judged from this check's runs."""
     vdd = spice.corner(corner)["vdd"]
     bench = BENCHES[row["figure"]]
+    misses = []
     if bench == "channel":
         _, value = channel_corner(corner, vdd)
     elif bench == "power":
@@ -408,8 +301,9 @@ def judge_row(row, corner, fitted, modelled):
     else:
         if corner not in fitted:
             raise CheckError(f"the model's block runs at {corner} gave no parameters")
-        value, modelled[corner] = agreement_corner(corner, fitted[corner])
-    return [] if judge(row, value, corner) else [f"{row['name']} at {corner}"]
+        value, ones = agreement_corner(corner, fitted[corner])
+        misses += [f"the model's ones of SD at {corner}, {vin:g} V" for vin in ones]
+    return misses + ([] if judge(row, value, corner) else [f"{row['name']} at {corner}"])
 
 
 def loop_agreement_corner(corner, fitted):
@@ -426,71 +320,113 @@ def loop_agreement_corner(corner, fitted):
     return fitted[("loop errors", corner)]
 
 
-def count_corner(corner, modelled):
-    """Inputs at which the model's first window misses the channel's at an agreement row's corner."""
-    if corner not in modelled:
-        raise CheckError(f"the model did not run at {corner}")
-    return first_windows(corner, modelled[corner], spice.corner(corner)["vdd"])
+class Cores:
+    """How many runs may go at once: the jobs given, and the cores that other parts of CI hand
+    over as they end, each written as a number on a line of its own to the file given."""
+
+    def __init__(self, jobs, more=None, most=None, poll_seconds=5.0):
+        self.jobs = max(1, jobs)
+        self.more = more
+        self.most = max(self.jobs, most or os.cpu_count() or 1)
+        self.poll_seconds = poll_seconds
+        self.running = 0
+        self.condition = threading.Condition()
+
+    def allowed(self):
+        handed = 0
+        if self.more is not None:
+            try:
+                text = self.more.read_text()
+            except FileNotFoundError:
+                text = ""
+            for line in text.splitlines():
+                if line.strip():
+                    try:
+                        handed += max(0, int(line))
+                    except ValueError:
+                        raise CheckError(f"{self.more}: the line {line!r} is not a number of cores") from None
+        return min(self.most, self.jobs + handed)
+
+    def acquire(self):
+        with self.condition:
+            while True:
+                allowed = self.allowed()
+                if self.running < allowed:
+                    self.running += 1
+                    return
+                self.condition.wait(self.poll_seconds)
+
+    def release(self):
+        with self.condition:
+            self.running -= 1
+            self.condition.notify_all()
+
+
+def run_all(every, cores):
+    """Run every job, longest first, as many at once as the cores allow. Returns their outcomes in order."""
+    outcomes = [None] * len(every)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=cores.most) as pool:
+        futures = []
+        for index, job in enumerate(every):
+            # Wait for a place before the next job is handed to the pool, so that the jobs start in order
+            cores.acquire()
+            futures.append((index, pool.submit(_attempt_released, cores, job)))
+        for index, future in futures:
+            outcomes[index] = future.result()
+    return outcomes
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the channel and power decks with the step-limited PSP build "
                                      "for every 'tool:' row of the pending list.")
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--more-cores", type=lambda text: ROOT / text, default=None,
+                        help="a file to which other parts of CI append the cores that they hand over as they end")
     parser.add_argument("--pending", type=lambda text: ROOT / text, default=PENDING, help="the pending list")
     args = parser.parse_args(argv)
     try:
         rows = tool_rows(args.pending)
-        faults = tool_faults(args.pending)
         every = jobs(rows)
-        planted = fault_jobs(faults)
     except (CheckError, spice.SpiceError, OSError, tomllib.TOMLDecodeError) as problem:
         print(f"channel-check: could not plan the runs: {problem}", file=sys.stderr)
         print("channel-check: 0 missed, 1 failed to run or read: CHANNEL-CHECK FAIL")
         return 1
     names = ", ".join(f"{row['name']} ({', '.join(corner_names(row))})" for row in rows) or "none"
     print(f"channel-check: stands in for the 'tool:' rows {names}", flush=True)
-    if faults:
-        print(f"channel-check: stands in for the planted faults {', '.join(name for name, _, _ in faults)}", flush=True)
-    print(f"channel-check: {len(every) + len(planted)} runs, {args.jobs} at a time", flush=True)
+    more = f", and more as other parts of CI hand over cores in {args.more_cores.name}" if args.more_cores else ""
+    print(f"channel-check: {len(every)} runs, longest first, {args.jobs} at a time{more}", flush=True)
 
     # Run every deck
     failures = []
     fitted = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        runs = [(simulate, job) for job in every] + [(simulate_fault, job) for job in planted]
-        for (_, job), outcome in zip(runs, pool.map(lambda run: _attempt(*run), runs)):
-            if isinstance(outcome, Exception):
-                failures.append(f"{job[0]}: {outcome}")
-                print(f"channel-check: {job[0]} FAILED: {outcome}", file=sys.stderr, flush=True)
-            elif isinstance(outcome, model.Parameters):
-                fitted[job[2]] = outcome
-            elif isinstance(outcome, loop_model.LoopParameters):
-                fitted[("loop", job[2])] = outcome
+    cores = Cores(args.jobs, args.more_cores)
+    started = time.monotonic()
+    try:
+        outcomes = run_all(every, cores)
+    except CheckError as problem:
+        print(f"channel-check: {problem}", file=sys.stderr)
+        print("channel-check: 0 missed, 1 failed to run or read: CHANNEL-CHECK FAIL")
+        return 1
+    for job, outcome in zip(every, outcomes):
+        if isinstance(outcome, Exception):
+            failures.append(f"{job[0]}: {outcome}")
+            print(f"channel-check: {job[0]} FAILED: {outcome}", file=sys.stderr, flush=True)
+        elif isinstance(outcome, model.Parameters):
+            fitted[job[2]] = outcome
+        elif isinstance(outcome, loop_model.LoopParameters):
+            fitted[("loop", job[2])] = outcome
+    print(f"channel-check: every run ended after {(time.monotonic() - started) / 60:.1f} min", flush=True)
 
-    # Judge the rows, then the first windows
+    # Judge the rows
     missed = []
-    modelled = {}
     judged = (CheckError, agreement.AgreementError, loop_agreement.AgreementError, loop_model.LoopModelError,
               model.ModelError, posts.PostError, counts.WaveformError, linefit.FitError, loop.LoopError, OSError)
     for row in rows:
         for corner in corner_names(row):
             try:
-                missed += judge_row(row, corner, fitted, modelled)
+                missed += judge_row(row, corner, fitted)
             except judged as problem:
                 failures.append(f"{row['name']} at {corner}: {problem}")
-    for name, _, row in faults:
-        for corner in corner_names(row):
-            try:
-                if not fault_caught(name, row, corner):
-                    missed.append(f"the planted fault {name} at {corner}")
-            except judged as problem:
-                failures.append(f"the planted fault {name} at {corner}: {problem}")
-    for corner in bench_corners(rows, "agreement"):
-        try:
-            missed += [f"first-window count at {corner}, {vin:g} V" for vin in count_corner(corner, modelled)]
-        except judged as problem:
-            failures.append(f"first windows at {corner}: {problem}")
     try:
         vdd = spice.corner(RESET_CORNER)["vdd"]
         if not reset_pulse(posts.channel_window(window_file(RESET_CORNER, RESET_INPUT), vdd, RESET_INPUT), vdd):
@@ -506,10 +442,17 @@ def main(argv=None):
     return 1 if failures or missed else 0
 
 
+def _attempt_released(cores, job):
+    try:
+        return _attempt(simulate, job)
+    finally:
+        cores.release()
+
+
 def _attempt(function, job):
     try:
         return function(job)
-    except (spice.SpiceError, model.ModelError, loop_model.LoopModelError, OSError) as error:
+    except (spice.SpiceError, model.ModelError, loop_model.LoopModelError, CheckError, OSError) as error:
         return error
 
 

@@ -298,13 +298,31 @@ def write_window(path, frequency):
     return count
 
 
-def write_fm(path, frequency, periods=6.3):
+def write_agreement(path, frequency, periods=3.3):
+    """An agreement run file of a ring at frequency, as the agreement deck writes it, with FM
+    timed from RUN and SD from FM's samples at the clock edges after it."""
     start = FIRST_CLOCK + CLOCK * RUN_EDGE
-    fm_times, fm_levels = ring_edges(frequency, start, start + (periods + 0.4) / frequency)
-    grid = np.unique(np.round([0.0, *(np.array(fm_times) - RAMP / 2), *(np.array(fm_times) + RAMP / 2)], 15))
-    fm = steps(fm_times, fm_levels, grid)
+    stop = start + (periods + 0.4) / frequency
+    clocks = RUN_EDGE + 1 + int((stop - start) / CLOCK)
+    edges = FIRST_CLOCK + CLOCK * np.arange(clocks)
+    fm_times, fm_levels = ring_edges(frequency, start, stop)
+    samples = np.zeros(clocks, dtype=int)
+    for index in range(RUN_EDGE + 1, clocks):
+        before = [level for time, level in zip(fm_times, fm_levels) if time < edges[index]]
+        samples[index] = before[-1] if before else 0
+    sd = np.zeros(clocks, dtype=int)
+    sd[1:] = samples[1:] ^ samples[:-1]
+    grid = set()
+    for time in [*edges, *(edges + CLOCK / 2), *fm_times, edges[RUN_EDGE] + 2e-9]:
+        grid.update((time - RAMP / 2, time + RAMP / 2))
+    grid = np.unique(np.round([0.0, *(time for time in grid if time > 0)], 15))
+    grid = grid[grid <= stop]
+    columns = {"fm": steps(fm_times, fm_levels, grid),
+               "clk": steps(sorted([*edges, *(edges + CLOCK / 2)]), [1, 0] * clocks, grid),
+               "sd": steps(edges + 2e-9, sd, grid), "run": steps([edges[RUN_EDGE] + 2e-9], [1], grid)}
+    rows = np.column_stack([grid, *columns.values()])
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("time fm\n" + "".join(f"{time:.12g} {value:.6g}\n" for time, value in zip(grid, fm)))
+    path.write_text("time " + " ".join(columns) + "\n" + "\n".join(" ".join(f"{value:.12g}" for value in row) for row in rows) + "\n")
 
 
 def ring(vin):
@@ -316,23 +334,15 @@ STEADY_LOG = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping 
 
 @pytest.fixture
 def check_folder(tmp_path, monkeypatch):
-    """channel-check's files at tt for a ring that follows CUBIC, and the model fitted to it."""
+    """channel-check's agreement runs at tt for a ring that follows CUBIC, and the model fitted to it."""
     monkeypatch.setattr(check, "OUT", tmp_path)
-    found = {}
-    for vin in agreement.WINDOW_INPUTS:
-        found[vin] = write_window(check.window_file("tt", vin), ring(vin))
-        (check.window_file("tt", vin).parent / "run.log").write_text(STEADY_LOG)
-    for vin in check.between_inputs():
-        write_fm(check.agreement_folder("tt", vin) / f"agreement_{vin:g}.txt", ring(vin))
+    for vin in agreement.INPUTS:
+        write_agreement(check.agreement_file("tt", vin), ring(vin))
         (check.agreement_folder("tt", vin) / "run.log").write_text(STEADY_LOG)
-    parameters = model.Parameters("tt", CUBIC, DUTY, REST, 0.0, 5e-6, 0.0)
-    return parameters, found
+    return model.Parameters("tt", CUBIC, DUTY, REST, 0.0, 5e-6, 0.0)
 
 
-def test_window_file_gives_its_count_and_frequency(check_folder):
-    _, found = check_folder
-    assert found == {0.1: 31, 0.25: 77, 0.4: 123}
-    assert check.window_counts("tt", VDD) == found
+def test_agreement_runs_give_their_frequencies(check_folder):
     frequencies = check.transistor_frequencies("tt")
     assert sorted(frequencies) == sorted(agreement.INPUTS)
     for vin, frequency in frequencies.items():
@@ -340,66 +350,48 @@ def test_window_file_gives_its_count_and_frequency(check_folder):
 
 
 def test_check_agrees_with_a_matching_model(check_folder, capsys):
-    parameters, found = check_folder
-    error, runs = check.agreement_corner("tt", parameters)
+    error, misses = check.agreement_corner("tt", check_folder)
     assert error < 0.01
-    assert check.first_windows("tt", runs, VDD) == []
+    assert misses == []
     out = capsys.readouterr().out
     assert "freq_error_pct = " in out
-    for vin in agreement.WINDOW_INPUTS:
-        assert f"first window at tt, {vin:g} V: model {found[vin]} counts, channel {found[vin]} counts" in out
+    for vin in agreement.INPUTS:
+        assert f"agreement: {vin:g} V, first " in out
 
 
-def test_count_comparison_reuses_the_agreement_runs(check_folder, capsys):
-    parameters, found = check_folder
-    _, runs = check.agreement_corner("tt", parameters)
-    assert check.count_corner("tt", {"tt": runs}) == []
-    assert f"first window at tt, 0.25 V: model {found[0.25]} counts" in capsys.readouterr().out
-
-
-def test_count_comparison_without_model_runs_fails(check_folder):
-    with pytest.raises(check.CheckError, match="did not run"):
-        check.count_corner("tt", {})
-
-
-@pytest.mark.parametrize("step", [2, -2])
-def test_check_misses_a_first_window_two_counts_off(check_folder, capsys, step):
-    parameters, found = check_folder
-    runs = {vin: agreement.ModelRun(ring(vin), count + (step if vin == 0.4 else 0), None) for vin, count in found.items()}
-    assert check.first_windows("tt", runs, VDD) == [0.4]
-    assert f"0.4 V: model {found[0.4] + step} counts, channel {found[0.4]} counts (at most 1 apart), MISSED" in capsys.readouterr().out
-
-
-def test_check_with_a_doubled_model_misses_frequency_and_counts(check_folder, monkeypatch, tmp_path):
-    parameters, _ = check_folder
+def test_check_with_a_doubled_model_misses_frequency_and_ones(check_folder, monkeypatch, tmp_path):
     sources = patched_sources(tmp_path / "tree", "model_fm_doubled.patch")
     original = agreement.model_runs
     monkeypatch.setattr(agreement, "model_runs", lambda *args, **kwargs: original(*args, **{**kwargs, "sources": sources}))
-    error, runs = check.agreement_corner("tt", parameters)
+    error, misses = check.agreement_corner("tt", check_folder)
     assert error > 1.0
-    assert check.first_windows("tt", runs, VDD) == [0.1, 0.25, 0.4]
+    assert misses == list(agreement.INPUTS)
 
 
 def test_check_without_an_agreement_run_fails(check_folder):
-    (check.agreement_folder("tt", 0.325) / "agreement_0.325.txt").unlink()
+    check.agreement_file("tt", 0.325).unlink()
     with pytest.raises(counts.WaveformError, match="missing"):
         check.transistor_frequencies("tt")
 
 
-@pytest.mark.parametrize("which", ["window", "agreement"])
-def test_check_refuses_a_run_from_a_transient_operating_point(check_folder, which):
-    folder = check.window_file("tt", 0.25).parent if which == "window" else check.agreement_folder("tt", 0.325)
-    with open(folder / "run.log", "a") as log:
+def test_check_refuses_a_run_from_a_transient_operating_point(check_folder):
+    with open(check.agreement_folder("tt", 0.325) / "run.log", "a") as log:
         log.write("Note: Transient op started\nNote: Transient op finished successfully\n")
     with pytest.raises(counts.WaveformError, match="took a transient one"):
         check.transistor_frequencies("tt")
 
 
-def test_check_with_a_cut_window_fails(check_folder):
-    path = check.window_file("tt", 0.25)
+def test_check_with_a_cut_agreement_run_fails(check_folder):
+    path = check.agreement_file("tt", 0.25)
     path.write_text(path.read_text()[: len(path.read_text()) // 2])
-    with pytest.raises(counts.WaveformError):
-        check.window_counts("tt", VDD)
+    with pytest.raises((counts.WaveformError, model.ModelError, agreement.AgreementError)):
+        check.agreement_corner("tt", check_folder)
+
+
+def test_window_file_gives_its_count(tmp_path, monkeypatch):
+    monkeypatch.setattr(check, "OUT", tmp_path)
+    assert write_window(check.window_file("tt", 0.25), ring(0.25)) == 77
+    assert posts.channel_window(check.window_file("tt", 0.25), VDD, 0.25) == 77
 
 
 # channel-check's plan
@@ -416,29 +408,44 @@ def labels(pending):
     return [job[0] for job in check.jobs(check.tool_rows(pending))]
 
 
-SS_COLD_RUNS = ["channel ss_cold 0.4 V", "channel ss_cold 0.25 V", "channel ss_cold 0.1 V"]
-
-
 CORNERS = ["tt", "ss_cold", "ff_hot", "ss_cold_bcs", "ff_hot_wcs"]
 STARTUP_RUNS = [f"startup {corner} {tramp} s {vin} V" for corner in CORNERS for tramp in ("1e-05", "0.001")
                 for vin in ("0.1", "0.4")]
+RESET_RUNS = ["channel ss_cold 0.1 V", "reset pulse ss_cold 0.1 V"]
+
+
+def agreement_runs(corner):
+    return [f"agreement {corner} {vin:g} V" for vin in agreement.INPUTS]
 
 
 def test_plan_of_the_project_pending_list():
-    assert [row["name"] for row in check.tool_rows(check.PENDING)] == [
-        "channel_midscale_tt", "supply_power", "core_startup", "model_agreement_ss_cold", "loop_count_tt",
-        "loop_count_ss_cold", "loop_power_tt", "loop_agreement_frequency_tt", "loop_agreement_lf_tt"]
-    assert labels(check.PENDING) == ["loop window tt 0.4 V", "loop window ss_cold 0.4 V", "loop agreement tt 0.1 V",
-                                     "loop agreement tt 0.4 V", f"{check.LOOP_BLOCKS} tt", "power tt",
-                                     "reset pulse ss_cold 0.1 V", "channel tt 0.4 V", "channel tt 0.25 V",
-                                     "channel tt 0.1 V", *SS_COLD_RUNS, "agreement ss_cold 0.175 V",
-                                     "agreement ss_cold 0.325 V", "model block runs ss_cold", *STARTUP_RUNS]
-    assert [name for name, _, _ in check.tool_faults(check.PENDING)] == ["dac_steering_swapped"]
+    rows = [row["name"] for row in check.tool_rows(check.PENDING)]
+    assert "model_agreement_ss_cold" in rows
+    found = labels(check.PENDING)
+    assert [label for label in found if label.startswith("agreement ")] == agreement_runs("ss_cold")
+    assert "model block runs ss_cold" in found
+    assert not [label for label in found if label.startswith("channel ss_cold") and label != "channel ss_cold 0.1 V"]
+    assert not [label for label in found if label.startswith("fault")]
+
+
+def test_plan_starts_every_run_in_order_of_its_expected_cost(tmp_path):
+    pending = pending_file(tmp_path, ("kevco:spec:model_agreement_ss_cold", "tool: stopped"),
+                           ("kevco:spec:supply_power", "tool: stopped"), ("kevco:spec:channel_midscale_tt", "tool: stopped"),
+                           ("kevco_loop:spec:loop_count_tt", "tool: stopped"), ("kevco:spec:core_startup", "tool: stopped"))
+    plan = check.jobs(check.tool_rows(pending))
+    costs = [check.expected_cost(job) for job in plan]
+    assert costs == sorted(costs, reverse=True)
+    assert plan[0][0] == "loop window tt 0.4 V" and plan[-1][0].startswith("startup ")
+
+
+def test_run_without_an_expected_cost_is_refused():
+    with pytest.raises(check.CheckError, match="no expected cost"):
+        check.expected_cost(("unknown run tt",))
 
 
 def test_startup_row_runs_every_corner_ramp_and_input_on_the_drawn_chain(monkeypatch, tmp_path):
     pending = pending_file(tmp_path, ("kevco:spec:core_startup", "tool: stopped"))
-    assert labels(pending) == ["reset pulse ss_cold 0.1 V", "channel ss_cold 0.1 V", *STARTUP_RUNS]
+    assert labels(pending) == [*RESET_RUNS, *STARTUP_RUNS]
     seen = {}
     monkeypatch.setattr(check.spice, "run", lambda *args, **kwargs: seen.update(args=args, kwargs=kwargs))
     job = next(job for job in check.jobs(check.tool_rows(pending)) if job[0] == "startup ss_cold_bcs 1e-05 s 0.4 V")
@@ -465,41 +472,26 @@ def test_startup_row_takes_the_longest_settling_and_refuses_a_run_without_figure
         check.startup_corner(row, "ss_cold")
 
 
-def test_plan_of_the_rows_that_the_last_landing_stood_in_for(tmp_path):
-    pending = pending_file(tmp_path, ("kevco:spec:channel_midscale_ss_cold", "tool: stopped"),
-                           ("kevco:spec:supply_power", "tool: stopped"), ("kevco:spec:model_agreement_ss_cold", "tool: stopped"))
-    assert labels(pending) == ["power tt", "reset pulse ss_cold 0.1 V", *SS_COLD_RUNS,
-                               "agreement ss_cold 0.175 V", "agreement ss_cold 0.325 V", "model block runs ss_cold"]
+def test_plan_of_the_agreement_row_is_signoffs_agreement_bench_and_nothing_more(tmp_path):
+    pending = pending_file(tmp_path, ("kevco:spec:model_agreement_ss_cold", "tool: stopped"))
+    found = labels(pending)
+    assert sorted(found) == sorted([*agreement_runs("ss_cold"), "model block runs ss_cold", *RESET_RUNS])
 
 
 def test_typical_window_row_plans_the_three_typical_windows(tmp_path):
     pending = pending_file(tmp_path, ("kevco:spec:channel_midscale_tt", "tool: stopped at tt"),
                            ("kevco:faults:bias_no_startup", "not caught"))
-    assert labels(pending) == ["reset pulse ss_cold 0.1 V", "channel tt 0.4 V", "channel tt 0.25 V", "channel tt 0.1 V",
-                               "channel ss_cold 0.1 V"]
+    assert sorted(labels(pending)) == sorted(["channel tt 0.4 V", "channel tt 0.25 V", "channel tt 0.1 V", *RESET_RUNS])
 
 
-def test_plan_runs_the_between_inputs_at_the_agreement_corners_only(tmp_path):
+def test_plan_runs_the_agreement_inputs_at_the_agreement_corners_only(tmp_path):
     pending = pending_file(tmp_path, ("kevco:spec:model_agreement_tt", "tool: stopped"),
                            ("kevco:spec:model_agreement_ss_cold", "tool: stopped"))
     found = labels(pending)
-    assert check.between_inputs() == [0.175, 0.325]
-    assert [label for label in found if label.startswith("agreement ")] == [
-        f"agreement {corner} {vin:g} V" for corner in ("tt", "ss_cold") for vin in (0.175, 0.325)]
+    assert [label for label in found if label.startswith("agreement ")] == [*agreement_runs("tt"), *agreement_runs("ss_cold")]
     assert [label for label in found if label.startswith("model ")] == ["model block runs tt", "model block runs ss_cold"]
-    assert [label for label in found if label.startswith("channel ")] == [f"channel {corner} {vin} V" for corner in ("tt", "ss_cold")
-                                                                          for vin in ("0.4", "0.25", "0.1")]
+    assert [label for label in found if label.startswith("channel ")] == ["channel ss_cold 0.1 V"]
     assert not [label for label in found if "ff_hot" in label]
-
-
-def test_plan_starts_the_longest_runs_first(tmp_path):
-    pending = pending_file(tmp_path, ("kevco:spec:model_agreement_ff_hot", "tool: stopped"),
-                           ("kevco:spec:supply_power", "tool: stopped"),
-                           ("kevco:spec:channel_midscale_tt", "tool: stopped"))
-    kinds = [label.split()[0] for label in labels(pending)]
-    order = ["power", "reset", "channel", "agreement", "model"]
-    assert kinds == sorted(kinds, key=order.index)
-    assert set(kinds) == set(order)
 
 
 @pytest.mark.parametrize("key", ["kevco:spec:osc_fmax", "kevco_core:spec:core_linearity", "kevco:spec:no_such_row",
@@ -514,7 +506,7 @@ def test_tool_row_that_no_run_stands_in_for_fails(tmp_path, key, capsys):
 
 def test_rows_that_are_not_tool_rows_plan_only_the_reset_windows(tmp_path):
     pending = pending_file(tmp_path, ("kevco:spec:supply_power", "not met: 41 uW"), ("kevco:faults:x", "tool is wrong"))
-    assert labels(pending) == ["reset pulse ss_cold 0.1 V", "channel ss_cold 0.1 V"]
+    assert labels(pending) == RESET_RUNS
 
 
 def test_agreement_runs_use_the_limited_build_on_the_drawn_core(monkeypatch, tmp_path):
@@ -543,3 +535,54 @@ def test_unreadable_plan_fails_with_the_verdict_line(monkeypatch, capsys):
     monkeypatch.setattr(check, "tool_rows", refused)
     assert check.main(["-j", "1"]) == 1
     assert capsys.readouterr().out.strip().endswith("CHANNEL-CHECK FAIL")
+
+
+# channel-check's share of the cores
+
+def test_cores_start_with_the_jobs_given_and_grow_by_each_handed_line(tmp_path):
+    handed = tmp_path / "handed"
+    cores = check.Cores(3, handed, most=8)
+    assert cores.allowed() == 3
+    handed.write_text("5\n")
+    assert cores.allowed() == 8
+    handed.write_text("1\n3\n")
+    assert cores.allowed() == 7
+    handed.write_text("5\n3\n1\n")
+    assert cores.allowed() == 8
+
+
+def test_cores_without_a_file_keep_the_jobs_given(tmp_path):
+    assert check.Cores(2, None, most=8).allowed() == 2
+    assert check.Cores(2, tmp_path / "never_written", most=8).allowed() == 2
+
+
+def test_cores_refuse_a_garbled_line(tmp_path):
+    handed = tmp_path / "handed"
+    handed.write_text("3\nthree\n")
+    with pytest.raises(check.CheckError, match="not a number of cores"):
+        check.Cores(1, handed).allowed()
+
+
+def test_runs_start_longest_first_and_take_handed_cores(tmp_path, monkeypatch):
+    handed = tmp_path / "handed"
+    started, running, most = [], [0], [0]
+    gate = __import__("threading").Lock()
+
+    def simulate(job):
+        with gate:
+            started.append(job[0])
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+            if len(started) == 2:
+                handed.write_text("2\n")
+        __import__("time").sleep(0.5)
+        with gate:
+            running[0] -= 1
+        return job[0]
+
+    monkeypatch.setattr(check, "simulate", simulate)
+    every = [(f"run {index}",) for index in range(6)]
+    outcomes = check.run_all(every, check.Cores(1, handed, most=8, poll_seconds=0.01))
+    assert outcomes == [job[0] for job in every]
+    assert started == [job[0] for job in every]
+    assert 1 < most[0] <= 3

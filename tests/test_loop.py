@@ -5,7 +5,6 @@ import pytest
 
 from kevco import check, counts, loop, loop_record
 
-import test_flow
 
 VDD = 1.2
 LOGIC_UW = 3.0
@@ -115,8 +114,8 @@ def test_loop_tool_rows_plan_the_window_first_and_the_startup_runs(tmp_path):
     rows = check.tool_rows(pending)
     assert [row["name"] for row in rows] == ["loop_count_tt", "loop_power_tt", "loop_startup_copy"]
     labels = [job[0] for job in check.jobs(rows)]
-    assert labels == ["loop window tt 0.4 V", "loop startup ss_cold", "loop startup ff_hot", "reset pulse ss_cold 0.1 V",
-                      "channel ss_cold 0.1 V"]
+    assert labels == ["loop window tt 0.4 V", "channel ss_cold 0.1 V", "reset pulse ss_cold 0.1 V", "loop startup ss_cold",
+                      "loop startup ff_hot"]
 
 
 def test_loop_row_without_a_stand_in_is_refused(tmp_path):
@@ -245,78 +244,16 @@ def write_waves(path, waves):
     path.write_text("\n".join(lines) + "\n")
 
 
-FAULT_ROW = ("kevco_loop:faults:dac_steering_swapped", "tool: the clean row stops in the kit's model")
-
-
 def pending_with(tmp_path, *rows):
     pending = tmp_path / "pending"
     pending.write_text("# test pending list, written by tests/test_loop.py\n" + "".join(f"{key}  {reason}\n" for key, reason in rows))
     return pending
 
 
-def test_fault_row_plans_the_faulted_window_at_its_rows_corner(tmp_path):
-    pending = pending_with(tmp_path, FAULT_ROW, ("kevco_loop:spec:loop_count_tt", "tool: stopped"))
-    faults = check.tool_faults(pending)
-    assert [(name, patch.name, row["name"]) for name, patch, row in faults] == [
-        ("dac_steering_swapped", "dac_steering_swapped.patch", "loop_count_tt")]
-    assert [job[0] for job in check.fault_jobs(faults)] == ["fault dac_steering_swapped tt"]
-    assert [row["name"] for row in check.tool_rows(pending)] == ["loop_count_tt"]
-
-
-@pytest.mark.parametrize("key", ["kevco_loop:faults:no_such_fault", "kevco:faults:opamp_pair_default_size"])
-def test_fault_row_without_a_stand_in_is_refused(tmp_path, key):
-    with pytest.raises(check.CheckError, match="names no planted fault"):
-        check.tool_faults(pending_with(tmp_path, (key, "tool: stopped")))
-
-
-def test_patched_files_are_read_from_the_patch():
-    assert check.patched_files(check.ROOT / "tests/faults/dac_steering_swapped.patch") == {
-        "circuits/kevco_steer.spice", "layout/kevco_steer.py"}
-
-
-def test_faulted_copy_holds_the_patch_and_the_product_does_not(monkeypatch, tmp_path):
-    seen = {}
-    monkeypatch.setattr(check, "OUT", tmp_path)
-    monkeypatch.setattr(check.spice, "run", lambda deck, *args, **kwargs: seen.update(deck=deck, args=args, kwargs=kwargs))
-    monkeypatch.setattr(check, "redrawn", lambda tree, block, label: tree / f"build/extracted/{block}_merged.spice")
-    name, patch, row = check.tool_faults(pending_with(tmp_path, FAULT_ROW))[0]
-    check.simulate_fault(check.fault_jobs([(name, patch, row)])[0])
-    copy = seen["deck"].parent.parent
-    assert seen["deck"].name == "loop_window.sp" and copy.is_relative_to(tmp_path)
-    assert "XS1 dump sd_n steer" in (copy / "circuits/kevco_steer.spice").read_text()
-    assert "XS1 SUM sd_n steer" in (check.ROOT / "circuits/kevco_steer.spice").read_text()
-    assert seen["args"][:2] == ("tt", tmp_path / "fault_dac_steering_swapped_tt")
-
-    # The redrawn block runs from the copy's extraction, every other one from the product's
-    cells = dict(zip(check.spice.BLOCKS, seen["kwargs"]["cells"]))
-    assert cells["kevco_steer"] == copy / "build/extracted/kevco_steer_merged.spice"
-    assert all(cells[block] == drawn for block, drawn in zip(check.spice.BLOCKS, check.spice.DRAWN) if block != "kevco_steer")
-
-
-def test_fault_that_gives_no_figure_is_caught_and_one_that_counts_right_is_not(monkeypatch, tmp_path):
-    monkeypatch.setattr(check, "OUT", tmp_path)
-    row = check.tool_faults(pending_with(tmp_path, FAULT_ROW))[0][2]
-    folder = tmp_path / "fault_dac_steering_swapped_tt"
-    folder.mkdir()
-    (folder / "run.log").write_text("loop_window: LFS reached 0.03 V at 9.1e-05 s, no figure\n")
-    assert check.fault_caught("dac_steering_swapped", row, "tt")
-    waves, ones = loop_waves()
-    write_waves(folder / "loop_window.txt", waves)
-    (folder / "run.log").write_text("loop_window done\n")
-    monkeypatch.setattr(check, "LOOP_INPUT", ones * 0.75 * VDD / 256)
-    monkeypatch.setattr(loop, "POWER_REPORT", tmp_path / "power.rpt")
-    (tmp_path / "power.rpt").write_text(test_flow.POWER)
-    assert not check.fault_caught("dac_steering_swapped", row, "tt")
-
-
-def test_fault_run_that_left_no_waveform_is_not_counted_as_caught(monkeypatch, tmp_path):
-    monkeypatch.setattr(check, "OUT", tmp_path)
-    row = check.tool_faults(pending_with(tmp_path, FAULT_ROW))[0][2]
-    folder = tmp_path / "fault_dac_steering_swapped_tt"
-    folder.mkdir()
-    (folder / "run.log").write_text("loop_window done\n")
-    with pytest.raises(loop.LoopError, match="missing"):
-        check.fault_caught("dac_steering_swapped", row, "tt")
+@pytest.mark.parametrize("key", ["kevco_loop:faults:dac_steering_swapped", "kevco:faults:opamp_pair_default_size"])
+def test_tool_row_of_a_planted_fault_has_no_stand_in_and_is_refused(tmp_path, key):
+    with pytest.raises(check.CheckError, match="line 2"):
+        check.tool_rows(pending_with(tmp_path, (key, "tool: stopped")))
 
 
 BALANCE_INPUTS = (0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4)
