@@ -7,7 +7,7 @@
 
 * Each input starts from its own operating point with RST_N low, and RUN releases the ring
 * at 17.5 us. As in osc_sweep, the run pauses at the first two rising edges of FM and stops
-* 6.3 periods after the first, so six whole periods are timed. The stop time only bounds a
+* 3.3 periods after the first, so three whole periods are timed. The stop time only bounds a
 * ring that runs too slow. It allows 6.7 periods after RUN down to a gain of 370 kHz/V,
 * below the slowest corner's 420 kHz/V. make channel-check sets the variable inputs in
 * .spiceinit to run one input. CLK, SD and RUN are written too, for the ones of SD that the
@@ -33,7 +33,7 @@ foreach input $inputs
   delete all
   meas tran rise1 when v(fm)=0.6 rise=1
   meas tran rise2 when v(fm)=0.6 rise=2
-  let enough = rise1 + 6.3 * (rise2 - rise1)
+  let enough = rise1 + 3.3 * (rise2 - rise1)
   stop when time > $&enough
   resume
   delete all

@@ -46,12 +46,14 @@ Xsample SAMPLE SAMPLE_N CLK FM RESET_B VDD 0 sg13g2_dfrbp_1
 .save v(fm) v(en)
 
 .control
-* Each input starts from its own operating point with the ring held, and six periods are timed
-* from the first rising edge of FM. The run pauses at the first two rising edges, and then
-* stops 6.3 periods after the first, so no corner simulates more periods than it needs. The
-* stop time only bounds a ring that runs too slow, and voids it. It is taken from the slowest
-* corner, ff_hot_wcs at 1.32 V and 70 C (41.9 kHz at 0.1 V), where 20 us / VIN allows 8.4
-* periods, against the 6.7 that the first edge and six periods need.
+* Each input starts from its own operating point with the ring held, and three periods are
+* timed from the first rising edge of FM. The ring in a simulation has no jitter, and three
+* periods gave the frequency, duty and first-edge delay of six within 5 ppm at tt (the design
+* note on the oscillator sweep's periods). The run pauses at the first two rising edges, and
+* then stops 3.3 periods after the first, so no corner simulates more periods than it needs.
+* The stop time only bounds a ring that runs too slow, and voids it. It is taken from the
+* slowest corner, ff_hot_wcs at 1.32 V and 70 C (41.9 kHz at 0.1 V), where 20 us / VIN allows
+* 8.4 periods, against the 3.7 that the first edge and three periods need.
 * The last two cases step the supply at 0.25 V. They feed no row, so mismatch samples after
 * the first, and the model's block runs (which set model_sweep), skip them to save time.
 * The model's block runs cap the step at 10 ns. With the default 50 ns the kit's PSP model
@@ -90,17 +92,17 @@ foreach case $cases
   delete all
   meas tran rise1 when v(fm)=0.6 rise=1
   meas tran rise2 when v(fm)=0.6 rise=2
-  let enough = rise1 + 6.3 * (rise2 - rise1)
+  let enough = rise1 + 3.3 * (rise2 - rise1)
   stop when time > $&enough
   resume
   delete all
   meas tran edge1 when v(fm)=0.6 rise=1
-  meas tran edge6 when v(fm)=0.6 rise=6
-  meas tran edge7 when v(fm)=0.6 rise=7
+  meas tran edge3 when v(fm)=0.6 rise=3
+  meas tran edge4 when v(fm)=0.6 rise=4
   meas tran fall1 when v(fm)=0.6 fall=1
-  meas tran fall6 when v(fm)=0.6 fall=6
-  let frequency = 6 / (edge7 - edge1)
-  let duty = (fall1 - edge1 + fall6 - edge6) * frequency / 2
+  meas tran fall3 when v(fm)=0.6 fall=3
+  let frequency = 3 / (edge4 - edge1)
+  let duty = (fall1 - edge1 + fall3 - edge3) * frequency / 2
   meas tran enable when v(en)=0.6 rise=1
   let first = (edge1 - enable) * frequency
   if $case > 7
