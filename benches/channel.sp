@@ -8,11 +8,14 @@
 * RUN rises on the 18th clock edge after RST_N, at 17.5 us, and a window of 256 clocks
 * closes at 273.5 us, one of 1024 at 1041.5 us. make channel sets the variables inputs and
 * window in .spiceinit to run one input in another mode.
+* The inputs run from the fastest ring down. Its window holds the most FM edges at the
+* flip-flops, where the kit's PSP build can stop the run, and a stop voids the whole run, so
+* the run then ends before it has spent the other two windows.
 .control
 set wr_singlescale
 set wr_vecnames
 if $?inputs = 0
-  set inputs = ( 0.1 0.25 0.4 )
+  set inputs = ( 0.4 0.25 0.1 )
 end
 if $?window = 0
   set window = 0
