@@ -11,7 +11,7 @@ LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL := rtl/kevco_decimator.sv
 COSIM := build/cosim/kevco_decimator.so
 CELLS := build/netlist/kevco_decimator.spice
-FLOW_POWER := build/flow/power.rpt
+FLOW_POWER := build/flow/power.rpt build/flow/power_open.rpt
 BLOCKS := kevco_bias kevco_opamp kevco_vi kevco_osc_core kevco_loop kevco_steer kevco_gm
 GDS := $(BLOCKS:%=build/layout/%.gds)
 EXTRACTED := $(BLOCKS:%=build/extracted/%.spice)
@@ -92,13 +92,14 @@ $(SINC3_GDS): rtl/kevco_sinc3.sv $(SINC3_FLOW)
 # which runs a channel deck about 12% faster than generic, and generic elsewhere.
 OSDI_CPU := $(shell grep -qw avx2 /proc/cpuinfo && grep -qw fma /proc/cpuinfo && echo x86-64-v3 || echo generic)
 
-# The routed counter's power in the loop mode, which the loop window adds to its analog supply
+# The routed counter's power in each mode at 0.4 V, which the loop window and the power deck add to
+# their analog supply
 flow: $(FLOW_POWER)
-$(FLOW_POWER): $(RTL) flow/config.mk flow/constraint.sdc flow/fastroute.tcl flow/make_tracks.tcl model/kevco_power_activity.sv kevco/flow.py | $(VENV)/ready
+$(FLOW_POWER) &: $(RTL) flow/config.mk flow/constraint.sdc flow/fastroute.tcl flow/make_tracks.tcl model/kevco_power_activity.sv kevco/flow.py | $(VENV)/ready
 	mkdir -p build/flow
 	$(PYTHON) -m kevco.flow --dir build/flow > build/flow/run.log 2>&1 || $(call failed,the counter's flow,build/flow/run.log)
-	test -s $@
-	@grep "^flow: logic power" build/flow/run.log
+	for report in $(FLOW_POWER); do test -s $$report || exit 1; done
+	@grep -E "^flow: (open mode )?logic power" build/flow/run.log
 
 osdi: $(OSDI)
 $(OSDI): patches/psp103_limit.patch Makefile
@@ -156,7 +157,7 @@ channel: cosim osdi layout
 
 # Stands in for the 'tool:' rows of signoff/pending, which signoff can run only with the kit's
 # psp103.osdi, whose flip-flops stop ngspice within a window.
-channel-check: cosim cells flow osdi layout
+channel-check: cosim flow osdi layout
 	$(PYTHON) -m kevco.check $(if $(JOBS),-j $(JOBS))
 
 # Recorded loop-mode runs, not in CI, each writing its log to build/loop for the datasheet:

@@ -1,15 +1,15 @@
 * KEVCO supply power
 
 .include channel_fixture.spice
-.include ../build/netlist/kevco_decimator.spice
+.include kevco_decimator_cosim.spice
 .param vin=0.4
 
 .save v(vdd) i(vsupply) v(xdut.clkb) v(sd) v(fm)
 
-* The mapped counter makes the matrix large enough that KLU factors it in a quarter of
-* Sparse's time. KLU is kept out of signoff's options, because it breaks .noise.
-.option klu
-
+* The counter runs through d_cosim and draws no current, so the supply here is the analog
+* chain's with the sample flip-flops, the XOR and the clock buffer. The post adds the routed
+* counter's power in the open mode from the flow's report.
+*
 * RUN releases the ring at 17.5 us. The average runs over whole ring periods from the
 * first rising edge of FM, five of them where five fit in 20 clock periods and four where the
 * ring runs under 250 kHz, so that it holds 16 to 20 clock periods.
@@ -28,13 +28,13 @@ else
 end
 let power = -v(vdd) * i(vsupply)
 meas tran power_avg avg power from=fm_start to=fm_stop
-let power_uw = power_avg * 1e6
+let analog_uw = power_avg * 1e6
 let clock_periods = (fm_stop - fm_start) / 1u
 echo "power: averaged from $&fm_start s to $&fm_stop s, $&clock_periods clock periods"
-print power_uw
 let clk = v(xdut.clkb)
 let sd = v(sd)
 let fm = v(fm)
 wrdata power.txt clk sd fm
 echo "power_window $&fm_start $&fm_stop"
+echo "power_analog $&analog_uw"
 .endc

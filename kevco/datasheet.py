@@ -518,9 +518,9 @@ def routed_area(run):
     return flow_figure(run, flow.read_area_line)
 
 
-def routed_power(run):
-    """Logic power in uW of the routed counter in the loop mode, from the flow bench's log."""
-    return flow_figure(run, flow.read_power_line)
+def routed_power(run, mode="loop"):
+    """Logic power in uW of the routed counter in mode at 0.4 V, from the flow bench's log."""
+    return flow_figure(run, lambda log: flow.read_power_line(log, mode))
 
 
 def block_parameters(run, corner):
@@ -624,6 +624,7 @@ def write(run, core_run, label, check_log, blocks_label=None, long_folder=LONG_W
     power_text = f"{power:.1f} uW at tt and 0.4 V, logic included" if power is not None else "no figure in this run"
     area, utilization = routed_area(run)
     logic_power = routed_power(run)
+    open_logic_power = routed_power(run, "open")
     long_text = long_window_text(run, long_folder, long_label, label)
     modes = resolution_text(resolution_table)
     loop_corners = [corner["name"] for corner in tomllib.loads(LOOP_LIMITS.read_text())["corner"]]
@@ -639,7 +640,7 @@ def write(run, core_run, label, check_log, blocks_label=None, long_folder=LONG_W
         snr=snr if snr is not None else float("nan"), sndr=sndr if sndr is not None else float("nan"),
         count_snr=counted, noise_table=noise_table(run, values, modelled),
         layout_table=layout_table(run.parent), blocks_label=blocks_label or label, area=area, utilization=utilization,
-        logic_power=logic_power, sinc3=sinc3_text(run.parent),
+        logic_power=logic_power, open_logic_power=open_logic_power, sinc3=sinc3_text(run.parent),
         long_text=long_text, modes=modes,
         gain_table=gain_table(figures), drift_table=drift_table(figures),
         calibration_table=calibration_table(calibration_residues(figures)), worst_end=end_name(*worst_end),
@@ -769,7 +770,7 @@ A conversion starts on the 18th clock edge after RST_N rises. RUN then starts th
 
 ## Performance
 
-The table gives the worst figure of each row of the specification over the corners, the supply and temperature ends and the mismatch samples. The column From says whether the figure comes from the model, the extracted chain of all seven drawn blocks or the routed counter. The kit's standard cells (the flip-flops, the XOR, the buffers and the mapped counter) have no layout of their own, so they run from the kit's SPICE netlists wherever a row needs them. A row that signoff's own run with the kit's PSP model could not finish is taken from `make channel-check` of the same CI run, which uses the step-limited PSP build, and its From column says so.
+The table gives the worst figure of each row of the specification over the corners, the supply and temperature ends and the mismatch samples. The column From says whether the figure comes from the model, the extracted chain of all seven drawn blocks or the routed counter. The kit's standard cells (the flip-flops, the XOR and the buffers) have no layout of their own, so they run from the kit's SPICE netlists wherever a row needs them. The counter is co-simulated in every transistor deck. A row that signoff's own run with the kit's PSP model could not finish is taken from `make channel-check` of the same CI run, which uses the step-limited PSP build, and its From column says so.
 
 {results}
 
@@ -805,7 +806,7 @@ These runs are recorded, not run in CI, with the step-limited PSP build on the e
 
 ## Logic
 
-The decimation counter is the channel's only logic. It is mapped to the kit's standard cells and routed by the stock OpenROAD flow with no violation, and it takes {area:.0f} um2 of cells at {utilization:.0f}% utilization, in {label}. Its slack rows are in the performance table. In the loop mode at 0.4 V it draws {logic_power:.2f} uW at 1 MHz, from OpenROAD's power report at the typical Liberty corner with the activity of a gate-level run of the routed netlist, and loop_power_tt adds that figure to the loop window's analog supply.
+The decimation counter is the channel's only logic. It is mapped to the kit's standard cells and routed by the stock OpenROAD flow with no violation, and it takes {area:.0f} um2 of cells at {utilization:.0f}% utilization, in {label}. Its slack rows are in the performance table. At 0.4 V it draws {logic_power:.2f} uW at 1 MHz in the loop mode and {open_logic_power:.2f} uW in the open mode, from OpenROAD's power reports at the typical Liberty corner with the activity of a gate-level run of the routed netlist in each mode. loop_power_tt adds the loop mode's figure to the loop window's analog supply, and supply_power adds the open mode's to the power deck's.
 
 {sinc3}
 

@@ -55,14 +55,20 @@ PRINTED_AREA = re.compile(rf"flow: design area ({NUMBER}) um2 \(({NUMBER})% util
 # A slack this large means that no path was timed
 UNTIMED = 1e20
 
-# Power at the typical corner, from a gate-level run of the routed netlist in the loop mode
+# Power at the typical corner, from gate-level runs of the routed netlist at 0.4 V in each mode
+# The activity bench's MODE parameter selects the mode. The loop mode's files keep their names,
+# which the loop window reads, and the open mode's carry the suffix _open.
 ACTIVITY_BENCH = ROOT / "model" / "kevco_power_activity.sv"
 ACTIVITY_TOP = "kevco_power_activity"
 TYPICAL_LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
 CELL_MODELS = ("sg13g2_stdcell.v", "sg13g2_udp.v")
+POWER_MODES = {"loop": 1, "open": 0}
 POWER_REPORT = "power.rpt"
+OPEN_POWER_REPORT = "power_open.rpt"
 POWER_LINE = "flow: logic power {power:.3f} uW at 1 MHz in the loop mode at 0.4 V ({liberty}, nominal RC, {source})"
 POWER_PATTERN = re.compile(rf"flow: logic power ({NUMBER}) uW at 1 MHz in the loop mode")
+OPEN_POWER_LINE = "flow: open mode logic power {power:.3f} uW at 1 MHz at 0.4 V ({liberty}, nominal RC, {source})"
+OPEN_POWER_PATTERN = re.compile(rf"flow: open mode logic power ({NUMBER}) uW at 1 MHz at 0.4 V")
 
 TIMING_SCRIPT = """\
 # KEVCO counter timing at one corner
@@ -89,7 +95,7 @@ report_worst_slack -min -digits 4
 
 
 POWER_SCRIPT = """\
-# KEVCO counter power in the loop mode
+# KEVCO counter power in the {mode} mode
 
 read_liberty {liberty}
 read_db {odb}
@@ -249,11 +255,14 @@ def unannotated_pins(report):
     return int(rows[0][1])
 
 
-def read_power_line(log):
-    """Logic power in uW from the one logic power line of a flow log."""
-    found = [POWER_PATTERN.match(line.strip()) for line in log.splitlines() if line.startswith("flow: logic power")]
+def read_power_line(log, mode="loop"):
+    """Logic power in uW in mode from the one logic power line of that mode in a flow log."""
+    start, pattern = ("flow: logic power", POWER_PATTERN) if mode == "loop" else ("flow: open mode logic power",
+                                                                                 OPEN_POWER_PATTERN)
+    found = [pattern.match(line.strip()) for line in log.splitlines() if line.startswith(start)]
     if len(found) != 1 or not found[0]:
-        raise FlowError(f"the log has {len(found)} logic power lines, or one that cannot be read, not one readable line")
+        raise FlowError(f"the log has {len(found)} logic power lines of the {mode} mode, or one that cannot be read, "
+                        f"not one readable line")
     return float(found[0][1])
 
 
@@ -329,8 +338,15 @@ def time_corner(work, results, corner, log_path):
     return worst_slack(text, "max"), worst_slack(text, "min")
 
 
-def power(work, results, log_path):
-    """Logic power in uW at the typical corner, with the activity of a gate-level run in the loop mode."""
+def power_files(work, mode):
+    """(VCD, compiled bench, OpenROAD script, power report) of one mode's power run in work."""
+    suffix = "" if mode == "loop" else f"_{mode}"
+    return (work / f"activity{suffix}.vcd", work / f"activity{suffix}.vvp", work / f"power{suffix}.tcl",
+            work / f"power{suffix}.rpt")
+
+
+def power(work, results, log_path, mode="loop"):
+    """Logic power in uW at the typical corner, with the activity of a gate-level run in mode at 0.4 V."""
     kit = os.environ.get("PDK_ROOT")
     if not kit:
         raise FlowError("PDK_ROOT is not set, so the kit's cell models cannot be found")
@@ -342,24 +358,22 @@ def power(work, results, log_path):
             raise FlowError(f"{path} is missing")
 
     # Record the routed netlist's activity
-    vcd = work / "activity.vcd"
+    vcd, binary, script, report = power_files(work, mode)
     vcd.unlink(missing_ok=True)
-    binary = work / "activity.vvp"
-    command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-o", str(binary), str(ACTIVITY_BENCH), str(netlist), *map(str, models)]
+    command = ["iverilog", "-g2012", "-DFUNCTIONAL", f"-P{ACTIVITY_TOP}.MODE={POWER_MODES[mode]}", "-o", str(binary),
+               str(ACTIVITY_BENCH), str(netlist), *map(str, models)]
     if run_logged(command, log_path, work) or run_logged(["vvp", "-n", str(binary)], log_path, work):
-        raise FlowError("the gate-level activity run failed")
+        raise FlowError(f"the gate-level activity run in the {mode} mode failed")
     if not vcd.is_file():
-        raise FlowError(f"the activity run wrote no {vcd.name}")
+        raise FlowError(f"the activity run in the {mode} mode wrote no {vcd.name}")
 
     # Report power from it
-    script = work / "power.tcl"
-    report = work / POWER_REPORT
-    script.write_text(POWER_SCRIPT.format(liberty=liberty, odb=odb, sdc=SDC, spef=spef,
+    script.write_text(POWER_SCRIPT.format(mode=mode, liberty=liberty, odb=odb, sdc=SDC, spef=spef,
                                           scope=f"{ACTIVITY_TOP}/dut", vcd=vcd))
     report.unlink(missing_ok=True)
     command = ["openroad", "-no_init", "-no_splash", "-exit", "-threads", "1", "-log", str(report), str(script)]
     if run_logged(command, log_path, work):
-        raise FlowError("the power report failed")
+        raise FlowError(f"the power report in the {mode} mode failed")
     return logic_power_uw(report)
 
 
@@ -401,8 +415,10 @@ def main(argv=None):
             print(f"flow: {corner} corner with {CORNERS[corner][1]} RC, setup slack {setup:.4f} ns, "
                   f"hold slack {hold:.4f} ns", flush=True)
 
-        print("flow: power in the loop mode", flush=True)
-        logic_uw = power(work, results, log_path)
+        logic_uw = {}
+        for mode in POWER_MODES:
+            print(f"flow: power in the {mode} mode", flush=True)
+            logic_uw[mode] = power(work, results, log_path, mode)
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         last = tail(log_path)
@@ -416,11 +432,14 @@ def main(argv=None):
     print(worst_line("setup", setup_corner, setup), flush=True)
     print(worst_line("hold", hold_corner, hold), flush=True)
     print(AREA_LINE.format(area=area, utilization=utilization), flush=True)
-    print(POWER_LINE.format(power=logic_uw, liberty=TYPICAL_LIBERTY, source=f"{work / POWER_REPORT}"), flush=True)
+    print(POWER_LINE.format(power=logic_uw["loop"], liberty=TYPICAL_LIBERTY, source=f"{work / POWER_REPORT}"), flush=True)
+    print(OPEN_POWER_LINE.format(power=logic_uw["open"], liberty=TYPICAL_LIBERTY, source=f"{work / OPEN_POWER_REPORT}"),
+          flush=True)
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"route_violations = {violations}")
-    print(f"loop_logic_power_uw = {logic_uw:.3f}")
+    print(f"loop_logic_power_uw = {logic_uw['loop']:.3f}")
+    print(f"open_logic_power_uw = {logic_uw['open']:.3f}")
     return 0
 
 

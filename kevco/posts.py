@@ -1,4 +1,4 @@
-"""Posts of the osc_sweep and channel benches."""
+"""Posts of the osc_sweep, channel and power benches."""
 
 import argparse
 import os
@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import counts, linefit
+from . import counts, flow, linefit
 
 SWEEP_INPUTS = (0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4)
 CHANNEL_INPUTS = (0.1, 0.25, 0.4)
@@ -121,14 +121,35 @@ def channel_window(path, vdd, vin, setting=0):
 POWER_WAVES = ["clk", "sd", "fm"]
 POWER_PERIODS = (16, 20)
 
+# The logic block's share of the supply power
+# The deck runs the counter through d_cosim, which draws no current, so the share is added here
+# from the power report that make flow writes: the routed counter at the typical corner, with
+# the activity of a gate-level run in the open mode at 0.4 V. The path is the project's, so that
+# signoff's run folder finds it.
+OPEN_POWER_REPORT = flow.ROOT / "build/flow" / flow.OPEN_POWER_REPORT
 
-def power(folder, vdd):
+
+def tagged_value(text, tag):
+    """The number of the log's one line 'TAG NUMBER'."""
+    found = re.findall(rf"(?m)^{tag} (\S+)\s*$", text)
+    if len(found) != 1 or not re.fullmatch(NUMBER, found[0]):
+        raise PostError(f"the log gives no single readable {tag} line")
+    return float(found[0])
+
+
+def power(folder, vdd, report=None):
+    """Analog, logic and total supply power in uW of a power run, refused where SD disagrees with FM."""
     counts.steady_start(folder / "run.log")
     text = (folder / "run.log").read_text(errors="replace")
     found = re.findall(rf"(?m)^power_window ({NUMBER}) ({NUMBER})\s*$", text)
     if len(found) != 1:
         raise PostError("the log gives no single averaging window")
     start, stop = map(float, found[0])
+    analog_uw = tagged_value(text, "power_analog")
+    if not analog_uw > 0:
+        raise PostError(f"the analog supply power is {analog_uw} uW")
+
+    # Check the window and SD against FM
     waves = counts.read_wrdata(folder / "power.txt", POWER_WAVES)
     level = vdd / 2
     edges = counts.rising_crossings(waves["time"], waves["clk"], level)
@@ -141,7 +162,22 @@ def power(folder, vdd):
         raise PostError("no clock edge lies in the averaging window")
     ones = counts.sd_ones(waves, level, edges[inside])
     fm_edges = counts.fm_edges_checked(waves, level, edges, int(inside[0]), int(inside[-1]), ones)
+
+    # Add the routed counter's share
+    report = Path(report or OPEN_POWER_REPORT)
+    try:
+        logic_uw = flow.logic_power_uw(report)
+    except flow.FlowError as error:
+        raise PostError(f"no logic power: {error}; make flow writes it") from None
+    figures = {"analog_power_uw": analog_uw, "logic_power_uw": logic_uw, "power_uw": analog_uw + logic_uw}
+
     print(f"power: {ones} ones of SD over {periods:.1f} clock periods, equal to the FM edges they cover ({fm_edges})")
+    print(f"analog_power_uw = {figures['analog_power_uw']:.3f}")
+    print(f"power: the logic's share is {logic_uw:.3f} uW, the total of the flow's power report {report} "
+          f"in the open mode at 0.4 V", flush=True)
+    print(f"logic_power_uw = {figures['logic_power_uw']:.3f}")
+    print(f"power_uw = {figures['power_uw']:.3f}", flush=True)
+    return figures
 
 
 def main(argv=None):

@@ -1,20 +1,24 @@
-// KEVCO counter activity in the loop mode
+// KEVCO counter activity at 0.4 V
 
 `timescale 1ns / 1ps
 
-module kevco_power_activity;
+module kevco_power_activity #(parameter bit MODE = 1'b1);
 
     localparam real CLOCK_NS = 1000.0;
     localparam real CLOCK_TO_Q_NS = 200.0;
     localparam int  CLOCKS = 1280;
 
-    // SD of the loop balanced at 0.4 V and 1.2 V, VIN / (0.75 VDD)
-    localparam real DENSITY = 0.4 / (0.75 * 1.2);
+    // SD density at 0.4 V and 1.2 V
+    // The loop balances at VIN / (0.75 VDD). In the open mode SD reads one for each FM edge
+    // within a clock, and the ring runs at about 249.3 kHz at tt (the snr bench's fit), so
+    // the density is 2 f / f_clk, 0.4986.
+    localparam real RING_KHZ = 249.3;
+    localparam real DENSITY = MODE ? 0.4 / (0.75 * 1.2) : 2.0 * RING_KHZ * CLOCK_NS * 1e-6;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic sd = 1'b0;
-    logic mode = 1'b1;
+    logic mode = MODE;
     logic [1:0] window = 2'd0;
     logic run, loop, looped, valid;
     logic [14:0] count;
@@ -26,8 +30,10 @@ module kevco_power_activity;
     always #(CLOCK_NS / 2) clk = ~clk;
 
     // Drive SD from a first-order accumulator at the density
-    // Below a density of one half its ones are isolated, as the loop's are while the ring
-    // makes at most one edge a clock, so SD toggles 2 DENSITY times a clock.
+    // In the open mode this is the ring's phase quantized at each clock edge, counted in half
+    // periods. Below a density of one half its ones are isolated, as the loop's are while the
+    // ring makes at most one edge a clock, so SD toggles 2 DENSITY times a clock: 0.889 in the
+    // loop mode and 0.997 in the open mode.
     always @(posedge clk) begin
         if (run) begin
             level = level + DENSITY;
@@ -41,13 +47,17 @@ module kevco_power_activity;
 
     // Record five windows from the edge on which RUN rises
     initial begin
-        $dumpfile("activity.vcd");
+        if (MODE)
+            $dumpfile("activity.vcd");
+        else
+            $dumpfile("activity_open.vcd");
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
         wait (run);
         $dumpvars(0, dut);
         repeat (CLOCKS) @(posedge clk);
-        $display("activity: %0d clocks of the loop mode recorded at SD density %0.4f", CLOCKS, DENSITY);
+        $display("activity: %0d clocks of the %s mode recorded at SD density %0.4f", CLOCKS, MODE ? "loop" : "open",
+                 DENSITY);
         $finish;
     end
 

@@ -121,6 +121,13 @@ def test_routed_power_from_the_flow_log(tmp_path):
     log.write_text("flow: design area 4754 um2 (39% utilization)\nflow: logic power 4.227 uW at 1 MHz in the loop mode at "
                    "0.4 V (sg13g2_stdcell_typ_1p20V_25C.lib, nominal RC, build/flow/power.rpt)\n")
     assert datasheet.routed_power(tmp_path) == pytest.approx(4.227)
+    with pytest.raises(datasheet.DatasheetError, match="open mode"):
+        datasheet.routed_power(tmp_path, "open")
+    with open(log, "a") as text:
+        text.write("flow: open mode logic power 3.105 uW at 1 MHz at 0.4 V (sg13g2_stdcell_typ_1p20V_25C.lib, nominal RC, "
+                   "build/flow/power_open.rpt)\n")
+    assert datasheet.routed_power(tmp_path, "open") == pytest.approx(3.105)
+    assert datasheet.routed_power(tmp_path) == pytest.approx(4.227)
     log.write_text("flow: design area 4754 um2 (39% utilization)\n")
     with pytest.raises(datasheet.DatasheetError, match="logic power"):
         datasheet.routed_power(tmp_path)

@@ -253,3 +253,15 @@ def test_power_line_read_back():
     assert flow.read_power_line(f"flow: timing\n{line}\n") == pytest.approx(4.227)
     with pytest.raises(flow.FlowError):
         flow.read_power_line("flow: timing\n")
+
+
+def test_open_mode_power_line_is_not_read_as_the_loop_modes():
+    loop = flow.POWER_LINE.format(power=4.2266, liberty=flow.TYPICAL_LIBERTY, source="build/flow/power.rpt")
+    open_mode = flow.OPEN_POWER_LINE.format(power=3.1, liberty=flow.TYPICAL_LIBERTY, source="build/flow/power_open.rpt")
+    assert flow.read_power_line(f"{loop}\n{open_mode}\n") == pytest.approx(4.227)
+
+
+def test_each_mode_writes_its_own_power_report(tmp_path):
+    assert flow.power_files(tmp_path, "loop")[3] == tmp_path / flow.POWER_REPORT
+    assert flow.power_files(tmp_path, "open")[3] == tmp_path / flow.OPEN_POWER_REPORT
+    assert len({path for mode in flow.POWER_MODES for path in flow.power_files(tmp_path, mode)}) == 4 * len(flow.POWER_MODES)
