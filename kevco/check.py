@@ -33,9 +33,10 @@ BENCHES = {"channel.mid_error_counts": "channel", "power.power_uw": "power", "ag
            "loop_startup.copy_error_pct": "loop_startup", "loop_agreement.freq_error_pct": "loop_agreement",
            "loop_agreement.lf_error_pct": "loop_agreement"}
 
-# CPU limits that only catch a run that hangs; a window takes 5 to 10 CPU-min and a loop window up to 25
+# CPU limits that only catch a run that hangs; a window takes 5 to 10 CPU-min, a loop window up to 25
+# and the power deck about 1
 WINDOW_CPU_MINUTES = 90
-POWER_CPU_MINUTES = 120
+POWER_CPU_MINUTES = 20
 AGREEMENT_CPU_MINUTES = 40
 STARTUP_CPU_MINUTES = 10
 LOOP_WINDOW_CPU_MINUTES = 180
@@ -117,7 +118,7 @@ def windows(rows):
 
 # CPU-s of each kind of run with the step-limited build, the largest of its corners in the CI
 # rehearsal of the commit before this plan, used only to start the longest runs first
-EXPECTED_CPU_SECONDS = {"loop window": 1250, "channel": 620, "reset pulse": 430, "power": 400, "loop agreement": 300,
+EXPECTED_CPU_SECONDS = {"loop window": 1250, "channel": 620, "reset pulse": 430, "power": 80, "loop agreement": 300,
                         "agreement": 250, LOOP_BLOCKS: 200, "model block runs": 150, "loop startup": 120,
                         "startup": 60}
 
@@ -215,13 +216,8 @@ def channel_corner(corner, vdd):
 
 
 def power_corner(corner, vdd):
-    folder = OUT / f"power_{corner}"
-    posts.power(folder, vdd)
-    values = spice.values(folder / "run.log")
-    if "power_uw" not in values:
-        raise CheckError(f"power at {corner}: the log prints no power_uw")
-    print(f"power_uw = {values['power_uw']:.4f}")
-    return values["power_uw"]
+    """The power deck's analog supply with the routed counter's power in the open mode added, from the post."""
+    return posts.power(OUT / f"power_{corner}", vdd)["power_uw"]
 
 
 def agreement_folder(corner, vin):
