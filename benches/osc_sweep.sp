@@ -48,8 +48,8 @@ Xsample SAMPLE SAMPLE_N CLK FM RESET_B VDD 0 sg13g2_dfrbp_1
 .control
 * Each input starts from its own operating point with the ring held, and three periods are
 * timed from the first rising edge of FM. The ring in a simulation has no jitter, and three
-* periods gave the frequency, duty and first-edge delay of six within 5 ppm at tt (the design
-* note on the oscillator sweep's periods). The run pauses at the first two rising edges, and
+* periods gave the frequency, duty and first-edge delay of six within 20 ppm at tt (the design
+* note on the bench cost levers). The run pauses at the first two rising edges, and
 * then stops 3.3 periods after the first, so no corner simulates more periods than it needs.
 * The stop time only bounds a ring that runs too slow, and voids it. It is taken from the
 * slowest corner, ff_hot_wcs at 1.32 V and 70 C (41.9 kHz at 0.1 V), where 20 us / VIN allows
