@@ -268,10 +268,10 @@ def overshoot_pct(lfs, final):
 
 # Bench
 
-def core_run(corner, folder, currents, periods, cells, given):
+def core_run(corner, folder, currents, periods, build, cells, given):
     init = [f"set core_currents = ( {' '.join(f'{current:.6e}' for current in currents)} )",
             f"set core_periods = {periods}", f"set core_last = {periods + 1}"]
-    run = spice.run(CORE, corner, folder, "kit", None, (), CORE_CPU_MINUTES * 60, init=init, cells=cells, given=given)
+    run = spice.run(CORE, corner, folder, build, None, (), CORE_CPU_MINUTES * 60, init=init, cells=cells, given=given)
     points = core_points(run.log, periods)
     if len(points) != len(currents):
         raise DynamicsError(f"the core run gives {len(points)} of its {len(currents)} currents")
@@ -286,10 +286,10 @@ def figures(corner, folder, vin, vdd, cells=(), given=None, clock=CLOCK_SECONDS)
 
     # Locate the balance current, then time the slope around it
     guess = target / GUESS_SENSITIVITY
-    located = core_run(corner, folder / "locate", [guess], LOCATE_PERIODS, cells, given)
+    located = core_run(corner, folder / "locate", [guess], LOCATE_PERIODS, "kit", cells, given)
     centre = guess * target / next(iter(located.values()))
     currents = [centre * (1 - SLOPE_SPREAD), centre * (1 + SLOPE_SPREAD)]
-    points = core_run(corner, folder / "slope", currents, SLOPE_PERIODS, cells, given)
+    points = core_run(corner, folder / "slope", currents, SLOPE_PERIODS, "kit", cells, given)
     k_ring, current = sensitivity(points, target)
     print(f"dynamics: core at {', '.join(f'{i * 1e6:.4f} uA {f / 1e3:.3f} kHz' for i, f in sorted(points.items()))}",
           flush=True)

@@ -211,7 +211,10 @@ def startup(folder):
 
 def balance_points(text):
     """{temperature: [(vin, I_d, I_in / 4, follower VDS), ...] in input order} from the lines
-    'balance_point TEMP VIN I_D I_COPY FOLLOWER_VDS LF' of a balance run's log."""
+    'balance_point TEMP VIN I_D I_COPY FOLLOWER_VDS LF' of a balance run's log.
+
+    I_D is the change of the current into SUM when SD goes from low to high, and I_COPY the
+    current drawn out of SUM while SD is low."""
     points = {}
     for line in text.splitlines():
         words = line.split()
@@ -239,21 +242,44 @@ def balance_points(text):
     return result
 
 
-def density_figures(rows, vdd):
-    """Gain, gain error, offset and linearity of the density d = (I_in / 4) / I_d against VIN.
+def positive_feedback(rows):
+    """True where the DAC's step into SUM is negative at every input, False where it is positive.
 
-    The gain is the slope of d times 0.75 VDD, so 1 is the balance of the architecture. The
-    offset is the input at which the fitted line reaches d = 0, in mV."""
+    The density balances SUM only where its current has opposite signs with SD high and low.
+    A negative step means that the ones take current out of SUM, so more ones raise LF, speed
+    the ring and give still more ones."""
     inputs = np.array([row[0] for row in rows])
     currents = np.array([row[1] for row in rows])
     copies = np.array([row[2] for row in rows])
-    if not (np.all(currents > 0) and np.all(copies > 0)):
-        raise NoFigure("the DAC or the input copy carried no current at some input")
+    high, low = currents - copies, -copies
+    same = np.flatnonzero(high * low >= 0)
+    if len(same):
+        index = same[0]
+        raise NoFigure(f"SUM takes {high[index] * 1e6:.4g} uA with SD high and {low[index] * 1e6:.4g} uA with SD low "
+                       f"at {inputs[index]:g} V, so the DAC or the input copy carried no current that balances the other")
+    if not (np.all(currents > 0) or np.all(currents < 0)):
+        raise NoFigure("the DAC's step into SUM changes sign over the sweep")
+    return bool(currents[0] < 0)
+
+
+def density_figures(rows, vdd):
+    """Gain, gain error, offset and linearity of the density d = (I_in / 4) / I_d against VIN.
+
+    d is the share of ones at which the current into SUM averages zero. The gain is the slope
+    of d times 0.75 VDD, so 1 is the balance of the architecture. The offset is the input at
+    which the fitted line reaches d = 0, in mV.
+
+    A loop whose feedback is positive holds no density, so its gain is given as minus its
+    magnitude, which no bound on the gain error admits."""
+    inputs = np.array([row[0] for row in rows])
+    currents = np.array([row[1] for row in rows])
+    copies = np.array([row[2] for row in rows])
+    positive = positive_feedback(rows)
     density = copies / currents
-    if not np.all(density < 1):
-        raise NoFigure(f"the density reached {float(np.max(density)):.4g}, so the DAC cannot balance the copy")
     slope, intercept = np.polyfit(inputs, density, 1)
     gain = slope * DAC_FRACTION * vdd
+    if positive:
+        gain = -abs(gain)
     return {
         "gain": float(gain),
         "gain_error": float((gain - 1) * 100),
@@ -267,27 +293,38 @@ BALANCE_UNITS = {"gain": "", "gain_error": "_pct", "offset": "_mv", "lin": "_pct
 
 
 def balance_figures(points, vdd):
-    """Figures of both temperatures, the worst of each pair and the gain drift in ppm/K."""
+    """Figures of both temperatures, the worst of each pair and the gain drift in ppm/K.
+
+    With positive feedback at either temperature the loop does not settle, so the figures keep
+    the gains and leave out the linearity and the drift."""
     cold, hot = (density_figures(points[temperature], vdd) for temperature in BALANCE_TEMPS)
-    span = BALANCE_TEMPS[1] - BALANCE_TEMPS[0]
-    drift = (hot["gain"] / cold["gain"] - 1) / span * 1e6
     figures = {f"{name}_{label}{BALANCE_UNITS[name]}": value
                for label, values in (("0c", cold), ("70c", hot)) for name, value in values.items()}
     figures["gain_error_pct"] = max(abs(cold["gain_error"]), abs(hot["gain_error"]))
+    follower = min(row[3] for rows in points.values() for row in rows) * 1e3
+    if any(positive_feedback(points[temperature]) for temperature in BALANCE_TEMPS):
+        figures = {name: value for name, value in figures.items() if not name.startswith("lin_")}
+        return figures | {"follower_vds_min_mv": follower}
+    span = BALANCE_TEMPS[1] - BALANCE_TEMPS[0]
+    drift = (hot["gain"] / cold["gain"] - 1) / span * 1e6
     figures["lin_pct"] = max(cold["lin"], hot["lin"])
     figures["gain_drift_signed_ppm_per_k"] = drift
     figures["gain_drift_ppm_per_k"] = abs(drift)
-    figures["follower_vds_min_mv"] = min(row[3] for rows in points.values() for row in rows) * 1e3
+    figures["follower_vds_min_mv"] = follower
     return figures
 
 
 def balance(folder, vdd):
     text = (folder / "run.log").read_text(errors="replace")
     refuse(text, "loop_balance")
-    figures = balance_figures(balance_points(text), vdd)
+    points = balance_points(text)
+    figures = balance_figures(points, vdd)
     for temperature, label in zip(BALANCE_TEMPS, ("0c", "70c")):
         print(f"loop_balance: {temperature:g} C, gain {figures[f'gain_{label}']:.6f}, "
               f"I_d {figures[f'id_mid_{label}_ua']:.4f} uA at 0.25 V", flush=True)
+    if any(positive_feedback(points[temperature]) for temperature in BALANCE_TEMPS):
+        print("loop_balance: I_d is negative, so the loop's feedback is positive; the gain is given as minus its "
+              "magnitude, and the linearity and the drift are left out", flush=True)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -265,7 +265,7 @@ def block_runs(corner, folder, cells=None, given=None, build="kit", vdd=None, te
     gm = gm_curve(ran.log)
     currents = ring_currents(gm, vdd)
     try:
-        points = dynamics.core_run(corner, folder / "ring", currents, RING_PERIODS, cells, given)
+        points = dynamics.core_run(corner, folder / "ring", currents, RING_PERIODS, build, cells, given)
     except dynamics.DynamicsError as error:
         raise LoopModelError(f"core_current: {error}") from None
     ring = [[float(current), float(points[current])] for current in sorted(points)]

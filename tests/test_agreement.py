@@ -433,7 +433,7 @@ def test_plan_of_the_project_pending_list():
                                      "reset pulse ss_cold 0.1 V", "channel tt 0.4 V", "channel tt 0.25 V",
                                      "channel tt 0.1 V", *SS_COLD_RUNS, "agreement ss_cold 0.175 V",
                                      "agreement ss_cold 0.325 V", "model block runs ss_cold", *STARTUP_RUNS]
-    assert [name for name, _, _ in check.tool_faults(check.PENDING)] == ["dac_steering_swapped"]
+    assert check.tool_faults(check.PENDING) == []
 
 
 def test_startup_row_runs_every_corner_ramp_and_input_on_the_drawn_chain(monkeypatch, tmp_path):

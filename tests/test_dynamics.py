@@ -239,3 +239,22 @@ def test_parameters_come_from_signoff_and_must_be_numbers():
     for environment in ({}, {"SIGNOFF_VIN": ""}, {"SIGNOFF_VIN": "0.4 V"}):
         with pytest.raises(dynamics.DynamicsError, match="SIGNOFF_VIN"):
             dynamics.parameter("vin", environment)
+
+
+def test_signoff_bench_runs_the_core_and_the_loop_block_with_the_kit_build(monkeypatch, tmp_path):
+    builds = []
+
+    def run(deck, corner, folder, build, params=None, outputs=(), cpu_seconds=600, init=(), cells=(), given=None):
+        builds.append((deck.stem, build))
+        if deck.stem == "core_current":
+            currents = [float(word) for word in init[0].split("(")[1].split(")")[0].split()]
+            text = "".join(f"core_point {current:.6e} {K_RING * current:.6e} 2\n" for current in currents)
+        else:
+            text = response_log()
+        return dynamics.spice.Run(folder, text, 0.0)
+
+    monkeypatch.setattr(dynamics.spice, "run", run)
+    found = dynamics.figures("tt", tmp_path, 0.25, 1.2, (), "* header\n")
+    print(f"test: dynamics ran {builds}, {found['loop_phase_margin_deg']:.2f} deg")
+    assert [name for name, _ in builds] == ["core_current", "core_current", "loop_response"]
+    assert {build for _, build in builds} == {"kit"}

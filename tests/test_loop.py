@@ -1,5 +1,7 @@
 """Loop-mode posts."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -8,6 +10,7 @@ from kevco import check, counts, loop, loop_record
 import test_flow
 
 VDD = 1.2
+CASES = Path(__file__).parent / "cases"
 LOGIC_UW = 3.0
 PERIOD = 1e-6
 FIRST_EDGE = 0.5e-6
@@ -254,9 +257,16 @@ def pending_with(tmp_path, *rows):
     return pending
 
 
+def window_fault(tmp_path):
+    """A loop configuration whose steering fault fails the loop window at tt, as the stand-in takes it."""
+    config = tmp_path / "kevco_loop.toml"
+    config.write_text('[[fault]]\npatch = "tests/faults/dac_steering_swapped.patch"\nfails = "spec:loop_count_tt"\n')
+    return config
+
+
 def test_fault_row_plans_the_faulted_window_at_its_rows_corner(tmp_path):
     pending = pending_with(tmp_path, FAULT_ROW, ("kevco_loop:spec:loop_count_tt", "tool: stopped"))
-    faults = check.tool_faults(pending)
+    faults = check.tool_faults(pending, window_fault(tmp_path))
     assert [(name, patch.name, row["name"]) for name, patch, row in faults] == [
         ("dac_steering_swapped", "dac_steering_swapped.patch", "loop_count_tt")]
     assert [job[0] for job in check.fault_jobs(faults)] == ["fault dac_steering_swapped tt"]
@@ -279,7 +289,7 @@ def test_faulted_copy_holds_the_patch_and_the_product_does_not(monkeypatch, tmp_
     monkeypatch.setattr(check, "OUT", tmp_path)
     monkeypatch.setattr(check.spice, "run", lambda deck, *args, **kwargs: seen.update(deck=deck, args=args, kwargs=kwargs))
     monkeypatch.setattr(check, "redrawn", lambda tree, block, label: tree / f"build/extracted/{block}_merged.spice")
-    name, patch, row = check.tool_faults(pending_with(tmp_path, FAULT_ROW))[0]
+    name, patch, row = check.tool_faults(pending_with(tmp_path, FAULT_ROW), window_fault(tmp_path))[0]
     check.simulate_fault(check.fault_jobs([(name, patch, row)])[0])
     copy = seen["deck"].parent.parent
     assert seen["deck"].name == "loop_window.sp" and copy.is_relative_to(tmp_path)
@@ -295,7 +305,7 @@ def test_faulted_copy_holds_the_patch_and_the_product_does_not(monkeypatch, tmp_
 
 def test_fault_that_gives_no_figure_is_caught_and_one_that_counts_right_is_not(monkeypatch, tmp_path):
     monkeypatch.setattr(check, "OUT", tmp_path)
-    row = check.tool_faults(pending_with(tmp_path, FAULT_ROW))[0][2]
+    row = check.tool_faults(pending_with(tmp_path, FAULT_ROW), window_fault(tmp_path))[0][2]
     folder = tmp_path / "fault_dac_steering_swapped_tt"
     folder.mkdir()
     (folder / "run.log").write_text("loop_window: LFS reached 0.03 V at 9.1e-05 s, no figure\n")
@@ -311,7 +321,7 @@ def test_fault_that_gives_no_figure_is_caught_and_one_that_counts_right_is_not(m
 
 def test_fault_run_that_left_no_waveform_is_not_counted_as_caught(monkeypatch, tmp_path):
     monkeypatch.setattr(check, "OUT", tmp_path)
-    row = check.tool_faults(pending_with(tmp_path, FAULT_ROW))[0][2]
+    row = check.tool_faults(pending_with(tmp_path, FAULT_ROW), window_fault(tmp_path))[0][2]
     folder = tmp_path / "fault_dac_steering_swapped_tt"
     folder.mkdir()
     (folder / "run.log").write_text("loop_window done\n")
@@ -399,6 +409,74 @@ def test_balance_without_dac_current_gives_no_figure():
     text = balance_log().replace("balance_point 70 0.1 1e-06", "balance_point 70 0.1 -2e-09")
     with pytest.raises(loop.NoFigure, match="no current"):
         balance_of(text)
+
+
+
+# A balance log of kevco_steer with XS1 and XS2 swapped, of known currents
+SWAPPED = CASES / "loop_balance_steering_swapped.log"
+
+
+def swapped_lines(convert=None):
+    """The swapped case's lines, with each point's I_d and I_in / 4 passed through convert."""
+    lines = []
+    for line in SWAPPED.read_text().splitlines():
+        words = line.split()
+        if convert and words[:1] == ["balance_point"]:
+            words[3:5] = (f"{value:.9e}" for value in convert(float(words[3]), float(words[4])))
+            line = " ".join(words)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def printed_balance(tmp_path, capsys, text):
+    (tmp_path / "run.log").write_text(text)
+    code = loop.main(["balance", "--dir", str(tmp_path), "--vdd", "1.2"])
+    out = capsys.readouterr()
+    return code, dict(line.split(" = ") for line in out.out.splitlines() if " = " in line), out
+
+
+def test_swapped_steering_prints_the_gain_of_the_wrong_sign(tmp_path, capsys):
+    code, printed, out = printed_balance(tmp_path, capsys, SWAPPED.read_text())
+    print(f"test: swapped steering gives {printed}")
+    assert code == 0
+    assert float(printed["gain_0c"]) == pytest.approx(-1.003, abs=1e-6)
+    assert float(printed["gain_70c"]) == pytest.approx(-1.005, abs=1e-6)
+    assert float(printed["gain_error_pct"]) == pytest.approx(200.5, abs=1e-3)
+    assert float(printed["id_mid_0c_ua"]) == pytest.approx(-1.125, abs=1e-6)
+    assert "feedback is positive" in out.out
+    assert not {"lin_pct", "gain_drift_ppm_per_k", "lin_0c_pct"} & set(printed)
+
+
+def test_same_currents_steered_right_meet_their_gain(tmp_path, capsys):
+    # Undo the swap: I_d = -I_D and I_in / 4 = I_COPY - I_D
+    code, printed, _ = printed_balance(tmp_path, capsys, swapped_lines(lambda dac, copy: (-dac, copy - dac)))
+    print(f"test: the same currents steered right give {printed}")
+    assert code == 0
+    assert float(printed["gain_0c"]) == pytest.approx(1.003, abs=1e-6)
+    assert float(printed["gain_error_pct"]) == pytest.approx(0.5, abs=1e-4)
+    assert float(printed["gain_drift_ppm_per_k"]) == pytest.approx(0.002 / 1.003 / 70 * 1e6, rel=1e-4)
+
+
+def test_copy_and_dac_both_reversed_fail_the_gain_with_a_value(tmp_path, capsys):
+    # A copy that sources I_in / 4 and a DAC that sinks I_d on the ones balance at the right
+    # density, but their feedback is positive
+    code, printed, _ = printed_balance(tmp_path, capsys, swapped_lines(lambda dac, copy: (dac, dac - copy)))
+    print(f"test: a reversed copy and DAC give {printed}")
+    assert code == 0
+    assert float(printed["gain_0c"]) == pytest.approx(-1.003, abs=1e-6)
+    assert float(printed["gain_error_pct"]) == pytest.approx(200.5, abs=1e-3)
+    assert "lin_pct" not in printed
+
+
+def test_swapped_log_truncated_or_with_a_step_of_either_sign_is_refused(tmp_path, capsys):
+    truncated = "\n".join(SWAPPED.read_text().splitlines()[:12]) + "\n"
+    code, printed, out = printed_balance(tmp_path, capsys, truncated)
+    assert code == 1 and not printed and "no balance point" in out.err
+    mixed = SWAPPED.read_text().replace("balance_point 0 0.25 -1.125000000e-06 -8.115625000e-07",
+                                        "balance_point 0 0.25 1.125000000e-06 3.115625000e-07")
+    code, printed, out = printed_balance(tmp_path, capsys, mixed)
+    print(f"test: a step of either sign gives: {out.out.strip()}")
+    assert code == 0 and not printed and "changes sign" in out.out
 
 
 def test_balance_run_prints_every_figure_and_a_broken_log_fails(tmp_path, capsys):

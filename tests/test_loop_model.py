@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kevco import dynamics, loop, loop_model
+from kevco import dynamics, loop, loop_model, spice
 
 CASES = Path(__file__).parent / "cases"
 # The block runs of `make loop-model CORNER=tt` at commit df6c766, on the extracted blocks
@@ -198,6 +198,44 @@ def test_current_noise_at_sum_moves_the_counts_and_repeats_with_its_seed(tmp_pat
     assert noisy.counts != quiet.counts
     assert noisy == again
     assert np.mean(noisy.counts) == pytest.approx(0.2 * 256, abs=2)
+
+
+# Builds of the block runs
+
+def fake_block_runs(monkeypatch):
+    """Replace spice.run with one that answers each block deck with a log and records its build."""
+    builds = []
+
+    def run(deck, corner, folder, build, params=None, outputs=(), cpu_seconds=600, init=(), cells=(), given=None):
+        name = Path(deck).stem
+        builds.append((name, build))
+        if name == "core_current":
+            currents = [float(word) for word in init[0].split("(")[1].split(")")[0].split()]
+            text = "".join(f"core_point {current:.6e} {1.25e11 * current:.6e} 3\n" for current in currents)
+        else:
+            text = {"loop_balance": balance_log(), "gm_table": gm_log(), "dac_charge": charge_log(),
+                    "loop_passives": "loop_passive 9.14e-12 7.24e5 1.018e-12\n"}[name]
+        return spice.Run(Path(folder), text, 0.0)
+
+    monkeypatch.setattr(spice, "run", run)
+    return builds
+
+
+@pytest.mark.parametrize("build", ["limited", "kit"])
+def test_block_runs_give_every_deck_the_build_they_are_given(monkeypatch, tmp_path, build):
+    builds = fake_block_runs(monkeypatch)
+    loop_model.block_runs("tt", tmp_path, (), None, build)
+    print(f"test: block runs with the {build} build ran {builds}")
+    assert sorted({name for name, _ in builds}) == ["core_current", "dac_charge", "gm_table", "loop_balance",
+                                                    "loop_passives"]
+    assert {found for _, found in builds} == {build}
+
+
+def test_block_runs_of_signoff_benches_keep_the_kit_build(monkeypatch, tmp_path):
+    builds = fake_block_runs(monkeypatch)
+    loop_model.block_runs("tt", tmp_path, (), "* header\n", vdd=1.2, temperature=27.0)
+    print(f"test: signoff's block runs ran {builds}")
+    assert builds and {found for _, found in builds} == {"kit"}
 
 
 def test_bench_fails_without_signoff_settings(monkeypatch, capsys):
