@@ -31,3 +31,5 @@ The faulted runs are `signoff sim signoff/kevco_loop.toml loop_balance --corner 
 | ff_hot_wcs | 0.1179 % | 0.0763 % | 199.95 % | 199.99 % |
 
 The faulted I_d at 0.25 V and 0 C was -1.027 uA at tt and 1.08 V, where the clean one was +1.027 uA.
+
+`signoff run signoff/kevco_loop.toml --only faults -j 2` at commit 9987532 built and ran its own faulted copy, where loop_gain_error failed at all 10 corner ends, 199.94 to 200.02 %, in 74 s. Its clean half then started the whole spec check of kevco_loop.toml, loop windows first, and was stopped after 8 minutes, so this run gave no verdict on the fault.
