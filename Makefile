@@ -31,7 +31,7 @@ failed = { code=$$?; echo "$(1) failed with exit code $$code$$(test $$code = 124
 # A recipe that fails leaves no target behind, such as a half-written OSDI file
 .DELETE_ON_ERROR:
 
-.PHONY: all build venv tables cosim cells flow osdi layout sinc3 layout-png channel channel-check loop-counts loop-step loop-fastest loop-to-open loop-model sndr resolution datasheet test clean
+.PHONY: all build venv tables cosim cells flow osdi layout sinc3 layout-png channel channel-check loop-counts loop-step loop-fastest loop-to-open loop-settling loop-model sndr resolution datasheet test clean
 
 # Every recipe, and the posts that signoff starts from them, finds the venv's python3 first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
@@ -176,6 +176,11 @@ loop-fastest: cosim flow osdi layout
 
 loop-to-open: cosim flow osdi layout
 	$(call recorded,to-open,to_open)
+
+# The loop mode's settling after RUN at every corner and both input ends, which sets the
+# counter's settling span, with the step-limited build; JOBS runs at a time
+loop-settling: cosim osdi layout
+	mkdir -p build/loop_settling && bash -o pipefail -c '$(PYTHON) -m kevco.loop_settling run $(if $(JOBS),-j $(JOBS)) 2>&1 | tee build/loop_settling/run.log'
 
 # The model's loop mode at CORNER, from block runs on the extracted blocks
 loop-model: venv layout

@@ -6,8 +6,9 @@
 
 .save v(xdut.clkb) v(sd) v(fm) v(valid) v(looped) v(length0) v(length1) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9) v(count10) v(count11) v(count12) v(count13) v(count14)
 
-* The loop mode's RUN rises at 65.5 us and its first window closes at 321.5 us. RST_N falls
-* at 330 us with MODE falling beside it, and the counter takes the open mode while RUN is low.
+* The loop mode's RUN rises at 65.5 us, and its settling span ends at 129.5 us. RST_N falls
+* at 330 us, within the loop mode's first window, with MODE falling beside it, and the counter
+* takes the open mode while RUN is low.
 * RUN rises again on the 18th clock edge after RST_N returns at 331 us, at 348.5 us, and the
 * open mode's window closes at 604.5 us with VALID, the first VALID of the run.
 .control

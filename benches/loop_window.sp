@@ -6,20 +6,20 @@
 
 .save v(xdut.clkb) v(sd) v(fm) v(valid) v(looped) v(length0) v(length1) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9) v(count10) v(count11) v(count12) v(count13) v(count14) i(vsupply) v(xdut.lfs) v(xdut.runb)
 
-* In the loop mode RUN rises on the 66th clock edge after RST_N, at 65.5 us. The first
-* window holds the loop's settling and closes at 321.5 us, and the counted window closes at
-* 577.5 us with VALID.
+* In the loop mode RUN rises on the 66th clock edge after RST_N, at 65.5 us. The counter
+* counts no SD bit over the loop's settling span of 64 clocks, to 129.5 us, and the counted
+* window closes at 385.5 us with VALID.
 .control
 set wr_singlescale
 set wr_vecnames
 * A loop that runs LFS towards a rail after RUN has lost its balance, so the run ends there.
 stop when v(xdut.runb) > 0.5 when v(xdut.lfs) < 0.1
 stop when v(xdut.runb) > 0.5 when v(xdut.lfs) > 0.95
-tran 10n 578.5u 0 100n
+tran 10n 386.5u 0 100n
 let last = length(time) - 1
 let reached = time[last]
 let lfs_end = v(xdut.lfs)[last]
-if reached lt 578.4u
+if reached lt 386.4u
   if (lfs_end lt 0.1) | (lfs_end gt 0.95)
     echo "loop_window: LFS reached $&lfs_end V at $&reached s, no figure"
   else

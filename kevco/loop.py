@@ -13,7 +13,11 @@ WAVES = (["clk", "sd", "fm", "valid", "looped", "supply"] + [f"length{bit}" for 
 
 # The loop balances at a density of VIN / (0.75 VDD)
 DAC_FRACTION = 0.75
+
+# The counter holds RUN low for HOLD_CLOCKS in the loop mode, and counts no SD bit over the
+# first SETTLE_CLOCKS after RUN, which hold the loop's settling
 HOLD_CLOCKS = 64
+SETTLE_CLOCKS = 64
 
 # The balance bench holds each point at both ends of the temperature range
 BALANCE_INPUTS = posts.SWEEP_INPUTS
@@ -50,9 +54,9 @@ def expected_count(vin, vdd, clocks=counts.WINDOW):
 def window_figures(waves, vdd, vin, logic_uw):
     """Count, its error against the balance and the power of the counted window.
 
-    VALID first rises after the second window in the loop mode, so the count that it
-    presents is the counted window's. The settling window before it must still give as many
-    ones of SD as FM edges, and LOOPED must be high with the count."""
+    VALID first rises in the loop mode after the settling span and one window, so the count
+    that it presents is the counted window's. The settling span before it must still give as
+    many ones of SD as FM edges, and LOOPED must be high with the count."""
     level = vdd / 2
     count, ones = counts.window_count(waves, vdd)
     if count != ones:
@@ -61,10 +65,11 @@ def window_figures(waves, vdd, vin, logic_uw):
     edges = counts.rising_crossings(time, waves["clk"], level)
     valid = counts.rising_crossings(time, waves["valid"], level)
     before = int(np.count_nonzero(edges < valid[0]))
-    if before < 2 * counts.WINDOW + HOLD_CLOCKS:
-        raise LoopError(f"VALID first rises after {before} clock edges, before the second window of the loop mode closed")
+    if before < HOLD_CLOCKS + SETTLE_CLOCKS + counts.WINDOW:
+        raise LoopError(f"VALID first rises after {before} clock edges, before the loop mode's settling span and first "
+                        f"window closed")
     first = before - counts.WINDOW
-    settling = first - counts.WINDOW
+    settling = first - SETTLE_CLOCKS
     settling_ones = counts.sd_ones(waves, level, edges[settling:first])
     counts.fm_edges_checked(waves, level, edges, settling, first - 1, settling_ones)
     settled = valid[0] + 0.25 * float(np.median(np.diff(edges)))
@@ -157,8 +162,8 @@ def window_result(folder, vdd, vin, report=None):
 
 def window(folder, vdd, vin):
     figures = window_result(folder, vdd, vin)
-    print(f"loop_window: settling window {figures['settling_count']} ones of SD, counted window {figures['count']}, "
-          f"both equal to the FM edges", flush=True)
+    print(f"loop_window: settling span {figures['settling_count']} ones of SD over {SETTLE_CLOCKS} clocks, counted "
+          f"window {figures['count']}, both equal to the FM edges", flush=True)
     print(f"count = {figures['count']}")
     print(f"expected_count = {figures['expected_count']:.3f}")
     print(f"count_error_counts = {figures['count_error_counts']:.3f}")

@@ -44,7 +44,7 @@ def errors(modelled, transistors, inputs=INPUTS):
 
 
 def model_figures(parameters, folder, inputs=INPUTS):
-    """{input: figures} of the model's loop mode after its settling window."""
+    """{input: figures} of the model's loop mode after its settling span."""
     found = {}
     for vin in inputs:
         result = loop_model.simulate(parameters, Path(folder) / f"model_{vin:g}", vin)

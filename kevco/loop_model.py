@@ -19,7 +19,7 @@ LOOP_CIRCUIT = ROOT / "circuits/kevco_loop.spice"
 OUT = ROOT / "build/loop_model"
 
 INPUTS = (0.1, 0.25, 0.4)
-SETTLING_CLOCKS = counts.WINDOW
+SETTLING_CLOCKS = loop.SETTLE_CLOCKS
 COUNTED_WINDOWS = 16
 SUM_FRACTION = 0.6
 RING_POINTS = 7
@@ -305,7 +305,7 @@ def describe(parameters):
 
 @dataclasses.dataclass
 class Result:
-    """A model run: after the settling window the mean ring frequency and the fastest period's, in Hz, the mean LF
+    """A model run: after the settling span the mean ring frequency and the fastest period's, in Hz, the mean LF
     in V and the window counts, and the fastest period's frequency from RUN, in Hz."""
 
     frequency: float
@@ -331,8 +331,8 @@ def simulate(parameters, folder, vin, windows=COUNTED_WINDOWS, seed=1, cpu_secon
     """The Result of a run of the model bench in the loop mode, timed from the model's own FM edges."""
     folder = Path(folder)
     record = folder / "counts.txt"
-    # The first window of the loop mode holds its settling and gives no count
-    clocks = counts.window_clocks(window) * (windows + 1) + 2
+    # The counter counts nothing over the loop's settling span after RUN
+    clocks = SETTLING_CLOCKS + counts.window_clocks(window) * windows + 2
     arguments = [f"+clocks={clocks}", f"+middle={float(vin)!r}", f"+counts={record}", "+no_sd", f"+settle={SETTLING_CLOCKS}",
                  f"+window={window}"]
     text = run_bench(parameters, folder, arguments, seed, cpu_seconds)
@@ -346,7 +346,7 @@ def simulate(parameters, folder, vin, windows=COUNTED_WINDOWS, seed=1, cpu_secon
                              f"model_fastest_ring, not one of each")
     window_counts = [int(line) for line in record.read_text().split()]
     if len(window_counts) != windows:
-        raise LoopModelError(f"{record} holds {len(window_counts)} counts, not the {windows} windows after settling")
+        raise LoopModelError(f"{record} holds {len(window_counts)} counts, not the {windows} windows after the settling span")
     return Result(frequency, fastest[0][0], fastest[0][1], lf[0][0], window_counts)
 
 
@@ -397,7 +397,7 @@ def main(argv=None):
     parser.add_argument("mode", nargs="?", choices=("run", "bench"), default="run",
                         help="run: block runs and the model at 0.1, 0.25 and 0.4 V; bench: signoff's command bench")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--windows", type=int, default=COUNTED_WINDOWS, help="counted windows after the settling one")
+    parser.add_argument("--windows", type=int, default=COUNTED_WINDOWS, help="counted windows after the settling span")
     parser.add_argument("--parameters", type=Path, help="loop parameters saved by an earlier block run")
     parser.add_argument("--out", type=Path, help="run folder (default build/loop_model/CORNER)")
     args = parser.parse_args(argv)

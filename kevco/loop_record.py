@@ -149,8 +149,8 @@ def to_open_runs(jobs, simulate=True):
 
 def report_window(corner, vin, figures):
     print(f"loop_record: {corner}, {vin:g} V: count {figures['count']} against {figures['expected_count']:.2f}, "
-          f"{figures['count_error_counts']:.2f} counts apart, settling window {figures['settling_count']}, "
-          f"SD equal to the FM edges in both windows, fastest ring {figures['ring_fmax_khz']:.1f} kHz, "
+          f"{figures['count_error_counts']:.2f} counts apart, settling span {figures['settling_count']}, "
+          f"SD equal to the FM edges in the span and the window, fastest ring {figures['ring_fmax_khz']:.1f} kHz, "
           f"analog power {figures['analog_power_uw']:.2f} uW", flush=True)
 
 

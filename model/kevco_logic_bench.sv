@@ -12,6 +12,7 @@ module kevco_logic_bench;
     localparam int  SHORTEST = 256;
     localparam int  OPEN_HOLD_CLOCKS = 16;
     localparam int  LOOP_HOLD_CLOCKS = 64;
+    localparam int  LOOP_SETTLE_CLOCKS = 64;
     localparam int  SYNC_EDGES = 2;
     localparam int  RUN_EDGE = SYNC_EDGES + OPEN_HOLD_CLOCKS;
     localparam int  LOOP_RUN_EDGE = SYNC_EDGES + LOOP_HOLD_CLOCKS;
@@ -71,6 +72,7 @@ module kevco_logic_bench;
     int   open_clocks = SHORTEST;
     int   count_most = 0;
     int   pulses = 0;
+    int   spans = 0;
     string settings = "";
     logic wrapper_failed = 1'b0;
     logic twin = 1'b0;
@@ -144,13 +146,21 @@ module kevco_logic_bench;
         end
     endtask
 
-    // Start a window with the setting that WINDOW had on its first edge
+    // Start the loop's settling span, or a window with the setting that WINDOW had on its first edge
     task automatic open_window;
         slot = 0;
         ones = 0;
         edges = 0;
         open_setting = window_seen;
-        open_clocks = window_clocks(window_seen);
+        open_clocks = settling ? LOOP_SETTLE_CLOCKS : window_clocks(window_seen);
+    endtask
+
+    // Close the loop's settling span, which gives no VALID and leaves COUNT, LENGTH and LOOPED as they were
+    task automatic close_settling;
+        spans = spans + 1;
+        if (valid !== 1'b0)
+            fail($sformatf("valid_settling %b at the end of the loop's settling span of %0d clocks", valid, open_clocks));
+        settling = 1'b0;
     endtask
 
     // Close a window against the bench's own counts
@@ -158,12 +168,9 @@ module kevco_logic_bench;
         real expected;
         windows = windows + 1;
         settings = {settings, $sformatf(" %0d", open_setting)};
-        if (settling && valid !== 1'b0)
-            fail($sformatf("valid_settling %b at the end of the loop's first window of %0d clocks", valid, open_clocks));
-        if (!settling && valid !== 1'b1)
+        if (valid !== 1'b1)
             fail($sformatf("valid_missing at the end of window %0d of %0d clocks", windows, open_clocks));
         if (valid === 1'b1) pulses = pulses + 1;
-        settling = 1'b0;
         if (length !== open_setting)
             fail($sformatf("length %b against setting %0d of window %0d", length, open_setting, windows));
         if (looped !== expected_loop)
@@ -226,14 +233,17 @@ module kevco_logic_bench;
         if (ran && !run && rst_n)
             fail("run_fell with rst_n high");
 
-        // Follow the windows from the edge on which RUN rises
+        // Follow the settling span and the windows from the edge on which RUN rises
         if (run && !ran) begin
             counting = 1'b1;
             settling = expected_loop;
             open_window();
         end else if (counting && run) begin
             slot = slot + 1;
-            if (slot == open_clocks) begin
+            if (slot == open_clocks && settling) begin
+                close_settling();
+                open_window();
+            end else if (slot == open_clocks) begin
                 closing = 1'b1;
                 close_window();
                 open_window();
@@ -312,9 +322,9 @@ module kevco_logic_bench;
         rst_n = 1'b1;
     endtask
 
-    // Wait out the hold of MODE and the given number of windows of WINDOW's length after a release
+    // Wait out the hold of MODE, the loop's settling span and the given number of windows of WINDOW's length after a release
     task automatic run_windows(input int number);
-        repeat ((mode ? LOOP_RUN_EDGE : RUN_EDGE) + number * window_clocks(window)) @(posedge clk);
+        repeat ((mode ? LOOP_RUN_EDGE + LOOP_SETTLE_CLOCKS : RUN_EDGE) + number * window_clocks(window)) @(posedge clk);
         #EDGE_MARGIN;
     endtask
 
@@ -378,6 +388,12 @@ module kevco_logic_bench;
             fail($sformatf("valid pulses %0d at the close of %0d windows, %0d expected", pulses, windows, expected));
     endtask
 
+    // Compare the case's settling spans with the number of loop-mode releases
+    task automatic expect_spans(input int expected);
+        if (spans != expected)
+            fail($sformatf("settling spans %0d, %0d expected", spans, expected));
+    endtask
+
     task automatic begin_case(input string name, input int number);
         test_case = name;
         seed = number;
@@ -386,6 +402,7 @@ module kevco_logic_bench;
         rate_check = 1'b0;
         count_most = 0;
         pulses = 0;
+        spans = 0;
         settings = "";
         wrapper_failed = 1'b0;
         twin_failed = 1'b0;
@@ -395,8 +412,8 @@ module kevco_logic_bench;
     task automatic end_case(input int expected);
         if (windows < expected)
             fail($sformatf("windows %0d checked, %0d expected", windows, expected));
-        $display("logic_case %s windows %0d settings%s valid pulses %0d largest count %0d", test_case, windows, settings,
-                 pulses, count_most);
+        $display("logic_case %s windows %0d settings%s valid pulses %0d settling spans %0d largest count %0d", test_case,
+                 windows, settings, pulses, spans, count_most);
         $fflush();
     endtask
 
@@ -567,7 +584,7 @@ module kevco_logic_bench;
         end_case(8);
         expect_settings(" 1 0 0 1 1 0 0 1");
 
-        // Loop mode released at random phases of the clock, each run to its first window
+        // Loop mode released at random phases of the clock, each run through its settling span to its first window
         begin_case("loop_hold", 16);
         write_window(0);
         write_mode(1'b1);
@@ -578,16 +595,18 @@ module kevco_logic_bench;
             repeat (pick(0, SHORTEST - 1)) @(posedge clk);
         end
         end_case(10);
-        expect_pulses(0);
+        expect_pulses(10);
+        expect_spans(10);
 
-        // Loop mode's first window, presented without VALID, then counted windows
+        // Loop mode's settling span, which presents nothing, then counted windows
         begin_case("loop_first_window", 17);
         vin = HIGHEST;
         rate_check = 1'b1;
         reset(2, offset(), offset());
         run_windows(3);
         end_case(3);
-        expect_pulses(2);
+        expect_pulses(3);
+        expect_spans(1);
 
         // One-clock reset pulses in the loop mode, each of which clears LOOP
         begin_case("loop_one_clock_reset", 18);
@@ -601,7 +620,8 @@ module kevco_logic_bench;
             run_windows(2);
         end
         end_case(9);
-        expect_pulses(4);
+        expect_pulses(9);
+        expect_spans(5);
 
         // MODE changed while RUN is high, which reaches LOOP only after an RST_N pulse
         begin_case("mode_change_running", 19);
@@ -620,7 +640,8 @@ module kevco_logic_bench;
         reset(2, offset(), offset());
         wait_windows(8);
         end_case(8);
-        expect_pulses(7);
+        expect_pulses(8);
+        expect_spans(1);
 
         // MODE changed within the hold, on the last edge before RUN would rise, and on that edge
         // A change in the hold restarts the hold in the new mode. One written on the edge on
@@ -641,7 +662,8 @@ module kevco_logic_bench;
         write_mode(1'b1);
         wait_windows(3);
         end_case(3);
-        expect_pulses(2);
+        expect_pulses(3);
+        expect_spans(1);
 
         // Every window length in the loop mode, with a held input checked against the FM frequency
         for (int setting = 0; setting < 4; setting++) begin
@@ -657,25 +679,29 @@ module kevco_logic_bench;
             run_windows(number);
             end_case(number);
             expect_settings(expected);
-            expect_pulses(number - 1);
+            expect_pulses(number);
+            expect_spans(1);
         end
 
-        // WINDOW changed in the loop's first window, which takes effect from the next window only
+        // WINDOW changed in the loop's settling span, which the first window takes, and in a window,
+        // which takes effect from the next window only
         begin_case("loop_window_change", 25);
         drive = PER_WINDOW;
         vin = between(LOWEST, HIGHEST);
         write_window(0);
         write_mode(1'b1);
         reset(2, offset(), offset());
-        wait_slot(100);
+        wait_slot(30);
+        if (!settling) fail("setup slot 30 outside the settling span");
         write_window(1);
-        wait_windows(2);
+        wait_windows(1);
         wait_slot(5);
         write_window(0);
-        wait_windows(4);
-        end_case(4);
-        expect_settings(" 0 1 1 0");
+        wait_windows(3);
+        end_case(3);
+        expect_settings(" 1 1 0");
         expect_pulses(3);
+        expect_spans(1);
 
         $display("failures = %0d", failures);
         $finish;

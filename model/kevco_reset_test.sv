@@ -11,6 +11,7 @@ module kevco_reset_test;
     // Edges run, and the edge on which RUN rises, after the loop mode's release and the open mode's
     localparam int  LOOP_CLOCKS = 3150;
     localparam int  LOOP_RUN_EDGE = 66;
+    localparam int  LOOP_SETTLE_CLOCKS = 64;
     localparam int  CLOCKS = 2100;
     localparam int  RUN_EDGE = 18;
 
@@ -100,8 +101,8 @@ module kevco_reset_test;
     end
 
     // Mode register of the system, unknown until the first RST_N sets the loop mode, and kept through the second
-    // The loop mode comes first, so that its first window closes while the flag that holds back
-    // VALID there still has nothing but its reset to give it a level.
+    // The loop mode comes first, so that RUN rises into its settling span while the flag that
+    // marks the span still has nothing but its reset to give it a level.
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             if (releases == 0) mode <= 1'b1;
@@ -150,21 +151,21 @@ module kevco_reset_test;
     end
 
     // Judge one release against its run edge, window setting and mode
-    // In the loop mode the first window closes without VALID but presents LOOPED.
+    // In the loop mode the windows follow the settling span, which presents nothing.
     task automatic judge(input int number, input string name, input int clocks, input int rise, input logic [1:0] setting,
                          input logic in_loop);
         string expected_edges, expected_lengths, expected_loopeds;
-        int first, closed, expected_looped;
+        int start, closed, expected_looped;
         expected_edges = "";
         expected_lengths = "";
         expected_loopeds = "";
-        first = in_loop ? 2 : 1;
-        for (int pulse = first; pulse < first + LEAST_PULSES; pulse++) begin
-            expected_edges = {expected_edges, $sformatf(" %0d", rise + pulse * (256 << (2 * setting)))};
+        start = in_loop ? rise + LOOP_SETTLE_CLOCKS : rise;
+        for (int pulse = 1; pulse <= LEAST_PULSES; pulse++) begin
+            expected_edges = {expected_edges, $sformatf(" %0d", start + pulse * (256 << (2 * setting)))};
             expected_lengths = {expected_lengths, $sformatf(" %0d", setting)};
             expected_loopeds = {expected_loopeds, $sformatf(" %0d", in_loop)};
         end
-        closed = rise + (256 << (2 * setting));
+        closed = start + (256 << (2 * setting));
         expected_looped = in_loop ? closed : 0;
         $display("reset_test %sclocks %0d run on edge %0d valid pulses %0d on edges%s", name, clocks, run_edge[number],
                  pulses[number], listed(valid_edges[number]));

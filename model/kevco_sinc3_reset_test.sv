@@ -111,8 +111,8 @@ module kevco_sinc3_reset_test;
     end
 
     // Judge one release
-    // The filter's words must come at the ends of the counter's windows, which start on the edge
-    // on which RUN rises, from the third window on, with LENGTH 0, and none may read zero at a
+    // The filter's words must come at the ends of the counter's open-mode windows, which start on
+    // the edge on which RUN rises, from the third window on, with LENGTH 0, and none may read zero at a
     // density near one half. The windows are timed from RUN as seen here, not from the counter's
     // VALID, so that a planted slip in the counter's windows leaves this test its figure.
     task automatic judge(input int number);

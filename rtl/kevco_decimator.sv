@@ -16,12 +16,13 @@ module kevco_decimator (
 
     localparam int OPEN_HOLD_CLOCKS = 16;
     localparam int LOOP_HOLD_CLOCKS = 64;
+    localparam int LOOP_SETTLE_CLOCKS = 64;
 
     logic [1:0]  sync;
     logic [13:0] phase;
     logic [13:0] ones;
     logic [1:0]  setting;
-    logic        settled;
+    logic        settling;
     logic [13:0] last;
     logic [13:0] hold_last;
     logic [14:0] total;
@@ -29,14 +30,17 @@ module kevco_decimator (
     // Ones of the window so far with this clock's bit, one adder for the count and the sum
     assign total = {1'b0, ones} + {14'd0, sd};
 
-    // Last phase of a window of 256, 1024, 4096 or 16384 clocks
+    // Last phase of the loop's settling span, or of a window of 256, 1024, 4096 or 16384 clocks
     always_comb begin
-        case (setting)
-            2'd0:    last = 14'd255;
-            2'd1:    last = 14'd1023;
-            2'd2:    last = 14'd4095;
-            default: last = 14'd16383;
-        endcase
+        if (settling) last = 14'(LOOP_SETTLE_CLOCKS - 1);
+        else begin
+            case (setting)
+                2'd0:    last = 14'd255;
+                2'd1:    last = 14'd1023;
+                2'd2:    last = 14'd4095;
+                default: last = 14'd16383;
+            endcase
+        end
     end
 
     // Last phase of the hold in the mode that LOOP gives
@@ -50,12 +54,12 @@ module kevco_decimator (
 
     // Hold RUN low for 16 clocks after the synchronizer, or 64 in the loop mode, so that a
     // ring that was running comes to rest and the loop's op-amps start, then count ones of sd
-    // over windows of the length that window selects. The phase counter times both. window is
-    // taken on the edge on which RUN rises and at each window boundary, so a change never
-    // splits a window.
+    // over windows of the length that window selects. In the loop mode the first 64 clocks
+    // after RUN rises are the loop's settling, which is neither counted nor presented. The
+    // phase counter times the hold, the settling and the windows. window is taken as each
+    // window starts, so a change never splits a window.
     // LOOP takes MODE only while RUN is low, and a change of MODE within the hold restarts it,
-    // so the analog blocks get the whole hold of the mode that RUN starts in. The loop mode's
-    // first window holds the loop's settling, so its count is presented without VALID.
+    // so the analog blocks get the whole hold of the mode that RUN starts in.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             run      <= 1'b0;
@@ -63,7 +67,7 @@ module kevco_decimator (
             phase    <= 14'd0;
             ones     <= 14'd0;
             setting  <= 2'd0;
-            settled  <= 1'b0;
+            settling <= 1'b0;
             count    <= 15'd0;
             length   <= 2'd0;
             looped   <= 1'b0;
@@ -77,19 +81,22 @@ module kevco_decimator (
                     run      <= 1'b1;
                     phase    <= 14'd0;
                     setting  <= window;
+                    settling <= loop;
                 end else begin
                     phase <= phase + 14'd1;
                 end
             end
         end else if (phase == last) begin
             phase    <= 14'd0;
-            count    <= total;
-            length   <= setting;
-            looped   <= loop;
             setting  <= window;
-            settled  <= 1'b1;
+            settling <= 1'b0;
             ones     <= 14'd0;
-            valid    <= settled || !loop;
+            valid    <= !settling;
+            if (!settling) begin
+                count  <= total;
+                length <= setting;
+                looped <= loop;
+            end
         end else begin
             phase <= phase + 14'd1;
             ones  <= total[13:0];

@@ -5,7 +5,7 @@ import os
 import numpy as np
 import pytest
 
-from kevco import counts, spice, tools
+from kevco import counts, loop, spice, tools
 
 ROOT = spice.ROOT
 SUBCKT = ROOT / "benches/kevco_decimator_cosim.spice"
@@ -60,8 +60,8 @@ def run_counter(setting, folder, subckt=SUBCKT, mode=0):
     first counted window."""
     if not LIBRARY.is_file():
         raise AssertionError(f"missing {LIBRARY}; run make cosim")
-    windows = 2 if mode else 1
-    stop = edge_us((LOOP_RUN_EDGE if mode else RUN_EDGE) + windows * counts.window_clocks(setting)) + 5
+    start = LOOP_RUN_EDGE + loop.SETTLE_CLOCKS if mode else RUN_EDGE
+    stop = edge_us(start + counts.window_clocks(setting)) + 5
     deck = DECK.format(vdd=VDD, subckt="\n".join(spice.inline(subckt)), first=FIRST_EDGE_US, release=RELEASE_US,
                        rise=RELEASE_US + 0.001, window1=VDD * (setting >> 1), window0=VDD * (setting & 1),
                        mode=VDD * mode, outputs=" ".join(f"count{bit}" for bit in reversed(range(counts.COUNT_BITS))),
@@ -138,9 +138,9 @@ def test_cosim_check_catches_two_count_bits_swapped(tmp_path):
     assert first_window(waves, 1) == (512, 1)
 
 
-def test_cosim_counter_holds_back_the_loop_modes_first_window(tmp_path):
-    # In the loop mode RUN rises on the 66th edge, and the first window's count comes with
-    # LOOPED high and VALID low. VALID rises at the close of the second window.
+def test_cosim_counter_counts_the_loop_modes_first_window_after_its_settling_span(tmp_path):
+    # In the loop mode RUN rises on the 66th edge, and the settling span after it changes no
+    # output. VALID rises once, at the close of the first window after the span, with LOOPED high.
     waves = run_counter(0, tmp_path, mode=1)
     time = waves["time"] * 1e6
     level = VDD / 2
@@ -148,19 +148,18 @@ def test_cosim_counter_holds_back_the_loop_modes_first_window(tmp_path):
 
     run = counts.rising_crossings(time, waves["run"], level)
     assert len(run) == 1 and abs(run[0] - edge_us(LOOP_RUN_EDGE)) < EDGE_TOLERANCE_US, f"RUN rose at {run} us"
-    loop = counts.rising_crossings(time, waves["loop"], level)
-    assert len(loop) == 1 and abs(loop[0] - edge_us(1)) < EDGE_TOLERANCE_US, f"LOOP rose at {loop} us"
+    loop_rise = counts.rising_crossings(time, waves["loop"], level)
+    assert len(loop_rise) == 1 and abs(loop_rise[0] - edge_us(1)) < EDGE_TOLERANCE_US, f"LOOP rose at {loop_rise} us"
 
-    # Read the first window's close between its edge and the next
-    first = (edge_us(LOOP_RUN_EDGE + clocks) + 0.5) * 1e-6
-    count = word(waves, "count", counts.COUNT_BITS, first)
-    print(f"MODE = 1: COUNT {count}, LOOPED {rail(waves, 'looped', first)} and VALID {rail(waves, 'valid', first)} "
-          "at the first window's close", flush=True)
-    assert (count, rail(waves, "looped", first), rail(waves, "valid", first)) == (clocks, 1, 0)
+    # Read the outputs just after the settling span's last edge
+    settled = (edge_us(LOOP_RUN_EDGE + loop.SETTLE_CLOCKS) + 0.5) * 1e-6
+    found = (word(waves, "count", counts.COUNT_BITS, settled), rail(waves, "looped", settled), rail(waves, "valid", settled))
+    print(f"MODE = 1: COUNT {found[0]}, LOOPED {found[1]} and VALID {found[2]} at the settling span's end", flush=True)
+    assert found == (0, 0, 0)
 
-    # VALID pulses once, at the second window's close
-    closing = edge_us(LOOP_RUN_EDGE + 2 * clocks)
+    # VALID pulses once, at the close of the first window
+    closing = edge_us(LOOP_RUN_EDGE + loop.SETTLE_CLOCKS + clocks)
     valid = counts.rising_crossings(time, waves["valid"], level)
     assert len(valid) == 1 and abs(valid[0] - closing) < EDGE_TOLERANCE_US, f"VALID rose at {valid} us, not {closing} us"
-    second = (closing + 0.5) * 1e-6
-    assert word(waves, "count", counts.COUNT_BITS, second) == clocks and rail(waves, "looped", second) == 1
+    first = (closing + 0.5) * 1e-6
+    assert word(waves, "count", counts.COUNT_BITS, first) == clocks and rail(waves, "looped", first) == 1

@@ -96,7 +96,7 @@ def test_reset_test_passes_the_counter(simulation, tmp_path):
     print(f"running {simulation.label} on {logic.RTL}")
     value, text, _ = logic.simulate(simulation, tmp_path, cpu_seconds=60)
     assert value == 0
-    assert "loop mode clocks 3150 run on edge 66 valid pulses 2 on edges 2114 3138" in text
+    assert "loop mode clocks 3150 run on edge 66 valid pulses 2 on edges 1154 2178" in text
     assert "run on edge 18 valid pulses 2 on edges 1042 2066" in text
     assert not logic.unjudged([text])
 
@@ -112,9 +112,9 @@ def test_reset_test_fails_a_phase_left_out_of_reset(tmp_path):
     value, text, _ = logic.simulate(on_rtl, tmp_path, cpu_seconds=60)
     assert value == 0
     assert logic.unjudged([text]) == ["reset_unjudged loop mode RUN rose on edge 0 (expected 66) and fell 0 times after, "
-                                      "VALID rose on edges none (expected 2114 3138) with LENGTH none (expected 1 1) and "
-                                      "LOOPED none (expected 1 1), LENGTH left 0 on edge 0 (expected 1090), LOOP was wrong "
-                                      "on 0 edges and LOOPED rose on edge 0 (expected 1090), with 0 outputs unknown"]
+                                      "VALID rose on edges none (expected 1154 2178) with LENGTH none (expected 1 1) and "
+                                      "LOOPED none (expected 1 1), LENGTH left 0 on edge 0 (expected 1154), LOOP was wrong "
+                                      "on 0 edges and LOOPED rose on edge 0 (expected 1154), with 0 outputs unknown"]
 
     # The gates let the unknown phase reach 20 of the 21 outputs
     # LENGTH[1] stays a known 0: the setting's bit 1 is 0 both in reset and as written (1), so

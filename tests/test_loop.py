@@ -14,7 +14,7 @@ FIRST_EDGE = 0.5e-6
 STEP = 20e-9
 
 
-def loop_waves(count_edges=578, looped=True, counted_ua=10.0, other_ua=50.0, drop_fm=None, count_offset=0):
+def loop_waves(count_edges=66 + loop.SETTLE_CLOCKS + 256, looped=True, counted_ua=10.0, other_ua=50.0, drop_fm=None, count_offset=0):
     """A loop-mode run whose SD is high at every edge k with k % 9 in (0, 4), from edge 66 on.
 
     FM toggles half a clock after edge k - 2 for each one read at edge k, VALID rises 0.3 us after
@@ -68,9 +68,9 @@ def test_count_that_differs_from_sd_is_refused():
         loop.window_figures(waves, VDD, 0.4, LOGIC_UW)
 
 
-def test_valid_after_the_first_window_is_refused():
+def test_valid_before_the_settling_span_and_a_window_is_refused():
     waves, _ = loop_waves(count_edges=322)
-    with pytest.raises(loop.LoopError, match="before the second window"):
+    with pytest.raises(loop.LoopError, match="before the loop mode's settling span"):
         loop.window_figures(waves, VDD, 0.4, LOGIC_UW)
 
 
@@ -80,8 +80,8 @@ def test_count_without_looped_is_refused():
         loop.window_figures(waves, VDD, 0.4, LOGIC_UW)
 
 
-@pytest.mark.parametrize("dropped", [103, 400])
-def test_missed_fm_edge_in_either_window_is_refused(dropped):
+@pytest.mark.parametrize("dropped", [103, 301])
+def test_missed_fm_edge_in_the_span_or_the_window_is_refused(dropped):
     waves, _ = loop_waves(drop_fm=dropped)
     with pytest.raises(counts.WaveformError, match="FM has"):
         loop.window_figures(waves, VDD, 0.4, LOGIC_UW)

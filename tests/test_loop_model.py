@@ -149,7 +149,7 @@ def test_parameters_survive_a_save_and_refuse_a_garbled_file(tmp_path):
         loop_model.LoopParameters.load(tmp_path / "garbled.json")
 
 
-# Model runs: a settling window and four counted windows, 1282 clocks and under a second each
+# Model runs: a settling span of 64 clocks and four counted windows, 1090 clocks and under a second each
 
 def test_model_balances_at_the_current_ratio(tmp_path):
     found = loop_model.simulate(linear_parameters(), tmp_path, 0.25, windows=4)
