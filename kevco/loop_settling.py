@@ -22,13 +22,13 @@ BLOCK_CPU_MINUTES = 10
 # The settled level is LF's mean trajectory over the record's last clocks, and each span's is its
 # mean over the clocks within AVERAGE_CLOCKS of the span's end
 SETTLED_CLOCKS = 40
-AVERAGE_CLOCKS = 4
+AVERAGE_CLOCKS = 8
 
 # The ring's phase is interpolated between FM edges, so its residue may leave [0, 1) by a little
 RESIDUE_SLACK = 0.05
 
-# The loop's law is fitted from this clock after RUN on, past the largest swing of the start
-FIT_FROM = 8
+# The loop's time constants in clocks, for unity-gain frequencies of 40, 20 and 10 kHz
+LOOP_CLOCKS = (4, 8, 16)
 
 
 class SettlingError(ValueError):
@@ -120,33 +120,27 @@ def trajectory(waves, vdd, step):
             np.append(bits, False)[known])
 
 
-def mean_trajectory(numbers, held, smooth, residue, step, fit_from):
-    """(C1's mean trajectory, the loop's dominant pole, the fit's rms residual in counts).
+def lowpass(values, clocks):
+    """values through a first-order low-pass of the given time constant in clocks, started at one half."""
+    found = np.empty(len(values))
+    found[0] = 0.5
+    for index in range(1, len(values)):
+        found[index] = found[index - 1] + (values[index - 1] - found[index - 1]) / clocks
+    return found
+
+
+def mean_trajectories(smooth, residue, step):
+    """{time constant: C1's mean trajectory} for each of the loop's time constants in LOOP_CLOCKS.
 
     The ring follows C1's whole voltage V, quantization included, so below the loop's bandwidth
     the loop takes the residue's slow part off the part without quantization, and SD's pattern
-    near a density of one half or one ninth beats slowly by up to a count. The ring's phase over
-    clock n - 1 follows V from edge n - 1 to edge n, so the part without quantization moves by
-    c0 + c1 V[n - 1] + c2 V[n] a clock, which a fit from fit_from clocks on gives. The mean
-    trajectory M = part + step L, whose L follows the residue through the same law, then moves
-    by c0 + c1 M[n - 1] + c2 M[n] with no quantization at all. L starts at the residue's mean of
-    one half, which leaves at most half a count times the loop's decay since its first clock."""
-    used = numbers >= fit_from
-    rows = np.flatnonzero(used[:-1])[1:]
-    if len(rows) < 2 * SETTLED_CLOCKS:
-        raise SettlingError(f"the record holds {len(rows)} clocks from {fit_from} clocks after RUN to fit the loop")
-    design = np.column_stack([np.ones(len(rows)), held[rows - 1], held[rows]])
-    moves = smooth[rows + 1] - smooth[rows]
-    (c0, c1, c2), *_ = np.linalg.lstsq(design, moves, rcond=None)
-    rms = float(np.sqrt(np.mean((design @ [c0, c1, c2] - moves) ** 2)) / step)
-    poles = np.roots([1.0, -(1.0 + c2), -c1])
-    pole = float(np.max(np.abs(poles)))
-    if not pole < 1:
-        raise SettlingError(f"the fitted loop has a pole at {pole:.4f}, so it does not settle")
-    low = np.full(len(residue), 0.5)
-    for index in range(1, len(residue) - 1):
-        low[index + 1] = low[index] + c1 * (low[index - 1] - residue[index - 1]) + c2 * (low[index] - residue[index])
-    return smooth + step * low, pole, rms
+    near a density of one half or one ninth beats slowly by a fraction of a count. The mean
+    trajectory therefore adds the residue back through a first-order low-pass of the loop's time
+    constant. That lies between 4 and 16 clocks where the loop's unity-gain frequency lies
+    between 40 and 10 kHz, so each of them gives a trajectory and the worst one is taken. The
+    low-pass starts at the residue's mean of one half, which leaves at most half a count times
+    the loop's decay since its first clock."""
+    return {clocks: smooth + step * lowpass(residue, clocks) for clocks in LOOP_CLOCKS}
 
 
 def shares(waves, vdd, current, c1, spans=SPANS, settled=SETTLED_CLOCKS, average=AVERAGE_CLOCKS, window=counts.WINDOW):
@@ -155,7 +149,7 @@ def shares(waves, vdd, current, c1, spans=SPANS, settled=SETTLED_CLOCKS, average
     A window's count is N d - (V_end - V_start) / step with step = I_d T / C1, so a window that
     starts where C1's mean trajectory lies above its settled level counts that much more. Also
     gives the step, the settled level, the spread of the mean trajectory over the settled
-    clocks and its drift there, both in counts, the loop's time constant, the step of a one read
+    clocks and its drift there, both in counts, the step of a one read
     from the record itself, and the share of kevco_sinc3's first word, whose windows start on
     the edge on which RUN rises.
 
@@ -171,25 +165,38 @@ def shares(waves, vdd, current, c1, spans=SPANS, settled=SETTLED_CLOCKS, average
     if np.count_nonzero(tail) < settled or numbers[-1] - settled + 1 <= max(spans) + average:
         raise SettlingError(f"the record's trajectory ends {numbers[-1]} clocks after RUN, short of {settled} settled "
                             f"clocks after the span of {max(spans)}")
-    mean, pole, rms = mean_trajectory(numbers, held, smooth, residue, step, FIT_FROM)
-    level = float(np.mean(mean[tail]))
-    found = {"step_v": step, "settled_v": level, "loop_clocks": -1 / np.log(pole), "fit_rms_counts": rms}
-    for span in spans:
-        near = np.abs(numbers - span) <= average
-        if np.count_nonzero(near) < 2 * average + 1:
-            raise SettlingError(f"the trajectory lacks clocks about {span} clocks after RUN")
-        found[f"share_{span}_counts"] = float((np.mean(mean[near]) - level) / step)
-        found[f"start_bound_{span}_counts"] = float(0.5 * pole ** (span - numbers[0] - average))
-    found["spread_counts"] = float(np.std(mean[tail]) / step)
-    slope = np.polyfit(numbers[tail], mean[tail], 1)[0]
-    found["drift_counts_per_64"] = float(slope * 64 / step)
+    found = {"step_v": step}
+    for clocks, mean in mean_trajectories(smooth, residue, step).items():
+        level = float(np.mean(mean[tail]))
+        found[f"settled_{clocks}_v"] = level
+        for span in spans:
+            near = np.abs(numbers - span) <= average
+            if np.count_nonzero(near) < 2 * average + 1:
+                raise SettlingError(f"the trajectory lacks clocks about {span} clocks after RUN")
+            found[f"share_{span}_tau{clocks}_counts"] = float((np.mean(mean[near]) - level) / step)
+        found[f"spread_{clocks}_counts"] = float(np.std(mean[tail]) / step)
+        slope = np.polyfit(numbers[tail], mean[tail], 1)[0]
+        found[f"drift_{clocks}_counts_per_64"] = float(slope * 64 / step)
 
-    # Weigh the deviation with the word's kernel over its first window
-    deviation = np.zeros(window)
-    inside = numbers < window
-    deviation[numbers[inside]] = (mean[inside] - level) / step
-    deviation[:numbers[0]] = deviation[numbers[0]]
-    found["word_share_counts"] = float(np.sum((np.arange(window) + 1) * deviation) / window ** 2)
+        # Weigh the deviation with the word's kernel over its first window
+        deviation = np.zeros(window)
+        inside = numbers < window
+        deviation[numbers[inside]] = (mean[inside] - level) / step
+        deviation[:numbers[0]] = deviation[numbers[0]]
+        found[f"word_share_{clocks}_counts"] = float(np.sum((np.arange(window) + 1) * deviation) / window ** 2)
+
+    # Take each figure's worst over the time constants
+    def worst(name):
+        values = [found[name.format(clocks)] for clocks in LOOP_CLOCKS]
+        return max(values, key=abs)
+
+    for span in spans:
+        found[f"share_{span}_counts"] = worst(f"share_{span}_tau{{}}_counts")
+        found[f"start_bound_{span}_counts"] = float(0.5 * np.exp(-(span - average - numbers[0]) / max(LOOP_CLOCKS)))
+    found["spread_counts"] = max(found[f"spread_{clocks}_counts"] for clocks in LOOP_CLOCKS)
+    found["drift_counts_per_64"] = worst("drift_{}_counts_per_64")
+    found["word_share_counts"] = worst("word_share_{}_counts")
+    found["settled_v"] = found[f"settled_{max(LOOP_CLOCKS)}_v"]
 
     # Read the step of a one from C1's moves over the settled clocks
     moves, ones = np.diff(held[tail]), bits[tail][:-1]
@@ -239,8 +246,8 @@ def report(corner, vin, current, c1, found, cpu_seconds=None):
     step = found["step_v"]
     spent = f", {cpu_seconds:.1f} CPU-s" if cpu_seconds is not None else ""
     print(f"loop_settling: {corner}, {vin:g} V: I_d {current * 1e6:.4f} uA, C1 {c1 * 1e12:.3f} pF, a one {step * 1e3:.2f} mV "
-          f"({found['record_step_v'] * 1e3:.2f} mV in the record), loop time constant {found['loop_clocks']:.1f} clocks, "
-          f"settled LF - SUM {found['settled_v']:.4f} V, spread {found['spread_counts']:.4f} counts, share "
+          f"({found['record_step_v'] * 1e3:.2f} mV in the record), settled LF - SUM {found['settled_v']:.4f} V, spread "
+          f"{found['spread_counts']:.4f} counts, worst share over time constants of {', '.join(map(str, LOOP_CLOCKS))} clocks "
           + ", ".join(f"{found[f'share_{span}_counts']:+.4f} counts at {span} clocks" for span in SPANS)
           + f", drift {found['drift_counts_per_64']:+.4f} counts a 64 clocks, word share {found['word_share_counts']:+.4f} "
           f"counts{spent}", flush=True)
