@@ -40,3 +40,7 @@ The slowest settling is at ff_hot_wcs and 0.1 V, where the loop's unity-gain fre
 The loop mode's settling span is 64 clocks, the shorter of the two, and a multiple of 64 as the chopped loop mode needs. 128 clocks would give no smaller first-count error, since beyond about 48 clocks the measure reads SD's own pattern. The counter counts no SD bit over the 64 clocks after RUN rises in the loop mode and gives no VALID for them, and every window after them has VALID. The loop window deck runs to 386.5 us for one counted window, where it ran to 578.5 us, and at WINDOW = 3 the first count comes 16.4 ms after RUN instead of 32.8 ms.
 
 kevco_sinc3 keeps its windows from RUN's edge. Its first word's settling share is under 0.012 counts of a window at every corner and input, so holding its filter over the span would gain nothing, while its RTL and flow would change. In the loop mode its windows are therefore offset by 64 clocks from the counter's, and each block's LENGTH names the setting of its own result.
+
+## Loop window with the span
+
+At commit 05f90c5, `signoff sim signoff/kevco_loop.toml loop_window --corner ff_hot` with the kit's PSP model went through and counted 103 against 103.43 (0.434 counts), with 28 ones of SD over the span and both equal to the FM edges, and 36.961 uW (32.737 uW analog and 4.225 uW from the flow's report of the new counter). Its run took 709 s of wall time on one core. The deck before the span counted 104 (0.566 counts) and 36.981 uW in the CI rehearsal of commit c23ce69, where its run took 1891 s of wall time beside the rest of CI. The same loop window at tt with the step-limited build (`loop_record.window_run("tt", 0.4)`) counted 114 against 113.78 (0.222 counts) and 28.346 uW in 811.4 CPU-s, against 114, 28.334 uW and 1432.2 CPU-s for the deck before the span in that rehearsal's `make channel-check`.
