@@ -43,6 +43,6 @@ kevco_sinc3 keeps its windows from RUN's edge. Its first word's settling share i
 
 ## Loop window with the span
 
-At commit 05f90c5, `signoff sim signoff/kevco_loop.toml loop_window --corner ff_hot` with the kit's PSP model went through and counted 103 against 103.43 (0.434 counts), with 28 ones of SD over the span and both equal to the FM edges, and 36.961 uW (32.737 uW analog and 4.225 uW from the flow's report of the new counter). Its run took 709 s of wall time on one core. The deck before the span counted 104 (0.566 counts) and 36.981 uW in the CI rehearsal of commit c23ce69, where its run took 1891 s of wall time beside the rest of CI. The same loop window at tt with the step-limited build (`loop_record.window_run("tt", 0.4)`) counted 114 against 113.78 (0.222 counts) and 28.346 uW in 811.4 CPU-s, against 114, 28.334 uW and 1432.2 CPU-s for the deck before the span in that rehearsal's `make channel-check`. Run one after the other on this machine with the same build and netlists, the deck before the span (from commit c23ce69) took 1205.1 CPU-s at tt with the step-limited build, so the span cuts the loop window to 67.3% of its CPU time.
+At commit 05f90c5, `signoff sim signoff/kevco_loop.toml loop_window --corner ff_hot` with the kit's PSP model went through and counted 103 against 103.43 (0.434 counts), with 28 ones of SD over the span and both equal to the FM edges, and 36.961 uW (32.737 uW analog and 4.225 uW from the flow's report of the new counter). Its run took 709 s of wall time on one core. The deck before the span counted 104 (0.566 counts) and 36.981 uW in the CI rehearsal of commit c23ce69, where its run took 1891 s of wall time beside the rest of CI. The same loop window at tt with the step-limited build (`loop_record.window_run("tt", 0.4)`) counted 114 against 113.78 (0.222 counts) and 28.346 uW in 811.4 CPU-s, against 114, 28.334 uW and 1432.2 CPU-s for the deck before the span in that rehearsal's `make channel-check`. Run on this machine right after it, with the same build, netlists and co-simulated counter, the deck before the span (benches/loop_window.sp of commit c23ce69) took 1205.1 CPU-s at tt with the step-limited build, so the span cuts the loop window to 67.3% of its CPU time.
 
 `signoff sim signoff/kevco_loop.toml loop_window --corner ss_cold` with the kit's model, whose run of the deck before the span stopped at 543.0 us in that rehearsal, now goes through, since the deck ends at 386.5 us: 126 against 126.42 (0.42 counts), 22.673 uW, in 717 s of wall time. That is one run on this machine, not a CI rehearsal.
