@@ -45,7 +45,8 @@ module kevco_power_activity #(parameter bit MODE = 1'b1);
         end
     end
 
-    // Record five windows from the edge on which RUN rises
+    // Record five windows from the first counted clock
+    // In the loop mode the counter's windows start after its 64-clock settling span.
     initial begin
         if (MODE)
             $dumpfile("activity.vcd");
@@ -54,6 +55,8 @@ module kevco_power_activity #(parameter bit MODE = 1'b1);
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
         wait (run);
+        if (MODE)
+            repeat (64) @(posedge clk);
         $dumpvars(0, dut);
         repeat (CLOCKS) @(posedge clk);
         $display("activity: %0d clocks of the %s mode recorded at SD density %0.4f", CLOCKS, MODE ? "loop" : "open",
