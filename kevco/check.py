@@ -116,11 +116,12 @@ def windows(rows):
     return found
 
 
-# CPU-s of each kind of run with the step-limited build, the largest of its corners in the CI
-# rehearsal of the commit before this plan, used only to start the longest runs first
-EXPECTED_CPU_SECONDS = {"loop window": 1250, "channel": 620, "reset pulse": 430, "power": 80, "loop agreement": 300,
-                        "agreement": 250, LOOP_BLOCKS: 200, "model block runs": 150, "loop startup": 120,
-                        "startup": 60}
+# CPU-s of each kind of run with the step-limited build, about the largest of its corners in the
+# CI rehearsal of commit c23ce69 and in the runs by hand of the loop window's settling span and the
+# three-period agreement deck, used only to start the longest runs first
+EXPECTED_CPU_SECONDS = {"loop window": 850, "channel": 580, "reset pulse": 420, "loop agreement": 400, "power": 80,
+                        "agreement": 110, LOOP_BLOCKS: 60, "model block runs": 100, "loop startup": 120,
+                        "startup": 30}
 
 
 def expected_cost(job):
