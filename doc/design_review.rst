@@ -194,7 +194,7 @@ The plan of KEVCO was read by reviewers who had no part in it, and each finding 
    * - The loop's feedback was positive: the 4:1 copy sourced I_in / 4 into SUM and the DAC sank SD I_d from it, so more ones raised LF, sped the ring and gave still more ones, and at tt and 0.25 V LF ran to a rail within tens of microseconds, with counts that did not follow VIN.
      - Major
      - The input copy sinks I_in / 4 from SUM through an nMOS 1:1 mirror, and the DAC sources SD I_d into SUM through its pMOS cascoded copy, so dLF/dt = (I_in / 4 - SD I_d) / C1. The loop window's deck ends the run with no figure when LFS reaches 0.1 V or 0.95 V after RUN, as a loop that has lost its balance does.
-     - loop_count_tt of ``signoff/kevco_loop.toml``, and the planted fault ``tests/faults/dac_steering_swapped.patch``, which swaps the DAC's steering and must fail loop_count_tt. In the CI rehearsal at commit 1271b6b (the cost table, section Loop mode) signoff's own loop window at tt and 0.4 V, with the kit's model, counted 114 against 113.78, with SD equal to the FM edges in both windows. signoff's run with the fault applied stopped when LFS reached 0.096 V at 86.2 us, so loop_count_tt failed with no value there and the fault was caught.
+     - loop_count_tt of ``signoff/kevco_loop.toml``, and the planted fault ``tests/faults/dac_steering_swapped.patch``, which swaps the DAC's steering and must fail loop_gain_error. In the CI rehearsal at commit 1271b6b (the cost table, section Loop mode) signoff's own loop window at tt and 0.4 V, with the kit's model, counted 114 against 113.78, with SD equal to the FM edges in both windows. The kit's model now stops signoff's clean tt window, so the fault is judged on the balance, a DC run that signoff finishes at every corner. With the fault applied the balance gives a gain near -1 and a gain error of 199.94 to 200.02% at all five corners and both supply ends, against 0.012 to 0.125% on the clean tree (``signoff sim`` of loop_balance at commit e7f9dce, and the CI rehearsal at commit c23ce69).
    * - The loop's op-amp could not carry a clock's net current: it leaves SUM only through C1 into LF, up to 1.23 uA at ff_hot, and a class-A side cannot exceed its quiescent current.
      - Major
      - The loop's op-amp has a push-pull output whose nMOS side takes its gate from the pair's diode side, so it sinks up to twice its current at rest, and its pMOS side sources 1.5 uA. The DAC's dump node is held near 0.6 VDD by a diode in strong inversion.
@@ -235,3 +235,19 @@ The plan of KEVCO was read by reviewers who had no part in it, and each finding 
      - Major
      - The stop is a NaN of the kit's model on an edge of FM, not a fault of the faulted op-amp: the front end stays quiet, and the same deck runs through with the step-limited build. osc_sweep's block runs for the model (with model_sweep set) cap the time step at 10 ns, which the kit's model follows on the clean and the faulted netlists, and the 30 ordinary osc_sweep runs keep their step. The design is unchanged.
      - The planted fault ``tests/faults/opamp_pair_default_size.patch``, which must fail model_snr at tt, ss_cold and ff_hot. With the cap, ``signoff sim`` of the snr bench gave 41.64, 41.94 and 41.10 dB on the faulted copy and 62.02, 61.06 and 61.10 dB on the clean tree (the design note on the op-amp pair fault's stop). In the CI rehearsal at commit a603751 signoff counted the fault as caught.
+   * - Two 'tool:' texts were not what the code did: the loop model's block runs in ``make channel-check`` took the ring's f(I) from the kit's build, where the stand-in was said to use the step-limited build, and the DAC steering fault was aimed at loop_count_tt, whose clean run the kit's model stops, so signoff could count no catch. The tt channel row named the 0.1 V window, where signoff's run had stopped in the 0.4 V window.
+     - Minor
+     - ``loop_model.block_runs`` passes its build to the ring's core run, so the loop block runs of ``make channel-check`` use the step-limited build throughout, and signoff's loop benches keep the kit's. The fault fails loop_gain_error, whose balance deck signoff finishes at every corner. The balance post reads a negative DAC step as positive feedback and prints a failing gain, with no linearity or drift, instead of refusing it. The faulted window and the redraw left ``make channel-check``. The tt channel row names the 0.4 V window.
+     - ``tests/test_loop_model.py`` and ``tests/test_dynamics.py``, in which a fake run records each deck's build. ``tests/test_loop.py``, where ``tests/cases/loop_balance_steering_swapped.log`` gives gains of -1.003 and -1.005 and 200.5%, the same currents steered right 0.5%, a reversed copy and DAC 200.5%, and a truncated log fails. With the fault applied the balance gave a gain error of 199.94 to 200.02% at all five corners and both supply ends (``signoff sim`` of loop_balance on a patched copy at commit e7f9dce), against 0.012 to 0.125% on the clean tree. FAULT_VERDICT
+   * - CI would not land on the slower machines of this workplace: CI of c23ce69 took 73.7 minutes and 406.9 CPU-minutes on an 8-core AMD EPYC, and a machine that takes 2.4 to 2.5 times its CPU time would need about 1000 CPU-minutes. The power deck ran 51 mapped flip-flops on transistors, the ss_cold agreement row's stand-in ran three whole windows, the DAC fault's stand-in redrew kevco_steer and ran a window, every loop-mode run spent a whole 256-clock window on settling, and ``make channel-check`` ran its 37 runs at three jobs after signoff's configurations had ended.
+     - Critical
+     - The power deck co-simulates the counter, and the logic's share is the routed counter's power in OpenROAD's report with the open mode's gate-level activity at 0.4 V. Each stand-in runs signoff's own bench at its row's corners and nothing more, longest first, and takes the cores that each configuration hands over as it ends. The loop mode counts from a settling span of 64 clocks after RUN. osc_sweep and the agreement deck time three FM periods, and the channel deck runs its fastest ring first. The build runs a job a core, and pytest runs beside signoff.
+     - The cost table, section CI cut: COST_SUMMARY
+   * - The loop mode discarded its whole first window as settling: every loop-mode run spent 256 clocks on it (the loop window deck ran to 578.5 us for one counted window), and at WINDOW = 3 a first count came 32.8 ms after RUN, where LFS settles within about 35 us.
+     - Major
+     - The counter counts no SD bit over a span of 64 clocks after RUN rises in the loop mode, presents nothing and gives no VALID for it, and every window after it has VALID. kevco_sinc3 keeps its windows from RUN's edge, since its first word's settling share is under 0.012 counts of a window.
+     - ``make loop-settling`` and ``tests/test_loop_settling.py`` (a closed loop with a known mean trajectory, a flat record, a cut file, a record that ends early, an SD that drops an FM edge). Transistor records at all five corners and both input ends put the settling's share of a first count at 64 clocks within 0.071 counts, within what the measure reads for windows that start after settling (the design note on the loop mode's settling span). The logic bench's loop-mode cases, the reset test and ``tests/test_cosim.py``. The loop window at tt with the step-limited build took 811.4 CPU-s against 1205.1 CPU-s for the deck before the span, run one after the other on one machine.
+   * - Three figures of the benches cost more than their rows need: osc_sweep and the agreement deck timed six FM periods of a ring that has no jitter in a simulation, and the fixture's trtol=1 was set before CLK and RST_N came from kit cells.
+     - Minor
+     - Both decks time three periods. trtol stays at 1, because the default of 7 gave the same time points.
+     - The design note on the bench cost levers: three periods gave every osc_sweep figure of six within 0.0003% of span and 3 Hz at tt and ff_hot_wcs, and the agreement's 0.1 V input within 0.0004% of span, at 61 to 63% of the CPU time. trtol=7 gave the same 76,697 time points and 79 counts in the tt window at 0.25 V.

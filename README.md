@@ -92,7 +92,7 @@ Quantization sets the resolution of the two short windows, and the flicker noise
 
 In the loop mode (MODE high) the ring no longer sets the gain. A 1-bit current DAC driven by SD feeds the count back, and a loop filter integrates the difference between a quarter of the input current and the DAC's current before kevco_gm sets the ring's control current. Both currents come from the same kind of V-I converter with the same rppd resistor, and the DAC's input is 0.1875 VDD from a resistor divider, so the density of SD balances at VIN / (0.75 VDD), and a 256-clock window counts about 28 to 114 for 0.1 to 0.4 V at 1.2 V. The count follows VIN / VDD, so your two-point calibration at the channel's own supply still applies. In the open mode (MODE low) every block of the loop mode is off, and every row of the specification is judged there.
 
-You change the mode with an RST_N pulse, because the counter takes MODE only while RUN is low. In the loop mode RUN rises on the 66th clock edge after RST_N, which gives the loop's op-amps 64 clocks to start while the ring is held, and C1 is shorted until then, so LF starts from 0.6 VDD. The first window holds the loop's settling, so VALID pulses from the second window on, and LOOPED is high with every count of the loop mode.
+You change the mode with an RST_N pulse, because the counter takes MODE only while RUN is low. In the loop mode RUN rises on the 66th clock edge after RST_N, which gives the loop's op-amps 64 clocks to start while the ring is held, and C1 is shorted until then, so LF starts from 0.6 VDD. The counter then counts no SD bit over the first 64 clocks after RUN, which hold the loop's settling, and every window that follows comes with VALID, and LOOPED is high with every count of the loop mode. Transistor records at every corner and both input ends put the settling's share of a first count at 64 clocks within 0.071 counts, no more than the same measure reads after settling (the design note on the loop mode's settling span). A first count at WINDOW = 0 comes 320 clocks after RUN instead of 512, and at WINDOW = 3 16.4 ms after RUN instead of 32.8 ms.
 
 | Block | Subcircuit | Ports | Function |
 |---|---|---|---|
@@ -127,7 +127,7 @@ The loop mode's rows are the project's own, in signoff/kevco_loop.toml, not the 
 | loop_drift_mismatch | at most 50 ppm/K | 24.77 ppm/K | tt sample 6 | extracted chain of all seven blocks, with the kit's standard cells from their SPICE netlists | met |
 | loop_dc_linearity_mismatch | at most 0.1 % of span | 0.02707 % of span | tt sample 3 | extracted chain of all seven blocks, with the kit's standard cells from their SPICE netlists | met |
 
-The loop window's count bound is 2 counts of quantization, which a window of a second-order loop keeps, and 1% of gain from the mirror ratios. In each counted window SD equalled the FM edges in both the settling and the counted window. The logic's share of the loop mode's power is the routed counter's power from `make flow`: OpenROAD's power report at the typical corner with the activity of a gate-level run in the loop mode at 0.4 V, 4.227 uW at commit c0b9fe1, which replaces the power budget's estimate of 1.8 uW (the design note on the power deck's ammeter). `make channel-check` also runs the planted fault that swaps the DAC's steering, which makes the feedback positive, on a copy with the patched kevco_steer redrawn, and catches it.
+The loop window's count bound is 2 counts of quantization, which a window of a second-order loop keeps, and 1% of gain from the mirror ratios. In each counted window SD equalled the FM edges in both the settling and the counted window. The logic's share of the loop mode's power is the routed counter's power from `make flow`: OpenROAD's power report at the typical corner with the activity of a gate-level run in the loop mode at 0.4 V, 4.227 uW at commit c0b9fe1, which replaces the power budget's estimate of 1.8 uW (the design note on the power deck's ammeter). The planted fault that swaps the DAC's steering (tests/faults/dac_steering_swapped.patch) makes the DAC source I_d into SUM while SD is low, so the loop's feedback is positive. signoff runs it on loop_gain_error, whose balance deck finishes at every corner with the fault applied, and there the faulted copy gives a gain near -1 and a gain error of 199.94 to 200.02% against 1% at all five corners and both supply ends (`signoff sim signoff/kevco_loop.toml loop_balance` on a patched copy at commit e7f9dce). Where the DAC's step into SUM is negative, the balance post gives the gain as minus its magnitude and prints no linearity or drift, so such a netlist fails loop_gain_error with a value.
 
 The real-number model runs the loop mode from block runs at each corner: the balance, kevco_gm's curve, the core's f(I), kevco_loop's C1, Rs and Cs, and the DAC's steering charge (the guide Model of the loop mode, and `make loop-model`). The loop_agreement rows run the channel in the loop mode for 100 us after RUN at 0.1 and 0.4 V and the model beside it, and compare their mean ring frequency and mean LF over the last 60 us. loop_model_snr and loop_model_linearity come from the model alone, with the current noise at SUM from a .noise of the two current paths into it (the guide Loop-mode noise estimate). That estimate gives 56.2 uV rms in the band at the input at tt and 0.25 V, of which the two op-amps alone give 30.8 uV, because the flicker of the current copies in weak inversion comes first (the design note on the copies' noise). So the SNR on SD is 62.6 to 63.8 dB against its target of 70 dB, while the shaping alone would give 90.2 dB at tt (the design note on the loop mode's SNR). The next step is four times the gate area of the copies, and then a chopped op-amp or a lower-noise input pair for the op-amps' own flicker. The loop mode's resolution in each window mode, with the count and with kevco_sinc3's word, is not built yet.
 
@@ -135,7 +135,7 @@ Every copy pair is sized for a sigma of its current ratio under 0.5% by the kit'
 
 C1 is 9.1 pF. With the 10.1 pF of the first cut the loop's unity-gain frequency was 9.53 kHz at ff_hot_wcs and 0.1 V, under its 10 kHz floor (the design note on the loop dynamics at the corners).
 
-These runs are recorded, not run in CI. Each uses the step-limited PSP build on the extracted chain, with the loop mode's blocks from their schematics, on the circuits and decks of commit 381e806, which later commits keep.
+These runs are recorded, not run in CI. Each uses the step-limited PSP build on the extracted chain, with the loop mode's blocks from their schematics, on the circuits and decks of commit 381e806, before the settling span, so each counted window followed a whole settling window of 256 clocks.
 
 | Run | Corner, input | Count against 256 VIN / (0.75 VDD) | Settling window | Fastest ring | Analog power |
 |---|---|---|---|---|---|
@@ -152,18 +152,18 @@ In each of these windows SD equalled the FM edges in both the settling and the c
 
 `make loop-to-open` at tt and 0.25 V ran a loop-mode window, then an RST_N pulse at 330 us with MODE falling. The open-mode window that followed counted 79 with LOOPED low, as the open-mode window from rest did in the run beside it.
 
-In the open mode the new blocks still cost simulation time, because ngspice evaluates every device at every time point. The open-mode window at tt and 0.25 V took 1057.4 CPU-s with them against 638.9 CPU-s at commit 38c4999, run side by side with `make channel` (1.65 times), and the counts were both 79. The whole CI rehearsal took 353.3 CPU-minutes and 53.0 minutes at commit a603751, against 259.8 CPU-minutes and 41.9 minutes at commit 4542cbf, run one after the other on the AMD EPYC machine of the cost table (136.0%), over the quarter that the loop mode's corners were to add, because the kit's model stops the new ss_cold loop window and now the tt channel run, whose stand-ins run again with the step-limited build (the cost table, section Loop mode over corners).
+In the open mode the loop mode's blocks still cost simulation time, because ngspice evaluates every device at every time point, on or off: 56% more CPU time on the first 60 us of the tt window, run side by side with and without them (the design note on the bench cost levers).
 
 ## Sinc-cubed decimator
 
-A count of the loop mode keeps about one count of quantization, so it wastes the loop's second-order shaping. kevco_sinc3 keeps it. It filters SD with a sinc-cubed kernel over the window that WINDOW selects, with three accumulators at the clock and three differences once a window, and gives WORD with 3 log2(N) + 1 bits at N clocks (43 bits at 16384 clocks), where all ones read N^3. It is a logic block of its own that you place beside the channel, and it never enters a transistor deck, because its 322 flip-flops would make the channel's power deck run for hours. The guide Sinc-cubed decimator has its function in full.
+A count of the loop mode keeps about one count of quantization, so it wastes the loop's second-order shaping. kevco_sinc3 keeps it. It filters SD with a sinc-cubed kernel over the window that WINDOW selects, with three accumulators at the clock and three differences once a window, and gives WORD with 3 log2(N) + 1 bits at N clocks (43 bits at 16384 clocks), where all ones read N^3. It is a logic block of its own that you place beside the channel, and it never enters a transistor deck, because its 322 flip-flops on transistors would make every channel deck run for hours. The guide Sinc-cubed decimator has its function in full.
 
 | Port | Direction | Function |
 |---|---|---|
 | clk | input | 1 MHz clock, the channel's CLK |
-| run | input | RUN from kevco_decimator; low clears and holds the filter |
+| run | input | RUN from kevco_decimator; low clears and holds the filter. Its windows start on the edge on which RUN rises in both modes, so in the loop mode they close 64 clocks before the counter's |
 | sd | input | the channel's SD bit |
-| window[1:0] | input | window of 256, 1024, 4096 or 16384 clocks (0 to 3), taken as kevco_decimator takes it |
+| window[1:0] | input | window of 256, 1024, 4096 or 16384 clocks (0 to 3), taken on the edge on which RUN rises and at each of the filter's window boundaries |
 | word[42:0] | output | the sinc-cubed word of the last three windows |
 | length[1:0] | output | the window setting that WORD was taken over |
 | valid | output | high for one clock when WORD is new and covers three whole windows of one length |
@@ -213,15 +213,15 @@ gm_low's limit comes from the loop's unity-gain floor at ff_hot_wcs. With six se
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | VIN | input | buffered electrode voltage, 0.1 to 0.4 V |
 | CLK | input | 1 MHz system clock |
-| RST_N | input | asynchronous reset, low holds the ring and the counter, and the conversion starts on the 18th clock edge after it rises |
+| RST_N | input | asynchronous reset, low holds the ring and the counter, and the conversion starts on the 18th clock edge after it rises, the 66th in the loop mode |
 | WINDOW[1:0] | input | window of 256, 1024, 4096 or 16384 clocks (0 to 3), a static setting synchronous to CLK, taken as the conversion starts and at each window boundary |
 | MODE | input | 0 for the open mode, 1 for the loop mode, a static setting that the counter takes only while RUN is low, so a change takes effect at the next RST_N pulse |
 | SD | output | one bit a clock, 1 when the oscillator changed state |
 | FM | output | restored oscillator output |
-| COUNT[14:0] | output | ones of SD over the last window, at most the window's length |
+| COUNT[14:0] | output | ones of SD over the last window, at most the window's length. In the loop mode the windows start 64 clocks after RUN, and the SD bits of those 64 clocks are not counted |
 | LENGTH[1:0] | output | the WINDOW setting that COUNT was taken with |
 | LOOPED | output | the mode that COUNT was taken in |
-| VALID | output | high for one clock when COUNT is new |
+| VALID | output | high for one clock when COUNT is new, at the close of every window in both modes. At WINDOW = 0 the first pulse comes 256 clocks after RUN in the open mode and 320 in the loop mode |
 
 ## Set-up
 
@@ -239,12 +239,12 @@ make test                         # builds everything, runs pytest
 | Target | What it does |
 |---|---|
 | `make build` | builds the co-simulated counter (Verilator), its Yosys-mapped cell netlist, the routed counter's power report, the step-limited PSP model, the drawn blocks and the routed kevco_sinc3 |
-| `make flow` | routes the counter with the stock OpenROAD flow into build/flow, times it at the slow and fast corners, runs the routed netlist in Icarus in the loop mode at 0.4 V (model/kevco_power_activity.sv) and writes OpenROAD's power report of that activity at the typical corner to build/flow/power.rpt, which the loop window adds to its analog supply |
+| `make flow` | routes the counter with the stock OpenROAD flow into build/flow, times it at the slow and fast corners, runs the routed netlist in Icarus at 0.4 V in the loop mode and in the open mode (model/kevco_power_activity.sv), and writes OpenROAD's power report of each activity at the typical corner, build/flow/power.rpt and build/flow/power_open.rpt, which the loop window and the power deck add to their analog supply |
 | `make sinc3` | routes kevco_sinc3 with the stock OpenROAD flow into build/sinc3, which signoff/kevco_sinc3.toml judges |
 | `make osdi` | copies the kit's PSP 103.6 Verilog-A source to build/osdi, adds Newton step limiting from patches/psp103_limit.patch, and compiles it with openvaf-r, for x86-64-v3 where the CPU has AVX2 and FMA and for a generic x86-64 elsewhere |
 | `make layout` | draws kevco_bias, kevco_opamp, kevco_vi, kevco_osc_core, kevco_loop, kevco_steer and kevco_gm with their gdstk scripts in layout/ (build/layout/CELL.gds), extracts each with `signoff extract` against its own configuration, writes its merged netlist build/extracted/CELL_merged.spice with kevco/merge.py, which every configuration and every own run simulates, and writes its LEF view build/lef/CELL.lef with Magic |
 | `make layout-png` | redraws doc/layout_CELL.png of each block from its GDS |
-| `make channel-check` | the runs of every 'tool:' row of `signoff/pending` at the corners of its locked row (channel windows, the power deck, the agreement runs and the model's block runs, whose first-window counts must then agree with the channel's within one count, or the start-up runs at every corner with both ramps and both inputs), held to that row's limit, and in every case a window after a 1 us reset pulse at ss_cold and 0.1 V, which must count as the ss_cold window from rest at 0.1 V does. All runs use the step-limited model and the extracted chain. It fails on a 'tool:' row that it has no runs for. |
+| `make channel-check` | stands in for every 'tool:' row of `signoff/pending`: it runs signoff's own bench for that row at the row's corners with the step-limited model and the extracted chain, and nothing more, and holds the row to its limit. It also runs a window after a 1 us reset pulse at ss_cold and 0.1 V, which must count as the ss_cold window from rest at 0.1 V does. It starts its longest runs first, and `MORE_CORES` names a file from which it takes more jobs as other parts of CI end. It fails on a 'tool:' row that it has no runs for. |
 | `make sndr FIN=100` | block runs at tt on the extracted chain, then the real-number model with a full-span sine at FIN (under 1 kHz); prints snr_db and sndr_db and writes build/sndr/fin_FIN/sndr_FIN.png |
 | `make resolution` | block runs at the five corners on the extracted chain, then the real-number model at 16 constant inputs near 0.25 V in each window mode, 64 windows an input after the first; prints the rms count about each input's mean and the rms at the input beside the quantization part alone, and writes build/resolution/resolution.csv, from which `python -m kevco.resolution plot` draws doc/resolution.png; `JOBS` sets the runs at a time (default 3) |
 | `make datasheet` | writes doc/datasheet.md and its plots from signoff's last run of kevco.toml (build/signoff/kevco) and the log of `make channel-check`; `RUN="..."` names the run in the text |
@@ -254,12 +254,13 @@ make test                         # builds everything, runs pytest
 | `make loop-fastest` | the loop mode's counted window at ss_cold_bcs, where the ring runs fastest, at 0.1 and 0.4 V, with SD equal to the FM edges in both windows and the fastest ring frequency. Writes build/loop/fastest.log. Recorded, not run in CI |
 | `make loop-model CORNER=tt` | the loop model's block runs at the corner on the extracted chain (the balance, kevco_gm's curve, the core's f(I), kevco_loop's passives and the DAC's steering charge), then the model in the loop mode at 0.1, 0.25 and 0.4 V, with its mean ring frequency, mean LF and 16 window counts each |
 | `make loop-to-open` | a loop-mode window at tt and 0.25 V, then an RST_N pulse with MODE falling and an open-mode window, which must count as the open-mode window from rest does (run beside it); `JOBS` sets the runs at a time. Writes build/loop/to_open.log. Recorded, not run in CI |
+| `make loop-settling` | the loop mode's settling after RUN at all five corners at 0.1 and 0.4 V with the step-limited build, and the settling's share of a first count at 64 and 128 clocks; `JOBS` sets the runs at a time (default 2). Writes build/loop_settling/run.log. Recorded, not run in CI |
 
-The kit's compiled PSP model, which signoff loads for every run, has no Newton step limiting, and with it the kit's flip-flops can stop ngspice with "Timestep too small" or change state with no clock edge. With the schematic chain and CLK driven from a kit inverter, signoff's own runs of the channel, power and agreement decks went through at every corner. With all seven blocks drawn and kevco_gm's shorter segments, the kit's model stops the tt channel run at 61.5 us of its 0.1 V window, the ss_cold agreement run at its transient operating point, the power deck at 17.5 us, two of core_startup's 20 runs at ss_cold_bcs, the loop mode's tt window at 75.0 us and its ss_cold window at 543.0 us, and the tt loop agreement run at 93.5 us of its 0.1 V input (the CI rehearsal at commit 7403335). The ss_cold and ff_hot channel runs, the other agreement runs, the ff_hot loop window and the loop agreement runs at ss_cold and ff_hot go through. Any change of the netlist can move the failure to another edge. A row whose run stops goes on `signoff/pending` with a reason that starts with 'tool:', and `make channel-check` stands in for it. `make channel` and `make channel-check` run with the project's own build of the same PSP source, which `tests/test_psp_limited.py` compares with the kit's build over I-V and C-V grids and on transients. The design note on the flip-flop NaN holds the smallest deck that fails with the kit's build.
+The kit's compiled PSP model, which signoff loads for every run, has no Newton step limiting, and with it the kit's flip-flops can stop ngspice with "Timestep too small" or change state with no clock edge. Which runs stop depends on the netlist and the deck, not on the machine, and any change of either can move a stop to another edge. A row whose run stops goes on `signoff/pending` with a reason that starts with 'tool:' and names the run, and `make channel-check` stands in for it. `make channel` and `make channel-check` run with the project's own build of the same PSP source, which `tests/test_psp_limited.py` compares with the kit's build over I-V and C-V grids and on transients. The design note on the kit-model stops on the drawn chain keeps every stop seen so far, and the design note on the flip-flop NaN holds the smallest deck that fails with the kit's build.
 
 Every external tool run (ngspice, Yosys, Icarus, Verilator, OpenROAD, openvaf-r and `signoff extract` and the LEF views with Magic) has a CPU limit and a wall-time limit of four times as much plus a minute, and fails with the tool's name and the end of its log. Yosys always runs with TMPDIR=/tmp, because with TERM unset and a long TMPDIR its ABC process waits for good (see the design note on the Yosys hang).
 
-CI runs `.ci/run`, which installs the Debian packages of the plain commands that it uses where any is missing, runs `make test`, then runs `signoff run` on every configuration in `signoff/` and `make channel-check` side by side, and prints each part's CPU-minutes and `signoff/pending`. It gives kevco.toml five eighths of the cores and at least two jobs, `make channel-check` three eighths and at least one, and kevco_loop.toml three eighths and at least one, so that its three counted windows run at once. It fails when a configuration ends other than SIGNOFF PASS or SIGNOFF OPEN, or when `make channel-check` misses a limit or cannot judge one. The cost table (Simulation cost) gives the CPU time of every part and the time on 8 and 2 cores.
+CI runs `.ci/run`, which installs the Debian packages of the plain commands that it uses where any is missing and builds everything with `make -j` a job a core. It then runs `make test` (pytest), `signoff run` on every configuration in `signoff/` and `make channel-check` side by side, and prints each part's log, its CPU-minutes and `signoff/pending`. kevco.toml gets five eighths of the cores and at least two jobs, kevco_loop.toml and `make channel-check` three eighths each and at least one, and the drawn blocks' configurations and pytest run at a lower priority, since their runs are short. Each configuration hands its jobs to `make channel-check` as it ends. CI fails when `make test` fails, when a configuration ends other than SIGNOFF PASS or SIGNOFF OPEN, or when `make channel-check` misses a limit or cannot judge one. The cost table (Simulation cost) gives the CPU time of every part and what 2 cores and a slower machine would take.
 
 ## Files
 
@@ -272,7 +273,7 @@ CI runs `.ci/run`, which installs the Debian packages of the plain commands that
 | flow/ | the stock OpenROAD flow's configurations and constraints for kevco_decimator and kevco_sinc3 |
 | designs/ | kevco_sinc3's design description, which signoff/kevco_sinc3.toml reads |
 | runs/ | signoff.csv, the figures that signoff records for kevco_sinc3 and compares each run with |
-| kevco/ | Python: tables, line fit, count extraction, settling time, spectrum, bench posts, tool runs under CPU and wall-time limits, ngspice runs with the step-limited model, the model's block runs, the noise source's runs, the snr, agreement, logic and flow benches, the loop mode's posts (its window, start-up and balance), its dynamics bench and its recorded runs, the loop model's block runs, its agreement and figures benches and the loop mode's noise estimate, the resolution of the window modes, channel-check, datasheet, netlist writer |
+| kevco/ | Python: tables, line fit, count extraction, settling time, spectrum, bench posts, tool runs under CPU and wall-time limits, ngspice runs with the step-limited model, the model's block runs, the noise source's runs, the snr, agreement, logic and flow benches, the loop mode's posts (its window, start-up, balance and settling), its dynamics bench and its recorded runs, the loop model's block runs, its agreement and figures benches and the loop mode's noise estimate, the resolution of the window modes, channel-check, datasheet, netlist writer |
 | layout/ | the drawing primitives (drawing.py), one gdstk script for each drawn block, the Magic script of the LEF views and the picture script |
 | patches/ | the step-limiting patch of the kit's PSP source |
 | tables/ | gm/ID tables and their plots, written by `make tables` |

@@ -129,3 +129,21 @@ kevco_loop, kevco_steer and kevco_gm were drawn, and every channel deck of kevco
 | loop_startup, ss_cold and ff_hot | went through |
 
 channel_midscale_tt and loop_count_ss_cold therefore leave the pending list, and model_agreement_ss_cold, loop_count_tt and loop_power_tt join it with 'tool:' reasons. The planted steering fault fails loop_count_tt, so while signoff's clean tt window stops, signoff cannot count it as caught, and its row stands in the list too. `make channel-check` now runs the tt loop window, the agreement inputs between the ss_cold windows with the model's block runs at ss_cold, and the faulted tt window, for which it applies the patch to a copy and draws and extracts the patched kevco_steer there.
+
+## With kevco_gm's shorter segments
+
+With all seven blocks drawn and kevco_gm's shorter segments, the CI rehearsals at commits 7403335 and c23ce69 stopped the same runs at the same times.
+
+| Run | Result |
+|---|---|
+| channel, tt | counted its 0.1 and 0.25 V windows and stopped at 61.5 us of the 0.4 V window |
+| channel, ss_cold and ff_hot | went through |
+| power, tt | stopped at 17.5 us ("trouble with node clk"), with the mapped counter on transistors |
+| agreement, ss_cold | its transient operating point failed ("Transient op failed, timestep too small") |
+| agreement, tt and ff_hot | went through |
+| startup_core, ss_cold_bcs | both runs with the 10 us ramp stopped |
+| loop_window, tt | stopped at 75.0 us |
+| loop_window, ss_cold | stopped at 543.0 us, in the counted window |
+| loop_window, ff_hot | went through |
+| loop_agreement, tt | stopped at 93.5 us of the 0.1 V input |
+| loop_agreement, ss_cold and ff_hot | went through |
