@@ -268,16 +268,22 @@ def ring_edges(frequency, start, stop):
         cycle += 1
 
 
+def sd_bits(edges, fm_times, fm_levels):
+    """SD at each clock edge: the XOR of FM's samples at that edge and the one before, from RUN on."""
+    samples = np.zeros(len(edges), dtype=int)
+    for index in range(RUN_EDGE + 1, len(edges)):
+        before = [level for time, level in zip(fm_times, fm_levels) if time < edges[index]]
+        samples[index] = before[-1] if before else 0
+    sd = np.zeros(len(edges), dtype=int)
+    sd[1:] = samples[1:] ^ samples[:-1]
+    return sd
+
+
 def write_window(path, frequency):
     """A channel window file of a ring at frequency, as the channel deck writes it. Returns COUNT."""
     edges = FIRST_CLOCK + CLOCK * np.arange(CLOCKS)
     fm_times, fm_levels = ring_edges(frequency, edges[RUN_EDGE], edges[-1] + CLOCK)
-    samples = np.zeros(CLOCKS, dtype=int)
-    for index in range(RUN_EDGE + 1, CLOCKS):
-        before = [level for time, level in zip(fm_times, fm_levels) if time < edges[index]]
-        samples[index] = before[-1] if before else 0
-    sd = np.zeros(CLOCKS, dtype=int)
-    sd[1:] = samples[1:] ^ samples[:-1]
+    sd = sd_bits(edges, fm_times, fm_levels)
     last = RUN_EDGE + 256
     count = int(sd[RUN_EDGE:last].sum())
     grid = set()
@@ -306,12 +312,7 @@ def write_agreement(path, frequency, periods=3.3):
     clocks = RUN_EDGE + 1 + int((stop - start) / CLOCK)
     edges = FIRST_CLOCK + CLOCK * np.arange(clocks)
     fm_times, fm_levels = ring_edges(frequency, start, stop)
-    samples = np.zeros(clocks, dtype=int)
-    for index in range(RUN_EDGE + 1, clocks):
-        before = [level for time, level in zip(fm_times, fm_levels) if time < edges[index]]
-        samples[index] = before[-1] if before else 0
-    sd = np.zeros(clocks, dtype=int)
-    sd[1:] = samples[1:] ^ samples[:-1]
+    sd = sd_bits(edges, fm_times, fm_levels)
     grid = set()
     for time in [*edges, *(edges + CLOCK / 2), *fm_times, edges[RUN_EDGE] + 2e-9]:
         grid.update((time - RAMP / 2, time + RAMP / 2))
