@@ -1,7 +1,108 @@
 Simulation cost
 ===============
 
-The loop mode's model, kevco_sinc3, the loop mode's drawn blocks and the loop mode over corners were measured on 2026-12-22 on a virtual machine whose CPU ``lscpu`` names "AMD EPYC", with 8 cores, one thread a core, 16 MiB of L3 cache and 23 GiB of memory. The loop mode, the stretch linearity, the window modes and the drawn chain were measured on a virtual machine whose CPU ``lscpu`` names "Intel(R) Xeon(R) Processor @ 2.00GHz", with 8 cores, one thread a core, 35.8 MiB of L3 cache and 23 GiB of memory, the loop mode, the stretch linearity and the window modes on 2026-12-21 and the drawn chain on 2026-12-20. The sections after them were measured earlier on other machines, which they name. Machines of this workplace differ by about two times in CPU time for the same run, so compare the figures as ratios, each against its own reference on its own machine.
+The CI cut was measured on 2026-12-22 and 2026-12-23 on a virtual machine whose CPU ``lscpu`` names "AMD EPYC", with 8 cores, one thread a core, 32 MiB of L3 cache and 23 GiB of memory. The loop mode's model, kevco_sinc3, the loop mode's drawn blocks and the loop mode over corners were measured on 2026-12-22 on a virtual machine whose CPU ``lscpu`` names "AMD EPYC", with 8 cores, one thread a core, 16 MiB of L3 cache and 23 GiB of memory. The loop mode, the stretch linearity, the window modes and the drawn chain were measured on a virtual machine whose CPU ``lscpu`` names "Intel(R) Xeon(R) Processor @ 2.00GHz", with 8 cores, one thread a core, 35.8 MiB of L3 cache and 23 GiB of memory, the loop mode, the stretch linearity and the window modes on 2026-12-21 and the drawn chain on 2026-12-20. The sections after them were measured earlier on other machines, which they name. Machines of this workplace differ by about two times in CPU time for the same run, so compare the figures as ratios, each against its own reference on its own machine.
+
+CI cut
+------
+
+Each CI run is ``.ci/run`` on a clean clone beside a copy of shared/, with an empty HOME, CI=true and TERM unset, timed by ``/usr/bin/time -v``, one after the other on the AMD EPYC machine with 32 MiB of L3, with nothing else running but this session's editing. Before is commit c23ce69, the last landing, from 20:25. During its last 30 minutes nothing but editing ran beside it. The first attempt is commit 11c4c56, from 23:06, and the second is commit 764289f, from 23:56, which changes only how .ci/run starts the parts. Beside the second ran one datasheet write of a few CPU-seconds during its build. Each run's CPU-seconds were read from /proc every 2 s by a sampler outside the project, and from ``make channel-check``'s own log. For the run before, the sampler started at 21:21, so its signoff runs that ended earlier are not in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Before (c23ce69)
+     - First attempt (11c4c56)
+     - Second attempt (764289f)
+   * - Wall time
+     - 78.3 min
+     - 48.4 min, 61.9%
+     - 46.0 min, 58.8%
+   * - CPU time of the whole run
+     - 447.9 CPU-min (26,673.8 s user, 197.4 s system)
+     - 319.8 CPU-min (19,003.0 s user, 186.8 s system), 71.4%
+     - 310.1 CPU-min (18,426.0 s user, 181.2 s system), 69.2%
+   * - Build (``make -j`` in the attempts)
+     - within make test
+     - 8.7 CPU-min, 5.7 min of wall time
+     - 9.2 CPU-min
+   * - ``make test``
+     - 12.6 CPU-min with the serial build, 13.0 min of wall time
+     - 2.5 CPU-min, pytest beside signoff
+     - 2.4 CPU-min
+   * - ``make channel-check``
+     - 149.6 CPU-min
+     - 91.5 CPU-min
+     - 85.4 CPU-min
+   * - signoff/kevco.toml
+     - 170.6 CPU-min
+     - 116.3 CPU-min
+     - 115.5 CPU-min
+   * - signoff/kevco_loop.toml
+     - 94.2 CPU-min
+     - 81.4 CPU-min
+     - 80.3 CPU-min
+   * - signoff/kevco_core.toml and kevco_sinc3.toml
+     - 8.6 and 9.0 CPU-min
+     - 5.3 and 10.0 CPU-min
+     - 5.3 and 8.8 CPU-min
+   * - The other six block configurations
+     - 3.2 CPU-min
+     - 4.1 CPU-min
+     - 3.3 CPU-min
+
+The wall-time bound of 60% holds in the second attempt. The CPU bound of 60% (268.7 CPU-min here) is missed in both, and ``signoff/pending`` lists it as ci_cost with the best figure, 69.2%. The first attempt started up to 20 runs at once on 8 cores, and its stand-in windows took 30 to 50% more CPU time than the same windows in the run before (777.4 against 579.2 CPU-s for the tt window at 0.4 V). The second starts kevco.toml with four jobs, kevco_loop.toml with three, ``make channel-check`` with one and pytest and the block configurations one after the other, so that no more runs go than there are cores until a part hands its jobs on, and its windows took 11 to 33% more than before.
+
+.. list-table:: CPU-seconds of the transistor runs
+   :header-rows: 1
+
+   * - Run
+     - Before (c23ce69)
+     - Second attempt (764289f)
+   * - power deck at tt, stand-in
+     - 1518.2, with the mapped counter on transistors
+     - none: signoff's own run with the counter co-simulated goes through, 67.8
+   * - loop window at tt, stand-in
+     - 1432.2
+     - 943.0, with the 64-clock settling span
+   * - loop window at ss_cold, stand-in
+     - 1488.8
+     - none: signoff's own run now goes through, 891.7
+   * - tt windows at 0.4, 0.25 and 0.1 V, stand-in
+     - 579.2, 455.9 and 344.9
+     - 652.1, 562.1 and 458.1
+   * - ss_cold windows at 0.4, 0.25 and 0.1 V, stand-in
+     - 534.8, 447.9 and 346.6
+     - 0.1 V only, as the reset test's reference, 438.4
+   * - reset-pulse window at ss_cold and 0.1 V
+     - 415.5
+     - 481.8
+   * - agreement at ss_cold, stand-in
+     - 112.4 and 84.9 at 0.175 and 0.325 V, beside the three windows
+     - 120.0, 82.8, 74.0, 59.8 and 71.5 at the five inputs, three periods each
+   * - loop agreement at tt, stand-in
+     - 249.7 and 404.9
+     - 254.8 and 351.2
+   * - DAC steering fault
+     - 102.3 for the faulted tt window, with kevco_steer redrawn in a copy
+     - ten balance runs in signoff's faults check
+   * - signoff's channel deck at ss_cold, ff_hot and tt
+     - not sampled
+     - 1558.8, 1564.4 and 116.4 (tt stops at 61.5 us of its first window, 0.4 V)
+   * - signoff's agreement runs at tt, ss_cold and ff_hot
+     - not sampled
+     - 408.9, 343.2 (its transient operating point fails) and 387.9
+   * - signoff's loop windows at tt, ss_cold and ff_hot
+     - not sampled
+     - 101.5 (stops at 75.0 us), 891.7 and 824.1
+   * - signoff's osc_sweep runs
+     - 60.0 to 91.5 each, six periods
+     - 37.8 to 65.8 each, three periods
+
+Runs that cannot be made smaller without losing what their rows check: the channel decks that signoff finishes (three 256-clock windows each), the three tt windows of channel_midscale_tt's stand-in, since signoff's tt deck stops in its first window, the ss_cold reset-pulse window with its window from rest, and the loop windows, whose settling span is already the loop's own. The loop mode's blocks cost 56% more CPU time in every open-mode deck (the design note on the bench cost levers), and no device of theirs can be merged.
+
+On 2 cores the second attempt would need at least 310.1 / 2 = 155 minutes, over CI's 120. On a machine 2.5 times slower, with 8 cores, it would take about 775 CPU-minutes and, at the same packing, about 115 minutes of wall time, at CI's limit.
 
 Loop mode's model and the sinc-cubed decimator
 -----------------------------------------------

@@ -31,37 +31,37 @@ To first order the frequency follows VIN / (R C VDD), but it falls faster with s
 
 ## Results
 
-All seven analog blocks are drawn, and every row of the channel and of the loop mode runs on their merged extraction. The table is from the CI rehearsal of 2026-12-22 at commit d86a0d3: `.ci/run` on a clean clone with an empty HOME and TERM unset, on the AMD EPYC machine of the cost table, section Loop mode's model and the sinc-cubed decimator. It ran `signoff run` on every configuration in signoff/ and `make channel-check` beside them, and it ended with exit code 0. kevco.toml and kevco_loop.toml ended SIGNOFF OPEN, with every open item on `signoff/pending`. kevco_bias.toml, kevco_opamp.toml, kevco_vi.toml, kevco_core.toml, kevco_filter.toml, kevco_steer.toml and kevco_gm.toml ended SIGNOFF PASS, each block with DRC, LVS and its LEF view passed and its own rows met at all five corners, and so did kevco_sinc3.toml (section Sinc-cubed decimator). The oscillator rows, core_startup and core_linearity ran at all five corners, and the other rows at tt, ss_cold and ff_hot. doc/datasheet.md has the same table with plots, written by `make datasheet` from that rehearsal. The kit's standard cells (the flip-flops, the XOR, the buffers and the mapped counter) have no layout of their own and run from the kit's SPICE netlists. Every row runs at WINDOW = 0, the 256-clock window, with MODE low.
+All seven analog blocks are drawn, and every row of the channel and of the loop mode runs on their merged extraction. The table is from the CI rehearsal of 2026-12-22 at commit 764289f: `.ci/run` on a clean clone with an empty HOME and TERM unset, on the AMD EPYC machine of the cost table, section CI cut. It ran `signoff run` on every configuration in signoff/ and `make channel-check` beside them, and it ended with exit code 0. kevco.toml and kevco_loop.toml ended SIGNOFF OPEN, with every open item on `signoff/pending`. kevco_bias.toml, kevco_opamp.toml, kevco_vi.toml, kevco_core.toml, kevco_filter.toml, kevco_steer.toml and kevco_gm.toml ended SIGNOFF PASS, each block with DRC, LVS and its LEF view passed and its own rows met at all five corners, and so did kevco_sinc3.toml (section Sinc-cubed decimator). The oscillator rows, core_startup and core_linearity ran at all five corners, and the other rows at tt, ss_cold and ff_hot. doc/datasheet.md has the same table with plots, written by `make datasheet` from that rehearsal. The kit's standard cells (the flip-flops, the XOR and the buffers) have no layout of their own and run from the kit's SPICE netlists, and the counter is co-simulated in every transistor deck. Every row runs at WINDOW = 0, the 256-clock window, with MODE low.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
 | channel_midscale_tt | at most 3 counts | 0.5 counts | tt | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at tt |
 | channel_midscale_ss_cold | at most 3 counts | 0 counts | ss_cold | extracted chain, the kit's standard cells from their SPICE netlists | met |
 | channel_midscale_ff_hot | at most 3 counts | 0 counts | ff_hot | extracted chain, the kit's standard cells from their SPICE netlists | met |
-| supply_power | at most 40 uW | 14.84 uW | tt | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at tt |
-| model_agreement_tt | at most 1 % of span | 0.0327 % of span | tt | model against the whole channel on transistors, extracted chain | met |
-| model_agreement_ss_cold | at most 1 % of span | 0.0426 % of span | ss_cold | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at ss_cold |
-| model_agreement_ff_hot | at most 1 % of span | 0.041 % of span | ff_hot | model against the whole channel on transistors, extracted chain | met |
-| osc_linearity | at most 1 % of span | 0.2541 % of span | ff_hot temp=70.0 vdd=1.08 | extracted chain, the kit's standard cells from their SPICE netlists | met |
-| osc_linearity_mismatch | at most 1 % of span | 0.0884 % of span | tt sample 9 | extracted chain, the kit's standard cells from their SPICE netlists | met |
-| osc_linearity_stretch | at most 0.5 % of span | 0.2541 % of span | ff_hot temp=70.0 vdd=1.08 | extracted chain, the kit's standard cells from their SPICE netlists | met (stretch, gates nothing) |
+| supply_power | at most 40 uW | 17.37 uW | tt | extracted chain, the kit's standard cells from their SPICE netlists | met |
+| model_agreement_tt | at most 1 % of span | 0.0313 % of span | tt | model against the whole channel on transistors, extracted chain | met |
+| model_agreement_ss_cold | at most 1 % of span | 0.0436 % of span | ss_cold | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at ss_cold |
+| model_agreement_ff_hot | at most 1 % of span | 0.0497 % of span | ff_hot | model against the whole channel on transistors, extracted chain | met |
+| osc_linearity | at most 1 % of span | 0.255 % of span | ff_hot temp=70.0 vdd=1.08 | extracted chain, the kit's standard cells from their SPICE netlists | met |
+| osc_linearity_mismatch | at most 1 % of span | 0.0881 % of span | tt sample 9 | extracted chain, the kit's standard cells from their SPICE netlists | met |
+| osc_linearity_stretch | at most 0.5 % of span | 0.255 % of span | ff_hot temp=70.0 vdd=1.08 | extracted chain, the kit's standard cells from their SPICE netlists | met (stretch, gates nothing) |
 | osc_fmax | at most 400 kHz | 374 kHz | ss_cold_bcs temp=0.0 vdd=1.08 | extracted chain, the kit's standard cells from their SPICE netlists | met |
 | osc_span | at least 120 kHz | 125.8 kHz | ff_hot_wcs temp=70.0 vdd=1.32 | extracted chain, the kit's standard cells from their SPICE netlists | met |
 | opamp_phase_margin | at least 55 deg | 84.07 deg | ff_hot vin=0.4 | extracted chain | met |
 | bias_startup | at most 50 us | 0.0004 us | ss_cold tramp=1e-05 | extracted chain | met |
 | core_startup | at most 50 us | 2.049 us | ss_cold | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 2 of 20 runs gave no value: at ss_cold_bcs tramp=1e-05 vin=0.1 |
-| model_snr | at least 50 dB | 61.06 dB | ss_cold | model, from block runs on the extracted chain | met |
-| model_sndr_stretch | at least 38 dB | 49.42 dB | ss_cold | model, from block runs on the extracted chain | met (stretch, gates nothing) |
+| model_snr | at least 50 dB | 61.25 dB | ss_cold | model, from block runs on the extracted chain | met |
+| model_sndr_stretch | at least 38 dB | 49.41 dB | ss_cold | model, from block runs on the extracted chain | met (stretch, gates nothing) |
 | logic_bench | at most 0 failures | 0 failures | tt | RTL | met |
 | logic_reset | at most 0 outputs | 0 outputs | tt | RTL and its gate netlist in the kit's cells | met |
 | flow_setup_slack | at least 0 ns | 798 ns | slow corner, sg13g2_stdcell_slow_1p08V_125C.lib, maximum RC | routed counter | met |
-| flow_hold_slack | at least 0 ns | 0.1258 ns | fast corner, sg13g2_stdcell_fast_1p32V_m40C.lib, minimum RC | routed counter | met |
+| flow_hold_slack | at least 0 ns | 0.1263 ns | fast corner, sg13g2_stdcell_fast_1p32V_m40C.lib, minimum RC | routed counter | met |
 | flow_route_violations | at most 0 violations | 0 violations | tt | routed counter | met |
-| core_linearity | at most 1 % of span | 0.2187 % of span | ss_cold_bcs | extracted chain | met |
+| core_linearity | at most 1 % of span | 0.2173 % of span | ss_cold_bcs | extracted chain | met |
 
-The kit's model stopped four of signoff's rows of kevco.toml on the drawn chain with "Timestep too small": the ss_cold channel at 64.5 us of its 0.25 V window, the ss_cold agreement run at 44.5 us of its 0.1 V input, the power deck at 17.5 us, and two of core_startup's 20 runs, at ss_cold_bcs with the 10 us ramp. These rows are pending with 'tool:' reasons (the design note on the kit-model stops on the drawn chain), and `make channel-check` met each of them with the step-limited PSP build on the same netlists: 0 counts from the line at ss_cold, 0.0426% of span, every start-up run settled within 2.05 us, and 14.84 uW at tt. The channel decks shunt every node with 1 Tohm, so that the open mode's operating point converges at ss_cold with the loop mode's resized copies (the design note on the open mode's operating point).
+The kit's model stopped three of signoff's rows of kevco.toml on the drawn chain with "Timestep too small": the tt channel deck at 61.5 us of its first window, at 0.4 V, the ss_cold agreement run at its transient operating point, and two of core_startup's 20 runs, at ss_cold_bcs with the 10 us ramp. These rows are pending with 'tool:' reasons (the design note on the kit-model stops on the drawn chain), and `make channel-check` met each of them with the step-limited PSP build on the same netlists and signoff's own benches. The power deck now co-simulates the counter, as the channel deck does, and goes through in signoff's own run: 13.13 uW of analog supply and 4.24 uW for the routed counter from OpenROAD's report at the typical corner with the open mode's gate-level activity at 0.4 V (build/flow/power_open.rpt), 17.37 uW in all. The mapped counter on transistors drew about 1.7 uW, where the report counts its wires, its clock tree and the cells' internal power too. The channel decks shunt every node with 1 Tohm, so that the open mode's operating point converges at ss_cold with the loop mode's resized copies (the design note on the open mode's operating point).
 
-The model's SNR on SD was 62.02 dB at tt, 61.06 dB at ss_cold and 61.10 dB at ff_hot (the same rehearsal; its block runs now cap their time step at 10 ns, see the design note on the op-amp pair fault's stop). Its control-current noise is taken from the ring sinks' gate line NB, with the flicker shape S(f) = S_w + K / f fitted to the .noise densities at 4 Hz and 1 kHz (an estimate with the ring held, see the design note on the control-current noise estimate). With white noise of the same in-band power the model gave 63.39 dB at tt in the CI rehearsal at commit 730b638. The plain 256-clock count gave 44.3 to 46.1 dB, so a system that needs the modulator's SNR must decimate SD with a sinc-squared filter.
+The model's SNR on SD was 62.12 dB at tt, 61.25 dB at ss_cold and 61.63 dB at ff_hot (the same rehearsal; its block runs now cap their time step at 10 ns, see the design note on the op-amp pair fault's stop). Its control-current noise is taken from the ring sinks' gate line NB, with the flicker shape S(f) = S_w + K / f fitted to the .noise densities at 4 Hz and 1 kHz (an estimate with the ring held, see the design note on the control-current noise estimate). With white noise of the same in-band power the model gave 63.39 dB at tt in the CI rehearsal at commit 730b638. The plain 256-clock count gave 44.3 to 46.1 dB, so a system that needs the modulator's SNR must decimate SD with a sinc-squared filter.
 
 The supply sets the gain. At tt the frequency at 0.25 V moves by -108 %/V of supply against -83 %/V from 1/VDD (osc_sweep of the same rehearsal). At tt, supply noise of 1.24 mV rms in the 1 kHz band alone limits the SNR to 50 dB, and 0.31 mV rms equals the modulator's own noise and takes 3 dB off its SNR, so you must keep the supply's noise in the band well below these figures.
 
@@ -101,26 +101,26 @@ You change the mode with an RST_N pulse, because the counter takes MODE only whi
 | DAC divider, copy and steering | kevco_steer | VDD VSS SD SUM LOOP NBIAS SUPPLY REFERENCE DIODE | kevco_dac's own devices: the 0.1875 VDD divider at REFERENCE, the header that feeds the DAC's op-amp at SUPPLY, the input diode at DIODE with its cascoded 1:1 copy, the steering switches and the dump clamp |
 | Transconductor | kevco_gm | LFS IIN VSS LOOP | an nMOS with 160 kohm of rppd, 3.1 to 5.1 uS, that sinks the ring's control current from IIN |
 
-The loop mode's rows are the project's own, in signoff/kevco_loop.toml, not the specification's. The table is from signoff's own run of kevco_loop.toml, with the kit's PSP model, in the CI rehearsal at commit d86a0d3 (the cost table, section Loop mode's model and the sinc-cubed decimator), which ended SIGNOFF OPEN. Its open items are the rows whose runs the kit's model stopped (loop_count_tt and loop_power_tt at 75.0 us, loop_count_ss_cold at 543.0 us, and the tt loop agreement at 93.5 us), for which `make channel-check` stands in, the steering fault, and loop_model_snr, which misses its 70 dB. Every block runs from its merged extraction. The balance rows hold SUM at 0.6 VDD with a bench source and read I_d and I_in / 4 at seven inputs at 0 C and at 70 C in one run, so the gain error and the linearity are the worse of the two temperatures and the drift is one run's.
+The loop mode's rows are the project's own, in signoff/kevco_loop.toml, not the specification's. The table is from signoff's own run of kevco_loop.toml, with the kit's PSP model, in the CI rehearsal at commit 764289f (the cost table, section CI cut), which ended SIGNOFF OPEN. Its open items are the rows whose runs the kit's model stopped (loop_count_tt and loop_power_tt at 75.0 us, and the tt loop agreement at 93.5 us of its 0.1 V input), for which `make channel-check` stands in, and loop_model_snr, which misses its 70 dB. The ss_cold loop window, which the kit's model had stopped at 543.0 us of the longer deck, now ends at 386.5 us and goes through. Every block runs from its merged extraction. The balance rows hold SUM at 0.6 VDD with a bench source and read I_d and I_in / 4 at seven inputs at 0 C and at 70 C in one run, so the gain error and the linearity are the worse of the two temperatures and the drift is one run's.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
 | loop_count_tt | at most 3.1 counts | 0.2222 counts | tt | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at tt |
-| loop_count_ss_cold | at most 3.1 counts | 0.4198 counts | ss_cold | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at ss_cold |
-| loop_count_ff_hot | at most 3.1 counts | 0.566 counts | ff_hot | extracted chain of all seven blocks, with the kit's standard cells from their SPICE netlists | met |
-| loop_power_tt | at most 30 uW | 28.33 uW | tt | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at tt |
+| loop_count_ss_cold | at most 3.1 counts | 0.42 counts | ss_cold | extracted chain of all seven blocks, with the kit's standard cells from their SPICE netlists | met |
+| loop_count_ff_hot | at most 3.1 counts | 0.434 counts | ff_hot | extracted chain of all seven blocks, with the kit's standard cells from their SPICE netlists | met |
+| loop_power_tt | at most 30 uW | 28.35 uW | tt | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at tt |
 | loop_startup_dac | at most 5 % | 0.0864 % | ff_hot | extracted chain of all seven blocks, with the kit's standard cells from their SPICE netlists | met |
 | loop_startup_copy | at most 5 % | 1.915 % | ss_cold | extracted chain of all seven blocks, with the kit's standard cells from their SPICE netlists | met |
 | loop_opamp_pm_shorted | at least 45 deg | 101.4 deg | ff_hot | the loop block's extraction, with the drawn bias block's | met |
 | loop_opamp_pm_integrating | at least 45 deg | 102.6 deg | ff_hot | the loop block's extraction, with the drawn bias block's | met |
 | loop_phase_margin | at least 45 deg | 60.29 deg | ss_cold_bcs vin=0.4 | extracted chain of all seven blocks, with the kit's standard cells from their SPICE netlists | met |
 | loop_unity_frequency | from 10 to 40 kHz | 34.51 kHz | ss_cold_bcs vin=0.4 | extracted chain of all seven blocks, with the kit's standard cells from their SPICE netlists | met |
-| loop_agreement_frequency_tt | at most 1 % of span | 0.2007 % of span | tt | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at tt |
-| loop_agreement_frequency | at most 1 % of span | 0.7684 % of span | ff_hot | model against the channel in the loop mode on transistors, extracted chain | met |
-| loop_agreement_lf_tt | at most 2 % of LF's range | 0.9784 % of LF's range | tt | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at tt |
-| loop_agreement_lf | at most 2 % of LF's range | 1.73 % of LF's range | ff_hot | model against the channel in the loop mode on transistors, extracted chain | met |
+| loop_agreement_frequency_tt | at most 1 % of span | 0.2022 % of span | tt | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at tt |
+| loop_agreement_frequency | at most 1 % of span | 0.7788 % of span | ff_hot | model against the channel in the loop mode on transistors, extracted chain | met |
+| loop_agreement_lf_tt | at most 2 % of LF's range | 0.9726 % of LF's range | tt | step-limited PSP build, extracted chain | met in make channel-check; signoff's row with the kit's model: 1 of 1 runs gave no value: at tt |
+| loop_agreement_lf | at most 2 % of LF's range | 1.754 % of LF's range | ff_hot | model against the channel in the loop mode on transistors, extracted chain | met |
 | loop_model_snr | at least 70 dB | 62.63 dB | ss_cold | model, from block runs on the extracted chain, with the estimated noise at SUM | missed |
-| loop_model_linearity | at most 0.1 % of span | 0.017 % of span | tt | model, from block runs on the extracted chain, with the estimated noise at SUM | met |
+| loop_model_linearity | at most 0.1 % of span | 0.0118 % of span | ss_cold | model, from block runs on the extracted chain, with the estimated noise at SUM | met |
 | loop_gain_error | at most 1 % | 0.1252 % | ff_hot vdd=1.08 | extracted chain of all seven blocks, with the kit's standard cells from their SPICE netlists | met |
 | loop_dc_linearity | at most 0.1 % of span | 0.006721 % of span | ff_hot_wcs vdd=1.32 | extracted chain of all seven blocks, with the kit's standard cells from their SPICE netlists | met |
 | loop_gain_drift | at most 50 ppm/K | 10.15 ppm/K | ff_hot_wcs vdd=1.08 | extracted chain of all seven blocks, with the kit's standard cells from their SPICE netlists | met |
