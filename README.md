@@ -234,7 +234,7 @@ make channel CORNER=tt VIN=0.25   # the whole channel on transistors, one 256-cl
 make test                         # builds everything, runs pytest
 ```
 
-`make channel` takes one of the corners tt, ss_cold, ff_hot, ss_cold_bcs and ff_hot_wcs, an input from 0 to 0.5 V, and a window setting WINDOW from 0 (256 clocks, the default) to 3 (16384 clocks). It prints the count, which its post checks against the ones of SD and against the FM edges that those SD bits cover. A 256-clock window took 10.3 to 17.3 CPU-minutes with the step-limited build in the CI rehearsal at commit af407b1 (the cost table, section Window modes), beside the other runs of CI, and the 1024-clock window at tt took 51.4 CPU-minutes. The longer windows take time in proportion, so WINDOW=2 and WINDOW=3 are hours of CPU time on transistors, and the model's `make resolution` covers them. The other targets are listed below.
+`make channel` takes one of the corners tt, ss_cold, ff_hot, ss_cold_bcs and ff_hot_wcs, an input from 0 to 0.5 V, and a window setting WINDOW from 0 (256 clocks, the default) to 3 (16384 clocks). It prints the count, which its post checks against the ones of SD and against the FM edges that those SD bits cover. A 256-clock window took 7.3 to 10.9 CPU-minutes with the step-limited build in the CI rehearsal at commit 764289f (the cost table, section CI cut), beside the other runs of CI, and the 1024-clock window at tt took 51.4 CPU-minutes at commit c10fa0c. The longer windows take time in proportion, so WINDOW=2 and WINDOW=3 are hours of CPU time on transistors, and the model's `make resolution` covers them. The other targets are listed below.
 
 | Target | What it does |
 |---|---|

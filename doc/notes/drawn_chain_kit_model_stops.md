@@ -147,3 +147,7 @@ With all seven blocks drawn and kevco_gm's shorter segments, the CI rehearsals a
 | loop_window, ff_hot | went through |
 | loop_agreement, tt | stopped at 93.5 us of the 0.1 V input |
 | loop_agreement, ss_cold and ff_hot | went through |
+
+## With the CI cut
+
+The power deck now co-simulates the counter, the channel deck runs 0.4 V first, and the loop window ends 256 clocks after its 64-clock settling span. In the CI rehearsals at commits 11c4c56 and 764289f the kit's model stopped the tt channel deck at 61.5 us of its first window (0.4 V), the ss_cold agreement run at its transient operating point, both start-up runs at ss_cold_bcs with the 10 us ramp, the tt loop window at 75.0 us and the tt loop agreement at 93.5 us. The power deck at tt (17.37 uW) and the ss_cold loop window (0.42 counts) went through, so supply_power and loop_count_ss_cold left the pending list.
