@@ -96,7 +96,6 @@ def corner_names(row):
     return list(corners)
 
 
-
 def bench_corners(rows, bench):
     """The corners of every row whose figure the bench gives, each once."""
     found = [corner for row in rows if BENCHES[row["figure"]] == bench for corner in corner_names(row)]
@@ -361,16 +360,13 @@ class Cores:
 
 def run_all(every, cores):
     """Run every job, longest first, as many at once as the cores allow. Returns their outcomes in order."""
-    outcomes = [None] * len(every)
     with concurrent.futures.ThreadPoolExecutor(max_workers=cores.most) as pool:
         futures = []
-        for index, job in enumerate(every):
+        for job in every:
             # Wait for a place before the next job is handed to the pool, so that the jobs start in order
             cores.acquire()
-            futures.append((index, pool.submit(_attempt_released, cores, job)))
-        for index, future in futures:
-            outcomes[index] = future.result()
-    return outcomes
+            futures.append(pool.submit(_attempt, cores, job))
+        return [future.result() for future in futures]
 
 
 def main(argv=None):
@@ -439,18 +435,14 @@ def main(argv=None):
     return 1 if failures or missed else 0
 
 
-def _attempt_released(cores, job):
+def _attempt(cores, job):
+    """The outcome of one run, or the error that stopped it, with its place given back to the cores."""
     try:
-        return _attempt(simulate, job)
-    finally:
-        cores.release()
-
-
-def _attempt(function, job):
-    try:
-        return function(job)
+        return simulate(job)
     except (spice.SpiceError, model.ModelError, loop_model.LoopModelError, CheckError, OSError) as error:
         return error
+    finally:
+        cores.release()
 
 
 if __name__ == "__main__":
