@@ -5,9 +5,15 @@
 
 .save v(fm) v(xdut.clkb) v(sd) v(xdut.runb)
 
+* Loop blocks at rest
+* In the open mode the loop mode's blocks are off, with SUM and LFS near VSS. Starting them there
+* lets the operating point converge at ss_cold and 0.325 V with the kit's PSP build, where gmin
+* stepping, source stepping and the transient operating point all failed.
+.nodeset v(xdut.sum)=0 v(xdut.lfs)=0
+
 * Each input starts from its own operating point with RST_N low, and RUN releases the ring
 * at 17.5 us. As in osc_sweep, the run pauses at the first two rising edges of FM and stops
-* 3.3 periods after the first, so three whole periods are timed. The stop time only bounds a
+* 2.3 periods after the first, so two whole periods are timed. The stop time only bounds a
 * ring that runs too slow. It allows 6.7 periods after RUN down to a gain of 370 kHz/V,
 * below the slowest corner's 420 kHz/V. make channel-check sets the variable inputs in
 * .spiceinit to run one input. CLK, SD and RUN are written too, for the ones of SD that the
@@ -33,7 +39,7 @@ foreach input $inputs
   delete all
   meas tran rise1 when v(fm)=0.6 rise=1
   meas tran rise2 when v(fm)=0.6 rise=2
-  let enough = rise1 + 3.3 * (rise2 - rise1)
+  let enough = rise1 + 2.3 * (rise2 - rise1)
   stop when time > $&enough
   resume
   delete all

@@ -46,14 +46,15 @@ Xsample SAMPLE SAMPLE_N CLK FM RESET_B VDD 0 sg13g2_dfrbp_1
 .save v(fm) v(en)
 
 .control
-* Each input starts from its own operating point with the ring held, and three periods are
-* timed from the first rising edge of FM. The ring in a simulation has no jitter, and three
-* periods gave the frequency, duty and first-edge delay of six within 20 ppm at tt (the design
-* note on the bench cost levers). The run pauses at the first two rising edges, and
-* then stops 3.3 periods after the first, so no corner simulates more periods than it needs.
-* The stop time only bounds a ring that runs too slow, and voids it. It is taken from the
-* slowest corner, ff_hot_wcs at 1.32 V and 70 C (41.9 kHz at 0.1 V), where 20 us / VIN allows
-* 8.4 periods, against the 3.7 that the first edge and three periods need.
+* Each input starts from its own operating point with the ring held, and two periods are
+* timed from the first rising edge of FM. The ring in a simulation has no jitter, and two
+* periods gave the frequency of three within 40 ppm at every corner, supply end and mismatch
+* sample (the design note on the bench cost levers). The run pauses at the first two rising
+* edges, and then stops 2.7 periods after the first, past the third falling edge that the duty
+* needs, so no corner simulates more periods than it needs. The stop time only bounds a ring
+* that runs too slow, and voids it. It is taken from the slowest corner, ff_hot_wcs at 1.32 V
+* and 70 C (41.9 kHz at 0.1 V), where 20 us / VIN allows 8.4 periods, against the 3.1 that the
+* first edge and 2.7 periods need.
 * The last two cases step the supply at 0.25 V. They feed no row, so mismatch samples after
 * the first, and the model's block runs (which set model_sweep), skip them to save time.
 * The model's block runs cap the step at 10 ns. With the default 50 ns the kit's PSP model
@@ -92,16 +93,15 @@ foreach case $cases
   delete all
   meas tran rise1 when v(fm)=0.6 rise=1
   meas tran rise2 when v(fm)=0.6 rise=2
-  let enough = rise1 + 3.3 * (rise2 - rise1)
+  let enough = rise1 + 2.7 * (rise2 - rise1)
   stop when time > $&enough
   resume
   delete all
   meas tran edge1 when v(fm)=0.6 rise=1
   meas tran edge3 when v(fm)=0.6 rise=3
-  meas tran edge4 when v(fm)=0.6 rise=4
   meas tran fall1 when v(fm)=0.6 fall=1
   meas tran fall3 when v(fm)=0.6 fall=3
-  let frequency = 3 / (edge4 - edge1)
+  let frequency = 2 / (edge3 - edge1)
   let duty = (fall1 - edge1 + fall3 - edge3) * frequency / 2
   meas tran enable when v(en)=0.6 rise=1
   let first = (edge1 - enable) * frequency

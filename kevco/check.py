@@ -20,18 +20,17 @@ CHANNEL = ROOT / "benches/channel.sp"
 POWER = ROOT / "benches/power.sp"
 RESET = ROOT / "benches/channel_reset.sp"
 STARTUP = ROOT / "benches/startup_core.sp"
-LOOP_WINDOW = ROOT / "benches/loop_window.sp"
+LOOP_WINDOW = loop_agreement.DECK
 LOOP_STARTUP = ROOT / "benches/loop_startup.sp"
-LOOP_INPUT = 0.4
 AGREEMENT = agreement.DECK
-RESET_CORNER, RESET_INPUT = "ss_cold", 0.1
+RESET_CORNER, RESET_INPUT = "tt", 0.1
 
 # The bench that this check runs for each figure of a row that it can stand in for
 BENCHES = {"channel.mid_error_counts": "channel", "power.power_uw": "power", "agreement.freq_error_pct": "agreement",
            "startup_core.settle_us": "startup_core", "loop_window.count_error_counts": "loop_window",
            "loop_window.power_uw": "loop_window", "loop_startup.id_error_pct": "loop_startup",
-           "loop_startup.copy_error_pct": "loop_startup", "loop_agreement.freq_error_pct": "loop_agreement",
-           "loop_agreement.lf_error_pct": "loop_agreement"}
+           "loop_startup.copy_error_pct": "loop_startup", "loop_window.freq_error_pct": "loop_window",
+           "loop_window.lf_error_pct": "loop_window"}
 
 # CPU limits that only catch a run that hangs; a window takes 5 to 10 CPU-min, a loop window up to 25
 # and the power deck about 1
@@ -41,7 +40,9 @@ AGREEMENT_CPU_MINUTES = 40
 STARTUP_CPU_MINUTES = 10
 LOOP_WINDOW_CPU_MINUTES = 180
 LOOP_STARTUP_CPU_MINUTES = 60
-LOOP_AGREEMENT_CPU_MINUTES = 60
+
+# The loop window's agreement figures, each with the name that loop_agreement.errors gives it
+LOOP_AGREEMENT_FIGURES = {"loop_window.freq_error_pct": "density_khz", "loop_window.lf_error_pct": "lf_v"}
 
 # The job that runs the loop model's block runs in place of a deck
 LOOP_BLOCKS = "loop model block runs"
@@ -116,9 +117,8 @@ def windows(rows):
 
 
 # CPU-s of each kind of run with the step-limited build, about the largest of its corners in the
-# CI rehearsal of commit c23ce69 and in the runs by hand of the loop window's settling span and the
-# three-period agreement deck, used only to start the longest runs first
-EXPECTED_CPU_SECONDS = {"loop window": 850, "channel": 580, "reset pulse": 420, "loop agreement": 400, "power": 80,
+# CI rehearsals of commits c23ce69 and 764289f, used only to start the longest runs first
+EXPECTED_CPU_SECONDS = {"loop window": 850, "channel": 580, "reset pulse": 420, "power": 80,
                         "agreement": 110, LOOP_BLOCKS: 60, "model block runs": 100, "loop startup": 120,
                         "startup": 30}
 
@@ -155,20 +155,20 @@ def jobs(rows):
 
 
 def loop_jobs(rows):
-    """The loop mode's runs: its counted window, its start-up from the open mode and its agreement, at their rows' corners."""
-    found = [(f"loop window {corner} {LOOP_INPUT:g} V", LOOP_WINDOW, corner, OUT / f"loop_window_{corner}", {}, [],
-              ["loop_window.txt"], LOOP_WINDOW_CPU_MINUTES) for corner in bench_corners(rows, "loop_window")]
+    """The loop mode's runs: its windows at both input ends with the loop model's block runs, and
+    its start-up from the open mode, at their rows' corners."""
+    found = []
+    for corner in bench_corners(rows, "loop_window"):
+        found += [(f"loop window {corner} {vin:g} V", LOOP_WINDOW, corner, loop_window_folder(corner, vin), {"vin": vin},
+                   [], ["loop_window.txt"], LOOP_WINDOW_CPU_MINUTES) for vin in loop_agreement.INPUTS]
+        found.append((f"{LOOP_BLOCKS} {corner}", LOOP_BLOCKS, corner, OUT / f"loop_blocks_{corner}", {}, [], [], None))
     found += [(f"loop startup {corner}", LOOP_STARTUP, corner, OUT / f"loop_startup_{corner}", {}, [], [],
                LOOP_STARTUP_CPU_MINUTES) for corner in bench_corners(rows, "loop_startup")]
-    for corner in bench_corners(rows, "loop_agreement"):
-        found += [(f"loop agreement {corner} {vin:g} V", loop_agreement.DECK, corner, loop_agreement_folder(corner, vin),
-                   {"vin": vin}, [], ["loop_agreement.txt"], LOOP_AGREEMENT_CPU_MINUTES) for vin in loop_agreement.INPUTS]
-        found.append((f"{LOOP_BLOCKS} {corner}", LOOP_BLOCKS, corner, OUT / f"loop_blocks_{corner}", {}, [], [], None))
     return found
 
 
-def loop_agreement_folder(corner, vin):
-    return OUT / f"loop_agreement_{corner}_{vin:g}"
+def loop_window_folder(corner, vin):
+    return OUT / f"loop_window_{corner}_{vin:g}"
 
 
 def startup_runs(rows):
@@ -288,12 +288,13 @@ def judge_row(row, corner, fitted):
         value = power_corner(corner, vdd)
     elif bench == "startup_core":
         value = startup_corner(row, corner)
+    elif bench == "loop_window" and row["figure"] in LOOP_AGREEMENT_FIGURES:
+        value = loop_agreement_corner(corner, fitted)[LOOP_AGREEMENT_FIGURES[row["figure"]]]
     elif bench == "loop_window":
-        value = loop.window_result(OUT / f"loop_window_{corner}", vdd, LOOP_INPUT)[row["figure"].split(".")[1]]
+        window = loop_window_folder(corner, loop_agreement.COUNTED_INPUT)
+        value = loop.window_result(window, vdd, loop_agreement.COUNTED_INPUT)[row["figure"].split(".")[1]]
     elif bench == "loop_startup":
         value = loop.startup_result(OUT / f"loop_startup_{corner}")[1][row["figure"].split(".")[1]]
-    elif bench == "loop_agreement":
-        value = loop_agreement_corner(corner, fitted)[row["figure"].split(".")[1]]
     else:
         if corner not in fitted:
             raise CheckError(f"the model's block runs at {corner} gave no parameters")
@@ -303,16 +304,17 @@ def judge_row(row, corner, fitted):
 
 
 def loop_agreement_corner(corner, fitted):
-    """The loop model's two agreement errors at corner, from this check's runs, kept for the other row."""
+    """The loop model's agreement errors at corner, from this check's runs, kept for the other row."""
     if ("loop errors", corner) not in fitted:
         if ("loop", corner) not in fitted:
             raise CheckError(f"the loop model's block runs at {corner} gave no parameters")
         vdd = spice.corner(corner)["vdd"]
-        transistors = {vin: loop_agreement.transistor_figures(loop_agreement_folder(corner, vin), vdd)
+        parameters = fitted[("loop", corner)]
+        transistors = {vin: loop_agreement.transistor_figures(loop_window_folder(corner, vin), vdd, parameters, vin)
                        for vin in loop_agreement.INPUTS}
-        frequency, lf = loop_agreement.compare(fitted[("loop", corner)], transistors, OUT / f"loop_blocks_{corner}" / "model")
-        loop_agreement.report(frequency, lf)
-        fitted[("loop errors", corner)] = {"freq_error_pct": frequency, "lf_error_pct": lf}
+        found = loop_agreement.compare(parameters, transistors, OUT / f"loop_blocks_{corner}" / "model")
+        loop_agreement.report(found)
+        fitted[("loop errors", corner)] = found
     return fitted[("loop errors", corner)]
 
 

@@ -709,8 +709,8 @@ def sinc3_text(folder):
             f"{figures['router_violations']:.0f} violations, and signoff's own timing with 5% derates gives "
             f"{figures['setup_slack_ns']:.2f} ns of setup slack and {figures['hold_slack_ns']:.3f} ns of hold slack at "
             f"worst over the slow, typical and fast corners. It draws {figures['power_mw'] * 1e3:.1f} uW at 1 MHz at the "
-            f"typical corner with the activity of a second-order modulator's SD, in signoff's power report of its "
-            f"workload run. That is not in loop_power_tt. signoff/kevco_sinc3.toml ended SIGNOFF {report.get('verdict')}.")
+            f"typical corner with the activity of a second-order modulator's SD at the loop mode's density at 0.4 V, "
+            f"0.444, which toggles SD on 89% of the clocks, in signoff's power report of its workload run. That is not in loop_power_tt. signoff/kevco_sinc3.toml ended SIGNOFF {report.get('verdict')}.")
 
 
 def noise_table(run, values, corners):

@@ -29,13 +29,6 @@ BALANCE_TEMPS = (0.0, 70.0)
 # with the activity of a gate-level run in the loop mode at 0.4 V.
 POWER_REPORT = flow.ROOT / "build/flow" / flow.POWER_REPORT
 
-# The agreement runs end 100 us after RUN. LF settles within 35 us of RUN, so the last 60 us
-# count as settled, which still holds only three periods of the ring at 0.1 V.
-SETTLED_AFTER = 40e-6
-SETTLED_SPAN = 60e-6
-SETTLED_LF_V = 0.02
-LEAST_SETTLED_EDGES = 3
-
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -93,38 +86,6 @@ def window_figures(waves, vdd, vin, logic_uw):
     }
 
 
-def settled_figures(waves, vdd, settled_after=SETTLED_AFTER, span=SETTLED_SPAN):
-    """Mean ring frequency from FM's rising edges and mean LF over the settled part of a run."""
-    level = vdd / 2
-    time = waves["time"]
-    risen = counts.rising_crossings(time, waves["run"], level)
-    if len(risen) == 0:
-        raise LoopError("RUN never rises")
-    start, stop = risen[0] + settled_after, time[-1]
-    if stop - start < span * 0.99:
-        raise LoopError(f"the run ends {(stop - risen[0]) * 1e6:.1f} us after RUN, short of the settled part")
-    edges = counts.rising_crossings(time, waves["fm"], level)
-    edges = edges[(edges >= start) & (edges <= stop)]
-    if len(edges) < LEAST_SETTLED_EDGES:
-        raise NoFigure(f"FM rises {len(edges)} times in the settled part")
-
-    # Check that LF has settled, from its means over the whole ring periods of each half
-    # LF carries a sawtooth at the ring's rate and, near a density of one half, a beat of tens
-    # of microseconds, so only a drift larger than both refuses the run.
-    def mean(first, last):
-        inside = (time >= first) & (time <= last)
-        if np.count_nonzero(inside) < 2:
-            raise LoopError("a ring period holds fewer than two time points")
-        return float(np.trapezoid(waves["lf"][inside], time[inside]) / (time[inside][-1] - time[inside][0]))
-
-    middle = edges[len(edges) // 2]
-    halves = [mean(edges[0], middle), mean(middle, edges[-1])]
-    if abs(halves[1] - halves[0]) > SETTLED_LF_V:
-        raise NoFigure(f"LF's mean moved by {(halves[1] - halves[0]) * 1e3:.1f} mV between the halves of the settled part")
-    return {"ring_khz": float((len(edges) - 1) / (edges[-1] - edges[0]) / 1e3), "lf_v": mean(edges[0], edges[-1]),
-            "settled_from_us": float(start * 1e6)}
-
-
 def refuse(log, bench):
     """Raise NoFigure where the deck's log says that it found the circuit not doing its job."""
     refusal = re.search(rf"(?m)^{bench}: (.*), no figure\s*$", log)
@@ -160,8 +121,7 @@ def window_result(folder, vdd, vin, report=None):
         raise NoFigure(str(reason)) from None
 
 
-def window(folder, vdd, vin):
-    figures = window_result(folder, vdd, vin)
+def print_window(figures):
     print(f"loop_window: settling span {figures['settling_count']} ones of SD over {SETTLE_CLOCKS} clocks, counted "
           f"window {figures['count']}, both equal to the FM edges", flush=True)
     print(f"count = {figures['count']}")
@@ -336,16 +296,13 @@ def balance(folder, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of a loop-mode bench run from its files.")
-    parser.add_argument("bench", choices=("window", "startup", "balance"))
+    parser.add_argument("bench", choices=("startup", "balance"))
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--vdd", help="supply in volts (default $SIGNOFF_VDD)")
-    parser.add_argument("--vin", type=float, default=0.4, help="input of the window run in volts")
     args = parser.parse_args(argv)
     try:
         folder = posts.run_folder(args.dir)
-        if args.bench == "window":
-            window(folder, posts.supply(args.vdd), args.vin)
-        elif args.bench == "balance":
+        if args.bench == "balance":
             balance(folder, posts.supply(args.vdd))
         else:
             startup(folder)

@@ -46,7 +46,7 @@ module kevco_model_bench #(
     logic [1:0]  length;
     real  phase, lf, lfs, lf_mean;
 
-    int   clocks, settle, taken, sd_file, count_file;
+    int   clocks, settle, taken, sd_file, count_file, trace_file;
     int   rises = 0;
     int   lf_clocks = 0;
     real  lf_sum = 0.0;
@@ -57,7 +57,7 @@ module kevco_model_bench #(
     real  shortest_from_run = 0.0;
     int   edges [0:1] = '{0, 0};
     int   settled_edges [0:1] = '{0, 0};
-    string sd_name, count_name;
+    string sd_name, count_name, trace_name;
 
     kevco_channel_model #(
         .F0(F0), .F1(F1), .F2(F2), .F3(F3), .DUTY(DUTY), .REST_PHASE(REST_PHASE),
@@ -84,6 +84,14 @@ module kevco_model_bench #(
         if (!$value$plusargs("mode=%d", mode)) mode = 1'b0;
         if (!$value$plusargs("settle=%d", settle)) settle = 0;
         write_sd = !$test$plusargs("no_sd");
+        trace_file = 0;
+        if ($value$plusargs("trace=%s", trace_name)) begin
+            trace_file = $fopen(trace_name, "w");
+            if (trace_file == 0) begin
+                $display("model_error cannot open %s", trace_name);
+                $fatal(1);
+            end
+        end
         sd_file = write_sd ? $fopen(sd_name, "w") : 1;
         count_file = $fopen(count_name, "w");
         if (sd_file == 0 || count_file == 0) begin
@@ -105,6 +113,11 @@ module kevco_model_bench #(
     // Move the input between clock edges
     always @(negedge clk) begin
         if (amplitude != 0.0) vin = middle + amplitude * $sin(2.0 * PI * fin * $realtime * 1.0e-9);
+    end
+
+    // Trace FM's rising edges while RUN is high
+    always @(posedge fm) begin
+        if (run && trace_file != 0) $fdisplay(trace_file, "fm %.6f", $realtime);
     end
 
     // Time FM's rising edges while RUN is high, from the end of the settling clocks
@@ -135,6 +148,11 @@ module kevco_model_bench #(
         #1;
         if (run) begin
             if (write_sd) $fdisplay(sd_file, "%0d", sd);
+
+            // Trace each clock from RUN with its edge, SD, and LF's mean over the period that it
+            // starts and LF at that period's end, which the model has already reached
+            if (trace_file != 0)
+                $fdisplay(trace_file, "clock %0d %.6f %0d %.9g %.9g", taken, $realtime - 1.0, sd, lf_mean, lf);
             if (taken >= settle) begin
                 lf_sum = lf_sum + lf_mean;
                 lf_clocks = lf_clocks + 1;
@@ -163,6 +181,7 @@ module kevco_model_bench #(
                     if (shortest > 0.0) $display("model_fastest_ring %.9g %.9g", 1.0e9 / shortest, 1.0e9 / shortest_from_run);
                 end
                 if (write_sd) $fclose(sd_file);
+                if (trace_file != 0) $fclose(trace_file);
                 $fclose(count_file);
                 $finish;
             end

@@ -14,9 +14,9 @@ module kevco_sinc3_bench;
     localparam int MODULATOR = 1;
 
     // Input of the second-order modulator, as a fraction of 2^16
-    // At 0.27 every one stands alone, so SD toggles on about 54% of the clocks, as the loop mode's
-    // SD does at a density of 0.25 to 0.44.
-    localparam int LOOP_INPUT = 17695;
+    // 0.4444 is the loop mode's density at 0.4 V and 1.2 V, the counter's activity bench's too.
+    // Its ones stand alone, so SD toggles on about 89% of the clocks, the loop mode's most.
+    localparam int LOOP_INPUT = 29127;
 
     real  period_ns = 1000.0;
     logic clk = 1'b0;

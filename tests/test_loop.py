@@ -117,8 +117,8 @@ def test_loop_tool_rows_plan_the_window_first_and_the_startup_runs(tmp_path):
     rows = check.tool_rows(pending)
     assert [row["name"] for row in rows] == ["loop_count_tt", "loop_power_tt", "loop_startup_copy"]
     labels = [job[0] for job in check.jobs(rows)]
-    assert labels == ["loop window tt 0.4 V", "channel ss_cold 0.1 V", "reset pulse ss_cold 0.1 V", "loop startup ss_cold",
-                      "loop startup ff_hot"]
+    assert labels == ["loop window tt 0.4 V", "loop window tt 0.1 V", "channel tt 0.1 V", "reset pulse tt 0.1 V",
+                      "loop startup ss_cold", "loop startup ff_hot", f"{check.LOOP_BLOCKS} tt"]
 
 
 def test_loop_row_without_a_stand_in_is_refused(tmp_path):
@@ -216,22 +216,22 @@ def test_open_window_after_the_loop_mode_needs_looped_low(looped, refused):
 def test_deck_that_found_a_rail_gives_no_figure(tmp_path):
     (tmp_path / "run.log").write_text("loop_window: LFS reached 0.02 V at 1.2e-04 s, no figure\n")
     with pytest.raises(loop.NoFigure, match="LFS reached"):
-        loop.window(tmp_path, VDD, 0.4)
-    assert loop.main(["window", "--dir", str(tmp_path), "--vdd", "1.2"]) == 0
+        loop.window_result(tmp_path, VDD, 0.4)
 
 
-def test_window_without_its_file_is_an_error_not_a_refusal(tmp_path, capsys):
+def test_window_without_its_file_is_an_error_not_a_refusal(tmp_path):
     (tmp_path / "run.log").write_text("loop_window done\n")
-    assert loop.main(["window", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
-    assert "missing" in capsys.readouterr().err
+    with pytest.raises(loop.LoopError, match="missing") as raised:
+        loop.window_result(tmp_path, VDD, 0.4)
+    assert not isinstance(raised.value, loop.NoFigure)
 
 
-def test_window_from_a_transient_operating_point_is_an_error_not_a_refusal(tmp_path, capsys):
+def test_window_from_a_transient_operating_point_is_an_error_not_a_refusal(tmp_path):
     waves, _ = loop_waves()
     write_waves(tmp_path / "loop_window.txt", waves)
     (tmp_path / "run.log").write_text("Note: Transient op started\nNote: Transient op finished successfully\n")
-    assert loop.main(["window", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
-    assert "took a transient one" in capsys.readouterr().err
+    with pytest.raises(counts.WaveformError, match="took a transient one"):
+        loop.window_result(tmp_path, VDD, 0.4)
 
 
 def test_startup_that_never_ran_gives_no_figure(tmp_path, capsys):
@@ -435,36 +435,3 @@ def test_wander_of_a_ripple_is_its_peak_in_percent_of_the_step():
 def test_missing_power_report_leaves_no_logic_share(tmp_path):
     with pytest.raises(loop.LoopError, match="no logic power"):
         loop.logic_power(tmp_path / "power.rpt")
-
-
-def settled_waves(ring_hz=150e3, lf=0.62, drift=0.0, end=165.5e-6):
-    time = np.arange(0, end, 10e-9)
-    run = np.where(time > 65.5e-6, VDD, 0.0)
-    fm = np.where((time > 65.5e-6) & (((time - 65.5e-6) * ring_hz) % 1 < 0.5), VDD, 0.0)
-    ripple = 0.012 * np.sin(2 * np.pi * time * 1e6)
-    return {"time": time, "run": run, "fm": fm, "lf": lf + ripple + drift * (time - 65.5e-6) / 100e-6}
-
-
-def test_settled_part_gives_the_ring_frequency_and_mean_lf():
-    figures = loop.settled_figures(settled_waves(), VDD)
-    assert figures["ring_khz"] == pytest.approx(150.0, rel=1e-3)
-    assert figures["lf_v"] == pytest.approx(0.62, abs=5e-4)
-    assert figures["settled_from_us"] == pytest.approx(105.5, abs=0.01)
-    assert loop.settled_figures(settled_waves(ring_hz=55e3, lf=0.31), VDD)["ring_khz"] == pytest.approx(55.0, rel=1e-3)
-
-
-def test_lf_still_moving_is_not_settled():
-    with pytest.raises(loop.NoFigure, match="LF's mean moved"):
-        loop.settled_figures(settled_waves(drift=0.2), VDD)
-
-
-def test_run_that_ends_early_gives_no_settled_part():
-    with pytest.raises(loop.LoopError, match="short of the settled part"):
-        loop.settled_figures(settled_waves(end=150e-6), VDD)
-
-
-def test_held_ring_gives_no_settled_frequency():
-    waves = settled_waves()
-    waves["fm"] = np.zeros_like(waves["time"])
-    with pytest.raises(loop.NoFigure, match="FM rises 0 times"):
-        loop.settled_figures(waves, VDD)

@@ -32,7 +32,7 @@ A change of WINDOW that is written back before the boundary takes no effect, so 
 
 ## Verification
 
-The testbench (model/kevco_sinc3_bench.sv) compares WORD, LENGTH and VALID on every clock with a reference filter, a direct convolution of SD with the kernel written plainly in the bench. Its five runs cover WINDOW going from 0 to 3 and back, RUN falling and rising within windows, all zeros, all ones, and fixed-seed random SD at densities from 0.1 to 0.5. The workload run feeds SD from a second-order modulator at a density of 0.27, which toggles SD on about half the clocks, as the loop mode does. A run prints BENCH PASS only when every output matched and the expected number of words came.
+The testbench (model/kevco_sinc3_bench.sv) compares WORD, LENGTH and VALID on every clock with a reference filter, a direct convolution of SD with the kernel written plainly in the bench. Its five runs cover WINDOW going from 0 to 3 and back, RUN falling and rising within windows, all zeros, all ones, and fixed-seed random SD at densities from 0.1 to 0.5. The workload run feeds SD from a second-order modulator at a density of 0.444, the loop mode's at 0.4 V and 1.2 V, whose ones stand alone, so SD toggles on about 89% of the clocks, the most that the loop mode gives. A run prints BENCH PASS only when every output matched and the expected number of words came.
 
 The Icarus reset test (model/kevco_sinc3_reset_test.sv) places the filter behind the counter, as in the system, and runs on the RTL and on its netlist in the kit's cells. It checks that no output is unknown from the first clock edge after RST_N falls, because the filter has no reset of its own and is cleared by RUN on that edge. It also checks that, after each of two releases, the filter's words come at the ends of the windows that start on the edge on which RUN rises, from the third window on. These are timed from RUN and not from the counter's VALID, so that a planted slip in the counter's windows fails the counter's bench and leaves the reset test its figure.
 

@@ -28,3 +28,20 @@ The ring in a simulation has no jitter, so the periods after the first rising ed
 ## The loop mode's blocks in the open mode
 
 The loop mode's three blocks add 49 PSP devices that ngspice evaluates at every time point of every open-mode deck, on or off, and they cost 56% more CPU time on the first 60 us of the tt window. The merged extraction cannot collapse more of them: no two of the 49 devices share all four terminals, so each is a device of its own in the schematic and in LVS, and every finger of one device is already merged. Their coupling capacitances (1722 in kevco_loop's extraction) are cheap beside the devices and carry the steering charge that the loop mode's rows measure, so they stay. The cost is kept, and the rows that would pay it twice are cut instead.
+
+## Two periods timed
+
+The same pricing was repeated for two periods against three, on the circuits of commit c720dcc, with the kit's PSP build that signoff loads. The osc_sweep figures with two periods were recomputed from the logs of every osc_sweep run of the CI rehearsal at commit 764289f (30 runs of signoff/kevco.toml and 5 of signoff/kevco_core.toml), whose edges give both timings, and run through the same post. The decks then ran side by side at tt.
+
+| Deck, corner | Variant | CPU-s | Figure |
+|---|---|---|---|
+| osc_sweep, tt, 0 C, 1.08 V | three periods, stop 3.3 periods after the first edge | 59.7 | |
+| osc_sweep, tt, 0 C, 1.08 V | two periods, stop 2.7 periods after it | 46.6 | |
+| agreement, tt, five inputs | three periods, stop at 3.3 | 334.3 | 62,640.64 to 249,295.24 Hz |
+| agreement, tt, five inputs | two periods, stop at 2.3 | 286.7 | within 3.8 Hz (24 ppm) of three |
+
+Over the 35 runs, two periods moved each frequency by at most 40 ppm (ss_cold_bcs, 70 C, 1.08 V) and each row's figure by at most 0.0022% of span in osc_linearity, 0.015 kHz in osc_fmax and 0.015 kHz in osc_span. Tenths of those rows' margins are 0.024% of span (osc_linearity_stretch at ff_hot, 70 C, 1.08 V), 2.6 kHz and 0.58 kHz. The agreement's largest move, 3.8 Hz at 0.25 V, is 0.002% of the 186.7 kHz span against a tenth of model_agreement's margin of 0.096%. Both decks now time two periods. osc_sweep stops 2.7 periods after the first edge, past the third falling edge that the duty needs, which cuts each run by 22%, and each agreement input costs 14% less.
+
+## Operating point of the agreement deck at ss_cold
+
+In the CI rehearsal at commit 764289f, signoff's agreement run at ss_cold voided its whole run at 0.325 V: gmin stepping, source stepping and ngspice's transient operating point all failed with the kit's PSP build. The same input alone reproduced it in 5.8 CPU-s. A `.nodeset` of SUM and LFS at 0 V, where the loop mode's blocks sit while they are off in the open mode, let the operating point converge by gmin stepping, and with it all five inputs went through at tt, ss_cold and ff_hot, each run alone with the kit's PSP build. A nodeset only guides the Newton iterations and leaves the solution the same (1.39 mV at SUM and 63 nV at LFS with the step-limited build). The nodeset sits in the agreement deck alone, because the other channel decks already go through their operating points.
