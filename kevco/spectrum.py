@@ -101,7 +101,9 @@ def tone_figures(samples, rate, fin, band, harmonics=HARMONICS):
     """SNR and SNDR in dB of a sine at fin over the band from the first bin to band Hz, and the sine's amplitude.
 
     The power of a tone is the sum over its window main lobe, so the figures hold for a fin
-    that falls between two bins. Harmonics above the band are neither noise nor distortion."""
+    that falls between two bins. Harmonics above the band are neither noise nor distortion.
+    The noise is that of the whole band: every bin of the tone's and the harmonics' lobes is
+    given the mean noise power of the bins that are kept."""
     power, width = _power_spectrum(samples, rate)
     if not math.isfinite(fin):
         raise SpectrumError(f"the tone frequency {fin} is not a finite number")
@@ -130,10 +132,19 @@ def tone_figures(samples, rate, fin, band, harmonics=HARMONICS):
 
     # Sum the powers
     signal_power = float(power[signal].sum())
-    harmonic_power = float(power[distortion].sum())
-    noise_power = float(power[noise].sum())
-    if signal_power <= 0 or noise_power <= 0:
+    kept_power = float(power[noise].sum())
+    if signal_power <= 0 or kept_power <= 0:
         raise SpectrumError("the band holds no tone or no noise")
+
+    # Scale the noise to the whole band
+    # The lobes of a 100 Hz tone take 45 of the 262 bins of a 2^18-clock record, so the kept bins
+    # alone read the band's noise a sixth low. The harmonics' power is their lobes' excess over the
+    # mean, so SNDR counts the noise under them once, and it can be negative where none stands out.
+    noise_bins = int(np.count_nonzero(noise))
+    band_bins = top
+    mean_noise = kept_power / noise_bins
+    noise_power = mean_noise * band_bins
+    harmonic_power = float(power[distortion].sum()) - mean_noise * np.count_nonzero(distortion)
     return {
         "snr_db": 10 * math.log10(signal_power / noise_power),
         "sndr_db": 10 * math.log10(signal_power / (noise_power + harmonic_power)),
@@ -143,6 +154,8 @@ def tone_figures(samples, rate, fin, band, harmonics=HARMONICS):
         "signal_power": signal_power,
         "harmonic_power": harmonic_power,
         "noise_power": noise_power,
+        "noise_bins": noise_bins,
+        "band_bins": band_bins,
     }
 
 

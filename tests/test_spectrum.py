@@ -21,6 +21,9 @@ GAIN_HZ_PER_V = 625e3
 LOW_HZ = 8.0
 LOW_SIGMA = 1.4e-3
 
+KNOWN_SNR_DB = 60.0
+KNOWN_TOLERANCE_DB = 0.1
+
 
 def tone(harmonics=None, seed=1):
     """A sine of AMPLITUDE at FIN between bins, white noise of SIGMA and the given harmonics."""
@@ -135,9 +138,9 @@ def test_accumulator_amplitude_on_sd(sd):
 
 
 # The accumulator advances exactly 3125 half cycles in every 10 ms period of the sine, so its
-# quantization error repeats and lands on harmonics of 100 Hz in the band. It gave 64.52 dB,
-# and 63 to 74 dB as the start phase moves.
-@pytest.mark.xfail(strict=True, reason="listed miss: the ideal accumulator at 625 kHz/V gives 64.52 dB on SD, "
+# quantization error repeats and lands on harmonics of 100 Hz in the band. It gives 63.70 dB
+# with the noise scaled to the whole band, and about 62 to 73 dB as the start phase moves.
+@pytest.mark.xfail(strict=True, reason="listed miss: the ideal accumulator at 625 kHz/V gives 63.70 dB on SD, "
                                        "under the 65 dB of the design review's case, because its quantization pattern repeats")
 def test_accumulator_snr_on_sd(sd):
     figures = spectrum.tone_figures(sd, CLOCK, 100.0, 1000.0)
@@ -182,22 +185,69 @@ def clock_tone(offset=0.0, low_amplitude=0.0, seed=3):
 
 def test_noise_from_4_to_19_hz_lowers_the_snr():
     plain = spectrum.tone_figures(clock_tone(), CLOCK, 100.0, 1000.0)
-    low_power = plain["noise_power"]
+    # Size the tone so that, scaled to the band as the kept bins are, it equals the band's noise
+    low_power = plain["noise_power"] * plain["noise_bins"] / plain["band_bins"]
     figures = spectrum.tone_figures(clock_tone(low_amplitude=math.sqrt(2 * low_power)), CLOCK, 100.0, 1000.0)
     drop = plain["snr_db"] - figures["snr_db"]
     print(f"an {LOW_HZ:g} Hz tone of the band's noise power lowers the SNR by {drop:.2f} dB")
-    assert figures["noise_power"] - plain["noise_power"] == pytest.approx(low_power, rel=0.1)
+    assert figures["noise_power"] - plain["noise_power"] == pytest.approx(plain["noise_power"], rel=0.1)
     assert drop == pytest.approx(10 * math.log10(2), abs=0.3)
 
 
+# One record of 262 noise bins spreads by about 0.43 dB, so only the change is checked here
+# and the level is left to the tests of a known SNR.
 @pytest.mark.parametrize("offset", [0.4, 5.0, -5.0])
 def test_large_offset_leaves_the_snr(offset):
     plain = spectrum.tone_figures(clock_tone(), CLOCK, 100.0, 1000.0)
     figures = spectrum.tone_figures(clock_tone(offset), CLOCK, 100.0, 1000.0)
-    expected = 10 * math.log10(AMPLITUDE ** 2 / 2 / (LOW_SIGMA ** 2 * 1000.0 / (CLOCK / 2)))
-    print(f"offset {offset:g}: snr_db {figures['snr_db']:.2f}, {plain['snr_db']:.2f} without, {expected:.2f} expected")
+    print(f"offset {offset:g}: snr_db {figures['snr_db']:.2f}, {plain['snr_db']:.2f} without")
     assert figures["snr_db"] == pytest.approx(plain["snr_db"], abs=0.01)
-    assert figures["snr_db"] == pytest.approx(expected, abs=0.5)
+
+
+def white_tone(length, rate, snr_db, seed, harmonic_share=0.0):
+    """A 100 Hz sine of AMPLITUDE between bins in white noise that gives snr_db in the 1 kHz band,
+    with harmonics 2 to 5 that hold harmonic_share of that noise between them."""
+    noise = AMPLITUDE ** 2 / 2 / 10 ** (snr_db / 10)
+    time = np.arange(length) / rate
+    samples = AMPLITUDE * np.sin(2 * np.pi * FIN * time + 0.3)
+    harmonic_amplitude = math.sqrt(2 * harmonic_share * noise / len(spectrum.HARMONICS))
+    for order in spectrum.HARMONICS:
+        samples += harmonic_amplitude * np.sin(2 * np.pi * order * FIN * time)
+    sigma = math.sqrt(noise * (rate / 2) / BAND)
+    return samples + np.random.default_rng(seed).normal(0.0, sigma, length), noise
+
+
+def test_known_snr_of_a_long_record():
+    samples, _ = white_tone(2 ** 20, RATE, KNOWN_SNR_DB, seed=5)
+    figures = spectrum.tone_figures(samples, RATE, FIN, BAND)
+    error = figures["snr_db"] - KNOWN_SNR_DB
+    print(f"{figures['band_bins']} band bins: snr_db {figures['snr_db']:.3f} against {KNOWN_SNR_DB:g}")
+    assert abs(error) < KNOWN_TOLERANCE_DB
+    assert abs(error + 0.5) > KNOWN_TOLERANCE_DB and abs(error - 0.5) > KNOWN_TOLERANCE_DB
+
+
+# The count's record has the layout of the model's: 262 bins in the band, of which the lobes of
+# the tone and harmonics 2 to 5 take 45. Summing the kept bins alone reads 0.82 dB high there,
+# which one record's 0.43 dB spread would hide, so the noise is averaged over 128 records.
+def test_known_snr_and_sndr_with_the_lobes_of_the_model_record():
+    rate = CLOCK / spectrum.WINDOW
+    noise, distortion, signal = [], [], []
+    for seed in range(128):
+        samples, expected_noise = white_tone(1024, rate, KNOWN_SNR_DB, seed, harmonic_share=1.0)
+        figures = spectrum.tone_figures(samples, rate, FIN, BAND)
+        noise.append(figures["noise_power"])
+        distortion.append(figures["noise_power"] + figures["harmonic_power"])
+        signal.append(figures["signal_power"])
+    assert (figures["noise_bins"], figures["band_bins"]) == (217, 262)
+
+    snr_db = 10 * math.log10(np.mean(signal) / np.mean(noise))
+    sndr_db = 10 * math.log10(np.mean(signal) / np.mean(distortion))
+    expected_sndr_db = 10 * math.log10(AMPLITUDE ** 2 / 2 / (2 * expected_noise))
+    print(f"mean of 128 records: snr_db {snr_db:.3f} against {KNOWN_SNR_DB:g}, "
+          f"sndr_db {sndr_db:.3f} against {expected_sndr_db:.3f}")
+    for found, expected in ((snr_db, KNOWN_SNR_DB), (sndr_db, expected_sndr_db)):
+        assert abs(found - expected) < 0.15
+        assert abs(found + 0.5 - expected) > 0.15 and abs(found - 0.5 - expected) > 0.15
 
 
 def test_density_of_white_noise():
