@@ -836,7 +836,7 @@ The bow remains at any temperature and supply. From the best-fit line it is the 
 
 ## Noise
 
-The model gives these figures in the 1 kHz band for a full-span 100 Hz sine, with harmonics 2 to 5 excluded from the SNR, over 2^18 clocks. The control-current noise of the model is an estimate from a .noise run with the ring held, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The model gives these figures in the 1 kHz band for a full-span 100 Hz sine, with harmonics 2 to 5 excluded from the SNR, over 2^18 clocks. The band's noise is the mean noise of its bins outside the window lobes of the tone and the harmonics (217 of 262) times all 262 bins. The control-current noise of the model is an estimate from a .noise run with the ring held, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 {noise_table}
 

@@ -139,7 +139,7 @@ def test_accumulator_amplitude_on_sd(sd):
 
 # The accumulator advances exactly 3125 half cycles in every 10 ms period of the sine, so its
 # quantization error repeats and lands on harmonics of 100 Hz in the band. It gives 63.70 dB
-# with the noise scaled to the whole band, and about 62 to 73 dB as the start phase moves.
+# with the noise scaled to the whole band, and 62.6 to 73.2 dB as the start phase moves.
 @pytest.mark.xfail(strict=True, reason="listed miss: the ideal accumulator at 625 kHz/V gives 63.70 dB on SD, "
                                        "under the 65 dB of the design review's case, because its quantization pattern repeats")
 def test_accumulator_snr_on_sd(sd):

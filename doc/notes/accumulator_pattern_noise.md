@@ -2,7 +2,7 @@
 
 ## Symptom
 
-The design review's case says that an ideal phase accumulator at the 1 MHz clock, driven by the full-span 100 Hz sine, gives at least 65 dB on SD in the 1 kHz band. The pytest case at 625 kHz/V (62.5 kHz at 0.1 V, 250 kHz at 0.4 V) measured 64.52 dB on SD and 44.72 dB on the 256-clock count.
+The design review's case says that an ideal phase accumulator at the 1 MHz clock, driven by the full-span 100 Hz sine, gives at least 65 dB on SD in the 1 kHz band. The pytest case at 625 kHz/V (62.5 kHz at 0.1 V, 250 kHz at 0.4 V) measured 64.52 dB on SD and 44.72 dB on the 256-clock count, with the noise of the bins outside the tone's and harmonics' lobes alone. Since the noise is scaled to the whole band (the design note Spectrum noise short of the whole band), every SNR of this note reads 0.82 dB lower, and the case gives 63.70 dB on SD and 43.90 dB on the count.
 
 ## Cause
 

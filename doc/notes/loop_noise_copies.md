@@ -21,4 +21,4 @@ XL3 carries I_in / 4, so its noise grows with the input and its share stays betw
 
 ## Fix
 
-Not applied, because the circuits are outside this bench. Four times the gate area of XL3, XL1 and the DAC's XM1 and XM3 at the same gm/ID halves each one's input-referred noise, and a lower gm/ID does the same at the cost of headroom across XL1 and XM1. The bench prints every device's share at each corner, so you can check any resizing with one run a corner.
+Not applied, because the circuits are outside this bench. Four times the gate area of XL3, XL1 and the DAC's XM1 and XM3 at the same gm/ID halves each one's input-referred noise, and a lower gm/ID does the same at the cost of headroom across XL1 and XM1. Because their 63.6% of the power then falls to a quarter, the sum at tt and 0.25 V falls only to 40.6 uV, while the op-amps' 30.8 uV stays (the design note on the loop mode's SNR). The bench prints every device's share at each corner, so you can check any resizing with one run a corner.
