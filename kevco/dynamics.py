@@ -13,6 +13,7 @@ from . import model, spice
 
 CORE = spice.ROOT / "benches/core_current.sp"
 RESPONSE = spice.ROOT / "benches/loop_response.sp"
+MIRROR = spice.ROOT / "benches/core_input.sp"
 
 CLOCK_SECONDS = 1e-6
 FULL_SCALE = 0.75
@@ -26,6 +27,7 @@ TAIL = 1e-3
 SENSOR_POLE_SECONDS = 1e6 * 20e-12
 CORE_CPU_MINUTES = 5
 RESPONSE_CPU_MINUTES = 5
+MIRROR_CPU_MINUTES = 2
 NUMBER = model.NUMBER
 
 
@@ -44,6 +46,15 @@ class Response:
     lfs_rest: float
     frequencies: np.ndarray
     impedance: np.ndarray
+
+
+@dataclasses.dataclass
+class Mirror:
+    """The held core's PB and NB against a current drawn from IIN at the balance, in V/A."""
+
+    frequencies: np.ndarray
+    source: np.ndarray
+    sink: np.ndarray
 
 
 def balance_density(vin, vdd):
@@ -141,6 +152,45 @@ def response(text):
     return Response(transconductance, dac, copy, lfs_balance, lfs_rest, frequencies, impedance)
 
 
+def mirror(text):
+    """The Mirror of a core_input log."""
+    rows = np.array(lines_of(text, "mirror_input", 5))
+    if len(rows) < 20:
+        raise DynamicsError(f"the core input gives {len(rows)} lines mirror_input, too few for a sweep")
+    if np.any(np.diff(rows[:, 0]) <= 0) or rows[0, 0] <= 0:
+        raise DynamicsError("the core input's frequencies do not rise")
+    source, sink = rows[:, 1] + 1j * rows[:, 2], rows[:, 3] + 1j * rows[:, 4]
+
+    # Refuse a bench whose PB does not fall and NB rise as more current is drawn from IIN
+    for name, value, sign in (("PB", source[0], -1), ("NB", sink[0], 1)):
+        if not (1e4 < sign * value.real < 1e7 and abs(value.imag) < 0.01 * abs(value.real)):
+            raise DynamicsError(f"{name} moves by {value:.4g} V/A at {rows[0, 0]:g} Hz for a current drawn from IIN, "
+                                f"not as a diode's 1 / gm of {'-' if sign < 0 else ''}10 kohm to 10 Mohm")
+    return Mirror(rows[:, 0], source, sink)
+
+
+def copy_transfer(found):
+    """The ring's control transfer: the mean of the source and sink copies, each against its value at the lowest frequency.
+
+    A stage's rise takes its time from the source current and its fall from the sink current,
+    and the two are equal at the balance, so the ring's frequency follows their mean."""
+    return (found.source / found.source[0] + found.sink / found.sink[0]) / 2
+
+
+def pole(frequencies, transfer):
+    """The frequency in Hz at which the transfer's phase first falls to -45 degrees."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    phase = np.degrees(np.unwrap(np.angle(transfer)))
+    below = np.nonzero(phase <= -45)[0]
+    if not below.size or below[0] == 0:
+        raise DynamicsError(f"the transfer's phase never falls through -45 deg between {frequencies[0]:g} and "
+                            f"{frequencies[-1]:g} Hz")
+    index = below[0]
+    share = (phase[index - 1] + 45) / (phase[index - 1] - phase[index])
+    position = np.log(frequencies[index - 1]) + share * np.log(frequencies[index] / frequencies[index - 1])
+    return float(math.exp(position))
+
+
 # Loop transfer
 
 def delay(frequencies, clock=CLOCK_SECONDS):
@@ -182,11 +232,16 @@ def sampled(frequencies, table_frequencies, table_impedance, order, clock=CLOCK_
 
 
 def loop_gain(frequencies, table_frequencies, table_impedance, k_ring, transconductance, dac_current,
-              clock=CLOCK_SECONDS):
+              clock=CLOCK_SECONDS, transfer=None):
     """L(f) = 2 K_ring G_m I_d times the clocked transfer of order 2.
 
     For C1 alone this is 2 T K_ring G_m I_d T / (C1 (1 - z^-1)) times the quantizer's D(z),
-    whose phase is -90 deg - omega T."""
+    whose phase is -90 deg - omega T. A transfer on the table's frequencies, 1 at DC, stands
+    between LFS and the ring, so it multiplies Z ahead of the clock's images."""
+    if transfer is not None:
+        if np.shape(transfer) != np.shape(table_impedance):
+            raise DynamicsError(f"a transfer of {np.size(transfer)} points does not fit Z's {np.size(table_impedance)}")
+        table_impedance = np.asarray(table_impedance) * np.asarray(transfer)
     return 2 * k_ring * transconductance * dac_current * sampled(frequencies, table_frequencies, table_impedance, 2, clock)
 
 
@@ -233,14 +288,14 @@ def input_current(clocks, pole_seconds=None, clock=CLOCK_SECONDS):
 
 
 def step_response(table_frequencies, table_impedance, k_ring, transconductance, dac_current, pole_seconds=None,
-                  clocks=STEP_CLOCKS, clock=CLOCK_SECONDS):
+                  clocks=STEP_CLOCKS, clock=CLOCK_SECONDS, transfer=None):
     """(LFS at each clock edge for a 1 A step of I_in / 4, its final value), both in V.
 
     The closed loop's transfer from the clock's current to LFS at the clock edges is taken to
     the time domain over clocks clocks."""
     grid = np.arange(1, clocks // 2 + 1) / (clocks * clock)
     edges = sampled(grid, table_frequencies, table_impedance, 1, clock)
-    gain = loop_gain(grid, table_frequencies, table_impedance, k_ring, transconductance, dac_current, clock)
+    gain = loop_gain(grid, table_frequencies, table_impedance, k_ring, transconductance, dac_current, clock, transfer)
     final = 1 / (2 * clock * k_ring * transconductance * dac_current)
     closed = np.concatenate([[final], edges / (1 + gain)])
     impulse = np.fft.irfft(closed, clocks)
@@ -302,25 +357,43 @@ def figures(corner, folder, vin, vdd, cells=(), given=None, clock=CLOCK_SECONDS)
     print(f"dynamics: LFS at {found.lfs_balance:.4f} V, I_in / 4 of {found.copy_current * 1e6:.4f} uA against "
           f"I_d of {found.dac_current * 1e6:.4f} uA (density {found.copy_current / found.dac_current:.4f})", flush=True)
 
+    # Take the core mirror's input at the balance current onto Z's frequencies
+    run = spice.run(MIRROR, corner, folder / "mirror", "kit", {"icore": f"{current:.6e}"}, (), MIRROR_CPU_MINUTES * 60,
+                    cells=cells, given=given)
+    copies = mirror(run.log)
+    transfer = impedance_at(found.frequencies, copies.frequencies, copy_transfer(copies))
+    source_pole = pole(copies.frequencies, copies.source / copies.source[0])
+    sink_pole = pole(copies.frequencies, copies.sink / copies.sink[0])
+    resistance = -copies.source[0].real
+    print(f"dynamics: PB at {resistance / 1e3:.2f} kohm, pole at {source_pole / 1e3:.1f} kHz "
+          f"({1 / (2 * math.pi * source_pole * resistance) * 1e12:.2f} pF), NB through it at {sink_pole / 1e3:.1f} kHz, "
+          f"their mean at {pole(copies.frequencies, copy_transfer(copies)) / 1e3:.1f} kHz", flush=True)
+
     # Form the loop gain below the clock's Nyquist frequency
     frequencies = found.frequencies[found.frequencies < 0.5 / clock]
     table = (found.frequencies, found.impedance)
-    gain = loop_gain(frequencies, *table, k_ring, found.transconductance, found.dac_current, clock)
+    gain = loop_gain(frequencies, *table, k_ring, found.transconductance, found.dac_current, clock, transfer)
     pm, unity = margin(frequencies, gain)
+    bare_pm, bare_unity = margin(frequencies, loop_gain(frequencies, *table, k_ring, found.transconductance,
+                                                        found.dac_current, clock))
+    lag = -math.degrees(np.angle(impedance_at([unity], found.frequencies, transfer)[0]))
+    print(f"dynamics: the mirror's input costs {bare_pm - pm:.2f} deg, {lag:.2f} deg of lag at f_u, "
+          f"against {bare_pm:.2f} deg and {bare_unity / 1e3:.3f} kHz without it", flush=True)
     continuous = (2 * clock * k_ring * found.transconductance * found.dac_current
-                  * impedance_at(frequencies, *table) * delay(frequencies, clock))
+                  * impedance_at(frequencies, found.frequencies, found.impedance * transfer) * delay(frequencies, clock))
     print(f"dynamics: Z(f) D(f) with C1 left continuous would read {margin(frequencies, continuous)[0]:.2f} deg, "
           f"half a clock of delay more than the loop has", flush=True)
 
     # Predict the step of I_in / 4
     lfs, final = step_response(found.frequencies, found.impedance, k_ring, found.transconductance, found.dac_current,
-                               clock=clock)
+                               clock=clock, transfer=transfer)
     sensor_lfs, sensor_final = step_response(found.frequencies, found.impedance, k_ring, found.transconductance,
-                                             found.dac_current, SENSOR_POLE_SECONDS, clock=clock)
+                                             found.dac_current, SENSOR_POLE_SECONDS, clock=clock, transfer=transfer)
     sensor_overshoot = overshoot_pct(sensor_lfs, sensor_final)
     print(f"dynamics: through the sensor's 20 us pole the step overshoots by {sensor_overshoot:.3f} %", flush=True)
     return {"loop_phase_margin_deg": pm, "loop_unity_khz": unity / 1e3, "loop_overshoot_pct": overshoot_pct(lfs, final),
-            "sensor_overshoot_pct": sensor_overshoot,
+            "sensor_overshoot_pct": sensor_overshoot, "mirror_pole_khz": source_pole / 1e3,
+            "mirror_lag_deg": lag,
             "k_ring_khz_per_ua": k_ring * 1e-9, "gm_us": found.transconductance * 1e6,
             "id_ua": found.dac_current * 1e6, "balance_current_ua": current * 1e6,
             "balance_frequency_khz": target / 1e3}

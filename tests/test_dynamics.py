@@ -72,6 +72,42 @@ def test_smoothing_pole_costs_its_phase_at_the_crossing():
     assert pm == pytest.approx(plain - math.degrees(math.atan(unity / 200e3)), abs=0.05)
 
 
+def single_pole(frequencies, pole_hz):
+    return 1 / (1 + 1j * np.asarray(frequencies) / pole_hz)
+
+
+@pytest.mark.parametrize("pole_hz", [300e3, 800e3])
+def test_a_single_pole_in_the_transfer_costs_its_angle(pole_hz):
+    print(f"test: transfer pole at {pole_hz:g} Hz")
+    table = sweep()
+    frequencies = below_nyquist(table)
+    gm = transconductance_for(30e3)
+    plain = dynamics.loop_gain(frequencies, table, integrator(table), K_RING, gm, ID, T)
+    slowed = dynamics.loop_gain(frequencies, table, integrator(table), K_RING, gm, ID, T, single_pole(table, pole_hz))
+    at = np.argmin(np.abs(frequencies - 30e3))
+    shift = np.degrees(np.angle(slowed[at] / plain[at]))
+    assert shift == pytest.approx(-math.degrees(math.atan(frequencies[at] / pole_hz)), abs=0.02)
+    pm, unity = dynamics.margin(frequencies, slowed)
+    assert pm == pytest.approx(90 - 360 * unity * T - math.degrees(math.atan(unity / pole_hz)), abs=0.02)
+
+
+def test_a_transfer_off_the_table_is_refused():
+    print("test: transfer of the wrong length")
+    table = sweep()
+    with pytest.raises(dynamics.DynamicsError, match="does not fit"):
+        dynamics.loop_gain(below_nyquist(table), table, integrator(table), K_RING, 1e-6, ID, T,
+                           single_pole(table[:-1], 1e6))
+
+
+def test_pole_is_found_where_the_phase_reaches_45_degrees():
+    print("test: pole frequency")
+    table = sweep(20, 8)
+    assert dynamics.pole(table, single_pole(table, 650e3)) == pytest.approx(650e3, rel=2e-3)
+    assert dynamics.pole(table, single_pole(table, 650e3) ** 2) == pytest.approx(650e3 * math.tan(math.pi / 8), rel=2e-3)
+    with pytest.raises(dynamics.DynamicsError, match="never falls"):
+        dynamics.pole(table, 1 / single_pole(table, 650e3))
+
+
 def test_positive_feedback_gives_no_margin():
     print("test: swapped sign")
     table = sweep()
@@ -204,6 +240,20 @@ def test_core_log_missing_or_garbled_fails(text, match):
         dynamics.core_points(text, 3)
 
 
+SOURCE_POLE = 700e3
+SINK_POLE = 5e6
+DIODE = 90e3
+
+
+def mirror_log(frequencies=None, source_sign=-1):
+    """PB and NB of a diode of 1 / gm = DIODE with one pole, and NB's copy with a second."""
+    frequencies = sweep(20, 8) if frequencies is None else frequencies
+    source = source_sign * DIODE * single_pole(frequencies, SOURCE_POLE)
+    sink = DIODE * single_pole(frequencies, SOURCE_POLE) * single_pole(frequencies, SINK_POLE)
+    return "".join(f"mirror_input {f:.6e} {p.real:.6e} {p.imag:.6e} {n.real:.6e} {n.imag:.6e}\n"
+                   for f, p, n in zip(frequencies, source, sink))
+
+
 def response_log(frequencies=None, rest=0.6012):
     frequencies = sweep(20, 8) if frequencies is None else frequencies
     lines = ["loop_gm 4.1e-06", "loop_lfs_balance 0.6010", "loop_id 1.14e-06", "loop_copy 3.1e-07", f"loop_lfs_rest {rest}"]
@@ -233,6 +283,30 @@ def test_response_log_missing_or_garbled_fails(text, match):
         dynamics.response(text)
 
 
+def test_mirror_log_gives_the_mean_of_the_two_copies():
+    print("test: mirror log")
+    frequencies = sweep(20, 8)
+    found = dynamics.mirror(mirror_log(frequencies))
+    assert found.source[0].real == pytest.approx(-DIODE, rel=1e-5)
+    expected = single_pole(frequencies, SOURCE_POLE) * (1 + single_pole(frequencies, SINK_POLE)) / 2
+    assert np.allclose(dynamics.copy_transfer(found), expected, rtol=1e-4, atol=1e-7)
+    assert dynamics.pole(frequencies, found.source / found.source[0]) == pytest.approx(SOURCE_POLE, rel=2e-3)
+
+
+@pytest.mark.parametrize("text, match", [
+    ("spice: run\n", "0 lines mirror_input"),
+    (mirror_log(sweep(20, 8)[:10]), "too few"),
+    (mirror_log().replace("mirror_input 1.000000e+01", "mirror_input 1.000000e+01 0"), "unreadable"),
+    (mirror_log().replace("mirror_input 1.000000e+01", "mirror_input 1.0e+03"), "rise"),
+    (mirror_log(source_sign=1), "PB moves"),
+    (mirror_log().replace("mirror_input 1.000000e+01 -9.000000e+04", "mirror_input 1.000000e+01 9.000000e+04"), "PB moves"),
+])
+def test_mirror_log_missing_or_garbled_fails(text, match):
+    print(f"test: mirror log refused ({match})")
+    with pytest.raises(dynamics.DynamicsError, match=match):
+        dynamics.mirror(text)
+
+
 def test_parameters_come_from_signoff_and_must_be_numbers():
     print("test: parameters")
     assert dynamics.parameter("vin", {"SIGNOFF_VIN": "0.4", "SIGNOFF_VDD": "1.2"}) == 0.4
@@ -241,20 +315,37 @@ def test_parameters_come_from_signoff_and_must_be_numbers():
             dynamics.parameter("vin", environment)
 
 
-def test_signoff_bench_runs_the_core_and_the_loop_block_with_the_kit_build(monkeypatch, tmp_path):
-    builds = []
-
+def fake_runs(builds, mirror_text):
     def run(deck, corner, folder, build, params=None, outputs=(), cpu_seconds=600, init=(), cells=(), given=None):
-        builds.append((deck.stem, build))
+        builds.append((deck.stem, build, params))
         if deck.stem == "core_current":
             currents = [float(word) for word in init[0].split("(")[1].split(")")[0].split()]
             text = "".join(f"core_point {current:.6e} {K_RING * current:.6e} 2\n" for current in currents)
+        elif deck.stem == "core_input":
+            text = mirror_text
         else:
             text = response_log()
         return dynamics.spice.Run(folder, text, 0.0)
 
-    monkeypatch.setattr(dynamics.spice, "run", run)
+    return run
+
+
+def test_signoff_bench_runs_the_core_and_the_loop_block_with_the_kit_build(monkeypatch, tmp_path):
+    builds = []
+    monkeypatch.setattr(dynamics.spice, "run", fake_runs(builds, mirror_log()))
     found = dynamics.figures("tt", tmp_path, 0.25, 1.2, (), "* header\n")
-    print(f"test: dynamics ran {builds}, {found['loop_phase_margin_deg']:.2f} deg")
-    assert [name for name, _ in builds] == ["core_current", "core_current", "loop_response"]
-    assert {build for _, build in builds} == {"kit"}
+    print(f"test: dynamics ran {[name for name, _, _ in builds]}, {found['loop_phase_margin_deg']:.2f} deg")
+    assert [name for name, _, _ in builds] == ["core_current", "core_current", "loop_response", "core_input"]
+    assert {build for _, build, _ in builds} == {"kit"}
+    assert float(builds[3][2]["icore"]) == pytest.approx(found["balance_current_ua"] * 1e-6, rel=1e-5)
+    assert found["mirror_pole_khz"] == pytest.approx(SOURCE_POLE / 1e3, rel=2e-3)
+    unity = found["loop_unity_khz"] * 1e3
+    expected_lag = -math.degrees(np.angle(single_pole(unity, SOURCE_POLE) * (1 + single_pole(unity, SINK_POLE)) / 2))
+    assert found["mirror_lag_deg"] == pytest.approx(expected_lag, abs=0.01)
+
+
+def test_signoff_bench_fails_without_the_mirror_lines(monkeypatch, tmp_path):
+    print("test: dynamics without mirror_input lines")
+    monkeypatch.setattr(dynamics.spice, "run", fake_runs([], "spice: run\n"))
+    with pytest.raises(dynamics.DynamicsError, match="0 lines mirror_input"):
+        dynamics.figures("tt", tmp_path, 0.25, 1.2, (), "* header\n")
