@@ -4,17 +4,18 @@ The loop mode's signal loop is of first order. C1 integrates the difference betw
 
 ## The bench
 
-You run the bench with `signoff sim signoff/kevco_loop.toml loop_dynamics --corner CORNER --at vin=0.1,0.4 -j 2`, with build/venv/bin first on PATH, as the Makefile sets it. It is the command `python3 -m kevco.dynamics bench` and makes three block runs through signoff's header and netlist at its corner and input end.
+You run the bench with `signoff sim signoff/kevco_loop.toml loop_dynamics --corner CORNER --at vin=0.1,0.4 -j 2`, with build/venv/bin first on PATH, as the Makefile sets it. It is the command `python3 -m kevco.dynamics bench` and makes four block runs through signoff's header and netlist at its corner and input end.
 
 | Run | Deck | What it gives |
 |---|---|---|
 | locate | benches/core_current.sp | the core's frequency for one period at a first guess of 1.25e11 Hz/A, from which the balance current is scaled |
 | slope | benches/core_current.sp | the core's frequency at 4% either side of that current, two periods each, and from their line K_ring and the current at the balance frequency d / (2T), with d = VIN / (0.75 VDD) |
 | response | benches/loop_response.sp | G_m of kevco_gm from a .dc of LF at the balance current, I_d and I_in / 4 from the operating point, and Z(f) = v(LFS) per ampere drawn out of SUM from an .ac run from 10 Hz to 100 MHz |
+| mirror | benches/core_input.sp | v(PB) and v(NB) of the held core per ampere drawn from IIN at the balance current, from an .ac run from 10 Hz to 100 MHz, whose mean transfer multiplies Z(f) (the design note on the core mirror's input pole) |
 
 The core deck feeds IIN with a bench current and loads FM with the sample flip-flop, its clock held high, as osc_sweep does, and each current starts from its own operating point with EN low. The response deck holds the whole loop-mode path as the channel has it. The sensor model, op-amp and V-I converter feed DRN, kevco_dac loads SUM with SD high from a kit buffer, and kevco_gm loads LFS and sinks from the held core's mirror. An inductor of 1e12 H holds LF at the balance level at DC only, and a bench current takes the share of I_d that SD's density leaves out, so that the op-amp's output carries no current at rest.
 
-The loop gain is L = 2 K_ring G_m I_d times the sum over the clock's images of Z(f + k / T) ((1 - exp(-j omega_k T)) / (j omega_k))^2 / T. For C1 alone this is exactly 2 T K_ring G_m I_d T / (C1 (1 - z^-1)) times z^-1 (1 + z^-1) / 2, which tests/test_dynamics.py checks. The margin is counted from the integrator's -90 degrees at 10 Hz and taken at the worst crossing of 0 dB below 500 kHz, and the unity-gain frequency at the first. The overshoot is that of LFS at the clock edges for a step of I_in / 4, from the closed loop's transfer taken to the time domain over 4096 clocks. `kevco.dynamics.step_response` takes an input pole as well, and the bench prints the overshoot through the sensor's 20 us pole in its log.
+The loop gain is L = 2 K_ring G_m I_d times the sum over the clock's images of Z(f + k / T) H(f + k / T) ((1 - exp(-j omega_k T)) / (j omega_k))^2 / T, where H is the core mirror's transfer from the mirror run. For C1 alone this is exactly 2 T K_ring G_m I_d T / (C1 (1 - z^-1)) times z^-1 (1 + z^-1) / 2, which tests/test_dynamics.py checks. The margin is counted from the integrator's -90 degrees at 10 Hz and taken at the worst crossing of 0 dB below 500 kHz, and the unity-gain frequency at the first. The overshoot is that of LFS at the clock edges for a step of I_in / 4, from the closed loop's transfer taken to the time domain over 4096 clocks. `kevco.dynamics.step_response` takes an input pole as well, and the bench prints the overshoot through the sensor's 20 us pole in its log.
 
 The bench prints no figure when a block run fails, when the ring stalls within the periods that it times, when kevco_gm never reaches the balance current, when LFS rests more than 5 mV from the balance for the .ac run, when the loop gain never crosses 0 dB or its low-frequency phase is not that of an integrator in negative feedback, or when the step does not decay within the record.
 
