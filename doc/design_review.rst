@@ -22,7 +22,7 @@ The plan of KEVCO was read by reviewers who had no part in it, and each finding 
    * - The 256-clock count cannot reach 50 dB: the window count is a first difference at 3.9 kHz and gives about 45.5 dB with the full-span sine.
      - Critical
      - model_snr is measured on the 1 MHz SD stream. The snr bench prints the SNR of the window count as a figure of its own, and the datasheet states that a sinc-squared decimator is needed.
-     - The snr bench at every corner, which prints snr_db on SD and count_snr_db on the window counts. ``tests/test_spectrum.py`` runs an ideal phase accumulator at the 1 MHz clock with the full-span sine at 625 kHz/V. Its count gives 44.7 dB, inside the test's 43 to 48 dB. Its SD gives 64.52 dB, under the 65 dB of this case, because the accumulator advances exactly 3125 half cycles in each period of the sine and its quantization pattern repeats. That case stays in as a listed miss (a strict xfail that ``make test`` prints).
+     - The snr bench at every corner, which prints snr_db on SD and count_snr_db on the window counts. ``tests/test_spectrum.py`` runs an ideal phase accumulator at the 1 MHz clock with the full-span sine at 625 kHz/V. Its count gives 43.9 dB, inside the test's 43 to 48 dB. Its SD gives 63.70 dB, under the 65 dB of this case, because the accumulator advances exactly 3125 half cycles in each period of the sine and its quantization pattern repeats. That case stays in as a listed miss (a strict xfail that ``make test`` prints).
    * - The first window counts an edge that never happened: with FM high at reset release, the second and third flip-flops differ for one clock.
      - Major
      - The ring is held with FM low, the flip-flops' reset value, and one synchronized RUN releases the ring, the flip-flops and the counter on the same clock edge.
@@ -251,3 +251,19 @@ The plan of KEVCO was read by reviewers who had no part in it, and each finding 
      - Minor
      - Both decks time three periods. trtol stays at 1, because the default of 7 gave the same time points.
      - The design note on the bench cost levers: three periods gave every osc_sweep figure of six within 0.0003% of span and 3 Hz at tt and ff_hot_wcs, and the agreement's 0.1 V input within 0.0004% of span, at 61 to 63% of the CPU time. trtol=7 gave the same 76,697 time points and 79 counts in the tt window at 0.25 V.
+   * - The loop margin left out the core mirror's input pole: K_ring is a DC slope and the loop's .ac stops at LFS, while PB carries 7.25 units of 24 um by 4 um gate that only the diode's gm drives, and the sink current lags once more through NB.
+     - Minor
+     - The loop_dynamics bench runs an .ac of the held core at the balance current (benches/core_input.sp), takes the mean of PB's and NB's transfers, each against its value at 10 Hz, and multiplies Z(f) by it ahead of the clock's images. The pole of PB lies at 413 to 1016 kHz and costs 0.89 to 3.53 degrees.
+     - loop_phase_margin and loop_unity_frequency of ``signoff/kevco_loop.toml`` at all five corners and both input ends, and ``tests/test_dynamics.py``, where a known single pole moves the loop's phase by its angle and a missing or garbled mirror_input log fails. ``signoff sim`` at commit 4bee8d4 gave 57.96 degrees at worst (ss_cold_bcs, 0.4 V, 60.29 before) and unity-gain frequencies within 0.1% of before (the design note on the core mirror's input pole).
+   * - The spectrum's SNR read 0.82 dB high: the noise was summed over the band's bins less the lobes of the tone and of harmonics 2 to 5 (45 of 262 bins with 2^18 clocks) and not scaled back to the band, and the same function gives the locked model_snr.
+     - Minor
+     - The band's noise is the mean power of the kept bins times the band's full bin count, and the harmonics' power is their lobes' less that mean, so SNDR counts the noise under them once.
+     - ``tests/test_spectrum.py``: white noise of a known 60 dB SNR must read within 0.1 dB on a record of 2^20 samples, and within 0.15 dB in SNR and SNDR on the mean of 128 records of the model's bin layout, where the old rule gave 60.86 dB. ``signoff sim`` of the snr and loop_figures benches at commit 909ae38 gave model_snr 61.30, 60.43 and 60.81 dB and loop_model_snr 62.40, 61.81 and 62.94 dB at tt, ss_cold and ff_hot, each 0.82 dB under before (the design note on the spectrum's noise over the whole band).
+   * - The note on the loop mode's SNR overstated what larger copies would give: with its own shares, four times the copies' gate area leaves about 52% of the in-band noise power, 40.6 uV rather than 31 uV, under 3 dB, and noiseless copies still leave the two op-amps' 30.8 uV, under 70 dB.
+     - Minor
+     - The note gives the corrected analysis, and signoff/pending records it as loop_model_snr's second attempt, with the SNR of the whole band: larger copies would give about 65.2 dB at tt and noiseless copies about 67.6 dB, so the op-amps' flicker must come down with or before the copies'.
+     - The design note on the loop mode's SNR, with the .noise shares at tt and 0.25 V and the SNR of ``signoff sim`` of loop_figures at commit 909ae38. No circuit changed, so no run tests the estimate.
+   * - kevco_sinc3's power workload was not the loop mode's: its modulator ran at a density of 0.27 and toggled SD on about 52% of the clocks, where the loop mode at 0.4 V has a density of 0.444 and toggles SD on 89% of them.
+     - Minor
+     - The workload's second-order modulator runs at 0.444, the loop mode's density at 0.4 V and 1.2 V and the input of the counter's activity bench.
+     - ``signoff run signoff/kevco_sinc3.toml --record`` on the sources of commit 286972a ended SIGNOFF PASS and gave 15.93 uW at 1 MHz, against 15.70 uW at 0.27, because the flip-flops and the clock tree draw most of it whatever SD does. runs/signoff.csv holds the new figure.

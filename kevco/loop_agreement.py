@@ -13,7 +13,7 @@ from . import counts, dynamics, loop, loop_model, model, spice
 DECK = spice.ROOT / "benches/loop_window.sp"
 INPUTS = (0.4, 0.1)
 COUNTED_INPUT = 0.4
-WAVES = ["clk", "fm", "run", "lf"]
+WAVES = ["clk", "sd", "fm", "run", "lf", "sum"]
 RUN_CPU_MINUTES = 180
 
 # Both sides are read over the counted window's clocks, after the settling span from RUN, by
@@ -41,23 +41,24 @@ class AgreementError(ValueError):
 @dataclasses.dataclass
 class Trace:
     """A loop-mode record from RUN's clock edge: the edges, FM's rising edges, and SD, LF's mean and
-    LF at the start of each clock period, in s and V."""
+    the voltage across C1 at the start of each clock period, in s and V."""
 
     edges: np.ndarray
     fm_rises: np.ndarray
     sd: np.ndarray
     lf_means: np.ndarray
-    lf_starts: np.ndarray
+    held: np.ndarray
 
 
 def stretch_figures(trace, c1, dac_current, start=STRETCH_START, clocks=STRETCH_CLOCKS):
     """Figures of the clocks start to start + clocks after RUN: the ring's frequency in kHz from
     FM's rising edges, LF's mean in V, and the density with its ring frequency in kHz.
 
-    Over N clocks C1 (LF_end - LF_start) = (N I_in - ones I_d) T, so the ones of SD plus
-    C1 (LF_end - LF_start) / (I_d T) give N I_in / I_d, whatever phase SD's pattern starts in."""
+    Over N clocks C1 (V_end - V_start) = (N I_in - ones I_d) T for the voltage V across C1, so the
+    ones of SD plus C1 (V_end - V_start) / (I_d T) give N I_in / I_d, whatever phase SD's pattern
+    starts in."""
     end = start + clocks
-    if len(trace.edges) < end + 1 or len(trace.lf_starts) < end + 1 or len(trace.sd) < end:
+    if len(trace.edges) < end + 1 or len(trace.held) < end + 1 or len(trace.sd) < end:
         raise AgreementError(f"the record holds {len(trace.edges) - 1} clocks after RUN, short of the {end} "
                              f"that the stretch needs")
     first, last = trace.edges[start], trace.edges[end]
@@ -65,7 +66,7 @@ def stretch_figures(trace, c1, dac_current, start=STRETCH_START, clocks=STRETCH_
     if len(rises) < LEAST_STRETCH_EDGES:
         raise loop.NoFigure(f"FM rises {len(rises)} times over the stretch")
     period = (last - first) / clocks
-    held = c1 * (trace.lf_starts[end] - trace.lf_starts[start]) / (dac_current * period)
+    held = c1 * (trace.held[end] - trace.held[start]) / (dac_current * period)
     density = (float(np.sum(trace.sd[start:end])) + held) / clocks
     return {"ring_khz": float((len(rises) - 1) / (rises[-1] - rises[0]) / 1e3),
             "lf_v": float(np.mean(trace.lf_means[start:end])), "density": float(density),
@@ -85,7 +86,10 @@ def clock_means(time, values, edges):
 
 
 def transistor_trace(waves, vdd):
-    """The Trace of a loop window record, with SD read in the middle of each clock period."""
+    """The Trace of a loop window record, with SD read in the middle of each clock period.
+
+    C1's voltage is LF less SUM, because the integrator's op-amp lets SUM move by tens of
+    millivolts at each change of SD, and LF alone then misreads the charge that C1 holds."""
     level = vdd / 2
     time = waves["time"]
     risen = counts.rising_crossings(time, waves["run"], level)
@@ -101,7 +105,7 @@ def transistor_trace(waves, vdd):
     middles = 0.5 * (edges[:-1] + edges[1:])
     fm_rises = counts.rising_crossings(time, waves["fm"], level)
     return Trace(edges, fm_rises[fm_rises >= edges[0]], (np.interp(middles, time, waves["sd"]) > level).astype(float),
-                 clock_means(time, waves["lf"], edges), np.interp(edges, time, waves["lf"]))
+                 clock_means(time, waves["lf"], edges), np.interp(edges, time, waves["lf"] - waves["sum"]))
 
 
 def model_trace(path):
@@ -121,7 +125,8 @@ def model_trace(path):
     if not set(rows[:, 2]) <= {0.0, 1.0}:
         raise AgreementError(f"{path}: SD is not 0 or 1")
 
-    # Each line gives LF at its period's end, which is the next period's start
+    # Each line gives LF at its period's end, which is the next period's start, and the model
+    # holds SUM fixed, so LF's changes are C1's
     return Trace(rows[:, 1] * 1e-9, np.array(rises), rows[:, 2], rows[:, 3], np.concatenate(([np.nan], rows[:, 4])))
 
 

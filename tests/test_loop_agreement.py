@@ -76,7 +76,7 @@ def test_corrected_density_is_the_current_ratio_at_every_start():
 
 def test_charge_with_the_wrong_sign_misses_the_ratio():
     trace = balanced_trace(0.1 * DAC_CURRENT)
-    trace.lf_starts = -trace.lf_starts
+    trace.held = -trace.held
     assert loop_agreement.stretch_figures(trace, C1, DAC_CURRENT, 70, 256)["density"] != pytest.approx(0.1, abs=1e-3)
 
 
@@ -98,7 +98,7 @@ def record(run_at=65.52e-6, end=80e-6):
     run = np.where(time > run_at, test_loop.VDD, 0.0)
     sd = np.where(((time - 0.5e-6) // 1e-6) % 3 == 0, test_loop.VDD, 0.0)
     return {"time": time, "clk": clk, "run": run, "fm": test_loop.square(time, 150e3, run_at), "sd": sd,
-            "lf": 0.5 + 0.1 * time / end}
+            "lf": 0.5 + 0.1 * time / end, "sum": 0.72 + 0.01 * time / end}
 
 
 def test_transistor_trace_counts_clocks_from_the_edge_before_run():
@@ -106,7 +106,7 @@ def test_transistor_trace_counts_clocks_from_the_edge_before_run():
     assert trace.edges[0] == pytest.approx(65.5e-6, abs=20e-9)
     assert np.diff(trace.edges) == pytest.approx(1e-6, abs=20e-9)
     assert trace.sd[:6].tolist() == [float(((65 + k) % 3) == 0) for k in range(6)]
-    assert trace.lf_starts[0] == pytest.approx(0.5 + 0.1 * 65.5e-6 / 80e-6, abs=1e-4)
+    assert trace.held[0] == pytest.approx(0.5 - 0.72 + 0.09 * 65.5e-6 / 80e-6, abs=1e-4)
     assert trace.lf_means[0] == pytest.approx(0.5 + 0.1 * 66e-6 / 80e-6, abs=1e-4)
 
 
@@ -124,7 +124,7 @@ def test_model_trace_is_read(tmp_path):
     assert trace.edges.tolist() == pytest.approx([67.5e-6, 68.5e-6])
     assert trace.fm_rises.tolist() == pytest.approx([68.0005e-6])
     assert trace.sd.tolist() == [0.0, 1.0]
-    assert np.isnan(trace.lf_starts[0]) and trace.lf_starts[1:].tolist() == [0.73, 0.75]
+    assert np.isnan(trace.held[0]) and trace.held[1:].tolist() == [0.73, 0.75]
 
 
 @pytest.mark.parametrize("text", ["clock 0 1.0 0 0.7\n", "clock 1 1.0 0 0.7 0.7\n", "clock 0 1.0 2 0.7 0.7\n",

@@ -38,7 +38,7 @@ The Icarus reset test (model/kevco_sinc3_reset_test.sv) places the filter behind
 
 ## Results
 
-`make sinc3` (reached from `make build`) runs the stock ORFS flow on flow/kevco_sinc3.mk and writes under build/sinc3, and `signoff run -j 2 signoff/kevco_sinc3.toml` judges the block. The figures below come from that run at commit ce85eb9, which gave the figures that its run with `--record` at ef02e23 wrote to runs/signoff.csv, on the routed layout with parasitics extracted by signoff. Power is at the typical corner (1.2 V, 25 C) on the workload run, whose SD has a density of 0.270 and toggles on 51.8% of the clocks.
+`make sinc3` (reached from `make build`) runs the stock ORFS flow on flow/kevco_sinc3.mk and writes under build/sinc3, and `signoff run -j 2 signoff/kevco_sinc3.toml` judges the block. The figures below come from that run at commit ce85eb9, which gave the figures that its run with `--record` at ef02e23 wrote to runs/signoff.csv, on the routed layout with parasitics extracted by signoff. Power is at the typical corner (1.2 V, 25 C) on the workload run, from `signoff run signoff/kevco_sinc3.toml --record` on the sources of commit 286972a, whose workload's SD has a density of 0.444 and toggles on about 89% of the clocks. The workload at a density of 0.270, with SD toggling on 51.8% of the clocks, gave 15.7 uW, so SD's activity moves the filter's power by under 2%.
 
 | Figure | Value |
 |---|---|
@@ -52,8 +52,8 @@ The Icarus reset test (model/kevco_sinc3_reset_test.sv) places the filter behind
 | Setup slack, fast (1.32 V, -40 C, minimum RC) | 795.73 ns |
 | Hold slack, fast | 0.107 ns |
 | Clock slew at the flip-flops, typical | 49.8 ps |
-| Power at 1 MHz | 15.7 uW |
-| of which the flip-flops, the clock tree, other cells | 9.8 uW, 3.2 uW, 2.7 uW |
+| Power at 1 MHz | 15.9 uW |
+| of which the flip-flops, the clock tree, other cells | 9.8 uW, 3.1 uW, 3.0 uW |
 | Coverage of lines and branches | 100%, 100% |
 | Mutants caught | 28 of 30, and 20 of 20 in control logic |
 
