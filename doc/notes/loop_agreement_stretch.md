@@ -24,6 +24,17 @@ The frequency row takes the loop's density from the ones of SD over the stretch,
 
 d = (ones + C1 (LF_end - LF_start) / (I_d T)) / N
 
-is the ratio I_in / I_d with the steering charge that each change of SD adds, whatever phase the pattern starts in. Each one of SD is one FM edge, so d / (2 T) is the ring's mean frequency, which the row compares in % of its change from 0.1 to 0.4 V. Both sides take C1 and I_d from the loop model's block runs at the corner. Over the 128 starts the corrected density moves by 0.008% of the span, a hundredth of the limit, and the bench refuses a spread over a tenth of it. The mean LF keeps the plain mean over the stretch. Its spread, about 0.43% of LF's range against the row's 2%, is printed beside it (lf_spread_pct), with the spread of the mean from FM's edges (edge_freq_spread_pct) and that mean's own error (edge_freq_error_pct), which no row takes.
+is the ratio I_in / I_d with the steering charge that each change of SD adds, whatever phase the pattern starts in. V is C1's own voltage, LF less SUM. The integrator's op-amp lets SUM move by tens of millivolts at each change of SD (61 mV at ss_cold and 76 mV at ff_hot over the clock edges of the 0.1 V window), and LF follows it, so LF alone misreads C1's charge at the stretch's ends. With LF alone the corrected density of the 0.1 V window moved from 0.1205 to 0.1272 at ss_cold over 66 starts of a 190-clock stretch, and with LF less SUM from 0.12383 to 0.12394. Each one of SD is one FM edge, so d / (2 T) is the ring's mean frequency, which the row compares in % of its change from 0.1 to 0.4 V. Both sides take C1 and I_d from the loop model's block runs at the corner. Over the 128 starts the corrected density moves by 0.008% of the span, a hundredth of the limit, and the bench refuses a spread over a tenth of it. The mean LF keeps the plain mean over the stretch. Its spread, about 0.43% of LF's range against the row's 2%, is printed beside it (lf_spread_pct), with the spread of the mean from FM's edges (edge_freq_spread_pct) and that mean's own error (edge_freq_error_pct), which no row takes.
 
 The short agreement runs and their deck are gone, and the loop window bench now gives the agreement rows, so no transistor run is made twice for them.
+
+## Figures
+
+`signoff sim signoff/kevco_loop.toml loop_window --corner ss_cold` on the tree of commit ee36f58, with the kit's PSP build, went through both windows and gave:
+
+| Input | Density, model and channel | Its ring frequency | From FM's edges | Mean LF |
+|---|---|---|---|---|
+| 0.4 V | 0.49431, 0.49440 | 247.153, 247.201 kHz | 247.216, 247.019 kHz | 0.7319, 0.7303 V |
+| 0.1 V | 0.12374, 0.12392 | 61.872, 61.960 kHz | 61.788, 62.014 kHz | 0.3871, 0.3852 V |
+
+loop_agreement_frequency read 0.047% of span (freq_error_pct), with the model's density moving by 0.0074% over the stretch's starts. The mean from FM's edges gave 0.122% with a spread of 0.343%, and loop_agreement_lf read 0.568% of LF's range with a spread of 0.315%. The counted window at 0.4 V gave the same count, 126 against 126.42, and the same power, 22.678 uW, as the loop window of the CI rehearsal at commit 764289f.
