@@ -30,7 +30,7 @@ The short agreement runs and their deck are gone, and the loop window bench now 
 
 ## Figures
 
-`signoff sim signoff/kevco_loop.toml loop_window --corner ss_cold` on the tree of commit ee36f58, with the kit's PSP build, went through both windows and gave:
+`signoff sim signoff/kevco_loop.toml loop_window --corner ss_cold`, with the kit's PSP build, went through both windows and gave the figures below. Its two windows ran on the tree of commit 854da6f, and its block runs on that of ee36f58, which changes only the balance deck that the block runs take.
 
 | Input | Density, model and channel | Its ring frequency | From FM's edges | Mean LF |
 |---|---|---|---|---|
