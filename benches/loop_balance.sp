@@ -27,7 +27,11 @@ Xrun RUN MODE_DRIVE VDD 0 sg13g2_buf_2
 Xloopbuffer LOOP MODE_DRIVE VDD 0 sg13g2_buf_2
 
 * SD from the phase quantizer's XOR, one input held low
-Vsample SAMPLE 0 {vdd}
+* The .dc sweeps take SAMPLE's DC value. The steering transient takes its bits, one a microsecond
+* from its operating point: 0 1 1 0 0 1 0 1 0, which holds a pair, a run of zeros, and isolated ones
+* and zeros.
+Vsample SAMPLE 0 dc {vdd} pwl(0 0 1u 0 1.002u {vdd} 3u {vdd} 3.002u 0 5u 0 5.002u {vdd} 6u {vdd} 6.002u 0
++ 7u 0 7.002u {vdd} 8u {vdd} 8.002u 0)
 Vprevious PREVIOUS 0 0
 Xdiff SD SAMPLE PREVIOUS VDD 0 sg13g2_xor2_1
 
@@ -49,7 +53,12 @@ Vsum SUM 0 {0.6 * vdd}
 
 .control
 set num_threads=1
-save i(vsum) v(vdd) v(sense) v(drn) v(src) v(sd) v(xloop.lf)
+
+* shunt every node with 1 Tohm
+* The steering transient's operating point starts from no solution, and a node without a DC path
+* can leave it or a sweep's first points unconverged. The shunt moves no current by more than a few pA.
+option rshunt=1e12
+save i(vsum) v(vdd) v(sense) v(drn) v(src) v(sd) v(xloop.lf) v(xloop.ref)
 
 * SD high, then low, each at 0 C and 70 C
 * The outer sweep is the temperature, so the first seven points are at 0 C. Both temperatures
@@ -91,6 +100,47 @@ while k lt points
   let output = lf[k]
   echo "balance_point $&temperature $&input $&id $&copy $&drain $&output"
   let k = k + 1
+end
+
+* steering transient at each temperature, SUM held at the loop's REF
+* In the loop the integrator holds SUM at its reference, so the source takes REF's level from the
+* sweep at the bench's input of 0.25 V and the same temperature.
+let reference = v(xloop.ref)
+let sum_cold = reference[3]
+let sum_hot = reference[10]
+echo "balance_sum 0 $&sum_cold"
+echo "balance_sum 70 $&sum_hot"
+set sum_0 = "$&sum_cold"
+set sum_70 = "$&sum_hot"
+foreach temperature 0 70
+  if $temperature eq 0
+    alter vsum dc = $sum_0
+  else
+    alter vsum dc = $sum_70
+  end
+  option temp=$temperature
+  tran 2n 9u 0 100n
+  let supply = v(vdd)[0]
+  let bits = 9
+  meas tran sd_high min v(sd) from=1.1u to=2.9u
+  meas tran sd_low max v(sd) from=3.1u to=4.9u
+  if (sd_high lt 0.9 * supply) | (sd_low gt 0.1 * supply)
+    echo "loop_balance: SD did not follow the steering pattern at $temperature C, no figure"
+    quit
+  end
+
+  * print each bit's level and the charge into SUM over its clock
+  let k = 0
+  while k lt bits
+    let start = k * 1e-6
+    let stop = start + 1e-6
+    let middle = start + 0.5e-6
+    meas tran charge integ i(vsum) from=$&start to=$&stop
+    meas tran sd_level find v(sd) at=$&middle
+    let high_bit = sd_level gt 0.5 * supply
+    echo "balance_charge_bit $temperature $&k $&high_bit $&charge"
+    let k = k + 1
+  end
 end
 .endc
 

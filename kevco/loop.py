@@ -23,6 +23,13 @@ SETTLE_CLOCKS = 64
 BALANCE_INPUTS = posts.SWEEP_INPUTS
 BALANCE_TEMPS = (0.0, 70.0)
 
+# The steering transient's bits last one clock period, and its level step must agree with the
+# DC step of the same temperature at the bench's input
+CLOCK_PERIOD = 1e-6
+CHARGE_INPUT = 0.25
+CHARGE_STEP_SHARE = 0.005
+CHARGE_FIT_SHARE = 1e-4
+
 # The logic block's share of the loop mode's power
 # The window runs the counter through d_cosim, which draws no current, so the share is added
 # here from the power report that make flow writes: the routed counter at the typical corner,
@@ -247,6 +254,88 @@ def balance_points(text):
     return result
 
 
+def edge_charges(levels, charges):
+    """(charge of a one, of a zero, extra charge at a rise and at a fall of SD, worst misfit), in C.
+
+    Each bit's charge is fitted as that of its level and of the edge that starts it, so the first
+    bit, whose edge is not known, only sets the second's."""
+    design = [[level, 1 - level, level and not before, before and not level]
+              for before, level in zip(levels, levels[1:])]
+    design, charges = np.array(design, dtype=float), np.array(charges[1:], dtype=float)
+    if len(design) < 4 or np.linalg.matrix_rank(design) < 4:
+        raise LoopError("the steering pattern lacks a steady one, a steady zero, a rise or a fall")
+    solution, *_ = np.linalg.lstsq(design, charges, rcond=None)
+    worst = float(np.max(np.abs(design @ solution - charges)))
+    return (*(float(value) for value in solution), worst)
+
+
+def balance_charges(text):
+    """{temperature: (one, zero, rise, fall, worst misfit)} in C from the lines
+    'balance_charge_bit TEMP BIT LEVEL CHARGE' of a balance run's log, and {temperature: SUM's
+    level} from its lines 'balance_sum TEMP LEVEL'."""
+    bits, sums = {}, {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["balance_sum"]:
+            if len(words) != 3 or not all(re.fullmatch(NUMBER, word) for word in words[1:]):
+                raise LoopError(f"unreadable line: {line.strip()!r}")
+            temperature = float(words[1])
+            if temperature not in BALANCE_TEMPS or temperature in sums:
+                raise LoopError(f"SUM's level at {temperature:g} C is outside the sweep or given twice")
+            sums[temperature] = float(words[2])
+        if words[:1] != ["balance_charge_bit"]:
+            continue
+        if (len(words) != 5 or not all(re.fullmatch(NUMBER, word) for word in words[1:])
+                or words[3] not in ("0", "1") or not words[2].isdigit()):
+            raise LoopError(f"unreadable line: {line.strip()!r}")
+        temperature, index = float(words[1]), int(words[2])
+        if temperature not in BALANCE_TEMPS:
+            raise LoopError(f"a steering bit at {temperature:g} C is outside the sweep")
+        row = bits.setdefault(temperature, {})
+        if index in row:
+            raise LoopError(f"steering bit {index} at {temperature:g} C is given twice")
+        row[index] = (int(words[3]), float(words[4]))
+    result = {}
+    for temperature in BALANCE_TEMPS:
+        if temperature not in sums:
+            raise LoopError(f"no SUM level of the steering transient at {temperature:g} C")
+        row = bits.get(temperature, {})
+        if not row:
+            raise LoopError(f"no steering bits at {temperature:g} C")
+        if sorted(row) != list(range(len(row))):
+            raise LoopError(f"the steering bits at {temperature:g} C are not numbered from 0 without a gap")
+        levels, charges = zip(*(row[index] for index in range(len(row))))
+        result[temperature] = edge_charges(list(levels), list(charges))
+    if len({len(row) for row in bits.values()}) != 1:
+        raise LoopError("the steering transients of the two temperatures hold different numbers of bits")
+    return result, sums
+
+
+def steering_charge(rows, fit, temperature):
+    """q_rise + q_fall in C, once the fit is checked against the balance at the same temperature."""
+    one, zero, rise, fall, worst = fit
+    current = float(np.interp(CHARGE_INPUT, [row[0] for row in rows], [row[1] for row in rows]))
+    step = current * CLOCK_PERIOD
+    if abs((one - zero) / step - 1) > CHARGE_STEP_SHARE:
+        raise LoopError(f"the steering transient steps by {(one - zero) * 1e12:.5f} pC a bit at {temperature:g} C, "
+                        f"where the balance gives I_d T of {step * 1e12:.5f} pC")
+    if worst > CHARGE_FIT_SHARE * abs(step):
+        raise LoopError(f"a steering bit misses its level and edge by {worst * 1e15:.4f} fC at {temperature:g} C, so "
+                        f"its charge depends on more than the bit before")
+    return rise + fall
+
+
+def steered_density(density, epsilon):
+    """Density once every run of ones carries the steering charge, epsilon = (q_rise + q_fall) / (I_d T).
+
+    A run of ones starts with a rise and ends with a fall. Below one half the ones stand alone, so
+    runs number d a clock and d + d epsilon = d0, where d0 is the DC density. Above one half the
+    zeros stand alone, runs number 1 - d, and d + (1 - d) epsilon = d0."""
+    lower = density / (1 + epsilon)
+    upper = (density - epsilon) / (1 - epsilon)
+    return np.where(lower <= 0.5, lower, upper)
+
+
 def positive_feedback(rows):
     """True where the DAC's step into SUM is negative at every input, False where it is positive.
 
@@ -267,12 +356,14 @@ def positive_feedback(rows):
     return bool(currents[0] < 0)
 
 
-def density_figures(rows, vdd):
-    """Gain, gain error, offset and linearity of the density d = (I_in / 4) / I_d against VIN.
+def density_figures(rows, vdd, charge=0.0):
+    """Gain, gain error, offset and linearity of the density d = (I_in / 4) / I_d against VIN,
+    with the steering charge q_rise + q_fall of each run of ones folded in.
 
     d is the share of ones at which the current into SUM averages zero. The gain is the slope
     of d times 0.75 VDD, so 1 is the balance of the architecture. The offset is the input at
-    which the fitted line reaches d = 0, in mV.
+    which the fitted line reaches d = 0, in mV. steering is the gain with the charge over the
+    gain without it.
 
     A loop whose feedback is positive holds no density, so its gain is given as minus its
     magnitude, which no bound on the gain error admits."""
@@ -280,13 +371,16 @@ def density_figures(rows, vdd):
     currents = np.array([row[1] for row in rows])
     copies = np.array([row[2] for row in rows])
     positive = positive_feedback(rows)
-    density = copies / currents
+    static = copies / currents
+    density = steered_density(static, charge / (currents * CLOCK_PERIOD))
     slope, intercept = np.polyfit(inputs, density, 1)
     gain = slope * DAC_FRACTION * vdd
+    steering = slope / np.polyfit(inputs, static, 1)[0]
     if positive:
         gain = -abs(gain)
     return {
         "gain": float(gain),
+        "steering": float(steering),
         "gain_error": float((gain - 1) * 100),
         "offset": float(-intercept / slope * 1e3),
         "lin": linefit.best_fit_deviation_pct(inputs, density),
@@ -294,17 +388,27 @@ def density_figures(rows, vdd):
     }
 
 
-BALANCE_UNITS = {"gain": "", "gain_error": "_pct", "offset": "_mv", "lin": "_pct", "id_mid": "_ua"}
+BALANCE_UNITS = {"gain": "", "steering": "", "gain_error": "_pct", "offset": "_mv", "lin": "_pct", "id_mid": "_ua"}
 
 
-def balance_figures(points, vdd):
-    """Figures of both temperatures, the worst of each pair and the gain drift in ppm/K.
+def balance_figures(points, vdd, fits):
+    """Figures of both temperatures, the worst of each pair and the gain drift in ppm/K, with the
+    steering charge of fits ({temperature: balance_charges' fit}) folded into each density.
 
     With positive feedback at either temperature the loop does not settle, so the figures keep
-    the gains and leave out the linearity and the drift."""
-    cold, hot = (density_figures(points[temperature], vdd) for temperature in BALANCE_TEMPS)
+    the gains and leave out the linearity and the drifts."""
+    for temperature in BALANCE_TEMPS:
+        positive_feedback(points[temperature])
+    charges = {temperature: steering_charge(points[temperature], fits[temperature], temperature)
+               for temperature in BALANCE_TEMPS}
+    cold, hot = (density_figures(points[temperature], vdd, charges[temperature]) for temperature in BALANCE_TEMPS)
     figures = {f"{name}_{label}{BALANCE_UNITS[name]}": value
-               for label, values in (("0c", cold), ("70c", hot)) for name, value in values.items()}
+               for label, values in (("0c", cold), ("70c", hot)) for name, value in values.items() if name != "steering"}
+    for temperature, label, values in zip(BALANCE_TEMPS, ("0c", "70c"), (cold, hot)):
+        rise, fall = fits[temperature][2:4]
+        figures[f"steering_rise_{label}_fc"] = rise * 1e15
+        figures[f"steering_fall_{label}_fc"] = fall * 1e15
+        figures[f"steering_gain_{label}_pct"] = (values["steering"] - 1) * 100
     figures["gain_error_pct"] = max(abs(cold["gain_error"]), abs(hot["gain_error"]))
     follower = min(row[3] for rows in points.values() for row in rows) * 1e3
     if any(positive_feedback(points[temperature]) for temperature in BALANCE_TEMPS):
@@ -312,9 +416,13 @@ def balance_figures(points, vdd):
         return figures | {"follower_vds_min_mv": follower}
     span = BALANCE_TEMPS[1] - BALANCE_TEMPS[0]
     drift = (hot["gain"] / cold["gain"] - 1) / span * 1e6
+    steering = (hot["steering"] / cold["steering"] - 1) / span * 1e6
     figures["lin_pct"] = max(cold["lin"], hot["lin"])
     figures["gain_drift_signed_ppm_per_k"] = drift
     figures["gain_drift_ppm_per_k"] = abs(drift)
+    figures["dc_gain_drift_signed_ppm_per_k"] = ((hot["gain"] / hot["steering"]) / (cold["gain"] / cold["steering"]) - 1) / span * 1e6
+    figures["steering_drift_signed_ppm_per_k"] = steering
+    figures["steering_drift_ppm_per_k"] = abs(steering)
     figures["follower_vds_min_mv"] = follower
     return figures
 
@@ -323,10 +431,13 @@ def balance(folder, vdd):
     text = (folder / "run.log").read_text(errors="replace")
     refuse(text, "loop_balance")
     points = balance_points(text)
-    figures = balance_figures(points, vdd)
+    fits, sums = balance_charges(text)
+    figures = balance_figures(points, vdd, fits)
     for temperature, label in zip(BALANCE_TEMPS, ("0c", "70c")):
         print(f"loop_balance: {temperature:g} C, gain {figures[f'gain_{label}']:.6f}, "
-              f"I_d {figures[f'id_mid_{label}_ua']:.4f} uA at 0.25 V", flush=True)
+              f"I_d {figures[f'id_mid_{label}_ua']:.4f} uA at 0.25 V, steering {figures[f'steering_rise_{label}_fc']:+.4f} fC "
+              f"at a rise and {figures[f'steering_fall_{label}_fc']:+.4f} fC at a fall with SUM at {sums[temperature]:.5f} V, "
+              f"{figures[f'steering_gain_{label}_pct']:+.4f}% of gain", flush=True)
     if any(positive_feedback(points[temperature]) for temperature in BALANCE_TEMPS):
         print("loop_balance: I_d is negative, so the loop's feedback is positive; the gain is given as minus its "
               "magnitude, and the linearity and the drift are left out", flush=True)

@@ -262,23 +262,39 @@ def test_tool_row_of_a_planted_fault_has_no_stand_in_and_is_refused(tmp_path, ke
 BALANCE_INPUTS = (0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4)
 
 
-def balance_log(gains=(1.0, 1.0), offsets_mv=(0.0, 0.0), bow=0.0, order=None, drop=None, extra=""):
+STEERING_BITS = (0, 1, 1, 0, 0, 1, 0, 1, 0)
+
+
+def charge_lines(temperature, rise=0.0, fall=0.0, current=1e-6, copy=0.3e-6, bits=STEERING_BITS):
+    """The steering transient's lines of a balance log: SUM's level and each bit's charge into SUM,
+    from its level and the edge that starts it."""
+    lines = [f"balance_sum {temperature} 0.72"]
+    for index, level in enumerate(bits):
+        before = bits[index - 1] if index else 0
+        charge = (current - copy if level else -copy) * PERIOD + (rise if level > before else fall if level < before else 0.0)
+        lines.append(f"balance_charge_bit {temperature} {index} {level} {charge:.12e}")
+    return lines
+
+
+def balance_log(gains=(1.0, 1.0), offsets_mv=(0.0, 0.0), bow=0.0, order=None, drop=None, extra="", charges=((0.0, 0.0), (0.0, 0.0))):
     """A balance run's log with I_d of 1 uA, whose density at each temperature has the given gain,
-    offset and a bump of bow in density at 0.25 V alone."""
-    lines = []
-    for temperature, gain, offset in zip((0, 70), gains, offsets_mv):
+    offset and a bump of bow in density at 0.25 V alone, and whose steering transient at each
+    temperature gives charges (q_rise, q_fall)."""
+    lines, steering = [], []
+    for temperature, gain, offset, (rise, fall) in zip((0, 70), gains, offsets_mv, charges):
         for vin in BALANCE_INPUTS:
             density = gain * (vin - offset / 1e3) / (0.75 * VDD) + (bow if vin == 0.25 else 0.0)
             lines.append(f"balance_point {temperature} {vin} 1e-06 {density * 1e-6:.12e} {0.5 - vin + temperature / 1e3:.4f} 0.4")
+        steering += charge_lines(temperature, rise, fall)
     if order is not None:
         lines = [lines[index] for index in order]
     if drop is not None:
         del lines[drop]
-    return "ngspice run\n" + "\n".join(lines) + "\n" + extra
+    return "ngspice run\n" + "\n".join(lines + steering) + "\n" + extra
 
 
 def balance_of(text):
-    return loop.balance_figures(loop.balance_points(text), VDD)
+    return loop.balance_figures(loop.balance_points(text), VDD, loop.balance_charges(text)[0])
 
 
 def test_balance_gives_gain_offset_and_bow_of_a_known_density():
@@ -311,7 +327,7 @@ def test_balance_gain_error_is_the_larger_magnitude_of_either_temperature(gains,
 def test_balance_linearity_is_the_worse_of_either_temperature(bows):
     cold = balance_log(bow=bows[0]).splitlines()[1:8]
     hot = balance_log(bow=bows[1]).splitlines()[8:15]
-    figures = balance_of("\n".join(cold + hot) + "\n")
+    figures = balance_of("\n".join(cold + hot + charge_lines(0) + charge_lines(70)) + "\n")
     assert figures["lin_pct"] == pytest.approx(6 / 7 * 0.003 / (0.3 / 0.9) * 100, rel=1e-6)
 
 
@@ -342,17 +358,102 @@ def test_balance_without_dac_current_gives_no_figure():
 
 
 
+def test_steering_charge_of_a_lone_one_scales_the_gain_by_one_over_one_plus_its_share():
+    # 5 fC out of SUM at each run of ones against I_d T of 1 pC, so every density reads 0.5% high
+    figures = balance_of(balance_log(charges=((-7e-15, 2e-15), (-6e-15, 2e-15))))
+    print(f"test: steering charges give {figures}")
+    cold, hot = 1 / (1 - 0.005), 1 / (1 - 0.004)
+    assert figures["steering_rise_0c_fc"] == pytest.approx(-7.0, abs=1e-6)
+    assert figures["steering_fall_70c_fc"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["gain_0c"] == pytest.approx(cold, rel=1e-9)
+    assert figures["gain_70c"] == pytest.approx(hot, rel=1e-9)
+    assert figures["steering_gain_0c_pct"] == pytest.approx((cold - 1) * 100, rel=1e-6)
+    assert figures["gain_error_pct"] == pytest.approx((cold - 1) * 100, rel=1e-6)
+    drift = (hot / cold - 1) / 70 * 1e6
+    assert figures["steering_drift_signed_ppm_per_k"] == pytest.approx(drift, rel=1e-6)
+    assert figures["gain_drift_signed_ppm_per_k"] == pytest.approx(drift, rel=1e-6)
+    assert figures["dc_gain_drift_signed_ppm_per_k"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["offset_0c_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_steering_charge_into_sum_lowers_the_gain_and_adds_to_the_dc_drift():
+    figures = balance_of(balance_log(gains=(1.0, 1.0 + 70 * 10e-6), charges=((3e-15, 1e-15), (3e-15, 1e-15))))
+    assert figures["gain_0c"] == pytest.approx(1 / 1.004, rel=1e-9)
+    assert figures["steering_gain_70c_pct"] == pytest.approx((1 / 1.004 - 1) * 100, rel=1e-6)
+    assert figures["steering_drift_ppm_per_k"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["gain_drift_signed_ppm_per_k"] == pytest.approx(10.0, rel=1e-6)
+
+
+def test_steered_density_above_one_half_counts_the_runs_of_zeros():
+    density = loop.steered_density(np.array([0.2, 0.7]), -0.01)
+    assert density == pytest.approx([0.2 / 0.99, (0.7 + 0.01) / 1.01], rel=1e-12)
+    # Both branches meet at one half
+    assert loop.steered_density(np.array([0.5 * 1.02]), 0.02) == pytest.approx([0.5], rel=1e-12)
+
+
+def dropped(text, prefix):
+    return "".join(line + "\n" for line in text.splitlines() if not line.startswith(prefix))
+
+
+@pytest.mark.parametrize("text, message", [
+    (dropped(balance_log(), "balance_charge_bit 70 "), "no steering bits at 70 C"),
+    (dropped(balance_log(), "balance_charge_bit 0 3 "), "not numbered"),
+    (dropped(balance_log(), "balance_sum 0 "), "no SUM level"),
+    (balance_log(extra="balance_charge_bit 0 9 1 x\n"), "unreadable"),
+    (balance_log(extra="balance_charge_bit 0 9 2 1e-13\n"), "unreadable"),
+    (balance_log(extra="balance_charge_bit 0 9 1\n"), "unreadable"),
+    (balance_log(extra="balance_charge_bit 0 6 0 -3e-13\n"), "given twice"),
+    (balance_log(extra="balance_charge_bit 27 0 0 -3e-13\n"), "outside the sweep"),
+    (balance_log(extra="balance_sum 70 0.72\n"), "given twice"),
+    (balance_log(extra="balance_sum 70\n"), "unreadable"),
+    (balance_log(extra="balance_charge_bit 0 9 0 -3e-13\n"), "different numbers"),
+])
+def test_steering_lines_missing_or_garbled_are_refused(text, message):
+    with pytest.raises(loop.LoopError, match=message):
+        balance_of(text)
+
+
+def test_steering_transient_that_misses_the_dc_step_or_its_own_fit_is_refused():
+    # A transient whose level step is half of the balance's I_d T
+    halved = "".join(line + "\n" for line in charge_lines(0, current=0.5e-6)[1:])
+    text = dropped(balance_log(), "balance_charge_bit 0 ") + halved
+    with pytest.raises(loop.LoopError, match="steps by"):
+        balance_of(text)
+    lines = balance_log(charges=((-7e-15, 2e-15), (-7e-15, 2e-15))).splitlines()
+    index = next(number for number, line in enumerate(lines) if line.startswith("balance_charge_bit 0 5 "))
+    words = lines[index].split()
+    lines[index] = " ".join(words[:4] + [f"{float(words[4]) + 3e-15:.12e}"])
+    with pytest.raises(loop.LoopError, match="more than the bit before"):
+        balance_of("\n".join(lines) + "\n")
+    with pytest.raises(loop.LoopError, match="lacks"):
+        balance_of(dropped(balance_log(), "balance_charge_bit") + "\n".join(
+            charge_lines(0, bits=(0, 1, 0, 1, 0, 1, 0))[1:] + charge_lines(70, bits=(0, 1, 0, 1, 0, 1, 0))[1:]) + "\n")
+
+
+def test_balance_run_without_its_steering_lines_fails(tmp_path, capsys):
+    (tmp_path / "run.log").write_text(dropped(balance_log(), "balance_charge_bit"))
+    assert loop.main(["balance", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+    assert "no steering bits" in capsys.readouterr().err
+
+
 # A balance log of kevco_steer with XS1 and XS2 swapped, of known currents
 SWAPPED = CASES / "loop_balance_steering_swapped.log"
 
 
 def swapped_lines(convert=None):
-    """The swapped case's lines, with each point's I_d and I_in / 4 passed through convert."""
-    lines = []
+    """The swapped case's lines, with each point's I_d and I_in / 4 passed through convert, and the
+    steering bits' charges following the converted point at 0.25 V."""
+    lines, middle = [], {}
     for line in SWAPPED.read_text().splitlines():
         words = line.split()
         if convert and words[:1] == ["balance_point"]:
             words[3:5] = (f"{value:.9e}" for value in convert(float(words[3]), float(words[4])))
+            line = " ".join(words)
+            if words[2] == "0.25":
+                middle[words[1]] = (float(words[3]), float(words[4]))
+        if convert and words[:1] == ["balance_charge_bit"]:
+            current, copy = middle[words[1]]
+            words[4] = f"{((current - copy) if words[3] == '1' else -copy) * PERIOD:.9e}"
             line = " ".join(words)
         lines.append(line)
     return "\n".join(lines) + "\n"
