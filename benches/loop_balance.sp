@@ -55,8 +55,9 @@ Vsum SUM 0 {0.6 * vdd}
 set num_threads=1
 
 * shunt every node with 1 Tohm
-* The steering transient's operating point starts from no solution, and a node without a DC path
-* can leave it or a sweep's first points unconverged. The shunt moves no current by more than a few pA.
+* While SD is high the dump's resistor string carries no current. Without the shunt the sweep's first
+* points missed I_d by up to 0.15% at ff_hot, and the steering transient's operating point failed at
+* ss_cold_bcs and 1.32 V. The shunt moves no current by more than a few pA.
 option rshunt=1e12
 save i(vsum) v(vdd) v(sense) v(drn) v(src) v(sd) v(xloop.lf) v(xloop.ref)
 
