@@ -317,39 +317,44 @@ def drift_table(figures):
     return "\n".join(lines)
 
 
-def loop_drifts(loop_run):
-    """{(corner, vdd): signed ppm/K} of the loop mode's gain between 0 C and 70 C, from the
-    balance runs at each corner and supply end (not the mismatch samples)."""
+def loop_drifts(loop_run, figure="gain_drift_signed_ppm_per_k"):
+    """{(corner, vdd): signed ppm/K} of the loop mode's gain between 0 C and 70 C, or of the
+    figure named, from the balance runs at each corner and supply end (not the mismatch samples)."""
     found = {}
     for log in sorted((loop_run / "spec/loop_balance").glob("*_vdd_*/post.log")):
         corner, vdd = log.parent.name.rsplit("_vdd_", 1)
         if "_sample_" in corner:
             continue
-        drift = spice.values(log).get("gain_drift_signed_ppm_per_k")
+        drift = spice.values(log).get(figure)
         if drift is None:
-            raise DatasheetError(f"{log} gives no gain_drift_signed_ppm_per_k")
+            raise DatasheetError(f"{log} gives no {figure}")
         found[corner, float(vdd)] = drift
     if not found:
         raise DatasheetError(f"{loop_run} holds no balance run; run signoff on kevco_loop.toml first")
     return found
 
 
-def drift_comparison_table(figures, drifts):
+def drift_comparison_table(figures, drifts, steering):
     """The open mode's gain drift and the loop mode's at each corner and supply end, and what each
-    leaves across the span at 70 C after a calibration at 27 C, in counts and pH."""
+    leaves across the span at 70 C after a calibration at 27 C, in counts and pH, with the share of
+    the loop mode's drift that the DAC's steering charge gives."""
     coefficients = temperature_coefficients(figures)
     cold, hot = end_values(figures, 2)
     step = hot - CALIBRATION_TEMP
-    lines = ["| Corner | Supply | Open mode's drift | Left at 70 C | Loop mode's drift | Left at 70 C |", "|---|---|---|---|---|---|"]
+    lines = ["| Corner | Supply | Open mode's drift | Left at 70 C | Loop mode's drift | Left at 70 C | Of which steering |",
+             "|---|---|---|---|---|---|---|"]
     for (corner, vdd), loop_drift in drifts.items():
         if (corner, vdd) not in coefficients:
             raise DatasheetError(f"osc_sweep gives no temperature ends at {end_name(corner, vdd)}")
+        if (corner, vdd) not in steering:
+            raise DatasheetError(f"the balance runs give no steering drift at {end_name(corner, vdd)}")
         open_gain = (figures[corner, vdd, cold]["gain"] + figures[corner, vdd, hot]["gain"]) / 2
         loop_gain = loop.expected_count(1.0, vdd)
         cells = []
         for drift, gain, places in ((coefficients[corner, vdd], open_gain, 0), (loop_drift, loop_gain, 1)):
             residue = drift * 1e-6 * step * gain * SPAN_VOLTS
             cells += [f"{drift:.{places}f} ppm/K", f"{residue:.2f} counts, {residue / (gain * PH_VOLTS):.3f} pH"]
+        cells.append(f"{steering[corner, vdd]:.1f} ppm/K")
         lines.append(f"| {corner} | {vdd:g} V | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
@@ -629,7 +634,8 @@ def write(run, core_run, label, check_log, blocks_label=None, long_folder=LONG_W
     modes = resolution_text(resolution_table)
     loop_corners = [corner["name"] for corner in tomllib.loads(LOOP_LIMITS.read_text())["corner"]]
     loop_results = results_table(read_values(loop_run), found, loop_corners, signoff_items(loop_run), rows=loop_rows())
-    loop_drift_table = drift_comparison_table(figures, loop_drifts(loop_run))
+    loop_drift_table = drift_comparison_table(figures, loop_drifts(loop_run),
+                                              loop_drifts(loop_run, "steering_drift_signed_ppm_per_k"))
     text = TEMPLATE.format(
         loop_drift_table=loop_drift_table,
         loop_results=loop_results, loop_label=loop_label or label, loop_recorded=loop_recorded(loop_records),
@@ -792,7 +798,7 @@ The loop mode's rows are the project's own (signoff/kevco_loop.toml), not the sp
 
 {loop_results}
 
-The table sets the open mode's gain drift, from the osc_sweep runs of {label}, beside the loop mode's, from the balance runs of {loop_label}, which hold each corner and supply end at 0 C and at 70 C in one run. Each residue is what a calibration at {calibration_temp:g} C leaves across the span at 70 C: the drift times the step from {calibration_temp:g} C, times the mode's gain and the {span_volts:g} V span. The loop mode's gain is 256 / (0.75 VDD) counts/V.
+The table sets the open mode's gain drift, from the osc_sweep runs of {label}, beside the loop mode's, from the balance runs of {loop_label}, which hold each corner and supply end at 0 C and at 70 C in one run. Each residue is what a calibration at {calibration_temp:g} C leaves across the span at 70 C: the drift times the step from {calibration_temp:g} C, times the mode's gain and the {span_volts:g} V span. The loop mode's gain is 256 / (0.75 VDD) counts/V. Its drift holds the charge that the DAC's steering adds at each run of ones, from a transient of the DAC at each temperature in the same run, and the last column gives that part alone.
 
 {loop_drift_table}
 

@@ -355,15 +355,26 @@ def test_loop_drift_without_its_signed_line_fails(tmp_path):
 def test_drift_comparison_gives_each_modes_residue_at_70_c():
     # The open mode's gain falls from 330 to 310 counts/V between 0 and 70 C, -904.8 ppm/K on their mean
     figures = {("tt", 1.2, 0.0): {"gain": 330.0}, ("tt", 1.2, 70.0): {"gain": 310.0}}
-    table = datasheet.drift_comparison_table(figures, {("tt", 1.2): 20.0}).splitlines()
+    table = datasheet.drift_comparison_table(figures, {("tt", 1.2): 20.0}, {("tt", 1.2): -1.25}).splitlines()
     open_drift = -20 / (320 * 70) * 1e6
     open_counts = open_drift * 1e-6 * 43 * 320 * 0.3
     loop_gain = 256 / 0.9
     loop_counts = 20e-6 * 43 * loop_gain * 0.3
     assert table[2] == (f"| tt | 1.2 V | {open_drift:.0f} ppm/K | {open_counts:.2f} counts, {open_counts / (320 * 0.059):.3f} pH "
-                        f"| 20.0 ppm/K | {loop_counts:.2f} counts, {loop_counts / (loop_gain * 0.059):.3f} pH |")
+                        f"| 20.0 ppm/K | {loop_counts:.2f} counts, {loop_counts / (loop_gain * 0.059):.3f} pH | -1.2 ppm/K |")
     with pytest.raises(datasheet.DatasheetError, match="no temperature ends"):
-        datasheet.drift_comparison_table(figures, {("ff_hot", 1.32): 1.0})
+        datasheet.drift_comparison_table(figures, {("ff_hot", 1.32): 1.0}, {("ff_hot", 1.32): 0.0})
+    with pytest.raises(datasheet.DatasheetError, match="no steering drift"):
+        datasheet.drift_comparison_table(figures, {("tt", 1.2): 20.0}, {})
+
+
+def test_loop_steering_drift_is_read_by_its_own_name(tmp_path):
+    runs = tmp_path / "spec/loop_balance"
+    balance_log(runs, "tt_vdd_1.08", "gain_drift_signed_ppm_per_k = -3\nsteering_drift_signed_ppm_per_k = 0.5\n")
+    assert datasheet.loop_drifts(tmp_path, "steering_drift_signed_ppm_per_k") == {("tt", 1.08): 0.5}
+    balance_log(runs, "ss_cold_vdd_1.08", "gain_drift_signed_ppm_per_k = -3\n")
+    with pytest.raises(datasheet.DatasheetError, match="gives no steering_drift_signed"):
+        datasheet.loop_drifts(tmp_path, "steering_drift_signed_ppm_per_k")
 
 
 def test_sinc3_paragraph_from_its_report(tmp_path):

@@ -1,0 +1,44 @@
+# Drift of the DAC's steering charge with the diode clamp
+
+## Symptom
+
+The balance bench now runs the DAC's steering transient at 0 C and at 70 C on its own netlist and folds the charge of each run of ones into the gain. On the drawn blocks this took loop_gain_drift at ss_cold_bcs and 1.08 V from 0.39 ppm/K to 66.09 ppm/K, past its 50 ppm/K. The steering term alone drifted by -65.82 ppm/K there, and by -15.19 ppm/K at ss_cold and 1.08 V. Its rise charge went from -2.54 fC at 0 C to +2.82 fC at 70 C, while the fall charge stayed between 2.7 and 2.9 fC.
+
+## Cause
+
+While SD is low the steered node sits at the dump, and at each rise it moves to SUM. The charge of that step follows SUM - dump. SUM is held at the integrator's REF, 0.6 VDD within 0.5 mV at every corner, from a divider whose ratio does not move with temperature. The dump was held by the diode XMD, whose VGS falls with temperature, so SUM - dump changed sign over 0 C to 70 C at the slow corners and low supply. The fall charge comes mostly from the switches and moves little.
+
+## Fix
+
+The diode is replaced by sixteen rppd segments of 1 um by 153.6 um from the dump to VSS, 3.2 times the eight 96 um segments of kevco_vi's R. While SD is low, I_d = 0.1875 VDD / R flows through 3.2 R, so the dump sits at 0.6 VDD, the level of SUM, with R's corner and temperature terms cancelled. While SD is high the string carries no current and the dump falls to VSS, which leaves XS2 off with its gate at VDD. The dump settles within a clock, since the bits after a pair, after a run of zeros and after an isolated zero give the same charge within the fit's tolerance of 1e-4 of I_d T.
+
+The string left no DC path through it while SD was high, and the balance sweep's first points then missed I_d by up to 0.15% at ff_hot and 1.32 V (the linearity read 0.081% of span), and the transient's operating point failed at ss_cold_bcs and 1.32 V. The bench now puts a 1 Tohm shunt on every node (`option rshunt=1e12` ahead of the sweeps). On the drawn blocks the shunt moved the DC gain drift by at most 0.18 ppm/K and the linearity by at most 0.0002% of span. It also lets the sweeps converge without the long gmin stepping. Run side by side twice on one machine, the bench costs 4.7 to 5.1 CPU-s at tt and 1.32 V (2.1 CPU-s of it the sweeps) and 3.8 CPU-s at ss_cold_bcs and 1.08 V, where the bench of commit c720dcc took 16.5 to 16.8 and 8.3 to 8.4 CPU-s.
+
+The layout of kevco_steer still holds XMD. Until it is redrawn with the string, its extraction no longer matches the schematic, so the loop configurations cannot simulate the drawn block, and the figures below are on the schematics of every block.
+
+## Figures
+
+The runs are `signoff sim signoff/kevco_loop.toml loop_balance --corner tt,ss_cold,ff_hot,ss_cold_bcs,ff_hot_wcs --samples 0 -j 2 --schematic`, with the diode on the tree of commit 9638648 and with the string on the tree of commit 78dad33. Each run holds 0 C and 70 C. The steering term is the gain with the steering charge over the gain without it, and its drift is that ratio's change from 0 C to 70 C.
+
+| Corner | Supply | Steering drift, diode | Steering drift, string | Gain drift, diode | Gain drift, string |
+|---|---|---|---|---|---|
+| tt | 1.08 V | -5.92 ppm/K | +0.48 ppm/K | -8.07 ppm/K | -1.67 ppm/K |
+| tt | 1.32 V | -4.73 ppm/K | +0.06 ppm/K | -6.72 ppm/K | -1.93 ppm/K |
+| ss_cold | 1.08 V | -10.46 ppm/K | +0.54 ppm/K | -10.53 ppm/K | +0.46 ppm/K |
+| ss_cold | 1.32 V | -5.00 ppm/K | -0.02 ppm/K | -5.13 ppm/K | -0.14 ppm/K |
+| ff_hot | 1.08 V | -4.82 ppm/K | +0.18 ppm/K | -14.97 ppm/K | -9.96 ppm/K |
+| ff_hot | 1.32 V | -4.73 ppm/K | +0.17 ppm/K | -14.35 ppm/K | -9.45 ppm/K |
+| ss_cold_bcs | 1.08 V | -59.87 ppm/K | +0.39 ppm/K | -60.36 ppm/K | -0.10 ppm/K |
+| ss_cold_bcs | 1.32 V | -6.08 ppm/K | +0.00 ppm/K | -6.93 ppm/K | -0.85 ppm/K |
+| ff_hot_wcs | 1.08 V | -3.80 ppm/K | +0.23 ppm/K | -14.13 ppm/K | -10.10 ppm/K |
+| ff_hot_wcs | 1.32 V | -4.10 ppm/K | +0.43 ppm/K | -13.75 ppm/K | -9.22 ppm/K |
+
+With the string the rise and fall charges nearly cancel (-1.74 to -2.43 fC at a rise, +1.58 to +2.29 fC at a fall), the steering term stays within 0.03% of gain, and the worst gain error is 0.108% (ff_hot, 1.08 V), against 0.545% with the diode (ss_cold_bcs, 1.08 V). The DC part of the drift moves by at most 0.03 ppm/K between the two, and the linearity stays within 0.0066% of span.
+
+On the drawn blocks with the diode (the tree of commit 9638648 without `--schematic`) the steering term is larger, -0.49% to +0.67% of gain with rise charges of -9.52 to +2.82 fC, and it drifts by -5.6 to -15.2 ppm/K at every corner and end but ss_cold_bcs at 1.08 V, where it drifts by -65.8 ppm/K.
+
+## Mismatch and the planted fault
+
+The ten fixed-seed samples at tt and 1.2 V come from `signoff sim signoff/kevco_loop.toml loop_balance --corner tt -j 2 --schematic` on the same two trees. With the diode the steering term drifts by -5.15 to -4.61 ppm/K in every sample and loop_drift_mismatch reads 0.18 to 26.87 ppm/K. With the string the steering term drifts by -0.02 to +0.38 ppm/K and loop_drift_mismatch reads 1.75 to 26.48 ppm/K, worst at sample 9 in both. The DC parts of the two differ by more than the steering term, because the string's sixteen segments change the netlist's draws, as any change of a block's device list does. On the drawn blocks with the diode (without `--schematic`) the samples read 0.80 to 34.04 ppm/K, against 1.46 to 24.77 ppm/K on the bench of commit c720dcc, worst at sample 6 in both.
+
+tests/faults/dac_steering_swapped.patch still applies, with its context following the new clamp. With it applied, and kevco_steer's extraction rebuilt on a copy of the tree of commit 9638648, the balance gives gains near -1 and a gain error of 199.96 to 200.60% at all five corners and both supply ends, and no linearity or drift. On the schematics of commit 78dad33 with the patch applied it gives 199.94 to 200.02%.
