@@ -60,7 +60,8 @@ XS2 dump SD steer VDD sg13_lv_pmos w=1u l=0.13u $ on while SD is low; matched to
 * Dump clamp
 * I_d flows through 3.2 R of the V-I converter's rppd while SD is low, so the dump sits at 0.6 VDD, the
 * level at which the integrator holds SUM, at every corner and temperature, and the steered node
-* barely moves between the two. With the dump's own capacitance it settles within about 0.1 us of a fall.
+* barely moves between the two. The string's own capacitance sets a time constant of about 0.1 us, so
+* the dump is back at its level 0.5 us after a fall.
 XRD1 dump dump1 VSS rppd w=1u l=153.6u b=0 $ sixteen 40 kohm segments, 3.2 times the eight 96 um segments of kevco_vi
 XRD2 dump1 dump2 VSS rppd w=1u l=153.6u b=0
 XRD3 dump2 dump3 VSS rppd w=1u l=153.6u b=0
