@@ -10,7 +10,7 @@ While SD is low the steered node sits at the dump, and at each rise it moves to 
 
 ## Fix
 
-The diode is replaced by sixteen rppd segments of 1 um by 153.6 um from the dump to VSS, 3.2 times the eight 96 um segments of kevco_vi's R. While SD is low, I_d = 0.1875 VDD / R flows through 3.2 R, so the dump sits at 0.6 VDD, the level of SUM, with R's corner and temperature terms cancelled. While SD is high the string carries no current and the dump falls to VSS, which leaves XS2 off with its gate at VDD. The string's own capacitance sets a time constant of about 0.1 us: at ss_cold_bcs and 1.08 V the dump reaches 0.49 V 0.1 us after a fall and 0.6467 V, within 0.2 mV of its level, after 0.5 us. So it settles within a clock, and the bits after a pair, after a run of zeros and after an isolated zero give the same charge within the fit's tolerance of 1e-4 of I_d T.
+The diode is replaced by sixteen rppd segments of 1 um by 153.6 um from the dump to VSS, 3.2 times the eight 96 um segments of kevco_vi's R. While SD is low, I_d = 0.1875 VDD / R flows through 3.2 R, so the dump sits at 0.6 VDD, the level of SUM, with R's corner and temperature terms cancelled. While SD is high the string carries no current and the dump falls to VSS, which leaves XS2 off with its gate at VDD. The string's own capacitance sets a time constant of about 0.1 us: in the schematic run at ss_cold_bcs and 1.08 V below, rerun with the dump's voltage measured at the fall of 3 us, the dump reaches 0.49 V 0.1 us after a fall and 0.6467 V, within 0.2 mV of its level, after 0.5 us. So it settles within a clock, and the bits after a pair, after a run of zeros and after an isolated zero give the same charge within the fit's tolerance of 1e-4 of I_d T.
 
 The string left no DC path through it while SD was high, and the balance sweep's first points then missed I_d by up to 0.15% at ff_hot and 1.32 V (the linearity read 0.081% of span), and the transient's operating point failed at ss_cold_bcs and 1.32 V. The bench now puts a 1 Tohm shunt on every node (`option rshunt=1e12` ahead of the sweeps). On the drawn blocks the shunt moved the DC gain drift by at most 0.18 ppm/K and the linearity by at most 0.0002% of span. It also lets the sweeps converge without the long gmin stepping. Run side by side twice on one machine, the bench costs 4.7 to 5.1 CPU-s at tt and 1.32 V (2.1 CPU-s of it the sweeps) and 3.8 CPU-s at ss_cold_bcs and 1.08 V, where the bench of commit c720dcc took 16.5 to 16.8 and 8.3 to 8.4 CPU-s.
 
