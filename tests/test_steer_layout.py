@@ -16,7 +16,7 @@ import kevco_steer  # noqa: E402
 
 def segments():
     text = (ROOT / "circuits/kevco_steer.spice").read_text()
-    return [line for line in text.splitlines() if re.match(r"XR\w+ .* rppd ", line)]
+    return [line for line in text.splitlines() if re.match(r"XR[UL]\d+ .* rppd ", line)]
 
 
 def test_divider_parts_share_the_middle_slot_as_centroid():
