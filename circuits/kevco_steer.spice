@@ -61,21 +61,13 @@ XS2 dump SD steer VDD sg13_lv_pmos w=1u l=0.13u $ on while SD is low; matched to
 * I_d flows through 3.2 R of the V-I converter's rppd while SD is low, so the dump sits at 0.6 VDD, the
 * level at which the integrator holds SUM, at every corner and temperature, and the steered node
 * barely moves between the two. The string's own capacitance sets a time constant of about 0.1 us, so
-* the dump is back at its level 0.5 us after a fall.
-XRD1 dump dump1 VSS rppd w=1u l=153.6u b=0 $ sixteen 40 kohm segments, 3.2 times the eight 96 um segments of kevco_vi
-XRD2 dump1 dump2 VSS rppd w=1u l=153.6u b=0
-XRD3 dump2 dump3 VSS rppd w=1u l=153.6u b=0
-XRD4 dump3 dump4 VSS rppd w=1u l=153.6u b=0
-XRD5 dump4 dump5 VSS rppd w=1u l=153.6u b=0
-XRD6 dump5 dump6 VSS rppd w=1u l=153.6u b=0
-XRD7 dump6 dump7 VSS rppd w=1u l=153.6u b=0
-XRD8 dump7 dump8 VSS rppd w=1u l=153.6u b=0
-XRD9 dump8 dump9 VSS rppd w=1u l=153.6u b=0
-XRD10 dump9 dump10 VSS rppd w=1u l=153.6u b=0
-XRD11 dump10 dump11 VSS rppd w=1u l=153.6u b=0
-XRD12 dump11 dump12 VSS rppd w=1u l=153.6u b=0
-XRD13 dump12 dump13 VSS rppd w=1u l=153.6u b=0
-XRD14 dump13 dump14 VSS rppd w=1u l=153.6u b=0
-XRD15 dump14 dump15 VSS rppd w=1u l=153.6u b=0
-XRD16 dump15 VSS VSS rppd w=1u l=153.6u b=0
+* the dump is back at its level 0.5 us after a fall. The string has 14 ends where 3.2 R counts 51.2, so
+* each segment is 0.72 um longer than a seventh of 3.2 times 768 um, which holds it within 0.04% of 3.2 R.
+XRD1 dump dump1 VSS rppd w=1u l=351.8u b=0 $ seven segments; with their ends 3.2 times the eight 96 um segments of kevco_vi
+XRD2 dump1 dump2 VSS rppd w=1u l=351.8u b=0
+XRD3 dump2 dump3 VSS rppd w=1u l=351.8u b=0
+XRD4 dump3 dump4 VSS rppd w=1u l=351.8u b=0
+XRD5 dump4 dump5 VSS rppd w=1u l=351.8u b=0
+XRD6 dump5 dump6 VSS rppd w=1u l=351.8u b=0
+XRD7 dump6 VSS VSS rppd w=1u l=351.8u b=0
 .ends kevco_steer

@@ -18,6 +18,15 @@ LEVEL = {"T1": 0.9, "T2": 1.5, "T3": 2.1, "B1": -0.9}
 TOP_TIE = 2.9
 ARRAY_END = BODY_V + SEGMENT_L + 0.28 + TOP_TIE + 0.36
 
+# Dump string floor plan, a second array above the divider's ring that shares its upper strip
+STRING_W, STRING_L = 1.0, 351.8
+STRING_PITCH = 1.4
+STRING_SEGMENTS = [1, 2, 3, 4, 5, 6, 7]
+STRING_DUMMIES = [0, 8]
+STRING_SLOTS = 9
+STRING_U = RING_U + SLOT_U
+STRING_RING_U = STRING_U + STRING_PITCH * (STRING_SLOTS - 1) + STRING_W + 1.0
+
 # Device floor plan, in um from the block's left edge
 BLOCK_X = ARRAY_END + 3.0
 RIGHT = 64.0
@@ -35,7 +44,7 @@ LOWER_TRACKS = ["SUPPLY", "VDD", "divider_top", "loop_n", "LOOP", "SD", "sd_n", 
 UPPER_TRACKS = ["diode_source", "copy_source", "DIODE", "cascode", "steer"]
 TRACK = {("lower", net): 14.7 - 0.6 * index for index, net in enumerate(LOWER_TRACKS)}
 TRACK.update({("upper", net): 22.8 + 0.6 * index for index, net in enumerate(UPPER_TRACKS)})
-RISER = {"divider_top": -2.2, "cascode": -1.4, "steer": -0.8, "VDD": 63.0}
+RISER = {"dump": -2.8, "divider_top": -2.2, "cascode": -1.4, "steer": -0.8, "VDD": 63.0}
 
 spans = {}
 verticals = []
@@ -94,6 +103,49 @@ def draw_divider():
     return top + LEVEL["T2"]
 
 
+def string_centre(slot):
+    return STRING_U + STRING_PITCH * slot + STRING_W / 2
+
+
+def draw_string():
+    print("layout: dump string, 7 segments and 2 dummies above the divider")
+    heads = [rppd(STRING_U + STRING_PITCH * slot, BODY_V, STRING_W, STRING_L) for slot in range(STRING_SLOTS)]
+    bottom, top = heads[0][1], heads[0][2]
+    ring_top = BODY_V + SEGMENT_L + 0.28 + TOP_TIE
+
+    # Join the implant and EXTBlock over the string, as over the divider
+    x0 = STRING_U - RULE["Rppd_b"]
+    x1 = STRING_U + STRING_PITCH * (STRING_SLOTS - 1) + STRING_W + RULE["Rppd_b"]
+    y0, y1 = BODY_V - 0.43 - RULE["Rppd_b"], BODY_V + STRING_L + 0.43 + RULE["Rppd_b"]
+    rect("pSD", x0, y0, x1, y1)
+    rect("EXTBlock", x0, y0, x1, y1)
+
+    # Chain the segments from the dump, alternating ends, so that the dump lies at the devices' end
+    for index in range(len(STRING_SEGMENTS) - 1):
+        first, second = STRING_SEGMENTS[index], STRING_SEGMENTS[index + 1]
+        end = top if index % 2 == 0 else bottom
+        rect("Metal1", string_centre(first), end - 0.15, string_centre(second), end + 0.15)
+
+    # Tie the dummies and the far end of the last segment to the ring
+    for slot in STRING_DUMMIES:
+        wire(1, string_centre(slot), bottom, string_centre(slot), 0.18, COLUMN)
+        wire(1, string_centre(slot), top, string_centre(slot), ring_top + 0.18, COLUMN)
+    last_end = top if len(STRING_SEGMENTS) % 2 else bottom
+    wire(1, string_centre(STRING_SEGMENTS[-1]), last_end, string_centre(STRING_SEGMENTS[-1]),
+         ring_top + 0.18 if last_end == top else 0.18, COLUMN)
+
+    # Take the dump out past the ring to its riser
+    dump = string_centre(STRING_SEGMENTS[0])
+    via(dump, bottom, 1, 2, "vv")
+    wire(2, dump, bottom, dump, -(BLOCK_X - ARRAY_END + RISER["dump"]))
+
+    print("layout: substrate tie ring around the string")
+    tap("p", RING_U + 0.36, 0, STRING_RING_U + 0.36, 0.36)
+    tap("p", RING_U + 0.36, ring_top, STRING_RING_U + 0.36, ring_top + 0.36)
+    tap("p", STRING_RING_U, 0.36, STRING_RING_U + 0.36, ring_top)
+    return dump
+
+
 # Take a terminal from Metal1 at (x, y) to its track, on Metal2 up or down and Metal3 along
 def drop(net, channel, x, y, along="vv"):
     x += BLOCK_X
@@ -117,12 +169,11 @@ def at(x):
 
 
 def draw_lower_row():
-    print("layout: nMOS row, XMC XMS XMD XIL1 XIS1")
+    print("layout: nMOS row, XMC XMS XIL1 XIS1")
 
     # Draw the devices, with each gate bar on the channel side
     xmc = mos("n", at(1.0), DEVICE_BOTTOM + 5, 5, 8, 1, bar="top")
     xms = mos("n", at(10.8), DEVICE_BOTTOM + 1, 1, 0.13, 1, bar="top")
-    xmd = narrow_mos(at(13.2), DEVICE_Y, 0.2, 8)
     xil1 = short_mos("n", at(23.4), DEVICE_Y, 0.15, 0.13)
     xis1 = short_mos("n", at(25.4), DEVICE_Y, 0.15, 0.13)
     local = lambda value: value - BLOCK_X
@@ -135,8 +186,6 @@ def draw_lower_row():
     drop("NBIAS", "lower", local((bar_x0 + bar_x1) / 2), bar_y, "hv")
     drop("cascode_leg", "lower", local(xms["columns"][1]), DEVICE_BOTTOM + 0.5)
     gate_out({"bar": (local(xms["bar"][0]), local(xms["bar"][1]), xms["bar"][2])}, "LOOP", 10.4)
-    drop("dump", "lower", local(xmd["drain"]), DEVICE_Y)
-    drop("dump", "lower", local(xmd["gate_x1"]) - 0.8, xmd["bar_y"], "hv")
     for device, drain, gate, out in ((xil1, "loop_n", "LOOP", 24.5), (xis1, "sd_n", "SD", 26.5)):
         drop(drain, "lower", local(device["drain"]), DEVICE_Y)
         gate_x, gate_y = device["gate"]
@@ -144,8 +193,7 @@ def draw_lower_row():
         drop(gate, "lower", out, gate_y, "hv")
 
     # Tie the VSS sources down to the substrate strip
-    for x, y in ((xms["columns"][0], DEVICE_BOTTOM), (xmd["source"], DEVICE_Y), (xil1["source"], DEVICE_Y),
-                 (xis1["source"], DEVICE_Y)):
+    for x, y in ((xms["columns"][0], DEVICE_BOTTOM), (xil1["source"], DEVICE_Y), (xis1["source"], DEVICE_Y)):
         wire(1, x, y, x, 0.18, COLUMN)
 
 
@@ -232,8 +280,17 @@ def draw_row_b():
     join_gates(units, "cascode", units[1])
 
 
-def draw_risers():
+def draw_risers(dump):
     print("layout: risers between the channels and to the well ties")
+
+    # Join the dump from the string to its track
+    x = at(RISER["dump"])
+    track = TRACK["lower", "dump"]
+    wire(2, x, dump, x, track)
+    via(x, track, 2, 3, "xvh")
+    spans.setdefault(("lower", "dump"), []).append(x)
+    verticals.append(("dump", x, track, dump))
+
     for net in ("cascode", "steer"):
         x = at(RISER[net])
         low, high = TRACK["lower", net], TRACK["upper", net]
@@ -287,11 +344,12 @@ def main():
     begin("kevco_steer")
     with turned(ARRAY_END, 0) as place:
         reference_v = draw_divider()
+        dump = draw_string()
     draw_lower_row()
     draw_lower_pmos()
     draw_row_a()
     draw_row_b()
-    draw_risers()
+    draw_risers(dump)
     draw_ties_and_wells()
     check_verticals()
 
