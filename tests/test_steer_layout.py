@@ -12,11 +12,26 @@ sys.path.insert(0, str(ROOT / "layout"))
 
 import drawing  # noqa: E402
 import kevco_steer  # noqa: E402
+from kevco import merge  # noqa: E402
 
 
-def segments():
-    text = (ROOT / "circuits/kevco_steer.spice").read_text()
-    return [line for line in text.splitlines() if re.match(r"XR[UL]\d+ .* rppd ", line)]
+def segments(pattern=r"XR[UL]\d+", block="kevco_steer"):
+    text = (ROOT / f"circuits/{block}.spice").read_text()
+    return [line for line in text.splitlines() if re.match(pattern + r" .* rppd ", line)]
+
+
+def sizes(line):
+    values = dict(word.split("=") for word in line.split() if "=" in word)
+    return values["w"], values["l"]
+
+
+# Length in um of a string of rppd segments, with each end counted as its length of body
+def resistive_length(lines):
+    total = 0.0
+    for line in lines:
+        width, length = (float(value.rstrip("u")) for value in sizes(line))
+        total += length / width + 2 * merge.END_LENGTH * 1e6
+    return total
 
 
 def test_divider_parts_share_the_middle_slot_as_centroid():
@@ -34,10 +49,26 @@ def test_schematic_segments_are_the_drawn_units():
     found = segments()
     assert len(found) == 16
     for line in found:
-        values = dict(word.split("=") for word in line.split() if "=" in word)
-        assert (values["w"], values["l"]) == (f"{kevco_steer.SEGMENT_W:g}u", f"{kevco_steer.SEGMENT_L:g}u")
+        assert sizes(line) == (f"{kevco_steer.SEGMENT_W:g}u", f"{kevco_steer.SEGMENT_L:g}u")
     assert 13 * kevco_steer.SEGMENT_L == pytest.approx(5057)
     assert 3 * kevco_steer.SEGMENT_L == pytest.approx(1167)
+
+
+def test_schematic_dump_string_is_the_drawn_string():
+    print("test: schematic dump string against the drawn segments")
+    found = segments(r"XRD\d+")
+    assert len(found) == len(kevco_steer.STRING_SEGMENTS) == 7
+    assert sorted(kevco_steer.STRING_SEGMENTS + kevco_steer.STRING_DUMMIES) == list(range(kevco_steer.STRING_SLOTS))
+    for line in found:
+        assert sizes(line) == (f"{kevco_steer.STRING_W:g}u", f"{kevco_steer.STRING_L:g}u")
+
+
+def test_dump_string_is_three_point_two_times_the_converter_resistor():
+    print("test: dump string against 3.2 times kevco_vi's R, ends included")
+    string = resistive_length(segments(r"XRD\d+"))
+    converter = resistive_length(segments(r"XR\d+", "kevco_vi"))
+    assert len(segments(r"XR\d+", "kevco_vi")) == 8
+    assert string / converter == pytest.approx(3.2, rel=2e-4)
 
 
 @pytest.mark.parametrize("order", [1, -1])
