@@ -61,8 +61,9 @@ XS2 dump SD steer VDD sg13_lv_pmos w=1u l=0.13u $ on while SD is low; matched to
 * I_d flows through 3.2 R of the V-I converter's rppd while SD is low, so the dump sits at 0.6 VDD, the
 * level at which the integrator holds SUM, at every corner and temperature, and the steered node
 * barely moves between the two. The string's own capacitance sets a time constant of about 0.1 us, so
-* the dump is back at its level 0.5 us after a fall. The string has 14 ends where 3.2 R counts 51.2, so
-* each segment is 0.72 um longer than a seventh of 3.2 times 768 um, which holds it within 0.04% of 3.2 R.
+* the drawn dump is back within 1.5 mV of its level 0.7 us after a fall. The string has 14 ends where
+* 3.2 R counts 51.2, so each segment is 0.71 um longer than a seventh of 3.2 times 768 um, which holds
+* the string within 0.04% of 3.2 R.
 XRD1 dump dump1 VSS rppd w=1u l=351.8u b=0 $ seven segments; with their ends 3.2 times the eight 96 um segments of kevco_vi
 XRD2 dump1 dump2 VSS rppd w=1u l=351.8u b=0
 XRD3 dump2 dump3 VSS rppd w=1u l=351.8u b=0

@@ -10,11 +10,11 @@ While SD is low the steered node sits at the dump, and at each rise it moves to 
 
 ## Fix
 
-The diode is replaced by sixteen rppd segments of 1 um by 153.6 um from the dump to VSS, 3.2 times the eight 96 um segments of kevco_vi's R. While SD is low, I_d = 0.1875 VDD / R flows through 3.2 R, so the dump sits at 0.6 VDD, the level of SUM, with R's corner and temperature terms cancelled. While SD is high the string carries no current and the dump falls to VSS, which leaves XS2 off with its gate at VDD. The string's own capacitance sets a time constant of about 0.1 us: in the schematic run at ss_cold_bcs and 1.08 V below, rerun with the dump's voltage measured at the fall of 3 us, the dump reaches 0.49 V 0.1 us after a fall and 0.6467 V, within 0.2 mV of its level, after 0.5 us. So it settles within a clock, and the bits after a pair, after a run of zeros and after an isolated zero give the same charge within the fit's tolerance of 1e-4 of I_d T.
+The diode is replaced by an rppd string from the dump to VSS of 3.2 times kevco_vi's R, first written as sixteen segments of 1 um by 153.6 um and drawn as seven segments of 1 um by 351.8 um (see Drawn string). While SD is low, I_d = 0.1875 VDD / R flows through 3.2 R, so the dump sits at 0.6 VDD, the level of SUM, with R's corner and temperature terms cancelled. While SD is high the string carries no current and the dump falls to VSS, which leaves XS2 off with its gate at VDD. The string's own capacitance sets a time constant of about 0.1 us: in the schematic run at ss_cold_bcs and 1.08 V below, rerun with the dump's voltage measured at the fall of 3 us, the dump reaches 0.49 V 0.1 us after a fall and 0.6467 V, within 0.2 mV of its level, after 0.5 us. So it settles within a clock, and the bits after a pair, after a run of zeros and after an isolated zero give the same charge within the fit's tolerance of 1e-4 of I_d T.
 
 The string left no DC path through it while SD was high, and the balance sweep's first points then missed I_d by up to 0.15% at ff_hot and 1.32 V (the linearity read 0.081% of span), and the transient's operating point failed at ss_cold_bcs and 1.32 V. The bench now puts a 1 Tohm shunt on every node (`option rshunt=1e12` ahead of the sweeps). On the drawn blocks the shunt moved the DC gain drift by at most 0.18 ppm/K and the linearity by at most 0.0002% of span. It also lets the sweeps converge without the long gmin stepping. Run side by side twice on one machine, the bench costs 4.7 to 5.1 CPU-s at tt and 1.32 V (2.1 CPU-s of it the sweeps) and 3.8 CPU-s at ss_cold_bcs and 1.08 V, where the bench of commit c720dcc took 16.5 to 16.8 and 8.3 to 8.4 CPU-s.
 
-The layout of kevco_steer still holds XMD. Until it is redrawn with the string, its extraction no longer matches the schematic, so the loop configurations cannot simulate the drawn block, and the figures below are on the schematics of every block.
+The figures below are on the schematics of every block, with the sixteen segments. The section Drawn string gives them on the drawn blocks.
 
 ## Figures
 
@@ -42,3 +42,20 @@ On the drawn blocks with the diode (the tree of commit 9638648 without `--schema
 The ten fixed-seed samples at tt and 1.2 V come from `signoff sim signoff/kevco_loop.toml loop_balance --corner tt -j 2 --schematic` on the same two trees. With the diode the steering term drifts by -5.15 to -4.61 ppm/K in every sample and loop_drift_mismatch reads 0.18 to 26.87 ppm/K. With the string the steering term drifts by -0.02 to +0.38 ppm/K and loop_drift_mismatch reads 1.75 to 26.48 ppm/K, worst at sample 9 in both. The DC parts of the two differ by more than the steering term, because the string's sixteen segments change the netlist's draws, as any change of a block's device list does. On the drawn blocks with the diode (without `--schematic`) the samples read 0.80 to 34.04 ppm/K, against 1.46 to 24.77 ppm/K on the bench of commit c720dcc, worst at sample 6 in both.
 
 tests/faults/dac_steering_swapped.patch still applies, with its context following the new clamp. With it applied, and kevco_steer's extraction rebuilt on a copy of the tree of commit 9638648, the balance gives gains near -1 and a gain error of 199.96 to 200.60% at all five corners and both supply ends, and no linearity or drift. On the schematics of commit 78dad33 with the patch applied it gives 199.94 to 200.02%.
+
+## Drawn string
+
+The string is drawn in a second array above the divider's tie ring, which it shares, as seven segments of 1 um by 351.8 um with a dummy on each side, so kevco_steer keeps its outline of 462.0 um by 34.3 um. The width stays that of kevco_vi's segments, so that both see the same width bias. Seven segments have 14 ends where 3.2 R counts 51.2, so each segment is 0.71 um longer than a seventh of 3.2 times 768 um. A deck of both strings, each fed from 1 uA, run with kevco.spice at tt, ss_cold and ff_hot (res typ, wcs and bcs) at 0, 27 and 70 C, put the drawn string within 0.033% of 3.2 R, where the sixteen segments read 0.09 to 0.12% low. The dump leaves the array at its device end and reaches XS2 on its own track of the lower channel, with the steered node's track between it and SUM. DRC and LVS passed at the first draw (`signoff run -j 2 signoff/kevco_steer.toml`, SIGNOFF PASS at commit f0b3cc6).
+
+The runs are `signoff sim signoff/kevco_loop.toml loop_balance --corner tt --samples 0` and the same at ss_cold_bcs, on the merged extraction of every block at commit f0b3cc6.
+
+| Corner | Supply | Steering drift | Gain drift | Gain error | Rise charge | Fall charge |
+|---|---|---|---|---|---|---|
+| tt | 1.08 V | +1.94 ppm/K | -0.06 ppm/K | 0.392% | -6.66 to -6.58 fC | +2.43 to +2.26 fC |
+| tt | 1.32 V | +1.59 ppm/K | -0.13 ppm/K | 0.450% | -7.93 to -7.87 fC | +2.55 to +2.42 fC |
+| ss_cold_bcs | 1.08 V | +2.58 ppm/K | +2.31 ppm/K | 0.330% | -6.94 to -6.87 fC | +2.99 to +2.76 fC |
+| ss_cold_bcs | 1.32 V | +1.11 ppm/K | +0.56 ppm/K | 0.395% | -8.24 to -8.14 fC | +2.97 to +2.83 fC |
+
+Each charge is given at 0 C, then at 70 C. The steering term is 0.35 to 0.44% of gain, ten times its value on the schematics, because the rise charge is larger on the drawn block, as it was with the diode. Its cause was not looked into. It moves little with temperature, so the drift stays within 2.6 ppm/K.
+
+The balance deck was rerun on a copy that prints the dump's voltage (kevco.spice, step-limited build, ss_cold_bcs at 1.08 V and tt at 1.2 V, on the same extractions). At the end of every zero the dump sat 0.3 to 1.3 mV below SUM, which the integrator holds at 0.6 VDD. After the fall at 3 us it was 4.7 to 10.8 mV low at 0.5 us and within 1.5 mV of its level at 0.7 us. The sixteen segments of the schematic were within 0.2 mV at 0.5 us. The merged extraction joins the string into one device, and whether that or the drawn wiring slows the dump was not looked into. The balance post still fits the charge of every bit to its level and edge within 1e-4 of I_d T at both corners.
