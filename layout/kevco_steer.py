@@ -39,7 +39,8 @@ ROW_B = ["dummy", "A", "B", "A", "B", "dummy"]
 UNIT_W = 6
 TOP_TAP = 33.2
 WELL_TOP = 34.0
-LOWER_TRACKS = ["SUPPLY", "VDD", "divider_top", "loop_n", "LOOP", "SD", "sd_n", "cascode", "cascode_leg", "NBIAS", "dump",
+# Keep the dump off the steered node's side, since the dump's fall at each rise would pull charge from SUM through it
+LOWER_TRACKS = ["SUPPLY", "VDD", "divider_top", "dump", "LOOP", "SD", "sd_n", "cascode", "cascode_leg", "NBIAS", "loop_n",
                 "steer", "SUM"]
 UPPER_TRACKS = ["diode_source", "copy_source", "DIODE", "cascode", "steer"]
 TRACK = {("lower", net): 14.7 - 0.6 * index for index, net in enumerate(LOWER_TRACKS)}
