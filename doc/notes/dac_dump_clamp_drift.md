@@ -45,17 +45,17 @@ tests/faults/dac_steering_swapped.patch still applies, with its context followin
 
 ## Drawn string
 
-The string is drawn in a second array above the divider's tie ring, which it shares, as seven segments of 1 um by 351.8 um with a dummy on each side, so kevco_steer keeps its outline of 462.0 um by 34.3 um. The width stays that of kevco_vi's segments, so that both see the same width bias. Seven segments have 14 ends where 3.2 R counts 51.2, so each segment is 0.71 um longer than a seventh of 3.2 times 768 um. A deck of both strings, each fed from 1 uA, run with kevco.spice at tt, ss_cold and ff_hot (res typ, wcs and bcs) at 0, 27 and 70 C, put the drawn string within 0.033% of 3.2 R, where the sixteen segments read 0.09 to 0.12% low. The dump leaves the array at its device end and reaches XS2 on its own track of the lower channel, with the steered node's track between it and SUM. DRC and LVS passed at the first draw (`signoff run -j 2 signoff/kevco_steer.toml`, SIGNOFF PASS at commit f0b3cc6).
+The string is drawn in a second array above the divider's tie ring, which it shares, as seven segments of 1 um by 351.8 um with a dummy on each side, so kevco_steer keeps its outline of 462.0 um by 34.3 um. The width stays that of kevco_vi's segments, so that both see the same width bias. Seven segments have 14 ends where 3.2 R counts 51.2, so each segment is 0.71 um longer than a seventh of 3.2 times 768 um. A deck of both strings, each fed from 1 uA, run with kevco.spice at tt, ss_cold and ff_hot (res typ, wcs and bcs) at 0, 27 and 70 C, put the drawn string within 0.033% of 3.2 R, where the sixteen segments read 0.09 to 0.12% low. The dump leaves the array at its device end and reaches XS2 on its own track of the lower channel, 5.4 um from SUM's track. DRC and LVS passed at the first draw (`signoff run -j 2 signoff/kevco_steer.toml`, SIGNOFF PASS at commit f0b3cc6).
 
-The runs are `signoff sim signoff/kevco_loop.toml loop_balance --corner tt --samples 0` and the same at ss_cold_bcs, on the merged extraction of every block at commit f0b3cc6.
+The runs are `signoff sim signoff/kevco_loop.toml loop_balance --corner tt --samples 0` and the same at ss_cold_bcs, on the merged extraction of every block at commit 9af8aba, where the dump's track was moved away from the steered node (the design note on the coupling of the dump's track).
 
-| Corner | Supply | Steering drift | Gain drift | Gain error | Rise charge | Fall charge |
-|---|---|---|---|---|---|---|
-| tt | 1.08 V | +1.94 ppm/K | -0.06 ppm/K | 0.392% | -6.66 to -6.58 fC | +2.43 to +2.26 fC |
-| tt | 1.32 V | +1.59 ppm/K | -0.13 ppm/K | 0.450% | -7.93 to -7.87 fC | +2.55 to +2.42 fC |
-| ss_cold_bcs | 1.08 V | +2.58 ppm/K | +2.31 ppm/K | 0.330% | -6.94 to -6.87 fC | +2.99 to +2.76 fC |
-| ss_cold_bcs | 1.32 V | +1.11 ppm/K | +0.56 ppm/K | 0.395% | -8.24 to -8.14 fC | +2.97 to +2.83 fC |
+| Corner | Supply | Steering drift | Gain drift | Gain error |
+|---|---|---|---|---|
+| tt | 1.08 V | +1.58 ppm/K | -0.41 ppm/K | 0.048% |
+| tt | 1.32 V | +0.90 ppm/K | -0.82 ppm/K | 0.107% |
+| ss_cold_bcs | 1.08 V | +1.76 ppm/K | +1.50 ppm/K | 0.016% |
+| ss_cold_bcs | 1.32 V | +0.59 ppm/K | +0.03 ppm/K | 0.083% |
 
-Each charge is given at 0 C, then at 70 C. The steering term is 0.35 to 0.44% of gain, ten times its value on the schematics, because the rise charge is larger on the drawn block, as it was with the diode. Its cause was not looked into. It moves little with temperature, so the drift stays within 2.6 ppm/K.
+The steering term is 0.04 to 0.09% of gain, with rise charges of -3.1 to -4.0 fC and fall charges of +2.3 to +3.0 fC, against at most 0.03% on the schematics.
 
-The balance deck was rerun on a copy that prints the dump's voltage (kevco.spice, step-limited build, ss_cold_bcs at 1.08 V and tt at 1.2 V, on the same extractions). At the end of every zero the dump sat 0.3 to 1.3 mV below SUM, which the integrator holds at 0.6 VDD. After the fall at 3 us it was 4.7 to 10.8 mV low at 0.5 us and within 1.5 mV of its level at 0.7 us. The sixteen segments of the schematic were within 0.2 mV at 0.5 us. The merged extraction joins the string into one device, and whether that or the drawn wiring slows the dump was not looked into. The balance post still fits the charge of every bit to its level and edge within 1e-4 of I_d T at both corners.
+The balance deck was rerun on a copy that prints the dump's voltage (kevco.spice, step-limited build, ss_cold_bcs at 1.08 V and tt at 1.2 V, on the same extractions). At the end of every zero the dump sat 0.4 to 1.3 mV below SUM, which the integrator holds at 0.6 VDD. After the fall at 3 us it was 6.1 to 13.5 mV below SUM at 0.5 us and within 2.3 mV of SUM, 1.4 mV of its own level, at 0.7 us. The sixteen segments of the schematic were within 0.2 mV at 0.5 us. The merged extraction joins the string into one device, and whether that or the drawn wiring slows the dump was not looked into. The balance post still fits the charge of every bit to its level and edge within 1e-4 of I_d T at both corners.
