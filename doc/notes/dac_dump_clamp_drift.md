@@ -59,3 +59,5 @@ The runs are `signoff sim signoff/kevco_loop.toml loop_balance --corner tt --sam
 The steering term is 0.04 to 0.09% of gain, with rise charges of -3.1 to -4.0 fC and fall charges of +2.3 to +3.0 fC, against at most 0.03% on the schematics.
 
 The balance deck was rerun on a copy that prints the dump's voltage (kevco.spice, step-limited build, ss_cold_bcs at 1.08 V and tt at 1.2 V, on the same extractions). At the end of every zero the dump sat 0.4 to 1.3 mV below SUM, which the integrator holds at 0.6 VDD. After the fall at 3 us it was 6.1 to 13.5 mV below SUM at 0.5 us and within 2.3 mV of SUM, 1.4 mV of its own level, at 0.7 us. The sixteen segments of the schematic were within 0.2 mV at 0.5 us. The merged extraction joins the string into one device, and whether that or the drawn wiring slows the dump was not looked into. The balance post still fits the charge of every bit to its level and edge within 1e-4 of I_d T at both corners.
+
+With tests/faults/dac_steering_swapped.patch applied to a copy of the tree of commit 3d09e40 and kevco_steer's extraction rebuilt there, the extraction still matched its patched schematic, and the balance at tt gave gains of -1.0005 to -1.0007 and a gain error of 200.05 to 200.07% at both supply ends.
