@@ -45,7 +45,7 @@ tests/faults/dac_steering_swapped.patch still applies, with its context followin
 
 ## Drawn string
 
-The string is drawn in a second array above the divider's tie ring, which it shares, as seven segments of 1 um by 351.8 um with a dummy on each side, so kevco_steer keeps its outline of 462.0 um by 34.3 um. The width stays that of kevco_vi's segments, so that both see the same width bias. Seven segments have 14 ends where 3.2 R counts 51.2, so each segment is 0.71 um longer than a seventh of 3.2 times 768 um. A deck of both strings, each fed from 1 uA, run with kevco.spice at tt, ss_cold and ff_hot (res typ, wcs and bcs) at 0, 27 and 70 C, put the drawn string within 0.033% of 3.2 R, where the sixteen segments read 0.09 to 0.12% low. The dump leaves the array at its device end and reaches XS2 on its own track of the lower channel, 5.4 um from SUM's track. DRC and LVS passed at the first draw (`signoff run -j 2 signoff/kevco_steer.toml`, SIGNOFF PASS at commit f0b3cc6).
+The string is drawn in a second array above the divider's tie ring, which it shares, as seven segments of 1 um by 351.8 um with a dummy on each side, so kevco_steer keeps its outline of 462.0 um by 34.3 um. The width stays that of kevco_vi's segments, so that both see the same width bias. Seven segments have 14 ends where 3.2 R counts 51.2, so each segment is 0.71 um longer than a seventh of 3.2 times 768 um. A deck of both strings, each fed from 1 uA, run with kevco.spice at tt, ss_cold and ff_hot (res typ, wcs and bcs) at 0, 27 and 70 C, put the drawn string within 0.033% of 3.2 R, where the sixteen segments read 0.09 to 0.12% low. The dump leaves the array at its device end and reaches XS2 on its own track of the lower channel, 5.4 um from SUM's track. DRC and LVS passed at the first draw (`signoff run -j 2 signoff/kevco_steer.toml`, SIGNOFF PASS at commit f0b3cc6), and again at commit 7e23f58, where the string's ring was closed 0.03 um lower to keep the outline. The balance runs below gave the same figures at both commits 9af8aba and 7e23f58.
 
 The runs are `signoff sim signoff/kevco_loop.toml loop_balance --corner tt --samples 0` and the same at ss_cold_bcs, on the merged extraction of every block at commit 9af8aba, where the dump's track was moved away from the steered node (the design note on the coupling of the dump's track).
 
