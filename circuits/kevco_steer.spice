@@ -58,7 +58,17 @@ XS1 SUM sd_n steer VDD sg13_lv_pmos w=1u l=0.13u $ on while SD is high; minimum 
 XS2 dump SD steer VDD sg13_lv_pmos w=1u l=0.13u $ on while SD is low; matched to XS1
 
 * Dump clamp
-* A narrow long diode in strong inversion stays between 0.67 and 0.77 V over the five corners, so the
-* steered node steps by at most 0.12 V between SUM and the dump.
-XMD dump dump VSS VSS sg13_lv_nmos w=0.2u l=8u $ strong inversion, gm/ID about 5; leaves XM4 0.2 V of VSD at ss_cold
+* I_d flows through 3.2 R of the V-I converter's rppd while SD is low, so the dump sits at 0.6 VDD, the
+* level at which the integrator holds SUM, at every corner and temperature, and the steered node
+* barely moves between the two. The string's own capacitance sets a time constant of about 0.1 us, so
+* the drawn dump is back within 1.5 mV of its level 0.7 us after a fall. The string has 14 ends where
+* 3.2 R counts 51.2, so each segment is 0.71 um longer than a seventh of 3.2 times 768 um, which holds
+* the string within 0.04% of 3.2 R.
+XRD1 dump dump1 VSS rppd w=1u l=351.8u b=0 $ seven segments; with their ends 3.2 times the eight 96 um segments of kevco_vi
+XRD2 dump1 dump2 VSS rppd w=1u l=351.8u b=0
+XRD3 dump2 dump3 VSS rppd w=1u l=351.8u b=0
+XRD4 dump3 dump4 VSS rppd w=1u l=351.8u b=0
+XRD5 dump4 dump5 VSS rppd w=1u l=351.8u b=0
+XRD6 dump5 dump6 VSS rppd w=1u l=351.8u b=0
+XRD7 dump6 VSS VSS rppd w=1u l=351.8u b=0
 .ends kevco_steer
