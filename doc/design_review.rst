@@ -197,7 +197,7 @@ The plan of KEVCO was read by reviewers who had no part in it, and each finding 
      - loop_count_tt of ``signoff/kevco_loop.toml``, and the planted fault ``tests/faults/dac_steering_swapped.patch``, which swaps the DAC's steering and must fail loop_gain_error. In the CI rehearsal at commit 1271b6b (the cost table, section Loop mode) signoff's own loop window at tt and 0.4 V, with the kit's model, counted 114 against 113.78, with SD equal to the FM edges in both windows. The kit's model now stops signoff's clean tt window, so the fault is judged on the balance, a DC run that signoff finishes at every corner. With the fault applied the balance gives a gain near -1 and a gain error of 199.94 to 200.02% at all five corners and both supply ends, against 0.012 to 0.125% on the clean tree (``signoff sim`` of loop_balance at commit e7f9dce, and the CI rehearsal at commit c23ce69).
    * - The loop's op-amp could not carry a clock's net current: it leaves SUM only through C1 into LF, up to 1.23 uA at ff_hot, and a class-A side cannot exceed its quiescent current.
      - Major
-     - The loop's op-amp has a push-pull output whose nMOS side takes its gate from the pair's diode side, so it sinks up to twice its current at rest, and its pMOS side sources 1.5 uA. The DAC's dump node is held near 0.6 VDD by a diode in strong inversion.
+     - The loop's op-amp has a push-pull output whose nMOS side takes its gate from the pair's diode side, so it sinks up to twice its current at rest, and its pMOS side sources 1.5 uA. The DAC's dump node is held at 0.6 VDD by a 3.2 R rppd string, which carries I_d while SD is low, so the steered node barely moves between SUM and the dump.
      - ``benches/loop_block.sp`` at five corners: SUM moved by 2.3 to 4.1 mV while the output sank 1.5 uA and by 1.1 to 1.4 mV while it sourced 1.5 uA, with LF at the reference. loop_count_tt, whose count holds 2 counts of quantization and 1% of gain.
    * - The ripple budget divided a clock's charge by C1 + C2, where it sits on the capacitance nearest the gate, and the ring could reach 480 kHz, so a clock could hold two ring transitions.
      - Major
@@ -267,3 +267,11 @@ The plan of KEVCO was read by reviewers who had no part in it, and each finding 
      - Minor
      - The workload's second-order modulator runs at 0.444, the loop mode's density at 0.4 V and 1.2 V and the input of the counter's activity bench.
      - ``signoff run signoff/kevco_sinc3.toml --record`` on the sources of commit 286972a ended SIGNOFF PASS and gave 15.93 uW at 1 MHz, against 15.70 uW at 0.27, because the flip-flops and the clock tree draw most of it whatever SD does. runs/signoff.csv holds the new figure.
+   * - The loop agreement compared two different stretches: the transistors' FM edges from 40 to 100 us after RUN in a short run of its own, two or three ring periods at 0.1 V, against the model's mean over 16 windows, while the start phase of SD's pattern moves a 60 us mean by 0.6 to 1.0% of span against a limit of 1%.
+     - Major
+     - The loop window bench runs the counted window at 0.4 V and the same deck at 0.1 V, and reads both sides over the counted window's 256 clocks after the settling span with one function. The frequency row takes the density from the ones of SD corrected by C1's charge at the stretch's ends, C1 (V_end - V_start) / (N I_d T) with V = LF - SUM, which no start phase moves. The model writes a trace of its clocks, SD, LF and FM's edges from RUN, slides the stretch over 128 starts, and the bench refuses a frequency spread over a tenth of the row's limit. The short agreement runs are gone.
+     - ``tests/test_loop_agreement.py``: a first-order loop gives I_in / I_d exactly at every start, while its plain ones move, a charge of the wrong sign misses, and a short record, a held ring, a run far from a clock edge and a garbled trace fail. ``signoff sim`` of loop_window at ss_cold gave 0.047% of span with a spread of 0.0074%, and 0.568% of LF's range with a spread of 0.315%. The model's mean from FM's edges would need about 1024 clocks to move by under a tenth of the limit (the design note on the loop agreement over one stretch).
+   * - The drift rows left out the DAC's steering charge, which the balance deck, with SD static, never saw. Run at 0 C and 70 C and folded in, it took loop_gain_drift at ss_cold_bcs and 1.08 V from 0.39 to 66.09 ppm/K against 50, because the dump's diode clamp moved with temperature and SUM - dump changed sign.
+     - Major
+     - The balance deck runs the steering transient at 0 C and 70 C on its own netlist, with SUM at the integrator's REF, and folds (q_rise + q_fall) / (I_d T) into each temperature's gain before the gain error and the drift are taken, mismatch samples included. The dump is held at 0.6 VDD by a 3.2 R rppd string that carries I_d while SD is low, in place of the diode, so SUM - dump stays within 1.3 mV at the end of every zero. It is drawn as seven 351.8 um segments above the divider, with its track away from the steered node.
+     - ``tests/test_loop.py`` (a known charge gives a known gain change, a missing or garbled charge line fails) and ``tests/test_steer_layout.py`` (the string against the layout and against 3.2 times kevco_vi's R). On the drawn string ``signoff sim`` of loop_balance gave 1.50 and 0.03 ppm/K at ss_cold_bcs and 0.41 and 0.82 ppm/K at tt at 1.08 and 1.32 V, with the steering term drifting by at most 1.76 ppm/K, and ``signoff run signoff/kevco_steer.toml`` ended SIGNOFF PASS (the design notes on the dump clamp's drift and on the dump's coupling to the steered node).

@@ -97,8 +97,8 @@ You change the mode with an RST_N pulse, because the counter takes MODE only whi
 | Block | Subcircuit | Ports | Function |
 |---|---|---|---|
 | Loop filter and mode switch | kevco_loop | VDD VSS DRN IIN SUM LFS RUN LOOP NBIAS | switches the follower's drain from the core to a pMOS diode, sinks I_in / 4 from SUM through a 4:1 cascoded copy and an nMOS mirror, holds SUM at 0.6 VDD with an nMOS-input op-amp and a 9.1 pF C1 from LF to SUM, and smooths LF into LFS with 721 kohm and 1.02 pF |
-| Feedback DAC | kevco_dac | VDD VSS SD SUM LOOP NBIAS | makes I_d = 0.1875 VDD / R with a second kevco_opamp and kevco_vi, and steers its cascoded pMOS copy to SUM while SD is high and to a clamped dump node while it is low |
-| DAC divider, copy and steering | kevco_steer | VDD VSS SD SUM LOOP NBIAS SUPPLY REFERENCE DIODE | kevco_dac's own devices: the 0.1875 VDD divider at REFERENCE, the header that feeds the DAC's op-amp at SUPPLY, the input diode at DIODE with its cascoded 1:1 copy, the steering switches and the dump clamp |
+| Feedback DAC | kevco_dac | VDD VSS SD SUM LOOP NBIAS | makes I_d = 0.1875 VDD / R with a second kevco_opamp and kevco_vi, and steers its cascoded pMOS copy to SUM while SD is high and to a dump node that a 3.2 R rppd string holds at 0.6 VDD while it is low |
+| DAC divider, copy and steering | kevco_steer | VDD VSS SD SUM LOOP NBIAS SUPPLY REFERENCE DIODE | kevco_dac's own devices: the 0.1875 VDD divider at REFERENCE, the header that feeds the DAC's op-amp at SUPPLY, the input diode at DIODE with its cascoded 1:1 copy, the steering switches and the dump's 3.2 R rppd string |
 | Transconductor | kevco_gm | LFS IIN VSS LOOP | an nMOS with 160 kohm of rppd, 3.1 to 5.1 uS, that sinks the ring's control current from IIN |
 
 The loop mode's rows are the project's own, in signoff/kevco_loop.toml, not the specification's. The table is from signoff's own run of kevco_loop.toml, with the kit's PSP model, in the CI rehearsal at commit 764289f (the cost table, section CI cut), which ended SIGNOFF OPEN. Its open items are the rows whose runs the kit's model stopped (loop_count_tt and loop_power_tt at 75.0 us, and the tt loop agreement at 93.5 us of its 0.1 V input), for which `make channel-check` stands in, and loop_model_snr, which misses its 70 dB. The ss_cold loop window, which the kit's model had stopped at 543.0 us of the longer deck, now ends at 386.5 us and goes through. Every block runs from its merged extraction. The balance rows hold SUM at 0.6 VDD with a bench source and read I_d and I_in / 4 at seven inputs at 0 C and at 70 C in one run, so the gain error and the linearity are the worse of the two temperatures and the drift is one run's.
@@ -183,7 +183,7 @@ Every analog block is drawn with gdstk, one script a block in layout/, on the pr
 | kevco_vi | the eight rppd segments between two dummies, the follower's four fingers between its source strip and the first segment | signoff/kevco_vi.toml, opamp_phase_margin | 22.9 um x 106.1 um | SIGNOFF PASS |
 | kevco_osc_core | the mirror as an interdigitated array with dummies, the six triode degeneration devices in a row beside it, the five stages in a row with their cap_cmim above | signoff/kevco_core.toml, core_linearity | 195.4 um x 44.5 um | SIGNOFF PASS |
 | kevco_loop | XL1's eight fingers and XL3's two as five finger pairs in one row, XL1 XL1 XL3 XL1 XL1, so that both centroids lie on the middle pair, with end dummies, XL2 and XL4 above them in the same order and XB1 beside them; XN1 and XN2 as one two-finger row on a shared VSS between dummies, with XN3 and XN4 below them; the integrator's pair XA1 and XA2 side by side with end dummies; the 0.6 VDD divider's 80 segments and Rs's 20 in two serpentines with dummies; C1 as two 78 um by 39 um halves on one bottom plate at LF, apart from the devices | signoff/kevco_filter.toml, loop_opamp_pm_shorted and loop_opamp_pm_integrating | 348.3 um x 81.1 um | SIGNOFF PASS |
-| kevco_steer | the divider as 16 rppd segments of 389 um, 13 above the tap and 3 below, placed so that both parts have their centroid at the middle slot, with three dummies; XM1 and XM3 as ABABAB with end dummies and the cascodes XM2 and XM4 above them as ABAB; XS1 and XS2 side by side, mirrored about their shared steered node | signoff/kevco_steer.toml, steer_copy_ratio | 462.0 um x 34.3 um | SIGNOFF PASS |
+| kevco_steer | the divider as 16 rppd segments of 389 um, 13 above the tap and 3 below, placed so that both parts have their centroid at the middle slot, with three dummies; XM1 and XM3 as ABABAB with end dummies and the cascodes XM2 and XM4 above them as ABAB; XS1 and XS2 side by side, mirrored about their shared steered node; the dump string as seven 1 um by 351.8 um rppd segments with a dummy on each side, in a second array above the divider that shares its tie ring | signoff/kevco_steer.toml, steer_copy_ratio | 462.0 um x 34.3 um | SIGNOFF PASS |
 | kevco_gm | XG1 below the first of six rppd segments of 102 um, the switch XG2 below the last, in a substrate tie ring; no matching | signoff/kevco_gm.toml, gm_low and gm_high | 17.8 um x 109.3 um | SIGNOFF PASS |
 
 Two parts of kevco_loop differ from the plan. The kit's second DRC deck allows at most 5625 um2 in one MIM device, so C1's 78 um square is drawn and written in the schematic as two halves in parallel (the design note on the MIM area). The integrator's pair is drawn AB, not ABBA, since each of its devices has one finger, and the 0.6 VDD level that it holds needs no accuracy. kevco_steer holds kevco_dac's own devices, so that the DAC's op-amp and V-I converter run from the same drawn cells as the input's, and kevco_dac itself is only a parent of drawn blocks. The long rppd strings are kept in rppd and drawn as side-by-side segments, and the merged extraction joins each of the loop mode's chains into one device (the design note on the merged extraction).
