@@ -11,7 +11,8 @@ import numpy as np
 from . import counts, dynamics, loop, loop_model, model, spice
 
 DECK = spice.ROOT / "benches/loop_window.sp"
-INPUTS = (0.4, 0.1)
+# The cheaper window runs first, because a stop of the kit's model in either voids the bench
+INPUTS = (0.1, 0.4)
 COUNTED_INPUT = 0.4
 WAVES = ["clk", "sd", "fm", "run", "lf", "sum"]
 RUN_CPU_MINUTES = 180

@@ -424,8 +424,8 @@ def test_plan_of_the_project_pending_list():
     assert "channel_midscale_tt" in rows and "model_agreement_ss_cold" not in rows
     found = labels(check.PENDING)
     assert not [label for label in found if label.startswith("agreement ")]
-    assert [label for label in found if label.startswith("channel ")] == ["channel tt 0.4 V", "channel tt 0.25 V",
-                                                                           "channel tt 0.1 V"]
+    assert [label for label in found if label.startswith("channel ")] == [
+        f"channel {corner} {vin} V" for corner in ("tt", "ss_cold") for vin in ("0.4", "0.25", "0.1")]
     assert "reset pulse tt 0.1 V" in found
     assert not [label for label in found if label.startswith("fault")]
 
@@ -437,7 +437,7 @@ def test_plan_starts_every_run_in_order_of_its_expected_cost(tmp_path):
     plan = check.jobs(check.tool_rows(pending))
     costs = [check.expected_cost(job) for job in plan]
     assert costs == sorted(costs, reverse=True)
-    assert plan[0][0] == "loop window tt 0.4 V" and plan[-1][0].startswith("startup ")
+    assert plan[0][0] == "loop window tt 0.1 V" and plan[-1][0].startswith("startup ")
 
 
 def test_run_without_an_expected_cost_is_refused():

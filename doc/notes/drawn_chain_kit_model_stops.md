@@ -151,3 +151,20 @@ With all seven blocks drawn and kevco_gm's shorter segments, the CI rehearsals a
 ## With the CI cut
 
 The power deck now co-simulates the counter, the channel deck runs 0.4 V first, and the loop window ends 256 clocks after its 64-clock settling span. In the CI rehearsals at commits 11c4c56 and 764289f the kit's model stopped the tt channel deck at 61.5 us of its first window (0.4 V), the ss_cold agreement run at its transient operating point, both start-up runs at ss_cold_bcs with the 10 us ramp, the tt loop window at 75.0 us and the tt loop agreement at 93.5 us. The power deck at tt (17.37 uW) and the ss_cold loop window (0.42 counts) went through, so supply_power and loop_count_ss_cold left the pending list.
+
+## With the dump's resistor string
+
+The agreement deck now starts the loop mode's blocks at rest with a nodeset of SUM and LFS, and signoff's own ss_cold agreement run went through all five inputs (`signoff sim signoff/kevco.toml agreement --corner tt,ss_cold,ff_hot` at commit ab0c462, 0.033, 0.044 and 0.053% of span), so model_agreement_ss_cold left the pending list. The loop window bench runs the same deck at 0.1 V as well as at 0.4 V.
+
+kevco_steer's diode clamp then gave way to a 3.2 R rppd string (the design note on the dump clamp's drift), which changes every channel deck's netlist. On the tree of commit ab0c462 the kit's model stopped two more of signoff's runs.
+
+| Run | Result |
+|---|---|
+| channel, ss_cold | stopped at 197.0 us of the 0.4 V window, its first |
+| channel, ff_hot | went through |
+| loop_window, ss_cold | the 0.4 V window went through, the 0.1 V window stopped at 78.0 us, 12.5 us after RUN |
+| loop_window, ff_hot | went through both windows |
+| loop_startup, ss_cold and ff_hot | went through |
+| agreement, tt, ss_cold and ff_hot | went through |
+
+With the diode, the ss_cold channel deck had gone through in the CI rehearsal at commit 764289f, and a 0.1 V loop window at ss_cold with the kit's PSP build went through by hand at commit c720dcc. channel_midscale_ss_cold, loop_count_ss_cold and the two ss_cold loop agreement rows are pending with 'tool:' reasons, and make channel-check stands in for them. The loop window bench now runs its cheaper 0.1 V window first, so that a stop there costs less of signoff's run.
