@@ -315,13 +315,22 @@ class Result:
     counts: list
 
 
-def run_bench(parameters, folder, arguments, seed=1, cpu_seconds=MODEL_CPU_SECONDS):
-    """The log of a model bench run in the loop mode with the given arguments."""
+def compile_loop(parameters, folder, seed=1):
+    """The model bench compiled for the loop mode, with the open mode's ring noise off."""
     folder = Path(folder)
     defines = model.Parameters(parameters.corner, (0.0, 0.0, 0.0, 0.0), 0.5, 0.6, 0.0, 5e-6, 0.0).defines(seed, False)
     defines |= parameters.defines(folder, seed)
     try:
-        binary = model.compile_bench(model.TOP, defines, folder, model.SOURCES)
+        return model.compile_bench(model.TOP, defines, folder, model.SOURCES)
+    except model.ModelError as error:
+        raise LoopModelError(str(error)) from None
+
+
+def run_bench(parameters, folder, arguments, seed=1, cpu_seconds=MODEL_CPU_SECONDS):
+    """The log of a model bench run in the loop mode with the given arguments."""
+    folder = Path(folder)
+    binary = compile_loop(parameters, folder, seed)
+    try:
         return model.run_bench(binary, [*arguments, "+mode=1"], folder, folder / "model.log", cpu_seconds, "model")
     except model.ModelError as error:
         raise LoopModelError(str(error)) from None

@@ -223,12 +223,14 @@ def compile_bench(top, defines, folder, sources):
     return binary
 
 
-def run_bench(binary, arguments, folder, log, cpu_seconds, tag):
-    """Run a compiled bench, and return its log text unless it failed."""
+def run_bench(binary, arguments, folder, log, cpu_seconds, tag, spent=None):
+    """Run a compiled bench, and return its log text unless it failed. A list given as spent gains the run's CPU-s."""
     try:
         ran = tools.run(["vvp", "-n", str(binary), *arguments], folder, log, cpu_seconds)
     except tools.ToolError as error:
         raise ModelError(str(error)) from error
+    if spent is not None:
+        spent.append(ran.cpu_seconds)
     if ran.returncode or re.search(rf"(?im)^(error|fatal)|{tag}_error", ran.text):
         raise ModelError(f"the {tag} run failed (exit code {ran.returncode}); see {log}")
 

@@ -5,28 +5,49 @@ import concurrent.futures
 import csv
 import dataclasses
 import math
+import resource
 import subprocess
 import sys
 import threading
+import time
 import tomllib
 
 import numpy as np
 from scipy.optimize import brentq
 
-from . import model, spectrum, spice
+from . import loop, loop_figures, loop_model, loop_noise, model, spectrum, spice
 
 OUT = spice.ROOT / "build/resolution"
 TABLE = OUT / "resolution.csv"
 LISTING = OUT / "resolution.txt"
+SHARES = OUT / "loop_noise_shares.csv"
 PICTURE = spice.ROOT / "doc/resolution.png"
 LENGTHS = {0: 256, 1: 1024, 2: 4096, 3: 16384}
+MODES = ("open", "loop")
+OUTPUTS = ("count", "word")
 INPUTS = 16
 WINDOWS = 64
 MIDDLE = 0.25
 CLOCK_PERIOD = 1 / model.CLOCK_HZ
 MODEL_CPU_SECONDS = 600
-COLUMNS = ("corner", "window", "clocks", "inputs", "windows", "low_input_v", "high_input_v", "gain_counts_per_v",
-           "rms_counts", "rms_uv", "quantization_counts", "quantization_uv")
+
+# Loop-mode runs, which take about 0.2 CPU-ms a clock in Icarus, three times the open mode's
+LOOP_INPUTS = 8
+LOOP_WINDOWS = {0: 64, 1: 64, 2: 32, 3: 8}
+LOOP_FULL_CORNERS = ("tt",)
+LOOP_SHORT_SETTINGS = (0, 3)
+SETTLING_CLOCKS = loop.SETTLE_CLOCKS
+
+# kevco_sinc3's word
+WORD_BITS = 43
+WORD_MASK = (1 << WORD_BITS) - 1
+WORD_FIRST = 3
+
+COLUMNS = ("mode", "output", "corner", "window", "clocks", "inputs", "windows", "low_input_v", "high_input_v",
+           "gain_counts_per_v", "rms_counts", "rms_uv", "quantization_counts", "quantization_uv", "model_cpu_seconds",
+           "run")
+TEXT_COLUMNS = ("mode", "output", "corner", "run")
+SHARE_COLUMNS = ("corner", "vin", "device", "block", "share_pct", "band_uv")
 
 
 def report(text):
@@ -46,12 +67,29 @@ class Job:
     index: int
     vin: float
     noise: bool
+    mode: str = "open"
+
+
+@dataclasses.dataclass
+class Outcome:
+    """The counts and normalised words of one model run, and its CPU-s."""
+
+    counts: np.ndarray
+    words: np.ndarray
+    cpu_seconds: float
 
 
 def corners():
     """The corner names of the locked limits file, in its order."""
     return [entry["name"] for entry in tomllib.loads(spice.LIMITS.read_text())["corner"]]
 
+
+def loop_settings(corner, full=False):
+    """The window modes that the loop mode runs at corner."""
+    return sorted(LENGTHS) if full or corner in LOOP_FULL_CORNERS else list(LOOP_SHORT_SETTINGS)
+
+
+# Open mode
 
 def expected_count(parameters, vin, length):
     """Edges of the ring in a window of length clocks at a constant input, 2 f(v) N T."""
@@ -63,25 +101,40 @@ def gain(parameters, vin, length):
     return 2 * length * CLOCK_PERIOD * parameters.derivative(vin)
 
 
-def stepped_inputs(parameters, length, inputs=INPUTS, middle=MIDDLE):
+# Loop mode
+
+def loop_expected_count(parameters, vin, length):
+    """Ones of SD in a window at the loop's balance, N (I_in / 4) / I_d from the block runs' fits."""
+    return length * parameters.copy_current(vin) / parameters.dac_current(vin)
+
+
+def loop_gain(parameters, vin, length, step=1e-4):
+    """Counts a volt at the input at the loop's balance."""
+    return (loop_expected_count(parameters, vin + step, length)
+            - loop_expected_count(parameters, vin - step, length)) / (2 * step)
+
+
+def stepped_inputs(parameters, length, inputs=INPUTS, middle=MIDDLE, expected=expected_count, slope=gain):
     """Constant inputs near middle whose expected counts step by 1 / inputs across one count.
 
     The expected counts are the whole count below middle's plus (i + 1/2) / inputs, so the
     fractional counts lie evenly between 0 and 1 and none falls on a whole count."""
-    base = math.floor(expected_count(parameters, middle, length))
+    base = math.floor(expected(parameters, middle, length))
     targets = [base + (index + 0.5) / inputs for index in range(inputs)]
     low, high = model.LOW_INPUT, model.HIGH_INPUT
     found = []
     for target in targets:
-        error = lambda vin: expected_count(parameters, vin, length) - target
+        error = lambda vin: expected(parameters, vin, length) - target
         if error(low) * error(high) > 0:
             raise ResolutionError(f"no input from {low:g} to {high:g} V gives {target:.4f} counts in {length} clocks")
         vin = brentq(error, low, high, xtol=1e-15, rtol=1e-15)
-        if not gain(parameters, vin, length) > 0:
-            raise ResolutionError(f"the fitted cubic falls at {vin:.6f} V")
+        if not slope(parameters, vin, length) > 0:
+            raise ResolutionError(f"the fitted curve falls at {vin:.6f} V")
         found.append(vin)
     return found
 
+
+# Counts and words
 
 def window_counts(path, length, windows=WINDOWS):
     """The counts of windows 2 to windows + 1 of a model run.
@@ -95,6 +148,51 @@ def window_counts(path, length, windows=WINDOWS):
     return counts[1:windows + 1]
 
 
+def sinc3_words(bits, length):
+    """kevco_sinc3's WORD at the end of each whole window of length clocks from RUN, as unsigned integers.
+
+    Three accumulators run at the clock, each taking the next value of the one before, and three
+    differences run at the window rate, all wrapping at 43 bits as the RTL does. The first two
+    words hold a part kernel, so the RTL flags neither valid."""
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or len(bits) < length or np.any((bits != 0) & (bits != 1)):
+        raise ResolutionError(f"the sinc-cubed filter needs SD bits of 0 or 1 over at least one window of {length} clocks")
+
+    # Integrate at the clock, wrapping at 64 bits and then 43
+    first = np.cumsum(bits.astype(np.uint64), dtype=np.uint64) & np.uint64(WORD_MASK)
+    second = np.cumsum(first, dtype=np.uint64) & np.uint64(WORD_MASK)
+    third = np.cumsum(second, dtype=np.uint64) & np.uint64(WORD_MASK)
+
+    # Difference once a window
+    closed = [int(value) for value in third[length - 1::length]]
+    words, delays = [], [0, 0, 0]
+    for value in closed:
+        first_difference = (value - delays[0]) & WORD_MASK
+        second_difference = (first_difference - delays[1]) & WORD_MASK
+        words.append((second_difference - delays[2]) & WORD_MASK)
+        delays = [value, first_difference, second_difference]
+    return words
+
+
+def window_words(path, length, clocks, first=WORD_FIRST, windows=None):
+    """The words of a model run from window first on, over WORD / N^2, in counts of a window.
+
+    Word first is the earliest whose kernel starts after the first window from RUN, which holds
+    the ring's rest phase in the open mode and the loop's settling span in the loop mode."""
+    try:
+        bits = spectrum.read_bits(path, clocks)
+    except spectrum.SpectrumError as error:
+        raise ResolutionError(str(error)) from None
+    words = sinc3_words(bits, length)[first:]
+    if windows is not None:
+        if len(words) < windows:
+            raise ResolutionError(f"{path} gives {len(words)} words from window {first}, fewer than {windows}")
+        words = words[:windows]
+    if len(words) < 2:
+        raise ResolutionError(f"{path} gives fewer than two words from window {first}")
+    return np.array(words, dtype=float) / length ** 2
+
+
 def pooled_rms(groups):
     """The rms of every value about its own group's mean, over all groups together."""
     groups = [np.asarray(group, dtype=float) for group in groups]
@@ -103,6 +201,8 @@ def pooled_rms(groups):
     squares = sum(float(np.sum((group - group.mean()) ** 2)) for group in groups)
     return math.sqrt(squares / sum(len(group) for group in groups))
 
+
+# Model runs
 
 def compile_models(parameters, folder, inputs=INPUTS):
     """The model compiled without noise, and with noise once for each input with its own seed."""
@@ -118,70 +218,164 @@ def prepare(corner, folder):
     return parameters, *compile_models(parameters, folder)
 
 
+def quiet_copy(parameters):
+    return dataclasses.replace(parameters, sum_white_density=0.0, sum_flicker_k=0.0)
+
+
+def prepare_loop(corner, folder, inputs=LOOP_INPUTS):
+    """The loop mode's block runs and noise estimate at corner on the extracted chain, and its model compiled.
+
+    Returns the parameters with the SUM noise at the estimate's input, the quiet binary, the noisy
+    binaries, a seed an input, and the estimate at that input."""
+    parameters = loop_model.block_runs(corner, folder / "blocks", spice.DRAWN, None, "kit")
+    estimates = loop_noise.block_runs(corner, folder / "noise", spice.DRAWN, None)
+    noisy = loop_figures.with_noise(dataclasses.replace(parameters), estimates)
+    estimate = next((item for item in estimates if math.isclose(item.vin, loop_figures.NOISE_INPUT)), None)
+    if estimate is None:
+        raise ResolutionError(f"the loop-mode noise estimate at {corner} has no run at {loop_figures.NOISE_INPUT:g} V")
+    report(f"{corner} loop mode: current noise at SUM {noisy.sum_white_density * 1e12:.4f} pA/rtHz white and "
+           f"K = {noisy.sum_flicker_k:.4g} A^2, the estimate at {loop_figures.NOISE_INPUT:g} V")
+    try:
+        quiet = loop_model.compile_loop(quiet_copy(parameters), folder / "quiet")
+        binaries = [loop_model.compile_loop(noisy, folder / f"seed_{1 + index}", 1 + index) for index in range(inputs)]
+    except loop_model.LoopModelError as error:
+        raise ResolutionError(str(error)) from None
+    return noisy, quiet, binaries, estimate
+
+
+def run_clocks(mode, length):
+    """Clocks from RUN of one run, and the counts and words kept from it."""
+    if mode == "open":
+        return (WINDOWS + 1) * length + 2, WINDOWS, None
+    windows = LOOP_WINDOWS[next(setting for setting, size in LENGTHS.items() if size == length)]
+    return (windows + WORD_FIRST) * length + 2, windows, windows
+
+
 def simulate(job, binary, folder):
-    """The counts of one run of the model at a constant input in one window mode."""
+    """The counts and words of one run of the model at a constant input in one window mode."""
     length = LENGTHS[job.window]
     folder.mkdir(parents=True, exist_ok=True)
-    record = folder / "counts.txt"
-    arguments = [f"+clocks={(WINDOWS + 1) * length + 2}", f"+middle={job.vin!r}", f"+window={job.window}",
-                 f"+counts={record}", "+no_sd"]
-    text = model.run_bench(binary, arguments, folder, folder / "model.log", MODEL_CPU_SECONDS, "model")
+    record, bits = folder / "counts.txt", folder / "sd.txt"
+    clocks, counted, worded = run_clocks(job.mode, length)
+    arguments = [f"+clocks={clocks}", f"+middle={job.vin!r}", f"+window={job.window}", f"+counts={record}", f"+sd={bits}"]
+    if job.mode == "loop":
+        arguments += ["+mode=1", f"+settle={SETTLING_CLOCKS}"]
+    spent = []
+    text = model.run_bench(binary, arguments, folder, folder / "model.log", MODEL_CPU_SECONDS, "model", spent)
     model.fm_periods(text, folder / "model.log")
-    return window_counts(record, length)
+    counts = window_counts(record, length, counted)
+    words = window_words(bits, length, clocks, windows=worded)
+    (folder / "words.txt").write_text("".join(f"{value:.10g}\n" for value in words))
+    bits.unlink()
+    return Outcome(counts, words, spent[0])
 
 
-def figures(parameters, window, inputs, noisy, quiet):
-    """One row of the table from the counts of the runs with and without noise."""
+def figures(mode, corner, window, inputs, noisy, quiet, gains, run):
+    """The count's and the word's rows of the table from the runs with and without noise."""
     length = LENGTHS[window]
-    gains = [gain(parameters, vin, length) for vin in inputs]
-    row = {"corner": parameters.corner, "window": window, "clocks": length, "inputs": len(inputs), "windows": WINDOWS,
-           "low_input_v": min(inputs), "high_input_v": max(inputs), "gain_counts_per_v": float(np.mean(gains))}
-    for name, counts in (("rms", noisy), ("quantization", quiet)):
-        row[f"{name}_counts"] = pooled_rms(counts)
-        row[f"{name}_uv"] = pooled_rms([np.asarray(group) / scale * 1e6 for group, scale in zip(counts, gains)])
-    return row
+    rows = []
+    for output in OUTPUTS:
+        row = {"mode": mode, "output": output, "corner": corner, "window": window, "clocks": length,
+               "inputs": len(inputs), "windows": len(getattr(noisy[0], f"{output}s")), "low_input_v": min(inputs),
+               "high_input_v": max(inputs), "gain_counts_per_v": float(np.mean(gains)),
+               "model_cpu_seconds": float(sum(item.cpu_seconds for item in noisy + quiet))}
+        for name, outcomes in (("rms", noisy), ("quantization", quiet)):
+            values = [getattr(item, f"{output}s") for item in outcomes]
+            row[f"{name}_counts"] = pooled_rms(values)
+            row[f"{name}_uv"] = pooled_rms([np.asarray(group) / scale * 1e6 for group, scale in zip(values, gains)])
+        row["run"] = run
+        rows.append(row)
+    return rows
 
 
-def run(jobs, only=None):
-    """Every corner's block runs, then every model run, jobs at a time. Returns the table's rows."""
+def device_shares(corner, estimate):
+    """Each device's share of the loop mode's noise at SUM in the estimate, largest first."""
+    total = sum(estimate.devices.values())
+    if not total > 0:
+        raise ResolutionError(f"the loop-mode noise estimate at {corner} gives no device power")
+    return [{"corner": corner, "vin": estimate.vin, "device": device, "block": loop_noise.block_of(device),
+             "share_pct": 100 * power / total, "band_uv": estimate.referred(power) * 1e6}
+            for device, power in loop_noise.largest(estimate.devices, len(estimate.devices))]
+
+
+def run(jobs, only=None, modes=MODES, full_loop=False, label="an unnamed run"):
+    """Every corner's block runs, then every model run, jobs at a time. Returns the table's rows and the shares."""
     names = only or corners()
-    report(f"corners {', '.join(names)}, window modes {', '.join(map(str, LENGTHS))}, {INPUTS} inputs a mode, "
-           f"{WINDOWS} windows an input after the first, {jobs} runs at a time")
-    report("the first window after RUN starts from the ring's rest phase, so every run's first count is left out")
-    fitted, inputs, results = {}, {}, {}
+    report(f"corners {', '.join(names)}, modes {', '.join(modes)}, {jobs} runs at a time")
+    if "open" in modes:
+        report(f"open mode: window modes {', '.join(map(str, LENGTHS))}, {INPUTS} inputs a mode, {WINDOWS} windows an "
+               f"input after the first, whose count starts from the ring's rest phase")
+    if "loop" in modes:
+        shown = ", ".join(f"{corner} {' '.join(map(str, loop_settings(corner, full_loop)))}" for corner in names)
+        report(f"loop mode: window modes at each corner {shown}, {LOOP_INPUTS} inputs a mode, "
+               f"{', '.join(f'{LOOP_WINDOWS[window]} at window {window}' for window in LENGTHS)} counts and words an "
+               f"input after the first counted window and from word {WORD_FIRST}")
+    report(f"word: kevco_sinc3's WORD / N^2, in counts of a window, from word {WORD_FIRST} on, whose kernel starts "
+           f"after the first window from RUN")
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    fitted, inputs, gains, results, shares = {}, {}, {}, {}, []
     lock = threading.Lock()
+    expected_runs = {}
 
-    def model_runs(corner):
-        parameters, quiet, noisy = fitted[corner]
-        for window in sorted(LENGTHS, reverse=True):
-            inputs[corner, window] = stepped_inputs(parameters, LENGTHS[window])
-            for index, vin in enumerate(inputs[corner, window]):
+    def model_runs(mode, corner):
+        parameters, quiet, noisy = fitted[mode, corner][:3]
+        settings = sorted(LENGTHS) if mode == "open" else loop_settings(corner, full_loop)
+        count = INPUTS if mode == "open" else LOOP_INPUTS
+        for window in sorted(settings, reverse=True):
+            length = LENGTHS[window]
+            if mode == "open":
+                found = stepped_inputs(parameters, length)
+                slopes = [gain(parameters, vin, length) for vin in found]
+            else:
+                found = stepped_inputs(parameters, length, LOOP_INPUTS, expected=loop_expected_count, slope=loop_gain)
+                slopes = [loop_gain(parameters, vin, length) for vin in found]
+            inputs[mode, corner, window], gains[mode, corner, window] = found, slopes
+            expected_runs[mode, corner, window] = 2 * count
+            for index, vin in enumerate(found):
                 for noise in (True, False):
-                    job = Job(corner, window, index, vin, noise)
-                    folder = OUT / corner / f"window_{window}" / f"{'noise' if noise else 'quiet'}_{index:02d}"
+                    job = Job(corner, window, index, vin, noise, mode)
+                    folder = OUT / mode / corner / f"window_{window}" / f"{'noise' if noise else 'quiet'}_{index:02d}"
                     yield job, noisy[index] if noise else quiet, folder
 
-    def finished(job, counts):
+    def finished(job, outcome):
         with lock:
-            results[job] = counts
-            done = [key for key in results if (key.corner, key.window) == (job.corner, job.window)]
-            if len(done) == 2 * INPUTS:
-                parameters = fitted[job.corner][0]
-                row = figures(parameters, job.window, inputs[job.corner, job.window],
-                              [results[key] for key in sorted(done, key=lambda key: key.index) if key.noise],
-                              [results[key] for key in sorted(done, key=lambda key: key.index) if not key.noise])
-                report(f"{job.corner} window {job.window} ({row['clocks']} clocks): {row['rms_counts']:.3f} counts, "
-                       f"{row['rms_uv']:.1f} uV rms; quantization alone {row['quantization_counts']:.3f} counts")
+            results[job] = outcome
+            key = job.mode, job.corner, job.window
+            done = [item for item in results if (item.mode, item.corner, item.window) == key]
+            if len(done) == expected_runs[key]:
+                rows = collect(*key)
+                cpu = rows[0]["model_cpu_seconds"]
+                for row in rows:
+                    report(f"{job.mode} mode, {job.corner}, window {job.window} ({row['clocks']} clocks), {row['output']}: "
+                           f"{row['rms_counts']:.3f} counts, {row['rms_uv']:.2f} uV rms; quantization alone "
+                           f"{row['quantization_counts']:.4f} counts, {row['quantization_uv']:.2f} uV rms "
+                           f"({cpu:.1f} CPU-s of model runs)")
+
+    def collect(mode, corner, window):
+        keys = sorted((item for item in results if (item.mode, item.corner, item.window) == (mode, corner, window)),
+                      key=lambda item: item.index)
+        return figures(mode, corner, window, inputs[mode, corner, window], [results[item] for item in keys if item.noise],
+                       [results[item] for item in keys if not item.noise], gains[mode, corner, window], label)
+
+    def prepared(mode, corner):
+        return prepare(corner, OUT / corner) if mode == "open" else prepare_loop(corner, OUT / "loop" / corner)
 
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs))
     try:
-        blocks = {pool.submit(prepare, corner, OUT / corner): corner for corner in names}
+        blocks = {pool.submit(prepared, mode, corner): (mode, corner) for mode in modes for corner in names}
         runs = []
         for future in concurrent.futures.as_completed(blocks):
-            corner = blocks[future]
-            fitted[corner] = future.result()
-            report(f"{corner} fitted and compiled; queueing its {2 * INPUTS * len(LENGTHS)} model runs")
-            for job, binary, folder in model_runs(corner):
+            mode, corner = blocks[future]
+            fitted[mode, corner] = future.result()
+            if mode == "loop":
+                found = device_shares(corner, fitted[mode, corner][3])
+                shares += found
+                for share in found:
+                    report(f"{corner} loop mode, noise estimate at {share['vin']:g} V, device {share['device']}: "
+                           f"{share['share_pct']:.2f}%, {share['band_uv']:.2f} uV rms at the input from "
+                           f"{loop_noise.BAND_HZ[0]:g} to {loop_noise.BAND_HZ[1]:g} Hz")
+            report(f"{mode} mode, {corner} fitted and compiled; queueing its model runs")
+            for job, binary, folder in model_runs(mode, corner):
                 runs.append(pool.submit(lambda job, binary, folder: finished(job, simulate(job, binary, folder)),
                                         job, binary, folder))
         for future in runs:
@@ -190,15 +384,46 @@ def run(jobs, only=None):
         pool.shutdown(wait=True, cancel_futures=True)
         raise
     pool.shutdown()
+    ended = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spent = ended.ru_utime + ended.ru_stime - started.ru_utime - started.ru_stime
+    report(f"{spent:.1f} CPU-s in all, block runs, compiles and model runs")
 
     rows = []
-    for corner in names:
-        parameters = fitted[corner][0]
-        for window in LENGTHS:
-            keys = sorted((key for key in results if (key.corner, key.window) == (corner, window)), key=lambda key: key.index)
-            rows.append(figures(parameters, window, inputs[corner, window], [results[key] for key in keys if key.noise],
-                                [results[key] for key in keys if not key.noise]))
-    return rows
+    for mode in modes:
+        for corner in names:
+            settings = sorted(LENGTHS) if mode == "open" else loop_settings(corner, full_loop)
+            for window in settings:
+                rows += collect(mode, corner, window)
+    return rows, shares
+
+
+# Table
+
+def order(rows):
+    """The rows by mode, output, corner in the locked limits' order, and window mode."""
+    try:
+        known = corners()
+    except OSError:
+        known = []
+    rank = lambda corner: known.index(corner) if corner in known else len(known)
+    return sorted(rows, key=lambda row: (MODES.index(row["mode"]), OUTPUTS.index(row["output"]), rank(row["corner"]),
+                                         row["window"]))
+
+
+def merged(rows, path=TABLE):
+    """The rows with those of an earlier table at the same path whose mode and corner this run did not give."""
+    if not path.is_file():
+        return order(rows)
+    try:
+        earlier = read_table(path)
+    except ResolutionError as error:
+        report(f"the earlier table is not kept: {error}")
+        return order(rows)
+    given = {(row["mode"], row["corner"]) for row in rows}
+    kept = [row for row in earlier if (row["mode"], row["corner"]) not in given]
+    if kept:
+        report(f"{len(kept)} rows of the earlier table are kept, each with the run that made it")
+    return order(rows + kept)
 
 
 def write_table(rows, path=TABLE):
@@ -211,7 +436,7 @@ def write_table(rows, path=TABLE):
 
 
 def read_table(path=TABLE):
-    """The rows of a resolution table, refused unless every column holds a number."""
+    """The rows of a resolution table, refused unless every column but the names holds a number."""
     if not path.is_file():
         raise ResolutionError(f"{path} is missing; run make resolution")
     with open(path, newline="") as file:
@@ -221,49 +446,117 @@ def read_table(path=TABLE):
         rows = []
         for number, row in enumerate(reader, start=2):
             try:
-                rows.append({name: row[name] if name == "corner" else float(row[name]) for name in COLUMNS})
+                rows.append({name: row[name] if name in TEXT_COLUMNS else float(row[name]) for name in COLUMNS})
             except (TypeError, ValueError):
                 raise ResolutionError(f"{path}:{number}: a column is not a number") from None
+            if rows[-1]["mode"] not in MODES or rows[-1]["output"] not in OUTPUTS or not rows[-1]["run"]:
+                raise ResolutionError(f"{path}:{number}: no mode of {', '.join(MODES)}, output of "
+                                      f"{', '.join(OUTPUTS)} or run")
     if not rows:
         raise ResolutionError(f"{path} holds no rows")
     return rows
 
 
-def format_table(rows, label):
+def write_shares(shares, path=SHARES):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as file:
+        writer = csv.DictWriter(file, SHARE_COLUMNS)
+        writer.writeheader()
+        for share in shares:
+            writer.writerow({name: f"{value:.6g}" if isinstance(value, float) else value for name, value in share.items()})
+
+
+def read_shares(path=SHARES):
+    """The device shares of a shares table, refused unless every share is a number."""
+    if not path.is_file():
+        raise ResolutionError(f"{path} is missing; run make resolution")
+    with open(path, newline="") as file:
+        reader = csv.DictReader(file)
+        if tuple(reader.fieldnames or ()) != SHARE_COLUMNS:
+            raise ResolutionError(f"{path} has columns {reader.fieldnames}, not {', '.join(SHARE_COLUMNS)}")
+        shares = []
+        for number, row in enumerate(reader, start=2):
+            try:
+                shares.append({name: row[name] if name in ("corner", "device", "block") else float(row[name])
+                               for name in SHARE_COLUMNS})
+            except (TypeError, ValueError):
+                raise ResolutionError(f"{path}:{number}: a column is not a number") from None
+    if not shares:
+        raise ResolutionError(f"{path} holds no shares")
+    return shares
+
+
+def runs_of(rows):
+    """The runs that made the rows, in order of first use."""
+    return list(dict.fromkeys(row["run"] for row in rows))
+
+
+def format_table(rows, shares=()):
+    named = runs_of(rows)
+    looped = {(row["corner"], row["window"]) for row in rows if row["mode"] == "loop"}
+    full_loop = all((corner, window) in looped for corner in {corner for corner, _ in looped} for window in LENGTHS)
+    label = named[0] if len(named) == 1 else "the runs numbered in the last column"
     lines = [f"Resolution of each window mode, {label}",
-             f"{'corner':<12} {'window':>6} {'clocks':>6} {'gain':>10} {'rms':>8} {'rms':>8} {'quant.':>8} {'quant.':>8}",
-             f"{'':<12} {'':>6} {'':>6} {'counts/V':>10} {'counts':>8} {'uV':>8} {'counts':>8} {'uV':>8}"]
+             "count: the window's COUNT; word: kevco_sinc3's WORD / N^2, in counts of a window",
+             f"open mode: {INPUTS} inputs, {WINDOWS} counts and {WINDOWS - WORD_FIRST + 1} words an input",
+             f"loop mode: {LOOP_INPUTS} inputs, "
+             f"{', '.join(f'{LOOP_WINDOWS[window]} at window {window}' for window in LENGTHS)} counts and words an input"]
+    if looped and not full_loop:
+        lines.append(f"loop mode: every window mode at {', '.join(LOOP_FULL_CORNERS)} and windows "
+                     f"{' and '.join(map(str, LOOP_SHORT_SETTINGS))} at the other corners, because every window mode at "
+                     f"every corner would take more than 40 CPU-minutes of model runs")
+    lines += [f"run {number}: {text}" for number, text in enumerate(named, start=1)]
+    lines += [f"{'mode':<5} {'output':<6} {'corner':<12} {'window':>6} {'clocks':>6} {'gain':>10} {'rms':>8} {'rms':>8} "
+              f"{'quant.':>8} {'quant.':>8} {'model':>8} {'run':>4}",
+              f"{'':<5} {'':<6} {'':<12} {'':>6} {'':>6} {'counts/V':>10} {'counts':>8} {'uV':>8} {'counts':>8} "
+              f"{'uV':>8} {'CPU-s':>8} {'':>4}"]
     for row in rows:
-        lines.append(f"{row['corner']:<12} {row['window']:>6.0f} {row['clocks']:>6.0f} {row['gain_counts_per_v']:>10.1f} "
-                     f"{row['rms_counts']:>8.3f} {row['rms_uv']:>8.2f} {row['quantization_counts']:>8.3f} "
-                     f"{row['quantization_uv']:>8.2f}")
+        lines.append(f"{row['mode']:<5} {row['output']:<6} {row['corner']:<12} {row['window']:>6.0f} {row['clocks']:>6.0f} "
+                     f"{row['gain_counts_per_v']:>10.1f} {row['rms_counts']:>8.3f} {row['rms_uv']:>8.2f} "
+                     f"{row['quantization_counts']:>8.4f} {row['quantization_uv']:>8.2f} {row['model_cpu_seconds']:>8.1f} "
+                     f"{named.index(row['run']) + 1:>4}")
+    if shares:
+        lines += ["", "Loop mode's noise at SUM by device, .noise estimate from 4 Hz to 1 kHz, at the input",
+                  f"{'corner':<12} {'vin':>5} {'device':<22} {'share':>7} {'uV rms':>8}"]
+        lines += [f"{share['corner']:<12} {share['vin']:>5.2f} {share['device']:<22} {share['share_pct']:>6.2f}% "
+                  f"{share['band_uv']:>8.2f}" for share in shares if share["share_pct"] >= 0.01]
     return "\n".join(lines) + "\n"
 
 
 def plot(path=PICTURE, table=TABLE, title="Model resolution at the input"):
-    """Write a PNG of the rms at the input against the window length, a line a corner, from the table."""
+    """Write a PNG of the rms at the input against the window length from the table.
+
+    The open mode's count has a line a corner, and the loop mode and the words a line at tt."""
     from matplotlib.backends.backend_agg import FigureCanvasAgg
     from matplotlib.figure import Figure
 
     rows = read_table(table)
-    figure = Figure(figsize=(6, 3.8), dpi=100)
+    figure = Figure(figsize=(6.4, 4.2), dpi=100)
     FigureCanvasAgg(figure)
     axes = figure.add_subplot()
-    for corner in dict.fromkeys(row["corner"] for row in rows):
-        own = sorted((row for row in rows if row["corner"] == corner), key=lambda row: row["clocks"])
-        axes.loglog([row["clocks"] for row in own], [row["rms_uv"] for row in own], marker="o", linewidth=1,
-                    label=corner)
-    quantized = sorted((row for row in rows if row["corner"] == "tt"), key=lambda row: row["clocks"])
+
+    def draw(own, **style):
+        own = sorted(own, key=lambda row: row["clocks"])
+        axes.loglog([row["clocks"] for row in own], [row["rms_uv"] for row in own], marker="o", linewidth=1, **style)
+
+    opened = [row for row in rows if row["mode"] == "open" and row["output"] == "count"]
+    for corner in dict.fromkeys(row["corner"] for row in opened):
+        draw([row for row in opened if row["corner"] == corner], label=f"open count, {corner}")
+    for mode, output, style in (("open", "word", ":"), ("loop", "count", "-."), ("loop", "word", "--")):
+        own = [row for row in rows if (row["mode"], row["output"], row["corner"]) == (mode, output, "tt")]
+        if own:
+            draw(own, color="black", linestyle=style, label=f"{mode} {output}, tt")
+    quantized = sorted((row for row in opened if row["corner"] == "tt"), key=lambda row: row["clocks"])
     if quantized:
-        axes.loglog([row["clocks"] for row in quantized], [row["quantization_uv"] for row in quantized], color="black",
-                    linestyle="--", linewidth=1, label="quantization alone, tt")
+        axes.loglog([row["clocks"] for row in quantized], [row["quantization_uv"] for row in quantized], color="grey",
+                    linestyle="--", linewidth=1, label="open count, quantization alone, tt")
     axes.set_xticks(sorted(LENGTHS.values()), [str(length) for length in sorted(LENGTHS.values())])
     axes.minorticks_off()
     axes.set_xlabel("Window length (clocks of 1 us)")
     axes.set_ylabel("rms at the input (uV)")
     axes.set_title(title, fontsize=10)
     axes.grid(True, which="major", linewidth=0.3)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(path, format="png")
 
@@ -283,7 +576,10 @@ def main(argv=None):
                         help="run: block runs and model runs at every corner; plot: doc/resolution.png from the table")
     parser.add_argument("-j", "--jobs", type=int, default=3, help="runs at a time, one a core (default 3)")
     parser.add_argument("--corner", action="append", help="run this corner only (repeatable)")
-    args = parser.parse_args(argv)
+    parser.add_argument("--channel-mode", action="append", choices=MODES, dest="modes",
+                        help="run this mode of the channel only (repeatable; default both)")
+    parser.add_argument("--full-loop", action="store_true", help="run the loop mode in every window mode at every corner")
+    args = parser.parse_args(argv if argv is not None else sys.argv[1:])
     try:
         if args.mode == "plot":
             named = LISTING.read_text().splitlines()[0].split(", ", 1)[-1] if LISTING.is_file() else "run unnamed"
@@ -292,14 +588,22 @@ def main(argv=None):
             return 0
         if args.corner and (unknown := sorted(set(args.corner) - set(corners()))):
             raise ResolutionError(f"no corner {', '.join(unknown)} in {spice.LIMITS.relative_to(spice.ROOT)}")
-        label = f"make resolution at {revision()}"
-        rows = run(args.jobs, args.corner)
+        command = " ".join(["python -m kevco.resolution", *(argv if argv is not None else sys.argv[1:])])
+        label = f"{command} at {revision()}"
+        started = time.monotonic()
+        rows, shares = run(args.jobs, args.corner, tuple(args.modes or MODES), args.full_loop, label)
+        rows = merged(rows)
         write_table(rows)
-        text = format_table(rows, label)
+        if shares:
+            write_shares(shares)
+        elif SHARES.is_file() and any(row["mode"] == "loop" for row in rows):
+            shares = read_shares()
+        text = format_table(rows, shares)
         LISTING.write_text(text)
         print(text, end="")
-        report(f"table in {TABLE.relative_to(spice.ROOT)} and {LISTING.relative_to(spice.ROOT)}")
-    except (ResolutionError, model.ModelError, spice.SpiceError, OSError) as error:
+        report(f"table in {TABLE.relative_to(spice.ROOT)} and {LISTING.relative_to(spice.ROOT)}, "
+               f"{(time.monotonic() - started) / 60:.1f} minutes")
+    except (ResolutionError, model.ModelError, loop_model.LoopModelError, spice.SpiceError, OSError) as error:
         print(f"error: resolution: {error}", file=sys.stderr)
         return 1
     return 0
