@@ -191,7 +191,7 @@ loop-model: venv layout
 sndr: venv layout
 	$(PYTHON) -m kevco.snr sndr --fin $(FIN)
 
-# Each window mode's resolution at every corner, from block runs on the extracted chain; JOBS runs at a time
+# Each window mode's resolution in both modes, count and sinc-cubed word, from block runs on the extracted chain; JOBS runs at a time
 resolution: venv layout
 	$(PYTHON) -m kevco.resolution $(if $(JOBS),-j $(JOBS))
 

@@ -555,15 +555,18 @@ def long_window(run, folder=LONG_WINDOW):
     return channel, modelled
 
 
-RESOLUTION_TEXT = """The table gives the model's resolution in each mode at every corner, from {label}. Resolution is the rms of the window count about its own mean, pooled over 16 constant inputs near 0.25 V whose fractional counts step evenly across one count, with 64 windows at each after the first window, which starts with the ring at rest. It is given in counts and at the input, through the window's gain at those inputs. The quantization part alone comes from the same runs with the noise off. The control-current noise of the model is S(f) = S_w + K / f, fitted to the .noise densities of the ring-sink replica at 4 Hz and 1 kHz with the ring held. Below 4 Hz that shape is an extrapolation of the fit, and the longest windows depend on it most, so their figures are estimates."""
+RESOLUTION_TEXT = """The tables give the model's resolution in each window mode, in both modes, with the window's COUNT and with kevco_sinc3's WORD. Resolution is the rms of the output about its own mean, pooled over constant inputs near 0.25 V whose fractional counts step evenly across one count (16 inputs in the open mode and 8 in the loop mode), and it is given in counts of a window and at the input, through the window's gain at those inputs. The word is taken as WORD / N^2 for a window of N clocks, which is the count of a window at a constant density, so both outputs share one scale. It is computed from the model's SD exactly as kevco_sinc3 computes it, from the fourth window after RUN on, so that no word's kernel holds the first window (the ring's rest phase in the open mode, the loop's settling span in the loop mode). The first count is left out for the same reason. The quantization part alone comes from the same runs with the model's noise sources at zero. The open mode's noise is the control-current noise S(f) = S_w + K / f, fitted to the .noise densities of the ring-sink replica at 4 Hz and 1 kHz with the ring held, and the loop mode's is the current noise at SUM of the loop-mode noise estimate at 0.25 V. Below 4 Hz both shapes are extrapolations of their fits, and the longest windows depend on them most, so their figures are estimates. The last column names the run that made each row, listed below the tables."""
+
+RESOLUTION_GROUPS = (("open", "count", "Open mode, window count"), ("open", "word", "Open mode, sinc-cubed word"),
+                     ("loop", "count", "Loop mode, window count"), ("loop", "word", "Loop mode, sinc-cubed word"))
 
 
 def resolution_text(table):
-    """The resolution paragraph, table and plot, which say so where make resolution was not run."""
+    """The resolution paragraph, tables and plot, which say so where make resolution was not run."""
     if not table.is_file() and not table.with_suffix(".txt").is_file():
         return "`make resolution` was not run for this datasheet, so it gives no resolution table here."
-    modes, label = resolution_tables(table)
-    return f"{RESOLUTION_TEXT.format(label=label)}\n\n{modes}\n\n![Resolution against window length](resolution.png)"
+    modes, _ = resolution_tables(table)
+    return f"{RESOLUTION_TEXT}\n\n{modes}\n\n![Resolution against window length](resolution.png)"
 
 
 def long_window_text(run, folder, long_label, label):
@@ -580,7 +583,7 @@ def long_window_text(run, folder, long_label, label):
 
 
 def resolution_tables(table=resolution.TABLE):
-    """The resolution table of each mode at every corner, the run that made it, and the plot."""
+    """The resolution tables of each mode and output at every corner, with the runs that made them, and the plot."""
     try:
         rows = resolution.read_table(table)
         resolution.plot(DOC / "resolution.png", table)
@@ -590,14 +593,33 @@ def resolution_tables(table=resolution.TABLE):
     if not listing.is_file():
         raise DatasheetError(f"{listing} is missing; run make resolution")
     label = listing.read_text().splitlines()[0].removeprefix("Resolution of each window mode, ")
-    lines = ["| Corner | WINDOW | Clocks | Reading rate | Gain | Resolution | At the input | Quantization alone | At the input |",
-             "|---|---|---|---|---|---|---|---|---|"]
-    for row in rows:
-        rate = model.CLOCK_HZ / row["clocks"]
-        lines.append(f"| {row['corner']} | {row['window']:.0f} | {row['clocks']:.0f} | {rate:.4g} Hz | "
-                     f"{row['gain_counts_per_v']:.1f} counts/V | {row['rms_counts']:.3f} counts rms | {row['rms_uv']:.1f} uV rms | "
-                     f"{row['quantization_counts']:.3f} counts rms | {row['quantization_uv']:.1f} uV rms |")
-    return "\n".join(lines), label
+    runs = resolution.runs_of(rows)
+    parts = []
+    for mode, output, title in RESOLUTION_GROUPS:
+        own = [row for row in rows if (row["mode"], row["output"]) == (mode, output)]
+        if not own:
+            parts.append(f"{title}: `make resolution` gave no row.")
+            continue
+        lines = [f"{title}:", "",
+                 "| Corner | WINDOW | Clocks | Reading rate | Gain | Resolution | At the input | Quantization alone | "
+                 "At the input | Run |",
+                 "|---|---|---|---|---|---|---|---|---|---|"]
+        for row in own:
+            rate = model.CLOCK_HZ / row["clocks"]
+            lines.append(f"| {row['corner']} | {row['window']:.0f} | {row['clocks']:.0f} | {rate:.4g} Hz | "
+                         f"{row['gain_counts_per_v']:.1f} counts/V | {row['rms_counts']:.3f} counts rms | "
+                         f"{row['rms_uv']:.1f} uV rms | {row['quantization_counts']:.4f} counts rms | "
+                         f"{row['quantization_uv']:.2f} uV rms | {runs.index(row['run']) + 1} |")
+        parts.append("\n".join(lines))
+    looped = {(row["corner"], row["window"]) for row in rows if row["mode"] == "loop"}
+    missing = sorted({corner for corner, _ in looped if any((corner, window) not in looped for window in resolution.LENGTHS)})
+    if missing:
+        parts.append(f"The loop mode ran in window modes {', '.join(str(window) for window in resolution.LOOP_SHORT_SETTINGS)} "
+                     f"alone at {', '.join(missing)}, because every window mode at every corner would take more than "
+                     f"40 CPU-minutes of model runs.")
+    parts.append("Runs: " + "; ".join(f"{number}, `{text.split(' at ', 1)[0]}` at {text.split(' at ', 1)[-1]}"
+                                       for number, text in enumerate(runs, start=1)) + ".")
+    return "\n\n".join(parts), label
 
 
 def write(run, core_run, label, check_log, blocks_label=None, long_folder=LONG_WINDOW,
@@ -788,7 +810,7 @@ In the loop mode (MODE high) the ring no longer sets the gain. A 1-bit current D
 
 The counter takes MODE while RUN is low, so you change the mode with an RST_N pulse. In the loop mode RUN rises on the 66th clock edge after RST_N, which gives the loop's op-amps 64 clocks to start while the ring is held. The counter then counts no SD bit over the first 64 clocks after RUN, which hold the loop's settling, and every window that follows comes with VALID, and with LOOPED high.
 
-The loop mode's rows are the project's own (signoff/kevco_loop.toml), not the specification's. They run at every corner, both supply ends and both temperature ends, and over ten mismatch samples, and the table is from {loop_label}. Every row runs on the merged extraction of all seven drawn blocks. The real-number model runs the loop mode from block runs at each corner (the guide Model of the loop mode). The loop_agreement rows run the channel in the loop mode for 100 us after RUN at 0.1 and 0.4 V and the model beside it, and compare the mean ring frequency and the mean LF over the settled part. loop_model_snr and loop_model_linearity come from the model alone, with the current noise at SUM from the loop mode's noise estimate (the guide Loop-mode noise estimate), so they are estimates. The SNR misses its target of 70 dB, because the flicker of the current copies sets the noise at SUM, and the loop mode's resolution in each window mode is not built yet. `signoff/pending` lists both.
+The loop mode's rows are the project's own (signoff/kevco_loop.toml), not the specification's. They run at every corner, both supply ends and both temperature ends, and over ten mismatch samples, and the table is from {loop_label}. Every row runs on the merged extraction of all seven drawn blocks. The real-number model runs the loop mode from block runs at each corner (the guide Model of the loop mode). The loop_agreement rows run the channel in the loop mode for 100 us after RUN at 0.1 and 0.4 V and the model beside it, and compare the mean ring frequency and the mean LF over the settled part. loop_model_snr and loop_model_linearity come from the model alone, with the current noise at SUM from the loop mode's noise estimate (the guide Loop-mode noise estimate), so they are estimates. The SNR misses its target of 70 dB, because the flicker of the current copies sets the noise at SUM, and `signoff/pending` lists it. The loop mode's resolution in each window mode, with the count and with the sinc-cubed word, is in the section on the window modes.
 
 {loop_results}
 

@@ -377,3 +377,24 @@ def test_sinc3_paragraph_from_its_report(tmp_path):
     (tmp_path / "kevco_sinc3/report.json").write_text(json.dumps({"verdict": "PASS", "figures": figures}))
     with pytest.raises(datasheet.DatasheetError, match="power_mw"):
         datasheet.sinc3_text(tmp_path)
+
+
+def test_resolution_tables_give_each_mode_and_output_with_its_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "DOC", tmp_path)
+    rows = [{"mode": mode, "output": output, "corner": corner, "window": window, "clocks": length, "inputs": 8,
+             "windows": 8, "low_input_v": 0.249, "high_input_v": 0.251, "gain_counts_per_v": length / 0.9,
+             "rms_counts": 0.4, "rms_uv": 300.0 / length, "quantization_counts": 0.01, "quantization_uv": 2.0,
+             "model_cpu_seconds": 10.0, "run": f"python -m kevco.resolution --channel-mode {mode} at commit abc1234"}
+            for mode in ("open", "loop") for output in ("count", "word") for corner in ("tt", "ss_cold")
+            for window, length in datasheet.resolution.LENGTHS.items() if corner == "tt" or window in (0, 3)]
+    table = tmp_path / "resolution.csv"
+    datasheet.resolution.write_table(rows, table)
+    table.with_suffix(".txt").write_text(datasheet.resolution.format_table(rows))
+    text, _ = datasheet.resolution_tables(table)
+    for title in ("Open mode, window count", "Open mode, sinc-cubed word", "Loop mode, window count",
+                  "Loop mode, sinc-cubed word"):
+        assert f"{title}:" in text
+    assert "| tt | 3 | 16384 | 61.04 Hz |" in text
+    assert "window modes 0, 3 alone at ss_cold" in text
+    assert "1, `python -m kevco.resolution --channel-mode open` at commit abc1234" in text
+    assert "2, `python -m kevco.resolution --channel-mode loop` at commit abc1234" in text
