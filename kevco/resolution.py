@@ -31,7 +31,9 @@ MIDDLE = 0.25
 CLOCK_PERIOD = 1 / model.CLOCK_HZ
 MODEL_CPU_SECONDS = 600
 
-# Loop-mode runs, which take about 0.2 CPU-ms a clock in Icarus, three times the open mode's
+# Loop-mode runs, which take about 0.2 CPU-ms a clock in Icarus, several times the open mode's.
+# The noisy runs at the full corners span as many windows as the open mode's, because the flicker
+# that a word holds grows with the span of the record about whose mean it is taken.
 LOOP_INPUTS = 8
 LOOP_WINDOWS = {0: 64, 1: 64, 2: 32, 3: 8}
 LOOP_FULL_CORNERS = ("tt",)
@@ -243,11 +245,17 @@ def prepare_loop(corner, folder, inputs=LOOP_INPUTS):
     return noisy, quiet, binaries, estimate
 
 
-def run_clocks(mode, length):
+def loop_windows(corner, window, noise):
+    """Counts and words an input of a loop-mode run."""
+    return WINDOWS if noise and corner in LOOP_FULL_CORNERS else LOOP_WINDOWS[window]
+
+
+def run_clocks(job):
     """Clocks from RUN of one run, and the counts and words kept from it."""
-    if mode == "open":
+    length = LENGTHS[job.window]
+    if job.mode == "open":
         return (WINDOWS + 1) * length + 2, WINDOWS, None
-    windows = LOOP_WINDOWS[next(setting for setting, size in LENGTHS.items() if size == length)]
+    windows = loop_windows(job.corner, job.window, job.noise)
     return (windows + WORD_FIRST) * length + 2, windows, windows
 
 
@@ -256,7 +264,7 @@ def simulate(job, binary, folder):
     length = LENGTHS[job.window]
     folder.mkdir(parents=True, exist_ok=True)
     record, bits = folder / "counts.txt", folder / "sd.txt"
-    clocks, counted, worded = run_clocks(job.mode, length)
+    clocks, counted, worded = run_clocks(job)
     arguments = [f"+clocks={clocks}", f"+middle={job.vin!r}", f"+window={job.window}", f"+counts={record}", f"+sd={bits}"]
     if job.mode == "loop":
         arguments += ["+mode=1", f"+settle={SETTLING_CLOCKS}"]
@@ -309,7 +317,8 @@ def run(jobs, only=None, modes=MODES, full_loop=False, label="an unnamed run"):
         shown = ", ".join(f"{corner} {' '.join(map(str, loop_settings(corner, full_loop)))}" for corner in names)
         report(f"loop mode: window modes at each corner {shown}, {LOOP_INPUTS} inputs a mode, "
                f"{', '.join(f'{LOOP_WINDOWS[window]} at window {window}' for window in LENGTHS)} counts and words an "
-               f"input after the first counted window and from word {WORD_FIRST}")
+               f"input after the first counted window and from word {WORD_FIRST}, and {WINDOWS} in every window mode "
+               f"in the runs with noise at {', '.join(LOOP_FULL_CORNERS)}")
     report(f"word: kevco_sinc3's WORD / N^2, in counts of a window, from word {WORD_FIRST} on, whose kernel starts "
            f"after the first window from RUN")
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -500,20 +509,23 @@ def format_table(rows, shares=()):
              "count: the window's COUNT; word: kevco_sinc3's WORD / N^2, in counts of a window",
              f"open mode: {INPUTS} inputs, {WINDOWS} counts and {WINDOWS - WORD_FIRST + 1} words an input",
              f"loop mode: {LOOP_INPUTS} inputs, "
-             f"{', '.join(f'{LOOP_WINDOWS[window]} at window {window}' for window in LENGTHS)} counts and words an input"]
+             f"{', '.join(f'{LOOP_WINDOWS[window]} at window {window}' for window in LENGTHS)} counts and words an input, "
+             f"and {WINDOWS} in every window mode in the runs with noise at {', '.join(LOOP_FULL_CORNERS)}",
+             "windows: the counts or words an input of the runs with noise"]
     if looped and not full_loop:
         lines.append(f"loop mode: every window mode at {', '.join(LOOP_FULL_CORNERS)} and windows "
                      f"{' and '.join(map(str, LOOP_SHORT_SETTINGS))} at the other corners, because every window mode at "
                      f"every corner would take more than 40 CPU-minutes of model runs")
     lines += [f"run {number}: {text}" for number, text in enumerate(named, start=1)]
     lines += [f"{'mode':<5} {'output':<6} {'corner':<12} {'window':>6} {'clocks':>6} {'gain':>10} {'rms':>8} {'rms':>8} "
-              f"{'quant.':>8} {'quant.':>8} {'model':>8} {'run':>4}",
+              f"{'quant.':>8} {'quant.':>8} {'windows':>7} {'model':>8} {'run':>4}",
               f"{'':<5} {'':<6} {'':<12} {'':>6} {'':>6} {'counts/V':>10} {'counts':>8} {'uV':>8} {'counts':>8} "
-              f"{'uV':>8} {'CPU-s':>8} {'':>4}"]
+              f"{'uV':>8} {'':>7} {'CPU-s':>8} {'':>4}"]
     for row in rows:
         lines.append(f"{row['mode']:<5} {row['output']:<6} {row['corner']:<12} {row['window']:>6.0f} {row['clocks']:>6.0f} "
                      f"{row['gain_counts_per_v']:>10.1f} {row['rms_counts']:>8.3f} {row['rms_uv']:>8.2f} "
-                     f"{row['quantization_counts']:>8.4f} {row['quantization_uv']:>8.2f} {row['model_cpu_seconds']:>8.1f} "
+                     f"{row['quantization_counts']:>8.4f} {row['quantization_uv']:>8.2f} {row['windows']:>7.0f} "
+                     f"{row['model_cpu_seconds']:>8.1f} "
                      f"{named.index(row['run']) + 1:>4}")
     if shares:
         lines += ["", "Loop mode's noise at SUM by device, .noise estimate from 4 Hz to 1 kHz, at the input",
