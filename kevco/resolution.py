@@ -38,6 +38,9 @@ LOOP_INPUTS = 8
 LOOP_WINDOWS = {0: 64, 1: 64, 2: 32, 3: 8}
 LOOP_FULL_CORNERS = ("tt",)
 LOOP_SHORT_SETTINGS = (0, 3)
+
+# The other corners' noisy runs at 16384 clocks take two of the eight inputs over as many windows
+LOOP_SHORT_NOISY_INPUTS = {3: (0, 4)}
 SETTLING_CLOCKS = loop.SETTLE_CLOCKS
 
 # kevco_sinc3's word
@@ -247,7 +250,16 @@ def prepare_loop(corner, folder, inputs=LOOP_INPUTS):
 
 def loop_windows(corner, window, noise):
     """Counts and words an input of a loop-mode run."""
-    return WINDOWS if noise and corner in LOOP_FULL_CORNERS else LOOP_WINDOWS[window]
+    if noise and (corner in LOOP_FULL_CORNERS or window in LOOP_SHORT_NOISY_INPUTS):
+        return WINDOWS
+    return LOOP_WINDOWS[window]
+
+
+def loop_indices(corner, window, noise, inputs=LOOP_INPUTS):
+    """The inputs, by index, of the loop-mode runs with or without noise."""
+    if noise and corner not in LOOP_FULL_CORNERS and window in LOOP_SHORT_NOISY_INPUTS:
+        return list(LOOP_SHORT_NOISY_INPUTS[window])
+    return list(range(inputs))
 
 
 def run_clocks(job):
@@ -279,18 +291,22 @@ def simulate(job, binary, folder):
 
 
 def figures(mode, corner, window, inputs, noisy, quiet, gains, run):
-    """The count's and the word's rows of the table from the runs with and without noise."""
+    """The count's and the word's rows of the table from the runs with and without noise.
+
+    noisy and quiet are (input index, Outcome) pairs, and inputs and gains are given by index."""
     length = LENGTHS[window]
+    taken = [inputs[index] for index, _ in noisy]
     rows = []
     for output in OUTPUTS:
         row = {"mode": mode, "output": output, "corner": corner, "window": window, "clocks": length,
-               "inputs": len(inputs), "windows": len(getattr(noisy[0], f"{output}s")), "low_input_v": min(inputs),
-               "high_input_v": max(inputs), "gain_counts_per_v": float(np.mean(gains)),
-               "model_cpu_seconds": float(sum(item.cpu_seconds for item in noisy + quiet))}
+               "inputs": len(noisy), "windows": len(getattr(noisy[0][1], f"{output}s")), "low_input_v": min(taken),
+               "high_input_v": max(taken), "gain_counts_per_v": float(np.mean([gains[index] for index, _ in noisy])),
+               "model_cpu_seconds": float(sum(item.cpu_seconds for _, item in noisy + quiet))}
         for name, outcomes in (("rms", noisy), ("quantization", quiet)):
-            values = [getattr(item, f"{output}s") for item in outcomes]
+            values = [getattr(item, f"{output}s") for _, item in outcomes]
             row[f"{name}_counts"] = pooled_rms(values)
-            row[f"{name}_uv"] = pooled_rms([np.asarray(group) / scale * 1e6 for group, scale in zip(values, gains)])
+            row[f"{name}_uv"] = pooled_rms([np.asarray(getattr(item, f"{output}s")) / gains[index] * 1e6
+                                            for index, item in outcomes])
         row["run"] = run
         rows.append(row)
     return rows
@@ -318,7 +334,9 @@ def run(jobs, only=None, modes=MODES, full_loop=False, label="an unnamed run"):
         report(f"loop mode: window modes at each corner {shown}, {LOOP_INPUTS} inputs a mode, "
                f"{', '.join(f'{LOOP_WINDOWS[window]} at window {window}' for window in LENGTHS)} counts and words an "
                f"input after the first counted window and from word {WORD_FIRST}, and {WINDOWS} in every window mode "
-               f"in the runs with noise at {', '.join(LOOP_FULL_CORNERS)}")
+               f"in the runs with noise at {', '.join(LOOP_FULL_CORNERS)}; at the other corners the runs with noise "
+               f"at window 3 take inputs {' and '.join(str(index + 1) for index in LOOP_SHORT_NOISY_INPUTS[3])} of "
+               f"{LOOP_INPUTS}, with {WINDOWS} counts and words each")
     report(f"word: kevco_sinc3's WORD / N^2, in counts of a window, from word {WORD_FIRST} on, whose kernel starts "
            f"after the first window from RUN")
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -339,9 +357,13 @@ def run(jobs, only=None, modes=MODES, full_loop=False, label="an unnamed run"):
                 found = stepped_inputs(parameters, length, LOOP_INPUTS, expected=loop_expected_count, slope=loop_gain)
                 slopes = [loop_gain(parameters, vin, length) for vin in found]
             inputs[mode, corner, window], gains[mode, corner, window] = found, slopes
-            expected_runs[mode, corner, window] = 2 * count
+            chosen = {noise: list(range(count)) if mode == "open" else loop_indices(corner, window, noise)
+                      for noise in (True, False)}
+            expected_runs[mode, corner, window] = len(chosen[True]) + len(chosen[False])
             for index, vin in enumerate(found):
                 for noise in (True, False):
+                    if index not in chosen[noise]:
+                        continue
                     job = Job(corner, window, index, vin, noise, mode)
                     folder = OUT / mode / corner / f"window_{window}" / f"{'noise' if noise else 'quiet'}_{index:02d}"
                     yield job, noisy[index] if noise else quiet, folder
@@ -363,8 +385,9 @@ def run(jobs, only=None, modes=MODES, full_loop=False, label="an unnamed run"):
     def collect(mode, corner, window):
         keys = sorted((item for item in results if (item.mode, item.corner, item.window) == (mode, corner, window)),
                       key=lambda item: item.index)
-        return figures(mode, corner, window, inputs[mode, corner, window], [results[item] for item in keys if item.noise],
-                       [results[item] for item in keys if not item.noise], gains[mode, corner, window], label)
+        return figures(mode, corner, window, inputs[mode, corner, window],
+                       [(item.index, results[item]) for item in keys if item.noise],
+                       [(item.index, results[item]) for item in keys if not item.noise], gains[mode, corner, window], label)
 
     def prepared(mode, corner):
         return prepare(corner, OUT / corner) if mode == "open" else prepare_loop(corner, OUT / "loop" / corner)
@@ -511,20 +534,23 @@ def format_table(rows, shares=()):
              f"loop mode: {LOOP_INPUTS} inputs, "
              f"{', '.join(f'{LOOP_WINDOWS[window]} at window {window}' for window in LENGTHS)} counts and words an input, "
              f"and {WINDOWS} in every window mode in the runs with noise at {', '.join(LOOP_FULL_CORNERS)}",
-             "windows: the counts or words an input of the runs with noise"]
+             f"loop mode: at the other corners the runs with noise at window 3 take inputs "
+             f"{' and '.join(str(index + 1) for index in LOOP_SHORT_NOISY_INPUTS[3])} of {LOOP_INPUTS}, with {WINDOWS} "
+             f"counts and words each, so that their flicker spans as many windows as at tt",
+             "inputs and windows: the inputs, and the counts or words an input, of the runs with noise"]
     if looped and not full_loop:
         lines.append(f"loop mode: every window mode at {', '.join(LOOP_FULL_CORNERS)} and windows "
                      f"{' and '.join(map(str, LOOP_SHORT_SETTINGS))} at the other corners, because every window mode at "
                      f"every corner would take more than 40 CPU-minutes of model runs")
     lines += [f"run {number}: {text}" for number, text in enumerate(named, start=1)]
     lines += [f"{'mode':<5} {'output':<6} {'corner':<12} {'window':>6} {'clocks':>6} {'gain':>10} {'rms':>8} {'rms':>8} "
-              f"{'quant.':>8} {'quant.':>8} {'windows':>7} {'model':>8} {'run':>4}",
+              f"{'quant.':>8} {'quant.':>8} {'inputs':>6} {'windows':>7} {'model':>8} {'run':>4}",
               f"{'':<5} {'':<6} {'':<12} {'':>6} {'':>6} {'counts/V':>10} {'counts':>8} {'uV':>8} {'counts':>8} "
-              f"{'uV':>8} {'':>7} {'CPU-s':>8} {'':>4}"]
+              f"{'uV':>8} {'':>6} {'':>7} {'CPU-s':>8} {'':>4}"]
     for row in rows:
         lines.append(f"{row['mode']:<5} {row['output']:<6} {row['corner']:<12} {row['window']:>6.0f} {row['clocks']:>6.0f} "
                      f"{row['gain_counts_per_v']:>10.1f} {row['rms_counts']:>8.3f} {row['rms_uv']:>8.2f} "
-                     f"{row['quantization_counts']:>8.4f} {row['quantization_uv']:>8.2f} {row['windows']:>7.0f} "
+                     f"{row['quantization_counts']:>8.4f} {row['quantization_uv']:>8.2f} {row['inputs']:>6.0f} {row['windows']:>7.0f} "
                      f"{row['model_cpu_seconds']:>8.1f} "
                      f"{named.index(row['run']) + 1:>4}")
     if shares:

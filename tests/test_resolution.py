@@ -243,3 +243,56 @@ def test_quiet_and_noisy_models_are_compiled_apart(tmp_path):
     assert set(calm) == {math.floor(expected), math.ceil(expected)}
     assert resolution.pooled_rms([first]) > 1 and resolution.pooled_rms([second]) > 1
     assert not np.array_equal(first, second)
+
+
+def test_figures_weigh_each_input_by_its_own_gain():
+    # Two noisy inputs of eight, each 2 counts about its mean in every word, at gains of 1e4 and 2e4 counts/V
+    inputs = [0.25 + index * 1e-5 for index in range(8)]
+    gains = [1e4 * (1 + (index == 4)) for index in range(8)]
+    noisy = [(index, resolution.Outcome(np.array([8.0, 12.0] * 4), np.array([8.0, 12.0] * 4), 10.0)) for index in (0, 4)]
+    quiet = [(index, resolution.Outcome(np.array([10.0, 11.0] * 4), np.array([10.0, 10.0, 10.0, 10.1] * 2), 1.0))
+             for index in range(8)]
+    rows = resolution.figures("loop", "ss_cold", 3, inputs, noisy, quiet, gains, "run A")
+    count, word = rows
+    assert (count["output"], word["output"]) == ("count", "word")
+    assert count["inputs"] == 2 and count["windows"] == 8 and count["high_input_v"] == inputs[4]
+    assert count["rms_counts"] == pytest.approx(2.0)
+    assert count["rms_uv"] == pytest.approx(math.sqrt((2e2 ** 2 + 1e2 ** 2) / 2))
+    assert count["quantization_counts"] == pytest.approx(0.5)
+    assert word["quantization_counts"] == pytest.approx(math.sqrt(0.25 * 0.75) * 0.1)
+    assert count["model_cpu_seconds"] == pytest.approx(28.0)
+
+
+def test_loop_runs_at_the_other_corners_take_two_inputs_over_as_many_windows_at_16384_clocks():
+    assert resolution.loop_indices("tt", 3, True) == list(range(8))
+    assert resolution.loop_indices("ss_cold", 3, True) == [0, 4]
+    assert resolution.loop_indices("ss_cold", 3, False) == list(range(8))
+    assert resolution.loop_indices("ss_cold", 0, True) == list(range(8))
+    assert resolution.loop_windows("tt", 2, True) == 64 and resolution.loop_windows("tt", 2, False) == 32
+    assert resolution.loop_windows("ss_cold", 3, True) == 64 and resolution.loop_windows("ss_cold", 3, False) == 8
+    assert resolution.loop_settings("ff_hot") == [0, 3] and resolution.loop_settings("tt") == [0, 1, 2, 3]
+
+
+def test_run_pairs_every_mode_corner_and_window_with_its_runs(monkeypatch):
+    # Stand in for the block runs and the model, so that only the bookkeeping runs
+    fitted_open, fitted_loop = parameters(), loop_parameters()
+    monkeypatch.setattr(resolution, "prepare", lambda corner, folder: (fitted_open, "quiet", [f"seed_{index}" for index in range(16)]))
+    monkeypatch.setattr(resolution, "prepare_loop", lambda corner, folder: (fitted_loop, "quiet", [f"seed_{index}" for index in range(8)], None))
+    monkeypatch.setattr(resolution, "device_shares", lambda corner, estimate: [])
+    seen = []
+
+    def simulate(job, binary, folder):
+        seen.append((job, binary))
+        words = resolution.run_clocks(job)[1]
+        values = np.array([0.0, 1.0] * (words // 2)) * (2 if job.noise else 1)
+        return resolution.Outcome(values, values / 2, 1.0)
+
+    monkeypatch.setattr(resolution, "simulate", simulate)
+    rows, _ = resolution.run(2, ["tt", "ss_cold"], label="run A")
+    keys = [(row["mode"], row["corner"], row["window"], row["output"]) for row in rows]
+    assert len(keys) == len(set(keys)) == 16 + 8 + 4
+    loop_long = next(row for row in rows if (row["mode"], row["corner"], row["window"], row["output"]) == ("loop", "ss_cold", 3, "word"))
+    assert loop_long["inputs"] == 2 and loop_long["windows"] == 64
+    assert loop_long["rms_counts"] == pytest.approx(0.5) and loop_long["quantization_counts"] == pytest.approx(0.25)
+    assert sum(1 for job, _ in seen if job.mode == "open") == 2 * 4 * 32
+    assert all(binary == ("quiet" if not job.noise else f"seed_{job.index}") for job, binary in seen)
