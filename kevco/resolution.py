@@ -379,7 +379,7 @@ def run(jobs, only=None, modes=MODES, full_loop=False, label="an unnamed run"):
                 for row in rows:
                     report(f"{job.mode} mode, {job.corner}, window {job.window} ({row['clocks']} clocks), {row['output']}: "
                            f"{row['rms_counts']:.3f} counts, {row['rms_uv']:.2f} uV rms; quantization alone "
-                           f"{row['quantization_counts']:.4f} counts, {row['quantization_uv']:.2f} uV rms "
+                           f"{row['quantization_counts']:.3g} counts, {row['quantization_uv']:.3g} uV rms "
                            f"({cpu:.1f} CPU-s of model runs)")
 
     def collect(mode, corner, window):
@@ -550,7 +550,7 @@ def format_table(rows, shares=()):
     for row in rows:
         lines.append(f"{row['mode']:<5} {row['output']:<6} {row['corner']:<12} {row['window']:>6.0f} {row['clocks']:>6.0f} "
                      f"{row['gain_counts_per_v']:>10.1f} {row['rms_counts']:>8.3f} {row['rms_uv']:>8.2f} "
-                     f"{row['quantization_counts']:>8.4f} {row['quantization_uv']:>8.2f} {row['inputs']:>6.0f} {row['windows']:>7.0f} "
+                     f"{row['quantization_counts']:>8.3g} {row['quantization_uv']:>8.3g} {row['inputs']:>6.0f} {row['windows']:>7.0f} "
                      f"{row['model_cpu_seconds']:>8.1f} "
                      f"{named.index(row['run']) + 1:>4}")
     if shares:
