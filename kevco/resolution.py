@@ -518,6 +518,38 @@ def read_shares(path=SHARES):
     return shares
 
 
+def logged_shares(corner, folder=None):
+    """The device shares at corner from the loop-mode noise log that make resolution left in folder."""
+    log = (folder or OUT / "loop") / corner / "noise" / "run.log"
+    if not log.is_file():
+        raise ResolutionError(f"{log} is missing, so the loop mode's device shares at {corner} are not known")
+    estimate = next((item for item in loop_noise.estimates(corner, log.read_text())
+                     if math.isclose(item.vin, loop_figures.NOISE_INPUT)), None)
+    if estimate is None:
+        raise ResolutionError(f"{log} gives no estimate at {loop_figures.NOISE_INPUT:g} V")
+    return device_shares(corner, estimate)
+
+
+def all_shares(rows, given, path=SHARES):
+    """The device shares of every loop-mode corner of the table: this run's, then an earlier table's, then the logs'."""
+    looped = list(dict.fromkeys(row["corner"] for row in rows if row["mode"] == "loop"))
+    found = {corner: [share for share in given if share["corner"] == corner] for corner in looped}
+    missing = [corner for corner in looped if not found[corner]]
+    if missing and path.is_file():
+        try:
+            earlier = read_shares(path)
+        except ResolutionError as error:
+            report(f"the earlier shares are not kept: {error}")
+            earlier = []
+        for corner in missing:
+            found[corner] = [share for share in earlier if share["corner"] == corner]
+    for corner in looped:
+        if not found[corner]:
+            report(f"{corner}: loop-mode device shares read again from its noise log")
+            found[corner] = logged_shares(corner)
+    return [share for corner in looped for share in found[corner]]
+
+
 def runs_of(rows):
     """The runs that made the rows, in order of first use."""
     return list(dict.fromkeys(row["run"] for row in rows))
@@ -531,9 +563,9 @@ def format_table(rows, shares=()):
     lines = [f"Resolution of each window mode, {label}",
              "count: the window's COUNT; word: kevco_sinc3's WORD / N^2, in counts of a window",
              f"open mode: {INPUTS} inputs, {WINDOWS} counts and {WINDOWS - WORD_FIRST + 1} words an input",
-             f"loop mode: {LOOP_INPUTS} inputs, "
+             f"loop mode: {LOOP_INPUTS} inputs, whose runs without noise give "
              f"{', '.join(f'{LOOP_WINDOWS[window]} at window {window}' for window in LENGTHS)} counts and words an input, "
-             f"and {WINDOWS} in every window mode in the runs with noise at {', '.join(LOOP_FULL_CORNERS)}",
+             f"and whose runs with noise give {WINDOWS} in every window mode at {', '.join(LOOP_FULL_CORNERS)}",
              f"loop mode: at the other corners the runs with noise at window 3 take inputs "
              f"{' and '.join(str(index + 1) for index in LOOP_SHORT_NOISY_INPUTS[3])} of {LOOP_INPUTS}, with {WINDOWS} "
              f"counts and words each, so that their flicker spans as many windows as at tt",
@@ -610,8 +642,9 @@ def revision():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Resolution of each window mode of the channel model.")
-    parser.add_argument("mode", nargs="?", choices=("run", "plot"), default="run",
-                        help="run: block runs and model runs at every corner; plot: doc/resolution.png from the table")
+    parser.add_argument("mode", nargs="?", choices=("run", "plot", "listing"), default="run",
+                        help="run: block runs and model runs at every corner; plot: doc/resolution.png from the table; "
+                             "listing: the listing again from the table and the shares")
     parser.add_argument("-j", "--jobs", type=int, default=3, help="runs at a time, one a core (default 3)")
     parser.add_argument("--corner", action="append", help="run this corner only (repeatable)")
     parser.add_argument("--channel-mode", action="append", choices=MODES, dest="modes",
@@ -624,6 +657,14 @@ def main(argv=None):
             plot(title=f"Model resolution at the input, {named}")
             report(f"plot in {PICTURE.relative_to(spice.ROOT)}")
             return 0
+        if args.mode == "listing":
+            rows = read_table()
+            shares = all_shares(rows, [])
+            if shares:
+                write_shares(shares)
+            LISTING.write_text(format_table(rows, shares))
+            print(LISTING.read_text(), end="")
+            return 0
         if args.corner and (unknown := sorted(set(args.corner) - set(corners()))):
             raise ResolutionError(f"no corner {', '.join(unknown)} in {spice.LIMITS.relative_to(spice.ROOT)}")
         command = " ".join(["python -m kevco.resolution", *(argv if argv is not None else sys.argv[1:])])
@@ -631,11 +672,10 @@ def main(argv=None):
         started = time.monotonic()
         rows, shares = run(args.jobs, args.corner, tuple(args.modes or MODES), args.full_loop, label)
         rows = merged(rows)
+        shares = all_shares(rows, shares)
         write_table(rows)
         if shares:
             write_shares(shares)
-        elif SHARES.is_file() and any(row["mode"] == "loop" for row in rows):
-            shares = read_shares()
         text = format_table(rows, shares)
         LISTING.write_text(text)
         print(text, end="")

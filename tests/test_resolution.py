@@ -296,3 +296,23 @@ def test_run_pairs_every_mode_corner_and_window_with_its_runs(monkeypatch):
     assert loop_long["rms_counts"] == pytest.approx(0.5) and loop_long["quantization_counts"] == pytest.approx(0.25)
     assert sum(1 for job, _ in seen if job.mode == "open") == 2 * 4 * 32
     assert all(binary == ("quiet" if not job.noise else f"seed_{job.index}") for job, binary in seen)
+
+
+def test_shares_of_a_corner_that_this_run_left_out_are_kept_or_read_again(tmp_path, monkeypatch):
+    path = tmp_path / "shares.csv"
+    earlier = [{"corner": "tt", "vin": 0.25, "device": "xloop.xl3", "block": "xloop", "share_pct": 25.8, "band_uv": 28.5}]
+    resolution.write_shares(earlier, path)
+    rows = table_rows(modes=("loop",), corners=("tt", "ss_cold"))
+    given = [dict(earlier[0], corner="ss_cold", share_pct=30.0)]
+    found = resolution.all_shares(rows, given, path)
+    assert [(share["corner"], share["share_pct"]) for share in found] == [("tt", 25.8), ("ss_cold", 30.0)]
+    monkeypatch.setattr(resolution, "OUT", tmp_path)
+    with pytest.raises(resolution.ResolutionError, match="missing"):
+        resolution.all_shares(rows, given, tmp_path / "none.csv")
+
+
+def test_garbled_shares_fail(tmp_path):
+    path = tmp_path / "shares.csv"
+    path.write_text(",".join(resolution.SHARE_COLUMNS) + "\ntt,0.25,xloop.xl3,xloop,2x,28.5\n")
+    with pytest.raises(resolution.ResolutionError, match="not a number"):
+        resolution.read_shares(path)
