@@ -218,7 +218,7 @@ The plan of KEVCO was read by reviewers who had no part in it, and each finding 
    * - The resolution target was below the op-amps' own floor: the loop mode keeps the input op-amp and adds the DAC's, whose noise reaches the input scaled by VIN / (0.1875 VDD), so the two alone give about 24.5 uV at tt and 0.25 V and 36 uV at 0.4 V and 1.08 V in a 16384-clock window, against a target of 10 uV.
      - Major
      - The budget expects about 25 uV at tt, prints each device's share of the noise, and names a lower-noise input pair or a chopped op-amp as the step after it.
-     - Partly built. ``python -m kevco.loop_noise`` runs a .noise of the two current paths into SUM at each corner and prints each device's share. At tt and 0.25 V it gave 56.2 uV rms in the band at the input, of which the two op-amps alone give 30.8 uV, as the finding expected, but the flicker of the current copies nearly doubles it (the design note on the copies' noise). The model's loop mode takes that noise at SUM, and loop_model_snr of ``signoff/kevco_loop.toml`` misses its 70 dB with 63.22 dB at tt (the design note on the loop mode's SNR). ``make resolution`` in both modes is not built yet (loop_mode_resolution in ``signoff/pending``).
+     - Partly built. ``python -m kevco.loop_noise`` runs a .noise of the two current paths into SUM at each corner and prints each device's share. At tt and 0.25 V it gave 56.2 uV rms in the band at the input, of which the two op-amps alone give 30.8 uV, as the finding expected, but the flicker of the current copies nearly doubles it (the design note on the copies' noise). The model's loop mode takes that noise at SUM, and loop_model_snr of ``signoff/kevco_loop.toml`` misses its 70 dB with 62.40 dB at tt, with the noise scaled to the whole band (the design note on the loop mode's SNR). ``make resolution`` now gives both modes with the count and with kevco_sinc3's word, and prints each device's share. The loop mode's word at 16384 clocks reads 44.5 uV rms at tt and 0.25 V, of which the op-amps' 30% of the power gives about 24 uV, as the finding expected, and the copies most of the rest. The 1024- and 4096-clock modes at the four corners other than tt are not run (loop_mode_resolution in ``signoff/pending``).
    * - A sinc-cubed filter in the channel would break CI's limit and the loop mode's power: the power deck runs the mapped logic on transistors, and about 300 more flip-flops would take that one single-threaded run past 120 minutes and add 5 to 9 uW.
      - Critical
      - The filter is a logic block of its own, kevco_sinc3, beside the channel, with its power from the flow's report at 1 MHz with SD's activity, and it never enters a transistor deck.
