@@ -101,7 +101,7 @@ You change the mode with an RST_N pulse, because the counter takes MODE only whi
 | DAC divider, copy and steering | kevco_steer | VDD VSS SD SUM LOOP NBIAS SUPPLY REFERENCE DIODE | kevco_dac's own devices: the 0.1875 VDD divider at REFERENCE, the header that feeds the DAC's op-amp at SUPPLY, the input diode at DIODE with its cascoded 1:1 copy, the steering switches and the dump's 3.2 R rppd string |
 | Transconductor | kevco_gm | LFS IIN VSS LOOP | an nMOS with 160 kohm of rppd, 3.1 to 5.1 uS, that sinks the ring's control current from IIN |
 
-The loop mode's rows are the project's own, in signoff/kevco_loop.toml, not the specification's. The table is from signoff's own run of kevco_loop.toml, with the kit's PSP model, in the CI rehearsal at commit 764289f (the cost table, section CI cut), which ended SIGNOFF OPEN. Its open items are the rows whose runs the kit's model stopped (loop_count_tt and loop_power_tt at 75.0 us, and the tt loop agreement at 93.5 us of its 0.1 V input), for which `make channel-check` stands in, and loop_model_snr, which misses its 70 dB. The ss_cold loop window, which the kit's model had stopped at 543.0 us of the longer deck, now ends at 386.5 us and goes through. Every block runs from its merged extraction. The balance rows hold SUM at 0.6 VDD with a bench source and read I_d and I_in / 4 at seven inputs at 0 C and at 70 C in one run, so the gain error and the linearity are the worse of the two temperatures and the drift is one run's.
+The loop mode's rows are the project's own, in signoff/kevco_loop.toml, not the specification's. The table is from signoff's own run of kevco_loop.toml, with the kit's PSP model, in the CI rehearsal at commit 764289f (the cost table, section CI cut), which ended SIGNOFF OPEN. Its open items are the rows whose runs the kit's model stopped (loop_count_tt and loop_power_tt at 75.0 us, and the tt loop agreement at 93.5 us of its 0.1 V input), for which `make channel-check` stands in, and loop_model_snr, which misses its 70 dB. The ss_cold loop window, which the kit's model had stopped at 543.0 us of the longer deck, now ends at 386.5 us and goes through. Every block runs from its merged extraction. The balance rows hold SUM at 0.6 VDD with a bench source and read I_d and I_in / 4 at seven inputs at 0 C and at 70 C in one run, so the gain error and the linearity are the worse of the two temperatures and the drift is one run's. Each balance run also steps SD through 0 1 1 0 0 1 0 1 0 at 0 C and at 70 C with SUM at the integrator's REF, and folds the steering charge of each run of ones, (q_rise + q_fall) / (I_d T), into each temperature's gain, so the gain error and the drift hold it, and steering_drift_ppm_per_k gives that part alone. With the dump's diode clamp that part drifted by -65.8 ppm/K at ss_cold_bcs and 1.08 V and took the gain drift to 66.09 ppm/K, so the dump is now held by a 3.2 R rppd string (the design note on the dump clamp's drift).
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
@@ -129,7 +129,7 @@ The loop mode's rows are the project's own, in signoff/kevco_loop.toml, not the 
 
 The loop window's count bound is 2 counts of quantization, which a window of a second-order loop keeps, and 1% of gain from the mirror ratios. In each counted window SD equalled the FM edges in both the settling and the counted window. The logic's share of the loop mode's power is the routed counter's power from `make flow`: OpenROAD's power report at the typical corner with the activity of a gate-level run in the loop mode at 0.4 V, 4.227 uW at commit c0b9fe1, which replaces the power budget's estimate of 1.8 uW (the design note on the power deck's ammeter). The planted fault that swaps the DAC's steering (tests/faults/dac_steering_swapped.patch) makes the DAC source I_d into SUM while SD is low, so the loop's feedback is positive. signoff runs it on loop_gain_error, whose balance deck finishes at every corner with the fault applied, and there the faulted copy gives a gain near -1 and a gain error of 199.94 to 200.02% against 1% at all five corners and both supply ends (`signoff sim signoff/kevco_loop.toml loop_balance` on a patched copy at commit e7f9dce). Where the DAC's step into SUM is negative, the balance post gives the gain as minus its magnitude and prints no linearity or drift, so such a netlist fails loop_gain_error with a value.
 
-The real-number model runs the loop mode from block runs at each corner: the balance, kevco_gm's curve, the core's f(I), kevco_loop's C1, Rs and Cs, and the DAC's steering charge (the guide Model of the loop mode, and `make loop-model`). The loop_agreement rows run the channel in the loop mode for 100 us after RUN at 0.1 and 0.4 V and the model beside it, and compare their mean ring frequency and mean LF over the last 60 us. loop_model_snr and loop_model_linearity come from the model alone, with the current noise at SUM from a .noise of the two current paths into it (the guide Loop-mode noise estimate). That estimate gives 56.2 uV rms in the band at the input at tt and 0.25 V, of which the two op-amps alone give 30.8 uV, because the flicker of the current copies in weak inversion comes first (the design note on the copies' noise). So the SNR on SD is 62.6 to 63.8 dB against its target of 70 dB, while the shaping alone would give 90.2 dB at tt (the design note on the loop mode's SNR). The next step is four times the gate area of the copies, and then a chopped op-amp or a lower-noise input pair for the op-amps' own flicker. `make resolution` gives the loop mode's resolution with the count and with kevco_sinc3's word (section Window modes). At tt and 0.25 V its word reads 44.5 uV rms at 16384 clocks, where about 25 uV was expected from the op-amps alone.
+The real-number model runs the loop mode from block runs at each corner: the balance, kevco_gm's curve, the core's f(I), kevco_loop's C1, Rs and Cs, and the DAC's steering charge (the guide Model of the loop mode, and `make loop-model`). The loop window bench runs the counted window at 0.4 V and the same deck at 0.1 V, and the model beside them, and reads both sides over the counted window's 256 clocks after the settling span with one function. The loop agreement's frequency rows compare the loop's density from the ones of SD, corrected by the charge that C1 holds at the stretch's ends, which no start phase of SD's pattern moves, and its LF rows the mean LF over the same clocks (the design note on the loop agreement over one stretch). loop_model_snr and loop_model_linearity come from the model alone, with the current noise at SUM from a .noise of the two current paths into it (the guide Loop-mode noise estimate). That estimate gives 56.2 uV rms in the band at the input at tt and 0.25 V, of which the two op-amps alone give 30.8 uV, because the flicker of the current copies in weak inversion comes first (the design note on the copies' noise). So the SNR on SD is @@SNR@@ against its target of 70 dB, with the noise scaled to the whole band, while the shaping alone would give 89.33 dB at tt (the design note on the loop mode's SNR). Four times the gate area of the copies would give about 65.2 dB at tt, and even noiseless copies about 67.6 dB, so the op-amps' own flicker must come down with or before the copies', by a chopped op-amp or a lower-noise input pair. `make resolution` gives the loop mode's resolution with the count and with kevco_sinc3's word (section Window modes). At tt and 0.25 V its word reads 44.5 uV rms at 16384 clocks, where about 25 uV was expected from the op-amps alone.
 
 Every copy pair is sized for a sigma of its current ratio under 0.5% by the kit's mismatch constants: XN1 and XN2 6 um by 48 um, XL1 and XL3 48 um by 8 um and 12 um by 8 um, the DAC's XM1 and XM3 18 um by 6 um. On the circuits before the resizing the ten samples drifted by -103.2 to +103.6 ppm/K, and the spread of their gain was 3.08% at 0 C. On the extracted chain they drift by -24.8 to +9.6 ppm/K with a spread of 0.72% (the rehearsal at commit 763fd32, whose mismatch draws differ from those of the schematic, because the kit draws mismatch in the order of the flattened netlist), and the loop mode's gain drifts by at most 10.2 ppm/K at any corner and supply end, against -437 to -666 ppm/K in the open mode (the design note on the loop copies' mismatch). A calibration at 27 C then leaves under 0.1 count across the span at 70 C, against 2.46 counts (0.146 pH) in the open mode, and the datasheet gives both modes at every corner.
 
@@ -148,7 +148,7 @@ These runs are recorded, not run in CI. Each uses the step-limited PSP build on 
 
 In each of these windows SD equalled the FM edges in both the settling and the counted window, and the fastest ring frequency is taken over the whole run after RUN. The midscale at 0.25 V lies 0.5 count below the line through the ends at ss_cold (32, 79 and 127) and 0.5 count above it at ff_hot (26, 65 and 103). The fastest ring of the loop mode is 367.9 kHz at ff_hot and 0.4 V, under the 400 kHz of osc_fmax.
 
-`make loop-step` at ss_cold_bcs, where the loop is fastest, with the electrode stepping from 0.3 to 0.4 V at 200 us, took LFS from 0.5312 V to 0.6096 V, with the fastest ring at 317.9 kHz and the 171 ones of SD after RUN equal to the FM edges. The loop's transfer from the loop_dynamics block runs at 0.4 V predicts no overshoot through the sensor's 20 us pole (4.58% for a bare step of I_in / 4). LFS averaged over four clocks peaked 58.0% of the step above its final level, but the same mean wanders by 33.5% of the step before it and 45.3% at the end, because SD's pattern near a density of one half beats at about 6 kHz, so no overshoot can be read from this run (the design note on the loop step hidden in SD's pattern). Averaged over 20 us the step rises with the sensor's pole and shows none.
+`make loop-step` at ss_cold_bcs, where the loop is fastest, with the electrode stepping from 0.3 to 0.4 V at 200 us, took LFS from 0.5312 V to 0.6096 V, with the fastest ring at 317.9 kHz and the 171 ones of SD after RUN equal to the FM edges. The loop's transfer from the loop_dynamics block runs at 0.4 V predicts no overshoot through the sensor's 20 us pole (4.58% for a bare step of I_in / 4 in that run; with the core mirror's input pole the loop_dynamics bench predicts 8.76% at ss_cold_bcs and 0.4 V at commit 4bee8d4, and `make loop-step` was not rerun). LFS averaged over four clocks peaked 58.0% of the step above its final level, but the same mean wanders by 33.5% of the step before it and 45.3% at the end, because SD's pattern near a density of one half beats at about 6 kHz, so no overshoot can be read from this run (the design note on the loop step hidden in SD's pattern). Averaged over 20 us the step rises with the sensor's pole and shows none.
 
 `make loop-to-open` at tt and 0.25 V ran a loop-mode window, then an RST_N pulse at 330 us with MODE falling. The open-mode window that followed counted 79 with LOOPED low, as the open-mode window from rest did in the run beside it.
 
