@@ -23,7 +23,7 @@ STARTUP = ROOT / "benches/startup_core.sp"
 LOOP_WINDOW = loop_agreement.DECK
 LOOP_STARTUP = ROOT / "benches/loop_startup.sp"
 AGREEMENT = agreement.DECK
-RESET_CORNER, RESET_INPUT = "tt", 0.1
+RESET_CORNER, RESET_INPUT = "ss_cold", 0.1
 
 # The bench that this check runs for each figure of a row that it can stand in for
 BENCHES = {"channel.mid_error_counts": "channel", "power.power_uw": "power", "agreement.freq_error_pct": "agreement",

@@ -412,7 +412,7 @@ def labels(pending):
 CORNERS = ["tt", "ss_cold", "ff_hot", "ss_cold_bcs", "ff_hot_wcs"]
 STARTUP_RUNS = [f"startup {corner} {tramp} s {vin} V" for corner in CORNERS for tramp in ("1e-05", "0.001")
                 for vin in ("0.1", "0.4")]
-RESET_RUNS = ["channel tt 0.1 V", "reset pulse tt 0.1 V"]
+RESET_RUNS = ["channel ss_cold 0.1 V", "reset pulse ss_cold 0.1 V"]
 
 
 def agreement_runs(corner):
@@ -421,12 +421,12 @@ def agreement_runs(corner):
 
 def test_plan_of_the_project_pending_list():
     rows = [row["name"] for row in check.tool_rows(check.PENDING)]
-    assert "channel_midscale_tt" in rows and "model_agreement_ss_cold" not in rows
+    assert "channel_midscale_ss_cold" in rows and "channel_midscale_tt" not in rows
     found = labels(check.PENDING)
     assert not [label for label in found if label.startswith("agreement ")]
     assert [label for label in found if label.startswith("channel ")] == [
-        f"channel {corner} {vin} V" for corner in ("tt", "ss_cold") for vin in ("0.4", "0.25", "0.1")]
-    assert "reset pulse tt 0.1 V" in found
+        f"channel ss_cold {vin} V" for vin in ("0.4", "0.25", "0.1")]
+    assert "reset pulse ss_cold 0.1 V" in found
     assert not [label for label in found if label.startswith("fault")]
 
 
@@ -483,8 +483,7 @@ def test_plan_of_the_agreement_row_is_signoffs_agreement_bench_and_nothing_more(
 def test_typical_window_row_plans_the_three_typical_windows(tmp_path):
     pending = pending_file(tmp_path, ("kevco:spec:channel_midscale_tt", "tool: stopped at tt"),
                            ("kevco:faults:bias_no_startup", "not caught"))
-    assert sorted(labels(pending)) == sorted(["channel tt 0.4 V", "channel tt 0.25 V", "channel tt 0.1 V",
-                                              "reset pulse tt 0.1 V"])
+    assert sorted(labels(pending)) == sorted(["channel tt 0.4 V", "channel tt 0.25 V", "channel tt 0.1 V", *RESET_RUNS])
 
 
 def test_plan_runs_the_agreement_inputs_at_the_agreement_corners_only(tmp_path):
@@ -493,7 +492,7 @@ def test_plan_runs_the_agreement_inputs_at_the_agreement_corners_only(tmp_path):
     found = labels(pending)
     assert [label for label in found if label.startswith("agreement ")] == [*agreement_runs("tt"), *agreement_runs("ss_cold")]
     assert [label for label in found if label.startswith("model ")] == ["model block runs tt", "model block runs ss_cold"]
-    assert [label for label in found if label.startswith("channel ")] == ["channel tt 0.1 V"]
+    assert [label for label in found if label.startswith("channel ")] == ["channel ss_cold 0.1 V"]
     assert not [label for label in found if "ff_hot" in label]
 
 
