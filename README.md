@@ -59,13 +59,13 @@ All seven analog blocks are drawn, and every row of the channel and of the loop 
 | flow_route_violations | at most 0 violations | 0 violations | tt | routed counter | met |
 | core_linearity | at most 1 % of span | 0.2173 % of span | ss_cold_bcs | extracted chain | met |
 
-The kit's model stopped three of signoff's rows of kevco.toml on the drawn chain with "Timestep too small": the tt channel deck at 61.5 us of its first window, at 0.4 V, the ss_cold agreement run at its transient operating point, and two of core_startup's 20 runs, at ss_cold_bcs with the 10 us ramp. These rows are pending with 'tool:' reasons (the design note on the kit-model stops on the drawn chain), and `make channel-check` met each of them with the step-limited PSP build on the same netlists and signoff's own benches. The power deck now co-simulates the counter, as the channel deck does, and goes through in signoff's own run: 13.13 uW of analog supply and 4.24 uW for the routed counter from OpenROAD's report at the typical corner with the open mode's gate-level activity at 0.4 V (build/flow/power_open.rpt), 17.37 uW in all. The mapped counter on transistors drew about 1.7 uW, where the report counts its wires, its clock tree and the cells' internal power too. The channel decks shunt every node with 1 Tohm, so that the open mode's operating point converges at ss_cold with the loop mode's resized copies (the design note on the open mode's operating point).
+The kit's model stopped two of signoff's rows of kevco.toml on the drawn chain with "Timestep too small": the ss_cold channel deck at 197.0 us of its first window, at 0.4 V, and two of core_startup's 20 runs, at ss_cold_bcs with the 10 us ramp. Where it stops moves with every change of the channel's netlist: with the DAC's dump held by its resistor string, the tt channel deck, which had stopped at 61.5 us, now goes through, and the ss_cold one stops instead. The agreement deck starts the loop mode's blocks at rest with a nodeset of SUM and LFS, so the ss_cold agreement run, whose operating point had failed, goes through too. The two rows are pending with 'tool:' reasons (the design note on the kit-model stops on the drawn chain), and `make channel-check` met each of them with the step-limited PSP build on the same netlists and signoff's own benches. The power deck co-simulates the counter, as the channel deck does, and goes through in signoff's own run: 13.13 uW of analog supply and 4.24 uW for the routed counter from OpenROAD's report at the typical corner with the open mode's gate-level activity at 0.4 V (build/flow/power_open.rpt), 17.37 uW in all. The mapped counter on transistors drew about 1.7 uW, where the report counts its wires, its clock tree and the cells' internal power too. The channel decks shunt every node with 1 Tohm, so that the open mode's operating point converges at ss_cold with the loop mode's resized copies (the design note on the open mode's operating point).
 
-The model's SNR on SD was 62.12 dB at tt, 61.25 dB at ss_cold and 61.63 dB at ff_hot (the same rehearsal; its block runs now cap their time step at 10 ns, see the design note on the op-amp pair fault's stop). Its control-current noise is taken from the ring sinks' gate line NB, with the flicker shape S(f) = S_w + K / f fitted to the .noise densities at 4 Hz and 1 kHz (an estimate with the ring held, see the design note on the control-current noise estimate). With white noise of the same in-band power the model gave 63.39 dB at tt in the CI rehearsal at commit 730b638. The plain 256-clock count gave 44.3 to 46.1 dB, so a system that needs the modulator's SNR must decimate SD with a sinc-squared filter.
+The model's SNR on SD was @@MODELSNR@@ (the same rehearsal), with the band's noise taken as the mean of the bins outside the tone's and harmonics' lobes times all the band's bins (the design note on the spectrum's noise over the whole band). Its block runs cap their time step at 10 ns (the design note on the op-amp pair fault's stop). Its control-current noise is taken from the ring sinks' gate line NB, with the flicker shape S(f) = S_w + K / f fitted to the .noise densities at 4 Hz and 1 kHz (an estimate with the ring held, see the design note on the control-current noise estimate). The plain 256-clock count gave @@COUNTSNR@@, so a system that needs the modulator's SNR must decimate SD with a sinc-squared filter or kevco_sinc3.
 
 The supply sets the gain. At tt the frequency at 0.25 V moves by -108 %/V of supply against -83 %/V from 1/VDD (osc_sweep of the same rehearsal). At tt, supply noise of 1.24 mV rms in the 1 kHz band alone limits the SNR to 50 dB, and 0.31 mV rms equals the modulator's own noise and takes 3 dB off its SNR, so you must keep the supply's noise in the band well below these figures.
 
-In the same rehearsal `make channel-check` ran the window after a 1 us reset pulse at ss_cold and 0.1 V with the step-limited build, and it counted 32, the same as the ss_cold window from rest. In every channel window of the stand-in the count equalled the ones of SD and the FM edges.
+In the same rehearsal `make channel-check` ran the window after a 1 us reset pulse at ss_cold and 0.1 V with the step-limited build, and it counted @@RESET@@, the same as the ss_cold window from rest. In every channel window of the stand-in the count equalled the ones of SD and the FM edges.
 
 The op-amp loop's unity-gain frequency and DC loop gain, and osc_sweep's supply sensitivity, are printed by their benches as well. Every open item and its reason is in `signoff/pending`.
 
@@ -101,7 +101,7 @@ You change the mode with an RST_N pulse, because the counter takes MODE only whi
 | DAC divider, copy and steering | kevco_steer | VDD VSS SD SUM LOOP NBIAS SUPPLY REFERENCE DIODE | kevco_dac's own devices: the 0.1875 VDD divider at REFERENCE, the header that feeds the DAC's op-amp at SUPPLY, the input diode at DIODE with its cascoded 1:1 copy, the steering switches and the dump's 3.2 R rppd string |
 | Transconductor | kevco_gm | LFS IIN VSS LOOP | an nMOS with 160 kohm of rppd, 3.1 to 5.1 uS, that sinks the ring's control current from IIN |
 
-The loop mode's rows are the project's own, in signoff/kevco_loop.toml, not the specification's. The table is from signoff's own run of kevco_loop.toml, with the kit's PSP model, in the CI rehearsal at commit 764289f (the cost table, section CI cut), which ended SIGNOFF OPEN. Its open items are the rows whose runs the kit's model stopped (loop_count_tt and loop_power_tt at 75.0 us, and the tt loop agreement at 93.5 us of its 0.1 V input), for which `make channel-check` stands in, and loop_model_snr, which misses its 70 dB. The ss_cold loop window, which the kit's model had stopped at 543.0 us of the longer deck, now ends at 386.5 us and goes through. Every block runs from its merged extraction. The balance rows hold SUM at 0.6 VDD with a bench source and read I_d and I_in / 4 at seven inputs at 0 C and at 70 C in one run, so the gain error and the linearity are the worse of the two temperatures and the drift is one run's. Each balance run also steps SD through 0 1 1 0 0 1 0 1 0 at 0 C and at 70 C with SUM at the integrator's REF, and folds the steering charge of each run of ones, (q_rise + q_fall) / (I_d T), into each temperature's gain, so the gain error and the drift hold it, and steering_drift_ppm_per_k gives that part alone. With the dump's diode clamp that part drifted by -65.8 ppm/K at ss_cold_bcs and 1.08 V and took the gain drift to 66.09 ppm/K, so the dump is now held by a 3.2 R rppd string (the design note on the dump clamp's drift).
+The loop mode's rows are the project's own, in signoff/kevco_loop.toml, not the specification's. The table is from signoff's own run of kevco_loop.toml, with the kit's PSP model, in the CI rehearsal at commit @@COMMIT@@ (the cost table, section CI cut), which ended SIGNOFF OPEN. Its open items are the ss_cold rows of the loop window bench, whose 0.1 V window the kit's model stopped at 78.0 us (loop_count_ss_cold and the two ss_cold loop agreement rows), for which `make channel-check` stands in, and loop_model_snr, which misses its 70 dB. The tt loop window, which the kit's model had stopped at 75.0 us, now goes through. Every block runs from its merged extraction. The balance rows hold SUM at 0.6 VDD with a bench source and read I_d and I_in / 4 at seven inputs at 0 C and at 70 C in one run, so the gain error and the linearity are the worse of the two temperatures and the drift is one run's. Each balance run also steps SD through 0 1 1 0 0 1 0 1 0 at 0 C and at 70 C with SUM at the integrator's REF, and folds the steering charge of each run of ones, (q_rise + q_fall) / (I_d T), into each temperature's gain, so the gain error and the drift hold it, and steering_drift_ppm_per_k gives that part alone. With the dump's diode clamp that part drifted by -65.8 ppm/K at ss_cold_bcs and 1.08 V and took the gain drift to 66.09 ppm/K, so the dump is now held by a 3.2 R rppd string (the design note on the dump clamp's drift).
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
@@ -131,7 +131,7 @@ The loop window's count bound is 2 counts of quantization, which a window of a s
 
 The real-number model runs the loop mode from block runs at each corner: the balance, kevco_gm's curve, the core's f(I), kevco_loop's C1, Rs and Cs, and the DAC's steering charge (the guide Model of the loop mode, and `make loop-model`). The loop window bench runs the counted window at 0.4 V and the same deck at 0.1 V, and the model beside them, and reads both sides over the counted window's 256 clocks after the settling span with one function. The loop agreement's frequency rows compare the loop's density from the ones of SD, corrected by the charge that C1 holds at the stretch's ends, which no start phase of SD's pattern moves, and its LF rows the mean LF over the same clocks (the design note on the loop agreement over one stretch). loop_model_snr and loop_model_linearity come from the model alone, with the current noise at SUM from a .noise of the two current paths into it (the guide Loop-mode noise estimate). That estimate gives 56.2 uV rms in the band at the input at tt and 0.25 V, of which the two op-amps alone give 30.8 uV, because the flicker of the current copies in weak inversion comes first (the design note on the copies' noise). So the SNR on SD is @@SNR@@ against its target of 70 dB, with the noise scaled to the whole band, while the shaping alone would give 89.33 dB at tt (the design note on the loop mode's SNR). Four times the gate area of the copies would give about 65.2 dB at tt, and even noiseless copies about 67.6 dB, so the op-amps' own flicker must come down with or before the copies', by a chopped op-amp or a lower-noise input pair. `make resolution` gives the loop mode's resolution with the count and with kevco_sinc3's word (section Window modes). At tt and 0.25 V its word reads 44.5 uV rms at 16384 clocks, where about 25 uV was expected from the op-amps alone.
 
-Every copy pair is sized for a sigma of its current ratio under 0.5% by the kit's mismatch constants: XN1 and XN2 6 um by 48 um, XL1 and XL3 48 um by 8 um and 12 um by 8 um, the DAC's XM1 and XM3 18 um by 6 um. On the circuits before the resizing the ten samples drifted by -103.2 to +103.6 ppm/K, and the spread of their gain was 3.08% at 0 C. On the extracted chain they drift by -24.8 to +9.6 ppm/K with a spread of 0.72% (the rehearsal at commit 763fd32, whose mismatch draws differ from those of the schematic, because the kit draws mismatch in the order of the flattened netlist), and the loop mode's gain drifts by at most 10.2 ppm/K at any corner and supply end, against -437 to -666 ppm/K in the open mode (the design note on the loop copies' mismatch). A calibration at 27 C then leaves under 0.1 count across the span at 70 C, against 2.46 counts (0.146 pH) in the open mode, and the datasheet gives both modes at every corner.
+Every copy pair is sized for a sigma of its current ratio under 0.5% by the kit's mismatch constants: XN1 and XN2 6 um by 48 um, XL1 and XL3 48 um by 8 um and 12 um by 8 um, the DAC's XM1 and XM3 18 um by 6 um. On the circuits before the resizing the ten samples drifted by -103.2 to +103.6 ppm/K, and the spread of their gain was 3.08% at 0 C. On the extracted chain they drift by -24.8 to +9.6 ppm/K with a spread of 0.72% (the rehearsal at commit 763fd32, whose mismatch draws differ from those of the schematic, because the kit draws mismatch in the order of the flattened netlist), and the loop mode's gain, with the steering charge folded in, drifts by at most @@DRIFT@@ at any corner and supply end, and by at most @@MMDRIFT@@ over the ten samples, in the CI rehearsal at commit @@COMMIT@@, against -437 to -666 ppm/K in the open mode (the design note on the loop copies' mismatch). A calibration at 27 C then leaves under 0.1 count across the span at 70 C, against 2.46 counts (0.146 pH) in the open mode, and the datasheet gives both modes at every corner.
 
 C1 is 9.1 pF. With the 10.1 pF of the first cut the loop's unity-gain frequency was 9.53 kHz at ff_hot_wcs and 0.1 V, under its 10 kHz floor (the design note on the loop dynamics at the corners).
 
