@@ -169,4 +169,4 @@ kevco_steer's diode clamp then gave way to a 3.2 R rppd string (the design note 
 
 With the diode, the ss_cold channel deck had gone through in the CI rehearsal at commit 764289f, and a 0.1 V loop window at ss_cold with the kit's PSP build went through by hand at commit c720dcc. channel_midscale_ss_cold, loop_count_ss_cold and the two ss_cold loop agreement rows are pending with 'tool:' reasons, and make channel-check stands in for them. The loop window bench now runs its cheaper 0.1 V window first, so that a stop there costs less of signoff's run.
 
-The CI rehearsal at commit a055fd6 then ran every signoff run on the same netlists, and the stops moved once more: the tt channel deck, which had stopped at 61.5 us since commit 7403335, went through all three windows (0.5 counts), and so did both tt loop windows (0.4 V first in that commit's stand-in plan, 0.1 V first in signoff's bench). The ss_cold channel deck stopped at 197.0 us and the ss_cold loop window at 0.1 V at 78.0 us, as in the runs above, and core_startup's two runs at ss_cold_bcs with the 10 us ramp stopped as before. channel_midscale_tt, loop_count_tt, loop_power_tt and the two tt loop agreement rows left the pending list, and `make channel-check` no longer runs their windows.
+The CI rehearsal at commit a055fd6 then ran every signoff run on the same netlists, and the stops moved once more: the tt channel deck, which had stopped at 61.5 us since commit 7403335, went through all three windows (0.5 counts), and so did both tt loop windows. The ss_cold channel deck stopped at 197.0 us and the ss_cold loop window at 0.1 V at 78.0 us, as in the runs above, and core_startup's two runs at ss_cold_bcs with the 10 us ramp stopped as before. channel_midscale_tt, loop_count_tt, loop_power_tt and the two tt loop agreement rows left the pending list, and `make channel-check` no longer runs their windows.
