@@ -104,6 +104,105 @@ Runs that cannot be made smaller without losing what their rows check: the chann
 
 On 2 cores the second attempt would need at least 310.1 / 2 = 155 minutes, over CI's 120. On a machine 2.5 times slower, with 8 cores, it would take about 775 CPU-minutes and, at the same packing, about 115 minutes of wall time, at CI's limit.
 
+Third attempt
+^^^^^^^^^^^^^
+
+The third attempt was rehearsed twice on 2026-12-23, on the same machine and in the same way, with nothing else running but this session's editing: commit a055fd6 from 04:01 and commit b484d39 from 04:54, right after it. a055fd6 changes these against the second attempt:
+
+- signoff's own ss_cold agreement run converges, because the agreement deck starts SUM and LFS at rest with a nodeset, so the ss_cold agreement row's stand-in (five agreement runs and the model's block runs) is gone (the design note on the bench cost levers);
+- osc_sweep and the agreement deck time two FM periods instead of three, which moved no row's figure by more than a tenth of its margin and cuts each osc_sweep run by 22% and each agreement input by 14% (the same note);
+- the loop window bench reads the loop agreement from its own windows at 0.4 and 0.1 V, so the short agreement runs at 0.1 and 0.4 V at every corner are gone (the design note on the loop agreement over one stretch);
+- the balance deck runs the DAC's steering transient at 0 C and 70 C, and its 1 Tohm shunt makes each balance run cheaper than before;
+- the loop_dynamics bench runs an .ac of the core's mirror input, about 2 CPU-s a run;
+- kevco_steer holds the DAC's dump with a 3.2 R rppd string, which moves where the kit's model stops: signoff's tt channel deck and tt loop windows now go through, and its ss_cold channel deck (at 197.0 us) and its ss_cold loop window at 0.1 V (at 78.0 us) now stop (the design note on the kit-model stops on the drawn chain).
+
+a055fd6 still listed the tt channel and loop window rows on the pending list, so its stand-in ran the tt windows again beside the new ss_cold ones, and it took 332.3 CPU-minutes (74.2%) and 49.7 minutes (63.5%). b484d39 takes those rows off the pending list, as signoff's own runs met them, and takes the reset pulse's reference from the ss_cold stand-in window again. It is the attempt that counts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Second attempt (764289f)
+     - a055fd6
+     - Third attempt (b484d39)
+   * - Wall time
+     - 46.0 min, 58.8%
+     - 49.7 min, 63.5%
+     - 40.2 min, 51.3%
+   * - CPU time of the whole run
+     - 310.1 CPU-min, 69.2%
+     - 332.3 CPU-min (19,760.5 s user, 174.6 s system), 74.2%
+     - 264.2 CPU-min (15,693.1 s user, 159.4 s system), 59.0%
+   * - Build (``make -j``)
+     - 9.2 CPU-min
+     - 9.1 CPU-min
+     - 7.9 CPU-min
+   * - ``make test``
+     - 2.4 CPU-min
+     - 2.7 CPU-min
+     - 2.4 CPU-min
+   * - ``make channel-check``
+     - 85.4 CPU-min
+     - 112.9 CPU-min
+     - 63.1 CPU-min
+   * - signoff/kevco.toml
+     - 115.5 CPU-min
+     - 115.0 CPU-min
+     - 106.9 CPU-min
+   * - signoff/kevco_loop.toml
+     - 80.3 CPU-min
+     - 76.0 CPU-min
+     - 69.1 CPU-min
+   * - signoff/kevco_core.toml and kevco_sinc3.toml
+     - 5.3 and 8.8 CPU-min
+     - 4.8 and 8.6 CPU-min
+     - 3.6 and 8.1 CPU-min
+   * - The other six block configurations
+     - 3.3 CPU-min
+     - 3.2 CPU-min
+     - 3.2 CPU-min
+
+Both bounds hold in the third attempt: 59.0% of c23ce69's CPU time and 51.3% of its wall time, each run one after the other on this machine. The CPU bound holds by 1 percentage point, about 4.6 CPU-minutes, which is within the spread of this machine's speed between runs (an osc_sweep run took 49.6 CPU-s alone and 53.1 CPU-s in a rehearsal), so a rehearsal on another day could read either side of it.
+
+.. list-table:: CPU-seconds of the transistor runs, third attempt
+   :header-rows: 1
+
+   * - Run
+     - Second attempt (764289f)
+     - Third attempt (b484d39)
+   * - signoff's channel deck at tt, ss_cold and ff_hot
+     - 116.4 (stops), 1558.8 and 1564.4
+     - 1465.3, 387.4 (stops at 197.0 us) and 1448.9
+   * - signoff's loop window bench at tt, ss_cold and ff_hot, with its block runs
+     - 101.5 (stops), 891.7 and 824.1, the 0.4 V window alone
+     - 1280.2, 90.5 (stops at 78.0 us of its 0.1 V window) and 1240.4, both windows
+   * - signoff's loop agreement runs at three corners
+     - 1227.5
+     - none, the loop window bench reads them
+   * - signoff's agreement runs at tt, ss_cold and ff_hot, with their block runs
+     - 454.6, 389.2 (its operating point fails) and 435.2
+     - 296.1, 285.2 and 307.3, two periods
+   * - signoff's 30 osc_sweep runs of kevco.toml and 5 of kevco_core.toml
+     - 1430.9 and 287.8
+     - 1283.1 and 194.5, two periods
+   * - signoff's balance runs and the faulted ones
+     - 220.2 and 121.0
+     - 88.8 and 43.8, with the steering transient and the shunt
+   * - stand-in, channel windows at 0.4, 0.25 and 0.1 V
+     - 652.1, 562.1 and 458.1 at tt
+     - 674.2, 522.4 and 389.1 at ss_cold
+   * - stand-in, reset-pulse window
+     - 481.8 at ss_cold, beside its own reference window at ss_cold, 438.4
+     - 413.1 at ss_cold, its reference being the stand-in's ss_cold window at 0.1 V
+   * - stand-in, loop windows
+     - 943.0 at tt and 0.4 V, and the short agreement runs 351.2 and 254.8
+     - 859.4 and 526.7 at ss_cold and 0.4 and 0.1 V
+   * - stand-in, agreement at ss_cold with its block runs
+     - 408.1 for the five inputs and 73.5 for the block runs
+     - none
+
+On 2 cores the third attempt would need at least 264.2 / 2 = 132 minutes, still over CI's 120. On a machine 2.5 times slower, with 8 cores, it would take about 660 CPU-minutes and, at the same packing, about 100 minutes of wall time.
+
 Loop mode's model and the sinc-cubed decimator
 -----------------------------------------------
 

@@ -241,8 +241,8 @@ The plan of KEVCO was read by reviewers who had no part in it, and each finding 
      - ``tests/test_loop_model.py`` and ``tests/test_dynamics.py``, in which a fake run records each deck's build. ``tests/test_loop.py``, where ``tests/cases/loop_balance_steering_swapped.log`` gives gains of -1.003 and -1.005 and 200.5%, the same currents steered right 0.5%, a reversed copy and DAC 200.5%, and a truncated log fails. With the fault applied the balance gave a gain error of 199.94 to 200.02% at all five corners and both supply ends (``signoff sim`` of loop_balance on a patched copy at commit e7f9dce), against 0.012 to 0.125% on the clean tree. In the CI rehearsals at commits 11c4c56 and 764289f signoff's faults check of kevco_loop.toml passed its one item, so signoff itself catches the fault.
    * - CI would not land on the slower machines of this workplace: CI of c23ce69 took 73.7 minutes and 406.9 CPU-minutes on an 8-core AMD EPYC, and a machine that takes 2.4 to 2.5 times its CPU time would need about 1000 CPU-minutes. The power deck ran 51 mapped flip-flops on transistors, the ss_cold agreement row's stand-in ran three whole windows, the DAC fault's stand-in redrew kevco_steer and ran a window, every loop-mode run spent a whole 256-clock window on settling, and ``make channel-check`` ran its 37 runs at three jobs after signoff's configurations had ended.
      - Critical
-     - The power deck co-simulates the counter, and the logic's share is the routed counter's power in OpenROAD's report with the open mode's gate-level activity at 0.4 V. Each stand-in runs signoff's own bench at its row's corners and nothing more, longest first, and takes the cores that each configuration hands over as it ends. The loop mode counts from a settling span of 64 clocks after RUN. osc_sweep and the agreement deck time three FM periods, and the channel deck runs its fastest ring first. The build runs a job a core, and pytest runs beside signoff.
-     - The cost table, section CI cut: c23ce69 took 447.9 CPU-minutes and 78.3 minutes on the AMD EPYC machine with 32 MiB of L3, and commit 764289f, run after it on the same machine, 310.1 CPU-minutes (69.2%) and 46.0 minutes (58.8%), with every locked row that was met still met and the DAC fault caught by signoff. The wall-time bound of 60% holds, and the CPU bound stays in ``signoff/pending`` as ci_cost with that best figure after two recorded attempts. A 2-core machine would still need over 155 minutes.
+     - The power deck co-simulates the counter, and the logic's share is the routed counter's power in OpenROAD's report with the open mode's gate-level activity at 0.4 V. Each stand-in runs signoff's own bench at its row's corners and nothing more, longest first, and takes the cores that each configuration hands over as it ends. The loop mode counts from a settling span of 64 clocks after RUN. osc_sweep and the agreement deck time two FM periods, and the channel deck runs its fastest ring first. The build runs a job a core, and pytest runs beside signoff.
+     - The cost table, section CI cut: c23ce69 took 447.9 CPU-minutes and 78.3 minutes on the AMD EPYC machine with 32 MiB of L3, and commit 764289f, run after it on the same machine, 310.1 CPU-minutes (69.2%) and 46.0 minutes (58.8%), with every locked row that was met still met and the DAC fault caught by signoff. The third attempt, commit b484d39, rehearsed after a055fd6 on the same machine, took 264.2 CPU-minutes (59.0%) and 40.2 minutes (51.3%), so both bounds hold and ci_cost left ``signoff/pending``, by a margin of 1 percentage point in CPU time that this machine's speed can move. It times two FM periods in osc_sweep and the agreement deck, lets signoff's own ss_cold agreement converge, and reads the loop agreement from the loop window bench's own windows. A 2-core machine would still need over 132 minutes.
    * - The loop mode discarded its whole first window as settling: every loop-mode run spent 256 clocks on it (the loop window deck ran to 578.5 us for one counted window), and at WINDOW = 3 a first count came 32.8 ms after RUN, where LFS settles within about 35 us.
      - Major
      - The counter counts no SD bit over a span of 64 clocks after RUN rises in the loop mode, presents nothing and gives no VALID for it, and every window after it has VALID. kevco_sinc3 keeps its windows from RUN's edge, since its first word's settling share is under 0.012 counts of a window.

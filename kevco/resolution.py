@@ -458,64 +458,55 @@ def merged(rows, path=TABLE):
     return order(rows + kept)
 
 
-def write_table(rows, path=TABLE):
+def write_rows(rows, path, columns):
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as file:
-        writer = csv.DictWriter(file, COLUMNS)
+        writer = csv.DictWriter(file, columns)
         writer.writeheader()
         for row in rows:
             writer.writerow({name: f"{value:.6g}" if isinstance(value, float) else value for name, value in row.items()})
 
 
-def read_table(path=TABLE):
-    """The rows of a resolution table, refused unless every column but the names holds a number."""
+def read_rows(path, columns, text_columns, what):
+    """The rows of a table of this module, refused unless every column but the text ones holds a number."""
     if not path.is_file():
         raise ResolutionError(f"{path} is missing; run make resolution")
     with open(path, newline="") as file:
         reader = csv.DictReader(file)
-        if tuple(reader.fieldnames or ()) != COLUMNS:
-            raise ResolutionError(f"{path} has columns {reader.fieldnames}, not {', '.join(COLUMNS)}")
+        if tuple(reader.fieldnames or ()) != columns:
+            raise ResolutionError(f"{path} has columns {reader.fieldnames}, not {', '.join(columns)}")
         rows = []
         for number, row in enumerate(reader, start=2):
             try:
-                rows.append({name: row[name] if name in TEXT_COLUMNS else float(row[name]) for name in COLUMNS})
+                rows.append({name: row[name] if name in text_columns else float(row[name]) for name in columns})
             except (TypeError, ValueError):
                 raise ResolutionError(f"{path}:{number}: a column is not a number") from None
-            if rows[-1]["mode"] not in MODES or rows[-1]["output"] not in OUTPUTS or not rows[-1]["run"]:
-                raise ResolutionError(f"{path}:{number}: no mode of {', '.join(MODES)}, output of "
-                                      f"{', '.join(OUTPUTS)} or run")
+            yield number, rows[-1]
     if not rows:
-        raise ResolutionError(f"{path} holds no rows")
+        raise ResolutionError(f"{path} holds no {what}")
+
+
+def write_table(rows, path=TABLE):
+    write_rows(rows, path, COLUMNS)
+
+
+def read_table(path=TABLE):
+    """The rows of a resolution table, each with a mode, an output and its run."""
+    rows = []
+    for number, row in read_rows(path, COLUMNS, TEXT_COLUMNS, "rows"):
+        if row["mode"] not in MODES or row["output"] not in OUTPUTS or not row["run"]:
+            raise ResolutionError(f"{path}:{number}: no mode of {', '.join(MODES)}, output of {', '.join(OUTPUTS)} or run")
+        rows.append(row)
     return rows
 
 
 def write_shares(shares, path=SHARES):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as file:
-        writer = csv.DictWriter(file, SHARE_COLUMNS)
-        writer.writeheader()
-        for share in shares:
-            writer.writerow({name: f"{value:.6g}" if isinstance(value, float) else value for name, value in share.items()})
+    write_rows(shares, path, SHARE_COLUMNS)
 
 
 def read_shares(path=SHARES):
     """The device shares of a shares table, refused unless every share is a number."""
-    if not path.is_file():
-        raise ResolutionError(f"{path} is missing; run make resolution")
-    with open(path, newline="") as file:
-        reader = csv.DictReader(file)
-        if tuple(reader.fieldnames or ()) != SHARE_COLUMNS:
-            raise ResolutionError(f"{path} has columns {reader.fieldnames}, not {', '.join(SHARE_COLUMNS)}")
-        shares = []
-        for number, row in enumerate(reader, start=2):
-            try:
-                shares.append({name: row[name] if name in ("corner", "device", "block") else float(row[name])
-                               for name in SHARE_COLUMNS})
-            except (TypeError, ValueError):
-                raise ResolutionError(f"{path}:{number}: a column is not a number") from None
-    if not shares:
-        raise ResolutionError(f"{path} holds no shares")
-    return shares
+    return [row for _, row in read_rows(path, SHARE_COLUMNS, ("corner", "device", "block"), "shares")]
 
 
 def logged_shares(corner, folder=None):
