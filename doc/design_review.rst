@@ -249,7 +249,7 @@ The plan of KEVCO was read by reviewers who had no part in it, and each finding 
      - ``make loop-settling`` and ``tests/test_loop_settling.py`` (a closed loop with a known mean trajectory, a flat record, a cut file, a record that ends early, an SD that drops an FM edge). Transistor records at all five corners and both input ends put the settling's share of a first count at 64 clocks within 0.071 counts, within what the measure reads for windows that start after settling (the design note on the loop mode's settling span). The logic bench's loop-mode cases, the reset test and ``tests/test_cosim.py``. The loop window at tt with the step-limited build took 811.4 CPU-s against 1205.1 CPU-s for the deck before the span, run one after the other on one machine.
    * - Three figures of the benches cost more than their rows need: osc_sweep and the agreement deck timed six FM periods of a ring that has no jitter in a simulation, and the fixture's trtol=1 was set before CLK and RST_N came from kit cells.
      - Minor
-     - Both decks time three periods. trtol stays at 1, because the default of 7 gave the same time points.
+     - Both decks timed three periods, and since the CI cut's third attempt two, which moved no row's figure by more than a tenth of its margin. trtol stays at 1, because the default of 7 gave the same time points.
      - The design note on the bench cost levers: three periods gave every osc_sweep figure of six within 0.0003% of span and 3 Hz at tt and ff_hot_wcs, and the agreement's 0.1 V input within 0.0004% of span, at 61 to 63% of the CPU time. trtol=7 gave the same 76,697 time points and 79 counts in the tt window at 0.25 V.
    * - The loop margin left out the core mirror's input pole: K_ring is a DC slope and the loop's .ac stops at LFS, while PB carries 7.25 units of 24 um by 4 um gate that only the diode's gm drives, and the sink current lags once more through NB.
      - Minor
