@@ -131,6 +131,16 @@ def model_trace(path):
     return Trace(rows[:, 1] * 1e-9, np.array(rises), rows[:, 2], rows[:, 3], np.concatenate(([np.nan], rows[:, 4])))
 
 
+def model_run_trace(parameters, folder, vin, clocks, seed=1):
+    """The Trace of a model run of clocks after RUN in the loop mode."""
+    folder = Path(folder)
+    path = folder / "trace.txt"
+    arguments = [f"+clocks={clocks}", f"+middle={float(vin)!r}", f"+counts={folder / 'counts.txt'}", "+no_sd",
+                 f"+settle={loop_model.SETTLING_CLOCKS}", f"+trace={path}"]
+    loop_model.run_bench(parameters, folder, arguments, seed)
+    return model_trace(path)
+
+
 # Both sides
 
 FIGURES = ("density_khz", "ring_khz", "lf_v")
@@ -154,7 +164,7 @@ def model_figures(parameters, folder, inputs=INPUTS, offsets=SPREAD_OFFSETS):
     found = {}
     for vin in inputs:
         where = Path(folder) / f"model_{vin:g}"
-        trace = loop_model.trace(parameters, where, vin, STRETCH_START + offsets + STRETCH_CLOCKS + 1)
+        trace = model_run_trace(parameters, where, vin, STRETCH_START + offsets + STRETCH_CLOCKS + 1)
         slid = [stretch_figures(trace, parameters.c1, parameters.dac_current(vin), STRETCH_START + offset)
                 for offset in range(offsets)]
         found[vin] = slid[0] | {f"{name}_range": max(row[name] for row in slid) - min(row[name] for row in slid)

@@ -359,22 +359,6 @@ def simulate(parameters, folder, vin, windows=COUNTED_WINDOWS, seed=1, cpu_secon
     return Result(frequency, fastest[0][0], fastest[0][1], lf[0][0], window_counts)
 
 
-def trace(parameters, folder, vin, clocks, seed=1, cpu_seconds=MODEL_CPU_SECONDS):
-    """(clock edges from RUN's edge, FM's rising edges, LF's mean a clock) of a model run of clocks
-    after RUN in the loop mode, from its trace file."""
-    from . import loop_agreement
-
-    folder = Path(folder)
-    path = folder / "trace.txt"
-    arguments = [f"+clocks={clocks}", f"+middle={float(vin)!r}", f"+counts={folder / 'counts.txt'}", "+no_sd",
-                 f"+settle={SETTLING_CLOCKS}", f"+trace={path}"]
-    run_bench(parameters, folder, arguments, seed, cpu_seconds)
-    try:
-        return loop_agreement.model_trace(path)
-    except (loop_agreement.AgreementError, OSError) as error:
-        raise LoopModelError(str(error)) from None
-
-
 def run_corner(corner, windows=COUNTED_WINDOWS, folder=None, parameters=None):
     folder = Path(folder or OUT / corner)
     if parameters is None:
