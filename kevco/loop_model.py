@@ -223,19 +223,15 @@ def steering_charges(text):
     if [row[0] for row in rows] != list(range(len(rows))) or any(row[1] not in (0, 1) for row in rows):
         raise LoopModelError("the dac_charge bits are not numbered from 0 or not 0 or 1")
     levels = [int(row[1]) for row in rows]
-    design, charges = [], []
-    for before, level, (_, _, charge) in zip(levels, levels[1:], rows[1:]):
-        design.append([level, 1 - level, level and not before, before and not level])
-        charges.append(charge)
-    design, charges = np.array(design, dtype=float), np.array(charges)
-    kinds = {(before, level) for before, level in zip(levels, levels[1:])}
-    if len(kinds) < 4 or np.linalg.matrix_rank(design) < 4:
-        raise LoopModelError("the dac_charge pattern lacks isolated or paired ones, so the edges' charge is not known")
-    solution, *_ = np.linalg.lstsq(design, charges, rcond=None)
-    one, zero, rise, fall = (float(value) for value in solution)
+    lacking = "the dac_charge pattern lacks isolated or paired ones, so the edges' charge is not known"
+    if len({(before, level) for before, level in zip(levels, levels[1:])}) < 4:
+        raise LoopModelError(lacking)
+    try:
+        one, zero, rise, fall, worst = loop.edge_charges(levels, [row[2] for row in rows])
+    except loop.LoopError:
+        raise LoopModelError(lacking) from None
     if not 0.1e-12 < one < 5e-12:
         raise LoopModelError(f"a one carries {one:g} C, out of range")
-    worst = float(np.max(np.abs(design @ solution - charges)))
     if worst > CHARGE_FIT_SHARE * one:
         raise LoopModelError(f"a bit's charge misses its level and edge by {worst:g} C, so it depends on more than the bit before")
     return one, zero, rise, fall
