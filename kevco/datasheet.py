@@ -617,11 +617,12 @@ def resolution_tables(table=resolution.TABLE):
                          f"{row['quantization_uv']:.3g} uV rms | {runs.index(row['run']) + 1} |")
         parts.append("\n".join(lines))
     looped = {(row["corner"], row["window"]) for row in rows if row["mode"] == "loop"}
-    missing = sorted({corner for corner, _ in looped if any((corner, window) not in looped for window in resolution.LENGTHS)})
-    if missing:
-        parts.append(f"The loop mode ran in window modes {', '.join(str(window) for window in resolution.LOOP_SHORT_SETTINGS)} "
-                     f"alone at {', '.join(missing)}, because every window mode at every corner would take more than "
-                     f"40 CPU-minutes of model runs.")
+    missing = [(corner, [window for window in resolution.LENGTHS if (corner, window) not in looped])
+               for corner in dict.fromkeys(corner for corner, _ in sorted(looped))]
+    for corner, windows in missing:
+        if windows:
+            parts.append(f"The loop mode has no row at {corner} in window modes {', '.join(map(str, windows))}: "
+                         f"`make resolution` did not run them.")
     parts.append("Runs: " + "; ".join(f"{number}, `{text.split(' at ', 1)[0]}` at {text.split(' at ', 1)[-1]}"
                                        for number, text in enumerate(runs, start=1)) + ".")
     return "\n\n".join(parts), label

@@ -32,15 +32,10 @@ CLOCK_PERIOD = 1 / model.CLOCK_HZ
 MODEL_CPU_SECONDS = 600
 
 # Loop-mode runs, which take about 0.2 CPU-ms a clock in Icarus, several times the open mode's.
-# The noisy runs at the full corners span as many windows as the open mode's, because the flicker
-# that a word holds grows with the span of the record about whose mean it is taken.
+# The noisy runs span as many windows as the open mode's, because the flicker that a word holds
+# grows with the span of the record about whose mean it is taken.
 LOOP_INPUTS = 8
 LOOP_WINDOWS = {0: 64, 1: 64, 2: 32, 3: 8}
-LOOP_FULL_CORNERS = ("tt",)
-LOOP_SHORT_SETTINGS = (0, 3)
-
-# The other corners' noisy runs at 16384 clocks take two of the eight inputs over as many windows
-LOOP_SHORT_NOISY_INPUTS = {3: (0, 4)}
 SETTLING_CLOCKS = loop.SETTLE_CLOCKS
 
 # kevco_sinc3's word
@@ -87,11 +82,6 @@ class Outcome:
 def corners():
     """The corner names of the locked limits file, in its order."""
     return [entry["name"] for entry in tomllib.loads(spice.LIMITS.read_text())["corner"]]
-
-
-def loop_settings(corner, full=False):
-    """The window modes that the loop mode runs at corner."""
-    return sorted(LENGTHS) if full or corner in LOOP_FULL_CORNERS else list(LOOP_SHORT_SETTINGS)
 
 
 # Open mode
@@ -248,18 +238,9 @@ def prepare_loop(corner, folder, inputs=LOOP_INPUTS):
     return noisy, quiet, binaries, estimate
 
 
-def loop_windows(corner, window, noise):
+def loop_windows(window, noise):
     """Counts and words an input of a loop-mode run."""
-    if noise and (corner in LOOP_FULL_CORNERS or window in LOOP_SHORT_NOISY_INPUTS):
-        return WINDOWS
-    return LOOP_WINDOWS[window]
-
-
-def loop_indices(corner, window, noise, inputs=LOOP_INPUTS):
-    """The inputs, by index, of the loop-mode runs with or without noise."""
-    if noise and corner not in LOOP_FULL_CORNERS and window in LOOP_SHORT_NOISY_INPUTS:
-        return list(LOOP_SHORT_NOISY_INPUTS[window])
-    return list(range(inputs))
+    return WINDOWS if noise else LOOP_WINDOWS[window]
 
 
 def run_clocks(job):
@@ -267,7 +248,7 @@ def run_clocks(job):
     length = LENGTHS[job.window]
     if job.mode == "open":
         return (WINDOWS + 1) * length + 2, WINDOWS, None
-    windows = loop_windows(job.corner, job.window, job.noise)
+    windows = loop_windows(job.window, job.noise)
     return (windows + WORD_FIRST) * length + 2, windows, windows
 
 
@@ -322,7 +303,7 @@ def device_shares(corner, estimate):
             for device, power in loop_noise.largest(estimate.devices, len(estimate.devices))]
 
 
-def run(jobs, only=None, modes=MODES, full_loop=False, label="an unnamed run"):
+def run(jobs, only=None, modes=MODES, label="an unnamed run"):
     """Every corner's block runs, then every model run, jobs at a time. Returns the table's rows and the shares."""
     names = only or corners()
     report(f"corners {', '.join(names)}, modes {', '.join(modes)}, {jobs} runs at a time")
@@ -330,13 +311,10 @@ def run(jobs, only=None, modes=MODES, full_loop=False, label="an unnamed run"):
         report(f"open mode: window modes {', '.join(map(str, LENGTHS))}, {INPUTS} inputs a mode, {WINDOWS} windows an "
                f"input after the first, whose count starts from the ring's rest phase")
     if "loop" in modes:
-        shown = ", ".join(f"{corner} {' '.join(map(str, loop_settings(corner, full_loop)))}" for corner in names)
-        report(f"loop mode: window modes at each corner {shown}, {LOOP_INPUTS} inputs a mode, "
+        report(f"loop mode: window modes {', '.join(map(str, LENGTHS))}, {LOOP_INPUTS} inputs a mode, "
                f"{', '.join(f'{LOOP_WINDOWS[window]} at window {window}' for window in LENGTHS)} counts and words an "
-               f"input after the first counted window and from word {WORD_FIRST}, and {WINDOWS} in every window mode "
-               f"in the runs with noise at {', '.join(LOOP_FULL_CORNERS)}; at the other corners the runs with noise "
-               f"at window 3 take inputs {' and '.join(str(index + 1) for index in LOOP_SHORT_NOISY_INPUTS[3])} of "
-               f"{LOOP_INPUTS}, with {WINDOWS} counts and words each")
+               f"input after the first counted window and from word {WORD_FIRST} in the runs without noise, and "
+               f"{WINDOWS} in every window mode in the runs with noise")
     report(f"word: kevco_sinc3's WORD / N^2, in counts of a window, from word {WORD_FIRST} on, whose kernel starts "
            f"after the first window from RUN")
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -346,9 +324,8 @@ def run(jobs, only=None, modes=MODES, full_loop=False, label="an unnamed run"):
 
     def model_runs(mode, corner):
         parameters, quiet, noisy = fitted[mode, corner][:3]
-        settings = sorted(LENGTHS) if mode == "open" else loop_settings(corner, full_loop)
         count = INPUTS if mode == "open" else LOOP_INPUTS
-        for window in sorted(settings, reverse=True):
+        for window in sorted(LENGTHS, reverse=True):
             length = LENGTHS[window]
             if mode == "open":
                 found = stepped_inputs(parameters, length)
@@ -357,13 +334,9 @@ def run(jobs, only=None, modes=MODES, full_loop=False, label="an unnamed run"):
                 found = stepped_inputs(parameters, length, LOOP_INPUTS, expected=loop_expected_count, slope=loop_gain)
                 slopes = [loop_gain(parameters, vin, length) for vin in found]
             inputs[mode, corner, window], gains[mode, corner, window] = found, slopes
-            chosen = {noise: list(range(count)) if mode == "open" else loop_indices(corner, window, noise)
-                      for noise in (True, False)}
-            expected_runs[mode, corner, window] = len(chosen[True]) + len(chosen[False])
+            expected_runs[mode, corner, window] = 2 * count
             for index, vin in enumerate(found):
                 for noise in (True, False):
-                    if index not in chosen[noise]:
-                        continue
                     job = Job(corner, window, index, vin, noise, mode)
                     folder = OUT / mode / corner / f"window_{window}" / f"{'noise' if noise else 'quiet'}_{index:02d}"
                     yield job, noisy[index] if noise else quiet, folder
@@ -423,8 +396,7 @@ def run(jobs, only=None, modes=MODES, full_loop=False, label="an unnamed run"):
     rows = []
     for mode in modes:
         for corner in names:
-            settings = sorted(LENGTHS) if mode == "open" else loop_settings(corner, full_loop)
-            for window in settings:
+            for window in sorted(LENGTHS):
                 rows += collect(mode, corner, window)
     return rows, shares
 
@@ -548,23 +520,14 @@ def runs_of(rows):
 
 def format_table(rows, shares=()):
     named = runs_of(rows)
-    looped = {(row["corner"], row["window"]) for row in rows if row["mode"] == "loop"}
-    full_loop = all((corner, window) in looped for corner in {corner for corner, _ in looped} for window in LENGTHS)
     label = named[0] if len(named) == 1 else "the runs numbered in the last column"
     lines = [f"Resolution of each window mode, {label}",
              "count: the window's COUNT; word: kevco_sinc3's WORD / N^2, in counts of a window",
              f"open mode: {INPUTS} inputs, {WINDOWS} counts and {WINDOWS - WORD_FIRST + 1} words an input",
              f"loop mode: {LOOP_INPUTS} inputs, whose runs without noise give "
              f"{', '.join(f'{LOOP_WINDOWS[window]} at window {window}' for window in LENGTHS)} counts and words an input, "
-             f"and whose runs with noise give {WINDOWS} in every window mode at {', '.join(LOOP_FULL_CORNERS)}",
-             f"loop mode: at the other corners the runs with noise at window 3 take inputs "
-             f"{' and '.join(str(index + 1) for index in LOOP_SHORT_NOISY_INPUTS[3])} of {LOOP_INPUTS}, with {WINDOWS} "
-             f"counts and words each, so that their flicker spans as many windows as at tt",
+             f"and whose runs with noise give {WINDOWS} in every window mode",
              "inputs and windows: the inputs, and the counts or words an input, of the runs with noise"]
-    if looped and not full_loop:
-        lines.append(f"loop mode: every window mode at {', '.join(LOOP_FULL_CORNERS)} and windows "
-                     f"{' and '.join(map(str, LOOP_SHORT_SETTINGS))} at the other corners, because every window mode at "
-                     f"every corner would take more than 40 CPU-minutes of model runs")
     lines += [f"run {number}: {text}" for number, text in enumerate(named, start=1)]
     lines += [f"{'mode':<5} {'output':<6} {'corner':<12} {'window':>6} {'clocks':>6} {'gain':>10} {'rms':>8} {'rms':>8} "
               f"{'quant.':>8} {'quant.':>8} {'inputs':>6} {'windows':>7} {'model':>8} {'run':>4}",
@@ -640,7 +603,6 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", help="run this corner only (repeatable)")
     parser.add_argument("--channel-mode", action="append", choices=MODES, dest="modes",
                         help="run this mode of the channel only (repeatable; default both)")
-    parser.add_argument("--full-loop", action="store_true", help="run the loop mode in every window mode at every corner")
     args = parser.parse_args(argv if argv is not None else sys.argv[1:])
     try:
         if args.mode == "plot":
@@ -661,7 +623,7 @@ def main(argv=None):
         command = " ".join(["python -m kevco.resolution", *(argv if argv is not None else sys.argv[1:])])
         label = f"{command} at {revision()}"
         started = time.monotonic()
-        rows, shares = run(args.jobs, args.corner, tuple(args.modes or MODES), args.full_loop, label)
+        rows, shares = run(args.jobs, args.corner, tuple(args.modes or MODES), label)
         rows = merged(rows)
         shares = all_shares(rows, shares)
         write_table(rows)

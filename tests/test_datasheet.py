@@ -406,6 +406,6 @@ def test_resolution_tables_give_each_mode_and_output_with_its_run(tmp_path, monk
                   "Loop mode, sinc-cubed word"):
         assert f"{title}:" in text
     assert "| tt | 3 | 16384 | 61.04 Hz |" in text
-    assert "window modes 0, 3 alone at ss_cold" in text
+    assert "no row at ss_cold in window modes 1, 2" in text
     assert "1, `python -m kevco.resolution --channel-mode open` at commit abc1234" in text
     assert "2, `python -m kevco.resolution --channel-mode loop` at commit abc1234" in text

@@ -263,14 +263,9 @@ def test_figures_weigh_each_input_by_its_own_gain():
     assert count["model_cpu_seconds"] == pytest.approx(28.0)
 
 
-def test_loop_runs_at_the_other_corners_take_two_inputs_over_as_many_windows_at_16384_clocks():
-    assert resolution.loop_indices("tt", 3, True) == list(range(8))
-    assert resolution.loop_indices("ss_cold", 3, True) == [0, 4]
-    assert resolution.loop_indices("ss_cold", 3, False) == list(range(8))
-    assert resolution.loop_indices("ss_cold", 0, True) == list(range(8))
-    assert resolution.loop_windows("tt", 2, True) == 64 and resolution.loop_windows("tt", 2, False) == 32
-    assert resolution.loop_windows("ss_cold", 3, True) == 64 and resolution.loop_windows("ss_cold", 3, False) == 8
-    assert resolution.loop_settings("ff_hot") == [0, 3] and resolution.loop_settings("tt") == [0, 1, 2, 3]
+def test_loop_runs_with_noise_span_as_many_windows_in_every_window_mode():
+    assert [resolution.loop_windows(window, True) for window in resolution.LENGTHS] == [64] * 4
+    assert [resolution.loop_windows(window, False) for window in resolution.LENGTHS] == [64, 64, 32, 8]
 
 
 def test_run_pairs_every_mode_corner_and_window_with_its_runs(monkeypatch):
@@ -290,9 +285,10 @@ def test_run_pairs_every_mode_corner_and_window_with_its_runs(monkeypatch):
     monkeypatch.setattr(resolution, "simulate", simulate)
     rows, _ = resolution.run(2, ["tt", "ss_cold"], label="run A")
     keys = [(row["mode"], row["corner"], row["window"], row["output"]) for row in rows]
-    assert len(keys) == len(set(keys)) == 16 + 8 + 4
+    assert len(keys) == len(set(keys)) == 16 + 16
     loop_long = next(row for row in rows if (row["mode"], row["corner"], row["window"], row["output"]) == ("loop", "ss_cold", 3, "word"))
-    assert loop_long["inputs"] == 2 and loop_long["windows"] == 64
+    assert loop_long["inputs"] == 8 and loop_long["windows"] == 64
+    assert sum(1 for job, _ in seen if job.mode == "loop") == 2 * 4 * 16
     assert loop_long["rms_counts"] == pytest.approx(0.5) and loop_long["quantization_counts"] == pytest.approx(0.25)
     assert sum(1 for job, _ in seen if job.mode == "open") == 2 * 4 * 32
     assert all(binary == ("quiet" if not job.noise else f"seed_{job.index}") for job, binary in seen)
