@@ -218,7 +218,7 @@ The plan of KEVCO was read by reviewers who had no part in it, and each finding 
    * - The resolution target was below the op-amps' own floor: the loop mode keeps the input op-amp and adds the DAC's, whose noise reaches the input scaled by VIN / (0.1875 VDD), so the two alone give about 24.5 uV at tt and 0.25 V and 36 uV at 0.4 V and 1.08 V in a 16384-clock window, against a target of 10 uV.
      - Major
      - The budget expects about 25 uV at tt, prints each device's share of the noise, and names a lower-noise input pair or a chopped op-amp as the step after it.
-     - Partly built. ``python -m kevco.loop_noise`` runs a .noise of the two current paths into SUM at each corner and prints each device's share. At tt and 0.25 V it gave 56.2 uV rms in the band at the input, of which the two op-amps alone give 30.8 uV, as the finding expected, but the flicker of the current copies nearly doubles it (the design note on the copies' noise). The model's loop mode takes that noise at SUM, and loop_model_snr of ``signoff/kevco_loop.toml`` misses its 70 dB with 62.40 dB at tt, with the noise scaled to the whole band (the design note on the loop mode's SNR). ``make resolution`` now gives both modes with the count and with kevco_sinc3's word, and prints each device's share. The loop mode's word at 16384 clocks reads 44.5 uV rms at tt and 0.25 V, of which the op-amps' 30% of the power gives about 24 uV, as the finding expected, and the copies most of the rest. The 1024- and 4096-clock modes at the four corners other than tt are not run (loop_mode_resolution in ``signoff/pending``).
+     - Built. ``python -m kevco.loop_noise`` runs a .noise of the two current paths into SUM at each corner and prints each device's share. At tt and 0.25 V it gave 56.2 uV rms in the band at the input, of which the two op-amps alone give 30.8 uV, as the finding expected, but the flicker of the current copies nearly doubles it (the design note on the copies' noise). The model's loop mode takes that noise at SUM, and loop_model_snr of ``signoff/kevco_loop.toml`` misses its 70 dB with 62.40 dB at tt, with the noise scaled to the whole band (the design note on the loop mode's SNR). ``make resolution`` now gives both modes with the count and with kevco_sinc3's word, and prints each device's share. ``python -m kevco.resolution -j 6 --channel-mode loop`` at commit e6f4def ran the loop mode in every window mode at all five corners: its word at 16384 clocks reads 41.7 to 47.6 uV rms over the corners and 44.4 uV at tt and 0.25 V, of which the op-amps' 30% of the power gives about 24 uV, as the finding expected, and the copies most of the rest (the design note on the loop mode's resolution).
    * - A sinc-cubed filter in the channel would break CI's limit and the loop mode's power: the power deck runs the mapped logic on transistors, and about 300 more flip-flops would take that one single-threaded run past 120 minutes and add 5 to 9 uW.
      - Critical
      - The filter is a logic block of its own, kevco_sinc3, beside the channel, with its power from the flow's report at 1 MHz with SD's activity, and it never enters a transistor deck.
@@ -262,7 +262,7 @@ The plan of KEVCO was read by reviewers who had no part in it, and each finding 
    * - The note on the loop mode's SNR overstated what larger copies would give: with its own shares, four times the copies' gate area leaves about 52% of the in-band noise power, 40.6 uV rather than 31 uV, under 3 dB, and noiseless copies still leave the two op-amps' 30.8 uV, under 70 dB.
      - Minor
      - The note gives the corrected analysis, and signoff/pending records it as loop_model_snr's second attempt, with the SNR of the whole band: larger copies would give about 65.2 dB at tt and noiseless copies about 67.6 dB, so the op-amps' flicker must come down with or before the copies'.
-     - The design note on the loop mode's SNR, with the .noise shares at tt and 0.25 V and the SNR of ``signoff sim`` of loop_figures at commit 909ae38. No circuit changed, so no run tests the estimate.
+     - The design note on the loop mode's SNR, with the .noise shares at tt and 0.25 V and the SNR of ``signoff sim`` of loop_figures at commit 909ae38. Its third attempt ran the model on a trial copy of the schematics at commit e6f4def, with W and L of the copies and of kevco_opamp's pair and load scaled together: four times the gate area gave 67.81 dB at tt, and nine times 70.51, 69.95 and 70.96 dB at tt, ss_cold and ff_hot, with the balance bent at ff_hot. The trial was not kept, and loop_model_snr stays in ``signoff/pending``.
    * - kevco_sinc3's power workload was not the loop mode's: its modulator ran at a density of 0.27 and toggled SD on about 52% of the clocks, where the loop mode at 0.4 V has a density of 0.444 and toggles SD on 89% of them.
      - Minor
      - The workload's second-order modulator runs at 0.444, the loop mode's density at 0.4 V and 1.2 V and the input of the counter's activity bench.

@@ -73,18 +73,18 @@ The op-amp loop's unity-gain frequency and DC loop gain, and osc_sweep's supply 
 
 WINDOW selects a window of 256, 1024, 4096 or 16384 clocks, so that you can trade the reading rate for resolution. A pH reading changes over seconds, so a long window serves a fine reading and the 256-clock window a fast one. The counter takes WINDOW on the edge on which RUN rises and again at each window boundary, so a change takes effect from the next window and no window mixes two lengths, and LENGTH gives the setting that the presented COUNT was taken with. A count holds at most one SD bit a clock, so COUNT[14:0] never wraps. WINDOW = 0 is the 256-clock window of every row of the specification, and every transistor bench holds it there.
 
-The table gives the model's resolution at tt in each mode from `make resolution`, whose runs are named in build/resolution/resolution.txt (the open mode at commits dca4436 and c72f1db, the loop mode at 7f7a823 and dca4436). Resolution is the rms of the output about its own mean, pooled over constant inputs near 0.25 V whose fractional counts step evenly across one count, with 64 counts (62 words in the open mode) at each. The word is kevco_sinc3's WORD / N^2, in counts of a window. The pH figures take 59 mV/pH.
+The table gives the model's resolution at tt in each mode from `make resolution`, whose runs are named in build/resolution/resolution.txt (the open mode at commits dca4436 and c72f1db, the loop mode at e6f4def). Resolution is the rms of the output about its own mean, pooled over constant inputs near 0.25 V whose fractional counts step evenly across one count, with 64 counts (62 words in the open mode) at each. The word is kevco_sinc3's WORD / N^2, in counts of a window. The pH figures take 59 mV/pH.
 
 | WINDOW | Clocks | Reading rate | Open mode, count | Open mode, word | Loop mode, count | Loop mode, word |
 |---|---|---|---|---|---|---|
-| 0 | 256 | 3.9 kHz | 1275 uV rms (0.406 count, 0.022 pH) | 49.6 uV rms | 1426 uV rms (0.406 count) | 47.8 uV rms |
-| 1 | 1024 | 977 Hz | 317.4 uV rms (0.404 count) | 47.0 uV rms | 346.3 uV rms (0.394 count) | 44.1 uV rms |
-| 2 | 4096 | 244 Hz | 97.1 uV rms (0.495 count) | 46.7 uV rms | 101.2 uV rms (0.461 count) | 46.5 uV rms |
-| 3 | 16384 | 61 Hz | 52.5 uV rms (1.070 count) | 44.7 uV rms | 53.0 uV rms (0.965 count) | 44.5 uV rms (0.0008 pH) |
+| 0 | 256 | 3.9 kHz | 1275 uV rms (0.406 count, 0.022 pH) | 49.6 uV rms | 1439 uV rms (0.409 count) | 47.8 uV rms |
+| 1 | 1024 | 977 Hz | 317.4 uV rms (0.404 count) | 47.0 uV rms | 372.4 uV rms (0.424 count) | 44.0 uV rms |
+| 2 | 4096 | 244 Hz | 97.1 uV rms (0.495 count) | 46.7 uV rms | 101.0 uV rms (0.460 count) | 46.4 uV rms |
+| 3 | 16384 | 61 Hz | 52.5 uV rms (1.070 count) | 44.7 uV rms | 53.6 uV rms (0.975 count) | 44.4 uV rms (0.0008 pH) |
 
 ![Resolution against window length](doc/resolution.png)
 
-Quantization sets the count's resolution in the two short windows, and flicker sets it in the longest. The sinc-cubed word leaves almost no quantization (at most 8.9 uV in the open mode and 2.4 uV in the loop mode, both at 256 clocks), so flicker sets it in every window mode, at 41 to 58 uV rms over the corners in both modes. The loop mode gains no resolution over the open mode's word. It suppresses the ring's control-current noise, but the noise of its own two current paths into SUM is about as large. The two op-amps hold about 30% of that noise, and the copies most of the rest. Below 4 Hz both noise shapes are extrapolations of their .noise fits, so the long windows' figures are estimates (the design notes on the control-current noise estimate, on the window modes' resolution and on the loop mode's resolution). The 1024- and 4096-clock loop modes ran at tt alone (signoff/pending, loop_mode_resolution). The datasheet gives every corner that ran.
+Quantization sets the count's resolution in the two short windows, and flicker sets it in the longest. The sinc-cubed word leaves almost no quantization (at most 17.8 uV in the open mode, at ss_cold, and 5.5 uV in the loop mode, at ff_hot_wcs, both at 256 clocks), so flicker sets it in every window mode, at 41 to 58 uV rms over the corners in both modes. The loop mode gains no resolution over the open mode's word. It suppresses the ring's control-current noise, but the noise of its own two current paths into SUM is about as large. The two op-amps hold about 30% of that noise, and the copies most of the rest. Below 4 Hz both noise shapes are extrapolations of their .noise fits, so the long windows' figures are estimates (the design notes on the control-current noise estimate, on the window modes' resolution and on the loop mode's resolution). The datasheet gives every window mode at every corner in both modes. What stands between the loop mode and a resolution of a few microvolts is that flicker, the copies' and the two op-amps'. The architecture's chopped loop mode chops both op-amps and swaps the copies in turn, which moves their flicker to 62.5 kHz, out of the band; a lower-noise input pair alone would leave the copies' flicker.
 
 `make channel CORNER=tt VIN=0.25 WINDOW=1` ran one 1024-clock window of the whole channel on transistors, with the step-limited build on the extracted chain, from the channel netlist, counter and make target of commit c10fa0c, whose core later commits keep. It counted 319, equal to the ones of SD and to the FM edges, with LENGTH 1, in 2503.1 CPU-s beside other runs. The model at tt counts 319 in its first 1024-clock window at 0.25 V, from the block runs of the CI rehearsal at e5f04a2.
 
@@ -131,7 +131,7 @@ The loop mode's rows are the project's own, in signoff/kevco_loop.toml, not the 
 
 The loop window's count bound is 2 counts of quantization, which a window of a second-order loop keeps, and 1% of gain from the mirror ratios. In each counted window SD equalled the FM edges in both the settling and the counted window. The logic's share of the loop mode's power is the routed counter's power from `make flow`: OpenROAD's power report at the typical corner with the activity of a gate-level run in the loop mode at 0.4 V, 4.227 uW at commit c0b9fe1, which replaces the power budget's estimate of 1.8 uW (the design note on the power deck's ammeter). The planted fault that swaps the DAC's steering (tests/faults/dac_steering_swapped.patch) makes the DAC source I_d into SUM while SD is low, so the loop's feedback is positive. signoff runs it on loop_gain_error, whose balance deck finishes at every corner with the fault applied, and there the faulted copy gives a gain near -1 and a gain error of 199.94 to 200.02% against 1% at all five corners and both supply ends (`signoff sim signoff/kevco_loop.toml loop_balance` on a patched copy at commit e7f9dce). Where the DAC's step into SUM is negative, the balance post gives the gain as minus its magnitude and prints no linearity or drift, so such a netlist fails loop_gain_error with a value.
 
-The real-number model runs the loop mode from block runs at each corner: the balance, kevco_gm's curve, the core's f(I), kevco_loop's C1, Rs and Cs, and the DAC's steering charge (the guide Model of the loop mode, and `make loop-model`). The loop window bench runs the counted window at 0.4 V and the same deck at 0.1 V, and the model beside them, and reads both sides over the counted window's 256 clocks after the settling span with one function. The loop agreement's frequency rows compare the loop's density from the ones of SD, corrected by the charge that C1 holds at the stretch's ends, which no start phase of SD's pattern moves, and its LF rows the mean LF over the same clocks (the design note on the loop agreement over one stretch). loop_model_snr and loop_model_linearity come from the model alone, with the current noise at SUM from a .noise of the two current paths into it (the guide Loop-mode noise estimate). That estimate gives 56.2 uV rms in the band at the input at tt and 0.25 V, of which the two op-amps alone give 30.8 uV, because the flicker of the current copies in weak inversion comes first (the design note on the copies' noise). So the SNR on SD is 61.8 to 62.9 dB against its target of 70 dB, with the noise scaled to the whole band, while the shaping alone would give 89.33 dB at tt (the design note on the loop mode's SNR). Four times the gate area of the copies would give about 65.2 dB at tt, and even noiseless copies about 67.6 dB, so the op-amps' own flicker must come down with or before the copies', by a chopped op-amp or a lower-noise input pair. `make resolution` gives the loop mode's resolution with the count and with kevco_sinc3's word (section Window modes). At tt and 0.25 V its word reads 44.5 uV rms at 16384 clocks, where about 25 uV was expected from the op-amps alone.
+The real-number model runs the loop mode from block runs at each corner: the balance, kevco_gm's curve, the core's f(I), kevco_loop's C1, Rs and Cs, and the DAC's steering charge (the guide Model of the loop mode, and `make loop-model`). The loop window bench runs the counted window at 0.4 V and the same deck at 0.1 V, and the model beside them, and reads both sides over the counted window's 256 clocks after the settling span with one function. The loop agreement's frequency rows compare the loop's density from the ones of SD, corrected by the charge that C1 holds at the stretch's ends, which no start phase of SD's pattern moves, and its LF rows the mean LF over the same clocks (the design note on the loop agreement over one stretch). loop_model_snr and loop_model_linearity come from the model alone, with the current noise at SUM from a .noise of the two current paths into it (the guide Loop-mode noise estimate). That estimate gives 56.2 uV rms in the band at the input at tt and 0.25 V, of which the two op-amps alone give 30.8 uV, because the flicker of the current copies in weak inversion comes first (the design note on the copies' noise). So the SNR on SD is 61.8 to 62.9 dB against its target of 70 dB, with the noise scaled to the whole band, while the shaping alone would give 89.33 dB at tt (the design note on the loop mode's SNR). Even noiseless copies would leave about 67.6 dB at tt, so the op-amps' own flicker must come down with the copies'. A trial that scaled W and L of the copies and of both op-amps' pair and load on a copy of the schematics gave 67.81 dB at tt at four times the gate area, and at nine times 70.51 dB at tt and 70.96 dB at ff_hot but 69.95 dB at ss_cold, with the balance bent at ff_hot and about 12,200 um2 more gate in three blocks. It was not kept. The chopped loop mode of the architecture removes that flicker instead (the design note on the loop mode's SNR). `make resolution` gives the loop mode's resolution with the count and with kevco_sinc3's word (section Window modes). At tt and 0.25 V its word reads 44.4 uV rms at 16384 clocks, where about 25 uV was expected from the op-amps alone, because the copies' flicker adds to theirs.
 
 Every copy pair is sized for a sigma of its current ratio under 0.5% by the kit's mismatch constants: XN1 and XN2 6 um by 48 um, XL1 and XL3 48 um by 8 um and 12 um by 8 um, the DAC's XM1 and XM3 18 um by 6 um. On the circuits before the resizing the ten samples drifted by -103.2 to +103.6 ppm/K, and the spread of their gain was 3.08% at 0 C. On the extracted chain they drift by -24.8 to +9.6 ppm/K with a spread of 0.72% (the rehearsal at commit 763fd32, whose mismatch draws differ from those of the schematic, because the kit draws mismatch in the order of the flattened netlist), and the loop mode's gain, with the steering charge folded in, drifts by at most 8.56 ppm/K at any corner and supply end, and by at most 21.77 ppm/K over the ten samples, in the CI rehearsal at commit b484d39, against -437 to -666 ppm/K in the open mode (the design note on the loop copies' mismatch). A calibration at 27 C then leaves under 0.1 count across the span at 70 C, against 2.46 counts (0.146 pH) in the open mode, and the datasheet gives both modes at every corner.
 
@@ -248,7 +248,7 @@ make test                         # builds everything, runs pytest
 | `make layout-png` | redraws doc/layout_CELL.png of each block from its GDS |
 | `make channel-check` | stands in for every 'tool:' row of `signoff/pending`: it runs signoff's own bench for that row at the row's corners with the step-limited model and the extracted chain, and nothing more, and holds the row to its limit. It also runs a window after a 1 us reset pulse at ss_cold and 0.1 V, which must count as the ss_cold window from rest at 0.1 V does. It starts its longest runs first, and `MORE_CORES` names a file from which it takes more jobs as other parts of CI end. It fails on a 'tool:' row that it has no runs for. |
 | `make sndr FIN=100` | block runs at tt on the extracted chain, then the real-number model with a full-span sine at FIN (under 1 kHz); prints snr_db and sndr_db and writes build/sndr/fin_FIN/sndr_FIN.png |
-| `make resolution` | block runs at the five corners on the extracted chain, then the real-number model in both modes near 0.25 V, with the window count and kevco_sinc3's word (WORD / N^2) from each run: the open mode at 16 inputs in every window mode, the loop mode at 8 inputs in every window mode at tt and in the 256- and 16384-clock modes at the other corners; prints the rms about each input's mean and the quantization part alone, and each device's share of the loop mode's noise at SUM; writes build/resolution/resolution.csv, its listing and loop_noise_shares.csv, each row naming its run; `python -m kevco.resolution plot` draws doc/resolution.png; `JOBS` sets the runs at a time (default 3) |
+| `make resolution` | block runs at the five corners on the extracted chain, then the real-number model in both modes near 0.25 V, with the window count and kevco_sinc3's word (WORD / N^2) from each run: the open mode at 16 inputs in every window mode, the loop mode at 8 inputs in every window mode; prints the rms about each input's mean and the quantization part alone, and each device's share of the loop mode's noise at SUM; writes build/resolution/resolution.csv, its listing and loop_noise_shares.csv, each row naming its run; `python -m kevco.resolution plot` draws doc/resolution.png; `JOBS` sets the runs at a time (default 3) |
 | `make datasheet` | writes doc/datasheet.md and its plots from signoff's last run of kevco.toml (build/signoff/kevco) and the log of `make channel-check`; `RUN="..."` names the run in the text |
 | `make tables` | the gm/ID tables in tables/, which every device in circuits/ is sized from |
 | `make loop-counts` | the loop mode's counted window at ss_cold and ff_hot at 0.1, 0.25 and 0.4 V, with each count against 256 VIN / (0.75 VDD) at the corner's supply and the midscale against the line through the ends; `JOBS` sets the runs at a time (default 3). Writes build/loop/counts.log. Recorded, not run in CI |

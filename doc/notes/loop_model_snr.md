@@ -24,6 +24,27 @@ Four times the gate area of XL3, XL1 and the DAC's XM1 and XM3 at the same gm/ID
 
 Even noiseless copies leave the op-amps. At tt their 30.8 uV gives 70.7 dB against the sine, and about 67.6 dB after the 3.1 dB below the band. At ss_cold the op-amps hold 32.2 of 60.2 uV, and at ff_hot 30.4 of 52.8 uV, so the same step gives about 67.2 and 67.7 dB. Every corner stays under 70 dB. These figures scale the measured SNR by the estimate's power ratios and assume that the flicker below the band scales with the noise in it, so they are estimates and not runs.
 
+## Third attempt: larger copies and input pairs, on a trial copy
+
+This attempt resized the circuit on a copy of the schematics and was not kept. W and L of ten devices were scaled by one factor, which keeps each W/L, and so each gm/ID and headroom to first order, and scales the gate area by the factor's square: XL1, XL3, XN1 and XN2 of kevco_loop, XM1 and XM3 of kevco_steer, and the input pair XM1 and XM2 and the load XM3 and XM4 of kevco_opamp, which serves both the input path and the DAC. Together these devices carry about 99% of the noise power at SUM at tt and 0.25 V. Each trial ran `kevco.loop_model.block_runs`, `kevco.loop_noise.block_runs` and `kevco.loop_figures.sine` on the schematics at commit e6f4def, with the same 2^18-clock sine as loop_figures.
+
+| Gate area | tt SNR / SNDR | ss_cold SNR / SNDR | ff_hot SNR / SNDR | Noise at the input, tt, 0.25 V | Op-amps alone |
+|---|---|---|---|---|---|
+| today's (scale 1) | 62.40 / 62.19 dB | not run | not run | 56.18 uV | 30.80 uV |
+| 4 times (scale 2) | 67.81 / 66.56 dB | not run | not run | 31.06 uV | 15.93 uV |
+| 9 times (scale 3) | 70.51 / 67.92 dB | 69.95 / 67.98 dB | 70.96 / 62.32 dB | 23.63 uV | 11.10 uV |
+| 16 times (scale 4) | 72.10 / 67.43 dB | no figure | 72.52 / 60.70 dB | 20.40 uV | 8.80 uV |
+
+The schematic at scale 1 gives the drawn chain's 62.40 dB at tt, so the trials compare with the product on one footing. The gap between the estimate's SNR against the sine and the model's shrinks from 3.1 dB to 2.2 dB as the flicker falls, which supports the flicker below the band as its cause.
+
+What the attempt shows:
+
+- Four times the gate area gives 67.81 dB at tt, 2.2 dB short.
+- Nine times meets 70 dB at tt and ff_hot, but misses at ss_cold by 0.05 dB.
+- At ff_hot the larger copies bend the balance. I_in / 4 over I_d departs from its best-fit line by 0.049% of its span at nine times, and by 0.058% at sixteen times, against 0.0035% for the drawn blocks at ff_hot. The ff_hot SNDR falls to 62.32 and 60.70 dB. That bend was not analysed further.
+- At sixteen times the noise deck at ss_cold found I_in / 4 of 0.09 nA at 0.4 V, a dead state of the copy, so that corner gave no figure.
+- Nine times the gate area adds about 12,200 um2 of gate to these devices (1,528 um2 today, with the op-amp counted twice). The three blocks' instances cover about 53,400 um2 today. kevco_loop, kevco_steer and kevco_opamp would all be redrawn, and kevco_opamp is also the open mode's op-amp.
+
 ## Fix
 
-Not applied yet. The op-amps' own flicker must come down before or together with the copies', by a chopped op-amp or a larger input pair at a lower gm/ID, because larger copies alone cannot reach 70 dB. Every loop-mode row that the copies set (balance, drift, mismatch, start-up, headroom and margin) and the two drawn blocks would move with the resizing, so each step is a change of its own.
+Not applied. The row stays in signoff/pending as not met, with the drawn chain's figures. At nine times the gate area, resizing meets 70 dB at tt and ff_hot, but it still misses at ss_cold, it bends the balance at ff_hot, and it costs about a quarter more area in three blocks. The architecture's chopped loop mode (section Chopped loop mode) removes the op-amps' and the copies' flicker instead. It targets at least 74 dB at every corner, and it is the architecture's next step for the loop mode.
