@@ -1,7 +1,50 @@
 Simulation cost
 ===============
 
-The CI cut was measured on 2026-12-22 and 2026-12-23 on a virtual machine whose CPU ``lscpu`` names "AMD EPYC", with 8 cores, one thread a core, 32 MiB of L3 cache and 23 GiB of memory. The loop mode's model, kevco_sinc3, the loop mode's drawn blocks and the loop mode over corners were measured on 2026-12-22 on a virtual machine whose CPU ``lscpu`` names "AMD EPYC", with 8 cores, one thread a core, 16 MiB of L3 cache and 23 GiB of memory. The loop mode, the stretch linearity, the window modes and the drawn chain were measured on a virtual machine whose CPU ``lscpu`` names "Intel(R) Xeon(R) Processor @ 2.00GHz", with 8 cores, one thread a core, 35.8 MiB of L3 cache and 23 GiB of memory, the loop mode, the stretch linearity and the window modes on 2026-12-21 and the drawn chain on 2026-12-20. The sections after them were measured earlier on other machines, which they name. Machines of this workplace differ by about two times in CPU time for the same run, so compare the figures as ratios, each against its own reference on its own machine.
+The loop mode's resolution at every corner and the CI cut were measured on 2026-12-22 and 2026-12-23 on a virtual machine whose CPU ``lscpu`` names "AMD EPYC", with 8 cores, one thread a core, 32 MiB of L3 cache and 23 GiB of memory. The loop mode's model, kevco_sinc3, the loop mode's drawn blocks and the loop mode over corners were measured on 2026-12-22 on a virtual machine whose CPU ``lscpu`` names "AMD EPYC", with 8 cores, one thread a core, 16 MiB of L3 cache and 23 GiB of memory. The loop mode, the stretch linearity, the window modes and the drawn chain were measured on a virtual machine whose CPU ``lscpu`` names "Intel(R) Xeon(R) Processor @ 2.00GHz", with 8 cores, one thread a core, 35.8 MiB of L3 cache and 23 GiB of memory, the loop mode, the stretch linearity and the window modes on 2026-12-21 and the drawn chain on 2026-12-20. The sections after them were measured earlier on other machines, which they name. Machines of this workplace differ by about two times in CPU time for the same run, so compare the figures as ratios, each against its own reference on its own machine.
+
+Loop mode's resolution at every corner
+--------------------------------------
+
+Each CI run is ``.ci/run`` on a clean clone beside a copy of shared/, with an empty HOME, CI=true and TERM unset, timed by ``/usr/bin/time -v``, one after the other on the AMD EPYC machine with 32 MiB of L3, with nothing else running but this session's editing. Before is commit 7b2d1b9, the last landing, from 07:24. After is commit 74b6874, from 08:05, right after it. After changes no simulation that CI runs: ``make resolution``, which CI does not run, now runs the loop mode in every window mode at every corner, and the rest is documents, the datasheet's generator, the pending list and the resolution tests. Both ended with exit code 0, and every figure of the README's row tables came out the same in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Before (7b2d1b9)
+     - After (74b6874)
+   * - Wall time
+     - 37.5 min
+     - 34.2 min, 91.1%
+   * - CPU time of the whole run
+     - 238.4 CPU-min (14,154.0 s user, 150.6 s system)
+     - 221.1 CPU-min (13,127.8 s user, 137.2 s system), 92.7%
+   * - Build (``make -j``)
+     - 9.3 CPU-min
+     - 7.8 CPU-min
+   * - ``make test``
+     - 2.1 CPU-min
+     - 2.0 CPU-min
+   * - ``make channel-check``
+     - 55.2 CPU-min
+     - 52.4 CPU-min
+   * - signoff/kevco.toml
+     - 95.2 CPU-min
+     - 88.3 CPU-min
+   * - signoff/kevco_loop.toml
+     - 62.8 CPU-min
+     - 57.7 CPU-min
+   * - signoff/kevco_core.toml and kevco_sinc3.toml
+     - 3.7 and 7.5 CPU-min
+     - 3.3 and 6.9 CPU-min
+   * - The other six block configurations
+     - 2.7 CPU-min
+     - 2.5 CPU-min
+
+Both runs did the same simulations, so the 7.3% less CPU time after is this machine's speed, not the change. Every part took 5 to 16% less. Commit b484d39, whose CI runs the same simulations, took 264.2 CPU-minutes on this machine two and a half hours earlier (section CI cut), so its speed moved by about a tenth within the day. The loop mode's model and decimator were to raise CI's CPU time by at most a fifth, and that bound holds.
+
+``python -m kevco.resolution -j 6 --channel-mode loop`` at commit e6f4def, which ran the loop mode in every window mode at all five corners, took 54.5 minutes and 321 CPU-minutes on the same machine from about 06:30, before the two rehearsals. Beside it, for its first 15 minutes, ran the model runs of the loop-mode SNR trial, two at a time for all but a few seconds (the design note on the loop mode's SNR).
 
 CI cut
 ------

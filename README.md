@@ -31,7 +31,7 @@ To first order the frequency follows VIN / (R C VDD), but it falls faster with s
 
 ## Results
 
-All seven analog blocks are drawn, and every row of the channel and of the loop mode runs on their merged extraction. The table is from the CI rehearsal of 2026-12-23 at commit b484d39: `.ci/run` on a clean clone with an empty HOME and TERM unset, on the AMD EPYC machine of the cost table, section CI cut, where it took 40.2 minutes and 264.2 CPU-minutes. It ran `signoff run` on every configuration in signoff/ and `make channel-check` beside them, and it ended with exit code 0. kevco.toml and kevco_loop.toml ended SIGNOFF OPEN, with every open item on `signoff/pending`. kevco_bias.toml, kevco_opamp.toml, kevco_vi.toml, kevco_core.toml, kevco_filter.toml, kevco_steer.toml and kevco_gm.toml ended SIGNOFF PASS, each block with DRC, LVS and its LEF view passed and its own rows met at all five corners, and so did kevco_sinc3.toml (section Sinc-cubed decimator). The oscillator rows, core_startup and core_linearity ran at all five corners, and the other rows at tt, ss_cold and ff_hot. doc/datasheet.md has the same table with plots, written by `make datasheet` from that rehearsal. The kit's standard cells (the flip-flops, the XOR and the buffers) have no layout of their own and run from the kit's SPICE netlists, and the counter is co-simulated in every transistor deck. Every row runs at WINDOW = 0, the 256-clock window, with MODE low.
+All seven analog blocks are drawn, and every row of the channel and of the loop mode runs on their merged extraction. The table is from the CI rehearsal of 2026-12-23 at commit 74b6874: `.ci/run` on a clean clone with an empty HOME and TERM unset, on the AMD EPYC machine of the cost table, section Loop mode's resolution at every corner, where it took 34.2 minutes and 221.1 CPU-minutes. The rehearsal at commit b484d39 had given every figure of the table the same. It ran `signoff run` on every configuration in signoff/ and `make channel-check` beside them, and it ended with exit code 0. kevco.toml and kevco_loop.toml ended SIGNOFF OPEN, with every open item on `signoff/pending`. kevco_bias.toml, kevco_opamp.toml, kevco_vi.toml, kevco_core.toml, kevco_filter.toml, kevco_steer.toml and kevco_gm.toml ended SIGNOFF PASS, each block with DRC, LVS and its LEF view passed and its own rows met at all five corners, and so did kevco_sinc3.toml (section Sinc-cubed decimator). The oscillator rows, core_startup and core_linearity ran at all five corners, and the other rows at tt, ss_cold and ff_hot. doc/datasheet.md has the same table with plots, written by `make datasheet` from that rehearsal. The kit's standard cells (the flip-flops, the XOR and the buffers) have no layout of their own and run from the kit's SPICE netlists, and the counter is co-simulated in every transistor deck. Every row runs at WINDOW = 0, the 256-clock window, with MODE low.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
@@ -101,7 +101,7 @@ You change the mode with an RST_N pulse, because the counter takes MODE only whi
 | DAC divider, copy and steering | kevco_steer | VDD VSS SD SUM LOOP NBIAS SUPPLY REFERENCE DIODE | kevco_dac's own devices: the 0.1875 VDD divider at REFERENCE, the header that feeds the DAC's op-amp at SUPPLY, the input diode at DIODE with its cascoded 1:1 copy, the steering switches and the dump's 3.2 R rppd string |
 | Transconductor | kevco_gm | LFS IIN VSS LOOP | an nMOS with 160 kohm of rppd, 3.1 to 5.1 uS, that sinks the ring's control current from IIN |
 
-The loop mode's rows are the project's own, in signoff/kevco_loop.toml, not the specification's. The table is from signoff's own run of kevco_loop.toml, with the kit's PSP model, in the CI rehearsal at commit b484d39 (the cost table, section CI cut), which ended SIGNOFF OPEN. Its open items are the ss_cold rows of the loop window bench, whose 0.1 V window the kit's model stopped at 78.0 us (loop_count_ss_cold and the two ss_cold loop agreement rows), for which `make channel-check` stands in, and loop_model_snr, which misses its 70 dB. The tt loop window, which the kit's model had stopped at 75.0 us, now goes through. Every block runs from its merged extraction. The balance rows hold SUM at 0.6 VDD with a bench source and read I_d and I_in / 4 at seven inputs at 0 C and at 70 C in one run, so the gain error and the linearity are the worse of the two temperatures and the drift is one run's. Each balance run also steps SD through 0 1 1 0 0 1 0 1 0 at 0 C and at 70 C with SUM at the integrator's REF, and folds the steering charge of each run of ones, (q_rise + q_fall) / (I_d T), into each temperature's gain, so the gain error and the drift hold it, and steering_drift_ppm_per_k gives that part alone. With the dump's diode clamp that part drifted by -65.8 ppm/K at ss_cold_bcs and 1.08 V and took the gain drift to 66.09 ppm/K, so the dump is now held by a 3.2 R rppd string (the design note on the dump clamp's drift).
+The loop mode's rows are the project's own, in signoff/kevco_loop.toml, not the specification's. The table is from signoff's own run of kevco_loop.toml, with the kit's PSP model, in the CI rehearsal at commit 74b6874 (the cost table, section Loop mode's resolution at every corner), which ended SIGNOFF OPEN. Its open items are the ss_cold rows of the loop window bench, whose 0.1 V window the kit's model stopped at 78.0 us (loop_count_ss_cold and the two ss_cold loop agreement rows), for which `make channel-check` stands in, and loop_model_snr, which misses its 70 dB. The tt loop window, which the kit's model had stopped at 75.0 us, now goes through. Every block runs from its merged extraction. The balance rows hold SUM at 0.6 VDD with a bench source and read I_d and I_in / 4 at seven inputs at 0 C and at 70 C in one run, so the gain error and the linearity are the worse of the two temperatures and the drift is one run's. Each balance run also steps SD through 0 1 1 0 0 1 0 1 0 at 0 C and at 70 C with SUM at the integrator's REF, and folds the steering charge of each run of ones, (q_rise + q_fall) / (I_d T), into each temperature's gain, so the gain error and the drift hold it, and steering_drift_ppm_per_k gives that part alone. With the dump's diode clamp that part drifted by -65.8 ppm/K at ss_cold_bcs and 1.08 V and took the gain drift to 66.09 ppm/K, so the dump is now held by a 3.2 R rppd string (the design note on the dump clamp's drift).
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
@@ -133,7 +133,7 @@ The loop window's count bound is 2 counts of quantization, which a window of a s
 
 The real-number model runs the loop mode from block runs at each corner: the balance, kevco_gm's curve, the core's f(I), kevco_loop's C1, Rs and Cs, and the DAC's steering charge (the guide Model of the loop mode, and `make loop-model`). The loop window bench runs the counted window at 0.4 V and the same deck at 0.1 V, and the model beside them, and reads both sides over the counted window's 256 clocks after the settling span with one function. The loop agreement's frequency rows compare the loop's density from the ones of SD, corrected by the charge that C1 holds at the stretch's ends, which no start phase of SD's pattern moves, and its LF rows the mean LF over the same clocks (the design note on the loop agreement over one stretch). loop_model_snr and loop_model_linearity come from the model alone, with the current noise at SUM from a .noise of the two current paths into it (the guide Loop-mode noise estimate). That estimate gives 56.2 uV rms in the band at the input at tt and 0.25 V, of which the two op-amps alone give 30.8 uV, because the flicker of the current copies in weak inversion comes first (the design note on the copies' noise). So the SNR on SD is 61.8 to 62.9 dB against its target of 70 dB, with the noise scaled to the whole band, while the shaping alone would give 89.33 dB at tt (the design note on the loop mode's SNR). Even noiseless copies would leave about 67.6 dB at tt, so the op-amps' own flicker must come down with the copies'. A trial that scaled W and L of the copies and of both op-amps' pair and load on a copy of the schematics gave 67.81 dB at tt at four times the gate area, and at nine times 70.51 dB at tt and 70.96 dB at ff_hot but 69.95 dB at ss_cold, with the balance bent at ff_hot and about 12,200 um2 more gate in three blocks. It was not kept. The chopped loop mode of the architecture removes that flicker instead (the design note on the loop mode's SNR). `make resolution` gives the loop mode's resolution with the count and with kevco_sinc3's word (section Window modes). At tt and 0.25 V its word reads 44.4 uV rms at 16384 clocks, where about 25 uV was expected from the op-amps alone, because the copies' flicker adds to theirs.
 
-Every copy pair is sized for a sigma of its current ratio under 0.5% by the kit's mismatch constants: XN1 and XN2 6 um by 48 um, XL1 and XL3 48 um by 8 um and 12 um by 8 um, the DAC's XM1 and XM3 18 um by 6 um. On the circuits before the resizing the ten samples drifted by -103.2 to +103.6 ppm/K, and the spread of their gain was 3.08% at 0 C. On the extracted chain they drift by -24.8 to +9.6 ppm/K with a spread of 0.72% (the rehearsal at commit 763fd32, whose mismatch draws differ from those of the schematic, because the kit draws mismatch in the order of the flattened netlist), and the loop mode's gain, with the steering charge folded in, drifts by at most 8.56 ppm/K at any corner and supply end, and by at most 21.77 ppm/K over the ten samples, in the CI rehearsal at commit b484d39, against -437 to -666 ppm/K in the open mode (the design note on the loop copies' mismatch). A calibration at 27 C then leaves under 0.1 count across the span at 70 C, against 2.46 counts (0.146 pH) in the open mode, and the datasheet gives both modes at every corner.
+Every copy pair is sized for a sigma of its current ratio under 0.5% by the kit's mismatch constants: XN1 and XN2 6 um by 48 um, XL1 and XL3 48 um by 8 um and 12 um by 8 um, the DAC's XM1 and XM3 18 um by 6 um. On the circuits before the resizing the ten samples drifted by -103.2 to +103.6 ppm/K, and the spread of their gain was 3.08% at 0 C. On the extracted chain they drift by -24.8 to +9.6 ppm/K with a spread of 0.72% (the rehearsal at commit 763fd32, whose mismatch draws differ from those of the schematic, because the kit draws mismatch in the order of the flattened netlist), and the loop mode's gain, with the steering charge folded in, drifts by at most 8.56 ppm/K at any corner and supply end, and by at most 21.77 ppm/K over the ten samples, in the CI rehearsal at commit 74b6874, against -437 to -666 ppm/K in the open mode (the design note on the loop copies' mismatch). A calibration at 27 C then leaves under 0.1 count across the span at 70 C, against 2.46 counts (0.146 pH) in the open mode, and the datasheet gives both modes at every corner.
 
 C1 is 9.1 pF. With the 10.1 pF of the first cut the loop's unity-gain frequency was 9.53 kHz at ff_hot_wcs and 0.1 V, under its 10 kHz floor (the design note on the loop dynamics at the corners).
 
