@@ -620,11 +620,9 @@ def resolution_tables(table=resolution.TABLE):
                          f"{row['quantization_uv']:.3g} uV rms | {runs.index(row['run']) + 1} |")
         parts.append("\n".join(lines))
     looped = {(row["corner"], row["window"]) for row in rows if row["mode"] == "loop"}
-    missing = [(corner, [window for window in resolution.LENGTHS if (corner, window) not in looped])
-               for corner in dict.fromkeys(corner for corner, _ in sorted(looped))]
-    for corner, windows in missing:
-        if windows:
-            parts.append(f"The loop mode has no row at {corner} in window modes {', '.join(map(str, windows))}: "
+    for corner in dict.fromkeys(corner for corner, _ in sorted(looped)):
+        if absent := [window for window in resolution.LENGTHS if (corner, window) not in looped]:
+            parts.append(f"The loop mode has no row at {corner} in window modes {', '.join(map(str, absent))}: "
                          f"`make resolution` did not run them.")
     parts.append("Runs: " + "; ".join(f"{number}, `{text.split(' at ', 1)[0]}` at {text.split(' at ', 1)[-1]}"
                                        for number, text in enumerate(runs, start=1)) + ".")
