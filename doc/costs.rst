@@ -42,7 +42,7 @@ Each CI run is ``.ci/run`` on a clean clone beside a copy of shared/, with an em
      - 2.7 CPU-min
      - 2.5 CPU-min
 
-Both runs did the same simulations, so the 7.3% less CPU time after is this machine's speed, not the change. Every part took 5 to 16% less. Commit b484d39, whose CI runs the same simulations, took 264.2 CPU-minutes on this machine two and a half hours earlier (section CI cut), so its speed moved by about a tenth within the day. The loop mode's model and decimator were to raise CI's CPU time by at most a fifth, and that bound holds.
+Both runs did the same simulations, so the 7.3% less CPU time after is this machine's speed, not the change. Every part took 5 to 16% less. Commit b484d39, whose CI runs the same simulations, took 264.2 CPU-minutes on this machine two and a half hours earlier (section CI cut), so its speed moved by about a tenth within the day. The loop mode's model and decimator were to raise CI's CPU time by at most a fifth, and that bound holds. Commit eaf1fea, which changes only how the datasheet's generator words a missing window mode, ran ``.ci/run`` once more on a fresh clone from 08:48, after both, and took 35.4 minutes and 232.3 CPU-minutes (13,802.5 s user, 132.8 s system), 97.4% of 7b2d1b9's, with exit code 0.
 
 ``python -m kevco.resolution -j 6 --channel-mode loop`` at commit e6f4def, which ran the loop mode in every window mode at all five corners, took 54.5 minutes and 321 CPU-minutes on the same machine from about 06:30, before the two rehearsals. Beside it, for its first 15 minutes, ran the model runs of the loop-mode SNR trial, two at a time for all but a few seconds (the design note on the loop mode's SNR).
 
