@@ -1,11 +1,19 @@
 * KEVCO loop filter and mode switch
 
-.subckt kevco_loop VDD VSS DRN IIN SUM LFS RUN LOOP NBIAS
+.subckt kevco_loop VDD VSS DRN IIN SUM LFS RUN LOOP NBIAS PDN
 
 * Mode switch
-XS1 IIN LOOP DRN IIN sg13_lv_pmos w=16u l=0.13u ng=2 $ switch, no bias point; 2.5 mV at 2.2 uA at ss_cold, body at the mirror side
+* XS1 opens in the loop mode and in power-down, so that the follower's leakage at DRN does not
+* reach the core's mirror, which copies it about 2.5 times.
+XS1 IIN SWITCH DRN IIN sg13_lv_pmos w=16u l=0.13u ng=2 $ switch, no bias point; 2.5 mV at 2.2 uA at ss_cold, body at the mirror side
 XI1 LOOPN LOOP VDD VDD sg13_lv_pmos w=0.5u l=0.5u $ logic, no bias point
 XI2 LOOPN LOOP VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ logic, no bias point; minimum size, since the nMOS leaks several nA/um at ff_hot
+
+* Switch gate, NAND of LOOPN and PDN
+XI3 SWITCH LOOPN VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ logic, no bias point; narrowest contacted pMOS, drives only the gate of XS1
+XI4 SWITCH PDN VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ logic, no bias point; as XI3
+XI5 SWITCH LOOPN STACK VSS sg13_lv_nmos w=0.15u l=0.13u $ logic, no bias point; minimum size, since one of the pair leaks at VGS = 0 whenever SWITCH is high
+XI6 STACK PDN VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ logic, no bias point; as XI5
 
 * Input diode and 4:1 copy
 * In the open mode PB sits at VDD and XD1 is open, so that DRN sees no leakage from the

@@ -22,6 +22,11 @@ SU_X = 105.6
 LEAK_Y = 5.5
 ISLAND = 7.4
 
+# Power-down clamps of SU and NBIAS, one pair of fingers below XMS3 with the SU finger under the SU line
+CLAMP_TOP, CLAMP_WIDTH = 3.0, 0.5
+CLAMP_X = SU_X - 0.15
+CLAMP_VIA = CLAMP_TOP - CLAMP_WIDTH / 2
+
 # Resistor column, drawn upright beside the rows
 RES_X = 18.2
 RES_PITCH = 1.4
@@ -29,6 +34,12 @@ RES_Y = 0.61
 RES_LENGTH = 110
 END = 2 * RES_Y + RES_LENGTH
 CAP = 8.0
+
+# Footer under the string's foot, in block coordinates
+FOOT_TOP, FOOT_WIDTH = -0.55, 1.0
+FOOT_BAR = FOOT_TOP - FOOT_WIDTH - 0.37
+FOOT_STRAP = FOOT_TOP - FOOT_WIDTH / 2
+TIE_BOTTOM = FOOT_BAR - 0.18
 
 
 def draw_nmos_row():
@@ -65,7 +76,7 @@ def draw_nmos_row():
 
 
 def draw_pmos_row(centre):
-    print("layout: pMOS mirror, XM3 and XM4 interdigitated, with end dummies")
+    print("layout: pMOS mirror, XM3 and XM4 interdigitated, with end dummies, and the PBIAS pull-up")
 
     # Centre the pair over XM1
     pair_x = centre - span(4, 4) / 2
@@ -73,7 +84,19 @@ def draw_pmos_row(centre):
     pair = mos("p", pair_x, top, P_WIDTH, 4, 4, bar="bottom")
     left = mos("p", pair_x - ROW_GAP - span(1, 4), top, P_WIDTH, 4, 1, bar="bottom")
     right = mos("p", pair["x"][1] + ROW_GAP, top, P_WIDTH, 4, 1, bar="bottom")
-    rect("pSD", left["x"][0] - RULE["pSD_c"], P_BOTTOM - RULE["pSD_i"], right["x"][1] + RULE["pSD_c"], top + RULE["pSD_i"])
+
+    # Put XMU beyond the left dummy, its drain on the PBIAS track below
+    pull_up = mos("p", left["x"][0] - ROW_GAP - span(1, 0.25), P_BOTTOM + START_WIDTH, START_WIDTH, 0.25, 1, bar="bottom")
+    rect("pSD", pull_up["x"][0] - RULE["pSD_c"], P_BOTTOM - RULE["pSD_i"], right["x"][1] + RULE["pSD_c"], top + RULE["pSD_i"])
+    pull_up_source, pull_up_drain = pull_up["columns"]
+    wire(1, pull_up_source, P_BOTTOM + START_WIDTH, pull_up_source, NTAP + 0.18, COLUMN)
+    via(pull_up_drain, SU_TRACK, 1, 2, "vv")
+    wire(2, pull_up_drain, PB_TRACK, pull_up_drain, SU_TRACK)
+
+    # Lead the XMU gate out past its source, where the PDN riser is clear of the drain's
+    pdn_x = pull_up["x"][0] - 0.5
+    rect("Metal1", pdn_x - 0.2, pull_up["bar"][2] - 0.13, pull_up["bar"][1], pull_up["bar"][2] + 0.13)
+    via(pdn_x, pull_up["bar"][2], 1, 3, "hvv")
 
     # Fingers run XM3 XM4 XM4 XM3, so the outer columns are NBIAS and the middle one the PBIAS diode
     outer, source, diode, _, _ = pair["columns"]
@@ -85,21 +108,26 @@ def draw_pmos_row(centre):
     for dummy in (left, right):
         short_dummy(dummy)
         wire(1, dummy["columns"][0], top, dummy["columns"][0], NTAP + 0.18, COLUMN)
-    return {"left": left["x"][0], "bar_y": pair["bar"][2], "centre": diode, "outer": outer, "gap": (outer + source) / 2}
+    return {"left": pull_up["x"][0], "bar_y": pair["bar"][2], "centre": diode, "outer": outer, "gap": (outer + source) / 2,
+            "pdn": (pdn_x, pull_up["bar"][2])}
 
 
 def draw_startup(row):
-    print("layout: start-up leg and its cap")
+    print("layout: start-up leg, its header and clamps, and its cap")
 
-    # Put XMS2 and XMS1 at the far end of the well, with the XMS1 gate bar under the SU line
+    # Put XMS2, the header XMS4 and XMS1 at the far end of the well, with the XMS1 gate bar under the SU line
     top = P_BOTTOM + START_WIDTH
     inject_x = SU_X - 0.7
-    lift = mos("p", inject_x - 0.82 - span(1, 4), top, START_WIDTH, 4, 1, bar="bottom")
+    header = mos("p", inject_x - ROW_GAP - span(1, 0.25), top, START_WIDTH, 0.25, 1, bar="bottom")
+    lift = mos("p", header["x"][0] - 0.82 - span(1, 4), top, START_WIDTH, 4, 1, bar="bottom")
     inject = mos("p", inject_x, top, START_WIDTH, 2, 1, bar="bottom")
     rect("pSD", lift["x"][0] - RULE["pSD_c"], P_BOTTOM - RULE["pSD_i"], inject["x"][1] + RULE["pSD_c"], top + RULE["pSD_i"])
-    for device in (lift, inject):
+    for device in (lift, header):
         source = device["columns"][0]
         wire(1, source, top, source, NTAP + 0.18, COLUMN)
+
+    # Strap the header's drain to the XMS1 source over the Activ
+    rect("Metal1", header["columns"][1] - COLUMN / 2, top - 0.1, inject["columns"][0] + COLUMN / 2, top + 0.2)
 
     # PBIAS reaches the XMS2 gate by the nMOS drain track
     gate_x = (lift["bar"][0] + lift["bar"][1]) / 2
@@ -112,14 +140,30 @@ def draw_startup(row):
     via(drain, SU_TRACK, 1, 2, "vv")
     wire(2, drain, SU_TRACK, drain, NB_TRACK)
 
-    # Gather SU from the XMS2 drain, the XMS1 gate and the XMS3 drain on one Metal2 line
+    # Gather SU from the XMS2 drain, the XMS1 gate, the XMS3 drain and the XMS5 drain on one Metal2 line
     leak = narrow_mos(SU_X, LEAK_Y, 0.15, 2)
+    clamps = mos("n", CLAMP_X, CLAMP_TOP, CLAMP_WIDTH, 0.13, 2)
     lift_drain = lift["columns"][1]
     via(lift_drain, SU_TRACK, 1, 2, "vh")
     wire(2, lift_drain, SU_TRACK, SU_X, SU_TRACK)
     via(SU_X, inject["bar"][2], 1, 2, "hv")
     via(SU_X, LEAK_Y, 1, 2, "vv")
-    wire(2, SU_X, LEAK_Y, SU_X, SU_TRACK)
+    via(SU_X, CLAMP_VIA, 1, 2, "vv")
+    wire(2, SU_X, CLAMP_VIA, SU_X, SU_TRACK)
+
+    # Take NBIAS down to the XMD drain, and the shared source to the substrate strip
+    _, ground, nbias = clamps["columns"]
+    via(nbias, CLAMP_VIA, 1, 2, "vv")
+    wire(2, nbias, CLAMP_VIA, nbias, NB_TRACK)
+    wire(1, ground, CLAMP_TOP - CLAMP_WIDTH, ground, 0.18, COLUMN)
+
+    # Bring PD from the header's gate down to the clamps' gate bar on Metal3
+    pd_x = (header["bar"][0] + header["bar"][1]) / 2
+    clamp_gate = (clamps["bar"][0] + clamps["bar"][1]) / 2
+    via(pd_x, header["bar"][2], 1, 3, "hhh")
+    wire(3, pd_x, header["bar"][2], pd_x, clamps["bar"][2])
+    wire(3, pd_x, clamps["bar"][2], clamp_gate, clamps["bar"][2])
+    via(clamp_gate, clamps["bar"][2], 1, 3, "hvh")
 
     # Tie the XMS3 gate and source to a substrate strip at the end of the rows
     tie = END - 0.4
@@ -136,7 +180,7 @@ def draw_startup(row):
 
     # Drop the bottom plate to the strip in the Metal5 margin, beside the MIM rather than under it
     via(tie, y + 1.2, 1, 5, "vhvhh")
-    return {"drain": drain, "right": inject["x"][1]}
+    return {"drain": drain, "right": inject["x"][1], "pd": (pd_x, LEAK_Y + 2.5)}
 
 
 def draw_rows():
@@ -158,7 +202,7 @@ def draw_rows():
     rect("NWell", well_left, WELL_BOTTOM, well_right, WELL_TOP)
     tap("n", well_left + RULE["NW_e"], NTAP, well_right - RULE["NW_e"], NTAP + 0.36)
     tap("p", 0.05, 0, END - 0.05, 0.36)
-    return row
+    return {**row, "pdn": mirror["pdn"], "pd": startup["pd"]}
 
 
 def draw_resistors(nr_end, tie_x):
@@ -172,8 +216,8 @@ def draw_resistors(nr_end, tie_x):
     rect("EXTBlock", RES_X - RULE["Rppd_b"], 0, RES_X + 5 * RES_PITCH + 1 + RULE["Rppd_b"], END)
     bottom, top = heads[0][1], heads[0][2]
 
-    # Run the string XR4 XR3 XR2 XR1 from the tie column outwards, so its VSS end meets the dummy
-    for first, y in ((0, bottom), (1, top), (2, bottom), (3, top)):
+    # Run the string XR4 XR3 XR2 XR1 from the tie column outwards, its foot RF under XR4 and the dummy on VSS
+    for first, y in ((1, top), (2, bottom), (3, top)):
         rect("Metal1", heads[first][0] - 0.48, y - 0.15, heads[first + 1][0] + 0.48, y + 0.15)
     for y in (bottom, top):
         rect("Metal1", tie_x, y - 0.15, heads[0][0], y + 0.15)
@@ -192,6 +236,30 @@ def draw_resistors(nr_end, tie_x):
     for y in (bottom, top):
         via(outer, y, 1, 2, "hh")
     wire(2, outer, bottom, outer, top)
+    return {"foot": heads[1][0], "bottom": bottom}
+
+
+def draw_footer(string, tie_x, pdn):
+    print("layout: footer XMF under the string's foot")
+
+    # Centre the two fingers' shared drain under the XR4 head
+    footer = mos("n", string["foot"] - span(2, 0.13) / 2, FOOT_TOP, FOOT_WIDTH, 0.13, 2, bar="bottom")
+    left, drain, right = footer["columns"]
+    wire(1, drain, FOOT_TOP, drain, string["bottom"], COLUMN)
+
+    # Join both sources on Metal2 over the drain, and the near one to the tie column on Metal1
+    for column in (left, right):
+        via(column, FOOT_STRAP, 1, 2, "vh")
+    wire(2, left, FOOT_STRAP, right, FOOT_STRAP)
+    wire(1, tie_x, FOOT_STRAP, left, FOOT_STRAP)
+    tap("p", tie_x - 0.18, TIE_BOTTOM, tie_x + 0.18, 0.05)
+
+    # Run PDN from the XMU gate down the empty corner and along the bottom to the footer's gate bar
+    pdn_x, pdn_y = pdn
+    gate_x = (footer["bar"][0] + footer["bar"][1]) / 2
+    wire(3, pdn_x, pdn_y, pdn_x, footer["bar"][2])
+    wire(3, pdn_x, footer["bar"][2], gate_x, footer["bar"][2])
+    via(gate_x, footer["bar"][2], 1, 3, "hhh")
 
 
 def main():
@@ -199,13 +267,18 @@ def main():
     begin("kevco_bias")
     with turned(WELL_TOP, 0) as place:
         row = draw_rows()
-    draw_resistors(place(row["nr"], NR_TRACK), place(0, 0.18)[0])
+    tie_x = place(0, 0.18)[0]
+    string = draw_resistors(place(row["nr"], NR_TRACK), tie_x)
+    pdn = place(*row["pdn"])
+    draw_footer(string, tie_x, pdn)
 
     print("layout: port labels")
-    label("VSS", 1, *place(50, 0.18))
     label("VDD", 1, *place(70, NTAP + 0.18))
+    label("VSS", 1, *place(50, 0.18))
     label("NBIAS", 2, *place(80, NB_TRACK))
     label("PBIAS", 2, *place(98, PB_TRACK))
+    label("PD", 3, *place(*row["pd"]))
+    label("PDN", 3, pdn[0], 20)
     write(output)
 
 

@@ -7,10 +7,10 @@ from drawing import begin, cmim, cmim_rect, CONT, CONT_ACTIV, CONT_GATE, COLUMN,
 
 # Floor plan
 PORT_X = -1.0
-PORTS = ["VDD", "VSS", "DRN", "IIN", "SUM", "LFS", "RUN", "LOOP", "NBIAS"]
+PORTS = ["VDD", "VSS", "DRN", "IIN", "SUM", "LFS", "RUN", "LOOP", "NBIAS", "PDN"]
 CHANNEL_Y, TRACK_PITCH = 18.0, 0.5
-ORDER = ["VDD", "PB", "X1", "X3", "PC", "DRN", "NP", "D1", "D2", "D3", "LF", "IIN", "LOOPN", "LOOP", "RUN", "SUM",
-         "REF", "LOW", "TAIL", "INN", "NBIAS", "NC", "NG", "NX", "LFS", "VSS"]
+ORDER = ["VDD", "PB", "X1", "X3", "PC", "DRN", "NP", "D1", "D2", "D3", "LF", "IIN", "SWITCH", "LOOPN", "LOOP", "PDN",
+         "RUN", "SUM", "REF", "LOW", "TAIL", "INN", "NBIAS", "NC", "NG", "NX", "LFS", "VSS"]
 TRACK = {net: CHANNEL_Y + TRACK_PITCH * index for index, net in enumerate(ORDER)}
 STUB_PITCH = 0.5
 
@@ -178,6 +178,8 @@ def draw_mirror_row():
            ("XB4", 0.5, 8, 1, ["VDD", "PC"], "PC", "centre"),
            ("XD2", 0.5, 0.13, 1, ["VDD", "PB"], "LOOP", "out"),
            ("XI1", 0.5, 0.5, 1, ["VDD", "LOOPN"], "LOOP", "out"),
+           ("XI3", 0.3, 0.13, 1, ["VDD", "SWITCH"], "LOOPN", "out"),
+           ("XI4", 0.3, 0.13, 1, ["VDD", "SWITCH"], "PDN", "out"),
            ("XA8", 0.5, 0.5, 1, ["VDD", "D2"], "LOOP", "out"),
            ("XA9", 1, 2, 1, ["VDD", "D3"], "D1", "centre"),
            ("XA3", 1, 2, 1, ["VDD", "D1"], "D1", "centre"),
@@ -218,7 +220,7 @@ def draw_switch(x):
     print("layout: mode switch XS1 in its own IIN well")
     top = CASCODE_TOP
     device = mos("p", x + 1.0, top, 8, 0.13, 2)
-    hook(device, ["IIN", "DRN", "IIN"], "LOOP", 0.13, None, "out")
+    hook(device, ["IIN", "DRN", "IIN"], "SWITCH", 0.13, None, "out")
 
     # Tie the well to IIN from a strip at its left
     strip = x + 0.1
@@ -295,7 +297,27 @@ def draw_n_rows():
     channel.drop("LOOPN", inverter["columns"][0], bottom + 0.15)
     wire(1, inverter["columns"][1], bottom + 0.15, inverter["columns"][1], middle_rail, COLUMN)
     channel.drop("LOOP", gate_out(inverter), inverter["bar"][2], "h")
-    return max(end, inverter["x"][1])
+    stack_end = draw_nand_stack(inverter["x"][1] + GAP, bottom + 0.15, middle_rail)
+    return max(end, stack_end)
+
+
+def draw_nand_stack(x, y, rail_y):
+    print("layout: the switch gate's series nMOS XI5 and XI6")
+    upper = dogbone(x, y, 0.15, 0.13)
+    lower = dogbone(upper["x"][1] + DUMMY_GAP, y, 0.15, 0.13)
+
+    # Join the pair's middle heads on Metal1, as the net between the two has no track
+    rect("Metal1", upper["columns"][1] - COLUMN / 2, y - 0.13, lower["columns"][0] + COLUMN / 2, y + 0.13)
+    channel.drop("SWITCH", upper["columns"][0], y)
+    wire(1, lower["columns"][1], y, lower["columns"][1], rail_y, COLUMN)
+
+    # Bring XI5's gate out to the left and XI6's to the right, so that each stub clears the SWITCH stub
+    bar_x0, _, bar_y = upper["bar"]
+    stub = upper["x"][0] - 0.45
+    rect("Metal1", stub - 0.2, bar_y - 0.13, bar_x0 + 0.1, bar_y + 0.13)
+    channel.drop("LOOPN", stub, bar_y, "h")
+    channel.drop("PDN", gate_out(lower), lower["bar"][2], "h")
+    return lower["x"][1] + 0.65
 
 
 # Whether a device's stubs at x would clear the stubs already drawn

@@ -26,6 +26,10 @@ TRACK = {"D1": 12.1, "D2": 12.4, "INP": 20.8}
 RESISTOR_X, RESISTOR_Y = 0.8, 1.0
 CAP_X, CAP_Y, CAP = 5.5, 33.0, 48.0
 PLATE_TAB = 31.5
+PULL_DOWN_X, PULL_UP_X, SWITCH_X = 37.4, 38.5, 53.0
+SWITCH_TOP = 15.0
+PD_Y, PDN_X = 9.0, 55.8
+COPY_Y, PB2_X = 12.2, 50.4
 
 
 def draw_output_row():
@@ -48,12 +52,11 @@ def draw_output_row():
     # Carry NBIAS on the XMB1 gate bar to the right edge
     bar_x1, bar_y = copy["bar"][1:]
     rect("Metal1", bar_x1, bar_y - 0.13, RIGHT, bar_y + 0.13)
-    label("NBIAS", 1, RIGHT - 0.2, bar_y)
 
-    # Take PB2 up from the XMB1 drain
-    pb2_x = copy["columns"][1]
-    via(pb2_x, NMOS_BOTTOM + 5, 1, 2, "vv")
-    return output, pb2_x
+    # Take COPY up from the XMB1 drain
+    copy_x = copy["columns"][1]
+    via(copy_x, NMOS_BOTTOM + 5, 1, 2, "vv")
+    return output, copy_x, bar_y
 
 
 def draw_mirror():
@@ -113,15 +116,13 @@ def draw_pair():
     wire(2, inp_x, bar_y, inp_x, TRACK["INP"])
     via(inp_x, TRACK["INP"], 2, 3, "xvh")
     wire(3, 0.3, TRACK["INP"], inp_x, TRACK["INP"])
-    label("INP", 3, 0.4, TRACK["INP"])
 
     # Join the A bars on Metal3, which also carries INN to the left edge
     a_centres = [(bar[0] + bar[1]) / 2 for bar in gates["A"]]
     for x in a_centres:
         via(x, bar_y, 1, 3, "hvh")
     wire(3, 0.3, bar_y, a_centres[-1], bar_y)
-    label("INN", 3, 0.4, bar_y)
-    return drains
+    return drains, bar_y
 
 
 def draw_shift():
@@ -149,7 +150,6 @@ def draw_supply_row():
     x0, x1 = devices["XM7"]["x"][0], devices["XMB2"]["x"][1]
     rect("NWell", x0 - 0.5, SUPPLY_BOTTOM - 0.6, x1 + 0.5, SUPPLY_TAP + 0.6)
     tap("n", x0 - 0.24, SUPPLY_TAP, x1 + 0.24, SUPPLY_TAP + 0.36)
-    label("VDD", 1, 30.0, SUPPLY_TAP + 0.18)
     for device in devices.values():
         for column in device["columns"][::2]:
             wire(1, column, top, column, SUPPLY_TAP + 0.18, COLUMN)
@@ -180,7 +180,62 @@ def draw_substrate_ties(mirror_end):
     tap("p", LEFT_TAP, 0, RIGHT, 0.36)
     tap("p", LEFT_TAP, MIRROR_TAP, mirror_end, MIRROR_TAP + 0.36)
     tap("p", LEFT_TAP, 0.36, LEFT_TAP + 0.36, MIRROR_TAP)
-    label("VSS", 1, 20.0, 0.18)
+
+
+def draw_pull_down():
+    print("layout: OUT pull-down XMD beside XM6")
+    device = mos("n", PULL_DOWN_X, NMOS_BOTTOM + 1.0, 0.5, 0.13, 1)
+    source, drain = device["columns"]
+    wire(1, source, device["bottom"], source, 0.18, COLUMN)
+
+    # Lift the drain to Metal4 for OUT
+    middle = (device["top"] + device["bottom"]) / 2
+    via(drain, middle, 1, 4, "vvvh")
+
+    # Take PD from a stub left of the bar up to its track
+    bar_x0, bar_y = device["bar"][0], device["bar"][2]
+    entry = PULL_DOWN_X + 0.05
+    rect("Metal1", entry - 0.2, bar_y - 0.13, bar_x0, bar_y + 0.13)
+    via(entry, bar_y, 1, 2, "hv")
+    wire(2, entry, bar_y, entry, PD_Y)
+    via(entry, PD_Y, 2, 3, "xvh")
+    wire(3, entry, PD_Y, RIGHT, PD_Y)
+    return drain, middle
+
+
+def draw_switch(copy_x, shift_bar_y):
+    print("layout: bias copy switch XMS right of the level shift")
+    device = mos("n", SWITCH_X, SWITCH_TOP, 1, 0.13, 1, bar="bottom")
+    pb2, copy = device["columns"]
+    middle = SWITCH_TOP - 0.5
+
+    # Bring COPY from the XMB1 drain under the bar to the right column
+    via(copy, middle, 1, 2, "vv")
+    wire(2, copy_x, NMOS_BOTTOM + 5, copy_x, COPY_Y)
+    wire(2, copy_x, COPY_Y, copy, COPY_Y)
+    wire(2, copy, COPY_Y, copy, middle)
+
+    # Feed PB2 from the left column to the level shift bar
+    via(pb2, middle, 1, 2, "vv")
+    wire(2, pb2, middle, PB2_X, middle)
+    wire(2, PB2_X, middle, PB2_X, shift_bar_y)
+    via(PB2_X, shift_bar_y, 1, 2, "hv")
+    return device
+
+
+def draw_pull_up(pb_y):
+    print("layout: PB pull-up XMU in the VDD well between XM5 and XMB2")
+    top = SUPPLY_BOTTOM + 5
+    device = mos("p", PULL_UP_X, top, 0.5, 0.13, 1, bar="bottom")
+    source, drain = device["columns"]
+    wire(1, source, top, source, SUPPLY_TAP + 0.18, COLUMN)
+
+    # Drop the drain on Metal2 past the bar to the PB bar of the row
+    middle = top - 0.25
+    via(drain, middle, 1, 2, "vv")
+    wire(2, drain, middle, drain, pb_y)
+    via(drain, pb_y, 1, 2, "hv")
+    return device
 
 
 def draw_compensation():
@@ -201,12 +256,15 @@ def draw_compensation():
 def main():
     output = sys.argv[1] if len(sys.argv) > 1 else "build/layout/kevco_opamp.gds"
     begin("kevco_opamp")
-    output_device, pb2_x = draw_output_row()
+    output_device, copy_x, nbias_y = draw_output_row()
     pair, mirror_end = draw_mirror()
-    drains = draw_pair()
+    drains, inn_y = draw_pair()
     shift = draw_shift()
     pb_y = draw_supply_row()
     draw_substrate_ties(mirror_end)
+    pull_down_x, pull_down_y = draw_pull_down()
+    switch = draw_switch(copy_x, shift["bar"][2])
+    pull_up = draw_pull_up(pb_y)
     resistor_x, resistor_y = draw_compensation()
 
     print("layout: D1, D2, PB, PB2 and OUT wiring")
@@ -237,19 +295,42 @@ def main():
     wire(2, resistor_x, gate_y, entry, gate_y)
     via(entry, gate_y, 1, 2, "hh")
 
-    # Feed PB2 to the level shift bar and PB from its well tie up to the supply row bar
-    shift_bar_y = shift["bar"][2]
-    wire(2, pb2_x, NMOS_BOTTOM + 5, pb2_x, shift_bar_y)
-    via(pb2_x, shift_bar_y, 1, 2, "hv")
+    # Tie PB from the level shift's well tie up to the supply row bar
     jumper = SHIFT_X + 2.0
     wire(1, jumper, SHIFT_TAP + 0.18, jumper, pb_y, COLUMN)
+
+    print("layout: PD and PDN wiring")
+    # Join the XMD drain to the XM6 drains on Metal4
+    last_drain = output_device["columns"][-2]
+    wire(4, last_drain, NMOS_BOTTOM + 2, pull_down_x, NMOS_BOTTOM + 2)
+    wire(4, pull_down_x, NMOS_BOTTOM + 2, pull_down_x, pull_down_y)
+
+    # Run PDN from a stub left of the XMU bar to a spine on Metal3 that drops to the XMS bar
+    up_x0, up_y = pull_up["bar"][0], pull_up["bar"][2]
+    up_entry = PULL_UP_X - 0.5
+    rect("Metal1", up_entry - 0.2, up_y - 0.13, up_x0, up_y + 0.13)
+    via(up_entry, up_y, 1, 3, "hvh")
+    wire(3, up_entry, up_y, PDN_X, up_y)
+    switch_x1, switch_y = switch["bar"][1:]
+    rect("Metal1", switch_x1, switch_y - 0.13, PDN_X + 0.2, switch_y + 0.13)
+    via(PDN_X, switch_y, 1, 3, "hvh")
+    wire(3, PDN_X, switch_y, PDN_X, up_y)
 
     # Run OUT up on Metal4 to a tab of the bottom plate
     out_x = output_device["columns"][1]
     wire(4, out_x, NMOS_BOTTOM + 2, out_x, PLATE_TAB)
     via(out_x, PLATE_TAB, 4, 5, "vvvvh")
     rect("Metal5", out_x - 0.35, PLATE_TAB, out_x + 0.35, CAP_Y - 0.5)
+
+    # Label the ports last, in the subcircuit's order, so that the LEF view lists them so
+    label("VDD", 1, 30.0, SUPPLY_TAP + 0.18)
+    label("VSS", 1, 20.0, 0.18)
+    label("INP", 3, 0.4, TRACK["INP"])
+    label("INN", 3, 0.4, inn_y)
     label("OUT", 4, out_x, PLATE_TAB - 1.0)
+    label("NBIAS", 1, RIGHT - 0.2, nbias_y)
+    label("PD", 3, RIGHT - 0.2, PD_Y)
+    label("PDN", 3, PDN_X, (switch_y + up_y) / 2)
 
     write(output)
 

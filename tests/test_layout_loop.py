@@ -82,3 +82,22 @@ def test_dogbone_gate_crosses_the_narrow_channel_only():
     assert heads[1][0][0] - gate_x1 == pytest.approx(drawing.RULE["Gat_d"])
     assert gate_y1 == pytest.approx(0.075 + drawing.RULE["Gat_c"])
     assert device["bar"][2] < heads[0][0][1]
+
+
+def test_nand_stack_keeps_its_gates_apart(monkeypatch):
+    print("test: switch gate's series nMOS pair")
+    cell = drawing.begin("scratch")
+    monkeypatch.setattr(kevco_loop, "channel", kevco_loop.Channel())
+    end = kevco_loop.draw_nand_stack(10.0, 33.15, 38.78)
+    reach = kevco_loop.channel.reach
+    assert [len(reach[net]) for net in ("SWITCH", "LOOPN", "PDN")] == [1, 1, 1]
+
+    # Each gate stub stands clear of the SWITCH stub, and the block's row ends past the last one
+    assert reach["LOOPN"][0] < reach["SWITCH"][0] - kevco_loop.STUB_PITCH
+    assert reach["PDN"][0] > reach["SWITCH"][0] + kevco_loop.STUB_PITCH
+    assert end > reach["PDN"][0]
+
+    # The two gate pads keep Gat.b between them
+    pads = sorted(box for box in shapes(cell, "GatPoly") if box[1][0] - box[0][0] == pytest.approx(0.46))
+    assert len(pads) == 2
+    assert pads[1][0][0] - pads[0][1][0] >= drawing.RULE["Gat_b"]
