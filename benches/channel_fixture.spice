@@ -1,7 +1,7 @@
 * KEVCO channel fixture
 
 .include ../circuits/kevco_channel.spice
-.param vin=0.25 pulse_at=1 window=0 mode=0 mode_after_pulse=0 step=0 step_at=1
+.param vin=0.25 pulse_at=1 window=0 mode=0 mode_after_pulse=0 step=0 step_at=1 sleep_at=0 wake_at=1
 
 * Keep trtol at 1, because the kit's flip-flops miss toggles at the default of 7. Keep
 * signoff's gear and reltol=1e-4, because trap, or reltol=1e-3, let a flip-flop change
@@ -33,6 +33,14 @@ xclockdrive clk clock_drive vdd_drivers 0 sg13g2_inv_1
 * RST_N rises at 0.2 us. A deck that sets pulse_at inside its run gets a 1 us reset pulse there.
 vreset reset_drive 0 pwl(0 0 0.2u 0 0.202u {vdd} {pulse_at} {vdd} {pulse_at+2n} 0 {pulse_at+1u} 0 {pulse_at+1.002u} {vdd})
 xresetdrive rst_n reset_drive vdd_drivers 0 sg13g2_buf_1
+* PD is static and low, as WINDOW and MODE are, unless a deck sets sleep_at. A kit cell then
+* drives it high from sleep_at to wake_at, with real edges.
+.if (sleep_at == 0)
+vpower pd 0 0
+.else
+vpower power_drive 0 pwl(0 0 {sleep_at} 0 {sleep_at+2n} {vdd} {wake_at} {vdd} {wake_at+2n} 0)
+xpowerdrive pd power_drive vdd_drivers 0 sg13g2_buf_1
+.endif
 
 * WINDOW is a static setting from the system's registers, so DC sources hold its two bits.
 * Every bench holds it at 0 unless its deck sets the parameter window.
@@ -57,4 +65,4 @@ vmode mode 0 pwl(0 {vdd * mode} {pulse_at} {vdd * mode} {pulse_at+2n} {vdd * mod
 .nodeset v(xdut.nbias)=0.2 v(xdut.pbias)={vdd-0.4} v(xdut.xbias.su)={vdd}
 .nodeset v(xdut.src)={vin} v(xdut.gate)={vin+0.35} v(xdut.drn)={vdd-0.5} v(xdut.iin)={vdd-0.5}
 
-xdut vdd 0 vin clk rst_n window1 window0 mode sd fm count14 count13 count12 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 length1 length0 looped valid kevco_channel
+xdut vdd 0 vin clk rst_n pd window1 window0 mode sd fm count14 count13 count12 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 length1 length0 looped valid kevco_channel

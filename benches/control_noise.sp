@@ -16,8 +16,8 @@ Rsensor SENSE INP 1meg
 Csensor INP 0 20p
 
 * build the front end and core with the ring held
-Xbias VDD 0 NBIAS PBIAS kevco_bias
-Xamp VDD 0 INP SRC GATE NBIAS kevco_opamp
+Xbias VDD 0 NBIAS PBIAS 0 VDD kevco_bias
+Xamp VDD 0 INP SRC GATE NBIAS 0 VDD kevco_opamp
 Xvi GATE SRC DRAIN 0 kevco_vi
 Vcontrol IIN DRAIN 0
 Xcore VDD 0 IIN 0 FM kevco_osc_core

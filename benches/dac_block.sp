@@ -8,7 +8,7 @@ Vsupply VDD 0 dc {vdd} pulse({vdd} {vdd} 0 1n 1n 1 2)
 Vdac VDD DAC_SUPPLY 0
 
 * bias reference, as in the channel
-Xbias VDD 0 NBIAS PBIAS kevco_bias
+Xbias VDD 0 NBIAS PBIAS 0 VDD kevco_bias
 
 * SUM held at 0.6 VDD, the current into it sensed
 Esum SUM_HOLD 0 VDD 0 0.6
@@ -26,7 +26,7 @@ Cw_sd SD 0 5f
 * LOOP, a static level
 Vloop LOOP 0 dc {vdd} pulse({vdd} {vdd} 0 1n 1n 1 2)
 
-Xdac DAC_SUPPLY 0 SD SUM LOOP NBIAS kevco_dac
+Xdac DAC_SUPPLY 0 SD SUM LOOP NBIAS 0 DAC_SUPPLY kevco_dac
 Cw_sum SUM 0 10f
 
 * copy of the V-I resistor string at the reference voltage

@@ -7,7 +7,7 @@
 Vsupply VDD 0 {vdd}
 
 * bias reference, as in the channel
-Xbias VDD 0 NBIAS PBIAS kevco_bias
+Xbias VDD 0 NBIAS PBIAS 0 VDD kevco_bias
 
 * SUM held at 0.6 VDD, the current into it sensed
 Esum SUM_HOLD 0 VDD 0 0.6
@@ -26,7 +26,7 @@ Cw_sd SD 0 5f
 * LOOP, a static level
 Vloop LOOP 0 {vdd}
 
-Xdac VDD 0 SD SUM LOOP NBIAS kevco_dac
+Xdac VDD 0 SD SUM LOOP NBIAS 0 VDD kevco_dac
 Cw_sum SUM 0 10f
 
 .nodeset v(NBIAS)=0.2 v(PBIAS)={vdd-0.4} v(xbias.SU)={vdd}

@@ -17,8 +17,8 @@ Rsensor SENSE VIN 1meg
 Csensor VIN 0 20p
 
 * front end as in the channel
-Xbias VDD 0 NBIAS PBIAS kevco_bias
-Xamp VDD 0 VIN SRC GATE NBIAS kevco_opamp
+Xbias VDD 0 NBIAS PBIAS 0 VDD kevco_bias
+Xamp VDD 0 VIN SRC GATE NBIAS 0 VDD kevco_opamp
 Xvi GATE SRC DRN 0 kevco_vi
 
 * RUN and LOOP from kit buffers, as the logic block drives them
@@ -38,8 +38,8 @@ Xdiff SD SAMPLE PREVIOUS VDD 0 sg13g2_xor2_1
 * loop block, DAC and transconductor, with the core's mirror on IIN
 * The ring is left out, because a held-open loop has no DC point with the ring running, and
 * the mirror is what loads IIN at DC.
-Xloop VDD 0 DRN IIN SUM LFS RUN LOOP NBIAS kevco_loop
-Xdac VDD 0 SD SUM LOOP NBIAS kevco_dac
+Xloop VDD 0 DRN IIN SUM LFS RUN LOOP NBIAS VDD kevco_loop
+Xdac VDD 0 SD SUM LOOP NBIAS 0 VDD kevco_dac
 Xgm LFS IIN 0 LOOP kevco_gm
 Xmirror VDD 0 IIN PB PC NB kevco_mirror
 

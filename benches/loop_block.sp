@@ -26,8 +26,8 @@ Bin DRN 0 i=v(INSET)*min(v(VDD)/{vdd}, 1)
 Idac 0 SUM 0
 
 * bias, loop block, transconductor and core mirror
-Xbias VDD 0 NBIAS PBIAS kevco_bias
-Xloop VDDL 0 DRN IIN SUM LFS RUN LOOP NBIAS kevco_loop
+Xbias VDD 0 NBIAS PBIAS 0 VDD kevco_bias
+Xloop VDDL 0 DRN IIN SUM LFS RUN LOOP NBIAS VDDL kevco_loop
 Vgmsense IIN GMD 0
 Xgm LFS GMD 0 LOOP kevco_gm
 Vsense IIN IINM 0

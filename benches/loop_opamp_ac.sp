@@ -15,13 +15,13 @@ Brun RUN 0 v={vdd}*v(MODE)
 
 * bias, input current and DAC stand-in
 * The DAC stand-in balances the input copy, so that the integrating case has a DC point.
-Xbias VDD 0 NBIAS PBIAS kevco_bias
+Xbias VDD 0 NBIAS PBIAS 0 VDD kevco_bias
 Iin DRN 0 {iin}
 Idac 0 SUM {iin/4}
 Cdac SUM 0 50f
 
 * loop block, transconductor and core mirror
-Xloop VDD 0 DRN IIN SUM LFS RUN LOOP NBIAS kevco_loop
+Xloop VDD 0 DRN IIN SUM LFS RUN LOOP NBIAS VDD kevco_loop
 Xgm LFS IIN 0 LOOP kevco_gm
 Xmirror VDD 0 IIN PB PC NB kevco_mirror
 

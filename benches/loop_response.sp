@@ -17,8 +17,8 @@ Vsupply VDD 0 {vdd}
 Vsensor SENSE 0 {vin}
 Rsensor SENSE INP 1meg
 Csensor INP 0 20p
-Xbias VDD 0 NBIAS PBIAS kevco_bias
-Xamp VDD 0 INP SRC GATE NBIAS kevco_opamp
+Xbias VDD 0 NBIAS PBIAS 0 VDD kevco_bias
+Xamp VDD 0 INP SRC GATE NBIAS 0 VDD kevco_opamp
 Xvi GATE SRC DRN 0 kevco_vi
 
 * drive LOOP, RUN and SD high from kit buffers
@@ -30,9 +30,9 @@ Xsdbuffer SD HIGH VDD 0 sg13g2_buf_1
 * loop block, DAC, transconductor and core
 * The ring is held (EN low), so that the operating point is a DC one. Its mirror input loads
 * kevco_gm's drain as it does in the channel.
-Xloop VDD 0 DRN IIN SUM LFS RUN LOOP NBIAS kevco_loop
+Xloop VDD 0 DRN IIN SUM LFS RUN LOOP NBIAS VDD kevco_loop
 Vdacsense SUM DACSUM 0
-Xdac VDD 0 SD DACSUM LOOP NBIAS kevco_dac
+Xdac VDD 0 SD DACSUM LOOP NBIAS 0 VDD kevco_dac
 Vgmsense IIN GMD 0
 Xgm LFS GMD 0 LOOP kevco_gm
 Xcore VDD 0 IIN EN FM kevco_osc_core

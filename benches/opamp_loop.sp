@@ -16,10 +16,10 @@ Rsensor SENSE INP 1meg
 Csensor INP 0 20p
 
 * bias reference
-Xbias VDD 0 NBIAS PBIAS kevco_bias
+Xbias VDD 0 NBIAS PBIAS 0 VDD kevco_bias
 
 * loop
-Xamp VDD 0 INP INN OUT NBIAS kevco_opamp
+Xamp VDD 0 INP INN OUT NBIAS 0 VDD kevco_opamp
 Xvi OUT SRC DRN 0 kevco_vi
 
 * oscillator core

@@ -17,8 +17,8 @@ Rsensor SENSE INP 1meg
 Csensor INP 0 20p
 
 * build the front end and core
-Xbias VDD 0 NBIAS PBIAS kevco_bias
-Xamp VDD 0 INP SRC GATE NBIAS kevco_opamp
+Xbias VDD 0 NBIAS PBIAS 0 VDD kevco_bias
+Xamp VDD 0 INP SRC GATE NBIAS 0 VDD kevco_opamp
 Xvi GATE SRC IIN 0 kevco_vi
 Xcore VDD 0 IIN EN FM kevco_osc_core
 Cw_gate GATE 0 5f

@@ -12,13 +12,13 @@ Rsupply SUPPLY VDD 5
 
 * bias, its supply current sensed
 Vsense VDD VDDBIAS 0
-Xbias VDDBIAS 0 NBIAS PBIAS kevco_bias
+Xbias VDDBIAS 0 NBIAS PBIAS 0 VDDBIAS kevco_bias
 
 * op-amp follower as the NBIAS load
 Vsensor SENSE 0 0.25
 Rsensor SENSE INP 1meg
 Csensor INP 0 20p
-Xamp VDD 0 INP INN OUT NBIAS kevco_opamp
+Xamp VDD 0 INP INN OUT NBIAS 0 VDD kevco_opamp
 Xvi OUT INN DRN 0 kevco_vi
 XMdiode DRN DRN VDD VDD sg13_lv_pmos w=10u l=2u ng=2
 

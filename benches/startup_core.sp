@@ -23,8 +23,8 @@ Rsensor SENSE INP 1meg
 Csensor INP 0 20p
 
 * front end and core, the follower current sensed
-Xbias VDD 0 NBIAS PBIAS kevco_bias
-Xamp VDD 0 INP SRC GATE NBIAS kevco_opamp
+Xbias VDD 0 NBIAS PBIAS 0 VDD kevco_bias
+Xamp VDD 0 INP SRC GATE NBIAS 0 VDD kevco_opamp
 Xvi GATE SRC DRN 0 kevco_vi
 Vsense IIN DRN 0
 Xcore VDD 0 IIN EN FM kevco_osc_core

@@ -9,7 +9,7 @@
 Vsupply VDD 0 {vdd}
 
 * bias reference, as in the channel
-Xbias VDD 0 NBIAS PBIAS kevco_bias
+Xbias VDD 0 NBIAS PBIAS 0 VDD kevco_bias
 
 * LOOP and SD from kit buffers
 Vmode MODE_DRIVE 0 {vdd}
@@ -19,7 +19,7 @@ Xsdbuffer SD SD_DRIVE VDD 0 sg13g2_buf_1
 
 * DAC, wired as kevco_dac, with I_d sensed between the V-I's drain and the input diode
 Xsteer VDD 0 SD SUM LOOP NBIAS SUPPLY REFERENCE DIODE kevco_steer
-Xamp SUPPLY 0 REFERENCE SOURCE GATE NBIAS kevco_opamp
+Xamp SUPPLY 0 REFERENCE SOURCE GATE NBIAS 0 SUPPLY kevco_opamp
 Xvi GATE SOURCE DRAIN 0 kevco_vi
 Vdiode DIODE DRAIN 0
 

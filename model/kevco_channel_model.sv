@@ -46,6 +46,7 @@ module kevco_channel_model #(
 ) (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        pd,
     input  real         vin,
     input  logic [1:0]  window,
     input  logic        mode,
@@ -68,6 +69,7 @@ module kevco_channel_model #(
     localparam real NS_PER_SECOND = 1.0e9;
 
     real current_noise;
+    logic gated_clock;
     real v;
     real frequency;
     real rest_left;
@@ -136,10 +138,14 @@ module kevco_channel_model #(
         if (run) fm = fm_edge[32];
     end
 
+    // Gate the clock as the channel's AND gate does
+    // PD falling while CLK is high gives a late rising edge, as in the channel.
+    assign gated_clock = clk & !pd;
+
     // Sample the ring and start the next period
     // The sample is taken from the phase at the clock edge, not from FM, so that an FM edge
     // on the clock edge itself leaves no race.
-    always @(posedge clk) begin
+    always @(posedge gated_clock) begin
         if (run) begin
             phase = ahead;
             sample <= square(phase);
@@ -192,8 +198,9 @@ module kevco_channel_model #(
     ) sum_noise_source ();
 
     kevco_decimator counter (
-        .clk   (clk),
+        .clk   (gated_clock),
         .rst_n (rst_n),
+        .pd    (pd),
         .sd    (sd),
         .window(window),
         .mode  (mode),

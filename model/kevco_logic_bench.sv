@@ -10,6 +10,7 @@ module kevco_logic_bench;
     localparam real LOWEST = 0.1;
     localparam real HIGHEST = 0.4;
     localparam int  SHORTEST = 256;
+    localparam int  WAKE_HOLD_CLOCKS = 64;
     localparam int  OPEN_HOLD_CLOCKS = 16;
     localparam int  LOOP_HOLD_CLOCKS = 64;
     localparam int  LOOP_SETTLE_CLOCKS = 64;
@@ -31,6 +32,8 @@ module kevco_logic_bench;
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
+    logic pd = 1'b0;
+    logic gated_clk;
     real  vin = 0.25;
     logic fm, sd, run, loop, looped, valid;
     logic mode = 1'b0;
@@ -56,6 +59,8 @@ module kevco_logic_bench;
     logic ring_ran = 1'b0;
     logic mode_seen = 1'b0;
     logic expected_loop = 1'b0;
+    logic wake_due = 1'b0;
+    logic expected_wake = 1'b0;
     logic settling = 1'b0;
     int   hold_start = SYNC_EDGES;
     logic fm_last = 1'b0;
@@ -84,21 +89,25 @@ module kevco_logic_bench;
         .WHITE_DENSITY(2.0e-12), .FLICKER_K(0.0), .TRANSCONDUCTANCE(5.0e-6), .SEED(1),
         .CLOCK_PERIOD(CLOCK_NS * 1.0e-9)
     ) dut (
-        .clk(clk), .rst_n(rst_n), .vin(vin), .window(window), .mode(1'b0), .fm(fm), .sd(sd), .run(model_run),
+        .clk(clk), .rst_n(rst_n), .pd(pd), .vin(vin), .window(window), .mode(1'b0), .fm(fm), .sd(sd), .run(model_run),
         .count(model_count), .length(model_length), .valid(model_valid), .phase(phase)
     );
+
+    // Gate the counter's clock as the channel's AND gate does
+    // PD falling while CLK is high gives a late rising edge, which the checks below take as an edge.
+    assign gated_clk = clk & !pd;
 
     // The counter under test, on the model's SD and the bench's MODE
     // The model's own counter is held in the open mode, so its ring starts on the edge on
     // which RUN of the open mode would rise, also in the loop mode's cases.
     kevco_decimator counter (
-        .clk(clk), .rst_n(rst_n), .sd(sd), .window(window), .mode(mode), .run(run), .loop(loop),
+        .clk(gated_clk), .rst_n(rst_n), .pd(pd), .sd(sd), .window(window), .mode(mode), .run(run), .loop(loop),
         .count(count), .length(length), .looped(looped), .valid(valid)
     );
 
     // The d_cosim wrapper beside it, on the same inputs
     kevco_decimator_cosim wrapped (
-        .din({mode, window, sd, rst_n, clk}), .dout(dout)
+        .din({pd, mode, window, sd, rst_n, gated_clk}), .dout(dout)
     );
 
     function automatic int window_clocks(input logic [1:0] setting);
@@ -203,15 +212,17 @@ module kevco_logic_bench;
                            valid, looped, count, length, sd, fm, dout));
         check_wrapper();
         check_model_counter();
-        if (!rst_n && (run !== 1'b0 || valid !== 1'b0 || loop !== 1'b0))
-            fail($sformatf("run %b valid %b loop %b while rst_n is low", run, valid, loop));
+        if ((!rst_n || pd) && (run !== 1'b0 || valid !== 1'b0 || loop !== 1'b0))
+            fail($sformatf("run %b valid %b loop %b while rst_n is low or pd high", run, valid, loop));
 
         // Take MODE into the expected LOOP on the edges on which RUN was low
-        // A change after the synchronizer restarts the hold.
-        if (rst_n && !ran) begin
+        // LOOP follows MODE from the second edge after the release. A change after the
+        // synchronizer restarts the hold.
+        if (rst_n && !pd && !ran) begin
             released = released + 1;
+            if (released == 1) expected_wake = wake_due;
             if (released > SYNC_EDGES && mode_seen !== expected_loop) hold_start = released;
-            expected_loop = mode_seen;
+            if (released > 1) expected_loop = mode_seen;
         end
         if (loop !== expected_loop && !loop_failed) begin
             loop_failed = 1'b1;
@@ -219,8 +230,8 @@ module kevco_logic_bench;
         end
 
         // Time the rise of RUN from the release of RST_N, or from the last change of MODE in the hold
-        if (rst_n && !ran) begin
-            hold = expected_loop ? LOOP_HOLD_CLOCKS : OPEN_HOLD_CLOCKS;
+        if (rst_n && !pd && !ran) begin
+            hold = (expected_loop ? LOOP_HOLD_CLOCKS : OPEN_HOLD_CLOCKS) + (expected_wake ? WAKE_HOLD_CLOCKS : 0);
             if (run) begin
                 if (released < hold)
                     fail($sformatf("run_early rose %0d clocks after release, %0d at least", released, hold));
@@ -230,8 +241,8 @@ module kevco_logic_bench;
                 fail($sformatf("run_late still low %0d edges after release", released));
             end
         end
-        if (ran && !run && rst_n)
-            fail("run_fell with rst_n high");
+        if (ran && !run && rst_n && !pd)
+            fail("run_fell with rst_n high and pd low");
 
         // Follow the settling span and the windows from the edge on which RUN rises
         if (run && !ran) begin
@@ -272,8 +283,8 @@ module kevco_logic_bench;
         end
     endtask
 
-    // Sample RUN, WINDOW and MODE at the edge, where the model and the counter both see their old values
-    always @(posedge clk) begin
+    // Sample RUN, WINDOW and MODE at the counter's edge, where the model and the counter both see their old values
+    always @(posedge gated_clk) begin
         ran = run;
         ring_ran = model_run;
         window_seen = window;
@@ -282,8 +293,16 @@ module kevco_logic_bench;
         if (armed) check_clock();
     end
 
-    // Check that RST_N clears the outputs at once
-    always @(negedge rst_n) begin
+    // Follow the wake hold that a clear owes
+    // A clear with PD owes the wake hold, and one by RST_N alone owes none. Every case keeps PD
+    // away from the two edges after a release of RST_N alone, where the counter still takes
+    // the clear for RST_N's.
+    always @(posedge pd) wake_due = 1'b1;
+    always @(negedge rst_n) if (!pd) wake_due = 1'b0;
+    always @(negedge pd) if (!rst_n) wake_due = 1'b0;
+
+    // Check that RST_N and PD clear the outputs at once
+    always @(negedge rst_n or posedge pd) begin
         armed = 1'b1;
         released = 0;
         hold_start = SYNC_EDGES;
@@ -322,10 +341,28 @@ module kevco_logic_bench;
         rst_n = 1'b1;
     endtask
 
+    // Pulse PD high, rising and falling at the given times after a rising edge
+    task automatic power_down(input int clocks, input real rise_ns, input real fall_ns);
+        real high;
+        high = clocks * CLOCK_NS + fall_ns - rise_ns;
+        if (high < 50.0) high = high + CLOCK_NS;
+        @(posedge clk);
+        #(rise_ns);
+        pd = 1'b1;
+        #(high);
+        pd = 1'b0;
+    endtask
+
     // Wait out the hold of MODE, the loop's settling span and the given number of windows of WINDOW's length after a release
     task automatic run_windows(input int number);
         repeat ((mode ? LOOP_RUN_EDGE + LOOP_SETTLE_CLOCKS : RUN_EDGE) + number * window_clocks(window)) @(posedge clk);
         #EDGE_MARGIN;
+    endtask
+
+    // Wait out the wake hold and then as run_windows does
+    task automatic wake_windows(input int number);
+        repeat (WAKE_HOLD_CLOCKS) @(posedge clk);
+        run_windows(number);
     endtask
 
     // Write WINDOW on the next rising edge, as a register synchronous to CLK
@@ -702,6 +739,69 @@ module kevco_logic_bench;
         expect_settings(" 1 1 0");
         expect_pulses(3);
         expect_spans(1);
+
+        // PD pulses of one clock and of many inside open-mode windows, each followed by the wake
+        // hold, the hold and two whole windows
+        begin_case("power_down_window", 26);
+        drive = PER_WINDOW;
+        write_window(0);
+        write_mode(1'b0);
+        vin = between(LOWEST, HIGHEST);
+        reset(2, offset(), offset());
+        run_windows(1);
+        for (int pulse = 0; pulse < 8; pulse++) begin
+            wait_slot(pick(1, SHORTEST - 1));
+            power_down(pulse < 4 ? 1 : pick(2, 300), offset(), offset());
+            wake_windows(2);
+        end
+        end_case(17);
+        expect_pulses(17);
+
+        // PD within the open mode's hold, within the wake hold, and RST_N pulsed within PD
+        begin_case("power_down_holds", 27);
+        vin = between(LOWEST, HIGHEST);
+        for (int pulse = 0; pulse < 4; pulse++) begin
+            reset(2, offset(), offset());
+            wait_released(pick(SYNC_EDGES + 1, RUN_EDGE - 1));
+            power_down(pick(1, 20), offset(), offset());
+            wait_released(pick(SYNC_EDGES + 1, SYNC_EDGES + WAKE_HOLD_CLOCKS - 1));
+            if (!expected_wake) fail("setup wake hold not owed after PD");
+            power_down(1, offset(), offset());
+            wake_windows(1);
+        end
+        @(posedge clk);
+        #(offset());
+        pd = 1'b1;
+        repeat (3) @(posedge clk);
+        reset(2, offset(), offset());
+        repeat (3) @(posedge clk);
+        #(offset());
+        pd = 1'b0;
+        wake_windows(1);
+        end_case(5);
+        expect_pulses(5);
+
+        // PD within the loop mode's hold and within its settling span, for one clock and for many
+        begin_case("power_down_loop", 28);
+        write_mode(1'b1);
+        vin = between(LOWEST, HIGHEST);
+        reset(2, offset(), offset());
+        run_windows(1);
+        for (int pulse = 0; pulse < 6; pulse++) begin
+            power_down(pulse < 2 ? 1 : pick(2, 100), offset(), offset());
+            if (pulse % 2 == 0) begin
+                wait_released(pick(SYNC_EDGES + 1, SYNC_EDGES + WAKE_HOLD_CLOCKS + LOOP_HOLD_CLOCKS - 1));
+            end else begin
+                wait_slot(pick(1, LOOP_SETTLE_CLOCKS - 1));
+                if (!settling) fail("setup PD outside the settling span");
+            end
+            power_down(pulse < 2 ? 1 : pick(2, 100), offset(), offset());
+            wake_windows(1);
+        end
+        end_case(7);
+        expect_pulses(7);
+        expect_spans(7);
+        write_mode(1'b0);
 
         $display("failures = %0d", failures);
         $finish;

@@ -17,6 +17,7 @@ module kevco_power_activity #(parameter bit MODE = 1'b1);
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
+    logic pd = 1'b0;
     logic sd = 1'b0;
     logic mode = MODE;
     logic [1:0] window = 2'd0;

@@ -14,6 +14,9 @@ module kevco_reset_test;
     localparam int  LOOP_SETTLE_CLOCKS = 64;
     localparam int  CLOCKS = 2100;
     localparam int  RUN_EDGE = 18;
+    localparam int  WAKE_RUN_EDGE = 82;
+    localparam int  WAKE_CLOCKS = 2150;
+    localparam int  POWER_DOWN_CLOCKS = 3;
 
     // Window register setting written during each hold, and the edge that takes it
     // The register resets to 0, so a counter that kept its own reset setting, or took WINDOW
@@ -23,6 +26,7 @@ module kevco_reset_test;
 
     logic clk = 1'bx;
     logic rst_n = 1'bx;
+    logic pd = 1'bx;
     logic sd = 1'bx;
     logic run, loop, looped, valid;
     logic [14:0] count;
@@ -38,18 +42,18 @@ module kevco_reset_test;
     logic [OUTPUTS - 1:0] unknown = '0;
     int   edges = 0;
     logic valid_before = 1'b0;
-    int   run_edge[2] = '{0, 0};
-    int   run_drops[2] = '{0, 0};
-    int   pulses[2] = '{0, 0};
-    int   length_edge[2] = '{0, 0};
-    int   loop_wrong[2] = '{0, 0};
-    int   looped_edge[2] = '{0, 0};
-    string valid_edges[2] = '{"", ""};
-    string lengths[2] = '{"", ""};
-    string loopeds[2] = '{"", ""};
+    int   run_edge[3] = '{0, 0, 0};
+    int   run_drops[3] = '{0, 0, 0};
+    int   pulses[3] = '{0, 0, 0};
+    int   length_edge[3] = '{0, 0, 0};
+    int   loop_wrong[3] = '{0, 0, 0};
+    int   looped_edge[3] = '{0, 0, 0};
+    string valid_edges[3] = '{"", "", ""};
+    string lengths[3] = '{"", "", ""};
+    string loopeds[3] = '{"", "", ""};
 
     kevco_decimator dut (
-        .clk(clk), .rst_n(rst_n), .sd(sd), .window(window), .mode(mode), .run(run), .loop(loop), .count(count),
+        .clk(clk), .rst_n(rst_n), .pd(pd), .sd(sd), .window(window), .mode(mode), .run(run), .loop(loop), .count(count),
         .length(length), .looped(looped), .valid(valid)
     );
 
@@ -85,9 +89,10 @@ module kevco_reset_test;
         forever #(CLOCK_NS / 2.0) clk = ~clk;
     end
 
-    // Assert RST_N from an unknown level for three clocks
+    // Assert RST_N from an unknown level for three clocks, with PD low from the same time
     initial begin
         #2300 rst_n = 1'b0;
+        pd = 1'b0;
         asserted = 1'b1;
         #1 check();
         #2999 rst_n = 1'b1;
@@ -131,13 +136,14 @@ module kevco_reset_test;
     end
 
     // Follow RUN, LOOP, LOOPED, LENGTH and the edges of the VALID pulses after each release
+    // LOOP takes MODE from the second edge after a release.
     always @(posedge clk) begin
         #1;
-        if (rst_n === 1'b1) begin
+        if (rst_n === 1'b1 && pd === 1'b0) begin
             edges = edges + 1;
             if (run_edge[releases] == 0 && run === 1'b1) run_edge[releases] = edges;
             else if (run_edge[releases] != 0 && run !== 1'b1) run_drops[releases] = run_drops[releases] + 1;
-            if (loop !== (releases == 0)) loop_wrong[releases] = loop_wrong[releases] + 1;
+            if (edges > 1 && loop !== (releases == 0)) loop_wrong[releases] = loop_wrong[releases] + 1;
             if (looped_edge[releases] == 0 && looped !== 1'b0) looped_edge[releases] = edges;
             if (run_edge[releases] != 0 && valid === 1'b1 && valid_before !== 1'b1) begin
                 pulses[releases] = pulses[releases] + 1;
@@ -179,7 +185,8 @@ module kevco_reset_test;
         end
     endtask
 
-    // Judge the loop mode's release, pulse RST_N with MODE low, judge the open mode's, then give the figure
+    // Judge the loop mode's release, pulse RST_N with MODE low, judge the open mode's, pulse PD,
+    // judge the release after the wake hold, then give the figure
     // A counter that never ran shows no unknown output under x-optimism, so a release that
     // went wrong is listed, and the bench then refuses a figure of zero. The windows must close
     // on the edges that the written setting gives, each with that setting on LENGTH, and LENGTH
@@ -200,6 +207,16 @@ module kevco_reset_test;
         repeat (CLOCKS) @(posedge clk);
         #2;
         judge(1, "", CLOCKS, RUN_EDGE, SETTING, 1'b0);
+
+        repeat (2) @(posedge clk);
+        #300 pd = 1'b1;
+        releases = 2;
+        edges = 0;
+        valid_before = 1'b0;
+        #(POWER_DOWN_CLOCKS * CLOCK_NS - 1.0) pd = 1'b0;
+        repeat (WAKE_CLOCKS) @(posedge clk);
+        #2;
+        judge(2, "power-down ", WAKE_CLOCKS, WAKE_RUN_EDGE, SETTING, 1'b0);
 
         $display("unknown_outputs = %0d", $countones(unknown));
         $finish;

@@ -3,6 +3,7 @@
 module kevco_decimator (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        pd,
     input  logic        sd,
     input  logic [1:0]  window,
     input  logic        mode,
@@ -14,11 +15,16 @@ module kevco_decimator (
     output logic        valid
 );
 
+    localparam int WAKE_HOLD_CLOCKS = 64;
     localparam int OPEN_HOLD_CLOCKS = 16;
     localparam int LOOP_HOLD_CLOCKS = 64;
     localparam int LOOP_SETTLE_CLOCKS = 64;
 
+    logic        clear_n;
     logic [1:0]  sync;
+    logic        reset_n;
+    logic [1:0]  released;
+    logic        waking;
     logic [13:0] phase;
     logic [13:0] ones;
     logic [1:0]  setting;
@@ -43,13 +49,34 @@ module kevco_decimator (
         end
     end
 
-    // Last phase of the hold in the mode that LOOP gives
-    assign hold_last = loop ? 14'(LOOP_HOLD_CLOCKS - 1) : 14'(OPEN_HOLD_CLOCKS - 1);
+    // Last phase of the hold in the mode that LOOP gives, after the wake hold where PD released it
+    assign hold_last = (waking ? 14'(WAKE_HOLD_CLOCKS) : 14'd0)
+                     + (loop ? 14'(LOOP_HOLD_CLOCKS - 1) : 14'(OPEN_HOLD_CLOCKS - 1));
 
-    // Synchronize the reset release
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) sync <= 2'b00;
-        else        sync <= {sync[0], 1'b1};
+    // Clear on RST_N or PD
+    assign clear_n = rst_n & ~pd;
+    assign reset_n = rst_n | pd;
+
+    // Synchronize the release
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n) sync <= 2'b00;
+        else          sync <= {sync[0], 1'b1};
+    end
+
+    // Synchronize RST_N's release alone
+    // RST_N clears it only while PD is low, so a reset pulse within a power-down keeps the wake
+    // hold, and a PD alone leaves it set.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) released <= 2'b00;
+        else          released <= {released[0], 1'b1};
+    end
+
+    // Add the wake hold unless RST_N alone made the clear
+    // The choice is made on the second clock after the release, before RST_N's own
+    // synchronizer has reached its second stage.
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n)           waking <= 1'b0;
+        else if (sync == 2'b01) waking <= released[1];
     end
 
     // Hold RUN low for 16 clocks after the synchronizer, or 64 in the loop mode, so that a
@@ -60,8 +87,11 @@ module kevco_decimator (
     // window starts, so a change never splits a window.
     // LOOP takes MODE only while RUN is low, and a change of MODE within the hold restarts it,
     // so the analog blocks get the whole hold of the mode that RUN starts in.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    // LOOP waits for the synchronizer's first stage. The gated clock can give a runt edge as PD
+    // falls, and it must then reach only flip-flops whose input equals their output and the
+    // synchronizers' first stages.
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n) begin
             run      <= 1'b0;
             loop     <= 1'b0;
             phase    <= 14'd0;
@@ -73,7 +103,7 @@ module kevco_decimator (
             looped   <= 1'b0;
             valid    <= 1'b0;
         end else if (!run) begin
-            loop <= mode;
+            if (sync[0]) loop <= mode;
             if (sync[1]) begin
                 if (loop != mode) begin
                     phase <= 14'd0;

@@ -1,15 +1,16 @@
 // KEVCO decimation counter for d_cosim
 
 // The vlnggen build reorders ports, so the counter is seen through one input vector
-// {mode, window, sd, rst_n, clk} and one output vector {run, loop, valid, looped, length, count}.
+// {pd, mode, window, sd, rst_n, clk} and one output vector {run, loop, valid, looped, length, count}.
 module kevco_decimator_cosim (
-    input  logic [5:0]  din,
+    input  logic [6:0]  din,
     output logic [20:0] dout
 );
 
     kevco_decimator counter (
         .clk   (din[0]),
         .rst_n (din[1]),
+        .pd    (din[6]),
         .sd    (din[2]),
         .window(din[4:3]),
         .mode  (din[5]),

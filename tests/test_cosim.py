@@ -36,7 +36,8 @@ vsd sd 0 {{vdd}}
 vwindow1 window1 0 {window1}
 vwindow0 window0 0 {window0}
 vmode mode 0 {mode}
-xcount clk rst_n sd window1 window0 mode run loop {outputs} length1 length0 looped valid vdd 0 kevco_decimator
+vpd pd 0 0
+xcount clk rst_n pd sd window1 window0 mode run loop {outputs} length1 length0 looped valid vdd 0 kevco_decimator
 .control
 set num_threads=1
 set wr_singlescale
@@ -139,8 +140,8 @@ def test_cosim_check_catches_two_count_bits_swapped(tmp_path):
 
 
 def test_cosim_counter_counts_the_loop_modes_first_window_after_its_settling_span(tmp_path):
-    # In the loop mode RUN rises on the 66th edge, and the settling span after it changes no
-    # output. VALID rises once, at the close of the first window after the span, with LOOPED high.
+    # In the loop mode LOOP rises on the second edge and RUN on the 66th, and the settling span
+    # after it changes no output. VALID rises once, at the close of the first window after the span, with LOOPED high.
     waves = run_counter(0, tmp_path, mode=1)
     time = waves["time"] * 1e6
     level = VDD / 2
@@ -149,7 +150,7 @@ def test_cosim_counter_counts_the_loop_modes_first_window_after_its_settling_spa
     run = counts.rising_crossings(time, waves["run"], level)
     assert len(run) == 1 and abs(run[0] - edge_us(LOOP_RUN_EDGE)) < EDGE_TOLERANCE_US, f"RUN rose at {run} us"
     loop_rise = counts.rising_crossings(time, waves["loop"], level)
-    assert len(loop_rise) == 1 and abs(loop_rise[0] - edge_us(1)) < EDGE_TOLERANCE_US, f"LOOP rose at {loop_rise} us"
+    assert len(loop_rise) == 1 and abs(loop_rise[0] - edge_us(2)) < EDGE_TOLERANCE_US, f"LOOP rose at {loop_rise} us"
 
     # Read the outputs just after the settling span's last edge
     settled = (edge_us(LOOP_RUN_EDGE + loop.SETTLE_CLOCKS) + 0.5) * 1e-6

@@ -111,10 +111,14 @@ def test_reset_test_fails_a_phase_left_out_of_reset(tmp_path):
     print(f"running {on_rtl.label} on {rtl}")
     value, text, _ = logic.simulate(on_rtl, tmp_path, cpu_seconds=60)
     assert value == 0
-    assert logic.unjudged([text]) == ["reset_unjudged loop mode RUN rose on edge 0 (expected 66) and fell 0 times after, "
-                                      "VALID rose on edges none (expected 1154 2178) with LENGTH none (expected 1 1) and "
-                                      "LOOPED none (expected 1 1), LENGTH left 0 on edge 0 (expected 1154), LOOP was wrong "
-                                      "on 0 edges and LOOPED rose on edge 0 (expected 1154), with 0 outputs unknown"]
+    # The power-down's release finds the phase where the open mode's windows left it, since PD
+    # does not clear it either.
+    found = logic.unjudged([text])
+    assert found[0] == ("reset_unjudged loop mode RUN rose on edge 0 (expected 66) and fell 0 times after, "
+                        "VALID rose on edges none (expected 1154 2178) with LENGTH none (expected 1 1) and "
+                        "LOOPED none (expected 1 1), LENGTH left 0 on edge 0 (expected 1154), LOOP was wrong "
+                        "on 0 edges and LOOPED rose on edge 0 (expected 1154), with 0 outputs unknown")
+    assert len(found) == 2 and found[1].startswith("reset_unjudged power-down RUN rose on edge 46 (expected 82)")
 
     # The gates let the unknown phase reach 20 of the 21 outputs
     # LENGTH[1] stays a known 0: the setting's bit 1 is 0 both in reset and as written (1), so
@@ -123,7 +127,7 @@ def test_reset_test_fails_a_phase_left_out_of_reset(tmp_path):
     value, text, _ = logic.simulate(on_gates, tmp_path, cpu_seconds=60)
     assert value == 20
     assert "reset_unknown length[0] is x" in text and "reset_unknown length[1]" not in text
-    assert len(logic.unjudged([text])) == 2
+    assert len(logic.unjudged([text])) == 3
 
 
 def test_bench_prints_each_figure_once(tmp_path, capsys):
@@ -163,7 +167,8 @@ def test_bench_compiles_the_wrapper():
     ("logic_window_short.patch", None, "logic_fail window_256 valid_missing at the end of window 1 of 256 clocks"),
     ("logic_window_every_clock.patch", {"window_change_mid", "window_change_edges", "loop_window_change"},
      "logic_fail window_change_mid valid_missing at the end of window 1 of 256 clocks"),
-    ("logic_loop_follows_mode.patch", {"loop_hold", "mode_change_running", "mode_change_hold", "loop_window_256"},
+    ("logic_loop_follows_mode.patch", {"loop_hold", "mode_change_running", "mode_change_hold", "loop_window_256",
+                                       "power_down_window", "power_down_loop"},
      "logic_fail mode_change_running loop 0 against mode 1 as last taken while run was low"),
 ])
 def test_bench_fails_a_planted_logic_slip(patch, cases, line, tmp_path, capsys, monkeypatch):
