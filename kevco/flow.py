@@ -233,8 +233,8 @@ def design_area(log):
     return area, utilization
 
 
-def total_power(report):
-    """Total power in W from the one 'Total' row of an OpenSTA power report."""
+def power_parts(report):
+    """Internal, switching, leakage and total power in W from the one 'Total' row of an OpenSTA power report."""
     rows = [line.split() for line in report.splitlines() if line.split()[:1] == ["Total"]]
     if len(rows) != 1:
         raise FlowError(f"the power report has {len(rows)} 'Total' rows, not one")
@@ -244,7 +244,20 @@ def total_power(report):
     internal, switching, leakage, total = (float(word) for word in words[1:5])
     if total <= 0 or not math.isclose(internal + switching + leakage, total, rel_tol=1e-3):
         raise FlowError(f"the power row's parts do not add up to its total: {' '.join(words)!r}")
-    return total
+    return internal, switching, leakage, total
+
+
+def total_power(report):
+    """Total power in W from the one 'Total' row of an OpenSTA power report."""
+    return power_parts(report)[3]
+
+
+def leakage_power_uw(path):
+    """Leakage power in uW from a power report that the flow wrote."""
+    leakage = power_parts(read(path))[2]
+    if not leakage > 0:
+        raise FlowError(f"{path} gives a leakage power of {leakage} W")
+    return leakage * 1e6
 
 
 def unannotated_pins(report):
