@@ -29,7 +29,7 @@ RESET_CORNER, RESET_INPUT = "ss_cold", 0.1
 BENCHES = {"channel.mid_error_counts": "channel", "power.power_uw": "power", "agreement.freq_error_pct": "agreement",
            "startup_core.settle_us": "startup_core", "loop_window.count_error_counts": "loop_window",
            "loop_window.power_uw": "loop_window", "loop_startup.id_error_pct": "loop_startup",
-           "loop_startup.copy_error_pct": "loop_startup", "loop_window.freq_error_pct": "loop_window",
+           "loop_startup.copy_error_pct": "loop_startup", "loop_window.density_error_pct": "loop_window",
            "loop_window.lf_error_pct": "loop_window"}
 
 # CPU limits that only catch a run that hangs; a window takes 5 to 10 CPU-min, a loop window up to 25
@@ -42,7 +42,7 @@ LOOP_WINDOW_CPU_MINUTES = 180
 LOOP_STARTUP_CPU_MINUTES = 60
 
 # The loop window's agreement figures, each with the name that loop_agreement.errors gives it
-LOOP_AGREEMENT_FIGURES = {"loop_window.freq_error_pct": "density_khz", "loop_window.lf_error_pct": "lf_v"}
+LOOP_AGREEMENT_FIGURES = {"loop_window.density_error_pct": "density_khz", "loop_window.lf_error_pct": "lf_v"}
 
 # The job that runs the loop model's block runs in place of a deck
 LOOP_BLOCKS = "loop model block runs"

@@ -214,8 +214,8 @@ def compare(parameters, transistors, folder):
 
 
 def report(found):
-    print(f"freq_error_pct = {found['density_khz']:.4f}")
-    print(f"freq_spread_pct = {found['density_khz_range']:.4f}")
+    print(f"density_error_pct = {found['density_khz']:.4f}")
+    print(f"density_spread_pct = {found['density_khz_range']:.4f}")
     print(f"edge_freq_error_pct = {found['ring_khz']:.4f}")
     print(f"edge_freq_spread_pct = {found['ring_khz_range']:.4f}")
     print(f"lf_error_pct = {found['lf_v']:.4f}")

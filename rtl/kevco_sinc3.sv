@@ -52,7 +52,9 @@ module kevco_sinc3 (
 
     // Hold the filter cleared while RUN is low, then run it over windows from the first clock with
     // RUN high. window is taken while RUN is low, so on the edge on which the decimator's RUN rises,
-    // and at the last clock of each window, as the decimator takes it. A new length restarts the
+    // and at the last clock of each window. In the open mode the decimator takes it on the same
+    // edges. In the loop mode its windows start after its 64-clock settling span, so there the
+    // filter's boundaries lie 64 clocks ahead of the counter's. A new length restarts the
     // filter after the word of the window that closes, because a third difference across windows of
     // unequal length is no sinc-cubed sum. VALID waits for three whole windows of one length.
     always_ff @(posedge clk) begin

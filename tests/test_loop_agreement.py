@@ -151,9 +151,9 @@ def test_stopped_transistor_run_gives_no_figure(tmp_path):
 
 
 def test_tool_row_plans_both_windows_and_the_block_runs_at_its_corners(tmp_path):
-    pending = test_loop.pending_with(tmp_path, ("kevco_loop:spec:loop_agreement_frequency_tt", "tool: stopped"),
+    pending = test_loop.pending_with(tmp_path, ("kevco_loop:spec:loop_agreement_density_tt", "tool: stopped"),
                                      ("kevco_loop:spec:loop_agreement_lf_ss_cold", "tool: stopped"),
-                                     ("kevco_loop:spec:loop_agreement_frequency_ff_hot", "tool: stopped"))
+                                     ("kevco_loop:spec:loop_agreement_density_ff_hot", "tool: stopped"))
     labels = [job[0] for job in check.jobs(check.tool_rows(pending)) if job[0].startswith("loop")]
     corners = ("tt", "ss_cold", "ff_hot")
     assert labels == [*(f"loop window {corner} {vin} V" for corner in corners for vin in ("0.1", "0.4")),

@@ -61,3 +61,7 @@ The steering term is 0.04 to 0.09% of gain, with rise charges of -3.1 to -4.0 fC
 The balance deck was rerun on a copy that prints the dump's voltage (kevco.spice, step-limited build, ss_cold_bcs at 1.08 V and tt at 1.2 V, on the same extractions). At the end of every zero the dump sat 0.4 to 1.3 mV below SUM, which the integrator holds at 0.6 VDD. After the fall at 3 us it was 6.1 to 13.5 mV below SUM at 0.5 us and within 2.3 mV of SUM, 1.4 mV of its own level, at 0.7 us. The sixteen segments of the schematic were within 0.2 mV at 0.5 us. The merged extraction joins the string into one device, and whether that or the drawn wiring slows the dump was not looked into. The balance post still fits the charge of every bit to its level and edge within 1e-4 of I_d T at both corners.
 
 With tests/faults/dac_steering_swapped.patch applied to a copy of the tree of commit 3d09e40 and kevco_steer's extraction rebuilt there, the extraction still matched its patched schematic, and the balance at tt gave gains of -1.0005 to -1.0007 and a gain error of 200.05 to 200.07% at both supply ends.
+
+## Limit of the steering transient
+
+The steering transient holds SUM at 0.6 VDD with a bench source, as an ideal integrator would. In the running loop SUM moves by tens of mV at each change of SD, so the transient's charge is that of the steered node's own step alone. The running loop's density of SD, corrected by C1's charge at the stretch's ends, includes whatever SUM's motion adds, and the loop agreement's density rows compare it with the model's balance, which takes its charge from this transient. They agreed within 0.0635% of span at tt and 0.0836% at ff_hot in the CI rehearsal at commit 74b6874, so SUM's motion moves the steering term by no more than that.
