@@ -31,7 +31,7 @@ failed = { code=$$?; echo "$(1) failed with exit code $$code$$(test $$code = 124
 # A recipe that fails leaves no target behind, such as a half-written OSDI file
 .DELETE_ON_ERROR:
 
-.PHONY: all build venv tables cosim cells flow osdi layout sinc3 layout-png channel channel-check loop-counts loop-step loop-fastest loop-to-open loop-settling loop-model sndr resolution datasheet test clean
+.PHONY: all build venv tables cosim cells flow osdi layout sinc3 layout-png channel channel-check loop-counts loop-step loop-fastest loop-to-open power-down-window loop-settling loop-model sndr resolution datasheet test clean
 
 # Every recipe, and the posts that signoff starts from them, finds the venv's python3 first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
@@ -177,6 +177,11 @@ loop-fastest: cosim flow osdi layout
 
 loop-to-open: cosim flow osdi layout
 	$(call recorded,to-open,to_open)
+
+# A 256-clock window after a 100 us power-down at tt and 0.25 V in both modes, against the same
+# window from rest, with the step-limited build; JOBS runs at a time
+power-down-window: cosim osdi layout
+	mkdir -p build/power_down && bash -o pipefail -c '$(PYTHON) -m kevco.wake_record $(if $(JOBS),-j $(JOBS)) 2>&1 | tee build/power_down/window.log'
 
 # The loop mode's settling after RUN at every corner and both input ends, which sets the
 # counter's settling span, with the step-limited build; JOBS runs at a time

@@ -12,12 +12,13 @@ from pathlib import Path
 import gdstk
 import numpy as np
 
-from . import counts, flow, linefit, loop, model, posts, resolution, spectrum, spice
+from . import counts, energy, flow, linefit, loop, model, posts, resolution, spectrum, spice
 
 ROOT = spice.ROOT
 LIMITS = ROOT / "signoff/kevco.limits.toml"
 CORE_LIMITS = ROOT / "signoff/kevco_core.limits.toml"
 LOOP_LIMITS = ROOT / "signoff/kevco_loop.limits.toml"
+POWER_LIMITS = ROOT / "signoff/kevco_power.limits.toml"
 LOOP_RECORDS = ROOT / "build/loop"
 LOOP_RECORDED = (("counts", "make loop-counts"), ("step", "make loop-step"), ("fastest", "make loop-fastest"),
                  ("to_open", "make loop-to-open"))
@@ -66,6 +67,10 @@ def locked_rows():
 
 
 def source(row, netlist):
+    if row == "wake":
+        return "extracted bias, op-amp, V-I converter and core, with the kit's buffer and inverter from their SPICE netlists"
+    if row.startswith("standby") or row == "wake_loop":
+        return "extracted chain of all seven blocks, with the kit's standard cells from their SPICE netlists"
     if row.startswith("loop_opamp"):
         return "the loop block's extraction, with the drawn bias block's"
     if row.startswith("loop_model"):
@@ -88,6 +93,9 @@ def source(row, netlist):
     if netlist in ("layout", "configured"):
         return "extracted chain"
     if netlist == "schematic":
+        if row == "supply_power":
+            return ("extracted chain, the kit's standard cells from their SPICE netlists, and the routed counter "
+                    "from the flow's power report")
         return "extracted chain, the kit's standard cells from their SPICE netlists"
     return netlist
 
@@ -139,6 +147,38 @@ def slack_corners(run):
 
 def loop_rows():
     return tomllib.loads(LOOP_LIMITS.read_text())["spec"]
+
+
+def power_rows():
+    return tomllib.loads(POWER_LIMITS.read_text())["spec"]
+
+
+def counter_leakage_na(power_run):
+    """The routed counter's leakage in nA that the standby post printed beside its figure at tt."""
+    log = power_run / "spec/standby/tt/post.log"
+    if not log.is_file():
+        raise DatasheetError(f"{log} is missing; run signoff on kevco_power.toml first")
+    found = re.findall(r"(?m)^logic_leakage_na = ([-+0-9.eE]+)$", log.read_text(errors="replace"))
+    if len(found) != 1:
+        raise DatasheetError(f"{log} gives no single logic_leakage_na line")
+    return float(found[0])
+
+
+def energy_table(open_power, loop_power, standby, leakage, vdd=1.2, window=16384, period=1.0):
+    """Energy of a reading with its wake and holds in each mode, and the average power at one reading a period."""
+    lines = ["| Mode | Running power | Clocks from PD's fall | Energy of a reading | Target | Average power at one reading a second | Target |",
+             "|---|---|---|---|---|---|---|"]
+    for name, power, loop_mode, energy_target, average_target in (("open", open_power, False, 0.3, 0.5),
+                                                                   ("loop", loop_power, True, 0.5, 0.7)):
+        if power is None or standby is None:
+            lines.append(f"| {name} | no figure in this run | | | | | |")
+            continue
+        clocks = energy.reading_clocks(window, loop_mode)
+        reading = energy.reading_energy_uj(power, window, loop_mode)
+        average = energy.average_power_uw(reading, standby + leakage, vdd, period, clocks * energy.CLOCK_SECONDS)
+        lines.append(f"| {name} | {power:.2f} uW | {clocks} | {reading:.3f} uJ | at most {energy_target:g} uJ | "
+                     f"{average:.3f} uW | at most {average_target:g} uW |")
+    return "\n".join(lines)
 
 
 def results_table(values, stand_ins, corners, open_items=None, places=None, rows=None):
@@ -632,7 +672,7 @@ def resolution_tables(table=resolution.TABLE):
 def write(run, core_run, label, check_log, blocks_label=None, long_folder=LONG_WINDOW,
           long_label="a run of make channel CORNER=tt VIN=0.25 WINDOW=1", resolution_table=resolution.TABLE,
           loop_run=ROOT / "build/signoff/kevco_loop", loop_label=None, loop_records=LOOP_RECORDS,
-          loop_records_label="runs of the make targets"):
+          loop_records_label="runs of the make targets", power_run=ROOT / "build/signoff/kevco_power", power_label=None):
     values = read_values(run) + read_values(core_run)
     corners = [corner["name"] for corner in tomllib.loads(LIMITS.read_text())["corner"]]
     modelled = next(row for row in locked_rows() if row["name"] == "model_snr").get("corners", corners)
@@ -658,9 +698,17 @@ def write(run, core_run, label, check_log, blocks_label=None, long_folder=LONG_W
     modes = resolution_text(resolution_table)
     loop_corners = [corner["name"] for corner in tomllib.loads(LOOP_LIMITS.read_text())["corner"]]
     loop_results = results_table(read_values(loop_run), found, loop_corners, signoff_items(loop_run), rows=loop_rows())
+    power_corners = [corner["name"] for corner in tomllib.loads(POWER_LIMITS.read_text())["corner"]]
+    power_values = read_values(power_run)
+    power_results = results_table(power_values, found, power_corners, signoff_items(power_run), rows=power_rows())
+    standby = value(power_values, "standby_current_tt")
+    leakage = counter_leakage_na(power_run)
+    loop_power = value(read_values(loop_run), "loop_power_tt")
     loop_drift_table = drift_comparison_table(figures, loop_drifts(loop_run),
                                               loop_drifts(loop_run, "steering_drift_signed_ppm_per_k"))
     text = TEMPLATE.format(
+        power_results=power_results, power_label=power_label or label, leakage=leakage,
+        energy_table=energy_table(power, loop_power, standby, leakage),
         loop_drift_table=loop_drift_table,
         loop_results=loop_results, loop_label=loop_label or label, loop_recorded=loop_recorded(loop_records),
         loop_records_label=loop_records_label,
@@ -777,6 +825,7 @@ KEVCO is a referenceless pH readout channel for IHP SG13G2 (sg13_lv devices). An
 | VIN | input | buffered electrode voltage, 0.1 to 0.4 V |
 | CLK | input | 1 MHz system clock |
 | RST_N | input | asynchronous reset, low holds the ring and the counter |
+| PD | input | asynchronous power-down, high stops every analog current and the channel's clock |
 | WINDOW[1:0] | input | window of 256, 1024, 4096 or 16384 clocks (0 to 3), a static setting synchronous to CLK |
 | MODE | input | 0 for the open mode, 1 for the loop mode, a static setting that takes effect at the next RST_N pulse |
 | SD | output | one bit a clock, 1 when the oscillator changed state |
@@ -818,7 +867,7 @@ In the loop mode (MODE high) the ring no longer sets the gain. A 1-bit current D
 
 The counter takes MODE while RUN is low, so you change the mode with an RST_N pulse. In the loop mode RUN rises on the 66th clock edge after RST_N, which gives the loop's op-amps 64 clocks to start while the ring is held. The counter then counts no SD bit over the first 64 clocks after RUN, which hold the loop's settling, and every window that follows comes with VALID, and with LOOPED high.
 
-The loop mode's rows are the project's own (signoff/kevco_loop.toml), not the specification's. They run at every corner, both supply ends and both temperature ends, and over ten mismatch samples, and the table is from {loop_label}. Every row runs on the merged extraction of all seven drawn blocks. The real-number model runs the loop mode from block runs at each corner (the guide Model of the loop mode). The loop_agreement rows read the loop window bench's own windows at 0.1 and 0.4 V and the model beside them over the counted window's 256 clocks after the settling span. They compare the ring frequency from the density of SD's ones, corrected by the charge that C1 holds at the stretch's ends, and the mean LF. loop_model_snr and loop_model_linearity come from the model alone, with the current noise at SUM from the loop mode's noise estimate (the guide Loop-mode noise estimate), so they are estimates. The SNR misses its target of 70 dB, because the flicker of the current copies and of the two op-amps sets the noise at SUM. `signoff/pending` lists it with its three attempts (the design note on the loop mode's SNR). The loop mode's resolution in each window mode, with the count and with the sinc-cubed word, is in the section on the window modes.
+The loop mode's rows are the project's own (signoff/kevco_loop.toml), not the specification's. Each runs at the corners of the table, each corner at its own supply and temperature. The balance rows of gain error, DC linearity and gain drift also run at both supply ends of each corner, the drift from both temperature ends, and the mismatch rows over ten samples at tt. The table is from {loop_label}. Every row runs on the merged extraction of all seven drawn blocks. The real-number model runs the loop mode from block runs at each corner (the guide Model of the loop mode). The loop_agreement rows read the loop window bench's own windows at 0.1 and 0.4 V and the model beside them over the counted window's 256 clocks after the settling span. The loop_agreement_density rows compare the running loop's density of SD, its ones corrected by the charge that C1 holds at the stretch's ends, with the model's, each given as the ring frequency that it makes. By C1's charge balance that density is I_in / I_d with the DAC's steering charge whatever the ring does, so these rows check the model's copy and DAC currents and its steering charge. The loop_agreement_lf rows compare the mean LF, which follows the ring's f(I), kevco_gm's curve and the smoothing pole, so they are the loop mode's check of the ring and kevco_gm in the model. loop_model_snr and loop_model_linearity come from the model alone, with the current noise at SUM from the loop mode's noise estimate (the guide Loop-mode noise estimate), so they are estimates. The SNR misses its target of 70 dB, because the flicker of the current copies and of the two op-amps sets the noise at SUM. `signoff/pending` lists it with its three attempts (the design note on the loop mode's SNR). The loop mode's resolution in each window mode, with the count and with the sinc-cubed word, is in the section on the window modes.
 
 {loop_results}
 
@@ -833,6 +882,18 @@ The model's SD in the loop mode, from the loop_figures run at tt of {loop_label}
 These runs are recorded, not run in CI, with the step-limited PSP build on the extracted chain, from {loop_records_label}:
 
 {loop_recorded}
+
+## Power-down
+
+PD is asynchronous. While it is high, the bias reference, both op-amps and the loop mode's blocks draw no current, the mode switch is open, RUN and LOOP are low, the counter is cleared and the channel's clock is stopped by a kit clock gate, so only leakage flows. When PD falls, the counter waits for a two-flop synchronizer and a wake hold of 64 clocks, then the hold of its mode (16 clocks in the open mode, 64 in the loop mode), so RUN rises on the 82nd clock edge after PD falls in the open mode and on the 130th in the loop mode. The clock gate is an AND gate, so where PD falls while CLK is high it passes a late rising edge, which the counter takes as the first, and RUN rises one edge sooner. The first count after a wake is a good one. An RST_N pulse within a power-down keeps the wake hold. Pulse RST_N once while PD is low after power-up, because the counter tells a power-down from a reset by a synchronizer that only RST_N with PD low clears.
+
+The rows are the project's own (signoff/kevco_power.toml), from {power_label}. The standby bench runs the whole channel with CLK running and takes the mean supply current from 20 us to 40 us after PD rises. The counter is co-simulated and draws no current there, and its leakage from the flow's power report at the typical corner, {leakage:.1f} nA, is given beside it. The wake bench starts the bias, the op-amp, the V-I converter and the core from zero with PD high, and PD falls at 200 us with the supply steady. Its figure is the last time after PD's fall at which the follower's current lies outside 0.05% of its running value, and the input's 20 us pole (1 Mohm and 20 pF) sets most of it, because the op-amp's input pair moves the input by about a millivolt as its tail turns on. The loop mode's wake adds the loop's blocks, with LOOP rising on the second clock edge after PD's fall, and judges the DAC's I_d and the input copy I_in / 4.
+
+{power_results}
+
+The table gives the energy of one reading of 16384 clocks from PD's fall to the close of the first counted window, at the running power of supply_power and of loop_power_tt (both at 0.4 V, the highest input, so they bound the wake and the holds, where the ring is held), and the average power at one reading a second with the standby current at tt and the counter's leakage between readings.
+
+{energy_table}
 
 ## Logic
 
@@ -938,12 +999,16 @@ def main(argv=None):
     parser.add_argument("--loop-records", type=Path, default=LOOP_RECORDS, help="folder of the recorded loop-mode logs")
     parser.add_argument("--loop-records-label", default="runs of the make targets",
                         help="how the datasheet names the recorded loop-mode runs")
+    parser.add_argument("--power-run", type=Path, default=ROOT / "build/signoff/kevco_power",
+                        help="signoff's out folder of kevco_power.toml")
+    parser.add_argument("--power-label", default=None, help="how the datasheet names the run of kevco_power.toml")
     args = parser.parse_args(argv)
     label = args.label or f"the signoff run in {args.run}"
     try:
         write(args.run, args.core_run, label, args.check_log, long_folder=args.long_window,
               long_label=args.long_label, resolution_table=args.resolution, loop_run=args.loop_run,
-              loop_label=args.loop_label, loop_records=args.loop_records, loop_records_label=args.loop_records_label)
+              loop_label=args.loop_label, loop_records=args.loop_records, loop_records_label=args.loop_records_label,
+              power_run=args.power_run, power_label=args.power_label)
     except (DatasheetError, posts.PostError, linefit.FitError, spectrum.SpectrumError, counts.WaveformError,
             spice.SpiceError, OSError) as error:
         print(f"error: datasheet: {error}", file=sys.stderr)
