@@ -10,7 +10,7 @@ KEVCO is a referenceless pH readout channel for a wearable sweat-analysis chip o
                |      ^       SRC     +------+                              ^ EN                      v
               VSS     | NBIAS                                               |                 [sample] [previous]
                   +------+                                                  |                       XOR --> SD
-                  | bias |   RST_N, CLK, WINDOW[1:0], MODE --> kevco_decimator: [reset sync, 16- or 64-clock hold] --> RUN --+--> EN, flip-flop resets
+                  | bias |   RST_N, PD, CLK, WINDOW[1:0], MODE --> kevco_decimator: [reset sync, wake and 16- or 64-clock hold] --> RUN --+--> EN, flip-flop resets
                   +------+                                [counter of 256 to 16384 clocks] <-- SD              LOOP
                                                               --> COUNT[14:0], LENGTH[1:0], LOOPED, VALID
 ```
@@ -96,8 +96,8 @@ You change the mode with an RST_N pulse, because the counter takes MODE only whi
 
 | Block | Subcircuit | Ports | Function |
 |---|---|---|---|
-| Loop filter and mode switch | kevco_loop | VDD VSS DRN IIN SUM LFS RUN LOOP NBIAS | switches the follower's drain from the core to a pMOS diode, sinks I_in / 4 from SUM through a 4:1 cascoded copy and an nMOS mirror, holds SUM at 0.6 VDD with an nMOS-input op-amp and a 9.1 pF C1 from LF to SUM, and smooths LF into LFS with 721 kohm and 1.02 pF |
-| Feedback DAC | kevco_dac | VDD VSS SD SUM LOOP NBIAS | makes I_d = 0.1875 VDD / R with a second kevco_opamp and kevco_vi, and steers its cascoded pMOS copy to SUM while SD is high and to a dump node that a 3.2 R rppd string holds at 0.6 VDD while it is low |
+| Loop filter and mode switch | kevco_loop | VDD VSS DRN IIN SUM LFS RUN LOOP NBIAS PDN | switches the follower's drain from the core to a pMOS diode, opens the mode switch while PD is high, sinks I_in / 4 from SUM through a 4:1 cascoded copy and an nMOS mirror, holds SUM at 0.6 VDD with an nMOS-input op-amp and a 9.1 pF C1 from LF to SUM, and smooths LF into LFS with 721 kohm and 1.02 pF |
+| Feedback DAC | kevco_dac | VDD VSS SD SUM LOOP NBIAS PD PDN | makes I_d = 0.1875 VDD / R with a second kevco_opamp and kevco_vi, and steers its cascoded pMOS copy to SUM while SD is high and to a dump node that a 3.2 R rppd string holds at 0.6 VDD while it is low |
 | DAC divider, copy and steering | kevco_steer | VDD VSS SD SUM LOOP NBIAS SUPPLY REFERENCE DIODE | kevco_dac's own devices: the 0.1875 VDD divider at REFERENCE, the header that feeds the DAC's op-amp at SUPPLY, the input diode at DIODE with its cascoded 1:1 copy, the steering switches and the dump's 3.2 R rppd string |
 | Transconductor | kevco_gm | LFS IIN VSS LOOP | an nMOS with 160 kohm of rppd, 3.1 to 5.1 uS, that sinks the ring's control current from IIN |
 
@@ -180,11 +180,11 @@ Every analog block is drawn with gdstk, one script a block in layout/, on the pr
 
 | Block | Matching | Configuration, row | Size | Verdict |
 |---|---|---|---|---|
-| kevco_bias | XM1 and the four XM2 units in one row as 2A 2B 1 2C 2D with end dummies, XM3 and XM4 interdigitated with end dummies, the four rppd segments between two dummies, the start-up leg and its cap_cmim at the far end | signoff/kevco_bias.toml, bias_startup | 26.4 um x 111.2 um | SIGNOFF PASS |
+| kevco_bias | XM1 and the four XM2 units in one row as 2A 2B 1 2C 2D with end dummies, XM3 and XM4 interdigitated with end dummies, the four rppd segments between two dummies, the start-up leg and its cap_cmim at the far end, the power-down footer under the string's foot | signoff/kevco_bias.toml, bias_startup | 26.4 um x 113.4 um | SIGNOFF PASS |
 | kevco_opamp | the input pair as ABBA with end dummies in an n-well of its own at TAIL, apart from the wells at VDD and at PB, the load mirror between two dummies, the 48 um Miller cap_cmim over the devices with its top plate at CZ | signoff/kevco_opamp.toml, opamp_phase_margin | 56.5 um x 82.0 um | SIGNOFF PASS |
 | kevco_vi | the eight rppd segments between two dummies, the follower's four fingers between its source strip and the first segment | signoff/kevco_vi.toml, opamp_phase_margin | 22.9 um x 106.1 um | SIGNOFF PASS |
 | kevco_osc_core | the mirror as an interdigitated array with dummies, the six triode degeneration devices in a row beside it, the five stages in a row with their cap_cmim above | signoff/kevco_core.toml, core_linearity | 195.4 um x 44.5 um | SIGNOFF PASS |
-| kevco_loop | XL1's eight fingers and XL3's two as five finger pairs in one row, XL1 XL1 XL3 XL1 XL1, so that both centroids lie on the middle pair, with end dummies, XL2 and XL4 above them in the same order and XB1 beside them; XN1 and XN2 as one two-finger row on a shared VSS between dummies, with XN3 and XN4 below them; the integrator's pair XA1 and XA2 side by side with end dummies; the 0.6 VDD divider's 80 segments and Rs's 20 in two serpentines with dummies; C1 as two 78 um by 39 um halves on one bottom plate at LF, apart from the devices | signoff/kevco_filter.toml, loop_opamp_pm_shorted and loop_opamp_pm_integrating | 348.3 um x 81.1 um | SIGNOFF PASS |
+| kevco_loop | XL1's eight fingers and XL3's two as five finger pairs in one row, XL1 XL1 XL3 XL1 XL1, so that both centroids lie on the middle pair, with end dummies, XL2 and XL4 above them in the same order and XB1 beside them; XN1 and XN2 as one two-finger row on a shared VSS between dummies, with XN3 and XN4 below them; the integrator's pair XA1 and XA2 side by side with end dummies; the 0.6 VDD divider's 80 segments and Rs's 20 in two serpentines with dummies; C1 as two 78 um by 39 um halves on one bottom plate at LF, apart from the devices | signoff/kevco_filter.toml, loop_opamp_pm_shorted and loop_opamp_pm_integrating | 353.1 um x 81.1 um | SIGNOFF PASS |
 | kevco_steer | the divider as 16 rppd segments of 389 um, 13 above the tap and 3 below, placed so that both parts have their centroid at the middle slot, with three dummies; XM1 and XM3 as ABABAB with end dummies and the cascodes XM2 and XM4 above them as ABAB; XS1 and XS2 side by side, mirrored about their shared steered node; the dump string as seven 1 um by 351.8 um rppd segments with a dummy on each side, in a second array above the divider that shares its tie ring | signoff/kevco_steer.toml, steer_copy_ratio | 462.0 um x 34.3 um | SIGNOFF PASS |
 | kevco_gm | XG1 below the first of six rppd segments of 102 um, the switch XG2 below the last, in a substrate tie ring; no matching | signoff/kevco_gm.toml, gm_low and gm_high | 17.8 um x 109.3 um | SIGNOFF PASS |
 
@@ -216,6 +216,7 @@ gm_low's limit comes from the loop's unity-gain floor at ff_hot_wcs. With six se
 | VIN | input | buffered electrode voltage, 0.1 to 0.4 V |
 | CLK | input | 1 MHz system clock |
 | RST_N | input | asynchronous reset, low holds the ring and the counter, and the conversion starts on the 18th clock edge after it rises, the 66th in the loop mode |
+| PD | input | asynchronous power-down, high stops every analog current and the channel's clock and holds the counter cleared, and the conversion starts on the 82nd clock edge after it falls, the 130th in the loop mode, or one edge sooner where it falls while CLK is high. Pulse RST_N once with PD low after power-up |
 | WINDOW[1:0] | input | window of 256, 1024, 4096 or 16384 clocks (0 to 3), a static setting synchronous to CLK, taken as the conversion starts and at each window boundary |
 | MODE | input | 0 for the open mode, 1 for the loop mode, a static setting that the counter takes only while RUN is low, so a change takes effect at the next RST_N pulse |
 | SD | output | one bit a clock, 1 when the oscillator changed state |
@@ -256,6 +257,7 @@ make test                         # builds everything, runs pytest
 | `make loop-fastest` | the loop mode's counted window at ss_cold_bcs, where the ring runs fastest, at 0.1 and 0.4 V, with SD equal to the FM edges in both windows and the fastest ring frequency. Writes build/loop/fastest.log. Recorded, not run in CI |
 | `make loop-model CORNER=tt` | the loop model's block runs at the corner on the extracted chain (the balance, kevco_gm's curve, the core's f(I), kevco_loop's passives and the DAC's steering charge), then the model in the loop mode at 0.1, 0.25 and 0.4 V, with its mean ring frequency, mean LF and 16 window counts each |
 | `make loop-to-open` | a loop-mode window at tt and 0.25 V, then an RST_N pulse with MODE falling and an open-mode window, which must count as the open-mode window from rest does (run beside it); `JOBS` sets the runs at a time. Writes build/loop/to_open.log. Recorded, not run in CI |
+| `make power-down-window` | a 256-clock window at tt and 0.25 V after a power-down from 1 us to 101 us, in both modes, each against the same window from rest, with the step-limited build; `JOBS` sets the runs at a time (default 2). Writes build/power_down/window.log. Recorded, not run in CI |
 | `make loop-settling` | the loop mode's settling after RUN at all five corners at 0.1 and 0.4 V with the step-limited build, and the settling's share of a first count at 64 and 128 clocks; `JOBS` sets the runs at a time (default 2). Writes build/loop_settling/run.log. Recorded, not run in CI |
 
 The kit's compiled PSP model, which signoff loads for every run, has no Newton step limiting, and with it the kit's flip-flops can stop ngspice with "Timestep too small" or change state with no clock edge. Which runs stop depends on the netlist and the deck, not on the machine, and any change of either can move a stop to another edge. A row whose run stops goes on `signoff/pending` with a reason that starts with 'tool:' and names the run, and `make channel-check` stands in for it. `make channel` and `make channel-check` run with the project's own build of the same PSP source, which `tests/test_psp_limited.py` compares with the kit's build over I-V and C-V grids and on transients. The design note on the kit-model stops on the drawn chain keeps every stop seen so far, and the design note on the flip-flop NaN holds the smallest deck that fails with the kit's build.
@@ -275,10 +277,10 @@ CI runs `.ci/run`, which installs the Debian packages of the plain commands that
 | flow/ | the stock OpenROAD flow's configurations and constraints for kevco_decimator and kevco_sinc3 |
 | designs/ | kevco_sinc3's design description, which signoff/kevco_sinc3.toml reads |
 | runs/ | signoff.csv, the figures that signoff records for kevco_sinc3 and compares each run with |
-| kevco/ | Python: tables, line fit, count extraction, settling time, spectrum, bench posts, tool runs under CPU and wall-time limits, ngspice runs with the step-limited model, the model's block runs, the noise source's runs, the snr, agreement, logic and flow benches, the loop mode's posts (its window, start-up, balance and settling), its dynamics bench and its recorded runs, the loop model's block runs, its agreement and figures benches and the loop mode's noise estimate, the resolution of the window modes, channel-check, datasheet, netlist writer |
+| kevco/ | Python: tables, line fit, count extraction, settling time, spectrum, bench posts, tool runs under CPU and wall-time limits, ngspice runs with the step-limited model, the model's block runs, the noise source's runs, the snr, agreement, logic and flow benches, the loop mode's posts (its window, start-up, balance and settling), its dynamics bench and its recorded runs, the loop model's block runs, its agreement and figures benches and the loop mode's noise estimate, the resolution of the window modes, the standby and wake posts, the energy of a reading and the recorded window after a power-down, channel-check, datasheet, netlist writer |
 | layout/ | the drawing primitives (drawing.py), one gdstk script for each drawn block, the Magic script of the LEF views and the picture script |
 | patches/ | the step-limiting patch of the kit's PSP source |
 | tables/ | gm/ID tables and their plots, written by `make tables` |
-| signoff/ | kevco.toml for the whole channel, kevco_bias.toml, kevco_opamp.toml, kevco_vi.toml, kevco_core.toml, kevco_filter.toml (kevco_loop), kevco_steer.toml and kevco_gm.toml for each drawn block alone, their limits (those of the loop mode's three blocks are the project's own, the others locked), kevco_loop.toml with the loop mode's own limits, kevco_sinc3.toml for the decimator with its own limits, and pending |
+| signoff/ | kevco.toml for the whole channel, kevco_bias.toml, kevco_opamp.toml, kevco_vi.toml, kevco_core.toml, kevco_filter.toml (kevco_loop), kevco_steer.toml and kevco_gm.toml for each drawn block alone, their limits (those of the loop mode's three blocks are the project's own, the others locked), kevco_loop.toml with the loop mode's own limits, kevco_power.toml with the power-down's own limits, kevco_sinc3.toml for the decimator with its own limits, and pending |
 | tests/ | pytest, with tests/cases/ and tests/faults/ |
 | doc/ | datasheet and its plots, design review table, design notes, cost table, layout pictures |
