@@ -275,3 +275,27 @@ The plan of KEVCO was read by reviewers who had no part in it, and each finding 
      - Major
      - The balance deck runs the steering transient at 0 C and 70 C on its own netlist, with SUM at the integrator's REF, and folds (q_rise + q_fall) / (I_d T) into each temperature's gain before the gain error and the drift are taken, mismatch samples included. The dump is held at 0.6 VDD by a 3.2 R rppd string that carries I_d while SD is low, in place of the diode, so SUM - dump stays within 1.3 mV at the end of every zero. It is drawn as seven 351.8 um segments above the divider, with its track away from the steered node.
      - ``tests/test_loop.py`` (a known charge gives a known gain change, a missing or garbled charge line fails) and ``tests/test_steer_layout.py`` (the string against the layout and against 3.2 times kevco_vi's R). On the drawn string ``signoff sim`` of loop_balance gave 1.50 and 0.03 ppm/K at ss_cold_bcs and 0.41 and 0.82 ppm/K at tt at 1.08 and 1.32 V, with the steering term drifting by at most 1.76 ppm/K, and ``signoff run signoff/kevco_steer.toml`` ended SIGNOFF PASS (the design notes on the dump clamp's drift and on the dump's coupling to the steered node).
+   * - The loop agreement's frequency rows no longer measured the ring: their figure, the ones of SD corrected by C1's charge, is by C1's charge balance the ratio I_in / I_d with the steering charge whatever the ring does, so a model whose ring table was several percent off met the 1% row, and only the LF row saw it.
+     - Major
+     - The rows are loop_agreement_density_tt, _ss_cold and _ff_hot, with the figure density_error_pct, and their texts, the datasheet's sentence and the README say that they compare the running loop's density with the model's balance. The LF rows are stated to be the loop mode's check of the ring and kevco_gm in the model. They keep their 2% of LF's range, because the spread of the mean LF over start offsets, 0.32 to 0.43% of LF's range (the design note on the loop agreement over one stretch), is over a tenth of the tighter 1%.
+     - The loop_window bench of ``signoff/kevco_loop.toml`` at tt and ff_hot and its stand-in at ss_cold in ``make channel-check``, which prints density_error_pct and lf_spread_pct. ``tests/test_loop_agreement.py``.
+   * - The settling span rested on a superseded DAC: the 64-clock span was chosen from transistor records made before the dump's resistor string, with ff_hot_wcs only at its own 1.32 V. Also minor: the steering transient holds SUM ideal, supply_power's From column named only the kit's cells, kevco_sinc3's comment on WINDOW and the datasheet's sentence on the loop rows' supply ends were wrong.
+     - Minor
+     - The span's first-count records are rerun on the drawn chain as it is (``make loop-settling``). supply_power's From column names the flow's power report, kevco_sinc3's comment gives the loop mode's 64-clock offset, the datasheet names the rows that run at both supply ends, and the design note on the dump clamp's drift says what the ideal SUM leaves out and what the density rows show of it.
+     - ``make loop-settling``, recorded in the design note on the loop mode's settling span.
+   * - The clock kept running through the power-down: the two flip-flops held in reset and the clock buffer take about 85 nA at 1.2 V against the 50 nA row, and the routed counter's flip-flops and clock tree 1.2 to 1.5 uW.
+     - Critical
+     - An sg13g2_and2_2 in the clock buffer's place gates the channel's clock with PD's complement. The kit's latched gate sg13g2_lgcp_1 cost a quarter of every channel deck's CPU time, and the AND gate is safe because every flip-flop behind it is in reset or holds its state when PD changes (the design note on the cost of a latched clock gate).
+     - standby_current_tt and standby_current of ``signoff/kevco_power.toml``, whose post refuses a run where the gated clock rose with PD high or CLK did not run. The logic bench's power_down cases, whose counter and model gate their clocks as the channel does.
+   * - Gates at VSS left three leakage paths through long nMOS: the bias's XM2A to XM2D with drains at PBIAS, the op-amp's NBIAS copy XMB1, and the follower's leakage through the open mode's switch into the core's mirror, about 60 nA at tt and 0.58 uA at ff_hot.
+     - Major
+     - kevco_bias opens its string's foot with XMF, clamps NBIAS and PBIAS and heads XMS1 with XMS4 while XMS5 empties XCS. kevco_opamp opens XMB1's drain with XMS, pulls PB to its supply and holds OUT at VSS. kevco_loop opens XS1 through a NAND of LOOPN and PDN. Each block was redrawn and signed off alone.
+     - The standby rows at every corner, and signoff/kevco_bias.toml, kevco_opamp.toml and kevco_filter.toml, each SIGNOFF PASS with DRC, LVS, LEF and its row at all five corners.
+   * - The energy rows left out the loop mode's standby and the temperature conversions: a loop-mode reading of 16384 clocks costs about 0.47 uJ, and with 50 nA of standby and the counter's leakage a reading a second averages about 0.58 uW against 0.5 uW.
+     - Major
+     - The average-power target is given for each mode, 0.5 uW in the open mode and 0.7 uW in the loop mode. The datasheet computes each mode's reading from PD's fall to the close of the first window of 16384 clocks at that mode's running power, and the average with the standby current and the counter's leakage. The temperature pair comes with the temperature mode.
+     - The datasheet's energy table from supply_power, loop_power_tt and standby_current_tt of one rehearsal, and ``tests/test_energy.py`` and ``tests/test_datasheet.py``.
+   * - The new runs and devices did not fit the simulation time budget: wake runs as channel decks, a counted temperature window in CI and about 30 new devices in every channel deck would add about 100 CPU-minutes.
+     - Major
+     - The wake benches are built as startup_core, with EN low, no clock and no flip-flop, and the standby bench runs 41 us with the clock gated. The devices were priced side by side on one open-mode window before they landed, and the latched clock gate gave way to an AND gate.
+     - The cost table, section Power-down: the pricing pairs and CI of the power-down against the commit before, one after the other on the same machine.

@@ -156,6 +156,35 @@ In each of these windows SD equalled the FM edges in both the settling and the c
 
 In the open mode the loop mode's blocks still cost simulation time, because ngspice evaluates every device at every time point, on or off: 56% more CPU time on the first 60 us of the tt window, run side by side with and without them (the design note on the bench cost levers).
 
+## Power-down
+
+PD is an asynchronous input. While it is high, every analog current of the channel stops, the channel's clock stops, RUN and LOOP are low, the counter and its window state are cleared and VALID is low, so the channel draws only leakage between readings. When PD falls, the counter waits for a two-flop synchronizer and a wake hold of 64 clocks, and then the hold of the mode that RUN starts in, so RUN rises on the 82nd clock edge after PD falls in the open mode and on the 130th in the loop mode. MODE and WINDOW are taken as after RST_N, and the first count after a wake is a good one. The clock gate is an AND gate, so where PD falls while CLK is high it passes a late rising edge, which the counter takes as its first, and RUN rises one edge sooner. An RST_N pulse within a power-down keeps the wake hold. The counter tells a power-down from a reset by a synchronizer that only RST_N clears while PD is low, so you must pulse RST_N once with PD low after power-up, or the first wake may skip its hold.
+
+| Block | Devices | While PD is high |
+|---|---|---|
+| kevco_channel | sg13g2_buf_1 and sg13g2_inv_1 on PD, sg13g2_and2_2 in the clock buffer's place | PD and its complement reach the blocks, and the flip-flops and the counter get no clock |
+| kevco_bias | XMF, XMD, XMU, XMS4, XMS5 | the resistor string's foot is open, NBIAS is at VSS and PBIAS at VDD, XMS1 has no supply and XCS is empty, so the start-up leg fires when PD falls |
+| kevco_opamp, in both instances | XMS, XMU, XMD | the NBIAS copy's drain is open, PB is at the op-amp's supply and OUT at VSS, so the follower is off |
+| kevco_loop | XI3 to XI6, a NAND of LOOPN and PDN | the mode switch XS1 is open, so the follower's leakage does not reach the core's mirror |
+| kevco_decimator | PD as a second asynchronous clear | RUN, LOOP and VALID are low and the counter is cleared, and LOOP keeps the loop mode's blocks off |
+
+Gates at VSS do not turn the long nMOS legs off, because the kit's sg13_lv nMOS leaks more when long than when short, so PD cuts each leg's path. The AND gate takes the clock buffer's place instead of the kit's latched gate sg13g2_lgcp_1, whose latch made every channel deck cost about a quarter more (the design note on the cost of a latched clock gate). It is safe without the latch, because when PD falls RUN is low, so the two flip-flops are in reset, and every flip-flop of the counter but the first stages of its two synchronizers has its input equal to its output.
+
+The rows are the project's own, in signoff/kevco_power.toml, and the table is from its run in the CI rehearsal at commit 852d41e, where it ended SIGNOFF PASS. The standby bench runs the whole channel from its operating point with PD low, raises PD at 1 us and takes the mean supply current from 21 us to 41 us with CLK running. A run that starts with PD high fails its operating point at ss_cold (the design note on the standby operating point). The counter runs through d_cosim and draws no current there, so the post prints the routed counter's leakage from the flow's power report at the typical corner beside the figure, 58.8 nA in that rehearsal. The wake benches are built as startup_core: no clock, no flip-flop and EN low, the supply ramping from zero over 10 us with PD high and PD falling at 200 us, with no operating point in the transient. The figure is the last time after PD's fall at which the follower's current lies outside 0.05% of its running value (0.06 count at 0.4 V), and in the loop mode, with LOOP rising on the second edge after PD's fall, the DAC's I_d and the input copy I_in / 4. The op-amp's input pair moves the input by about a millivolt as its tail turns on, and the input's 20 us pole of 1 Mohm and 20 pF sets most of the wake (the design note on the wake set by the input's pole).
+
+| Row | Limit | Worst | Where | From | Status |
+|---|---|---|---|---|---|
+| standby_current_tt | at most 50 nA | 10.38 nA | tt | extracted chain of all seven blocks, with the kit's standard cells from their SPICE netlists | met |
+| standby_current | at most 1000 nA | 125.7 nA | ff_hot | extracted chain of all seven blocks, with the kit's standard cells from their SPICE netlists | met |
+| wake, against the wake hold's end | at most 64 us | 57.70 us | tt vin=0.1 | extracted bias, op-amp, V-I converter and core | met |
+| wake_loop, against RUN's rise | at most 128 us | 59.38 us | tt vin=0.1 | extracted chain of all seven blocks | met |
+
+The planted fault that removes the bias's start-up leg is aimed at the wake row, where the supply is steady when PD falls, and signoff caught it in the same run (the design note on the bias fault).
+
+The energy of a reading runs from PD's fall to the close of the first counted window of 16384 clocks, at the running power of supply_power and loop_power_tt at 0.4 V, the highest input, which bounds the wake and the holds, where the ring is held. The average power at one reading a second adds the standby current at tt and the counter's leakage for the rest of the second. The datasheet gives the same table, written from the rehearsal.
+
+ENERGY_TABLE
+
 ## Sinc-cubed decimator
 
 A count of the loop mode keeps about one count of quantization, so it wastes the loop's second-order shaping. kevco_sinc3 keeps it. It filters SD with a sinc-cubed kernel over the window that WINDOW selects, with three accumulators at the clock and three differences once a window, and gives WORD with 3 log2(N) + 1 bits at N clocks (43 bits at 16384 clocks), where all ones read N^3. It is a logic block of its own that you place beside the channel, and it never enters a transistor deck, because its 322 flip-flops on transistors would make every channel deck run for hours. The guide Sinc-cubed decimator has its function in full.
