@@ -704,6 +704,8 @@ def write(run, core_run, label, check_log, blocks_label=None, long_folder=LONG_W
     standby = value(power_values, "standby_current_tt")
     leakage = counter_leakage_na(power_run)
     loop_power = value(read_values(loop_run), "loop_power_tt")
+    if loop_power is None and ("loop_power_tt", "tt") in found:
+        loop_power = found[("loop_power_tt", "tt")][0]
     loop_drift_table = drift_comparison_table(figures, loop_drifts(loop_run),
                                               loop_drifts(loop_run, "steering_drift_signed_ppm_per_k"))
     text = TEMPLATE.format(

@@ -170,3 +170,22 @@ kevco_steer's diode clamp then gave way to a 3.2 R rppd string (the design note 
 With the diode, the ss_cold channel deck had gone through in the CI rehearsal at commit 764289f, and a 0.1 V loop window at ss_cold with the kit's PSP build went through by hand at commit c720dcc. channel_midscale_ss_cold, loop_count_ss_cold and the two ss_cold loop agreement rows are pending with 'tool:' reasons, and make channel-check stands in for them. The loop window bench now runs its cheaper 0.1 V window first, so that a stop there costs less of signoff's run.
 
 The CI rehearsal at commit a055fd6 then ran every signoff run on the same netlists, and the stops moved once more: the tt channel deck, which had stopped at 61.5 us since commit 7403335, went through all three windows (0.5 counts), and so did both tt loop windows. The ss_cold channel deck stopped at 197.0 us and the ss_cold loop window at 0.1 V at 78.0 us, as in the runs above, and core_startup's two runs at ss_cold_bcs with the 10 us ramp stopped as before. channel_midscale_tt, loop_count_tt, loop_power_tt and the two tt loop agreement rows left the pending list, and `make channel-check` no longer runs their windows.
+
+## With the power-down
+
+The power-down adds PD's buffer and inverter, an AND gate in the clock buffer's place and its devices in the bias reference, both op-amps and the mode switch, which changes every deck of the chain. In the CI rehearsal at commit 852d41e the kit's model stopped these of signoff's runs. Every other run of kevco.toml and kevco_loop.toml went through, and so did every run of kevco_power.toml.
+
+| Run | Result |
+|---|---|
+| channel, tt | stopped at 67.5 us of the 0.4 V window, its first |
+| channel, ss_cold | stopped at 67.5 us of the 0.4 V window, its first |
+| channel, ff_hot | went through |
+| agreement, ss_cold | stopped at 31.5 us of the 0.175 V input |
+| agreement, tt and ff_hot | went through |
+| startup_core | one of 20 runs stopped: ss_cold, 1 ms ramp, 0.1 V, at 1229.9 us ("trouble with node vdd") |
+| loop_window, tt | stopped at 243.0 us of the 0.4 V window |
+| loop_window, ss_cold | stopped at 305.0 us of the 0.4 V window |
+| loop_window, ff_hot | the 0.4 V window went through, the 0.1 V window stopped at 145.0 us |
+| loop_startup, ss_cold and ff_hot | went through |
+
+channel_midscale_tt, model_agreement_ss_cold and every tt and ff_hot row of the loop window bench joined the pending list with 'tool:' reasons, and make channel-check stands in for them. The ss_cold rows stay there with their new stops. With the first netlist of the power-down, which had the kit's latched clock gate, `signoff sim signoff/kevco_loop.toml loop_startup` had stopped the ss_cold start-up run at 51.5 us, and with the AND gate that run went through.
