@@ -1,7 +1,84 @@
 Simulation cost
 ===============
 
-The loop mode's resolution at every corner and the CI cut were measured on 2026-12-22 and 2026-12-23 on a virtual machine whose CPU ``lscpu`` names "AMD EPYC", with 8 cores, one thread a core, 32 MiB of L3 cache and 23 GiB of memory. The loop mode's model, kevco_sinc3, the loop mode's drawn blocks and the loop mode over corners were measured on 2026-12-22 on a virtual machine whose CPU ``lscpu`` names "AMD EPYC", with 8 cores, one thread a core, 16 MiB of L3 cache and 23 GiB of memory. The loop mode, the stretch linearity, the window modes and the drawn chain were measured on a virtual machine whose CPU ``lscpu`` names "Intel(R) Xeon(R) Processor @ 2.00GHz", with 8 cores, one thread a core, 35.8 MiB of L3 cache and 23 GiB of memory, the loop mode, the stretch linearity and the window modes on 2026-12-21 and the drawn chain on 2026-12-20. The sections after them were measured earlier on other machines, which they name. Machines of this workplace differ by about two times in CPU time for the same run, so compare the figures as ratios, each against its own reference on its own machine.
+The power-down was measured on 2026-12-23 on a virtual machine whose CPU ``lscpu`` names "AMD EPYC", with 8 cores, one thread a core, 32 MiB of L3 cache and 23 GiB of memory. The loop mode's resolution at every corner and the CI cut were measured on 2026-12-22 and 2026-12-23 on a virtual machine whose CPU ``lscpu`` names "AMD EPYC", with 8 cores, one thread a core, 32 MiB of L3 cache and 23 GiB of memory. The loop mode's model, kevco_sinc3, the loop mode's drawn blocks and the loop mode over corners were measured on 2026-12-22 on a virtual machine whose CPU ``lscpu`` names "AMD EPYC", with 8 cores, one thread a core, 16 MiB of L3 cache and 23 GiB of memory. The loop mode, the stretch linearity, the window modes and the drawn chain were measured on a virtual machine whose CPU ``lscpu`` names "Intel(R) Xeon(R) Processor @ 2.00GHz", with 8 cores, one thread a core, 35.8 MiB of L3 cache and 23 GiB of memory, the loop mode, the stretch linearity and the window modes on 2026-12-21 and the drawn chain on 2026-12-20. The sections after them were measured earlier on other machines, which they name. Machines of this workplace differ by about two times in CPU time for the same run, so compare the figures as ratios, each against its own reference on its own machine.
+
+Power-down
+----------
+
+Each CI run is ``.ci/run`` on a clean clone beside a copy of shared/, with an empty HOME, CI=true and TERM unset, timed by ``/usr/bin/time -v``, on the AMD EPYC machine with 32 MiB of L3. After is commit b544bcf, run from 13:25, with the power-down: PD's buffer and inverter, the AND clock gate, the power-down devices of kevco_bias, kevco_opamp and kevco_loop, their redrawn layouts, signoff/kevco_power.toml and the pending list of the netlist's stops. Before is commit 79286d9, the last landing, run from 14:14, right after it. Beside after ran this session's editing, one datasheet write of a few CPU-seconds and a sampler that read the ngspice runs' CPU time from /proc every 2 s. Beside before ran the editing, one run of the datasheet's tests and one run of ``duplicates``, under a CPU-minute together. A first rehearsal, of commit 852d41e from 12:14, ran the same simulations but for the stand-ins, and ended with exit code 1, because the kit's model stopped runs of the new netlist that the pending list did not name yet (the design note on the kit-model stops on the drawn chain). A second, of commit 20bc445, was stopped after 29 minutes, because a test of the pending list's plan still expected the old list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Before (79286d9)
+     - First rehearsal (852d41e)
+     - After (b544bcf)
+   * - Wall time
+     - 36.5 min
+     - 39.0 min
+     - 45.6 min, 124.8%
+   * - CPU time of the whole run
+     - 240.0 CPU-min (14,254.5 s user, 144.6 s system)
+     - 225.5 CPU-min (13,383.5 s user, 145.6 s system), exit code 1
+     - 289.7 CPU-min (17,231.2 s user, 147.8 s system), 120.7%
+   * - Build (``make -j``)
+     - 7.2 CPU-min
+     - 7.3 CPU-min
+     - 7.5 CPU-min
+   * - ``make test``
+     - 2.1 CPU-min
+     - 2.2 CPU-min
+     - 2.1 CPU-min
+   * - ``make channel-check``
+     - 57.5 CPU-min
+     - 65.4 CPU-min
+     - 136.0 CPU-min
+   * - signoff/kevco.toml
+     - 96.3 CPU-min
+     - 74.0 CPU-min
+     - 71.0 CPU-min
+   * - signoff/kevco_loop.toml
+     - 62.8 CPU-min
+     - 59.0 CPU-min
+     - 56.6 CPU-min
+   * - signoff/kevco_power.toml
+     - not in the run
+     - 3.1 CPU-min
+     - 3.2 CPU-min
+   * - signoff/kevco_core.toml and kevco_sinc3.toml
+     - 3.7 and 7.7 CPU-min
+     - 3.6 and 8.0 CPU-min
+     - 3.6 and 7.0 CPU-min
+   * - The other six block configurations
+     - 2.6 CPU-min
+     - 2.7 CPU-min
+     - 2.7 CPU-min
+
+The devices were priced side by side on one open-mode window before they landed: ``python -m kevco.channel --corner tt --vin 0.25``, the step-limited build, on a copy of the tree of 79286d9 and on the working tree, at the same time on this machine with nothing else running, each of the four runs of a pair on a core of its own. Every run counted 79.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Channel netlist
+     - CPU time of the window
+   * - 79286d9, before
+     - 433.1 and 430.6 CPU-s, in the two pairs
+   * - Power-down with the latched gate sg13g2_lgcp_1 ahead of the clock buffer
+     - 590.0 CPU-s (1.362 times) and 580.4 CPU-s (1.348 times)
+   * - The blocks' power-down devices alone, with the old clock buffer and PD tied low
+     - 464.2 CPU-s (1.078 times)
+   * - Power-down with sg13g2_and2_2 in the clock buffer's place, as landed
+     - 480.0 CPU-s (1.115 times)
+
+The new runs cost seconds each, read by the sampler in the run after: the standby deck 19.8 to 25.2 CPU-s at a corner, the wake deck about 2 CPU-s and the loop mode's wake deck about 4 to 5 CPU-s at a corner and input, and signoff/kevco_power.toml 3.2 CPU-min in all with the planted fault's ten wake runs. The wake runs cost a tenth of a core_startup run (7.4 to 32.1 CPU-s in the same ``make channel-check``), because their transient starts from zero with no flip-flop and the supply steady for 190 us.
+
+The rise is in the stand-ins. The kit's model stops more of signoff's runs on the power-down's netlist, the tt channel deck, the ss_cold agreement run and the loop windows at tt and ff_hot as well as those at ss_cold, so ``make channel-check`` runs them again with the step-limited build: the three tt windows took 371.8 to 583.5 CPU-s, the five ss_cold agreement inputs 46.3 to 95.5 CPU-s, and the six loop windows 515.8 to 802.7 CPU-s, about 74 CPU-minutes more than in the first rehearsal, while signoff's own runs that stop early cost less. The window's own rise of 11.5% adds about a tenth to every channel deck that goes through.
+
+The bound is missed. After took 289.7 CPU-minutes and 45.6 minutes against the simulation time budget's 250 and 45 on this kind of machine, and 120.7% and 124.8% of before, run one after the other. Before itself took 240.0 CPU-minutes and 36.5 minutes here, so this machine ran slower than on the day of the budget, and the ratio is the figure to compare. ``signoff/pending`` lists the bound as power_down_ci_cost with this figure. The first attempt is the AND gate in the latched gate's place, which took the window from 1.36 to 1.115 times. Every stand-in runs signoff's own bench at its row's corners and nothing more, so what is left of the rise follows where the kit's model stops, which the netlist sets and no option of ngspice moves (the design note on the flip-flop NaN).
+
+On 2 cores the run after would need at least 289.7 / 2 = 145 minutes, over CI's 120. On a machine 2.5 times slower, with 8 cores, it would take about 724 CPU-minutes and, at the same packing, about 114 minutes of wall time, at CI's limit.
 
 Loop mode's resolution at every corner
 --------------------------------------

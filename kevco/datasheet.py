@@ -153,15 +153,20 @@ def power_rows():
     return tomllib.loads(POWER_LIMITS.read_text())["spec"]
 
 
+def logged_figure(log, name, hint=""):
+    """The number of the one line 'NAME = NUMBER' of a run's log."""
+    if not log.is_file():
+        raise DatasheetError(f"{log} is missing{hint}")
+    found = re.findall(rf"(?m)^{name} = ([-+0-9.eE]+)\s*$", log.read_text(errors="replace"))
+    if len(found) != 1:
+        raise DatasheetError(f"{log} gives no single {name}")
+    return float(found[0])
+
+
 def counter_leakage_na(power_run):
     """The routed counter's leakage in nA that the standby post printed beside its figure at tt."""
-    log = power_run / "spec/standby/tt/post.log"
-    if not log.is_file():
-        raise DatasheetError(f"{log} is missing; run signoff on kevco_power.toml first")
-    found = re.findall(r"(?m)^logic_leakage_na = ([-+0-9.eE]+)$", log.read_text(errors="replace"))
-    if len(found) != 1:
-        raise DatasheetError(f"{log} gives no single logic_leakage_na line")
-    return float(found[0])
+    return logged_figure(power_run / "spec/standby/tt/post.log", "logic_leakage_na",
+                         "; run signoff on kevco_power.toml first")
 
 
 def energy_table(open_power, loop_power, standby, leakage, vdd=1.2, window=16384, period=1.0):
@@ -804,13 +809,7 @@ def noise_table(run, values, corners):
 
 
 def count_snr(run, corner="tt"):
-    log = run / f"spec/snr/{corner}/command.log"
-    if not log.is_file():
-        raise DatasheetError(f"{log} is missing")
-    found = re.findall(r"(?m)^count_snr_db = ([-+0-9.eE]+)\s*$", log.read_text(errors="replace"))
-    if len(found) != 1:
-        raise DatasheetError(f"{log} gives no single count_snr_db")
-    return float(found[0])
+    return logged_figure(run / f"spec/snr/{corner}/command.log", "count_snr_db")
 
 
 TEMPLATE = """# KEVCO datasheet
