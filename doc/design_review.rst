@@ -282,7 +282,7 @@ The plan of KEVCO was read by reviewers who had no part in it, and each finding 
    * - The settling span rested on a superseded DAC: the 64-clock span was chosen from transistor records made before the dump's resistor string, with ff_hot_wcs only at its own 1.32 V. Also minor: the steering transient holds SUM ideal, supply_power's From column named only the kit's cells, kevco_sinc3's comment on WINDOW and the datasheet's sentence on the loop rows' supply ends were wrong.
      - Minor
      - The span's first-count records are rerun on the drawn chain as it is (``make loop-settling``). supply_power's From column names the flow's power report, kevco_sinc3's comment gives the loop mode's 64-clock offset, the datasheet names the rows that run at both supply ends, and the design note on the dump clamp's drift says what the ideal SUM leaves out and what the density rows show of it.
-     - ``make loop-settling``, recorded in the design note on the loop mode's settling span.
+     - ``make loop-settling`` on the circuits of commit b544bcf, recorded in the design note on the loop mode's settling span: at 64 clocks every first count's share of settling lies within 0.0475 counts, against 0.026 on the records of commit e76fb16, so no first count moved by 0.1 count and the span stays at 64 clocks.
    * - The clock kept running through the power-down: the two flip-flops held in reset and the clock buffer take about 85 nA at 1.2 V against the 50 nA row, and the routed counter's flip-flops and clock tree 1.2 to 1.5 uW.
      - Critical
      - An sg13g2_and2_2 in the clock buffer's place gates the channel's clock with PD's complement. The kit's latched gate sg13g2_lgcp_1 cost a quarter of every channel deck's CPU time, and the AND gate is safe because every flip-flop behind it is in reset or holds its state when PD changes (the design note on the cost of a latched clock gate).

@@ -46,3 +46,22 @@ kevco_sinc3 keeps its windows from RUN's edge. Its first word's settling share i
 At commit 05f90c5, `signoff sim signoff/kevco_loop.toml loop_window --corner ff_hot` with the kit's PSP model went through and counted 103 against 103.43 (0.434 counts), with 28 ones of SD over the span and both equal to the FM edges, and 36.961 uW (32.737 uW analog and 4.225 uW from the flow's report of the new counter). Its run took 709 s of wall time on one core. The deck before the span counted 104 (0.566 counts) and 36.981 uW in the CI rehearsal of commit c23ce69, where its run took 1891 s of wall time beside the rest of CI. The same loop window at tt with the step-limited build (`loop_record.window_run("tt", 0.4)`) counted 114 against 113.78 (0.222 counts) and 28.346 uW in 811.4 CPU-s, against 114, 28.334 uW and 1432.2 CPU-s for the deck before the span in that rehearsal's `make channel-check`. Run on this machine right after it, with the same build, netlists and co-simulated counter, the deck before the span (benches/loop_window.sp of commit c23ce69) took 1205.1 CPU-s at tt with the step-limited build, so the span cuts the loop window to 67.3% of its CPU time.
 
 `signoff sim signoff/kevco_loop.toml loop_window --corner ss_cold` with the kit's model, whose run of the deck before the span stopped at 543.0 us in that rehearsal, now goes through, since the deck ends at 386.5 us: 126 against 126.42 (0.42 counts), 22.673 uW, in 717 s of wall time. That is one run on this machine, not a CI rehearsal.
+
+## Rerun on the drawn chain with the dump's string and the power-down
+
+The records above were made before kevco_steer's dump was held by its resistor string. `make loop-settling JOBS=4` ran the ten records again on the circuits and decks of commit b544bcf, with the dump's string and the power-down's devices, the step-limited PSP build and the merged extraction of all seven drawn blocks, from 14:52 on the cost table's machine, with the make target's own per-clock fit of the loop's law (build/loop_settling/run.log). Each share is the worst over time constants of 4, 8 and 16 clocks, in counts of a 256-clock window.
+
+| Corner | VIN | At 64 clocks | At 128 clocks | CPU-s |
+|---|---|---|---|---|
+| tt | 0.1 V | +0.0117 | -0.0058 | 355.8 |
+| tt | 0.4 V | +0.0219 | +0.0201 | 500.4 |
+| ss_cold | 0.1 V | -0.0045 | +0.0096 | 358.2 |
+| ss_cold | 0.4 V | +0.0475 | +0.0478 | 509.2 |
+| ff_hot | 0.1 V | +0.0257 | -0.0107 | 351.5 |
+| ff_hot | 0.4 V | +0.0167 | -0.0150 | 486.9 |
+| ss_cold_bcs | 0.1 V | -0.0169 | +0.0177 | 354.3 |
+| ss_cold_bcs | 0.4 V | -0.0330 | +0.0726 | 507.3 |
+| ff_hot_wcs | 0.1 V | +0.0272 | -0.0302 | 347.8 |
+| ff_hot_wcs | 0.4 V | +0.0097 | +0.0353 | 473.7 |
+
+The largest share at 64 clocks is 0.0475 counts, at ss_cold and 0.4 V, against at most 0.026 counts from the same fit on the records of commit e76fb16, so no first count moved by more than 0.074 counts, under the 0.1 count that would call for a longer span. The span stays at 64 clocks. The word's share is at most 0.0088 counts. The last runs, from 15:00, ran beside a clean-clone CI run of commit b19beda, and `make power-down-window` beside all of them, so their CPU times read high.
