@@ -179,7 +179,7 @@ The rows are the project's own, in signoff/kevco_power.toml, and the table is fr
 | wake, against the wake hold's end | at most 64 us | 57.70 us | tt vin=0.1 | extracted bias, op-amp, V-I converter and core | met |
 | wake_loop, against RUN's rise | at most 128 us | 59.38 us | tt vin=0.1 | extracted chain of all seven blocks | met |
 
-`make power-down-window` ran on the circuits and decks of commit b544bcf on the cost table's machine, with the step-limited build on the extracted chain, and wrote build/power_down/window.log. At tt and 0.25 V, with PD high from 1 us to 101 us, the first window counted 79 in the open mode with VALID at 438.5 us and 71 in the loop mode with VALID at 550.5 us, each the same as the same window from rest (79 at 273.5 us and 71 at 385.5 us). The four runs took 502.7 to 797.1 CPU-s.
+`make power-down-window` ran on the circuits and decks of commit b544bcf on the cost table's machine, with the step-limited build on the extracted chain, and wrote build/power_down/window.log. At tt and 0.25 V, with PD high from 1 us to 101 us, the first window counted 79 in the open mode with VALID at 438.5 us and 71 in the loop mode with VALID at 550.5 us, each the same as the same window from rest (79 at 273.5 us and 71 at 385.5 us). The four runs took 502.7 to 797.1 CPU-s, the last of them beside a clean-clone CI run.
 
 The planted fault that removes the bias's start-up leg is aimed at the wake row, where the supply is steady when PD falls, and signoff caught it in the same run (the design note on the bias fault).
 
