@@ -78,6 +78,8 @@ The rise is in the stand-ins. The kit's model stops more of signoff's runs on th
 
 The bound is missed. After took 289.7 CPU-minutes and 45.6 minutes against the simulation time budget's 250 and 45 on this kind of machine, and 120.7% and 124.8% of before, run one after the other. Before itself took 240.0 CPU-minutes and 36.5 minutes here, so this machine ran slower than on the day of the budget, and the ratio is the figure to compare. ``signoff/pending`` lists the bound as power_down_ci_cost with this figure. The first attempt is the AND gate in the latched gate's place, which took the window from 1.36 to 1.115 times. Every stand-in runs signoff's own bench at its row's corners and nothing more, so what is left of the rise follows where the kit's model stops, which the netlist sets and no option of ngspice moves (the design note on the flip-flop NaN).
 
+Commit b19beda, which changes only documents, the pending list's own rows and the datasheet's generator after b544bcf, ran ``.ci/run`` once more on a clean clone from 15:00 and ended with exit code 0 in 54.3 minutes and 334.1 CPU-minutes (19,893.4 s user, 153.2 s system). It is no cost figure, because ``make loop-settling`` and ``make power-down-window`` ran beside its first 20 minutes.
+
 On 2 cores the run after would need at least 289.7 / 2 = 145 minutes, over CI's 120. On a machine 2.5 times slower, with 8 cores, it would take about 724 CPU-minutes and, at the same packing, about 114 minutes of wall time, at CI's limit.
 
 Loop mode's resolution at every corner
