@@ -158,7 +158,7 @@ channel: cosim osdi layout
 # Stands in for the 'tool:' rows of signoff/pending, which signoff can run only with the kit's
 # psp103.osdi, whose flip-flops stop ngspice within a window.
 channel-check: cosim flow osdi layout
-	$(PYTHON) -m kevco.check $(if $(JOBS),-j $(JOBS)) $(if $(MORE_CORES),--more-cores $(MORE_CORES))
+	$(PYTHON) -m kevco.check $(if $(JOBS),-j $(JOBS)) $(if $(MORE_CORES),--more-cores $(MORE_CORES)) $(if $(IDLE_CORES),--take-idle-cores)
 
 # Recorded loop-mode runs, not in CI, each writing its log to build/loop for the datasheet:
 # counts at 0.1, 0.25 and 0.4 V at ss_cold and ff_hot, an input step from 0.3 to 0.4 V at

@@ -319,14 +319,18 @@ def loop_agreement_corner(corner, fitted):
 
 
 class Cores:
-    """How many runs may go at once: the jobs given, and the cores that other parts of CI hand
-    over as they end, each written as a number on a line of its own to the file given."""
+    """How many runs may go at once: the jobs given, the cores that other parts of CI hand over as
+    they end, each written as a number on a line of its own to the file given, and, where idle is
+    set, one more run whenever the machine left a whole core idle over a poll since the last start."""
 
-    def __init__(self, jobs, more=None, most=None, poll_seconds=5.0):
+    def __init__(self, jobs, more=None, most=None, poll_seconds=5.0, idle=None):
         self.jobs = max(1, jobs)
         self.more = more
         self.most = max(self.jobs, most or os.cpu_count() or 1)
         self.poll_seconds = poll_seconds
+        self.idle = idle
+        self.since = None
+        self.idle_starts = 0
         self.running = 0
         self.condition = threading.Condition()
 
@@ -345,12 +349,29 @@ class Cores:
                         raise CheckError(f"{self.more}: the line {line!r} is not a number of cores") from None
         return min(self.most, self.jobs + handed)
 
+    def idle_core(self):
+        """Whether a whole core stood idle from the last start, or the last look, until now. A
+        look under a poll long is kept open, so that a new run's own load counts first."""
+        if self.idle is None:
+            return False
+        now = self.idle()
+        if self.since is None or now[0] - self.since[0] < self.poll_seconds:
+            if self.since is None:
+                self.since = now
+            return False
+        idle_cores = (now[1] - self.since[1]) / (now[0] - self.since[0])
+        self.since = now
+        return idle_cores >= 1.0
+
     def acquire(self):
         with self.condition:
             while True:
                 allowed = self.allowed()
-                if self.running < allowed:
+                if self.running < allowed or (self.running < self.most and self.idle_core()):
+                    if self.running >= allowed:
+                        self.idle_starts += 1
                     self.running += 1
+                    self.since = None
                     return
                 self.condition.wait(self.poll_seconds)
 
@@ -358,6 +379,18 @@ class Cores:
         with self.condition:
             self.running -= 1
             self.condition.notify_all()
+
+
+def machine_idle(stat=Path("/proc/stat")):
+    """(seconds, idle core-seconds) since boot, from the kernel's CPU times; idle counts idle and iowait."""
+    try:
+        fields = stat.read_text().split("\n", 1)[0].split()
+    except OSError as error:
+        raise CheckError(f"cannot read the CPU times: {error}") from None
+    if not fields or fields[0] != "cpu" or len(fields) < 6:
+        raise CheckError(f"{stat}: the first line is not the CPU times")
+    ticks = os.sysconf("SC_CLK_TCK")
+    return time.monotonic(), (int(fields[4]) + int(fields[5])) / ticks
 
 
 def run_all(every, cores):
@@ -377,6 +410,8 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--more-cores", type=lambda text: ROOT / text, default=None,
                         help="a file to which other parts of CI append the cores that they hand over as they end")
+    parser.add_argument("--take-idle-cores", action="store_true",
+                        help="start one more run whenever a whole core stood idle over a poll since the last start")
     parser.add_argument("--pending", type=lambda text: ROOT / text, default=PENDING, help="the pending list")
     args = parser.parse_args(argv)
     try:
@@ -389,12 +424,13 @@ def main(argv=None):
     names = ", ".join(f"{row['name']} ({', '.join(corner_names(row))})" for row in rows) or "none"
     print(f"channel-check: stands in for the 'tool:' rows {names}", flush=True)
     more = f", and more as other parts of CI hand over cores in {args.more_cores.name}" if args.more_cores else ""
+    more += ", and one more whenever a core stands idle" if args.take_idle_cores else ""
     print(f"channel-check: {len(every)} runs, longest first, {args.jobs} at a time{more}", flush=True)
 
     # Run every deck
     failures = []
     fitted = {}
-    cores = Cores(args.jobs, args.more_cores)
+    cores = Cores(args.jobs, args.more_cores, idle=machine_idle if args.take_idle_cores else None)
     started = time.monotonic()
     try:
         outcomes = run_all(every, cores)
@@ -410,7 +446,8 @@ def main(argv=None):
             fitted[job[2]] = outcome
         elif isinstance(outcome, loop_model.LoopParameters):
             fitted[("loop", job[2])] = outcome
-    print(f"channel-check: every run ended after {(time.monotonic() - started) / 60:.1f} min", flush=True)
+    idle = f", {cores.idle_starts} of them started on idle cores" if args.take_idle_cores else ""
+    print(f"channel-check: every run ended after {(time.monotonic() - started) / 60:.1f} min{idle}", flush=True)
 
     # Judge the rows
     missed = []

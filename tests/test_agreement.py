@@ -568,6 +568,48 @@ def test_cores_refuse_a_garbled_line(tmp_path):
         check.Cores(1, handed).allowed()
 
 
+def test_cores_start_one_more_run_after_a_poll_with_a_whole_core_idle():
+    clock = {"now": 0.0, "idle": 0.0}
+    cores = check.Cores(1, None, most=4, poll_seconds=5.0, idle=lambda: (clock["now"], clock["idle"]))
+    cores.running = 1
+    # First look opens the poll
+    assert not cores.idle_core()
+    clock["now"], clock["idle"] = 3.0, 3.0
+    assert not cores.idle_core()
+    # Half a core idle over a whole poll
+    clock["now"], clock["idle"] = 5.0, 2.5
+    assert not cores.idle_core()
+    # A core and a half idle over the next
+    clock["now"], clock["idle"] = 10.0, 10.0
+    assert cores.idle_core()
+
+
+def test_cores_count_the_runs_started_on_idle_cores():
+    clock = {"now": 0.0}
+
+    def idle():
+        clock["now"] += 5.0
+        return clock["now"], 2 * clock["now"]
+
+    cores = check.Cores(1, None, most=3, poll_seconds=0.0, idle=idle)
+    for _ in range(3):
+        cores.acquire()
+    assert cores.running == 3
+    assert cores.idle_starts == 2
+
+
+def test_machine_idle_reads_idle_and_iowait(tmp_path):
+    stat = tmp_path / "stat"
+    ticks = __import__("os").sysconf("SC_CLK_TCK")
+    stat.write_text(f"cpu  100 0 50 {3 * ticks} {ticks} 0 0 0 0 0\ncpu0 1 2 3 4 5\n")
+    assert check.machine_idle(stat)[1] == 4.0
+    stat.write_text("intr 1 2 3\n")
+    with pytest.raises(check.CheckError, match="not the CPU times"):
+        check.machine_idle(stat)
+    with pytest.raises(check.CheckError, match="cannot read"):
+        check.machine_idle(tmp_path / "missing")
+
+
 def test_runs_start_longest_first_and_take_handed_cores(tmp_path, monkeypatch):
     handed = tmp_path / "handed"
     started, running, most = [], [0], [0]
