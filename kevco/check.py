@@ -321,14 +321,17 @@ def loop_agreement_corner(corner, fitted):
 class Cores:
     """How many runs may go at once: the jobs given, the cores that other parts of CI hand over as
     they end, each written as a number on a line of its own to the file given, and, where idle is
-    set, one more run whenever the machine left a whole core idle over a poll since the last start."""
+    set, one more run whenever the machine left a whole core idle on average over a minute since
+    the last start. A shorter look would take the cores that signoff leaves between two runs, and
+    at CI's start before its configurations have started theirs, which signoff then takes back."""
 
-    def __init__(self, jobs, more=None, most=None, poll_seconds=5.0, idle=None):
+    def __init__(self, jobs, more=None, most=None, poll_seconds=5.0, idle=None, idle_seconds=60.0):
         self.jobs = max(1, jobs)
         self.more = more
         self.most = max(self.jobs, most or os.cpu_count() or 1)
         self.poll_seconds = poll_seconds
         self.idle = idle
+        self.idle_seconds = idle_seconds
         self.since = None
         self.idle_starts = 0
         self.running = 0
@@ -350,12 +353,12 @@ class Cores:
         return min(self.most, self.jobs + handed)
 
     def idle_core(self):
-        """Whether a whole core stood idle from the last start, or the last look, until now. A
-        look under a poll long is kept open, so that a new run's own load counts first."""
+        """Whether a whole core stood idle on average from the last start, or the last look that
+        found none, until now. A look shorter than idle_seconds is kept open."""
         if self.idle is None:
             return False
         now = self.idle()
-        if self.since is None or now[0] - self.since[0] < self.poll_seconds:
+        if self.since is None or now[0] - self.since[0] < self.idle_seconds:
             if self.since is None:
                 self.since = now
             return False
@@ -411,7 +414,7 @@ def main(argv=None):
     parser.add_argument("--more-cores", type=lambda text: ROOT / text, default=None,
                         help="a file to which other parts of CI append the cores that they hand over as they end")
     parser.add_argument("--take-idle-cores", action="store_true",
-                        help="start one more run whenever a whole core stood idle over a poll since the last start")
+                        help="start one more run whenever a whole core stood idle on average over a minute since the last start")
     parser.add_argument("--pending", type=lambda text: ROOT / text, default=PENDING, help="the pending list")
     args = parser.parse_args(argv)
     try:

@@ -568,15 +568,15 @@ def test_cores_refuse_a_garbled_line(tmp_path):
         check.Cores(1, handed).allowed()
 
 
-def test_cores_start_one_more_run_after_a_poll_with_a_whole_core_idle():
+def test_cores_start_one_more_run_after_a_look_with_a_whole_core_idle():
     clock = {"now": 0.0, "idle": 0.0}
-    cores = check.Cores(1, None, most=4, poll_seconds=5.0, idle=lambda: (clock["now"], clock["idle"]))
+    cores = check.Cores(1, None, most=4, poll_seconds=1.0, idle=lambda: (clock["now"], clock["idle"]), idle_seconds=5.0)
     cores.running = 1
     # First look opens the poll
     assert not cores.idle_core()
     clock["now"], clock["idle"] = 3.0, 3.0
     assert not cores.idle_core()
-    # Half a core idle over a whole poll
+    # Half a core idle over a whole look
     clock["now"], clock["idle"] = 5.0, 2.5
     assert not cores.idle_core()
     # A core and a half idle over the next
@@ -591,7 +591,7 @@ def test_cores_count_the_runs_started_on_idle_cores():
         clock["now"] += 5.0
         return clock["now"], 2 * clock["now"]
 
-    cores = check.Cores(1, None, most=3, poll_seconds=0.0, idle=idle)
+    cores = check.Cores(1, None, most=3, poll_seconds=0.0, idle=idle, idle_seconds=5.0)
     for _ in range(3):
         cores.acquire()
     assert cores.running == 3

@@ -298,7 +298,7 @@ The kit's compiled PSP model, which signoff loads for every run, has no Newton s
 
 Every external tool run (ngspice, Yosys, Icarus, Verilator, OpenROAD, openvaf-r and `signoff extract` and the LEF views with Magic) has a CPU limit and a wall-time limit of four times as much plus a minute, and fails with the tool's name and the end of its log. Yosys always runs with TMPDIR=/tmp, because with TERM unset and a long TMPDIR its ABC process waits for good (see the design note on the Yosys hang).
 
-CI runs `.ci/run`, which installs the Debian packages of the plain commands that it uses where any is missing and builds everything with `make -j` a job a core. It then runs `make test` (pytest), `signoff run` on every configuration in `signoff/` and `make channel-check` side by side, and prints each part's log, its CPU-minutes and `signoff/pending`. kevco.toml gets five eighths of the cores and at least two jobs, kevco_loop.toml and `make channel-check` three eighths each and at least one, and the drawn blocks' configurations and pytest run at a lower priority, since their runs are short. Each configuration hands its jobs to `make channel-check` as it ends. CI fails when `make test` fails, when a configuration ends other than SIGNOFF PASS or SIGNOFF OPEN, or when `make channel-check` misses a limit or cannot judge one. The cost table (Simulation cost) gives the CPU time of every part and what 2 cores and a slower machine would take.
+CI runs `.ci/run`, which installs the Debian packages of the plain commands that it uses where any is missing and builds everything but kevco_sinc3's flow with `make -j`, a job a core. It then runs `signoff run` on kevco.toml with four eighths of the cores (at least two jobs) and on kevco_loop.toml with three eighths (at least one), `make channel-check` with one job, and, one after the other on a core of their own, `make sinc3`, `make test` (pytest) and the other configurations in `signoff/`, all side by side. Each part hands its jobs to `make channel-check` as it ends, and `make channel-check` also starts one more run whenever a whole core stood idle on average over the last minute since its last start. CI prints each part's log, its CPU-minutes and `signoff/pending`. CI fails when `make sinc3` or `make test` fails, when a configuration ends other than SIGNOFF PASS or SIGNOFF OPEN, or when `make channel-check` misses a limit or cannot judge one. The cost table (Simulation cost) gives the CPU time of every part and what 2 cores and a slower machine would take.
 
 ## Files
 

@@ -185,7 +185,7 @@ The power-down adds PD's buffer and inverter, an AND gate in the clock buffer's 
 | startup_core | one of 20 runs stopped: ss_cold, 1 ms ramp, 0.1 V, at 1229.9 us ("trouble with node vdd") |
 | loop_window, tt | stopped at 243.0 us of the 0.4 V window |
 | loop_window, ss_cold | stopped at 305.0 us of the 0.4 V window |
-| loop_window, ff_hot | the 0.4 V window went through, the 0.1 V window stopped at 145.0 us |
+| loop_window, ff_hot | the 0.1 V window, the bench's first, stopped at 145.0 us, so the 0.4 V window did not run |
 | loop_startup, ss_cold and ff_hot | went through |
 
 channel_midscale_tt, model_agreement_ss_cold and every tt and ff_hot row of the loop window bench joined the pending list with 'tool:' reasons, and make channel-check stands in for them. The ss_cold rows stay there with their new stops. With the first netlist of the power-down, which had the kit's latched clock gate, `signoff sim signoff/kevco_loop.toml loop_startup` had stopped the ss_cold start-up run at 51.5 us, and with the AND gate that run went through.
