@@ -76,11 +76,76 @@ The new runs cost seconds each, read by the sampler in the run after: the standb
 
 The rise is in the stand-ins. The kit's model stops more of signoff's runs on the power-down's netlist, the tt channel deck, the ss_cold agreement run and the loop windows at tt and ff_hot as well as those at ss_cold, so ``make channel-check`` runs them again with the step-limited build: the three tt windows took 371.8 to 583.5 CPU-s, the five ss_cold agreement inputs 46.3 to 95.5 CPU-s, and the six loop windows 515.8 to 802.7 CPU-s, about 74 CPU-minutes more than in the first rehearsal, while signoff's own runs that stop early cost less. The window's own rise of 11.5% adds about a tenth to every channel deck that goes through.
 
-The bound is missed. After took 289.7 CPU-minutes and 45.6 minutes against the simulation time budget's 250 and 45 on this kind of machine, and 120.7% and 124.8% of before, run one after the other. Before itself took 240.0 CPU-minutes and 36.5 minutes here, so this machine ran slower than on the day of the budget, and the ratio is the figure to compare. ``signoff/pending`` lists the bound as power_down_ci_cost with this figure. The first attempt is the AND gate in the latched gate's place, which took the window from 1.36 to 1.115 times. Every stand-in runs signoff's own bench at its row's corners and nothing more, so what is left of the rise follows where the kit's model stops, which the netlist sets and no option of ngspice moves (the design note on the flip-flop NaN).
+The bound is missed. After took 289.7 CPU-minutes and 45.6 minutes against the simulation time budget's 250 and 45 on this kind of machine, and 120.7% and 124.8% of before, run one after the other. Before itself took 240.0 CPU-minutes and 36.5 minutes here, so this machine ran slower than on the day of the budget, and the ratio is the figure to compare. ``signoff/pending`` lists the bound as power_down_ci_cost with this figure. The first attempt is the AND gate in the latched gate's place, which took the window from 1.36 to 1.115 times. The second and third attempts follow in the next section. Every stand-in runs signoff's own bench at its row's corners and nothing more, so what is left of the rise follows where the kit's model stops, which the netlist sets and no option of ngspice moves (the design note on the flip-flop NaN).
 
 Commit b19beda, which changes only documents, the pending list's own rows and the datasheet's generator after b544bcf, ran ``.ci/run`` once more on a clean clone from 15:00 and ended with exit code 0 in 54.3 minutes and 334.1 CPU-minutes (19,893.4 s user, 153.2 s system). It is no cost figure, because ``make loop-settling`` and ``make power-down-window`` ran beside its first 20 minutes.
 
 On 2 cores the run after would need at least 289.7 / 2 = 145 minutes, over CI's 120. On a machine 2.5 times slower, with 8 cores, it would take about 724 CPU-minutes and, at the same packing, about 114 minutes of wall time, at CI's limit.
+
+Power-down: the second and third attempts at the bound
+-------------------------------------------------------
+
+Each CI run is ``.ci/run`` on a clean clone beside a copy of shared/, with an empty HOME, CI=true and TERM unset, timed by ``/usr/bin/time -v``, one after the other on the AMD EPYC machine with 32 MiB of L3, on 2026-12-23 from 16:51 to 20:03. Before is commit d129a3e, the last landing, which runs the same simulations as b544bcf. The second attempt is commit fc2f0ac, from 18:03: ``make channel-check`` starts one more run whenever the machine left a whole core idle over its 5 s poll. The third attempt is commit e1a215a, from 19:06: that look spans a minute, and kevco_sinc3's flow runs at the head of the chain of pytest and the block configurations instead of before every part. Beside the runs ran this session's editing and a sampler that read each ngspice run's CPU time from /proc every 2 s. Between the runs ran one open-mode window alone (17:50 to 18:01) and two probes (19:03 and 20:03), each ``signoff sim signoff/kevco.toml osc_sweep --corner tt -j 4`` on d129a3e's clone, 14 runs four at a time with nothing else running. All three ended with exit code 0 and the same verdicts: kevco.toml and kevco_loop.toml SIGNOFF OPEN only on the items of ``signoff/pending``, every other configuration SIGNOFF PASS, and CHANNEL-CHECK PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Before (d129a3e)
+     - Second attempt (fc2f0ac)
+     - Third attempt (e1a215a)
+   * - Wall time
+     - 54.7 min
+     - 59.0 min, 107.9%
+     - 55.9 min, 102.1%
+   * - CPU time of the whole run
+     - 343.7 CPU-min (20,436.7 s user, 184.0 s system)
+     - 406.7 CPU-min (24,191.6 s user, 207.8 s system), 118.3%
+     - 383.7 CPU-min (22,833.8 s user, 186.8 s system), 111.6%
+   * - Build until the first part starts
+     - 5.5 min, 8.5 CPU-min
+     - 6.2 min, 9.6 CPU-min
+     - 2.2 min, 3.0 CPU-min; kevco_sinc3's flow 6.7 CPU-min in the chain
+   * - ``make test``
+     - 2.4 CPU-min
+     - 2.9 CPU-min
+     - 2.8 CPU-min
+   * - ``make channel-check``
+     - 170.3 CPU-min
+     - 186.0 CPU-min, 8 runs started on idle cores
+     - 184.8 CPU-min, 4 runs started on idle cores
+   * - signoff/kevco.toml
+     - 79.4 CPU-min, ended 36.2 min after CI's start
+     - 102.5 CPU-min, ended 46.5 min after it
+     - 92.1 CPU-min, ended 37.9 min after it
+   * - signoff/kevco_loop.toml
+     - 64.0 CPU-min
+     - 82.1 CPU-min
+     - 72.4 CPU-min
+   * - signoff/kevco_power.toml, kevco_core.toml and kevco_sinc3.toml
+     - 3.4, 3.7 and 9.1 CPU-min
+     - 4.8, 4.8 and 9.9 CPU-min
+     - 3.8, 4.4 and 10.1 CPU-min
+   * - The other six block configurations
+     - 2.9 CPU-min
+     - 3.9 CPU-min
+     - 3.5 CPU-min
+   * - The same signoff runs (211 in the second, 209 in the third, matched by folder)
+     - 137.2 CPU-min
+     - 179.0 CPU-min, 130.5%
+     - 158.9 CPU-min, 115.8%
+   * - The same 48 runs of ``make channel-check``
+     - 168.9 CPU-min
+     - 184.8 CPU-min, 109.4%
+     - 183.3 CPU-min, 108.6%
+   * - signoff's 14 osc_sweep runs at tt, mean
+     - 34.6 CPU-s
+     - 48.7 CPU-s
+     - 40.5 CPU-s
+
+None of the three attempts changes a simulation, so every rise of CPU time above is the machine's, not the work's. The machine ran slower through the evening: the probe took 38.0 CPU-s a run at 19:03 and 42.5 CPU-s a run at 20:03, 11.7% more, and the open-mode window at tt and 0.25 V, alone at 17:50, took 680.6 CPU-s where the same netlist took 480.0 CPU-s beside commit 79286d9's in the pricing above. The second attempt ran 9 to 10 runs on the 8 cores from its 6th to its 21st minute, where before ran 8 to 9, because its 5 s look found the cores idle while signoff's configurations started their runs and between two of them, and signoff then took them back. Its same runs took 30.5% more CPU time, and the probe right after it took 38.0 CPU-s a run, signoff's posts included, against 34.6 in before and 48.7 in the second attempt, so some of that rise was the oversubscription and some the machine, which these runs cannot tell apart (the design note on the idle-core look). The third attempt's minute-long look never ran more runs than cores, and its build change started the parts 3.3 minutes sooner than before.
+
+The bound stays missed. The one pair run against commit 79286d9 itself is b544bcf's, 120.7% of its CPU time and 124.8% of its wall time, and it remains the best figure in ``signoff/pending`` as power_down_ci_cost. The second and third attempts are each within the machine's drift of before on CPU time, which none of them could change, The third attempt's 102.1% of before's wall time and 111.6% of its CPU time came on a machine that ran its same runs 15.8% slower and the probe 11.7% slower; divided by those, they would be 88 to 91% of before's wall time and 96 to 100% of its CPU time on a machine of before's speed, an estimate and not a measurement. Every CPU-minute that the power-down added is in a run that a row needs: the stand-ins of the runs that the kit's model now stops take 170 to 185 CPU-minutes of ``make channel-check``, and the power-down's devices make each channel deck about 11.5% dearer. Where the sampler shows cores idle, it is in ``make channel-check``'s first 25 minutes, when it runs one loop window at a time, and in its last 3 minutes, when the reset-pulse window runs alone; a larger first share for ``make channel-check`` is the lever left, for a later change.
 
 Loop mode's resolution at every corner
 --------------------------------------

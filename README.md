@@ -298,7 +298,7 @@ The kit's compiled PSP model, which signoff loads for every run, has no Newton s
 
 Every external tool run (ngspice, Yosys, Icarus, Verilator, OpenROAD, openvaf-r and `signoff extract` and the LEF views with Magic) has a CPU limit and a wall-time limit of four times as much plus a minute, and fails with the tool's name and the end of its log. Yosys always runs with TMPDIR=/tmp, because with TERM unset and a long TMPDIR its ABC process waits for good (see the design note on the Yosys hang).
 
-CI runs `.ci/run`, which installs the Debian packages of the plain commands that it uses where any is missing and builds everything but kevco_sinc3's flow with `make -j`, a job a core. It then runs `signoff run` on kevco.toml with four eighths of the cores (at least two jobs) and on kevco_loop.toml with three eighths (at least one), `make channel-check` with one job, and, one after the other on a core of their own, `make sinc3`, `make test` (pytest) and the other configurations in `signoff/`, all side by side. Each part hands its jobs to `make channel-check` as it ends, and `make channel-check` also starts one more run whenever a whole core stood idle on average over the last minute since its last start. CI prints each part's log, its CPU-minutes and `signoff/pending`. CI fails when `make sinc3` or `make test` fails, when a configuration ends other than SIGNOFF PASS or SIGNOFF OPEN, or when `make channel-check` misses a limit or cannot judge one. The cost table (Simulation cost) gives the CPU time of every part and what 2 cores and a slower machine would take.
+CI runs `.ci/run`, which installs the Debian packages of the plain commands that it uses where any is missing and builds everything but kevco_sinc3's flow with `make -j`, a job a core. It then runs `signoff run` on kevco.toml with four eighths of the cores (at least two jobs) and on kevco_loop.toml with three eighths (at least one), `make channel-check` with one job, and, one after the other on a core of their own, `make sinc3`, `make test` (pytest) and the other configurations in `signoff/`, all side by side. Each part hands its jobs to `make channel-check` as it ends, and `make channel-check` also starts one more run whenever a whole core stood idle on average over the last minute since its last start. CI prints each part's log, its CPU-minutes and `signoff/pending`. CI fails when `make sinc3` or `make test` fails, when a configuration ends other than SIGNOFF PASS or SIGNOFF OPEN, or when `make channel-check` misses a limit or cannot judge one. The cost table (Simulation cost) gives the CPU time of every part and what 2 cores and a slower machine would take. On its AMD EPYC machine with 8 cores, CI took 54.7 to 59.0 minutes and 343.7 to 406.7 CPU-minutes in the three rehearsals of 2026-12-23 from 16:51 (commits d129a3e, fc2f0ac and e1a215a), over the simulation time budget of 45 minutes and 250 CPU-minutes, and `signoff/pending` lists that as power_down_ci_cost.
 
 ## Files
 
