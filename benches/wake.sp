@@ -12,6 +12,7 @@
 .include ../circuits/kevco_opamp.spice
 .include ../circuits/kevco_vi.spice
 .include ../circuits/kevco_osc_core.spice
+.include ../circuits/kevco_loop.spice
 
 * supply through the source impedance
 * It ramps up over 10 us from the transient's zero state, with PD high, and is steady long before
@@ -35,12 +36,22 @@ Cw_pdn PDN 0 10f
 * front end and core, the follower current sensed, the ring held
 Xbias VDD 0 NBIAS PBIAS PD PDN kevco_bias
 Xamp VDD 0 INP SRC GATE NBIAS PD PDN kevco_opamp
-Xvi GATE SRC DRN 0 kevco_vi
-Vsense IIN DRN 0
-Xcore VDD 0 IIN 0 FM kevco_osc_core
+Xvi GATE SRC FOLLOWER 0 kevco_vi
+Vsense DRN FOLLOWER 0
+Xcore VDD 0 IIN RUN FM kevco_osc_core
 Cw_gate GATE 0 5f
+Cw_drn DRN 0 5f
 Cw_iin IIN 0 10f
 Cw_fm FM 0 5f
+
+* mode switch
+* The follower reaches the core only through XS1 of kevco_loop, which PD opens, so that the
+* mirror does not carry the follower's leakage in power-down. RUN and LOOP stay low, as the
+* logic holds them through the wake hold. kevco_gm is left out, because its source node, held by
+* leakage behind its open switch, made the reference's operating point fail at ss_cold_bcs.
+Xloop VDD 0 DRN IIN SUM LFS RUN LOOP NBIAS PDN kevco_loop
+Vrun RUN 0 0
+Vloop LOOP 0 0
 
 * copy of the V-I resistor string, read at the corner
 Itest 0 RCOPY 1u
@@ -62,17 +73,21 @@ Bfall FALLSET 0 v={tfall}
 
 .if (reference == 1)
 .nodeset v(NBIAS)=0.2 v(PBIAS)={vdd-0.4} v(xbias.SU)={vdd}
-.nodeset v(SRC)={vin} v(GATE)={vin+0.35} v(IIN)={vdd-0.5}
+.nodeset v(SRC)={vin} v(GATE)={vin+0.35} v(DRN)={vdd-0.5} v(IIN)={vdd-0.5}
 .nodeset v(xcore.PB)={vdd-0.45} v(xcore.PC)={vdd-0.8} v(xcore.NB)=0.25
 .endif
 
-.save i(vsense) v(rcopy) v(vinset) v(fallset) v(nbias) v(gate)
+.save i(vsense) v(rcopy) v(vinset) v(fallset) v(nbias) v(gate) v(xcore.pb)
 
 .control
 
 * find the running reference
+* The loop block's nodes that leakage holds in the open mode made this operating point fail at
+* ss_cold_bcs, so it alone takes a gmin of 1e-10, which moves the reference by under 1e-8. The
+* transient keeps the default of 1e-12.
 alterparam reference=1
 reset
+option gmin=1e-10
 op
 let iref = i(vsense)
 let rcorner = v(rcopy) / 1e-6
@@ -93,6 +108,7 @@ set fall = $&fall
 set stop = $&tstop
 alterparam reference=0
 reset
+option gmin=1e-12
 tran 0.5u $stop uic
 
 * report the standby level and the end
@@ -101,7 +117,8 @@ let gate_end = v(gate)[last]
 let nbias_end = v(nbias)[last]
 meas tran gate_standby find v(gate) at=$fall
 meas tran nbias_standby find v(nbias) at=$fall
-echo "wake: before PD falls GATE $&gate_standby V, NBIAS $&nbias_standby V; at the end GATE $&gate_end V, NBIAS $&nbias_end V"
+meas tran pb_standby find v(xcore.pb) at=$fall
+echo "wake: before PD falls GATE $&gate_standby V, NBIAS $&nbias_standby V, the mirror's PB $&pb_standby V; at the end GATE $&gate_end V, NBIAS $&nbias_end V"
 
 * hand the waveform to the post
 set wr_singlescale

@@ -96,3 +96,59 @@ def test_standby_without_the_flow_report_fails(tmp_path, capsys):
     folder = run_folder(tmp_path, "standby_run.log", "standby_gated.txt", "standby")
     with pytest.raises(power_down.PowerDownError, match="no leakage"):
         power_down.standby(folder, 1.2, report=tmp_path / "missing.rpt")
+
+
+# Wake decks against the channel
+
+ROOT = Path(__file__).resolve().parent.parent
+CHANNEL = ROOT / "circuits/kevco_channel.spice"
+WAKE_DECKS = [ROOT / "benches/wake.sp", ROOT / "benches/wake_loop.sp"]
+BLOCKS = ("kevco_bias", "kevco_vi", "kevco_loop", "kevco_osc_core")
+
+
+def ports(block):
+    words = next(line.split() for line in (ROOT / f"circuits/{block}.spice").read_text().splitlines()
+                 if line.lower().startswith(f".subckt {block} "))
+    return words[2:]
+
+
+def instances(path):
+    """{block: {port: node}} of the open chain's blocks in path, with the nodes of a 0 V sense source joined."""
+    lines = [line.split("$")[0].split() for line in path.read_text().splitlines()]
+    lines = [words for words in lines if words and not words[0].startswith("*")]
+    joined = {}
+    for words in lines:
+        if words[0][0] in "vV" and len(words) == 4 and words[3] == "0" and "0" not in words[1:3]:
+            joined[words[2].lower()] = words[1].lower()
+    found = {}
+    for words in lines:
+        if words[0][0] in "xX" and words[-1] in BLOCKS:
+            block = words[-1]
+            nodes = [joined.get(node.lower(), node.lower()) for node in words[1:-1]]
+            found[block] = dict(zip(ports(block), nodes))
+    return found
+
+
+def held_low(path, node):
+    if node == "0":
+        return True
+    return any(words[0][0] == "v" and words[1:4] == [node, "0", "0"]
+               for words in (line.lower().split() for line in path.read_text().splitlines()) if len(words) == 4)
+
+
+@pytest.mark.parametrize("deck", WAKE_DECKS, ids=lambda path: path.stem)
+def test_wake_deck_reaches_the_core_through_the_mode_switch_as_the_channel_does(deck):
+    print(f"checking {deck.name} against {CHANNEL.name}")
+    for path in (CHANNEL, deck):
+        blocks = instances(path)
+        follower, switch, core, bias = (blocks[name] for name in ("kevco_vi", "kevco_loop", "kevco_osc_core", "kevco_bias"))
+        assert switch["DRN"] == follower["DRN"], path.name
+        assert switch["IIN"] == core["IIN"] != follower["DRN"], path.name
+        assert switch["PDN"] == bias["PDN"], path.name
+        assert switch["RUN"] == core["EN"] or held_low(path, switch["RUN"]) and held_low(path, core["EN"]), path.name
+
+
+def test_open_mode_wake_holds_run_and_loop_low():
+    blocks = instances(WAKE_DECKS[0])
+    assert held_low(WAKE_DECKS[0], blocks["kevco_loop"]["RUN"])
+    assert held_low(WAKE_DECKS[0], blocks["kevco_loop"]["LOOP"])
