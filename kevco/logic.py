@@ -11,6 +11,7 @@ from . import tools
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl/kevco_decimator.sv"
+MODULES = ("kevco_counter.sv", "kevco_always_on.sv")
 WRAPPER = ROOT / "rtl/kevco_decimator_cosim.sv"
 SINC3_RTL = ROOT / "rtl/kevco_sinc3.sv"
 STDCELL = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell")
@@ -37,6 +38,14 @@ class Simulation:
     cells: bool = False
 
 
+def design_files(rtl):
+    """The files of a design whose top is rtl: the decimator's modules beside it, then rtl itself."""
+    rtl = Path(rtl)
+    if rtl.name != RTL.name:
+        return (rtl,)
+    return (*(rtl.parent / name for name in MODULES), rtl)
+
+
 def reset_tests(rtl=RTL):
     """The reset test on the RTL and on its Yosys netlist in the kit's cells."""
     bench = (ROOT / "model/kevco_reset_test.sv",)
@@ -46,7 +55,7 @@ def reset_tests(rtl=RTL):
 
 def sinc3_reset_tests(rtl=SINC3_RTL, counter=RTL):
     """The sinc-cubed decimator's reset test behind the counter, on its RTL and on its Yosys netlist."""
-    bench = (ROOT / "model/kevco_sinc3_reset_test.sv", counter)
+    bench = (ROOT / "model/kevco_sinc3_reset_test.sv", *design_files(counter))
     return (Simulation("sinc3_reset_test", "kevco_sinc3_reset_test", bench, "unknown_outputs", "reset_unknown", rtl,
                        cells=True),
             Simulation("sinc3_reset_test_gates", "kevco_sinc3_reset_test", bench, "unknown_outputs", "reset_unknown", rtl,
@@ -137,16 +146,21 @@ def kit():
 
 
 def synthesize(rtl, folder, cpu_seconds=CPU_SECONDS):
-    """(Verilog netlist of rtl in the kit's cells, CPU seconds), written in folder; the top is named as the file."""
+    """(Verilog netlist of rtl in the kit's cells, CPU seconds), written in folder; the top is named as the file.
+
+    The modules that rtl instantiates are read from beside it, and the netlist is flat."""
     liberty = kit() / LIBERTY
     if not liberty.is_file():
         raise LogicError(f"missing {liberty}")
     netlist = folder / f"{rtl.stem}_cells.v"
     netlist.unlink(missing_ok=True)
 
-    # Map as the Makefile's cells target does, then write Verilog for Icarus
+    # Map as the Makefile's cells target does, but flat, then write Verilog for Icarus
     # The kit's cells are read first, so that an RTL that instantiates one (a clock gate) elaborates.
-    script = (f"read_liberty -lib {liberty}; read_slang {rtl}; synth -top {rtl.stem} -flatten; "
+    files = design_files(rtl)
+    if missing := [str(path) for path in files if not path.is_file()]:
+        raise LogicError(f"missing {', '.join(missing)}")
+    script = (f"read_liberty -lib {liberty}; read_slang {' '.join(map(str, files))}; synth -top {rtl.stem} -flatten; "
               f"dfflibmap -liberty {liberty}; abc -liberty {liberty}; "
               "hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean -purge; "
               f"write_verilog -noattr -noexpr {netlist}")
@@ -161,7 +175,7 @@ def simulate(simulation, folder, cpu_seconds=CPU_SECONDS):
     """(figure, output, CPU seconds) of one simulation, compiled and run in folder."""
     binary = folder / f"{simulation.label}.vvp"
     binary.unlink(missing_ok=True)
-    sources = (*simulation.benches, simulation.rtl)
+    sources = (*simulation.benches, *design_files(simulation.rtl))
     if missing := [str(path) for path in sources if not path.is_file()]:
         raise LogicError(f"missing {', '.join(missing)}")
 

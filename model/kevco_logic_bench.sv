@@ -15,6 +15,7 @@ module kevco_logic_bench;
     localparam int  LOOP_HOLD_CLOCKS = 64;
     localparam int  LOOP_SETTLE_CLOCKS = 64;
     localparam int  SYNC_EDGES = 2;
+    localparam int  RELEASE_EDGES = 2;
     localparam int  RUN_EDGE = SYNC_EDGES + OPEN_HOLD_CLOCKS;
     localparam int  LOOP_RUN_EDGE = SYNC_EDGES + LOOP_HOLD_CLOCKS;
     localparam int  RATE_TOLERANCE = 2;
@@ -37,7 +38,7 @@ module kevco_logic_bench;
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
-    logic pd = 1'b0;
+    logic pd = 1'bx;
     logic gated_clk;
     real  vin = 0.25;
     logic fm, sd, run, loop, looped, valid;
@@ -73,6 +74,9 @@ module kevco_logic_bench;
     logic expected_wake = 1'b0;
     logic settling = 1'b0;
     int   hold_start = SYNC_EDGES;
+    int   low_edges = 0;
+    int   low_before = 0;
+    int   lifted = 0;
     logic fm_last = 1'b0;
     logic counting = 1'b0;
     int   released = 0;
@@ -283,14 +287,19 @@ module kevco_logic_bench;
             fail($sformatf("run %b valid %b loop %b while rst_n is low or pd high", run, valid, loop));
 
         // Take MODE and TSEL into the expected LOOP and source on the edges on which RUN was low
-        // Both follow from the second edge after the release. A change after the synchronizer
-        // restarts the hold.
+        // Both follow from the second edge after the counter's clear lifts, which the release of
+        // PD holds until its second edge after PD falls. A change after the synchronizer restarts
+        // the hold.
         if (rst_n && !pd && !ran) begin
             released = released + 1;
-            if (released == 1) expected_wake = wake_due;
-            if (released > SYNC_EDGES && (mode_seen !== expected_loop || tsel_seen !== expected_tsel))
+            if (released == 1) begin
+                expected_wake = wake_due;
+                lifted = low_before < RELEASE_EDGES ? RELEASE_EDGES - low_before : 0;
+                hold_start = SYNC_EDGES + lifted;
+            end
+            if (released > SYNC_EDGES + lifted && (mode_seen !== expected_loop || tsel_seen !== expected_tsel))
                 hold_start = released;
-            if (released > 1) begin
+            if (released > 1 + lifted) begin
                 expected_loop = mode_seen;
                 expected_tsel = tsel_seen;
             end
@@ -358,8 +367,12 @@ module kevco_logic_bench;
     endtask
 
     // Sample RUN, WINDOW, MODE and TSEL at the counter's edge, where the model and the counter both see their old values
+    // The wake flag clears on the edge that finds RUN high, and the edges since PD fell time the release.
     always @(posedge gated_clk) begin
         ran = run;
+        if (ran) wake_due = 1'b0;
+        low_before = low_edges;
+        low_edges = low_edges + 1;
         ring_ran = model_run;
         window_seen = window;
         mode_seen = mode;
@@ -368,13 +381,11 @@ module kevco_logic_bench;
         if (armed) check_clock();
     end
 
-    // Follow the wake hold that a clear owes
-    // A clear with PD owes the wake hold, and one by RST_N alone owes none. Every case keeps PD
-    // away from the two edges after a release of RST_N alone, where the counter still takes
-    // the clear for RST_N's.
-    always @(posedge pd) wake_due = 1'b1;
-    always @(negedge rst_n) if (!pd) wake_due = 1'b0;
-    always @(negedge pd) if (!rst_n) wake_due = 1'b0;
+    // Follow the wake flag, which PD sets whatever RST_N does
+    always @(posedge pd) begin
+        wake_due = 1'b1;
+        low_edges = 0;
+    end
 
     // Check that RST_N and PD clear the outputs at once
     always @(negedge rst_n or posedge pd) begin
@@ -439,9 +450,9 @@ module kevco_logic_bench;
         #EDGE_MARGIN;
     endtask
 
-    // Wait out the wake hold and then as run_windows does
+    // Wait out the release of PD and the wake hold, and then as run_windows does
     task automatic wake_windows(input int number);
-        repeat (WAKE_HOLD_CLOCKS) @(posedge clk);
+        repeat (RELEASE_EDGES + WAKE_HOLD_CLOCKS) @(posedge clk);
         run_windows(number);
     endtask
 
@@ -560,7 +571,18 @@ module kevco_logic_bench;
         levels[0] = 0.1;
         levels[1] = 0.25;
         levels[2] = 0.4;
-        #1 rst_n = 1'b0;
+
+        // Power-up with PD high and RST_N never pulsed, which owes the wake hold
+        #1 pd = 1'b1;
+        begin_case("power_up", 34);
+        vin = between(LOWEST, HIGHEST);
+        drive = PER_WINDOW;
+        repeat (3) @(posedge clk);
+        #(offset());
+        pd = 1'b0;
+        wake_windows(2);
+        end_case(2);
+        expect_pulses(2);
 
         // Random inputs held for a window
         begin_case("random_held", 1);
@@ -1005,6 +1027,48 @@ module kevco_logic_bench;
         expect_spans(4);
         write_mode(1'b0);
         write_tsel(2'd0);
+
+        // RST_N falling within PD and rising after PD falls, within the release of PD or after it,
+        // in both modes, which owes the wake hold
+        begin_case("power_down_reset_low", 35);
+        vin = between(LOWEST, HIGHEST);
+        for (int pulse = 0; pulse < 6; pulse++) begin
+            write_mode(pulse % 2 == 1);
+            @(posedge clk);
+            #(offset());
+            pd = 1'b1;
+            repeat (pick(1, 20)) @(posedge clk);
+            #(offset());
+            rst_n = 1'b0;
+            repeat (pick(1, 20)) @(posedge clk);
+            #(offset());
+            pd = 1'b0;
+            repeat (pick(1, 4)) @(posedge clk);
+            #(offset());
+            if (!wake_due) fail("setup wake hold not owed after PD");
+            rst_n = 1'b1;
+            wait_windows(pulse + 1);
+        end
+        end_case(6);
+        expect_pulses(6);
+        expect_spans(3);
+
+        // RST_N pulsed within about 60 us after PD falls, within the release of PD, the
+        // synchronizer or the wake hold, in both modes, which still owes the wake hold
+        begin_case("power_down_reset_after", 36);
+        vin = between(LOWEST, HIGHEST);
+        for (int pulse = 0; pulse < 8; pulse++) begin
+            write_mode(pulse % 2 == 1);
+            power_down(pick(1, 20), offset(), offset());
+            repeat (pulse < 4 ? pulse : pick(4, 60)) @(posedge clk);
+            reset(pick(1, 3), offset(), offset());
+            if (!wake_due) fail("setup wake hold not owed after PD");
+            wait_windows(pulse + 1);
+        end
+        end_case(8);
+        expect_pulses(8);
+        expect_spans(4);
+        write_mode(1'b0);
 
         $display("failures = %0d", failures);
         $finish;

@@ -13,6 +13,7 @@ module kevco_sinc3_reset_test;
     logic clk = 1'bx;
     logic rst_n = 1'bx;
     logic sd = 1'bx;
+    logic pd = 1'bx;
     logic [1:0]  window;
     logic        run, loop, looped, counted;
     logic [14:0] count;
@@ -33,7 +34,7 @@ module kevco_sinc3_reset_test;
 
     // The counter gives RUN and its windows, as in the system
     kevco_decimator decimator (
-        .clk(clk), .rst_n(rst_n), .pd(1'b0), .sd(sd), .window(window), .mode(1'b0), .tsel(2'd0), .run(run), .loop(loop),
+        .clk(clk), .rst_n(rst_n), .pd(pd), .sd(sd), .window(window), .mode(1'b0), .tsel(2'd0), .run(run), .loop(loop),
         .count(count), .length(counted_length), .looped(looped), .valid(counted)
     );
 
@@ -70,15 +71,18 @@ module kevco_sinc3_reset_test;
         forever #(CLOCK_NS / 2.0) clk = ~clk;
     end
 
-    // Assert RST_N from an unknown level for three clocks
+    // Power up with PD high, assert RST_N from an unknown level, release PD while RST_N is low,
+    // and release RST_N two clocks later, after which the counter owes the wake hold
     // The filter is cleared synchronously while RUN is low, so its outputs are judged from the
     // first rising edge after RST_N falls.
     initial begin
-        #2300 rst_n = 1'b0;
+        #100 pd = 1'b1;
+        #2200 rst_n = 1'b0;
         @(posedge clk);
         asserted = 1'b1;
         #1 check();
-        #2099 rst_n = 1'b1;
+        #99 pd = 1'b0;
+        #2000 rst_n = 1'b1;
     end
 
     // Window register of the system, unknown until RST_N clears it

@@ -22,141 +22,75 @@ module kevco_decimator (
     output logic        valid
 );
 
-    localparam int WAKE_HOLD_CLOCKS = 64;
-    localparam int OPEN_HOLD_CLOCKS = 16;
-    localparam int LOOP_HOLD_CLOCKS = 64;
-    localparam int LOOP_SETTLE_CLOCKS = 64;
-
     logic        clear_n;
-    logic [1:0]  sync;
-    logic        reset_n;
-    logic [1:0]  released;
     logic        waking;
-    logic [13:0] phase;
-    logic [13:0] ones;
-    logic [1:0]  setting;
-    logic        settling;
-    logic [13:0] last;
-    logic [13:0] hold_last;
-    logic [14:0] total;
-    logic [1:0]  chosen;
+    logic        gated_run;
+    logic        gated_loop;
+    logic        gated_ten;
+    logic        gated_ten_n;
+    logic        gated_sel_el;
+    logic        gated_sel_p_n;
+    logic        gated_sel_c_n;
+    logic [14:0] gated_count;
+    logic [1:0]  gated_length;
+    logic        gated_looped;
+    logic [1:0]  gated_source;
+    logic        gated_valid;
 
-    // Ones of the window so far with this clock's bit, one adder for the count and the sum
-    assign total = {1'b0, ones} + {14'd0, sd};
+    // Counter on the gated supply
+    kevco_counter counter (
+        .clk    (clk),
+        .clear_n(clear_n),
+        .waking (waking),
+        .sd     (sd),
+        .window (window),
+        .mode   (mode),
+        .tsel   (tsel),
+        .run    (gated_run),
+        .loop   (gated_loop),
+        .ten    (gated_ten),
+        .ten_n  (gated_ten_n),
+        .sel_el (gated_sel_el),
+        .sel_p_n(gated_sel_p_n),
+        .sel_c_n(gated_sel_c_n),
+        .count  (gated_count),
+        .length (gated_length),
+        .looped (gated_looped),
+        .source (gated_source),
+        .valid  (gated_valid)
+    );
 
-    // Last phase of the loop's settling span, or of a window of 256, 1024, 4096 or 16384 clocks
-    always_comb begin
-        if (settling) last = 14'(LOOP_SETTLE_CLOCKS - 1);
-        else begin
-            case (setting)
-                2'd0:    last = 14'd255;
-                2'd1:    last = 14'd1023;
-                2'd2:    last = 14'd4095;
-                default: last = 14'd16383;
-            endcase
-        end
-    end
-
-    // Last phase of the hold, after the wake hold where PD released it
-    // The loop mode and a taken TSEL that turns kevco_temp on both get the long hold, so that
-    // the op-amps or kevco_temp start and settle from off.
-    assign hold_last = (waking ? 14'(WAKE_HOLD_CLOCKS) : 14'd0)
-                     + (loop || ten ? 14'(LOOP_HOLD_CLOCKS - 1) : 14'(OPEN_HOLD_CLOCKS - 1));
-
-    // Clear on RST_N or PD
-    assign clear_n = rst_n & ~pd;
-    assign reset_n = rst_n | pd;
-
-    // Synchronize the release
-    always_ff @(posedge clk or negedge clear_n) begin
-        if (!clear_n) sync <= 2'b00;
-        else          sync <= {sync[0], 1'b1};
-    end
-
-    // Synchronize RST_N's release alone
-    // RST_N clears it only while PD is low, so a reset pulse within a power-down keeps the wake
-    // hold, and a PD alone leaves it set.
-    always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) released <= 2'b00;
-        else          released <= {released[0], 1'b1};
-    end
-
-    // Add the wake hold unless RST_N alone made the clear
-    // The choice is made on the second clock after the release, before RST_N's own
-    // synchronizer has reached its second stage.
-    always_ff @(posedge clk or negedge clear_n) begin
-        if (!clear_n)           waking <= 1'b0;
-        else if (sync == 2'b01) waking <= released[1];
-    end
-
-    // Decode the taken TSEL for kevco_temp and the input switches
-    // chosen changes only while RUN is low and at least 16 clocks before RUN rises, so a decode
-    // glitch can reach the switches and kevco_temp only while nothing is being converted.
-    assign ten     = chosen[1] ^ chosen[0];
-    assign ten_n   = !ten;
-    assign sel_el  = !ten;
-    assign sel_p_n = chosen != 2'd1;
-    assign sel_c_n = chosen != 2'd2;
-    assign source  = chosen;
-
-    // Hold RUN low for 16 clocks after the synchronizer, or 64 in the loop mode or with
-    // kevco_temp on, so that a ring that was running comes to rest and the loop's op-amps or
-    // kevco_temp start, then count ones of sd over windows of the length that window selects.
-    // In the loop mode the first 64 clocks after RUN rises are the loop's settling, which is
-    // neither counted nor presented. The phase counter times the hold, the settling and the
-    // windows. window is taken as each window starts, so a change never splits a window.
-    // LOOP takes MODE only while RUN is low, and a change of MODE within the hold restarts it,
-    // so the analog blocks get the whole hold of the mode that RUN starts in. TSEL is taken
-    // and restarts the hold in the same way.
-    // LOOP waits for the synchronizer's first stage. The gated clock can give a runt edge as PD
-    // falls, and it must then reach only flip-flops whose input equals their output and the
-    // synchronizers' first stages.
-    always_ff @(posedge clk or negedge clear_n) begin
-        if (!clear_n) begin
-            run      <= 1'b0;
-            loop     <= 1'b0;
-            chosen   <= 2'd0;
-            phase    <= 14'd0;
-            ones     <= 14'd0;
-            setting  <= 2'd0;
-            settling <= 1'b0;
-            count    <= 15'd0;
-            length   <= 2'd0;
-            looped   <= 1'b0;
-            valid    <= 1'b0;
-        end else if (!run) begin
-            if (sync[0]) begin
-                loop   <= mode;
-                chosen <= tsel;
-            end
-            if (sync[1]) begin
-                if (loop != mode || chosen != tsel) begin
-                    phase <= 14'd0;
-                end else if (phase == hold_last) begin
-                    run      <= 1'b1;
-                    phase    <= 14'd0;
-                    setting  <= window;
-                    settling <= loop;
-                end else begin
-                    phase <= phase + 14'd1;
-                end
-            end
-        end else if (phase == last) begin
-            phase    <= 14'd0;
-            setting  <= window;
-            settling <= 1'b0;
-            ones     <= 14'd0;
-            valid    <= !settling;
-            if (!settling) begin
-                count  <= total;
-                length <= setting;
-                looped <= loop;
-            end
-        end else begin
-            phase <= phase + 14'd1;
-            ones  <= total[13:0];
-            valid <= 1'b0;
-        end
-    end
+    // Release, wake flag and output holds on the always-on supply
+    kevco_always_on always_on (
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .pd           (pd),
+        .gated_run    (gated_run),
+        .gated_loop   (gated_loop),
+        .gated_ten    (gated_ten),
+        .gated_ten_n  (gated_ten_n),
+        .gated_sel_el (gated_sel_el),
+        .gated_sel_p_n(gated_sel_p_n),
+        .gated_sel_c_n(gated_sel_c_n),
+        .gated_count  (gated_count),
+        .gated_length (gated_length),
+        .gated_looped (gated_looped),
+        .gated_source (gated_source),
+        .gated_valid  (gated_valid),
+        .clear_n      (clear_n),
+        .waking       (waking),
+        .run          (run),
+        .loop         (loop),
+        .ten          (ten),
+        .ten_n        (ten_n),
+        .sel_el       (sel_el),
+        .sel_p_n      (sel_p_n),
+        .sel_c_n      (sel_c_n),
+        .count        (count),
+        .length       (length),
+        .looped       (looped),
+        .source       (source),
+        .valid        (valid)
+    );
 
 endmodule

@@ -81,14 +81,17 @@ def test_garbled_unknown_line_is_refused():
 
 
 def patched_rtl(folder, patch):
-    """A copy of the counter's RTL with patch applied, in folder."""
+    """The top of a copy of the counter's RTL with patch applied, in folder."""
     (folder / "rtl").mkdir(parents=True)
-    shutil.copy(logic.RTL, folder / "rtl")
+    files = logic.design_files(logic.RTL)
+    for path in files:
+        shutil.copy(path, folder / "rtl")
     with open(FAULTS / patch) as file:
         subprocess.run(["patch", "-p1", "--batch", "--forward", "-d", str(folder)], stdin=file, check=True)
-    rtl = folder / "rtl" / logic.RTL.name
-    assert rtl.read_text() != logic.RTL.read_text()
-    return rtl
+    changed = [path.name for path in files if (folder / "rtl" / path.name).read_text() != path.read_text()]
+    print(f"{patch} changed {', '.join(changed) or 'nothing'}")
+    assert changed
+    return folder / "rtl" / logic.RTL.name
 
 
 @pytest.mark.parametrize("simulation", logic.reset_tests(), ids=lambda simulation: simulation.label)
@@ -96,14 +99,19 @@ def test_reset_test_passes_the_counter(simulation, tmp_path):
     print(f"running {simulation.label} on {logic.RTL}")
     value, text, _ = logic.simulate(simulation, tmp_path, cpu_seconds=60)
     assert value == 0
-    assert "loop mode clocks 3150 run on edge 66 valid pulses 2 on edges 1154 2178 with source 3 3" in text
+    # The power-up's release of PD adds its two edges and the wake hold to the loop mode's hold
+    assert "loop mode clocks 3150 run on edge 132 valid pulses 2 on edges 1220 2244 with source 3 3" in text
     assert "reset_test clocks 2100 run on edge 18 valid pulses 2 on edges 1042 2066 with source 0 0" in text
-    assert "power-down clocks 2150 run on edge 82 valid pulses 2 on edges 1106 2130 with source 3 3" in text
+    assert "power-down clocks 2150 run on edge 84 valid pulses 2 on edges 1108 2132 with source 3 3" in text
 
     # TSEL 1 is taken on the release and TSEL 2 written on edge 40 restarts the long hold, and
     # after PD the wake hold and the long hold add up
     assert "temperature clocks 2200 run on edge 105 valid pulses 2 on edges 1129 2153 with source 2 2" in text
-    assert "temperature power-down clocks 2250 run on edge 130 valid pulses 2 on edges 1154 2178 with source 2 2" in text
+    assert "temperature power-down clocks 2250 run on edge 132 valid pulses 2 on edges 1156 2180 with source 2 2" in text
+
+    # RST_N low as PD falls, or pulsed soon after, keeps the wake hold after its own release
+    assert "reset within power-down clocks 2150 run on edge 82 valid pulses 2 on edges 1106 2130 with source 0 0" in text
+    assert "reset after power-down clocks 2150 run on edge 82 valid pulses 2 on edges 1106 2130 with source 0 0" in text
     assert not logic.unjudged([text])
 
 
@@ -114,22 +122,24 @@ def test_reset_test_fails_a_phase_left_out_of_reset(tmp_path):
     # Icarus keeps RUN a known 0 on the RTL, so only the release check catches it there
     # RUN rises late instead, because the TSEL written on edge 1500 for a counter that should be
     # running finds RUN low and restarts the hold from a known phase. Later releases find the
-    # phase where the windows left it, since neither RST_N nor PD clears it, and the one whose
-    # hold TSEL restarts on edge 40 runs as it should.
+    # phase where the windows left it, since neither RST_N nor PD clears it, the one whose hold
+    # TSEL restarts on edge 40 runs as it should, and in the last two RUN does not rise at all.
     print(f"running {on_rtl.label} on {rtl}")
     value, text, _ = logic.simulate(on_rtl, tmp_path, cpu_seconds=60)
     assert value == 0
     found = logic.unjudged([text])
-    assert found[0] == ("reset_unjudged loop mode RUN rose on edge 1565 (expected 66) and fell 0 times after, "
-                        "VALID rose on edges 2653 (expected 1154 2178) with LENGTH 1 (expected 1 1), LOOPED 1 "
-                        "(expected 1 1) and SOURCE 0 (expected 3 3), LENGTH left 0 on edge 2653 (expected 1154), "
-                        "LOOP was wrong on 0 edges, the selects on 0, SOURCE on 0, and LOOPED rose on edge 2653 "
-                        "(expected 1154), "
+    assert found[0] == ("reset_unjudged loop mode RUN rose on edge 1629 (expected 132) and fell 0 times after, "
+                        "VALID rose on edges 2717 (expected 1220 2244) with LENGTH 1 (expected 1 1), LOOPED 1 "
+                        "(expected 1 1) and SOURCE 0 (expected 3 3), LENGTH left 0 on edge 2717 (expected 1220), "
+                        "LOOP was wrong on 0 edges, the selects on 0, SOURCE on 0, and LOOPED rose on edge 2717 "
+                        "(expected 1220), "
                         "with 0 outputs unknown")
-    assert len(found) == 4
+    assert len(found) == 6
     assert found[1].startswith("reset_unjudged RUN rose on edge 1517 (expected 18)")
-    assert found[2].startswith("reset_unjudged power-down RUN rose on edge 1629 (expected 82)")
-    assert found[3].startswith("reset_unjudged temperature power-down RUN rose on edge 81 (expected 130)")
+    assert found[2].startswith("reset_unjudged power-down RUN rose on edge 1629 (expected 84)")
+    assert found[3].startswith("reset_unjudged temperature power-down RUN rose on edge 83 (expected 132)")
+    assert found[4].startswith("reset_unjudged reset within power-down RUN rose on edge 0 (expected 82)")
+    assert found[5].startswith("reset_unjudged reset after power-down RUN rose on edge 0 (expected 82)")
 
     # The gates let the unknown phase reach 27 of the 28 outputs
     # LENGTH[1] stays a known 0: the setting's bit 1 is 0 both in reset and as written (1), so
@@ -139,7 +149,7 @@ def test_reset_test_fails_a_phase_left_out_of_reset(tmp_path):
     assert value == 27
     assert "reset_unknown length[0] is x" in text and "reset_unknown length[1]" not in text
     assert "reset_unknown ten is x" in text and "reset_unknown source[1] is x" in text
-    assert len(logic.unjudged([text])) == 5
+    assert len(logic.unjudged([text])) == 7
 
 
 def test_bench_prints_each_figure_once(tmp_path, capsys):
@@ -180,7 +190,8 @@ def test_bench_compiles_the_wrapper():
     ("logic_window_every_clock.patch", {"window_change_mid", "window_change_edges", "loop_window_change"},
      "logic_fail window_change_mid valid_missing at the end of window 1 of 256 clocks"),
     ("logic_loop_follows_mode.patch", {"loop_hold", "mode_change_running", "mode_change_hold", "loop_window_256",
-                                       "power_down_window", "power_down_loop", "tsel_open_hold", "tsel_loop"},
+                                       "power_down_window", "power_down_loop", "tsel_open_hold", "tsel_loop",
+                                       "power_down_reset_low", "power_down_reset_after"},
      "logic_fail mode_change_running loop 0 against mode 1 as last taken while run was low"),
 ])
 def test_bench_fails_a_planted_logic_slip(patch, cases, line, tmp_path, capsys, monkeypatch):
@@ -249,8 +260,9 @@ def test_sinc3_reset_test_passes_the_filter(simulation, tmp_path):
     print(f"running {simulation.label} on {logic.SINC3_RTL}")
     value, text, _ = logic.simulate(simulation, tmp_path, cpu_seconds=60)
     assert value == 0
-    for release in (1, 2):
-        assert f"reset_test sinc3 release {release} clocks 1400 run on edge 18 valid pulses on edges 786 1042 1298" in text
+    # The first release owes the wake hold, since PD fell while RST_N was low
+    assert "reset_test sinc3 release 1 clocks 1400 run on edge 82 valid pulses on edges 850 1106 1362" in text
+    assert "reset_test sinc3 release 2 clocks 1400 run on edge 18 valid pulses on edges 786 1042 1298" in text
     assert not logic.unjudged([text])
 
 
@@ -278,8 +290,8 @@ def test_sinc3_reset_test_judges_the_filter_against_the_counter(tmp_path):
     simulation, _ = logic.sinc3_reset_tests(rtl)
     value, output, _ = logic.simulate(simulation, tmp_path, cpu_seconds=60)
     assert value == 0
-    assert logic.unjudged([output])[0].startswith("reset_unjudged sinc3 release 1 RUN rose on edge 18, VALID rose on edges "
-                                                  "530 786 1042 1298 (expected 786 1042 1298)")
+    assert logic.unjudged([output])[0].startswith("reset_unjudged sinc3 release 1 RUN rose on edge 82, VALID rose on edges "
+                                                  "594 850 1106 1362 (expected 850 1106 1362)")
 
 
 @pytest.mark.parametrize("patch", ["logic_window_short.patch", "logic_window_every_clock.patch",
