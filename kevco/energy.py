@@ -4,8 +4,9 @@ import re
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ROOT / "rtl/kevco_decimator.sv"
+RTL = ROOT / "rtl/kevco_counter.sv"
 CLOCK_SECONDS = 1e-6
+RELEASE_CLOCKS = 2
 SYNC_CLOCKS = 2
 HOLDS = ("WAKE_HOLD_CLOCKS", "OPEN_HOLD_CLOCKS", "LOOP_HOLD_CLOCKS", "LOOP_SETTLE_CLOCKS")
 
@@ -27,12 +28,12 @@ def holds(rtl=RTL):
 
 
 def reading_clocks(window_clocks, loop, rtl=RTL, temperature=False):
-    """Clocks from PD's fall to the close of the first counted window: the synchronizer, the wake hold,
+    """Clocks from PD's fall to the close of the first counted window: the release, the synchronizer, the wake hold,
     the mode's hold, the loop mode's settling span and the window.
 
     temperature is a reading of VP or VC (TSEL 1 or 2), which gets the loop mode's hold in the open mode too."""
     found = holds(rtl)
-    clocks = SYNC_CLOCKS + found["WAKE_HOLD_CLOCKS"] + window_clocks
+    clocks = RELEASE_CLOCKS + SYNC_CLOCKS + found["WAKE_HOLD_CLOCKS"] + window_clocks
     if loop:
         return clocks + found["LOOP_HOLD_CLOCKS"] + found["LOOP_SETTLE_CLOCKS"]
     return clocks + found["LOOP_HOLD_CLOCKS" if temperature else "OPEN_HOLD_CLOCKS"]

@@ -14,7 +14,8 @@ from . import counts, posts, spectrum, spice, tools
 ROOT = spice.ROOT
 SWEEP = ROOT / "benches/osc_sweep.sp"
 NOISE = ROOT / "benches/control_noise.sp"
-SOURCES = [ROOT / "model/kevco_model_bench.sv", ROOT / "model/kevco_channel_model.sv", ROOT / "rtl/kevco_decimator.sv"]
+SOURCES = [ROOT / "model/kevco_model_bench.sv", ROOT / "model/kevco_channel_model.sv", ROOT / "rtl/kevco_decimator.sv",
+           ROOT / "rtl/kevco_counter.sv", ROOT / "rtl/kevco_always_on.sv"]
 TOP = "kevco_model_bench"
 
 CLOCK_HZ = 1.0e6

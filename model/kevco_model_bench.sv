@@ -72,6 +72,17 @@ module kevco_model_bench #(
         .phase(phase), .lf(lf), .lfs(lfs), .lf_mean(lf_mean)
     );
 
+    // Start the counter's always-on flip-flops at 0, powered and owing no wake hold
+    // PD stays low from power-up here, where Icarus would leave them unknown for good. d_cosim
+    // starts them at 0 in the channel decks, whose timing the model follows.
+    initial begin
+        force dut.counter.always_on.off = 2'b00;
+        force dut.counter.always_on.waking = 1'b0;
+        #(CLOCK_NS / 4.0);
+        release dut.counter.always_on.off;
+        release dut.counter.always_on.waking;
+    end
+
     // Read the run's settings
     initial begin
         if (!$value$plusargs("clocks=%d", clocks)) clocks = 1 << 18;

@@ -17,7 +17,7 @@ module kevco_power_activity #(parameter bit MODE = 1'b1);
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
-    logic pd = 1'b0;
+    logic pd = 1'bx;
     logic sd = 1'b0;
     logic mode = MODE;
     logic [1:0] window = 2'd0;
@@ -49,14 +49,17 @@ module kevco_power_activity #(parameter bit MODE = 1'b1);
         end
     end
 
-    // Record five windows from the first counted clock
-    // In the loop mode the counter's windows start after its 64-clock settling span.
+    // Power up with PD high, release PD and RST_N, and record five windows from the first counted clock
+    // The flag and the release of PD take a level only from PD. In the loop mode the counter's
+    // windows start after its 64-clock settling span.
     initial begin
         if (MODE)
             $dumpfile("activity.vcd");
         else
             $dumpfile("activity_open.vcd");
+        pd = 1'b1;
         repeat (3) @(negedge clk);
+        pd = 1'b0;
         rst_n = 1'b1;
         wait (run);
         if (MODE)

@@ -38,7 +38,7 @@ def patched_sources(folder, patch):
     with open(FAULTS / patch) as file:
         subprocess.run(["patch", "-p1", "--batch", "--forward", "-d", str(folder)], stdin=file, check=True)
     assert copied.read_text() != model.SOURCES[1].read_text()
-    return [model.SOURCES[0], copied, model.SOURCES[2]]
+    return [model.SOURCES[0], copied, *model.SOURCES[2:]]
 
 
 # Frequency error

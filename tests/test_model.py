@@ -246,7 +246,7 @@ def test_a_model_that_does_not_compile_fails(tmp_path):
     broken.write_text("module kevco_channel_model; endmodule\n")
     with pytest.raises(model.ModelError, match="iverilog failed"):
         model.simulate(parameters(), tmp_path, 100, 0.0, 0.25, 0.0,
-                       sources=[model.SOURCES[0], broken, model.SOURCES[2]])
+                       sources=[model.SOURCES[0], broken, *model.SOURCES[2:]])
 
 
 def test_bench_argument_that_icarus_cannot_read_fails(tmp_path):
