@@ -9,6 +9,7 @@ FIN ?= 100
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL := rtl/kevco_decimator.sv
+DESIGN := rtl/kevco_counter.sv rtl/kevco_always_on.sv $(RTL)
 COSIM := build/cosim/kevco_decimator.so
 CELLS := build/netlist/kevco_decimator.spice
 FLOW_POWER := build/flow/power.rpt build/flow/power_open.rpt
@@ -27,6 +28,10 @@ limited = timeout --kill-after=10 $$(( 4 * $(1) + 60 )) prlimit --cpu=$(1) --
 
 # $(call failed,TOOL,LOG) names the tool that failed or ran past a limit and shows its log
 failed = { code=$$?; echo "$(1) failed with exit code $$code$$(test $$code = 124 && echo ', at its wall-time limit'); last lines of $(2):"; tail -20 $(2); exit 1; }
+
+# $(call own_name,MODULE.INSTANCE) gives Yosys commands that rename slang's MODULE$kevco_decimator.INSTANCE to MODULE
+own_name = rename $(basename $(1))\$$kevco_decimator$(suffix $(1)) $(basename $(1)); \
+    chtype -map $(basename $(1))\$$kevco_decimator$(suffix $(1)) $(basename $(1)) kevco_decimator;
 
 # A recipe that fails leaves no target behind, such as a half-written OSDI file
 .DELETE_ON_ERROR:
@@ -53,19 +58,23 @@ tables: venv
 # vlnggen builds the model but stops short of the shared library on this
 # ngspice, so the library is linked here from its objects.
 cosim: $(COSIM)
-$(COSIM): $(RTL) rtl/kevco_decimator_cosim.sv
+$(COSIM): $(DESIGN) rtl/kevco_decimator_cosim.sv
 	rm -rf build/cosim && mkdir -p build/cosim
-	cd build/cosim && $(call limited,600) ngspice -b vlnggen ../../rtl/kevco_decimator_cosim.sv ../../$(RTL) > vlnggen.log 2>&1 \
+	cd build/cosim && $(call limited,600) ngspice -b vlnggen ../../rtl/kevco_decimator_cosim.sv $(DESIGN:%=../../%) > vlnggen.log 2>&1 \
 	    || $(call failed,ngspice vlnggen with Verilator,build/cosim/vlnggen.log)
 	test -f build/cosim/_obj_dir/Vlng__ALL.a || (tail -20 build/cosim/vlnggen.log; false)
 	cd build/cosim && $(call limited,120) g++ --shared _obj_dir/verilator_shim.o _obj_dir/verilated.o _obj_dir/verilated_threads.o \
 	    _obj_dir/Vlng__ALL.a -pthread -lpthread -latomic -o kevco_decimator.so
 	@echo "cosim: built $(COSIM)"
 
+# The counter and its always-on cells stay two modules, because they run from two rails. Slang
+# names each module after its instance, so the modules get their own names back before synthesis.
 cells: $(CELLS)
-$(CELLS): $(RTL) kevco/netlist.py | $(VENV)/ready
+$(CELLS): $(DESIGN) kevco/netlist.py | $(VENV)/ready
 	mkdir -p build/netlist
-	TMPDIR=/tmp $(call limited,120) yosys -q -l build/netlist/yosys.log -p "read_slang $(RTL); synth -top kevco_decimator -flatten; \
+	TMPDIR=/tmp $(call limited,120) yosys -q -l build/netlist/yosys.log -p "read_slang --keep-hierarchy $(DESIGN); \
+	    $(foreach module,kevco_counter.counter kevco_always_on.always_on,$(call own_name,$(module))) \
+	    synth -top kevco_decimator; \
 	    dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); \
 	    hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean -purge; \
 	    stat -liberty $(LIBERTY); write_json build/netlist/kevco_decimator.json" > build/netlist/yosys.out 2>&1 \
@@ -95,7 +104,7 @@ OSDI_CPU := $(shell grep -qw avx2 /proc/cpuinfo && grep -qw fma /proc/cpuinfo &&
 # The routed counter's power in each mode at 0.4 V, which the loop window and the power deck add to
 # their analog supply
 flow: $(FLOW_POWER)
-$(FLOW_POWER) &: $(RTL) flow/config.mk flow/constraint.sdc flow/fastroute.tcl flow/make_tracks.tcl model/kevco_power_activity.sv kevco/flow.py | $(VENV)/ready
+$(FLOW_POWER) &: $(DESIGN) flow/config.mk flow/constraint.sdc flow/fastroute.tcl flow/make_tracks.tcl model/kevco_power_activity.sv kevco/flow.py | $(VENV)/ready
 	mkdir -p build/flow
 	$(PYTHON) -m kevco.flow --dir build/flow > build/flow/run.log 2>&1 || $(call failed,the counter's flow,build/flow/run.log)
 	for report in $(FLOW_POWER); do test -s $$report || exit 1; done

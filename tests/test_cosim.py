@@ -25,7 +25,7 @@ LOOP_RUN_EDGE = 66
 # Ports of the counter's subcircuit, which circuits/kevco_channel.spice instantiates
 PORTS = ("CLK RST_N PD SD WINDOW1 WINDOW0 MODE TSEL1 TSEL0 RUN LOOP TEN TEN_N SEL_EL SEL_P_N SEL_C_N "
          + " ".join(f"COUNT{bit}" for bit in reversed(range(counts.COUNT_BITS)))
-         + " LENGTH1 LENGTH0 LOOPED SOURCE1 SOURCE0 VALID VDD VSS").split()
+         + " LENGTH1 LENGTH0 LOOPED SOURCE1 SOURCE0 VALID VDDC VDD VSS").split()
 SELECTS = ("ten", "ten_n", "sel_el", "sel_p_n", "sel_c_n")
 
 # Output pins of the kit's cells
@@ -56,7 +56,7 @@ vtsel1 tsel1 0 {tsel1}
 vtsel0 tsel0 0 {tsel0}
 vpd pd 0 0
 xcount clk rst_n pd sd window1 window0 mode tsel1 tsel0 run loop ten ten_n sel_el sel_p_n sel_c_n {outputs} length1 length0
-+ looped source1 source0 valid vdd 0 kevco_decimator
++ looped source1 source0 valid vdd vdd 0 kevco_decimator
 .control
 set num_threads=1
 set wr_singlescale
@@ -191,42 +191,85 @@ def test_cosim_counter_counts_the_loop_modes_first_window_after_its_settling_spa
     assert word(waves, "count", counts.COUNT_BITS, first) == clocks and rail(waves, "looped", first) == 1
 
 
+def subckts(text):
+    """{name: (ports, lines inside)} of every subcircuit in a SPICE text."""
+    found, name = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            name = words[1]
+            found[name] = (words[2:], [])
+        elif words[:1] == [".ends"]:
+            name = None
+        elif name:
+            found[name][1].append(line)
+    return found
+
+
 def test_cosim_subcircuit_ports_follow_the_mapped_netlist():
     # circuits/kevco_channel.spice instantiates either subcircuit with the same nodes.
     ports = next(line.split()[2:] for line in SUBCKT.read_text().splitlines() if line.startswith(".subckt "))
     assert ports == PORTS
     if not CELLS.is_file():
         raise AssertionError(f"missing {CELLS}; run make cells")
-    mapped = next(line.split()[2:] for line in CELLS.read_text().splitlines() if line.startswith(".subckt "))
-    assert mapped == PORTS
+    mapped = subckts(CELLS.read_text())
+    print(f"subcircuits of {CELLS}: {', '.join(mapped)}", flush=True)
+    assert mapped["kevco_decimator"][0] == PORTS
 
+
+def test_mapped_counter_runs_from_the_gated_rail():
+    if not CELLS.is_file():
+        raise AssertionError(f"missing {CELLS}; run make cells")
+    mapped = subckts(CELLS.read_text())
+    assert sorted(mapped) == ["kevco_always_on", "kevco_counter", "kevco_decimator"]
+    for name in ("kevco_always_on", "kevco_counter"):
+        assert mapped[name][0][-2:] == ["VDD", "VSS"]
+    instances = {line.split()[-1]: line.split()[-3:-1] for line in mapped["kevco_decimator"][1] if line.startswith("x")}
+    print(f"rails of the top's instances: {instances}", flush=True)
+    assert instances == {"kevco_counter": ["VDDC", "VSS"], "kevco_always_on": ["VDD", "VSS"]}
+
+
+def driven_bits(module):
+    return {bit for cell in module["cells"].values() for pin, bits in cell["connections"].items()
+            if pin in CELL_OUTPUTS for bit in bits}
 
 
 def test_mapped_counter_drives_every_output():
-    # TEN_N and SEL_EL have one decode, so the mapping may drive both from one cell.
+    # The always-on cells drive every output of the top through their holds. In the counter TEN_N
+    # and SEL_EL have one decode, so the mapping may drive both from one cell.
     if not MAPPED.is_file():
         raise AssertionError(f"missing {MAPPED}; run make cells")
-    module = json.loads(MAPPED.read_text())["modules"]["kevco_decimator"]
-    driven = {bit for cell in module["cells"].values() for pin, bits in cell["connections"].items()
-              if pin in CELL_OUTPUTS for bit in bits}
-    outputs = {name: port["bits"] for name, port in module["ports"].items() if port["direction"] == "output"}
-    shared = sorted(name for name, bits in outputs.items()
-                    if any(bits == other for key, other in outputs.items() if key != name))
-    print(f"checking {len(outputs)} outputs of {MAPPED}, with one driver shared by {', '.join(shared) or 'none'}",
-          flush=True)
+    modules = json.loads(MAPPED.read_text())["modules"]
+    top = modules["kevco_decimator"]
+    kinds = {cell["type"]: cell for cell in top["cells"].values()}
+    assert sorted(kinds) == ["kevco_always_on", "kevco_counter"]
+    for name in kinds:
+        module = modules[name]
+        outputs = {port: spec["bits"] for port, spec in module["ports"].items() if spec["direction"] == "output"}
+        shared = sorted(port for port, bits in outputs.items()
+                        if any(bits == other for key, other in outputs.items() if key != port))
+        print(f"checking {len(outputs)} outputs of {name}, with one driver shared by {', '.join(shared) or 'none'}",
+              flush=True)
+        assert not [port for port, bits in outputs.items() if not set(bits) <= driven_bits(module)]
+
+    # Every output of the top comes from an output of the always-on cells
+    held = kinds["kevco_always_on"]
+    ports = modules["kevco_always_on"]["ports"]
+    from_holds = {bit for port, bits in held["connections"].items() if ports[port]["direction"] == "output"
+                  for bit in bits}
+    outputs = {name: port["bits"] for name, port in top["ports"].items() if port["direction"] == "output"}
     assert set(outputs) >= {*SELECTS, "source", "count", "length", "looped", "valid", "run", "loop"}
-    assert not [name for name, bits in outputs.items() if not set(bits) <= driven]
+    assert not [name for name, bits in outputs.items() if not set(bits) <= from_holds]
 
 
 def test_mapped_subcircuit_connects_every_port():
     if not CELLS.is_file():
         raise AssertionError(f"missing {CELLS}; run make cells")
-    lines = CELLS.read_text().splitlines()
-    ports = next(line.split()[2:] for line in lines if line.startswith(".subckt "))
-    nodes = {node for line in lines if line.startswith("x") for node in line.split()[1:-1]}
-    nodes |= {line.split()[1] for line in lines if line.startswith("v_") and line.split()[2] in nodes}
-    print(f"checking that the {len(ports)} ports of {CELLS} reach a cell", flush=True)
-    assert [port for port in ports if port not in nodes] == []
+    for name, (ports, lines) in subckts(CELLS.read_text()).items():
+        nodes = {node for line in lines if line.startswith("x") for node in line.split()[1:-1]}
+        nodes |= {line.split()[1] for line in lines if line.startswith("v_") and line.split()[2] in nodes}
+        print(f"checking that the {len(ports)} ports of {name} in {CELLS} reach a cell", flush=True)
+        assert [port for port in ports if port not in nodes] == []
 
 
 @pytest.mark.parametrize("tsel", [1, 2, 3])
