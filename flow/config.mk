@@ -4,7 +4,8 @@ export DESIGN_NAME = kevco_decimator
 export PLATFORM = ihp-sg13g2
 
 export FLOW_DIR := $(patsubst %/,%,$(dir $(DESIGN_CONFIG)))
-export VERILOG_FILES = $(FLOW_DIR)/../rtl/kevco_decimator.sv
+export VERILOG_FILES = $(FLOW_DIR)/../rtl/kevco_counter.sv $(FLOW_DIR)/../rtl/kevco_always_on.sv \
+    $(FLOW_DIR)/../rtl/kevco_decimator.sv
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
