@@ -158,7 +158,9 @@ In the open mode the loop mode's blocks still cost simulation time, because ngsp
 
 ## Power-down
 
-PD is an asynchronous input. While it is high, every analog current of the channel stops, the channel's clock stops, RUN and LOOP are low, the counter and its window state are cleared and VALID is low, so the channel draws only leakage between readings. When PD falls, the counter waits for a two-flop synchronizer and a wake hold of 64 clocks, and then the hold of the mode that RUN starts in, so RUN rises on the 82nd clock edge after PD falls in the open mode and on the 130th in the loop mode. MODE and WINDOW are taken as after RST_N, and the first count after a wake is a good one. The clock gate is an AND gate, so where PD falls while CLK is high it passes a late rising edge, which the counter takes as its first, and RUN rises one edge sooner. An RST_N pulse within a power-down keeps the wake hold. The counter tells a power-down from a reset by a synchronizer that only RST_N clears while PD is low, so you must pulse RST_N once with PD low after power-up, or the first wake may skip its hold.
+PD is an asynchronous input. While it is high, every analog current of the channel stops, the channel's clock stops, RUN and LOOP are low, the counter and its window state are cleared and VALID is low, so the channel draws only leakage between readings. When PD falls, a two-flop release lifts the counter's clear after two clocks, and the counter then waits for its own two-flop synchronizer and a wake hold of 64 clocks, and then the hold of the mode that RUN starts in, so RUN rises on the 84th clock edge after PD falls in the open mode and on the 132nd in the loop mode. MODE and WINDOW are taken as after RST_N, and the first count after a wake is a good one. The clock gate is an AND gate, so where PD falls while CLK is high it passes a late rising edge, which the release takes as its first, and RUN rises one edge sooner. PD sets a wake flag that only the rise of RUN clears, so the wake hold follows every power-down, whatever RST_N does before, during or after it. Where RST_N is still low as PD falls, or is pulsed before RUN rises, RUN rises on the 82nd clock edge after RST_N rises, or the 130th in the loop mode. Hold PD high while the supply ramps, because the flag and the release take their level only from PD, and a power-up with PD low may skip the first wake hold.
+
+The counter's logic is two modules, because the counter is to sit behind a PD header on its supply. kevco_counter in rtl/kevco_counter.sv is the counter, and kevco_always_on in rtl/kevco_always_on.sv holds the wake flag, the release, the counter's clear, which is low while RST_N is low or the release is not done, and one gate on each of the counter's 28 outputs that holds it at its cleared level until then. rtl/kevco_decimator.sv joins the two with the ports of the table below. `make cells` keeps the two modules apart in build/netlist/kevco_decimator.spice, where kevco_counter runs from the top's VDDC and kevco_always_on from VDD. The co-simulated subcircuit takes VDDC in the same place and leaves it unused, and the channel ties it to VDD until the header is drawn.
 
 | Block | Devices | While PD is high |
 |---|---|---|
@@ -166,9 +168,9 @@ PD is an asynchronous input. While it is high, every analog current of the chann
 | kevco_bias | XMF, XMD, XMU, XMS4, XMS5 | the resistor string's foot is open, NBIAS is at VSS and PBIAS at VDD, XMS1 has no supply and XCS is empty, so the start-up leg fires when PD falls |
 | kevco_opamp, in both instances | XMS, XMU, XMD | the NBIAS copy's drain is open, PB is at the op-amp's supply and OUT at VSS, so the follower is off |
 | kevco_loop | XI3 to XI6, a NAND of LOOPN and PDN | the mode switch XS1 is open, so the follower's leakage does not reach the core's mirror |
-| kevco_decimator | PD as a second asynchronous clear | RUN, LOOP and VALID are low and the counter is cleared, and LOOP keeps the loop mode's blocks off |
+| kevco_decimator | PD sets the wake flag and the release of PD in the always-on cells | RUN, LOOP and VALID are low and the counter is cleared, and LOOP keeps the loop mode's blocks off |
 
-Gates at VSS do not turn the long nMOS legs off, because the kit's sg13_lv nMOS leaks more when long than when short, so PD cuts each leg's path. The AND gate takes the clock buffer's place instead of the kit's latched gate sg13g2_lgcp_1, whose latch made every channel deck cost about a quarter more (the design note on the cost of a latched clock gate). It is safe without the latch, because when PD falls RUN is low, so the two flip-flops are in reset, and every flip-flop of the counter but the first stages of its two synchronizers has its input equal to its output.
+Gates at VSS do not turn the long nMOS legs off, because the kit's sg13_lv nMOS leaks more when long than when short, so PD cuts each leg's path. The AND gate takes the clock buffer's place instead of the kit's latched gate sg13g2_lgcp_1, whose latch made every channel deck cost about a quarter more (the design note on the cost of a latched clock gate). It is safe without the latch, because when PD falls RUN is low, so the two flip-flops are in reset, the release of PD still holds the counter cleared, and every always-on flip-flop but the release's first stage has its input equal to its output.
 
 The rows are the project's own, in signoff/kevco_power.toml, and the table is from its run in the CI rehearsal at commit 2ed0ec7, where it ended SIGNOFF PASS. kevco_temp, off, adds 0.39 nA to the standby at tt. The standby bench runs the whole channel from its operating point with PD low, raises PD at 1 us and takes the mean supply current from 21 us to 41 us with CLK running. A run that starts with PD high fails its operating point at ss_cold (the design note on the standby operating point). The counter runs through d_cosim and draws no current there, so the post prints the routed counter's leakage from the flow's power report at the typical corner beside the figure, 63.0 nA in that rehearsal, with the counter's TSEL logic. The wake benches are built as startup_core: no clock, no flip-flop and EN low, the supply ramping from zero over 10 us with PD high and PD falling at 200 us, with no operating point in the transient. The figure is the last time after PD's fall at which the follower's current lies outside 0.05% of its running value (0.06 count at 0.4 V), and in the loop mode, with LOOP rising on the second edge after PD's fall, the DAC's I_d and the input copy I_in / 4. The op-amp's input pair moves the input by about a millivolt as its tail turns on, and the input's 20 us pole of 1 Mohm and 20 pF sets most of the wake (the design note on the wake set by the input's pole).
 
@@ -187,8 +189,8 @@ The energy of a reading runs from PD's fall to the close of the first counted wi
 
 | Mode | Running power | Clocks from PD's fall | Energy of a reading | Target | Average power at one reading a second | Target |
 |---|---|---|---|---|---|---|
-| open | 18.07 uW | 16466 | 0.297 uJ | at most 0.3 uJ | 0.385 uW | at most 0.5 uW |
-| loop | 29.00 uW | 16578 | 0.481 uJ | at most 0.5 uJ | 0.568 uW | at most 0.7 uW |
+| open | 18.07 uW | 16468 | 0.297 uJ | at most 0.3 uJ | 0.385 uW | at most 0.5 uW |
+| loop | 29.00 uW | 16580 | 0.481 uJ | at most 0.5 uJ | 0.568 uW | at most 0.7 uW |
 
 ## Temperature mode
 
@@ -297,8 +299,8 @@ gm_low's limit comes from the loop's unity-gain floor at ff_hot_wcs. With six se
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | VIN | input | buffered electrode voltage, 0.1 to 0.4 V |
 | CLK | input | 1 MHz system clock |
-| RST_N | input | asynchronous reset, low holds the ring and the counter, and the conversion starts on the 18th clock edge after it rises, the 66th in the loop mode or with TSEL at 1 or 2 |
-| PD | input | asynchronous power-down, high stops every analog current and the channel's clock and holds the counter cleared, and the conversion starts on the 82nd clock edge after it falls, the 130th in the loop mode or with TSEL at 1 or 2, or one edge sooner where it falls while CLK is high. Pulse RST_N once with PD low after power-up |
+| RST_N | input | asynchronous reset, low holds the ring and the counter, and the conversion starts on the 18th clock edge after it rises, the 66th in the loop mode or with TSEL at 1 or 2, and 64 edges later where RUN has not risen since PD last fell |
+| PD | input | asynchronous power-down, high stops every analog current and the channel's clock and holds the counter cleared, and the conversion starts on the 84th clock edge after it falls, the 132nd in the loop mode or with TSEL at 1 or 2, or one edge sooner where it falls while CLK is high. Hold it high while the supply ramps |
 | WINDOW[1:0] | input | window of 256, 1024, 4096 or 16384 clocks (0 to 3), a static setting synchronous to CLK, taken as the conversion starts and at each window boundary |
 | MODE | input | 0 for the open mode, 1 for the loop mode, a static setting that the counter takes only while RUN is low, so a change takes effect at the next RST_N pulse |
 | TSEL[1:0] | input | the input that the channel converts: 0 or 3 the electrode (VIN), 1 kevco_temp's PTAT voltage VP, 2 its fraction VC of a pnp's VEB. A static setting that the counter takes only while RUN is low, so a change takes effect at the next RST_N pulse. TSEL at 1 or 2 turns kevco_temp on and gives it the 64-clock hold before RUN, as the loop mode does |
@@ -307,7 +309,7 @@ gm_low's limit comes from the loop's unity-gain floor at ff_hot_wcs. With six se
 | COUNT[14:0] | output | ones of SD over the last window, at most the window's length. In the loop mode the windows start 64 clocks after RUN, and the SD bits of those 64 clocks are not counted |
 | LENGTH[1:0] | output | the WINDOW setting that COUNT was taken with |
 | LOOPED | output | the mode that COUNT was taken in |
-| SOURCE[1:0] | output | the TSEL setting that the counter took, which every count since RUN rose was taken with. It shows the new setting from the second clock edge after RST_N, before the first count |
+| SOURCE[1:0] | output | the TSEL setting that the counter took, which every count since RUN rose was taken with. It shows the new setting from the second clock edge after RST_N and the fourth after PD, before the first count |
 | VALID | output | high for one clock when COUNT is new, at the close of every window in both modes. At WINDOW = 0 the first pulse comes 256 clocks after RUN in the open mode and 320 in the loop mode |
 
 ## Set-up
@@ -358,7 +360,7 @@ CI runs `.ci/run`, which installs the Debian packages of the plain commands that
 |---|---|
 | circuits/ | one subcircuit a file, kevco_temp with its mux among them, and kevco_channel |
 | benches/ | ngspice decks and their fixtures |
-| rtl/ | kevco_decimator and its d_cosim wrapper, and kevco_sinc3 |
+| rtl/ | kevco_decimator with its kevco_counter and kevco_always_on, its d_cosim wrapper, and kevco_sinc3 |
 | model/ | the real-number channel model with its control-noise source and its loop mode, its bench, the noise source's own bench, the counter's self-checking testbench and its Icarus reset test, kevco_sinc3's testbench and reset test, and the counter's activity bench for the flow's power report |
 | flow/ | the stock OpenROAD flow's configurations and constraints for kevco_decimator and kevco_sinc3 |
 | designs/ | kevco_sinc3's design description, which signoff/kevco_sinc3.toml reads |
