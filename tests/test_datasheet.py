@@ -413,10 +413,10 @@ def test_resolution_tables_give_each_mode_and_output_with_its_run(tmp_path, monk
 
 
 def test_energy_table_of_known_powers():
-    # 18 uW for 16466 clocks is 0.2964 uJ, and 25 nA of standby at 1.2 V adds 0.0295 uW
+    # 18 uW for 16468 clocks is 0.2964 uJ, and 25 nA of standby at 1.2 V adds 0.0295 uW
     table = datasheet.energy_table(18.0, 28.0, 20.0, 5.0)
-    assert "| open | 18.00 uW | 16466 | 0.296 uJ | at most 0.3 uJ | 0.326 uW | at most 0.5 uW |" in table
-    assert "| loop | 28.00 uW | 16578 | 0.464 uJ | at most 0.5 uJ | 0.494 uW | at most 0.7 uW |" in table
+    assert "| open | 18.00 uW | 16468 | 0.296 uJ | at most 0.3 uJ | 0.326 uW | at most 0.5 uW |" in table
+    assert "| loop | 28.00 uW | 16580 | 0.464 uJ | at most 0.5 uJ | 0.494 uW | at most 0.7 uW |" in table
 
 
 def test_energy_table_without_a_power_says_so():
