@@ -3,9 +3,9 @@
 .include channel_fixture.spice
 .include kevco_decimator_cosim.spice
 
-* PD is high from 1 us to 101 us. RUN rises on the 82nd clock edge after PD falls in the open mode,
-* at 182.5 us, and on the 130th in the loop mode, at 230.5 us, where the settling span of 64 clocks
-* follows. The first window closes at 438.5 us or 550.5 us with the run's first VALID. A deck run
+* PD is high from 1 us to 101 us. RUN rises on the 84th clock edge after PD falls in the open mode,
+* at 184.5 us, and on the 132nd in the loop mode, at 232.5 us, where the settling span of 64 clocks
+* follows. The first window closes at 440.5 us or 552.5 us with the run's first VALID. A deck run
 * with sleep_at=0 gives the same window from rest, which closes at 273.5 us or 385.5 us. The
 * runner sets the variable stop.
 .param vin=0.25 sleep_at=1u wake_at=101u

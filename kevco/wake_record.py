@@ -16,7 +16,7 @@ WAVES = posts.WAVES + ["looped"]
 PERIOD = 1e-6
 
 # Close of the first counted window, and a clock to spare, after a power-down from 1 us to 101 us and from rest
-STOPS = {(False, True): 439.5e-6, (True, True): 551.5e-6, (False, False): 274.5e-6, (True, False): 386.5e-6}
+STOPS = {(False, True): 441.5e-6, (True, True): 553.5e-6, (False, False): 274.5e-6, (True, False): 386.5e-6}
 
 
 class WakeRecordError(RuntimeError):
