@@ -262,6 +262,30 @@ def test_mapped_counter_drives_every_output():
     assert not [name for name, bits in outputs.items() if not set(bits) <= from_holds]
 
 
+def test_mapped_holds_are_one_gate_each():
+    # A powered-down counter's outputs float, so each held output must come from one two-input
+    # cell whose other input, shared by all 28, decides it alone.
+    if not MAPPED.is_file():
+        raise AssertionError(f"missing {MAPPED}; run make cells")
+    module = json.loads(MAPPED.read_text())["modules"]["kevco_always_on"]
+    drivers = {bit: cell for cell in module["cells"].values() for pin, bits in cell["connections"].items()
+               if pin in CELL_OUTPUTS for bit in bits}
+    ports = module["ports"]
+    shared, held = set(), 0
+    for name, port in ports.items():
+        if port["direction"] != "output" or name in ("clear_n", "waking"):
+            continue
+        for index, bit in enumerate(port["bits"]):
+            cell = drivers[bit]
+            inputs = [bits[0] for pin, bits in cell["connections"].items() if pin not in CELL_OUTPUTS]
+            gated = ports[f"gated_{name}"]["bits"][index]
+            assert len(inputs) == 2 and gated in inputs, f"{name}[{index}] comes from {cell['type']} on {inputs}"
+            shared |= set(inputs) - {gated}
+            held += 1
+    print(f"checked {held} held outputs of kevco_always_on, on {len(shared)} shared net", flush=True)
+    assert held == 28 and len(shared) == 1
+
+
 def test_mapped_subcircuit_connects_every_port():
     if not CELLS.is_file():
         raise AssertionError(f"missing {CELLS}; run make cells")
