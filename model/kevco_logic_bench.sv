@@ -572,7 +572,7 @@ module kevco_logic_bench;
         levels[1] = 0.25;
         levels[2] = 0.4;
 
-        // Power-up with PD high and RST_N never pulsed, which owes the wake hold
+        // Power-up with PD rising from an unknown level and RST_N never pulsed, which owes the wake hold
         #1 pd = 1'b1;
         begin_case("power_up", 34);
         vin = between(LOWEST, HIGHEST);
