@@ -79,7 +79,7 @@ $(CELLS): $(DESIGN) kevco/netlist.py | $(VENV)/ready
 	    hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean -purge; \
 	    stat -liberty $(LIBERTY); write_json build/netlist/kevco_decimator.json" > build/netlist/yosys.out 2>&1 \
 	    || $(call failed,yosys,build/netlist/yosys.log)
-	$(PYTHON) -m kevco.netlist build/netlist/kevco_decimator.json $(STDCELL)/spice/sg13g2_stdcell.spice $(CELLS)
+	$(PYTHON) -m kevco.netlist build/netlist/kevco_decimator.json $(STDCELL)/spice/sg13g2_stdcell.spice $(CELLS) --subckt kevco_decimator_cells
 
 # The sinc-cubed decimator on the stock ORFS flow, which signoff/kevco_sinc3.toml judges
 FLOW_HOME ?= /opt/orfs/flow

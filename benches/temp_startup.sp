@@ -37,7 +37,7 @@ Vsd SD 0 0
 * counter
 Xcount CLK RST_N PD SD WINDOW1 WINDOW0 MODE TSEL1 TSEL0 RUN LOOP TEN TEN_N SEL_EL SEL_P_N SEL_C_N
 + COUNT14 COUNT13 COUNT12 COUNT11 COUNT10 COUNT9 COUNT8 COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0
-+ LENGTH1 LENGTH0 LOOPED SOURCE1 SOURCE0 VALID VDD VDD 0 kevco_decimator
++ LENGTH1 LENGTH0 LOOPED SOURCE1 SOURCE0 VALID VDD 0 kevco_decimator
 
 * temperature source and mux
 Xtemp VDD 0 TEN TEN_N SEL_EL SEL_P_N SEL_C_N VIN INP VP VC kevco_temp

@@ -2,12 +2,12 @@
 
 .param vin=0.25
 
-* PD falls at 200 us with the supply steady, and LOOP rises 1.5 us later, on the second clock
-* edge after PD's fall, as the logic raises it. RUN stays low, so C1 stays shorted. The running
-* references are an operating point with PD low, LOOP high and the nodesets below, set by
-* reference=1. The transient drops all three and uses uic, so it starts from zero on every node
-* with PD high and sets nothing.
-.param tfall=200u tloop={tfall+1.5u} reference=0
+* PD falls at 200 us with the supply steady, and LOOP rises 3.5 us later, on the fourth clock
+* edge after PD's fall, as the logic raises it after the release of PD. RUN stays low, so C1
+* stays shorted. The running references are an operating point with PD low, LOOP high and the
+* nodesets below, set by reference=1. The transient drops all three and uses uic, so it starts
+* from zero on every node with PD high and sets nothing.
+.param tfall=200u tloop={tfall+3.5u} reference=0
 
 .include ../circuits/kevco_bias.spice
 .include ../circuits/kevco_opamp.spice

@@ -50,8 +50,7 @@ xprevious previous previous_n clkb sample runb VDD VSS sg13g2_dfrbp_1
 xdiff SD sample previous VDD VSS sg13g2_xor2_1
 
 * Decimation counter and reset synchronizer
-* Its gated rail VDDC is tied to VDD until the PD header on the counter's supply is drawn.
-xcount clkb RST_N pdb SD WINDOW1 WINDOW0 MODE TSEL1 TSEL0 run loop ten ten_n sel_el sel_p_n sel_c_n COUNT14 COUNT13 COUNT12 COUNT11 COUNT10 COUNT9 COUNT8 COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0 LENGTH1 LENGTH0 LOOPED SOURCE1 SOURCE0 VALID VDD VDD VSS kevco_decimator
+xcount clkb RST_N pdb SD WINDOW1 WINDOW0 MODE TSEL1 TSEL0 run loop ten ten_n sel_el sel_p_n sel_c_n COUNT14 COUNT13 COUNT12 COUNT11 COUNT10 COUNT9 COUNT8 COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0 LENGTH1 LENGTH0 LOOPED SOURCE1 SOURCE0 VALID VDD VSS kevco_decimator
 
 * Run buffer
 xrun runb run VDD VSS sg13g2_buf_2

@@ -307,3 +307,27 @@ The plan of KEVCO was read by reviewers who had no part in it, and each finding 
      - Minor
      - VP equals VC at 27 C, the trim point, within 0.1 mV at tt and 1.2 V (0.3221 V). B comes from the design and takes up the slow rise of VP + VC. A diode-connected pMOS between XMP3 and R2 gives the copy the core's VSD at every supply. The start-up leg senses the tail bias and is reset while EN is low, so it fires at every rise of EN. The datasheet says that the pnps have no mismatch and that beta rises with temperature.
      - temp_error_tt and temp_supply_tt of ``signoff/kevco_temp.toml``: 0.380 K over 0 to 70 C and 0.035 K over 1.08 to 1.32 V at tt (``signoff sim`` of temp_balance on the circuits of commit 52715be). temp_startup_tt, with a one-clock RST_N between two conversions, and the planted fault ``tests/faults/temp_no_startup.patch``, which must fail it. ``make temp-corners`` for the other corners, recorded in the datasheet. The mismatch row is not built yet and stands in ``signoff/pending``.
+   * - The wake hold is lost in ordinary sequences: the counter added it only where a synchronizer that RST_N clears with PD low survived until the release, so RST_N low as PD falls, an RST_N pulse within about 60 us after PD falls, or a power-up with PD high and no RST_N pulse gave RUN 18 edges after the release, against a wake of up to 57.7 us at tt and 0.1 V.
+     - Major
+     - One wake flag in the always-on cells, which PD sets asynchronously and only the held RUN clears, gives the hold. The documented power-up holds PD high while the supply ramps, since the flag has no value at a power-up with PD low, and the README says so in place of its instruction to pulse RST_N after power-up. RUN rises on the 84th clock edge after PD falls in the open mode and the 132nd in the loop mode, or on the 82nd and 130th after RST_N where RST_N was low as PD fell or pulsed before RUN rose.
+     - logic_bench and logic_reset of ``signoff/kevco.toml``: the logic bench and the Icarus reset test, on the RTL and on its gate netlist, run the three sequences from a power-up with PD high and fail on any unknown output. The four planted logic faults are caught on the split RTL.
+   * - The standby rows left out the largest standby current: the co-simulated counter draws nothing, and the routed counter's 63.0 nA by the flow's report at tt, about 2 uA at ff_hot by the nMOS off-current ratio, was only printed beside a 10.78 nA figure.
+     - Major
+     - The standby deck runs the mapped counter on transistors beside the chain at every corner. With the clock stopped its cells leak 41.6 nA at tt and 1214.5 nA at ff_hot, which breaks both rows, so the counter sits behind a 4 um pMOS header with 15 pF of decoupling and a discharge nMOS, in its transistor view circuits/kevco_decimator.spice.
+     - standby_current_tt and standby_current of ``signoff/kevco_power.toml`` on the transistor view, whose post refuses a run where the counter's rail stayed up, the gated clock ran or CLK stopped.
+   * - The counter's power-up behind a header would lose its own reset: with the clear formed inside the gated domain, PD is already low as the supply returns, so every flip-flop powers up at random while the output holds release.
+     - Critical
+     - kevco_always_on, on VDD and set by PD, holds the wake flag, a two-flop release of PD, the counter's clear (RST_N and the release) and one gate on each of the counter's 28 outputs, which holds it at its cleared level until the release. The release comes two clocks after PD falls, and the rail is back within 5% of VDD 15 to 34 ns after PD falls.
+     - counter_wake_rail and counter_wake_outputs of ``signoff/kevco_power.toml``, on the transistor view at tt, ss_cold and ff_hot, where the kit's model lets signoff's run through at ff_hot and ``make channel-check`` stands in at tt and ss_cold. The first count after a wake on transistors is not built and stands in ``signoff/pending``.
+   * - Output holds on transistors would make every channel deck about three quarters dearer: 28 kit gates of about 175 MOS against the channel's 259.
+     - Major
+     - kevco_always_on is logic of its own in rtl/, co-simulated with the counter in every channel deck, and on transistors only in the standby deck and the counter's wake deck. The header, its decoupling and its discharge sit in the counter's transistor view, not in kevco_channel, so every channel deck keeps its netlist.
+     - ``tests/test_cosim.py``, which checks the co-simulated subcircuit's and the transistor view's ports against the mapped netlist, its rails and the one gate of each hold.
+   * - The power-down and the temperature mode doubled CI's cost: 62.1 minutes and 432.8 CPU-minutes at 024e1fa, about 140 minutes on the slower Xeon kind, and the stand-in's ss_cold windows set its last 18 minutes.
+     - Major
+     - ``make channel-check`` starts its runs in the order of their expected CPU time from the last CI run, the loop windows at 0.4 V first, with two eighths of the cores from CI's start. One window was profiled by time point and by block, and the levers it suggests were priced side by side.
+     - The cost table, sections Channel window profile and Power-down repairs, and ``signoff/pending``, which holds the simulation time budget and this work's bound with their figures.
+   * - The work items' CI bounds could not hold together: 105% of 432.8 CPU-minutes cannot finish in under 56.8 minutes on 8 cores, and the standby decks with the mapped counter use about 5% alone.
+     - Major
+     - The repairs' bound is 400 CPU-minutes and 58 minutes on the cost table's machine, with the profile and the scheduling as levers, and the simulation time budget stays in ``signoff/pending``.
+     - The cost table, section Power-down repairs.

@@ -213,13 +213,7 @@ def logged_figure(log, name, hint=""):
     return float(found[0])
 
 
-def counter_leakage_na(power_run):
-    """The routed counter's leakage in nA that the standby post printed beside its figure at tt."""
-    return logged_figure(power_run / "spec/standby/tt/post.log", "logic_leakage_na",
-                         "; run signoff on kevco_power.toml first")
-
-
-def energy_table(open_power, loop_power, standby, leakage, vdd=1.2, window=16384, period=1.0):
+def energy_table(open_power, loop_power, standby, vdd=1.2, window=16384, period=1.0):
     """Energy of a reading with its wake and holds in each mode, and the average power at one reading a period."""
     lines = ["| Mode | Running power | Clocks from PD's fall | Energy of a reading | Target | Average power at one reading a second | Target |",
              "|---|---|---|---|---|---|---|"]
@@ -230,7 +224,7 @@ def energy_table(open_power, loop_power, standby, leakage, vdd=1.2, window=16384
             continue
         clocks = energy.reading_clocks(window, loop_mode)
         reading = energy.reading_energy_uj(power, window, loop_mode)
-        average = energy.average_power_uw(reading, standby + leakage, vdd, period, clocks * energy.CLOCK_SECONDS)
+        average = energy.average_power_uw(reading, standby, vdd, period, clocks * energy.CLOCK_SECONDS)
         lines.append(f"| {name} | {power:.2f} uW | {clocks} | {reading:.3f} uJ | at most {energy_target:g} uJ | "
                      f"{average:.3f} uW | at most {average_target:g} uW |")
     return "\n".join(lines)
@@ -759,7 +753,6 @@ def write(run, core_run, label, check_log, blocks_label=None, long_folder=LONG_W
     power_values = read_values(power_run)
     power_results = results_table(power_values, found, power_corners, signoff_items(power_run), rows=power_rows())
     standby = value(power_values, "standby_current_tt")
-    leakage = counter_leakage_na(power_run)
     loop_power = value(read_values(loop_run), "loop_power_tt")
     if loop_power is None and ("loop_power_tt", "tt") in found:
         loop_power = found[("loop_power_tt", "tt")][0]
@@ -779,8 +772,8 @@ def write(run, core_run, label, check_log, blocks_label=None, long_folder=LONG_W
         temp_corner_table=temp_corner_table(temp_corners_found),
         ph_table=ph_correction_table(temp_error, max(error for error, _ in temp_corners_found.values())),
         temp_pair=("no figure in this run" if pair is None else f"{pair:.2f} uJ"),
-        power_results=power_results, power_label=power_label or label, leakage=leakage,
-        energy_table=energy_table(power, loop_power, standby, leakage),
+        power_results=power_results, power_label=power_label or label,
+        energy_table=energy_table(power, loop_power, standby),
         loop_drift_table=loop_drift_table,
         loop_results=loop_results, loop_label=loop_label or label, loop_recorded=loop_recorded(loop_records),
         loop_records_label=loop_records_label,
@@ -954,13 +947,13 @@ These runs are recorded, not run in CI, with the step-limited PSP build on the e
 
 ## Power-down
 
-PD is asynchronous. While it is high, the bias reference, both op-amps and the loop mode's blocks draw no current, the mode switch is open, RUN and LOOP are low, the counter is cleared and the channel's clock is stopped by a kit clock gate, so only leakage flows. When PD falls, the counter waits for a two-flop synchronizer and a wake hold of 64 clocks, then the hold of its mode (16 clocks in the open mode, 64 in the loop mode), so RUN rises on the 82nd clock edge after PD falls in the open mode and on the 130th in the loop mode. The clock gate is an AND gate, so where PD falls while CLK is high it passes a late rising edge, which the counter takes as the first, and RUN rises one edge sooner. The first count after a wake is a good one. An RST_N pulse within a power-down keeps the wake hold. Pulse RST_N once while PD is low after power-up, because the counter tells a power-down from a reset by a synchronizer that only RST_N with PD low clears.
+PD is asynchronous. While it is high, the bias reference, both op-amps and the loop mode's blocks draw no current, the mode switch is open, RUN and LOOP are low, the counter is cleared behind a header on its own supply with its outputs held at their cleared levels, and the channel's clock is stopped by a kit clock gate, so only leakage flows. When PD falls, a two-flop release lifts the counter's clear after two clocks, and the counter then waits for its own two-flop synchronizer and a wake hold of 64 clocks, then the hold of its mode (16 clocks in the open mode, 64 in the loop mode), so RUN rises on the 84th clock edge after PD falls in the open mode and on the 132nd in the loop mode. The clock gate is an AND gate, so where PD falls while CLK is high it passes a late rising edge, which the release takes as its first, and RUN rises one edge sooner. The first count after a wake is a good one. PD sets a wake flag that only the rise of RUN clears, so the wake hold follows every power-down, whatever RST_N does before, during or after it. Hold PD high while the supply ramps, because the flag and the release take their level only from PD.
 
-The rows are the project's own (signoff/kevco_power.toml), from {power_label}. The standby bench runs the whole channel with CLK running and takes the mean supply current from 20 us to 40 us after PD rises. The counter is co-simulated and draws no current there, and its leakage from the flow's power report at the typical corner, {leakage:.1f} nA, is given beside it. The wake bench starts the bias, the op-amp, the V-I converter and the core from zero with PD high, and PD falls at 200 us with the supply steady. Its figure is the last time after PD's fall at which the follower's current lies outside 0.05% of its running value, and the input's 20 us pole (1 Mohm and 20 pF) sets most of it, because the op-amp's input pair moves the input by about a millivolt as its tail turns on. The loop mode's wake adds the loop's blocks, with LOOP rising on the second clock edge after PD's fall, and judges the DAC's I_d and the input copy I_in / 4.
+The rows are the project's own (signoff/kevco_power.toml), from {power_label}. The standby bench runs the whole channel with the mapped counter on transistors behind its header and CLK running, and takes the mean supply current from 10.7 us to 20.7 us after PD rises. The counter's wake bench runs the same netlist through a power-down and six clocks past PD's fall, and judges when the counter's rail is back within 5% of VDD against the release of PD, and whether any of the counter's 28 outputs leaves its cleared level. The wake bench starts the bias, the op-amp, the V-I converter and the core from zero with PD high, and PD falls at 200 us with the supply steady. Its figure is the last time after PD's fall at which the follower's current lies outside 0.05% of its running value, and the input's 20 us pole (1 Mohm and 20 pF) sets most of it, because the op-amp's input pair moves the input by about a millivolt as its tail turns on. The loop mode's wake adds the loop's blocks, with LOOP rising on the fourth clock edge after PD's fall, and judges the DAC's I_d and the input copy I_in / 4.
 
 {power_results}
 
-The table gives the energy of one reading of 16384 clocks from PD's fall to the close of the first counted window, at the running power of supply_power and of loop_power_tt (both at 0.4 V, the highest input, so they bound the wake and the holds, where the ring is held), and the average power at one reading a second with the standby current at tt and the counter's leakage between readings.
+The table gives the energy of one reading of 16384 clocks from PD's fall to the close of the first counted window, at the running power of supply_power and of loop_power_tt (both at 0.4 V, the highest input, so they bound the wake and the holds, where the ring is held), and the average power at one reading a second with the standby current at tt, the counter's leakage included, between readings.
 
 {energy_table}
 

@@ -113,13 +113,14 @@ def instance_words(cell_name, cell, module, node):
     return words
 
 
-def to_spice(design, top, kit_ports, rails=None):
+def to_spice(design, top, kit_ports, rails=None, subckt=None):
     """SPICE text of the top module and of each module that it instantiates.
 
     A top of kit cells becomes one subcircuit with ports ... VDD VSS. A top of module instances
     becomes a subcircuit of kit cells for each module, with ports ... VDD VSS, and the top with
     its signal ports followed by the modules' own rails, VDD and VSS, where each instance runs
-    from the rail that rails names for its module, or from VDD."""
+    from the rail that rails names for its module, or from VDD. subckt, where given, names the top's
+    subcircuit in place of the module."""
     rails = RAILS if rails is None else rails
     modules = design.get("modules", {})
     if top not in modules:
@@ -159,12 +160,13 @@ def to_spice(design, top, kit_ports, rails=None):
         if rail not in gated and rail not in SUPPLIES:
             gated.append(rail)
     signals = spice_ports(module)[:-len(SUPPLIES)]
-    lines.append(f".subckt {top} {' '.join([*signals, *gated, *SUPPLIES])}")
+    title = subckt or top
+    lines.append(f".subckt {title} {' '.join([*signals, *gated, *SUPPLIES])}")
     for name, cell in instances:
         words = instance_words(name, cell, modules[cell["type"]], node)
         lines.append(f"x{name} {' '.join(words)} {rails.get(cell['type'], 'VDD')} VSS {cell['type']}")
     lines += [f"v_{port.lower()} {port} {node} 0" for port, node in shared]
-    lines.append(f".ends {top}")
+    lines.append(f".ends {title}")
     return "\n".join(lines) + "\n"
 
 
@@ -185,6 +187,7 @@ def main(argv=None):
     parser.add_argument("kit", help="the kit's cell netlist, sg13g2_stdcell.spice")
     parser.add_argument("out", help="SPICE file to write")
     parser.add_argument("--top", default="kevco_decimator")
+    parser.add_argument("--subckt", help="name of the top's subcircuit (default the top module's)")
     parser.add_argument("--rail", action="append", metavar="MODULE=RAIL",
                         help="supply of a module that does not run from VDD (default kevco_counter=VDDC)")
     args = parser.parse_args(argv)
@@ -192,7 +195,7 @@ def main(argv=None):
         rails = RAILS if args.rail is None else rail_pairs(args.rail)
         design = json.loads(Path(args.json).read_text())
         print(f"netlist: writing {args.top} from {args.json}", flush=True)
-        text = to_spice(design, args.top, cell_ports(Path(args.kit).read_text()), rails)
+        text = to_spice(design, args.top, cell_ports(Path(args.kit).read_text()), rails, args.subckt)
         instantiated = {cell["type"] for cell in design["modules"][args.top]["cells"].values()}
         if missing := sorted(set(rails) - instantiated):
             raise NetlistError(f"{args.top} instantiates no {missing[0]}, which has a rail of its own")

@@ -12,6 +12,7 @@ ROOT = spice.ROOT
 SUBCKT = ROOT / "benches/kevco_decimator_cosim.spice"
 LIBRARY = ROOT / "build/cosim/kevco_decimator.so"
 CELLS = ROOT / "build/netlist/kevco_decimator.spice"
+TRANSISTORS = ROOT / "circuits/kevco_decimator.spice"
 MAPPED = ROOT / "build/netlist/kevco_decimator.json"
 VDD = 1.2
 CPU_SECONDS = 60
@@ -25,7 +26,7 @@ LOOP_RUN_EDGE = 66
 # Ports of the counter's subcircuit, which circuits/kevco_channel.spice instantiates
 PORTS = ("CLK RST_N PD SD WINDOW1 WINDOW0 MODE TSEL1 TSEL0 RUN LOOP TEN TEN_N SEL_EL SEL_P_N SEL_C_N "
          + " ".join(f"COUNT{bit}" for bit in reversed(range(counts.COUNT_BITS)))
-         + " LENGTH1 LENGTH0 LOOPED SOURCE1 SOURCE0 VALID VDDC VDD VSS").split()
+         + " LENGTH1 LENGTH0 LOOPED SOURCE1 SOURCE0 VALID VDD VSS").split()
 SELECTS = ("ten", "ten_n", "sel_el", "sel_p_n", "sel_c_n")
 
 # Output pins of the kit's cells
@@ -56,7 +57,7 @@ vtsel1 tsel1 0 {tsel1}
 vtsel0 tsel0 0 {tsel0}
 vpd pd 0 0
 xcount clk rst_n pd sd window1 window0 mode tsel1 tsel0 run loop ten ten_n sel_el sel_p_n sel_c_n {outputs} length1 length0
-+ looped source1 source0 valid vdd vdd 0 kevco_decimator
++ looped source1 source0 valid vdd 0 kevco_decimator
 .control
 set num_threads=1
 set wr_singlescale
@@ -207,24 +208,30 @@ def subckts(text):
 
 
 def test_cosim_subcircuit_ports_follow_the_mapped_netlist():
-    # circuits/kevco_channel.spice instantiates either subcircuit with the same nodes.
+    # circuits/kevco_channel.spice instantiates the co-simulated subcircuit or the transistor view
+    # with the same nodes, and the transistor view runs the mapped cells from its header's rail.
     ports = next(line.split()[2:] for line in SUBCKT.read_text().splitlines() if line.startswith(".subckt "))
     assert ports == PORTS
+    view = subckts(TRANSISTORS.read_text())
+    assert view["kevco_decimator"][0] == PORTS
     if not CELLS.is_file():
         raise AssertionError(f"missing {CELLS}; run make cells")
     mapped = subckts(CELLS.read_text())
     print(f"subcircuits of {CELLS}: {', '.join(mapped)}", flush=True)
-    assert mapped["kevco_decimator"][0] == PORTS
+    assert mapped["kevco_decimator_cells"][0] == [*PORTS[:-2], "VDDC", "VDD", "VSS"]
+    cells = [line.split() for line in view["kevco_decimator"][1] if line.split()[-1:] == ["kevco_decimator_cells"]]
+    assert len(cells) == 1 and cells[0][1:-1] == [*PORTS[:-2], "vddc", "VDD", "VSS"]
 
 
 def test_mapped_counter_runs_from_the_gated_rail():
     if not CELLS.is_file():
         raise AssertionError(f"missing {CELLS}; run make cells")
     mapped = subckts(CELLS.read_text())
-    assert sorted(mapped) == ["kevco_always_on", "kevco_counter", "kevco_decimator"]
+    assert sorted(mapped) == ["kevco_always_on", "kevco_counter", "kevco_decimator_cells"]
     for name in ("kevco_always_on", "kevco_counter"):
         assert mapped[name][0][-2:] == ["VDD", "VSS"]
-    instances = {line.split()[-1]: line.split()[-3:-1] for line in mapped["kevco_decimator"][1] if line.startswith("x")}
+    instances = {line.split()[-1]: line.split()[-3:-1] for line in mapped["kevco_decimator_cells"][1]
+                 if line.startswith("x")}
     print(f"rails of the top's instances: {instances}", flush=True)
     assert instances == {"kevco_counter": ["VDDC", "VSS"], "kevco_always_on": ["VDD", "VSS"]}
 

@@ -414,23 +414,13 @@ def test_resolution_tables_give_each_mode_and_output_with_its_run(tmp_path, monk
 
 def test_energy_table_of_known_powers():
     # 18 uW for 16468 clocks is 0.2964 uJ, and 25 nA of standby at 1.2 V adds 0.0295 uW
-    table = datasheet.energy_table(18.0, 28.0, 20.0, 5.0)
+    table = datasheet.energy_table(18.0, 28.0, 25.0)
     assert "| open | 18.00 uW | 16468 | 0.296 uJ | at most 0.3 uJ | 0.326 uW | at most 0.5 uW |" in table
     assert "| loop | 28.00 uW | 16580 | 0.464 uJ | at most 0.5 uJ | 0.494 uW | at most 0.7 uW |" in table
 
 
 def test_energy_table_without_a_power_says_so():
-    assert "| open | no figure in this run |" in datasheet.energy_table(None, 28.0, 20.0, 5.0)
-
-
-def test_counter_leakage_from_the_standby_post(tmp_path):
-    log = tmp_path / "spec/standby/tt/post.log"
-    log.parent.mkdir(parents=True)
-    log.write_text("standby: the routed counter leaks 71.79 nW\nlogic_leakage_na = 59.828\nstandby_na = 22.8\n")
-    assert datasheet.counter_leakage_na(tmp_path) == pytest.approx(59.828)
-    log.write_text("standby_na = 22.8\n")
-    with pytest.raises(datasheet.DatasheetError, match="logic_leakage_na"):
-        datasheet.counter_leakage_na(tmp_path)
+    assert "| open | no figure in this run |" in datasheet.energy_table(None, 28.0, 25.0)
 
 
 def test_temp_corners_from_their_log(tmp_path):

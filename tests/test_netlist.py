@@ -125,3 +125,14 @@ def test_unreadable_json_is_refused(tmp_path, capsys):
     assert netlist.main([str(tmp_path / "design.json"), str(tmp_path / "kit.spice"), str(tmp_path / "out.spice")]) == 1
     assert "netlist:" in capsys.readouterr().err
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_writer_names_the_top_subcircuit_as_asked(tmp_path):
+    (tmp_path / "design.json").write_text(json.dumps(hierarchical()))
+    (tmp_path / "kit.spice").write_text(KIT)
+    arguments = [str(tmp_path / "design.json"), str(tmp_path / "kit.spice"), str(tmp_path / "out.spice"), "--top", "top"]
+    assert netlist.main([*arguments, "--rail", "gated=VDDC", "--subckt", "top_cells"]) == 0
+    lines = (tmp_path / "out.spice").read_text().splitlines()
+    assert ".subckt top_cells CLK Q1 Q0 VDDC VDD VSS" in lines
+    assert ".ends top_cells" in lines
+    assert not [line for line in lines if line.startswith(".subckt top ")]

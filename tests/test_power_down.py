@@ -64,19 +64,24 @@ def test_cut_file_or_transient_operating_point_fails(tmp_path, capsys, log, wave
     refused(["wake", "--dir", str(folder)], capsys)
 
 
-def test_standby_current_with_the_counter_leakage_beside_it(tmp_path, capsys):
+def test_standby_current_of_the_whole_channel(tmp_path, capsys):
     folder = run_folder(tmp_path, "standby_run.log", "standby_gated.txt", "standby")
-    assert power_down.standby(folder, 1.2, report=CASES / "power_open.rpt") == pytest.approx(12.5)
+    assert power_down.standby(folder, 1.2) == pytest.approx(12.5)
     output = capsys.readouterr().out
     assert figure(output, "standby_na") == pytest.approx(12.5)
-    # 63 nW of leakage at 1.2 V
-    assert figure(output, "logic_leakage_na") == pytest.approx(52.5, abs=0.01)
+    assert "rail stayed under 1.20 mV" in output
+
+
+def test_standby_with_the_counter_rail_up_gives_no_figure(tmp_path, capsys):
+    folder = run_folder(tmp_path, "standby_rail_up.log", "standby_gated.txt", "standby")
+    with pytest.raises(power_down.settle.NoFigure, match="gated rail reached 0.95 V"):
+        power_down.standby(folder, 1.2)
 
 
 def test_standby_with_the_gated_clock_running_gives_no_figure(tmp_path, capsys):
     folder = run_folder(tmp_path, "standby_run.log", "standby_running.txt", "standby")
     with pytest.raises(power_down.settle.NoFigure, match="gated clock rose"):
-        power_down.standby(folder, 1.2, report=CASES / "power_open.rpt")
+        power_down.standby(folder, 1.2)
 
 
 @pytest.mark.parametrize("log, waves, reason", [
@@ -85,17 +90,12 @@ def test_standby_with_the_gated_clock_running_gives_no_figure(tmp_path, capsys):
     ("standby_garbled.log", "standby_gated.txt", "not a number"),
     ("standby_transient_op.log", "standby_gated.txt", "transient one"),
     ("standby_run.log", "standby_truncated.txt", "before the run's stop"),
+    ("standby_no_rail.log", "standby_gated.txt", "rail"),
 ])
 def test_standby_refuses_a_stopped_clock_or_a_bad_file(tmp_path, capsys, log, waves, reason):
     folder = run_folder(tmp_path, log, waves, "standby")
     with pytest.raises((power_down.PowerDownError, power_down.settle.SettleError), match=reason):
-        power_down.standby(folder, 1.2, report=CASES / "power_open.rpt")
-
-
-def test_standby_without_the_flow_report_fails(tmp_path, capsys):
-    folder = run_folder(tmp_path, "standby_run.log", "standby_gated.txt", "standby")
-    with pytest.raises(power_down.PowerDownError, match="no leakage"):
-        power_down.standby(folder, 1.2, report=tmp_path / "missing.rpt")
+        power_down.standby(folder, 1.2)
 
 
 # Wake decks against the channel
@@ -152,3 +152,47 @@ def test_open_mode_wake_holds_run_and_loop_low():
     blocks = instances(WAKE_DECKS[0])
     assert held_low(WAKE_DECKS[0], blocks["kevco_loop"]["RUN"])
     assert held_low(WAKE_DECKS[0], blocks["kevco_loop"]["LOOP"])
+
+
+# Counter wake behind its header
+
+def wake_arguments(folder):
+    return ["counter_wake", "--dir", str(folder), "--vdd", "1.2"]
+
+
+def test_counter_wake_with_its_outputs_held(tmp_path, capsys):
+    folder = run_folder(tmp_path, "counter_wake_run.log", "counter_wake_held.txt", "counter_wake")
+    assert power_down.main(wake_arguments(folder)) == 0
+    output = capsys.readouterr().out
+    # The first point after PD's fall, 0.1 us later, is within 5% of VDD
+    assert figure(output, "rail_up_us") == pytest.approx(0.1, abs=1e-6)
+    assert figure(output, "stray_outputs") == 0
+    # The late edge crosses half the supply between the points at 19.7 and 19.8 us, the next edge between
+    # 20.4 and 20.5 us
+    assert "the release of PD comes at 0.7500 us" in output
+
+
+@pytest.mark.parametrize("case, name", [("counter_wake_count_stray.txt", "count3"),
+                                        ("counter_wake_select_stray.txt", "sel_el")])
+def test_counter_wake_counts_an_output_that_left_its_cleared_level_low_or_high(tmp_path, capsys, case, name):
+    folder = run_folder(tmp_path, "counter_wake_run.log", case, "counter_wake")
+    assert power_down.main(wake_arguments(folder)) == 0
+    output = capsys.readouterr().out
+    assert figure(output, "stray_outputs") == 1
+    assert f"left their cleared level: {name}" in output
+
+
+def test_counter_wake_with_the_rail_up_after_the_release_gives_no_figure(tmp_path, capsys):
+    folder = run_folder(tmp_path, "counter_wake_run.log", "counter_wake_late_rail.txt", "counter_wake")
+    assert power_down.main(wake_arguments(folder)) == 0
+    output = capsys.readouterr().out
+    assert "counter_wake: no figure, because the counter's gated rail was up only" in output
+    assert " = " not in output
+
+
+@pytest.mark.parametrize("log, waves", [("counter_wake_run.log", "counter_wake_truncated.txt"),
+                                        ("standby_transient_op.log", "counter_wake_held.txt")])
+def test_counter_wake_refuses_a_cut_file_or_a_bad_log(tmp_path, capsys, log, waves):
+    folder = run_folder(tmp_path, log, waves, "counter_wake")
+    assert power_down.main(wake_arguments(folder)) == 1
+    assert capsys.readouterr().err.startswith("error: counter_wake post:")

@@ -47,6 +47,46 @@ def standby_waves(path, clk, gated, stop=41e-6, step=0.05e-6):
     print(f"make_power_down_cases: wrote {path}")
 
 
+# The counter's wake behind its header: PD high from 1 us to 19.7 us, CLK high at the fall
+SLEEP = 1e-6
+WAKE = 19.7e-6
+WAKE_STOP = 26e-6
+CLEARED_LOW = ["run", "loop", "ten", "valid", "looped", "length0", "length1", "source0", "source1",
+               *(f"count{bit}" for bit in range(15))]
+CLEARED_HIGH = ["ten_n", "sel_el", "sel_p_n", "sel_c_n"]
+
+
+def rail(tau, delay=0.0):
+    """Up before PD rises, down while it is high, and back up with time constant tau after it falls."""
+    def level(time):
+        if time < SLEEP + 0.05e-6:
+            return VDD
+        if time < WAKE + delay:
+            return 0.001
+        return VDD * (1 - math.exp(-(time - WAKE - delay) / tau))
+    return level
+
+
+def gated_clock(time):
+    """CLK rises at 0.5 us and every 1 us after, stopped while PD is high, with a late edge as PD falls."""
+    if SLEEP <= time < WAKE:
+        return 0.0
+    return clock()(time)
+
+
+def counter_wake_waves(path, rail_level, stray=None, stop=WAKE_STOP, step=0.1e-6):
+    names = ["clk", "pd", "rail", *CLEARED_LOW, *CLEARED_HIGH]
+    grid = [index * step for index in range(int(round(stop / step)) + 1)]
+    lines = [" time " + " ".join(names)]
+    for time in grid:
+        values = [gated_clock(time), VDD if SLEEP <= time < WAKE else 0.0, rail_level(time)]
+        values += [VDD if name == stray and time > 22e-6 else 0.0 for name in CLEARED_LOW]
+        values += [0.0 if name == stray and time > 22e-6 else VDD for name in CLEARED_HIGH]
+        lines.append(f" {time:.6e} " + " ".join(f"{value:.4e}" for value in values))
+    Path(path).write_text("\n".join([GENERATED, *lines]) + "\n")
+    print(f"make_power_down_cases: wrote {path}")
+
+
 def log(path, *lines):
     Path(path).write_text("\n".join([GENERATED, *lines]) + "\n")
     print(f"make_power_down_cases: wrote {path}")
@@ -72,16 +112,26 @@ def main(folder):
 
     # Standby
     standby = "standby_run start 21e-6 stop 41e-6 current"
-    log(folder / "standby_run.log", f"{standby} 12.5")
-    log(folder / "standby_negative.log", f"{standby} -3.2")
-    log(folder / "standby_garbled.log", f"{standby} 12.5nA")
-    log(folder / "standby_transient_op.log", "Note: Transient op started", f"{standby} 12.5")
+    log(folder / "standby_run.log", f"{standby} 12.5 rail 0.0012")
+    log(folder / "standby_negative.log", f"{standby} -3.2 rail 0.0012")
+    log(folder / "standby_garbled.log", f"{standby} 12.5nA rail 0.0012")
+    log(folder / "standby_transient_op.log", "Note: Transient op started", f"{standby} 12.5 rail 0.0012")
+    log(folder / "standby_rail_up.log", f"{standby} 12.5 rail 0.95")
+    log(folder / "standby_no_rail.log", f"{standby} 12.5")
 
     # The gated clock runs until PD rises at 1 us, before the mean starts
     standby_waves(folder / "standby_gated.txt", clock(), lambda time: clock()(time) if time < 1e-6 else 0.0)
     standby_waves(folder / "standby_running.txt", clock(), clock())
     standby_waves(folder / "standby_stopped.txt", lambda time: 0.0, lambda time: 0.0)
     standby_waves(folder / "standby_truncated.txt", clock(), lambda time: 0.0, stop=35e-6)
+
+    # Counter wake: a rail up 20 ns after PD falls, one up only after the release, and strays
+    log(folder / "counter_wake_run.log", "counter_wake_run sleep 1e-6 wake 19.7e-6 stop 26e-6")
+    counter_wake_waves(folder / "counter_wake_held.txt", rail(20e-9 / math.log(20)))
+    counter_wake_waves(folder / "counter_wake_late_rail.txt", rail(20e-9, delay=1.2e-6))
+    counter_wake_waves(folder / "counter_wake_count_stray.txt", rail(20e-9 / math.log(20)), stray="count3")
+    counter_wake_waves(folder / "counter_wake_select_stray.txt", rail(20e-9 / math.log(20)), stray="sel_el")
+    counter_wake_waves(folder / "counter_wake_truncated.txt", rail(20e-9 / math.log(20)), stop=24e-6)
 
 
 if __name__ == "__main__":

@@ -160,7 +160,7 @@ In the open mode the loop mode's blocks still cost simulation time, because ngsp
 
 PD is an asynchronous input. While it is high, every analog current of the channel stops, the channel's clock stops, RUN and LOOP are low, the counter and its window state are cleared and VALID is low, so the channel draws only leakage between readings. When PD falls, a two-flop release lifts the counter's clear after two clocks, and the counter then waits for its own two-flop synchronizer and a wake hold of 64 clocks, and then the hold of the mode that RUN starts in, so RUN rises on the 84th clock edge after PD falls in the open mode and on the 132nd in the loop mode. MODE and WINDOW are taken as after RST_N, and the first count after a wake is a good one. The clock gate is an AND gate, so where PD falls while CLK is high it passes a late rising edge, which the release takes as its first, and RUN rises one edge sooner. PD sets a wake flag that only the rise of RUN clears, so the wake hold follows every power-down, whatever RST_N does before, during or after it. Where RST_N is still low as PD falls, or is pulsed before RUN rises, RUN rises on the 82nd clock edge after RST_N rises, or the 130th in the loop mode. Hold PD high while the supply ramps, because the flag and the release take their level only from PD, and a power-up with PD low may skip the first wake hold.
 
-The counter's logic is two modules, because the counter is to sit behind a PD header on its supply. kevco_counter in rtl/kevco_counter.sv is the counter, and kevco_always_on in rtl/kevco_always_on.sv holds the wake flag, the release, the counter's clear, which is low while RST_N is low or the release is not done, and one gate on each of the counter's 28 outputs that holds it at its cleared level until then. rtl/kevco_decimator.sv joins the two with the ports of the table below. `make cells` keeps the two modules apart in build/netlist/kevco_decimator.spice, where kevco_counter runs from the top's VDDC and kevco_always_on from VDD. The co-simulated subcircuit takes VDDC in the same place and leaves it unused, and the channel ties it to VDD until the header is drawn.
+The counter sits behind a PD header on its own supply, because with the clock stopped its cells alone leak about 42 nA at tt and 1.2 uA at ff_hot. Its logic is two modules. kevco_counter in rtl/kevco_counter.sv is the counter, on the gated rail VDDC, and kevco_always_on in rtl/kevco_always_on.sv, on VDD, holds the wake flag, the release, the counter's clear, which is low while RST_N is low or the release is not done, and one gate on each of the counter's 28 outputs that holds it at its cleared level until then. rtl/kevco_decimator.sv joins the two with the ports of the table below. `make cells` keeps the two modules apart in build/netlist/kevco_decimator.spice, whose top, kevco_decimator_cells, runs kevco_counter from its VDDC and kevco_always_on from VDD. circuits/kevco_decimator.spice is the counter's transistor view: a 4 um pMOS header XCH from VDD to VDDC, 15 pF of cap_cmim on VDDC and an nMOS XCD that holds VDDC at VSS while PD is high, around the mapped cells. The channel decks co-simulate the counter through a subcircuit of the same name and ports, which draws no current, and the standby and counter wake decks run the transistor view (the design note on the counter's supply header). The routed counter of the OpenROAD flow does not draw the header or the decoupling, because the kit has no power switch cell, and `signoff/pending` lists that.
 
 | Block | Devices | While PD is high |
 |---|---|---|
@@ -168,11 +168,11 @@ The counter's logic is two modules, because the counter is to sit behind a PD he
 | kevco_bias | XMF, XMD, XMU, XMS4, XMS5 | the resistor string's foot is open, NBIAS is at VSS and PBIAS at VDD, XMS1 has no supply and XCS is empty, so the start-up leg fires when PD falls |
 | kevco_opamp, in both instances | XMS, XMU, XMD | the NBIAS copy's drain is open, PB is at the op-amp's supply and OUT at VSS, so the follower is off |
 | kevco_loop | XI3 to XI6, a NAND of LOOPN and PDN | the mode switch XS1 is open, so the follower's leakage does not reach the core's mirror |
-| kevco_decimator | PD sets the wake flag and the release of PD in the always-on cells | RUN, LOOP and VALID are low and the counter is cleared, and LOOP keeps the loop mode's blocks off |
+| kevco_decimator | PD sets the wake flag and the release of PD in the always-on cells, and its header XCH cuts the counter's rail while XCD holds it at VSS | RUN, LOOP and VALID are low and the counter is cleared, its outputs are held at their cleared levels, and LOOP keeps the loop mode's blocks off |
 
 Gates at VSS do not turn the long nMOS legs off, because the kit's sg13_lv nMOS leaks more when long than when short, so PD cuts each leg's path. The AND gate takes the clock buffer's place instead of the kit's latched gate sg13g2_lgcp_1, whose latch made every channel deck cost about a quarter more (the design note on the cost of a latched clock gate). It is safe without the latch, because when PD falls RUN is low, so the two flip-flops are in reset, the release of PD still holds the counter cleared, and every always-on flip-flop but the release's first stage has its input equal to its output.
 
-The rows are the project's own, in signoff/kevco_power.toml, and the table is from its run in the CI rehearsal at commit 2ed0ec7, where it ended SIGNOFF PASS. kevco_temp, off, adds 0.39 nA to the standby at tt. The standby bench runs the whole channel from its operating point with PD low, raises PD at 1 us and takes the mean supply current from 21 us to 41 us with CLK running. A run that starts with PD high fails its operating point at ss_cold (the design note on the standby operating point). The counter runs through d_cosim and draws no current there, so the post prints the routed counter's leakage from the flow's power report at the typical corner beside the figure, 63.0 nA in that rehearsal, with the counter's TSEL logic. The wake benches are built as startup_core: no clock, no flip-flop and EN low, the supply ramping from zero over 10 us with PD high and PD falling at 200 us, with no operating point in the transient. The figure is the last time after PD's fall at which the follower's current lies outside 0.05% of its running value (0.06 count at 0.4 V), and in the loop mode, with LOOP rising on the second edge after PD's fall, the DAC's I_d and the input copy I_in / 4. The op-amp's input pair moves the input by about a millivolt as its tail turns on, and the input's 20 us pole of 1 Mohm and 20 pF sets most of the wake (the design note on the wake set by the input's pole).
+The rows are the project's own, in signoff/kevco_power.toml, and the table is from its run in the CI rehearsal at commit 2ed0ec7, where it ended SIGNOFF PASS. kevco_temp, off, adds 0.39 nA to the standby at tt. The standby bench runs the whole channel from its operating point with PD low, raises PD at 1 us and takes the mean supply current from 21 us to 41 us with CLK running. A run that starts with PD high fails its operating point at ss_cold (the design note on the standby operating point). The counter runs through d_cosim and draws no current there, so the post prints the routed counter's leakage from the flow's power report at the typical corner beside the figure, 63.0 nA in that rehearsal, with the counter's TSEL logic. The wake benches are built as startup_core: no clock, no flip-flop and EN low, the supply ramping from zero over 10 us with PD high and PD falling at 200 us, with no operating point in the transient. The figure is the last time after PD's fall at which the follower's current lies outside 0.05% of its running value (0.06 count at 0.4 V), and in the loop mode, with LOOP rising on the fourth edge after PD's fall, the DAC's I_d and the input copy I_in / 4. The op-amp's input pair moves the input by about a millivolt as its tail turns on, and the input's 20 us pole of 1 Mohm and 20 pF sets most of the wake (the design note on the wake set by the input's pole).
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
