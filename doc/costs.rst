@@ -3,6 +3,162 @@ Simulation cost
 
 The temperature mode and the power-down were measured on 2026-12-23 on a virtual machine whose CPU ``lscpu`` names "AMD EPYC", with 8 cores, one thread a core, 32 MiB of L3 cache and 23 GiB of memory. The loop mode's resolution at every corner and the CI cut were measured on 2026-12-22 and 2026-12-23 on a virtual machine whose CPU ``lscpu`` names "AMD EPYC", with 8 cores, one thread a core, 32 MiB of L3 cache and 23 GiB of memory. The loop mode's model, kevco_sinc3, the loop mode's drawn blocks and the loop mode over corners were measured on 2026-12-22 on a virtual machine whose CPU ``lscpu`` names "AMD EPYC", with 8 cores, one thread a core, 16 MiB of L3 cache and 23 GiB of memory. The loop mode, the stretch linearity, the window modes and the drawn chain were measured on a virtual machine whose CPU ``lscpu`` names "Intel(R) Xeon(R) Processor @ 2.00GHz", with 8 cores, one thread a core, 35.8 MiB of L3 cache and 23 GiB of memory, the loop mode, the stretch linearity and the window modes on 2026-12-21 and the drawn chain on 2026-12-20. The sections after them were measured earlier on other machines, which they name. Machines of this workplace differ by about two times in CPU time for the same run, so compare the figures as ratios, each against its own reference on its own machine.
 
+Channel window profile
+----------------------
+
+This section shows where one open-mode window spends its CPU time and prices the levers that the profile suggests. Each run is a copy of the deck that ``python -m kevco.channel --corner tt --vin 0.25`` writes on commit 024e1fa, with the step-limited build and the merged extraction of the seven drawn blocks, cut to its first 60 us by the tran stop, with the waves written once at the end. The whole windows among the levers and the stand-in windows at the end are not cut. RUN rises at 17.5 us, so the span holds 35 clock edges in reset and 42 counted clocks. The runs were made on 2026-12-24 from 05:29 to 06:21 on a virtual machine whose CPU ``lscpu`` names "AMD EPYC", with 8 cores, one thread a core, 32 MiB of L3 cache and 23 GiB of memory, in batches of three that started together, each batch with a copy of the unchanged deck. Other runs of this work, three to five ngspice runs, shared the machine at the same time. Each run is named by the folder it ran in, under /tmp/helper-ci, which is not kept, and its CPU time is ngspice's user and system time from ``/usr/bin/time``.
+
+The unchanged deck took 114.7 to 140.9 CPU-s from one batch to the next as the load beside it changed, and two copies in one batch (ref_5 and ref_6) took 140.9 and 139.4 CPU-s. So compare a variant only with the reference of its own batch, and read differences under about 2% as noise. Every copy of the unchanged deck gave the same 15,107 time points and 71,267 iterations.
+
+Where the time points lie
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The time points come from the saved time vector of ref_1. The iterations come from halts_1, the same deck with a ``stop when time > T`` at every clock edge of the source and 20 ns after it, which reads ngspice's running total at each halt and resumes. The halts themselves added 2.8% time points (15,526) and 1.4% iterations (72,264), so its split is an estimate for the unchanged deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Span of the first 60 us
+     - Time points (ref_1)
+     - Newton iterations (halts_1)
+   * - Within 20 ns after a clock edge
+     - 10,984 (72.7%)
+     - 57,092 (79.1%)
+   * - Between edges
+     - 4,123
+     - 15,089
+   * - The 84 edges from 18 us on, after RUN, within 20 ns after each
+     - 8,205, about 109 after a rising edge and 86 after a falling one
+     - 43,383, about 516 an edge
+   * - The whole span
+     - 15,107 accepted and 6,083 rejected
+     - 71,267
+
+Of those 8,205 points, 6,870 lie within the clock source's 2 ns ramp, 918 in the 2 ns after its end and 417 in the 16 ns after that. The median step inside those spans is 9.4 ps, and between edges it is 10 ns. ngspice's own timers in ref_1 put 85% of the transient in loading the devices (112.4 of 131.6 s), 7.8% in factoring, 2.3% in solving and 3.1% in the truncation error, so the CPU time follows the iterations times the devices evaluated at each. The clock edges set the iterations, and every device of the channel pays at each of them.
+
+Blocks taken out
+^^^^^^^^^^^^^^^^
+
+Each variant takes one block out of a copy of the channel netlist and runs beside a copy of the unchanged deck. The last column compares the ones of SD at 0.4 us after each rising clock edge, 60 samples with 13 ones, and the COUNT bus at the same instants, which holds 0 through the span because the counter's outputs change only at a window's end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant (run)
+     - CPU-s
+     - Unchanged deck beside it
+     - Ratio
+     - Time points and iterations
+     - SD and COUNT
+   * - kevco_temp taken out and VIN wired to INP (no_temp)
+     - 116.9
+     - 133.1 (ref_1)
+     - 0.878
+     - 15,114 and 71,393
+     - the same
+   * - kevco_loop, kevco_dac and kevco_gm taken out and DRN wired to IIN (no_loop)
+     - 93.9
+     - 132.5 (ref_2)
+     - 0.709
+     - 14,852 and 69,825
+     - the same
+   * - sg13g2_buf_2 in place of the AND clock gate (clock_buffer)
+     - 126.5
+     - 132.5 (ref_2)
+     - 0.955
+     - 15,231 and 71,702
+     - the same
+   * - The counter's 21 output bridges that drive only ports taken out, with the 7 that drive RUN, LOOP, TEN and the selects kept (no_port_bridges)
+     - 115.8
+     - 114.7 (ref_3)
+     - 1.010
+     - 15,108 and 71,235
+     - not written, since the ports float
+
+Taking a block out leaves the time points and the iterations within 2%, so an idle block costs by its devices alone, at every iteration. The loop mode's three blocks cost 41% more on the open-mode window (1 / 0.709) and kevco_temp with its mux 14%, which is more than the 9% of its pricing in section "Temperature mode", and the AND gate 5% more than a buffer. The output bridges cost nothing, since they switch only at a window's end, so their rise times are no lever.
+
+Levers priced
+^^^^^^^^^^^^^
+
+Each lever changes only the bench (the fixture's clock source, the co-simulated counter's bridges, an option or the tran line) and keeps gear, reltol=1e-4 and trtol=1. The last column ends with the largest shift of an FM rising edge against the unchanged deck, over the span's 7 edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever (run)
+     - CPU-s
+     - Unchanged deck beside it
+     - Ratio
+     - Time points and iterations
+     - SD and COUNT, FM
+   * - Clock source without breakpoints, a tanh of a sine with the pulse's edge instants (smooth_clock)
+     - 128.7
+     - 114.7 (ref_3)
+     - 1.122
+     - 14,820 and 77,012
+     - all 13 ones of SD at the wrong clocks, 0.28 ns
+   * - adc_bridge delays of 1 ns in place of 10 ps (adc_delay_1n)
+     - 133.1
+     - 131.8 (ref_4)
+     - 1.010
+     - 15,115 and 71,200
+     - the same, 1.09 ns
+   * - ``.option vntol=1e-5`` (option_vntol=1e-5)
+     - 123.3
+     - 131.8 (ref_4)
+     - 0.936
+     - 15,108 and 70,452
+     - the same, 0.69 ns
+   * - ``.option vntol=1e-5`` again (option_vntol=1e-5@2)
+     - 129.1
+     - 140.9 and 139.4 (ref_5 and ref_6)
+     - 0.916 and 0.926
+     - 15,108 and 70,452
+     - the same, 0.69 ns
+   * - ``.option abstol=1e-11`` in place of 1e-12 (option_abstol=1e-11)
+     - 131.2
+     - 128.1 (ref_8)
+     - 1.024
+     - 15,135 and 70,899
+     - the same, 0.07 ns
+   * - A maximum step of 200 ns in place of 100 ns in the tran line (tmax_200n)
+     - 127.8
+     - 128.1 (ref_8)
+     - 0.998
+     - 15,048 and 71,345
+     - the same, 0.09 ns
+   * - ``.option vntol=1e-5`` on the whole 256-clock window (whole_vntol)
+     - 660.9
+     - 683.0 (whole_ref)
+     - 0.968
+     - 76,306 and 357,803, against 76,100 and 362,074
+     - count 79 in both, the same ones of SD at all 274 clocks, 2.15 ns
+
+The clock source without breakpoints failed, because a flip-flop changed state between clock edges, which the channel post refuses (the design note on the clock source's breakpoints). The bridges' delay, abstol=1e-11 and a longer maximum step saved nothing. The maximum step of 200 ns took only 57 of the 4,123 points between edges away, so the cap of 100 ns seldom sets the step. vntol=1e-5 saved 6 to 8% on the first 60 us in both batches, with 1.1% fewer iterations and the same time points, so its saving does not come from fewer steps, and these runs do not show where it comes from. On the whole window it saved 3.2%, about twice the spread of two copies of one deck, and it kept the count and every one of SD, but it moved the FM edges by up to 2.15 ns, so the ring's frequency moves by about 8 ppm in every deck that includes the fixture, the agreement and loop windows among them, and where the kit's model stops in signoff's runs can move with it. The fixture keeps ngspice's default vntol until each of those rows has been run with it side by side.
+
+Stand-in windows side by side
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+``make channel-check`` starts its runs in the order of their expected CPU time, so its longest two kinds were run side by side at 0.4 V on the same working tree and machine, from 05:55 to 06:13, each as the check writes it, with nothing but the extra control line ``set num_threads=1`` added. Five other ngspice runs of this work shared the 8 cores with them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU-s
+     - Ratio to the channel window
+   * - channel window at ss_cold and 0.4 V, 128 counts (standin_channel_ss_cold_0.4)
+     - 859.5
+     - 1
+   * - loop window at ss_cold and 0.4 V (standin_loop_ss_cold_0.4)
+     - 1090.5
+     - 1.27
+   * - loop window at ff_hot and 0.4 V (standin_loop_ff_hot_0.4)
+     - 1088.5
+     - 1.27
+
+The loop windows at 0.4 V are the check's longest runs at both corners, as in the CI run of b484d39, where the ss_cold pair gave 1.27 as well. The check's table of expected costs therefore puts them ahead of the ss_cold channel windows.
+
 Temperature mode
 ----------------
 

@@ -9,11 +9,12 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import agreement, counts, linefit, loop, loop_agreement, loop_model, model, posts, settle, spice
+from . import agreement, counts, linefit, loop, loop_agreement, loop_model, model, posts, power_down, settle, spice
 
 ROOT = spice.ROOT
 LIMITS = ROOT / "signoff/kevco.limits.toml"
 LOOP_LIMITS = ROOT / "signoff/kevco_loop.limits.toml"
+POWER_LIMITS = ROOT / "signoff/kevco_power.limits.toml"
 PENDING = ROOT / "signoff/pending"
 OUT = ROOT / "build/channel-check"
 CHANNEL = ROOT / "benches/channel.sp"
@@ -22,6 +23,7 @@ RESET = ROOT / "benches/channel_reset.sp"
 STARTUP = ROOT / "benches/startup_core.sp"
 LOOP_WINDOW = loop_agreement.DECK
 LOOP_STARTUP = ROOT / "benches/loop_startup.sp"
+COUNTER_WAKE = ROOT / "benches/counter_wake.sp"
 AGREEMENT = agreement.DECK
 RESET_CORNER, RESET_INPUT = "ss_cold", 0.1
 
@@ -30,16 +32,18 @@ BENCHES = {"channel.mid_error_counts": "channel", "power.power_uw": "power", "ag
            "startup_core.settle_us": "startup_core", "loop_window.count_error_counts": "loop_window",
            "loop_window.power_uw": "loop_window", "loop_startup.id_error_pct": "loop_startup",
            "loop_startup.copy_error_pct": "loop_startup", "loop_window.density_error_pct": "loop_window",
-           "loop_window.lf_error_pct": "loop_window"}
+           "loop_window.lf_error_pct": "loop_window", "counter_wake.rail_up_us": "counter_wake",
+           "counter_wake.stray_outputs": "counter_wake"}
 
-# CPU limits that only catch a run that hangs; a window takes 5 to 10 CPU-min, a loop window up to 25
-# and the power deck about 1
+# CPU limits that only catch a run that hangs; a window took 12 to 18 CPU-min in the CI run of
+# 024e1fa, a loop window up to 22 and the power deck about 1
 WINDOW_CPU_MINUTES = 90
 POWER_CPU_MINUTES = 20
 AGREEMENT_CPU_MINUTES = 40
 STARTUP_CPU_MINUTES = 10
 LOOP_WINDOW_CPU_MINUTES = 180
 LOOP_STARTUP_CPU_MINUTES = 60
+COUNTER_WAKE_CPU_MINUTES = 30
 
 # The loop window's agreement figures, each with the name that loop_agreement.errors gives it
 LOOP_AGREEMENT_FIGURES = {"loop_window.density_error_pct": "density_khz", "loop_window.lf_error_pct": "lf_v"}
@@ -60,12 +64,13 @@ def tool_lines(pending):
             yield number, words[0], words[0].split(":")
 
 
-def tool_rows(pending=PENDING, limits=LIMITS, loop_limits=LOOP_LIMITS):
-    """The rows of signoff/kevco.toml and signoff/kevco_loop.toml that the 'tool:' rows of the pending list name.
+def tool_rows(pending=PENDING, limits=LIMITS, loop_limits=LOOP_LIMITS, power_limits=POWER_LIMITS):
+    """The rows of signoff/kevco.toml, signoff/kevco_loop.toml and signoff/kevco_power.toml that the
+    'tool:' rows of the pending list name.
 
     signoff cannot judge these rows, so this check stands in for each of them. A 'tool:' row that
     names anything else has no stand-in here and is refused, so that it cannot pass unjudged."""
-    configurations = {"kevco": limits, "kevco_loop": loop_limits}
+    configurations = {"kevco": limits, "kevco_loop": loop_limits, "kevco_power": power_limits}
     rows_of = {}
     found = []
     for number, name, key in tool_lines(pending):
@@ -73,7 +78,8 @@ def tool_rows(pending=PENDING, limits=LIMITS, loop_limits=LOOP_LIMITS):
             rows_of[key[0]] = {row["name"]: row for row in tomllib.loads(configurations[key[0]].read_text())["spec"]}
         if len(key) != 3 or key[1] != "spec" or key[2] not in rows_of.get(key[0], {}):
             raise CheckError(f"{pending.name} line {number}: the 'tool:' row {name} names no row of "
-                             f"signoff/kevco.toml or signoff/kevco_loop.toml, so no run of this check stands in for it")
+                             f"signoff/kevco.toml, signoff/kevco_loop.toml or signoff/kevco_power.toml, so no run "
+                             f"of this check stands in for it")
         row = rows_of[key[0]][key[2]]
         if row.get("figure") not in BENCHES:
             raise CheckError(f"{pending.name} line {number}: the 'tool:' row {name} has the figure "
@@ -116,11 +122,25 @@ def windows(rows):
     return found
 
 
-# CPU-s of each kind of run with the step-limited build, about the largest of its corners in the
-# CI rehearsals of commits c23ce69 and 764289f, used only to start the longest runs first
-EXPECTED_CPU_SECONDS = {"loop window": 850, "channel": 580, "reset pulse": 420, "power": 80,
-                        "agreement": 110, LOOP_BLOCKS: 60, "model block runs": 100, "loop startup": 120,
-                        "startup": 30}
+# CPU-s of each run with the step-limited build, used only to start the longest runs first. A
+# label takes the figure of its longest matching prefix, so that a corner or an input without a
+# figure of its own takes its kind's largest and starts early rather than late.
+# The ss_cold channel windows are the CI run of 024e1fa's, 1035 CPU-s at 0.4 V and 704 at 0.1 V,
+# with 0.25 V between them. The ff_hot windows are nine tenths of them, the ratio of signoff's
+# ff_hot deck to the ss_cold stand-in windows in the CI run of b484d39, and the reset-pulse window
+# is 1.06 times its reference window, as there. The loop windows at 0.4 V are 024e1fa's largest
+# stand-in window, 1280 CPU-s, since both took 1.27 times the ss_cold channel window at 0.4 V
+# side by side (the cost table, section "Channel window profile"), and those at 0.1 V take
+# b484d39's ratio of 0.61 to them. The short runs keep their figures from the CI runs of c23ce69
+# and 764289f, times 1.21 (the power-down's 1.115 and the temperature mode's 1.087) where they
+# hold the channel deck. The counter's wake took 356 to 422 CPU-s at
+# its three corners by hand, with seven other runs beside it.
+EXPECTED_CPU_SECONDS = {
+    "loop window": 1280, "loop window ss_cold 0.1 V": 790, "loop window ff_hot 0.1 V": 790,
+    "channel": 1035, "channel ss_cold 0.25 V": 860, "channel ss_cold 0.1 V": 704,
+    "channel ff_hot 0.4 V": 945, "channel ff_hot 0.25 V": 785, "channel ff_hot 0.1 V": 645,
+    "reset pulse": 750, "power": 97, "agreement": 133, LOOP_BLOCKS: 60, "model block runs": 100,
+    "loop startup": 145, "startup": 30, "counter wake": 400}
 
 
 def expected_cost(job):
@@ -128,6 +148,11 @@ def expected_cost(job):
     if kind is None:
         raise CheckError(f"no expected cost for the run {job[0]}")
     return EXPECTED_CPU_SECONDS[kind]
+
+
+def longest_first(found):
+    """The runs in order of their expected cost, the longest first, and in plan order where two are equal."""
+    return sorted(found, key=lambda job: -expected_cost(job))
 
 
 def jobs(rows):
@@ -148,10 +173,13 @@ def jobs(rows):
             found.append((f"agreement {corner} {vin:g} V", AGREEMENT, corner, agreement_folder(corner, vin), {},
                           [f"set inputs = ( {vin:g} )"], [f"agreement_{vin:g}.txt"], AGREEMENT_CPU_MINUTES))
         found.append((f"model block runs {corner}", None, corner, OUT / f"blocks_{corner}", {}, [], [], None))
+    for corner in bench_corners(rows, "counter_wake"):
+        found.append((f"counter wake {corner}", COUNTER_WAKE, corner, OUT / f"counter_wake_{corner}", {}, [],
+                      ["counter_wake.txt"], COUNTER_WAKE_CPU_MINUTES))
     for corner, tramp, vin in startup_runs(rows):
         found.append((f"startup {corner} {tramp:g} s {vin:g} V", STARTUP, corner, startup_folder(corner, tramp, vin),
                       {"tramp": tramp, "vin": vin}, [], ["startup_core.txt"], STARTUP_CPU_MINUTES))
-    return sorted(found, key=lambda job: -expected_cost(job))
+    return longest_first(found)
 
 
 def loop_jobs(rows):
@@ -295,12 +323,26 @@ def judge_row(row, corner, fitted):
         value = loop.window_result(window, vdd, loop_agreement.COUNTED_INPUT)[row["figure"].split(".")[1]]
     elif bench == "loop_startup":
         value = loop.startup_result(OUT / f"loop_startup_{corner}")[1][row["figure"].split(".")[1]]
+    elif bench == "counter_wake":
+        value = counter_wake_corner(corner, vdd)[row["figure"].split(".")[1]]
     else:
         if corner not in fitted:
             raise CheckError(f"the model's block runs at {corner} gave no parameters")
         value, ones = agreement_corner(corner, fitted[corner])
         misses += [f"the model's ones of SD at {corner}, {vin:g} V" for vin in ones]
     return misses + ([] if judge(row, value, corner) else [f"{row['name']} at {corner}"])
+
+
+def counter_wake_corner(corner, vdd):
+    """The counter wake's figures at corner, refused where the post gives none."""
+    folder = OUT / f"counter_wake_{corner}"
+    try:
+        rail_up_us, strays = power_down.counter_wake(folder, vdd)
+    except settle.NoFigure as reason:
+        raise CheckError(f"counter wake at {corner}: no figure, because {reason}") from None
+    except (power_down.PowerDownError, settle.SettleError) as error:
+        raise CheckError(f"counter wake at {corner}: {error}") from None
+    return {"rail_up_us": rail_up_us, "stray_outputs": strays}
 
 
 def loop_agreement_corner(corner, fitted):
@@ -416,6 +458,7 @@ def main(argv=None):
     parser.add_argument("--take-idle-cores", action="store_true",
                         help="start one more run whenever a whole core stood idle on average over a minute since the last start")
     parser.add_argument("--pending", type=lambda text: ROOT / text, default=PENDING, help="the pending list")
+    parser.add_argument("--plan", action="store_true", help="print the runs in the order they start, and run none")
     args = parser.parse_args(argv)
     try:
         rows = tool_rows(args.pending)
@@ -429,6 +472,11 @@ def main(argv=None):
     more = f", and more as other parts of CI hand over cores in {args.more_cores.name}" if args.more_cores else ""
     more += ", and one more whenever a core stands idle" if args.take_idle_cores else ""
     print(f"channel-check: {len(every)} runs, longest first, {args.jobs} at a time{more}", flush=True)
+    for place, job in enumerate(every, 1):
+        print(f"channel-check: {place:2d}. {job[0]}, about {expected_cost(job)} CPU-s", flush=True)
+    if args.plan:
+        print(f"channel-check: about {sum(expected_cost(job) for job in every) / 60:.1f} CPU-min in all; no run started")
+        return 0
 
     # Run every deck
     failures = []

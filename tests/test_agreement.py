@@ -412,7 +412,7 @@ def labels(pending):
 CORNERS = ["tt", "ss_cold", "ff_hot", "ss_cold_bcs", "ff_hot_wcs"]
 STARTUP_RUNS = [f"startup {corner} {tramp} s {vin} V" for corner in CORNERS for tramp in ("1e-05", "0.001")
                 for vin in ("0.1", "0.4")]
-RESET_RUNS = ["channel ss_cold 0.1 V", "reset pulse ss_cold 0.1 V"]
+RESET_RUNS = ["reset pulse ss_cold 0.1 V", "channel ss_cold 0.1 V"]
 
 
 def agreement_runs(corner):
@@ -426,9 +426,10 @@ def test_plan_of_the_project_pending_list():
     found = labels(check.PENDING)
     assert [label for label in found if label.startswith("agreement ")] == agreement_runs("ss_cold")
     assert [label for label in found if label.startswith("channel ")] == [
-        f"channel {corner} {vin} V" for corner in ("ff_hot", "ss_cold") for vin in ("0.4", "0.25", "0.1")]
+        f"channel {corner} {vin} V" for vin, corner in [("0.4", "ss_cold"), ("0.4", "ff_hot"), ("0.25", "ss_cold"),
+                                                        ("0.25", "ff_hot"), ("0.1", "ss_cold"), ("0.1", "ff_hot")]]
     assert [label for label in found if label.startswith("loop window ")] == [
-        f"loop window {corner} {vin} V" for corner in ("ss_cold", "ff_hot") for vin in ("0.1", "0.4")]
+        f"loop window {corner} {vin} V" for vin in ("0.4", "0.1") for corner in ("ss_cold", "ff_hot")]
     assert "reset pulse ss_cold 0.1 V" in found
     assert not [label for label in found if label.startswith("fault")]
 
@@ -446,6 +447,66 @@ def test_plan_starts_every_run_in_order_of_its_expected_cost(tmp_path):
 def test_run_without_an_expected_cost_is_refused():
     with pytest.raises(check.CheckError, match="no expected cost"):
         check.expected_cost(("unknown run tt",))
+
+
+def test_plan_with_a_run_without_an_expected_cost_fails(tmp_path, monkeypatch, capsys):
+    pending = pending_file(tmp_path, ("kevco:spec:core_startup", "tool: stopped"))
+    costs = {name: cost for name, cost in check.EXPECTED_CPU_SECONDS.items() if name != "startup"}
+    monkeypatch.setattr(check, "EXPECTED_CPU_SECONDS", costs)
+    with pytest.raises(check.CheckError, match="no expected cost for the run startup tt"):
+        check.jobs(check.tool_rows(pending))
+    assert check.main(["-j", "1", "--pending", str(pending)]) == 1
+    assert capsys.readouterr().out.strip().endswith("CHANNEL-CHECK FAIL")
+
+
+def test_stand_ins_of_the_stopped_rows_start_longest_first(tmp_path):
+    pending = pending_file(tmp_path, ("kevco:spec:channel_midscale_ff_hot", "tool: stopped"),
+                           ("kevco:spec:channel_midscale_ss_cold", "tool: stopped"),
+                           ("kevco:spec:model_agreement_ss_cold", "tool: stopped"), ("kevco:spec:core_startup", "tool: stopped"),
+                           ("kevco_loop:spec:loop_count_ss_cold", "tool: stopped"),
+                           ("kevco_loop:spec:loop_agreement_density_ff_hot", "tool: stopped"))
+    plan = check.jobs(check.tool_rows(pending))
+    assert [job[0] for job in plan[:11]] == [
+        "loop window ss_cold 0.4 V", "loop window ff_hot 0.4 V", "channel ss_cold 0.4 V", "channel ff_hot 0.4 V",
+        "channel ss_cold 0.25 V", "loop window ss_cold 0.1 V", "loop window ff_hot 0.1 V", "channel ff_hot 0.25 V",
+        "reset pulse ss_cold 0.1 V", "channel ss_cold 0.1 V", "channel ff_hot 0.1 V"]
+    assert [job[0] for job in plan[11:16]] == agreement_runs("ss_cold")
+    assert [job[0] for job in plan[16:19]] == ["model block runs ss_cold", f"{check.LOOP_BLOCKS} ss_cold",
+                                               f"{check.LOOP_BLOCKS} ff_hot"]
+    assert [job[0] for job in plan[19:]] == STARTUP_RUNS
+    costs = [check.expected_cost(job) for job in plan]
+    assert costs == sorted(costs, reverse=True)
+
+
+@pytest.mark.parametrize("given", [["channel ss_cold 0.1 V", "channel ss_cold 0.4 V"],
+                                   ["channel ss_cold 0.4 V", "channel ss_cold 0.1 V"]])
+def test_unequal_costs_start_longest_first_in_either_order(given):
+    assert [job[0] for job in check.longest_first([(label,) for label in given])] == [
+        "channel ss_cold 0.4 V", "channel ss_cold 0.1 V"]
+
+
+def test_equal_costs_keep_the_plan_order():
+    given = [("startup tt 0.001 s 0.4 V",), ("agreement ss_cold 0.1 V",), ("startup tt 1e-05 s 0.1 V",)]
+    assert check.longest_first(given) == [given[1], given[0], given[2]]
+
+
+def test_corner_without_a_figure_of_its_own_takes_its_kinds_largest():
+    assert check.expected_cost(("channel tt 0.1 V",)) == check.expected_cost(("channel ss_cold 0.4 V",))
+    assert check.expected_cost(("channel ss_cold 0.1 V",)) < check.expected_cost(("channel ss_cold 0.25 V",))
+    assert check.expected_cost(("loop window tt 0.1 V",)) == check.EXPECTED_CPU_SECONDS["loop window"]
+
+
+def test_plan_prints_the_order_and_runs_nothing(tmp_path, monkeypatch, capsys):
+    pending = pending_file(tmp_path, ("kevco:spec:channel_midscale_ss_cold", "tool: stopped"))
+
+    def refused(job):
+        raise AssertionError(f"{job[0]} started")
+
+    monkeypatch.setattr(check, "simulate", refused)
+    assert check.main(["-j", "2", "--plan", "--pending", str(pending)]) == 0
+    lines = [line for line in capsys.readouterr().out.splitlines() if ". " in line and "CPU-s" in line]
+    assert [line.split(". ", 1)[1].split(",")[0] for line in lines] == [
+        "channel ss_cold 0.4 V", "channel ss_cold 0.25 V", "reset pulse ss_cold 0.1 V", "channel ss_cold 0.1 V"]
 
 
 def test_startup_row_runs_every_corner_ramp_and_input_on_the_drawn_chain(monkeypatch, tmp_path):
@@ -500,13 +561,46 @@ def test_plan_runs_the_agreement_inputs_at_the_agreement_corners_only(tmp_path):
 
 
 @pytest.mark.parametrize("key", ["kevco:spec:osc_fmax", "kevco_core:spec:core_linearity", "kevco:spec:no_such_row",
-                                 "kevco:spec:*", "kevco:spec"])
+                                 "kevco:spec:*", "kevco:spec", "kevco_power:spec:standby_current"])
 def test_tool_row_that_no_run_stands_in_for_fails(tmp_path, key, capsys):
     pending = pending_file(tmp_path, ("kevco:spec:supply_power", "tool: stopped"), (key, "tool: stopped"))
     with pytest.raises(check.CheckError, match="line 3"):
         check.tool_rows(pending)
     assert check.main(["-j", "1", "--pending", str(pending)]) == 1
     assert capsys.readouterr().out.strip().endswith("CHANNEL-CHECK FAIL")
+
+
+def test_counter_wake_rows_plan_the_counter_wake_at_their_corners_and_nothing_more(tmp_path):
+    pending = pending_file(tmp_path, ("kevco_power:spec:counter_wake_rail", "tool: stopped"),
+                           ("kevco_power:spec:counter_wake_outputs", "tool: stopped"))
+    found = labels(pending)
+    assert sorted(found) == sorted(["counter wake tt", "counter wake ss_cold", "counter wake ff_hot", *RESET_RUNS])
+    job = next(job for job in check.jobs(check.tool_rows(pending)) if job[0] == "counter wake ss_cold")
+    assert job[1] == check.COUNTER_WAKE and job[6] == ["counter_wake.txt"]
+
+
+@pytest.mark.parametrize("waves, strays", [("counter_wake_held.txt", 0), ("counter_wake_count_stray.txt", 1)])
+def test_counter_wake_figures_from_the_stand_in_folder(tmp_path, monkeypatch, waves, strays):
+    monkeypatch.setattr(check, "OUT", tmp_path)
+    folder = tmp_path / "counter_wake_tt"
+    folder.mkdir()
+    shutil.copy(CASES / "counter_wake_run.log", folder / "run.log")
+    shutil.copy(CASES / waves, folder / "counter_wake.txt")
+    found = check.counter_wake_corner("tt", 1.2)
+    assert found["rail_up_us"] == pytest.approx(0.1, abs=1e-6)
+    assert found["stray_outputs"] == strays
+
+
+@pytest.mark.parametrize("waves, problem", [("counter_wake_late_rail.txt", "no figure, because"),
+                                            ("counter_wake_truncated.txt", "before the run.s stop")])
+def test_counter_wake_without_a_figure_fails_the_stand_in(tmp_path, monkeypatch, waves, problem):
+    monkeypatch.setattr(check, "OUT", tmp_path)
+    folder = tmp_path / "counter_wake_tt"
+    folder.mkdir()
+    shutil.copy(CASES / "counter_wake_run.log", folder / "run.log")
+    shutil.copy(CASES / waves, folder / "counter_wake.txt")
+    with pytest.raises(check.CheckError, match=problem):
+        check.counter_wake_corner("tt", 1.2)
 
 
 def test_rows_that_are_not_tool_rows_plan_only_the_reset_windows(tmp_path):

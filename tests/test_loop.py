@@ -117,7 +117,7 @@ def test_loop_tool_rows_plan_the_window_first_and_the_startup_runs(tmp_path):
     rows = check.tool_rows(pending)
     assert [row["name"] for row in rows] == ["loop_count_tt", "loop_power_tt", "loop_startup_copy"]
     labels = [job[0] for job in check.jobs(rows)]
-    assert labels == ["loop window tt 0.1 V", "loop window tt 0.4 V", "channel ss_cold 0.1 V", "reset pulse ss_cold 0.1 V",
+    assert labels == ["loop window tt 0.1 V", "loop window tt 0.4 V", "reset pulse ss_cold 0.1 V", "channel ss_cold 0.1 V",
                       "loop startup ss_cold", "loop startup ff_hot", f"{check.LOOP_BLOCKS} tt"]
 
 

@@ -156,5 +156,7 @@ def test_tool_row_plans_both_windows_and_the_block_runs_at_its_corners(tmp_path)
                                      ("kevco_loop:spec:loop_agreement_density_ff_hot", "tool: stopped"))
     labels = [job[0] for job in check.jobs(check.tool_rows(pending)) if job[0].startswith("loop")]
     corners = ("tt", "ss_cold", "ff_hot")
-    assert labels == [*(f"loop window {corner} {vin} V" for corner in corners for vin in ("0.1", "0.4")),
+    # tt has no figures of its own, so both its windows take the 0.4 V windows' figure
+    assert labels == ["loop window tt 0.1 V", "loop window tt 0.4 V", "loop window ss_cold 0.4 V", "loop window ff_hot 0.4 V",
+                      "loop window ss_cold 0.1 V", "loop window ff_hot 0.1 V",
                       *(f"{check.LOOP_BLOCKS} {corner}" for corner in corners)]
