@@ -166,7 +166,7 @@ channel: cosim osdi layout
 
 # Stands in for the 'tool:' rows of signoff/pending, which signoff can run only with the kit's
 # psp103.osdi, whose flip-flops stop ngspice within a window.
-channel-check: cosim flow osdi layout
+channel-check: cosim cells flow osdi layout
 	$(PYTHON) -m kevco.check $(if $(JOBS),-j $(JOBS)) $(if $(MORE_CORES),--more-cores $(MORE_CORES)) $(if $(IDLE_CORES),--take-idle-cores)
 
 # Recorded loop-mode runs, not in CI, each writing its log to build/loop for the datasheet:
