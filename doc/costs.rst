@@ -159,6 +159,76 @@ Stand-in windows side by side
 
 The loop windows at 0.4 V are the check's longest runs at both corners, as in the CI run of b484d39, where the ss_cold pair gave 1.27 as well. The check's table of expected costs therefore puts them ahead of the ss_cold channel windows.
 
+Power-down repairs
+------------------
+
+The runs below were made on 2026-12-24 on the virtual machine of the section above ("AMD EPYC", 8 cores, 32 MiB of L3), with the step-limited build and the merged extraction of the seven drawn blocks unless a row says otherwise. Each CPU time is ngspice's user and system time from ``/usr/bin/time``.
+
+The header on the counter's supply was first placed in kevco_channel, and it was priced there on one open-mode window, ``python -m kevco.channel --corner tt --vin 0.25`` on two copies of the tree with the VDDC port tied to VDD and on two with the 16 um header, its discharge nMOS and a 20 fF wire load, all four started together from 06:14 with three other ngspice runs of this work on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - CPU-s
+     - Count
+   * - kevco_channel without the header
+     - 644.7 and 641.4
+     - 79 and 79
+   * - kevco_channel with the header
+     - 633.0 and 640.2
+     - 79 and 79
+
+The header cost nothing that the pair can tell (0.994 of the window without it). It then moved into the counter's transistor view, circuits/kevco_decimator.spice, so no channel deck holds it, and every channel deck of this commit has the netlist of commit 024e1fa (the design note on the counter's supply header).
+
+KLU in place of ngspice's default sparse solver was priced in the channel fixture on the same window, with the header in kevco_channel, two runs a side started together from 06:28: 671.3 and 680.0 CPU-s with the sparse solver, 633.9 and 643.9 CPU-s with KLU, 0.946 of it, each counting 79. KLU made the standby run's operating point fail at ss_cold, and no channel deck's operating point at ss_cold was run with it, so no deck uses it (the design note on the cost of the standby run with the mapped counter).
+
+The new runs hold the mapped counter, about 4,000 PSP devices, on transistors beside the chain. With the kit's model in ``signoff sim signoff/kevco_power.toml``, on the final transistor view, the standby run took about 5 CPU-min at tt, ss_cold, ss_cold_bcs and ff_hot_wcs and about 24 CPU-min at ff_hot, where its time steps stayed small without a stop, against 20 to 25 CPU-s with the counter co-simulated. The counter's wake deck took 356 to 426 CPU-s a corner with the step-limited build, and with the kit's model it stopped after 5 to 6 CPU-min at tt and ss_cold and was still running after 16 CPU-min at ff_hot.
+
+The CI rehearsal of commit 90b498e was ``.ci/run`` on a clean clone beside a copy of shared/, with an empty HOME, CI=true and TERM unset, timed by ``/usr/bin/time -v``, from 07:41, with nothing else running but this session's editing and a few short pytest runs. It ended with exit code 0 in 67.0 minutes and 472.1 CPU-minutes (28,150.1 s user, 177.3 s system). kevco.toml, kevco_loop.toml and kevco_power.toml ended SIGNOFF OPEN, only on items of ``signoff/pending``, every other configuration SIGNOFF PASS, and ``make channel-check`` CHANNEL-CHECK PASS. Nine runs shared the eight cores at the start: make channel-check one, kevco.toml three, kevco_loop.toml two, kevco_power.toml two and the chain of kevco_sinc3's flow, pytest and the drawn blocks' configurations one. The figures of 024e1fa come from the issue's record of its CI run on the same kind of machine, not from a run beside this one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - 024e1fa, CPU-min
+     - 90b498e, CPU-min
+   * - build
+     - 2.6
+     - 3.1
+   * - make test
+     - 2.9
+     - 3.3
+   * - make channel-check
+     - 183.9
+     - 160.9
+   * - kevco.toml
+     - 144.8
+     - 122.6
+   * - kevco_loop.toml
+     - 67.2
+     - 60.3
+   * - kevco_sinc3.toml and its flow
+     - 16.8
+     - 13.8
+   * - kevco_power.toml
+     - 5.3
+     - 100.1
+   * - kevco_temp.toml
+     - 1.2
+     - 0.9
+   * - kevco_core.toml
+     - 4.6
+     - 4.0
+   * - the other block configurations
+     - 2.9
+     - 3.0
+   * - in all, and wall time
+     - 432.8 and 62.1 minutes
+     - 472.1 and 67.0 minutes
+
+The kit's model stopped signoff's own runs of kevco.toml and kevco_loop.toml at the same times as at 024e1fa, since no channel deck's netlist changed: the ss_cold channel deck at 46.5 us, the ss_cold agreement run, the ss_cold and ff_hot loop windows at 207.0 and 136.0 us, and core_startup's run at ss_cold with the 1 ms ramp. The parts whose netlists did not change took 11 to 15% less, which a schedule cannot explain for the runs of signoff's own configurations, so the machine ran faster than at 024e1fa's run, and those parts give no ratio. The rise is kevco_power.toml's standby and counter wake runs: the standby run took about 28 CPU-min at ff_hot and 5 to 7 CPU-min at the other corners, and the counter wake runs with the kit's model gave no value at all three corners after 6.6, 11.8 and about 30 minutes, while their stand-ins in ``make channel-check`` took 453.5, 398.4 and 394.8 CPU-s and met both rows. The bound of 400 CPU-minutes and 58 minutes is missed, and ``signoff/pending`` lists it as power_down_repairs_ci_cost. On 2 cores this CI would need at least 236 minutes, and on a machine 2.5 times slower with 8 cores about 1180 CPU-minutes, about 168 minutes at the same packing, over CI's limit of 120.
+
 Temperature mode
 ----------------
 

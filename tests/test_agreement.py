@@ -579,13 +579,18 @@ def test_counter_wake_rows_plan_the_counter_wake_at_their_corners_and_nothing_mo
     assert job[1] == check.COUNTER_WAKE and job[6] == ["counter_wake.txt"]
 
 
-@pytest.mark.parametrize("waves, strays", [("counter_wake_held.txt", 0), ("counter_wake_count_stray.txt", 1)])
-def test_counter_wake_figures_from_the_stand_in_folder(tmp_path, monkeypatch, waves, strays):
+def counter_wake_run(tmp_path, monkeypatch, waves):
+    """A stand-in folder of the counter wake at tt holding a test case's log and waves."""
     monkeypatch.setattr(check, "OUT", tmp_path)
     folder = tmp_path / "counter_wake_tt"
     folder.mkdir()
     shutil.copy(CASES / "counter_wake_run.log", folder / "run.log")
     shutil.copy(CASES / waves, folder / "counter_wake.txt")
+
+
+@pytest.mark.parametrize("waves, strays", [("counter_wake_held.txt", 0), ("counter_wake_count_stray.txt", 1)])
+def test_counter_wake_figures_from_the_stand_in_folder(tmp_path, monkeypatch, waves, strays):
+    counter_wake_run(tmp_path, monkeypatch, waves)
     found = check.counter_wake_corner("tt", 1.2)
     assert found["rail_up_us"] == pytest.approx(0.1, abs=1e-6)
     assert found["stray_outputs"] == strays
@@ -594,11 +599,7 @@ def test_counter_wake_figures_from_the_stand_in_folder(tmp_path, monkeypatch, wa
 @pytest.mark.parametrize("waves, problem", [("counter_wake_late_rail.txt", "no figure, because"),
                                             ("counter_wake_truncated.txt", "before the run.s stop")])
 def test_counter_wake_without_a_figure_fails_the_stand_in(tmp_path, monkeypatch, waves, problem):
-    monkeypatch.setattr(check, "OUT", tmp_path)
-    folder = tmp_path / "counter_wake_tt"
-    folder.mkdir()
-    shutil.copy(CASES / "counter_wake_run.log", folder / "run.log")
-    shutil.copy(CASES / waves, folder / "counter_wake.txt")
+    counter_wake_run(tmp_path, monkeypatch, waves)
     with pytest.raises(check.CheckError, match=problem):
         check.counter_wake_corner("tt", 1.2)
 

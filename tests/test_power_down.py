@@ -31,8 +31,8 @@ def refused(arguments, capsys):
     return captured.err
 
 
-def standby_arguments(folder):
-    return ["standby", "--dir", str(folder), "--vdd", "1.2"]
+def standby_arguments(folder, bench="standby"):
+    return [bench, "--dir", str(folder), "--vdd", "1.2"]
 
 
 def test_wake_of_a_known_exponential(tmp_path, capsys):
@@ -156,13 +156,9 @@ def test_open_mode_wake_holds_run_and_loop_low():
 
 # Counter wake behind its header
 
-def wake_arguments(folder):
-    return ["counter_wake", "--dir", str(folder), "--vdd", "1.2"]
-
-
 def test_counter_wake_with_its_outputs_held(tmp_path, capsys):
     folder = run_folder(tmp_path, "counter_wake_run.log", "counter_wake_held.txt", "counter_wake")
-    assert power_down.main(wake_arguments(folder)) == 0
+    assert power_down.main(standby_arguments(folder, "counter_wake")) == 0
     output = capsys.readouterr().out
     # The first point after PD's fall, 0.1 us later, is within 5% of VDD
     assert figure(output, "rail_up_us") == pytest.approx(0.1, abs=1e-6)
@@ -176,7 +172,7 @@ def test_counter_wake_with_its_outputs_held(tmp_path, capsys):
                                         ("counter_wake_select_stray.txt", "sel_el")])
 def test_counter_wake_counts_an_output_that_left_its_cleared_level_low_or_high(tmp_path, capsys, case, name):
     folder = run_folder(tmp_path, "counter_wake_run.log", case, "counter_wake")
-    assert power_down.main(wake_arguments(folder)) == 0
+    assert power_down.main(standby_arguments(folder, "counter_wake")) == 0
     output = capsys.readouterr().out
     assert figure(output, "stray_outputs") == 1
     assert f"left their cleared level: {name}" in output
@@ -184,7 +180,7 @@ def test_counter_wake_counts_an_output_that_left_its_cleared_level_low_or_high(t
 
 def test_counter_wake_with_the_rail_up_after_the_release_gives_no_figure(tmp_path, capsys):
     folder = run_folder(tmp_path, "counter_wake_run.log", "counter_wake_late_rail.txt", "counter_wake")
-    assert power_down.main(wake_arguments(folder)) == 0
+    assert power_down.main(standby_arguments(folder, "counter_wake")) == 0
     output = capsys.readouterr().out
     assert "counter_wake: no figure, because the counter's gated rail was up only" in output
     assert " = " not in output
@@ -194,5 +190,5 @@ def test_counter_wake_with_the_rail_up_after_the_release_gives_no_figure(tmp_pat
                                         ("standby_transient_op.log", "counter_wake_held.txt")])
 def test_counter_wake_refuses_a_cut_file_or_a_bad_log(tmp_path, capsys, log, waves):
     folder = run_folder(tmp_path, log, waves, "counter_wake")
-    assert power_down.main(wake_arguments(folder)) == 1
+    assert power_down.main(standby_arguments(folder, "counter_wake")) == 1
     assert capsys.readouterr().err.startswith("error: counter_wake post:")

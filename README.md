@@ -59,7 +59,7 @@ All seven analog blocks are drawn, and every row of the channel and of the loop 
 | flow_route_violations | at most 0 violations | 0 violations | tt | routed counter | met |
 | core_linearity | at most 1 % of span | 0.2158 % of span | ss_cold_bcs | extracted chain | met |
 
-The kit's model failed three of signoff's runs of kevco.toml on the drawn chain. It stopped the ss_cold channel deck with "Timestep too small" at 46.5 us of its second window, at 0.25 V, after its 0.4 V window went through, and the ss_cold agreement run at 39.5 us of its 0.175 V input. The ff_hot channel deck went through all three windows, but in its 0.1 V window SD rose 213 ns after a clock edge with no FM edge near any clock edge, a flip-flop that changed state between edges, so the post refused the window. core_startup's run at ss_cold with the 1 ms ramp and 0.1 V stops at 1229.9 us as before, since its deck holds no part of the new mux. Where the kit's model fails moves with every change of the channel's netlist: with kevco_temp and the mux, the tt channel deck, which had stopped, goes through, and the ff_hot one, which had gone through, now gives a wrong SD. The rows are pending with 'tool:' reasons (the design note on the kit-model stops on the drawn chain), and `make channel-check` met each of them with the step-limited PSP build on the same netlists and signoff's own benches. core_startup's worst figure, 29.32 us at ff_hot with the 10 us ramp and 0.1 V, comes from a spike of about 30 ns in the follower's current 29 us after the ramp, under the row's 50 us, where the run before the power-down gave at most 2.05 us. The power deck co-simulates the counter, as the channel deck does, and goes through in signoff's own run: 13.12 uW of analog supply and 4.95 uW for the routed counter from OpenROAD's report at the typical corner with the open mode's gate-level activity at 0.4 V (build/flow/power_open.rpt), 18.07 uW in all. The counter's TSEL logic added 0.12 uW to its 4.83 uW. The mapped counter on transistors drew about 1.7 uW, where the report counts its wires, its clock tree and the cells' internal power too. The channel decks shunt every node with 1 Tohm, so that the open mode's operating point converges at ss_cold with the loop mode's resized copies (the design note on the open mode's operating point).
+The kit's model failed three of signoff's runs of kevco.toml on the drawn chain. It stopped the ss_cold channel deck with "Timestep too small" at 46.5 us of its second window, at 0.25 V, after its 0.4 V window went through, and the ss_cold agreement run at 39.5 us of its 0.175 V input. The ff_hot channel deck went through all three windows, but in its 0.1 V window SD rose 213 ns after a clock edge with no FM edge near any clock edge, a flip-flop that changed state between edges, so the post refused the window. core_startup's run at ss_cold with the 1 ms ramp and 0.1 V stops at 1229.9 us as before, since its deck holds no part of the new mux. Where the kit's model fails moves with every change of the channel's netlist: with kevco_temp and the mux, the tt channel deck, which had stopped, goes through, and the ff_hot one, which had gone through, now gives a wrong SD. The rows are pending with 'tool:' reasons (the design note on the kit-model stops on the drawn chain), and `make channel-check` met each of them with the step-limited PSP build on the same netlists and signoff's own benches. core_startup's worst figure, 29.32 us at ff_hot with the 10 us ramp and 0.1 V in `make channel-check`, is not the chain's. It is the time of one time point of the step-limited build, 25 ns before an FM edge, at which the sample flip-flop that loads FM showed its master latch in the other state for 0.5 ns with CLK held high and D steady. The latch's return drew 180 uA through the bench's 5 ohm supply, VDD dipped by 0.85 mV, and the follower's drain carried the dip as a spike of 12.4% for 0.3 ns. The chain stays within its 5% band from the ramp's end, the same run with a maximum step of 10 ns gives 0 us, and signoff's own run of that corner gives 0 us (the design note on the flip-flop glitch in core_startup at ff_hot). The power deck co-simulates the counter, as the channel deck does, and goes through in signoff's own run: 13.12 uW of analog supply and 4.95 uW for the routed counter from OpenROAD's report at the typical corner with the open mode's gate-level activity at 0.4 V (build/flow/power_open.rpt), 18.07 uW in all. The counter's TSEL logic added 0.12 uW to its 4.83 uW. The mapped counter on transistors drew about 1.7 uW, where the report counts its wires, its clock tree and the cells' internal power too. The channel decks shunt every node with 1 Tohm, so that the open mode's operating point converges at ss_cold with the loop mode's resized copies (the design note on the open mode's operating point).
 
 The model's SNR on SD was 61.23 dB at tt, 60.39 dB at ss_cold and 60.61 dB at ff_hot (the same rehearsal), with the band's noise taken as the mean of the bins outside the tone's and harmonics' lobes times all the band's bins (the design note on the spectrum's noise over the whole band). Its block runs cap their time step at 10 ns (the design note on the op-amp pair fault's stop). Its control-current noise is taken from the ring sinks' gate line NB, with the flicker shape S(f) = S_w + K / f fitted to the .noise densities at 4 Hz and 1 kHz (an estimate with the ring held, see the design note on the control-current noise estimate). The plain 256-clock count gave 44.6 to 46.2 dB, so a system that needs the modulator's SNR must decimate SD with a sinc-squared filter or kevco_sinc3.
 
@@ -172,25 +172,27 @@ The counter sits behind a PD header on its own supply, because with the clock st
 
 Gates at VSS do not turn the long nMOS legs off, because the kit's sg13_lv nMOS leaks more when long than when short, so PD cuts each leg's path. The AND gate takes the clock buffer's place instead of the kit's latched gate sg13g2_lgcp_1, whose latch made every channel deck cost about a quarter more (the design note on the cost of a latched clock gate). It is safe without the latch, because when PD falls RUN is low, so the two flip-flops are in reset, the release of PD still holds the counter cleared, and every always-on flip-flop but the release's first stage has its input equal to its output.
 
-The rows are the project's own, in signoff/kevco_power.toml, and the table is from its run in the CI rehearsal at commit 2ed0ec7, where it ended SIGNOFF PASS. kevco_temp, off, adds 0.39 nA to the standby at tt. The standby bench runs the whole channel from its operating point with PD low, raises PD at 1 us and takes the mean supply current from 21 us to 41 us with CLK running. A run that starts with PD high fails its operating point at ss_cold (the design note on the standby operating point). The counter runs through d_cosim and draws no current there, so the post prints the routed counter's leakage from the flow's power report at the typical corner beside the figure, 63.0 nA in that rehearsal, with the counter's TSEL logic. The wake benches are built as startup_core: no clock, no flip-flop and EN low, the supply ramping from zero over 10 us with PD high and PD falling at 200 us, with no operating point in the transient. The figure is the last time after PD's fall at which the follower's current lies outside 0.05% of its running value (0.06 count at 0.4 V), and in the loop mode, with LOOP rising on the fourth edge after PD's fall, the DAC's I_d and the input copy I_in / 4. The op-amp's input pair moves the input by about a millivolt as its tail turns on, and the input's 20 us pole of 1 Mohm and 20 pF sets most of the wake (the design note on the wake set by the input's pole).
+The rows are the project's own, in signoff/kevco_power.toml, and the table is from its run in the CI rehearsal at commit 90b498e, where it ended SIGNOFF OPEN only on the counter wake's two rows, which `make channel-check` met in the same rehearsal with the step-limited build. kevco_temp, off, adds 0.39 nA to the standby at tt. The standby bench runs the whole channel from its operating point with PD low, with the counter's transistor view and its mapped cells in place of the co-simulated counter, raises PD at 0.3 us, before CLK's first edge, and takes the mean supply current from 11 us to 21 us with CLK running. A run that starts with PD high fails its operating point at ss_cold (the design note on the standby operating point), and a run that lets the gated clock reach the counter before PD rises stopped at ss_cold with the kit's model on the first edge (the design note on the cost of the standby run with the mapped counter). The counter's wake bench runs the same netlist with PD high from 0.3 us to 5.7 us, where PD falls while CLK is high, and ends six clocks later. Its rows judge the time until the counter's rail stays within 5% of VDD against the release of PD, 0.8 us after PD's fall, and whether any of the counter's 28 outputs leaves its cleared level. With the kit's model signoff's own runs of it stopped at tt and ss_cold and gave no value at ff_hot, so both rows are pending with 'tool:' reasons and `make channel-check` stands in. The wake benches are built as startup_core, with kevco_loop's mode switch between the follower and the core as in the channel (the design note on the mode switch in the wake bench): no clock, no flip-flop and EN low, the supply ramping from zero over 10 us with PD high and PD falling at 200 us, with no operating point in the transient. The figure is the last time after PD's fall at which the follower's current lies outside 0.05% of its running value (0.06 count at 0.4 V), and in the loop mode, with LOOP rising on the fourth edge after PD's fall, the DAC's I_d and the input copy I_in / 4. The op-amp's input pair moves the input by about a millivolt as its tail turns on, and the input's 20 us pole of 1 Mohm and 20 pF sets most of the wake (the design note on the wake set by the input's pole).
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
-| standby_current_tt | at most 50 nA | 10.78 nA | tt | extracted chain of all seven blocks, with the kit's standard cells from their SPICE netlists | met |
-| standby_current | at most 1000 nA | 131.3 nA | ff_hot | extracted chain of all seven blocks, with the kit's standard cells from their SPICE netlists | met |
-| wake | at most 64 us | 57.7 us | tt vin=0.1 | extracted bias, op-amp, V-I converter and core, with the kit's buffer and inverter from their SPICE netlists | met |
-| wake_loop | at most 128 us | 59.38 us | tt vin=0.1 | extracted chain of all seven blocks, with the kit's standard cells from their SPICE netlists | met |
+| standby_current_tt | at most 50 nA | 20.65 nA | tt | extracted chain of all seven blocks, with the counter's transistor view and the kit's standard cells from their SPICE netlists | met |
+| standby_current | at most 1000 nA | 284.4 nA | ff_hot | extracted chain of all seven blocks, with the counter's transistor view and the kit's standard cells from their SPICE netlists | met |
+| counter_wake_rail | at most 0.8 us | 0.0625 us | ss_cold | step-limited PSP build, the same netlist as standby's | met in make channel-check; signoff's row with the kit's model: 3 of 3 runs gave no value |
+| counter_wake_outputs | at most 0 outputs | 0 outputs | tt, ss_cold, ff_hot | step-limited PSP build, the same netlist as standby's | met in make channel-check; signoff's row with the kit's model: 3 of 3 runs gave no value |
+| wake | at most 64 us | 57.73 us | tt vin=0.1 | extracted bias, op-amp, V-I converter, mode switch and core, with the kit's buffer and inverter from their SPICE netlists | met |
+| wake_loop | at most 128 us | 59.37 us | tt vin=0.1 | extracted chain of all seven blocks, with the kit's standard cells from their SPICE netlists | met |
 
 `make power-down-window` ran on the circuits and decks of commit b544bcf on the cost table's machine, with the step-limited build on the extracted chain, and wrote build/power_down/window.log. At tt and 0.25 V, with PD high from 1 us to 101 us, the first window counted 79 in the open mode with VALID at 438.5 us and 71 in the loop mode with VALID at 550.5 us, each the same as the same window from rest (79 at 273.5 us and 71 at 385.5 us). The four runs took 502.7 to 797.1 CPU-s, the last of them beside a clean-clone CI run.
 
 The planted fault that removes the bias's start-up leg is aimed at the wake row, where the supply is steady when PD falls, and signoff caught it in the same run (the design note on the bias fault).
 
-The energy of a reading runs from PD's fall to the close of the first counted window of 16384 clocks, at the running power of supply_power and loop_power_tt at 0.4 V, the highest input, which bounds the wake and the holds, where the ring is held. The average power at one reading a second adds the standby current at tt and the counter's leakage for the rest of the second. The datasheet gives the same table, written from the rehearsal, and the energy of a temperature pair, 1.05 uJ.
+The energy of a reading runs from PD's fall to the close of the first counted window of 16384 clocks, at the running power of supply_power and loop_power_tt at 0.4 V, the highest input, which bounds the wake and the holds, where the ring is held. The average power at one reading a second adds the standby current at tt, which holds the counter's leakage, for the rest of the second. The table is written by the datasheet's function from the CI rehearsal at commit 90b498e (supply_power 18.114 uW, loop_power_tt 29.047 uW and standby_current_tt 20.645 nA). doc/datasheet.md still gives the table of the rehearsal at commit 2ed0ec7, with the counter's leakage from the flow's report, and the energy of a temperature pair, 1.05 uJ.
 
 | Mode | Running power | Clocks from PD's fall | Energy of a reading | Target | Average power at one reading a second | Target |
 |---|---|---|---|---|---|---|
-| open | 18.07 uW | 16468 | 0.297 uJ | at most 0.3 uJ | 0.385 uW | at most 0.5 uW |
-| loop | 29.00 uW | 16580 | 0.481 uJ | at most 0.5 uJ | 0.568 uW | at most 0.7 uW |
+| open | 18.11 uW | 16468 | 0.298 uJ | at most 0.3 uJ | 0.323 uW | at most 0.5 uW |
+| loop | 29.05 uW | 16580 | 0.482 uJ | at most 0.5 uJ | 0.506 uW | at most 0.7 uW |
 
 ## Temperature mode
 
@@ -352,7 +354,7 @@ The kit's compiled PSP model, which signoff loads for every run, has no Newton s
 
 Every external tool run (ngspice, Yosys, Icarus, Verilator, OpenROAD, openvaf-r and `signoff extract` and the LEF views with Magic) has a CPU limit and a wall-time limit of four times as much plus a minute, and fails with the tool's name and the end of its log. Yosys always runs with TMPDIR=/tmp, because with TERM unset and a long TMPDIR its ABC process waits for good (see the design note on the Yosys hang).
 
-CI runs `.ci/run`, which installs the Debian packages of the plain commands that it uses where any is missing and builds everything but kevco_sinc3's flow with `make -j`, a job a core. It then runs `signoff run` on kevco.toml with four eighths of the cores (at least two jobs) and on kevco_loop.toml with three eighths (at least one), `make channel-check` with one job, and, one after the other on a core of their own, `make sinc3`, `make test` (pytest) and the other configurations in `signoff/`, all side by side. Each part hands its jobs to `make channel-check` as it ends, and `make channel-check` also starts one more run whenever a whole core stood idle on average over the last minute since its last start. CI prints each part's log, its CPU-minutes and `signoff/pending`. CI fails when `make sinc3` or `make test` fails, when a configuration ends other than SIGNOFF PASS or SIGNOFF OPEN, or when `make channel-check` misses a limit or cannot judge one. The cost table (Simulation cost) gives the CPU time of every part and what 2 cores and a slower machine would take. On its AMD EPYC machine with 8 cores, CI took 54.7 to 59.0 minutes and 343.7 to 406.7 CPU-minutes in the three rehearsals of 2026-12-23 from 16:51 (commits d129a3e, fc2f0ac and e1a215a), and 58.7 minutes and 418.5 CPU-minutes with the temperature mode in the rehearsal of 2026-12-24 from 00:44 (commit 2ed0ec7), over the simulation time budget of 45 minutes and 250 CPU-minutes, and `signoff/pending` lists that as power_down_ci_cost and temperature_ci_cost.
+CI runs `.ci/run`, which installs the Debian packages of the plain commands that it uses where any is missing and builds everything but kevco_sinc3's flow with `make -j`, a job a core. It then runs `signoff run` on kevco.toml with three eighths of the cores (at least two jobs), on kevco_loop.toml and on kevco_power.toml with two eighths each (at least one), `make channel-check` with one job, and, one after the other on a core of their own, `make sinc3`, `make test` (pytest) and the other configurations in `signoff/`, all side by side. `make channel-check` starts its runs in the order of their CPU time in the CI run of commit 024e1fa, the loop windows at 0.4 V first. Each part hands its jobs to `make channel-check` as it ends, and `make channel-check` also starts one more run whenever a whole core stood idle on average over the last minute since its last start. CI prints each part's log, its CPU-minutes and `signoff/pending`. CI fails when `make sinc3` or `make test` fails, when a configuration ends other than SIGNOFF PASS or SIGNOFF OPEN, or when `make channel-check` misses a limit or cannot judge one. The cost table (Simulation cost) gives the CPU time of every part and what 2 cores and a slower machine would take. On its AMD EPYC machine with 8 cores, CI took 58.7 minutes and 418.5 CPU-minutes with the temperature mode in the rehearsal of 2026-12-24 from 00:44 (commit 2ed0ec7), and 67.0 minutes and 472.1 CPU-minutes with the power-down repairs in the rehearsal of 2026-12-24 from 07:41 (commit 90b498e), where kevco_power.toml's runs with the mapped counter on transistors took 100.1 CPU-minutes. That is over the simulation time budget of 45 minutes and 250 CPU-minutes and over the repairs' bound of 58 minutes and 400 CPU-minutes, and `signoff/pending` lists both as simulation_time_budget and power_down_repairs_ci_cost.
 
 ## Files
 
