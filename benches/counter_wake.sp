@@ -6,10 +6,9 @@
 
 * The run starts from the running chain's operating point, as the standby run does, PD rises at
 * 0.3 us, before CLK's first edge, and falls at 5.7 us, while CLK is high, so that the clock gate
-* passes its late edge. The
-* counter is the mapped netlist of make cells on transistors. The run ends after the release of
-* PD and the counter's own synchronizer, a few clocks into the hold, because the hold and a
-* window with the counter on transistors would cost over an hour a corner.
+* passes its late edge. The counter is the mapped netlist of make cells on transistors. The run
+* ends after the release of PD and the counter's own synchronizer, a few clocks into the hold,
+* because the hold and a window with the counter on transistors would cost over an hour a corner.
 .param vin=0.25 sleep_at=0.3u wake_at=5.7u
 
 .save v(xdut.clkb) v(pd) v(xdut.xcount.vddc) v(xdut.run) v(xdut.loop) v(xdut.ten) v(xdut.ten_n) v(xdut.sel_el)

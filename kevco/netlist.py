@@ -55,14 +55,19 @@ def spice_ports(module):
     return order + list(SUPPLIES)
 
 
+def node_namer(nodes, what):
+    """A function that names a bit's node, a port's label or nBIT, and refuses a constant."""
+    def node(bit):
+        if isinstance(bit, str):
+            raise NetlistError(f"a {what} input is tied to the constant {bit!r}; map constants to tie cells")
+        return nodes.setdefault(bit, f"n{bit}")
+    return node
+
+
 def cell_subckt(name, module, kit_ports):
     """Lines of one module of kit cells as a subcircuit with ports ... VDD VSS."""
     nodes, shared = port_nodes(module)
-
-    def node(bit):
-        if isinstance(bit, str):
-            raise NetlistError(f"a cell input is tied to the constant {bit!r}; map constants to tie cells")
-        return nodes.setdefault(bit, f"n{bit}")
+    node = node_namer(nodes, "cell")
 
     lines = [f".subckt {name} {' '.join(spice_ports(module))}"]
     for index, (cell_name, cell) in enumerate(sorted(module["cells"].items())):
@@ -148,11 +153,7 @@ def to_spice(design, top, kit_ports, rails=None, subckt=None):
     for kind in used:
         lines += [*cell_subckt(kind, modules[kind], kit_ports), ""]
     nodes, shared = port_nodes(module)
-
-    def node(bit):
-        if isinstance(bit, str):
-            raise NetlistError(f"a module input is tied to the constant {bit!r}; map constants to tie cells")
-        return nodes.setdefault(bit, f"n{bit}")
+    node = node_namer(nodes, "module")
 
     gated = []
     for _, cell in instances:

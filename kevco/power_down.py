@@ -20,13 +20,16 @@ RAIL_SHARE = 0.1
 
 WAKE_WAVES = {"wake": ("isense",), "wake_loop": ("dac", "copy")}
 
-# The counter's outputs and their cleared levels, as fractions of the supply
+# The counter's outputs that clear low, and those that clear high
 CLEARED_LOW = ("run", "loop", "ten", "valid", "looped", "length0", "length1", "source0", "source1",
                *(f"count{bit}" for bit in range(counts.COUNT_BITS)))
 CLEARED_HIGH = ("ten_n", "sel_el", "sel_p_n", "sel_c_n")
 
-# A rail within 5% of the supply is up, and one under a tenth of it is down
+# A rail within 5% of the supply is up
 RAIL_UP = 0.95
+
+# The rail and the holds are judged from 1 us after PD rises, once XCD has emptied the rail
+ASLEEP_AFTER = 1e-6
 
 # The release of PD clears the counter on the second edge of the gated clock after PD falls
 RELEASE_EDGE = 2
@@ -83,11 +86,11 @@ def counter_wake(folder, vdd):
     sleep, wake, stop = settle.needed(run, "counter_wake_run", "sleep", "wake", "stop")
     waves = settle.read_waves(folder / "counter_wake.txt", ("clk", "pd", "rail", *CLEARED_LOW, *CLEARED_HIGH), stop)
     time, rail = waves["time"], waves["rail"]
-    if not sleep + 1e-6 < wake < time[-1]:
+    if not sleep + ASLEEP_AFTER < wake < time[-1]:
         raise PowerDownError(f"PD falls at {wake:.6g} s, outside the run from {sleep:.6g} to {time[-1]:.6g} s")
 
     # Rail in power-down and after the release
-    asleep = (time > sleep + 1e-6) & (time < wake)
+    asleep = (time > sleep + ASLEEP_AFTER) & (time < wake)
     rail_asleep = float(np.max(rail[asleep]))
     edges = counts.rising_crossings(time, waves["clk"], vdd / 2)
     edges = edges[edges >= wake]
@@ -107,7 +110,7 @@ def counter_wake(folder, vdd):
         raise settle.NoFigure(f"the counter's gated rail was up only {(rail_up - release) * 1e6:.4f} us after its clear released")
 
     # Outputs held at their cleared levels from PD's rise to the end
-    held = time > sleep + 1e-6
+    held = time > sleep + ASLEEP_AFTER
     strays = [name for name in CLEARED_LOW if np.max(waves[name][held]) > RAIL_SHARE * vdd]
     strays += [name for name in CLEARED_HIGH if np.min(waves[name][held]) < (1 - RAIL_SHARE) * vdd]
     print(f"counter_wake: outputs that left their cleared level: {', '.join(strays) or 'none'}")
