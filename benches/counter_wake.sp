@@ -11,6 +11,11 @@
 * because the hold and a window with the counter on transistors would cost over an hour a corner.
 .param vin=0.25 sleep_at=0.3u wake_at=5.7u
 
+* ngspice's sparse solver picks its pivot order from the values at the operating point. With
+* the default pivrel of 1e-3 it picked an order at ff_hot with the kit's model whose factors
+* filled in and went denormal, so each time point took about 15 times as long to factor.
+.option pivrel=1e-4
+
 .save v(xdut.clkb) v(pd) v(xdut.xcount.vddc) v(xdut.run) v(xdut.loop) v(xdut.ten) v(xdut.ten_n) v(xdut.sel_el)
 + v(xdut.sel_p_n) v(xdut.sel_c_n) v(valid) v(looped) v(length0) v(length1) v(source0) v(source1)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9)
