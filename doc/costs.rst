@@ -229,6 +229,84 @@ The CI rehearsal of commit 90b498e was ``.ci/run`` on a clean clone beside a cop
 
 The kit's model stopped signoff's own runs of kevco.toml and kevco_loop.toml at the same times as at 024e1fa, since no channel deck's netlist changed: the ss_cold channel deck at 46.5 us, the ss_cold agreement run, the ss_cold and ff_hot loop windows at 207.0 and 136.0 us, and core_startup's run at ss_cold with the 1 ms ramp. The parts whose netlists did not change took 11 to 15% less, which a schedule cannot explain for the runs of signoff's own configurations, so the machine ran faster than at 024e1fa's run, and those parts give no ratio. The rise is kevco_power.toml's standby and counter wake runs: the standby run took about 28 CPU-min at ff_hot and 5 to 7 CPU-min at the other corners, and the counter wake runs with the kit's model gave no value at all three corners after 6.6, 11.8 and about 30 minutes, while their stand-ins in ``make channel-check`` took 453.5, 398.4 and 394.8 CPU-s and met both rows. The bound of 400 CPU-minutes and 58 minutes is missed, and ``signoff/pending`` lists it as power_down_repairs_ci_cost. On 2 cores this CI would need at least 236 minutes, and on a machine 2.5 times slower with 8 cores about 1180 CPU-minutes, about 168 minutes at the same packing, over CI's limit of 120.
 
+Power-down repairs: the second and third attempts at the bound
+--------------------------------------------------------------
+
+CI of commit af4c73f, submitted after the rehearsal above, failed with exit code 1 after 4182 s, and its log was not kept. In that rehearsal signoff's standby run at ff_hot had taken 28 minutes of the 30 that signoff gives a run. A copy of that deck cut to its first 4 us, on one thread, spent 353.0 of its 491.5 CPU-s in factoring the matrix. On ngspice's default two threads the same copy spent 346.0 s in factoring at ff_hot and 22.6 s at ff_hot_wcs, for 800 and 799 time points. ngspice's sparse solver had picked a pivot order whose fill went denormal (the design note on the pivot order of the decks with the mapped counter).
+
+The second attempt is commit ea153bd. The standby and counter wake decks set ``.option pivrel=1e-4``. The runs below were made on 2026-12-24 on the machine of the section above, with the kit's model, each in ``signoff sim signoff/kevco_power.toml BENCH --corner CORNER --out DIR``, the eight of a batch started together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Default pivrel (rehearsal of 90b498e, wall time)
+     - pivrel=1e-2
+     - pivrel=1e-4 (CPU time)
+   * - standby at tt, ss_cold, ss_cold_bcs, ff_hot_wcs, ff_hot
+     - about 6, 13, 5, 7 and 28 minutes
+     - over 16 minutes at tt and ss_cold, where the two runs were stopped, and 6.9, 8.6 and 6.7 CPU-min at the other three
+     - 6.4, 6.1, 5.5, 7.1 and 6.6 CPU-min, with the same figures to five digits
+   * - counter wake at tt, ss_cold, ff_hot
+     - stopped at 9.5 us after 6.6 minutes and at 7.5 us after 11.8, no value after about 30 minutes at ff_hot
+     - over 16 minutes at tt and ss_cold, where the two runs were stopped, and stopped at 6.5 us after 5.0 CPU-min at ff_hot
+     - stopped at 6.0 us after 4.9 CPU-min and at 7.5 us after 5.9, ran through at ff_hot in 7.8 CPU-min with 0.0277 us and no stray output
+
+KLU, whose order does not follow the values, failed the standby run's operating point at ss_cold again, and so did KLU with ``gshunt=1e-15``. The three counter wake stand-ins with the step-limited build and pivrel=1e-4 took 469.6, 423.3 and 438.9 CPU-s beside the kit-model runs. They gave the same figures as before.
+
+The third attempt was a shorter rest in the counter wake deck, priced on the same six runs and not kept. With PD falling at 2.7 us instead of 5.7 us, and the run ending at 9 us instead of 12 us, the three kit-model runs took 1,010 CPU-s against 1,115, and the three stand-ins 1,258 against 1,332. Most of the deck's cost lies after PD's fall, when the counter runs on transistors. So the attempt saved about 3 CPU-minutes in all, and the post would have judged only 1.4 us of rest after the rail empties, instead of 4.4 us.
+
+Each CI run below is ``.ci/run`` on a clean clone beside a copy of shared/, with an empty HOME, CI=true and TERM unset, timed by ``/usr/bin/time -v``, one after the other on this machine with nothing else running but this session's editing: commit ea153bd from 11:29 and commit 024e1fa from 12:28. Both ended with exit code 0. In both, kevco.toml and kevco_loop.toml ended SIGNOFF OPEN only on items of ``signoff/pending``, and every other configuration ended SIGNOFF PASS but kevco_power.toml at ea153bd, which ended SIGNOFF OPEN on the counter wake's two rows at tt and ss_cold. ``make channel-check`` ended CHANNEL-CHECK PASS in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - 024e1fa, CPU-min
+     - ea153bd, CPU-min
+   * - build
+     - 2.6
+     - 3.0
+   * - kevco_sinc3's flow and ``make test``
+     - 5.3 and 2.7
+     - 5.5 and 3.3
+   * - ``make channel-check``
+     - 132.1
+     - 167.8
+   * - kevco.toml
+     - 118.4
+     - 126.1
+   * - kevco_loop.toml
+     - 57.9
+     - 60.5
+   * - kevco_power.toml
+     - 3.8
+     - 42.6
+   * - kevco_sinc3.toml, kevco_core.toml and kevco_temp.toml
+     - 8.1, 4.1 and 1.0
+     - 8.1, 4.2 and 0.9
+   * - the other six block configurations
+     - 3.0
+     - 3.0
+   * - in all, and wall time
+     - 339.1 CPU-minutes (20,180.2 s user, 164.5 s system) and 47.7 minutes
+     - 424.9 CPU-minutes (25,312.3 s user, 182.8 s system) and 58.6 minutes
+
+Side by side, ea153bd took 125.3% of 024e1fa's CPU time and 122.9% of its wall time. 024e1fa itself took 339.1 CPU-minutes and 47.7 minutes here, against the 432.8 and 62.1 of its own CI run, so this machine ran faster today, and only the pair's ratios compare. The 85.8 CPU-minutes more are:
+
+- 38.8 in kevco_power.toml. The five standby runs and the three counter wake runs hold the mapped counter on transistors, about 4,000 PSP devices, and took 4.5 to 7.2 minutes each.
+- 21.0 in the three counter wake stand-ins of ``make channel-check``.
+- 14.6 more in ``make channel-check``'s other runs, whose netlists did not change. Its channel and loop windows and its reset-pulse window took 8,003 CPU-s against 7,180, 11.5% more. The runs with the mapped counter ran beside them, and the pair cannot tell how much of that came from their larger matrices in the shared cache.
+- 7.7 in kevco.toml and 2.6 in kevco_loop.toml, whose kit-model runs also stopped at the same times in both.
+
+The bound of 400 CPU-minutes and 58 minutes is missed by 24.9 CPU-minutes and 0.6 minutes. On this pair, the repairs' rows cost about a quarter more CPU time than 024e1fa. ``signoff/pending`` keeps ea153bd's figures as the best, after three attempts:
+
+- the longest-first order of ``make channel-check``, at 90b498e;
+- the pivot threshold of the two decks with the mapped counter, at ea153bd;
+- the shorter rest in the counter wake deck, priced and not kept.
+
+KLU and vntol were priced besides and not kept (the section Channel window profile).
+
 Temperature mode
 ----------------
 

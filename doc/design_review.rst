@@ -318,16 +318,16 @@ The plan of KEVCO was read by reviewers who had no part in it, and each finding 
    * - The counter's power-up behind a header would lose its own reset: with the clear formed inside the gated domain, PD is already low as the supply returns, so every flip-flop powers up at random while the output holds release.
      - Critical
      - kevco_always_on, on VDD and set by PD, holds the wake flag, a two-flop release of PD, the counter's clear (RST_N and the release) and one gate on each of the counter's 28 outputs, which holds it at its cleared level until the release. The release comes two clocks after PD falls, and the rail is back within 5% of VDD 15 to 34 ns after PD falls.
-     - counter_wake_rail and counter_wake_outputs of ``signoff/kevco_power.toml``, on the transistor view at tt, ss_cold and ff_hot, where the kit's model lets signoff's run through at ff_hot and ``make channel-check`` stands in at tt and ss_cold. The first count after a wake on transistors is not built and stands in ``signoff/pending``.
+     - counter_wake_rail and counter_wake_outputs of ``signoff/kevco_power.toml``, on the transistor view at tt, ss_cold and ff_hot, where the kit's model lets signoff's run through at ff_hot since the decks' pivrel of 1e-4 and stops it at tt and ss_cold, and ``make channel-check`` stands in at all three corners. The first count after a wake on transistors is not built and stands in ``signoff/pending``.
    * - Output holds on transistors would make every channel deck about three quarters dearer: 28 kit gates of about 175 MOS against the channel's 259.
      - Major
      - kevco_always_on is logic of its own in rtl/, co-simulated with the counter in every channel deck, and on transistors only in the standby deck and the counter's wake deck. The header, its decoupling and its discharge sit in the counter's transistor view, not in kevco_channel, so every channel deck keeps its netlist.
      - ``tests/test_cosim.py``, which checks the co-simulated subcircuit's and the transistor view's ports against the mapped netlist, its rails and the one gate of each hold.
    * - The power-down and the temperature mode doubled CI's cost: 62.1 minutes and 432.8 CPU-minutes at 024e1fa, about 140 minutes on the slower Xeon kind, and the stand-in's ss_cold windows set its last 18 minutes.
      - Major
-     - ``make channel-check`` starts its runs in the order of their expected CPU time from the last CI run, the loop windows at 0.4 V first, with two eighths of the cores from CI's start. One window was profiled by time point and by block, and the levers it suggests were priced side by side.
-     - The cost table, sections Channel window profile and Power-down repairs, and ``signoff/pending``, which holds the simulation time budget and this work's bound with their figures.
+     - ``make channel-check`` starts its runs in the order of their expected CPU time from the last CI run, the loop windows at 0.4 V first, with one eighth of the cores from CI's start and the cores that each other part hands over as it ends. One window was profiled by time point and by block, and the levers it suggests were priced side by side.
+     - The cost table, sections Channel window profile, Power-down repairs and Power-down repairs: the second and third attempts at the bound, and ``signoff/pending``, which holds the simulation time budget and this work's bound with their figures.
    * - The work items' CI bounds could not hold together: 105% of 432.8 CPU-minutes cannot finish in under 56.8 minutes on 8 cores, and the standby decks with the mapped counter use about 5% alone.
      - Major
      - The repairs' bound is 400 CPU-minutes and 58 minutes on the cost table's machine, with the profile and the scheduling as levers, and the simulation time budget stays in ``signoff/pending``.
-     - The cost table, section Power-down repairs.
+     - The cost table, sections Power-down repairs and Power-down repairs: the second and third attempts at the bound. The best figure, commit ea153bd, took 424.9 CPU-minutes and 58.6 minutes, against 339.1 and 47.7 for commit 024e1fa right after it on the same machine, so the bound is missed, and it stands in ``signoff/pending`` after three attempts.

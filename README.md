@@ -172,14 +172,14 @@ The counter sits behind a PD header on its own supply, because with the clock st
 
 Gates at VSS do not turn the long nMOS legs off, because the kit's sg13_lv nMOS leaks more when long than when short, so PD cuts each leg's path. The AND gate takes the clock buffer's place instead of the kit's latched gate sg13g2_lgcp_1, whose latch made every channel deck cost about a quarter more (the design note on the cost of a latched clock gate). It is safe without the latch, because when PD falls RUN is low, so the two flip-flops are in reset, the release of PD still holds the counter cleared, and every always-on flip-flop but the release's first stage has its input equal to its output.
 
-The rows are the project's own, in signoff/kevco_power.toml, and the table is from its run in the CI rehearsal at commit 90b498e, where it ended SIGNOFF OPEN only on the counter wake's two rows, which `make channel-check` met in the same rehearsal with the step-limited build. kevco_temp, off, adds 0.39 nA to the standby at tt. The standby bench runs the whole channel from its operating point with PD low, with the counter's transistor view and its mapped cells in place of the co-simulated counter, raises PD at 0.3 us, before CLK's first edge, and takes the mean supply current from 11 us to 21 us with CLK running. A run that starts with PD high fails its operating point at ss_cold (the design note on the standby operating point), and a run that lets the gated clock reach the counter before PD rises stopped at ss_cold with the kit's model on the first edge (the design note on the cost of the standby run with the mapped counter). The counter's wake bench runs the same netlist with PD high from 0.3 us to 5.7 us, where PD falls while CLK is high, and ends six clocks later. Its rows judge the time until the counter's rail stays within 5% of VDD against the release of PD, 0.8 us after PD's fall, and whether any of the counter's 28 outputs leaves its cleared level. With the kit's model signoff's own runs of it stopped at tt and ss_cold and gave no value at ff_hot, so both rows are pending with 'tool:' reasons and `make channel-check` stands in. The wake benches are built as startup_core, with kevco_loop's mode switch between the follower and the core as in the channel (the design note on the mode switch in the wake bench): no clock, no flip-flop and EN low, the supply ramping from zero over 10 us with PD high and PD falling at 200 us, with no operating point in the transient. The figure is the last time after PD's fall at which the follower's current lies outside 0.05% of its running value (0.06 count at 0.4 V), and in the loop mode, with LOOP rising on the fourth edge after PD's fall, the DAC's I_d and the input copy I_in / 4. The op-amp's input pair moves the input by about a millivolt as its tail turns on, and the input's 20 us pole of 1 Mohm and 20 pF sets most of the wake (the design note on the wake set by the input's pole).
+The rows are the project's own, in signoff/kevco_power.toml, and the table is from its run in the CI rehearsal at commit ea153bd, where it ended SIGNOFF OPEN only on the counter wake's two rows, which `make channel-check` met in the same rehearsal with the step-limited build. kevco_temp, off, adds 0.39 nA to the standby at tt. The standby bench runs the whole channel from its operating point with PD low, with the counter's transistor view and its mapped cells in place of the co-simulated counter, raises PD at 0.3 us, before CLK's first edge, and takes the mean supply current from 11 us to 21 us with CLK running. A run that starts with PD high fails its operating point at ss_cold (the design note on the standby operating point), and a run that lets the gated clock reach the counter before PD rises stopped at ss_cold with the kit's model on the first edge (the design note on the cost of the standby run with the mapped counter). The counter's wake bench runs the same netlist with PD high from 0.3 us to 5.7 us, where PD falls while CLK is high, and ends six clocks later. Its rows judge the time until the counter's rail stays within 5% of VDD against the release of PD, 0.8 us after PD's fall, and whether any of the counter's 28 outputs leaves its cleared level. With the kit's model signoff's own runs of it stop at tt and ss_cold and run through at ff_hot, so both rows are pending with 'tool:' reasons and `make channel-check` stands in at all three corners. Both decks set ngspice's pivrel to 1e-4. With the default of 1e-3, the sparse solver's pivot order at ff_hot made the kit-model runs factor denormal numbers, and they took 28 minutes and over 30 (the design note on the pivot order of the decks with the mapped counter). The wake benches are built as startup_core, with kevco_loop's mode switch between the follower and the core as in the channel (the design note on the mode switch in the wake bench): no clock, no flip-flop and EN low, the supply ramping from zero over 10 us with PD high and PD falling at 200 us, with no operating point in the transient. The figure is the last time after PD's fall at which the follower's current lies outside 0.05% of its running value (0.06 count at 0.4 V), and in the loop mode, with LOOP rising on the fourth edge after PD's fall, the DAC's I_d and the input copy I_in / 4. The op-amp's input pair moves the input by about a millivolt as its tail turns on, and the input's 20 us pole of 1 Mohm and 20 pF sets most of the wake (the design note on the wake set by the input's pole).
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
 | standby_current_tt | at most 50 nA | 20.65 nA | tt | extracted chain of all seven blocks, with the counter's transistor view and the kit's standard cells from their SPICE netlists | met |
 | standby_current | at most 1000 nA | 284.4 nA | ff_hot | extracted chain of all seven blocks, with the counter's transistor view and the kit's standard cells from their SPICE netlists | met |
-| counter_wake_rail | at most 0.8 us | 0.0625 us | ss_cold | step-limited PSP build, the same netlist as standby's | met in make channel-check; signoff's row with the kit's model: 3 of 3 runs gave no value |
-| counter_wake_outputs | at most 0 outputs | 0 outputs | tt, ss_cold, ff_hot | step-limited PSP build, the same netlist as standby's | met in make channel-check; signoff's row with the kit's model: 3 of 3 runs gave no value |
+| counter_wake_rail | at most 0.8 us | 0.0625 us | ss_cold | step-limited PSP build, the same netlist as standby's | met in make channel-check; signoff's row with the kit's model: 2 of 3 runs gave no value, and ff_hot gave 0.0277 us |
+| counter_wake_outputs | at most 0 outputs | 0 outputs | tt, ss_cold, ff_hot | step-limited PSP build, the same netlist as standby's | met in make channel-check; signoff's row with the kit's model: 2 of 3 runs gave no value, and ff_hot gave 0 outputs |
 | wake | at most 64 us | 57.73 us | tt vin=0.1 | extracted bias, op-amp, V-I converter, mode switch and core, with the kit's buffer and inverter from their SPICE netlists | met |
 | wake_loop | at most 128 us | 59.37 us | tt vin=0.1 | extracted chain of all seven blocks, with the kit's standard cells from their SPICE netlists | met |
 
@@ -354,7 +354,7 @@ The kit's compiled PSP model, which signoff loads for every run, has no Newton s
 
 Every external tool run (ngspice, Yosys, Icarus, Verilator, OpenROAD, openvaf-r and `signoff extract` and the LEF views with Magic) has a CPU limit and a wall-time limit of four times as much plus a minute, and fails with the tool's name and the end of its log. Yosys always runs with TMPDIR=/tmp, because with TERM unset and a long TMPDIR its ABC process waits for good (see the design note on the Yosys hang).
 
-CI runs `.ci/run`, which installs the Debian packages of the plain commands that it uses where any is missing and builds everything but kevco_sinc3's flow with `make -j`, a job a core. It then runs `signoff run` on kevco.toml with three eighths of the cores (at least two jobs), on kevco_loop.toml and on kevco_power.toml with two eighths each (at least one), `make channel-check` with one job, and, one after the other on a core of their own, `make sinc3`, `make test` (pytest) and the other configurations in `signoff/`, all side by side. `make channel-check` starts its runs in the order of their CPU time in the CI run of commit 024e1fa, the loop windows at 0.4 V first. Each part hands its jobs to `make channel-check` as it ends, and `make channel-check` also starts one more run whenever a whole core stood idle on average over the last minute since its last start. CI prints each part's log, its CPU-minutes and `signoff/pending`. CI fails when `make sinc3` or `make test` fails, when a configuration ends other than SIGNOFF PASS or SIGNOFF OPEN, or when `make channel-check` misses a limit or cannot judge one. The cost table (Simulation cost) gives the CPU time of every part and what 2 cores and a slower machine would take. On its AMD EPYC machine with 8 cores, CI took 58.7 minutes and 418.5 CPU-minutes with the temperature mode in the rehearsal of 2026-12-24 from 00:44 (commit 2ed0ec7), and 67.0 minutes and 472.1 CPU-minutes with the power-down repairs in the rehearsal of 2026-12-24 from 07:41 (commit 90b498e), where kevco_power.toml's runs with the mapped counter on transistors took 100.1 CPU-minutes. That is over the simulation time budget of 45 minutes and 250 CPU-minutes and over the repairs' bound of 58 minutes and 400 CPU-minutes, and `signoff/pending` lists both as simulation_time_budget and power_down_repairs_ci_cost.
+CI runs `.ci/run`, which installs the Debian packages of the plain commands that it uses where any is missing and builds everything but kevco_sinc3's flow with `make -j`, a job a core. It then runs `signoff run` on kevco.toml with three eighths of the cores (at least two jobs), on kevco_loop.toml and on kevco_power.toml with two eighths each (at least one), `make channel-check` with one job, and, one after the other on a core of their own, `make sinc3`, `make test` (pytest) and the other configurations in `signoff/`, all side by side. `make channel-check` starts its runs in the order of their CPU time in the CI run of commit 024e1fa, the loop windows at 0.4 V first. Each part hands its jobs to `make channel-check` as it ends, and `make channel-check` also starts one more run whenever a whole core stood idle on average over the last minute since its last start. CI prints each part's log, its CPU-minutes and `signoff/pending`. CI fails when `make sinc3` or `make test` fails, when a configuration ends other than SIGNOFF PASS or SIGNOFF OPEN, or when `make channel-check` misses a limit or cannot judge one. The cost table (Simulation cost) gives the CPU time of every part and what 2 cores and a slower machine would take. On its AMD EPYC machine with 8 cores, CI took 58.7 minutes and 418.5 CPU-minutes with the temperature mode in the rehearsal of 2026-12-24 from 00:44 (commit 2ed0ec7), 67.0 minutes and 472.1 CPU-minutes with the power-down repairs in the rehearsal of 2026-12-24 from 07:41 (commit 90b498e), where kevco_power.toml's runs with the mapped counter on transistors took 100.1 CPU-minutes, and 58.6 minutes and 424.9 CPU-minutes in the rehearsal of 2026-12-24 from 11:29 (commit ea153bd), where the standby and counter wake decks set ngspice's pivrel to 1e-4 and kevco_power.toml took 42.6 CPU-minutes. Commit 024e1fa, run right after that on the same machine, took 47.7 minutes and 339.1 CPU-minutes. That is over the simulation time budget of 45 minutes and 250 CPU-minutes and over the repairs' bound of 58 minutes and 400 CPU-minutes, and `signoff/pending` lists both as simulation_time_budget and power_down_repairs_ci_cost.
 
 ## Files
 
