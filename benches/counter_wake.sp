@@ -11,7 +11,7 @@
 * because the hold and a window with the counter on transistors would cost over an hour a corner.
 .param vin=0.25 sleep_at=0.3u wake_at=5.7u
 
-* ngspice's sparse solver picks its pivot order from the values at the operating point. With
+* ngspice's sparse solver picks its pivot order from the matrix's values. With
 * the default pivrel of 1e-3 it picked an order at ff_hot with the kit's model whose factors
 * filled in and went denormal, so each time point took about 15 times as long to factor.
 .option pivrel=1e-4
