@@ -138,7 +138,7 @@ These runs are recorded, not run in CI, with the step-limited PSP build on the e
 
 ## Power-down
 
-PD is asynchronous. While it is high, the bias reference, both op-amps and the loop mode's blocks draw no current, the mode switch is open, RUN and LOOP are low, the counter is cleared and the channel's clock is stopped by a kit clock gate, so only leakage flows. When PD falls, the counter waits for a two-flop synchronizer and a wake hold of 64 clocks, then the hold of its mode (16 clocks in the open mode, 64 in the loop mode), so RUN rises on the 82nd clock edge after PD falls in the open mode and on the 130th in the loop mode. The clock gate is an AND gate, so where PD falls while CLK is high it passes a late rising edge, which the counter takes as the first, and RUN rises one edge sooner. The first count after a wake is a good one. An RST_N pulse within a power-down keeps the wake hold. Pulse RST_N once while PD is low after power-up, because the counter tells a power-down from a reset by a synchronizer that only RST_N with PD low clears.
+PD is asynchronous. While it is high, the bias reference, both op-amps and the loop mode's blocks draw no current, the mode switch is open, RUN and LOOP are low, the counter is cleared behind a header on its own supply with its outputs held at their cleared levels, and the channel's clock is stopped by a kit clock gate, so only leakage flows. When PD falls, a two-flop release lifts the counter's clear after two clocks, and the counter then waits for its own two-flop synchronizer and a wake hold of 64 clocks, then the hold of its mode (16 clocks in the open mode, 64 in the loop mode), so RUN rises on the 84th clock edge after PD falls in the open mode and on the 132nd in the loop mode. The clock gate is an AND gate, so where PD falls while CLK is high it passes a late rising edge, which the release takes as its first, and RUN rises one edge sooner. The first count after a wake is a good one. PD sets a wake flag that only the rise of RUN clears, so the wake hold follows every power-down, whatever RST_N does before, during or after it. Hold PD high while the supply ramps, because the flag and the release take their level only from PD.
 
 The rows are the project's own (signoff/kevco_power.toml), from the CI rehearsal of 2026-12-24 at commit 2ed0ec7. The standby bench runs the whole channel with CLK running and takes the mean supply current from 20 us to 40 us after PD rises. The counter is co-simulated and draws no current there, and its leakage from the flow's power report at the typical corner, 63.0 nA, is given beside it. The wake bench starts the bias, the op-amp, the V-I converter and the core from zero with PD high, and PD falls at 200 us with the supply steady. Its figure is the last time after PD's fall at which the follower's current lies outside 0.05% of its running value, and the input's 20 us pole (1 Mohm and 20 pF) sets most of it, because the op-amp's input pair moves the input by about a millivolt as its tail turns on. The loop mode's wake adds the loop's blocks, with LOOP rising on the second clock edge after PD's fall, and judges the DAC's I_d and the input copy I_in / 4.
 
